@@ -1,0 +1,76 @@
+* nossclk whole-loop deck body: the transistor loop around circuits/nossclk_analog.spice.
+* benches/loop.sh writes the run deck: a title, the corner's header ($SIGNOFF_HEADER: models,
+* temperature, vdd, vcc, fref), the blocks ($SIGNOFF_NETLIST), the analog top, the parameters of
+* the pass (below), then this body. It is not a deck by itself.
+*
+* Parameters set by benches/loop.sh for each pass:
+*   ctl0    preset control voltage (V), put on the filter's two capacitors by .ic
+*   bk0..bk3  preset bank code bits (0 or 1)
+*   refph   phase of the reference sine (deg): moves the reference edges against the oscillator
+*   ten     time at which ss_en and fll_en rise (s); the oscillator and dividers start before it
+*   enon    1 for a closed-loop pass, 0 for an open one (ss_en and fll_en stay low)
+*   tstop   end of the pass (s)
+*   trim    pulse-width code (0..15)
+*
+* Sources: the reference is a sine of 0.8 V peak-to-peak around vdd/2 from 50 ohm (the interface
+* of refbuf). The logic's outputs are bench sources behind 1 kohm with 100 ps edges (the logic is
+* not in this deck: the run is the end of acquisition, with the codes it would have set).
+* The supplies are ideal; their currents give the power.
+
+Vvcc vcc 0 {vcc}
+Vvdd vdd 0 {vdd}
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 {refph})
+Rref refsrc ref_in 50
+* logic outputs: bank code, trim code, enables
+.param tb0={bk0*vdd} tb1={bk1*vdd} tb2={bk2*vdd} tb3={bk3*vdd}
+.param tt0={(trim-2*floor(trim/2))*vdd} tt1={(floor(trim/2)-2*floor(trim/4))*vdd}
+.param tt2={(floor(trim/4)-2*floor(trim/8))*vdd} tt3={floor(trim/8)*vdd}
+Vb0 b0s 0 {tb0}
+Vb1 b1s 0 {tb1}
+Vb2 b2s 0 {tb2}
+Vb3 b3s 0 {tb3}
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
+Vt0 t0s 0 {tt0}
+Vt1 t1s 0 {tt1}
+Vt2 t2s 0 {tt2}
+Vt3 t3s 0 {tt3}
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
+Rt3 t3s t3 1k
+Ven ens 0 pwl(0 0 {ten} 0 {ten+100p} {enon*vdd})
+Rss ens ss_en 1k
+Rfl ens fll_en 1k
+Vdiv divs 0 {vdd}
+Rdiv divs div_en 1k
+Vhold holds 0 0
+Rhold holds hold 1k
+* the serializer's clock input: 50 fF a side
+Cop outp 0 50f
+Con outn 0 50f
+* the logic's clock inputs: a flip-flop's clock pin and its wire, 10 fF each
+Cclk clk 0 10f
+Cfb fb_clk 0 10f
+Cwin ss_win 0 5f
+
+Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div_en hold vcc vdd 0 nossclk_analog
+
+* preset control voltage on both filter capacitors; a small imbalance starts the oscillator
+.ic v(xtop.ctl)={ctl0} v(xtop.xlpf.n1)={ctl0} v(xtop.tp)={vcc+0.01} v(xtop.tn)={vcc-0.01}
+
+.options method=trap
+.csparam vdd={vdd}
+.save v(xtop.ref) v(xtop.tp) v(xtop.tn) v(xtop.up) v(xtop.dn) v(fb_clk) v(xtop.ctl) v(ss_win) i(vvcc) i(vvdd) v(outp) v(outn)
+.tran 1p {tstop} 0 2p
+.control
+  set noaskquit
+  set wr_singlescale
+  set wr_vecnames
+  run
+  let vh = 0*time + vdd/2
+  wrdata loop_wave.txt v(xtop.ref) v(xtop.tp) v(xtop.tn) v(xtop.up) v(xtop.dn) v(fb_clk) vh v(xtop.ctl) v(ss_win) i(vvcc) i(vvdd) v(outp) v(outn)
+  quit
+.endc

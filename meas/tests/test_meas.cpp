@@ -1,0 +1,600 @@
+// test_meas: known-answer tests of nossclk_meas. Each test writes a waveform whose figure
+// is known from its construction (an offset clock edge, a phase-modulated carrier with
+// sideband J1(beta)/J0(beta), a square of known duty, a known count, frequency, mean or
+// zero), runs the subcommand and compares the printed figure with a tolerance far below a
+// factor of 2, a swapped edge or a sign. Worst-of figures are tested with the largest value
+// first and last. Malformed inputs must give exit status 2 and print no figure.
+// Usage: test_meas BIN TMPDIR CASESDIR; prints "N passed, M failed", exit 1 on any failure.
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cli.h"
+
+namespace {
+
+const double kPi = 3.14159265358979323846;
+
+std::string g_bin, g_tmp, g_cases;
+int g_pass = 0, g_fail = 0;
+
+void check(const std::string& name, bool ok, const std::string& detail = "") {
+    if (ok) {
+        ++g_pass;
+    } else {
+        ++g_fail;
+        std::cout << "FAIL " << name << (detail.empty() ? "" : ": ") << detail << "\n";
+    }
+}
+
+struct Run {
+    int status = -1;
+    std::string out, err;
+    std::map<std::string, double> fig;
+};
+
+std::vector<std::string> words(const std::string& s) {
+    std::istringstream in(s);
+    std::vector<std::string> w;
+    std::string x;
+    while (in >> x) w.push_back(x);
+    return w;
+}
+
+void parse_figures(Run& r) {
+    std::istringstream in(r.out);
+    std::string l;
+    while (std::getline(in, l)) {
+        const auto eq = l.find(" = ");
+        if (eq == std::string::npos) continue;
+        r.fig[l.substr(0, eq)] = std::atof(l.c_str() + eq + 3);
+    }
+}
+
+// In-process run of the command line (args as one string of words).
+Run run(const std::string& cmdline) {
+    Run r;
+    std::ostringstream out, err;
+    r.status = meas::run_cli(words(cmdline), out, err);
+    r.out = out.str();
+    r.err = err.str();
+    parse_figures(r);
+    return r;
+}
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path);
+    std::ostringstream s;
+    s << in.rdbuf();
+    return s.str();
+}
+
+// The real binary, through the shell, for exit status and stdout.
+Run run_bin(const std::string& cmdline) {
+    Run r;
+    const std::string o = g_tmp + "/bin.out", e = g_tmp + "/bin.err";
+    std::string c = g_bin;
+    for (const auto& w : words(cmdline)) c += " '" + w + "'";  // each word quoted for sh
+    c += " >" + o + " 2>" + e;
+    const int s = std::system(c.c_str());
+    r.status = WIFEXITED(s) ? WEXITSTATUS(s) : -1;
+    r.out = slurp(o);
+    r.err = slurp(e);
+    parse_figures(r);
+    return r;
+}
+
+bool has(const Run& r, const std::string& k) { return r.fig.count(k) != 0; }
+double fig(const Run& r, const std::string& k) { return has(r, k) ? r.fig.at(k) : NAN; }
+
+void near(const std::string& name, const Run& r, const std::string& key, double want, double tol) {
+    if (r.status != 0) {
+        check(name + " " + key, false, "status " + std::to_string(r.status) + ": " + r.err);
+        return;
+    }
+    const double got = fig(r, key);
+    char buf[200];
+    std::snprintf(buf, sizeof buf, "%s = %.9g, want %.9g +- %.3g", key.c_str(), got, want, tol);
+    check(name + " " + key, has(r, key) && std::fabs(got - want) <= tol, buf);
+}
+
+void fails(const std::string& name, const Run& r) {
+    check(name + " exits 2", r.status == 2, "status " + std::to_string(r.status));
+    check(name + " prints no figure", r.out.find(" = ") == std::string::npos, r.out);
+    check(name + " says why", !r.err.empty());
+}
+
+// Deterministic time grid: steps uniform in [h*(1-j), h*(1+j)].
+std::vector<double> grid(double t_end, double h, double j, unsigned seed) {
+    std::vector<double> t;
+    unsigned long long s = seed * 2654435761ULL + 12345;
+    double x = 0;
+    while (x <= t_end) {
+        t.push_back(x);
+        s = s * 6364136223846793005ULL + 1442695040888963407ULL;
+        const double u = static_cast<double>((s >> 11) & ((1ULL << 53) - 1)) / 9007199254740992.0;
+        x += h * (1.0 + j * (2.0 * u - 1.0));
+    }
+    return t;
+}
+
+// Writes a wrdata-style file: header of names, rows " %.12e".
+void write_wave(const std::string& path, const std::vector<std::string>& names,
+                const std::vector<double>& t,
+                const std::vector<std::function<double(double)>>& f) {
+    std::FILE* fp = std::fopen(path.c_str(), "w");
+    if (!fp) {
+        std::cerr << "cannot write " << path << "\n";
+        std::exit(1);
+    }
+    for (const auto& n : names) std::fprintf(fp, " %-16s", n.c_str());
+    std::fprintf(fp, "\n");
+    for (double x : t) {
+        std::fprintf(fp, " %.12e", x);
+        for (const auto& g : f) std::fprintf(fp, " %.12e", g(x));
+        std::fprintf(fp, "\n");
+    }
+    std::fclose(fp);
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    std::ofstream f(path);
+    f << text;
+}
+
+// Trapezoid pulse: 0 before a - r/2, 1 from a + r/2 to b - r/2, 0 after b + r/2.
+double trap(double t, double a, double b, double r) {
+    if (t <= a - r / 2 || t >= b + r / 2) return 0;
+    if (t < a + r / 2) return (t - (a - r / 2)) / r;
+    if (t > b - r / 2) return ((b + r / 2) - t) / r;
+    return 1;
+}
+
+double bessel_j(int n, double x) {
+    double sum = 0, term = std::pow(x / 2, n);
+    for (int k = 1; k <= n; ++k) term /= k;
+    for (int m = 0; m < 30; ++m) {
+        sum += term;
+        term *= -(x / 2) * (x / 2) / ((m + 1.0) * (m + 1.0 + n));
+    }
+    return sum;
+}
+
+// beta with J1(beta)/J0(beta) = ratio (bisection; the ratio rises with beta below 2.4).
+double beta_for(double ratio) {
+    double lo = 0, hi = 1;
+    for (int i = 0; i < 200; ++i) {
+        const double m = 0.5 * (lo + hi);
+        (bessel_j(1, m) / bessel_j(0, m) < ratio ? lo : hi) = m;
+    }
+    return 0.5 * (lo + hi);
+}
+
+double db(double dbc) { return std::pow(10.0, dbc / 20.0); }
+
+// ---------------------------------------------------------------- phase
+// 10 GHz differential sine, crossings at t0 + j*50 ps; 14 reference edges, edge m placed
+// off[m] BEFORE the crossing it samples, so err = crossing - instant = +off[m].
+std::string phase_file(const std::string& name, const std::vector<double>& off) {
+    const double fv = 10e9, t0 = 7e-12, tref = 3.2e-9;
+    const std::size_t edges = off.size();
+    std::vector<double> s(edges);
+    for (std::size_t m = 0; m < edges; ++m) s[m] = t0 + (10 + 64.0 * m) * 50e-12 - off[m];
+    const double t_end = s.back() + 2.0e-9;
+    const std::vector<double> t = grid(t_end, 1.0e-12, 0.5, 11);
+    auto clk = [=](double x) {
+        double v = 0;
+        for (std::size_t m = 0; m < edges; ++m) v = std::max(v, trap(x, s[m], s[m] + tref / 2, 20e-12));
+        return 1.2 * v;
+    };
+    auto sn = [=](double x) { return std::sin(2 * kPi * fv * (x - t0)); };
+    const std::string path = g_tmp + "/" + name + ".txt";
+    write_wave(path, {"time", "v(xtop.ref)", "v(xtop.tp)", "v(xtop.tn)"}, t,
+               {clk, [=](double x) { return 0.9 + 0.25 * sn(x); },
+                [=](double x) { return 0.9 - 0.25 * sn(x); }});
+    return path;
+}
+
+std::string phase_args(const std::string& f, int k) {
+    return "phase " + f + " --clk v(xtop.ref) --p v(xtop.tp) --n v(xtop.tn) --vth 0.6 --last " +
+           std::to_string(k);
+}
+
+void test_phase() {
+    {
+        const std::string f = phase_file("phase_lead", std::vector<double>(14, 2.5e-12));
+        Run r = run(phase_args(f, 8));
+        near("phase edges 2.5 ps before crossings", r, "tail_err_ps", 2.5, 0.01);
+        near("phase edges 2.5 ps before crossings", r, "tail_mean_ps", 2.5, 0.01);
+        near("phase edges 2.5 ps before crossings", r, "edges", 14, 0);
+        // --out: one line per instant after the header
+        Run o = run(phase_args(f, 8) + " --from 10e-9 --out " + g_tmp + "/phase_lead.err");
+        const std::vector<std::string> w = words(slurp(g_tmp + "/phase_lead.err"));
+        near("phase --from", o, "edges", 11, 0);
+        check("phase --out lines", w.size() == 2 + 2 * 11, std::to_string(w.size()) + " words");
+        check("phase --out header", w.size() > 2 && w[0] == "t_s" && w[1] == "err_ps");
+        check("phase --out value", w.size() > 3 && std::fabs(std::atof(w[3].c_str()) - 2.5) < 0.01,
+              w.size() > 3 ? w[3] : "");
+        fails("phase fewer than K instants after --from",
+              run(phase_args(f, 12) + " --from 10e-9"));
+        fails("phase K larger than the run", run(phase_args(f, 15)));
+    }
+    {
+        const std::string f = phase_file("phase_lag", std::vector<double>(14, -2.5e-12));
+        Run r = run(phase_args(f, 8));
+        near("phase edges 2.5 ps after crossings", r, "tail_err_ps", 2.5, 0.01);
+        near("phase edges 2.5 ps after crossings", r, "tail_mean_ps", -2.5, 0.01);
+    }
+    // worst of the last K, with larger errors before the tail that must be ignored
+    struct Case { const char* name; std::vector<double> tail; double worst, mean; };
+    const std::vector<Case> cases = {
+        {"phase tail rising (largest last)", {1, 2, 3, 4}, 4, 2.5},
+        {"phase tail falling (largest first)", {4, 3, 2, 1}, 4, 2.5},
+        {"phase tail negative largest first", {-4, 1, 1, 1}, 4, -0.25},
+        {"phase tail negative largest last", {1, 1, 1, -4}, 4, -0.25},
+    };
+    int i = 0;
+    for (const auto& c : cases) {
+        std::vector<double> off(10, 10e-12);
+        for (double x : c.tail) off.push_back(x * 1e-12);
+        Run r = run(phase_args(phase_file("phase_tail" + std::to_string(i++), off), 4));
+        near(c.name, r, "tail_err_ps", c.worst, 0.01);
+        near(c.name, r, "tail_mean_ps", c.mean, 0.01);
+    }
+}
+
+// ---------------------------------------------------------------- spur
+// Differential carrier 0.5 * s(t) on a 50-points-a-cycle jittered grid; window of 16
+// reference periods (fref = 312.5 MHz).
+const double kFref = 312.5e6, kFrom = 2e-9, kTo = 2e-9 + 16 / 312.5e6;
+
+std::string spur_file(const std::string& name, std::function<double(double)> s,
+                      const std::vector<double>& t) {
+    const std::string path = g_tmp + "/" + name + ".txt";
+    write_wave(path, {"time", "v(p)", "v(n)"}, t,
+               {[=](double x) { return 0.8 + 0.25 * s(x); }, [=](double x) { return 0.8 - 0.25 * s(x); }});
+    return path;
+}
+
+std::string spur_args(const std::string& f, double from = kFrom, double to = kTo) {
+    char buf[400];
+    std::snprintf(buf, sizeof buf, "spur %s --p v(p) --n v(n) --fref %.9g --from %.12g --to %.12g",
+                  f.c_str(), kFref, from, to);
+    return buf;
+}
+
+void test_spur() {
+    const std::vector<double> t = grid(kTo + 1e-9, 2e-12, 0.5, 21);
+    const double wc = 2 * kPi * 10e9, wr = 2 * kPi * kFref;
+    {   // phase modulation: sidebands J1(beta)/J0(beta) = -46 dBc
+        const double beta = beta_for(db(-46));
+        Run r = run(spur_args(spur_file("spur_pm46", [=](double x) { return std::sin(wc * x + beta * std::sin(wr * x)); }, t)));
+        near("spur PM -46 dBc", r, "spur_dbc", -46, 0.2);
+        near("spur PM -46 dBc", r, "carrier_ghz", 10, 1e-5);
+        check("spur PM -46 dBc at k=+-1", std::fabs(fig(r, "spur_k")) == 1, r.out);
+    }
+    {   // the same off the bin grid: a 9.8 GHz carrier
+        const double beta = beta_for(db(-46)), w = 2 * kPi * 9.8e9;
+        Run r = run(spur_args(spur_file("spur_pm46_off", [=](double x) { return std::sin(w * x + beta * std::sin(wr * x)); }, t)));
+        near("spur PM -46 dBc, 9.8 GHz carrier", r, "spur_dbc", -46, 0.2);
+        near("spur PM -46 dBc, 9.8 GHz carrier", r, "carrier_ghz", 9.8, 1e-5);
+    }
+    {   // amplitude modulation, sidebands of a_k each side: largest at k=1, then at k=3
+        const double a1 = db(-40), a3 = db(-50);
+        Run r = run(spur_args(spur_file("spur_am13", [=](double x) {
+            return (1 + 2 * a1 * std::cos(wr * x) + 2 * a3 * std::cos(3 * wr * x)) * std::sin(wc * x); }, t)));
+        near("spur AM largest at k=1 (first)", r, "spur_dbc", -40, 0.2);
+        check("spur AM largest at k=1 (first) k", std::fabs(fig(r, "spur_k")) == 1, r.out);
+        Run q = run(spur_args(spur_file("spur_am31", [=](double x) {
+            return (1 + 2 * a3 * std::cos(wr * x) + 2 * a1 * std::cos(3 * wr * x)) * std::sin(wc * x); }, t)));
+        near("spur AM largest at k=3 (last)", q, "spur_dbc", -40, 0.2);
+        check("spur AM largest at k=3 (last) k", std::fabs(fig(q, "spur_k")) == 3, q.out);
+    }
+    {   // single tones: -45 dBc at -2 fref with -52 at +1, and mirrored
+        const double a = db(-45), b = db(-52);
+        Run r = run(spur_args(spur_file("spur_ssb_lo", [=](double x) {
+            return std::sin(wc * x) + a * std::sin((wc - 2 * wr) * x) + b * std::sin((wc + wr) * x); }, t)));
+        near("spur tone at -2 fref", r, "spur_dbc", -45, 0.2);
+        near("spur tone at -2 fref", r, "spur_k", -2, 0);
+        Run q = run(spur_args(spur_file("spur_ssb_hi", [=](double x) {
+            return std::sin(wc * x) + b * std::sin((wc - wr) * x) + a * std::sin((wc + 2 * wr) * x); }, t)));
+        near("spur tone at +2 fref", q, "spur_dbc", -45, 0.2);
+        near("spur tone at +2 fref", q, "spur_k", 2, 0);
+        // --out: six sidebands
+        Run o = run(spur_args(g_tmp + "/spur_ssb_hi.txt") + " --out " + g_tmp + "/spur_ssb_hi.sb");
+        check("spur --out sidebands", words(slurp(g_tmp + "/spur_ssb_hi.sb")).size() == 3 + 6 * 3);
+    }
+    {   // a pure carrier on a time grid that repeats every reference period (as a
+        // simulator's breakpoints do): resampling must not make a spur
+        std::vector<double> tp;
+        const std::vector<double> one = grid(1 / kFref, 2e-12, 0.8, 5);
+        for (int m = 0; m * (1 / kFref) < kTo + 1e-9; ++m)
+            for (double x : one)
+                if (x < 1 / kFref) tp.push_back(m / kFref + x);
+        Run r = run(spur_args(spur_file("spur_clean", [=](double x) { return std::sin(wc * x); }, tp)));
+        check("spur clean carrier below -80 dBc", r.status == 0 && fig(r, "spur_dbc") < -80, r.out + r.err);
+    }
+    {   // a window of 15.3 reference periods: a warning on stderr, and the lobe peak still reads
+        Run r = run(spur_args(g_tmp + "/spur_pm46.txt", kFrom, kFrom + 15.3 / kFref));
+        near("spur window of 15.3 periods", r, "spur_dbc", -46, 0.5);
+        check("spur window of 15.3 periods warns", r.err.find("warning") != std::string::npos, r.err);
+        Run q = run(spur_args(g_tmp + "/spur_pm46.txt"));
+        check("spur window of 16 periods does not warn", q.status == 0 && q.err.empty(), q.err);
+    }
+    {   // a common-mode step on one side only: p - n carries a DC offset
+        const double beta = beta_for(db(-46));
+        const std::string path = g_tmp + "/spur_offset.txt";
+        write_wave(path, {"time", "v(p)", "v(n)"}, t,
+                   {[=](double x) { return 1.5 + 0.25 * std::sin(wc * x + beta * std::sin(wr * x)); },
+                    [=](double x) { return 0.8 - 0.25 * std::sin(wc * x + beta * std::sin(wr * x)); }});
+        near("spur with an offset of 0.7 V in p - n (no zero crossing)", run(spur_args(path)), "spur_dbc", -46, 0.2);
+    }
+    fails("spur window of 4 reference periods", run(spur_args(g_tmp + "/spur_pm46.txt", kFrom, kFrom + 4 / kFref)));
+    fails("spur window beyond the data", run(spur_args(g_tmp + "/spur_pm46.txt", kFrom, kTo + 5e-9)));
+}
+
+// ---------------------------------------------------------------- duty
+// 2.5 GHz differential square, 10 ps edges; period j rises at r_j = 0.1 ns + j*0.4 ns and
+// falls at r_j + d_j*0.4 ns. 20 rising edges, so 19 full periods.
+std::string duty_file(const std::string& name, const std::vector<double>& d) {
+    const double per = 0.4e-9, t0 = 0.1e-9;
+    const std::size_t n = d.size();
+    const std::vector<double> t = grid(t0 + n * per - 0.2e-9 + 0.05e-9, 2e-12, 0.5, 31);
+    auto s = [=](double x) {
+        double v = 0;
+        for (std::size_t j = 0; j < n; ++j) {
+            const double r = t0 + j * per;
+            const double f = (j + 1 == n) ? r + 0.3e-9 : r + d[j] * per;
+            v = std::max(v, trap(x, r, f, 10e-12));
+        }
+        return 2 * v - 1;
+    };
+    const std::string path = g_tmp + "/" + name + ".txt";
+    write_wave(path, {"time", "v(op)", "v(on)"}, t,
+               {[=](double x) { return 0.6 + 0.2 * s(x); }, [=](double x) { return 0.6 - 0.2 * s(x); }});
+    return path;
+}
+
+void test_duty() {
+    {
+        const std::string f = duty_file("duty45", std::vector<double>(20, 0.45));
+        Run r = run("duty " + f + " --p v(op) --n v(on)");
+        near("duty 45 %", r, "duty_pct", 45, 0.01);
+        near("duty 45 %", r, "duty_min_pct", 45, 0.01);
+        near("duty 45 %", r, "duty_max_pct", 45, 0.01);
+        near("duty 45 %", r, "periods", 19, 0);
+        Run q = run("duty " + f + " --p v(on) --n v(op)");
+        near("duty 45 % with p and n swapped", q, "duty_pct", 55, 0.01);
+        Run w = run("duty " + f + " --p v(op) --n v(on) --from 1.0e-9 --to 3.0e-9");
+        near("duty window", w, "periods", 4, 0);  // rises at 1.3 .. 2.9 ns
+    }
+    std::vector<double> d(20, 0.45);
+    d[0] = 0.48;
+    d[18] = 0.42;
+    Run a = run("duty " + duty_file("duty_maxfirst", d) + " --p v(op) --n v(on)");
+    near("duty largest first", a, "duty_max_pct", 48, 0.01);
+    near("duty largest first", a, "duty_min_pct", 42, 0.01);
+    near("duty largest first", a, "duty_pct", 45, 0.01);
+    d[0] = 0.42;
+    d[18] = 0.48;
+    Run b = run("duty " + duty_file("duty_maxlast", d) + " --p v(op) --n v(on)");
+    near("duty largest last", b, "duty_max_pct", 48, 0.01);
+    near("duty largest last", b, "duty_min_pct", 42, 0.01);
+    fails("duty no full period", run("duty " + g_tmp + "/duty45.txt --p v(op) --n v(on) --from 1.0e-9 --to 1.2e-9"));
+}
+
+// ---------------------------------------------------------------- pulses
+void test_pulses() {
+    const std::vector<double> t = grid(40e-9, 5e-12, 0.5, 41);
+    // up: pulses at 1, 3 ns (before --from 5 ns) and 6, 9, 12, 15, 18, 21, 24 ns (7 after),
+    // plus a runt to 0.5 V at 30 ns; dn: pulses at 7, 17, 27 ns.
+    auto up = [](double x) {
+        double v = 0;
+        for (double a : {1, 3, 6, 9, 12, 15, 18, 21, 24}) v = std::max(v, trap(x, a * 1e-9, a * 1e-9 + 0.3e-9, 30e-12));
+        v = std::max(v, 0.5 / 1.2 * trap(x, 30e-9, 30.3e-9, 30e-12));
+        return 1.2 * v;
+    };
+    auto dn = [](double x) {
+        double v = 0;
+        for (double a : {7, 17, 27}) v = std::max(v, trap(x, a * 1e-9, a * 1e-9 + 0.3e-9, 30e-12));
+        return 1.2 * v;
+    };
+    const std::string f = g_tmp + "/pulses.txt";
+    write_wave(f, {"time", "v(xtop.up)", "v(xtop.dn)"}, t, {up, dn});
+    Run r = run("pulses " + f + " --col v(xtop.up) --col v(xtop.dn) --vth 0.6 --from 5e-9");
+    near("pulses", r, "pulses", 10, 0);
+    near("pulses", r, "pulses_v_xtop_up", 7, 0);
+    near("pulses", r, "pulses_v_xtop_dn", 3, 0);
+    Run a = run("pulses " + f + " --col v(xtop.up) --vth 0.6");
+    near("pulses from the start", a, "pulses", 9, 0);
+    Run b = run("pulses " + f + " --col v(xtop.up) --vth 0.4");
+    near("pulses low threshold counts the runt", b, "pulses", 10, 0);
+}
+
+// ---------------------------------------------------------------- freq
+void test_freq() {
+    const double f0 = 9.876e9, tc = 13e-12;
+    const std::vector<double> t = grid(20e-9, 2e-12, 0.5, 51);
+    auto s = [=](double x) { return 0.3 * std::sin(2 * kPi * f0 * (x - tc)); };
+    const std::string f = g_tmp + "/freq.txt";
+    write_wave(f, {"time", "v(p)", "v(n)"}, t,
+               {[=](double x) { return 0.9 + s(x); }, [=](double x) { return 0.9 - s(x); }});
+    Run r = run("freq " + f + " --p v(p) --n v(n) --from 2e-9 --to 18e-9");
+    near("freq 9.876 GHz", r, "f_ghz", 9.876, 1e-5);
+    // rising crossings at tc + m/f0 within [2, 18] ns
+    int n = 0;
+    for (int m = 0; m < 1000; ++m) {
+        const double x = tc + m / f0;
+        if (x >= 2e-9 && x <= 18e-9) ++n;
+    }
+    near("freq cycles", r, "cycles", n - 1, 0);
+    Run q = run("freq " + f + " --p v(n) --n v(p) --from 2e-9 --to 18e-9");
+    near("freq with p and n swapped", q, "f_ghz", 9.876, 1e-5);
+    fails("freq one crossing", run("freq " + f + " --p v(p) --n v(n) --from 2e-9 --to 2.1e-9"));
+}
+
+// ---------------------------------------------------------------- mean
+void test_mean() {
+    const std::vector<double> t = grid(5e-9, 7e-12, 0.6, 61);
+    const std::string f = g_tmp + "/mean.txt";
+    write_wave(f, {"time", "v(ramp)", "i(vdd)"}, t,
+               {[](double x) { return 2 + 1e9 * x; },
+                [](double x) { return -1e-3 + 0.4e-3 * std::sin(2 * kPi * 1e9 * x); }});
+    Run r = run("mean " + f + " --col v(ramp) --from 1.0003e-9 --to 3.0003e-9");
+    near("mean ramp over 1 to 3 ns", r, "mean", 4.0003, 1e-9);
+    Run a = run("mean " + f + " --col v(ramp)");
+    near("mean ramp, whole run", a, "mean", 2 + 1e9 * (t.front() + t.back()) / 2, 1e-7);
+    Run q = run("mean " + f + " --col i(vdd) --from 0.5e-9 --to 4.5e-9");
+    near("mean supply current", q, "mean", -1e-3, 1e-7);
+    fails("mean empty window", run("mean " + f + " --col v(ramp) --from 3e-9 --to 2e-9"));
+}
+
+// ---------------------------------------------------------------- edges
+void test_edges() {
+    // p - n = sin(2 pi f (t - tc)): rising zero crossings at tc + m/f, falling at tc + (m + 1/2)/f.
+    const double f0 = 10e9, tc = 17e-12;
+    const std::vector<double> t = grid(3e-9, 1e-12, 0.5, 71);
+    auto s = [=](double x) { return 0.4 * std::sin(2 * kPi * f0 * (x - tc)); };
+    const std::string f = g_tmp + "/edges.txt";
+    write_wave(f, {"time", "v(p)", "v(n)", "v(clk)"}, t,
+               {[=](double x) { return 1.5 + s(x); }, [=](double x) { return 1.5 - s(x); },
+                [](double x) { return 1.2 * trap(x, 1.0e-9, 2.6e-9, 20e-12); }});
+    Run r = run("edges " + f + " --p v(p) --n v(n) --vth 0 --dir rise --from 1e-9 --count 2");
+    near("edges rising first", r, "t1", tc + 10 / f0, 0.01e-12);
+    near("edges rising second", r, "t2", tc + 11 / f0, 0.01e-12);
+    near("edges count", r, "edges", 2, 0);
+    Run q = run("edges " + f + " --p v(p) --n v(n) --vth 0 --dir fall --from 1e-9 --count 1");
+    near("edges falling is half a period later, not earlier", q, "t1", tc + 10.5 / f0, 0.01e-12);
+    Run w = run("edges " + f + " --p v(n) --n v(p) --vth 0 --dir rise --from 1e-9 --count 1");
+    near("edges with p and n swapped rise where p - n falls", w, "t1", tc + 10.5 / f0, 0.01e-12);
+    // the trapezoid's 20 ps ramp is centred on 1.0 ns: it crosses 0.6 V (half of 1.2 V) there,
+    // and 0.3 V 5 ps earlier; it falls through 0.6 V at 2.6 ns
+    Run c = run("edges " + f + " --p v(clk) --vth 0.6 --dir rise");
+    near("edges single-ended rising", c, "t1", 1.0e-9, 0.05e-12);
+    Run c3 = run("edges " + f + " --p v(clk) --vth 0.3 --dir rise");
+    near("edges single-ended rising, lower threshold", c3, "t1", 1.0e-9 - 5e-12, 0.05e-12);
+    Run cf = run("edges " + f + " --p v(clk) --vth 0.6 --dir fall");
+    near("edges single-ended falling", cf, "t1", 2.6e-9, 0.05e-12);
+    Run d = run("edges " + f + " --p v(clk) --vth 0.6 --dir any");
+    near("edges any finds both", d, "edges", 2, 0);
+    fails("edges none after --from", run("edges " + f + " --p v(clk) --vth 0.6 --dir rise --from 2e-9"));
+    fails("edges bad direction", run("edges " + f + " --p v(clk) --vth 0.6 --dir up"));
+    fails("edges missing column", run("edges " + f + " --p v(nope) --vth 0.6 --dir rise"));
+    fails("edges missing file", run_bin("edges " + g_tmp + "/no_such_file.txt --p v(clk) --vth 0.6 --dir rise"));
+}
+
+// ---------------------------------------------------------------- zero
+void test_zero() {
+    write_text(g_tmp + "/zero_lin.txt", "err_ps q_c\n3 1.3e-15\n-2 -3.7e-15\n0 -1.7e-15\n1 -0.7e-15\n2 0.3e-15\n");
+    near("zero of a line, unsorted", run("zero " + g_tmp + "/zero_lin.txt"), "zero_x", 1.7, 1e-9);
+    // zeros at -3 and +1 (nearest +1), then at -1 and +3 (nearest -1)
+    write_text(g_tmp + "/zero_pos.txt", "0 -1\n-4 1\n4 1\n-2 -1\n2 1\n");
+    near("zero nearest origin, positive", run("zero " + g_tmp + "/zero_pos.txt"), "zero_x", 1, 1e-12);
+    write_text(g_tmp + "/zero_neg.txt", "4 1\n2 -1\n0 -1\n-2 1\n-4 1\n");
+    near("zero nearest origin, negative", run("zero " + g_tmp + "/zero_neg.txt"), "zero_x", -1, 1e-12);
+    write_text(g_tmp + "/zero_none.txt", "-1 2\n0 1\n1 3\n");
+    fails("zero y never changes sign", run("zero " + g_tmp + "/zero_none.txt"));
+    // the committed table (pump charge per cycle against phase error)
+    near("zero committed table", run("zero " + g_cases + "/charge_vs_phase.txt"), "zero_x", 0.75, 1e-9);
+}
+
+// ---------------------------------------------------------------- malformed input
+void test_malformed() {
+    const std::string good = g_tmp + "/freq.txt";
+    const std::string missing = g_tmp + "/no_such_file.txt";
+    // a missing file, for every subcommand
+    fails("missing file: phase", run("phase " + missing + " --clk a --p b --n c --vth 0.6 --last 1"));
+    fails("missing file: spur", run("spur " + missing + " --p a --n b --fref 3e8 --from 0 --to 1e-7"));
+    fails("missing file: duty", run("duty " + missing + " --p a --n b"));
+    fails("missing file: pulses", run("pulses " + missing + " --col a --vth 0.6"));
+    fails("missing file: freq", run("freq " + missing + " --p a --n b"));
+    fails("missing file: mean", run("mean " + missing + " --col a"));
+    fails("missing file: zero", run("zero " + missing));
+    // a missing column, for every subcommand that names one
+    fails("missing column: phase", run("phase " + g_tmp + "/phase_lead.txt --clk v(nope) --p v(xtop.tp) --n v(xtop.tn) --vth 0.6 --last 1"));
+    fails("missing column: spur", run("spur " + good + " --p v(p) --n v(nope) --fref 312.5e6 --from 0 --to 19e-9"));
+    fails("missing column: duty", run("duty " + good + " --p v(nope) --n v(n)"));
+    fails("missing column: pulses", run("pulses " + good + " --col v(p) --col v(nope) --vth 0.9"));
+    fails("missing column: freq", run("freq " + good + " --p v(p) --n v(nope)"));
+    fails("missing column: mean", run("mean " + good + " --col v(nope)"));
+    // committed malformed files
+    const std::string c = g_cases;
+    fails("garbled number", run("freq " + c + "/garbled.txt --p v(p) --n v(n)"));
+    fails("too short (one row)", run("mean " + c + "/short.txt --col v(p)"));
+    fails("time not increasing", run("freq " + c + "/not_increasing.txt --p v(p) --n v(n)"));
+    fails("garbled number in a table", run("zero " + c + "/garbled_table.txt"));
+    // written malformed files
+    write_text(g_tmp + "/header_only.txt", " time v(p) v(n)\n");
+    fails("header only", run("mean " + g_tmp + "/header_only.txt --col v(p)"));
+    write_text(g_tmp + "/no_header.txt", "0 1 2\n1e-12 1 2\n2e-12 1 2\n");
+    fails("no header", run("mean " + g_tmp + "/no_header.txt --col v(p)"));
+    write_text(g_tmp + "/short_row.txt", " time v(p) v(n)\n0 1 2\n1e-12 1\n2e-12 1 2\n");
+    fails("row with a missing field", run("mean " + g_tmp + "/short_row.txt --col v(p)"));
+    write_text(g_tmp + "/nan.txt", " time v(p) v(n)\n0 1 2\n1e-12 nan 2\n2e-12 1 2\n");
+    fails("nan field", run("mean " + g_tmp + "/nan.txt --col v(p)"));
+    write_text(g_tmp + "/equal_time.txt", " time v(p) v(n)\n0 1 2\n1e-12 1 2\n1e-12 1 2\n");
+    fails("repeated time", run("mean " + g_tmp + "/equal_time.txt --col v(p)"));
+    write_text(g_tmp + "/short_table.txt", "x y\n1 2\n");
+    fails("table of one row", run("zero " + g_tmp + "/short_table.txt"));
+    // command-line errors
+    fails("unknown subcommand", run("jitter " + good));
+    fails("unknown option", run("mean " + good + " --col v(p) --colour red"));
+    fails("missing option", run("freq " + good + " --p v(p)"));
+    fails("option not a number", run("pulses " + good + " --col v(p) --vth high"));
+    fails("option without value", run("mean " + good + " --col"));
+    fails("pulses without --col", run("pulses " + good + " --vth 0.9"));
+    // the real binary: exit status 2 and an empty stdout
+    Run b1 = run_bin("duty " + missing + " --p a --n b");
+    fails("binary: missing file", b1);
+    check("binary: stdout empty on error", b1.out.empty(), b1.out);
+    fails("binary: garbled number", run_bin("mean " + c + "/garbled.txt --col v(p)"));
+    fails("binary: too short", run_bin("mean " + c + "/short.txt --col v(p)"));
+    fails("binary: missing column", run_bin("mean " + good + " --col v(nope)"));
+    Run ok = run_bin("mean " + good + " --col v(p)");
+    check("binary: success exits 0", ok.status == 0 && has(ok, "mean"), ok.out + ok.err);
+    Run h = run_bin("help");
+    check("binary: help exits 0", h.status == 0 && h.out.find("integer number of reference periods") != std::string::npos);
+}
+
+// ---------------------------------------------------------------- ngspice format
+void test_ngspice_format() {
+    // committed file in the layout ngspice's wrdata writes (padded names, %e numbers)
+    Run r = run("pulses " + g_cases + "/ngspice_style.txt --col v(xtop.up) --col v(xtop.dn) --vth 0.6");
+    near("ngspice-style file", r, "pulses_v_xtop_up", 2, 0);
+    near("ngspice-style file", r, "pulses_v_xtop_dn", 1, 0);
+    Run m = run("mean " + g_cases + "/ngspice_style.txt --col V(XTOP.UP)");
+    check("column names ignore case", m.status == 0, m.err);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 4) {
+        std::cerr << "usage: test_meas BIN TMPDIR CASESDIR\n";
+        return 2;
+    }
+    g_bin = argv[1];
+    g_tmp = argv[2];
+    g_cases = argv[3];
+    test_phase();
+    test_spur();
+    test_duty();
+    test_pulses();
+    test_freq();
+    test_mean();
+    test_zero();
+    test_edges();
+    test_malformed();
+    test_ngspice_format();
+    std::cout << g_pass << " passed, " << g_fail << " failed\n";
+    return g_fail == 0 ? 0 : 1;
+}
