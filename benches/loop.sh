@@ -8,14 +8,16 @@
 # thread; any failed run, missing file or unreadable result stops it with a non-zero exit.
 #
 # The passes (the end of acquisition, as the logic leaves it, then the lock):
-#   a1, a2  open loop (ss_en and fll_en low) at two control voltages near the preset of
+#   a1, a2  sub-sampling path off (ss_en low; the helper loop on, in its dead zone unless the
+#           divided edge lies more than half a period off) at two control voltages near the preset of
 #           benches/loop_presets.txt: the oscillator's frequency in the loop, with all its loads.
-#   a3      open loop at the control voltage solved for fvco = 32 fref (secant): where the
+#   a3      the same, to TEN, at the control voltage solved for fvco = 32 fref (secant): where the
 #           oscillator's crossings and the divider's edge fall against the reference edges.
-#   lock    closed loop: the reference is moved (its sine's phase) so that the first enabled
+#   lock    closed loop: the reference is moved (its sine's start) so that the first enabled
 #           sampling instant falls START_PS before a crossing of the stable slope, and the
 #           divided edge within half an oscillator period of the reference edge (inside the
-#           helper's dead zone); ss_en and fll_en rise at TEN; it runs NCYC reference cycles.
+#           helper's dead zone); ss_en rises at TEN (fll_en and div_en are high throughout, as at
+#           the end of acquisition); it runs NCYC reference cycles after TEN.
 # Figures (nossclk_meas, from the lock pass's waveforms):
 #   tail_err_ps  largest |phase error| over the last 10 reference cycles: the reference sampling
 #                instant (rising vdd/2 crossing of the sampler's clk, net ref) against the
@@ -35,7 +37,7 @@ MEAS="$ROOT/build/meas/nossclk_meas"
 command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit 2; }
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
 
-NCYC=${LOOP_NCYC:-80}       # reference cycles of the lock pass after the enable
+NCYC=${LOOP_NCYC:-60}       # reference cycles of the lock pass after the enable
 START_PS=${LOOP_START_PS:-5} # preset phase error at the first enabled sampling instant
 TRIM=${LOOP_TRIM:-8}         # pulse-width code of the run
 
@@ -59,9 +61,10 @@ fig() { # NAME FILE: the value of 'NAME = number' in FILE, or fail
   echo "$v"
 }
 
-preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3, $4, $5 }' "$ROOT/benches/loop_presets.txt")
+preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3, $4, $5, $6 }' "$ROOT/benches/loop_presets.txt")
 [ -n "$preset" ] || { echo "loop: no preset for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 2; }
-read -r BANK CTLA KVCO EDGE <<<"$preset"
+read -r BANK CTLA KVCO BSTEP EDGE <<<"$preset"
+[ -n "$EDGE" ] || { echo "loop: the preset for corner $SIGNOFF_CORNER has too few columns" >&2; exit 2; }
 case "$EDGE" in rise|fall) ;; *) echo "loop: lock edge '$EDGE' is neither rise nor fall" >&2; exit 2;; esac
 
 FREF=$SIGNOFF_FREF
@@ -70,19 +73,28 @@ VCC=$SIGNOFF_VCC
 VTH=$(calc "$VDD/2")
 FT=$(calc "32*$FREF")           # target oscillator frequency (Hz)
 TREF=$(calc "1/$FREF")
-TEN=12e-9                        # the enable: the oscillator has settled by then
-TOPEN=$(calc "$TEN + 3*$TREF")   # end of an open pass
-FWIN=6e-9                        # open passes measure frequency from here to their end
-b0=$((BANK & 1)); b1=$(((BANK >> 1) & 1)); b2=$(((BANK >> 2) & 1)); b3=$(((BANK >> 3) & 1))
+# The oscillator's frequency keeps creeping up for tens of ns after start-up, as the bias block's
+# filtered mirrors settle (about 0.1 MHz/ns at 20 ns at typ), and a loop of 2 MHz crossover turns
+# 1 MHz of preset error into 10 ps of phase error. So a1 and a2 (the slope) are short, and a3 (the
+# preset itself and the phase alignment) runs to TEN, with the frequency read just before it.
+TEN=50e-9                        # the enable of the sub-sampling path
+T12=21.6e-9                      # end of a1 and a2; they read frequency over 12 ns to their end
+F12=12e-9
+TOPEN=$(calc "$TEN + 3*$TREF")   # end of a3
+FWIN=30e-9                       # a3 reads frequency from here to its end
+TD0=2e-9                         # the reference sine starts here in the open passes (the lock pass moves it)
+set_bank() { b0=$((BANK & 1)); b1=$(((BANK >> 1) & 1)); b2=$(((BANK >> 2) & 1)); b3=$(((BANK >> 3) & 1)); }
+set_bank
+clamp() { calc "($1 < 0.25) ? 0.25 : (($1 > 0.95) ? 0.95 : $1)"; }
 
-run_pass() { # NAME CTL REFPH ENON TSTOP
+run_pass() { # NAME CTL REFTD ENON TSTOP
   local name=$1
   {
     echo "nossclk loop, pass $name, corner $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/circuits/nossclk_analog.spice"
-    echo ".param ctl0=$2 refph=$3 enon=$4 tstop=$5 ten=$TEN trim=$TRIM"
+    echo ".param ctl0=$2 reftd=$3 enon=$4 tstop=$5 ten=$TEN trim=$TRIM"
     echo ".param bk0=$b0 bk1=$b1 bk2=$b2 bk3=$b3"
     cat "$ROOT/benches/loop.sp"
     echo ".end"
@@ -100,39 +112,53 @@ run_pass() { # NAME CTL REFPH ENON TSTOP
 
 P='v(xtop.tp)'; N='v(xtop.tn)'; CLK='v(xtop.ref)'
 
-# a1, a2: the oscillator's frequency at two control voltages
-run_pass a1 "$CTLA" 0 0 "$TOPEN"
-"$MEAS" freq a1.wave --p "$P" --n "$N" --from "$FWIN" > a1.freq
-FA=$(calc "$(fig f_ghz a1.freq)*1e9")
-CTLB=$(calc "$CTLA + ($FT - $FA)/$KVCO")
-CTLB=$(calc "($CTLB < 0.15) ? 0.15 : (($CTLB > 1.05) ? 1.05 : $CTLB)")
-run_pass a2 "$CTLB" 0 0 "$TOPEN"
-"$MEAS" freq a2.wave --p "$P" --n "$N" --from "$FWIN" > a2.freq
+# a1, a2: the oscillator's frequency at two control voltages. Where the preset band is more than
+# a quarter of its control range (0.2 V of Kvco) off the target, a1 moves the bank code by the
+# measured error over the step between bands (at most twice), as the bank search would.
+tries=0
+while :; do
+  run_pass a1 "$CTLA" "$TD0" 0 "$T12"
+  "$MEAS" freq a1.wave --p "$P" --n "$N" --from "$F12" > a1.freq
+  FA=$(calc "$(fig f_ghz a1.freq)*1e9")
+  shift_codes=$(calc "int(($FA - $FT)/$BSTEP + (($FA - $FT) >= 0 ? 0.5 : -0.5))")
+  far=$(calc "(($FA - $FT)^2 > (0.2*$KVCO)^2) ? 1 : 0")
+  if [ "$far" = 0 ] || [ "$shift_codes" = 0 ] || [ $tries -ge 2 ]; then break; fi
+  BANK=$((BANK + shift_codes)); [ $BANK -lt 0 ] && BANK=0; [ $BANK -gt 15 ] && BANK=15
+  set_bank; tries=$((tries + 1))
+  echo "loop: a1 found $(calc "$FA/1e9") GHz against $(calc "$FT/1e9"): bank code moved to $BANK" >&2
+done
+CTLB=$(clamp "$(calc "$CTLA + ($FT - $FA)/$KVCO")")
+run_pass a2 "$CTLB" "$TD0" 0 "$T12"
+"$MEAS" freq a2.wave --p "$P" --n "$N" --from "$F12" > a2.freq
 FB=$(calc "$(fig f_ghz a2.freq)*1e9")
-CTLC=$(calc "($FB == $FA) ? $CTLB : $CTLB + ($FT - $FB)*($CTLB - $CTLA)/($FB - $FA)")
-CTLC=$(calc "($CTLC < 0.15) ? 0.15 : (($CTLC > 1.05) ? 1.05 : $CTLC)")
+CTLC=$(clamp "$(calc "($FB == $FA) ? $CTLB : $CTLB + ($FT - $FB)*($CTLB - $CTLA)/($FB - $FA)")")
 
 # a3: where the crossings and the divided edge fall against the reference edges
-run_pass a3 "$CTLC" 0 0 "$TOPEN"
+run_pass a3 "$CTLC" "$TD0" 0 "$TOPEN"
 "$MEAS" freq a3.wave --p "$P" --n "$N" --from "$FWIN" > a3.freq
 FC=$(calc "$(fig f_ghz a3.freq)*1e9")
 TVCO=$(calc "1/$FC")
 TS=$("$MEAS" edges a3.wave --p "$CLK" --vth "$VTH" --dir rise --from "$(calc "$TEN + 0.2e-9")" --count 1 | awk '$1 == "t1" { print $3 }')
 [ -n "$TS" ] || { echo "loop: no reference edge after the enable in pass a3" >&2; exit 2; }
+"$MEAS" pulses a3.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" > a3.pulses
 TX=$("$MEAS" edges a3.wave --p "$P" --n "$N" --vth 0 --dir "$EDGE" --from "$(calc "$TS - $TVCO")" --count 1 | awk '$1 == "t1" { print $3 }')
 [ -n "$TX" ] || { echo "loop: no oscillator crossing near the reference edge in pass a3" >&2; exit 2; }
 TF=$("$MEAS" edges a3.wave --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$(calc "$TS - $TREF/2")" --count 1 | awk '$1 == "t1" { print $3 }')
 [ -n "$TF" ] || { echo "loop: the divided edge never rose in pass a3" >&2; exit 2; }
 # move the reference by D = D0 + M*TVCO: the instant START_PS before the stable crossing, and the
 # divided edge as near the reference edge as a whole oscillator period allows
-D0=$(calc "$TX - $START_PS*1e-12 - $TS")
+# the lock pass runs at ctl corrected by a3's own frequency error (one more step on Kvco); its
+# crossings up to TS then fall later than a3's by TS * (FC - FT) / FT, which the placement allows for
+CTLD=$(clamp "$(calc "$CTLC + ($FT - $FC)/$KVCO")")
+TXL=$(calc "$TX + $TS*($FC - $FT)/$FT")
+D0=$(calc "$TXL - $START_PS*1e-12 - $TS")
 M=$(calc "int(($TF - $TS - $D0)/$TVCO + (($TF - $TS - $D0) >= 0 ? 0.5 : -0.5))")
 D=$(calc "$D0 + $M*$TVCO")
-REFPH=$(calc "-360*$FREF*$D")
+REFTD=$(calc "$TD0 + $D")
 
 # the lock
 TSTOP=$(calc "$TEN + $NCYC*$TREF")
-run_pass lock "$CTLC" "$REFPH" 1 "$TSTOP"
+run_pass lock "$CTLD" "$REFTD" 1 "$TSTOP"
 TTAIL=$(calc "$TSTOP - 10*$TREF")
 "$MEAS" phase lock.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --last 10 --from "$TEN" --out lock_err.txt > lock.phase
 "$MEAS" pulses lock.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --from "$TTAIL" > lock.pulses
@@ -149,5 +175,7 @@ echo "spur_dbc = $(fig spur_dbc lock.spur)"
 echo "power_mw = $(calc "-1e3*($(fig mean lock.icc)*$VCC + $(fig mean lock.idd)*$VDD)")"
 echo "start_err_ps = ${START:-nan}"
 echo "preset_df_mhz = $(calc "($FC - $FT)/1e6")"
+echo "preset_ctl_v = $CTLD"
 echo "ctl_end_v = $(fig mean lock.ctl)"
 echo "bank_code = $BANK"
+echo "preset_fll_pulses = $(fig pulses a3.pulses)"

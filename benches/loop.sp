@@ -6,9 +6,13 @@
 * Parameters set by benches/loop.sh for each pass:
 *   ctl0    preset control voltage (V), put on the filter's two capacitors by .ic
 *   bk0..bk3  preset bank code bits (0 or 1)
-*   refph   phase of the reference sine (deg): moves the reference edges against the oscillator
-*   ten     time at which ss_en and fll_en rise (s); the oscillator and dividers start before it
-*   enon    1 for a closed-loop pass, 0 for an open one (ss_en and fll_en stay low)
+*   reftd   delay of the reference sine (s), which starts at its peak (a cosine): it moves the
+*           reference edges against the oscillator. Before reftd the input rests at its peak,
+*           so the operating point finds the inverter chain at its rails, not at its
+*           high-gain midpoint (where the DC solution does not converge)
+*   ten     time at which ss_en rises (s); the oscillator, the dividers and the helper loop
+*           (div_en high from the start, fll_en from 0.5 ns, as at the end of acquisition) run before it
+*   enon    1 for a closed-loop pass, 0 for one with the sub-sampling path off (ss_en stays low)
 *   tstop   end of the pass (s)
 *   trim    pulse-width code (0..15)
 *
@@ -19,7 +23,7 @@
 
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 {refph})
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} {reftd} 0 90)
 Rref refsrc ref_in 50
 * logic outputs: bank code, trim code, enables
 .param tb0={bk0*vdd} tb1={bk1*vdd} tb2={bk2*vdd} tb3={bk3*vdd}
@@ -43,7 +47,11 @@ Rt2 t2s t2 1k
 Rt3 t3s t3 1k
 Ven ens 0 pwl(0 0 {ten} 0 {ten+100p} {enon*vdd})
 Rss ens ss_en 1k
-Rfl ens fll_en 1k
+* the helper loop has been on through acquisition: fll_en rises at 0.5 ns, just after the operating
+* point (at which the PFD must be held in reset: with it enabled, its flip-flops' undefined DC
+* states made the operating point fail at some control voltages)
+Vfl fls 0 pwl(0 0 0.5n 0 0.6n {vdd})
+Rfl fls fll_en 1k
 Vdiv divs 0 {vdd}
 Rdiv divs div_en 1k
 Vhold holds 0 0
@@ -59,7 +67,7 @@ Cwin ss_win 0 5f
 Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div_en hold vcc vdd 0 nossclk_analog
 
 * preset control voltage on both filter capacitors; a small imbalance starts the oscillator
-.ic v(xtop.ctl)={ctl0} v(xtop.xlpf.n1)={ctl0} v(xtop.tp)={vcc+0.01} v(xtop.tn)={vcc-0.01}
+.ic v(xtop.ctl)={ctl0} v(xtop.xlpf.n1)={ctl0} v(xtop.tp)={vcc-0.01} v(xtop.tn)={vcc+0.01}
 
 .options method=trap
 .csparam vdd={vdd}

@@ -1,0 +1,137 @@
+outbuf bench: duty cycle, swing and edges of the CML output buffer from a tank-like source
+* Input: a 32*fref sinusoid, 0.8 V differential peak (0.4 V a side) around vcc, through 100 ohm a side
+*   with 10 fF to ground a side (the tank's other loads are outside this block's bench).
+* ib: 50 uA from a source on vcc with a 100 kohm shunt (the bias block's mirror).
+* Load: 50 fF a side on op/on (the serializer's clock input).
+* Transient of 40 ns at 1 ps maximum step; figures from the last 20 ns.
+* Figures: duty_pct (share of time v(op)-v(on) > 0, over whole periods between rising zero
+*   crossings, crossings interpolated), swing_mv (differential peak-to-peak), swing_se_mv (op alone,
+*   peak-to-peak), cm_v (output common mode), rise_ps and fall_ps (20-80 % of the differential),
+*   delay_ps (input rising zero crossing to output rising zero crossing), outbuf_power_mw (vcc and
+*   ib), cin_ff (small-signal load of ip on the tank at fin, from .ac at the bias point),
+*   cin_ls_ff (the same from the fundamental of the input current in the transient).
+* Writes outbuf_wave.txt: v(op) v(on) over the last 2 ns.
+.options method=trap
+.param fin = {32*fref}
+.param atank = 0.4
+
+Vcc vcc 0 {vcc}
+Vib vibs 0 {vcc}
+Iib vibs ib 50u
+Rib ib 0 100k
+
+* tank-like source, 100 ohm and 10 fF a side; Vmp/Vmn read the current into the block
+Vsp sp0 0 dc {vcc} ac 1 sin({vcc} {atank} {fin})
+Vsn sn0 0 dc {vcc} ac 1 180 sin({vcc} {-atank} {fin})
+Rsp sp0 tp 100
+Rsn sn0 tn 100
+Ctp tp 0 10f
+Ctn tn 0 10f
+Vmp tp ipx 0
+Vmn tn inx 0
+
+* fin and vcc as node voltages, read by the control section
+Vfin nfin 0 {32*fref}
+Rfin nfin 0 1meg
+Vvcc nvcc 0 {vcc}
+Rvcc nvcc 0 1meg
+
+Xdut ipx inx op on ib vcc 0 outbuf
+Clp op 0 50f
+Cln on 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let fin = v(nfin)
+let vccv = v(nvcc)
+ac lin 1 $&fin $&fin
+let yin = i(vmp)/v(ipx)
+let cin = imag(yin)/(2*pi*frequency)
+let cin_ff = real(cin)*1e15
+echo "cin_ff = $&cin_ff"
+tran 0.5p 40n 0 1p
+let vd = v(op) - v(on)
+let vi = v(tp) - v(tn)
+meas tran fin avg v(nfin) from=20n to=40n
+meas tran vccv avg v(nvcc) from=20n to=40n
+meas tran vmax max vd from=20n to=40n
+meas tran vmin min vd from=20n to=40n
+meas tran opmax max v(op) from=20n to=40n
+meas tran opmin min v(op) from=20n to=40n
+meas tran opavg avg v(op) from=20n to=40n
+meas tran onavg avg v(on) from=20n to=40n
+meas tran ivcc avg i(vcc) from=20n to=40n
+meas tran iib avg i(vib) from=20n to=40n
+meas tran t1 when vd=0 rise=1 td=20n
+meas tran tk when vd=0 rise=1 td=39.8n
+let nper = floor((tk - t1)*fin + 0.5)
+echo "periods = $&nper"
+* interpolated share of positive time, segment by segment
+let n = length(vd)
+let a = vd[0,n-2]
+let b = vd[1,n-1]
+let ta = time[0,n-2]
+let tb = time[1,n-1]
+let dt = tb - ta
+let frac = ((a + abs(a)) + (b + abs(b)))/(2*(abs(a) + abs(b)) + 1e-30)
+let win = (ta ge t1) * (tb le tk)
+let tpos = mean(dt*frac*win)
+let twin = mean(dt*win)
+let duty_pct = 100*tpos/twin
+echo "duty_pct = $&duty_pct"
+let swing_mv = 1000*(vmax - vmin)
+echo "swing_mv = $&swing_mv"
+let swing_se_mv = 1000*(opmax - opmin)
+echo "swing_se_mv = $&swing_se_mv"
+let cm_v = (opavg + onavg)/2
+echo "cm_v = $&cm_v"
+let v20 = vmin + 0.2*(vmax - vmin)
+let v80 = vmin + 0.8*(vmax - vmin)
+let tz = tk - 40p
+meas tran tr20 when vd=v20 rise=1 td=tz
+meas tran tr80 when vd=v80 rise=1 td=tz
+let tzf = tk - 90p
+meas tran tf80 when vd=v80 fall=1 td=tzf
+meas tran tf20 when vd=v20 fall=1 td=tzf
+let rise_ps = 1e12*(tr80 - tr20)
+let fall_ps = 1e12*(tf20 - tf80)
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+let tzi = tk - 1/fin
+meas tran tin when vi=0 rise=1 td=tzi
+let delay_ps = 1e12*(tk - tin)
+echo "delay_ps = $&delay_ps"
+let outbuf_power_mw = -1000*vccv*(ivcc + iib)
+echo "outbuf_power_mw = $&outbuf_power_mw"
+* the last 2 ns, on a uniform 0.5 ps grid, in a plot of its own
+set finv = "$&fin"
+linearize v(op) v(on) v(ipx) i(vmp)
+let fl = $finv
+let nl = length(time)
+* large-signal input load of ip: fundamental of i(vmp) against v(ipx) over the last 20 ns
+let j0 = nl - 40001
+let tt = time[j0,nl-1]
+let vv = v(ipx)[j0,nl-1]
+let ii = i(vmp)[j0,nl-1]
+let wt = 2*pi*fl*tt
+let vr = mean(vv*cos(wt))
+let vi = -mean(vv*sin(wt))
+let ir = mean(ii*cos(wt))
+let iq = -mean(ii*sin(wt))
+let cin_ls_ff = 1e15*(iq*vr - ir*vi)/((vr*vr + vi*vi)*2*pi*fl)
+echo "cin_ls_ff = $&cin_ls_ff"
+let i0 = nl - 4001
+let tw = time[i0,nl-1]
+let opw = v(op)[i0,nl-1]
+let onw = v(on)[i0,nl-1]
+set lplot = $curplot
+setplot new
+let time = {$lplot}.tw
+let op = {$lplot}.opw
+let on = {$lplot}.onw
+setscale time
+wrdata outbuf_wave.txt v(op) v(on)
+.endc
+.end

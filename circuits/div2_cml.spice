@@ -1,0 +1,131 @@
+* div2_cml - npn13G2 CML master-slave divide-by-2 with emitter followers, on vcc (1.5 V)
+*
+* Ports: ip in (clock in: the tank, or the previous cell's op/on), op on (divided output, CML),
+*        en (CMOS, vdd level: low turns the cell off), ib (50 uA bias current in), vcc, gnd.
+*
+* Topology
+*   Two HBT CML latches (master, slave), each a data pair and a cross-coupled hold pair with rppd
+*   loads to vcc, collectors coupled directly. 1.5 V leaves no room for a second HBT level under
+*   them, so the clock steers each latch's tail through an lv NMOS pair (the data pair's tail on one
+*   side, the hold pair's on the other) above an lv NMOS current source mirrored from ib. Master
+*   tracks while ip is high, slave while in is high; the master's data is the slave's inverted
+*   output, so the slave toggles once a clock cycle. Emitter followers on the slave outputs drive
+*   op/on. The clock is AC-coupled (cap_cmim) onto the switch gates and biased there through rppd
+*   from a node g, so the input takes any common mode (tank at vcc, followers at about 0.55 V).
+*   g is a diode-connected replica of a switch (same current density) above an rppd level shift,
+*   fed from vcc through rppd: the switches' common source then sits about 0.15 to 0.2 V above
+*   ground, just what the tails need, and g follows the NMOS threshold over corners.
+*   en: an hv inverter (its output enb swings to vcc) drives an hv pull-down on ib (every mirror
+*   off), an hv PMOS that opens the g replica's supply and an lv switch (on en) that opens its foot.
+*   With en low an hv follower from vcc, through two lv diodes, holds g at 0.55 to 0.73 V with no
+*   DC current, so the tank, still coupled onto the gates, never puts more than 1.32 V across an lv
+*   device (the unbiased latch emitters float to about 1.1 to 1.2 V).
+*
+* Sizes and why
+*   XMref 2u/0.26u: 25 uA/um at 50 uA, ib pin at 0.52 to 0.58 V; L = 0.26u for matching and
+*     output resistance of the mirrors.
+*   XMm3/XMs3 18u/0.26u (x9, 0.45 mA nominal; about 0.42 mA at their 0.15 to 0.2 V drain): latch
+*     swing I*R of about 0.4 V into 0.96 kohm.
+*   XRm*/XRs* rppd 0.5u x 1.6u (0.96 kohm typ): 0.35 to 0.38 V swing; the forward base-collector
+*     voltage of the latch HBTs stays at 0.39 V or less (vbc_max_v). Tau about 20 ps.
+*   Latch and follower npn13G2 Nx=1: 0.2 to 0.45 mA, far under the model's 3 mA a unit, least
+*     capacitance; the cell divides from 3 to 16 GHz at every corner.
+*   Clock switches 6u/0.13u: minimum L for speed; W balances the tank load (20 fF a side at most:
+*     19.6 to 20.0 fF small-signal at balance, 18 fF large-signal at 10 GHz) against the overdrive
+*     the interstage swing must steer (about 0.2 V at balance).
+*   XCp/XCn cap_cmim 9u x 9u (121 fF): 0.87 of the input swing reaches the gates; with XRbp/XRbn
+*     (rppd 0.5u x 38u, about 19 kohm) the high-pass corner is about 60 MHz, far under 2.5 GHz.
+*   XMg 0.6u/0.13u at about 18 uA: the switches' current density at balance (0.225 mA in 6u);
+*     XRs rppd 0.5u x 19u (about 9.5 kohm) adds the 0.17 V the tails need; XRg rppd 0.5u x 68u
+*     (about 34 kohm) sets the 18 uA from vcc (16 to 24 uA over vcc and rppd corners).
+*   Followers' sinks XMf1/XMf2 6u/0.26u (x3, 0.15 mA): drive the next cell's input (about 20 fF
+*     with wiring) or the converter's 20 fF at 5 GHz with 0.3 to 0.38 V swing.
+*   en devices: hv inverter XPi 1u/0.45u, XNi 0.5u/0.45u (enb reaches vcc, so hv); XNoff hv
+*     2u/0.45u sinks the 50 uA at about 0.1 V, under every mirror's threshold; XPg hv 2u/0.45u;
+*     XMen lv 2u/0.13u (gate at vdd level); XNgon hv 0.5u/0.45u with XMgd/XMgd2 lv 0.5u/0.13u.
+*   Every device that can see vcc or the tank across two terminals (inverter, enb gates, XNgon's
+*     drain) is hv or npn13G2; lv devices stay within 1.26 V (lv_max_v, worst: fast corner with a
+*     1.0 V peak tank).
+*
+* Estimated wire loads (ideal C, cw_*, for a cell of about 30 x 40 um; remove when extracted)
+*   cw_gp, cw_gn 3 fF: each clock line runs to four switch gates (master and slave).
+*   cw_mq, cw_mqb 2 fF: master collectors to the slave's data pair.
+*   cw_sq, cw_sqb 3 fF: slave collectors to the master's data pair, own hold pair and followers.
+*   cw_op, cw_on 5 fF: output to the next cell or the converter (short run between cells).
+*
+* Bias: ib = 50 uA in (bias convention), sunk by XMref; the cell takes 1.02 mA from vcc at typ
+*   (0.95 to 1.06 mA over corners; 1.6 mW a cell at typ with its ib). With en low the cell's own vcc
+*   current is leakage only (0.2 uA typ, 2 uA at 125 C); the 50 uA of ib then flows to gnd through
+*   XNoff, so the bias block should also shut ib_d1..ib_d3 with div_en to save its 75 uW a cell.
+*
+* Levels: in - any common mode from about 0.5 V to vcc, at least about 0.3 V peak to peak a side
+*   (0.6 V peak differential); out - common mode 0.53 to 0.56 V, 0.29 to 0.38 V peak to peak a
+*   side when clocked by an identical cell (0.35 to 0.38 V from the tank).
+*
+* Simulated: benches/div2_cml.sp (bench div2_cml, build/dev/div2_cml.toml): three cells in
+*   cascade from a 32*fref sinusoid of 0.8 V differential peak around vcc through 100 ohm a side
+*   (with the other tank loads), last loaded by 20 fF a side; lone cells at 12 and 7 GHz; a chain
+*   with en low. 8 ns transient, judged over 2 to 8 ns.
+*   corner  div_ok  f1/f2/f3 GHz           swing1/2/3 mV  cm1 V  power mW (3 cells)  off uW  lv max V  ok_12g ok_7g
+*   typ     1       5.000/2.4998/1.2500    379/323/344    0.534  4.80                0.79    1.16      1      1
+*   slow    1       5.100/2.5500/1.2749    353/286/325    0.544  4.26                8.10    1.13      1      1
+*   fast    1       4.8999/2.4499/1.2249   383/327/338    0.553  5.25                0.54    1.17      1      1
+*   Also at each corner (same bench, --at): tank 0.6 and 1.0 V differential peak divide; the lone
+*   cell divides at 3, 7, 8, 12 and 16 GHz (16 GHz with 39 steps a cycle); worst lv_max_v 1.25 V
+*   (fast, 1.0 V tank). Mismatch, 10 samples at typ, slow and fast: every sample divides (slow: swing2
+*   256 mV at least; vbc_max_v up to 0.42 V). Outputs with en low move by less than 8 mV peak to peak.
+.subckt div2_cml ip in op on en ib vcc gnd
+* ---- bias: ib diode and enable ----
+XMref ib ib gnd gnd sg13_lv_nmos w=2u l=0.26u ng=2
+XPi enb en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+XNi enb en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XNoff ib enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+* ---- clock gate bias g: diode replica of a switch above an rppd level shift ----
+XPg vg enb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XRg vg g gnd rppd w=0.5u l=68u
+XMg g g sg gnd sg13_lv_nmos w=0.6u l=0.13u ng=1
+XRs sg sx gnd rppd w=0.5u l=19u
+XMen sx en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XNgon vcc enb gf gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMgd gf gf gf2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMgd2 gf2 gf2 g gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+* ---- clock input: AC coupling and bias ----
+XCp ip gp cap_cmim w=9u l=9u
+XCn in gn cap_cmim w=9u l=9u
+XRbp gp g gnd rppd w=0.5u l=38u
+XRbn gn g gnd rppd w=0.5u l=38u
+* ---- master latch: tracks while gp is high ----
+XRm1 vcc mq gnd rppd w=0.5u l=1.6u
+XRm2 vcc mqb gnd rppd w=0.5u l=1.6u
+XQm1 mqb sqb em1 gnd npn13G2 Nx=1
+XQm2 mq sq em1 gnd npn13G2 Nx=1
+XQm3 mqb mq eh1 gnd npn13G2 Nx=1
+XQm4 mq mqb eh1 gnd npn13G2 Nx=1
+XMm1 em1 gp s1 gnd sg13_lv_nmos w=6u l=0.13u ng=3
+XMm2 eh1 gn s1 gnd sg13_lv_nmos w=6u l=0.13u ng=3
+XMm3 s1 ib gnd gnd sg13_lv_nmos w=18u l=0.26u ng=9
+* ---- slave latch: tracks while gn is high ----
+XRs1 vcc sq gnd rppd w=0.5u l=1.6u
+XRs2 vcc sqb gnd rppd w=0.5u l=1.6u
+XQs1 sqb mq es1 gnd npn13G2 Nx=1
+XQs2 sq mqb es1 gnd npn13G2 Nx=1
+XQs3 sqb sq eh2 gnd npn13G2 Nx=1
+XQs4 sq sqb eh2 gnd npn13G2 Nx=1
+XMs1 es1 gn s2 gnd sg13_lv_nmos w=6u l=0.13u ng=3
+XMs2 eh2 gp s2 gnd sg13_lv_nmos w=6u l=0.13u ng=3
+XMs3 s2 ib gnd gnd sg13_lv_nmos w=18u l=0.26u ng=9
+* ---- output emitter followers ----
+XQf1 vcc sq op gnd npn13G2 Nx=1
+XQf2 vcc sqb on gnd npn13G2 Nx=1
+XMf1 op ib gnd gnd sg13_lv_nmos w=6u l=0.26u ng=3
+XMf2 on ib gnd gnd sg13_lv_nmos w=6u l=0.26u ng=3
+* ---- estimated wire loads (removed once the cell is drawn and extracted) ----
+cw_gp gp gnd 3f
+cw_gn gn gnd 3f
+cw_mq mq gnd 2f
+cw_mqb mqb gnd 2f
+cw_sq sq gnd 3f
+cw_sqb sqb gnd 3f
+cw_op op gnd 5f
+cw_on on gnd 5f
+.ends div2_cml

@@ -37,7 +37,14 @@ each block's header comment.
   and mirrors it to the currents it needs. The ib node sits between 0.3 V and 0.9 V.
 - The bias block feeds ib_vco, ib_sf, ib_d1, ib_d2, ib_d3, ib_ob from vcc-side mirrors, and ib_cp,
   ib_fll from vdd-side mirrors. It also gives vmid (about vdd/2, high impedance, a DC reference).
-- Block benches feed ib from a 50 uA current source with a 100 kohm shunt, standing for the mirror.
+- Block benches feed ib from a 50 uA current source (some with a 100 kohm shunt to ground or to
+  the supply, standing for the mirror's output resistance; each bench's header says which).
+
+## Ports added to blocks.md
+- sspd_cp: `vp vn clk pul pulb out sp sn ib_sf ib_cp vcc vdd gnd`. sp and sn (the held samples)
+  are outputs of the cell because the lock comparator reads them.
+- bias: `en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd` (blocks.md's ib_*
+  spelled out, and vmid, the DC reference of the logic clock's divide-by-4).
 
 ## Levels between blocks
 | net | driver -> loads | level | timing |
@@ -54,6 +61,7 @@ each block's header comment.
 | up, dn | pfd_dz -> fll_cp | CMOS pulses, only outside the dead zone | |
 | ss_win | lockcmp -> top port | CMOS, 1 while the held error is outside the lock window | per reference cycle |
 | b0..b3, t0..t3, ss_en, fll_en, div_en, hold | logic -> blocks | CMOS 0/vdd, static during a run | |
+| outp, outn | outbuf -> serializer | CML, common mode about vcc - 0.3 V (1.10 to 1.29 V over corners), 0.57 to 0.63 V peak-to-peak a side | fvco |
 
 ## Loads a block bench uses (until the real next stage is in the bench)
 - tank (tp/tn), each side: sampler follower 10 fF, div2_cml input 20 fF, outbuf input 25 fF,

@@ -1,0 +1,20 @@
+# The whole loop's operating point did not converge
+
+Seen: the first passes of benches/loop.sh stopped at the operating point ("Transient op failed,
+timestep too small ... trouble with xtop.xvco.xq1") while every block's own bench converged.
+
+Causes and fixes, each found by removing one block at a time from a copy of the analog top and
+running `op` on the pass's deck:
+1. The reference sine started at vdd/2 (phase 0 at t = 0), which holds the eight-inverter refbuf
+   at its switching point, a DC gain near 1e10. Fix: the bench's reference is a cosine that rests
+   at its peak before its start (sin with a 90 degree phase and a delay, benches/loop.sp), so the
+   chain sits at its rails at t = 0; its delay, not its phase, moves the reference edges.
+2. With fll_en high at t = 0 the dead-zone PFD's dynamic flip-flops have no defined DC state, and
+   through the helper pump they made the operating point fail at some control voltages (slow
+   corner at 0.70 V, fast at 0.54 V; it converged at typ at 0.63 V). Removing either div4_tspc or
+   fll_cp from the top let it converge. Fix: fll_en rises at 0.5 ns, after the operating point,
+   so that the PFD starts from reset; the helper loop is still on for the whole run.
+3. A control voltage clamped to 0.15 V (outside the usable range) also failed; the bench now keeps
+   its preset between 0.25 and 0.95 V.
+Runs: build/signoff/loop_sf/spec/loop/{slow,fast}/a1.log and a2.log (before the fix); the op-only
+decks were copies of those passes.
