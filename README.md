@@ -7,7 +7,8 @@ sits in the loop ("A Low Noise Sub-Sampling PLL in Which Divider Noise is Elimin
 Noise is Not Multiplied by N^2", Gao, Klumperink, Bohsali and Nauta, Sections II and III). A
 frequency-locked helper loop brings the oscillator in and then rests in its dead zone.
 
-Status: the whole analog loop is transistors of the kit and locks at the typical corner. The logic,
+Status: the whole analog loop is transistors of the kit and closes at the typical corner, but its
+tail error at typ (4.37 ps) is not yet within the 3 ps of lock_typ. The logic,
 the C++ loop model, the drawn sampler and pump cell and the flow are not built yet; they and every
 unmet row stand in [signoff/pending](signoff/pending), which CI prints.
 
@@ -49,11 +50,11 @@ development; the signed-off figures are those that CI's `signoff run` prints. Wo
 | cold_lock | at most 20 us | none | model and logic not built | pending |
 | jitter | at most 1.5 ps rms | none | model not built (a model estimate from .noise and sensitivities is to come) | pending |
 | jitter_stretch | at most 1.2 ps rms | none | model not built | stretch |
-| lock_typ | at most 3 ps | 0.48 ps | schematic, loop at typ (preset band 8, first closed run) | met |
-| lock_corners | at most 3 ps, every corner | 5.93 ps (slow) | schematic, loop at slow | pending |
-| helper_dead_zone | 0 pulses | 0 (typ, slow) | schematic, loop | met at typ and slow |
+| lock_typ | at most 3 ps | 4.37 ps (band 7); 0.48 ps in an earlier run at band 8 | schematic, loop at typ as CI runs it; the earlier run used an older bench | pending |
+| lock_corners | at most 3 ps, every corner | 4.37 ps (typ); slow 2.64 ps | schematic, loop at typ, slow and fast as CI runs it | pending |
+| helper_dead_zone | 0 pulses | 0 (typ, slow) | schematic, loop as CI runs it | met at typ and slow |
 | ref_spur | at most -40 dBc, extracted cell | -21.4 dBc (typ) | schematic, loop at typ | pending |
-| power | at most 36 mW at typ | 17.8 mW | schematic, loop at typ | met |
+| power | at most 36 mW at typ | 18.5 mW | schematic, loop at typ as CI runs it | met |
 | model_agreement | at most 20 % | none | model not built | pending |
 | static_phase_error | -3 to 3 ps, 10 samples | -2.63 to +6.03 ps (slow) | schematic, sspd --samples 10 | pending (slow) |
 | duty_cycle | 47 to 53 %, 10 samples | 49.74 to 50.69 % (slow) | schematic, outbuf --samples 10 | met |
@@ -62,8 +63,11 @@ development; the signed-off figures are those that CI's `signoff run` prints. Wo
 | setup/hold slack, derate, route_violations | | none | flow not run | pending |
 | sampler_pump_area | reported only | none | cell not drawn | stretch |
 
-The loop at typ settles from a 4.7 ps preset error to under 0.5 ps within 30 reference cycles
-([docs/plots/lock_typ.png](docs/plots/lock_typ.png), schematic, loop at typ). Block figures,
+The loop closes and holds lock on transistors at typ, but does not yet settle within the 3 ps of
+lock_typ in CI's run: from a 4.1 ps preset it swings to -7.5 ps and is still recovering after 60
+cycles (docs/notes/loop-typ-excursion.md). An earlier run at band 8 settled from 4.7 ps to under
+0.5 ps within 30 cycles ([docs/plots/lock_typ.png](docs/plots/lock_typ.png), schematic, loop at
+typ, older bench: the plot's title names that run). Block figures,
 loop parameters and the oscillator's tuning are in [docs/datasheet.md](docs/datasheet.md).
 Known weaknesses, each with its note in docs/notes/: the -21 dBc reference spur (the sampler's
 track/hold load on the tank), the pump's mismatch at slow, and the oscillator's frequency creeping
