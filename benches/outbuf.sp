@@ -1,7 +1,7 @@
 outbuf bench: duty cycle, swing and edges of the CML output buffer from a tank-like source
 * Input: a 32*fref sinusoid, 0.8 V differential peak (0.4 V a side) around vcc, through 100 ohm a side
 *   with 10 fF to ground a side (the tank's other loads are outside this block's bench).
-* ib: 50 uA from a source on vcc with a 100 kohm shunt (the bias block's mirror).
+* ib: from the real bias block (about 50 uA), on vcc and vdd.
 * Load: 50 fF a side on op/on (the serializer's clock input).
 * Transient of 40 ns at 1 ps maximum step; figures from the last 20 ns.
 * Figures: duty_pct (share of time v(op)-v(on) > 0, over whole periods between rising zero
@@ -16,9 +16,20 @@ outbuf bench: duty cycle, swing and edges of the CML output buffer from a tank-l
 .param atank = 0.4
 
 Vcc vcc 0 {vcc}
-Vib vibs 0 {vcc}
-Iib vibs ib 50u
-Rib ib 0 100k
+* ib comes from the real bias block, which runs on vcc and vdd as in the IP (its own vcc source,
+* so that the buffer's power stays its own); its other outputs are terminated by 10 kohm, about a
+* block's input diode at 0.5 V. Vibm reads the current it gives the buffer.
+Vdd vdd 0 {vdd}
+Vccb vccb 0 {vcc}
+Xbias vdd tb1 tb2 tb3 tb4 tb5 tb6 ibx tb7 vmidb vccb vdd 0 bias
+Rt1 tb1 0 10k
+Rt2 tb2 0 10k
+Rt3 tb3 0 10k
+Rt4 tb4 0 10k
+Rt5 tb5 0 10k
+Rt6 tb6 0 10k
+Rt7 tb7 0 10k
+Vibm ibx ib 0
 
 * tank-like source, 100 ohm and 10 fF a side; Vmp/Vmn read the current into the block
 Vsp sp0 0 dc {vcc} ac 1 sin({vcc} {atank} {fin})
@@ -63,7 +74,8 @@ meas tran opmin min v(op) from=20n to=40n
 meas tran opavg avg v(op) from=20n to=40n
 meas tran onavg avg v(on) from=20n to=40n
 meas tran ivcc avg i(vcc) from=20n to=40n
-meas tran iib avg i(vib) from=20n to=40n
+meas tran iibp avg i(vibm) from=20n to=40n
+let iib = -iibp
 meas tran t1 when vd=0 rise=1 td=20n
 meas tran tk when vd=0 rise=1 td=39.8n
 let nper = floor((tk - t1)*fin + 0.5)
