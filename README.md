@@ -51,8 +51,8 @@ development; the signed-off figures are those that CI's `signoff run` prints. Wo
 | jitter | at most 1.5 ps rms | none | model not built (a model estimate from .noise and sensitivities is to come) | pending |
 | jitter_stretch | at most 1.2 ps rms | none | model not built | stretch |
 | lock_typ | at most 3 ps | 4.37 ps (band 7); 0.48 ps in an earlier run at band 8 | schematic, loop at typ as CI runs it; the earlier run used an older bench | pending |
-| lock_corners | at most 3 ps, every corner | 4.37 ps (typ); slow 2.64 ps | schematic, loop at typ, slow and fast as CI runs it | pending |
-| helper_dead_zone | 0 pulses | 0 (typ, slow) | schematic, loop as CI runs it | met at typ and slow |
+| lock_corners | at most 3 ps, every corner | 7.38 ps (fast); typ 4.37, slow 2.64 ps | schematic, loop at typ, slow and fast as CI runs it | pending |
+| helper_dead_zone | 0 pulses | 0 (typ, slow, fast) | schematic, loop as CI runs it | met |
 | ref_spur | at most -40 dBc, extracted cell | -21.4 dBc (typ) | schematic, loop at typ | pending |
 | power | at most 36 mW at typ | 18.5 mW | schematic, loop at typ as CI runs it | met |
 | model_agreement | at most 20 % | none | model not built | pending |

@@ -14,11 +14,11 @@ simulated sensitivities, never the jitter of a noiseless transient.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| tail_err_ps (last 10 cycles), CI's bench | 4.37 (band 7) | 2.64 (band 1) | see CI's log |
+| tail_err_ps (last 10 cycles), CI's bench | 4.37 (band 7) | 2.64 (band 1) | 7.38 (band 15) |
 | tail_err_ps, earlier benches | 0.48 (band 8, detector at 12 ns); 8.65 (band 7, preset read 12 ns after start-up) | 5.93 (band 1, same) | did not finish in 40 minutes |
-| fll_pulses in the tail | 0 | 0 | - |
-| spur_dbc | -21.4 | -21.5 | - |
-| power_mw (both supplies, div_en high) | 18.5 | 15.6 | - |
+| fll_pulses in the tail | 0 | 0 | 0 |
+| spur_dbc | -21.5 | -21.5 | -23.1 |
+| power_mw (both supplies, div_en high) | 18.5 | 15.6 | 22.2 |
 
 These are development runs of benches/loop.sh (schematic). After them the bench reads its preset
 frequency 30 to 53 ns after start-up and enables the detector at 50 ns, because the oscillator's
