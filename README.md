@@ -57,8 +57,8 @@ development; the signed-off figures are those that CI's `signoff run` prints. Wo
 | power | at most 36 mW at typ | 18.5 mW | schematic, loop at typ as CI runs it | met |
 | model_agreement | at most 20 % | none | model not built | pending |
 | static_phase_error | -3 to 3 ps, 10 samples | -2.63 to +6.03 ps (slow) | schematic, sspd --samples 10 | pending (slow) |
-| duty_cycle | 47 to 53 %, 10 samples | 49.74 to 50.69 % (slow) | schematic, outbuf --samples 10 | met |
-| duty_cycle_stretch | 49 to 51 % | 49.74 to 50.69 % (slow) | schematic, outbuf --samples 10 | stretch, met |
+| duty_cycle | 47 to 53 %, 10 samples | 49.60 to 50.47 % (slow and fast) | schematic, outbuf at the three corners, 10 samples each, ib from the bias block | met |
+| duty_cycle_stretch | 49 to 51 % | 49.60 to 50.47 % (slow and fast) | schematic, outbuf, 10 samples a corner | stretch, met |
 | logic_bench, logic_cases, logic_reset | | none | logic not built | pending |
 | setup/hold slack, derate, route_violations | | none | flow not run | pending |
 | sampler_pump_area | reported only | none | cell not drawn | stretch |

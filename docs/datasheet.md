@@ -68,7 +68,7 @@ block's own targets: the amplitude exceeds 1.0 V at fast (no amplitude control y
 | pfd_dz | dead zone 1.62 / 1.60 / 1.64 ns (lag), 1.66 / 1.64 / 1.68 ns (lead); 33 uW | pfd_dz |
 | fll_cp | 61 / 59 / 64 uA, up/dn within 5.7 %; enable kick 0.2-0.3 mV; 435 uW enabled | fll_cp |
 | lockcmp | window +-102.5 / -97.5..+102.5 / +-107.5 mV; 213 uW | lockcmp |
-| outbuf | duty 50.00 %; under 10 mismatch samples 49.85-50.36 / 49.74-50.69 / 49.91-50.21 % (bench with an ideal 50 uA ib); 49.76-50.27 % at typ with ib from the real bias block, as the bench now runs; 6.1 mW | outbuf |
+| outbuf | duty 50.00 %; under 10 mismatch samples 49.85-50.36 / 49.74-50.69 / 49.91-50.21 % (bench with an ideal 50 uA ib); with ib from the real bias block, as the bench now runs: 49.76-50.27 % at typ, 49.60-50.47 % over slow and fast; 6.1 mW | outbuf |
 | bias | 49.0-50.0 / 46.6-47.9 / 51.9-53.1 uA over its eight outputs; 0.71 mW | bias |
 
 The block figures above are from the blocks' own benches as reported in each circuit's header
