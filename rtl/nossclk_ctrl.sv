@@ -1,0 +1,218 @@
+// nossclk_ctrl: the logic of nossclk (top), clocked by clk = fref/4
+//
+// Ports as in rtl/README.md (the contract with the loop model). Two clock domains:
+//   clk     everything but the fb_clk counter: reset synchroniser, sequencer, search, trim,
+//           lock detector, register block, and the clk side of the frequency counter.
+//   fb_clk  nossclk_fbcount only (fvco/32, toggling only while div_en is high), with its own
+//           reset synchroniser. Crossings: win_req (one bit, two-flop synchroniser in fb_clk),
+//           win_ack (one bit, two-flop synchroniser in clk), and the count (a multi-bit value
+//           sampled in clk only while win_ack is low, when it is held still: see nossclk_fbcount).
+//           ss_win is asynchronous and has its own two-flop synchroniser (nossclk_lockdet).
+// Reset: rst_n low resets every flip-flop at once (asynchronous assert); its release reaches each
+// domain through two flops of that domain's clock (synchronous deassert). Every output is a
+// flip-flop, or (reg_rdata) combinational from reg_addr and flip-flops, so all are defined
+// while and after rst_n is low. Each block is one file: see rtl/README.md.
+
+module nossclk_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fb_clk,
+    input  logic       ss_win,
+    output logic [3:0] bank,
+    output logic [3:0] ptrim,
+    output logic       ss_en,
+    output logic       fll_en,
+    output logic       div_en,
+    output logic       hold,
+    output logic       lock,
+    output logic       lol,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata
+);
+  localparam int CW = 14;
+
+  logic rst_c_n, rst_f_n;
+
+  nossclk_rstsync u_rst_clk (
+      .clk      (clk),
+      .rst_n_in (rst_n),
+      .rst_n_out(rst_c_n)
+  );
+  nossclk_rstsync u_rst_fb (
+      .clk      (fb_clk),
+      .rst_n_in (rst_n),
+      .rst_n_out(rst_f_n)
+  );
+
+  // register block outputs
+  logic run, restart, ovr_bank, ovr_trim, trim_en, keep_div;
+  logic [3:0] bank_ovr, ptrim_ovr, log2w;
+  logic [7:0] lock_cnt, lol_cnt, trim_k, fll_wait;
+
+  // frequency counter
+  logic          win_req, win_ack;
+  logic [CW-1:0] count_fb, meas_count;
+  logic          meas_start, meas_done, meas_no_fb;
+
+  // search
+  logic [3:0]    bank_search;
+  logic          pt_valid;
+  logic [3:0]    pt_code;
+  logic [CW-1:0] pt_count, count_final;
+  logic          search_done, no_band, no_fb;
+
+  // trim
+  logic [3:0] ptrim_q;
+  logic [7:0] step;
+  logic       trim_ready, trim_done, trim_sat;
+
+  // lock detector and sequencer
+  logic       lock_ok, lol_det, en_lock, en_lol, trim_go, lol_set;
+  logic [3:0] state;
+  logic       seq_start, search_start, search_flag;
+
+  nossclk_fbcount #(.CW(CW)) u_fbcount (
+      .fb_clk (fb_clk),
+      .rst_n  (rst_f_n),
+      .win_req(win_req),
+      .win_ack(win_ack),
+      .count  (count_fb)
+  );
+
+  nossclk_fcount #(.CW(CW)) u_fcount (
+      .clk     (clk),
+      .rst_n   (rst_c_n),
+      .start   (meas_start),
+      .log2w   (log2w),
+      .win_req (win_req),
+      .win_ack (win_ack),
+      .count_fb(count_fb),
+      .done    (meas_done),
+      .count   (meas_count),
+      .no_fb   (meas_no_fb)
+  );
+
+  nossclk_search #(.CW(CW)) u_search (
+      .clk        (clk),
+      .rst_n      (rst_c_n),
+      .clear      (seq_start),
+      .start      (search_start),
+      .log2w      (log2w),
+      .bank       (bank_search),
+      .meas_start (meas_start),
+      .meas_done  (meas_done),
+      .meas_count (meas_count),
+      .meas_no_fb (meas_no_fb),
+      .pt_valid   (pt_valid),
+      .pt_code    (pt_code),
+      .pt_count   (pt_count),
+      .done       (search_done),
+      .no_band    (no_band),
+      .no_fb      (no_fb),
+      .count_final(count_final)
+  );
+
+  nossclk_trim #(.CW(CW)) u_trim (
+      .clk       (clk),
+      .rst_n     (rst_c_n),
+      .clear     (seq_start),
+      .pt_valid  (pt_valid),
+      .pt_code   (pt_code),
+      .pt_count  (pt_count),
+      .calc      (search_done),
+      .log2w     (log2w),
+      .trim_k    (trim_k),
+      .ptrim_ovr (ptrim_ovr),
+      .go        (trim_go),
+      .ptrim_q   (ptrim_q),
+      .step      (step),
+      .trim_ready(trim_ready),
+      .trim_done (trim_done),
+      .trim_sat  (trim_sat)
+  );
+
+  nossclk_lockdet u_lockdet (
+      .clk     (clk),
+      .rst_n   (rst_c_n),
+      .ss_win  (ss_win),
+      .lock_cnt(lock_cnt),
+      .lol_cnt (lol_cnt),
+      .en_lock (en_lock),
+      .en_lol  (en_lol),
+      .lock_ok (lock_ok),
+      .lol_det (lol_det)
+  );
+
+  nossclk_seq u_seq (
+      .clk         (clk),
+      .rst_n       (rst_c_n),
+      .run         (run),
+      .restart     (restart),
+      .ovr_bank    (ovr_bank),
+      .ovr_trim    (ovr_trim),
+      .trim_en     (trim_en),
+      .keep_div    (keep_div),
+      .fll_wait    (fll_wait),
+      .search_done (search_done),
+      .no_band     (no_band),
+      .lock_ok     (lock_ok),
+      .lol_det     (lol_det),
+      .trim_ready  (trim_ready),
+      .trim_done   (trim_done),
+      .state       (state),
+      .start       (seq_start),
+      .search_start(search_start),
+      .search_flag (search_flag),
+      .en_lock     (en_lock),
+      .en_lol      (en_lol),
+      .trim_go     (trim_go),
+      .lol_set     (lol_set),
+      .hold        (hold),
+      .ss_en       (ss_en),
+      .fll_en      (fll_en),
+      .div_en      (div_en),
+      .lock        (lock)
+  );
+
+  nossclk_regs #(.CW(CW)) u_regs (
+      .clk           (clk),
+      .rst_n         (rst_c_n),
+      .reg_addr      (reg_addr),
+      .reg_wdata     (reg_wdata),
+      .reg_we        (reg_we),
+      .reg_rdata     (reg_rdata),
+      .run           (run),
+      .restart       (restart),
+      .ovr_bank      (ovr_bank),
+      .ovr_trim      (ovr_trim),
+      .trim_en       (trim_en),
+      .keep_div      (keep_div),
+      .bank_ovr      (bank_ovr),
+      .ptrim_ovr     (ptrim_ovr),
+      .lock_cnt      (lock_cnt),
+      .lol_cnt       (lol_cnt),
+      .log2w         (log2w),
+      .trim_k        (trim_k),
+      .fll_wait      (fll_wait),
+      .st_lock       (lock),
+      .lol_set       (lol_set),
+      .st_no_band    (no_band),
+      .st_search_done(search_flag),
+      .st_trim_done  (trim_done),
+      .st_trim_sat   (trim_sat),
+      .st_no_fb      (no_fb),
+      .st_bank       (bank),
+      .st_ptrim      (ptrim),
+      .st_count      (count_final),
+      .st_state      (state),
+      .st_step       (step),
+      .lol           (lol)
+  );
+
+  // bank and ptrim: the override registers when CTRL asks for them (live), else the search's
+  // band and the trim's code
+  assign bank  = ovr_bank ? bank_ovr : bank_search;
+  assign ptrim = ovr_trim ? ptrim_ovr : ptrim_q;
+endmodule

@@ -1,0 +1,51 @@
+// nossclk_lockdet: lock and loss-of-lock detection from the lock comparator's ss_win
+//
+// ss_win is 1 while the held phase error is outside the lock window. It changes on reference
+// edges, asynchronous to clk's phase, so it is retimed by a two-flop synchroniser (reset value 1:
+// out of the window). Two run-length counters of the synchronised value, 8 bits, saturating:
+//   low_run  counts consecutive clk cycles with ss_win low; any high cycle clears it. It runs only
+//            while en_lock (the sequencer's SS state) and is cleared otherwise.
+//            lock_ok = low_run >= LOCK_CNT (a LOCK_CNT of 0 counts as 1).
+//   high_run counts consecutive cycles with ss_win high; any low cycle clears it. It runs only
+//            while en_lol (LOCKED or TRIM). lol_det = high_run >= LOL_CNT (0 counts as 1).
+// A clk cycle is four reference cycles, so the comparator is read at every fourth decision.
+
+module nossclk_lockdet (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ss_win,     // asynchronous
+    input  logic [7:0] lock_cnt,
+    input  logic [7:0] lol_cnt,
+    input  logic       en_lock,
+    input  logic       en_lol,
+    output logic       lock_ok,
+    output logic       lol_det
+);
+  logic       win_s;
+  logic [7:0] low_run, high_run;
+  logic [7:0] lock_need, lol_need;
+
+  nossclk_sync2 #(.RESET_VAL(1'b1)) u_sync_win (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .d    (ss_win),
+      .q    (win_s)
+  );
+
+  assign lock_need = (lock_cnt == 8'd0) ? 8'd1 : lock_cnt;
+  assign lol_need  = (lol_cnt == 8'd0) ? 8'd1 : lol_cnt;
+  assign lock_ok   = en_lock && (low_run >= lock_need);
+  assign lol_det   = en_lol && (high_run >= lol_need);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_run  <= '0;
+      high_run <= '0;
+    end else begin
+      if (!en_lock || win_s) low_run <= '0;
+      else if (low_run != 8'hFF) low_run <= low_run + 8'd1;
+      if (!en_lol || !win_s) high_run <= '0;
+      else if (high_run != 8'hFF) high_run <= high_run + 8'd1;
+    end
+  end
+endmodule

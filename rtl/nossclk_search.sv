@@ -1,0 +1,185 @@
+// nossclk_search: bank search by frequency count (ctl held at mid-supply by hold, loop open)
+//
+// Bank code 0 is the top band (highest frequency), 15 the lowest, so the count falls as the code
+// rises. The target count is 4W (W = 2^log2w clk cycles a window, see nossclk_fcount).
+// Algorithm: a 4-step binary search (successive approximation) from code 8. For each trial code
+// the bank is set, SETTLE clk cycles pass (the oscillator and dividers settle to the new band),
+// and one window is counted. count > 4W (too fast) keeps the trial bit (a higher code), otherwise
+// it is cleared. After the four trials f is the highest code whose count exceeded 4W (or 0 if
+// none did). Both neighbours of the target are then known from the windows already run: band f
+// was counted at its own trial (f > 0) and band f+1 at the trial of f's lowest zero bit (f < 15).
+// The final band is the one of the two whose count is nearer 4W (tie: f). Two ends:
+//   f = 15: band 15 is still too fast; if its count exceeds 4W + TOL no band reaches the target.
+//   f = 0: band 0 has not been counted; a fifth window counts it. If it is still too slow by more
+//          than TOL (count < 4W - TOL) no band reaches the target; if it is too fast the nearer of
+//          bands 0 and 1 is taken.
+// TOL = 4W/64 (about 1.6 % of fvco, the width of one band's tuning at mid ctl). no_band is held
+// until the next start; it is also what a missing fb_clk gives (count 0 in every window).
+// Each counted window is also handed to nossclk_trim (pt_valid, pt_code, pt_count), which fits
+// the band step from them. bank holds the trial code during the search and the final band after.
+
+module nossclk_search #(
+    parameter int CW     = 14,
+    parameter int SETTLE = 8
+) (
+    input  logic          clk,
+    input  logic          rst_n,
+    input  logic          clear,       // one pulse: forget the last result's flags
+    input  logic          start,       // one pulse: begin a search
+    input  logic [3:0]    log2w,
+    output logic [3:0]    bank,
+    // to and from nossclk_fcount
+    output logic          meas_start,
+    input  logic          meas_done,
+    input  logic [CW-1:0] meas_count,
+    input  logic          meas_no_fb,
+    // each counted window, for the band-step fit
+    output logic          pt_valid,
+    output logic [3:0]    pt_code,
+    output logic [CW-1:0] pt_count,
+    // result
+    output logic          done,        // one pulse when the final band is set
+    output logic          no_band,
+    output logic          no_fb,       // some window of this search saw no fb_clk
+    output logic [CW-1:0] count_final  // the count of the final band
+);
+  typedef enum logic [1:0] {
+    S_IDLE,
+    S_SETTLE,
+    S_MEAS
+  } sstate_t;
+
+  sstate_t       st;
+  logic [3:0]    result;     // trial bits kept so far
+  logic [3:0]    mask;       // the bit under trial
+  logic          last;       // the fifth window (band 0) is running
+  logic [3:0]    settle_cnt;
+  logic [CW-1:0] cnt_fast;   // count of the last trial that was too fast (band f)
+  logic [CW-1:0] cnt_slow;   // count of the last trial that was too slow (band f+1)
+
+  // 4W and TOL for this window length, one bit wider than the count for the comparisons
+  logic [CW:0] target, tol;
+  assign target = (CW + 1)'(1) << (log2w + 4'd2);
+  assign tol    = (CW + 1)'(1) << (log2w - 4'd4);
+
+  logic [CW:0] cnt_ext;
+  logic        fast;
+  assign cnt_ext = {1'b0, meas_count};
+  assign fast    = cnt_ext > target;
+
+  // the decision after the fourth trial, from this window and the stored neighbours
+  logic [3:0]    f;
+  logic [CW-1:0] nf_fast, nf_slow;  // neighbours including this window
+  logic [CW:0]   err_fast, err_slow;
+  assign f        = fast ? (result | mask) : result;
+  assign nf_fast  = fast ? meas_count : cnt_fast;
+  assign nf_slow  = fast ? cnt_slow : meas_count;
+  assign err_fast = {1'b0, nf_fast} - target;
+  assign err_slow = target - {1'b0, nf_slow};
+
+  assign pt_valid = (st == S_MEAS) && meas_done;
+  assign pt_code  = bank;
+  assign pt_count = meas_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st          <= S_IDLE;
+      bank        <= 4'd8;
+      result      <= 4'd0;
+      mask        <= 4'b1000;
+      last        <= 1'b0;
+      settle_cnt  <= '0;
+      cnt_fast    <= '0;
+      cnt_slow    <= '0;
+      meas_start  <= 1'b0;
+      done        <= 1'b0;
+      no_band     <= 1'b0;
+      no_fb       <= 1'b0;
+      count_final <= '0;
+    end else begin
+      meas_start <= 1'b0;
+      done       <= 1'b0;
+      if (clear) begin
+        no_band <= 1'b0;
+        no_fb   <= 1'b0;
+      end
+      case (st)
+        S_IDLE: begin
+          if (start) begin
+            st         <= S_SETTLE;
+            bank       <= 4'd8;
+            result     <= 4'd0;
+            mask       <= 4'b1000;
+            last       <= 1'b0;
+            settle_cnt <= 4'(SETTLE - 1);
+            cnt_fast   <= '0;
+            cnt_slow   <= '0;
+            no_band    <= 1'b0;
+            no_fb      <= 1'b0;
+          end
+        end
+        S_SETTLE: begin
+          if (settle_cnt == 4'd0) begin
+            st         <= S_MEAS;
+            meas_start <= 1'b1;
+          end else begin
+            settle_cnt <= settle_cnt - 4'd1;
+          end
+        end
+        S_MEAS: begin
+          if (meas_done) begin
+            if (meas_no_fb) no_fb <= 1'b1;
+            if (last) begin
+              // fifth window: band 0, the slow neighbour (band 1) is cnt_slow
+              st <= S_IDLE;
+              done <= 1'b1;
+              if (fast && (err_slow < ({1'b0, meas_count} - target))) begin
+                bank        <= 4'd1;
+                count_final <= cnt_slow;
+              end else begin
+                bank        <= 4'd0;
+                count_final <= meas_count;
+                no_band     <= !fast && ((cnt_ext + tol) < target);
+              end
+            end else if (mask == 4'b0001) begin
+              // fourth trial: f is known
+              if (fast) cnt_fast <= meas_count;
+              else cnt_slow <= meas_count;
+              if (f == 4'd15) begin
+                st          <= S_IDLE;
+                done        <= 1'b1;
+                bank        <= 4'd15;
+                count_final <= meas_count;
+                no_band     <= cnt_ext > (target + tol);
+              end else if (f == 4'd0) begin
+                st         <= S_SETTLE;
+                last       <= 1'b1;
+                bank       <= 4'd0;
+                settle_cnt <= 4'(SETTLE - 1);
+              end else begin
+                st   <= S_IDLE;
+                done <= 1'b1;
+                if (err_slow < err_fast) begin
+                  bank        <= f + 4'd1;
+                  count_final <= nf_slow;
+                end else begin
+                  bank        <= f;
+                  count_final <= nf_fast;
+                end
+              end
+            end else begin
+              if (fast) cnt_fast <= meas_count;
+              else cnt_slow <= meas_count;
+              result     <= f;
+              mask       <= mask >> 1;
+              bank       <= f | (mask >> 1);
+              settle_cnt <= 4'(SETTLE - 1);
+              st         <= S_SETTLE;
+            end
+          end
+        end
+        default: st <= S_IDLE;
+      endcase
+    end
+  end
+endmodule

@@ -1,0 +1,179 @@
+// nossclk_seq: start-up sequencer and the helper-loop interlock
+//
+// States (STATE register codes):
+//   0 IDLE    run low (or one cycle after restart): hold = 1, helpers off, ss_en = 0, lock = 0.
+//   1 SEARCH  hold = 1 (ctl at mid-supply), div_en = 1, fll_en = 0, ss_en = 0: nossclk_search
+//             runs. Then FAIL on no_band, otherwise FLL.
+//   2 FAIL    no band reaches the target: outputs as in SEARCH (hold = 1, fll_en = ss_en = 0,
+//             lock = 0), STATUS.no_band = 1, until CTRL.restart (or run low).
+//   3 FLL     hold = 0, fll_en = 1, div_en = 1: the helper loop pulls the frequency in for
+//             FLL_WAIT x 16 clk cycles, counted while fll_en is high. ss_en = 0 on the way up,
+//             1 on the way back after a loss of lock.
+//   4 SS      ss_en = 1 (helper still on): lock after ss_win low for LOCK_CNT clk cycles.
+//   5 LOCKED  lock = 1; the helper is switched off (fll_en, then div_en) unless CTRL.keep_div
+//             keeps div_en. Goes to TRIM once the helper is off, if CTRL.trim_en and not
+//             CTRL.ovr_trim and a search gave a step and the trim is not done yet.
+//   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED.
+//   In LOCKED and TRIM, ss_win high for LOL_CNT clk cycles is a loss of lock: lock = 0, lol_set
+//   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the
+//   same bank, then SS. CTRL.ovr_bank makes IDLE go straight to FLL with BANK_OVR.
+// Helper interlock (whatever the state asks): fll_en rises only after div_en has been high for
+// GAP+1 clk cycles, and falls at once when it is not wanted; div_en rises at once and falls only
+// after fll_en has been low for GAP+1 cycles. So fll_en is never high without div_en, fll_en falls
+// before div_en and div_en rises before fll_en, at least 2 clk cycles apart (GAP = 3 gives 4): the
+// helper PFD's flip-flops are dynamic and must be clocked whenever it is enabled.
+// Every output is a flip-flop (no decoding glitch reaches the analog controls).
+
+module nossclk_seq #(
+    parameter int GAP = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic       restart,
+    input  logic       ovr_bank,
+    input  logic       ovr_trim,
+    input  logic       trim_en,
+    input  logic       keep_div,
+    input  logic [7:0] fll_wait,
+    input  logic       search_done,   // pulse
+    input  logic       no_band,
+    input  logic       lock_ok,
+    input  logic       lol_det,
+    input  logic       trim_ready,
+    input  logic       trim_done,
+    output logic [3:0] state,
+    output logic       start,         // pulse: leave IDLE (clears the search and trim flags)
+    output logic       search_start,  // pulse: begin a search
+    output logic       search_flag,   // STATUS.search_done
+    output logic       en_lock,
+    output logic       en_lol,
+    output logic       trim_go,
+    output logic       lol_set,       // pulse
+    output logic       hold,
+    output logic       ss_en,
+    output logic       fll_en,
+    output logic       div_en,
+    output logic       lock
+);
+  localparam logic [3:0] ST_IDLE = 4'd0, ST_SEARCH = 4'd1, ST_FAIL = 4'd2, ST_FLL = 4'd3,
+                         ST_SS = 4'd4, ST_LOCKED = 4'd5, ST_TRIM = 4'd6;
+
+  logic        relock;     // FLL entered after a loss of lock: ss_en stays 1
+  logic [11:0] fll_timer;  // clk cycles with fll_en high in FLL
+  logic        want_div, want_fll;
+  logic [1:0]  div_age, fll_off_age;
+  logic        helper_off;
+
+  assign en_lock    = (state == ST_SS);
+  assign en_lol     = (state == ST_LOCKED) || (state == ST_TRIM);
+  assign trim_go    = (state == ST_TRIM);
+  assign helper_off = !fll_en && (keep_div || !div_en);
+
+  always_comb begin
+    want_div = 1'b0;
+    want_fll = 1'b0;
+    case (state)
+      ST_SEARCH, ST_FAIL: want_div = 1'b1;
+      ST_FLL, ST_SS: begin
+        want_div = 1'b1;
+        want_fll = 1'b1;
+      end
+      ST_LOCKED, ST_TRIM: want_div = keep_div;
+      default: ;
+    endcase
+  end
+
+  // ---- state machine ----
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= ST_IDLE;
+      start        <= 1'b0;
+      search_start <= 1'b0;
+      search_flag  <= 1'b0;
+      lol_set      <= 1'b0;
+      relock       <= 1'b0;
+      fll_timer    <= '0;
+    end else begin
+      start        <= 1'b0;
+      search_start <= 1'b0;
+      lol_set      <= 1'b0;
+      if (search_done) search_flag <= 1'b1;
+      if (!run || restart) begin
+        state  <= ST_IDLE;
+        relock <= 1'b0;
+      end else begin
+        case (state)
+          ST_IDLE: begin
+            start       <= 1'b1;
+            search_flag <= 1'b0;
+            relock      <= 1'b0;
+            fll_timer   <= '0;
+            if (ovr_bank) begin
+              state <= ST_FLL;
+            end else begin
+              state        <= ST_SEARCH;
+              search_start <= 1'b1;
+            end
+          end
+          ST_SEARCH: begin
+            if (search_done) state <= no_band ? ST_FAIL : ST_FLL;
+            fll_timer <= '0;
+          end
+          ST_FAIL: ;
+          ST_FLL: begin
+            if (fll_en) begin
+              if (fll_timer >= {fll_wait, 4'h0}) state <= ST_SS;
+              else fll_timer <= fll_timer + 12'd1;
+            end
+          end
+          ST_SS: begin
+            if (lock_ok) state <= ST_LOCKED;
+          end
+          ST_LOCKED, ST_TRIM: begin
+            if (lol_det) begin
+              state     <= ST_FLL;
+              relock    <= 1'b1;
+              lol_set   <= 1'b1;
+              fll_timer <= '0;
+            end else if (state == ST_LOCKED) begin
+              if (helper_off && trim_en && !ovr_trim && trim_ready && !trim_done) state <= ST_TRIM;
+            end else if (trim_done || ovr_trim || !trim_en) begin
+              state <= ST_LOCKED;
+            end
+          end
+          default: state <= ST_IDLE;
+        endcase
+      end
+    end
+  end
+
+  // ---- registered outputs, decoded from the state ----
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold  <= 1'b1;
+      ss_en <= 1'b0;
+      lock  <= 1'b0;
+    end else begin
+      hold  <= (state == ST_IDLE) || (state == ST_SEARCH) || (state == ST_FAIL);
+      ss_en <= (state == ST_SS) || (state == ST_LOCKED) || (state == ST_TRIM) ||
+               ((state == ST_FLL) && relock);
+      lock  <= ((state == ST_LOCKED) || (state == ST_TRIM)) && !lol_det;
+    end
+  end
+
+  // ---- helper interlock: div_en before fll_en on the way up, after it on the way down ----
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fll_en      <= 1'b0;
+      div_en      <= 1'b0;
+      div_age     <= '0;
+      fll_off_age <= '0;
+    end else begin
+      div_age     <= !div_en ? 2'd0 : (div_age == 2'(GAP)) ? div_age : div_age + 2'd1;
+      fll_off_age <= fll_en ? 2'd0 : (fll_off_age == 2'(GAP)) ? fll_off_age : fll_off_age + 2'd1;
+      fll_en      <= want_fll && want_div && div_en && (div_age == 2'(GAP));
+      div_en      <= want_div || fll_en || (div_en && (fll_off_age != 2'(GAP)));
+    end
+  end
+endmodule

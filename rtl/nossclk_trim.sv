@@ -1,0 +1,212 @@
+// nossclk_trim: pulse-width trim of the loop gain, from the band step the bank search measured
+//
+// What it measures: the oscillator's band step, in counts per bank code, as the least-squares
+// slope of count against code over the search's windows (4, or 5 when band 0 was counted too).
+// Why: the bank's unit capacitor and the varactor are both cap_cmim-ratioed capacitances on the
+// same tank, so the band step (df per code) and the oscillator gain Kvco (df per volt of ctl) move
+// together with the tank's frequency (both go as f^3) and with the capacitor corner; the band step
+// is the oscillator-gain proxy that the logic can count. The loop gain goes as Kvco times the pump
+// pulse width, so a larger step wants a narrower pulse (a lower ptrim code).
+// Algorithm:
+//   1. During the search: n, sum(x), sum(x^2), sum(y), sum(xy) over the windows (x code, y count).
+//   2. After the search: num = n*sum(xy) - sum(x)*sum(y), den = n*sum(x^2) - sum(x)^2; the step
+//      is -num/den (counts fall as the code rises), computed with 4 fraction bits by a restoring
+//      divider, one quotient bit a clk cycle (DW cycles). STEP = integer part, saturating at 255.
+//   3. The step relative to the target count 4W, in units of 2^-13 (W-independent):
+//      s_norm = step16 * 2^(7 - log2w), where step16 is the step times 16.
+//   4. A TABLE LOOKUP, not a formula: index = s_norm/4 - TRIM_K (TRIM_K is the register of the
+//      same name, the index base; one index is 4/8192 = 0.049 % of fvco per code), clamped to
+//      0..15; the target code is TRIM_TABLE[index]. A clamped index (a step outside the table's
+//      range) or a step that is not negative flags trim_sat.
+//   5. After lock (go high): ptrim moves one code every MOVE_CYCLES clk cycles toward the target;
+//      trim_done when it is there. Until the trim starts ptrim follows PTRIM_OVR (reset 8).
+// Error budget of the measured step (W = 128, so 4W = 512 counts and one band is about 5 counts):
+//   count quantisation +-1 count a window: with the search's code spread (sum (x - mean)^2 >= 9
+//   for four trials) the slope's error is about 0.1 count per code, 2 % of the step; the band
+//   steps' own spread over the 4 to 8 codes that the fit spans (the f^3 law and the binary bank's
+//   step errors) is averaged, not resolved: up to about 10 % between the fitted step and the final
+//   band's own; the table's index quantisation is 0.049 % of fvco a code, about 5 % of the step.
+//   Not measured at all: the detector gain (sampler and pump), which the step does not see.
+// PLACEHOLDER: the default TRIM_TABLE below (13 down to 3, linear in the index) and the reset
+// value of TRIM_K (12, in nossclk_regs) are placeholders until the loop model supplies the table
+// from the benches' pulse widths and gains; they set the direction only (larger step, lower code).
+
+module nossclk_trim #(
+    parameter int          CW          = 14,
+    parameter int          MOVE_CYCLES = 16,
+    // entry i is TRIM_TABLE[4*i+3 : 4*i]; PLACEHOLDER (see above): 13,12,12,11,10,10,9,8,8,7,6,6,5,4,4,3
+    parameter logic [63:0] TRIM_TABLE  = 64'h3445_6678_89AA_BCCD
+) (
+    input  logic          clk,
+    input  logic          rst_n,
+    input  logic          clear,       // one pulse at each start: forget the fit and the trim
+    input  logic          pt_valid,
+    input  logic [3:0]    pt_code,
+    input  logic [CW-1:0] pt_count,
+    input  logic          calc,        // one pulse after the search: fit the step
+    input  logic [3:0]    log2w,
+    input  logic [7:0]    trim_k,
+    input  logic [3:0]    ptrim_ovr,
+    input  logic          go,          // in the sequencer's TRIM state
+    output logic [3:0]    ptrim_q,
+    output logic [7:0]    step,        // counts per code, saturating at 255
+    output logic          trim_ready,  // step_valid, and target set from it (one cycle later)
+    output logic          trim_done,
+    output logic          trim_sat
+);
+  logic       step_valid;  // the step is fitted (or found not to fall)
+  logic [3:0] target;      // the table's code for the fitted step
+  localparam int DW = 30;  // dividend bits: -num (26 bits) times 16
+
+  // ---- 1. sums over the windows ----
+  logic [2:0]  n;
+  logic [6:0]  sx;     // <= 5*15
+  logic [10:0] sxx;    // <= 5*225
+  logic [17:0] sy;     // <= 5*(2^14-1)
+  logic [21:0] sxy;    // <= 5*15*(2^14-1)
+
+  // ---- 2. the fit: num and den from the sums ----
+  logic signed [25:0] num;
+  logic signed [13:0] den;
+  assign num = $signed({1'b0, 25'(n) * 25'(sxy)}) - $signed({1'b0, 25'(sx) * 25'(sy)});
+  assign den = $signed({1'b0, 13'(n) * 13'(sxx)}) - $signed({1'b0, 13'(sx) * 13'(sx)});
+
+  logic          div_busy;
+  logic [4:0]    div_cnt;
+  logic [DW-1:0] dvd;      // dividend, shifted out at the top
+  logic [DW-1:0] quo;
+  logic [13:0]   rem;
+  logic [13:0]   dsr;      // divisor (den, positive)
+  logic [14:0]   rem_sh;
+  assign rem_sh = {rem, dvd[DW-1]};
+
+  // ---- 3. and 4. normalised step, index, target ----
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [DW+2:0] s_wide;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [13:0]   s_q4;     // s_norm / 4: the table's index unit
+  logic signed [16:0] idx_raw;
+  logic [3:0]    idx;
+  logic          idx_clamped;
+  assign s_wide = (log2w <= 4'd7) ? ({3'b000, quo} << (4'd7 - log2w))
+                                  : ({3'b000, quo} >> (log2w - 4'd7));
+  // s_norm / 4, saturating; s_wide's two lowest bits are below the table's resolution
+  assign s_q4 = (|s_wide[DW+2:16]) ? 14'h3FFF : s_wide[15:2];
+  assign idx_raw = $signed({3'b000, s_q4}) - $signed({9'b0, trim_k});
+  assign idx_clamped = (idx_raw < 0) || (idx_raw > 17'sd15);
+  assign idx = (idx_raw < 0) ? 4'd0 : (idx_raw > 17'sd15) ? 4'd15 : idx_raw[3:0];
+
+  logic        step_bad;   // the fit gave no falling step (no fb_clk, or fewer than 2 codes)
+  logic [3:0]  move_cnt;
+  logic        started;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      n          <= '0;
+      sx         <= '0;
+      sxx        <= '0;
+      sy         <= '0;
+      sxy        <= '0;
+      div_busy   <= 1'b0;
+      div_cnt    <= '0;
+      dvd        <= '0;
+      quo        <= '0;
+      rem        <= '0;
+      dsr        <= '0;
+      step_bad   <= 1'b0;
+      step       <= '0;
+      step_valid <= 1'b0;
+      trim_ready <= 1'b0;
+      target     <= 4'd8;
+      trim_sat   <= 1'b0;
+      trim_done  <= 1'b0;
+      started    <= 1'b0;
+      move_cnt   <= '0;
+      ptrim_q    <= 4'd8;
+    end else if (clear) begin
+      n          <= '0;
+      sx         <= '0;
+      sxx        <= '0;
+      sy         <= '0;
+      sxy        <= '0;
+      div_busy   <= 1'b0;
+      quo        <= '0;
+      step_bad   <= 1'b0;
+      step       <= '0;
+      step_valid <= 1'b0;
+      trim_ready <= 1'b0;
+      trim_sat   <= 1'b0;
+      trim_done  <= 1'b0;
+      started    <= 1'b0;
+      move_cnt   <= '0;
+      ptrim_q    <= ptrim_ovr;
+    end else begin
+      // 1. sums
+      if (pt_valid && n != 3'd7) begin
+        n   <= n + 3'd1;
+        sx  <= sx + 7'(pt_code);
+        sxx <= sxx + 11'(pt_code * pt_code);
+        sy  <= sy + 18'(pt_count);
+        sxy <= sxy + 22'(pt_code) * 22'(pt_count);
+      end
+      // 2. divide -num*16 by den
+      trim_ready <= step_valid && !calc;
+      if (calc) begin
+        step_valid <= 1'b0;
+        quo        <= '0;
+        rem        <= '0;
+        if (num >= 0 || den <= 0) begin
+          step_bad   <= 1'b1;
+          step       <= 8'd0;
+          step_valid <= 1'b1;
+        end else begin
+          step_bad <= 1'b0;
+          div_busy <= 1'b1;
+          div_cnt  <= 5'(DW - 1);
+          dvd      <= DW'(-num) << 4;
+          dsr      <= den[13:0];
+        end
+      end else if (div_busy) begin
+        if (rem_sh >= {1'b0, dsr}) begin
+          rem <= 14'(rem_sh - {1'b0, dsr});
+          quo <= {quo[DW-2:0], 1'b1};
+        end else begin
+          rem <= rem_sh[13:0];
+          quo <= {quo[DW-2:0], 1'b0};
+        end
+        dvd <= dvd << 1;
+        if (div_cnt == 5'd0) begin
+          div_busy   <= 1'b0;
+          step_valid <= 1'b1;
+        end else begin
+          div_cnt <= div_cnt - 5'd1;
+        end
+      end
+      // the step register and the target, once the quotient is complete
+      if (step_valid && !started) begin
+        step     <= (|quo[DW-1:12]) ? 8'hFF : quo[11:4];
+        target   <= step_bad ? ptrim_ovr : TRIM_TABLE[4*idx+:4];
+        trim_sat <= step_bad || idx_clamped;
+      end
+      // 5. move toward the target, one code each MOVE_CYCLES cycles
+      if (!started) ptrim_q <= ptrim_ovr;
+      if (go && trim_ready) begin
+        if (!started) begin
+          started  <= 1'b1;
+          move_cnt <= 4'(MOVE_CYCLES - 1);
+          if (ptrim_q == target) trim_done <= 1'b1;
+        end else if (!trim_done) begin
+          if (ptrim_q == target) begin
+            trim_done <= 1'b1;
+          end else if (move_cnt == 4'd0) begin
+            move_cnt <= 4'(MOVE_CYCLES - 1);
+            if (ptrim_q < target) ptrim_q <= ptrim_q + 4'd1;
+            else ptrim_q <= ptrim_q - 4'd1;
+          end else begin
+            move_cnt <= move_cnt - 4'd1;
+          end
+        end
+      end
+    end
+  end
+endmodule
