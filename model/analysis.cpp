@@ -1,0 +1,76 @@
+// Analysis: sine-of-phase injection into the event model (see analysis.h).
+#include "analysis.h"
+
+#include <cmath>
+
+#include "loop.h"
+
+namespace nossclk {
+
+namespace {
+constexpr double PI = 3.14159265358979323846;
+}
+
+double locked_ctl(const Params& p, int bank) { return p.ctl_for(bank, p.ftarget(), 0.0, p.vdd); }
+
+std::complex<double> sine_response(const Params& p, const OperatingPoint& op, double fm, double amp, long settle) {
+  Loop loop(p);
+  Controls c;
+  c.bank = op.bank;
+  c.ptrim = op.ptrim;
+  c.ss_en = true;
+  c.fll_en = false;
+  c.div_en = false;
+  c.hold = false;
+  loop.set_controls(c);
+  // start at the static phase error that cancels the offset current: kss sin(theta0) + ioff = 0
+  double th0 = std::asin(std::clamp(-p.ioff_at(op.ctl) / p.kss_at(op.ctl), -0.5, 0.5));
+  loop.set_state(op.ctl, op.ctl, -th0 / (2 * PI));
+  loop.set_ref_modulation(amp, fm);
+  loop.record(true);
+  const double tref = p.tref();
+  long per = std::max(1L, static_cast<long>(std::llround(1.0 / (fm * tref))));  // cycles a modulation period (nearest)
+  long periods = std::max(4L, 2000 / per + 1);
+  long n = settle + periods * per;
+  loop.run_until((static_cast<double>(n) + 0.5) * tref);
+  const auto& smp = loop.samples();
+  // least squares on (sin, cos, 1) over k in [settle, n)
+  double s[3][4] = {{0}};
+  const double fv = p.ftarget();
+  for (const auto& r : smp) {
+    if (r.k < settle || r.k >= n) continue;
+    double tn = static_cast<double>(r.k) * tref;
+    double d = amp * std::sin(2 * PI * fm * tn);
+    // ph_k - 32 k in cycles: the rising crossing's offset (theta = -2 pi frac)
+    double frac = -r.theta / (2 * PI);
+    double y = d - frac / fv;
+    double b[3] = {std::sin(2 * PI * fm * tn), std::cos(2 * PI * fm * tn), 1.0};
+    for (int i = 0; i < 3; ++i) {
+      for (int j = 0; j < 3; ++j) s[i][j] += b[i] * b[j];
+      s[i][3] += b[i] * y;
+    }
+  }
+  for (int c0 = 0; c0 < 3; ++c0) {
+    for (int r = 0; r < 3; ++r) {
+      if (r == c0) continue;
+      double k = s[r][c0] / s[c0][c0];
+      for (int j = c0; j < 4; ++j) s[r][j] -= k * s[c0][j];
+    }
+  }
+  double a = s[0][3] / s[0][0], bc = s[1][3] / s[1][1];
+  return {a / amp, bc / amp};
+}
+
+double bw_event(const Params& p, const OperatingPoint& op, double lo, double hi, int iterations) {
+  const double target = 1.0 / std::sqrt(2.0);
+  double mlo = std::abs(sine_response(p, op, lo)) - target;
+  double mhi = std::abs(sine_response(p, op, hi)) - target;
+  if (!(mlo > 0 && mhi < 0)) return std::nan("");
+  for (int i = 0; i < iterations; ++i) {
+    double m = std::sqrt(lo * hi);
+    if (std::abs(sine_response(p, op, m)) - target > 0) lo = m; else hi = m;
+  }
+  return std::sqrt(lo * hi);
+}
+
+}  // namespace nossclk

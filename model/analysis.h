@@ -1,0 +1,23 @@
+// Analysis: figures that the event-driven model gives at a locked operating point.
+//  - sine_response: a sine of phase injected into the reference edges (d_k = a sin(2 pi fm k Tref))
+//    of the event model with the loop closed (ss_en = 1; hold, fll_en, div_en = 0), started at
+//    the locked ctl; after SETTLE reference cycles the output timing y_k = d_k - (ph_k - 32 k)/fvco
+//    is fitted with a sin + b cos + c over whole periods of fm: H = (a + j b)/amp.
+//  - bw_event: the -3 dB frequency of |H| from sine_response (bisection in log f between two
+//    frequencies that bracket it).
+#pragma once
+#include <complex>
+
+#include "linear.h"
+#include "params.h"
+
+namespace nossclk {
+
+// the locked control voltage of a band: f(bank, ctl) = 32 fref, or nan if the band misses it
+double locked_ctl(const Params& p, int bank);
+
+std::complex<double> sine_response(const Params& p, const OperatingPoint& op, double fm_hz, double amp_s = 0.5e-12,
+                                   long settle_cycles = 3000);
+double bw_event(const Params& p, const OperatingPoint& op, double f_lo, double f_hi, int iterations = 10);
+
+}  // namespace nossclk

@@ -1,0 +1,256 @@
+// Params: reader of the corner's params file (see params.h and model/PARAMS.md).
+#include "params.h"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace nossclk {
+
+namespace {
+
+// A plain finite decimal number, the whole token; otherwise an error.
+double number(const std::string& tok, const std::string& where) {
+  if (tok.empty()) throw ParamsError(where + ": empty value");
+  const char* s = tok.c_str();
+  char* end = nullptr;
+  errno = 0;
+  double v = std::strtod(s, &end);
+  if (end == s || *end != '\0' || errno == ERANGE)
+    throw ParamsError(where + ": '" + tok + "' is not a number");
+  for (char c : tok)
+    if (!(std::isdigit(static_cast<unsigned char>(c)) || c == '.' || c == '-' || c == '+' ||
+          c == 'e' || c == 'E'))
+      throw ParamsError(where + ": '" + tok + "' is not a plain decimal number");
+  if (!std::isfinite(v)) throw ParamsError(where + ": '" + tok + "' is not finite");
+  return v;
+}
+
+}  // namespace
+
+double interp(const std::vector<std::pair<double, double>>& xy, double x) {
+  if (xy.empty()) throw ParamsError("interp: empty table");
+  if (xy.size() == 1) return xy[0].second;
+  size_t i = 1;
+  while (i + 1 < xy.size() && x > xy[i].first) ++i;
+  const auto& a = xy[i - 1];
+  const auto& b = xy[i];
+  return a.second + (b.second - a.second) * (x - a.first) / (b.first - a.first);
+}
+
+namespace {
+const std::vector<TunePoint>& band_pts(const Params& p, int band) {
+  auto it = p.tune.find(band);
+  if (it == p.tune.end()) throw ParamsError(p.source + ": no tune points for band " + std::to_string(band));
+  return it->second;
+}
+// index i >= 1 of the segment [i-1, i] that holds x (the end segments extend outwards)
+template <class T, class X>
+size_t segment(const std::vector<T>& v, double x, X key) {
+  size_t i = 1;
+  while (i + 1 < v.size() && x > key(v[i])) ++i;
+  return i;
+}
+}  // namespace
+
+double Params::freq(int band, double ctl) const {
+  const auto& v = band_pts(*this, band);
+  size_t i = segment(v, ctl, [](const TunePoint& t) { return t.ctl_v; });
+  const auto &a = v[i - 1], &b = v[i];
+  return a.f_hz + (b.f_hz - a.f_hz) * (ctl - a.ctl_v) / (b.ctl_v - a.ctl_v);
+}
+
+double Params::kvco(int band, double ctl) const {
+  const auto& v = band_pts(*this, band);
+  size_t i = segment(v, ctl, [](const TunePoint& t) { return t.ctl_v; });
+  return (v[i].f_hz - v[i - 1].f_hz) / (v[i].ctl_v - v[i - 1].ctl_v);
+}
+
+double Params::kss_at(double ctl) const {
+  if (kss.size() == 1) return kss[0].a_per_rad;
+  ctl = std::clamp(ctl, kss.front().ctl_v, kss.back().ctl_v);
+  size_t i = segment(kss, ctl, [](const KssPoint& t) { return t.ctl_v; });
+  const auto &a = kss[i - 1], &b = kss[i];
+  return a.a_per_rad + (b.a_per_rad - a.a_per_rad) * (ctl - a.ctl_v) / (b.ctl_v - a.ctl_v);
+}
+
+double Params::ioff_at(double ctl) const {
+  if (kss.size() == 1) return kss[0].ioff_a;
+  ctl = std::clamp(ctl, kss.front().ctl_v, kss.back().ctl_v);
+  size_t i = segment(kss, ctl, [](const KssPoint& t) { return t.ctl_v; });
+  const auto &a = kss[i - 1], &b = kss[i];
+  return a.ioff_a + (b.ioff_a - a.ioff_a) * (ctl - a.ctl_v) / (b.ctl_v - a.ctl_v);
+}
+
+double Params::ctl_for(int band, double f, double lo, double hi) const {
+  if (hi < lo) hi = vdd;
+  double flo = freq(band, lo) - f, fhi = freq(band, hi) - f;
+  if (flo > 0 || fhi < 0) return std::nan("");
+  for (int i = 0; i < 100; ++i) {
+    double m = 0.5 * (lo + hi);
+    if (freq(band, m) < f) lo = m; else hi = m;
+  }
+  return 0.5 * (lo + hi);
+}
+
+bool Params::has_noise(std::string* missing) const {
+  std::string m;
+  if (pn_vco.size() < 2) m += " pn_vco_dbc_hz (two or more offsets)";
+  if (!has_pump) m += " noise_pump_a2_hz";
+  if (!has_sampler) m += " noise_sampler_v2 (with sampler_v_per_rad)";
+  if (!has_ref) m += " noise_ref_s2_hz";
+  if (!has_bias) m += " noise_bias_a2_hz (with sens_vco_ib_hz_per_a)";
+  if (missing) *missing = m;
+  return m.empty();
+}
+
+Params parse_params(const std::string& text, const std::string& name) {
+  Params p;
+  p.source = name;
+  std::set<std::string> seen;
+  std::set<int> tau_seen;
+  std::istringstream in(text);
+  std::string line;
+  int lineno = 0;
+  bool has_dz = false, has_dz_lead = false, has_dz_lag = false;
+  while (std::getline(in, line)) {
+    ++lineno;
+    auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    std::istringstream ls(line);
+    std::vector<std::string> tok;
+    std::string t;
+    while (ls >> t) tok.push_back(t);
+    if (tok.empty()) continue;
+    const std::string where = name + ":" + std::to_string(lineno);
+    const std::string& key = tok[0];
+    const size_t nv = tok.size() - 1;
+    auto want = [&](size_t lo, size_t hi) {
+      if (nv < lo || nv > hi)
+        throw ParamsError(where + ": key '" + key + "' takes " + std::to_string(lo) +
+                          (hi != lo ? " to " + std::to_string(hi) : std::string()) + " values, got " +
+                          std::to_string(nv));
+    };
+    auto num = [&](size_t i) { return number(tok[i], where + " (" + key + ")"); };
+    auto once = [&]() {
+      if (!seen.insert(key).second) throw ParamsError(where + ": key '" + key + "' is repeated");
+    };
+    auto scalar = [&](double& dst) { want(1, 1); once(); dst = num(1); };
+    if (key == "corner") {
+      want(1, 1); once(); p.corner = tok[1];
+    } else if (key == "fref_hz") scalar(p.fref_hz);
+    else if (key == "vdd") scalar(p.vdd);
+    else if (key == "vcc") scalar(p.vcc);
+    else if (key == "temp_c") scalar(p.temp_c);
+    else if (key == "tune") {
+      want(3, 3);
+      double b = num(1);
+      if (b != std::floor(b) || b < 0 || b > 15) throw ParamsError(where + ": band '" + tok[1] + "' is not 0..15");
+      p.tune[static_cast<int>(b)].push_back({num(2), num(3)});
+      seen.insert(key);
+    } else if (key == "hold_v") scalar(p.hold_v);
+    else if (key == "hold_r_ohm") scalar(p.hold_r_ohm);
+    else if (key == "kss") {
+      want(3, 3);
+      p.kss.push_back({num(1), num(2), num(3)});
+      seen.insert(key);
+    } else if (key == "tau") {
+      want(2, 2);
+      double c = num(1);
+      if (c != std::floor(c) || c < 0 || c > 15) throw ParamsError(where + ": trim code '" + tok[1] + "' is not 0..15");
+      if (!tau_seen.insert(static_cast<int>(c)).second) throw ParamsError(where + ": tau of code " + tok[1] + " is repeated");
+      p.tau[static_cast<size_t>(c)] = num(2);
+      seen.insert(key);
+    } else if (key == "lpf_r_ohm") scalar(p.lpf_r);
+    else if (key == "lpf_c1_f") scalar(p.lpf_c1);
+    else if (key == "lpf_c2_f") scalar(p.lpf_c2);
+    else if (key == "ctl_extra_f") scalar(p.ctl_extra);
+    else if (key == "ctl_leak_a") scalar(p.ctl_leak);
+    else if (key == "fll_i_up_a") scalar(p.fll_i_up);
+    else if (key == "fll_i_dn_a") scalar(p.fll_i_dn);
+    else if (key == "fll_dead_zone_s") { scalar(p.dz_lag); has_dz = true; }
+    else if (key == "fll_dz_lead_s") { scalar(p.dz_lead); has_dz_lead = true; }
+    else if (key == "fll_dz_lag_s") { scalar(p.dz_lag); has_dz_lag = true; }
+    else if (key == "lock_window_s") scalar(p.lock_window_s);
+    else if (key == "div_start_s") scalar(p.div_start_s);
+    else if (key == "pn_vco_dbc_hz") {
+      want(2, 2);
+      p.pn_vco.push_back({num(1), num(2)});
+      seen.insert(key);
+    } else if (key == "noise_pump_a2_hz") {
+      want(1, 2); once();
+      p.pump_a2_hz = num(1);
+      p.pump_fc_hz = nv == 2 ? num(2) : 0.0;
+      p.has_pump = true;
+    } else if (key == "noise_sampler_v2") { scalar(p.sampler_v2); }
+    else if (key == "sampler_v_per_rad") { scalar(p.sampler_v_per_rad); }
+    else if (key == "noise_ref_s2_hz") { scalar(p.ref_s2_hz); p.has_ref = true; }
+    else if (key == "noise_bias_a2_hz") { scalar(p.bias_a2_hz); }
+    else if (key == "sens_vco_ib_hz_per_a") { scalar(p.sens_vco_ib); }
+    else throw ParamsError(where + ": unknown key '" + key + "'");
+  }
+  if (has_dz) {
+    if (has_dz_lead || has_dz_lag)
+      throw ParamsError(name + ": fll_dead_zone_s and fll_dz_lead_s/fll_dz_lag_s are both given");
+    p.dz_lead = p.dz_lag;
+  } else if (has_dz_lead != has_dz_lag) {
+    throw ParamsError(name + ": give both fll_dz_lead_s and fll_dz_lag_s, or fll_dead_zone_s");
+  }
+  p.has_sampler = seen.count("noise_sampler_v2") && seen.count("sampler_v_per_rad");
+  p.has_bias = seen.count("noise_bias_a2_hz") && seen.count("sens_vco_ib_hz_per_a");
+  if (seen.count("noise_sampler_v2") != seen.count("sampler_v_per_rad"))
+    throw ParamsError(name + ": noise_sampler_v2 and sampler_v_per_rad go together");
+  if (seen.count("noise_bias_a2_hz") != seen.count("sens_vco_ib_hz_per_a"))
+    throw ParamsError(name + ": noise_bias_a2_hz and sens_vco_ib_hz_per_a go together");
+
+  const char* required[] = {"corner", "fref_hz", "vdd", "vcc", "temp_c", "tune", "hold_v", "kss", "tau",
+                            "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "ctl_extra_f", "fll_i_up_a", "fll_i_dn_a",
+                            "lock_window_s", "div_start_s"};
+  for (const char* k : required)
+    if (!seen.count(k)) throw ParamsError(name + ": required key '" + std::string(k) + "' is missing");
+  if (!has_dz && !has_dz_lead) throw ParamsError(name + ": required key 'fll_dead_zone_s' (or fll_dz_lead_s and fll_dz_lag_s) is missing");
+  if (tau_seen.size() != 16) throw ParamsError(name + ": tau needs every trim code 0..15 (" + std::to_string(tau_seen.size()) + " given)");
+  for (int b = 0; b < 16; ++b) {
+    auto it = p.tune.find(b);
+    if (it == p.tune.end()) throw ParamsError(name + ": no tune points for band " + std::to_string(b));
+    auto& v = it->second;
+    std::sort(v.begin(), v.end(), [](const TunePoint& a, const TunePoint& c) { return a.ctl_v < c.ctl_v; });
+    if (v.size() < 2) throw ParamsError(name + ": band " + std::to_string(b) + " has fewer than 2 tune points");
+    for (size_t i = 1; i < v.size(); ++i) {
+      if (v[i].ctl_v == v[i - 1].ctl_v) throw ParamsError(name + ": band " + std::to_string(b) + " repeats ctl " + std::to_string(v[i].ctl_v));
+      if (v[i].f_hz <= v[i - 1].f_hz) throw ParamsError(name + ": band " + std::to_string(b) + " is not monotonic rising in ctl");
+    }
+  }
+  std::sort(p.kss.begin(), p.kss.end(), [](const KssPoint& a, const KssPoint& c) { return a.ctl_v < c.ctl_v; });
+  for (size_t i = 1; i < p.kss.size(); ++i)
+    if (p.kss[i].ctl_v == p.kss[i - 1].ctl_v) throw ParamsError(name + ": kss repeats ctl");
+  std::sort(p.pn_vco.begin(), p.pn_vco.end(), [](const PnPoint& a, const PnPoint& c) { return a.offset_hz < c.offset_hz; });
+  auto positive = [&](double v, const char* k) {
+    if (!(v > 0)) throw ParamsError(name + ": " + std::string(k) + " must be positive");
+  };
+  positive(p.fref_hz, "fref_hz"); positive(p.vdd, "vdd"); positive(p.lpf_r, "lpf_r_ohm");
+  positive(p.lpf_c1, "lpf_c1_f"); positive(p.lpf_c2, "lpf_c2_f");
+  positive(p.fll_i_up, "fll_i_up_a"); positive(p.fll_i_dn, "fll_i_dn_a");
+  positive(p.dz_lag, "fll dead zone (lag)"); positive(p.dz_lead, "fll dead zone (lead)");
+  positive(p.lock_window_s, "lock_window_s");
+  for (int c = 0; c < 16; ++c) positive(p.tau[c], "tau");
+  if (p.ctl_extra < 0) throw ParamsError(name + ": ctl_extra_f is negative");
+  if (p.div_start_s < 0) throw ParamsError(name + ": div_start_s is negative");
+  for (const auto& k : p.kss) positive(k.a_per_rad, "kss");
+  for (const auto& n : p.pn_vco) positive(n.offset_hz, "pn_vco_dbc_hz offset");
+  return p;
+}
+
+Params read_params(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw ParamsError(path + ": cannot open");
+  std::stringstream ss;
+  ss << f.rdbuf();
+  return parse_params(ss.str(), path);
+}
+
+}  // namespace nossclk

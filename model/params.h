@@ -1,0 +1,78 @@
+// Params: the block figures of one corner, read from the params file that benches/blockruns.sh
+// writes (format and keys: model/PARAMS.md). Lines are `key value [value ...]` in SI units,
+// `#` starts a comment. An unknown key, a missing required key, a repeated single key, a value
+// that is not a finite number (nan, inf, garbled) or a wrong value count is an error (ParamsError).
+#pragma once
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace nossclk {
+
+struct ParamsError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct TunePoint {
+  double ctl_v, f_hz;
+};
+
+struct KssPoint {
+  double ctl_v, a_per_rad, ioff_a;
+};
+
+struct PnPoint {
+  double offset_hz, dbc_hz;
+};
+
+struct Params {
+  std::string source;  // file name, for messages
+  std::string corner;
+  double fref_hz = 0, vdd = 0, vcc = 0, temp_c = 0;
+  std::map<int, std::vector<TunePoint>> tune;  // band -> points sorted by ctl
+  double hold_v = 0;
+  double hold_r_ohm = 0;        // optional key; 0 = not given (see hold_r())
+  std::vector<KssPoint> kss;    // sorted by ctl
+  std::array<double, 16> tau{}; // pulse width per trim code
+  double lpf_r = 0, lpf_c1 = 0, lpf_c2 = 0, ctl_extra = 0, ctl_leak = 0;
+  double fll_i_up = 0, fll_i_dn = 0;
+  double dz_lead = 0, dz_lag = 0;
+  double lock_window_s = 0, div_start_s = 0;
+  // noise keys (optional when parsing; the jitter estimate fails without them)
+  std::vector<PnPoint> pn_vco;
+  bool has_pump = false, has_sampler = false, has_ref = false, has_bias = false;
+  double pump_a2_hz = 0, pump_fc_hz = 0;
+  double sampler_v2 = 0, sampler_v_per_rad = 0;
+  double ref_s2_hz = 0;
+  double bias_a2_hz = 0, sens_vco_ib = 0;
+
+  // The frequency of band b at ctl (linear interpolation between the table's points, linear
+  // extrapolation from the two end points outside it).
+  double freq(int band, double ctl) const;
+  // df/dctl of band b at ctl (the slope of the segment that holds ctl), Hz/V.
+  double kvco(int band, double ctl) const;
+  // kss and ioff at ctl, interpolated linearly (held at the end values outside the table).
+  double kss_at(double ctl) const;
+  double ioff_at(double ctl) const;
+  // the control voltage of band b where freq = f (bisection over the monotonic table), or nan
+  // when the band does not reach f within [lo, hi].
+  double ctl_for(int band, double f, double lo = 0.0, double hi = -1.0) const;
+  // source resistance of the hold switch and divider (key hold_r_ohm; if absent, the design value
+  // of circuits/lpf.spice: two 39 kohm rppd in parallel plus the 1 kohm gate, 20.5 kohm).
+  double hold_r() const { return hold_r_ohm > 0 ? hold_r_ohm : 20.5e3; }
+  double tref() const { return 1.0 / fref_hz; }
+  double ftarget() const { return 32.0 * fref_hz; }
+  bool has_noise(std::string* missing = nullptr) const;
+};
+
+// Parse a params file; throws ParamsError with file:line on any fault.
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& name);
+
+// Linear interpolation in a table of (x, y) sorted by x; extrapolates linearly from the end
+// segments. Exposed for the tests.
+double interp(const std::vector<std::pair<double, double>>& xy, double x);
+
+}  // namespace nossclk

@@ -1,0 +1,302 @@
+// Tests of the loop model's parts (make -C model test). Each check has a known answer tight
+// enough to catch a factor of 2 or a sign; the last line is "N passed, M failed".
+// Arguments: the scratch folder (build/model/tests) and tests/cases/model.
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+
+#include "analysis.h"
+#include "filter.h"
+#include "linear.h"
+#include "loop.h"
+#include "noise.h"
+#include "params.h"
+
+using namespace nossclk;
+
+namespace {
+int passed = 0, failed = 0;
+constexpr double PI = 3.14159265358979323846;
+
+void check(bool ok, const std::string& what) {
+  if (ok) ++passed; else { ++failed; std::printf("FAIL: %s\n", what.c_str()); }
+}
+void near(double got, double want, double tol, const std::string& what) {
+  bool ok = std::isfinite(got) && std::fabs(got - want) <= tol;
+  char b[256];
+  std::snprintf(b, sizeof b, "%s: got %.9g, want %.9g +- %.3g", what.c_str(), got, want, tol);
+  check(ok, b);
+}
+void near_rel(double got, double want, double rel, const std::string& what) {
+  near(got, want, std::fabs(want) * rel, what);
+}
+bool throws(const std::function<void()>& fn, const std::string& must_contain = "") {
+  try { fn(); } catch (const ParamsError& e) {
+    return must_contain.empty() || std::string(e.what()).find(must_contain) != std::string::npos;
+  }
+  return false;
+}
+std::string replace_line(const std::string& text, const std::string& key, const std::string& with) {
+  std::istringstream in(text);
+  std::string line, out;
+  bool done = false;
+  while (std::getline(in, line)) {
+    if (!done && line.rfind(key + " ", 0) == 0) { out += with + "\n"; done = true; continue; }
+    out += line + "\n";
+  }
+  return out;
+}
+
+// ---- the filter's exact solution ----
+void test_filter() {
+  const double R = 12e3, C1 = 20e-12, C2 = 1.5e-12, I = 1e-6;
+  Filter f(R, C1, C2, 20e3, 0.6);
+  // known answer, from rest, hold open: v(t) = (I t + I R C1^2/(C1+C2) (1 - e^{-t/tf}))/(C1+C2),
+  // tf = R C1 C2/(C1+C2)
+  const double ct = C1 + C2, tf = R * C1 * C2 / ct;
+  for (double t : {1e-9, 10e-9, 200e-9, 2e-6}) {
+    double want = (I * t + I * R * C1 * C1 / ct * (1 - std::exp(-t / tf))) / ct;
+    FilterState x = f.step({0, 0}, I, t, false);
+    near_rel(x.v, want, 1e-9, "filter: v after " + std::to_string(t) + " s of 1 uA into R-C1 || C2");
+    double want_v1 = (I * t - C2 * I * R * C1 / ct * (1 - std::exp(-t / tf))) / ct;
+    near_rel(x.v1, want_v1, 1e-9, "filter: v1 after " + std::to_string(t) + " s");
+    // the integral of v, against its closed form
+    double iw = (I * t * t / 2 + I * R * C1 * C1 / ct * (t - tf * (1 - std::exp(-t / tf)))) / ct;
+    near_rel(f.integral_v({0, 0}, I, t, false), iw, 1e-8, "filter: integral of v over " + std::to_string(t) + " s");
+  }
+  // a negative current gives the mirror image (a sign slip fails this)
+  near(f.step({0, 0}, -I, 10e-9, false).v, -f.step({0, 0}, I, 10e-9, false).v, 1e-15, "filter: odd in the current");
+  // charge is conserved with the hold open: C1 v1 + C2 v = I t
+  FilterState y = f.step({0.3, 0.5}, 2e-6, 37e-9, false);
+  near_rel(C1 * y.v1 + C2 * y.v, C1 * 0.5 + C2 * 0.3 + 2e-6 * 37e-9, 1e-12, "filter: charge balance");
+  // the hold switch: ctl settles to v_h + I R_h and v1 follows it
+  FilterState h = f.step({0.0, 0.0}, 1e-6, 50e-6, true);
+  near(h.v, 0.6 + 1e-6 * 20e3, 1e-9, "filter: held ctl goes to v_h + I R_h");
+  near(h.v1, h.v, 1e-9, "filter: held v1 follows ctl");
+  // with the hold, the slow time constant is about R_h (C1 + C2) (R << R_h is not the case: check
+  // against a fine Euler integration instead)
+  {
+    double v = 0.2, v1 = 0.9, dt = 1e-13;
+    for (int i = 0; i < 20000; ++i) {  // 2 ns
+      double iv = (v - v1) / R;
+      double dv = (I - iv - (v - 0.6) / 20e3) / C2, dv1 = iv / C1;
+      v += dv * dt;
+      v1 += dv1 * dt;
+    }
+    FilterState e = f.step({0.2, 0.9}, I, 2e-9, true);
+    near(e.v, v, 2e-5, "filter: held step against Euler (v)");
+    near(e.v1, v1, 2e-5, "filter: held step against Euler (v1)");
+  }
+}
+
+// ---- a textbook second-order loop ----
+void test_textbook() {
+  // C2 -> 0: G = Kd Kv (1 + s R C1)/(s^2 C1), wn = sqrt(Kd Kv/C1), zeta = R C1 wn/2.
+  // With zeta = 1/sqrt(2): wc = wn sqrt(1 + sqrt(2)), PM = atan(2 zeta wc/wn) = 65.53 deg,
+  // w3dB = wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)) = 2.0582 wn.
+  const double fn = 1e6, wn = 2 * PI * fn, zeta = 1 / std::sqrt(2.0), C1 = 20e-12;
+  const double kvco = 200e6, kv = 2 * PI * kvco;
+  const double kd = wn * wn * C1 / kv, R = 2 * zeta / (wn * C1);
+  const double tref = 1e-10;  // fref = 10 GHz, 10^4 times fn, so the sampled form matches too
+  const double tau = 1e-11, kss = kd * tref / tau;
+  Linear lin(kd, kvco, R, C1, 1e-19, tref, tau, kss);
+  LoopFigures f = lin.figures();
+  near_rel(f.fc_hz, fn * std::sqrt(1 + std::sqrt(2.0)), 2e-3, "textbook loop: crossover");
+  near(f.pm_deg, std::atan(2 * zeta * std::sqrt(1 + std::sqrt(2.0))) * 180 / PI, 0.1, "textbook loop: phase margin");
+  near_rel(f.bw_hz, fn * std::sqrt(2 + std::sqrt(5.0)), 2e-3, "textbook loop: -3 dB bandwidth");
+  near_rel(f.bw_z_hz, f.bw_hz, 5e-3, "textbook loop: sampled form at 10^4 fn agrees");
+  near(f.pm_z_deg, f.pm_deg, 0.5, "textbook loop: sampled phase margin agrees");
+  // a loop with twice the gain has a higher bandwidth (a factor-2 slip in Kd moves it by >20 %)
+  Linear lin2(2 * kd, kvco, R, C1, 1e-19, tref, tau, kss * 2);
+  check(lin2.figures().bw_hz > 1.2 * f.bw_hz, "textbook loop: twice the gain widens the loop");
+  // the sampled form departs from the continuous one as fn nears fref: at fref = 20 fn the
+  // sampling delay costs phase margin
+  Linear slow(kd, kvco, R, C1, 1e-19, 1 / (20 * fn), 1e-9, kd / (20 * fn) / 1e-9);
+  check(slow.figures().pm_z_deg < slow.figures().pm_deg - 3, "textbook loop: sampling at 20 fn costs phase margin");
+}
+
+// ---- params: the tune table and the reader's faults ----
+const char* kMini = R"(# test params
+corner typ
+fref_hz 312.5e6
+vdd 1.2
+vcc 1.5
+temp_c 27
+hold_v 0.6
+kss 0.2 1e-5 0
+kss 1.0 2e-5 1e-7
+lpf_r_ohm 12e3
+lpf_c1_f 20e-12
+lpf_c2_f 1.5e-12
+ctl_extra_f 0.1e-12
+fll_i_up_a 60e-6
+fll_i_dn_a 60e-6
+fll_dead_zone_s 1.6e-9
+lock_window_s 2e-12
+div_start_s 2e-9
+)";
+std::string mini_with_tune(bool descending) {
+  std::string s = kMini;
+  for (int c = 0; c < 16; ++c) {
+    char b[64];
+    std::snprintf(b, sizeof b, "tau %d %.6g\n", c, (160 + 30 * c) * 1e-12);
+    s += b;
+  }
+  for (int b = 0; b < 16; ++b) {
+    double base = 10.7e9 - b * 85e6;
+    if (b == 3) {  // a kinked band: 100 MHz/V up to 0.6 V, 300 MHz/V above
+      std::string lo = "tune 3 0.2 " + std::to_string(base) + "\n";
+      std::string mid = "tune 3 0.6 " + std::to_string(base + 40e6) + "\n";
+      std::string hi = "tune 3 1.0 " + std::to_string(base + 160e6) + "\n";
+      s += descending ? hi + mid + lo : lo + mid + hi;
+    } else {
+      s += "tune " + std::to_string(b) + " 0.2 " + std::to_string(base) + "\n";
+      s += "tune " + std::to_string(b) + " 1.0 " + std::to_string(base + 160e6) + "\n";
+    }
+  }
+  return s;
+}
+
+void test_params() {
+  for (bool desc : {false, true}) {
+    std::string tag = desc ? " (points given high to low)" : " (points given low to high)";
+    Params p = parse_params(mini_with_tune(desc), "mini");
+    near(p.freq(3, 0.4), 10.7e9 - 3 * 85e6 + 20e6, 1.0, "tune: band 3 at 0.4 V" + tag);
+    near(p.freq(3, 0.8), 10.7e9 - 3 * 85e6 + 40e6 + 60e6, 1.0, "tune: band 3 at 0.8 V" + tag);
+    near(p.kvco(3, 0.4), 100e6, 1e-3, "tune: Kvco of band 3 below the kink" + tag);
+    near(p.kvco(3, 0.9), 300e6, 1e-3, "tune: Kvco of band 3 above the kink" + tag);
+    near(p.freq(3, 1.1), 10.7e9 - 3 * 85e6 + 190e6, 1.0, "tune: extrapolated past 1.0 V" + tag);
+    near(p.ctl_for(3, 10.7e9 - 3 * 85e6 + 100e6), 0.8, 1e-9, "tune: ctl for a frequency" + tag);
+    near(p.kss_at(0.6), 1.5e-5, 1e-12, "kss: interpolated" + tag);
+    near(p.ioff_at(1.4), 1e-7, 1e-15, "kss: offset held past the table" + tag);
+  }
+  std::string good = mini_with_tune(false);
+  check(!throws([&] { parse_params(good, "good"); }), "params: the good file parses");
+  check(throws([&] { parse_params(replace_line(good, "lpf_c1_f", "# none"), "m"); }, "lpf_c1_f"),
+        "params: a missing key fails and names it");
+  check(throws([&] { parse_params(good + "lpf_c3_f 1e-12\n", "u"); }, "unknown key"), "params: an unknown key fails");
+  check(throws([&] { parse_params(replace_line(good, "lpf_r_ohm", "lpf_r_ohm nan"), "n"); }), "params: nan fails");
+  check(throws([&] { parse_params(replace_line(good, "vdd", "vdd inf"), "n"); }), "params: inf fails");
+  check(throws([&] { parse_params(replace_line(good, "vdd", "vdd 1.2x"), "g"); }), "params: a garbled number fails");
+  check(throws([&] { parse_params(good + "vdd 1.2\n", "r"); }, "repeated"), "params: a repeated key fails");
+  check(throws([&] { parse_params(replace_line(good, "tau 5", "# none"), "t"); }, "tau"), "params: a missing trim code fails");
+  check(throws([&] { parse_params(replace_line(good, "tune 4", "# none"), "b"); }), "params: a band with one point fails");
+  check(throws([&] { parse_params(replace_line(good, "kss 0.2", "kss 0.2 1e-5"), "c"); }, "values"),
+        "params: a short line fails");
+  check(throws([&] { read_params("/nonexistent/params.txt"); }, "cannot open"), "params: a missing file fails");
+  // the noise keys: absent from this file, so the jitter estimate refuses to run
+  Params p = parse_params(good, "good");
+  check(!p.has_noise(), "params: no noise keys in the mini file");
+  check(throws([&] { Linear lin(p, {3, 8, 0.6}); jitter(p, lin); }, "noise keys"), "jitter: fails without the noise keys");
+}
+
+// ---- the jitter integral of known spectra ----
+void test_jitter_integral() {
+  // flat S = 2e-12 rad^2/Hz over 10 kHz .. 100 MHz at 10 GHz:
+  // sigma = sqrt(2e-12 (1e8 - 1e4)) / (2 pi 1e10)
+  auto flat = [](double) { return 2e-12; };
+  near_rel(integrate_jitter(flat, 1e4, 1e8, 1e10), std::sqrt(2e-12 * (1e8 - 1e4)) / (2 * PI * 1e10), 1e-4,
+           "jitter: flat spectrum");
+  // S = A/f^2: integral A (1/f1 - 1/f2)
+  auto f2 = [](double f) { return 1e2 / (f * f); };
+  near_rel(integrate_jitter(f2, 1e4, 1e8, 1e10), std::sqrt(1e2 * (1e-4 - 1e-8)) / (2 * PI * 1e10), 1e-4,
+           "jitter: 1/f^2 spectrum");
+  // the phase-noise table: -100 dBc/Hz at 1 MHz, -120 at 10 MHz -> -110 at sqrt(10) MHz
+  std::vector<PnPoint> pn{{1e6, -100}, {1e7, -120}};
+  near(pn_interp(pn, std::sqrt(10.0) * 1e6), -110, 1e-9, "phase noise: log-log interpolation");
+  near(pn_interp(pn, 1e8), -140, 1e-9, "phase noise: extrapolated at the end slope");
+}
+
+// ---- the event core ----
+Params handmade(const std::string& dir, const std::string& corner) { return read_params(dir + "/params_hand_" + corner + ".txt"); }
+
+void test_event_core(const std::string& cases) {
+  Params p = handmade(cases, "typ");
+  const int bank = 7;
+  double ctl = locked_ctl(p, bank);
+  check(std::isfinite(ctl), "event: band 7 reaches 32 fref at typ (hand-made)");
+  // a preset step of +5 ps (oscillator late) at the first enabled instant, fixed controls
+  {
+    Loop loop(p);
+    Controls c;
+    c.bank = bank; c.ptrim = 4; c.ss_en = true; c.hold = false;
+    loop.set_controls(c);
+    double f = p.freq(bank, ctl);
+    loop.set_state(ctl, ctl, -5e-12 * f);
+    loop.record(true);
+    loop.run_until(400.5 * p.tref());
+    const auto& s = loop.samples();
+    near(s.front().err_s * 1e12, 5.0, 1e-6, "event: the first sample reads the preset +5 ps");
+    // the late oscillator is sped up: ctl rises after the first pulse
+    check(s[1].ctl > s[0].ctl, "event: a late oscillator raises ctl (sign)");
+    double th0 = std::asin(-p.ioff_at(ctl) / p.kss_at(ctl));
+    double static_ps = th0 / (2 * PI * f) * 1e12;
+    near(s.back().err_s * 1e12, static_ps, 0.05, "event: settles to the offset's static error");
+  }
+  // the sampled error follows the linear sampled model: the first cycles of the step response
+  {
+    OperatingPoint op{bank, 4, ctl};
+    Linear lin(p, op);
+    std::complex<double> h = sine_response(p, op, 1e6, 0.5e-12, 3000);
+    near(std::abs(h), std::abs(lin.Hz(1e6)), 0.01 * std::abs(lin.Hz(1e6)), "event: |H| at 1 MHz matches the sampled linear loop");
+    near(std::arg(h), std::arg(lin.Hz(1e6)), 0.02, "event: arg H at 1 MHz matches the sampled linear loop");
+    std::complex<double> h2 = sine_response(p, op, 8e6, 0.5e-12, 3000);
+    near(std::abs(h2), std::abs(lin.Hz(8e6)), 0.02 * std::abs(lin.Hz(8e6)), "event: |H| at 8 MHz matches the sampled linear loop");
+  }
+  // the helper PFD: an oscillator 20 MHz slow gets up pulses only; 20 MHz fast, dn only; inside
+  // the dead zone none
+  for (int sgn : {-1, +1}) {
+    Loop loop(p);
+    Controls c;
+    c.bank = bank; c.fll_en = true; c.div_en = true; c.hold = false; c.ss_en = false;
+    double ctl_off = p.ctl_for(bank, p.ftarget() + sgn * 20e6);
+    loop.set_state(ctl_off, ctl_off, 0);
+    loop.set_controls(c);
+    double v0 = loop.ctl();
+    loop.run_until(1.5e-6);
+    check(loop.fll_pulses() > 0, std::string("pfd: pulses when the oscillator is 20 MHz ") + (sgn < 0 ? "slow" : "fast"));
+    check(sgn < 0 ? loop.ctl() > v0 : loop.ctl() < v0, std::string("pfd: ctl moves the right way when ") + (sgn < 0 ? "slow" : "fast"));
+  }
+  {
+    Loop loop(p);
+    Controls c;
+    c.bank = bank; c.fll_en = true; c.div_en = true; c.hold = true; c.ss_en = false;
+    loop.set_state(p.hold_v, p.hold_v, 0);
+    // exactly on frequency (ctl held at the locked value by a hold voltage set there)
+    Params q = p;
+    q.hold_v = ctl;
+    Loop l2(q);
+    l2.set_state(ctl, ctl, 0);
+    // the divider starts first (its first rising edge 12 cycles after it is valid, at 3.2 ns, on
+    // a reference edge), and the PFD is enabled after it, as the sequencer does
+    l2.set_divider_origin_offset(12.0);
+    Controls c0 = c;
+    c0.fll_en = false;
+    l2.set_controls(c0);
+    l2.run_until(3.0e-9);
+    l2.set_controls(c);
+    l2.run_until(2e-6);
+    check(l2.fll_pulses() == 0, "pfd: no pulse inside the dead zone");
+    // fb edges: fvco/32 rising edges over 2 us minus the start
+    double want = (2e-6 - p.div_start_s) * p.ftarget() / 32;
+    near(static_cast<double>(l2.fb_edges()), want, 1.5, "divider: fb rising edges at fvco/32");
+  }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 3) { std::fprintf(stderr, "usage: test_model SCRATCH CASES\n"); return 2; }
+  std::string cases = argv[2];
+  test_filter();
+  test_textbook();
+  test_params();
+  test_jitter_integral();
+  test_event_core(cases);
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed ? 1 : 0;
+}
