@@ -57,7 +57,7 @@ module nossclk_ctrl (
   logic          meas_start, meas_done, meas_no_fb;
 
   // search
-  logic [3:0]    bank_search;
+  logic [3:0]    bank_search, log2w_q;
   logic          pt_valid;
   logic [3:0]    pt_code;
   logic [CW-1:0] pt_count, count_final;
@@ -85,7 +85,7 @@ module nossclk_ctrl (
       .clk     (clk),
       .rst_n   (rst_c_n),
       .start   (meas_start),
-      .log2w   (log2w),
+      .log2w   (log2w_q),
       .win_req (win_req),
       .win_ack (win_ack),
       .count_fb(count_fb),
@@ -100,6 +100,7 @@ module nossclk_ctrl (
       .clear      (seq_start),
       .start      (search_start),
       .log2w      (log2w),
+      .log2w_q    (log2w_q),
       .bank       (bank_search),
       .meas_start (meas_start),
       .meas_done  (meas_done),
@@ -122,7 +123,7 @@ module nossclk_ctrl (
       .pt_code   (pt_code),
       .pt_count  (pt_count),
       .calc      (search_done),
-      .log2w     (log2w),
+      .log2w     (log2w_q),
       .trim_k    (trim_k),
       .ptrim_ovr (ptrim_ovr),
       .go        (trim_go),

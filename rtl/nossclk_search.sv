@@ -26,7 +26,8 @@ module nossclk_search #(
     input  logic          rst_n,
     input  logic          clear,       // one pulse: forget the last result's flags
     input  logic          start,       // one pulse: begin a search
-    input  logic [3:0]    log2w,
+    input  logic [3:0]    log2w,       // read at start only
+    output logic [3:0]    log2w_q,     // the window of this search, held to its end
     output logic [3:0]    bank,
     // to and from nossclk_fcount
     output logic          meas_start,
@@ -57,10 +58,8 @@ module nossclk_search #(
   logic [CW-1:0] cnt_fast;   // count of the last trial that was too fast (band f)
   logic [CW-1:0] cnt_slow;   // count of the last trial that was too slow (band f+1)
 
-  // 4W and TOL for this window length, one bit wider than the count for the comparisons
+  // 4W and TOL for this search's window length, one bit wider than the count, set at start
   logic [CW:0] target, tol;
-  assign target = (CW + 1)'(1) << (log2w + 4'd2);
-  assign tol    = (CW + 1)'(1) << (log2w - 4'd4);
 
   logic [CW:0] cnt_ext;
   logic        fast;
@@ -84,6 +83,9 @@ module nossclk_search #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st          <= S_IDLE;
+      log2w_q     <= 4'd7;
+      target      <= (CW + 1)'(512);
+      tol         <= (CW + 1)'(8);
       bank        <= 4'd8;
       result      <= 4'd0;
       mask        <= 4'b1000;
@@ -107,6 +109,9 @@ module nossclk_search #(
         S_IDLE: begin
           if (start) begin
             st         <= S_SETTLE;
+            log2w_q    <= log2w;
+            target     <= (CW + 1)'(1) << (log2w + 4'd2);
+            tol        <= (CW + 1)'(1) << (log2w - 4'd4);
             bank       <= 4'd8;
             result     <= 4'd0;
             mask       <= 4'b1000;

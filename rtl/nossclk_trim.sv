@@ -12,6 +12,9 @@
 //   2. After the search: num = n*sum(xy) - sum(x)*sum(y), den = n*sum(x^2) - sum(x)^2; the step
 //      is -num/den (counts fall as the code rises), computed with 4 fraction bits by a restoring
 //      divider, one quotient bit a clk cycle (DW cycles). STEP = integer part, saturating at 255.
+//      The products (x*y at each window, then the four of num and den) share one serial
+//      shift-and-add multiplier, 7 clk cycles a product; all of it takes under 70 clk cycles after
+//      the search, well inside the helper loop's FLL_WAIT.
 //   3. The step relative to the target count 4W, in units of 2^-13 (W-independent):
 //      s_norm = step16 * 2^(7 - log2w), where step16 is the step times 16.
 //   4. A TABLE LOOKUP, not a formula: index = s_norm/4 - TRIM_K (TRIM_K is the register of the
@@ -40,47 +43,70 @@ module nossclk_trim #(
     input  logic          clk,
     input  logic          rst_n,
     input  logic          clear,       // one pulse at each start: forget the fit and the trim
-    input  logic          pt_valid,
+    input  logic          pt_valid,    // at most one every 8 clk cycles (the search's settle)
     input  logic [3:0]    pt_code,
     input  logic [CW-1:0] pt_count,
     input  logic          calc,        // one pulse after the search: fit the step
-    input  logic [3:0]    log2w,
+    input  logic [3:0]    log2w,       // the search's window (held from its start)
     input  logic [7:0]    trim_k,
     input  logic [3:0]    ptrim_ovr,
     input  logic          go,          // in the sequencer's TRIM state
     output logic [3:0]    ptrim_q,
     output logic [7:0]    step,        // counts per code, saturating at 255
-    output logic          trim_ready,  // step_valid, and target set from it (one cycle later)
+    output logic          trim_ready,  // the step is fitted and the target set from it
     output logic          trim_done,
     output logic          trim_sat
 );
-  logic       step_valid;  // the step is fitted (or found not to fall)
-  logic [3:0] target;      // the table's code for the fitted step
-  localparam int DW = 30;  // dividend bits: -num (26 bits) times 16
+  localparam int AW = 22;  // multiplicand: sum(xy) is the widest (<= 5*15*(2^14-1))
+  localparam int PW = 25;  // product: every product here is below 2^25 (at most 7 windows)
+  localparam int DW = 30;  // dividend: -num (26 bits) times 16
 
   // ---- 1. sums over the windows ----
   logic [2:0]  n;
   logic [6:0]  sx;     // <= 5*15
   logic [10:0] sxx;    // <= 5*225
   logic [17:0] sy;     // <= 5*(2^14-1)
-  logic [21:0] sxy;    // <= 5*15*(2^14-1)
+  logic [21:0] sxy;
 
-  // ---- 2. the fit: num and den from the sums ----
+  // ---- the serial multiplier: p = a * b, b's 7 bits from the top, one a clk cycle ----
+  typedef enum logic [2:0] {
+    A_IDLE,   // nothing to do
+    A_XY,     // pt_code * pt_count, into sum(xy)
+    A_NXY,    // n * sum(xy)
+    A_XSY,    // sum(x) * sum(y)  -> num
+    A_NXX,    // n * sum(x^2)
+    A_XSX,    // sum(x) * sum(x)  -> den, then the divider
+    A_DIV,    // -num*16 / den, one quotient bit a cycle
+    A_POST    // the step, the index and the target
+  } aphase_t;
+
+  aphase_t          ph;
+  logic [AW-1:0]    ma;
+  logic [6:0]       mb;
+  logic [2:0]       mcnt;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [PW-1:0]    prod;      // its top bit is shifted out
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [PW-1:0]    prod_next, p1;
+  logic             calc_pending;
   logic signed [25:0] num;
-  logic signed [13:0] den;
-  assign num = $signed({1'b0, 25'(n) * 25'(sxy)}) - $signed({1'b0, 25'(sx) * 25'(sy)});
-  assign den = $signed({1'b0, 13'(n) * 13'(sxx)}) - $signed({1'b0, 13'(sx) * 13'(sx)});
+  logic [13:0]      den;
+  logic             step_valid;  // the fit is done (or found not to fall)
+  logic             step_bad;    // the fit gave no falling step (no fb_clk, or fewer than 2 codes)
+  logic [3:0]       target;      // the table's code for the fitted step
 
-  logic          div_busy;
+  assign prod_next = {prod[PW-2:0], 1'b0} + (mb[6] ? PW'(ma) : '0);
+
+  // ---- the divider: {rem, dq} shifts left; quotient bits enter dq at the bottom ----
   logic [4:0]    div_cnt;
-  logic [DW-1:0] dvd;      // dividend, shifted out at the top
-  logic [DW-1:0] quo;
+  logic [DW-1:0] dq;       // dividend, then quotient
   logic [13:0]   rem;
-  logic [13:0]   dsr;      // divisor (den, positive)
   logic [14:0]   rem_sh;
-  assign rem_sh = {rem, dvd[DW-1]};
+  logic          sub_ok;
+  assign rem_sh = {rem, dq[DW-1]};
+  assign sub_ok = rem_sh >= {1'b0, den};
 
-  // ---- 3. and 4. normalised step, index, target ----
+  // ---- 3. and 4. normalised step, index, target (from the quotient, in A_POST) ----
   /* verilator lint_off UNUSEDSIGNAL */
   logic [DW+2:0] s_wide;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -88,106 +114,158 @@ module nossclk_trim #(
   logic signed [16:0] idx_raw;
   logic [3:0]    idx;
   logic          idx_clamped;
-  assign s_wide = (log2w <= 4'd7) ? ({3'b000, quo} << (4'd7 - log2w))
-                                  : ({3'b000, quo} >> (log2w - 4'd7));
+
+  assign s_wide = (log2w <= 4'd7) ? ({3'b000, dq} << (4'd7 - log2w))
+                                  : ({3'b000, dq} >> (log2w - 4'd7));
   // s_norm / 4, saturating; s_wide's two lowest bits are below the table's resolution
   assign s_q4 = (|s_wide[DW+2:16]) ? 14'h3FFF : s_wide[15:2];
   assign idx_raw = $signed({3'b000, s_q4}) - $signed({9'b0, trim_k});
   assign idx_clamped = (idx_raw < 0) || (idx_raw > 17'sd15);
   assign idx = (idx_raw < 0) ? 4'd0 : (idx_raw > 17'sd15) ? 4'd15 : idx_raw[3:0];
 
-  logic        step_bad;   // the fit gave no falling step (no fb_clk, or fewer than 2 codes)
   logic [3:0]  move_cnt;
   logic        started;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      n          <= '0;
-      sx         <= '0;
-      sxx        <= '0;
-      sy         <= '0;
-      sxy        <= '0;
-      div_busy   <= 1'b0;
-      div_cnt    <= '0;
-      dvd        <= '0;
-      quo        <= '0;
-      rem        <= '0;
-      dsr        <= '0;
-      step_bad   <= 1'b0;
-      step       <= '0;
-      step_valid <= 1'b0;
-      trim_ready <= 1'b0;
-      target     <= 4'd8;
-      trim_sat   <= 1'b0;
-      trim_done  <= 1'b0;
-      started    <= 1'b0;
-      move_cnt   <= '0;
-      ptrim_q    <= 4'd8;
+      n            <= '0;
+      sx           <= '0;
+      sxx          <= '0;
+      sy           <= '0;
+      sxy          <= '0;
+      ph           <= A_IDLE;
+      ma           <= '0;
+      mb           <= '0;
+      mcnt         <= '0;
+      prod         <= '0;
+      p1           <= '0;
+      calc_pending <= 1'b0;
+      num          <= '0;
+      den          <= '0;
+      div_cnt      <= '0;
+      dq           <= '0;
+      rem          <= '0;
+      step_bad     <= 1'b0;
+      step_valid   <= 1'b0;
+      step         <= '0;
+      target       <= 4'd8;
+      trim_ready   <= 1'b0;
+      trim_sat     <= 1'b0;
+      trim_done    <= 1'b0;
+      started      <= 1'b0;
+      move_cnt     <= '0;
+      ptrim_q      <= 4'd8;
     end else if (clear) begin
-      n          <= '0;
-      sx         <= '0;
-      sxx        <= '0;
-      sy         <= '0;
-      sxy        <= '0;
-      div_busy   <= 1'b0;
-      quo        <= '0;
-      step_bad   <= 1'b0;
-      step       <= '0;
-      step_valid <= 1'b0;
-      trim_ready <= 1'b0;
-      trim_sat   <= 1'b0;
-      trim_done  <= 1'b0;
-      started    <= 1'b0;
-      move_cnt   <= '0;
-      ptrim_q    <= ptrim_ovr;
+      n            <= '0;
+      sx           <= '0;
+      sxx          <= '0;
+      sy           <= '0;
+      sxy          <= '0;
+      ph           <= A_IDLE;
+      calc_pending <= 1'b0;
+      step_bad     <= 1'b0;
+      step_valid   <= 1'b0;
+      step         <= '0;
+      trim_ready   <= 1'b0;
+      trim_sat     <= 1'b0;
+      trim_done    <= 1'b0;
+      started      <= 1'b0;
+      move_cnt     <= '0;
+      ptrim_q      <= ptrim_ovr;
     end else begin
-      // 1. sums
+      // 1. sums (the product x*y goes through the multiplier)
       if (pt_valid && n != 3'd7) begin
-        n   <= n + 3'd1;
-        sx  <= sx + 7'(pt_code);
-        sxx <= sxx + 11'(pt_code * pt_code);
-        sy  <= sy + 18'(pt_count);
-        sxy <= sxy + 22'(pt_code) * 22'(pt_count);
+        n    <= n + 3'd1;
+        sx   <= sx + 7'(pt_code);
+        sxx  <= sxx + 11'(pt_code * pt_code);
+        sy   <= sy + 18'(pt_count);
+        ma   <= AW'(pt_count);
+        mb   <= {3'b000, pt_code};
+        mcnt <= 3'd6;
+        prod <= '0;
+        ph   <= A_XY;
       end
-      // 2. divide -num*16 by den
-      trim_ready <= step_valid && !calc;
       if (calc) begin
-        step_valid <= 1'b0;
-        quo        <= '0;
-        rem        <= '0;
-        if (num >= 0 || den <= 0) begin
-          step_bad   <= 1'b1;
-          step       <= 8'd0;
-          step_valid <= 1'b1;
-        end else begin
-          step_bad <= 1'b0;
-          div_busy <= 1'b1;
-          div_cnt  <= 5'(DW - 1);
-          dvd      <= DW'(-num) << 4;
-          dsr      <= den[13:0];
-        end
-      end else if (div_busy) begin
-        if (rem_sh >= {1'b0, dsr}) begin
-          rem <= 14'(rem_sh - {1'b0, dsr});
-          quo <= {quo[DW-2:0], 1'b1};
-        end else begin
-          rem <= rem_sh[13:0];
-          quo <= {quo[DW-2:0], 1'b0};
-        end
-        dvd <= dvd << 1;
-        if (div_cnt == 5'd0) begin
-          div_busy   <= 1'b0;
-          step_valid <= 1'b1;
-        end else begin
-          div_cnt <= div_cnt - 5'd1;
-        end
+        calc_pending <= 1'b1;
+        step_valid   <= 1'b0;
+        trim_ready   <= 1'b0;
       end
-      // the step register and the target, once the quotient is complete
-      if (step_valid && !started) begin
-        step     <= (|quo[DW-1:12]) ? 8'hFF : quo[11:4];
-        target   <= step_bad ? ptrim_ovr : TRIM_TABLE[4*idx+:4];
-        trim_sat <= step_bad || idx_clamped;
-      end
+      // 2. the fit
+      case (ph)
+        A_IDLE: begin
+          if (calc_pending && !pt_valid) begin
+            calc_pending <= 1'b0;
+            ma   <= sxy;
+            mb   <= {4'b0000, n};
+            mcnt <= 3'd6;
+            prod <= '0;
+            ph   <= A_NXY;
+          end
+        end
+        A_XY, A_NXY, A_XSY, A_NXX, A_XSX: begin
+          if (!(pt_valid && n != 3'd7)) begin
+            prod <= prod_next;
+            mb   <= {mb[5:0], 1'b0};
+            mcnt <= mcnt - 3'd1;
+            if (mcnt == 3'd0) begin
+              prod <= '0;
+              mcnt <= 3'd6;
+              case (ph)
+                A_XY: begin
+                  sxy <= sxy + 22'(prod_next);
+                  ph  <= A_IDLE;
+                end
+                A_NXY: begin
+                  p1 <= prod_next;
+                  ma <= AW'(sy);
+                  mb <= sx;
+                  ph <= A_XSY;
+                end
+                A_XSY: begin
+                  num <= $signed({1'b0, p1}) - $signed({1'b0, prod_next});
+                  ma  <= AW'(sxx);
+                  mb  <= {4'b0000, n};
+                  ph  <= A_NXX;
+                end
+                A_NXX: begin
+                  p1 <= prod_next;
+                  ma <= AW'(sx);
+                  mb <= sx;
+                  ph <= A_XSX;
+                end
+                default: begin  // A_XSX
+                  den <= 14'(p1[13:0] - prod_next[13:0]);
+                  if (num >= 0 || p1[13:0] <= prod_next[13:0]) begin
+                    step_bad   <= 1'b1;
+                    dq         <= '0;
+                    ph         <= A_POST;
+                  end else begin
+                    step_bad <= 1'b0;
+                    dq       <= DW'(-num) << 4;
+                    rem      <= '0;
+                    div_cnt  <= 5'(DW - 1);
+                    ph       <= A_DIV;
+                  end
+                end
+              endcase
+            end
+          end
+        end
+        A_DIV: begin
+          rem <= sub_ok ? 14'(rem_sh - {1'b0, den}) : rem_sh[13:0];
+          dq  <= {dq[DW-2:0], sub_ok};
+          if (div_cnt == 5'd0) ph <= A_POST;
+          else div_cnt <= div_cnt - 5'd1;
+        end
+        default: begin  // A_POST: dq holds the step times 16
+          step       <= (|dq[DW-1:12]) ? 8'hFF : dq[11:4];
+          target     <= step_bad ? ptrim_ovr : TRIM_TABLE[4*idx+:4];
+          trim_sat   <= step_bad || idx_clamped;
+          step_valid <= 1'b1;
+          ph         <= A_IDLE;
+        end
+      endcase
+      trim_ready <= step_valid && !calc;
       // 5. move toward the target, one code each MOVE_CYCLES cycles
       if (!started) ptrim_q <= ptrim_ovr;
       if (go && trim_ready) begin

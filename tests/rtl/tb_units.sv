@@ -1,0 +1,552 @@
+// tb_units: self-checking Icarus bench of the logic's parts
+//
+// Three groups of cases, each printed as 'case NAME: pass|FAIL (detail)', then one closing line
+// 'N passed, M failed':
+//   count  the frequency counter and its crossing (nossclk_fcount + nossclk_fbcount, own clocks):
+//          counts at several fb_clk/clk ratios and window lengths within one count of the
+//          expected W * Tclk / Tfb; a stopped fb_clk (no_fb, count 0); recovery after it; and a
+//          monitor that the clk side captures the fb_clk count only after it has been still for
+//          at least one clk period.
+//   regs   the register block alone: reset values, read-back, the SEARCH_LOG2W clamp, read-only
+//          addresses, the restart pulse, STATUS.lol write-1-to-clear and its priority,
+//          LOL_EVENTS saturation, the STATUS bit positions.
+//   top    nossclk_ctrl around a behavioural oscillator (fb_clk period set by the bank code, no
+//          ctl), a scripted ss_win and the register port: band choice, no_band at both ends,
+//          band 0 through the fifth window, a dead fb_clk, lock, the helper shut-off order, the
+//          trim, loss of lock and relock, the bank override, keep_div and run low.
+// Time unit: one unit stands for 10 ps (no timescale); clk has a period of 1280 units. The fb_clk
+// edges are scheduled on absolute real times, so that rounding to whole units never accumulates.
+
+module tb_units;
+  integer passed = 0, failed = 0;
+
+  function automatic bit bitof(input logic [7:0] v, input integer i);
+    return v[i];
+  endfunction
+
+  task automatic report(input string name, input bit ok, input string detail);
+    if (ok) passed = passed + 1;
+    else failed = failed + 1;
+    $display("case %s: %s (%s)", name, ok ? "pass" : "FAIL", detail);
+  endtask
+
+  // =====================================================================================
+  // count: the frequency counter and its crossing
+  // =====================================================================================
+  logic  cclk = 1'b0, fclk = 1'b0, c_rst_n = 1'b1;
+  real   tf = 320.0;  // fb_clk period
+  bit    f_run = 1'b1;
+  always #640 cclk = ~cclk;
+  initial begin : fb_gen
+    real t_next;
+    t_next = 70.0;
+    forever begin
+      t_next = t_next + tf / 2.0;
+      #(t_next - $realtime);
+      if (f_run) fclk = ~fclk;
+    end
+  end
+
+  logic        c_start = 1'b0;
+  logic [3:0]  c_log2w = 4'd7;
+  wire         c_req, c_ack, c_done, c_no_fb;
+  wire  [13:0] c_count_fb, c_count;
+  wire         c_rst_f_n;
+
+  nossclk_rstsync u_c_rstf (.clk(fclk), .rst_n_in(c_rst_n), .rst_n_out(c_rst_f_n));
+  nossclk_fbcount #(.CW(14)) u_c_fb (
+      .fb_clk(fclk), .rst_n(c_rst_f_n), .win_req(c_req), .win_ack(c_ack), .count(c_count_fb));
+  nossclk_fcount #(.CW(14)) u_c_fc (
+      .clk(cclk), .rst_n(c_rst_n), .start(c_start), .log2w(c_log2w), .win_req(c_req),
+      .win_ack(c_ack), .count_fb(c_count_fb), .done(c_done), .count(c_count), .no_fb(c_no_fb));
+
+  // crossing monitor: time of the last change of the fb_clk count, checked at each capture
+  realtime t_fb_change = 0.0;
+  integer  cross_bad = 0, captures = 0;
+  always @(c_count_fb) t_fb_change = $realtime;
+  always @(posedge cclk) begin
+    if (u_c_fc.st == 2'd2 && u_c_fc.seen && !u_c_fc.ack_s) begin
+      captures = captures + 1;
+      if ($realtime - t_fb_change < 1280.0) cross_bad = cross_bad + 1;
+    end
+  end
+
+  task automatic measure(input logic [3:0] l, output integer cnt, output bit nofb);
+    integer guard;
+    c_log2w = l;
+    @(negedge cclk) c_start = 1'b1;
+    @(negedge cclk) c_start = 1'b0;
+    guard = 0;
+    while (!c_done && guard < 3000) begin
+      @(negedge cclk);
+      guard = guard + 1;
+    end
+    cnt  = c_count;
+    nofb = c_no_fb;
+  endtask
+
+  task automatic count_case(input string name, input real period, input logic [3:0] l,
+                            input integer reps);
+    integer k, cnt, worst;
+    bit nofb, ok;
+    real expect_c, e;
+    tf = period;
+    expect_c = (2.0 ** l) * 1280.0 / period;
+    ok = 1'b1;
+    worst = 0;
+    for (k = 0; k < reps; k = k + 1) begin
+      measure(l, cnt, nofb);
+      e = cnt - expect_c;
+      if (e < 0) e = -e;
+      if (e > 1.0 || nofb) ok = 1'b0;
+      if (k == 0 || e > worst) worst = cnt;
+    end
+    report(name, ok, $sformatf("W %0d, fb_clk %0.3f x clk, expected %0.2f, last %0d, %0d windows",
+                               2 ** l, 1280.0 / period, expect_c, cnt, reps));
+  endtask
+
+  // =====================================================================================
+  // regs: the register block alone
+  // =====================================================================================
+  logic       r_rst_n = 1'b1;
+  logic [3:0] r_addr = 4'd0;
+  logic [7:0] r_wdata = 8'd0;
+  logic       r_we = 1'b0;
+  wire  [7:0] r_rdata;
+  wire        r_run, r_restart, r_ovr_bank, r_ovr_trim, r_trim_en, r_keep_div, r_lol;
+  wire  [3:0] r_bank_ovr, r_ptrim_ovr, r_log2w;
+  wire  [7:0] r_lock_cnt, r_lol_cnt, r_trim_k, r_fll_wait;
+  logic       r_lock = 1'b0, r_lol_set = 1'b0, r_no_band = 1'b0, r_sdone = 1'b0, r_tdone = 1'b0;
+  logic       r_tsat = 1'b0, r_no_fb = 1'b0;
+  logic [3:0] r_sbank = 4'd5, r_sptrim = 4'd9, r_state = 4'd6;
+  logic [13:0] r_count = 14'h2A5C;
+  logic [7:0] r_step = 8'd77;
+
+  nossclk_regs #(.CW(14)) u_regs (
+      .clk(cclk), .rst_n(r_rst_n), .reg_addr(r_addr), .reg_wdata(r_wdata), .reg_we(r_we),
+      .reg_rdata(r_rdata), .run(r_run), .restart(r_restart), .ovr_bank(r_ovr_bank),
+      .ovr_trim(r_ovr_trim), .trim_en(r_trim_en), .keep_div(r_keep_div), .bank_ovr(r_bank_ovr),
+      .ptrim_ovr(r_ptrim_ovr), .lock_cnt(r_lock_cnt), .lol_cnt(r_lol_cnt), .log2w(r_log2w),
+      .trim_k(r_trim_k), .fll_wait(r_fll_wait), .st_lock(r_lock), .lol_set(r_lol_set),
+      .st_no_band(r_no_band), .st_search_done(r_sdone), .st_trim_done(r_tdone),
+      .st_trim_sat(r_tsat), .st_no_fb(r_no_fb), .st_bank(r_sbank), .st_ptrim(r_sptrim),
+      .st_count(r_count), .st_state(r_state), .st_step(r_step), .lol(r_lol));
+
+  task automatic rwrite(input logic [3:0] a, input logic [7:0] d);
+    @(negedge cclk);
+    r_addr = a; r_wdata = d; r_we = 1'b1;
+    @(negedge cclk);
+    r_we = 1'b0;
+  endtask
+
+  // a snapshot of all 16 read values (reg_rdata is combinational from the address)
+  logic [7:0] rv[16];
+  task automatic snap_r();
+    integer a;
+    for (a = 0; a < 16; a = a + 1) begin
+      r_addr = a[3:0];
+      #10 rv[a] = r_rdata;
+    end
+  endtask
+
+  // =====================================================================================
+  // top: nossclk_ctrl around a behavioural oscillator
+  // =====================================================================================
+  logic       t_rst_n = 1'b1, t_fb = 1'b0, t_win = 1'b1;
+  logic [3:0] t_addr = 4'd0;
+  logic [7:0] t_wdata = 8'd0;
+  logic       t_we = 1'b0;
+  wire  [3:0] t_bank, t_ptrim;
+  wire        t_ss_en, t_fll_en, t_div_en, t_hold, t_lock, t_lol;
+  wire  [7:0] t_rdata;
+
+  nossclk_ctrl u_top (
+      .clk(cclk), .rst_n(t_rst_n), .fb_clk(t_fb), .ss_win(t_win), .bank(t_bank),
+      .ptrim(t_ptrim), .ss_en(t_ss_en), .fll_en(t_fll_en), .div_en(t_div_en), .hold(t_hold),
+      .lock(t_lock), .lol(t_lol), .reg_addr(t_addr), .reg_wdata(t_wdata), .reg_we(t_we),
+      .reg_rdata(t_rdata));
+
+  // oscillator: fvco / (32 fref) = base * (1 + rel_step * (7.3 - bank)); fb_clk = 4x that of clk
+  real   base = 1.0, rel_step = 0.0093;
+  bit    osc_dead = 1'b0;
+  function automatic real rel(input integer b);
+    return base * (1.0 + rel_step * (7.3 - b));
+  endfunction
+  initial begin : osc_gen
+    real t_next;
+    t_next = 30.0;
+    forever begin
+      t_next = t_next + 1280.0 / (4.0 * rel(t_bank)) / 2.0;
+      #(t_next - $realtime);
+      if (t_div_en && !osc_dead) t_fb = ~t_fb;
+    end
+  end
+
+  // ss_win: 1 until ss_en has been high for 20 clk cycles, then 0, unless the bench forces it
+  // (chatter: one high cycle in every 20, shorter runs of lows than LOCK_CNT = 32)
+  integer ss_age = 0;
+  bit     force_out = 1'b0, chatter = 1'b0;
+  always @(posedge cclk) ss_age <= t_ss_en ? ss_age + 1 : 0;
+  always @(posedge cclk) #300 t_win = force_out || (ss_age < 20) || (chatter && (ss_age % 20 == 0));
+
+  // helper-order monitor over the whole top run
+  integer order_bad = 0, since_fll_fall = 1000, since_div_rise = 1000;
+  logic   p_fll = 1'b0, p_div = 1'b0;
+  // (since_* = 0 when both changed on the same edge; a falling div_en needs since_fll_fall >= 2)
+  always @(posedge cclk) begin
+    if (t_rst_n) begin
+      since_fll_fall = (p_fll && !t_fll_en) ? 0 : since_fll_fall + 1;
+      since_div_rise = (!p_div && t_div_en) ? 0 : since_div_rise + 1;
+      if (t_fll_en && !t_div_en) order_bad = order_bad + 1;
+      if (p_div && !t_div_en && since_fll_fall < 2) order_bad = order_bad + 1;
+      if (!p_fll && t_fll_en && since_div_rise < 2) order_bad = order_bad + 1;
+    end
+    p_fll = t_fll_en;
+    p_div = t_div_en;
+  end
+
+  // ptrim-move monitor: clk cycles between changes of ptrim while trimming
+  integer ptrim_fast_moves = 0, since_ptrim = 1000;
+  logic [3:0] p_ptrim = 4'd8;
+  always @(posedge cclk) begin
+    if (t_ptrim !== p_ptrim) begin
+      if (u_top.u_seq.state == 4'd6 && since_ptrim < 16) ptrim_fast_moves = ptrim_fast_moves + 1;
+      since_ptrim = 1;
+    end else since_ptrim = since_ptrim + 1;
+    p_ptrim = t_ptrim;
+  end
+
+  task automatic twrite(input logic [3:0] a, input logic [7:0] d);
+    @(negedge cclk);
+    t_addr = a; t_wdata = d; t_we = 1'b1;
+    @(negedge cclk);
+    t_we = 1'b0;
+  endtask
+
+  logic [7:0] tv[16];
+  task automatic snap_t();
+    integer a;
+    for (a = 0; a < 16; a = a + 1) begin
+      t_addr = a[3:0];
+      #10 tv[a] = t_rdata;
+    end
+    t_addr = 4'd0;
+  endtask
+
+  // wait until STATE reads s (or a number of clk cycles passes); returns the cycles waited
+  task automatic wait_state(input logic [3:0] s, input integer limit, output integer waited);
+    waited = 0;
+    snap_t();
+    while (tv[13] != {4'h0, s} && waited < limit) begin
+      @(negedge cclk);
+      waited = waited + 1;
+      snap_t();
+    end
+  endtask
+
+  task automatic top_reset();
+    @(negedge cclk) t_rst_n = 1'b0;
+    repeat (3) @(negedge cclk);
+    t_rst_n = 1'b1;
+  endtask
+
+  // the band whose count is nearest 4W (ties and one-count quantisation: a set of two)
+  function automatic integer nearest_band(input integer w);
+    integer b, best;
+    real e, be;
+    best = 0;
+    be = 1.0e9;
+    for (b = 0; b < 16; b = b + 1) begin
+      e = rel(b) - 1.0;
+      if (e < 0) e = -e;
+      if (e < be) begin
+        be = e;
+        best = b;
+      end
+    end
+    return best;
+  endfunction
+
+  function automatic bit band_ok(input integer got, input integer w);
+    integer best;
+    real eg, eb;
+    best = nearest_band(w);
+    eg = rel(got) - 1.0;
+    if (eg < 0) eg = -eg;
+    eb = rel(best) - 1.0;
+    if (eb < 0) eb = -eb;
+    // within two counts (of 4W) of the best band's error
+    return (got == best) || (eg - eb <= 2.0 / (4.0 * w));
+  endfunction
+
+  task automatic search_case(input string name, input real b0, input bit want_no_band);
+    integer waited, got, w;
+    bit ok;
+    logic [7:0] st;
+    base = b0;
+    w = 128;
+    top_reset();
+    wait_state(4'd3, 4000, waited);  // FLL
+    if (waited >= 4000) wait_state(4'd2, 10, waited);
+    snap_t();
+    st  = tv[8];
+    got = tv[9];
+    if (want_no_band)
+      ok = (tv[13] == 8'd2) && st[2] && st[3] && !t_lock && !t_fll_en && t_hold && !t_ss_en;
+    else ok = (tv[13] == 8'd3) && !st[2] && st[3] && band_ok(got, w) && (t_bank == got);
+    report(name, ok, $sformatf("base %0.3f: band %0d (nearest %0d), STATUS %h, STATE %0d, COUNT %0d",
+                               b0, got, nearest_band(w), st, tv[13],
+                               {tv[12], tv[11]}));
+  endtask
+
+  task automatic trim_case(input string name, input real step_rel, input logic [3:0] lo,
+                           input logic [3:0] hi, input bit want_sat);
+    integer waited, k;
+    bit ok;
+    rel_step = step_rel;
+    base = 1.0;
+    top_reset();
+    wait_state(4'd5, 8000, waited);
+    k = 0;
+    snap_t();
+    while (!bitof(tv[8], 4) && k < 3000) begin
+      @(negedge cclk);
+      k = k + 1;
+      snap_t();
+    end
+    ok = bitof(tv[8], 4) && t_ptrim >= lo && t_ptrim <= hi && bitof(tv[8], 5) == want_sat &&
+         ptrim_fast_moves == 0 && t_lock;
+    report(name, ok, $sformatf("band step %0.2f %% a code: STEP %0d, ptrim %0d, STATUS %b, %0d clk cycles in TRIM",
+                               100.0 * step_rel, tv[14], t_ptrim, tv[8], k));
+  endtask
+
+  // =====================================================================================
+  initial begin
+    integer cnt, waited, k, lol_cycles, t0;
+    bit nofb, ok;
+    logic [7:0] v, st;
+    logic [7:0] expect_v[16];
+
+    // ---------------- count ----------------
+    #50 c_rst_n = 1'b0;
+    #3000 c_rst_n = 1'b1;
+    repeat (4) @(negedge cclk);
+    count_case("count_exact_ratio_W128", 320.0, 4'd7, 3);
+    count_case("count_fast_ratio_W128", 1280.0 / 4.37, 4'd7, 3);
+    count_case("count_slow_ratio_W128", 1280.0 / 3.61, 4'd7, 3);
+    count_case("count_shortest_window_W16", 1280.0 / 4.05, 4'd4, 4);
+    count_case("count_longest_window_W1024", 1280.0 / 3.98, 4'd10, 2);
+    count_case("count_incommensurate_many", 1280.0 / 4.0123, 4'd6, 20);
+    f_run = 1'b0;
+    measure(4'd7, cnt, nofb);
+    report("count_no_fb_clk", nofb && cnt == 0, $sformatf("no_fb %0d, count %0d", nofb, cnt));
+    f_run = 1'b1;
+    measure(4'd7, cnt, nofb);  // the first window after fb_clk returns may see part of a window
+    count_case("count_after_fb_clk_returns", 1280.0 / 3.98, 4'd7, 2);
+    report("count_crossing_still", cross_bad == 0 && captures >= 30,
+           $sformatf("%0d captures, %0d with the fb_clk count moving in the clk period before",
+                     captures, cross_bad));
+
+    // ---------------- regs ----------------
+    #50 r_rst_n = 1'b0;
+    #2000 r_rst_n = 1'b1;
+    @(negedge cclk);
+    expect_v = '{8'h11, 8'd8, 8'd8, 8'd32, 8'd4, 8'd7, 8'd12, 8'd8,
+                 8'h00, 8'd5, 8'd9, 8'h5C, 8'h2A, 8'd6, 8'd77, 8'h00};
+    ok = 1'b1;
+    snap_r();
+    for (k = 0; k < 16; k = k + 1) if (rv[k] !== expect_v[k]) ok = 1'b0;
+    report("regs_reset_values", ok, "the 16 addresses after reset, status inputs held");
+    rwrite(4'd1, 8'hF3); rwrite(4'd2, 8'h0C); rwrite(4'd3, 8'd200); rwrite(4'd4, 8'd9);
+    rwrite(4'd6, 8'd31); rwrite(4'd7, 8'd3); rwrite(4'd0, 8'h3D);
+    snap_r();
+    ok = (rv[1] == 8'h03) && (rv[2] == 8'h0C) && (rv[3] == 8'd200) &&
+         (rv[4] == 8'd9) && (rv[6] == 8'd31) && (rv[7] == 8'd3) &&
+         (rv[0] == 8'h3D) && r_run && !r_restart && r_ovr_bank && r_ovr_trim && r_trim_en &&
+         r_keep_div && r_bank_ovr == 4'd3 && r_lock_cnt == 8'd200;
+    report("regs_read_back", ok, $sformatf("CTRL %h BANK_OVR %h", rv[0], rv[1]));
+    rwrite(4'd5, 8'd2);
+    snap_r();
+    v = rv[5];
+    rwrite(4'd5, 8'd15);
+    snap_r();
+    st = rv[5];
+    rwrite(4'd5, 8'd9);
+    snap_r();
+    report("regs_log2w_clamp", v == 8'd4 && st == 8'd10 && rv[5] == 8'd9 && r_log2w == 4'd9,
+           $sformatf("2 -> %0d, 15 -> %0d, 9 -> %0d", v, st, rv[5]));
+    for (k = 9; k < 16; k = k + 1) rwrite(k[3:0], 8'hFF);
+    ok = 1'b1;
+    snap_r();
+    for (k = 9; k < 16; k = k + 1) if (rv[k] !== expect_v[k]) ok = 1'b0;
+    report("regs_read_only", ok, "writes to 9..15 change nothing");
+    // restart: one pulse, reads 0 afterwards; run and the other bits kept
+    @(negedge cclk);
+    r_addr = 4'd0; r_wdata = 8'h13; r_we = 1'b1;
+    @(negedge cclk);
+    r_we = 1'b0;
+    cnt = 0;
+    for (k = 0; k < 5; k = k + 1) begin
+      if (r_restart) cnt = cnt + 1;
+      @(negedge cclk);
+    end
+    snap_r();
+    report("regs_restart_pulse", cnt == 1 && rv[0] == 8'h11,
+           $sformatf("restart high for %0d cycles, CTRL then %h", cnt, rv[0]));
+    // lol: sticky, write 1 to clear, set wins over clear
+    @(negedge cclk) r_lol_set = 1'b1;
+    @(negedge cclk) r_lol_set = 1'b0;
+    repeat (3) @(negedge cclk);
+    snap_r();
+    v = rv[8];
+    rwrite(4'd8, 8'h01);  // bit 1 not written: lol stays
+    snap_r();
+    st = rv[8];
+    ok = v[1] && st[1] && r_lol;
+    rwrite(4'd8, 8'h02);
+    snap_r();
+    ok = ok && !r_lol && !bitof(rv[8], 1);
+    @(negedge cclk);
+    r_addr = 4'd8; r_wdata = 8'h02; r_we = 1'b1; r_lol_set = 1'b1;
+    @(negedge cclk);
+    r_we = 1'b0; r_lol_set = 1'b0;
+    snap_r();
+    ok = ok && r_lol && rv[15] == 8'd2;
+    report("regs_lol_sticky_w1c", ok, $sformatf("STATUS %h -> %h, LOL_EVENTS %0d", v, st, rv[15]));
+    r_lol_set = 1'b1;
+    repeat (300) @(negedge cclk);
+    r_lol_set = 1'b0;
+    @(negedge cclk);
+    snap_r();
+    report("regs_lol_events_saturate", rv[15] == 8'd255, $sformatf("%0d", rv[15]));
+    r_lock = 1'b1; r_no_band = 1'b0; r_sdone = 1'b1; r_tdone = 1'b0; r_tsat = 1'b1; r_no_fb = 1'b0;
+    rwrite(4'd8, 8'h02);
+    snap_r();
+    v = rv[8];
+    r_lock = 1'b0; r_no_band = 1'b1; r_sdone = 1'b0; r_tdone = 1'b1; r_tsat = 1'b0; r_no_fb = 1'b1;
+    snap_r();
+    st = rv[8];
+    report("regs_status_bits", v == 8'b0010_1001 && st == 8'b0101_0100,
+           $sformatf("%b and %b", v, st));
+
+    // ---------------- top ----------------
+    search_case("top_band_centre", 1.000, 1'b0);
+    search_case("top_band_fast_osc", 1.045, 1'b0);
+    search_case("top_band_slow_osc", 0.962, 1'b0);
+    search_case("top_band_near_15", 1.070, 1'b0);
+    search_case("top_band_1_after_fifth_window", 0.945, 1'b0);
+    search_case("top_band_0_within_tol", 0.930, 1'b0);
+    search_case("top_no_band_too_slow", 0.900, 1'b1);
+    search_case("top_no_band_too_fast", 1.12, 1'b1);
+    osc_dead = 1'b1;
+    base = 1.0;
+    top_reset();
+    wait_state(4'd2, 4000, waited);
+    snap_t();
+    st = tv[8];
+    report("top_dead_fb_clk", tv[13] == 8'd2 && st[2] && st[6] && !t_fll_en,
+           $sformatf("STATE %0d, STATUS %b", tv[13], st));
+    osc_dead = 1'b0;
+
+    // lock only after LOCK_CNT consecutive lows: with chatter no lock in 3000 cycles
+    base = 1.0;
+    chatter = 1'b1;
+    top_reset();
+    wait_state(4'd4, 4000, waited);  // SS
+    k = 0;
+    t0 = 0;
+    while (k < 3000) begin
+      @(negedge cclk);
+      if (t_lock) t0 = t0 + 1;
+      k = k + 1;
+    end
+    chatter = 1'b0;
+    wait_state(4'd5, 200, waited);
+    report("top_lock_needs_consecutive_lows", t0 == 0 && waited < 200,
+           $sformatf("%0d locked cycles with ss_win high one cycle in 20; lock %0d cycles after it stopped",
+                     t0, waited));
+
+    // lock, shut-off, trim
+    base = 1.0;
+    top_reset();
+    wait_state(4'd5, 8000, waited);
+    repeat (10) @(negedge cclk);
+    snap_t();
+    ok = (waited < 8000) && t_lock && bitof(tv[8], 0) && !t_fll_en && !t_div_en && t_ss_en && !t_hold;
+    report("top_lock_and_helper_off", ok,
+           $sformatf("after %0d clk cycles: lock %b, STATUS %b, fll_en %b, div_en %b, ss_en %b, hold %b",
+                     waited, t_lock, tv[8], t_fll_en, t_div_en, t_ss_en, t_hold));
+    wait_state(4'd6, 200, waited);
+    k = 0;
+    snap_t();
+    while (!bitof(tv[8], 4) && k < 2000) begin
+      @(negedge cclk);
+      k = k + 1;
+      snap_t();
+    end
+    // expected step: counts per code = 4W * base * rel_step = 512 * 0.0093
+    v = tv[14];
+    ok = bitof(tv[8], 4) && (v >= 4 && v <= 5) && ptrim_fast_moves == 0 && t_ptrim == tv[10];
+    // s_norm = 16 * step * 2^(7-7) ... index = s_norm/4 - 12 = 4*4.76 - 12 = 7 (+-1): codes 8 or 9
+    ok = ok && (t_ptrim == 4'd8 || t_ptrim == 4'd9 || t_ptrim == 4'd7);
+    report("top_trim", ok, $sformatf("STEP %0d, ptrim %0d, STATUS %b, %0d fast moves", v, t_ptrim,
+                                     tv[8], ptrim_fast_moves));
+    // loss of lock: ss_win held high
+    force_out = 1'b1;
+    k = 0;
+    while (t_lock && k < 100) begin
+      @(negedge cclk);
+      k = k + 1;
+    end
+    lol_cycles = k;
+    repeat (8) @(negedge cclk);
+    snap_t();
+    ok = !t_lock && t_lol && t_div_en && t_fll_en && t_ss_en && tv[15] == 8'd1 &&
+         tv[13] == 8'd3 && lol_cycles >= 4 && lol_cycles <= 8;
+    report("top_loss_of_lock", ok, $sformatf("lock fell after %0d cycles; lol %b div_en %b fll_en %b ss_en %b LOL_EVENTS %0d",
+                                             lol_cycles, t_lol, t_div_en, t_fll_en, t_ss_en, tv[15]));
+    force_out = 1'b0;
+    wait_state(4'd5, 4000, waited);
+    twrite(4'd8, 8'h02);
+    snap_t();
+    ok = t_lock && !t_lol && !bitof(tv[8], 1) && t_bank == tv[9];
+    report("top_relock_and_lol_clear", ok, $sformatf("lock %b lol %b after %0d cycles", t_lock, t_lol,
+                                                     waited));
+    // keep_div: div_en stays on in lock
+    twrite(4'd0, 8'h33);  // run, restart, trim_en, keep_div
+    repeat (3) @(negedge cclk);
+    wait_state(4'd5, 8000, waited);
+    repeat (10) @(negedge cclk);
+    report("top_keep_div", t_lock && t_div_en && !t_fll_en,
+           $sformatf("lock %b div_en %b fll_en %b", t_lock, t_div_en, t_fll_en));
+    // bank override: no search
+    twrite(4'd1, 8'd3);
+    twrite(4'd0, 8'h17);  // run, restart, ovr_bank, trim_en
+    repeat (3) @(negedge cclk);
+    wait_state(4'd3, 20, waited);
+    snap_t();
+    st = tv[8];
+    report("top_bank_override", t_bank == 4'd3 && waited < 20 && !st[3],
+           $sformatf("bank %0d, STATE %0d, STATUS %b", t_bank, tv[13], st));
+    // a steeper band step (a larger oscillator gain) trims to a narrower pulse; a step beyond the
+    // table's range saturates (placeholder table: index 13 -> 4, index 15 -> 3)
+    trim_case("top_trim_steeper_step", 0.0125, 4'd4, 4'd5, 1'b0);
+    trim_case("top_trim_saturates", 0.0200, 4'd3, 4'd3, 1'b1);
+    rel_step = 0.0093;
+    base = 1.0;
+    top_reset();
+    // run low: everything off
+    wait_state(4'd4, 2000, waited);
+    twrite(4'd0, 8'h00);
+    repeat (10) @(negedge cclk);
+    snap_t();
+    report("top_run_low", !t_fll_en && !t_div_en && !t_ss_en && t_hold && !t_lock &&
+           tv[13] == 8'd0, $sformatf("STATE %0d", tv[13]));
+    report("top_helper_order", order_bad == 0,
+           $sformatf("%0d violations of fll_en before div_en (2 clk cycles) in the whole top run",
+                     order_bad));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+endmodule
