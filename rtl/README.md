@@ -1,0 +1,182 @@
+# nossclk logic (rtl/)
+
+Synthesisable SystemVerilog of nossclk's control logic, top module `nossclk_ctrl`, clocked by
+clk = fref/4. This file is the contract between the logic and the C++ loop model, which Verilates
+`nossclk_ctrl` (`verilator --cc rtl/*.sv --top-module nossclk_ctrl`).
+
+| file | block |
+|---|---|
+| nossclk_ctrl.sv | top: the blocks below, the two reset synchronisers, the override muxes of bank and ptrim |
+| nossclk_seq.sv | start-up sequencer and the helper-loop interlock (fll_en / div_en order) |
+| nossclk_fcount.sv | frequency counter, clk side: the window, the handshake, the capture of the count |
+| nossclk_fbcount.sv | frequency counter, fb_clk side: the counter (the only logic clocked by fb_clk) |
+| nossclk_search.sv | bank search by frequency count, and the no-band flag |
+| nossclk_trim.sv | band-step fit (least squares) and the pulse-width trim of the loop gain (table lookup) |
+| nossclk_lockdet.sv | lock and loss-of-lock detection from ss_win |
+| nossclk_regs.sv | register block |
+| nossclk_sync2.sv, nossclk_rstsync.sv | two-flop synchroniser; reset synchroniser |
+
+Checks (from the project's root): `make -C rtl lint` (Verilator --lint-only -Wall), `make -C rtl
+synth` (Yosys read_slang + synth: no latch, no warning, prints the cell count), `make -C rtl cc`,
+`make -C rtl reset` (the Icarus reset test, tests/reset/run.sh), `make -C rtl units` (the unit
+bench, tests/rtl/run.sh), `make -C rtl all`.
+
+## Ports (in this order)
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | fref/4 (76.6 to 79.7 MHz) from the analog top |
+| rst_n | in | asynchronous reset, active low; its release is synchronised inside, in each clock domain |
+| fb_clk | in | fvco/32 from the helper dividers; toggles only while div_en is high |
+| ss_win | in | lock comparator: 1 while the held error is outside the lock window; asynchronous (two-flop synchroniser inside, reset value 1) |
+| bank[3:0] | out | bank code; 0 = top band (highest frequency), 15 = lowest |
+| ptrim[3:0] | out | pulse-width trim code (larger = wider pulse = more loop gain) |
+| ss_en | out | sub-sampling path (pulser) enable |
+| fll_en | out | helper loop (pfd_dz, fll_cp) enable |
+| div_en | out | helper dividers enable |
+| hold | out | 1: the filter ties ctl to mid-supply (loop open) |
+| lock | out | 1 in lock |
+| lol | out | the sticky STATUS.lol bit (a loss of lock happened; write 1 to STATUS bit 1 to clear) |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register port; a write happens on clk's rising edge while reg_we is high |
+| reg_rdata[7:0] | out | **combinational** from reg_addr (no read latency) |
+
+Every output is a flip-flop, or (reg_rdata, bank and ptrim through their override muxes)
+combinational from flip-flops and reg_addr, and every flip-flop takes rst_n asynchronously: all
+outputs are defined while rst_n is low and after it. Values in reset: bank 8, ptrim 8, hold 1,
+ss_en, fll_en, div_en, lock and lol 0.
+
+## Register map (reset values in brackets)
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | CTRL | rw [0x11] | [0] run, [1] restart (write 1: a one-cycle pulse, reads 0 afterwards), [2] ovr_bank, [3] ovr_trim, [4] trim_en, [5] keep_div; [7:6] read 0 |
+| 1 | BANK_OVR | rw [8] | [3:0] the bank while ovr_bank |
+| 2 | PTRIM_OVR | rw [8] | [3:0] the trim code while ovr_trim, and before the trim |
+| 3 | LOCK_CNT | rw [32] | clk cycles of ss_win low, consecutive, for lock (0 counts as 1) |
+| 4 | LOL_CNT | rw [4] | clk cycles of ss_win high, consecutive, for a loss of lock (0 counts as 1) |
+| 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
+| 6 | TRIM_K | rw [12] | the trim table's index base (see Trim); **placeholder** reset value |
+| 7 | FLL_WAIT | rw [8] | helper-loop time, in units of 16 clk cycles (counted while fll_en is high) |
+| 8 | STATUS | ro, bit 1 w1c | [0] lock, [1] lol (sticky; a written 1 clears it; a new loss of lock in the same cycle wins), [2] no_band, [3] search_done, [4] trim_done, [5] trim_sat, [6] no_fb |
+| 9 | BANK | ro | the bank pin |
+| 10 | PTRIM | ro | the ptrim pin |
+| 11 | COUNT_LO | ro | count of the final band (the search window that counted it), bits 7:0 |
+| 12 | COUNT_HI | ro | the same, bits 13:8 (the count is 14 bits, saturating) |
+| 13 | STATE | ro | sequencer state: 0 IDLE, 1 SEARCH, 2 FAIL, 3 FLL, 4 SS, 5 LOCKED, 6 TRIM |
+| 14 | STEP | ro | fitted band step, counts per code (integer part), saturating at 255; 0 if the fit found no falling step |
+| 15 | LOL_EVENTS | ro | number of losses of lock since reset, saturating at 255 |
+
+Writes to read-only addresses are ignored (except the clearing 1 to STATUS bit 1). STATUS bits
+2 to 6 are cleared when the sequencer leaves IDLE (a new start); lol and LOL_EVENTS only by the
+clearing write and by rst_n.
+
+## Behaviour
+
+### Frequency count (nossclk_fcount, nossclk_fbcount)
+A window is W = 2^SEARCH_LOG2W clk cycles: win_req is high for exactly W clk cycles (a clk-domain
+flop). In the fb_clk domain it passes a two-flop synchroniser, and a 14-bit counter counts the
+fb_clk rising edges while the synchronised window is high (restarting at the window's first edge,
+saturating at 16383). The synchronised window, one fb_clk edge later, returns as win_ack through
+a two-flop synchroniser in clk. The clk side waits for win_ack to have been high and to be low
+again, and only then samples the count, which stopped changing one fb_clk edge before win_ack
+fell and stays still until the next window (a value held stable under a four-phase handshake;
+never a moving multi-bit value). Both window edges pass the same synchroniser, so the count is
+W * fb_clk / clk to within one count: at fvco = 32 fref it is 4W, whatever fref is. If win_ack is
+not seen during the window or does not fall within 15 clk cycles after it, the count is 0 and
+STATUS.no_fb is set (fb_clk absent). A window takes W + 4 to 6 clk cycles.
+
+For the flow: the fb_clk domain is the synchroniser, win_ack and the counter (19 flip-flops). The
+paths win_req -> fb_clk, win_ack -> clk, ss_win -> clk and the count bus (fb_clk -> clk) are
+asynchronous crossings (clock groups asynchronous); the count bus is sampled only when still.
+
+### Sequencer (nossclk_seq), after reset with CTRL.run = 1
+Outputs per state (all registered; they follow the state by one clk cycle):
+
+| state | hold | div_en | fll_en | ss_en | lock |
+|---|---|---|---|---|---|
+| 0 IDLE | 1 | 0 | 0 | 0 | 0 |
+| 1 SEARCH | 1 | 1 | 0 | 0 | 0 |
+| 2 FAIL | 1 | 1 | 0 | 0 | 0 |
+| 3 FLL | 0 | 1 | 1 | 0 (1 after a loss of lock) | 0 |
+| 4 SS | 0 | 1 | 1 | 1 | 0 |
+| 5 LOCKED | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
+| 6 TRIM | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
+
+1. IDLE -> SEARCH at once (or -> FLL with BANK_OVR when CTRL.ovr_bank: no search, no trim).
+2. SEARCH: the bank search (below). no_band -> FAIL, which holds until CTRL.restart or run low.
+3. FLL: the helper loop for FLL_WAIT x 16 clk cycles, counted from when fll_en is high.
+4. SS: ss_en = 1; lock after ss_win (synchronised) low for LOCK_CNT consecutive clk cycles; any
+   high cycle restarts the count.
+5. LOCKED: lock = 1; fll_en falls, div_en falls 4 clk cycles later (not with keep_div). Once both
+   are off, TRIM if CTRL.trim_en and not CTRL.ovr_trim and the search gave a fitted step and the
+   trim is not done yet.
+6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED.
+7. In LOCKED and TRIM: ss_win high for LOL_CNT consecutive clk cycles is a loss of lock: lock = 0
+   at once, STATUS.lol = 1 (and the lol pin), LOL_EVENTS + 1, div_en rises, fll_en 4 clk cycles
+   later, ss_en stays 1, back to FLL with the same bank (and ptrim), then SS.
+8. CTRL.restart (or run low) -> IDLE from any state; with run = 1 a new start follows.
+
+Helper interlock (whatever the state asks): fll_en rises only after div_en has been high for 4 clk
+cycles and falls at once; div_en rises at once and falls only after fll_en has been low for 4 clk
+cycles. So fll_en is never high while div_en is low, and fll_en always falls before div_en and
+rises after it, 4 clk cycles apart (the contract asks for at least 2: the helper PFD's
+flip-flops are dynamic).
+
+Timing at the reset values (W = 128, no fifth window), as the unit bench runs it with an ideal
+oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in 755 clk cycles (9.7 us
+at fref = 312.5 MHz), of which the search is about 4 x (8 + W + 7) clk cycles.
+
+### Bank search (nossclk_search)
+SEARCH_LOG2W is read at the start and held for the whole search (and for the trim's
+normalisation). For each trial code the bank is set, 8 clk cycles pass (settle), then one window is
+counted. A 4-step binary search from code 8: count > 4W (too fast) keeps the trial bit (a higher
+code, a lower band). After the four trials f is the highest code whose count exceeded 4W (0 if
+none did). Both neighbours of the target are then counted already: band f at its own trial
+(f > 0) and band f+1 at the trial of f's lowest zero bit (f < 15). The final band is the one
+whose count is nearer 4W (a tie keeps f). At the ends (TOL = 4W/64 = W/16):
+- f = 15: band 15 is too fast; no_band if its count > 4W + TOL.
+- f = 0: band 0 was never counted, so a **fifth window** counts it; if it is slow, band 0 is final
+  and no_band if its count < 4W - TOL; if it is fast, the nearer of bands 0 and 1 is final.
+no_band sends the sequencer to FAIL. A missing fb_clk gives counts of 0, so it ends as no_band
+(band 0) with STATUS.no_fb. COUNT is the count of the final band.
+
+### Trim (nossclk_trim)
+What it measures: the band step, as the least-squares slope of count against code over the
+search's windows (4, or 5 with the fifth window): step = -(n Sxy - Sx Sy) / (n Sxx - Sx^2), with 4
+fraction bits (a serial multiplier and a restoring divider, under 70 clk cycles after the search).
+STEP holds its integer part. Why: the bank's unit capacitors and the varactor are cap_cmim-ratioed
+capacitances on the same tank, so the band step and Kvco both scale with f^3 and with the capacitor
+corner; the band step is the oscillator-gain proxy the logic can count. The detector gain (sampler
+and pump) is not seen by it.
+
+The code is a **table lookup**: s_norm = step x 2^(11 - SEARCH_LOG2W) is the step relative to 4W in
+units of 2^-13 (W-independent; 1 unit = 0.0122 % of fvco per code); index = floor(s_norm / 4) -
+TRIM_K, clamped to 0..15; target = TRIM_TABLE[index]. A clamped index, or a fit with no falling
+step, sets trim_sat (with no falling step the target is PTRIM_OVR). The table is the module
+parameter TRIM_TABLE of nossclk_trim (entry i in bits 4i+3..4i).
+
+**Placeholder**: TRIM_TABLE = 13,12,12,11,10,10,9,8,8,7,6,6,5,4,4,3 (index 0 to 15, linear) and
+TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at 1.32 %) are placeholders
+that set the direction only (a larger step wants a narrower pulse); the loop model supplies the
+table and the base from the benches' pulse widths and gains.
+
+Error budget of the step (W = 128, one band about 5 counts): +-1 count a window gives about
+0.1 count per code on the fit (2 % of the step); the fit averages the band steps over the 4 to 8
+codes it spans (the f^3 law and the binary bank's step errors): up to about 10 % between the fitted
+step and the final band's own; the table's index is 0.049 % of fvco per code, about 5 % of the
+step.
+
+### Lock and loss of lock (nossclk_lockdet)
+ss_win through a two-flop synchroniser (reset value 1, out of the window), read once a clk cycle
+(every fourth reference decision). Two 8-bit saturating run-length counters: consecutive lows in
+SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL_CNT).
+
+## Changes from the first contract
+- The search's final band is the nearer of the two bands around the target (both counted in the
+  four windows); a fifth window counts band 0 when the binary search ends there.
+- COUNT_LO/HI hold the final band's count; STATUS bit 6 is no_fb.
+- TRIM_K is the trim table's index base (reset 12, placeholder); trim_sat means the index was
+  clamped or the fit found no falling step.
+- fll_en and div_en are 4 clk cycles apart (at least 2 asked). FAIL keeps div_en = 1.
+- ovr_bank runs no search, so no trim (ptrim stays PTRIM_OVR).
+- LOCK_CNT and LOL_CNT of 0 count as 1; SEARCH_LOG2W writes are clamped to 4..10.
