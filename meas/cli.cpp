@@ -1,7 +1,8 @@
-// cli: subcommands phase, spur, duty, pulses, freq, mean, zero, edges. Each figure is printed as
+// cli: subcommands phase, spur, duty, pulses, freq, mean, zero, edges, step. Each figure is printed as
 // "name = number" only after every check has passed; figures in ps, GHz, % or dBc as named.
 #include "cli.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -21,11 +22,13 @@ const char* kHelp =
     "nossclk_meas: measurements on ngspice wrdata files (set wr_singlescale, set wr_vecnames).\n"
     "Each prints lines 'name = number'; any error prints on stderr and exits 2 (no figure).\n"
     "\n"
-    "  phase FILE --clk NAME --p NAME --n NAME --vth V --last K [--from T] [--out F]\n"
+    "  phase FILE --clk NAME --p NAME --n NAME --vth V --dir rise|fall --last K [--from T] [--out F]\n"
     "      Sampling instants: rising crossings of clk through vth. Oscillator crossings:\n"
-    "      zero crossings of p - n, either direction. err = nearest crossing - instant.\n"
-    "      Prints tail_err_ps (max |err| over the last K instants), tail_mean_ps (their\n"
-    "      signed mean), edges (instants at or after --from). --out writes 't_s err_ps'.\n"
+    "      zero crossings of p - n in the direction --dir (the stable slope). err = nearest\n"
+    "      such crossing - instant, within +-T/2 of the local oscillator period T. Prints\n"
+    "      tail_err_ps (max |err| over the last K instants), tail_mean_ps (their signed\n"
+    "      mean), edges (instants at or after --from) and cycle_slips (instants where err\n"
+    "      jumped by more than T/2). --out writes 't_s err_ps unwrapped_ps'.\n"
     "  spur FILE --p NAME --n NAME --fref HZ --from T --to T\n"
     "      p - n resampled uniformly (>= 32 points a carrier cycle), Blackman-Harris window,\n"
     "      carrier = largest bin, spur = largest main-lobe peak at carrier +- k*fref, k=1..3.\n"
@@ -35,9 +38,11 @@ const char* kHelp =
     "  duty FILE --p NAME --n NAME [--from T] [--to T]\n"
     "      Share of each full period (rising to rising zero crossing of p - n) with p - n\n"
     "      positive. Prints duty_pct (mean), duty_min_pct, duty_max_pct, periods.\n"
-    "  pulses FILE --col NAME [--col NAME ...] --vth V [--from T]\n"
-    "      Rising crossings through vth after --from. Prints pulses (sum) and pulses_NAME\n"
-    "      for each column (NAME made safe: v(xtop.up) -> v_xtop_up).\n"
+    "  pulses FILE --col NAME [--col NAME ...] --vth V [--from T] [--to T] [--low V --high V]\n"
+    "      Rising crossings through vth in (--from, --to]. Prints pulses (sum) and pulses_NAME\n"
+    "      for each column (NAME made safe: v(xtop.up) -> v_xtop_up). vth must lie inside\n"
+    "      each column's range: its data's over the run, or --low..--high (its logic levels,\n"
+    "      which its data must keep to within 10 % of the swing) for a column that may not move.\n"
     "  freq FILE --p NAME --n NAME [--from T] [--to T]\n"
     "      f_ghz = cycles / (last - first rising zero crossing of p - n in the window);\n"
     "      prints f_ghz and cycles.\n"
@@ -46,6 +51,14 @@ const char* kHelp =
     "  edges FILE --p NAME [--n NAME] --vth V --dir rise|fall|any [--from T] [--count K]\n"
     "      Crossings of p (or p - n) through vth in the given direction at or after --from,\n"
     "      interpolated; prints edges (how many, at most K) and t1, t2, ... (s).\n"
+    "  step MODELFILE TRANFILE [--model-col NAME] [--tran-col NAME] [--model-t0 T] [--tran-t0 T]\n"
+    "       [--from T] [--settle K] [--out F]\n"
+    "      Phase-step response, model against transistors: tables of t (s, since the detector's\n"
+    "      enable, less --*-t0) and phase error (ps). The model is interpolated at the\n"
+    "      transistor's instants t >= --from; x_f, m_f = means over the last K (default 10);\n"
+    "      d = m - x. Prints step_err_pct = 100 rms(d)/rms(x - x_f),\n"
+    "      step_peak_pct = 100 max|d|/max|x - x_f|, step_peak_t, step_offset_ps = m_f - x_f,\n"
+    "      step_rms_ps = rms(x - x_f), points. --out writes 't_s model_ps tran_ps diff_ps'.\n"
     "  zero TABLEFILE\n"
     "      Two columns x y (optional header line), any order: x where y crosses zero by\n"
     "      linear interpolation, the crossing nearest x = 0; prints zero_x.\n"
@@ -122,28 +135,31 @@ std::vector<double> pn(const Table& t, const Options& o) {
 }
 
 void cmd_phase(const std::vector<std::string>& args, std::ostringstream& out) {
-    Options o = parse(args, {"clk", "p", "n", "vth", "last", "from", "out"});
-    const std::string clk = o.str("clk"), p = o.str("p"), n = o.str("n");
+    Options o = parse(args, {"clk", "p", "n", "vth", "dir", "last", "from", "out"});
+    const std::string clk = o.str("clk"), p = o.str("p"), n = o.str("n"), dir = o.str("dir");
+    if (dir != "rise" && dir != "fall")
+        throw MeasError("--dir must be rise or fall (the oscillator's stable slope), not '" + dir + "'");
     const double vth = o.num("vth");
     const double last = o.num("last");
     if (!(last >= 1) || last != std::floor(last)) throw MeasError("--last must be a whole number >= 1");
     Table t = read_wrdata(o.file);
     const auto& time = t.time();
     const std::vector<double> inst = rising(time, t.col(clk), vth);
-    std::vector<double> osc;
-    for (const auto& c : crossings(time, difference(t.col(p), t.col(n)), 0.0)) osc.push_back(c.t);
+    const std::vector<double> y = difference(t.col(p), t.col(n));
+    const std::vector<double> osc = dir == "rise" ? rising(time, y, 0.0) : falling(time, y, 0.0);
     const double from = o.num_or("from", time.front());
     PhaseResult r = phase_error(inst, osc, static_cast<std::size_t>(last), from);
     if (o.has("out")) {
         std::ostringstream d;
-        d << "t_s err_ps\n";
+        d << "t_s err_ps unwrapped_ps\n";
         for (std::size_t i = 0; i < r.instants.size(); ++i)
-            d << fmt(r.instants[i]) << " " << fmt(r.err[i] * 1e12) << "\n";
+            d << fmt(r.instants[i]) << " " << fmt(r.err[i] * 1e12) << " " << fmt(r.unwrapped[i] * 1e12) << "\n";
         write_file(o.str("out"), d.str());
     }
     line(out, "tail_err_ps", r.tail_err * 1e12);
     line(out, "tail_mean_ps", r.tail_mean * 1e12);
     line(out, "edges", static_cast<double>(r.edges));
+    line(out, "cycle_slips", static_cast<double>(r.cycle_slips));
 }
 
 void cmd_spur(const std::vector<std::string>& args, std::ostringstream& out, std::ostream& err) {
@@ -181,17 +197,37 @@ void cmd_duty(const std::vector<std::string>& args, std::ostringstream& out) {
 }
 
 void cmd_pulses(const std::vector<std::string>& args, std::ostringstream& out) {
-    Options o = parse(args, {"col", "vth", "from"}, {"col"});
+    Options o = parse(args, {"col", "vth", "from", "to", "low", "high"}, {"col"});
     if (!o.has("col")) throw MeasError("missing option --col");
     const double vth = o.num("vth");
+    if (o.has("low") != o.has("high")) throw MeasError("--low and --high go together");
+    const bool levels = o.has("low");
+    const double low = levels ? o.num("low") : 0, high = levels ? o.num("high") : 0;
+    if (levels && !(low < vth && vth < high))
+        throw MeasError("--vth " + fmt(vth) + " lies outside the logic levels " + fmt(low) + " .. " + fmt(high));
     Table t = read_wrdata(o.file);
-    const double from = o.num_or("from", t.time().front());
+    const auto& time = t.time();
+    const double from = o.num_or("from", time.front()), to = o.num_or("to", time.back());
+    if (!(from >= time.front() && to <= time.back() && to > from))
+        throw MeasError("the window " + fmt(from) + " .. " + fmt(to) + " s holds no data (the run spans " +
+                        fmt(time.front()) + " .. " + fmt(time.back()) + " s)");
     std::ostringstream each;
     std::size_t total = 0;
     for (const auto& name : o.opt.at("col")) {
+        const auto& y = t.col(name);
+        const double lo = *std::min_element(y.begin(), y.end()), hi = *std::max_element(y.begin(), y.end());
+        if (levels) {
+            const double slack = 0.1 * (high - low);
+            if (lo < low - slack || hi > high + slack)
+                throw MeasError("column " + name + " spans " + fmt(lo) + " .. " + fmt(hi) +
+                                ", outside its logic levels " + fmt(low) + " .. " + fmt(high));
+        } else if (!(lo < vth && vth < hi)) {
+            throw MeasError("--vth " + fmt(vth) + " lies outside the range of column " + name + " (" + fmt(lo) +
+                            " .. " + fmt(hi) + "); a column that may stay still needs --low and --high");
+        }
         std::size_t count = 0;
-        for (double x : rising(t.time(), t.col(name), vth))
-            if (x > from) ++count;
+        for (double x : rising(time, y, vth))
+            if (x > from && x <= to) ++count;
         total += count;
         line(each, "pulses_" + safe_name(name), static_cast<double>(count));
     }
@@ -250,6 +286,56 @@ void cmd_zero(const std::vector<std::string>& args, std::ostringstream& out) {
     line(out, "zero_x", zero_nearest_origin(t.cols[0], t.cols[1]));
 }
 
+void cmd_step(const std::vector<std::string>& args, std::ostringstream& out) {
+    // two files: the first is the model's, the second the transistors'
+    std::vector<std::string> rest = {args[0]};
+    std::string model_file;
+    std::size_t files = 0;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        if (args[i].size() > 2 && args[i].compare(0, 2, "--") == 0) {
+            rest.push_back(args[i]);
+            if (i + 1 < args.size()) rest.push_back(args[++i]);
+        } else if (files++ == 0) {
+            model_file = args[i];
+        } else {
+            rest.push_back(args[i]);
+        }
+    }
+    if (files < 2) throw MeasError("step: give MODELFILE and TRANFILE");
+    Options o = parse(rest, {"model-col", "tran-col", "model-t0", "tran-t0", "from", "settle", "out"});
+    const double settle = o.num_or("settle", 10);
+    if (!(settle >= 1) || settle != std::floor(settle)) throw MeasError("--settle must be a whole number >= 1");
+    const double m0 = o.num_or("model-t0", 0), x0 = o.num_or("tran-t0", 0), from = o.num_or("from", 0);
+    Table tm = read_wrdata(model_file);
+    Table tx = read_wrdata(o.file);
+    auto column = [&](const Table& t, const char* key) -> const std::vector<double>& {
+        if (o.has(key)) return t.col(o.str(key));
+        if (t.names.size() < 2) throw MeasError("'" + t.path + "' has no column after the time");
+        return t.cols[1];
+    };
+    const std::vector<double>& em = column(tm, "model-col");
+    const std::vector<double>& ex = column(tx, "tran-col");
+    std::vector<double> ttm = tm.time(), ttx = tx.time();
+    for (double& v : ttm) v -= m0;
+    for (double& v : ttx) v -= x0;
+    StepResult r = step_response(ttm, em, ttx, ex, from, static_cast<std::size_t>(settle));
+    if (r.tran_rms < 0.01)
+        throw MeasError("the transistor response is " + fmt(r.tran_rms) + " ps rms about its final value: no step to compare");
+    if (o.has("out")) {
+        std::ostringstream d;
+        d << "t_s model_ps tran_ps diff_ps\n";
+        for (std::size_t i = 0; i < r.t.size(); ++i)
+            d << fmt(r.t[i]) << " " << fmt(r.model[i]) << " " << fmt(r.tran[i]) << " " << fmt(r.diff[i]) << "\n";
+        write_file(o.str("out"), d.str());
+    }
+    line(out, "step_err_pct", r.err_pct);
+    line(out, "step_peak_pct", r.peak_pct);
+    line(out, "step_peak_t", r.peak_t);
+    line(out, "step_offset_ps", r.offset);
+    line(out, "step_rms_ps", r.tran_rms);
+    line(out, "points", static_cast<double>(r.t.size()));
+}
+
 }  // namespace
 
 int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
@@ -272,6 +358,7 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         else if (cmd == "mean") cmd_mean(args, o);
         else if (cmd == "zero") cmd_zero(args, o);
         else if (cmd == "edges") cmd_edges(args, o);
+        else if (cmd == "step") cmd_step(args, o);
         else throw MeasError("unknown subcommand '" + cmd + "' (try: nossclk_meas help)");
     } catch (const MeasError& e) {
         err << "nossclk_meas: error: " << e.what() << "\n";

@@ -29,6 +29,14 @@ std::vector<double> rising(const std::vector<double>& t, const std::vector<doubl
     return out;
 }
 
+std::vector<double> falling(const std::vector<double>& t, const std::vector<double>& y,
+                            double level) {
+    std::vector<double> out;
+    for (const auto& c : crossings(t, y, level))
+        if (!c.rising) out.push_back(c.t);
+    return out;
+}
+
 std::vector<double> difference(const std::vector<double>& a, const std::vector<double>& b) {
     std::vector<double> d(a.size());
     for (std::size_t i = 0; i < a.size(); ++i) d[i] = a[i] - b[i];

@@ -19,6 +19,8 @@ std::vector<Crossing> crossings(const std::vector<double>& t, const std::vector<
                                 double level);
 std::vector<double> rising(const std::vector<double>& t, const std::vector<double>& y,
                            double level);
+std::vector<double> falling(const std::vector<double>& t, const std::vector<double>& y,
+                            double level);
 
 // y = a - b, element by element (a differential pair p - n).
 std::vector<double> difference(const std::vector<double>& a, const std::vector<double>& b);

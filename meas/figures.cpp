@@ -18,16 +18,36 @@ PhaseResult phase_error(const std::vector<double>& instants, const std::vector<d
                         std::size_t k, double from) {
     PhaseResult r;
     if (k == 0) throw MeasError("--last must be at least 1");
-    if (osc.empty()) throw MeasError("the oscillator (p - n) never crosses zero");
+    if (osc.size() < 2) throw MeasError("the oscillator (p - n) crosses zero fewer than twice on the chosen slope");
     for (double s : instants) {
         if (s < from) continue;
+        // the crossings either side of s: osc[j-1] <= s < osc[j]
+        const std::size_t j = static_cast<std::size_t>(std::upper_bound(osc.begin(), osc.end(), s) - osc.begin());
+        if (j == 0 || j >= osc.size())
+            throw MeasError("the sampling instant at " + std::to_string(s * 1e9) +
+                            " ns lies outside the oscillator's crossings");
+        const double before = osc[j - 1], after = osc[j];
+        const double e = (s - before <= after - s) ? before - s : after - s;  // earlier on a tie
         r.instants.push_back(s);
-        r.err.push_back(osc[nearest(osc, s)] - s);
+        r.err.push_back(e);
+        r.period.push_back(after - before);
     }
     r.edges = r.instants.size();
     if (r.edges < k)
         throw MeasError("only " + std::to_string(r.edges) + " sampling instants after --from; " +
                         std::to_string(k) + " needed");
+    // unwrapping: between instants the error moves by its wrapped change, never by a whole period
+    r.unwrapped.resize(r.edges);
+    for (std::size_t i = 0; i < r.edges; ++i) {
+        if (i == 0) {
+            r.unwrapped[i] = r.err[i];
+            continue;
+        }
+        const double d = r.err[i] - r.err[i - 1];
+        const double whole = std::round(d / r.period[i]);
+        if (whole != 0) ++r.cycle_slips;
+        r.unwrapped[i] = r.unwrapped[i - 1] + d - whole * r.period[i];
+    }
     double worst = 0, sum = 0;
     for (std::size_t i = r.edges - k; i < r.edges; ++i) {
         worst = std::max(worst, std::fabs(r.err[i]));
@@ -35,6 +55,57 @@ PhaseResult phase_error(const std::vector<double>& instants, const std::vector<d
     }
     r.tail_err = worst;
     r.tail_mean = sum / static_cast<double>(k);
+    return r;
+}
+
+StepResult step_response(const std::vector<double>& tm, const std::vector<double>& em,
+                         const std::vector<double>& tx, const std::vector<double>& ex,
+                         double from, std::size_t settle) {
+    if (settle == 0) throw MeasError("--settle must be at least 1");
+    StepResult r;
+    for (std::size_t i = 0; i < tx.size(); ++i) {
+        if (tx[i] < from) continue;
+        const double t = tx[i];
+        if (t < tm.front() || t > tm.back())
+            throw MeasError("the transistor instant at " + std::to_string(t * 1e9) +
+                            " ns lies outside the model's table");
+        const std::size_t j = static_cast<std::size_t>(std::upper_bound(tm.begin(), tm.end(), t) - tm.begin());
+        double m;
+        if (j >= tm.size()) m = em.back();  // t == tm.back()
+        else m = em[j - 1] + (em[j] - em[j - 1]) * (t - tm[j - 1]) / (tm[j] - tm[j - 1]);
+        r.t.push_back(t);
+        r.model.push_back(m);
+        r.tran.push_back(ex[i]);
+    }
+    const std::size_t n = r.t.size();
+    if (n <= settle)
+        throw MeasError("only " + std::to_string(n) + " transistor instants after --from; more than --settle " +
+                        std::to_string(settle) + " are needed");
+    double mf = 0, xf = 0;
+    for (std::size_t i = n - settle; i < n; ++i) {
+        mf += r.model[i];
+        xf += r.tran[i];
+    }
+    mf /= static_cast<double>(settle);
+    xf /= static_cast<double>(settle);
+    double sd = 0, sx = 0, pd = -1, px = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        const double x = r.tran[i] - xf;
+        const double d = r.model[i] - r.tran[i];
+        r.diff.push_back(d);
+        sd += d * d;
+        sx += x * x;
+        if (std::fabs(d) > pd) {
+            pd = std::fabs(d);
+            r.peak_t = r.t[i];
+        }
+        px = std::max(px, std::fabs(x));
+    }
+    r.tran_rms = std::sqrt(sx / static_cast<double>(n));
+    if (!(r.tran_rms > 0)) throw MeasError("the transistor run shows no step response (its error never moves)");
+    r.err_pct = 100.0 * std::sqrt(sd / static_cast<double>(n)) / r.tran_rms;
+    r.peak_pct = 100.0 * pd / px;
+    r.offset = mf - xf;
     return r;
 }
 

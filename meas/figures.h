@@ -1,6 +1,8 @@
 // figures: the time-domain measurements, on vectors already read and checked.
-//   phase:  e_m = (oscillator crossing nearest to s_m) - s_m for each sampling instant s_m;
-//           tail_err = max |e_m| and tail_mean = (1/K) sum e_m over the last K instants.
+//   phase:  e_m = (crossing of the stable slope nearest to s_m) - s_m, within +-T/2 of the
+//           local oscillator period; tail_err = max |e_m|, tail_mean = (1/K) sum e_m over the
+//           last K instants; the unwrapped series adds whole periods to keep it continuous.
+//   step:   100 rms(m - x) / rms(x - x_f), model m against transistors x after a phase step.
 //   duty:   D_j = (f_j - r_j) / (r_{j+1} - r_j) for each full period r_j -> f_j -> r_{j+1}.
 //   freq:   f = (n - 1) / (r_last - r_first) over the n rising crossings in the window.
 //   mean:   (1 / (t2 - t1)) * integral_{t1}^{t2} y dt, trapezoidal, y interpolated at t1, t2.
@@ -18,15 +20,36 @@
 namespace meas {
 
 struct PhaseResult {
-    std::vector<double> instants;  // sampling instants at or after --from (s)
-    std::vector<double> err;       // error at each instant (s), crossing minus instant
-    double tail_err = 0;           // max |err| over the last K (s)
-    double tail_mean = 0;          // signed mean over the last K (s)
-    std::size_t edges = 0;         // instants at or after --from
+    std::vector<double> instants;   // sampling instants at or after --from (s)
+    std::vector<double> err;        // wrapped error at each instant (s): nearest crossing minus instant
+    std::vector<double> unwrapped;  // err plus whole oscillator periods, continuous between instants (s)
+    std::vector<double> period;     // local oscillator period at each instant (s)
+    double tail_err = 0;            // max |err| over the last K (s)
+    double tail_mean = 0;           // signed mean over the last K (s)
+    std::size_t edges = 0;          // instants at or after --from
+    std::size_t cycle_slips = 0;    // instants where the wrapped error jumped by more than T/2
 };
-// instants: rising clk crossings (sorted); osc: oscillator crossings (sorted, either way).
+// instants: rising clk crossings (sorted); osc: the oscillator's crossings of one direction
+// (the stable slope), sorted. Every instant at or after `from` must lie between two of them.
 PhaseResult phase_error(const std::vector<double>& instants, const std::vector<double>& osc,
                         std::size_t k, double from);
+
+// step: model against transistors on the phase-step response. Both are tables (t since the
+// detector's enable, phase error); the model is interpolated linearly at the transistor's
+// instants t_i >= from (it must span them). With x the transistor's error, m the model's, and
+// x_f, m_f the mean of each over the last `settle` instants,
+//   d_i = m_i - x_i   (a static offset between them counts: the model must settle where they do),
+//   err_pct  = 100 rms(d) / rms(x - x_f),  peak_pct = 100 max|d| / max|x - x_f|.
+struct StepResult {
+    std::vector<double> t, model, tran, diff;  // at the compared instants (s, and the tables' unit)
+    double err_pct = 0, peak_pct = 0;
+    double peak_t = 0;        // instant of the largest |d| (s)
+    double offset = 0;        // m_f - x_f, the settled offset between them (part of d)
+    double tran_rms = 0;      // rms(x - x_f), the size of the transistor's response
+};
+StepResult step_response(const std::vector<double>& tm, const std::vector<double>& em,
+                         const std::vector<double>& tx, const std::vector<double>& ex,
+                         double from, std::size_t settle);
 
 struct DutyResult {
     std::vector<double> duty;  // per full period, fraction 0..1

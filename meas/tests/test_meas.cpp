@@ -182,21 +182,27 @@ double beta_for(double ratio) {
 double db(double dbc) { return std::pow(10.0, dbc / 20.0); }
 
 // ---------------------------------------------------------------- phase
-// 10 GHz differential sine, crossings at t0 + j*50 ps; 14 reference edges, edge m placed
-// off[m] BEFORE the crossing it samples, so err = crossing - instant = +off[m].
-std::string phase_file(const std::string& name, const std::vector<double>& off) {
-    const double fv = 10e9, t0 = 7e-12, tref = 3.2e-9;
+// 10 GHz differential sine p - n = sin(2 pi f (t - t0)): rising zero crossings at t0 + j*100 ps,
+// falling ones 50 ps later. Reference edge m is placed off[m] BEFORE the crossing of the slope
+// `slope` that it samples (the rising crossing t0 + (5 + 32 m)*100 ps, or the falling one 50 ps
+// later), so err = crossing - instant = +off[m] for |off| < 50 ps. The clock stays high for
+// 1.623 ns: its falling edge lands 23 ps off the oscillator's phase at its rising edge, so an
+// instant taken on the wrong clock edge reads 23 ps off.
+std::string phase_file(const std::string& name, const std::vector<double>& off, bool fall = false,
+                       double osc_end = 1e9) {
+    const double fv = 10e9, t0 = 7e-12, thigh = 1.623e-9;
     const std::size_t edges = off.size();
     std::vector<double> s(edges);
-    for (std::size_t m = 0; m < edges; ++m) s[m] = t0 + (10 + 64.0 * m) * 50e-12 - off[m];
+    for (std::size_t m = 0; m < edges; ++m) s[m] = t0 + (10 + 64.0 * m + (fall ? 1 : 0)) * 50e-12 - off[m];
     const double t_end = s.back() + 2.0e-9;
     const std::vector<double> t = grid(t_end, 1.0e-12, 0.5, 11);
     auto clk = [=](double x) {
         double v = 0;
-        for (std::size_t m = 0; m < edges; ++m) v = std::max(v, trap(x, s[m], s[m] + tref / 2, 20e-12));
+        for (std::size_t m = 0; m < edges; ++m) v = std::max(v, trap(x, s[m], s[m] + thigh, 20e-12));
         return 1.2 * v;
     };
-    auto sn = [=](double x) { return std::sin(2 * kPi * fv * (x - t0)); };
+    // the oscillator stops (p - n held at +0.25) after osc_end
+    auto sn = [=](double x) { return x > osc_end ? 1.0 : std::sin(2 * kPi * fv * (x - t0)); };
     const std::string path = g_tmp + "/" + name + ".txt";
     write_wave(path, {"time", "v(xtop.ref)", "v(xtop.tp)", "v(xtop.tn)"}, t,
                {clk, [=](double x) { return 0.9 + 0.25 * sn(x); },
@@ -204,9 +210,21 @@ std::string phase_file(const std::string& name, const std::vector<double>& off) 
     return path;
 }
 
-std::string phase_args(const std::string& f, int k) {
-    return "phase " + f + " --clk v(xtop.ref) --p v(xtop.tp) --n v(xtop.tn) --vth 0.6 --last " +
-           std::to_string(k);
+std::string phase_args(const std::string& f, int k, const std::string& dir = "rise") {
+    return "phase " + f + " --clk v(xtop.ref) --p v(xtop.tp) --n v(xtop.tn) --vth 0.6 --dir " + dir +
+           " --last " + std::to_string(k);
+}
+
+// the numbers of an --out file after its header of `cols` names, row by row
+std::vector<std::vector<double>> read_rows(const std::string& path, std::size_t cols) {
+    const std::vector<std::string> w = words(slurp(path));
+    std::vector<std::vector<double>> rows;
+    for (std::size_t i = cols; i + cols <= w.size(); i += cols) {
+        std::vector<double> r;
+        for (std::size_t c = 0; c < cols; ++c) r.push_back(std::atof(w[i + c].c_str()));
+        rows.push_back(r);
+    }
+    return rows;
 }
 
 void test_phase() {
@@ -216,23 +234,79 @@ void test_phase() {
         near("phase edges 2.5 ps before crossings", r, "tail_err_ps", 2.5, 0.01);
         near("phase edges 2.5 ps before crossings", r, "tail_mean_ps", 2.5, 0.01);
         near("phase edges 2.5 ps before crossings", r, "edges", 14, 0);
+        near("phase edges 2.5 ps before crossings", r, "cycle_slips", 0, 0);
         // --out: one line per instant after the header
         Run o = run(phase_args(f, 8) + " --from 10e-9 --out " + g_tmp + "/phase_lead.err");
         const std::vector<std::string> w = words(slurp(g_tmp + "/phase_lead.err"));
         near("phase --from", o, "edges", 11, 0);
-        check("phase --out lines", w.size() == 2 + 2 * 11, std::to_string(w.size()) + " words");
-        check("phase --out header", w.size() > 2 && w[0] == "t_s" && w[1] == "err_ps");
-        check("phase --out value", w.size() > 3 && std::fabs(std::atof(w[3].c_str()) - 2.5) < 0.01,
-              w.size() > 3 ? w[3] : "");
+        check("phase --out lines", w.size() == 3 + 3 * 11, std::to_string(w.size()) + " words");
+        check("phase --out header", w.size() > 3 && w[0] == "t_s" && w[1] == "err_ps" && w[2] == "unwrapped_ps");
+        check("phase --out value", w.size() > 5 && std::fabs(std::atof(w[4].c_str()) - 2.5) < 0.01,
+              w.size() > 4 ? w[4] : "");
         fails("phase fewer than K instants after --from",
               run(phase_args(f, 12) + " --from 10e-9"));
         fails("phase K larger than the run", run(phase_args(f, 15)));
+        // the stable slope is falling: the nearest falling crossing is 47.5 ps before the instant
+        near("phase --dir fall on rising-slope edges", run(phase_args(f, 8, "fall")), "tail_mean_ps", -47.5, 0.01);
+        fails("phase --dir missing", run("phase " + f + " --clk v(xtop.ref) --p v(xtop.tp) --n v(xtop.tn) --vth 0.6 --last 8"));
+        fails("phase --dir any", run(phase_args(f, 8, "any")));
     }
     {
         const std::string f = phase_file("phase_lag", std::vector<double>(14, -2.5e-12));
         Run r = run(phase_args(f, 8));
         near("phase edges 2.5 ps after crossings", r, "tail_err_ps", 2.5, 0.01);
         near("phase edges 2.5 ps after crossings", r, "tail_mean_ps", -2.5, 0.01);
+    }
+    {   // edges 49 ps before a rising crossing: 49 ps on the rising slope, although a falling
+        // crossing lies 1 ps before each instant
+        const std::string f = phase_file("phase_49", std::vector<double>(14, 49e-12));
+        Run r = run(phase_args(f, 8));
+        near("phase 49 ps on the rising slope", r, "tail_err_ps", 49, 0.01);
+        near("phase 49 ps on the rising slope", r, "tail_mean_ps", 49, 0.01);
+        near("phase 49 ps, falling slope", run(phase_args(f, 8, "fall")), "tail_mean_ps", -1, 0.01);
+    }
+    {   // the same on the falling slope: edges 3 ps after a falling crossing, and 49 ps before one
+        const std::string f = phase_file("phase_fall", std::vector<double>(14, -3e-12), true);
+        near("phase --dir fall, 3 ps after", run(phase_args(f, 8, "fall")), "tail_mean_ps", -3, 0.01);
+        near("phase --dir fall read on the rising slope", run(phase_args(f, 8, "rise")), "tail_mean_ps", 47, 0.01);
+        const std::string g = phase_file("phase_fall49", std::vector<double>(14, 49e-12), true);
+        near("phase --dir fall, 49 ps before", run(phase_args(g, 8, "fall")), "tail_err_ps", 49, 0.01);
+        near("phase --dir fall, 49 ps before", run(phase_args(g, 8, "fall")), "tail_mean_ps", 49, 0.01);
+    }
+    {   // 60 ps before a crossing is 40 ps after the one before it: wrapped to -40
+        const std::string f = phase_file("phase_wrap", std::vector<double>(14, 60e-12));
+        Run r = run(phase_args(f, 8));
+        near("phase wrapped into +-T/2", r, "tail_mean_ps", -40, 0.01);
+        near("phase wrapped into +-T/2", r, "tail_err_ps", 40, 0.01);
+        near("phase wrapped, no slip", r, "cycle_slips", 0, 0);
+        const std::string g = phase_file("phase_wrapm", std::vector<double>(14, -60e-12));
+        near("phase wrapped into +-T/2, late", run(phase_args(g, 8)), "tail_mean_ps", 40, 0.01);
+    }
+    {   // an error that walks past half a period: 10 .. 110 ps, read wrapped and unwrapped
+        const std::vector<double> walk = {0, 5, 10, 30, 45, 55, 70, 90, 110, 112, 112, 112, 112, 112};
+        std::vector<double> off;
+        for (double x : walk) off.push_back(x * 1e-12);
+        const std::string f = phase_file("phase_slip", off);
+        Run r = run(phase_args(f, 4) + " --out " + g_tmp + "/phase_slip.err");
+        near("phase slip forward", r, "cycle_slips", 1, 0);
+        near("phase slip forward tail", r, "tail_mean_ps", 12, 0.01);
+        const auto rows = read_rows(g_tmp + "/phase_slip.err", 3);
+        bool ok = rows.size() == walk.size();
+        for (std::size_t i = 0; ok && i < rows.size(); ++i) {
+            const double wrapped = walk[i] > 50 ? walk[i] - 100 : walk[i];
+            ok = std::fabs(rows[i][1] - wrapped) < 0.01 && std::fabs(rows[i][2] - walk[i]) < 0.01;
+        }
+        check("phase slip: wrapped and unwrapped columns", ok, slurp(g_tmp + "/phase_slip.err"));
+        // backwards twice: 0 .. -160 ps
+        const std::vector<double> back = {0, -20, -40, -60, -80, -100, -120, -140, -160, -160, -160, -160, -160, -160};
+        off.clear();
+        for (double x : back) off.push_back(x * 1e-12);
+        Run q = run(phase_args(phase_file("phase_slip2", off), 4) + " --out " + g_tmp + "/phase_slip2.err");
+        near("phase two slips backwards", q, "cycle_slips", 2, 0);
+        const auto rows2 = read_rows(g_tmp + "/phase_slip2.err", 3);
+        check("phase two slips backwards: unwrapped end", rows2.size() == back.size() &&
+              std::fabs(rows2.back()[2] + 160) < 0.01 && std::fabs(rows2.back()[1] - 40) < 0.01,
+              slurp(g_tmp + "/phase_slip2.err"));
     }
     // worst of the last K, with larger errors before the tail that must be ignored
     struct Case { const char* name; std::vector<double> tail; double worst, mean; };
@@ -249,6 +323,20 @@ void test_phase() {
         Run r = run(phase_args(phase_file("phase_tail" + std::to_string(i++), off), 4));
         near(c.name, r, "tail_err_ps", c.worst, 0.01);
         near(c.name, r, "tail_mean_ps", c.mean, 0.01);
+    }
+    // the oscillator stops before the last instants: they have no crossing after them
+    fails("phase instants after the oscillator stops",
+          run(phase_args(phase_file("phase_stop", std::vector<double>(14, 2.5e-12), false, 30e-9), 4)));
+    // p - n never crosses zero
+    {
+        const std::vector<double> t = grid(10e-9, 5e-12, 0.5, 13);
+        const std::string f = g_tmp + "/phase_flat.txt";
+        write_wave(f, {"time", "v(xtop.ref)", "v(xtop.tp)", "v(xtop.tn)"}, t,
+                   {[](double x) { return 1.2 * trap(x, 2e-9, 4e-9, 20e-12); },
+                    [](double) { return 1.0; }, [](double) { return 0.8; }});
+        Run r = run(phase_args(f, 1));
+        fails("phase p - n never crosses", r);
+        check("phase p - n never crosses says so", r.err.find("crosses zero") != std::string::npos, r.err);
     }
 }
 
@@ -338,6 +426,24 @@ void test_spur() {
                     [=](double x) { return 0.8 - 0.25 * std::sin(wc * x + beta * std::sin(wr * x)); }});
         near("spur with an offset of 0.7 V in p - n (no zero crossing)", run(spur_args(path)), "spur_dbc", -46, 0.2);
     }
+    {   // carriers between bins on either side of the nearest bin (501.76 and 502.27 bins)
+        const double beta = beta_for(db(-46)), w = 2 * kPi * 9.81e9;
+        Run r = run(spur_args(spur_file("spur_pm46_up", [=](double x) { return std::sin(w * x + beta * std::sin(wr * x)); }, t)));
+        near("spur PM -46 dBc, 9.81 GHz carrier", r, "spur_dbc", -46, 0.2);
+        near("spur PM -46 dBc, 9.81 GHz carrier", r, "carrier_ghz", 9.81, 1e-5);
+    }
+    {   // the sideband search spans +-2 bins (bin = 1/T) about carrier + k fref: a tone 1.5 bins
+        // off +1 fref reads its level; a strong tone 6 bins off +2 fref lies outside the search
+        const double bin = 1 / (kTo - kFrom), a = db(-45), b = db(-20);
+        Run r = run(spur_args(spur_file("spur_off15", [=](double x) {
+            return std::sin(wc * x) + a * std::sin((wc + wr + 2 * kPi * 1.5 * bin) * x); }, t)));
+        near("spur tone 1.5 bins off the expected sideband", r, "spur_dbc", -45, 0.2);
+        near("spur tone 1.5 bins off the expected sideband", r, "spur_k", 1, 0);
+        Run q = run(spur_args(spur_file("spur_off6", [=](double x) {
+            return std::sin(wc * x) + b * std::sin((wc + 2 * wr + 2 * kPi * 6 * bin) * x); }, t)));
+        check("spur tone 6 bins off is not a sideband", q.status == 0 && fig(q, "spur_dbc") < -80, q.out + q.err);
+    }
+    fails("spur window before the data", run(spur_args(g_tmp + "/spur_pm46.txt", -1e-9, kTo)));
     fails("spur window of 4 reference periods", run(spur_args(g_tmp + "/spur_pm46.txt", kFrom, kFrom + 4 / kFref)));
     fails("spur window beyond the data", run(spur_args(g_tmp + "/spur_pm46.txt", kFrom, kTo + 5e-9)));
 }
@@ -395,11 +501,13 @@ void test_duty() {
 // ---------------------------------------------------------------- pulses
 void test_pulses() {
     const std::vector<double> t = grid(40e-9, 5e-12, 0.5, 41);
-    // up: pulses at 1, 3 ns (before --from 5 ns) and 6, 9, 12, 15, 18, 21, 24 ns (7 after),
-    // plus a runt to 0.5 V at 30 ns; dn: pulses at 7, 17, 27 ns.
+    // up: pulses at 1, 3 ns (before --from 5 ns), one that rises at 4.85 ns and falls after 5 ns
+    // (not counted: it rose before --from), and 6, 9, 12, 15, 18, 21, 24 ns (7 after), plus a
+    // runt to 0.5 V at 30 ns; dn: pulses at 7, 17, 27 ns; quiet: 0 V all along, with 1 mV of ripple.
     auto up = [](double x) {
         double v = 0;
-        for (double a : {1, 3, 6, 9, 12, 15, 18, 21, 24}) v = std::max(v, trap(x, a * 1e-9, a * 1e-9 + 0.3e-9, 30e-12));
+        for (double a : {1.0, 3.0, 4.85, 6.0, 9.0, 12.0, 15.0, 18.0, 21.0, 24.0})
+            v = std::max(v, trap(x, a * 1e-9, a * 1e-9 + 0.3e-9, 30e-12));
         v = std::max(v, 0.5 / 1.2 * trap(x, 30e-9, 30.3e-9, 30e-12));
         return 1.2 * v;
     };
@@ -408,16 +516,39 @@ void test_pulses() {
         for (double a : {7, 17, 27}) v = std::max(v, trap(x, a * 1e-9, a * 1e-9 + 0.3e-9, 30e-12));
         return 1.2 * v;
     };
+    auto quiet = [](double x) { return 1e-3 * std::sin(2 * kPi * 1e9 * x); };
     const std::string f = g_tmp + "/pulses.txt";
-    write_wave(f, {"time", "v(xtop.up)", "v(xtop.dn)"}, t, {up, dn});
+    write_wave(f, {"time", "v(xtop.up)", "v(xtop.dn)", "v(quiet)"}, t, {up, dn, quiet});
     Run r = run("pulses " + f + " --col v(xtop.up) --col v(xtop.dn) --vth 0.6 --from 5e-9");
     near("pulses", r, "pulses", 10, 0);
     near("pulses", r, "pulses_v_xtop_up", 7, 0);
     near("pulses", r, "pulses_v_xtop_dn", 3, 0);
     Run a = run("pulses " + f + " --col v(xtop.up) --vth 0.6");
-    near("pulses from the start", a, "pulses", 9, 0);
+    near("pulses from the start", a, "pulses", 10, 0);
     Run b = run("pulses " + f + " --col v(xtop.up) --vth 0.4");
-    near("pulses low threshold counts the runt", b, "pulses", 10, 0);
+    near("pulses low threshold counts the runt", b, "pulses", 11, 0);
+    // --to: the pulse at 24 ns rises before 24.1 ns; those at 6 .. 21 and 24 count, 12 .. 24 here
+    Run w = run("pulses " + f + " --col v(xtop.up) --vth 0.6 --from 11e-9 --to 24.1e-9");
+    near("pulses in a window", w, "pulses", 5, 0);
+    Run w2 = run("pulses " + f + " --col v(xtop.up) --vth 0.6 --from 11e-9 --to 23.9e-9");
+    near("pulses in a window ending before a pulse", w2, "pulses", 4, 0);
+    // a column that never moves counts 0 only against its declared logic levels
+    Run z = run("pulses " + f + " --col v(quiet) --col v(xtop.dn) --vth 0.6 --low 0 --high 1.2 --from 5e-9");
+    near("pulses quiet column with its levels", z, "pulses_v_quiet", 0, 0);
+    near("pulses quiet column with its levels", z, "pulses", 3, 0);
+    fails("pulses quiet column without levels", run("pulses " + f + " --col v(quiet) --vth 0.6"));
+    fails("pulses threshold above the rail", run("pulses " + f + " --col v(xtop.up) --vth 2.0"));
+    fails("pulses threshold below the column", run("pulses " + f + " --col v(xtop.up) --vth -0.5"));
+    fails("pulses threshold outside the levels",
+          run("pulses " + f + " --col v(quiet) --vth 2.0 --low 0 --high 1.2"));
+    fails("pulses column outside its levels",
+          run("pulses " + f + " --col v(xtop.up) --vth 0.3 --low 0 --high 0.6"));
+    fails("pulses --low without --high", run("pulses " + f + " --col v(quiet) --vth 0.6 --low 0"));
+    fails("pulses window after the data", run("pulses " + f + " --col v(xtop.up) --vth 0.6 --from 50e-9"));
+    fails("pulses window before the data",
+          run("pulses " + f + " --col v(xtop.up) --vth 0.6 --from -5e-9 --to 10e-9"));
+    fails("pulses window past the end", run("pulses " + f + " --col v(xtop.up) --vth 0.6 --to 45e-9"));
+    fails("pulses empty window", run("pulses " + f + " --col v(xtop.up) --vth 0.6 --from 10e-9 --to 10e-9"));
 }
 
 // ---------------------------------------------------------------- freq
@@ -456,6 +587,8 @@ void test_mean() {
     Run q = run("mean " + f + " --col i(vdd) --from 0.5e-9 --to 4.5e-9");
     near("mean supply current", q, "mean", -1e-3, 1e-7);
     fails("mean empty window", run("mean " + f + " --col v(ramp) --from 3e-9 --to 2e-9"));
+    fails("mean window before the data", run("mean " + f + " --col v(ramp) --from -1e-9 --to 2e-9"));
+    fails("mean window after the data", run("mean " + f + " --col v(ramp) --from 1e-9 --to 6e-9"));
 }
 
 // ---------------------------------------------------------------- edges
@@ -490,6 +623,165 @@ void test_edges() {
     fails("edges bad direction", run("edges " + f + " --p v(clk) --vth 0.6 --dir up"));
     fails("edges missing column", run("edges " + f + " --p v(nope) --vth 0.6 --dir rise"));
     fails("edges missing file", run_bin("edges " + g_tmp + "/no_such_file.txt --p v(clk) --vth 0.6 --dir rise"));
+}
+
+// ---------------------------------------------------------------- step
+// The phase error after a phase step of a second-order loop, at the reference sampling instants
+// t_i = i * 3.2 ns (i = 0 .. 59): x(t) = xf + A exp(-zeta wn t) (cos(wd t) + zeta/sqrt(1-zeta^2) sin(wd t)),
+// with A = 8 ps, xf = -1.5 ps, wn = 2 pi 4 MHz, zeta = 0.7.
+double step_x(double t) {
+    const double A = 8, xf = -1.5, wn = 2 * kPi * 4e6, z = 0.7, wd = wn * std::sqrt(1 - z * z);
+    return xf + A * std::exp(-z * wn * t) * (std::cos(wd * t) + z / std::sqrt(1 - z * z) * std::sin(wd * t));
+}
+
+// A table "t_s err_ps" at the given instants.
+std::string step_table(const std::string& name, const std::vector<double>& t, std::function<double(double)> e,
+                       double shift = 0) {
+    std::ostringstream o;
+    o << "t_s err_ps\n";
+    char buf[100];
+    for (double x : t) {
+        std::snprintf(buf, sizeof buf, "%.15g %.15g\n", x + shift, e(x));
+        o << buf;
+    }
+    const std::string path = g_tmp + "/" + name + ".txt";
+    write_text(path, o.str());
+    return path;
+}
+
+// The definition of README.md, computed here from the functions themselves (no interpolation):
+// 100 rms(m - x) / rms(x - x_f), x_f the mean of x over the last `settle` instants.
+double step_expect(const std::vector<double>& t, std::function<double(double)> m, std::function<double(double)> x,
+                   std::size_t settle = 10) {
+    const std::size_t n = t.size();
+    double xf = 0;
+    for (std::size_t i = n - settle; i < n; ++i) xf += x(t[i]);
+    xf /= settle;
+    double sd = 0, sx = 0;
+    for (double v : t) {
+        const double d = m(v) - x(v);
+        sd += d * d;
+        sx += (x(v) - xf) * (x(v) - xf);
+    }
+    return 100 * std::sqrt(sd / sx);
+}
+
+void test_step() {
+    std::vector<double> ti, dense;
+    for (int i = 0; i < 60; ++i) ti.push_back(i * 3.2e-9);
+    for (int i = 0; i <= 59 * 16; ++i) dense.push_back(i * 0.2e-9);
+    const std::string tran = step_table("step_tran", ti, step_x);
+    auto args = [&](const std::string& model, const std::string& tr) { return "step " + model + " " + tr; };
+    {
+        Run r = run(args(tran, tran));
+        near("step against itself", r, "step_err_pct", 0, 1e-9);
+        near("step against itself", r, "step_peak_pct", 0, 1e-9);
+        near("step against itself", r, "points", 60, 0);
+        // rms(x - x_f) of the transistor's response, from the construction
+        double xf = 0, sx = 0;
+        for (int i = 50; i < 60; ++i) xf += step_x(ti[i]) / 10;
+        for (double v : ti) sx += (step_x(v) - xf) * (step_x(v) - xf);
+        near("step against itself", r, "step_rms_ps", std::sqrt(sx / 60), 1e-6);
+    }
+    {   // the model on a finer grid, its own time origin, and a static offset of +3 ps
+        const std::string m = step_table("step_model_dense", dense, [](double t) { return step_x(t) + 3; }, 20e-9);
+        Run r = run(args(m, tran) + " --model-t0 20e-9");
+        auto plus3 = [](double t) { return step_x(t) + 3; };
+        near("step model on a dense grid, offset +3 ps", r, "step_err_pct", step_expect(ti, plus3, step_x), 0.5);
+        near("step model on a dense grid, offset +3 ps", r, "step_offset_ps", 3, 0.01);
+        const std::string x = step_table("step_tran_shift", ti, step_x, 50e-9);
+        near("step both shifted in time", run(args(m, x) + " --model-t0 20e-9 --tran-t0 50e-9"), "step_err_pct",
+             step_expect(ti, plus3, step_x), 0.5);
+        const std::string same = step_table("step_model_dense0", dense, step_x);
+        near("step model on a dense grid", run(args(same, tran)), "step_err_pct", 0, 0.5);
+        // without the shift the model's table starts 20 ns after the transistor's first instant
+        fails("step model table starts after the first instant", run(args(m, tran)));
+    }
+    {   // sign flipped about the final value: m - x = -2 (x - x_f), 200 %
+        double xf = 0;
+        for (int i = 50; i < 60; ++i) xf += step_x(ti[i]) / 10;
+        const std::string m = step_table("step_flip", ti, [=](double t) { return 2 * xf - step_x(t); });
+        Run r = run(args(m, tran));
+        near("step sign flipped", r, "step_err_pct", 200, 1e-6);
+        near("step sign flipped", r, "step_peak_pct", 200, 1e-6);
+        near("step sign flipped", r, "step_offset_ps", 0, 1e-9);
+        // the other way round: the transistor's response is the one that starts negative
+        Run w = run(args(tran, m));
+        near("step sign flipped, files swapped", w, "step_err_pct", 200, 1e-6);
+        near("step sign flipped, files swapped", w, "step_peak_pct", 200, 1e-6);
+        // flipped about zero: the offset counts too
+        auto neg = [](double t) { return -step_x(t); };
+        Run q = run(args(step_table("step_neg", ti, neg), tran));
+        near("step sign flipped about zero", q, "step_err_pct", step_expect(ti, neg, step_x), 1e-6);
+        near("step sign flipped about zero", q, "step_offset_ps", -2 * xf, 1e-6);
+    }
+    {   // the model's time axis stretched by 2: a loop of half the bandwidth
+        auto slow = [](double t) { return step_x(t / 2); };
+        const std::string m = step_table("step_stretch", dense, slow);
+        const double want = step_expect(ti, slow, step_x);
+        Run r = run(args(m, tran));
+        near("step time stretched by 2", r, "step_err_pct", want, 0.01 * want);
+        check("step time stretched by 2 is large", r.status == 0 && fig(r, "step_err_pct") > 20, r.out);
+        // the files the other way round: the stretched run is the transistors' now
+        const std::string x2 = step_table("step_stretch_ti", ti, slow);
+        const std::string m2 = step_table("step_tran_dense", dense, step_x);
+        const double want2 = step_expect(ti, step_x, slow);
+        check("step orders differ", std::fabs(want - want2) > 1, std::to_string(want) + " " + std::to_string(want2));
+        near("step files swapped", run(args(m2, x2)), "step_err_pct", want2, 0.01 * want2);
+        // --from and --settle change the instants compared and the finals
+        const std::vector<double> late(ti.begin() + 20, ti.end());
+        near("step --from", run(args(m, tran) + " --from 63e-9"), "step_err_pct", step_expect(late, slow, step_x), 0.01 * want);
+        near("step --from", run(args(m, tran) + " --from 63e-9"), "points", 40, 0);
+        near("step --settle 20", run(args(m, tran) + " --settle 20"), "step_err_pct", step_expect(ti, slow, step_x, 20), 0.01 * want);
+    }
+    {   // the worst deviation, placed early then late: 2 ps at instant 5 and 1 ps at instant 40
+        auto bumps = [&](int big, int small) {
+            return [=](double t) {
+                const int i = static_cast<int>(std::lround(t / 3.2e-9));
+                return step_x(t) + (i == big ? 2.0 : 0.0) + (i == small ? 1.0 : 0.0);
+            };
+        };
+        double px = 0, xf = 0;
+        for (int i = 50; i < 60; ++i) xf += step_x(ti[i]) / 10;
+        for (double v : ti) px = std::max(px, std::fabs(step_x(v) - xf));
+        const std::string a = step_table("step_bump_early", ti, bumps(5, 40));
+        const std::string b = step_table("step_bump_late", ti, bumps(40, 5));
+        Run ra = run(args(a, tran)), rb = run(args(b, tran));
+        near("step largest deviation first", ra, "step_peak_t", 5 * 3.2e-9, 1e-15);
+        near("step largest deviation first", ra, "step_peak_pct", 200 / px, 1e-6);
+        near("step largest deviation last", rb, "step_peak_t", 40 * 3.2e-9, 1e-15);
+        near("step largest deviation last", rb, "step_peak_pct", 200 / px, 1e-6);
+        near("step deviations, rms", ra, "step_err_pct", step_expect(ti, bumps(5, 40), step_x), 1e-6);
+        // --out: t, model, transistor, deviation
+        run(args(a, tran) + " --out " + g_tmp + "/step_bump.out");
+        const auto rows = read_rows(g_tmp + "/step_bump.out", 4);
+        check("step --out", rows.size() == 60 && std::fabs(rows[5][3] - 2) < 1e-9 && std::fabs(rows[40][3] - 1) < 1e-9 &&
+              std::fabs(rows[7][3]) < 1e-9 && std::fabs(rows[5][2] - step_x(ti[5])) < 1e-6,
+              slurp(g_tmp + "/step_bump.out").substr(0, 200));
+    }
+    // failures
+    const std::string missing = g_tmp + "/no_such_file.txt";
+    fails("step missing model file", run(args(missing, tran)));
+    fails("step missing transistor file", run(args(tran, missing)));
+    fails("step one file", run("step " + tran));
+    fails("step three files", run("step " + tran + " " + tran + " " + tran));
+    fails("step garbled model", run(args(g_cases + "/step_garbled.txt", tran)));
+    fails("step garbled transistors", run(args(tran, g_cases + "/step_garbled.txt")));
+    const std::vector<double> short_t(ti.begin(), ti.begin() + 40);
+    fails("step model ends before the transistor run", run(args(step_table("step_short", short_t, step_x), tran)));
+    fails("step too few instants for --settle", run(args(tran, tran) + " --settle 60"));
+    fails("step --settle 0", run(args(tran, tran) + " --settle 0"));
+    fails("step --from after every instant", run(args(tran, tran) + " --from 1e-6"));
+    const std::string flat = step_table("step_flat", ti, [](double t) { return -1.5 + 0.005 * std::sin(t * 1e9); });
+    fails("step flat transistor response", run(args(tran, flat)));
+    fails("step missing column", run(args(tran, tran) + " --tran-col err_fs"));
+    write_text(g_tmp + "/step_one_col.txt", "t_s\n0\n1e-9\n");
+    fails("step table without an error column", run(args(tran, g_tmp + "/step_one_col.txt")));
+    Run b = run_bin(args(g_cases + "/step_garbled.txt", tran));
+    fails("binary: step garbled", b);
+    check("binary: step stdout empty on error", b.out.empty(), b.out);
+    Run ok = run_bin(args(tran, tran));
+    check("binary: step exits 0", ok.status == 0 && has(ok, "step_err_pct"), ok.out + ok.err);
 }
 
 // ---------------------------------------------------------------- zero
@@ -539,8 +831,16 @@ void test_malformed() {
     fails("no header", run("mean " + g_tmp + "/no_header.txt --col v(p)"));
     write_text(g_tmp + "/short_row.txt", " time v(p) v(n)\n0 1 2\n1e-12 1\n2e-12 1 2\n");
     fails("row with a missing field", run("mean " + g_tmp + "/short_row.txt --col v(p)"));
+    write_text(g_tmp + "/long_row.txt", " time v(p) v(n)\n0 1 2\n1e-12 1 2 3\n2e-12 1 2\n");
+    fails("row with an extra field", run("mean " + g_tmp + "/long_row.txt --col v(p)"));
+    write_text(g_tmp + "/long_table.txt", "x y\n1 2\n2 -1 7\n3 -2\n");
+    fails("table row with an extra field", run("zero " + g_tmp + "/long_table.txt"));
     write_text(g_tmp + "/nan.txt", " time v(p) v(n)\n0 1 2\n1e-12 nan 2\n2e-12 1 2\n");
     fails("nan field", run("mean " + g_tmp + "/nan.txt --col v(p)"));
+    write_text(g_tmp + "/hex.txt", " time v(p) v(n)\n0 1 2\n1e-12 0x1A 2\n2e-12 1 2\n");
+    fails("hexadecimal field", run("mean " + g_tmp + "/hex.txt --col v(p)"));
+    write_text(g_tmp + "/overflow.txt", " time v(p) v(n)\n0 1 2\n1e-12 1e999 2\n2e-12 1 2\n");
+    fails("number too large (inf)", run("mean " + g_tmp + "/overflow.txt --col v(p)"));
     write_text(g_tmp + "/equal_time.txt", " time v(p) v(n)\n0 1 2\n1e-12 1 2\n1e-12 1 2\n");
     fails("repeated time", run("mean " + g_tmp + "/equal_time.txt --col v(p)"));
     write_text(g_tmp + "/short_table.txt", "x y\n1 2\n");
@@ -593,6 +893,7 @@ int main(int argc, char** argv) {
     test_mean();
     test_zero();
     test_edges();
+    test_step();
     test_malformed();
     test_ngspice_format();
     std::cout << g_pass << " passed, " << g_fail << " failed\n";

@@ -35,20 +35,29 @@ names give (ps, GHz, %, dBc).
 
 ### phase: static phase error of the sampling instant
 
-    phase FILE --clk NAME --p NAME --n NAME --vth V --last K [--from T] [--out F]
+    phase FILE --clk NAME --p NAME --n NAME --vth V --dir rise|fall --last K [--from T] [--out F]
 
 - The sampling instants s_m are the rising crossings of `clk` through `vth`, found by linear
   interpolation between samples.
-- The oscillator crossings c are the zero crossings of p - n in either direction, also
-  interpolated.
-- The error at each instant is e_m = c_nearest(s_m) - s_m, where c_nearest is the
-  oscillator crossing nearest s_m (the earlier one on a tie). A positive error means the
-  oscillator crosses after the instant.
+- The oscillator crossings c are the zero crossings of p - n in the direction `--dir`: the
+  slope on which the loop locks (its stable slope), also interpolated. `--dir` has no default.
+  A crossing of the other direction lies half a period away and is never taken: an error of
+  49 ps on a 100 ps period is 49 ps, not the 1 ps to the nearest crossing of either slope.
+- The error at each instant is e_m = c - s_m, where c is the crossing of that slope nearest
+  s_m (the earlier one on a tie). With c- <= s_m < c+ the crossings either side of s_m, the
+  local period is T_m = c+ - c-, and e_m lies within +-T_m/2: the error is wrapped. A
+  positive error means the oscillator crosses after the instant.
+- The unwrapped error u_m adds whole periods to keep the series continuous: u_0 = e_0 and
+  u_m = u_{m-1} + d - w T_m, with d = e_m - e_{m-1} and w = round(d / T_m). Each instant with
+  w != 0 is a cycle slip: the wrapped error jumped by more than half a period.
 - `tail_err_ps` = max |e_m| over the last K instants.
 - `tail_mean_ps` = the signed mean of e_m over the same K instants.
 - `edges` = the number of instants at or after `--from`. The tail is the last K of them.
-- `--out F` writes `t_s err_ps`, one line for each instant at or after `--from`.
-- It fails if fewer than K instants lie at or after `--from`, or if p - n never crosses zero.
+- `cycle_slips` = the number of cycle slips over the instants at or after `--from`.
+- `--out F` writes `t_s err_ps unwrapped_ps`, one line for each instant at or after `--from`.
+- It fails if fewer than K instants lie at or after `--from`, if p - n crosses zero fewer
+  than twice on the chosen slope, or if an instant does not lie between two of its crossings
+  (the oscillator stopped, or the data ends first).
 
 ### spur: reference spur
 
@@ -88,10 +97,18 @@ names give (ps, GHz, %, dBc).
 
 ### pulses: pulse count
 
-    pulses FILE --col NAME [--col NAME ...] --vth V [--from T]
+    pulses FILE --col NAME [--col NAME ...] --vth V [--from T] [--to T] [--low V --high V]
 
 - It counts the rising crossings through vth (y[i-1] < vth <= y[i]) of each column that
-  fall after `--from`.
+  fall in the window (from, to]. The window defaults to the whole run and must lie inside it
+  with to > from: a window with no data is an error, not 0 pulses.
+- The threshold must lie inside each column's range, or 0 pulses would mean nothing:
+  - without `--low`/`--high`, the range is the column's data over the whole run, min < vth <
+    max. A column that never moves then fails.
+  - with `--low L --high H` (the logic levels of the column's driver, for example 0 and vdd),
+    L < vth < H, and the column's data over the whole run must stay within L - 0.1 (H - L)
+    and H + 0.1 (H - L). This is how a column that may rightly stay still, such as a helper
+    pump's up and dn in lock, is counted: 0 pulses against levels that its data agrees with.
 - It prints `pulses` (the sum) and `pulses_NAME` for each column. NAME is made safe: each
   run of characters other than [A-Za-z0-9_] becomes one `_`, and a trailing `_` is dropped,
   so `v(xtop.up)` becomes `pulses_v_xtop_up`.
@@ -135,6 +152,45 @@ names give (ps, GHz, %, dBc).
   it to place its reference edges against the oscillator's crossings and the divided edge.
 - It fails if no crossing is found.
 
+### step: model against transistors on the phase-step response
+
+    step MODELFILE TRANFILE [--model-col NAME] [--tran-col NAME] [--model-t0 T] [--tran-t0 T]
+         [--from T] [--settle K] [--out F]
+
+The figure of the row model_agreement (`loop.step_err_pct`, at most 20 %). Both inputs are
+tables with a header line (for example the `--out` file of `phase`): column 0 is the time of
+each reference sampling instant in seconds, strictly increasing, and the error column (by
+default the second one, or the one named) is the phase error in ps. `--model-t0` and
+`--tran-t0` are subtracted from each table's times, so that both count from the detector's
+enable (default 0).
+
+- The transistor's instants t_i at or after `--from` (default 0) are compared. Its errors there
+  are x_i. The model's error m_i is interpolated linearly at each t_i. The model's table must
+  span every t_i: it is never extrapolated.
+- x_f and m_f are the means of x and m over the last K instants (`--settle K`, default 10, as
+  the lock rows' tail). More than K instants are needed.
+- d_i = m_i - x_i, and
+
+      step_err_pct  = 100 rms(d) / rms(x - x_f)
+      step_peak_pct = 100 max|d| / max|x - x_f|
+
+  rms is over all the compared instants. The numerator is the model's error against the
+  transistors. The denominator is the size of the transistor's response about where it settles.
+  A loop with half the bandwidth or a wrong damping reads tens of percent. A response of the
+  wrong sign reads 200 %.
+- A static offset between the two counts: d is not taken about each one's own final value.
+  The model must settle where the transistors do (it may take the detector's offset from the
+  sampler and pump bench). Taking each about its final value would also hide a slow model
+  whose response has not settled by the end of the window, which would then read as an
+  offset. `step_offset_ps` = m_f - x_f is printed so that an offset can be told from a
+  dynamic error.
+- It also prints `step_peak_t` (the instant of the largest |d|, in s, the first on a tie),
+  `step_rms_ps` = rms(x - x_f) and `points` (the instants compared).
+- `--out F` writes `t_s model_ps tran_ps diff_ps` at the compared instants.
+- It fails on a missing or garbled table, a table with no error column, a model table that
+  does not span the transistor's instants, K or fewer instants, or a transistor response
+  under 0.01 ps rms about its final value (no step to compare).
+
 ## Tests (meas/tests/test_meas.cpp)
 
 The test program writes its waveforms into build/meas/tests/, on jittered non-uniform time
@@ -142,17 +198,28 @@ grids. It reads the committed inputs in tests/cases/meas/. Most runs go through 
 line in the same process; a few run the real binary through the shell, to check its exit
 status and its empty stdout. The tolerances catch a factor of 2, a swapped edge or a sign.
 
-- **phase**: a 10 GHz differential sine with 14 reference edges.
-  - Edges 2.5 ps before the crossings give tail_err_ps = 2.5 and tail_mean_ps = +2.5, to
-    0.01 ps. Edges 2.5 ps after them give 2.5 and -2.5.
+- **phase**: a 10 GHz differential sine with 14 reference edges. The clock stays high for
+  1.623 ns, so its falling edge lands 23 ps off the oscillator's phase at its rising edge.
+  - Edges 2.5 ps before the rising crossings give tail_err_ps = 2.5 and tail_mean_ps = +2.5,
+    to 0.01 ps, and no cycle slip. Edges 2.5 ps after them give 2.5 and -2.5. Read with
+    `--dir fall`, the first case gives -47.5.
+  - Edges 49 ps before a rising crossing (1 ps after a falling one) read 49 with `--dir rise`
+    and -1 with `--dir fall`. The same on the falling slope: 3 ps after a falling crossing
+    reads -3 with `--dir fall` and +47 with `--dir rise`, and 49 ps before one reads 49.
+  - Wrapping: edges 60 ps before a crossing read -40, and 60 ps after one read +40.
+  - Cycle slips: an error that walks from 0 to 112 ps gives 1 slip, and one that walks from 0
+    to -160 ps gives 2. The `--out` columns are checked at every instant, wrapped and
+    unwrapped.
   - Larger errors (10 ps) come before a tail of K = 4, which must ignore them. The tails are
     {1,2,3,4} (largest last), {4,3,2,1} (largest first), {-4,1,1,1} and {1,1,1,-4}; a
     negative error is the largest there, and the mean is -0.25.
-  - `--from` with edge counts, `--out` contents, and fewer than K instants (exit 2).
+  - `--from` with edge counts, `--out` contents, and fewer than K instants (exit 2). A missing
+    `--dir` or `--dir any`, an oscillator that stops before the last instants, and a p - n that
+    never crosses zero exit 2 too.
 - **spur**: a 10 GHz carrier with fref = 312.5 MHz and a window of 16 reference periods. Each
   case is checked to 0.2 dB, or 0.5 dB where noted.
-  - Phase modulation with J1(beta)/J0(beta) = -46 dBc, also on a 9.8 GHz carrier off the bin
-    grid.
+  - Phase modulation with J1(beta)/J0(beta) = -46 dBc, also on carriers of 9.8 and
+    9.81 GHz, which lie 0.24 bin below and 0.27 bin above their nearest bins.
   - Amplitude modulation with -40 dBc at k = 1 and -50 dBc at k = 3, then the other way
     round (largest first, largest last).
   - Single tones of -45 dBc at -2 fref and -52 dBc at +1 fref, then mirrored (k = -2 and +2).
@@ -160,17 +227,25 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
     -80 dBc: this checks that resampling makes no spur.
   - A window of 15.3 periods warns and still reads -46 dBc to 0.5 dB.
   - A DC offset larger than the swing.
-  - Failures: a window of 4 periods, and a window beyond the data.
+  - The sideband search: a -45 dBc tone 1.5 bins above carrier + fref reads -45 dBc, and a
+    -20 dBc tone 6 bins above carrier + 2 fref, outside every search span, is not a spur
+    (below -80 dBc).
+  - Failures: a window of 4 periods, and windows that begin before or end after the data.
 - **duty**: a 2.5 GHz square of 45 % (45.00 to 0.01; 55 with p and n swapped; 19 periods).
   - One period of 48 % and one of 42 %, in both orders, for min and max.
   - A window count, and no full period (exit 2).
 - **pulses**: 7 and 3 pulses after `--from` on two columns with names of the form
-  v(xtop.up). Pulses before `--from` and a runt to 0.5 V are not counted; a 0.4 V threshold
-  counts the runt.
+  v(xtop.up). Pulses before `--from`, one that rises before it and falls after it, and a runt
+  to 0.5 V are not counted; a 0.4 V threshold counts the runt. `--to` just after and just
+  before a pulse's rise. A column that stays at 0 V (1 mV of ripple) counts 0 with `--low 0
+  --high 1.2`, and fails without them. Failures: a threshold above the rail or below the
+  column, a threshold outside `--low`..`--high`, a column outside its levels, `--low`
+  without `--high`, and windows after, before, past the end of the data or empty.
 - **freq**: 9.876 GHz to 10 kHz, with the cycle count known from the construction, also with
   p and n swapped. Too few crossings give exit 2.
 - **mean**: a ramp over a window that ends between samples (exact), the ramp over the whole
-  run, and a sine on a DC current. An empty window gives exit 2.
+  run, and a sine on a DC current. An empty window and windows that begin before or end
+  after the data give exit 2.
 - **zero**: an unsorted line with zero 1.7. Zeros at {-3, +1} give +1, and zeros at
   {-1, +3} give -1. The committed table tests/cases/meas/charge_vs_phase.txt gives 0.75.
   A y that never changes sign gives exit 2.
@@ -178,7 +253,8 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   - a missing file, for all seven subcommands;
   - a missing column, for each subcommand that names one;
   - a garbled number, a one-row file and a time axis that goes back (committed);
-  - a header only, no header, a short row, `nan`, a repeated time and a one-row table;
+  - a header only, no header, a short row, a row with an extra field (in a waveform and in a
+    table), `nan`, `0x1A`, `1e999`, a repeated time and a one-row table;
   - an unknown subcommand or option, a missing or non-numeric option, and an option with no
     value.
 - **format**: tests/cases/meas/ngspice_style.txt, a file in the layout wrdata writes, with
@@ -188,3 +264,31 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   1 ns, the falling one (half a period later, which catches a swapped edge), p and n swapped,
   a lower threshold (5 ps earlier on the 20 ps ramp), and a crossing count; no crossing after
   --from, a bad direction, a missing column and a missing file must fail.
+- **step**: the error after a phase step of a second-order loop (8 ps, settling to -1.5 ps,
+  wn = 2 pi 4 MHz, zeta = 0.7) at 60 reference instants 3.2 ns apart. The expected figures
+  are computed in the test from the functions themselves, without interpolation.
+  - Against itself: 0 %, and step_rms_ps from the construction. The model on a 16 times
+    finer grid: under 0.5 %. With a +3 ps offset it reads 100 * 3 / rms(x - x_f), and
+    step_offset_ps = 3. Time origins moved by --model-t0 and --tran-t0.
+  - Sign flipped about the final value: 200 % (rms and peak), also with the files swapped.
+    Flipped about zero: its own value, and the offset.
+  - The model's time axis stretched by 2: the computed value (about 65 %), and with the roles
+    swapped the other one. `--from` and `--settle` change the figure as computed.
+  - Deviations of 2 ps and 1 ps at instants 5 and 40, then 40 and 5: step_peak_t names the
+    larger one in both orders. The `--out` columns.
+  - Failures (exit 2, and through the binary with an empty stdout): a missing file of either
+    kind, one or three files, a garbled table (tests/cases/meas/step_garbled.txt) in either
+    place, a model table that ends early or starts late, K or fewer instants, --settle 0,
+    --from after every instant, a response of 0.005 ps, a missing column, and a table with no
+    error column.
+
+## Mutation pass (meas/tests/mutate.sh)
+
+    bash meas/tests/mutate.sh          # every mutation in meas/tests/mutations.txt
+    bash meas/tests/mutate.sh ID ...   # only these
+
+It is not part of `make test`. Each line of meas/tests/mutations.txt is one slip in one file
+of meas/ (the text to replace and its replacement). The script copies meas/ and
+tests/cases/meas/ to build/meas-mutants/ID/, applies that one mutation, and runs `make test`
+there. A mutation is caught when the tests fail. It prints one line a mutation, then
+`mutations: C caught of T` and the IDs of the ones missed.
