@@ -35,7 +35,7 @@ $(VLIB): $(RTL)
 
 $(OBJDIR)/vlogic.o: vlogic.cpp logic.h $(VLIB)
 	@mkdir -p $(dir $@)
-	$(CXX) -std=c++17 -O2 -Wall -Wextra -I. -I$(VLDIR) -I$(VROOT)/include -I$(VROOT)/include/vltstd -c -o $@ $<
+	$(CXX) -std=c++17 -O2 -Wall -Wextra -I. -I$(VLDIR) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd -c -o $@ $<
 
 $(BIN): $(CORE_OBJ) $(APP_OBJ) $(VLIB)
 	$(CXX) $(CXXFLAGS) -o $@ $(CORE_OBJ) $(APP_OBJ) $(VLIB) $(VLDIR)/libverilated.a -pthread -latomic

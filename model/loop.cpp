@@ -55,6 +55,19 @@ double Loop::current() const {
 
 void Loop::set_controls(const Controls& c) { apply(c); }
 
+void Loop::start_divider_running(double ph_rise) {
+  if (!c_.div_en) {
+    Controls n = c_;
+    n.div_en = true;
+    apply(n);
+  }
+  div_state_ = 2;
+  div_valid_at_ = inf();
+  div_ph0_ = ph_rise - 16.0;
+  div_n_ = 0;
+  pins_.fb_clk = false;
+}
+
 void Loop::set_reset(bool rst_n) {
   pins_.rst_n = rst_n;
   eval_logic();

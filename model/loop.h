@@ -75,6 +75,8 @@ class Loop {
   // where the divider's first rising edge falls after it starts: this many oscillator cycles (0..32)
   void set_divider_origin_offset(double cycles) { div_off_ = cycles; }
   void record(bool on) { record_ = on; }
+  // the divider already running (div_en high), its next rising edge when ph reaches ph_rise
+  void start_divider_running(double ph_rise);
 
   // --- register port: writes go out one a clk rising edge; reads are combinational ---
   void write_reg(uint8_t addr, uint8_t data) { writes_.push_back({addr, data}); }

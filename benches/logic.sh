@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# logic: the logic's self-checking bench (the command bench "logic" of signoff/nossclk.toml,
+# no_corners: it simulates no transistor corner; `make logic` runs it through signoff sim).
+#
+# 1. build/model/nossclk_model logic: the cases close their loops around the event model with the
+#    Verilated rtl/nossclk_ctrl.sv (model/bench.cpp lists them: the three corners' block
+#    figures, a target that no band reaches (both ends), a saturating trim (both ends), loss of
+#    lock and relock, the LOL_CNT threshold, the helper order at every transition, a reset in
+#    mid-search, register overrides, the LOCK_CNT threshold). The corners' block figures are the
+#    params files of tests/cases/model/ named below (MODEL_LOGIC_PARAMS overrides the prefix).
+#    It prints a line a case, then failures = N (failed cases) and cases = N.
+# 2. tests/reset/run.sh: the Icarus reset test of the logic, which prints reset_unknown_bits.
+# A case that can't run counts as a failure; a missing tool or figure exits non-zero.
+set -euo pipefail
+ROOT=$(pwd)
+MODEL="$ROOT/build/model/nossclk_model"
+[ -x "$MODEL" ] || { echo "logic: $MODEL is not built (make -C model)" >&2; exit 2; }
+# signoff's netlist is read so that the bench is tied to this run (the logic has no analog cell)
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+  [ -r "$SIGNOFF_NETLIST" ] || { echo "logic: $SIGNOFF_NETLIST is not readable" >&2; exit 2; }
+  wc -c < "$SIGNOFF_NETLIST" > /dev/null
+fi
+OUT=${SIGNOFF_DIR:-$ROOT/build/logic}
+mkdir -p "$OUT"
+PFX=${MODEL_LOGIC_PARAMS:-$ROOT/tests/cases/model/params_hand}
+for c in typ slow fast; do [ -s "${PFX}_$c.txt" ] || { echo "logic: ${PFX}_$c.txt is missing" >&2; exit 2; }; done
+
+"$MODEL" logic --typ "${PFX}_typ.txt" --slow "${PFX}_slow.txt" --fast "${PFX}_fast.txt" > "$OUT/logic_cases.txt" 2> "$OUT/logic_cases.err" || {
+  echo "logic: nossclk_model logic failed" >&2; cat "$OUT/logic_cases.err" >&2; exit 1; }
+cat "$OUT/logic_cases.txt"
+for f in failures cases; do
+  awk -v n="$f" '$1 == n && $2 == "=" && $3 ~ /^[0-9]+$/ { ok = 1 } END { exit !ok }' "$OUT/logic_cases.txt" ||
+    { echo "logic: no figure $f from the logic bench" >&2; exit 1; }
+done
+
+[ -f "$ROOT/tests/reset/run.sh" ] || { echo "logic: tests/reset/run.sh (the Icarus reset test) is missing" >&2; exit 2; }
+bash "$ROOT/tests/reset/run.sh" > "$OUT/reset.txt" 2> "$OUT/reset.err" || {
+  echo "logic: the reset test failed to run" >&2; cat "$OUT/reset.err" >&2; exit 1; }
+v=$(awk '$1 == "reset_unknown_bits" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; f = 1 } END { if (!f) exit 1 }' "$OUT/reset.txt") ||
+  { echo "logic: no reset_unknown_bits from tests/reset/run.sh" >&2; cat "$OUT/reset.txt" >&2; exit 1; }
+echo "reset_unknown_bits = $v"

@@ -1,0 +1,451 @@
+// Bench: the cold start and the logic's self-checking bench (see bench.h).
+#include "bench.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+
+#include "analysis.h"
+
+namespace nossclk {
+
+namespace {
+std::string fmt(const char* f, double a = 0, double b = 0, double c = 0) {
+  char buf[256];
+  std::snprintf(buf, sizeof buf, f, a, b, c);
+  return buf;
+}
+}  // namespace
+
+void OrderCheck::see(const Transition& tr) {
+  const Controls &o = tr.before, &n = tr.after;
+  if (o.fll_en == n.fll_en && o.div_en == n.div_en) return;
+  ++checked;
+  long c = tr.clk_cycle;
+  if (n.fll_en && !n.div_en) {
+    ++violations;
+    notes.push_back(fmt("t = %.3f us: fll_en high with div_en low", tr.t * 1e6));
+  }
+  if (!o.fll_en && n.fll_en && c - div_rise < 2) {
+    ++violations;
+    notes.push_back(fmt("t = %.3f us: fll_en rose %.0f clk cycles after div_en", tr.t * 1e6, double(c - div_rise)));
+  }
+  if (o.div_en && !n.div_en && (n.fll_en || c - fll_fall < 2)) {
+    ++violations;
+    notes.push_back(fmt("t = %.3f us: div_en fell %.0f clk cycles after fll_en", tr.t * 1e6, double(c - fll_fall)));
+  }
+  if (!o.div_en && n.div_en) div_rise = c;
+  if (o.fll_en && !n.fll_en) fll_fall = c;
+}
+
+Harness::Harness(const Params& p) : p_(p), loop_(p) {
+  loop_.set_logic(&logic_);
+  loop_.on_transition = [this](const Loop& l, const Transition& tr) {
+    order_.see(tr);
+    if (tr.lock && !lock_prev_) {
+      ++lock_rises_;
+      t_lock_rise_ = l.t();
+    }
+    if (tr.lol && !lol_prev_) t_lol_rise_ = l.t();
+    lock_prev_ = tr.lock;
+    lol_prev_ = tr.lol;
+  };
+}
+
+void Harness::power_on(double ctl0, double reset_s) {
+  loop_.set_state(ctl0, ctl0, 0.0);
+  loop_.set_reset(false);
+  loop_.run_until(loop_.t() + reset_s);
+  loop_.set_reset(true);
+  t_rel_ = loop_.t();
+  // the reset's release reaches the logic through two flops of clk: register writes in the first
+  // clk cycles after it are not taken, so the bench's writes start 6 clk cycles later
+  loop_.run_until(t_rel_ + 6 * 4 * p_.tref());
+}
+
+void Harness::flush_writes(double t_max) {
+  loop_.run_while_not([&] { return !loop_.writes_pending(); }, t_max);
+}
+
+bool Harness::run_until_lock(double t_max) {
+  return loop_.run_while_not([&] { return loop_.pins().lock; }, t_max);
+}
+
+bool Harness::run_until_status(uint8_t mask, double t_max) {
+  // STATUS is read through the register port: poll it once a reference cycle
+  double next = loop_.t();
+  return loop_.run_while_not(
+      [&] {
+        if (loop_.t() < next) return false;
+        next = loop_.t() + p_.tref();
+        return (loop_.read_reg(R_STATUS) & mask) == mask;
+      },
+      t_max);
+}
+
+bool Harness::run_until_state(uint8_t st, double t_max) {
+  double next = loop_.t();
+  return loop_.run_while_not(
+      [&] {
+        if (loop_.t() < next) return false;
+        next = loop_.t() + p_.tref();
+        return loop_.read_reg(R_STATE) == st;
+      },
+      t_max);
+}
+
+static double tail_err_ps(const Loop& l, int n) {
+  const auto& s = l.samples();
+  double m = 0;
+  for (size_t i = s.size() > static_cast<size_t>(n) ? s.size() - n : 0; i < s.size(); ++i)
+    m = std::max(m, std::fabs(s[i].err_s) * 1e12);
+  return m;
+}
+
+ColdStart cold_start(const Params& p, double t_max) {
+  ColdStart r;
+  Harness h(p);
+  h.loop().record(true);
+  h.power_on();
+  r.locked = h.run_until_lock(t_max);
+  if (r.locked) r.lock_us = (h.t_lock_rise() - h.t_release()) * 1e6;
+  if (r.locked) r.trimmed = h.run_until_status(S_TRIM_DONE, h.loop().t() + 20e-6);
+  // let the loop settle on the trimmed code: 5 us
+  h.loop().run_until(h.loop().t() + 5e-6);
+  r.status = h.reg(R_STATUS);
+  r.step = h.reg(R_STEP);
+  r.bank = h.loop().controls().bank;
+  r.ptrim = h.loop().controls().ptrim;
+  // mean ctl over the last 200 reference cycles
+  const auto& s = h.loop().samples();
+  double acc = 0;
+  int n = 0;
+  for (size_t i = s.size() > 200 ? s.size() - 200 : 0; i < s.size(); ++i, ++n) acc += s[i].ctl;
+  r.ctl = n ? acc / n : h.loop().ctl();
+  r.tail_err_ps = tail_err_ps(h.loop(), 10);
+  r.fvco = h.loop().freq_now();
+  return r;
+}
+
+// ---------------------------------------------------------------------------------------------
+// The cases. Each returns its failures (an empty list passes); a case that throws counts as
+// failed. Times are limits by simulated time (counts of reference cycles), never wall-clock.
+namespace {
+
+using Fails = std::vector<std::string>;
+
+// the band the search should pick: the one whose count at hold_v is nearest 32 fref
+int expected_band(const Params& p) {
+  int best = -1;
+  double bd = 1e99;
+  for (int b = 0; b < 16; ++b) {
+    double d = std::fabs(p.freq(b, p.hold_v) - p.ftarget());
+    if (d < bd) { bd = d; best = b; }
+  }
+  return best;
+}
+
+// checks common to a good lock: right N, ctl in range, helpers off, order kept
+void check_locked(Harness& h, const Params& p, Fails& f, const std::string& tag) {
+  Loop& l = h.loop();
+  double fv = l.freq_now();
+  if (std::fabs(fv / p.ftarget() - 1) > 1e-3)
+    f.push_back(tag + fmt(": locked at %.4f GHz, not 32 fref = %.4f GHz", fv / 1e9, p.ftarget() / 1e9));
+  if (l.ctl() < 0.2 || l.ctl() > 1.0) f.push_back(tag + fmt(": ctl %.3f V outside 0.2..1.0 V in lock", l.ctl()));
+  if (l.controls().fll_en) f.push_back(tag + ": fll_en still high in lock");
+  if (l.controls().div_en) f.push_back(tag + ": div_en still high in lock (keep_div not set)");
+  if (!l.controls().ss_en) f.push_back(tag + ": ss_en low in lock");
+  if (l.controls().hold) f.push_back(tag + ": hold high in lock");
+}
+
+void order_fails(Harness& h, Fails& f) {
+  for (const auto& n : h.order().notes) f.push_back("order: " + n);
+}
+
+Fails case_corner(const Params& p, std::vector<std::string>& notes) {
+  Fails f;
+  Harness h(p);
+  h.loop().record(true);
+  h.power_on();
+  if (!h.run_until_lock(h.t_release() + 30e-6)) {
+    f.push_back(fmt("no lock within 30 us (state %.0f, bank %.0f)", h.reg(R_STATE), h.loop().controls().bank));
+    return f;
+  }
+  double lock_us = (h.t_lock_rise() - h.t_release()) * 1e6;
+  if (lock_us > 20) f.push_back(fmt("lock after %.2f us (row: at most 20)", lock_us));
+  uint8_t st = h.reg(R_STATUS);
+  if (!(st & S_SEARCH_DONE)) f.push_back("status.search_done low after lock");
+  if (st & (S_NO_BAND | S_LOL)) f.push_back(fmt("status 0x%02.0f flags no_band or lol at lock", st));
+  int eb = expected_band(p);
+  int bank = h.loop().controls().bank;
+  if (bank != eb && std::fabs(p.freq(bank, p.hold_v) - p.ftarget()) > 1.2 * std::fabs(p.freq(eb, p.hold_v) - p.ftarget()) + 5e6)
+    f.push_back(fmt("bank %.0f chosen, band %.0f is nearer the target at hold_v", bank, eb));
+  // the helper goes off within 16 clk cycles of lock, then the trim
+  h.loop().run_until(h.loop().t() + 16 * 4 * p.tref());
+  check_locked(h, p, f, "at lock");
+  if (!h.run_until_status(S_TRIM_DONE, h.loop().t() + 20e-6)) f.push_back("trim_done not within 20 us of lock");
+  h.loop().run_until(h.loop().t() + 5e-6);
+  check_locked(h, p, f, "after the trim");
+  if (h.lock_rises() != 1) f.push_back(fmt("lock rose %.0f times (once expected)", h.lock_rises()));
+  if (h.reg(R_STATUS) & S_LOL) f.push_back("lol during or after the trim");
+  double te = tail_err_ps(h.loop(), 10);
+  if (te > p.lock_window_s * 1e12) f.push_back(fmt("tail error %.2f ps beyond the lock window %.2f ps", te, p.lock_window_s * 1e12));
+  if (h.order().checked < 3) f.push_back(fmt("only %.0f helper transitions seen", h.order().checked));
+  order_fails(h, f);
+  notes.push_back(fmt("lock %.2f us, bank %.0f", lock_us, bank) + fmt(", ptrim %.0f, step %.0f", h.loop().controls().ptrim, h.reg(R_STEP)) +
+                  fmt(", tail %.2f ps", te));
+  return f;
+}
+
+Fails case_no_band(const Params& base, double fvco_target, std::vector<std::string>& notes) {
+  Fails f;
+  Params p = base;
+  p.fref_hz = fvco_target / 32;
+  Harness h(p);
+  h.power_on();
+  double t_end = h.t_release() + 40e-6;
+  bool locked = h.run_until_lock(t_end);
+  if (locked) f.push_back(fmt("locked at bank %.0f on a target (%.3f GHz) that no band reaches", h.loop().controls().bank, fvco_target / 1e9));
+  uint8_t st = h.reg(R_STATUS);
+  if (!(st & S_NO_BAND)) f.push_back("status.no_band not set");
+  if (h.reg(R_STATE) != ST_FAIL) f.push_back(fmt("state %.0f, not FAIL", h.reg(R_STATE)));
+  const Controls& c = h.loop().controls();
+  if (!c.hold || c.fll_en || c.ss_en) f.push_back("in FAIL: hold must be high and fll_en, ss_en low");
+  if (h.loop().pins().lock) f.push_back("lock pin high in FAIL");
+  if (h.lock_rises() != 0) f.push_back("lock rose during the run");
+  // restart: it must search again and fail again
+  h.write(R_CTRL, 0x13);
+  h.flush_writes(h.loop().t() + 1e-6);
+  h.loop().run_until(h.loop().t() + 12e-6);
+  if (!(h.reg(R_STATUS) & S_NO_BAND) || h.reg(R_STATE) != ST_FAIL) f.push_back("after CTRL.restart it does not fail again");
+  if (h.lock_rises() != 0) f.push_back("lock rose after the restart");
+  order_fails(h, f);
+  notes.push_back(fmt("target %.3f GHz, final bank %.0f", fvco_target / 1e9, c.bank));
+  return f;
+}
+
+// the trim saturates: TRIM_K moved so that the index leaves the table
+Fails case_trim_sat(const Params& p, uint8_t trim_k, std::vector<std::string>& notes) {
+  Fails f;
+  Harness h(p);
+  h.loop().record(true);
+  h.power_on();
+  h.write(R_TRIM_K, trim_k);
+  if (!h.run_until_lock(h.t_release() + 30e-6)) { f.push_back("no lock"); return f; }
+  if (!h.run_until_status(S_TRIM_DONE, h.loop().t() + 20e-6)) f.push_back("trim_done not set");
+  uint8_t st = h.reg(R_STATUS);
+  if (!(st & S_TRIM_SAT)) f.push_back(fmt("trim_sat not set with TRIM_K = %.0f", trim_k));
+  int pt = h.loop().controls().ptrim;
+  if (pt < 0 || pt > 15) f.push_back("ptrim out of range");
+  h.loop().run_until(h.loop().t() + 5e-6);
+  if (!h.loop().pins().lock || (h.reg(R_STATUS) & S_LOL)) f.push_back("lost lock with the clamped trim");
+  order_fails(h, f);
+  notes.push_back(fmt("TRIM_K %.0f: ptrim %.0f, step %.0f", trim_k, pt, h.reg(R_STEP)));
+  return f;
+}
+
+// lock, trim, then a frequency kick of the oscillator (df for dur): lol, helper back on
+// (div_en first), relock on the same band
+Fails case_lol(const Params& p, double df, double dur, uint8_t lol_cnt, bool expect_lol, std::vector<std::string>& notes) {
+  Fails f;
+  Harness h(p);
+  h.loop().record(true);
+  h.power_on();
+  if (lol_cnt != 4) h.write(R_LOL_CNT, lol_cnt);
+  if (!h.run_until_lock(h.t_release() + 30e-6)) { f.push_back("no first lock"); return f; }
+  if (!h.run_until_status(S_TRIM_DONE, h.loop().t() + 20e-6)) f.push_back("trim_done not set before the kick");
+  h.loop().run_until(h.loop().t() + 2e-6);
+  int bank0 = h.loop().controls().bank;
+  double tk = h.loop().t() + 0.1e-6;
+  h.loop().set_freq_offset(tk, tk + dur, df);
+  long checked0 = h.order().checked;
+  h.loop().run_until(tk + dur + 0.2e-6);
+  bool lol = (h.reg(R_STATUS) & S_LOL) != 0;
+  if (!expect_lol) {
+    if (lol || !h.loop().pins().lock) f.push_back(fmt("loss of lock with LOL_CNT = %.0f on a %.0f ns kick", lol_cnt, dur * 1e9));
+    h.loop().run_until(h.loop().t() + 5e-6);
+    if (!h.loop().pins().lock) f.push_back("not locked 5 us after the kick");
+    order_fails(h, f);
+    notes.push_back(fmt("LOL_CNT %.0f, kick %.0f MHz for %.0f ns: no lol", lol_cnt, df / 1e6, dur * 1e9));
+    return f;
+  }
+  if (!lol) f.push_back(fmt("no lol after a %.0f MHz kick of %.0f ns", df / 1e6, dur * 1e9));
+  if (!h.loop().pins().lol) f.push_back("lol pin low after a loss of lock");
+  if (h.loop().pins().lock && h.lock_rises() < 2) f.push_back("lock pin still high after the loss of lock");
+  // relock on the same band
+  bool relocked = h.loop().pins().lock && h.lock_rises() >= 2;
+  if (!relocked) relocked = h.run_until_lock(h.loop().t() + 20e-6);
+  if (!relocked) f.push_back("no relock within 20 us");
+  else {
+    h.loop().run_until(h.loop().t() + 16 * 4 * p.tref());
+    check_locked(h, p, f, "after the relock");
+    if (h.loop().controls().bank != bank0) f.push_back("bank changed on the relock");
+  }
+  if (h.order().checked - checked0 < 4) f.push_back(fmt("only %.0f helper transitions in the loss and relock", double(h.order().checked - checked0)));
+  uint8_t ev = h.reg(R_LOL_EVENTS);
+  if (ev < 1) f.push_back("LOL_EVENTS did not count");
+  // write 1 to clear the sticky lol
+  h.write(R_STATUS, S_LOL);
+  h.flush_writes(h.loop().t() + 1e-6);
+  h.loop().run_until(h.loop().t() + 4 * 4 * p.tref());
+  if (h.reg(R_STATUS) & S_LOL) f.push_back("STATUS.lol not cleared by writing 1");
+  if (h.loop().pins().lol) f.push_back("lol pin still high after the clear");
+  order_fails(h, f);
+  notes.push_back(fmt("kick %.0f MHz for %.0f ns: relock %.2f us after it", df / 1e6, dur * 1e9, (h.t_lock_rise() - tk - dur) * 1e6) +
+                  fmt(", LOL_EVENTS %.0f", ev));
+  return f;
+}
+
+// every helper transition of a cold start, a loss of lock and a relock, checked for the order
+Fails case_order(const Params& p, std::vector<std::string>& notes) {
+  Fails f;
+  Harness h(p);
+  h.power_on();
+  if (!h.run_until_lock(h.t_release() + 30e-6)) { f.push_back("no lock"); return f; }
+  h.loop().run_until(h.loop().t() + 2e-6);
+  double tk = h.loop().t();
+  h.loop().set_freq_offset(tk, tk + 0.2e-6, 100e6);
+  if (!h.loop().run_while_not([&] { return h.loop().pins().lol; }, tk + 2e-6)) f.push_back("no lol after the kick");
+  if (!h.run_until_lock(h.loop().t() + 25e-6)) f.push_back("no relock");
+  h.loop().run_until(h.loop().t() + 1e-6);
+  if (h.order().checked < 8) {
+    f.push_back(fmt("only %.0f helper transitions checked (8 expected)", h.order().checked));
+    for (const auto& tr : h.loop().transitions())
+      if (tr.before.fll_en != tr.after.fll_en || tr.before.div_en != tr.after.div_en)
+        f.push_back(fmt("  t = %.3f us: fll_en %.0f, div_en %.0f", tr.t * 1e6, tr.after.fll_en, tr.after.div_en));
+  }
+  order_fails(h, f);
+  notes.push_back(fmt("%.0f transitions checked, %.0f violations", h.order().checked, h.order().violations));
+  return f;
+}
+
+// a reset in mid-search: the outputs go to their reset values and the search starts again
+Fails case_reset_mid_search(const Params& p, std::vector<std::string>& notes) {
+  Fails f;
+  Harness h(p);
+  h.power_on();
+  if (!h.run_until_state(ST_SEARCH, h.t_release() + 2e-6)) { f.push_back("never in SEARCH"); return f; }
+  h.loop().run_until(h.loop().t() + 2.5e-6);
+  if (h.reg(R_STATE) != ST_SEARCH) f.push_back(fmt("not in SEARCH 2.5 us into it (state %.0f)", h.reg(R_STATE)));
+  h.loop().set_reset(false);
+  h.loop().run_until(h.loop().t() + 50e-9);
+  const LogicPins& pn = h.loop().pins();
+  if (pn.lock || pn.lol || pn.ss_en || pn.fll_en) f.push_back("outputs not at reset values during reset");
+  if (h.reg(R_STATE) != ST_IDLE) f.push_back("STATE not IDLE during reset");
+  if (h.reg(R_STATUS) & S_SEARCH_DONE) f.push_back("search_done set during reset");
+  h.loop().set_reset(true);
+  double trel = h.loop().t();
+  if (!h.run_until_state(ST_SEARCH, trel + 1e-6)) f.push_back("the search did not start again");
+  if (h.loop().controls().bank != 8) f.push_back(fmt("search restarted at code %.0f, not 8", h.loop().controls().bank));
+  if (!h.run_until_lock(trel + 30e-6)) f.push_back("no lock after the reset");
+  else {
+    double us = (h.t_lock_rise() - trel) * 1e6;
+    if (us > 20) f.push_back(fmt("lock %.2f us after the reset's release", us));
+    h.loop().run_until(h.loop().t() + 16 * 4 * p.tref());
+    check_locked(h, p, f, "after the reset");
+    notes.push_back(fmt("lock %.2f us after the release, bank %.0f", us, h.loop().controls().bank));
+  }
+  order_fails(h, f);
+  return f;
+}
+
+// register overrides: BANK_OVR with ovr_bank skips the search; PTRIM_OVR with ovr_trim holds
+// ptrim; keep_div keeps the divider on in lock
+Fails case_overrides(const Params& p, std::vector<std::string>& notes) {
+  Fails f;
+  Harness h(p);
+  h.power_on();
+  int eb = expected_band(p);
+  h.write(R_CTRL, 0x00);  // stop
+  h.write(R_BANK_OVR, static_cast<uint8_t>(eb));
+  h.write(R_PTRIM_OVR, 5);
+  h.write(R_CTRL, 0x01 | 0x04 | 0x08 | 0x10 | 0x20);  // run, ovr_bank, ovr_trim, trim_en, keep_div
+  h.flush_writes(h.t_release() + 1e-6);
+  if (h.reg(R_BANK_OVR) != eb || h.reg(R_PTRIM_OVR) != 5) f.push_back("override registers do not read back");
+  if (!h.run_until_lock(h.loop().t() + 30e-6)) { f.push_back("no lock with the bank override"); return f; }
+  if (h.reg(R_STATUS) & S_SEARCH_DONE) f.push_back("search_done set although the search was skipped");
+  h.loop().run_until(h.loop().t() + 10e-6);
+  if (h.loop().controls().bank != eb) f.push_back(fmt("bank %.0f, not BANK_OVR %.0f", h.loop().controls().bank, eb));
+  if (h.loop().controls().ptrim != 5) f.push_back(fmt("ptrim %.0f, not PTRIM_OVR 5", h.loop().controls().ptrim));
+  if (h.reg(R_STATUS) & S_TRIM_DONE) f.push_back("trim ran although ovr_trim is set");
+  if (!h.loop().controls().div_en) f.push_back("div_en low in lock with keep_div");
+  if (h.loop().controls().fll_en) f.push_back("fll_en high in lock");
+  if (!h.loop().pins().lock) f.push_back("lock lost with keep_div");
+  // PTRIM_OVR moves ptrim while overridden
+  h.write(R_PTRIM_OVR, 9);
+  h.flush_writes(h.loop().t() + 1e-6);
+  h.loop().run_until(h.loop().t() + 1e-6);
+  if (h.loop().controls().ptrim != 9) f.push_back("ptrim does not follow a new PTRIM_OVR");
+  order_fails(h, f);
+  notes.push_back(fmt("bank %.0f forced, ptrim 5 then 9 forced, keep_div", eb));
+  return f;
+}
+
+// lock thresholds from registers: LOCK_CNT sets the time from ss_en to lock
+Fails case_lock_cnt(const Params& p, std::vector<std::string>& notes) {
+  Fails f;
+  double dt[2];
+  const int cnt[2] = {32, 200};
+  for (int i = 0; i < 2; ++i) {
+    Harness h(p);
+    h.power_on();
+    h.write(R_LOCK_CNT, static_cast<uint8_t>(cnt[i]));
+    double t_ss = -1;
+    bool ok = h.loop().run_while_not(
+        [&] {
+          if (t_ss < 0 && h.loop().controls().ss_en) t_ss = h.loop().t();
+          return h.loop().pins().lock;
+        },
+        h.t_release() + 30e-6);
+    if (!ok || t_ss < 0) { f.push_back(fmt("no lock with LOCK_CNT = %.0f", cnt[i])); return f; }
+    dt[i] = (h.t_lock_rise() - t_ss) / (4 * p.tref());  // clk cycles from ss_en to lock
+    if (dt[i] < cnt[i]) f.push_back(fmt("lock %.1f clk cycles after ss_en, fewer than LOCK_CNT = %.0f", dt[i], cnt[i]));
+    if (h.reg(R_LOCK_CNT) != cnt[i]) f.push_back("LOCK_CNT does not read back");
+  }
+  double d = dt[1] - dt[0];
+  if (std::fabs(d - (cnt[1] - cnt[0])) > 8)
+    f.push_back(fmt("LOCK_CNT 200 against 32 moved the lock by %.1f clk cycles, not %.0f", d, cnt[1] - cnt[0]));
+  notes.push_back(fmt("ss_en to lock: %.1f clk cycles (LOCK_CNT 32), %.1f (200)", dt[0], dt[1]));
+  return f;
+}
+
+}  // namespace
+
+std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const Params& fast) {
+  std::vector<CaseResult> out;
+  auto run = [&](const std::string& name, const std::function<Fails(std::vector<std::string>&)>& fn) {
+    CaseResult r;
+    r.name = name;
+    try {
+      r.failures = fn(r.notes);
+      r.ran = true;
+    } catch (const std::exception& e) {
+      r.failures.push_back(std::string("the case could not run: ") + e.what());
+    }
+    out.push_back(r);
+  };
+  run("corner_typ", [&](auto& n) { return case_corner(typ, n); });
+  run("corner_slow", [&](auto& n) { return case_corner(slow, n); });
+  run("corner_fast", [&](auto& n) { return case_corner(fast, n); });
+  run("no_band_high", [&](auto& n) { return case_no_band(typ, 11.6e9, n); });
+  run("no_band_low", [&](auto& n) { return case_no_band(typ, 8.6e9, n); });
+  run("trim_sat_low_index", [&](auto& n) { return case_trim_sat(typ, 250, n); });
+  run("trim_sat_high_index", [&](auto& n) { return case_trim_sat(typ, 0, n); });
+  run("lol_and_relock", [&](auto& n) { return case_lol(typ, 100e6, 0.2e-6, 4, true, n); });
+  run("lol_cnt_register", [&](auto& n) {
+    // the same short kick: LOL_CNT = 4 declares the loss, LOL_CNT = 255 rides it out
+    Fails a = case_lol(typ, 100e6, 0.1e-6, 4, true, n);
+    Fails b = case_lol(typ, 100e6, 0.1e-6, 255, false, n);
+    for (auto& x : a) x = "LOL_CNT 4: " + x;
+    for (auto& x : b) a.push_back("LOL_CNT 255: " + x);
+    return a;
+  });
+  run("helper_order", [&](auto& n) { return case_order(typ, n); });
+  run("reset_mid_search", [&](auto& n) { return case_reset_mid_search(typ, n); });
+  run("register_overrides", [&](auto& n) { return case_overrides(typ, n); });
+  run("lock_cnt_register", [&](auto& n) { return case_lock_cnt(typ, n); });
+  return out;
+}
+
+}  // namespace nossclk

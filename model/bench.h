@@ -1,0 +1,80 @@
+// Bench: the model around the Verilated logic: the cold start (lock_us, then the trim) and the
+// logic's self-checking bench (its cases close their loops around the event model).
+#pragma once
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "loop.h"
+#include "params.h"
+#include "vlogic.h"
+
+namespace nossclk {
+
+enum Reg : uint8_t {
+  R_CTRL = 0, R_BANK_OVR = 1, R_PTRIM_OVR = 2, R_LOCK_CNT = 3, R_LOL_CNT = 4, R_LOG2W = 5, R_TRIM_K = 6,
+  R_FLL_WAIT = 7, R_STATUS = 8, R_BANK = 9, R_PTRIM = 10, R_COUNT_LO = 11, R_COUNT_HI = 12, R_STATE = 13,
+  R_STEP = 14, R_LOL_EVENTS = 15
+};
+enum Status : uint8_t { S_LOCK = 1, S_LOL = 2, S_NO_BAND = 4, S_SEARCH_DONE = 8, S_TRIM_DONE = 16, S_TRIM_SAT = 32 };
+enum State : uint8_t { ST_IDLE = 0, ST_SEARCH = 1, ST_FAIL = 2, ST_FLL = 3, ST_SS = 4, ST_LOCKED = 5, ST_TRIM = 6 };
+
+// Checks the helper order at every change of fll_en or div_en: fll_en never high without
+// div_en; fll_en rises only after div_en has been high for 2 clk cycles or more; div_en falls
+// only after fll_en has been low for 2 or more.
+struct OrderCheck {
+  long checked = 0, violations = 0;
+  long div_rise = -1000000, fll_fall = -1000000;
+  std::vector<std::string> notes;
+  void see(const Transition& tr);
+};
+
+class Harness {
+ public:
+  explicit Harness(const Params& p);
+  Loop& loop() { return loop_; }
+  OrderCheck& order() { return order_; }
+  // power-on: ctl and the C1 node discharged (ctl0), reset low for 20 ns, then released
+  void power_on(double ctl0 = 0.0, double reset_s = 20e-9);
+  double t_release() const { return t_rel_; }
+  uint8_t reg(uint8_t a) { return loop_.read_reg(a); }
+  void write(uint8_t a, uint8_t d) { loop_.write_reg(a, d); }
+  void flush_writes(double t_max);  // run until the queued writes are done
+  bool run_until_lock(double t_max);
+  bool run_until_status(uint8_t mask, double t_max);
+  bool run_until_state(uint8_t st, double t_max);
+  double t_lock_rise() const { return t_lock_rise_; }
+  double t_lol_rise() const { return t_lol_rise_; }
+  long lock_rises() const { return lock_rises_; }
+
+ private:
+  const Params& p_;
+  VLogic logic_;
+  Loop loop_;
+  OrderCheck order_;
+  double t_rel_ = 0, t_lock_rise_ = -1, t_lol_rise_ = -1;
+  long lock_rises_ = 0;
+  bool lock_prev_ = false, lol_prev_ = false;
+};
+
+struct CaseResult {
+  std::string name;
+  bool ran = false;
+  std::vector<std::string> failures;
+  std::vector<std::string> notes;
+};
+
+// The logic bench: every case, with the params of typ, slow and fast.
+std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const Params& fast);
+
+struct ColdStart {
+  bool locked = false, trimmed = false;
+  double lock_us = 0;
+  int bank = -1, ptrim = -1;
+  uint8_t status = 0, step = 0;
+  double ctl = 0, tail_err_ps = 0;
+  double fvco = 0;
+};
+ColdStart cold_start(const Params& p, double t_max = 60e-6);
+
+}  // namespace nossclk

@@ -1,0 +1,313 @@
+// nossclk_model: the event-driven loop model of nossclk around the Verilated logic.
+//
+//   nossclk_model run   --params P [--pn-table F]
+//       cold start from reset with the logic (lock_us), the gain trim, then at the trimmed
+//       operating point: bandwidth and phase margin (sampled and continuous-time linear loop,
+//       and a sine of phase injected into the event model), and the jitter estimate.
+//   nossclk_model step  --params P --start-ps S --bank B --ctl V|auto --cycles N --out F [--ptrim C]
+//       the preset phase step of the transistor loop bench: table "t_s err_ps" at each sampling
+//       instant from the detector's enable (helper loop and divider on, as in that bench).
+//   nossclk_model logic --typ P --slow P --fast P
+//       the logic's self-checking bench: one line a case, then failures = N and cases = N.
+//   nossclk_model trim  --params P [--params P ...]
+//       design aid for the gain trim: loop figures for every ptrim at the band the search picks.
+// Figures are printed as `name = number`. Errors go to stderr with exit status 2 (bad input) or
+// 1 (a figure could not be made); no figure is printed then.
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "analysis.h"
+#include "bench.h"
+#include "linear.h"
+#include "loop.h"
+#include "noise.h"
+#include "params.h"
+
+using namespace nossclk;
+
+namespace {
+
+constexpr double PI = 3.14159265358979323846;
+
+struct Args {
+  std::map<std::string, std::vector<std::string>> kv;
+  std::string get(const std::string& k) const {
+    auto it = kv.find(k);
+    if (it == kv.end() || it->second.empty()) throw ParamsError("option --" + k + " is required");
+    if (it->second.size() > 1) throw ParamsError("option --" + k + " is repeated");
+    return it->second[0];
+  }
+  std::string get(const std::string& k, const std::string& dflt) const { return kv.count(k) ? get(k) : dflt; }
+  double num(const std::string& k) const {
+    std::string s = get(k);
+    char* e = nullptr;
+    double v = std::strtod(s.c_str(), &e);
+    if (e == s.c_str() || *e || !std::isfinite(v)) throw ParamsError("option --" + k + ": '" + s + "' is not a number");
+    return v;
+  }
+  double num(const std::string& k, double d) const { return kv.count(k) ? num(k) : d; }
+};
+
+Args parse(int argc, char** argv, int from, const std::vector<std::string>& allowed) {
+  Args a;
+  for (int i = from; i < argc; ++i) {
+    std::string s = argv[i];
+    if (s.rfind("--", 0) != 0) throw ParamsError("unexpected argument '" + s + "'");
+    std::string k = s.substr(2);
+    bool ok = false;
+    for (const auto& x : allowed) ok = ok || x == k;
+    if (!ok) throw ParamsError("unknown option '" + s + "'");
+    if (i + 1 >= argc) throw ParamsError("option '" + s + "' needs a value");
+    a.kv[k].push_back(argv[++i]);
+  }
+  return a;
+}
+
+void fig(const char* name, double v) {
+  if (!std::isfinite(v)) throw ParamsError(std::string("figure ") + name + " is not finite");
+  std::printf("%s = %.6g\n", name, v);
+}
+
+int cmd_run(const Args& a) {
+  Params p = read_params(a.get("params"));
+  ColdStart cs = cold_start(p);
+  if (!cs.locked) {
+    std::fprintf(stderr, "nossclk_model: no lock within 60 us at corner %s\n", p.corner.c_str());
+    return 1;
+  }
+  if (!cs.trimmed) std::fprintf(stderr, "nossclk_model: warning: the trim did not finish (status 0x%02x)\n", cs.status);
+  OperatingPoint op{cs.bank, cs.ptrim, cs.ctl};
+  Linear lin(p, op);
+  LoopFigures lf = lin.figures();
+  double bwe = bw_event(p, op, 0.4 * lf.bw_z_hz, 2.5 * lf.bw_z_hz);
+  JitterResult jr = jitter(p, lin);
+  std::printf("# corner %s, params %s\n", p.corner.c_str(), p.source.c_str());
+  std::printf("# bw_mhz, pm_deg: the sampled (z-domain) linear loop at the trimmed point; *_ct_*: the\n"
+              "# continuous-time approximation; bw_event_mhz: a sine of phase injected into the event model\n");
+  fig("lock_us", cs.lock_us);
+  fig("trim_done", cs.trimmed ? 1 : 0);
+  fig("bank_code", cs.bank);
+  fig("ptrim_code", cs.ptrim);
+  fig("band_step_counts", cs.step);
+  fig("ctl_lock_v", cs.ctl);
+  fig("kd_ua_per_rad", lf.kd_a_per_rad * 1e6);
+  fig("kvco_mhz_per_v", lf.kvco_hz_per_v / 1e6);
+  fig("tau_ps", lf.tau_s * 1e12);
+  fig("fc_mhz", lf.fc_z_hz / 1e6);
+  fig("bw_mhz", lf.bw_z_hz / 1e6);
+  fig("pm_deg", lf.pm_z_deg);
+  fig("peak_db", lf.peak_z_db);
+  fig("bw_ct_mhz", lf.bw_hz / 1e6);
+  fig("pm_ct_deg", lf.pm_deg);
+  fig("bw_event_mhz", bwe / 1e6);
+  fig("bw_event_diff_pct", 100 * (bwe - lf.bw_z_hz) / lf.bw_z_hz);
+  fig("bw_ct_diff_pct", 100 * (lf.bw_hz - lf.bw_z_hz) / lf.bw_z_hz);
+  fig("tail_err_ps", cs.tail_err_ps);
+  for (const auto& s : jr.sources) fig(("jitter_" + s.name + "_ps").c_str(), s.jitter_s * 1e12);
+  fig("jitter_ps", jr.total_s * 1e12);
+  if (a.kv.count("pn-table")) {
+    std::ofstream t(a.get("pn-table"));
+    if (!t) throw ParamsError("cannot write " + a.get("pn-table"));
+    t << "# model estimate (from .noise and simulated sensitivities), corner " << p.corner << ", params " << p.source
+      << "\n# L(f) in dBc/Hz at the output, by source, then the total\nf_hz";
+    for (const auto& s : jr.sources) t << " " << s.name;
+    t << " total\n";
+    for (int i = 0; i <= 160; ++i) {
+      double f = 1e4 * std::pow(1e4, i / 160.0);
+      t << f;
+      double tot = 0;
+      for (const auto& s : jr.sources) {
+        double v = s.psd(f);
+        tot += v;
+        t << " " << 10 * std::log10(v / 2);
+      }
+      t << " " << 10 * std::log10(tot / 2) << "\n";
+    }
+  }
+  return 0;
+}
+
+int cmd_step(const Args& a) {
+  Params p = read_params(a.get("params"));
+  int bank = static_cast<int>(a.num("bank"));
+  if (bank < 0 || bank > 15) throw ParamsError("--bank must be 0..15");
+  int ptrim = static_cast<int>(a.num("ptrim", 8));
+  if (ptrim < 0 || ptrim > 15) throw ParamsError("--ptrim must be 0..15");
+  double ctl = a.get("ctl") == "auto" ? locked_ctl(p, bank) : a.num("ctl");
+  if (!std::isfinite(ctl)) throw ParamsError("band " + std::to_string(bank) + " does not reach 32 fref");
+  double start = a.num("start-ps") * 1e-12;
+  long cycles = static_cast<long>(a.num("cycles"));
+  if (cycles < 2) throw ParamsError("--cycles must be 2 or more");
+  Loop loop(p);
+  Controls c;
+  c.bank = bank;
+  c.ptrim = ptrim;
+  c.ss_en = true;
+  c.fll_en = true;
+  c.div_en = true;
+  c.hold = false;
+  double f = p.freq(bank, ctl);
+  loop.set_state(ctl, ctl, -start * f);  // the rising crossing comes start after the first instant
+  loop.set_controls(c);
+  loop.start_divider_running(0.0);  // the divided edge on the crossing next to the reference edge
+  loop.record(true);
+  loop.run_until((static_cast<double>(cycles) - 0.5) * p.tref());
+  std::ofstream o(a.get("out"));
+  if (!o) throw ParamsError("cannot write " + a.get("out"));
+  o << "# model step: corner " << p.corner << ", params " << p.source << ", bank " << bank << ", ctl " << ctl
+    << " V, ptrim " << ptrim << ", start " << start * 1e12 << " ps\nt_s err_ps\n";
+  char buf[64];
+  double tail = 0;
+  const auto& s = loop.samples();
+  for (size_t i = 0; i < s.size(); ++i) {
+    std::snprintf(buf, sizeof buf, "%.9e %.6f\n", s[i].t - s[0].t, s[i].err_s * 1e12);
+    o << buf;
+    if (i + 10 >= s.size()) tail = std::max(tail, std::fabs(s[i].err_s) * 1e12);
+  }
+  fig("step_cycles", static_cast<double>(s.size()));
+  fig("start_err_ps", s.front().err_s * 1e12);
+  fig("tail_err_ps", tail);
+  fig("preset_df_mhz", (f - p.ftarget()) / 1e6);
+  fig("fll_pulses", static_cast<double>(loop.fll_pulses()));
+  return 0;
+}
+
+int cmd_logic(const Args& a) {
+  int failures = 0, cases = 0;
+  std::vector<CaseResult> res;
+  try {
+    Params typ = read_params(a.get("typ")), slow = read_params(a.get("slow")), fast = read_params(a.get("fast"));
+    res = logic_bench(typ, slow, fast);
+  } catch (const ParamsError& e) {
+    std::fprintf(stderr, "nossclk_model: %s\n", e.what());
+    return 2;
+  }
+  for (const auto& r : res) {
+    ++cases;
+    bool ok = r.ran && r.failures.empty();
+    if (!ok) ++failures;
+    std::printf("case %-22s %s", r.name.c_str(), ok ? "pass" : "FAIL");
+    for (const auto& n : r.notes) std::printf("  (%s)", n.c_str());
+    std::printf("\n");
+    for (const auto& f : r.failures) std::printf("    - %s\n", f.c_str());
+  }
+  std::printf("failures = %d\ncases = %d\n", failures, cases);
+  return 0;
+}
+
+// emulate the bank search's windows at hold_v, the trim's least-squares step and its index
+struct TrimView {
+  int band;
+  double step, s_norm;
+};
+TrimView search_view(const Params& p, int log2w) {
+  const double W = std::ldexp(1.0, log2w);
+  auto count = [&](int b) { return std::floor(4 * W * p.freq(b, p.hold_v) / p.ftarget()); };
+  int code = 0;
+  std::vector<std::pair<int, double>> pts;
+  for (int bit = 3; bit >= 0; --bit) {
+    int trial = code | (1 << bit);
+    double c = count(trial);
+    pts.push_back({trial, c});
+    if (c > 4 * W) code = trial;
+  }
+  if (code == 0) pts.push_back({0, count(0)});
+  int best = code;
+  if (code < 15 && std::fabs(count(code + 1) - 4 * W) < std::fabs(count(code) - 4 * W)) best = code + 1;
+  double n = pts.size(), sx = 0, sy = 0, sxx = 0, sxy = 0;
+  for (auto& q : pts) { sx += q.first; sy += q.second; sxx += q.first * q.first; sxy += q.first * q.second; }
+  double step = -(n * sxy - sx * sy) / (n * sxx - sx * sx);
+  double step16 = std::floor(step * 16);
+  return {best, step, step16 * std::ldexp(1.0, 7 - log2w)};
+}
+
+// the trim table: for every corner's params and every reference in 306.25..318.75 MHz, the band
+// the search picks, its s_norm index base, and the ptrim codes that meet the rows (bw 2..5 MHz,
+// pm >= 55 deg); per index base the codes that meet them everywhere; the table's codes are the
+// middle of those.
+int cmd_trim_table(const Args& a) {
+  auto it = a.kv.find("params");
+  if (it == a.kv.end()) throw ParamsError("option --params is required");
+  std::map<int, std::vector<std::pair<int, int>>> by_idx;  // index base -> [lo, hi] code ranges
+  std::map<int, std::vector<std::string>> who;
+  for (const auto& path : it->second) {
+    Params p0 = read_params(path);
+    for (int i = 0; i <= 25; ++i) {
+      Params p = p0;
+      p.fref_hz = 306.25e6 + 0.5e6 * i;
+      TrimView tv = search_view(p, 7);
+      double ctl = locked_ctl(p, tv.band);
+      if (!std::isfinite(ctl)) continue;
+      int lo = 99, hi = -1;
+      for (int c = 0; c < 16; ++c) {
+        LoopFigures f = Linear(p, {tv.band, c, ctl}).figures();
+        // aim inside the rows with margin: 2.3 to 4.5 MHz and 57 deg
+        if (f.bw_z_hz >= 2.3e6 && f.bw_z_hz <= 4.5e6 && f.pm_z_deg >= 57) { lo = std::min(lo, c); hi = std::max(hi, c); }
+      }
+      int base = static_cast<int>(std::floor(tv.s_norm / 4));
+      by_idx[base].push_back({lo, hi});
+      char b[128];
+      std::snprintf(b, sizeof b, "%s@%.2f:b%d:[%d,%d]", p0.corner.c_str(), p.fref_hz / 1e6, tv.band, lo, hi);
+      who[base].push_back(b);
+    }
+  }
+  for (auto& [base, v] : by_idx) {
+    int lo = -1, hi = 99;
+    for (auto& r : v) { lo = std::max(lo, r.first); hi = std::min(hi, r.second); }
+    std::printf("index_base %d: codes %d..%d %s (", base, lo, hi, lo <= hi ? "common" : "NO COMMON CODE");
+    for (auto& w : who[base]) std::printf(" %s", w.c_str());
+    std::printf(" )\n");
+  }
+  return 0;
+}
+
+int cmd_trim(const Args& a) {
+  auto it = a.kv.find("params");
+  if (it == a.kv.end()) throw ParamsError("option --params is required");
+  for (const auto& path : it->second) {
+    Params p = read_params(path);
+    TrimView tv = search_view(p, 7);
+    double ctl = locked_ctl(p, tv.band);
+    std::printf("# corner %s (%s): search band %d, locked ctl %.3f V, step %.2f counts/code, s_norm %.0f (index base: s_norm/4 = %.0f)\n",
+                p.corner.c_str(), path.c_str(), tv.band, ctl, tv.step, tv.s_norm, std::floor(tv.s_norm / 4));
+    std::printf("# ptrim tau_ps kd_ua bw_mhz pm_deg bw_ct_mhz pm_ct_deg\n");
+    for (int c = 0; c < 16; ++c) {
+      Linear lin(p, {tv.band, c, ctl});
+      LoopFigures f = lin.figures();
+      std::printf("%s %2d %6.1f %6.3f %6.3f %5.1f %6.3f %5.1f%s\n", p.corner.c_str(), c, f.tau_s * 1e12, f.kd_a_per_rad * 1e6,
+                  f.bw_z_hz / 1e6, f.pm_z_deg, f.bw_hz / 1e6, f.pm_deg,
+                  (f.bw_z_hz >= 2e6 && f.bw_z_hz <= 5e6 && f.pm_z_deg >= 55) ? "  ok" : "");
+    }
+  }
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::fprintf(stderr, "usage: nossclk_model run|step|logic|trim ... (see model/README.md)\n");
+    return 2;
+  }
+  std::string cmd = argv[1];
+  try {
+    if (cmd == "run") return cmd_run(parse(argc, argv, 2, {"params", "pn-table"}));
+    if (cmd == "step") return cmd_step(parse(argc, argv, 2, {"params", "start-ps", "bank", "ctl", "cycles", "out", "ptrim"}));
+    if (cmd == "logic") return cmd_logic(parse(argc, argv, 2, {"typ", "slow", "fast"}));
+    if (cmd == "trim") return cmd_trim(parse(argc, argv, 2, {"params"}));
+    if (cmd == "trim-table") return cmd_trim_table(parse(argc, argv, 2, {"params"}));
+    std::fprintf(stderr, "nossclk_model: unknown command '%s'\n", cmd.c_str());
+    return 2;
+  } catch (const ParamsError& e) {
+    std::fprintf(stderr, "nossclk_model: error: %s\n", e.what());
+    return 2;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "nossclk_model: error: %s\n", e.what());
+    return 1;
+  }
+}
