@@ -3,7 +3,10 @@
 // Bank code 0 is the top band (highest frequency), 15 the lowest, so the count falls as the code
 // rises. The target count is 4W (W = 2^log2w clk cycles a window, see nossclk_fcount).
 // Algorithm: a 4-step binary search (successive approximation) from code 8. For each trial code
-// the bank is set, SETTLE clk cycles pass (the oscillator and dividers settle to the new band),
+// the bank is set, SETTLE clk cycles pass (the oscillator and dividers settle to the new band;
+// before the first window FIRST_SETTLE cycles: hold has to bring ctl from wherever it was, 0 V at
+// power-up, to mid-supply through the filter, a time constant of about 0.44 us at typ, so 192
+// cycles = 2.5 us, over 5 time constants; 4 of them leave 2 % of the step, well under one count),
 // and one window is counted. count > 4W (too fast) keeps the trial bit (a higher code), otherwise
 // it is cleared. After the four trials f is the highest code whose count exceeded 4W (or 0 if
 // none did). Both neighbours of the target are then known from the windows already run: band f
@@ -20,7 +23,8 @@
 
 module nossclk_search #(
     parameter int CW     = 14,
-    parameter int SETTLE = 8
+    parameter int SETTLE       = 8,
+    parameter int FIRST_SETTLE = 192
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -54,7 +58,7 @@ module nossclk_search #(
   logic [3:0]    result;     // trial bits kept so far
   logic [3:0]    mask;       // the bit under trial
   logic          last;       // the fifth window (band 0) is running
-  logic [3:0]    settle_cnt;
+  logic [8:0]    settle_cnt;
   logic [CW-1:0] cnt_fast;   // count of the last trial that was too fast (band f)
   logic [CW-1:0] cnt_slow;   // count of the last trial that was too slow (band f+1)
 
@@ -116,7 +120,7 @@ module nossclk_search #(
             result     <= 4'd0;
             mask       <= 4'b1000;
             last       <= 1'b0;
-            settle_cnt <= 4'(SETTLE - 1);
+            settle_cnt <= 9'(FIRST_SETTLE - 1);
             cnt_fast   <= '0;
             cnt_slow   <= '0;
             no_band    <= 1'b0;
@@ -124,11 +128,11 @@ module nossclk_search #(
           end
         end
         S_SETTLE: begin
-          if (settle_cnt == 4'd0) begin
+          if (settle_cnt == 9'd0) begin
             st         <= S_MEAS;
             meas_start <= 1'b1;
           end else begin
-            settle_cnt <= settle_cnt - 4'd1;
+            settle_cnt <= settle_cnt - 9'd1;
           end
         end
         S_MEAS: begin
@@ -160,7 +164,7 @@ module nossclk_search #(
                 st         <= S_SETTLE;
                 last       <= 1'b1;
                 bank       <= 4'd0;
-                settle_cnt <= 4'(SETTLE - 1);
+                settle_cnt <= 9'(SETTLE - 1);
               end else begin
                 st   <= S_IDLE;
                 done <= 1'b1;
@@ -178,7 +182,7 @@ module nossclk_search #(
               result     <= f;
               mask       <= mask >> 1;
               bank       <= f | (mask >> 1);
-              settle_cnt <= 4'(SETTLE - 1);
+              settle_cnt <= 9'(SETTLE - 1);
               st         <= S_SETTLE;
             end
           end

@@ -9,7 +9,12 @@
 //   3 FLL     hold = 0, fll_en = 1, div_en = 1: the helper loop pulls the frequency in for
 //             FLL_WAIT x 16 clk cycles, counted while fll_en is high. ss_en = 0 on the way up,
 //             1 on the way back after a loss of lock.
-//   4 SS      ss_en = 1 (helper still on): lock after ss_win low for LOCK_CNT clk cycles.
+//   4 SS      ss_en = 1, fll_en = 0, div_en still 1: the helper is switched off on entry, since
+//             the sub-sampling loop moves the phase by up to half an oscillator period and can
+//             leave the helper PFD just outside its dead zone, where it would pump against the
+//             main loop every cycle. Lock after ss_win low for LOCK_CNT consecutive clk cycles,
+//             counted once fll_en is low. No lock within SS_TIMEOUT clk cycles: back to FLL (with
+//             ss_en = 0), then SS again.
 //   5 LOCKED  lock = 1; the helper is switched off (fll_en, then div_en) unless CTRL.keep_div
 //             keeps div_en. Goes to TRIM once the helper is off, if CTRL.trim_en and not
 //             CTRL.ovr_trim and a search gave a step and the trim is not done yet.
@@ -25,7 +30,8 @@
 // Every output is a flip-flop (no decoding glitch reaches the analog controls).
 
 module nossclk_seq #(
-    parameter int GAP = 3
+    parameter int GAP        = 3,
+    parameter int SS_TIMEOUT = 2048
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -60,12 +66,12 @@ module nossclk_seq #(
                          ST_SS = 4'd4, ST_LOCKED = 4'd5, ST_TRIM = 4'd6;
 
   logic        relock;     // FLL entered after a loss of lock: ss_en stays 1
-  logic [11:0] fll_timer;  // clk cycles with fll_en high in FLL
+  logic [11:0] fll_timer;  // clk cycles with fll_en high in FLL; clk cycles in SS
   logic        want_div, want_fll;
   logic [1:0]  div_age, fll_off_age;
   logic        helper_off;
 
-  assign en_lock    = (state == ST_SS);
+  assign en_lock    = (state == ST_SS) && !fll_en;
   assign en_lol     = (state == ST_LOCKED) || (state == ST_TRIM);
   assign trim_go    = (state == ST_TRIM);
   assign helper_off = !fll_en && (keep_div || !div_en);
@@ -74,8 +80,8 @@ module nossclk_seq #(
     want_div = 1'b0;
     want_fll = 1'b0;
     case (state)
-      ST_SEARCH, ST_FAIL: want_div = 1'b1;
-      ST_FLL, ST_SS: begin
+      ST_SEARCH, ST_FAIL, ST_SS: want_div = 1'b1;
+      ST_FLL: begin
         want_div = 1'b1;
         want_fll = 1'b1;
       end
@@ -123,12 +129,24 @@ module nossclk_seq #(
           ST_FAIL: ;
           ST_FLL: begin
             if (fll_en) begin
-              if (fll_timer >= {fll_wait, 4'h0}) state <= ST_SS;
-              else fll_timer <= fll_timer + 12'd1;
+              if (fll_timer >= {fll_wait, 4'h0}) begin
+                state     <= ST_SS;
+                fll_timer <= '0;
+              end else begin
+                fll_timer <= fll_timer + 12'd1;
+              end
             end
           end
           ST_SS: begin
-            if (lock_ok) state <= ST_LOCKED;
+            if (lock_ok) begin
+              state <= ST_LOCKED;
+            end else if (fll_timer == 12'(SS_TIMEOUT - 1)) begin
+              state     <= ST_FLL;
+              relock    <= 1'b0;
+              fll_timer <= '0;
+            end else begin
+              fll_timer <= fll_timer + 12'd1;
+            end
           end
           ST_LOCKED, ST_TRIM: begin
             if (lol_det) begin

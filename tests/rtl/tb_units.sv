@@ -448,6 +448,32 @@ module tb_units;
            $sformatf("STATE %0d, STATUS %b", tv[13], st));
     osc_dead = 1'b0;
 
+    // SS: the helper off, the dividers on; no lock within SS_TIMEOUT: back to FLL, then SS again
+    base = 1.0;
+    force_out = 1'b1;
+    top_reset();
+    wait_state(4'd4, 4000, waited);  // SS
+    repeat (6) @(negedge cclk);
+    ok = (waited < 4000) && !t_fll_en && t_div_en && t_ss_en && !t_hold;
+    report("top_ss_helper_off", ok, $sformatf("in SS: fll_en %b div_en %b ss_en %b hold %b", t_fll_en,
+                                              t_div_en, t_ss_en, t_hold));
+    k = 0;
+    snap_t();
+    while (tv[13] == 8'd4 && k < 3000) begin
+      @(negedge cclk);
+      k = k + 1;
+      snap_t();
+    end
+    t0 = tv[13];
+    repeat (10) @(negedge cclk);
+    ok = (k >= 2030 && k <= 2050) && t0 == 3 && t_fll_en && !t_ss_en && !t_lock;
+    v = {t_fll_en, t_ss_en};
+    force_out = 1'b0;
+    wait_state(4'd5, 2000, waited);
+    ok = ok && waited < 2000;
+    report("top_ss_timeout", ok, $sformatf("left SS after %0d clk cycles for STATE %0d (10 cycles later fll_en %b ss_en %b); locked %0d cycles after ss_win returned",
+                                           k, t0, v[1], v[0], waited));
+
     // lock only after LOCK_CNT consecutive lows: with chatter no lock in 3000 cycles
     base = 1.0;
     chatter = 1'b1;
@@ -543,7 +569,7 @@ module tb_units;
     report("top_run_low", !t_fll_en && !t_div_en && !t_ss_en && t_hold && !t_lock &&
            tv[13] == 8'd0, $sformatf("STATE %0d", tv[13]));
     report("top_helper_order", order_bad == 0,
-           $sformatf("%0d violations of fll_en before div_en (2 clk cycles) in the whole top run",
+           $sformatf("%0d helper-order violations in the whole top run (fll_en high with div_en low, or under 2 clk cycles between their edges)",
                      order_bad));
 
     $display("%0d passed, %0d failed", passed, failed);

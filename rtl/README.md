@@ -98,17 +98,21 @@ Outputs per state (all registered; they follow the state by one clk cycle):
 | 1 SEARCH | 1 | 1 | 0 | 0 | 0 |
 | 2 FAIL | 1 | 1 | 0 | 0 | 0 |
 | 3 FLL | 0 | 1 | 1 | 0 (1 after a loss of lock) | 0 |
-| 4 SS | 0 | 1 | 1 | 1 | 0 |
+| 4 SS | 0 | 1 | 0 | 1 | 0 |
 | 5 LOCKED | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
 | 6 TRIM | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
 
 1. IDLE -> SEARCH at once (or -> FLL with BANK_OVR when CTRL.ovr_bank: no search, no trim).
 2. SEARCH: the bank search (below). no_band -> FAIL, which holds until CTRL.restart or run low.
 3. FLL: the helper loop for FLL_WAIT x 16 clk cycles, counted from when fll_en is high.
-4. SS: ss_en = 1; lock after ss_win (synchronised) low for LOCK_CNT consecutive clk cycles; any
-   high cycle restarts the count.
-5. LOCKED: lock = 1; fll_en falls, div_en falls 4 clk cycles later (not with keep_div). Once both
-   are off, TRIM if CTRL.trim_en and not CTRL.ovr_trim and the search gave a fitted step and the
+4. SS: ss_en = 1, and the helper is switched off (fll_en falls, div_en stays): the sub-sampling
+   loop moves the phase by up to half an oscillator period, which can leave the helper PFD just
+   outside its dead zone, pumping against the main loop every cycle. Lock after ss_win
+   (synchronised) low for LOCK_CNT consecutive clk cycles, counted once fll_en is low; any high
+   cycle restarts the count. No lock within 2048 clk cycles (26 us, SS_TIMEOUT of nossclk_seq):
+   back to FLL with ss_en = 0, then SS again.
+5. LOCKED: lock = 1; div_en falls (not with keep_div; fll_en is already low since SS, and were
+   it not, div_en would fall 4 clk cycles after it). Once the helper is off, TRIM if CTRL.trim_en and not CTRL.ovr_trim and the search gave a fitted step and the
    trim is not done yet.
 6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED.
 7. In LOCKED and TRIM: ss_win high for LOL_CNT consecutive clk cycles is a loss of lock: lock = 0
@@ -123,13 +127,16 @@ rises after it, 4 clk cycles apart (the contract asks for at least 2: the helper
 flip-flops are dynamic).
 
 Timing at the reset values (W = 128, no fifth window), as the unit bench runs it with an ideal
-oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in 755 clk cycles (9.7 us
-at fref = 312.5 MHz), of which the search is about 4 x (8 + W + 7) clk cycles.
+oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in about 940 clk cycles
+(12 us at fref = 312.5 MHz): the first settle 192, the search about 4 x (8 + W + 7), FLL 4 + 129,
+SS 20 + 2 + 32. Register writes in the first 2 clk cycles after rst_n rises are lost (the
+release is synchronised): write from the third cycle on.
 
 ### Bank search (nossclk_search)
 SEARCH_LOG2W is read at the start and held for the whole search (and for the trim's
-normalisation). For each trial code the bank is set, 8 clk cycles pass (settle), then one window is
-counted. A 4-step binary search from code 8: count > 4W (too fast) keeps the trial bit (a higher
+normalisation). For each trial code the bank is set, 8 clk cycles pass (settle; 192 before the first
+window, while hold brings ctl to mid-supply from wherever it was, 0 V at power-up: the filter's
+time constant is about 0.44 us at typ), then one window is counted. A 4-step binary search from code 8: count > 4W (too fast) keeps the trial bit (a higher
 code, a lower band). After the four trials f is the highest code whose count exceeded 4W (0 if
 none did). Both neighbours of the target are then counted already: band f at its own trial
 (f > 0) and band f+1 at the trial of f's lowest zero bit (f < 15). The final band is the one
@@ -178,5 +185,7 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - TRIM_K is the trim table's index base (reset 12, placeholder); trim_sat means the index was
   clamped or the fit found no falling step.
 - fll_en and div_en are 4 clk cycles apart (at least 2 asked). FAIL keeps div_en = 1.
+- SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after 2048 clk cycles
+  for FLL; the first window of a search waits 192 clk cycles (the others 8).
 - ovr_bank runs no search, so no trim (ptrim stays PTRIM_OVR).
 - LOCK_CNT and LOL_CNT of 0 count as 1; SEARCH_LOG2W writes are clamped to 4..10.
