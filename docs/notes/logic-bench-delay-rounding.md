@@ -12,7 +12,8 @@ Fix: tests/rtl/tb_units.sv uses a unit of 10 ps (clk period 1280 units) and sche
 edges on absolute real times (`t_next += period/2; #(t_next - $realtime)`), so the rounding is
 under one unit and never accumulates. Reading the bench afterwards also showed that its helper-
 order monitor updated 'cycles since fll_en fell' after testing div_en's fall, so a div_en falling
-on the same edge as fll_en would have passed; it now updates first (the planted fault
-tests/faults/logic_div_before_fll.patch makes `top_helper_order` fail with 5 violations).
+on the same edge as fll_en would have passed; it now updates first. (An earlier planted fault that
+dropped div_en with fll_en made `top_helper_order` fail with 5 violations; the planted fault now,
+tests/faults/logic_fll_before_div.patch, raises fll_en with div_en and makes it fail with 2.)
 
-Run: `bash tests/rtl/run.sh` (or `make -C rtl units`): `37 passed, 0 failed`.
+Run: `bash tests/rtl/run.sh` (or `make -C rtl units`): `39 passed, 0 failed`.
