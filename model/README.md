@@ -1,0 +1,131 @@
+# nossclk_model: the event-driven loop model of nossclk
+
+A phase-domain, event-driven model of the whole loop around the Verilated logic
+(rtl/nossclk_ctrl.sv), C++17 with the standard library and Verilator only. Its parameters come
+from the params file that benches/blockruns.sh writes at each corner (keys: model/PARAMS.md).
+Every figure it prints is a **model** figure; the jitter is a **model estimate from .noise and
+simulated sensitivities**, never the jitter of a noiseless transient.
+
+    make -C model          # build/model/nossclk_model (Verilates rtl/*.sv into build/model/vl first)
+    make -C model test     # build/model/test_model on the analog core; last line "N passed, M failed"
+    make -C model clean
+
+Flags: `-std=c++17 -O2 -Wall -Wextra -Werror`, never `-march=native`. The tests need no logic.
+
+## What it models (the equations, and where they come from)
+
+References: "A Low Noise Sub-Sampling PLL in Which Divider Noise is Eliminated and PD/CP Noise is
+Not Multiplied by N^2" (Sections II-B, III-A to III-D) and "Jitter Analysis and a Benchmarking
+Figure-of-Merit for Phase-Locked Loops" (Sections II, IV, V).
+
+State: ctl and the node v1 between R and C1 (the filter), and the oscillator's phase ph in
+cycles, with a rising crossing of tp - tn at every integer.
+
+Events (loop.h):
+- **Reference edge** k at t_k = k Tref (plus an injected modulation for the sine check). The
+  sampler holds theta = -2 pi (ph - round(ph)) (positive when the oscillator is late). If ss_en,
+  the pump gives a pulse of width tau(ptrim) of current kss(ctl) sin(theta) + ioff(ctl) into ctl
+  (the sampled tank is a sine: Section II-B; pulsed gain control: Section III-C, so the mean
+  detector gain is Kd = kss tau / Tref, with no 1/N: Section III-A). The lock comparator decides
+  ss_win = |sin theta| > sin(2 pi f lock_window_s), which reaches its pin 1.1 ns later (the
+  comparator's evaluation delay in circuits/lockcmp.spice). clk = fref/4 toggles 0.1 ns after
+  every second reference edge.
+- **Divided edge**: while div_en is high, from div_start_s after it rises, fb_clk toggles each
+  time ph advances by 16 (fvco/32).
+- **Helper PFD with its dead zone** (Section III-D): the raw flip-flops up_r (set by ref) and
+  dn_r (set by fb) clear each other; up turns on when up_r has stayed set for dz_lag and off when
+  it clears (dn alike with dz_lead), and then fll_cp gives +fll_i_up_a or -fll_i_dn_a into ctl.
+  It keeps whichever pairing it is in, as the circuit does. Not modelled: the circuit's minimum
+  pulse of 70 to 140 ps past the dead zone's edge.
+- **Logic clock edges** and fb_clk edges go into the Verilated logic; its outputs set bank,
+  ptrim, ss_en, fll_en, div_en and hold from that instant. Register writes go out one a clk rising
+  edge; reg_rdata is read combinationally.
+
+Between events the current into ctl is constant, so the filter (filter.h) is solved exactly:
+with x = (ctl, v1), x' = A x + b, the closed form via Sylvester's formula for the 2x2 matrix
+exponential (two real eigenvalues, the slow one exactly 0 with the hold switch open), and the
+integral of ctl in closed form as well. The hold switch is a conductance 1/R_hold to hold_v
+(R_hold: key hold_r_ohm, else 20.5 kohm from the divider and gate of circuits/lpf.spice). The
+phase integrates f(bank, ctl(t)) from the tune table (linear interpolation in ctl, the end
+segments extended), by 4-point Gauss-Legendre on pieces of at most 0.25 ns along the exact ctl(t).
+ctl is kept within 0..vdd (where the pumps lose their compliance). Divided-edge times are found by
+Newton's method on the monotonic phase.
+
+## The figures
+
+`nossclk_model run --params P [--pn-table F]` (the bench `model` calls it):
+- `lock_us`: cold start from reset (ctl and C1 discharged, rst_n low 20 ns), bank search included,
+  to the rise of the lock pin; the trim is not included. Then the run goes on to trim_done and
+  5 us more.
+- At the trimmed point (final bank, ptrim, mean ctl over the last 200 cycles), the linearised loop
+  (linear.h): `bw_mhz`, `pm_deg`, `fc_mhz`, `peak_db` from the **sampled form**: the state
+  (ctl, v1, phi) just before each instant obeys x[k+1] = Ad x[k] + Bd theta[k], with Ad and Bd
+  from the filter's exact solution over one period (the pulse of width tau included), L(z) =
+  C (z - Ad)^-1 Bd on z = exp(j w Tref); exact for the linear sampled loop up to fref/2.
+  `bw_ct_mhz`, `pm_ct_deg` are the **continuous-time approximation** G(s) = Kd Z(s) 2 pi Kvco / s
+  (Section III-A; "Jitter Analysis ...", Section II, eqs. (1) and (3)); `bw_ct_diff_pct` is their
+  difference (under 1 % here: the bandwidth is about fref/60).
+  `bw_event_mhz` is the -3 dB frequency of a **sine of phase injected** into the reference edges of
+  the event model (0.5 ps, lock-in fit over whole periods after 3000 cycles), and
+  `bw_event_diff_pct` its difference from bw_mhz.
+- `jitter_ps` (noise.h), 10 kHz to 100 MHz, per source (`jitter_vco_ps`, `_bias_`, `_ref_`,
+  `_pump_`, `_sampler_`, `_filter_`) and in total: each source's PSD from the params file's noise
+  keys through |1 - H|^2 (oscillator and bias, 1/f^2 frequency noise) or |H|^2 (reference timing,
+  pump current for tau of each period divided by Kd^2, held sampler noise per sample over
+  sampler_v_per_rad), and the filter resistor's 4kTR through its own transfer; sigma_t^2 =
+  integral / (2 pi fvco)^2 ("Jitter Analysis ...", Section V-A, eq. (21)). The transfers are the
+  continuous-time ones. `--pn-table F` writes L(f) by source for the plot
+  (docs/plots/phase_noise.sh).
+
+`nossclk_model step --params P --start-ps S --bank B --ctl V|auto --cycles N --out F [--ptrim C]`:
+the transistor loop bench's preset (benches/loop.sh): ss_en, fll_en and div_en high, hold low, ctl
+and v1 at V, the first enabled sampling instant S ps before the rising crossing, the divided edge
+on that crossing (inside the dead zone). F holds `t_s err_ps`, one row per sampling instant (err =
+nearest rising crossing minus the instant, + = oscillator late, as `nossclk_meas phase --dir rise`).
+
+`nossclk_model logic --typ P --slow P --fast P`: the logic bench (below). `nossclk_model trim
+--params P ...` and `trim-table --params P ...`: design aids for the gain trim.
+
+Errors (a bad or missing params file, an unknown option, a figure that is not finite, no lock)
+go to stderr with a non-zero exit, and no figure is printed.
+
+## The gain trim
+
+The logic sets ptrim from TRIM_TABLE[floor(s_norm/4) - TRIM_K], s_norm = the search's band step
+relative to 4W in 2^-13 units (rtl/nossclk_trim.sv). `nossclk_model trim-table` emulates the search
+at every reference from 306.25 to 318.75 MHz in 0.5 MHz steps for each params file given, and
+lists per index base the ptrim codes that keep the sampled loop within 2.3 to 4.5 MHz and at least
+57 deg (margins inside the rows), and the codes common to all.
+
+## The logic bench (model/bench.cpp; benches/logic.sh)
+
+Each case runs the event model around the Verilated logic from power-on and checks the pins, the
+registers and the loop (lock on the right N: f within 0.1 % of 32 fref; ctl within 0.2..1.0 V;
+helper off in lock; the tail error within the lock window). The helper order (fll_en never high
+without div_en; fll_en rises 2 or more clk cycles after div_en; div_en falls 2 or more after fll_en)
+is checked at every transition of every case. Cases: corner_typ, corner_slow, corner_fast;
+no_band_high (11.6 GHz), no_band_low (8.6 GHz), each also after CTRL.restart; trim_sat_low_index
+(TRIM_K 250), trim_sat_high_index (TRIM_K 0); lol_and_relock (the oscillator 100 MHz fast for
+200 ns); lol_cnt_register (a 100 ns kick: LOL_CNT 4 declares it, 255 rides it out); helper_order
+(a cold start, a loss and a relock: 8 transitions); reset_mid_search; register_overrides
+(BANK_OVR, PTRIM_OVR, keep_div); lock_cnt_register (LOCK_CNT 32 and 200). A case that throws
+counts as failed; a failing case stays in and is listed with its reasons.
+
+## Tests (model/tests/test_model.cpp)
+
+- filter: a constant 1 uA into R-C1 || C2 from rest against its closed form (v, v1 and the
+  integral of v, to 1e-9), odd in the current, the charge balance, the hold switch's end value
+  (v_h + I R_h) and a held step against a fine Euler integration;
+- a textbook second-order loop (C2 -> 0, zeta = 0.707): crossover sqrt(1 + sqrt 2) fn, phase
+  margin 65.5 deg, -3 dB bandwidth sqrt(2 + sqrt 5) fn, the sampled form at fref = 10^4 fn agreeing,
+  twice the gain widening the loop, and the sampled form losing margin at fref = 20 fn;
+- the tune table: a kinked band given in both orders (low to high and high to low), Kvco on
+  either side of the kink, extrapolation, the inverse; kss and ioff;
+- the params reader: a missing key, an unknown key, nan, inf, a garbled number, a repeated key, a
+  missing trim code, a band with one point, a short line and a missing file must fail; the jitter
+  refuses to run without the noise keys;
+- the jitter integral of a flat and a 1/f^2 spectrum, the phase-noise table's log interpolation;
+- the event core: a +5 ps preset reads +5 ps at the first instant, raises ctl (the sign), settles
+  to the offset's static error; the sine response at 1 and 8 MHz against the sampled linear loop
+  (1 and 2 %); the helper PFD pulses the right way 20 MHz slow and fast and not at all in its dead
+  zone; the divider's edge count.
