@@ -84,6 +84,7 @@ module nossclk_ctrl (
   nossclk_fcount #(.CW(CW)) u_fcount (
       .clk     (clk),
       .rst_n   (rst_c_n),
+      .abort   (seq_start),
       .start   (meas_start),
       .log2w   (log2w_q),
       .win_req (win_req),

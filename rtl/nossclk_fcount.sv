@@ -7,6 +7,10 @@
 // into count, with done high for one cycle. The multi-bit count is never sampled while it moves.
 // If win_ack was never seen high during the window, or does not fall within ACK_TIMEOUT clk
 // cycles after it, fb_clk is taken as absent: count = 0, no_fb = 1, done as usual.
+// abort (a new start of the sequencer) drops the window at once. A window opens only once win_ack
+// is low (the fb_clk side has seen the last window end), so an aborted window is never continued
+// by the next one; if win_ack stays high for ACK_TIMEOUT cycles (fb_clk stopped while it was
+// high) the window opens anyway and ends as no_fb.
 // Since clk = fref/4 and fb_clk = fvco/32, the count at fvco = 32 fref is 4W, whatever fref is.
 
 module nossclk_fcount #(
@@ -15,6 +19,7 @@ module nossclk_fcount #(
 ) (
     input  logic          clk,
     input  logic          rst_n,
+    input  logic          abort,
     input  logic          start,
     input  logic [3:0]    log2w,      // 4..10 (the register block clamps it)
     output logic          win_req,
@@ -33,6 +38,7 @@ module nossclk_fcount #(
   fstate_t     st;
   logic [10:0] timer;
   logic        seen;
+  logic        pend;       // a start waits for win_ack to fall
   logic        ack_s;
 
   nossclk_sync2 #(.RESET_VAL(1'b0)) u_sync_ack (
@@ -47,19 +53,31 @@ module nossclk_fcount #(
       st      <= F_IDLE;
       timer   <= '0;
       seen    <= 1'b0;
+      pend    <= 1'b0;
       win_req <= 1'b0;
       done    <= 1'b0;
       count   <= '0;
       no_fb   <= 1'b0;
+    end else if (abort) begin
+      st      <= F_IDLE;
+      pend    <= 1'b0;
+      win_req <= 1'b0;
+      done    <= 1'b0;
     end else begin
       done <= 1'b0;
       case (st)
         F_IDLE: begin
-          if (start) begin
-            st      <= F_OPEN;
-            win_req <= 1'b1;
-            timer   <= (11'd1 << log2w) - 11'd1;
-            seen    <= 1'b0;
+          if (start || pend) begin
+            if (!ack_s || (pend && timer == 11'd0)) begin
+              st      <= F_OPEN;
+              pend    <= 1'b0;
+              win_req <= 1'b1;
+              timer   <= (11'd1 << log2w) - 11'd1;
+              seen    <= 1'b0;
+            end else begin
+              pend  <= 1'b1;
+              timer <= pend ? timer - 11'd1 : 11'(ACK_TIMEOUT);
+            end
           end
         end
         F_OPEN: begin

@@ -28,8 +28,8 @@ module nossclk_search #(
 ) (
     input  logic          clk,
     input  logic          rst_n,
-    input  logic          clear,       // one pulse: forget the last result's flags
-    input  logic          start,       // one pulse: begin a search
+    input  logic          clear,       // one pulse: abandon any search, forget the last flags
+    input  logic          start,       // one pulse: begin a search (abandoning any under way)
     input  logic [3:0]    log2w,       // read at start only
     output logic [3:0]    log2w_q,     // the window of this search, held to its end
     output logic [3:0]    bank,
@@ -105,90 +105,90 @@ module nossclk_search #(
     end else begin
       meas_start <= 1'b0;
       done       <= 1'b0;
-      if (clear) begin
+      if (start) begin
+        st         <= S_SETTLE;
+        log2w_q    <= log2w;
+        target     <= (CW + 1)'(1) << (log2w + 4'd2);
+        tol        <= (CW + 1)'(1) << (log2w - 4'd4);
+        bank       <= 4'd8;
+        result     <= 4'd0;
+        mask       <= 4'b1000;
+        last       <= 1'b0;
+        settle_cnt <= 9'(FIRST_SETTLE - 1);
+        cnt_fast   <= '0;
+        cnt_slow   <= '0;
+        no_band    <= 1'b0;
+        no_fb      <= 1'b0;
+      end else if (clear) begin
+        st      <= S_IDLE;
         no_band <= 1'b0;
         no_fb   <= 1'b0;
-      end
-      case (st)
-        S_IDLE: begin
-          if (start) begin
-            st         <= S_SETTLE;
-            log2w_q    <= log2w;
-            target     <= (CW + 1)'(1) << (log2w + 4'd2);
-            tol        <= (CW + 1)'(1) << (log2w - 4'd4);
-            bank       <= 4'd8;
-            result     <= 4'd0;
-            mask       <= 4'b1000;
-            last       <= 1'b0;
-            settle_cnt <= 9'(FIRST_SETTLE - 1);
-            cnt_fast   <= '0;
-            cnt_slow   <= '0;
-            no_band    <= 1'b0;
-            no_fb      <= 1'b0;
-          end
-        end
-        S_SETTLE: begin
-          if (settle_cnt == 9'd0) begin
-            st         <= S_MEAS;
-            meas_start <= 1'b1;
-          end else begin
-            settle_cnt <= settle_cnt - 9'd1;
-          end
-        end
-        S_MEAS: begin
-          if (meas_done) begin
-            if (meas_no_fb) no_fb <= 1'b1;
-            if (last) begin
-              // fifth window: band 0, the slow neighbour (band 1) is cnt_slow
-              st <= S_IDLE;
-              done <= 1'b1;
-              if (fast && (err_slow < ({1'b0, meas_count} - target))) begin
-                bank        <= 4'd1;
-                count_final <= cnt_slow;
-              end else begin
-                bank        <= 4'd0;
-                count_final <= meas_count;
-                no_band     <= !fast && ((cnt_ext + tol) < target);
-              end
-            end else if (mask == 4'b0001) begin
-              // fourth trial: f is known
-              if (fast) cnt_fast <= meas_count;
-              else cnt_slow <= meas_count;
-              if (f == 4'd15) begin
-                st          <= S_IDLE;
-                done        <= 1'b1;
-                bank        <= 4'd15;
-                count_final <= meas_count;
-                no_band     <= cnt_ext > (target + tol);
-              end else if (f == 4'd0) begin
-                st         <= S_SETTLE;
-                last       <= 1'b1;
-                bank       <= 4'd0;
-                settle_cnt <= 9'(SETTLE - 1);
-              end else begin
-                st   <= S_IDLE;
-                done <= 1'b1;
-                if (err_slow < err_fast) begin
-                  bank        <= f + 4'd1;
-                  count_final <= nf_slow;
-                end else begin
-                  bank        <= f;
-                  count_final <= nf_fast;
-                end
-              end
+      end else begin
+        case (st)
+          S_IDLE: ;
+          S_SETTLE: begin
+            if (settle_cnt == 9'd0) begin
+              st         <= S_MEAS;
+              meas_start <= 1'b1;
             end else begin
-              if (fast) cnt_fast <= meas_count;
-              else cnt_slow <= meas_count;
-              result     <= f;
-              mask       <= mask >> 1;
-              bank       <= f | (mask >> 1);
-              settle_cnt <= 9'(SETTLE - 1);
-              st         <= S_SETTLE;
+              settle_cnt <= settle_cnt - 9'd1;
             end
           end
-        end
-        default: st <= S_IDLE;
-      endcase
+          S_MEAS: begin
+            if (meas_done) begin
+              if (meas_no_fb) no_fb <= 1'b1;
+              if (last) begin
+                // fifth window: band 0, the slow neighbour (band 1) is cnt_slow
+                st <= S_IDLE;
+                done <= 1'b1;
+                if (fast && (err_slow < ({1'b0, meas_count} - target))) begin
+                  bank        <= 4'd1;
+                  count_final <= cnt_slow;
+                end else begin
+                  bank        <= 4'd0;
+                  count_final <= meas_count;
+                  no_band     <= !fast && ((cnt_ext + tol) < target);
+                end
+              end else if (mask == 4'b0001) begin
+                // fourth trial: f is known
+                if (fast) cnt_fast <= meas_count;
+                else cnt_slow <= meas_count;
+                if (f == 4'd15) begin
+                  st          <= S_IDLE;
+                  done        <= 1'b1;
+                  bank        <= 4'd15;
+                  count_final <= meas_count;
+                  no_band     <= cnt_ext > (target + tol);
+                end else if (f == 4'd0) begin
+                  st         <= S_SETTLE;
+                  last       <= 1'b1;
+                  bank       <= 4'd0;
+                  settle_cnt <= 9'(SETTLE - 1);
+                end else begin
+                  st   <= S_IDLE;
+                  done <= 1'b1;
+                  if (err_slow < err_fast) begin
+                    bank        <= f + 4'd1;
+                    count_final <= nf_slow;
+                  end else begin
+                    bank        <= f;
+                    count_final <= nf_fast;
+                  end
+                end
+              end else begin
+                if (fast) cnt_fast <= meas_count;
+                else cnt_slow <= meas_count;
+                result     <= f;
+                mask       <= mask >> 1;
+                bank       <= f | (mask >> 1);
+                settle_cnt <= 9'(SETTLE - 1);
+                st         <= S_SETTLE;
+              end
+            end
+          end
+          default: st <= S_IDLE;
+        endcase
+      end
     end
   end
 endmodule

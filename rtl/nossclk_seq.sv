@@ -15,9 +15,10 @@
 //             main loop every cycle. Lock after ss_win low for LOCK_CNT consecutive clk cycles,
 //             counted once fll_en is low. No lock within SS_TIMEOUT clk cycles: back to FLL (with
 //             ss_en = 0), then SS again.
-//   5 LOCKED  lock = 1; the helper is switched off (fll_en, then div_en) unless CTRL.keep_div
-//             keeps div_en. Goes to TRIM once the helper is off, if CTRL.trim_en and not
-//             CTRL.ovr_trim and a search gave a step and the trim is not done yet.
+//   5 LOCKED  lock = 1; the dividers are switched off (div_en falls; fll_en is already low since
+//             SS) unless CTRL.keep_div keeps div_en. Goes to TRIM once the helper is off, if
+//             CTRL.trim_en and not CTRL.ovr_trim and a search gave a step and the trim is not
+//             done yet.
 //   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED.
 //   In LOCKED and TRIM, ss_win high for LOL_CNT clk cycles is a loss of lock: lock = 0, lol_set
 //   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the

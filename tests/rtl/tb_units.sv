@@ -47,7 +47,7 @@ module tb_units;
     end
   end
 
-  logic        c_start = 1'b0;
+  logic        c_start = 1'b0, c_abort = 1'b0;
   logic [3:0]  c_log2w = 4'd7;
   wire         c_req, c_ack, c_done, c_no_fb;
   wire  [13:0] c_count_fb, c_count;
@@ -57,7 +57,7 @@ module tb_units;
   nossclk_fbcount #(.CW(14)) u_c_fb (
       .fb_clk(fclk), .rst_n(c_rst_f_n), .win_req(c_req), .win_ack(c_ack), .count(c_count_fb));
   nossclk_fcount #(.CW(14)) u_c_fc (
-      .clk(cclk), .rst_n(c_rst_n), .start(c_start), .log2w(c_log2w), .win_req(c_req),
+      .clk(cclk), .rst_n(c_rst_n), .abort(c_abort), .start(c_start), .log2w(c_log2w), .win_req(c_req),
       .win_ack(c_ack), .count_fb(c_count_fb), .done(c_done), .count(c_count), .no_fb(c_no_fb));
 
   // crossing monitor: time of the last change of the fb_clk count, checked at each capture
@@ -343,6 +343,18 @@ module tb_units;
     f_run = 1'b1;
     measure(4'd7, cnt, nofb);  // the first window after fb_clk returns may see part of a window
     count_case("count_after_fb_clk_returns", 1280.0 / 3.98, 4'd7, 2);
+    // a window aborted half way, and a new one started on the next cycle: the new count is whole
+    tf = 1280.0 / 4.21;
+    c_log2w = 4'd7;
+    @(negedge cclk) c_start = 1'b1;
+    @(negedge cclk) c_start = 1'b0;
+    repeat (60) @(negedge cclk);
+    c_abort = 1'b1;
+    @(negedge cclk) c_abort = 1'b0;
+    measure(4'd7, cnt, nofb);
+    report("count_abort_then_start", !nofb && cnt >= 538 && cnt <= 540,
+           $sformatf("W 128, fb_clk 4.21 x clk: count %0d after an abort at 60 cycles, expected 538.88",
+                     cnt));
     report("count_crossing_still", cross_bad == 0 && captures >= 30,
            $sformatf("%0d captures, %0d with the fb_clk count moving in the clk period before",
                      captures, cross_bad));
@@ -447,6 +459,23 @@ module tb_units;
     report("top_dead_fb_clk", tv[13] == 8'd2 && st[2] && st[6] && !t_fll_en,
            $sformatf("STATE %0d, STATUS %b", tv[13], st));
     osc_dead = 1'b0;
+
+    // a restart in the middle of the search: a whole new search (first settle and four windows)
+    base = 1.045;
+    top_reset();
+    repeat (400) @(negedge cclk);
+    twrite(4'd0, 8'h13);  // run, restart, trim_en
+    k = 0;
+    snap_t();
+    while (!bitof(tv[8], 3) && k < 3000) begin
+      @(negedge cclk);
+      k = k + 1;
+      snap_t();
+    end
+    ok = (k >= 192 + 4 * 136) && (k < 192 + 4 * 150) && band_ok(tv[9], 128) && tv[13] == 8'd3;
+    report("top_restart_mid_search", ok,
+           $sformatf("search done %0d clk cycles after the restart, band %0d (nearest %0d), STATE %0d",
+                     k, tv[9], nearest_band(128), tv[13]));
 
     // SS: the helper off, the dividers on; no lock within SS_TIMEOUT: back to FLL, then SS again
     base = 1.0;

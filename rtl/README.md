@@ -83,7 +83,10 @@ fell and stays still until the next window (a value held stable under a four-pha
 never a moving multi-bit value). Both window edges pass the same synchroniser, so the count is
 W * fb_clk / clk to within one count: at fvco = 32 fref it is 4W, whatever fref is. If win_ack is
 not seen during the window or does not fall within 15 clk cycles after it, the count is 0 and
-STATUS.no_fb is set (fb_clk absent). A window takes W + 4 to 6 clk cycles.
+STATUS.no_fb is set (fb_clk absent). A window takes W + 4 to 6 clk cycles. A window opens only
+once win_ack is low (or after 15 clk cycles of waiting), so a window abandoned by a restart is
+never continued by the next one; each start of the sequencer abandons any window and any search
+under way, and the search then starts again from its first settle.
 
 For the flow: the fb_clk domain is the synchroniser, win_ack and the counter (19 flip-flops). The
 paths win_req -> fb_clk, win_ack -> clk, ss_win -> clk and the count bus (fb_clk -> clk) are
