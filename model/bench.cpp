@@ -23,6 +23,9 @@ void OrderCheck::see(const Transition& tr) {
   if (o.fll_en == n.fll_en && o.div_en == n.div_en) return;
   ++checked;
   long c = tr.clk_cycle;
+  // a change of both on one edge counts as 0 cycles apart
+  if (!o.div_en && n.div_en) div_rise = c;
+  if (o.fll_en && !n.fll_en) fll_fall = c;
   if (n.fll_en && !n.div_en) {
     ++violations;
     notes.push_back(fmt("t = %.3f us: fll_en high with div_en low", tr.t * 1e6));
@@ -35,8 +38,6 @@ void OrderCheck::see(const Transition& tr) {
     ++violations;
     notes.push_back(fmt("t = %.3f us: div_en fell %.0f clk cycles after fll_en", tr.t * 1e6, double(c - fll_fall)));
   }
-  if (!o.div_en && n.div_en) div_rise = c;
-  if (o.fll_en && !n.fll_en) fll_fall = c;
 }
 
 Harness::Harness(const Params& p) : p_(p), loop_(p) {
@@ -179,8 +180,12 @@ Fails case_corner(const Params& p, std::vector<std::string>& notes) {
   if (st & (S_NO_BAND | S_LOL)) f.push_back(fmt("status 0x%02.0f flags no_band or lol at lock", st));
   int eb = expected_band(p);
   int bank = h.loop().controls().bank;
-  if (bank != eb && std::fabs(p.freq(bank, p.hold_v) - p.ftarget()) > 1.2 * std::fabs(p.freq(eb, p.hold_v) - p.ftarget()) + 5e6)
-    f.push_back(fmt("bank %.0f chosen, band %.0f is nearer the target at hold_v", bank, eb));
+  // the search resolves a band's frequency to one count of its window (fvco/4W, W = 128 at reset):
+  // the chosen band may be off the nearest by that, never by more than 1.5 counts
+  const double count_hz = p.ftarget() / (4 * 128);
+  double miss = std::fabs(p.freq(bank, p.hold_v) - p.ftarget()) - std::fabs(p.freq(eb, p.hold_v) - p.ftarget());
+  if (bank != eb && miss > 1.5 * count_hz)
+    f.push_back(fmt("bank %.0f chosen, band %.0f is nearer the target at hold_v by %.1f MHz", bank, eb, miss / 1e6));
   // the helper goes off within 16 clk cycles of lock, then the trim
   h.loop().run_until(h.loop().t() + 16 * 4 * p.tref());
   check_locked(h, p, f, "at lock");
