@@ -6,6 +6,9 @@
 #   make -C rtl cc      verilator --cc of the top, as the loop model builds it (build/rtl/vl)
 #   make -C rtl reset   the Icarus reset test (tests/reset/run.sh)
 #   make -C rtl units   the unit bench (tests/rtl/run.sh)
+#   make -C rtl gl      the reset test and the unit bench again, with nossclk_ctrl replaced by
+#                       Yosys's synthesised netlist (generic cells, build/gl): checks that
+#                       synthesis reads the RTL as the simulator does
 #   make -C rtl all     all of them
 
 ROOT  := $(abspath ..)
@@ -13,9 +16,9 @@ BUILD := $(ROOT)/build/rtl
 SRC   := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 TOP   := nossclk_ctrl
 
-.PHONY: all lint synth cc reset units clean
+.PHONY: all lint synth cc reset units gl clean
 
-all: lint synth cc reset units
+all: lint synth cc reset units gl
 
 lint:
 	verilator --lint-only -Wall --top-module $(TOP) $(SRC)
@@ -49,5 +52,22 @@ reset:
 units:
 	bash $(ROOT)/tests/rtl/run.sh
 
+GL     := $(ROOT)/build/gl
+GL_SRC := $(filter-out %/nossclk_ctrl.sv,$(SRC))
+
+gl:
+	mkdir -p $(GL)
+	yosys -q -p "read_slang $(SRC) --top $(TOP); synth -top $(TOP); write_verilog -noattr $(GL)/$(TOP)_gl.v" \
+	  > $(GL)/synth.log 2>&1 || { cat $(GL)/synth.log; exit 1; }
+	iverilog -g2012 -o $(GL)/tb_reset.vvp -s tb_reset $(GL)/$(TOP)_gl.v $(ROOT)/tests/reset/tb_reset.sv
+	vvp -n $(GL)/tb_reset.vvp > $(GL)/reset.log 2>&1 || { cat $(GL)/reset.log; exit 1; }
+	@grep -q '^reset_unknown_bits = 0$$' $(GL)/reset.log && grep -q '^reset_value_errors = 0$$' $(GL)/reset.log \
+	  || { cat $(GL)/reset.log; echo "gl: the reset test fails on the netlist"; exit 1; }
+	iverilog -g2012 -DGATE -o $(GL)/tb_units.vvp -s tb_units $(GL)/$(TOP)_gl.v $(GL_SRC) $(ROOT)/tests/rtl/tb_units.sv
+	vvp -n $(GL)/tb_units.vvp > $(GL)/units.log 2>&1 || { cat $(GL)/units.log; exit 1; }
+	@grep -E 'FAIL|^[0-9]+ passed' $(GL)/units.log
+	@grep -qE '^[0-9]+ passed, 0 failed$$' $(GL)/units.log || { echo "gl: the unit bench fails on the netlist"; exit 1; }
+	@echo "gl: the reset test and the unit bench pass on the synthesised netlist"
+
 clean:
-	rm -rf $(BUILD) $(ROOT)/build/reset $(ROOT)/build/rtl_units
+	rm -rf $(BUILD) $(GL) $(ROOT)/build/reset $(ROOT)/build/rtl_units

@@ -205,12 +205,21 @@ module tb_units;
     p_div = t_div_en;
   end
 
+  // the sequencer's state, for the monitor below (GATE: the top is Yosys's flattened netlist,
+  // make -C rtl gl, whose wire keeps the flattened name)
+  wire [3:0] top_state;
+`ifdef GATE
+  assign top_state = u_top.\u_seq.state ;
+`else
+  assign top_state = u_top.u_seq.state;
+`endif
+
   // ptrim-move monitor: clk cycles between changes of ptrim while trimming
   integer ptrim_fast_moves = 0, since_ptrim = 1000;
   logic [3:0] p_ptrim = 4'd8;
   always @(posedge cclk) begin
     if (t_ptrim !== p_ptrim) begin
-      if (u_top.u_seq.state == 4'd6 && since_ptrim < 16) ptrim_fast_moves = ptrim_fast_moves + 1;
+      if (top_state == 4'd6 && since_ptrim < 16) ptrim_fast_moves = ptrim_fast_moves + 1;
       since_ptrim = 1;
     end else since_ptrim = since_ptrim + 1;
     p_ptrim = t_ptrim;
