@@ -10,8 +10,9 @@
 //  3 LOCK_CNT     rw 32    clk cycles of ss_win low for lock (0 counts as 1)
 //  4 LOL_CNT      rw 4     clk cycles of ss_win high for loss of lock (0 counts as 1)
 //  5 SEARCH_LOG2W rw 7     window W = 2^value clk cycles; a write is clamped to 4..10
-//  6 TRIM_K       rw 12    trim table's index base (PLACEHOLDER reset value, see nossclk_trim)
-//  7 FLL_WAIT     rw 8     helper-loop time in units of 16 clk cycles
+//  6 TRIM_K       rw 12    trim table's index base (PROVISIONAL reset value, see nossclk_trim)
+//  7 FLL_WAIT     rw 16    helper-loop time in units of 16 clk cycles (3.3 us: the loop model's
+//                          helper loop settles from a far ctl in it; 1.6 us did not)
 //  8 STATUS       ro       [0] lock [1] lol (sticky, write 1 to clear) [2] no_band
 //                          [3] search_done [4] trim_done [5] trim_sat [6] no_fb
 //  9 BANK ro   10 PTRIM ro   11 COUNT_LO ro   12 COUNT_HI ro (count of the final band)
@@ -77,7 +78,7 @@ module nossclk_regs #(
       lol_cnt    <= 8'd4;
       log2w      <= 4'd7;
       trim_k     <= TRIM_K_INIT;
-      fll_wait   <= 8'd8;
+      fll_wait   <= 8'd16;
       lol        <= 1'b0;
       lol_events <= 8'd0;
     end else begin

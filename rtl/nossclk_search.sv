@@ -5,8 +5,9 @@
 // Algorithm: a 4-step binary search (successive approximation) from code 8. For each trial code
 // the bank is set, SETTLE clk cycles pass (the oscillator and dividers settle to the new band;
 // before the first window FIRST_SETTLE cycles: hold has to bring ctl from wherever it was, 0 V at
-// power-up, to mid-supply through the filter, a time constant of about 0.44 us at typ, so 192
-// cycles = 2.5 us, over 5 time constants; 4 of them leave 2 % of the step, well under one count),
+// power-up, to mid-supply through the filter, a time constant of about 0.44 us at typ; 128 cycles
+// = 1.6 us, 3.7 time constants, leave 2.5 % of the step, about 15 mV or 0.04 % of fvco at the
+// window's start and less during it, against 0.2 % for one count at W = 128),
 // and one window is counted. count > 4W (too fast) keeps the trial bit (a higher code), otherwise
 // it is cleared. After the four trials f is the highest code whose count exceeded 4W (or 0 if
 // none did). Both neighbours of the target are then known from the windows already run: band f
@@ -24,7 +25,7 @@
 module nossclk_search #(
     parameter int CW     = 14,
     parameter int SETTLE       = 8,
-    parameter int FIRST_SETTLE = 192
+    parameter int FIRST_SETTLE = 128
 ) (
     input  logic          clk,
     input  logic          rst_n,

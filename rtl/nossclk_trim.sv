@@ -30,15 +30,17 @@
 //   step errors) is averaged, not resolved: up to about 10 % between the fitted step and the final
 //   band's own; the table's index quantisation is 0.049 % of fvco a code, about 5 % of the step.
 //   Not measured at all: the detector gain (sampler and pump), which the step does not see.
-// PLACEHOLDER: the default TRIM_TABLE below (13 down to 3, linear in the index) and the reset
-// value of TRIM_K (12, in nossclk_regs) are placeholders until the loop model supplies the table
-// from the benches' pulse widths and gains; they set the direction only (larger step, lower code).
+// PROVISIONAL (a placeholder until it is redone): the default TRIM_TABLE below and the reset value
+// of TRIM_K (12, in nossclk_regs) are the loop model's first choice, made from HAND-MADE block
+// parameters, not yet from the benches' pulse widths and gains: its searches at typ, slow and fast
+// over the fref range land on indices 4 to 6 (code 5); outside them the table follows
+// tau ~ 1/step. The model is to supply it again from the benches' parameters.
 
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
-    // entry i is TRIM_TABLE[4*i+3 : 4*i]; PLACEHOLDER (see above): 13,12,12,11,10,10,9,8,8,7,6,6,5,4,4,3
-    parameter logic [63:0] TRIM_TABLE  = 64'h3445_6678_89AA_BCCD
+    // entry i is TRIM_TABLE[4*i+3 : 4*i]; PROVISIONAL (see above): 8,8,7,6,5,5,5,4,3,2,1,0,0,0,0,0
+    parameter logic [63:0] TRIM_TABLE  = 64'h0000_0123_4555_6788
 ) (
     input  logic          clk,
     input  logic          rst_n,

@@ -372,7 +372,7 @@ module tb_units;
     #50 r_rst_n = 1'b0;
     #2000 r_rst_n = 1'b1;
     @(negedge cclk);
-    expect_v = '{8'h11, 8'd8, 8'd8, 8'd32, 8'd4, 8'd7, 8'd12, 8'd8,
+    expect_v = '{8'h11, 8'd8, 8'd8, 8'd32, 8'd4, 8'd7, 8'd12, 8'd16,
                  8'h00, 8'd5, 8'd9, 8'h5C, 8'h2A, 8'd6, 8'd77, 8'h00};
     ok = 1'b1;
     snap_r();
@@ -481,7 +481,7 @@ module tb_units;
       k = k + 1;
       snap_t();
     end
-    ok = (k >= 192 + 4 * 136) && (k < 192 + 4 * 150) && band_ok(tv[9], 128) && tv[13] == 8'd3;
+    ok = (k >= 128 + 4 * 136) && (k < 128 + 4 * 150) && band_ok(tv[9], 128) && tv[13] == 8'd3;
     report("top_restart_mid_search", ok,
            $sformatf("search done %0d clk cycles after the restart, band %0d (nearest %0d), STATE %0d",
                      k, tv[9], nearest_band(128), tv[13]));
@@ -530,8 +530,9 @@ module tb_units;
            $sformatf("%0d locked cycles with ss_win high one cycle in 20; lock %0d cycles after it stopped",
                      t0, waited));
 
-    // lock, shut-off, trim
+    // lock, shut-off, trim (a band step of 0.85 % a code)
     base = 1.0;
+    rel_step = 0.0085;
     top_reset();
     wait_state(4'd5, 8000, waited);
     repeat (10) @(negedge cclk);
@@ -548,11 +549,11 @@ module tb_units;
       k = k + 1;
       snap_t();
     end
-    // expected step: counts per code = 4W * base * rel_step = 512 * 0.0093
+    // expected step: counts per code = 4W * base * rel_step = 512 * 0.0085 = 4.35
     v = tv[14];
-    ok = bitof(tv[8], 4) && (v >= 4 && v <= 5) && ptrim_fast_moves == 0 && t_ptrim == tv[10];
-    // s_norm = 16 * step * 2^(7-7) ... index = s_norm/4 - 12 = 4*4.76 - 12 = 7 (+-1): codes 8 or 9
-    ok = ok && (t_ptrim == 4'd8 || t_ptrim == 4'd9 || t_ptrim == 4'd7);
+    ok = bitof(tv[8], 4) && v == 8'd4 && ptrim_fast_moves == 0 && t_ptrim == tv[10];
+    // s_norm = 16 * 4.35 = 69.6, index = floor(s_norm / 4) - 12 = 5 (+-1): table code 5
+    ok = ok && t_ptrim == 4'd5 && !bitof(tv[8], 5);
     report("top_trim", ok, $sformatf("STEP %0d, ptrim %0d, STATUS %b, %0d fast moves", v, t_ptrim,
                                      tv[8], ptrim_fast_moves));
     // loss of lock: ss_win held high
@@ -592,10 +593,10 @@ module tb_units;
     st = tv[8];
     report("top_bank_override", t_bank == 4'd3 && waited < 20 && !st[3],
            $sformatf("bank %0d, STATE %0d, STATUS %b", t_bank, tv[13], st));
-    // a steeper band step (a larger oscillator gain) trims to a narrower pulse; a step beyond the
-    // table's range saturates (placeholder table: index 13 -> 4, index 15 -> 3)
-    trim_case("top_trim_steeper_step", 0.0125, 4'd4, 4'd5, 1'b0);
-    trim_case("top_trim_saturates", 0.0200, 4'd3, 4'd3, 1'b1);
+    // a steeper band step (a larger oscillator gain) trims to a narrower pulse (1.10 %: index 10
+    // +-1, codes 0 to 2); a step below the table's range saturates at index 0 (code 8, trim_sat)
+    trim_case("top_trim_steeper_step", 0.0110, 4'd0, 4'd2, 1'b0);
+    trim_case("top_trim_saturates", 0.0040, 4'd8, 4'd8, 1'b1);
     rel_step = 0.0093;
     base = 1.0;
     top_reset();

@@ -55,8 +55,8 @@ ss_en, fll_en, div_en, lock and lol 0.
 | 3 | LOCK_CNT | rw [32] | clk cycles of ss_win low, consecutive, for lock (0 counts as 1) |
 | 4 | LOL_CNT | rw [4] | clk cycles of ss_win high, consecutive, for a loss of lock (0 counts as 1) |
 | 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
-| 6 | TRIM_K | rw [12] | the trim table's index base (see Trim); **placeholder** reset value |
-| 7 | FLL_WAIT | rw [8] | helper-loop time, in units of 16 clk cycles (counted while fll_en is high) |
+| 6 | TRIM_K | rw [12] | the trim table's index base (see Trim); **provisional** reset value |
+| 7 | FLL_WAIT | rw [16] | helper-loop time, in units of 16 clk cycles (counted while fll_en is high) |
 | 8 | STATUS | ro, bit 1 w1c | [0] lock, [1] lol (sticky; a written 1 clears it; a new loss of lock in the same cycle wins), [2] no_band, [3] search_done, [4] trim_done, [5] trim_sat, [6] no_fb |
 | 9 | BANK | ro | the bank pin |
 | 10 | PTRIM | ro | the ptrim pin |
@@ -130,14 +130,14 @@ rises after it, 4 clk cycles apart (the contract asks for at least 2: the helper
 flip-flops are dynamic).
 
 Timing at the reset values (W = 128, no fifth window), as the unit bench runs it with an ideal
-oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in about 940 clk cycles
-(12 us at fref = 312.5 MHz): the first settle 192, the search about 4 x (8 + W + 7), FLL 4 + 129,
+oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in about 1000 clk cycles
+(13 us at fref = 312.5 MHz): the first settle 128, the search about 4 x (8 + W + 7), FLL 4 + 257,
 SS 20 + 2 + 32. Register writes in the first 2 clk cycles after rst_n rises are lost (the
 release is synchronised): write from the third cycle on.
 
 ### Bank search (nossclk_search)
 SEARCH_LOG2W is read at the start and held for the whole search (and for the trim's
-normalisation). For each trial code the bank is set, 8 clk cycles pass (settle; 192 before the first
+normalisation). For each trial code the bank is set, 8 clk cycles pass (settle; 128 before the first
 window, while hold brings ctl to mid-supply from wherever it was, 0 V at power-up: the filter's
 time constant is about 0.44 us at typ), then one window is counted. A 4-step binary search from code 8: count > 4W (too fast) keeps the trial bit (a higher
 code, a lower band). After the four trials f is the highest code whose count exceeded 4W (0 if
@@ -165,10 +165,11 @@ TRIM_K, clamped to 0..15; target = TRIM_TABLE[index]. A clamped index, or a fit 
 step, sets trim_sat (with no falling step the target is PTRIM_OVR). The table is the module
 parameter TRIM_TABLE of nossclk_trim (entry i in bits 4i+3..4i).
 
-**Placeholder**: TRIM_TABLE = 13,12,12,11,10,10,9,8,8,7,6,6,5,4,4,3 (index 0 to 15, linear) and
-TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at 1.32 %) are placeholders
-that set the direction only (a larger step wants a narrower pulse); the loop model supplies the
-table and the base from the benches' pulse widths and gains.
+**Provisional (a placeholder until redone)**: TRIM_TABLE = 8,8,7,6,5,5,5,4,3,2,1,0,0,0,0,0
+(index 0 to 15) and TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at
+1.32 %) are the loop model's first choice from HAND-MADE block parameters, not yet from the
+benches' parameters: its searches at typ, slow and fast over the fref range land on indices 4 to 6
+(code 5); outside them the table follows tau ~ 1/step (a larger step wants a narrower pulse).
 
 Error budget of the step (W = 128, one band about 5 counts): +-1 count a window gives about
 0.1 count per code on the fit (2 % of the step); the fit averages the band steps over the 4 to 8
@@ -185,10 +186,11 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - The search's final band is the nearer of the two bands around the target (both counted in the
   four windows); a fifth window counts band 0 when the binary search ends there.
 - COUNT_LO/HI hold the final band's count; STATUS bit 6 is no_fb.
-- TRIM_K is the trim table's index base (reset 12, placeholder); trim_sat means the index was
+- TRIM_K is the trim table's index base (reset 12, provisional); trim_sat means the index was
   clamped or the fit found no falling step.
 - fll_en and div_en are 4 clk cycles apart (at least 2 asked). FAIL keeps div_en = 1.
 - SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after 2048 clk cycles
-  for FLL; the first window of a search waits 192 clk cycles (the others 8).
+  for FLL; the first window of a search waits 128 clk cycles (the others 8).
+- FLL_WAIT resets to 16 (3.3 us), not 8.
 - ovr_bank runs no search, so no trim (ptrim stays PTRIM_OVR).
 - LOCK_CNT and LOL_CNT of 0 count as 1; SEARCH_LOG2W writes are clamped to 4..10.
