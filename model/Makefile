@@ -47,9 +47,9 @@ $(OBJDIR)/%.o: %.cpp $(HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -I. -c -o $@ $<
 
-test: $(TESTBIN)
+test: $(TESTBIN) $(BIN)
 	@mkdir -p $(BUILD)/tests
-	$(TESTBIN) $(BUILD)/tests $(ROOT)/tests/cases/model
+	$(TESTBIN) $(BUILD)/tests $(ROOT)/tests/cases/model $(BIN)
 
 clean:
 	rm -rf $(BUILD)

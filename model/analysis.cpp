@@ -1,6 +1,7 @@
 // Analysis: sine-of-phase injection into the event model (see analysis.h).
 #include "analysis.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "loop.h"
@@ -9,6 +10,12 @@ namespace nossclk {
 
 namespace {
 constexpr double PI = 3.14159265358979323846;
+}
+
+double worst_abs(const std::vector<double>& xs) {
+  double m = 0;
+  for (double x : xs) m = std::max(m, std::fabs(x));
+  return m;
 }
 
 double locked_ctl(const Params& p, int bank) { return p.ctl_for(bank, p.ftarget(), 0.0, p.vdd); }

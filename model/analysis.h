@@ -7,11 +7,15 @@
 //    frequencies that bracket it).
 #pragma once
 #include <complex>
+#include <vector>
 
 #include "linear.h"
 #include "params.h"
 
 namespace nossclk {
+
+// the largest |x| of a list (the tail figures pick their worst with it); 0 for an empty list
+double worst_abs(const std::vector<double>& xs);
 
 // the locked control voltage of a band: f(bank, ctl) = 32 fref, or nan if the band misses it
 double locked_ctl(const Params& p, int bank);

@@ -98,10 +98,9 @@ bool Harness::run_until_state(uint8_t st, double t_max) {
 
 static double tail_err_ps(const Loop& l, int n) {
   const auto& s = l.samples();
-  double m = 0;
-  for (size_t i = s.size() > static_cast<size_t>(n) ? s.size() - n : 0; i < s.size(); ++i)
-    m = std::max(m, std::fabs(s[i].err_s) * 1e12);
-  return m;
+  std::vector<double> e;
+  for (size_t i = s.size() > static_cast<size_t>(n) ? s.size() - n : 0; i < s.size(); ++i) e.push_back(s[i].err_s * 1e12);
+  return worst_abs(e);
 }
 
 ColdStart cold_start(const Params& p, double t_max) {

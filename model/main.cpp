@@ -162,13 +162,14 @@ int cmd_step(const Args& a) {
   o << "# model step: corner " << p.corner << ", params " << p.source << ", bank " << bank << ", ctl " << ctl
     << " V, ptrim " << ptrim << ", start " << start * 1e12 << " ps\nt_s err_ps\n";
   char buf[64];
-  double tail = 0;
+  std::vector<double> last;
   const auto& s = loop.samples();
   for (size_t i = 0; i < s.size(); ++i) {
     std::snprintf(buf, sizeof buf, "%.9e %.6f\n", s[i].t - s[0].t, s[i].err_s * 1e12);
     o << buf;
-    if (i + 10 >= s.size()) tail = std::max(tail, std::fabs(s[i].err_s) * 1e12);
+    if (i + 10 >= s.size()) last.push_back(s[i].err_s * 1e12);
   }
+  double tail = worst_abs(last);
   fig("step_cycles", static_cast<double>(s.size()));
   fig("start_err_ps", s.front().err_s * 1e12);
   fig("tail_err_ps", tail);

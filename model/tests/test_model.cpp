@@ -1,13 +1,17 @@
 // Tests of the loop model's parts (make -C model test). Each check has a known answer tight
 // enough to catch a factor of 2 or a sign; the last line is "N passed, M failed".
 // Arguments: the scratch folder (build/model/tests) and tests/cases/model.
+#include <sys/wait.h>
+
 #include <cmath>
+#include <cstdlib>
 #include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "analysis.h"
 #include "filter.h"
@@ -287,6 +291,60 @@ void test_event_core(const std::string& cases) {
   }
 }
 
+// the worst pick of the tail figures, with the largest first and last, and a negative largest
+void test_worst() {
+  near(worst_abs({1, 2, 3, 4.5}), 4.5, 0, "worst: largest last");
+  near(worst_abs({4.5, 3, 2, 1}), 4.5, 0, "worst: largest first");
+  near(worst_abs({1, -4.5, 1, 1}), 4.5, 0, "worst: a negative largest");
+  near(worst_abs({1, 1, 1, -4.5}), 4.5, 0, "worst: a negative largest last");
+}
+
+// the program itself: a bad params file exits 2 and prints no figure
+void test_program(const std::string& bin, const std::string& scratch, const std::string& cases) {
+  std::string good = cases + "/params_hand_typ.txt";
+  std::ifstream g(good);
+  std::stringstream ss;
+  ss << g.rdbuf();
+  struct Bad { std::string name, text; };
+  std::vector<Bad> bad = {
+      {"missing", replace_line(ss.str(), "lpf_r_ohm", "# removed")},
+      {"unknown", ss.str() + "lpf_r2_ohm 1e3\n"},
+      {"nan", replace_line(ss.str(), "hold_v", "hold_v nan")},
+  };
+  for (const auto& b : bad) {
+    std::string path = scratch + "/params_" + b.name + ".txt";
+    std::ofstream(path) << b.text;
+    for (const char* mode : {"run", "step"}) {
+      std::string out = scratch + "/out_" + b.name + ".txt";
+      std::string cmd = bin + " " + mode + " --params " + path +
+                        (std::string(mode) == "step" ? " --start-ps 5 --bank 7 --ctl auto --cycles 10 --out " + scratch + "/s.txt" : "") +
+                        " > " + out + " 2> /dev/null";
+      int rc = std::system(cmd.c_str());
+      std::ifstream o(out);
+      std::string first;
+      std::getline(o, first);
+      check(WIFEXITED(rc) && WEXITSTATUS(rc) == 2 && first.empty(),
+            std::string("program: ") + mode + " with a " + b.name + " key exits 2 with no figure");
+    }
+  }
+  // and a good run prints its figures, each a finite number
+  std::string out = scratch + "/out_good.txt";
+  int rc = std::system((bin + " run --params " + good + " > " + out + " 2> /dev/null").c_str());
+  std::ifstream o(out);
+  std::string line;
+  int figs = 0, bad_figs = 0;
+  while (std::getline(o, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    std::istringstream ls(line);
+    std::string n, eq, v;
+    ls >> n >> eq >> v;
+    char* e = nullptr;
+    double x = std::strtod(v.c_str(), &e);
+    if (eq != "=" || v.empty() || *e || !std::isfinite(x)) ++bad_figs; else ++figs;
+  }
+  check(WIFEXITED(rc) && WEXITSTATUS(rc) == 0 && figs >= 20 && bad_figs == 0, "program: a good run prints its figures");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -297,6 +355,9 @@ int main(int argc, char** argv) {
   test_params();
   test_jitter_integral();
   test_event_core(cases);
+  test_worst();
+  if (argc > 3) test_program(argv[3], argv[1], cases);
+  else check(false, "program: the path of nossclk_model was not given");
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
 }

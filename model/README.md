@@ -125,6 +125,10 @@ counts as failed; a failing case stays in and is listed with its reasons.
   missing trim code, a band with one point, a short line and a missing file must fail; the jitter
   refuses to run without the noise keys;
 - the jitter integral of a flat and a 1/f^2 spectrum, the phase-noise table's log interpolation;
+- the worst pick of the tail figures: the largest first, last, and negative;
+- the program: a params file with a missing key, an unknown key or a nan makes `run` and `step`
+  exit 2 with nothing on stdout; a good run prints only finite figures (so `make -C model test`
+  builds nossclk_model, and with it the Verilated logic, first);
 - the event core: a +5 ps preset reads +5 ps at the first instant, raises ctl (the sign), settles
   to the offset's static error; the sine response at 1 and 8 MHz against the sampled linear loop
   (1 and 2 %); the helper PFD pulses the right way 20 MHz slow and fast and not at all in its dead
