@@ -694,6 +694,11 @@ void test_step() {
              step_expect(ti, plus3, step_x), 0.5);
         const std::string same = step_table("step_model_dense0", dense, step_x);
         near("step model on a dense grid", run(args(same, tran)), "step_err_pct", 0, 0.5);
+        // a model grid of 1.1 ns, out of step with the 3.2 ns instants: read by interpolation
+        std::vector<double> coarse;
+        for (int i = 0; i * 1.1e-9 <= 59 * 3.2e-9 + 1.1e-9; ++i) coarse.push_back(i * 1.1e-9);
+        near("step model on an unaligned 1.1 ns grid", run(args(step_table("step_model_coarse", coarse, step_x), tran)),
+             "step_err_pct", 0, 0.05);  // reading the sample before each instant gives 0.8 %
         // without the shift the model's table starts 20 ns after the transistor's first instant
         fails("step model table starts after the first instant", run(args(m, tran)));
     }
@@ -821,7 +826,11 @@ void test_malformed() {
     // committed malformed files
     const std::string c = g_cases;
     fails("garbled number", run("freq " + c + "/garbled.txt --p v(p) --n v(n)"));
-    fails("too short (one row)", run("mean " + c + "/short.txt --col v(p)"));
+    {
+        Run r = run("mean " + c + "/short.txt --col v(p)");
+        fails("too short (one row)", r);
+        check("too short (one row) says so", r.err.find("at least 2 are needed") != std::string::npos, r.err);
+    }
     fails("time not increasing", run("freq " + c + "/not_increasing.txt --p v(p) --n v(n)"));
     fails("garbled number in a table", run("zero " + c + "/garbled_table.txt"));
     // written malformed files
