@@ -22,7 +22,9 @@
 //   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED.
 //   In LOCKED and TRIM, ss_win high for LOL_CNT clk cycles is a loss of lock: lock = 0, lol_set
 //   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the
-//   same bank, then SS. CTRL.ovr_bank makes IDLE go straight to FLL with BANK_OVR.
+//   same bank, then SS. CTRL.ovr_bank skips the search: SEARCH then only holds ctl for HOLD_WAIT
+//   clk cycles (the same settle as before a search's first window), so that the helper loop
+//   starts from mid-supply with BANK_OVR, not from wherever ctl was (0 V at power-up).
 // Helper interlock (whatever the state asks): fll_en rises only after div_en has been high for
 // GAP+1 clk cycles, and falls at once when it is not wanted; div_en rises at once and falls only
 // after fll_en has been low for GAP+1 cycles. So fll_en is never high without div_en, fll_en falls
@@ -32,7 +34,8 @@
 
 module nossclk_seq #(
     parameter int GAP        = 3,
-    parameter int SS_TIMEOUT = 2048
+    parameter int SS_TIMEOUT = 2048,
+    parameter int HOLD_WAIT  = 128
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -67,6 +70,7 @@ module nossclk_seq #(
                          ST_SS = 4'd4, ST_LOCKED = 4'd5, ST_TRIM = 4'd6;
 
   logic        relock;     // FLL entered after a loss of lock: ss_en stays 1
+  logic        skip;       // this start skips the search (CTRL.ovr_bank at the start)
   logic [11:0] fll_timer;  // clk cycles with fll_en high in FLL; clk cycles in SS
   logic        want_div, want_fll;
   logic [1:0]  div_age, fll_off_age;
@@ -100,6 +104,7 @@ module nossclk_seq #(
       search_flag  <= 1'b0;
       lol_set      <= 1'b0;
       relock       <= 1'b0;
+      skip         <= 1'b0;
       fll_timer    <= '0;
     end else begin
       start        <= 1'b0;
@@ -116,16 +121,22 @@ module nossclk_seq #(
             search_flag <= 1'b0;
             relock      <= 1'b0;
             fll_timer   <= '0;
-            if (ovr_bank) begin
-              state <= ST_FLL;
-            end else begin
-              state        <= ST_SEARCH;
-              search_start <= 1'b1;
-            end
+            state       <= ST_SEARCH;
+            skip        <= ovr_bank;
+            if (!ovr_bank) search_start <= 1'b1;
           end
           ST_SEARCH: begin
-            if (search_done) state <= no_band ? ST_FAIL : ST_FLL;
-            fll_timer <= '0;
+            if (skip) begin
+              if (fll_timer == 12'(HOLD_WAIT - 1)) begin
+                state     <= ST_FLL;
+                fll_timer <= '0;
+              end else begin
+                fll_timer <= fll_timer + 12'd1;
+              end
+            end else begin
+              if (search_done) state <= no_band ? ST_FAIL : ST_FLL;
+              fll_timer <= '0;
+            end
           end
           ST_FAIL: ;
           ST_FLL: begin

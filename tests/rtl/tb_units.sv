@@ -588,11 +588,11 @@ module tb_units;
     twrite(4'd1, 8'd3);
     twrite(4'd0, 8'h17);  // run, restart, ovr_bank, trim_en
     repeat (3) @(negedge cclk);
-    wait_state(4'd3, 20, waited);
+    wait_state(4'd3, 200, waited);
     snap_t();
     st = tv[8];
-    report("top_bank_override", t_bank == 4'd3 && waited < 20 && !st[3],
-           $sformatf("bank %0d, STATE %0d, STATUS %b", t_bank, tv[13], st));
+    report("top_bank_override", t_bank == 4'd3 && waited >= 125 && waited < 135 && !st[3],
+           $sformatf("bank %0d, FLL after %0d clk cycles of hold, STATE %0d, STATUS %b", t_bank, waited, tv[13], st));
     // a steeper band step (a larger oscillator gain) trims to a narrower pulse (1.10 %: index 10
     // +-1, codes 0 to 2); a step below the table's range saturates at index 0 (code 8, trim_sat)
     trim_case("top_trim_steeper_step", 0.0110, 4'd0, 4'd2, 1'b0);

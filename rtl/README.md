@@ -105,7 +105,8 @@ Outputs per state (all registered; they follow the state by one clk cycle):
 | 5 LOCKED | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
 | 6 TRIM | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
 
-1. IDLE -> SEARCH at once (or -> FLL with BANK_OVR when CTRL.ovr_bank: no search, no trim).
+1. IDLE -> SEARCH at once. With CTRL.ovr_bank there is no search (and so no trim): SEARCH only
+   holds ctl at mid-supply for 128 clk cycles with BANK_OVR, then FLL.
 2. SEARCH: the bank search (below). no_band -> FAIL, which holds until CTRL.restart or run low.
 3. FLL: the helper loop for FLL_WAIT x 16 clk cycles, counted from when fll_en is high.
 4. SS: ss_en = 1, and the helper is switched off (fll_en falls, div_en stays): the sub-sampling
@@ -192,5 +193,6 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after 2048 clk cycles
   for FLL; the first window of a search waits 128 clk cycles (the others 8).
 - FLL_WAIT resets to 16 (3.3 us), not 8.
-- ovr_bank runs no search, so no trim (ptrim stays PTRIM_OVR).
+- ovr_bank runs no search, so no trim (ptrim stays PTRIM_OVR); its SEARCH state only holds ctl
+  for 128 clk cycles before FLL.
 - LOCK_CNT and LOL_CNT of 0 count as 1; SEARCH_LOG2W writes are clamped to 4..10.
