@@ -103,9 +103,10 @@ static double tail_err_ps(const Loop& l, int n) {
   return worst_abs(e);
 }
 
-ColdStart cold_start(const Params& p, double t_max) {
+ColdStart cold_start(const Params& p, double t_max, double div_offset) {
   ColdStart r;
   Harness h(p);
+  h.loop().set_divider_origin_offset(div_offset);
   h.loop().record(true);
   h.power_on();
   r.locked = h.run_until_lock(t_max);
@@ -226,6 +227,24 @@ Fails case_no_band(const Params& base, double fvco_target, std::vector<std::stri
   if (h.lock_rises() != 0) f.push_back("lock rose after the restart");
   order_fails(h, f);
   notes.push_back(fmt("target %.3f GHz, final bank %.0f", fvco_target / 1e9, c.bank));
+  return f;
+}
+
+// the divider never starts (fb_clk absent): the search must flag it and never lock
+Fails case_no_fb(const Params& base, std::vector<std::string>& notes) {
+  Fails f;
+  Params p = base;
+  p.div_start_s = 1.0;  // no divided edge within the run
+  Harness h(p);
+  h.power_on();
+  if (h.run_until_lock(h.t_release() + 30e-6)) f.push_back("locked without fb_clk");
+  uint8_t st = h.reg(R_STATUS);
+  if (!(st & S_NO_BAND)) f.push_back("status.no_band not set without fb_clk");
+  if (!(st & 64)) f.push_back("status.no_fb (bit 6) not set without fb_clk");
+  if (h.reg(R_STATE) != ST_FAIL) f.push_back(fmt("state %.0f, not FAIL", h.reg(R_STATE)));
+  if (h.loop().controls().fll_en || h.loop().controls().ss_en) f.push_back("helper or detector on without fb_clk");
+  order_fails(h, f);
+  notes.push_back(fmt("status 0x%02.0f", st));
   return f;
 }
 
@@ -361,11 +380,14 @@ Fails case_overrides(const Params& p, std::vector<std::string>& notes) {
   Harness h(p);
   h.power_on();
   int eb = expected_band(p);
-  h.write(R_CTRL, 0x00);  // stop
+  h.write(R_CTRL, 0x00);  // stop: IDLE holds ctl at hold_v while the registers are set
   h.write(R_BANK_OVR, static_cast<uint8_t>(eb));
   h.write(R_PTRIM_OVR, 5);
-  h.write(R_CTRL, 0x01 | 0x04 | 0x08 | 0x10 | 0x20);  // run, ovr_bank, ovr_trim, trim_en, keep_div
   h.flush_writes(h.t_release() + 1e-6);
+  if (h.reg(R_STATE) != ST_IDLE) f.push_back("not IDLE with CTRL.run low");
+  h.loop().run_until(h.loop().t() + 3e-6);  // ctl settles to hold_v (7 time constants)
+  h.write(R_CTRL, 0x01 | 0x04 | 0x08 | 0x10 | 0x20);  // run, ovr_bank, ovr_trim, trim_en, keep_div
+  h.flush_writes(h.loop().t() + 1e-6);
   if (h.reg(R_BANK_OVR) != eb || h.reg(R_PTRIM_OVR) != 5) f.push_back("override registers do not read back");
   if (!h.run_until_lock(h.loop().t() + 30e-6)) { f.push_back("no lock with the bank override"); return f; }
   if (h.reg(R_STATUS) & S_SEARCH_DONE) f.push_back("search_done set although the search was skipped");
@@ -434,6 +456,7 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
   run("corner_fast", [&](auto& n) { return case_corner(fast, n); });
   run("no_band_high", [&](auto& n) { return case_no_band(typ, 11.6e9, n); });
   run("no_band_low", [&](auto& n) { return case_no_band(typ, 8.6e9, n); });
+  run("no_fb_clk", [&](auto& n) { return case_no_fb(typ, n); });
   run("trim_sat_low_index", [&](auto& n) { return case_trim_sat(typ, 250, n); });
   run("trim_sat_high_index", [&](auto& n) { return case_trim_sat(typ, 0, n); });
   run("lol_and_relock", [&](auto& n) { return case_lol(typ, 100e6, 0.2e-6, 4, true, n); });

@@ -75,6 +75,7 @@ struct ColdStart {
   double ctl = 0, tail_err_ps = 0;
   double fvco = 0;
 };
-ColdStart cold_start(const Params& p, double t_max = 60e-6);
+// div_offset: oscillator cycles from the divider's start to its first rising edge (its start phase)
+ColdStart cold_start(const Params& p, double t_max = 60e-6, double div_offset = 16.0);
 
 }  // namespace nossclk

@@ -13,6 +13,7 @@
 //       design aid for the gain trim: loop figures for every ptrim at the band the search picks.
 // Figures are printed as `name = number`. Errors go to stderr with exit status 2 (bad input) or
 // 1 (a figure could not be made); no figure is printed then.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstring>
@@ -80,6 +81,19 @@ int cmd_run(const Args& a) {
     std::fprintf(stderr, "nossclk_model: no lock within 60 us at corner %s\n", p.corner.c_str());
     return 1;
   }
+  // the divider's phase at its start is not known: the cold start again for 16 start phases,
+  // and lock_us is the worst of them (the first run above, phase 16 cycles, is one of them)
+  double lock_worst = cs.lock_us, lock_best = cs.lock_us;
+  for (int k = 0; k < 16; ++k) {
+    ColdStart c = cold_start(p, 60e-6, 2.0 * k + 0.5);
+    if (!c.locked) {
+      std::fprintf(stderr, "nossclk_model: no lock within 60 us at corner %s with the divider started %.1f cycles in\n",
+                   p.corner.c_str(), 2.0 * k + 0.5);
+      return 1;
+    }
+    lock_worst = std::max(lock_worst, c.lock_us);
+    lock_best = std::min(lock_best, c.lock_us);
+  }
   if (!cs.trimmed) std::fprintf(stderr, "nossclk_model: warning: the trim did not finish (status 0x%02x)\n", cs.status);
   OperatingPoint op{cs.bank, cs.ptrim, cs.ctl};
   Linear lin(p, op);
@@ -89,7 +103,8 @@ int cmd_run(const Args& a) {
   std::printf("# corner %s, params %s\n", p.corner.c_str(), p.source.c_str());
   std::printf("# bw_mhz, pm_deg: the sampled (z-domain) linear loop at the trimmed point; *_ct_*: the\n"
               "# continuous-time approximation; bw_event_mhz: a sine of phase injected into the event model\n");
-  fig("lock_us", cs.lock_us);
+  fig("lock_us", lock_worst);
+  fig("lock_best_us", lock_best);
   fig("trim_done", cs.trimmed ? 1 : 0);
   fig("bank_code", cs.bank);
   fig("ptrim_code", cs.ptrim);

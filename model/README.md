@@ -55,8 +55,10 @@ Newton's method on the monotonic phase.
 
 `nossclk_model run --params P [--pn-table F]` (the bench `model` calls it):
 - `lock_us`: cold start from reset (ctl and C1 discharged, rst_n low 20 ns), bank search included,
-  to the rise of the lock pin; the trim is not included. Then the run goes on to trim_done and
-  5 us more.
+  to the rise of the lock pin; the trim is not included. The divider's phase at its start is not
+  known, so the cold start runs with 17 start phases (its first rising edge 0.5 to 30.5 oscillator
+  cycles after it starts) and `lock_us` is the worst of them (`lock_best_us` the best). The first
+  run goes on to trim_done and 5 us more, and gives the trimmed point.
 - At the trimmed point (final bank, ptrim, mean ctl over the last 200 cycles), the linearised loop
   (linear.h): `bw_mhz`, `pm_deg`, `fc_mhz`, `peak_db` from the **sampled form**: the state
   (ctl, v1, phi) just before each instant obeys x[k+1] = Ad x[k] + Bd theta[k], with Ad and Bd
@@ -104,11 +106,12 @@ registers and the loop (lock on the right N: f within 0.1 % of 32 fref; ctl with
 helper off in lock; the tail error within the lock window). The helper order (fll_en never high
 without div_en; fll_en rises 2 or more clk cycles after div_en; div_en falls 2 or more after fll_en)
 is checked at every transition of every case. Cases: corner_typ, corner_slow, corner_fast;
-no_band_high (11.6 GHz), no_band_low (8.6 GHz), each also after CTRL.restart; trim_sat_low_index
+no_band_high (11.6 GHz), no_band_low (8.6 GHz), each also after CTRL.restart; no_fb_clk (the divider
+never starts: no_band and no_fb, no lock); trim_sat_low_index
 (TRIM_K 250), trim_sat_high_index (TRIM_K 0); lol_and_relock (the oscillator 100 MHz fast for
 200 ns); lol_cnt_register (a 100 ns kick: LOL_CNT 4 declares it, 255 rides it out); helper_order
 (a cold start, a loss and a relock: 8 transitions); reset_mid_search; register_overrides
-(BANK_OVR, PTRIM_OVR, keep_div); lock_cnt_register (LOCK_CNT 32 and 200). A case that throws
+(BANK_OVR, PTRIM_OVR, keep_div; set while CTRL.run is low, with IDLE holding ctl at hold_v for 3 us); lock_cnt_register (LOCK_CNT 32 and 200). A case that throws
 counts as failed; a failing case stays in and is listed with its reasons.
 
 ## Tests (model/tests/test_model.cpp)
