@@ -2,11 +2,12 @@
 //
 // What it measures: the oscillator's band step, in counts per bank code, as the least-squares
 // slope of count against code over the search's windows (4, or 5 when band 0 was counted too).
-// Why: the bank's unit capacitor and the varactor are both cap_cmim-ratioed capacitances on the
-// same tank, so the band step (df per code) and the oscillator gain Kvco (df per volt of ctl) move
-// together with the tank's frequency (both go as f^3) and with the capacitor corner; the band step
-// is the oscillator-gain proxy that the logic can count. The loop gain goes as Kvco times the pump
-// pulse width, so a larger step wants a narrower pulse (a lower ptrim code).
+// Why: on one tank df = -(f/2) dC/C, so the band step (df per code: the bank's cap_cmim unit) and
+// the oscillator gain Kvco (df per volt of ctl: the sg13_hv MOS varactor's dC/dV) both go as f^3
+// and both fall as the tank's total capacitance rises; the band step is the oscillator-gain proxy
+// that the logic can count. It follows Kvco from band to band and with the tank's total
+// capacitance, but not the varactor's own process spread against the cap_cmim unit. The loop gain
+// goes as Kvco times the pump pulse width, so a larger step wants a narrower pulse (a lower code).
 // Algorithm:
 //   1. During the search: n, sum(x), sum(x^2), sum(y), sum(xy) over the windows (x code, y count).
 //   2. After the search: num = n*sum(xy) - sum(x)*sum(y), den = n*sum(x^2) - sum(x)^2; the step
@@ -29,7 +30,8 @@
 //   steps' own spread over the 4 to 8 codes that the fit spans (the f^3 law and the binary bank's
 //   step errors) is averaged, not resolved: up to about 10 % between the fitted step and the final
 //   band's own; the table's index quantisation is 0.049 % of fvco a code, about 5 % of the step.
-//   Not measured at all: the detector gain (sampler and pump), which the step does not see.
+//   Not measured at all: the detector gain (sampler and pump) and the varactor's own spread
+//   against the bank's unit capacitor, which the step does not see.
 // PROVISIONAL (a placeholder until it is redone): the default TRIM_TABLE below and the reset value
 // of TRIM_K (12, in nossclk_regs) are the loop model's first choice, made from HAND-MADE block
 // parameters, not yet from the benches' pulse widths and gains: its searches at typ, slow and fast

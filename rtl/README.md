@@ -88,12 +88,14 @@ once win_ack is low (or after 15 clk cycles of waiting), so a window abandoned b
 never continued by the next one; each start of the sequencer abandons any window and any search
 under way, and the search then starts again from its first settle.
 
-For the flow: the fb_clk domain is the synchroniser, win_ack and the counter (19 flip-flops). The
+For the flow: the fb_clk domain is the synchroniser, win_ack and the counter, with its reset
+synchroniser 19 flip-flops; fb_clk is at most fvco/32 = 347 MHz (band 0 at fast, 11.1 GHz). The
 paths win_req -> fb_clk, win_ack -> clk, ss_win -> clk and the count bus (fb_clk -> clk) are
 asynchronous crossings (clock groups asynchronous); the count bus is sampled only when still.
 
 ### Sequencer (nossclk_seq), after reset with CTRL.run = 1
-Outputs per state (all registered; they follow the state by one clk cycle):
+Outputs per state (all registered; they follow the state by one clk cycle, fll_en and div_en
+through the helper interlock below):
 
 | state | hold | div_en | fll_en | ss_en | lock |
 |---|---|---|---|---|---|
@@ -116,8 +118,9 @@ Outputs per state (all registered; they follow the state by one clk cycle):
    cycle restarts the count. No lock within 2048 clk cycles (26 us, SS_TIMEOUT of nossclk_seq):
    back to FLL with ss_en = 0, then SS again.
 5. LOCKED: lock = 1; div_en falls (not with keep_div; fll_en is already low since SS, and were
-   it not, div_en would fall 4 clk cycles after it). Once the helper is off, TRIM if CTRL.trim_en and not CTRL.ovr_trim and the search gave a fitted step and the
-   trim is not done yet.
+   it not, div_en would fall 4 clk cycles after it). Once the helper is off, TRIM if
+   CTRL.trim_en and not CTRL.ovr_trim and the search gave a fitted step and the trim is not
+   done yet.
 6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED.
 7. In LOCKED and TRIM: ss_win high for LOL_CNT consecutive clk cycles is a loss of lock: lock = 0
    at once, STATUS.lol = 1 (and the lol pin), LOL_EVENTS + 1, div_en rises, fll_en 4 clk cycles
@@ -138,11 +141,12 @@ release is synchronised): write from the third cycle on.
 
 ### Bank search (nossclk_search)
 SEARCH_LOG2W is read at the start and held for the whole search (and for the trim's
-normalisation). For each trial code the bank is set, 8 clk cycles pass (settle; 128 before the first
-window, while hold brings ctl to mid-supply from wherever it was, 0 V at power-up: the filter's
-time constant is about 0.44 us at typ), then one window is counted. A 4-step binary search from code 8: count > 4W (too fast) keeps the trial bit (a higher
-code, a lower band). After the four trials f is the highest code whose count exceeded 4W (0 if
-none did). Both neighbours of the target are then counted already: band f at its own trial
+normalisation). For each trial code the bank is set, 8 clk cycles pass (settle; 128 before the
+first window, while hold brings ctl to mid-supply from wherever it was, 0 V at power-up: the
+filter's time constant is about 0.44 us at typ), then one window is counted. A 4-step binary
+search from code 8: count > 4W (too fast) keeps the trial bit (a higher code, a lower band).
+After the four trials f is the highest code whose count exceeded 4W (0 if none did). Both
+neighbours of the target are then counted already: band f at its own trial
 (f > 0) and band f+1 at the trial of f's lowest zero bit (f < 15). The final band is the one
 whose count is nearer 4W (a tie keeps f). At the ends (TOL = 4W/64 = W/16):
 - f = 15: band 15 is too fast; no_band if its count > 4W + TOL.
@@ -155,10 +159,11 @@ no_band sends the sequencer to FAIL. A missing fb_clk gives counts of 0, so it e
 What it measures: the band step, as the least-squares slope of count against code over the
 search's windows (4, or 5 with the fifth window): step = -(n Sxy - Sx Sy) / (n Sxx - Sx^2), with 4
 fraction bits (a serial multiplier and a restoring divider, under 70 clk cycles after the search).
-STEP holds its integer part. Why: the bank's unit capacitors and the varactor are cap_cmim-ratioed
-capacitances on the same tank, so the band step and Kvco both scale with f^3 and with the capacitor
-corner; the band step is the oscillator-gain proxy the logic can count. The detector gain (sampler
-and pump) is not seen by it.
+STEP holds its integer part. Why: on one tank df = -(f/2) dC/C, so the band step (the bank's
+cap_cmim unit) and Kvco (the sg13_hv MOS varactor's dC/dV) both go as f^3 and fall as the tank's
+total capacitance rises: the band step follows Kvco from band to band and with the tank's total
+capacitance, and is the oscillator-gain proxy the logic can count. It does not see the detector
+gain (sampler and pump), nor the varactor's own process spread against the cap_cmim unit.
 
 The code is a **table lookup**: s_norm = step x 2^(11 - SEARCH_LOG2W) is the step relative to 4W in
 units of 2^-13 (W-independent; 1 unit = 0.0122 % of fvco per code); index = floor(s_norm / 4) -
