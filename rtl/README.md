@@ -92,6 +92,8 @@ For the flow: the fb_clk domain is the synchroniser, win_ack and the counter, wi
 synchroniser 19 flip-flops; fb_clk is at most fvco/32 = 347 MHz (band 0 at fast, 11.1 GHz). The
 paths win_req -> fb_clk, win_ack -> clk, ss_win -> clk and the count bus (fb_clk -> clk) are
 asynchronous crossings (clock groups asynchronous); the count bus is sampled only when still.
+Clock periods to time at: clk 12.55 ns (fref at most 318.75 MHz, divided by 4), fb_clk 2.88 ns
+(fvco at most 11.1 GHz, divided by 32). No clock is gated or generated inside the logic.
 
 ### Sequencer (nossclk_seq), after reset with CTRL.run = 1
 Outputs per state (all registered; they follow the state by one clk cycle, fll_en and div_en
