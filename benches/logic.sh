@@ -9,11 +9,17 @@
 #    mid-search, register overrides, the LOCK_CNT threshold). The corners' block figures are the
 #    params files of tests/cases/model/ named below (MODEL_LOGIC_PARAMS overrides the prefix).
 #    It prints a line a case, then failures = N (failed cases) and cases = N.
-# 2. tests/reset/run.sh: the Icarus reset test of the logic, which prints reset_unknown_bits.
+# 2. tests/rtl/run.sh: the logic's own Icarus unit bench (unit_cases, unit_failures); its cases and
+#    failures are added into the two figures (model_cases, model_failures, unit_cases and
+#    unit_failures are printed apart too).
+# 3. tests/reset/run.sh: the Icarus reset test of the logic, which prints reset_unknown_bits.
+# The model is (re)built first (make -C model: a no-op when it is up to date), so that the logic it
+# runs is the rtl/ of this tree, a planted fault included.
 # A case that can't run counts as a failure; a missing tool or figure exits non-zero.
 set -euo pipefail
 ROOT=$(pwd)
 MODEL="$ROOT/build/model/nossclk_model"
+make -s -C "$ROOT/model" > /dev/null || { echo "logic: make -C model failed" >&2; exit 2; }
 [ -x "$MODEL" ] || { echo "logic: $MODEL is not built (make -C model)" >&2; exit 2; }
 # signoff's netlist is read so that the bench is tied to this run (the logic has no analog cell)
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
@@ -27,11 +33,28 @@ for c in typ slow fast; do [ -s "${PFX}_$c.txt" ] || { echo "logic: ${PFX}_$c.tx
 
 "$MODEL" logic --typ "${PFX}_typ.txt" --slow "${PFX}_slow.txt" --fast "${PFX}_fast.txt" > "$OUT/logic_cases.txt" 2> "$OUT/logic_cases.err" || {
   echo "logic: nossclk_model logic failed" >&2; cat "$OUT/logic_cases.err" >&2; exit 1; }
-cat "$OUT/logic_cases.txt"
-for f in failures cases; do
-  awk -v n="$f" '$1 == n && $2 == "=" && $3 ~ /^[0-9]+$/ { ok = 1 } END { exit !ok }' "$OUT/logic_cases.txt" ||
-    { echo "logic: no figure $f from the logic bench" >&2; exit 1; }
-done
+fig() { # NAME FILE: the integer value of 'NAME = N' in FILE, or fail
+  awk -v n="$1" '$1 == n && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; f = 1 } END { if (!f) exit 1 }' "$2" ||
+    { echo "logic: no figure $1 in $2" >&2; exit 1; }
+}
+grep -v -E '^(failures|cases) =' "$OUT/logic_cases.txt"
+MF=$(fig failures "$OUT/logic_cases.txt"); MC=$(fig cases "$OUT/logic_cases.txt")
+
+[ -f "$ROOT/tests/rtl/run.sh" ] || { echo "logic: tests/rtl/run.sh (the logic's unit bench) is missing" >&2; exit 2; }
+set +e
+bash "$ROOT/tests/rtl/run.sh" > "$OUT/unit.txt" 2> "$OUT/unit.err"
+urc=$?
+set -e
+UC=$(fig unit_cases "$OUT/unit.txt"); UF=$(fig unit_failures "$OUT/unit.txt")
+if [ "$urc" -ne 0 ] && [ "$UF" -eq 0 ]; then
+  echo "logic: tests/rtl/run.sh exited $urc with no failure counted" >&2; cat "$OUT/unit.err" >&2; exit 1
+fi
+echo "model_cases = $MC"
+echo "model_failures = $MF"
+echo "unit_cases = $UC"
+echo "unit_failures = $UF"
+echo "cases = $((MC + UC))"
+echo "failures = $((MF + UF))"
 
 [ -f "$ROOT/tests/reset/run.sh" ] || { echo "logic: tests/reset/run.sh (the Icarus reset test) is missing" >&2; exit 2; }
 bash "$ROOT/tests/reset/run.sh" > "$OUT/reset.txt" 2> "$OUT/reset.err" || {

@@ -22,6 +22,7 @@ for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER; do
 done
 [ -r "$SIGNOFF_NETLIST" ] || { echo "model: $SIGNOFF_NETLIST is not readable" >&2; exit 2; }
 MODEL="$ROOT/build/model/nossclk_model"
+make -s -C "$ROOT/model" > /dev/null || { echo "model: make -C model failed" >&2; exit 2; }
 [ -x "$MODEL" ] || { echo "model: $MODEL is not built (make -C model)" >&2; exit 2; }
 [ -f "$ROOT/benches/blockruns.sh" ] || { echo "model: benches/blockruns.sh is missing: no block figures for the model" >&2; exit 2; }
 
