@@ -11,7 +11,8 @@
 #    (from .noise and simulated sensitivities: an estimate, see model/README.md), with the phase
 #    noise by source in pn.txt.
 # 3. nossclk_model step: the transistor loop bench's preset phase step (MODEL_STEP, default
-#    phase:5ps; bank and ctl from benches/loop_presets.txt) as the table step.txt
+#    phase:5ps; the bank of benches/loop_presets.txt, ctl where the model's tune table gives
+#    32 fref in that bank, as the loop bench solves its own preset ctl) as the table step.txt
 #    (t_s err_ps at each sampling instant from the detector's enable), for loop.step_err_pct.
 # Figures: `name = number` (bw_mhz, pm_deg, lock_us, jitter_ps and the others of nossclk_model).
 # Any missing tool, file or figure, or a failed run, stops it with a non-zero exit.
@@ -46,8 +47,8 @@ case "$STEP" in
 esac
 preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3 }' "$ROOT/benches/loop_presets.txt")
 [ -n "$preset" ] || { echo "model: no preset for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 2; }
-read -r BANK CTL <<<"$preset"
-"$MODEL" step --params "$P" --start-ps "$START" --bank "$BANK" --ctl "$CTL" --cycles "${MODEL_STEP_CYCLES:-60}" \
+read -r BANK _ <<<"$preset"
+"$MODEL" step --params "$P" --start-ps "$START" --bank "$BANK" --ctl auto --cycles "${MODEL_STEP_CYCLES:-60}" \
   --ptrim "${LOOP_TRIM:-8}" --out step.txt > model_step.txt 2> model_step.err || {
   echo "model: nossclk_model step failed" >&2; cat model_step.err >&2; exit 1; }
 
