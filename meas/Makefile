@@ -3,6 +3,8 @@
 #   make -C meas         build build/meas/nossclk_meas
 #   make -C meas test    build and run the tests (build/meas/test_meas)
 
+MAKEFLAGS += --no-print-directory
+
 CXX      ?= g++
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror
 ROOT     := $(abspath $(CURDIR)/..)

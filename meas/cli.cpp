@@ -148,7 +148,7 @@ void cmd_phase(const std::vector<std::string>& args, std::ostringstream& out) {
     const std::vector<double> y = difference(t.col(p), t.col(n));
     const std::vector<double> osc = dir == "rise" ? rising(time, y, 0.0) : falling(time, y, 0.0);
     const double from = o.num_or("from", time.front());
-    PhaseResult r = phase_error(inst, osc, static_cast<std::size_t>(last), from);
+    PhaseResult r = phase_error(inst, osc, static_cast<std::size_t>(last), from, time.front(), time.back());
     if (o.has("out")) {
         std::ostringstream d;
         d << "t_s err_ps unwrapped_ps\n";

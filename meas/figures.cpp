@@ -15,7 +15,7 @@
 namespace meas {
 
 PhaseResult phase_error(const std::vector<double>& instants, const std::vector<double>& osc,
-                        std::size_t k, double from) {
+                        std::size_t k, double from, double t_first, double t_last) {
     PhaseResult r;
     if (k == 0) throw MeasError("--last must be at least 1");
     if (osc.size() < 2) throw MeasError("the oscillator (p - n) crosses zero fewer than twice on the chosen slope");
@@ -23,14 +23,28 @@ PhaseResult phase_error(const std::vector<double>& instants, const std::vector<d
         if (s < from) continue;
         // the crossings either side of s: osc[j-1] <= s < osc[j]
         const std::size_t j = static_cast<std::size_t>(std::upper_bound(osc.begin(), osc.end(), s) - osc.begin());
-        if (j == 0 || j >= osc.size())
-            throw MeasError("the sampling instant at " + std::to_string(s * 1e9) +
-                            " ns lies outside the oscillator's crossings");
-        const double before = osc[j - 1], after = osc[j];
-        const double e = (s - before <= after - s) ? before - s : after - s;  // earlier on a tie
+        double e, period;
+        if (j > 0 && j < osc.size()) {
+            const double before = osc[j - 1], after = osc[j];
+            e = (s - before <= after - s) ? before - s : after - s;  // earlier on a tie
+            period = after - before;
+        } else {
+            // Near an end of the data only one neighbour is seen. It is the nearest crossing if it
+            // lies within half the neighbouring period and nearer than the data's end, beyond
+            // which the unseen one lies.
+            const bool last = j >= osc.size();
+            const double c = last ? osc.back() : osc.front();
+            period = last ? osc.back() - osc[osc.size() - 2] : osc[1] - osc[0];
+            const double d = std::fabs(c - s), room = last ? t_last - s : s - t_first;
+            if (!(d <= 0.5 * period && d <= room))
+                throw MeasError("the sampling instant at " + std::to_string(s * 1e9) +
+                                " ns has no crossing of the chosen slope on one side within the data, and the one on "
+                                "the other side is not the nearest (the oscillator stopped, or the data ends first)");
+            e = c - s;
+        }
         r.instants.push_back(s);
         r.err.push_back(e);
-        r.period.push_back(after - before);
+        r.period.push_back(period);
     }
     r.edges = r.instants.size();
     if (r.edges < k)

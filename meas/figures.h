@@ -30,9 +30,11 @@ struct PhaseResult {
     std::size_t cycle_slips = 0;    // instants where the wrapped error jumped by more than T/2
 };
 // instants: rising clk crossings (sorted); osc: the oscillator's crossings of one direction
-// (the stable slope), sorted. Every instant at or after `from` must lie between two of them.
+// (the stable slope), sorted; t_first, t_last: the data's time span. Each instant at or after
+// `from` must lie between two crossings, or, near an end of the data, within half a period of
+// the one crossing on its other side and nearer to it than to the data's end.
 PhaseResult phase_error(const std::vector<double>& instants, const std::vector<double>& osc,
-                        std::size_t k, double from);
+                        std::size_t k, double from, double t_first, double t_last);
 
 // step: model against transistors on the phase-step response. Both are tables (t since the
 // detector's enable, phase error); the model is interpolated linearly at the transistor's

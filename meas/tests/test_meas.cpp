@@ -189,12 +189,12 @@ double db(double dbc) { return std::pow(10.0, dbc / 20.0); }
 // 1.623 ns: its falling edge lands 23 ps off the oscillator's phase at its rising edge, so an
 // instant taken on the wrong clock edge reads 23 ps off.
 std::string phase_file(const std::string& name, const std::vector<double>& off, bool fall = false,
-                       double osc_end = 1e9) {
+                       double osc_end = 1e9, double tail = 2.0e-9) {
     const double fv = 10e9, t0 = 7e-12, thigh = 1.623e-9;
     const std::size_t edges = off.size();
     std::vector<double> s(edges);
     for (std::size_t m = 0; m < edges; ++m) s[m] = t0 + (10 + 64.0 * m + (fall ? 1 : 0)) * 50e-12 - off[m];
-    const double t_end = s.back() + 2.0e-9;
+    const double t_end = s.back() + tail;
     const std::vector<double> t = grid(t_end, 1.0e-12, 0.5, 11);
     auto clk = [=](double x) {
         double v = 0;
@@ -324,9 +324,22 @@ void test_phase() {
         near(c.name, r, "tail_err_ps", c.worst, 0.01);
         near(c.name, r, "tail_mean_ps", c.mean, 0.01);
     }
-    // the oscillator stops before the last instants: they have no crossing after them
+    // the data ends 30 ps after the last instant, before the next crossing of the slope: the
+    // crossing 10 ps before the instant is still the nearest (within T/2, nearer than the end)
+    {
+        const std::string f = phase_file("phase_end_ok", std::vector<double>(14, -10e-12), false, 1e9, 30e-12);
+        Run r = run(phase_args(f, 4));
+        near("phase last instant near the data's end", r, "tail_mean_ps", -10, 0.01);
+        near("phase last instant near the data's end", r, "edges", 14, 0);
+        // 30 ps after its crossing, with the data ending 10 ps after the instant: a crossing
+        // nearer than 30 ps could lie beyond the data, so the nearest can't be told
+        fails("phase last instant's crossing beyond the data",
+              run(phase_args(phase_file("phase_end_bad", std::vector<double>(14, -30e-12), false, 1e9, 10e-12), 4)));
+    }
+    // the oscillator stops before the last instants: they have no crossing after them, and the
+    // data runs on for 30 ns, so only the half period tells that the last crossing is too far
     fails("phase instants after the oscillator stops",
-          run(phase_args(phase_file("phase_stop", std::vector<double>(14, 2.5e-12), false, 30e-9), 4)));
+          run(phase_args(phase_file("phase_stop", std::vector<double>(14, 2.5e-12), false, 30e-9, 30e-9), 4)));
     // p - n never crosses zero
     {
         const std::vector<double> t = grid(10e-9, 5e-12, 0.5, 13);

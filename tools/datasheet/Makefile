@@ -3,6 +3,8 @@
 #   make -C tools/datasheet         build build/datasheet/nossclk_datasheet
 #   make -C tools/datasheet test    build and run the tests; last line "N passed, M failed"
 
+MAKEFLAGS += --no-print-directory
+
 CXX      ?= g++
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror
 ROOT     := $(abspath $(CURDIR)/../..)

@@ -55,9 +55,12 @@ names give (ps, GHz, %, dBc).
 - `edges` = the number of instants at or after `--from`. The tail is the last K of them.
 - `cycle_slips` = the number of cycle slips over the instants at or after `--from`.
 - `--out F` writes `t_s err_ps unwrapped_ps`, one line for each instant at or after `--from`.
+- Near an end of the data an instant may have a crossing of the slope on one side only. That
+  crossing is taken when it lies within half its neighbouring period and nearer than the end
+  of the data, beyond which the unseen one lies; its neighbouring period is T_m.
 - It fails if fewer than K instants lie at or after `--from`, if p - n crosses zero fewer
-  than twice on the chosen slope, or if an instant does not lie between two of its crossings
-  (the oscillator stopped, or the data ends first).
+  than twice on the chosen slope, or if an instant's nearest crossing can't be told from the
+  data (the oscillator stopped, or the data ends first).
 
 ### spur: reference spur
 
@@ -216,6 +219,9 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   - `--from` with edge counts, `--out` contents, and fewer than K instants (exit 2). A missing
     `--dir` or `--dir any`, an oscillator that stops before the last instants, and a p - n that
     never crosses zero exit 2 too.
+  - The data ending 30 ps after the last instant, whose crossing lies 10 ps before it: -10 ps.
+    Ending 10 ps after an instant whose crossing lies 30 ps before it: exit 2, as a nearer one
+    could lie beyond the data.
 - **spur**: a 10 GHz carrier with fref = 312.5 MHz and a window of 16 reference periods. Each
   case is checked to 0.2 dB, or 0.5 dB where noted.
   - Phase modulation with J1(beta)/J0(beta) = -46 dBc, also on carriers of 9.8 and
