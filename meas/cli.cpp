@@ -27,8 +27,9 @@ const char* kHelp =
     "      zero crossings of p - n in the direction --dir (the stable slope). err = nearest\n"
     "      such crossing - instant, within +-T/2 of the local oscillator period T. Prints\n"
     "      tail_err_ps (max |err| over the last K instants), tail_mean_ps (their signed\n"
-    "      mean), edges (instants at or after --from) and cycle_slips (instants where err\n"
-    "      jumped by more than T/2). --out writes 't_s err_ps unwrapped_ps'.\n"
+    "      mean), edges (instants at or after --from), cycle_slips (instants where err\n"
+    "      jumped by more than T/2) and tail_slips (those among the last K). --out writes\n"
+    "      't_s err_ps unwrapped_ps'.\n"
     "  spur FILE --p NAME --n NAME --fref HZ --from T --to T\n"
     "      p - n resampled uniformly (>= 32 points a carrier cycle), Blackman-Harris window,\n"
     "      carrier = largest bin, spur = largest main-lobe peak at carrier +- k*fref, k=1..3.\n"
@@ -160,6 +161,7 @@ void cmd_phase(const std::vector<std::string>& args, std::ostringstream& out) {
     line(out, "tail_mean_ps", r.tail_mean * 1e12);
     line(out, "edges", static_cast<double>(r.edges));
     line(out, "cycle_slips", static_cast<double>(r.cycle_slips));
+    line(out, "tail_slips", static_cast<double>(r.tail_slips));
 }
 
 void cmd_spur(const std::vector<std::string>& args, std::ostringstream& out, std::ostream& err) {

@@ -50,7 +50,8 @@ PhaseResult phase_error(const std::vector<double>& instants, const std::vector<d
     if (r.edges < k)
         throw MeasError("only " + std::to_string(r.edges) + " sampling instants after --from; " +
                         std::to_string(k) + " needed");
-    // unwrapping: between instants the error moves by its wrapped change, never by a whole period
+    // unwrapping: between instants the error moves by its wrapped change, never by a whole period;
+    // a slip into one of the last K instants is also a tail slip
     r.unwrapped.resize(r.edges);
     for (std::size_t i = 0; i < r.edges; ++i) {
         if (i == 0) {
@@ -59,7 +60,10 @@ PhaseResult phase_error(const std::vector<double>& instants, const std::vector<d
         }
         const double d = r.err[i] - r.err[i - 1];
         const double whole = std::round(d / r.period[i]);
-        if (whole != 0) ++r.cycle_slips;
+        if (whole != 0) {
+            ++r.cycle_slips;
+            if (i >= r.edges - k) ++r.tail_slips;
+        }
         r.unwrapped[i] = r.unwrapped[i - 1] + d - whole * r.period[i];
     }
     double worst = 0, sum = 0;

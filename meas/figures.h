@@ -28,6 +28,7 @@ struct PhaseResult {
     double tail_mean = 0;           // signed mean over the last K (s)
     std::size_t edges = 0;          // instants at or after --from
     std::size_t cycle_slips = 0;    // instants where the wrapped error jumped by more than T/2
+    std::size_t tail_slips = 0;     // those among the last K instants
 };
 // instants: rising clk crossings (sorted); osc: the oscillator's crossings of one direction
 // (the stable slope), sorted; t_first, t_last: the data's time span. Each instant at or after

@@ -289,7 +289,11 @@ void test_phase() {
         const std::string f = phase_file("phase_slip", off);
         Run r = run(phase_args(f, 4) + " --out " + g_tmp + "/phase_slip.err");
         near("phase slip forward", r, "cycle_slips", 1, 0);
+        near("phase slip before the tail", r, "tail_slips", 0, 0);
         near("phase slip forward tail", r, "tail_mean_ps", 12, 0.01);
+        // the same with a tail of 9: the slip (between 45 and 55 ps, instants 4 and 5) is in it
+        near("phase slip in the tail", run(phase_args(f, 9)), "tail_slips", 1, 0);
+        near("phase slip just before the tail", run(phase_args(f, 8)), "tail_slips", 0, 0);
         const auto rows = read_rows(g_tmp + "/phase_slip.err", 3);
         bool ok = rows.size() == walk.size();
         for (std::size_t i = 0; ok && i < rows.size(); ++i) {
@@ -303,6 +307,7 @@ void test_phase() {
         for (double x : back) off.push_back(x * 1e-12);
         Run q = run(phase_args(phase_file("phase_slip2", off), 4) + " --out " + g_tmp + "/phase_slip2.err");
         near("phase two slips backwards", q, "cycle_slips", 2, 0);
+        near("phase two slips backwards, one in a tail of 10", run(phase_args(g_tmp + "/phase_slip2.txt", 10)), "tail_slips", 1, 0);
         const auto rows2 = read_rows(g_tmp + "/phase_slip2.err", 3);
         check("phase two slips backwards: unwrapped end", rows2.size() == back.size() &&
               std::fabs(rows2.back()[2] + 160) < 0.01 && std::fabs(rows2.back()[1] - 40) < 0.01,

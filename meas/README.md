@@ -53,7 +53,13 @@ names give (ps, GHz, %, dBc).
 - `tail_err_ps` = max |e_m| over the last K instants.
 - `tail_mean_ps` = the signed mean of e_m over the same K instants.
 - `edges` = the number of instants at or after `--from`. The tail is the last K of them.
-- `cycle_slips` = the number of cycle slips over the instants at or after `--from`.
+- `cycle_slips` = the number of cycle slips over the instants at or after `--from`, and
+  `tail_slips` the number of them into the last K instants (a slip into instant m counts
+  where m is in the tail). The tail's figures stay on the wrapped error: the loop has no
+  divider, so every crossing of the stable slope is an equally good lock point, and a loop
+  that slipped before the tail and settled next to another crossing is locked. A slip inside
+  the tail can't hide: it is a wrapped jump of more than T/2 between two instants, so one of
+  them reads at least T/4.
 - `--out F` writes `t_s err_ps unwrapped_ps`, one line for each instant at or after `--from`.
 - Near an end of the data an instant may have a crossing of the slope on one side only. That
   crossing is taken when it lies within half its neighbouring period and nearer than the end
@@ -211,7 +217,8 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
     reads -3 with `--dir fall` and +47 with `--dir rise`, and 49 ps before one reads 49.
   - Wrapping: edges 60 ps before a crossing read -40, and 60 ps after one read +40.
   - Cycle slips: an error that walks from 0 to 112 ps gives 1 slip, and one that walks from 0
-    to -160 ps gives 2. The `--out` columns are checked at every instant, wrapped and
+    to -160 ps gives 2. tail_slips counts the slip only when the tail reaches its instant
+    (tails of 9 and 8 around the slip into the 6th instant). The `--out` columns are checked at every instant, wrapped and
     unwrapped.
   - Larger errors (10 ps) come before a tail of K = 4, which must ignore them. The tails are
     {1,2,3,4} (largest last), {4,3,2,1} (largest first), {-4,1,1,1} and {1,1,1,-4}; a
