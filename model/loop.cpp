@@ -133,7 +133,7 @@ void Loop::on_ref() {
   const double s = std::sin(2 * PI * ph_);
   const double err = -(ph_ - std::round(ph_)) / f;  // against the nearest rising (stable) crossing
   const double theta = -2 * PI * (ph_ - std::round(ph_));
-  if (record_) samples_.push_back({k_, t_, err, theta, x_.v, c_.ss_en});
+  if (record_) samples_.push_back({k_, t_, err, theta, x_.v, c_.ss_en, ph_});
   if (c_.ss_en) {
     pump_on_ = true;
     pump_i_ = -P_.kss_at(x_.v) * s + P_.ioff_at(x_.v);

@@ -45,6 +45,7 @@ struct RefSample {
   double theta;  // held phase error (rad, wrapped to -pi..pi, about the rising crossing)
   double ctl;    // ctl at the instant (V)
   bool ss_en;
+  double ph;     // the oscillator's phase at the instant (cycles)
 };
 
 struct Transition {  // a change of a logic output, for the bench's checks

@@ -5,7 +5,7 @@
 //       operating point: bandwidth and phase margin (sampled and continuous-time linear loop,
 //       and a sine of phase injected into the event model), and the jitter estimate.
 //   nossclk_model step  --params P --start-ps S --bank B --ctl V|auto --cycles N --out F [--ptrim C]
-//       the preset phase step of the transistor loop bench: table "t_s err_ps" at each sampling
+//       the preset phase step of the transistor loop bench: table "t_s err_ps unwrapped_ps" at each sampling
 //       instant from the detector's enable (helper loop and divider on, as in that bench).
 //   nossclk_model logic --typ P --slow P --fast P
 //       the logic's self-checking bench: one line a case, then failures = N and cases = N.
@@ -175,19 +175,27 @@ int cmd_step(const Args& a) {
   std::ofstream o(a.get("out"));
   if (!o) throw ParamsError("cannot write " + a.get("out"));
   o << "# model step: corner " << p.corner << ", params " << p.source << ", bank " << bank << ", ctl " << ctl
-    << " V, ptrim " << ptrim << ", start " << start * 1e12 << " ps\nt_s err_ps\n";
+    << " V, ptrim " << ptrim << ", start " << start * 1e12 << " ps\n"
+    << "# err_ps: against the nearest rising crossing; unwrapped_ps: against the crossing the preset aimed at\n"
+    << "t_s err_ps unwrapped_ps\n";
   char buf[64];
   std::vector<double> last;
   const auto& s = loop.samples();
   for (size_t i = 0; i < s.size(); ++i) {
-    std::snprintf(buf, sizeof buf, "%.9e %.6f\n", s[i].t - s[0].t, s[i].err_s * 1e12);
+    // the crossing aimed at: 32 cycles a reference period on from the one the preset put at 0
+    double unwrapped = -(s[i].ph - 32.0 * static_cast<double>(s[i].k - s[0].k)) / p.freq(bank, s[i].ctl) * 1e12;
+    std::snprintf(buf, sizeof buf, "%.9e %.6f %.6f\n", s[i].t - s[0].t, s[i].err_s * 1e12, unwrapped);
     o << buf;
     if (i + 10 >= s.size()) last.push_back(s[i].err_s * 1e12);
   }
   double tail = worst_abs(last);
+  long slips = 0;
+  for (size_t i = 1; i < s.size(); ++i)
+    slips += std::lround(std::fabs(std::round(s[i].ph - 32.0 * (s[i].k - s[0].k)) - std::round(s[i - 1].ph - 32.0 * (s[i - 1].k - s[0].k))));
   fig("step_cycles", static_cast<double>(s.size()));
   fig("start_err_ps", s.front().err_s * 1e12);
   fig("tail_err_ps", tail);
+  fig("cycle_slips", static_cast<double>(slips));
   fig("preset_df_mhz", (f - p.ftarget()) / 1e6);
   fig("fll_pulses", static_cast<double>(loop.fll_pulses()));
   return 0;
