@@ -22,6 +22,6 @@ double locked_ctl(const Params& p, int bank);
 
 std::complex<double> sine_response(const Params& p, const OperatingPoint& op, double fm_hz, double amp_s = 0.5e-12,
                                    long settle_cycles = 3000);
-double bw_event(const Params& p, const OperatingPoint& op, double f_lo, double f_hi, int iterations = 10);
+double bw_event(const Params& p, const OperatingPoint& op, double f_lo, double f_hi, int iterations = 20);
 
 }  // namespace nossclk
