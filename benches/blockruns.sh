@@ -1,0 +1,543 @@
+#!/usr/bin/env bash
+# blockruns: the block characterisation of nossclk at one corner, for the C++ loop model. It writes
+# $SIGNOFF_DIR/params.txt (keys: model/PARAMS.md) and prints a few figures, among them
+# char_core_min (the CPU time of all its ngspice runs, in core-minutes).
+#
+# It runs as (or inside) a command bench of signoff (`model`, `loop`), from the project's root,
+# with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, _VDD, _VCC, _TEMP, _FREF set.
+# Every deck is written from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a body in benches/char/ (see
+# benches/lib.sh, lib_deck); at most two ngspice runs go at once, each on one thread. Any failed run,
+# missing file, unread figure or value out of its sane range stops it with a non-zero exit, and no
+# params.txt is left behind.
+#
+# CHAR_CHECK=1 runs, in addition, the ramp check of model/PARAMS.md (static points against the
+# ramp of one band; not part of the budget, run once).
+set -euo pipefail
+# (the whole script is one function, read in full before it runs: editing the file during a run
+# cannot change what the run does)
+main() {
+
+LIB_WHO=blockruns
+LIB_ROOT=$(pwd)
+ROOT=$LIB_ROOT
+# shellcheck source=benches/lib.sh
+source "$ROOT/benches/lib.sh"
+lib_need_env SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VCC SIGNOFF_TEMP SIGNOFF_FREF
+MEAS="$ROOT/build/meas/nossclk_meas"
+lib_need_tools
+[ -f "$ROOT/benches/char/tune.sp" ] || lib_die "run it from the project's root"
+
+VDD=$SIGNOFF_VDD
+VCC=$SIGNOFF_VCC
+FREF=$SIGNOFF_FREF
+TREF=$(lib_calc "1/$FREF")
+VTH=$(lib_calc "$VDD/2")
+
+cd "$SIGNOFF_DIR"
+rm -f params.txt
+lib_spiceinit .
+
+# ---------------------------------------------------------------- tune
+# One run a band (codes 0..15), each from its own operating point: start-up with the sampler
+# holding (ref at its peak), then the reference runs and ctl ramps from CLO to CHI over TR. The
+# code-8 run first holds ctl at CMID for the ib sensitivity (three windows, WIN each).
+TSTEP=1.8e-12                   # 50 steps a cycle up to 11.1 GHz
+TR=$(lib_calc "2*$TREF")        # the ramp: two reference periods (two hold and two track states)
+CLO=0.10
+CHI=1.10
+CMID=0.6
+DIB=10e-6                       # the ib step for the sensitivity: 20 % of ib_vco
+WIN=2e-9
+tune_deck() { # CODE
+  local c=$1 ctl0=$CLO tref0=0.2e-9 dib=0 tsa=1 tsb=2 tr0 tr1
+  if [ "$c" = 8 ]; then
+    ctl0=$CMID; dib=$DIB
+    tsa=$(lib_calc "2e-9 + $WIN + 0.05e-9"); tsb=$(lib_calc "$tsa + 0.55e-9 + $WIN")
+    tref0=$(lib_calc "$tsb + 0.55e-9 + $WIN + 0.1e-9")
+  fi
+  tr0=$(lib_calc "$tref0 + 1.4e-9"); tr1=$(lib_calc "$tr0 + $TR")
+  lib_deck "tune$c" "$ROOT/benches/char/tune.sp" \
+    ".param k0=$((c & 1)) k1=$(((c >> 1) & 1)) k2=$(((c >> 2) & 1)) k3=$(((c >> 3) & 1))" \
+    ".param tstep=$TSTEP ctl0=$ctl0 clo=$CLO chi=$CHI tref0=$tref0 tr0=$tr0 tr1=$tr1" \
+    ".param dib=$dib tsa=$tsa tsb=$tsb tstop=$tr1"
+  echo "$tr0 $tr1 $tsa $tsb" > "tune$c/times"
+}
+
+# tune_fit DIR CODE: 'tune CODE CTL F' at ctl = 0.2, 0.3 .. 1.0 V, and '# band ...' (fit quality).
+# The sampler puts the tank in two states: tracking (ref low) and holding (ref high), each with its
+# own frequency (tens of MHz apart), switching at the reference's edges. Each oscillator cycle
+# (rising zero crossing to the next) that lies wholly in one state, at least GUARD after the
+# state began, gives f_i at ctl_i (ctl at its middle). A least-squares fit
+#   f = P(x) + s Q(x),  x = (ctl - 0.6)/0.45,  s = +1/2 holding, -1/2 tracking,
+# P of degree 5 and Q (the hold-track split) of degree 2, gives the frequency in the loop, which
+# spends a share H of each period holding (H from the reference's edges at the sampler's clk):
+#   f(ctl) = P + (H - 1/2) Q.
+tune_fit() {
+  local d=$1 c=$2 tr0 tr1
+  read -r tr0 tr1 _ < "$d/times"
+  "$MEAS" edges "$d/tune.wave" --p 'v(tp)' --n 'v(tn)' --vth 0 --dir rise --from "$tr0" --count 100000 \
+    | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$d/xr.txt"
+  "$MEAS" edges "$d/tune.wave" --p 'v(ref)' --vth "$VTH" --dir rise --from 0 --count 100000 \
+    | awk '$1 ~ /^t[0-9]+$/ { print $3, 1 }' > "$d/re.txt"
+  "$MEAS" edges "$d/tune.wave" --p 'v(ref)' --vth "$VTH" --dir fall --from 0 --count 100000 \
+    | awk '$1 ~ /^t[0-9]+$/ { print $3, 0 }' >> "$d/re.txt"
+  sort -g "$d/re.txt" -o "$d/re.txt"
+  awk -v code="$c" -v ta="$tr0" -v tz="$tr1" -v tref="$TREF" -v guard=0.15e-9 '
+    function solve(n,   i, j, k, p, mx, t, f) {
+      for (k = 0; k < n; k++) {
+        p = k; mx = A[k, k] < 0 ? -A[k, k] : A[k, k]
+        for (i = k + 1; i < n; i++) { t = A[i, k] < 0 ? -A[i, k] : A[i, k]; if (t > mx) { mx = t; p = i } }
+        if (mx < 1e-200) return 0
+        if (p != k) { for (j = 0; j < n; j++) { t = A[k, j]; A[k, j] = A[p, j]; A[p, j] = t }; t = B[k]; B[k] = B[p]; B[p] = t }
+        for (i = k + 1; i < n; i++) { f = A[i, k]/A[k, k]; for (j = k; j < n; j++) A[i, j] -= f*A[k, j]; B[i] -= f*B[k] }
+      }
+      for (i = n - 1; i >= 0; i--) { t = B[i]; for (j = i + 1; j < n; j++) t -= A[i, j]*X[j]; X[i] = t/A[i, i] }
+      return 1
+    }
+    function basis(x, s,   p) { for (p = 0; p <= DP; p++) v[p] = x^p; for (p = 0; p <= DQ; p++) v[DP + 1 + p] = s*x^p }
+    function model(c, s,   xx, y, p) { xx = (c - 0.6)/0.45; y = 0; for (p = 0; p <= DP; p++) y += X[p]*xx^p; for (p = 0; p <= DQ; p++) y += s*X[DP + 1 + p]*xx^p; return y }
+    function ctlat(t,   lo, hi, md) { lo = 0; hi = nw - 1; while (hi - lo > 1) { md = int((lo + hi)/2); if (tw[md] <= t) lo = md; else hi = md }; return cw[lo] + (cw[hi] - cw[lo])*(t - tw[lo])/(tw[hi] - tw[lo]) }
+    function phase(t,   lo, hi, md) { lo = 0; hi = nx - 1; while (hi - lo > 1) { md = int((lo + hi)/2); if (x[md] <= t) lo = md; else hi = md }; return lo + (t - x[lo])/(x[hi] - x[lo]) }
+    FILENAME == ARGV[1] { re[nr] = $1; up[nr++] = $2; next }
+    FILENAME == ARGV[2] { x[nx++] = $1; next }
+    FNR > 1 { tw[nw] = $1; cw[nw++] = $4 }
+    END {
+      DP = 5; DQ = 2; NU = DP + DQ + 2
+      re[nr] = tz + tref; up[nr] = 1 - up[nr - 1]; nr++   # the last state lasts to the end
+      hs = 0; hn = 0
+      for (e = 0; e + 1 < nr; e++) if (up[e] == 1 && up[e + 1] == 0 && re[e] > ta - tref) { hs += re[e + 1] - re[e]; hn++ }
+      if (hn < 1 || nx < 20 || nw < 10) { print "tune_fit: code " code ": too few edges or rows" > "/dev/stderr"; exit 1 }
+      H = hs/hn/tref
+      j = 0; n = 0; nh = 0; nt = 0; cmin = 9; cmax = -9
+      for (i = 0; i < nx - 1; i++) {
+        a = x[i]; b = x[i + 1]
+        if (a < ta || b > tz) continue
+        s = 0
+        for (e = 0; e + 1 < nr; e++) if (re[e] <= a - guard && re[e + 1] >= b) s = up[e] ? 0.5 : -0.5
+        if (s == 0) continue
+        m = (a + b)/2
+        while (j < nw - 2 && tw[j + 1] < m) j++
+        c = cw[j] + (cw[j + 1] - cw[j])*(m - tw[j])/(tw[j + 1] - tw[j])
+        f = 1e-6/(b - a); xx = (c - 0.6)/0.45
+        basis(xx, s)
+        for (p = 0; p < NU; p++) { B[p] += v[p]*f; for (k = 0; k < NU; k++) A[p, k] += v[p]*v[k] }
+        cc[n] = xx; ss[n] = s; ff[n] = f; n++
+        if (s > 0) nh++; else nt++
+        if (c < cmin) cmin = c; if (c > cmax) cmax = c
+      }
+      if (nh < 8 || nt < 8 || cmin > 0.2 || cmax < 1.0) { print "tune_fit: code " code ": " nh " hold and " nt " track cycles over " cmin " to " cmax " V" > "/dev/stderr"; exit 1 }
+      if (!solve(NU)) { print "tune_fit: code " code ": singular fit" > "/dev/stderr"; exit 1 }
+      rs = 0; mr = 0
+      for (i = 0; i < n; i++) { basis(cc[i], ss[i]); y = 0; for (p = 0; p < NU; p++) y += X[p]*v[p]; dd = (ff[i] - y)^2; rs += dd; if (dd > mr) mr = dd }
+      # the switching itself (a cycle or two of its own frequency at each edge) adds or takes phase:
+      # E, from each whole reference period inside the ramp (from a rising or a falling edge),
+      # is the counted phase less the model integral, over the period
+      ne = 0; es = 0
+      for (e = 0; e < nr; e++) {
+        w0 = re[e]; w1 = w0 + tref
+        if (w0 < x[0] || w1 > x[nx - 1] || w0 < ta || w1 > tz) continue
+        for (i = 0; i < nr; i++) if (re[i] > w0 + tref/4 && re[i] < w1 - tref/4) break
+        if (i == nr) continue
+        ph = phase(w1) - phase(w0)
+        mi = 0; ng = 400
+        for (g = 0; g < ng; g++) {
+          tg = w0 + (g + 0.5)*tref/ng
+          sg = (tg < re[i]) ? (up[e] ? 0.5 : -0.5) : (up[e] ? -0.5 : 0.5)
+          mi += model(ctlat(tg), sg)*tref/ng
+        }
+        es += (ph/1e6 - mi)/tref; ne++
+      }
+      if (ne < 1) { print "tune_fit: code " code ": no whole reference period inside the ramp" > "/dev/stderr"; exit 1 }
+      E = es/ne
+      printf "# band %d: %d hold and %d track cycles, fit rms %.3f MHz, largest %.3f MHz, hold share %.4f, hold-track split at 0.6 V %.2f MHz, switching excess %.2f MHz (%d periods)\n", code, nh, nt, sqrt(rs/n), sqrt(mr), H, X[DP + 1], E, ne
+      for (k = 0; k <= 8; k++) {
+        cv = 0.2 + 0.1*k
+        printf "tune %d %.2f %.6e\n", code, cv, (model(cv, H - 0.5) + E)*1e6
+      }
+    }' "$d/re.txt" "$d/xr.txt" "$d/tune.wave" > "$d/fit.txt" || lib_die "no tuning curve for code $c"
+}
+
+# ---------------------------------------------------------------- stage 1: tune, ctl, tau
+CODES=${CHAR_CODES:-8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15}   # fewer only while developing: params.txt then fails
+runs=""
+for c in $CODES; do tune_deck "$c"; runs="$runs tune$c"; done
+COP=0.6
+lib_deck ctl "$ROOT/benches/char/ctl.sp" ".param cop=$COP"
+# the first sampling edge of decks whose reference sine starts at t = 0 (from its peak) falls at
+# 3/4 of a period plus the buffer's delay; RBD0 is a first guess of that delay, good to 0.15 ns
+# (the code steps fall a quarter period away from any edge)
+RBD0=0.4e-9
+TC0=$(lib_calc "1.5*$TREF + $RBD0")
+lib_deck tau "$ROOT/benches/char/tau.sp" ".param tc0=$TC0 tstep=5e-12 tstop=$(lib_calc "$TC0 + 32.3*$TREF")"
+runs="$runs ctl tau"
+if [ "${CHAR_CHECK:-0}" = 1 ]; then
+  lib_deck check "$ROOT/benches/char/tune_check.sp" \
+    ".param tstep=$TSTEP c1=0.3 c2=0.8 tsw=24e-9 tstop=48e-9"
+  runs="check $runs"
+fi
+lib_run_all $runs
+for c in $CODES; do tune_fit "tune$c" "$c"; done
+
+# ---- the filter node: R, C1, C2 of the filter alone; the other loads; leakage; hold; helper pump
+read_op() { awk -v k="$1" '$1 == k { print $2; f = 1 } END { if (!f) exit 1 }' ctl/ctl_op.txt || lib_die "no $1 in ctl/ctl_op.txt"; }
+ac_at() { # FREQ: the row of ctl_ac.txt at FREQ (within 0.1 %)
+  awk -v f="$1" 'NR > 1 && $1 > 0.999*f && $1 < 1.001*f { print $2, $3, $4, $5; n++ } END { if (n != 1) exit 1 }' ctl/ctl_ac.txt \
+    || lib_die "no single row at $1 Hz in ctl/ctl_ac.txt"
+}
+read -r _ YI9 _ FI9 <<<"$(ac_at 1e9)"
+read -r YR6 YI6 FR6 FI6 <<<"$(ac_at 1e6)"
+W6=$(lib_calc "2*3.14159265358979*1e6")
+W9=$(lib_calc "2*3.14159265358979*1e9")
+LPF_C2=$(lib_calc "$FI9/$W9")
+# the series branch at 1 MHz: Y - j w C2 = 1/(R + 1/(j w C1))
+LPF_R=$(lib_calc "$FR6/($FR6^2 + ($FI6 - $W6*$LPF_C2)^2)")
+LPF_C1=$(lib_calc "($FR6^2 + ($FI6 - $W6*$LPF_C2)^2)/($W6*($FI6 - $W6*$LPF_C2))")
+CTL_EXTRA=$(lib_calc "($YI6 - $FI6)/$W6")
+CTL_EXTRA_HF=$(lib_calc "($YI9 - $FI9)/$W9")
+CTL_LEAK=$(read_op leak_a)
+HI1=$(read_op hold_i1_a); HI2=$(read_op hold_i2_a)
+HOLD_R=$(lib_calc "0.2/($HI1 - ($HI2))")
+HOLD_V=$(lib_calc "$COP - 0.1 + $HI1*$HOLD_R")
+FLL_UP=$(read_op fll_up_a)
+FLL_DN=$(lib_calc "-($(read_op fll_dn_a))")
+
+# ---- pulse width for every code (pulse 2k + 3, the second at code k)
+"$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/rise.txt
+"$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/fall.txt
+paste tau/rise.txt tau/fall.txt | awk 'NR >= 3 && NR <= 33 && NR % 2 == 1 { if ($2 <= $1) exit 1; print "tau", (NR - 3)/2, $2 - $1 } END { if (NR < 33) exit 1 }' > tau/tau.txt \
+  || lib_die "the tau run gave fewer than 33 whole pulses"
+TAU8=$(awk '$2 == 8 { print $3 }' tau/tau.txt)
+# the held common mode while the pump pulses (for the lock comparator's run): sp, sn at the middle
+# of the hold of the last cycle
+R1=$(sed -n 33p tau/rise.txt)
+VCM=$("$MEAS" mean tau/tau.wave --col 'vcm' --from "$(lib_calc "$R1 + 0.6e-9")" --to "$(lib_calc "$R1 + 1.2e-9")" | awk '$1 == "mean" { print $3 }')
+[ -n "$VCM" ] || lib_die "no held common mode from the tau run"
+
+# ---- where the loop locks: the band whose 32 fref point lies nearest hold_v (as the bank search
+# picks it), its control voltage there, and the tank's amplitude at that point
+FT=$(lib_calc "32*$FREF")
+read -r LBAND LCTL <<<"$(cat tune*/fit.txt | awk -v ft="$FT" -v hv="$HOLD_V" '
+  $1 == "tune" { n = cnt[$2]++; c[$2, n] = $3; f[$2, n] = $4 }
+  END {
+    best = 9
+    for (b in cnt) for (i = 1; i < cnt[b]; i++)
+      if ((f[b, i - 1] - ft)*(f[b, i] - ft) <= 0 && f[b, i] != f[b, i - 1]) {
+        x = c[b, i - 1] + (ft - f[b, i - 1])*(c[b, i] - c[b, i - 1])/(f[b, i] - f[b, i - 1])
+        d = (x - hv)^2; if (d < best) { best = d; bb = b; bx = x }
+      }
+    if (best == 9) exit 1
+    print bb, bx
+  }')" || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
+[ -n "${LCTL:-}" ] || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
+AMP=$(awk -v c="$LCTL" 'NR > 1 && $4 > c - 0.05 && $4 < c + 0.05 { d = $2 - $3; if (!n++ || d > hi) hi = d; if (n == 1 || d < lo) lo = d }
+  END { if (n < 100) exit 1; printf "%.6g\n", (hi - lo)/2 }' "tune$LBAND/tune.wave") || lib_die "no amplitude near the lock point"
+# the reference buffer's delay (sine's rising mid crossing to ref's rising vdd/2 crossing), from
+# a tune run whose reference starts at 0.2 ns
+RB=$(for c in $CODES; do [ "$c" != 8 ] && { echo "$c"; break; }; done)
+[ -n "$RB" ] || lib_die "no tune run with the reference from 0.2 ns"
+RBD=$(awk -v t0=0.2e-9 -v tr="$TREF" '$2 == 1 { printf "%.6g\n", $1 - t0 - 0.75*tr; exit }' "tune$RB/re.txt")
+TS1=$(lib_calc "0.75*$TREF + $RBD")          # first sampling edge of the decks below
+
+# ---------------------------------------------------------------- stage 2: kss, lock window, dead zone, divider start
+NK=13
+lib_deck kss "$ROOT/benches/char/kss.sp" \
+  ".param amp=$AMP dly0=$TS1 pstep=3e-12 tsw0=$(lib_calc "$TS1 + 2e-9") tstep=2e-12 tstop=$(lib_calc "$TS1 + ($NK - 1)*$TREF + 1.3e-9")"
+NW=10; DLO=0.080; DSTEP=0.005
+lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
+  ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=5e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
+DZ0=40e-12; DZSTEP=5e-12; NDZ=28
+lib_deck pfd "$ROOT/benches/char/pfd.sp" \
+  ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0") dstep=$DZSTEP tstep=5e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1)*$TREF")"
+TEN=1e-9
+lib_deck divstart "$ROOT/benches/char/divstart.sp" \
+  ".param amp=$AMP ten=$TEN tstep=2e-12 tstop=$(lib_calc "$TEN + 4.5*$TREF")"
+# noise: the blocks' .noise, the reference buffer, and the oscillator's impulse sensitivity at the
+# lock point (its bias points feed stage 3)
+lib_deck noise "$ROOT/benches/char/noise.sp" ".param vcm=$VCM"
+DVDD=0.02
+lib_deck refnoise "$ROOT/benches/char/refnoise.sp" ".param dvdd=$DVDD"
+NKICK=16; MKICK=10
+TOSC=$(lib_calc "1/$FT")
+TKP=$(lib_calc "($MKICK + 1/$NKICK)*$TOSC")
+TK0=2.5e-9
+LB="k0=$((LBAND & 1)) k1=$(((LBAND >> 1) & 1)) k2=$(((LBAND >> 2) & 1)) k3=$(((LBAND >> 3) & 1))"
+lib_deck isf "$ROOT/benches/char/isf.sp" ".param $LB cl=$LCTL tk0=$TK0 tkp=$TKP tstep=$TSTEP tstop=$(lib_calc "$TK0 + $NKICK*$TKP")"
+lib_run_all kss pfd divstart lockwin noise refnoise isf
+
+# ---- kss: charge per cycle into ctl against the phase at the sampling instant, per control voltage
+"$MEAS" phase kss/kss.wave --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out kss/err.txt > kss/phase.txt
+"$MEAS" edges kss/kss.wave --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > kss/pr.txt
+"$MEAS" edges kss/kss.wave --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > kss/pf.txt
+kmean() { "$MEAS" mean kss/kss.wave --col "$1" --from "$2" --to "$3" | awk '$1 == "mean" { print $3; f = 1 } END { if (!f) exit 1 }' \
+  || lib_die "no mean of $1 over $2 .. $3 in the kss run"; }
+: > kss/cycles.txt
+for j in $(seq 2 $NK); do
+  ts=$(awk -v j="$j" 'NR == j + 1 { print $1 }' kss/err.txt)
+  er=$(awk -v j="$j" 'NR == j + 1 { print $2 }' kss/err.txt)
+  pr=$(sed -n "${j}p" kss/pr.txt); pf=$(sed -n "${j}p" kss/pf.txt)
+  [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "the kss run lacks sampling instant or pulse $j"
+  q=$(lib_calc "$(kmean 'i(vc0)' "$ts" "$(lib_calc "$ts + 1e-9")")*1e-9")
+  mid=$(lib_calc "($pr + $pf)/2")
+  vm=$(kmean vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
+  vp=$(kmean vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
+  echo "$j $(lib_calc "0.3 + 0.2*int(($j - 2)/3)") $er $q $vm $vp $(lib_calc "$pf - $pr")" >> kss/cycles.txt
+done
+# per control voltage: least-squares line of charge against phase (rad); current during the pulse
+# = charge / (the pulse width of that cycle)
+awk -v ft="$FT" '
+  { g = $2; th = 2*3.14159265358979*ft*$3*1e-12; n[g]++; sx[g] += th; sy[g] += $4; sxx[g] += th*th; sxy[g] += th*$4; st[g] += $7 }
+  END {
+    for (g in n) {
+      d = n[g]*sxx[g] - sx[g]^2; if (n[g] < 3 || d <= 0) exit 1
+      k = (n[g]*sxy[g] - sx[g]*sy[g])/d; q0 = (sy[g] - k*sx[g])/n[g]; tau = st[g]/n[g]
+      printf "kss %.2f %.6e %.6e\n", g, k/tau, q0/tau
+    }
+  }' kss/cycles.txt | sort -k2,2g > kss/kss.txt || lib_die "no kss fit"
+[ "$(wc -l < kss/kss.txt)" = 4 ] || lib_die "kss needs four control voltages"
+# the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad) and
+# after the pulse (what the lock comparator reads)
+fitline() { # COLUMN: slope (V per s of phase error) and value at zero error, all cycles
+  awk -v c="$1" '{ x = $3*1e-12; y = $c; n++; sx += x; sy += y; sxx += x*x; sxy += x*y }
+    END { d = n*sxx - sx^2; if (n < 3 || d <= 0) exit 1; k = (n*sxy - sx*sy)/d; printf "%.6e %.6e\n", k, (sy - k*sx)/n }' kss/cycles.txt \
+    || lib_die "no line through column $1 of kss/cycles.txt"
+}
+read -r SV_MID V0_MID <<<"$(fitline 5)"
+read -r SV_POST V0_POST <<<"$(fitline 6)"
+SAMPLER_V_PER_RAD=$(lib_calc "$SV_MID/(2*3.14159265358979*$FT)")
+
+# ---- lock window: volts of held difference (lockwin run), then a phase error through the held slope
+"$MEAS" edges lockwin/lockwin.wave --p 'v(ref)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > lockwin/edges.txt
+: > lockwin/win.txt
+for j in $(seq 2 $((2*NW + 1))); do
+  t=$(sed -n "${j}p" lockwin/edges.txt); [ -n "$t" ] || lib_die "the lock-window run lacks edge $j"
+  w=$("$MEAS" mean lockwin/lockwin.wave --col 'v(win)' --from "$(lib_calc "$t + 0.8*$TREF")" --to "$(lib_calc "$t + 0.95*$TREF")" | awk '$1 == "mean" { print $3 }')
+  [ -n "$w" ] || lib_die "no win level after edge $j"
+  if [ "$j" -le $((NW + 1)) ]; then d=$(lib_calc "$DLO + ($j - 2)*$DSTEP"); else d=$(lib_calc "-($DLO + ($j - $NW - 2)*$DSTEP)"); fi
+  echo "$d $(lib_calc "($w > $VTH) ? 1 : 0")" >> lockwin/win.txt
+done
+winedge() { # SIGN (1 or -1): the window edge in volts on that side, midway between the last 0 and the first 1
+  awk -v sg="$1" -v st="$DSTEP" '$1*sg > 0 { n++; if ($2 == 1 && !f) { f = 1; e = $1 - sg*st/2; if (n == 1) exit 1 } }
+    END { if (!f) exit 1; printf "%.6g\n", e }' lockwin/win.txt || lib_die "the lock window's edge on side $1 lies outside the sweep"
+}
+WIN_HI=$(winedge 1); WIN_LO=$(winedge -1)
+LW_HI=$(lib_calc "($WIN_HI - $V0_POST)/$SV_POST")
+LW_LO=$(lib_calc "($WIN_LO - $V0_POST)/$SV_POST")
+LOCK_WINDOW=$(lib_calc "(($LW_HI < 0 ? -$LW_HI : $LW_HI) + ($LW_LO < 0 ? -$LW_LO : $LW_LO))/2")
+
+# ---- helper dead zone: the first pulse as the offset grows, lag (copy A, up) and lead (copy B, dn)
+edges_of() { "$MEAS" edges pfd/pfd.wave --p "$1" --vth "$VTH" --dir rise --from 1e-9 --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }'; }
+edges_of 'v(ref)' > pfd/ref.txt; edges_of 'v(fba)' > pfd/fba.txt; edges_of 'v(fbb)' > pfd/fbb.txt
+TUP=$(edges_of 'v(upa)' | head -1); TDN=$(edges_of 'v(dnb)' | head -1)
+[ -n "$TUP" ] || lib_die "no up pulse in the lag sweep (dead zone beyond $NDZ steps)"
+[ -n "$TDN" ] || lib_die "no dn pulse in the lead sweep (dead zone beyond $NDZ steps)"
+DZ_LAG=$(awk -v tu="$TUP" -v st="$DZSTEP" 'FILENAME == ARGV[1] { if ($1 < tu) { r = $1; nr++ }; next } $1 > r && !f { f = 1; lag = $1 - r }
+  END { if (!f || nr < 2) exit 1; printf "%.6g\n", lag - st/2 }' pfd/ref.txt pfd/fba.txt) || lib_die "the first up pulse came in the first cycle (lag sweep starts too late)"
+DZ_LEAD=$(awk -v td="$TDN" -v st="$DZSTEP" 'FILENAME == ARGV[1] { if ($1 < td) { fb = $1; nf++ }; next } $1 > td && !f { f = 1; lead = $1 - fb }
+  END { if (!f || nf < 2) exit 1; printf "%.6g\n", lead - st/2 }' pfd/fbb.txt pfd/ref.txt) || lib_die "the first dn pulse came in the first cycle (lead sweep starts too late)"
+
+# ---- divider start: div_en's mid crossing to the first fb_clk edge after which two periods are
+# within 3 % of 32 oscillator periods
+TEN50=$("$MEAS" edges divstart/divstart.wave --p 'v(div_en)' --vth "$VTH" --dir rise --count 1 | awk '$1 == "t1" { print $3 }')
+[ -n "$TEN50" ] || lib_die "div_en never rose in the divider run"
+DIV_START=$("$MEAS" edges divstart/divstart.wave --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$TEN50" --count 100 \
+  | awk -v t0="$TEN50" -v tr="$TREF" '$1 ~ /^t[0-9]+$/ { t[n++] = $3 }
+    END { for (i = 0; i + 2 < n; i++) { a = (t[i+1] - t[i])/tr; b = (t[i+2] - t[i+1])/tr
+            if (a > 0.97 && a < 1.03 && b > 0.97 && b < 1.03) { printf "%.6g\n", t[i] - t0; exit } }
+          exit 1 }') || lib_die "no valid fb_clk edge within the divider run"
+
+# ---------------------------------------------------------------- noise
+# ngspice has no periodic noise analysis and its devices are silent in a transient: every noise
+# figure here is an estimate from .noise at bias points, combined with sensitivities measured in
+# transients (model/PARAMS.md says how for each).
+spec_at() { # FILE F: the density (column 2, per rtHz) at F, interpolated in log-log, squared
+  awk -v f="$2" 'NR > 1 && $1 > 0 && $2 > 0 { x[n] = log($1); y[n] = log($2); n++ }
+    END { lf = log(f); for (i = 1; i < n; i++) if (x[i - 1] <= lf && lf <= x[i]) {
+            v = exp(y[i - 1] + (y[i] - y[i - 1])*(lf - x[i - 1])/(x[i] - x[i - 1])); printf "%.6e\n", v*v; exit }
+          exit 1 }' "$1" || lib_die "no density at $2 Hz in $1"
+}
+# pump on: white level at 100 MHz; flicker corner where the density is twice it
+PUMP_W=$(spec_at noise/noise_pump.txt 1e8)
+PUMP_FC=$(awk -v w="$PUMP_W" 'NR > 1 && $1 > 0 { s = $2*$2; if ($1 < 1e8 && s >= 2*w) fc = $1 } END { printf "%.4g\n", fc + 0 }' noise/noise_pump.txt)
+# sampler: the whole band's noise on sp - sn while tracking is what a hold freezes
+SAMPLER_V2=$(awk '$1 == "sampler_v2" { print $2 }' noise/noise_tot.txt)
+[ -n "$SAMPLER_V2" ] || lib_die "no sampler noise in noise/noise_tot.txt"
+# bias into the vco, at 1 MHz (in the loop's band), and the vco's sensitivity to it (tune8's
+# three static windows: before, during and after the ib step)
+BIAS_S=$(spec_at noise/noise_bias.txt 1e6)
+read -r _ _ TSA TSB < tune8/times
+fwin() { "$MEAS" freq tune8/tune.wave --p 'v(tp)' --n 'v(tn)' --from "$1" --to "$2" | awk '$1 == "f_ghz" { print $3*1e9 }'; }
+FA=$(fwin 2e-9 "$(lib_calc "2e-9 + $WIN")")
+FB=$(fwin "$(lib_calc "$TSA + 0.55e-9")" "$TSB")
+FC=$(fwin "$(lib_calc "$TSB + 0.55e-9")" "$(lib_calc "$TSB + 0.55e-9 + $WIN")")
+[ -n "$FA" ] && [ -n "$FB" ] && [ -n "$FC" ] || lib_die "no frequency in the ib-step windows of tune8"
+SENS_IB=$(lib_calc "($FB - ($FA + $FC)/2)/$DIB")
+# reference buffer: input noise at 1 MHz over the input's slope at its mid crossing, plus the
+# delay's supply sensitivity times a supply noise of VDDN (stated: 30 nV/rtHz, white)
+VDDN=30e-9
+REF_SIN=$(spec_at refnoise/ref_noise.txt 1e6)
+rise_at() { "$MEAS" edges "refnoise/$1" --p "$2" --vth "$3" --dir rise --from "$(lib_calc "2*$TREF")" --count 1 | awk '$1 == "t1" { print $3 }'; }
+TI45=$(rise_at ref_a.wave 'v(in)' "$(lib_calc "0.45*$VDD")"); TI55=$(rise_at ref_a.wave 'v(in)' "$(lib_calc "0.55*$VDD")")
+SR_IN=$(lib_calc "0.1*$VDD/($TI55 - $TI45)")
+DA=$(lib_calc "$(rise_at ref_a.wave 'v(ref)' "$VTH") - $(rise_at ref_a.wave 'v(in)' "$VTH")")
+DB=$(lib_calc "$(rise_at ref_b.wave 'v(ref)' "$(lib_calc "($VDD + $DVDD)/2")") - $(rise_at ref_b.wave 'v(in)' "$VTH")")
+REF_KV=$(lib_calc "($DB - $DA)/$DVDD")
+REF_S2=$(lib_calc "$REF_SIN/$SR_IN^2 + ($REF_KV*$VDDN)^2")
+
+# oscillator: impulse sensitivity from the kicks, then .noise at the bias points of its cycle
+"$MEAS" edges isf/isf.wave --p 'v(tp)' --n 'v(tn)' --vth 0 --dir any --from 1e-9 --count 100000 \
+  | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > isf/x.txt
+"$MEAS" edges isf/isf.wave --p 'v(tp)' --n 'v(tn)' --vth 0 --dir rise --from 1e-9 --count 100000 \
+  | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > isf/xr.txt
+awk -v tk0="$TK0" -v tkp="$TKP" -v nk="$NKICK" -v q=5e-15 '
+  FILENAME == ARGV[1] { x[nx++] = $1; next }
+  FILENAME == ARGV[2] { r[nr++] = $1; next }
+  FNR > 1 { tw[nw] = $1; for (c = 2; c <= 5; c++) w[nw, c] = $c; nw++ }
+  function at(t, c,   lo, hi, md) { lo = 0; hi = nw - 1; while (hi - lo > 1) { md = int((lo + hi)/2); if (tw[md] <= t) lo = md; else hi = md }
+    return w[lo, c] + (w[hi, c] - w[lo, c])*(t - tw[lo])/(tw[hi] - tw[lo]) }
+  END {
+    for (j = 0; j < nk; j++) {
+      tk = tk0 + j*tkp + 5e-12
+      # half-cycle index against time, before [tk - 0.45 ns, tk - 10 ps] and after
+      # [tk + 0.45 ns, next kick - 10 ps]: one slope, two intercepts
+      for (k = 0; k < 2; k++) { n[k] = 0; st[k] = 0; sh[k] = 0 }
+      for (i = 0; i < nx; i++) {
+        k = -1
+        if (x[i] > tk - 0.45e-9 && x[i] < tk - 10e-12) k = 0
+        if (x[i] > tk + 0.45e-9 && x[i] < tk - 5e-12 + tkp - 10e-12) k = 1
+        if (k < 0) continue
+        tt[k, n[k]] = x[i]; hh[k, n[k]] = i; st[k] += x[i]; sh[k] += i; n[k]++
+      }
+      if (n[0] < 6 || n[1] < 6) { print "isf: too few crossings around kick " j > "/dev/stderr"; exit 1 }
+      num = 0; den = 0
+      for (k = 0; k < 2; k++) { mt[k] = st[k]/n[k]; mh[k] = sh[k]/n[k]
+        for (i = 0; i < n[k]; i++) { num += (tt[k, i] - mt[k])*(hh[k, i] - mh[k]); den += (tt[k, i] - mt[k])^2 } }
+      b = num/den
+      dphi = ((mh[1] - b*mt[1]) - (mh[0] - b*mt[0]))*3.14159265358979
+      T = 2/b
+      rp = -1; for (i = 0; i < nr; i++) if (r[i] < tk) rp = r[i]
+      if (rp < 0) { print "isf: no rising crossing before kick " j > "/dev/stderr"; exit 1 }
+      th = (tk - rp)/T; th -= int(th)
+      # the bias point at this phase, one period before the first kick
+      r0 = -1; for (i = 0; i < nr; i++) if (r[i] < tk0 - 0.1e-9) r0 = r[i]
+      tb = r0 + th*T
+      printf "%.5f %.6e %.6f %.6f %.6f %.6f\n", th, dphi/q, at(tb, 2), at(tb, 3), at(tb, 4), at(tb, 5)
+    }
+  }' isf/x.txt isf/xr.txt isf/isf.wave | sort -g > isf/isf.txt || lib_die "no impulse sensitivity from the isf run"
+# stage 3: the noise of the core at each bias point
+{
+  echo ".control"
+  echo "  set noaskquit"
+  echo "  set wr_singlescale"
+  echo "  set wr_vecnames"
+  echo "  set numdgt=12"
+  j=0
+  while read -r _ _ vtp vtn vb1 vb2; do
+    echo "  alter vfp dc = $vtp"; echo "  alter vfn dc = $vtn"; echo "  alter vf1 dc = $vb1"; echo "  alter vf2 dc = $vb2"
+    echo "  noise v(nd) vfp dec 10 1e3 3e10"; echo "  setplot previous"; echo "  wrdata pn_$j.txt onoise_spectrum"
+    j=$((j + 1))
+  done < isf/isf.txt
+  echo "  quit"
+  echo ".endc"
+} > isf/control.txt
+mapfile -t CTRL < isf/control.txt
+lib_deck vconoise "$ROOT/benches/char/vconoise.sp" ".param $LB cl=$LCTL" "${CTRL[@]}"
+lib_run_all vconoise
+: > vconoise/pts.txt
+for j in $(seq 0 $((NKICK - 1))); do
+  f="vconoise/pn_$j.txt"
+  echo "$(sed -n "$((j + 1))p" isf/isf.txt | awk '{ print $1, $2 }') $(spec_at "$f" "$FT") $(spec_at "$f" 1e8) $(spec_at "$f" 1e4) $(spec_at "$f" 1e5) $(spec_at "$f" 1e6) $(spec_at "$f" 1e7)" >> vconoise/pts.txt
+done
+# L(df) = [ <g^2 S_rf> + <g sqrt(S_base(df) - S_base(100 MHz))>^2 ] / (2 (2 pi df)^2), <> the mean
+# over the cycle (trapezoid over the sorted phases), g the phase step per charge of the kicks
+awk '{ th[n] = $1; g[n] = $2; srf[n] = $3; s8[n] = $4; sb[n, 0] = $5; sb[n, 1] = $6; sb[n, 2] = $7; sb[n, 3] = $8; n++ }
+  END {
+    if (n < 8) exit 1
+    for (i = 0; i < n; i++) { a = th[(i + n - 1)%n]; b = th[(i + 1)%n]; d = b - a; if (d <= 0) d += 1; wt[i] = d/2; ws += wt[i] }
+    for (i = 0; i < n; i++) wt[i] /= ws
+    split("1e4 1e5 1e6 1e7", df, " ")
+    for (k = 0; k < 4; k++) {
+      wh = 0; fl = 0
+      for (i = 0; i < n; i++) { wh += wt[i]*g[i]^2*srf[i]; e = sb[i, k] - s8[i]; if (e < 0) e = 0; fl += wt[i]*g[i]*sqrt(e) }
+      L = (wh + fl^2)/(2*(2*3.14159265358979*df[k + 1])^2)
+      printf "pn_vco_dbc_hz %s %.2f\n", df[k + 1], 10*log(L)/log(10)
+    }
+  }' vconoise/pts.txt > vconoise/pn.txt || lib_die "no phase noise from the bias points"
+
+# ---------------------------------------------------------------- params.txt
+# every value is checked: a number, and inside a range no working circuit leaves (a wrong sign or
+# unit, a figure read from the wrong column or a failed run falls outside)
+sane() { # NAME VALUE LO HI
+  case "$2" in ''|*[!0-9eE.+-]*) lib_die "$1 is not a number: '$2'";; esac
+  [ "$(lib_calc "($2 >= $3 && $2 <= $4) ? 1 : 0")" = 1 ] || lib_die "$1 = $2 lies outside $3 .. $4"
+}
+sane lpf_r_ohm "$LPF_R" 1e3 1e5; sane lpf_c1_f "$LPF_C1" 1e-12 1e-10; sane lpf_c2_f "$LPF_C2" 1e-13 1e-11
+sane ctl_extra_f "$CTL_EXTRA" 0 2e-12; sane ctl_leak_a "$CTL_LEAK" -1e-7 1e-7
+sane hold_v "$HOLD_V" 0.2 1.0; sane hold_r_ohm "$HOLD_R" 1e3 1e6
+sane fll_i_up_a "$FLL_UP" 5e-6 5e-4; sane fll_i_dn_a "$FLL_DN" 5e-6 5e-4
+sane fll_dz_lag_s "$DZ_LAG" 0.3e-9 3e-9; sane fll_dz_lead_s "$DZ_LEAD" 0.3e-9 3e-9
+sane lock_window_s "$LOCK_WINDOW" 1e-13 3e-11; sane div_start_s "$DIV_START" 0 1e-7
+sane sampler_v_per_rad "$SAMPLER_V_PER_RAD" 0.01 2
+while read -r _ c t; do sane "tau $c" "$t" 20e-12 3e-9; done < tau/tau.txt
+sane noise_pump_a2_hz "$PUMP_W" 1e-30 1e-18; sane noise_sampler_v2 "$SAMPLER_V2" 1e-9 1e-3
+sane noise_ref_s2_hz "$REF_S2" 1e-40 1e-26; sane noise_bias_a2_hz "$BIAS_S" 1e-32 1e-20
+sane sens_vco_ib_hz_per_a "$SENS_IB" -1e14 1e14
+while read -r _ f l; do sane "pn_vco_dbc_hz $f" "$l" -200 -40; done < vconoise/pn.txt
+while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done < kss/kss.txt
+for c in $(seq 0 15); do
+  [ -f "tune$c/fit.txt" ] || lib_die "no tuning curve for band $c (CHAR_CODES=${CHAR_CODES:-all})"
+  awk '$1 == "tune" { n++; if ($4 < 5e9 || $4 > 15e9 || (n > 1 && $4 <= p)) exit 1; p = $4 } END { if (n < 8) exit 1 }' "tune$c/fit.txt" \
+    || lib_die "the tuning curve of band $c is short, out of range or not rising (tune$c/fit.txt)"
+done
+{
+  echo "# nossclk block characterisation, corner $SIGNOFF_CORNER: written by benches/blockruns.sh (keys: model/PARAMS.md)"
+  echo "# from \$SIGNOFF_NETLIST = $SIGNOFF_NETLIST"
+  echo "corner $SIGNOFF_CORNER"
+  echo "fref_hz $FREF"
+  echo "vdd $VDD"
+  echo "vcc $VCC"
+  echo "temp_c $SIGNOFF_TEMP"
+  for c in $(seq 0 15); do grep -h '^# band' "tune$c/fit.txt"; grep -h '^tune' "tune$c/fit.txt"; done
+  echo "hold_v $HOLD_V"
+  echo "hold_r_ohm $HOLD_R"
+  echo "# the loop locks in band $LBAND at ctl $LCTL V; tank amplitude there $AMP V (differential peak)"
+  echo "# kss at the pulse of code 8; charge per cycle = (kss * phase + ioff) * tau"
+  cat kss/kss.txt
+  cat tau/tau.txt
+  echo "lpf_r_ohm $LPF_R"
+  echo "lpf_c1_f $LPF_C1"
+  echo "lpf_c2_f $LPF_C2"
+  echo "# ctl_extra_f at 1 MHz; at 1 GHz it is $CTL_EXTRA_HF F (a part sits behind a resistance)"
+  echo "ctl_extra_f $CTL_EXTRA"
+  echo "ctl_leak_a $CTL_LEAK"
+  echo "fll_i_up_a $FLL_UP"
+  echo "fll_i_dn_a $FLL_DN"
+  echo "fll_dz_lag_s $DZ_LAG"
+  echo "fll_dz_lead_s $DZ_LEAD"
+  echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error"
+  echo "lock_window_s $LOCK_WINDOW"
+  echo "div_start_s $DIV_START"
+  echo "sampler_v_per_rad $SAMPLER_V_PER_RAD"
+  echo "# noise: estimates (ngspice has no periodic noise analysis; devices are silent in a transient)"
+  echo "# oscillator: .noise at $NKICK bias points of its cycle with the impulse sensitivity of $NKICK kicks"
+  cat vconoise/pn.txt
+  echo "# pump on: white at 100 MHz, flicker corner"
+  echo "noise_pump_a2_hz $PUMP_W $PUMP_FC"
+  echo "noise_sampler_v2 $SAMPLER_V2"
+  echo "# reference buffer: input noise $REF_SIN V2/Hz at 1 MHz over its slope $SR_IN V/s, delay $REF_KV s/V times $VDDN V/rtHz of supply"
+  echo "noise_ref_s2_hz $REF_S2"
+  echo "# bias into the vco at 1 MHz; vco frequency per ib from a 10 uA step at code 8, ctl $CMID V"
+  echo "noise_bias_a2_hz $BIAS_S"
+  echo "sens_vco_ib_hz_per_a $SENS_IB"
+} > params.tmp
+mv params.tmp params.txt
+
+CPU=$(lib_cpu_total)
+echo "char_core_min = $(lib_calc "$CPU/60")"
+echo "char_runs = $(ls -d */ | wc -l)"
+echo "lock_band = $LBAND"
+echo "lock_ctl_v = $LCTL"
+echo "tank_amp_v = $AMP"
+}
+
+main "$@"
+exit 0

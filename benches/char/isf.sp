@@ -1,0 +1,33 @@
+* char/isf.sp: body of the impulse-sensitivity deck of benches/blockruns.sh (not a deck by itself).
+* The oscillator in the top's load (char/load_top.sp) at the lock point (code k3..k0, ctl = cl),
+* the sampler holding (ref_in rests at its peak: a static load, no reference disturbance), takes a
+* small differential charge kick (q = 5 fC: 1 mA peak, 10 ps triangle, into tp and out of tn) every
+* (m + 1/nk) periods of 32 fref, so that nk kicks fall at phases spread over one period. The
+* script reads the phase step each kick leaves (the impulse sensitivity at that phase, rad/C),
+* from the zero crossings before and after it, and the core's node voltages over one period
+* before the first kick (the bias points of the noise deck, char/vconoise.sp).
+* Parameters from the script: k0..k3, cl, tk0 (first kick), tkp (kick period), tstep, tstop.
+*@include char/load_top.sp
+Vref ref_in 0 {vdd/2 + 0.4}
+Vctl ctl 0 {cl}
+Vb0 b0s 0 {k0*vdd}
+Vb1 b1s 0 {k1*vdd}
+Vb2 b2s 0 {k2*vdd}
+Vb3 b3s 0 {k3*vdd}
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
+Ikick tn tp pulse(0 1m {tk0} 5p 5p 0 {tkp})
+.ic v(tp)={vcc-0.3} v(tn)={vcc+0.3}
+.options method=trap
+.save v(tp) v(tn) v(xvco.bp1) v(xvco.bp2)
+.tran {tstep} {tstop} 0 {tstep}
+.control
+  set noaskquit
+  set wr_singlescale
+  set wr_vecnames
+  run
+  wrdata isf.wave v(tp) v(tn) v(xvco.bp1) v(xvco.bp2)
+  quit
+.endc

@@ -1,0 +1,60 @@
+* char/kss.sp: body of the kss deck of benches/blockruns.sh (not a deck by itself): the
+* sub-sampling detector and pump's charge per reference cycle against the oscillator's phase at
+* the sampling instant, at four control voltages, with the real pulse at code 8.
+* Blocks, wired as circuits/nossclk_analog.spice wires them: bias (every ib; div_en high), refbuf
+* (from the 50 ohm sine on ref_in) clocking the sampler of sspd_cp and the pulser (en high, code 8),
+* whose pulse drives the pump; the pump's output into ctl, held by the bench's staircase.
+* Tank stand-in (as in benches/sspd.sp): two antiphase sines at 32 fref around vcc, each behind
+* 150 ohm, of the differential peak amplitude amp that the tune run measured where the oscillator
+* locks. Its phase steps once a reference cycle, 2 ns after each sampling edge (in the hold,
+* after the pulse): cycle k (k >= 1) is delayed by dly0 + pe(k), pe cycling through -pstep, 0,
+* +pstep; ctl steps from 0.3 V by 0.2 V after every third cycle (0.3, 0.5, 0.7, 0.9 V), at the
+* same instants, so that neither step falls inside a pulse.
+* Loads standing for blocks left out: ref 40 fF (the helper PFD, the divide-by-4, the lock
+* comparator's clock and 25 fF of wire); sp, sn 5 fF a side (the lock comparator's input).
+* Parameters from the script: amp, dly0 (the delay that puts a rising crossing of the stand-in on
+* the sampling instants), pstep, tsw0 (the first step instant), tstep, tstop.
+Vvcc vcc 0 {vcc}
+Vvdd vdd 0 {vdd}
+Vdiv div_en 0 {vdd}
+*@inst Xbias bias en=vdd
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 90)
+Rref refsrc ref_in 50
+*@inst Xrefbuf refbuf in=ref_in out=ref
+Cref ref 0 40f
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3s 0 {vdd}
+Rt3 t3s t3 1k
+*@inst Xpulser pulser
+*@inst Xsspd sspd_cp vp=vp vn=vn clk=ref out=ctl
+Csp sp 0 5f
+Csn sn 0 5f
+* the stand-in's delay: dly0 + pe(k), k = the reference cycle since tsw0 (0 before it)
+.param ftank = {32*fref}
+.func kcyc(t) {(t < tsw0) ? 0 : floor((t - tsw0)*fref) + 1}
+.func pe(k) {(k < 1) ? 0 : pstep*(k - 1 - 3*floor((k - 1)/3) - 1)}
+Btp tps 0 v = {vcc} + 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
+Btn tns 0 v = {vcc} - 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
+Rtp tps vp 150
+Rtn tns vn 150
+* ctl: 0.3 V, then +0.2 V at the steps after cycles 3, 6 and 9 (100 ps edges)
+Vc0 c1 0 0.3
+Vc1 c2 c1 pulse(0 0.2 {tsw0+3/fref} 100p 100p 1 2)
+Vc2 c3 c2 pulse(0 0.2 {tsw0+6/fref} 100p 100p 1 2)
+Vc3 ctl c3 pulse(0 0.2 {tsw0+9/fref} 100p 100p 1 2)
+.options method=trap
+.save v(vp) v(vn) v(ref) v(pul) v(sp) v(sn) v(ctl) i(vc0)
+.tran {tstep} {tstop} 0 {tstep}
+.control
+  set noaskquit
+  set wr_singlescale
+  set wr_vecnames
+  run
+  let vh = v(sp) - v(sn)
+  wrdata kss.wave v(vp) v(vn) v(ref) v(pul) vh v(ctl) i(vc0)
+  quit
+.endc

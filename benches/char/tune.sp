@@ -1,0 +1,45 @@
+* char/tune.sp: body of the tune decks of benches/blockruns.sh (not a deck by itself).
+* The oscillator's frequency against ctl in one band, in the top's load (char/load_top.sp), in one
+* transient from the band's own operating point (a run for each band: a bank code changed inside
+* a run takes tens of ns to settle, as the switch nodes of the bank charge through their 20 kohm
+* bias resistors).
+* Parameters from the script: k0..k3 (the code's bits), tstep (largest time step: 50 a cycle at
+* 11.1 GHz), ctl0 (ctl from the start), tref0 (the reference starts), tr0 and tr1 (the ramp of ctl
+* from clo to chi), dib, tsa, tsb (a step of the bias current, 0 for none), tstop.
+* Phases of the run:
+*   0 .. tref0   the reference rests at its peak (ref high: the sampler holds, a static load), ctl =
+*                ctl0. Where dib is not 0, a bench source adds dib to ib_vco (the bias block's
+*                output into the vco) from tsa to tsb, so that three windows (before, during, after)
+*                give the frequency's sensitivity to ib with a linear drift cancelled.
+*   tref0 ..     the reference starts (a cosine from its peak: the inverters start at their rails)
+*                and the sampler is clocked; ctl moves to clo before tr0
+*   tr0 .. tr1   ctl ramps from clo to chi; the script reads the rising zero crossings of
+*                v(tp) - v(tn) along the ramp, and the reference's edges at the sampler's clk.
+* The bank code is static (sources behind 1 kohm, as the logic's outputs).
+*@include char/load_top.sp
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} {tref0} 0 90)
+Rref refsrc ref_in 50
+Vctl ctl 0 pwl(0 {ctl0} {tref0} {ctl0} {tr0-0.2n} {clo} {tr0} {clo} {tr1} {chi})
+Vb0 b0s 0 {k0*vdd}
+Vb1 b1s 0 {k1*vdd}
+Vb2 b2s 0 {k2*vdd}
+Vb3 b3s 0 {k3*vdd}
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
+* the bias current step into the vco's ib (a test stimulus on top of the bias block's output)
+Isens vcc ib_vco pulse(0 {dib} {tsa} 100p 100p {tsb-tsa-100p} 1)
+* a differential start on the tank, near the oscillator's amplitude: it starts within a few cycles
+.ic v(tp)={vcc-0.3} v(tn)={vcc+0.3}
+.options method=trap
+.save v(tp) v(tn) v(ctl) v(ref)
+.tran {tstep} {tstop} 0 {tstep}
+.control
+  set noaskquit
+  set wr_singlescale
+  set wr_vecnames
+  run
+  wrdata tune.wave v(tp) v(tn) v(ctl) v(ref)
+  quit
+.endc

@@ -1,0 +1,159 @@
+# benches/lib.sh: shell helpers shared by the command benches (sourced, never run by itself).
+#
+# A command bench sources it after `set -euo pipefail` and sets LIB_WHO to its own name (used in
+# its messages). Every helper fails loudly: a missing variable, tool, file or figure stops the
+# bench with a non-zero exit; nothing is printed as a figure from here.
+#
+#   lib_need_env NAME...        each variable must be set and not empty
+#   lib_need_tools              ngspice, the built nossclk_meas ($MEAS) and $PDK_ROOT
+#   lib_spiceinit DIR           writes DIR/.spiceinit: one thread, 15 digits, the kit's OSDI devices
+#   lib_calc EXPR               awk arithmetic, printed with 12 significant digits
+#   lib_fig NAME FILE           the number of the line 'NAME = number' in FILE, or fail
+#   lib_deck NAME BODY [LINES]  writes NAME/run.sp (NAME is the run's own folder, with a
+#                               .spiceinit from lib_spiceinit): title, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the
+#                               lines LINES (parameters), then BODY, then .end. A BODY line
+#                               '*@inst XNAME CELL port=net ...' becomes the instance of CELL with
+#                               its ports in the order of CELL's .subckt line in $SIGNOFF_NETLIST:
+#                               each port takes the net given, else gnd takes 0 and any other port
+#                               a net of its own name (so a block that gains or reorders a port is
+#                               still wired by name; an unknown cell fails); a BODY line
+#                               '*@include F' is replaced by benches/F, expanded the same way
+#   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/, counts its CPU seconds
+#                               into NAME/cpu, and fails on a non-zero exit or an error in the log
+#   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once; fails if any did
+#   lib_cpu_total               the sum of every */cpu under the working folder (seconds)
+
+LIB_WHO=${LIB_WHO:-bench}
+LIB_ROOT=${LIB_ROOT:-$(pwd)}   # the project's root (benches start there)
+
+lib_die() { echo "$LIB_WHO: $*" >&2; exit 2; }
+
+lib_need_env() {
+  local v
+  for v in "$@"; do
+    [ -n "${!v:-}" ] || lib_die "$v is not set"
+  done
+}
+
+lib_need_tools() {
+  command -v ngspice >/dev/null || lib_die "ngspice is not on PATH"
+  [ -x "$MEAS" ] || lib_die "$MEAS is not built (run make)"
+  [ -n "${PDK_ROOT:-}" ] || lib_die "PDK_ROOT is not set"
+  [ -x /usr/bin/time ] || lib_die "/usr/bin/time is missing (it counts each run's CPU time)"
+}
+
+lib_spiceinit() {
+  local d="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi" m
+  {
+    printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set numdgt=15"
+    for m in psp103 psp103_nqs r3_cmc mosvar; do
+      [ -f "$d/$m.osdi" ] || lib_die "no $d/$m.osdi"
+      echo "osdi $d/$m.osdi"
+    done
+  } > "$1/.spiceinit"
+}
+
+lib_calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
+
+lib_fig() {
+  local v
+  [ -f "$2" ] || lib_die "no file $2 (looking for '$1')"
+  v=$(awk -v n="$1" '$1 == n && $2 == "=" { v = $3; f = 1 } END { if (!f) exit 1; print v }' "$2") \
+    || lib_die "no '$1 = number' in $2"
+  case "$v" in
+    ''|*[!0-9eE.+-]*) lib_die "'$1' in $2 is not a number: '$v'";;
+  esac
+  echo "$v"
+}
+
+lib_inst() { # XNAME CELL [port=net ...]: the instance line, ports by name
+  awk -v x="$1" -v cell="$2" -v maps="${*:3}" '
+    BEGIN { n = split(maps, m, " "); for (i = 1; i <= n; i++) { split(m[i], kv, "="); net[kv[1]] = kv[2]; used[kv[1]] = 0 } }
+    tolower($1) == ".subckt" && tolower($2) == tolower(cell) { on = 1; for (i = 3; i <= NF; i++) if ($i !~ /=/) p[np++] = $i; next }
+    on && $1 == "+" { for (i = 2; i <= NF; i++) if ($i !~ /=/) p[np++] = $i; next }
+    on { on = 0; done = 1 }
+    END {
+      if (!np) { print "no .subckt " cell > "/dev/stderr"; exit 1 }
+      line = x
+      for (i = 0; i < np; i++) {
+        q = p[i]
+        if (q in net) { line = line " " net[q]; used[q] = 1 }
+        else if (tolower(q) == "gnd") line = line " 0"
+        else line = line " " q
+      }
+      for (k in used) if (!used[k]) { print cell " has no port " k > "/dev/stderr"; exit 1 }
+      print line " " cell
+    }' "$SIGNOFF_NETLIST" || lib_die "cannot wire $1 ($2) from $SIGNOFF_NETLIST"
+}
+
+lib_expand() { # FILE: its lines, with '*@inst' lines wired and '*@include F' (benches/F) expanded
+  [ -f "$1" ] || lib_die "no deck body $1"
+  local l w
+  while IFS= read -r l; do
+    case "$l" in
+      '*@inst '*) read -r -a w <<<"${l#\*@inst }"; echo "$l"; lib_inst "${w[@]}";;
+      '*@include '*) echo "$l"; lib_expand "$LIB_ROOT/benches/${l#\*@include }";;
+      *) echo "$l";;
+    esac
+  done < "$1"
+}
+
+lib_deck() {
+  local name=$1 body=$2 l
+  shift 2
+  case "$name" in ""|*/*|.*) lib_die "bad run name '$name'";; esac
+  rm -rf "$name"
+  mkdir "$name"
+  lib_spiceinit "$name"
+  {
+    echo "$name ($LIB_WHO, corner ${SIGNOFF_CORNER:-?})"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    for l in "$@"; do echo "$l"; done
+    lib_expand "$body"
+    echo ".end"
+  } > "$name/run.sp"
+}
+
+lib_run() {
+  local name=$1 rc=0
+  [ -f "$name/run.sp" ] || lib_die "no deck $name/run.sp"
+  ( cd "$name" && /usr/bin/time -f '%U %S' -o time.txt ngspice -b run.sp > run.log 2>&1 ) || rc=$?
+  [ -s "$name/time.txt" ] || lib_die "no CPU time for run $name"
+  awk 'END { if (NF < 2) exit 1; printf "%.3f\n", $(NF-1) + $NF }' "$name/time.txt" > "$name/cpu" \
+    || lib_die "unreadable CPU time for run $name"
+  if [ $rc -ne 0 ]; then
+    echo "$LIB_WHO: ngspice failed in run $name (exit $rc; see $(pwd)/$name/run.log)" >&2
+    grep -v 'Reference value' "$name/run.log" | tail -20 >&2
+    exit 1
+  fi
+  if grep -qiE '^ *error|fatal|timestep too small|singular matrix|no such vector|is not available' "$name/run.log"; then
+    echo "$LIB_WHO: run $name reported an error (see $(pwd)/$name/run.log)" >&2
+    grep -iE 'error|fatal|timestep|singular|no such vector|not available' "$name/run.log" | head >&2
+    exit 1
+  fi
+}
+
+lib_run_all() {
+  local n running=0 fail=0
+  for n in "$@"; do
+    if [ $running -ge "${LIB_JOBS:-2}" ]; then
+      wait -n || fail=1
+      running=$((running - 1))
+    fi
+    ( lib_run "$n" ) &
+    running=$((running + 1))
+  done
+  while [ $running -gt 0 ]; do
+    wait -n || fail=1
+    running=$((running - 1))
+  done
+  [ $fail = 0 ] || lib_die "a run failed (above)"
+}
+
+lib_cpu_total() {
+  local f n=0
+  for f in */cpu; do [ -f "$f" ] && n=$((n + 1)); done
+  [ $n -gt 0 ] || lib_die "no CPU time recorded"
+  cat ./*/cpu | awk '{ s += $1 } END { printf "%.1f\n", s }'
+}

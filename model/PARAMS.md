@@ -1,0 +1,125 @@
+# params.txt: the block figures the loop model reads
+
+`benches/blockruns.sh` measures the blocks at one corner and writes `$SIGNOFF_DIR/params.txt`; the
+C++ model (model/params.cpp) reads it. Lines are `key value [value ...]` in SI units; `#` starts a
+comment (the file carries comments that say where figures came from). Every figure is from the
+**schematic** (kit devices, junction areas, the blocks' estimated wire loads), simulated at the
+corner of signoff's environment (`$SIGNOFF_HEADER`) on the blocks of `$SIGNOFF_NETLIST`, so a drawn
+block's extraction replaces its schematic without any change here.
+
+The script fails (non-zero exit, no params.txt) when a run fails, a figure can't be read, or a value
+leaves a range no working circuit leaves (`sane` in the script). It prints `char_core_min` (CPU time
+of all its ngspice runs, in core-minutes), `char_runs`, `lock_band`, `lock_ctl_v` and `tank_amp_v`.
+Its decks are bodies in benches/char/, written into full decks by benches/lib.sh (`lib_deck`), which
+also wires each block by its port names (`*@inst` lines), so a block that gains or reorders a port
+is still wired.
+
+## Keys
+
+| key | values | how it is measured (deck in benches/char/) |
+|---|---|---|
+| corner, fref_hz, vdd, vcc, temp_c | | signoff's environment |
+| tune BAND CTL F_HZ | 9 a band, ctl 0.2..1.0 V by 0.1 | tune.sp, one run a band (below) |
+| hold_v | V | ctl.sp: .op with hold high at ctl 0.5 and 0.7 V (a source), the zero of the current |
+| hold_r_ohm | ohm | the same two points: the hold's source resistance |
+| kss CTL A_PER_RAD IOFF_A | at ctl 0.3, 0.5, 0.7, 0.9 V | kss.sp (below) |
+| tau CODE S | codes 0..15 | tau.sp (below) |
+| lpf_r_ohm, lpf_c1_f, lpf_c2_f | | ctl.sp, circuit 2 (the lpf alone), .ac: C2 = Im(Y)/w at 1 GHz; R and C1 from 1/(Y - jwC2) at 1 MHz. C2 includes the lpf's own wire load (cw_ctl) |
+| ctl_extra_f | F | ctl.sp: Im(Y)/w of everything on ctl (varactor, the pump off, the helper pump disabled) less the lpf alone, at 1 MHz; at 1 GHz it is smaller (a part sits behind a resistance), given in a comment |
+| ctl_leak_a | A | ctl.sp: .op at ctl 0.6 V, hold low, helper off: the current the blocks push into ctl |
+| fll_i_up_a, fll_i_dn_a | A | ctl.sp: .op, fll_cp enabled with up (dn) high, into ctl at 0.6 V |
+| fll_dz_lag_s, fll_dz_lead_s | s | pfd.sp (below) |
+| lock_window_s | s | lockwin.sp and kss.sp (below) |
+| div_start_s | s | divstart.sp (below) |
+| sampler_v_per_rad | V/rad | kss.sp: slope of the held sp - sn at mid-pulse against the phase error |
+| pn_vco_dbc_hz OFFSET DBC | 1e4, 1e5, 1e6, 1e7 Hz | isf.sp and vconoise.sp: ESTIMATE (below) |
+| noise_pump_a2_hz S FC | A2/Hz, Hz | noise.sp, circuit 1: .noise of the pump's output current, pul high, at 100 MHz (white), and the flicker corner (density twice the white) |
+| noise_sampler_v2 | V2 | noise.sp, circuit 2: .noise of sp - sn with the sampler tracking, integrated 1 kHz to 1 THz (what a hold freezes: kT/C and the followers) |
+| noise_ref_s2_hz | s2/Hz | refnoise.sp: ESTIMATE (below) |
+| noise_bias_a2_hz | A2/Hz | noise.sp, circuit 3: .noise of the bias block's ib_vco current into the vco's ib pin, at 1 MHz |
+| sens_vco_ib_hz_per_a | Hz/A | tune.sp, code 8: a 10 uA step into ib_vco for 2.5 ns with the sampler holding; three 2 ns windows (before, during, after) cancel a linear drift |
+
+### tune
+One transient a band, from the band's own operating point (a bank code changed inside a run takes
+tens of ns to settle: the bank's switch nodes charge through their 20 kohm bias resistors; a first
+version that stepped the code inside one run read 5 to 12 MHz rms off its own fit). The load is the
+top's (load_top.sp): the bias block feeds every ib, refbuf clocks the sampler at fref, the pump is
+off (ss_en low), the first div2_cml runs into 20 fF a side, outbuf into 50 fF a side. After the
+start-up (sampler holding), the reference runs and ctl ramps from 0.1 to 1.1 V over two reference
+periods. The sampler puts the tank in two states, tracking and holding, whose frequencies differ
+by 60 to 100 MHz; each oscillator cycle that lies wholly in one state gives a frequency at its ctl,
+and a least-squares fit f = P(ctl) + s Q(ctl) (P of degree 5, Q the hold-track split of degree 2,
+s = +-1/2) gives f = P + (H - 1/2) Q + E, with H the hold share of a period (from ref's edges) and E
+the phase the switching itself adds (a period's counted cycles less the model's integral over it).
+The script checks that each curve rises; `# band` comment lines give each fit's rms error.
+
+Ramp check (CHAR_CHECK=1 runs tune_check.sp once: code 8 at two static ctl values held 24 ns each;
+the frequency is the count over whole reference periods at the end of each):
+RESULTS TO COME.
+
+### kss
+kss.sp: the sampler of sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code
+8, drive ctl held by a source at 0.3, 0.5, 0.7, 0.9 V (three reference cycles each). The tank is a
+stand-in (two antiphase sines at 32 fref around vcc behind 150 ohm, as benches/sspd.sp) at the
+amplitude the tune run measured in the lock band at the lock point; its phase steps between cycles
+(-3, 0, +3 ps) in the hold, after the pulse. The phase error is nossclk_meas phase --dir rise (the
+tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
+integral of the current into ctl over 1 ns from each sampling edge. A line through the three cycles
+of each ctl gives the charge per radian and at zero error; both are divided by that cycle's pulse
+width, so that **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl
+when the oscillator is late.
+
+### tau
+tau.sp: refbuf, the pulser and the pump of sspd_cp (its real load), the code stepping every second
+reference cycle; the second pulse at each code is read (the first after a bit turns on is up to 15 %
+longer: the bit's floating capacitor starts from another charge; the second is within 1 % of the
+third, checked once at typ).
+
+### lock window
+lockwin.sp: the lock comparator clocked by refbuf, sp/sn from sources behind 2 kohm with 40 fF a side
+at the held common mode of the tau run, the differential stepping by 5 mV a cycle from 80 to 125 mV
+on each side: the edges in volts. kss.sp gives the held difference after the pulse (what the
+comparator reads) against the phase error: slope and value at zero. lock_window_s is the mean of the
+two edges' distances in phase; both edges are in a comment.
+
+### helper dead zone
+pfd.sp: two copies of pfd_dz clocked by refbuf, each into its own fll_cp, fb from a 50 ps edge
+source behind 100 ohm (standing for div4_tspc) whose offset grows by 5 ps a cycle from Tref/2 - 40 ps:
+lag in one copy, lead in the other. The dead zone is the offset midway between the last cycle
+without a pulse and the first with one (up for lag, dn for lead).
+
+### divider start
+divstart.sp: the three div2_cml and the div4_tspc with the bias block, div_en rising at 1 ns behind
+1 kohm, the tank a stand-in at 32 fref of the measured amplitude: the time from div_en's mid crossing
+to the first fb_clk edge after which two periods are within 3 % of Tref.
+
+### noise (estimates)
+ngspice has no periodic noise analysis and its devices are silent in a transient, so no noise here
+comes from a transient.
+- Oscillator: isf.sp kicks the tank (lock band and ctl, the top's load, the sampler holding) with 16
+  differential charges of 5 fC spread over one period; the phase step each leaves (crossings 0.45 ns
+  after against crossings before) is the impulse sensitivity g (rad/C) at that phase. vconoise.sp
+  forces tp, tn and the bases to their values at the same 16 phases (.op) and runs .noise of the
+  differential short-circuit current at the tank (the vco's own devices and the coil's loss; ib from
+  a noiseless source). L(df) = [<g^2 S(f0)> + <g sqrt(S(df) - S(100 MHz))>^2] / (2 (2 pi df)^2), the
+  second term the upconverted flicker, <> the mean over the cycle.
+- Reference buffer: input-referred noise of its first four stages at their crossing bias at 1 MHz,
+  over the input's slope at its mid crossing; plus the delay's supply sensitivity (two transients,
+  vdd and vdd + 20 mV) times a supply noise of 30 nV/rtHz (an assumption, stated here).
+
+## Development configuration
+The bench runs through signoff with the configuration below (build/dev-char.toml; build/ is not
+committed): the limits, every [[cell]] entry of signoff/nossclk.toml, and one command bench.
+
+    include = "signoff/nossclk.limits.toml"
+    # ... every [[cell]] entry of signoff/nossclk.toml, unchanged ...
+    [[bench]]
+    name = "model"
+    command = "bash benches/blockruns.sh"
+    cell = ["refbuf", "sspd_cp", "pulser", "lpf", "vco", "coil", "div2_cml", "div4_tspc", "pfd_dz", "fll_cp", "lockcmp", "outbuf", "bias"]
+    minutes = 30
+
+    signoff sim build/dev-char.toml model --corner typ --out build/signoff/char-typ
+
+## Measured (schematic)
+RESULTS TO COME.
