@@ -84,13 +84,16 @@ StepResult step_response(const std::vector<double>& tm, const std::vector<double
     for (std::size_t i = 0; i < tx.size(); ++i) {
         if (tx[i] < from) continue;
         const double t = tx[i];
-        if (t < tm.front() || t > tm.back())
+        // the model's segment about t; past an end, its end segment, by at most a quarter of it
+        const std::size_t n_m = tm.size();
+        std::size_t j = static_cast<std::size_t>(std::upper_bound(tm.begin(), tm.end(), t) - tm.begin());
+        if (j == 0) j = 1;
+        if (j >= n_m) j = n_m - 1;
+        const double step = tm[j] - tm[j - 1];
+        if (t < tm.front() - 0.25 * step || t > tm.back() + 0.25 * step)
             throw MeasError("the transistor instant at " + std::to_string(t * 1e9) +
-                            " ns lies outside the model's table");
-        const std::size_t j = static_cast<std::size_t>(std::upper_bound(tm.begin(), tm.end(), t) - tm.begin());
-        double m;
-        if (j >= tm.size()) m = em.back();  // t == tm.back()
-        else m = em[j - 1] + (em[j] - em[j - 1]) * (t - tm[j - 1]) / (tm[j] - tm[j - 1]);
+                            " ns lies outside the model's table (by more than a quarter of its end step)");
+        const double m = em[j - 1] + (em[j] - em[j - 1]) * (t - tm[j - 1]) / step;
         r.t.push_back(t);
         r.model.push_back(m);
         r.tran.push_back(ex[i]);

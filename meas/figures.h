@@ -39,7 +39,9 @@ PhaseResult phase_error(const std::vector<double>& instants, const std::vector<d
 
 // step: model against transistors on the phase-step response. Both are tables (t since the
 // detector's enable, phase error); the model is interpolated linearly at the transistor's
-// instants t_i >= from (it must span them). With x the transistor's error, m the model's, and
+// instants t_i >= from. It must span them, or miss the first or last by at most a quarter of
+// its end step (a delay between the model's reference and the transistor's clock), where its
+// end segment is extended. With x the transistor's error, m the model's, and
 // x_f, m_f the mean of each over the last `settle` instants,
 //   d_i = m_i - x_i   (a static offset between them counts: the model must settle where they do),
 //   err_pct  = 100 rms(d) / rms(x - x_f),  peak_pct = 100 max|d| / max|x - x_f|.

@@ -792,6 +792,28 @@ void test_step() {
     fails("step garbled transistors", run(args(tran, g_cases + "/step_garbled.txt")));
     const std::vector<double> short_t(ti.begin(), ti.begin() + 40);
     fails("step model ends before the transistor run", run(args(step_table("step_short", short_t, step_x), tran)));
+    {   // the model's instants 30 ps later than the transistor's (a reference buffer's delay):
+        // the first transistor instant lies 30 ps before the model's table, within a quarter step
+        std::vector<double> late;
+        for (double v : ti) late.push_back(v + 30e-12);
+        const std::string m = step_table("step_model_late", late, [](double t) { return step_x(t - 30e-12); });
+        near("step model 30 ps later", run(args(m, tran)), "step_err_pct", 0, 0.1);
+        std::vector<double> early;
+        for (double v : ti) early.push_back(v - 30e-12);
+        const std::string e = step_table("step_model_early", early, [](double t) { return step_x(t + 30e-12); });
+        near("step model 30 ps earlier", run(args(e, tran)), "step_err_pct", 0, 0.1);
+        // 0.9 ns past a 3.2 ns end step (more than a quarter) is no delay: an error
+        std::vector<double> off;
+        for (double v : ti) off.push_back(v + 0.9e-9);
+        fails("step model 0.9 ns later", run(args(step_table("step_model_off", off, step_x), tran)));
+        std::vector<double> off2;
+        for (double v : ti) off2.push_back(v - 0.9e-9);
+        fails("step model 0.9 ns earlier", run(args(step_table("step_model_off2", off2, step_x), tran)));
+        // 1.5 ns short at the end of a 3.2 ns step: less than half, more than a quarter
+        std::vector<double> off3;
+        for (double v : ti) off3.push_back(v - 1.5e-9);
+        fails("step model 1.5 ns earlier", run(args(step_table("step_model_off3", off3, step_x), tran)));
+    }
     fails("step too few instants for --settle", run(args(tran, tran) + " --settle 60"));
     fails("step --settle 0", run(args(tran, tran) + " --settle 0"));
     fails("step --from after every instant", run(args(tran, tran) + " --from 1e-6"));

@@ -175,7 +175,10 @@ enable (default 0).
 
 - The transistor's instants t_i at or after `--from` (default 0) are compared. Its errors there
   are x_i. The model's error m_i is interpolated linearly at each t_i. The model's table must
-  span every t_i: it is never extrapolated.
+  span every t_i, but for a first or last instant that lies outside it by at most a quarter
+  of the table's end step: there its end segment is extended. This allows a delay between the
+  model's reference and the transistor's clock (the reference buffer's, tens of ps). A whole
+  period would be a table out of step, and fails.
 - x_f and m_f are the means of x and m over the last K instants (`--settle K`, default 10, as
   the lock rows' tail). More than K instants are needed.
 - d_i = m_i - x_i, and
@@ -218,8 +221,8 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   - Wrapping: edges 60 ps before a crossing read -40, and 60 ps after one read +40.
   - Cycle slips: an error that walks from 0 to 112 ps gives 1 slip, and one that walks from 0
     to -160 ps gives 2. tail_slips counts the slip only when the tail reaches its instant
-    (tails of 9 and 8 around the slip into the 6th instant). The `--out` columns are checked at every instant, wrapped and
-    unwrapped.
+    (tails of 9 and 8 around the slip into the 6th instant). The `--out` columns are checked
+    at every instant, wrapped and unwrapped.
   - Larger errors (10 ps) come before a tail of K = 4, which must ignore them. The tails are
     {1,2,3,4} (largest last), {4,3,2,1} (largest first), {-4,1,1,1} and {1,1,1,-4}; a
     negative error is the largest there, and the mean is -0.25.
@@ -265,7 +268,8 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
 - **malformed input**, each of which must exit 2 and print no figure:
   - a missing file, for all seven subcommands;
   - a missing column, for each subcommand that names one;
-  - a garbled number, a one-row file and a time axis that goes back (committed);
+  - a garbled number, a one-row file (whose message must say that 2 rows are needed) and a
+    time axis that goes back (committed);
   - a header only, no header, a short row, a row with an extra field (in a waveform and in a
     table), `nan`, `0x1A`, `1e999`, a repeated time and a one-row table;
   - an unknown subcommand or option, a missing or non-numeric option, and an option with no
@@ -281,8 +285,10 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   wn = 2 pi 4 MHz, zeta = 0.7) at 60 reference instants 3.2 ns apart. The expected figures
   are computed in the test from the functions themselves, without interpolation.
   - Against itself: 0 %, and step_rms_ps from the construction. The model on a 16 times
-    finer grid: under 0.5 %. With a +3 ps offset it reads 100 * 3 / rms(x - x_f), and
-    step_offset_ps = 3. Time origins moved by --model-t0 and --tran-t0.
+    finer grid: under 0.5 %. The model on a 1.1 ns grid, out of step with the instants:
+    under 0.05 % (reading the sample before each instant instead of interpolating gives 0.8 %). With a +3 ps offset it reads 100 * 3 / rms(x - x_f), and
+    step_offset_ps = 3. Time origins moved by --model-t0 and --tran-t0. The model's instants
+    30 ps later or earlier than the transistor's (a buffer's delay): 0 %.
   - Sign flipped about the final value: 200 % (rms and peak), also with the files swapped.
     Flipped about zero: its own value, and the offset.
   - The model's time axis stretched by 2: the computed value (about 65 %), and with the roles
@@ -291,7 +297,9 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
     larger one in both orders. The `--out` columns.
   - Failures (exit 2, and through the binary with an empty stdout): a missing file of either
     kind, one or three files, a garbled table (tests/cases/meas/step_garbled.txt) in either
-    place, a model table that ends early or starts late, K or fewer instants, --settle 0,
+    place, a model table that ends early or starts late, one whose instants lie 0.9 ns later
+    or earlier, or 1.5 ns earlier, than the transistor's (3.2 ns steps), K or fewer instants,
+    --settle 0,
     --from after every instant, a response of 0.005 ps, a missing column, and a table with no
     error column.
 
@@ -305,3 +313,9 @@ of meas/ (the text to replace and its replacement). The script copies meas/ and
 tests/cases/meas/ to build/meas-mutants/ID/, applies that one mutation, and runs `make test`
 there. A mutation is caught when the tests fail. It prints one line a mutation, then
 `mutations: C caught of T` and the IDs of the ones missed.
+
+One mutation is known to stay uncaught, and is kept in the list: spur_mean_kept (the mean of
+the resampled p - n is not removed before the window). No valid input can show it. The window
+keeps a DC level within its main lobe of 4 bins about 0, and its sidelobes are below -92 dB.
+The carrier is searched from bin 5 up, and a carrier whose lowest sideband (carrier - 3 fref)
+would fall below bin 5 is an error.
