@@ -1,52 +1,89 @@
 # nossclk: build, tests and benches.
 #
-#   make                 build everything that is built from source (the C++ measurements)
-#   make test            the project's own tests (C++ measurements)
+#   make                 build everything that is built from source: the C++ measurements, the
+#                        C++ loop model (with the Verilated logic), the datasheet generator
+#   make test            the project's own tests: measurements, model, datasheet generator, the
+#                        logic's lint, synthesis, unit bench and Icarus reset test
 #   make loop CORNER=typ the whole transistor loop at one corner (through signoff sim)
-#   make blocks CORNER=typ  every block bench at one corner (through signoff sim)
+#   make blocks CORNER=typ  the model's block runs at one corner (benches/blockruns.sh: tuning per
+#                        band, detector gain, pump current, pulse width, filter, noise inputs)
+#   make model CORNER=typ STEP=phase:5ps  the block runs, then the C++ model around the logic
+#   make logic           the logic's self-checking bench around the model, and its reset test
+#   make block-benches CORNER=typ  every block's own bench at one corner
 #   make bench BENCH=vco CORNER=typ  one bench
 #   make loop-behavioural   the behavioural loop (a design aid for the loop parameters)
 #   make signoff         signoff run, whole, on every configuration in signoff/
+#   make datasheet       docs/datasheet.md and the README's results from the last signoff run
 #   make plots           the committed PNG plots, from the runs named in docs/plots.md
 #
-# The parts not built yet (model, logic, pnr, layout, datasheet, sweeps) have targets that say so
-# and fail: see signoff/pending.
+# The parts not built yet (pnr, layout, sweeps) have targets that say so and fail: see
+# signoff/pending.
 
 CORNER ?= typ
 BENCH ?= vco
+STEP ?= phase:5ps
 CONFIG := signoff/nossclk.toml
 BLOCK_BENCHES := refbuf sspd pulser lpf vco div2_cml div4_tspc pfd_dz fll_cp lockcmp outbuf bias
+DS := build/datasheet/nossclk_datasheet
 
-.PHONY: all meas test loop blocks bench loop-behavioural signoff plots model logic pnr layout datasheet sweeps clean
+.PHONY: all meas model-build datasheet-build test loop blocks model logic block-benches bench \
+	loop-behavioural signoff datasheet plots pnr layout sweeps clean
 
-all: meas
+all: meas model-build datasheet-build
 
 meas:
-	$(MAKE) -C meas
+	$(MAKE) -s -C meas
 
-test: meas
-	$(MAKE) -C meas test
+model-build:
+	$(MAKE) -s -C model
 
-loop: meas
+datasheet-build:
+	$(MAKE) -s -C tools/datasheet
+
+test: all
+	$(MAKE) -s -C meas test
+	$(MAKE) -s -C model test
+	$(MAKE) -s -C tools/datasheet test
+	$(MAKE) -s -C rtl lint synth reset units
+
+loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-blocks: meas
+blocks: all
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+model: all
+	MODEL_STEP=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic: all
+	signoff sim $(CONFIG) logic
+
+block-benches: all
 	@set -e; for b in $(BLOCK_BENCHES); do echo "== $$b ($(CORNER))"; signoff sim $(CONFIG) $$b --corner $(CORNER); done
 
-bench: meas
+bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 loop-behavioural:
 	mkdir -p build/loop_behavioural
 	cd build/loop_behavioural && ngspice -b ../../benches/loop_behavioural.sp
 
-signoff: meas
+signoff: all
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c; done
+
+# The datasheet and the README's results table, from the last whole `signoff run` (make signoff or
+# CI), with the register map and the pin list included verbatim from their own sources.
+datasheet: datasheet-build
+	@[ -f build/signoff/nossclk/spec/values.csv ] || { echo "make datasheet: no build/signoff/nossclk/spec/values.csv: run make signoff first"; exit 1; }
+	$(DS) --limits signoff/nossclk.limits.toml --pending signoff/pending \
+	  --run build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' \
+	  --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
+	  --title nossclk --datasheet docs/datasheet.md --readme README.md
 
 plots:
 	bash docs/plots/make_plots.sh
 
-model logic pnr layout datasheet sweeps:
+pnr layout sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
