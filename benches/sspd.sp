@@ -1,194 +1,187 @@
-sspd bench: sub-sampling detector and pump, static phase error
-* Measures the static phase error of the sub-sampling detector and pump (cell sspd_cp).
-*   Tank stand-in: two antiphase sinusoids, common mode vcc, 0.8 V differential peak, each behind
-*   150 ohm. fvco = 32 fref plus a small offset, so that the oscillator crossing slides by 0.6 ps a
-*   reference cycle against the sampling edge: 32 cycles (after 2 warm-up cycles) sweep the phase
-*   error from about +12 ps to -6 ps.
-*   clk: a 20 ps edge source behind 30 ohm, with 55 fF of the other loads on the reference net.
-*   pul/pulb: complementary 30 ps edge sources behind 200 ohm, pul high 300 ps from about 50 ps after
-*   the clk mid-level crossing. ib_sf, ib_cp: 50 uA with a 100 kohm shunt. sp/sn: 5 fF a side (lock
-*   comparator). out: held at 0.6 V by a source whose current is integrated per reference cycle.
-*   Per cycle k: reference instant = k-th rising vdd/2 crossing of clk; phase error = nearest rising
-*   zero crossing of v(vp) - v(vn) (searched from half an oscillator period before) minus that
-*   instant; charge = integral of the pump's current into out from that instant to the next.
-*   The rising crossing is the one the loop locks on (see circuits/pump.spice for the sign).
-* Prints: phase_err_ps (zero of the charge per cycle, by linear interpolation between the two
-*   cycles around the sign change; 999 when no sign change lies inside the window),
-*   kss_ua_per_rad (slope of the mean pump current against oscillator phase near the zero),
-*   gm_us (charge slope against the held sp - sn at mid-pulse, over the pulse width),
-*   sp_cm_v (held common mode at mid-pulse at the zero), pulse_ps, window_ps, sspd_power_mw
-*   (both supplies of the cell, the two 50 uA bias inputs included, over the measured cycles).
-*   Writes sspd_cycles.txt in the run folder: phase error (s), charge (C), held sp - sn (V), held
-*   common mode (V), one line per cycle.
+sspd bench: static phase error, detector gain and pump error current of the sampler and pump
+* DUT: the cell sspd_cp (sampler and pump), with the blocks around it as in the analog top
+*   (circuits/nossclk_analog.spice): ib_sf and ib_cp from the real bias block; clk from the real
+*   reference buffer, fed by a 0.8 V peak-to-peak sine around vdd/2 from 50 ohm; pul/pulb from the
+*   real pulser on that clk at code 8 (untrimmed, enabled); sp/sn into the real lock comparator.
+*   The ref net's other gates (helper PFD, the logic's divide-by-4) are 15 fF.
+* Tank stand-in: two antiphase sinusoids on vcc, each behind 150 ohm, at the corner's differential
+*   peak amplitude avco (typ 0.82, slow 0.60, fast 1.15 V: the oscillator's amplitude in the bands
+*   of benches/loop_presets.txt, circuits/vco.spice). out (the filter node ctl) is held by a source
+*   whose current is integrated per reference cycle; the cell's supplies are its own.
+* Passes (one ngspice run):
+*   1. 1.4 reference periods after the sine starts: where the buffer's second rising edge falls
+*      (vdd/2 at clk); the edges then repeat every Tref, edge k at t_e1 + (k - 1) Tref.
+*   2. The run: the tank runs at 32 fref plus an offset until t1, so that 32 oscillator periods are
+*      Tref - slide, and at 32 fref after it. After nwarm cycles at the start, the rising crossing
+*      of v(vp) - v(vn) falls pe0 (plus the source's lag) after the sampling instant and moves
+*      slide earlier each cycle over ncyc cycles, out at 0.6 V (about +8 to -7 ps at typ). At t1
+*      (half a cycle after the one after the last of them) the phase stops and out steps to 0.2 V:
+*      two cycles to settle, two measured. Then out ramps to 1.0 V over 1.2 cycles (slowly, so that
+*      the pump's dummy-node followers hand over as they do when ctl moves): one cycle to settle,
+*      two measured. The step and the ramp fall in cycles that are not measured.
+* Per measured cycle k (reference instant = rising vdd/2 crossing of clk): phase error = the rising
+*   zero crossing of v(vp) - v(vn) nearest the instant (searched from half an oscillator period
+*   before it) minus the instant; charge = integral of the pump's current into out from the instant
+*   to the next; held sp - sn and common mode at mid-pulse; pulse width (pul at vdd/2).
+* Writes in the run folder: sspd_cycles.txt (pass 2: pe_ps q_c vh_v vcm_v tau_s, one line a cycle),
+*   sspd_out.txt (the cycles at 0.2 V and 1.0 V: out_v pe_ps q_c tau_s), sspd_power.txt (the
+*   cell's mean power over the slide, both supplies and the two bias inputs). benches/sspd_post.sh turns them into the
+*   figures (phase_err_ps from nossclk_meas zero). The deck prints no figure of its own.
+* The tank's rising crossing is the one the loop locks on (circuits/pump.spice for the sign).
 * .options minbreak: see docs/notes/sspd-pulse-breakpoint.md.
-.param avco = 0.8
-.param slide = 0.6p
-.param ncyc = 32
-.param nwarm = 2
-.param pe0 = 9.5p
-.param dchain = 12p
-.param tr_ck = 20p
-.param tref = {1/fref}
-.param fvco = {32*fref + slide*32*fref*fref/(1 - slide*fref)}
-.param t0 = 0.2113n
-.param tph = {t0 + dchain + nwarm*tref + pe0}
-.param phdeg = {-360*(fvco*tph - floor(fvco*tph))}
-.param tstop = {t0 + (nwarm + ncyc + 1.2)*tref}
+.param avco = {vcc > 1.55 ? 1.15 : (vcc < 1.45 ? 0.60 : 0.82)}
+.param slide = 1.25p
+.param ncyc = 12
+.param nwarm = 4
+.param pe0 = 5p
+.param fvco = {32*fref}
+.param dfs = {slide*32*fref*fref/(1 - slide*fref)}
+.param tstop = {1n + (nwarm + ncyc + 10.3)/fref}
 .csparam cs_fref = {fref}
 .csparam cs_fvco = {fvco}
+.csparam cs_fslide = {fvco + dfs}
 .csparam cs_vdd = {vdd}
 .csparam cs_vcc = {vcc}
+.csparam cs_avco = {avco}
 .csparam cs_ncyc = {ncyc}
 .csparam cs_nwarm = {nwarm}
+.csparam cs_pe0 = {pe0}
 .csparam cs_tstop = {tstop}
 
-* supplies: the cell's own, and the bench's
+* supplies: the cell's own, and the other blocks'
 Vcc_dut vcc 0 {vcc}
 Vdd_dut vdd 0 {vdd}
-Vdd_b vddb 0 {vdd}
+Vccb vccb 0 {vcc}
+Vddb vddb 0 {vdd}
 
-* tank stand-in: antiphase sinusoids on vcc behind 150 ohm a side
-Vtp tps 0 SIN({vcc} {avco/2} {fvco} 0 0 {phdeg})
-Vtn tns 0 SIN({vcc} {avco/2} {fvco} 0 0 {phdeg+180})
+* tank stand-in, 150 ohm a side: phase fvco*t + dfs*min(t, t1) + ph0, with ph0 (rad) and t1 (s)
+* the levels of Vph and Vt1, which the control section sets
+Vph phn 0 0
+Vt1 t1n 0 1
+Btp tps 0 V = {vcc} + {avco/2}*sin(2*pi*({fvco}*time + {dfs}*min(time, v(t1n))) + v(phn))
+Btn tns 0 V = {vcc} - {avco/2}*sin(2*pi*({fvco}*time + {dfs}*min(time, v(t1n))) + v(phn))
 Rtp tps vp 150
 Rtn tns vn 150
 
-* reference: finite-edge source (20 ps edges) behind 30 ohm, standing for the reference buffer
-Vck cks 0 PULSE(0 {vdd} {t0} {tr_ck} {tr_ck} {tref/2-tr_ck} {tref})
-Rck cks clk 30
-* other loads on the reference net (pulser, pfd, divider, lockcmp, wiring)
-Cck clk 0 55f
+* reference: sine from 50 ohm into the real reference buffer, starting at its mean (the buffer's
+* input is AC-coupled); the ref net's other gates (helper PFD, the logic's divide-by-4) as 15 fF
+* (its wiring is the buffer's own estimated load)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0.5n 0 0)
+Rref refsrc ref_in 50
+Xrefbuf ref_in clk vddb 0 refbuf
+Cref clk 0 15f
 
-* pulser stand-in: pul high 300 ps from about 50 ps after clk rises
-.param tpul = {t0 + dchain + 50p}
-Vpul puls 0 PULSE(0 {vdd} {tpul-15p} 30p 30p 270p {tref})
-Vpulb pulbs 0 PULSE({vdd} 0 {tpul-15p} 30p 30p 270p {tref})
-Rpul puls pul 200
-Rpulb pulbs pulb 200
+* the real pulser at code 8 (t3 high), enabled
+Vt3 t3 0 {vdd}
+Vpen pen 0 {vdd}
+Xpul clk pen 0 0 0 t3 pul pulb vddb 0 pulser
 
-* bias inputs: 50 uA with a 100 kohm shunt to the supply, standing for the bias block's mirrors
-Isf vcc ibsf 50u
-Rsf vcc ibsf 100k
-Icp vdd ibcp 50u
-Rcp vdd ibcp 100k
+* the real bias block; the outputs of other blocks end in 10 kohm (about a block's input diode);
+* Vmsf and Vmcp read the bias currents into the cell
+Xbias vddb vddb tb1 ibsf0 ibcp0 tb4 tb5 tb6 tb7 tb8 vmidb vccb vddb 0 bias
+Rt1 tb1 0 10k
+Rt4 tb4 0 10k
+Rt5 tb5 0 10k
+Rt6 tb6 0 10k
+Rt7 tb7 0 10k
+Rt8 tb8 0 10k
+Vmsf ibsf0 ibsf 0
+Vmcp ibcp0 ibcp 0
 
-* the cell
+* the cell, and the real lock comparator on its held outputs
 XDUT vp vn clk pul pulb out sp sn ibsf ibcp vcc vdd 0 sspd_cp
-* lock comparator inputs
-Csp sp 0 5f
-Csn sn 0 5f
+Xlock sp sn clk win vddb 0 lockcmp
+Cwin win 0 5f
 * filter node held at 0.6 V; i(vout) > 0 is charge into ctl
-Vout out 0 0.6
+Vout out 0 PWL(0 0.6 1 0.6)
 
 .options method=trap minbreak=1e-15
-.tran 1p {tstop} 0 2p
+.tran 2p {tstop} 0 2p
 
 .control
 set noaskquit
-run
-let tref = 1/cs_fref
-let tvco = 1/cs_fvco
 let hv = cs_vdd/2
-let nc = cs_ncyc
-let pe = vector(nc)
-let qc = vector(nc)
-let vh = vector(nc)
-let vcm = vector(nc)
-let tau = vector(nc)
-let ok = vector(nc)
+let tref = 1/cs_fref
+* ---- pass 1: the reference buffer's second rising edge (the first after half a period); edge k
+* of the run is then te1 + (k - 1) Tref, and each is looked for from a quarter period before
+let tpre = 0.5e-9 + 1.4*tref
+let tskip = 0.5e-9 + 0.5*tref
+tran 2p $&tpre 0 2p
+let te2x = -1
+meas tran te2x when v(clk)=$&hv rise=1 td=$&tskip
+if te2x < 0
+  echo "sspd: no reference edge in the first pass"
+  quit 1
+end
+setplot const
+let te1 = tran1.te2x - tref
+* ---- pass 2: the crossing falls pe0 after edge nwarm+1 and slide earlier each cycle until t1
+let tstar = te1 + cs_nwarm*tref + cs_pe0
+let cyc = cs_fslide*tstar
+let ph0 = -2*pi*(cyc - floor(cyc))
+let klast = cs_nwarm + cs_ncyc
+let t1 = te1 + (klast + 0.5)*tref
+let ta = t1
+let tb = ta + 20e-12
+let tc = te1 + (klast + 5.4)*tref
+let td = tc + 1.2*tref
+alter vph dc = $&ph0
+alter vt1 dc = $&t1
+alter @vout[pwl] = [ 0 0.6 $&ta 0.6 $&tb 0.2 $&tc 0.2 $&td 1.0 ]
+run
+let tvco = 1/cs_fslide
 let vd = v(vp) - v(vn)
 let vs = v(sp) - v(sn)
 let vc = (v(sp) + v(sn))/2
-let pwr = -(v(vcc)*i(vcc_dut) + v(vdd)*i(vdd_dut))
-echo "# per reference cycle: phase error (s), pump charge into out (C), held sp-sn (V), held common mode (V)" > sspd_cycles.txt
-let k = 0
-dowhile k < nc
-  let kk = k + cs_nwarm + 1
-  let kn = kk + 1
-  let ok[k] = 0
+let pwr = -(v(vcc)*i(vcc_dut) + v(vdd)*i(vdd_dut)) - (v(vcc)*i(vmsf) + v(vdd)*i(vmcp))
+echo "pe_ps q_c vh_v vcm_v tau_s" > sspd_cycles.txt
+echo "out_v pe_ps q_c tau_s" > sspd_out.txt
+let k = 1
+dowhile k < klast + 11
   let tra = -1
   let trb = -1
-  let tc = -1
+  let tx = -1
   let tpr = -1
   let tpf = -1
-  meas tran tra when v(clk)=$&hv rise=$&kk
-  meas tran trb when v(clk)=$&hv rise=$&kn
-  meas tran tpr when v(pul)=$&hv rise=$&kk
-  meas tran tpf when v(pul)=$&hv fall=$&kk
+  let tka = te1 + (k - 1.25)*tref
+  let tkb = tka + tref
+  meas tran tra when v(clk)=$&hv rise=1 td=$&tka
+  meas tran trb when v(clk)=$&hv rise=1 td=$&tkb
+  meas tran tpr when v(pul)=$&hv rise=1 td=$&tra
+  meas tran tpf when v(pul)=$&hv fall=1 td=$&tra
   let tlo = tra - tvco/2
-  meas tran tc when vd=0 rise=1 td=$&tlo
-  if (tra > 0) & (trb > tra) & (tc > 0) & (tpr > tra) & (tpf > tpr)
+  meas tran tx when vd=0 rise=1 td=$&tlo
+  if (tra > 0) & (trb > tra) & (tx > 0) & (tpr > tra) & (tpf > tpr)
     let tmid = (tpr + tpf)/2
     meas tran qq integ i(vout) from=$&tra to=$&trb
     meas tran vhold find vs at=$&tmid
     meas tran vcom find vc at=$&tmid
-    let pe[k] = tc - tra
-    let qc[k] = qq
-    let vh[k] = vhold
-    let vcm[k] = vcom
-    let tau[k] = tpf - tpr
-    let ok[k] = 1
-    let w1 = pe[k]
-    let w2 = qc[k]
-    let w3 = vh[k]
-    let w4 = vcm[k]
-    echo "$&w1 $&w2 $&w3 $&w4" >> sspd_cycles.txt
-  end
-  let k = k + 1
-end
-* find the cycle pair where the charge changes sign (pe falls from cycle to cycle)
-let kz = -1
-let k = 0
-dowhile k < nc - 1
-  let k1 = k + 1
-  if (ok[k] > 0) & (ok[k1] > 0) & (kz < 0)
-    if (qc[k] > 0) & (qc[k1] <= 0)
-      let kz = k
+    let w1 = (tx - tra)*1e12
+    let w2 = qq
+    let w3 = vhold
+    let w4 = vcom
+    let w5 = tpf - tpr
+    if (k > cs_nwarm) & (k < klast + 1)
+      echo "$&w1 $&w2 $&w3 $&w4 $&w5" >> sspd_cycles.txt
+    end
+    if (k > klast + 3) & (k < klast + 6)
+      echo "0.2 $&w1 $&w2 $&w5" >> sspd_out.txt
+    end
+    if (k > klast + 8)
+      echo "1.0 $&w1 $&w2 $&w5" >> sspd_out.txt
     end
   end
   let k = k + 1
 end
-if kz < 0
-  echo "no zero of the pump charge inside the window"
-  echo "phase_err_ps = 999"
-else
-  let k1 = kz + 1
-  let frac = qc[kz]/(qc[kz] - qc[k1])
-  let pez = pe[kz] + frac*(pe[k1] - pe[kz])
-  let pez_ps = pez*1e12
-  echo "phase_err_ps = $&pez_ps"
-* slopes from the cycles two either side of the zero
-  let ka = kz - 2
-  let kb = kz + 3
-  if ka < 0
-    let ka = 0
-  end
-  if kb > nc - 1
-    let kb = nc - 1
-  end
-  let dqdpe = (qc[ka] - qc[kb])/(pe[ka] - pe[kb])
-  let kss = dqdpe*(tvco/(2*pi))/tref*1e6
-  echo "kss_ua_per_rad = $&kss"
-  let dqdv = (qc[ka] - qc[kb])/(vh[ka] - vh[kb])
-  let taum = tau[kz]
-  let gm = abs(dqdv)/taum*1e6
-  echo "gm_us = $&gm"
-  let cm = vcm[kz]
-  echo "sp_cm_v = $&cm"
-  let taup = taum*1e12
-  echo "pulse_ps = $&taup"
-  let t1 = pe[0]*1e12
-  let t2 = pe[nc-1]*1e12
-  echo "window_ps = $&t1 to $&t2"
-  let ta = 0
-  let tb = 0
-  let kk = cs_nwarm + 1
-  let kn = kk + cs_ncyc - 1
-  meas tran ta when v(clk)=$&hv rise=$&kk
-  meas tran tb when v(clk)=$&hv rise=$&kn
-  meas tran pavg avg pwr from=$&ta to=$&tb
-  let pmw = pavg*1e3
-  echo "sspd_power_mw = $&pmw"
+let tka = te1 + (cs_nwarm - 0.25)*tref
+let tkb = te1 + (klast - 0.25)*tref
+let tpa = -1
+let tpb = -1
+meas tran tpa when v(clk)=$&hv rise=1 td=$&tka
+meas tran tpb when v(clk)=$&hv rise=1 td=$&tkb
+if (tpa > 0) & (tpb > tpa)
+  meas tran pavg avg pwr from=$&tpa to=$&tpb
+  echo "power_w $&pavg" > sspd_power.txt
 end
 .endc
 .end

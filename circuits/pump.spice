@@ -1,8 +1,8 @@
 * pump - transconductance charge pump of the sub-sampling phase detector
 *
 * Ports: sp sn pul pulb out ib vdd gnd
-*   sp, sn   held samples from the sampler (common mode about 0.25 to 0.30 V)
-*   pul/pulb the pulser's complementary pulse (pul high for tau, about 300 ps, after clk rises)
+*   sp, sn   held samples from the sampler (common mode about 0.22 to 0.25 V)
+*   pul/pulb the pulser's complementary pulse (pul high for tau, about 300 ps at code 8, after clk rises)
 *   out      the filter node ctl (0.2 to 1.0 V; cascodes saturated from about 0.35 to 0.85 V)
 *   ib       50 uA bias input (ib_cp, from a vdd-side mirror), sunk by the diode XB0
 *
@@ -10,9 +10,9 @@
 * Noise is Not Multiplied by N^2", Section IV-A: a differential pair converts the held voltage into
 * current, cascode mirrors divert it into the loop filter, and outside the pulse the UP and DN
 * currents are steered to a dummy node held near ctl, so that no charge is shared with the filter):
-*   PMOS pair XP1/XP2 (tail XPT, 40 uA) -> low-voltage cascode NMOS diodes XN1/XN1C, XN2/XN2C
-*   DN: XDN/XDNC mirror the sn branch (1:2) and sink from xdn; UP: XM1/XM1C copy the sp branch into
-*   the PMOS low-voltage cascode mirror XPU/XPUC, whose output XUP/XUPC (1:2) sources into xup.
+*   PMOS pair XP1/XP2 (tail XPT, 80 uA) -> low-voltage cascode NMOS diodes XN1/XN1C, XN2/XN2C
+*   DN: XDN/XDNC mirror the sn branch (8:3) and sink from xdn; UP: XM1/XM1C copy the sp branch into
+*   the PMOS low-voltage cascode mirror XPU/XPUC, whose output XUP/XUPC (8:3) sources into xup.
 *   Steering: XSDO/XSUO connect xdn/xup to out while pul is high, XSDD/XSUD to the dummy node dum
 *   while pulb is high. dum is held at out by two 5-transistor unity followers in parallel, one with
 *   an NMOS input (XOT1, XO1-XO4) and one with a PMOS input (XOT2, XO5-XO8), so that it follows ctl
@@ -22,57 +22,57 @@
 *   sp < sn and the pump sources charge into ctl, which speeds the oscillator up (Kvco > 0).
 *
 * Sizes and reasons
-*   XP1/XP2  lv PMOS 8u/0.2u, 2 fingers, 22 uA each: PMOS because the held common mode is near
-*            0.25 V. Wide, to raise gm/Id: the pump's offset referred to the held difference is
-*            (mirror mismatch) x (standing current) / Gm, so a larger gm for the same current cuts it;
-*            2u/0.2u gave 1.7 ps rms of static phase error under mismatch, 8u/0.2u 1.3 ps rms
-*            (docs/notes/sspd-pump-mismatch.md). Its gate, about 15 fF, is most of the hold node.
-*   XN*, XM1 lv NMOS units 1u/0.3u (4 per branch), XPU units 2u/0.3u (4): the branch currents run the
-*            mirror nodes fast enough to settle within the pulse; outputs XDN and XUP are 2 units, so
-*            UP and DN are 11 uA each; the effective Gm over the 300 ps pulse is 57 uS at typical
-*            (38 slow, 77 fast), below the DC value because the UP path (two mirrors) settles more
-*            slowly than the DN path within the pulse.
+*   Target: the held difference at which the charge per cycle is zero must stay within about 1 ps
+*   of held slope (8 to 17 mV/ps over the corners) under mismatch, untrimmed. Referred to the
+*   held difference, the mirrors' offset is (their relative current mismatch) / (gm/Id of the pair),
+*   whatever the current; it shrinks with the mirror devices' area, and the mirror nodes' speed (the
+*   pulse is 214 to 414 ps at code 8, and the first 100 ps after the hold edge are lost to settling)
+*   sets their area per uA. So the pump runs at twice the first landing's current with mirror
+*   devices of 1.5x the width and length: area per device 4.5x, the same nodes' speed per uA within
+*   about 2x (docs/notes/sspd-pump-mismatch.md).
+*   XP1/XP2  lv PMOS 16u/0.2u, 4 fingers, 40 uA each: PMOS because the held common mode is near
+*            0.23 V; wide, for gm/Id near 20 (the mirrors' offset divides by it) and for its own
+*            threshold mismatch. Its gate, about 30 fF, is most of the hold node.
+*   XN*, XM1 lv NMOS units 1.5u/0.45u (8 per branch), XPU units 3u/0.45u (8): 5 uA a unit (moderate
+*            inversion, as the first landing's 1u/0.3u units at 5.5 uA), 1.5x longer for matching.
+*   XDN, XUP 3 units: 15 uA out of the 40 uA branches, so that the loop gain Kss rises by about 1.5x
+*            over the first landing's at typ, not 2x (the loop's filter was set for it).
 *   Cascodes XN1C, XN2C, XM1C, XDNC share vbn (XVBN 0.3u/1.2u fed 10 uA by XPVB), and XPUC, XUPC
 *            share vbp (XVBP 0.5u/1.2u, 10 uA from XNVB): every mirror device then has the same
-*            drain voltage as its reference, which removed a 1.3 uA UP/DN offset that L = 0.3 um
-*            devices gave without them (docs/notes/sspd-pump-mirror-offset.md).
-*   XSDO/XSDD lv NMOS 0.3u/0.13u and XSUO/XSUD lv PMOS 0.6u/0.13u: the least that carries 11 uA with
+*            drain voltage as its reference (docs/notes/sspd-pump-mirror-offset.md).
+*   XSDO/XSDD lv NMOS 0.45u/0.13u and XSUO/XSUD lv PMOS 0.9u/0.13u: the least that carries 15 uA with
 *            about 0.1 V across; small channel charge and small xup/xdn capacitance.
 *   Follower OTAs: tails 10 uA (XOT1 from ib, XOT2 from pb); XCD cap_cmim 5u x 5u (about 38 fF).
-*   XB0 5 x 1u/0.5u (ib node about 0.43 V), XB1 2 units (20 uA) into XPB 2 x 2u/0.5u, XPT 4 units.
+*   XB0 5 x 1u/0.5u (ib node about 0.43 V), XB1 2 units (20 uA) into XPB 2 x 2u/0.5u, XPT 8 units.
 *
 * Estimated wire loads (ideal C, named cw_*): cw_out 2 fF (switches to the cell's out pin),
 *   cw_dum 2 fF (dummy node).
 *
-* Bias: ib 50 uA. Supply: vdd about 0.16 mA (tail 40 uA, mirrors, cascode biases, followers).
-*
-* Simulated: DC, pul high, sp = sn = 0.27 V, no mismatch: UP - DN at out = 0.6 V is 33 nA (typ),
-*   0.47 uA (slow), 0.16 uA (fast); over out = 0.2 to 1.0 V it runs from +1.8 to -1.5 uA (typ),
-*   +2.5 to -3.0 uA (slow), +1.4 to -1.0 uA (fast), the cascodes leaving saturation at the ends.
-*   In the cell with the sampler: figures in circuits/sspd_cp.spice.
+* Bias: ib 50 uA. Supply: vdd about 0.25 mA (tail 80 uA, mirrors, cascode biases, followers).
+* Figures: docs/datasheet.md (generated), from benches/sspd.sp with the sampler in sspd_cp.
 .subckt pump sp sn pul pulb out ib vdd gnd
 XB0 ib ib gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=5
 XB1 pb ib gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=2
 XPB pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2
-XPT tail pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=4
-XP1 d1 sp tail vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1
-XP2 d2 sn tail vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1
-XN1 n1m d1 gnd gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=4
-XN1C d1 vbn n1m gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=4
-XN2 n2m d2 gnd gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=4
-XN2C d2 vbn n2m gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=4
-XDN xdnm d2 gnd gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=2
-XDNC xdn vbn xdnm gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=2
-XSDO out pul xdn gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XSDD dum pulb xdn gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM1 m1m d1 gnd gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=4
-XM1C pg vbn m1m gnd sg13_lv_nmos w=1u l=0.3u ng=1 m=4
-XPU pm pg vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=4
-XPUC pg vbp pm vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=4
-XUP xupm pg vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=2
-XUPC xup vbp xupm vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=2
-XSUO out pulb xup vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XSUD dum pul xup vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XPT tail pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=8
+XP1 d1 sp tail vdd sg13_lv_pmos w=16u l=0.2u ng=4 m=1
+XP2 d2 sn tail vdd sg13_lv_pmos w=16u l=0.2u ng=4 m=1
+XN1 n1m d1 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
+XN1C d1 vbn n1m gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
+XN2 n2m d2 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
+XN2C d2 vbn n2m gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
+XDN xdnm d2 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=3
+XDNC xdn vbn xdnm gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=3
+XSDO out pul xdn gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+XSDD dum pulb xdn gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+XM1 m1m d1 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
+XM1C pg vbn m1m gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
+XPU pm pg vdd vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=8
+XPUC pg vbp pm vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=8
+XUP xupm pg vdd vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=3
+XUPC xup vbp xupm vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=3
+XSUO out pulb xup vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+XSUD dum pul xup vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 XVBN vbn vbn gnd gnd sg13_lv_nmos w=0.3u l=1.2u ng=1 m=1
 XPVB vbn pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 XVBP vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=1.2u ng=1 m=1
