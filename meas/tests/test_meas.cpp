@@ -881,9 +881,17 @@ void test_malformed() {
     write_text(g_tmp + "/short_row.txt", " time v(p) v(n)\n0 1 2\n1e-12 1\n2e-12 1 2\n");
     fails("row with a missing field", run("mean " + g_tmp + "/short_row.txt --col v(p)"));
     write_text(g_tmp + "/long_row.txt", " time v(p) v(n)\n0 1 2\n1e-12 1 2 3\n2e-12 1 2\n");
-    fails("row with an extra field", run("mean " + g_tmp + "/long_row.txt --col v(p)"));
+    {   // the reason is checked too: a row read past its columns could also end in exit 2
+        Run r = run("mean " + g_tmp + "/long_row.txt --col v(p)");
+        fails("row with an extra field", r);
+        check("row with an extra field says so", r.err.find("4 fields, header has 3") != std::string::npos, r.err);
+    }
     write_text(g_tmp + "/long_table.txt", "x y\n1 2\n2 -1 7\n3 -2\n");
-    fails("table row with an extra field", run("zero " + g_tmp + "/long_table.txt"));
+    {
+        Run r = run("zero " + g_tmp + "/long_table.txt");
+        fails("table row with an extra field", r);
+        check("table row with an extra field says so", r.err.find("3 fields, expected 2") != std::string::npos, r.err);
+    }
     write_text(g_tmp + "/nan.txt", " time v(p) v(n)\n0 1 2\n1e-12 nan 2\n2e-12 1 2\n");
     fails("nan field", run("mean " + g_tmp + "/nan.txt --col v(p)"));
     write_text(g_tmp + "/hex.txt", " time v(p) v(n)\n0 1 2\n1e-12 0x1A 2\n2e-12 1 2\n");
