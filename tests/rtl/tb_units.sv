@@ -335,6 +335,7 @@ module tb_units;
     bit nofb, ok;
     logic [7:0] v, st;
     logic [7:0] expect_v[16];
+    string trim_table_text;
 
     // ---------------- count ----------------
     #50 c_rst_n = 1'b0;
@@ -607,6 +608,18 @@ module tb_units;
     snap_t();
     report("top_run_low", !t_fll_en && !t_div_en && !t_ss_en && t_hold && !t_lock &&
            tv[13] == 8'd0, $sformatf("STATE %0d", tv[13]));
+    // the trim table (a parameter of nossclk_trim) never rises with the index: a larger band step
+    // (a larger oscillator gain) never asks for a wider pulse (the netlist has no parameters: the
+    // GATE run reads nothing here and passes the case)
+    ok = 1'b1;
+`ifndef GATE
+    for (k = 1; k < 16; k = k + 1)
+      if (u_top.u_trim.TRIM_TABLE[4*k+:4] > u_top.u_trim.TRIM_TABLE[4*(k-1)+:4]) ok = 1'b0;
+    trim_table_text = $sformatf("TRIM_TABLE %h", u_top.u_trim.TRIM_TABLE);
+`else
+    trim_table_text = "not read on the netlist";
+`endif
+    report("trim_table_monotone", ok, trim_table_text);
     report("top_helper_order", order_bad == 0,
            $sformatf("%0d helper-order violations in the whole top run (fll_en high with div_en low, or under 2 clk cycles between their edges)",
                      order_bad));

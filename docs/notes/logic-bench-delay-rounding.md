@@ -16,4 +16,5 @@ on the same edge as fll_en would have passed; it now updates first. (An earlier 
 dropped div_en with fll_en made `top_helper_order` fail with 5 violations; the planted fault now,
 tests/faults/logic_fll_before_div.patch, raises fll_en with div_en and makes it fail with 2.)
 
-Run: `bash tests/rtl/run.sh` (or `make -C rtl units`): `39 passed, 0 failed`.
+Run: `bash tests/rtl/run.sh` (or `make -C rtl units`): `42 passed, 0 failed` (the bench has grown
+since; every case passes).
