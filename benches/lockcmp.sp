@@ -22,332 +22,11 @@ rfr nfr 0 1meg
 vclk clks 0 pulse(0 {vdd} {tref} 20p 20p {tref/2-20p} {tref})
 rclk clks clk 100
 vcm cm 0 dc {vcm} ac 1
-vdp bp cm pwl(
-+ 0 {-0.1}
-+ {tref*3.75} {-0.1}
-+ {tref*3.75+50p} {-0.0975}
-+ {tref*4.75} {-0.0975}
-+ {tref*4.75+50p} {-0.095}
-+ {tref*5.75} {-0.095}
-+ {tref*5.75+50p} {-0.0925}
-+ {tref*6.75} {-0.0925}
-+ {tref*6.75+50p} {-0.09}
-+ {tref*7.75} {-0.09}
-+ {tref*7.75+50p} {-0.0875}
-+ {tref*8.75} {-0.0875}
-+ {tref*8.75+50p} {-0.085}
-+ {tref*9.75} {-0.085}
-+ {tref*9.75+50p} {-0.0825}
-+ {tref*10.75} {-0.0825}
-+ {tref*10.75+50p} {-0.08}
-+ {tref*11.75} {-0.08}
-+ {tref*11.75+50p} {-0.0775}
-+ {tref*12.75} {-0.0775}
-+ {tref*12.75+50p} {-0.075}
-+ {tref*13.75} {-0.075}
-+ {tref*13.75+50p} {-0.0725}
-+ {tref*14.75} {-0.0725}
-+ {tref*14.75+50p} {-0.07}
-+ {tref*15.75} {-0.07}
-+ {tref*15.75+50p} {-0.0675}
-+ {tref*16.75} {-0.0675}
-+ {tref*16.75+50p} {-0.065}
-+ {tref*17.75} {-0.065}
-+ {tref*17.75+50p} {-0.0625}
-+ {tref*18.75} {-0.0625}
-+ {tref*18.75+50p} {-0.06}
-+ {tref*19.75} {-0.06}
-+ {tref*19.75+50p} {-0.0575}
-+ {tref*20.75} {-0.0575}
-+ {tref*20.75+50p} {-0.055}
-+ {tref*21.75} {-0.055}
-+ {tref*21.75+50p} {-0.0525}
-+ {tref*22.75} {-0.0525}
-+ {tref*22.75+50p} {-0.05}
-+ {tref*23.75} {-0.05}
-+ {tref*23.75+50p} {-0.0475}
-+ {tref*24.75} {-0.0475}
-+ {tref*24.75+50p} {-0.045}
-+ {tref*25.75} {-0.045}
-+ {tref*25.75+50p} {-0.0425}
-+ {tref*26.75} {-0.0425}
-+ {tref*26.75+50p} {-0.04}
-+ {tref*27.75} {-0.04}
-+ {tref*27.75+50p} {-0.0375}
-+ {tref*28.75} {-0.0375}
-+ {tref*28.75+50p} {-0.035}
-+ {tref*29.75} {-0.035}
-+ {tref*29.75+50p} {-0.0325}
-+ {tref*30.75} {-0.0325}
-+ {tref*30.75+50p} {-0.03}
-+ {tref*31.75} {-0.03}
-+ {tref*31.75+50p} {-0.0275}
-+ {tref*32.75} {-0.0275}
-+ {tref*32.75+50p} {-0.025}
-+ {tref*33.75} {-0.025}
-+ {tref*33.75+50p} {-0.0225}
-+ {tref*34.75} {-0.0225}
-+ {tref*34.75+50p} {-0.02}
-+ {tref*35.75} {-0.02}
-+ {tref*35.75+50p} {-0.0175}
-+ {tref*36.75} {-0.0175}
-+ {tref*36.75+50p} {-0.015}
-+ {tref*37.75} {-0.015}
-+ {tref*37.75+50p} {-0.0125}
-+ {tref*38.75} {-0.0125}
-+ {tref*38.75+50p} {-0.01}
-+ {tref*39.75} {-0.01}
-+ {tref*39.75+50p} {-0.0075}
-+ {tref*40.75} {-0.0075}
-+ {tref*40.75+50p} {-0.005}
-+ {tref*41.75} {-0.005}
-+ {tref*41.75+50p} {-0.0025}
-+ {tref*42.75} {-0.0025}
-+ {tref*42.75+50p} {0}
-+ {tref*43.75} {0}
-+ {tref*43.75+50p} {0.0025}
-+ {tref*44.75} {0.0025}
-+ {tref*44.75+50p} {0.005}
-+ {tref*45.75} {0.005}
-+ {tref*45.75+50p} {0.0075}
-+ {tref*46.75} {0.0075}
-+ {tref*46.75+50p} {0.01}
-+ {tref*47.75} {0.01}
-+ {tref*47.75+50p} {0.0125}
-+ {tref*48.75} {0.0125}
-+ {tref*48.75+50p} {0.015}
-+ {tref*49.75} {0.015}
-+ {tref*49.75+50p} {0.0175}
-+ {tref*50.75} {0.0175}
-+ {tref*50.75+50p} {0.02}
-+ {tref*51.75} {0.02}
-+ {tref*51.75+50p} {0.0225}
-+ {tref*52.75} {0.0225}
-+ {tref*52.75+50p} {0.025}
-+ {tref*53.75} {0.025}
-+ {tref*53.75+50p} {0.0275}
-+ {tref*54.75} {0.0275}
-+ {tref*54.75+50p} {0.03}
-+ {tref*55.75} {0.03}
-+ {tref*55.75+50p} {0.0325}
-+ {tref*56.75} {0.0325}
-+ {tref*56.75+50p} {0.035}
-+ {tref*57.75} {0.035}
-+ {tref*57.75+50p} {0.0375}
-+ {tref*58.75} {0.0375}
-+ {tref*58.75+50p} {0.04}
-+ {tref*59.75} {0.04}
-+ {tref*59.75+50p} {0.0425}
-+ {tref*60.75} {0.0425}
-+ {tref*60.75+50p} {0.045}
-+ {tref*61.75} {0.045}
-+ {tref*61.75+50p} {0.0475}
-+ {tref*62.75} {0.0475}
-+ {tref*62.75+50p} {0.05}
-+ {tref*63.75} {0.05}
-+ {tref*63.75+50p} {0.0525}
-+ {tref*64.75} {0.0525}
-+ {tref*64.75+50p} {0.055}
-+ {tref*65.75} {0.055}
-+ {tref*65.75+50p} {0.0575}
-+ {tref*66.75} {0.0575}
-+ {tref*66.75+50p} {0.06}
-+ {tref*67.75} {0.06}
-+ {tref*67.75+50p} {0.0625}
-+ {tref*68.75} {0.0625}
-+ {tref*68.75+50p} {0.065}
-+ {tref*69.75} {0.065}
-+ {tref*69.75+50p} {0.0675}
-+ {tref*70.75} {0.0675}
-+ {tref*70.75+50p} {0.07}
-+ {tref*71.75} {0.07}
-+ {tref*71.75+50p} {0.0725}
-+ {tref*72.75} {0.0725}
-+ {tref*72.75+50p} {0.075}
-+ {tref*73.75} {0.075}
-+ {tref*73.75+50p} {0.0775}
-+ {tref*74.75} {0.0775}
-+ {tref*74.75+50p} {0.08}
-+ {tref*75.75} {0.08}
-+ {tref*75.75+50p} {0.0825}
-+ {tref*76.75} {0.0825}
-+ {tref*76.75+50p} {0.085}
-+ {tref*77.75} {0.085}
-+ {tref*77.75+50p} {0.0875}
-+ {tref*78.75} {0.0875}
-+ {tref*78.75+50p} {0.09}
-+ {tref*79.75} {0.09}
-+ {tref*79.75+50p} {0.0925}
-+ {tref*80.75} {0.0925}
-+ {tref*80.75+50p} {0.095}
-+ {tref*81.75} {0.095}
-+ {tref*81.75+50p} {0.0975}
-+ {tref*82.75} {0.0975}
-+ {tref*82.75+50p} {0.1}
-+ )
-vdn bn cm pwl(
-+ 0 {0.1}
-+ {tref*3.75} {0.1}
-+ {tref*3.75+50p} {0.0975}
-+ {tref*4.75} {0.0975}
-+ {tref*4.75+50p} {0.095}
-+ {tref*5.75} {0.095}
-+ {tref*5.75+50p} {0.0925}
-+ {tref*6.75} {0.0925}
-+ {tref*6.75+50p} {0.09}
-+ {tref*7.75} {0.09}
-+ {tref*7.75+50p} {0.0875}
-+ {tref*8.75} {0.0875}
-+ {tref*8.75+50p} {0.085}
-+ {tref*9.75} {0.085}
-+ {tref*9.75+50p} {0.0825}
-+ {tref*10.75} {0.0825}
-+ {tref*10.75+50p} {0.08}
-+ {tref*11.75} {0.08}
-+ {tref*11.75+50p} {0.0775}
-+ {tref*12.75} {0.0775}
-+ {tref*12.75+50p} {0.075}
-+ {tref*13.75} {0.075}
-+ {tref*13.75+50p} {0.0725}
-+ {tref*14.75} {0.0725}
-+ {tref*14.75+50p} {0.07}
-+ {tref*15.75} {0.07}
-+ {tref*15.75+50p} {0.0675}
-+ {tref*16.75} {0.0675}
-+ {tref*16.75+50p} {0.065}
-+ {tref*17.75} {0.065}
-+ {tref*17.75+50p} {0.0625}
-+ {tref*18.75} {0.0625}
-+ {tref*18.75+50p} {0.06}
-+ {tref*19.75} {0.06}
-+ {tref*19.75+50p} {0.0575}
-+ {tref*20.75} {0.0575}
-+ {tref*20.75+50p} {0.055}
-+ {tref*21.75} {0.055}
-+ {tref*21.75+50p} {0.0525}
-+ {tref*22.75} {0.0525}
-+ {tref*22.75+50p} {0.05}
-+ {tref*23.75} {0.05}
-+ {tref*23.75+50p} {0.0475}
-+ {tref*24.75} {0.0475}
-+ {tref*24.75+50p} {0.045}
-+ {tref*25.75} {0.045}
-+ {tref*25.75+50p} {0.0425}
-+ {tref*26.75} {0.0425}
-+ {tref*26.75+50p} {0.04}
-+ {tref*27.75} {0.04}
-+ {tref*27.75+50p} {0.0375}
-+ {tref*28.75} {0.0375}
-+ {tref*28.75+50p} {0.035}
-+ {tref*29.75} {0.035}
-+ {tref*29.75+50p} {0.0325}
-+ {tref*30.75} {0.0325}
-+ {tref*30.75+50p} {0.03}
-+ {tref*31.75} {0.03}
-+ {tref*31.75+50p} {0.0275}
-+ {tref*32.75} {0.0275}
-+ {tref*32.75+50p} {0.025}
-+ {tref*33.75} {0.025}
-+ {tref*33.75+50p} {0.0225}
-+ {tref*34.75} {0.0225}
-+ {tref*34.75+50p} {0.02}
-+ {tref*35.75} {0.02}
-+ {tref*35.75+50p} {0.0175}
-+ {tref*36.75} {0.0175}
-+ {tref*36.75+50p} {0.015}
-+ {tref*37.75} {0.015}
-+ {tref*37.75+50p} {0.0125}
-+ {tref*38.75} {0.0125}
-+ {tref*38.75+50p} {0.01}
-+ {tref*39.75} {0.01}
-+ {tref*39.75+50p} {0.0075}
-+ {tref*40.75} {0.0075}
-+ {tref*40.75+50p} {0.005}
-+ {tref*41.75} {0.005}
-+ {tref*41.75+50p} {0.0025}
-+ {tref*42.75} {0.0025}
-+ {tref*42.75+50p} {0}
-+ {tref*43.75} {0}
-+ {tref*43.75+50p} {-0.0025}
-+ {tref*44.75} {-0.0025}
-+ {tref*44.75+50p} {-0.005}
-+ {tref*45.75} {-0.005}
-+ {tref*45.75+50p} {-0.0075}
-+ {tref*46.75} {-0.0075}
-+ {tref*46.75+50p} {-0.01}
-+ {tref*47.75} {-0.01}
-+ {tref*47.75+50p} {-0.0125}
-+ {tref*48.75} {-0.0125}
-+ {tref*48.75+50p} {-0.015}
-+ {tref*49.75} {-0.015}
-+ {tref*49.75+50p} {-0.0175}
-+ {tref*50.75} {-0.0175}
-+ {tref*50.75+50p} {-0.02}
-+ {tref*51.75} {-0.02}
-+ {tref*51.75+50p} {-0.0225}
-+ {tref*52.75} {-0.0225}
-+ {tref*52.75+50p} {-0.025}
-+ {tref*53.75} {-0.025}
-+ {tref*53.75+50p} {-0.0275}
-+ {tref*54.75} {-0.0275}
-+ {tref*54.75+50p} {-0.03}
-+ {tref*55.75} {-0.03}
-+ {tref*55.75+50p} {-0.0325}
-+ {tref*56.75} {-0.0325}
-+ {tref*56.75+50p} {-0.035}
-+ {tref*57.75} {-0.035}
-+ {tref*57.75+50p} {-0.0375}
-+ {tref*58.75} {-0.0375}
-+ {tref*58.75+50p} {-0.04}
-+ {tref*59.75} {-0.04}
-+ {tref*59.75+50p} {-0.0425}
-+ {tref*60.75} {-0.0425}
-+ {tref*60.75+50p} {-0.045}
-+ {tref*61.75} {-0.045}
-+ {tref*61.75+50p} {-0.0475}
-+ {tref*62.75} {-0.0475}
-+ {tref*62.75+50p} {-0.05}
-+ {tref*63.75} {-0.05}
-+ {tref*63.75+50p} {-0.0525}
-+ {tref*64.75} {-0.0525}
-+ {tref*64.75+50p} {-0.055}
-+ {tref*65.75} {-0.055}
-+ {tref*65.75+50p} {-0.0575}
-+ {tref*66.75} {-0.0575}
-+ {tref*66.75+50p} {-0.06}
-+ {tref*67.75} {-0.06}
-+ {tref*67.75+50p} {-0.0625}
-+ {tref*68.75} {-0.0625}
-+ {tref*68.75+50p} {-0.065}
-+ {tref*69.75} {-0.065}
-+ {tref*69.75+50p} {-0.0675}
-+ {tref*70.75} {-0.0675}
-+ {tref*70.75+50p} {-0.07}
-+ {tref*71.75} {-0.07}
-+ {tref*71.75+50p} {-0.0725}
-+ {tref*72.75} {-0.0725}
-+ {tref*72.75+50p} {-0.075}
-+ {tref*73.75} {-0.075}
-+ {tref*73.75+50p} {-0.0775}
-+ {tref*74.75} {-0.0775}
-+ {tref*74.75+50p} {-0.08}
-+ {tref*75.75} {-0.08}
-+ {tref*75.75+50p} {-0.0825}
-+ {tref*76.75} {-0.0825}
-+ {tref*76.75+50p} {-0.085}
-+ {tref*77.75} {-0.085}
-+ {tref*77.75+50p} {-0.0875}
-+ {tref*78.75} {-0.0875}
-+ {tref*78.75+50p} {-0.09}
-+ {tref*79.75} {-0.09}
-+ {tref*79.75+50p} {-0.0925}
-+ {tref*80.75} {-0.0925}
-+ {tref*80.75+50p} {-0.095}
-+ {tref*81.75} {-0.095}
-+ {tref*81.75+50p} {-0.0975}
-+ {tref*82.75} {-0.0975}
-+ {tref*82.75+50p} {-0.1}
-+ )
+* the differential staircase d(t): -200 mV for the first cycles, then 5 mV more at 3/4 of each
+* cycle from cycle 3 (50 ps edges), up to +200 mV; sp and sn sit d/2 either side of vcm
+.func stair(t) {-0.2 + 0.005*max(0, min(80, floor(t/tref - 0.75) - 3 + min(1, (t/tref - 0.75 - floor(t/tref - 0.75))*tref/50e-12)))}
+bdp bp cm v = 0.5*stair(time)
+bdn bn cm v = -0.5*stair(time)
 rsp bp sp 2k
 rsn bn sn 2k
 chp sp 0 40f

@@ -5,41 +5,81 @@
 # It runs in $SIGNOFF_DIR, from the corner's $SIGNOFF_HEADER (models, temperature, vdd, vcc, fref)
 # and the blocks of $SIGNOFF_NETLIST (schematics, or a drawn block's extraction), around
 # circuits/nossclk_analog.spice and the body benches/loop.sp. Every pass is one ngspice run on one
-# thread; any failed run, missing file or unreadable result stops it with a non-zero exit.
+# thread (transient only, with the KLU solver); any failed run, missing file or unreadable result
+# stops it with a non-zero exit, and every figure is assigned and checked before it is printed.
 #
-# The passes (the end of acquisition, as the logic leaves it, then the lock):
-#   a1, a2  sub-sampling path off (ss_en low; the helper loop on, in its dead zone unless the
-#           divided edge lies more than half a period off) at two control voltages near the preset of
-#           benches/loop_presets.txt: the oscillator's frequency in the loop, with all its loads.
-#   a3      the same, to TEN, at the control voltage solved for fvco = 32 fref (secant): where the
-#           oscillator's crossings and the divider's edge fall against the reference edges.
-#   lock    closed loop: the reference is moved (its sine's start) so that the first enabled
-#           sampling instant falls START_PS before a crossing of the stable slope, and the
-#           divided edge within half an oscillator period of the reference edge (inside the
-#           helper's dead zone); ss_en rises at TEN (fll_en and div_en are high throughout, as at
-#           the end of acquisition); it runs NCYC reference cycles after TEN.
+# The run is the end of acquisition as the logic leaves it, then the lock and the divider shut-off.
+# Times are counted in reference periods Tref from the reference sine's start; the enable TEN and
+# every switching time sit a quarter period after a rising crossing of the sine, halfway between
+# two sampling instants, so that no pulse and no PFD decision is cut short. fll_en rises 2 Tref
+# before TEN (before that the PFD is held in reset, so that it takes no decision on the
+# start-up's edges); div_en is high from the start.
+#   lock    the closed loop from the preset of benches/loop_presets.txt: bank code, control
+#           voltage and the reference's start delay (reftd), which sets where the first enabled
+#           sampling instant falls against the oscillator's crossings. ss_en rises at TEN. After
+#           NSET reference cycles of settling come the 10 cycles of the locked tail, with the
+#           helper enabled; then the logic's helper shut-off: fll_en falls, div_en falls 8 Tref
+#           (2 cycles of the logic's clock, fref/4) later (the PFD's flip-flops are dynamic:
+#           fll_en must fall first), and after NDS more cycles come NP cycles read with the
+#           dividers off. The pass reads its own preset: the oscillator's mean frequency over the
+#           3 Tref before TEN (preset_df_mhz) and the error at the first enabled instant
+#           (start_err_ps).
+#   probe   only when the preset has no reftd, or when the lock pass found it stale (frequency
+#           more than LOCK_DF_MHZ off the target, or a start error more than 2 ps from START_PS):
+#           the same start-up with the sub-sampling path off, to TEN + 1.2 Tref. It reads the
+#           frequency over the 3 Tref before TEN, and where the oscillator's crossings and the
+#           divided edge fall against the first sampling instant after TEN. A probe more than
+#           PTOL off the target is repeated at the control voltage that its error and kvco give
+#           (the secant from the second on, at most 3 probes); a band more than 0.2 V of kvco
+#           off moves the bank code first. The lock pass then runs again at the control voltage
+#           corrected by the last probe's error, with the reference moved so that the first
+#           enabled instant falls START_PS before a crossing of the stable slope and the divided
+#           edge within half an oscillator period of the reference edge (the helper's dead zone).
+#           The bench prints the preset line that reproduces that lock pass (on stderr): putting
+#           it into benches/loop_presets.txt makes the next run a single pass.
 # Figures (nossclk_meas, from the lock pass's waveforms):
-#   tail_err_ps  largest |phase error| over the last 10 reference cycles: the reference sampling
-#                instant (rising vdd/2 crossing of the sampler's clk, net ref) against the
-#                nearest zero crossing of v(tp) - v(tn)
-#   fll_pulses   helper PFD pulses (up and dn past vdd/2) over the last 10 cycles
-#   spur_dbc     largest reference spur of v(tp) - v(tn) over the last 10 cycles (FFT)
-#   power_mw     mean power from vcc and vdd over the last 10 cycles
-#   start_err_ps, preset_df_mhz, ctl_end_v  for the record
+#   tail_err_ps    largest |phase error| over the locked tail (the 10 reference cycles before the
+#                  helper shut-off starts): the reference sampling instant (rising vdd/2 crossing
+#                  of the sampler's clk, net ref) against the oscillator crossing of the stable
+#                  slope, on the error unwrapped over the whole run, so that a slipping loop
+#                  shows its slips in it, never a wrapped small value
+#   cycle_slips    jumps of about one oscillator period between neighbouring instants of the
+#                  error, from the enable to the end of the run; any slip also fails the lock rows
+#                  (tail_err_ps is then printed as the unwrapped error, at least one period)
+#   fll_pulses     helper PFD pulses (up and dn past vdd/2) over the locked tail, helper enabled
+#   fll_pulses_pre helper pulses from fll_en's rise to TEN in the lock pass, and in the probes;
+#                  fll_pulses_settle from the enable to the locked tail
+#   spur_dbc       largest reference spur of v(tp) - v(tn) over the locked tail (FFT)
+#   power_mw       mean power from vcc and vdd over the NP cycles read with the dividers off:
+#                  power in lock as the logic leaves it
+#   off_err_ps     largest |phase error| over those NP cycles (the loop still in lock)
+#   start_err_ps, preset_df_mhz, ctl_end_v, bank_code  for the record; preset_stale 1 when
+#                  the preset's own lock pass was rerun after probes, probes their number
+#   probe_core_s, lock_core_s, bench_core_min  CPU time of the passes (user + system)
+# The lock pass's error trajectory goes to lock_traj.txt in $SIGNOFF_DIR (see below).
 set -euo pipefail
 
 ROOT=$(pwd)
 for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_FREF SIGNOFF_VDD SIGNOFF_VCC; do
   [ -n "${!v:-}" ] || { echo "loop: $v is not set" >&2; exit 2; }
 done
+[ -s "$SIGNOFF_HEADER" ] || { echo "loop: $SIGNOFF_HEADER is missing or empty" >&2; exit 2; }
+[ -s "$SIGNOFF_NETLIST" ] || { echo "loop: $SIGNOFF_NETLIST is missing or empty" >&2; exit 2; }
 MEAS="$ROOT/build/meas/nossclk_meas"
 [ -x "$MEAS" ] || { echo "loop: $MEAS is not built (run make)" >&2; exit 2; }
 command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit 2; }
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
 
-NCYC=${LOOP_NCYC:-60}       # reference cycles of the lock pass after the enable
+int() { [[ "$2" =~ ^[0-9]+$ ]] || { echo "loop: $1 = '$2' is not a whole number" >&2; exit 2; }; }
+NSET=${LOOP_NSET:-16}        # reference cycles of settling after the enable, before the tail
+NDS=${LOOP_NDS:-1}           # cycles after div_en falls before the power reading
+NP=${LOOP_NP:-2}             # cycles of the power reading
+NEN=${LOOP_NEN:-4}           # TEN = TD0 + (NEN + 1/4) Tref
 START_PS=${LOOP_START_PS:-5} # preset phase error at the first enabled sampling instant
 TRIM=${LOOP_TRIM:-8}         # pulse-width code of the run
+PTOL=${LOOP_PTOL_MHZ:-2}     # a probe within this of the target is used as it is
+LOCK_DF=${LOOP_LOCK_DF_MHZ:-0.3} # a preset lock pass within this of the target is kept
+for v in NSET NDS NP NEN TRIM; do int "$v" "${!v}"; done
 
 cd "$SIGNOFF_DIR"
 osdi="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -53,129 +93,230 @@ osdi $osdi/r3_cmc.osdi
 osdi $osdi/mosvar.osdi
 EOF
 
-calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
+calc() { awk "BEGIN { printf \"%.12g\", ($1) }"; }
+num() { # NAME VALUE: fail unless VALUE is a finite number
+  [[ "$2" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]] || { echo "loop: $1 = '$2' is not a number" >&2; exit 2; }
+  echo "$2"
+}
 fig() { # NAME FILE: the value of 'NAME = number' in FILE, or fail
   local v
   v=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3; f = 1 } END { if (!f) exit 1 }' "$2") \
     || { echo "loop: no '$1' in $2" >&2; exit 2; }
-  echo "$v"
+  num "$1 in $2" "$v"
 }
+OUTFIGS=()
+put() { OUTFIGS+=("$1 = $(num "$1" "$2")"); } # checked now, printed at the end
 
-preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3, $4, $5, $6 }' "$ROOT/benches/loop_presets.txt")
+preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3, $4, $5, $6, $7 }' "$ROOT/benches/loop_presets.txt")
 [ -n "$preset" ] || { echo "loop: no preset for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 2; }
-read -r BANK CTLA KVCO BSTEP EDGE <<<"$preset"
-[ -n "$EDGE" ] || { echo "loop: the preset for corner $SIGNOFF_CORNER has too few columns" >&2; exit 2; }
+read -r BANK CTLA KVCO BSTEP EDGE REFTDP <<<"$preset"
+[ -n "${REFTDP:-}" ] || { echo "loop: the preset for corner $SIGNOFF_CORNER has too few columns" >&2; exit 2; }
+[ "$REFTDP" = - ] || num reftd "$REFTDP" >/dev/null
+int bank "$BANK"; num ctl "$CTLA" >/dev/null; num kvco "$KVCO" >/dev/null; num bstep "$BSTEP" >/dev/null
 case "$EDGE" in rise|fall) ;; *) echo "loop: lock edge '$EDGE' is neither rise nor fall" >&2; exit 2;; esac
 
-FREF=$SIGNOFF_FREF
-VDD=$SIGNOFF_VDD
-VCC=$SIGNOFF_VCC
+FREF=$(num fref "$SIGNOFF_FREF")
+VDD=$(num vdd "$SIGNOFF_VDD")
+VCC=$(num vcc "$SIGNOFF_VCC")
 VTH=$(calc "$VDD/2")
 FT=$(calc "32*$FREF")           # target oscillator frequency (Hz)
 TREF=$(calc "1/$FREF")
-# The oscillator's frequency keeps creeping up for tens of ns after start-up, as the bias block's
-# filtered mirrors settle (about 0.1 MHz/ns at 20 ns at typ), and a loop of 2 MHz crossover turns
-# 1 MHz of preset error into 10 ps of phase error. So a1 and a2 (the slope) are short, and a3 (the
-# preset itself and the phase alignment) runs to TEN, with the frequency read just before it.
-TEN=50e-9                        # the enable of the sub-sampling path
-T12=21.6e-9                      # end of a1 and a2; they read frequency over 12 ns to their end
-F12=12e-9
-TOPEN=$(calc "$TEN + 3*$TREF")   # end of a3
-FWIN=30e-9                       # a3 reads frequency from here to its end
-TD0=2e-9                         # the reference sine starts here in the open passes (the lock pass moves it)
+TD0=2e-9                         # the reference sine starts here in the probes (the lock pass moves it)
+TEN=$(calc "$TD0 + ($NEN + 0.25)*$TREF")
+TFL=$(calc "$TEN - 2*$TREF")     # fll_en rises
+TPROBE=$(calc "$TEN + 1.2*$TREF")
+FWIN=$(calc "$TEN - 3*$TREF")    # the probe reads frequency over [FWIN, TEN]
+NEVER=1                          # a switching time past the end of a pass
 set_bank() { b0=$((BANK & 1)); b1=$(((BANK >> 1) & 1)); b2=$(((BANK >> 2) & 1)); b3=$(((BANK >> 3) & 1)); }
 set_bank
 clamp() { calc "($1 < 0.25) ? 0.25 : (($1 > 0.95) ? 0.95 : $1)"; }
 
-run_pass() { # NAME CTL REFTD ENON TSTOP
-  local name=$1
+CORE_PROBE=0
+run_pass() { # NAME CTL REFTD ENON TEN TFL TFLOFF TDIVOFF TSTOP
+  local name=$1 t
   {
     echo "nossclk loop, pass $name, corner $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/circuits/nossclk_analog.spice"
-    echo ".param ctl0=$2 reftd=$3 enon=$4 tstop=$5 ten=$TEN trim=$TRIM"
+    echo ".param ctl0=$2 reftd=$3 enon=$4 ten=$5 tfl=$6 tfloff=$7 tdivoff=$8 tstop=$9 trim=$TRIM"
     echo ".param bk0=$b0 bk1=$b1 bk2=$b2 bk3=$b3"
     cat "$ROOT/benches/loop.sp"
     echo ".end"
   } > "$name.sp"
   rm -f loop_wave.txt
-  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+  if ! /usr/bin/time -f '%U %S' -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1; then
     echo "loop: ngspice failed in pass $name (see $SIGNOFF_DIR/$name.log)" >&2; tail -20 "$name.log" >&2; exit 1
   fi
-  if grep -qiE '^ *error|fatal|timestep too small|singular matrix' "$name.log"; then
+  # an error anywhere, or a singular matrix after the operating point (gmin stepping may meet
+  # one on its way to the operating point, and then converges)
+  if grep -qiE '^ *error|fatal|timestep too small' "$name.log" \
+     || awk '/Initial Transient Solution/ { t = 1 } t && /singular matrix/ { f = 1 } END { exit !f }' "$name.log"; then
     echo "loop: pass $name reported an error (see $SIGNOFF_DIR/$name.log)" >&2; grep -iE 'error|fatal|timestep|singular' "$name.log" | head >&2; exit 1
   fi
+  grep -q 'Initial Transient Solution' "$name.log" || { echo "loop: pass $name has no operating point" >&2; exit 1; }
   [ -s loop_wave.txt ] || { echo "loop: pass $name wrote no waveform" >&2; exit 1; }
   mv loop_wave.txt "$name.wave"
+  t=$(awk 'NF == 2 { printf "%.1f", $1 + $2; f = 1 } END { if (!f) exit 1 }' "$name.time") \
+    || { echo "loop: no CPU time for pass $name" >&2; exit 2; }
+  PASS_CORE=$(num "core seconds of $name" "$t")
 }
 
 P='v(xtop.tp)'; N='v(xtop.tn)'; CLK='v(xtop.ref)'
+first_edge() { # FILE COLSPEC... : t1 of an edges call, or fail
+  local f=$1; shift
+  "$MEAS" edges "$f" "$@" --count 1 | awk '$1 == "t1" { print $3; f = 1 } END { if (!f) exit 1 }'
+}
 
-# a1, a2: the oscillator's frequency at two control voltages. Where the preset band is more than
-# a quarter of its control range (0.2 V of Kvco) off the target, a1 moves the bank code by the
-# measured error over the step between bands (at most twice), as the bank search would.
-tries=0
-while :; do
-  run_pass a1 "$CTLA" "$TD0" 0 "$T12"
-  "$MEAS" freq a1.wave --p "$P" --n "$N" --from "$F12" > a1.freq
-  FA=$(calc "$(fig f_ghz a1.freq)*1e9")
-  shift_codes=$(calc "int(($FA - $FT)/$BSTEP + (($FA - $FT) >= 0 ? 0.5 : -0.5))")
-  far=$(calc "(($FA - $FT)^2 > (0.2*$KVCO)^2) ? 1 : 0")
-  if [ "$far" = 0 ] || [ "$shift_codes" = 0 ] || [ $tries -ge 2 ]; then break; fi
-  BANK=$((BANK + shift_codes)); [ $BANK -lt 0 ] && BANK=0; [ $BANK -gt 15 ] && BANK=15
-  set_bank; tries=$((tries + 1))
-  echo "loop: a1 found $(calc "$FA/1e9") GHz against $(calc "$FT/1e9"): bank code moved to $BANK" >&2
-done
-CTLB=$(clamp "$(calc "$CTLA + ($FT - $FA)/$KVCO")")
-run_pass a2 "$CTLB" "$TD0" 0 "$T12"
-"$MEAS" freq a2.wave --p "$P" --n "$N" --from "$F12" > a2.freq
-FB=$(calc "$(fig f_ghz a2.freq)*1e9")
-CTLC=$(clamp "$(calc "($FB == $FA) ? $CTLB : $CTLB + ($FT - $FB)*($CTLB - $CTLA)/($FB - $FA)")")
+# ---- probes: frequency, and the phases of the crossings and of the divided edge ----
+NPROBE=0; PPRE=0
+probe_and_place() { # sets CTLN (the lock pass's ctl) and REFTD from probes at ctl CTLP
+  local FPREV="" CTLPREV="" MOVES=0 DF far shift_codes SLOPE W WP TVCO TS TX TF TXL TFLK D0 M D
+  while :; do
+    NPROBE=$((NPROBE + 1))
+    run_pass "probe$NPROBE" "$CTLP" "$TD0" 0 "$TEN" "$TFL" "$NEVER" "$NEVER" "$TPROBE"
+    CORE_PROBE=$(calc "$CORE_PROBE + $PASS_CORE")
+    W="probe$NPROBE.wave"
+    "$MEAS" freq "$W" --p "$P" --n "$N" --from "$FWIN" --to "$TEN" > "probe$NPROBE.freq"
+    FP=$(calc "$(fig f_ghz "probe$NPROBE.freq")*1e9")
+    "$MEAS" pulses "$W" --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TFL" > "probe$NPROBE.pulses"
+    PPRE=$((PPRE + $(fig pulses "probe$NPROBE.pulses")))
+    DF=$(calc "$FP - $FT")
+    far=$(calc "($DF)^2 > (0.2*$KVCO)^2 ? 1 : 0")
+    shift_codes=$(calc "int($DF/$BSTEP + ($DF >= 0 ? 0.5 : -0.5))")
+    if [ "$far" = 1 ] && [ "$shift_codes" != 0 ] && [ $MOVES -lt 2 ]; then
+      BANK=$((BANK + shift_codes)); [ $BANK -lt 0 ] && BANK=0; [ $BANK -gt 15 ] && BANK=15
+      set_bank; MOVES=$((MOVES + 1)); FPREV=""
+      echo "loop: probe $NPROBE found $(calc "$FP/1e9") GHz against $(calc "$FT/1e9"): bank code moved to $BANK" >&2
+      [ $NPROBE -lt 5 ] || { echo "loop: no band found near the target after $NPROBE probes" >&2; exit 1; }
+      continue
+    fi
+    # the slope for the next control voltage: kvco, or the secant of the last two probes
+    SLOPE=$KVCO
+    if [ -n "$FPREV" ]; then
+      SLOPE=$(calc "($FP == $FPREV || $CTLP == $CTLPREV) ? $KVCO : ($FP - $FPREV)/($CTLP - $CTLPREV)")
+      SLOPE=$(calc "($SLOPE < 0.3*$KVCO || $SLOPE > 3*$KVCO) ? $KVCO : $SLOPE")
+    fi
+    CTLN=$(clamp "$(calc "$CTLP - $DF/$SLOPE")")
+    if [ "$(calc "($DF)^2 <= ($PTOL*1e6)^2 ? 1 : 0")" = 1 ] || [ $NPROBE -ge 3 ]; then break; fi
+    FPREV=$FP; CTLPREV=$CTLP; CTLP=$CTLN
+  done
+  WP="probe$NPROBE.wave"
+  TVCO=$(calc "1/$FP")
+  TS=$(first_edge "$WP" --p "$CLK" --vth "$VTH" --dir rise --from "$TEN") \
+    || { echo "loop: no sampling instant after the enable time in the last probe" >&2; exit 2; }
+  TX=$(first_edge "$WP" --p "$P" --n "$N" --vth 0 --dir "$EDGE" --from "$(calc "$TS - $TVCO")") \
+    || { echo "loop: no oscillator crossing near the sampling instant in the last probe" >&2; exit 2; }
+  TF=$(first_edge "$WP" --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$(calc "$TS - $TREF/2")") \
+    || { echo "loop: the divided edge never rose in the last probe" >&2; exit 2; }
+  # The lock pass runs at CTLN, where the oscillator runs at about FT rather than FP: its crossings
+  # and divided edge up to TS fall later than the probe's by t (FP - FT)/FT. The reference moves
+  # by D = D0 + M TVCO: the first enabled instant START_PS before the stable crossing, and the
+  # divided edge as near the reference edge as a whole oscillator period allows.
+  TXL=$(calc "$TX*$FP/$FT")
+  TFLK=$(calc "$TF*$FP/$FT")
+  D0=$(calc "$TXL - $START_PS*1e-12 - $TS")
+  M=$(calc "int(($TFLK - $TS - $D0)/$TVCO + (($TFLK - $TS - $D0) >= 0 ? 0.5 : -0.5))")
+  D=$(calc "$D0 + $M*$TVCO")
+  REFTD=$(calc "$TD0 + $D")
+}
 
-# a3: where the crossings and the divided edge fall against the reference edges
-run_pass a3 "$CTLC" "$TD0" 0 "$TOPEN"
-"$MEAS" freq a3.wave --p "$P" --n "$N" --from "$FWIN" > a3.freq
-FC=$(calc "$(fig f_ghz a3.freq)*1e9")
-TVCO=$(calc "1/$FC")
-TS=$("$MEAS" edges a3.wave --p "$CLK" --vth "$VTH" --dir rise --from "$(calc "$TEN + 0.2e-9")" --count 1 | awk '$1 == "t1" { print $3 }')
-[ -n "$TS" ] || { echo "loop: no reference edge after the enable in pass a3" >&2; exit 2; }
-"$MEAS" pulses a3.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" > a3.pulses
-TX=$("$MEAS" edges a3.wave --p "$P" --n "$N" --vth 0 --dir "$EDGE" --from "$(calc "$TS - $TVCO")" --count 1 | awk '$1 == "t1" { print $3 }')
-[ -n "$TX" ] || { echo "loop: no oscillator crossing near the reference edge in pass a3" >&2; exit 2; }
-TF=$("$MEAS" edges a3.wave --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$(calc "$TS - $TREF/2")" --count 1 | awk '$1 == "t1" { print $3 }')
-[ -n "$TF" ] || { echo "loop: the divided edge never rose in pass a3" >&2; exit 2; }
-# move the reference by D = D0 + M*TVCO: the instant START_PS before the stable crossing, and the
-# divided edge as near the reference edge as a whole oscillator period allows
-# the lock pass runs at ctl corrected by a3's own frequency error (one more step on Kvco); its
-# crossings up to TS then fall later than a3's by TS * (FC - FT) / FT, which the placement allows for
-CTLD=$(clamp "$(calc "$CTLC + ($FT - $FC)/$KVCO")")
-TXL=$(calc "$TX + $TS*($FC - $FT)/$FT")
-D0=$(calc "$TXL - $START_PS*1e-12 - $TS")
-M=$(calc "int(($TF - $TS - $D0)/$TVCO + (($TF - $TS - $D0) >= 0 ? 0.5 : -0.5))")
-D=$(calc "$D0 + $M*$TVCO")
-REFTD=$(calc "$TD0 + $D")
+# ---- the lock pass at CTLN with the reference's start at REFTD ----
+lock_pass() {
+  D=$(calc "$REFTD - $TD0")
+  TENL=$(calc "$TEN + $D")
+  TFLL=$(calc "$TFL + $D")
+  TTAIL=$(calc "$TENL + $NSET*$TREF")                     # the locked tail: 10 instants
+  TFLOFF=$(calc "$TENL + ($NSET + 10)*$TREF")             # helper shut-off: fll_en falls
+  TDIVOFF=$(calc "$TFLOFF + 8*$TREF")                     # div_en falls
+  TPWR=$(calc "$TDIVOFF + $NDS*$TREF")                    # power reading from here, NP periods
+  TSTOP=$(calc "$TPWR + $NP*$TREF")
+  run_pass lock "$CTLN" "$REFTD" 1 "$TENL" "$TFLL" "$TFLOFF" "$TDIVOFF" "$TSTOP"
+  CORE_LOCK=$(calc "$CORE_LOCK + $PASS_CORE")
+  "$MEAS" freq lock.wave --p "$P" --n "$N" --from "$(calc "$TENL - 3*$TREF")" --to "$TENL" > lock.freq
+  FL=$(calc "$(fig f_ghz lock.freq)*1e9")
+  "$MEAS" phase lock.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
+    --from "$TENL" --out lock_err.txt --last 1 > lock.phase
+  START=$(awk '$1 ~ /^[-+.0-9]/ && NF >= 3 { print $3; exit }' lock_err.txt)
+  START=$(num start_err_ps "$START")
+}
 
-# the lock
-TSTOP=$(calc "$TEN + $NCYC*$TREF")
-run_pass lock "$CTLD" "$REFTD" 1 "$TSTOP"
-TTAIL=$(calc "$TSTOP - 10*$TREF")
-"$MEAS" phase lock.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --last 10 --from "$TEN" --out lock_err.txt > lock.phase
-"$MEAS" pulses lock.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --from "$TTAIL" > lock.pulses
-"$MEAS" spur lock.wave --p "$P" --n "$N" --fref "$FREF" --from "$TTAIL" --to "$TSTOP" > lock.spur
-"$MEAS" mean lock.wave --col 'i(vvcc)' --from "$TTAIL" --to "$TSTOP" > lock.icc
-"$MEAS" mean lock.wave --col 'i(vvdd)' --from "$TTAIL" --to "$TSTOP" > lock.idd
-"$MEAS" mean lock.wave --col 'v(xtop.ctl)' --from "$TTAIL" --to "$TSTOP" > lock.ctl
-START=$(awk 'NR == 2 { print $2 }' lock_err.txt)
+CORE_PROBE=0; CORE_LOCK=0; STALE=0
+if [ "$REFTDP" = - ]; then
+  CTLP=$CTLA; probe_and_place
+else
+  CTLN=$CTLA; REFTD=$REFTDP
+fi
+lock_pass
+if [ "$REFTDP" != - ] && [ "$(calc "(($FL - $FT)^2 > ($LOCK_DF*1e6)^2 || ($START - $START_PS)^2 > 4) ? 1 : 0")" = 1 ]; then
+  echo "loop: the preset is stale (lock pass at $(calc "($FL - $FT)/1e6") MHz off, start error $START ps): probing" >&2
+  STALE=1; mv lock.wave lock_stale.wave; mv lock.log lock_stale.log
+  CTLP=$CTLA; probe_and_place
+  lock_pass
+fi
+echo "loop: preset line for this circuit: $SIGNOFF_CORNER $BANK $CTLN $KVCO $BSTEP $EDGE $REFTD" >&2
 
-echo "tail_err_ps = $(fig tail_err_ps lock.phase)"
-echo "tail_mean_ps = $(fig tail_mean_ps lock.phase)"
-echo "fll_pulses = $(fig pulses lock.pulses)"
-echo "spur_dbc = $(fig spur_dbc lock.spur)"
-echo "power_mw = $(calc "-1e3*($(fig mean lock.icc)*$VCC + $(fig mean lock.idd)*$VDD)")"
-echo "start_err_ps = ${START:-nan}"
-echo "preset_df_mhz = $(calc "($FC - $FT)/1e6")"
-echo "preset_ctl_v = $CTLD"
-echo "ctl_end_v = $(fig mean lock.ctl)"
-echo "bank_code = $BANK"
-echo "preset_fll_pulses = $(fig pulses a3.pulses)"
+L=lock.wave
+cut() { # FILE T OUT: the rows of FILE with time <= T (the header kept), for a window's end
+  awk -v t="$2" 'NR == 1 || $1 ~ /^#/ { print; next } $1 + 0 <= t + 0 { print }' "$1" > "$3"
+  [ "$(wc -l < "$3")" -gt 2 ] || { echo "loop: nothing of $1 before $2" >&2; exit 2; }
+}
+cut "$L" "$TFLOFF" lock_on.wave    # from the start to the helper shut-off
+cut "$L" "$TENL" lock_pre.wave     # from the start to the enable
+# the phase error at every sampling instant from the enable, with its slips (lock_pass read it)
+SLIPS=$(fig cycle_slips lock.phase)
+int cycle_slips "$SLIPS"
+# the locked tail: the last 10 instants before the helper shut-off
+"$MEAS" phase lock_on.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
+  --from "$TENL" --last 10 > lock_tail.phase
+# the power window: the last NP instants of the run
+"$MEAS" phase "$L" --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
+  --from "$TENL" --last "$NP" > lock_off.phase
+NTAIL=$(fig edges lock_tail.phase)
+[ "$NTAIL" = $((NSET + 10)) ] || { echo "loop: $NTAIL sampling instants from the enable to the shut-off, not $((NSET + 10))" >&2; exit 2; }
+"$MEAS" pulses lock_on.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TTAIL" > lock.pulses
+"$MEAS" pulses lock_pre.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TFLL" > lock_pre.pulses
+cut "$L" "$TTAIL" lock_set.wave    # from the start to the locked tail
+"$MEAS" pulses lock_set.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TENL" > lock_set.pulses
+"$MEAS" spur "$L" --p "$P" --n "$N" --fref "$FREF" --from "$TTAIL" --to "$(calc "$TTAIL + 10*$TREF")" > lock.spur
+"$MEAS" mean "$L" --col 'i(vvcc)' --from "$TPWR" --to "$TSTOP" > lock.icc
+"$MEAS" mean "$L" --col 'i(vvdd)' --from "$TPWR" --to "$TSTOP" > lock.idd
+"$MEAS" mean "$L" --col 'v(xtop.ctl)' --from "$TTAIL" --to "$TFLOFF" > lock.ctl
+
+# the trajectory for the model comparison: one line a sampling instant from the enable
+{
+  echo "# nossclk loop bench, lock pass, corner $SIGNOFF_CORNER, schematic (benches/loop.sh)"
+  echo "# phase error at each reference sampling instant from the enable (ss_en rising at ten_s),"
+  echo "# unwrapped; positive: the oscillator crosses after the instant. Columns: t_s (time from"
+  echo "# the enable, s) err_ps. The helper shut-off starts at t_off_s."
+  echo "# ten_s = $TENL"
+  echo "# t_off_s = $(calc "$TFLOFF - $TENL")"
+  echo "# fref_hz = $FREF"
+  echo "# start_err_ps = $START"
+  echo "# preset_df_mhz = $(calc "($FL - $FT)/1e6")"
+  echo "t_s err_ps"
+  awk -v t0="$TENL" '$1 ~ /^[-+.0-9]/ && NF >= 3 { printf "%.6e %.4f\n", $1 - t0, $3 }' lock_err.txt
+} > lock_traj.txt
+[ "$(grep -c '^[0-9]' lock_traj.txt)" -ge $((NSET + 10)) ] || { echo "loop: lock_traj.txt is short" >&2; exit 2; }
+
+TAIL=$(fig tail_err_ps lock_tail.phase)
+put tail_err_ps "$TAIL"
+put tail_mean_ps "$(fig tail_mean_ps lock_tail.phase)"
+put cycle_slips "$SLIPS"
+put fll_pulses "$(fig pulses lock.pulses)"
+put fll_pulses_pre "$((PPRE + $(fig pulses lock_pre.pulses)))"
+put fll_pulses_settle "$(fig pulses lock_set.pulses)"
+put spur_dbc "$(fig spur_dbc lock.spur)"
+put power_mw "$(calc "-1e3*($(fig mean lock.icc)*$VCC + $(fig mean lock.idd)*$VDD)")"
+put off_err_ps "$(fig tail_err_ps lock_off.phase)"
+put start_err_ps "$START"
+put preset_df_mhz "$(calc "($FL - $FT)/1e6")"
+put preset_ctl_v "$CTLN"
+put ctl_end_v "$(fig mean lock.ctl)"
+put bank_code "$BANK"
+put probes "$NPROBE"
+put preset_stale "$STALE"
+put probe_core_s "$CORE_PROBE"
+put lock_core_s "$CORE_LOCK"
+put bench_core_min "$(calc "($CORE_PROBE + $CORE_LOCK)/60")"
+printf '%s\n' "${OUTFIGS[@]}"

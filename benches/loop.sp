@@ -10,15 +10,18 @@
 *           reference edges against the oscillator. Before reftd the input rests at its peak,
 *           so the operating point finds the inverter chain at its rails, not at its
 *           high-gain midpoint (where the DC solution does not converge)
-*   ten     time at which ss_en rises (s); the oscillator, the dividers and the helper loop
-*           (div_en high from the start, fll_en from 0.5 ns, as at the end of acquisition) run before it
-*   enon    1 for a closed-loop pass, 0 for one with the sub-sampling path off (ss_en stays low)
+*   ten     time at which ss_en rises (s); enon 1 for a closed-loop pass, 0 for a probe (ss_en low)
+*   tfl     fll_en rises (after the operating point, at which the PFD must be held in reset: with
+*           it enabled, its flip-flops' undefined DC states made the operating point fail)
+*   tfloff  fll_en falls (the logic's helper shut-off in lock)
+*   tdivoff div_en falls (at least 2 cycles of the logic's clock after fll_en)
 *   tstop   end of the pass (s)
 *   trim    pulse-width code (0..15)
 *
 * Sources: the reference is a sine of 0.8 V peak-to-peak around vdd/2 from 50 ohm (the interface
 * of refbuf). The logic's outputs are bench sources behind 1 kohm with 100 ps edges (the logic is
-* not in this deck: the run is the end of acquisition, with the codes it would have set).
+* not in this deck: the run is the end of acquisition, with the codes it would have set, then the
+* logic's helper shut-off in lock).
 * The supplies are ideal; their currents give the power.
 
 Vvcc vcc 0 {vcc}
@@ -47,12 +50,9 @@ Rt2 t2s t2 1k
 Rt3 t3s t3 1k
 Ven ens 0 pwl(0 0 {ten} 0 {ten+100p} {enon*vdd})
 Rss ens ss_en 1k
-* the helper loop has been on through acquisition: fll_en rises at 0.5 ns, just after the operating
-* point (at which the PFD must be held in reset: with it enabled, its flip-flops' undefined DC
-* states made the operating point fail at some control voltages)
-Vfl fls 0 pwl(0 0 0.5n 0 0.6n {vdd})
+Vfl fls 0 pwl(0 0 {tfl} 0 {tfl+100p} {vdd} {tfloff} {vdd} {tfloff+100p} 0)
 Rfl fls fll_en 1k
-Vdiv divs 0 {vdd}
+Vdiv divs 0 pwl(0 {vdd} {tdivoff} {vdd} {tdivoff+100p} 0)
 Rdiv divs div_en 1k
 Vhold holds 0 0
 Rhold holds hold 1k
@@ -69,7 +69,10 @@ Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div
 * preset control voltage on both filter capacitors; a small imbalance starts the oscillator
 .ic v(xtop.ctl)={ctl0} v(xtop.xlpf.n1)={ctl0} v(xtop.tp)={vcc-0.01} v(xtop.tn)={vcc+0.01}
 
-.options method=trap
+* transient only: the KLU solver (1.4 times faster here, the same waveform); gmin 1e-11 (ten
+* times the default): the whole top's operating point failed with the default (a PSP noise node of
+* an off switch of fll_cp singular), converged with it (docs/notes/loop-operating-point.md)
+.options method=trap klu gmin=1e-11
 .csparam vdd={vdd}
 .save v(xtop.ref) v(xtop.tp) v(xtop.tn) v(xtop.up) v(xtop.dn) v(fb_clk) v(xtop.ctl) v(ss_win) i(vvcc) i(vvdd) v(outp) v(outn)
 .tran 1p {tstop} 0 2p

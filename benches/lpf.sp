@@ -1,15 +1,22 @@
 lpf bench: filter impedance, zero and pole, and the hold switch
 * The pump drives ctl as a current source of high output impedance: an AC current source with a
-* 10 Mohm shunt (the pump's and helper pump's output resistance) stands for it. The varactor's
-* load on ctl (a gate leakage path at most) is left out; its capacitance sits in C2's 1 % range.
+* 10 Mohm shunt (the pump's output resistance) stands for it. The helper pump fll_cp sits on ctl
+* as in lock (en, up and dn low, ib fed from vdd by 15 kohm, open while en is low), so that its load counts in ctot_pf.
+* The varactor's load on ctl (a gate leakage path at most) is left out; its capacitance sits in
+* C2's 1 % range. The blocks come from signoff's netlist (lpf and fll_cp).
 * hold is driven from a bench source with 50 ps edges behind 1 kohm, as the logic's gate would.
 * Prints: z1m_kohm (|Z| at 1 MHz), zero_mhz and pole_mhz (from the phase of Z), ctot_pf (from |Z|
 * at 10 kHz), hold_v (ctl after 2 us of hold from 0.2 V), hold_settle_ns (to within 10 mV of
 * its end value), droop_uv_per_us (ctl drift from 0.5 to 1 us after release, shunt removed: gate leakage).
 
-.include ../circuits/lpf.spice
 Vdd vdd 0 {vdd}
 Xf ctl hold vdd 0 lpf
+* the helper pump, disabled as in lock
+Xh hup hdn hen ctl hib vdd 0 fll_cp
+Vhup hup 0 0
+Vhdn hdn 0 0
+Vhen hen 0 0
+Rhib vdd hib 15k
 Iac 0 ctl dc 0 ac 1
 Rsh ctl 0 10meg
 Vh hs 0 pwl(0 0 100n 0 100.05n {vdd} 2100n {vdd} 2100.05n 0)

@@ -3,7 +3,7 @@ pfd_dz bench: dead zone, pulse slope, frequency test and power of the dead-zone 
 * fb : finite-edge source (50 ps 0-100 %, 40 ps 10-90 %) behind 100 ohm, 50 % duty, at ffb*fref,
 *      delayed from ref by off (off > 0: fb lags ref)
 * en : step from 0 to vdd (enon = 1) at 0.3 ns, before the first edge of ref or fb, behind 100 ohm
-* up, dn: each loaded by the helper pump's switch gate (10 fF) and its wire (10 fF)
+* up, dn: each loaded by the helper pump's input (10 fF; the 10 fF wires are in circuits/pfd_dz.spice)
 .param off=0 ffb=1 enon=1
 .param tref={1/fref}
 vsup vdd 0 {vdd}
@@ -17,9 +17,7 @@ ven ens 0 pwl(0 0 0.3n 0 0.35n {vdd*enon})
 ren ens en 100
 xdut ref fb en up dn vdd 0 pfd_dz
 cgup up 0 10f
-cwup up 0 10f
 cgdn dn 0 10f
-cwdn dn 0 10f
 .options method=trap
 .control
 set noaskquit

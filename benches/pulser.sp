@@ -1,7 +1,8 @@
 pulser bench: pulse width over the 4-bit code, start delay, gap to the falling reference edge, overlap, power
 * ref comes from a pulse source with 30 ps edges behind 50 ohm, squared by two bench inverters of kit
 * devices (edges about 20 ps into the ref load of docs/interfaces.md); codes and en come from sources
-* behind 1 kohm. pul and pulb carry 10 fF of pump steering gates plus 10 fF of wire each.
+* behind 1 kohm. pul and pulb carry 10 fF of pump steering gates each (their 10 fF wires are in
+* circuits/pulser.spice).
 * The control loop steps the code 0..15 (alterparam, reset) and runs 3 reference cycles for each,
 * measuring on the third rising edge of ref; the table goes to pulser_codes.txt ("code tau_ps").
 * Figures: tau_ps (code 8), tau_min_ps (code 0), tau_max_ps (code 15), lsb_min_ps / lsb_max_ps
@@ -53,11 +54,9 @@ Ren ens en 1k
 Vrefm ref refd 0
 XDUT refd en t0 t1 t2 t3 pul pulb vddp 0 pulser
 
-* loads: pump steering switch gates and wire
+* loads: pump steering switch gates (the wires are the pulser's own)
 Cpul_gate pul 0 10f
-Cpul_wire pul 0 10f
 Cpulb_gate pulb 0 10f
-Cpulb_wire pulb 0 10f
 
 .options method=trap
 .control

@@ -50,8 +50,9 @@
 *   - Reset driver n 0.6u / p 1.2u; output drivers n 0.6u / p 1.2u for edges of about 40 ps into
 *     20 fF.
 *
-* Estimated wire load: r runs to the two PFD flip-flops, about 20 um: cw_r 2 fF. Every other net
-*   is local to a gate pair (under 10 um). The 10 fF wire from up and dn to fll_cp is the bench's.
+* Estimated wire loads: r runs to the two PFD flip-flops, about 20 um: cw_r 2 fF; up and dn run
+*   to fll_cp, about 80 um: cw_up, cw_dn 10 fF. Every other net is local to a gate pair (under
+*   10 um).
 * Bias: none (CMOS logic on vdd). Power about 33 uW at typ with both clocks running.
 * Devices: 78 (sg13_lv_nmos and sg13_lv_pmos).
 *
@@ -155,4 +156,7 @@ Xou1 qu quc vdd gnd pfd_dz_inv
 Xou2 quc up vdd gnd pfd_dz_inv wn=0.6u wp=1.2u
 Xod1 qd qdc vdd gnd pfd_dz_inv
 Xod2 qdc dn vdd gnd pfd_dz_inv wn=0.6u wp=1.2u
+* the output wires to fll_cp
+cw_up up gnd 10f
+cw_dn dn gnd 10f
 .ends pfd_dz

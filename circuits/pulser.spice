@@ -48,8 +48,8 @@
 *     the two so that its one stage crosses with pul's two (within 3 ps on both edges).
 *   Input capacitance on ref: about 14 fF (ref_cin_ff).
 * Estimated wire loads (ideal C, the only ones in the block): cw_a 2 fF (node a across the cap
-*   bank), cw_s 1.5 fF (s along the mirror row); every other net is a few um long. The wire on pul
-*   and pulb (10 fF each) is the pump's, and sits in the bench.
+*   bank), cw_s 1.5 fF (s along the mirror row), cw_pul and cw_pulb 10 fF each (the run to the
+*   pump's steering switches, about 80 um); every other net is a few um long.
 * Bias it needs: none from outside; vdd, static t3..t0 and en. The reference settles with vdd, not
 *   with en: the first pulse after en rises is within 0.04 % of the fourth (en_settle_err_pct).
 * When a bit is 0 its capacitor's bottom plate floats and follows a (about -0.4 V to 0.9 V at fast);
@@ -115,6 +115,9 @@ XCA a gnd cap_cmim w=1.8u l=1.8u
 * estimated wire loads: the delay node runs across the cap bank, s across the mirror row
 cw_a a gnd 2f
 cw_s s gnd 1.5f
+* the output wires to the pump
+cw_pul pul gnd 10f
+cw_pulb pulb gnd 10f
 XC0 a c0 cap_cmim w=1.14u l=1.14u
 XSC0 c0 t0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XC1 a c1 cap_cmim w=1.6u l=1.6u

@@ -2,33 +2,37 @@
 # Makes the committed PNG plots of docs/plots/ from the runs that signoff left in build/.
 # Each plot's title names its run (bench, corner, source). Run `make loop CORNER=typ` and
 # `make bench BENCH=vco CORNER=typ` first; this script only reads their tables.
-#   lock_typ.png    phase error at each reference sampling instant against time, transistor loop
-#                   at typ (schematic), from the loop bench's lock_err.txt (LOCK_RUN names another
-#                   run folder; the title must then be changed to name that run)
+#   lock_typ.png    phase error at each reference sampling instant against the time from the
+#                   detector's enable, transistor loop at typ (schematic), from the loop bench's
+#                   lock_traj.txt (unwrapped error); the title names the run folder (LOCK_RUN)
+#                   and the command that makes it
 #   tuning_typ.png  oscillator frequency against ctl for every band at typ (schematic), from the
 #                   vco bench's tuning.txt
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 command -v gnuplot >/dev/null || { echo "make_plots: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 2; }
 out=docs/plots
-lock=${LOCK_RUN:-build/signoff/nossclk.sim.loop/spec/loop/typ}/lock_err.txt
+lockrun=${LOCK_RUN:-build/signoff/nossclk.sim.loop/spec/loop/typ}
+lock=$lockrun/lock_traj.txt
 tune=build/signoff/nossclk.sim.vco/spec/vco/typ/tuning.txt
 [ -s "$lock" ] || { echo "make_plots: $lock is missing: run make loop CORNER=typ" >&2; exit 2; }
 [ -s "$tune" ] || { echo "make_plots: $tune is missing: run make bench BENCH=vco CORNER=typ" >&2; exit 2; }
+toff=$(awk '$2 == "t_off_s" && $3 == "=" { print $4 }' "$lock")
+start=$(awk '$2 == "start_err_ps" && $3 == "=" { print $4 }' "$lock")
+[ -n "$toff" ] && [ -n "$start" ] || { echo "make_plots: $lock has no t_off_s or start_err_ps line" >&2; exit 2; }
 
-ten=$(sed -n 's/.* ten=\([0-9.e+-]*\).*/\1/p' "$(dirname "$lock")/lock.sp" | head -1)
-[ -n "$ten" ] || { echo "make_plots: no ten= in the lock pass's deck" >&2; exit 2; }
 gnuplot <<GP
 set terminal pngcairo size 720,420 font ",10"
 set output "$out/lock_typ.png"
-set title "Lock transient, transistor loop (schematic), typ: signoff sim loop --corner typ, band 8, detector enabled at 12 ns"
-set xlabel "time after the enable (ns)"
-set ylabel "phase error at the sampling instant (ps)"
+set title "Lock, transistor loop (schematic), typ: signoff sim signoff/nossclk.toml loop --corner typ ($lockrun)"
+set xlabel "time after the detector's enable (ns)"
+set ylabel "phase error at the sampling instant (ps, unwrapped)"
 set grid
-set yrange [-12:12]
 set arrow from graph 0, first 3 to graph 1, first 3 nohead dt 2 lc rgb "red"
 set arrow from graph 0, first -3 to graph 1, first -3 nohead dt 2 lc rgb "red"
-plot "$lock" every ::1 using ((\$1-$ten)*1e9):2 with linespoints pt 7 ps 0.5 lw 1.5 title "error (limit +-3 ps dashed)"
+set arrow from first $toff*1e9, graph 0 to first $toff*1e9, graph 1 nohead dt 3 lc rgb "gray40"
+set label "helper shut-off" at first $toff*1e9, graph 0.95 offset 0.5,0
+plot "$lock" every ::1 using (\$1*1e9):2 with linespoints pt 7 ps 0.5 lw 1.5 title sprintf("error from %s ps (limit +-3 ps dashed)", "$start")
 GP
 
 gnuplot <<GP

@@ -18,3 +18,16 @@ running `op` on the pass's deck:
    its preset between 0.25 and 0.95 V.
 Runs: build/signoff/loop_sf/spec/loop/{slow,fast}/a1.log and a2.log (before the fix); the op-only
 decks were copies of those passes.
+
+Seen again (the blocks as in the working tree after the helper pump's and the lock comparator's
+redesign, with fll_en low at t = 0 in every pass): the first probe at typ and at fast stopped at
+"Transient op failed, timestep too small" after "singular matrix: check node
+n.xtop.xfcp.xnso.nsg13_lv_nmos#NOI" (PSP's internal noise node of the helper pump's dn output
+switch, which is off with its source and drain on floating off-state nodes); the same deck with
+the earlier helper pump (HEAD's circuits/fll_cp.spice swapped into the cells) failed in the same
+way at another off switch, so it is the operating point of the whole top, not the new pump.
+4. Fix: benches/loop.sp sets gmin = 1e-11 (ten times ngspice's default): the same pass then
+   converged (dynamic gmin stepping, no other change); 10 pS on each junction moves no figure of
+   the loop (0.1 nA into ctl at the most, 5 mV a millisecond on its 21.5 pF). loop.sh fails a
+   pass on a singular matrix after the operating point, not on one that gmin stepping met on its
+   way to it. Run: build/loop-dev/op (copies of probe1.sp with a 10 ps transient).

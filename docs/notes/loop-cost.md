@@ -1,0 +1,32 @@
+# The whole-loop bench cost 70 core-minutes a corner
+
+**Seen.** In CI's clean-clone run (8 cores, every bench at once) the loop bench took about 85
+minutes at the fast corner, about 70 core-minutes a corner, and CI as a whole 110 of its 120
+minutes. It simulated about 300 ns a corner: three preset passes (21.6, 21.6 and 60 ns) and a
+lock pass of 50 ns of start-up plus 60 reference cycles.
+
+**Cause.** Measured on 20 ns and 15 ns passes of the loop deck at typ (build/loop-dev/probe,
+ngspice `rusage all`, one thread, the machine shared with other runs):
+- The step is pinned at the 2 ps maximum (7515 accepted points in 15 ns, no rejected ones), the
+  50 steps an oscillator cycle that frequency needs; about 3.5 Newton iterations a point.
+- 88 % of the time is the devices' load (`Transient load time` 80.6 of 92.2 s); factor and solve
+  are 7 %. So the cost goes with the number of devices times the simulated time.
+- `.options klu`: the first preset pass ran 1.4 times faster with the same waveform to 1 uV.
+- Taking fll_cp (84 devices) and lockcmp (78) out cut a 20 ns pass from 212 to 157 core-s.
+- At about 8 core-s a simulated ns with every block, 20 core-minutes hold about 150 ns.
+
+**Fix.**
+- benches/loop.sp: KLU (transient only).
+- fll_cp 84 -> 26 devices (docs/notes/fll_cp-redesign.md), lockcmp 78 -> 52
+  (docs/notes/lockcmp-redesign.md).
+- benches/loop.sh: the detector is enabled 4.25 reference periods after the reference starts
+  (about 15.6 ns at typ, from 50 ns); the lock pass runs 18 cycles of settling, the 10-cycle tail,
+  8 cycles of helper shut-off and 2 + 3 cycles with the dividers off: 41 cycles after the enable,
+  about 147 ns at typ. The preset in benches/loop_presets.txt now carries the reference's start
+  delay as well as the bank code and control voltage, so that a run whose preset is current is
+  one pass; probes (about 19 ns each) run only when the preset is missing or found stale, and the
+  bench then prints the preset line to commit.
+- The bench prints the CPU time of its passes (probe_core_s, lock_core_s, bench_core_min).
+
+**Run.** `signoff sim signoff/nossclk.toml loop --corner typ --out build/signoff/loop-typ`;
+the figures bench_core_min and lock_core_s.
