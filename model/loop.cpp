@@ -15,7 +15,7 @@ constexpr double GL_W[4] = {0.1739274225687269, 0.3260725774312731, 0.3260725774
 }  // namespace
 
 Loop::Loop(const Params& p)
-    : P_(p), filt_(p.lpf_r, p.lpf_c1, p.lpf_c2 + p.ctl_extra, p.hold_r(), p.hold_v) {}
+    : P_(p), filt_(p.lpf_r, p.lpf_c1, p.lpf_c2 + p.ctl_extra, p.hold_r(), p.hold_v), fdiv_(p.vco_df_div_off) {}
 
 double Loop::clamp_ctl(double v) const { return std::clamp(v, 0.0, P_.vdd); }
 
@@ -34,7 +34,7 @@ Loop::Analog Loop::propagate(const Analog& a, double i, double dt, bool hold, in
     double part = 0;
     for (int q = 0; q < 4; ++q) {
       double v = filt_.step(s, i, GL_X[q] * h, hold).v;
-      part += GL_W[q] * (P_.freq(bank, clamp_ctl(v)) + df_);
+      part += GL_W[q] * (P_.freq(bank, clamp_ctl(v)) + df_ + fdiv_);
     }
     acc += part * h;
     s = filt_.step(s, i, h, hold);
@@ -112,6 +112,7 @@ void Loop::apply(const Controls& n) {
   if (!changed) return;
   c_ = n;
   if (o.div_en != n.div_en) {
+    fdiv_ = n.div_en ? 0.0 : P_.vco_df_div_off;
     if (n.div_en) {
       div_state_ = 1;
       div_valid_at_ = t_ + P_.div_start_s;
@@ -129,7 +130,7 @@ void Loop::apply(const Controls& n) {
 }
 
 void Loop::on_ref() {
-  const double f = P_.freq(c_.bank, x_.v) + df_;
+  const double f = P_.freq(c_.bank, x_.v) + df_ + fdiv_;
   const double s = std::sin(2 * PI * ph_);
   const double err = -(ph_ - std::round(ph_)) / f;  // against the nearest rising (stable) crossing
   const double theta = -2 * PI * (ph_ - std::round(ph_));
@@ -232,13 +233,13 @@ bool Loop::run_while_not(const std::function<bool()>& pred, double t_stop) {
       const double target = div_ph0_ + 16.0 * static_cast<double>(div_n_ + 1);
       if (b.ph >= target) {
         // the divided edge falls inside this piece: Newton on the phase, which rises monotonically
-        double tau = std::clamp((target - a.ph) / (P_.freq(c_.bank, a.x.v) + df_), 0.0, dt);
+        double tau = std::clamp((target - a.ph) / (P_.freq(c_.bank, a.x.v) + df_ + fdiv_), 0.0, dt);
         Analog c = a;
         for (int it = 0; it < 60; ++it) {
           c = propagate(a, i, tau, c_.hold, c_.bank);
           double e = target - c.ph;
           if (std::fabs(e) < 1e-12) break;
-          tau = std::clamp(tau + e / (P_.freq(c_.bank, c.x.v) + df_), 0.0, dt);
+          tau = std::clamp(tau + e / (P_.freq(c_.bank, c.x.v) + df_ + fdiv_), 0.0, dt);
         }
         t_ += tau;
         x_ = c.x;

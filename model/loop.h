@@ -18,6 +18,8 @@
 //    fll_en low clears the PFD.
 //  - logic clock edges into the logic (Logic), whose outputs set bank, ptrim, ss_en, fll_en,
 //    div_en and hold from that instant.
+//  - the oscillator's frequency moves by vco_df_div_off_hz (optional key) while div_en is low
+//    (the dividers' load on the tank changes with their enable).
 // Between events the current into ctl is constant: the filter is solved exactly (filter.h) and
 // the oscillator's phase is the integral of f(bank, ctl(t)) from the tune table (Gauss-Legendre,
 // 4 points on pieces of at most 0.25 ns, on the exact ctl(t)). ctl is held within 0..vdd (the
@@ -102,7 +104,7 @@ class Loop {
   long fll_pulses() const { return fll_pulses_; }
   long fb_edges() const { return fb_rises_; }
   bool ss_win() const { return pins_.ss_win; }
-  double freq_now() const { return P_.freq(c_.bank, x_.v); }
+  double freq_now() const { return P_.freq(c_.bank, x_.v) + df_ + fdiv_; }
   const Params& params() const { return P_; }
   std::function<void(const Loop&, const Transition&)> on_transition;  // called at each change
 
@@ -162,6 +164,7 @@ class Loop {
   // disturbance
   double dist_t_ = inf(), dist_ph_ = 0;
   double df_ = 0, df_on_ = inf(), df_off_ = inf(), df_step_ = 0;
+  double fdiv_ = 0;  // vco_df_div_off while div_en is low
   bool record_ = false;
   std::vector<RefSample> samples_;
   std::vector<Transition> trans_;

@@ -177,6 +177,7 @@ Params parse_params(const std::string& text, const std::string& name) {
     else if (key == "fll_dz_lag_s") { scalar(p.dz_lag); has_dz_lag = true; }
     else if (key == "lock_window_s") scalar(p.lock_window_s);
     else if (key == "div_start_s") scalar(p.div_start_s);
+    else if (key == "vco_df_div_off_hz") scalar(p.vco_df_div_off);
     else if (key == "pn_vco_dbc_hz") {
       want(2, 2);
       p.pn_vco.push_back({num(1), num(2)});

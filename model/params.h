@@ -40,6 +40,7 @@ struct Params {
   double fll_i_up = 0, fll_i_dn = 0;
   double dz_lead = 0, dz_lag = 0;
   double lock_window_s = 0, div_start_s = 0;
+  double vco_df_div_off = 0;  // optional: the oscillator's frequency change while div_en is low (Hz)
   // noise keys (optional when parsing; the jitter estimate fails without them)
   std::vector<PnPoint> pn_vco;
   bool has_pump = false, has_sampler = false, has_ref = false, has_bias = false;

@@ -251,6 +251,23 @@ void test_event_core(const std::string& cases) {
     std::complex<double> h2 = sine_response(p, op, 8e6, 0.5e-12, 3000);
     near(std::abs(h2), std::abs(lin.Hz(8e6)), 0.02 * std::abs(lin.Hz(8e6)), "event: |H| at 8 MHz matches the sampled linear loop");
   }
+  // the dividers' load: with vco_df_div_off_hz the oscillator moves by it while div_en is low
+  {
+    Params q = p;
+    q.vco_df_div_off = -60e6;
+    Loop loop(q);
+    Controls c;
+    c.bank = bank; c.hold = false; c.div_en = true;
+    loop.set_state(ctl, ctl, 0);
+    loop.set_controls(c);
+    double f_on = loop.freq_now();
+    c.div_en = false;
+    loop.set_controls(c);
+    near(loop.freq_now() - f_on, -60e6, 1.0, "divider load: the frequency falls by vco_df_div_off_hz with div_en low");
+    loop.run_until(10e-9);
+    // 10 ns at 60 MHz low: the phase falls 0.6 cycles behind the free run
+    near(loop.phase() - f_on * 10e-9, -0.6, 1e-6, "divider load: the phase integrates the offset");
+  }
   // the helper PFD: an oscillator 20 MHz slow gets up pulses only; 20 MHz fast, dn only; inside
   // the dead zone none
   for (int sgn : {-1, +1}) {
