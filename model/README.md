@@ -37,6 +37,9 @@ Events (loop.h):
   it clears (dn alike with dz_lead), and then fll_cp gives +fll_i_up_a or -fll_i_dn_a into ctl.
   It keeps whichever pairing it is in, as the circuit does. Not modelled: the circuit's minimum
   pulse of 70 to 140 ps past the dead zone's edge.
+- **The dividers' load**: while div_en is low the oscillator's frequency moves by the optional key
+  vco_df_div_off_hz (the first divider's input load on the tank changes with its enable); 0 when
+  the key is absent.
 - **Logic clock edges** and fb_clk edges go into the Verilated logic; its outputs set bank,
   ptrim, ss_en, fll_en, div_en and hold from that instant. Register writes go out one a clk rising
   edge; reg_rdata is read combinationally.
