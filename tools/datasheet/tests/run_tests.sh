@@ -68,6 +68,14 @@ gen "$TMP/datasheet.md" "$TMP/README.md" --model "$C/model.txt" --model-command 
   --section "Pin list=$C/section_pins.md" --section "Register map=$TMP/no_such_registers.md"
 check "a second run gives the same files" '[ $rc = 0 ] && cmp -s "$D" "$TMP/first.md" && cmp -s "$TMP/README.md" "$TMP/first_readme.md"'
 
+# a row in two runs is taken from the first given: hand_loop has lock_typ 2.1 ps, hand_loop_b 2.7 ps
+two() { "$BIN" --limits "$LIMITS" --pending "$C/pending" --run "$C/$1" --command "first" --run "$C/$2" --command "second" \
+  --datasheet "$TMP/two.md" > /dev/null 2>&1; }
+two hand_loop hand_loop_b
+check "a row in two runs: the first run's (hand_loop first)" 'grep -q "^| lock_typ | .* | 2.1 ps at typ | schematic | run 1 |" "$TMP/two.md"'
+two hand_loop_b hand_loop
+check "a row in two runs: the first run's (hand_loop_b first)" 'grep -q "^| lock_typ | .* | 2.7 ps at typ | schematic | run 1 |" "$TMP/two.md"'
+
 # failures: non-zero, a reason on stderr, and no file written or changed
 fails() { # NAME RUN-DIR [extra options]
   local name=$1 run=$2; shift 2
@@ -91,6 +99,9 @@ fails "values.csv: an unknown netlist" "$C/bad_netlist"
 fails "table.md: a worst with no value in values.csv" "$C/bad_mismatch"
 fails "table.md: a row the limits lack" "$C/bad_table_row"
 fails "table.md: a wrong limit" "$C/bad_limit"
+fails "table.md: a worst taken where values.csv has no value" "$C/bad_where"
+fails "table.md: a status that is not signoff's" "$C/bad_status"
+fails "values.csv: a unit that differs from the limits'" "$C/bad_unit"
 fails "garbled model output" "$C/run_sspd" --model "$C/bad_model.txt" --model-command "x"
 fails "model without its command" "$C/run_sspd" --model "$C/model.txt"
 fails "missing pending" "$C/run_sspd" --pending "$TMP/no_such_pending"

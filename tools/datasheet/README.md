@@ -83,7 +83,9 @@ the open list's groups, the model section, a section included and a missing one,
 outside its markers unchanged, and a second run giving the same files. Each failure case must
 exit 2, say why, write no datasheet (no `.tmp` left either) and leave the README unchanged.
 These are a missing values.csv or run folder, a values.csv with a wrong header, a bad number, an
-extra field, an unknown row or an unknown netlist, and a table.md with a worst that values.csv
-lacks, an unknown row or a wrong limit. So are a garbled model output, a model without its
+extra field, an unknown row, an unknown netlist or a wrong unit, and a table.md with a worst
+that values.csv lacks, a worst taken where values.csv has no value, an unknown row, a wrong
+limit or a status that is not signoff's. A row found in two runs is checked to come from the
+first one given, in both orders. So are a garbled model output, a model without its
 command, a missing open list, a run without its command, a README without its end marker, and
 no run.

@@ -15,7 +15,11 @@
 - bad_*/spec/: copies of hand_loop with one fault each: bad_no_values (no values.csv),
   bad_header, bad_number (`2.6e`), bad_fields (an extra field), bad_row (an unknown row),
   bad_netlist, bad_mismatch (a worst with no value), bad_table_row (an unknown `about` text) and
-  bad_limit (a limit that differs from the limits file).
+  bad_limit (a limit that differs from the limits file), bad_where (a worst taken at a corner
+  where values.csv has no value of the row), bad_status (a status that is not signoff's) and
+  bad_unit (a unit that differs from the limits').
+- hand_loop_b/spec/: hand_loop with lock_typ at 2.7 ps, to check that a row found in two runs
+  is taken from the first one given.
 - pending: a small open list in the layout of signoff/pending, written for the tests.
 - model.txt (hand-written in the model's output layout, not a model run) and bad_model.txt.
 - section_pins.md: a section to include verbatim.
