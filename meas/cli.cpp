@@ -159,6 +159,8 @@ void cmd_phase(const std::vector<std::string>& args, std::ostringstream& out) {
     }
     line(out, "tail_err_ps", r.tail_err * 1e12);
     line(out, "tail_mean_ps", r.tail_mean * 1e12);
+    line(out, "tail_err_unwrapped_ps", r.tail_err_unwrapped * 1e12);
+    line(out, "tail_mean_unwrapped_ps", r.tail_mean_unwrapped * 1e12);
     line(out, "edges", static_cast<double>(r.edges));
     line(out, "cycle_slips", static_cast<double>(r.cycle_slips));
     line(out, "tail_slips", static_cast<double>(r.tail_slips));

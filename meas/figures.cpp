@@ -66,13 +66,17 @@ PhaseResult phase_error(const std::vector<double>& instants, const std::vector<d
         }
         r.unwrapped[i] = r.unwrapped[i - 1] + d - whole * r.period[i];
     }
-    double worst = 0, sum = 0;
+    double worst = 0, sum = 0, uworst = 0, usum = 0;
     for (std::size_t i = r.edges - k; i < r.edges; ++i) {
         worst = std::max(worst, std::fabs(r.err[i]));
         sum += r.err[i];
+        uworst = std::max(uworst, std::fabs(r.unwrapped[i]));
+        usum += r.unwrapped[i];
     }
     r.tail_err = worst;
     r.tail_mean = sum / static_cast<double>(k);
+    r.tail_err_unwrapped = uworst;
+    r.tail_mean_unwrapped = usum / static_cast<double>(k);
     return r;
 }
 

@@ -1,7 +1,8 @@
 // figures: the time-domain measurements, on vectors already read and checked.
 //   phase:  e_m = (crossing of the stable slope nearest to s_m) - s_m, within +-T/2 of the
 //           local oscillator period; tail_err = max |e_m|, tail_mean = (1/K) sum e_m over the
-//           last K instants; the unwrapped series adds whole periods to keep it continuous.
+//           last K instants; the unwrapped series adds whole periods to keep it continuous, and
+//           its tail (max |u_m|, mean) is the distance from the crossing first aimed at.
 //   step:   100 rms(m - x) / rms(x - x_f), model m against transistors x after a phase step.
 //   duty:   D_j = (f_j - r_j) / (r_{j+1} - r_j) for each full period r_j -> f_j -> r_{j+1}.
 //   freq:   f = (n - 1) / (r_last - r_first) over the n rising crossings in the window.
@@ -26,6 +27,9 @@ struct PhaseResult {
     std::vector<double> period;     // local oscillator period at each instant (s)
     double tail_err = 0;            // max |err| over the last K (s)
     double tail_mean = 0;           // signed mean over the last K (s)
+    double tail_err_unwrapped = 0;  // max |unwrapped| over the last K (s): the distance from the
+                                    // crossing aimed at before any slip
+    double tail_mean_unwrapped = 0; // signed mean of the unwrapped series over the last K (s)
     std::size_t edges = 0;          // instants at or after --from
     std::size_t cycle_slips = 0;    // instants where the wrapped error jumped by more than T/2
     std::size_t tail_slips = 0;     // those among the last K instants

@@ -279,6 +279,7 @@ void test_phase() {
         near("phase wrapped into +-T/2", r, "tail_mean_ps", -40, 0.01);
         near("phase wrapped into +-T/2", r, "tail_err_ps", 40, 0.01);
         near("phase wrapped, no slip", r, "cycle_slips", 0, 0);
+        near("phase wrapped, no slip: unwrapped tail equals the wrapped one", r, "tail_err_unwrapped_ps", 40, 0.01);
         const std::string g = phase_file("phase_wrapm", std::vector<double>(14, -60e-12));
         near("phase wrapped into +-T/2, late", run(phase_args(g, 8)), "tail_mean_ps", 40, 0.01);
     }
@@ -291,6 +292,9 @@ void test_phase() {
         near("phase slip forward", r, "cycle_slips", 1, 0);
         near("phase slip before the tail", r, "tail_slips", 0, 0);
         near("phase slip forward tail", r, "tail_mean_ps", 12, 0.01);
+        // the unwrapped tail keeps the slip: 112 ps from the crossing first aimed at
+        near("phase slip forward, unwrapped tail", r, "tail_err_unwrapped_ps", 112, 0.01);
+        near("phase slip forward, unwrapped mean", r, "tail_mean_unwrapped_ps", 112, 0.01);
         // the same with a tail of 9: the slip (between 45 and 55 ps, instants 4 and 5) is in it
         near("phase slip in the tail", run(phase_args(f, 9)), "tail_slips", 1, 0);
         near("phase slip just before the tail", run(phase_args(f, 8)), "tail_slips", 0, 0);
@@ -307,6 +311,9 @@ void test_phase() {
         for (double x : back) off.push_back(x * 1e-12);
         Run q = run(phase_args(phase_file("phase_slip2", off), 4) + " --out " + g_tmp + "/phase_slip2.err");
         near("phase two slips backwards", q, "cycle_slips", 2, 0);
+        near("phase two slips backwards, unwrapped tail", q, "tail_err_unwrapped_ps", 160, 0.01);
+        near("phase two slips backwards, unwrapped mean", q, "tail_mean_unwrapped_ps", -160, 0.01);
+        near("phase two slips backwards, wrapped tail", q, "tail_err_ps", 40, 0.01);
         near("phase two slips backwards, one in a tail of 10", run(phase_args(g_tmp + "/phase_slip2.txt", 10)), "tail_slips", 1, 0);
         const auto rows2 = read_rows(g_tmp + "/phase_slip2.err", 3);
         check("phase two slips backwards: unwrapped end", rows2.size() == back.size() &&

@@ -60,6 +60,10 @@ names give (ps, GHz, %, dBc).
   that slipped before the tail and settled next to another crossing is locked. A slip inside
   the tail can't hide: it is a wrapped jump of more than T/2 between two instants, so one of
   them reads at least T/4.
+- `tail_err_unwrapped_ps` = max |u_m| and `tail_mean_unwrapped_ps` = the signed mean of u_m
+  over the last K instants: the distance from the crossing that the first instant was read
+  against. A bench that must not forgive a slip (the transistor loop bench, which starts from
+  a preset aimed at one crossing) reads its tail from these.
 - `--out F` writes `t_s err_ps unwrapped_ps`, one line for each instant at or after `--from`.
 - Near an end of the data an instant may have a crossing of the slope on one side only. That
   crossing is taken when it lies within half its neighbouring period and nearer than the end
@@ -212,6 +216,9 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
 
 - **phase**: a 10 GHz differential sine with 14 reference edges. The clock stays high for
   1.623 ns, so its falling edge lands 23 ps off the oscillator's phase at its rising edge.
+  - A walk through one slip (to 112 ps) gives tail_err_unwrapped_ps = 112 (wrapped: 12), and
+    two slips backwards (to -160 ps) give -160 unwrapped and 40 wrapped; with no slip the
+    unwrapped tail equals the wrapped one.
   - Edges 2.5 ps before the rising crossings give tail_err_ps = 2.5 and tail_mean_ps = +2.5,
     to 0.01 ps, and no cycle slip. Edges 2.5 ps after them give 2.5 and -2.5. Read with
     `--dir fall`, the first case gives -47.5.
