@@ -16,9 +16,12 @@
 //             counted once fll_en is low. No lock within SS_TIMEOUT clk cycles: back to FLL (with
 //             ss_en = 0), then SS again.
 //   5 LOCKED  lock = 1; the dividers are switched off (div_en falls; fll_en is already low since
-//             SS) unless CTRL.keep_div keeps div_en. Goes to TRIM once the helper is off, if
-//             CTRL.trim_en and not CTRL.ovr_trim and a search gave a step and the trim is not
-//             done yet.
+//             SS) unless CTRL.keep_div keeps div_en. For LOL_BLANK clk cycles after the helper is
+//             off, loss of lock is not looked for and the trim waits: the shut-off moves the
+//             tank's load and so the oscillator a little, and the loop's answer to that step is
+//             a transient (a few loop time constants, about 0.5 us), not a loss of lock; a real
+//             one is still seen, LOL_BLANK cycles later. Then TRIM, if CTRL.trim_en and not
+//             CTRL.ovr_trim and a search gave a step and the trim is not done yet.
 //   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED.
 //   In LOCKED and TRIM, ss_win high for LOL_CNT clk cycles is a loss of lock: lock = 0, lol_set
 //   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the
@@ -35,7 +38,8 @@
 module nossclk_seq #(
     parameter int GAP        = 3,
     parameter int SS_TIMEOUT = 2048,
-    parameter int HOLD_WAIT  = 128
+    parameter int HOLD_WAIT  = 128,
+    parameter int LOL_BLANK  = 128
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -75,9 +79,12 @@ module nossclk_seq #(
   logic        want_div, want_fll;
   logic [1:0]  div_age, fll_off_age;
   logic        helper_off;
+  logic [7:0]  lk_age;     // clk cycles in LOCKED/TRIM with the helper off, saturating at LOL_BLANK
+  logic        settled;    // lk_age has reached LOL_BLANK
 
   assign en_lock    = (state == ST_SS) && !fll_en;
-  assign en_lol     = (state == ST_LOCKED) || (state == ST_TRIM);
+  assign settled    = (lk_age == 8'(LOL_BLANK));
+  assign en_lol     = ((state == ST_LOCKED) || (state == ST_TRIM)) && settled;
   assign trim_go    = (state == ST_TRIM);
   assign helper_off = !fll_en && (keep_div || !div_en);
 
@@ -167,7 +174,7 @@ module nossclk_seq #(
               lol_set   <= 1'b1;
               fll_timer <= '0;
             end else if (state == ST_LOCKED) begin
-              if (helper_off && trim_en && !ovr_trim && trim_ready && !trim_done) state <= ST_TRIM;
+              if (settled && trim_en && !ovr_trim && trim_ready && !trim_done) state <= ST_TRIM;
             end else if (trim_done || ovr_trim || !trim_en) begin
               state <= ST_LOCKED;
             end
@@ -176,6 +183,13 @@ module nossclk_seq #(
         endcase
       end
     end
+  end
+
+  // ---- time in lock since the helper went off ----
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) lk_age <= '0;
+    else if (!((state == ST_LOCKED) || (state == ST_TRIM)) || !helper_off) lk_age <= '0;
+    else if (!settled) lk_age <= lk_age + 8'd1;
   end
 
   // ---- registered outputs, decoded from the state ----

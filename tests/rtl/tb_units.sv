@@ -531,6 +531,26 @@ module tb_units;
            $sformatf("%0d locked cycles with ss_win high one cycle in 20; lock %0d cycles after it stopped",
                      t0, waited));
 
+    // an excursion in the first LOL_BLANK = 128 clk cycles after the shut-off is no loss of lock;
+    // the same excursion after them is (LOL_CNT = 4)
+    base = 1.0;
+    top_reset();
+    wait_state(4'd5, 8000, waited);
+    repeat (5) @(negedge cclk);
+    force_out = 1'b1;
+    repeat (60) @(negedge cclk);
+    force_out = 1'b0;
+    repeat (10) @(negedge cclk);
+    v = {6'd0, t_lock, t_lol};
+    repeat (200) @(negedge cclk);
+    force_out = 1'b1;
+    repeat (12) @(negedge cclk);
+    force_out = 1'b0;
+    ok = (waited < 8000) && v == 8'b10 && !t_lock && t_lol;
+    report("top_lol_blank_after_shutoff", ok,
+           $sformatf("60 cycles out of the window from 5 cycles after lock: lock %b lol %b; 12 cycles at 275: lock %b lol %b",
+                     v[1], v[0], t_lock, t_lol));
+
     // lock, shut-off, trim (a band step of 0.85 % a code)
     base = 1.0;
     rel_step = 0.0085;

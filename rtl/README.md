@@ -120,11 +120,15 @@ through the helper interlock below):
    cycle restarts the count. No lock within 2048 clk cycles (26 us, SS_TIMEOUT of nossclk_seq):
    back to FLL with ss_en = 0, then SS again.
 5. LOCKED: lock = 1; div_en falls (not with keep_div; fll_en is already low since SS, and were
-   it not, div_en would fall 4 clk cycles after it). Once the helper is off, TRIM if
-   CTRL.trim_en and not CTRL.ovr_trim and the search gave a fitted step and the trim is not
-   done yet.
+   it not, div_en would fall 4 clk cycles after it). For 128 clk cycles (1.6 us, LOL_BLANK of
+   nossclk_seq) after the helper is off, loss of lock is not looked for and the trim waits: the
+   shut-off changes the tank's load, so the oscillator steps a little and the loop answers with
+   a transient of a few loop time constants (about 0.5 us), which is not a loss of lock; a real
+   one is still seen, 128 cycles later. Then TRIM if CTRL.trim_en and not CTRL.ovr_trim and the
+   search gave a fitted step and the trim is not done yet.
 6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED.
-7. In LOCKED and TRIM: ss_win high for LOL_CNT consecutive clk cycles is a loss of lock: lock = 0
+7. In LOCKED and TRIM (after the 128 cycles of step 5): ss_win high for LOL_CNT consecutive clk
+   cycles is a loss of lock: lock = 0
    at once, STATUS.lol = 1 (and the lol pin), LOL_EVENTS + 1, div_en rises, fll_en 4 clk cycles
    later, ss_en stays 1, back to FLL with the same bank (and ptrim), then SS.
 8. CTRL.restart (or run low) -> IDLE from any state; with run = 1 a new start follows.
@@ -200,6 +204,8 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after 2048 clk cycles
   for FLL; the first window of a search waits 128 clk cycles (the others 8).
 - FLL_WAIT resets to 16 (3.3 us), not 8.
+- Loss of lock is looked for only from 128 clk cycles after the helper's shut-off in lock (the
+  trim starts then too).
 - ovr_bank runs no search, so no trim (ptrim stays PTRIM_OVR); its SEARCH state only holds ctl
   for 128 clk cycles before FLL.
 - LOCK_CNT and LOL_CNT of 0 count as 1; SEARCH_LOG2W writes are clamped to 4..10.
