@@ -278,7 +278,9 @@ Fails case_lol(const Params& p, double df, double dur, uint8_t lol_cnt, bool exp
   if (lol_cnt != 4) h.write(R_LOL_CNT, lol_cnt);
   if (!h.run_until_lock(h.t_release() + 30e-6)) { f.push_back("no first lock"); return f; }
   if (!h.run_until_status(S_TRIM_DONE, h.loop().t() + 20e-6)) f.push_back("trim_done not set before the kick");
-  h.loop().run_until(h.loop().t() + 2e-6);
+  // the kick comes 15 us after the lock: past the logic's watch for a loss soon after the
+  // helper's shut-off (1024 clk cycles), so that the relock shuts the helper off again
+  h.loop().run_until(std::max(h.loop().t() + 2e-6, h.t_lock_rise() + 15e-6));
   int bank0 = h.loop().controls().bank;
   double tk = h.loop().t() + 0.1e-6;
   h.loop().set_freq_offset(tk, tk + dur, df);
@@ -320,13 +322,39 @@ Fails case_lol(const Params& p, double df, double dur, uint8_t lol_cnt, bool exp
   return f;
 }
 
+// the divider shut-off moves the oscillator further than the loop follows (vco_df_div_off_hz):
+// the logic must stop the lol / relock / shut-off cycle (auto_keep, STATUS[7]) and stay locked
+// with the dividers on
+Fails case_shutoff_livelock(const Params& base, double df, std::vector<std::string>& notes) {
+  Fails f;
+  Params p = base;
+  p.vco_df_div_off = df;
+  Harness h(p);
+  h.power_on();
+  if (!h.run_until_lock(h.t_release() + 30e-6)) { f.push_back("no first lock"); return f; }
+  h.loop().run_until(h.loop().t() + 40e-6);
+  uint8_t st = h.reg(R_STATUS), ev = h.reg(R_LOL_EVENTS);
+  if (ev > 2) f.push_back(fmt("%.0f losses of lock in 40 us: the shut-off cycle goes on", ev));
+  if (!(st & 128)) f.push_back("STATUS[7] (auto_keep) not set");
+  long rises = h.lock_rises();
+  double t_end = h.loop().t() + 10e-6;
+  bool lost = h.loop().run_while_not([&] { return !h.loop().pins().lock; }, t_end);
+  if (lost || h.lock_rises() != rises) f.push_back("lock not held for 10 us at the end");
+  if (!h.loop().controls().div_en) f.push_back("div_en low at the end (the shift comes back)");
+  if (h.loop().controls().fll_en) f.push_back("fll_en high at the end");
+  if (std::fabs(h.loop().freq_now() / p.ftarget() - 1) > 1e-3) f.push_back("not at 32 fref at the end");
+  order_fails(h, f);
+  notes.push_back(fmt("shift %.0f MHz: %.0f lol events, status 0x%02.0f", df / 1e6, ev, st));
+  return f;
+}
+
 // every helper transition of a cold start, a loss of lock and a relock, checked for the order
 Fails case_order(const Params& p, std::vector<std::string>& notes) {
   Fails f;
   Harness h(p);
   h.power_on();
   if (!h.run_until_lock(h.t_release() + 30e-6)) { f.push_back("no lock"); return f; }
-  h.loop().run_until(h.loop().t() + 2e-6);
+  h.loop().run_until(h.loop().t() + 15e-6);
   double tk = h.loop().t();
   h.loop().set_freq_offset(tk, tk + 0.2e-6, 100e6);
   if (!h.loop().run_while_not([&] { return h.loop().pins().lol; }, tk + 2e-6)) f.push_back("no lol after the kick");
@@ -469,6 +497,7 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
     return a;
   });
   run("helper_order", [&](auto& n) { return case_order(typ, n); });
+  run("shutoff_livelock", [&](auto& n) { return case_shutoff_livelock(typ, -20e6, n); });
   run("reset_mid_search", [&](auto& n) { return case_reset_mid_search(typ, n); });
   run("register_overrides", [&](auto& n) { return case_overrides(typ, n); });
   run("lock_cnt_register", [&](auto& n) { return case_lock_cnt(typ, n); });

@@ -53,9 +53,23 @@ s = +-1/2) gives f = P + (H - 1/2) Q + E, with H the hold share of a period (fro
 the phase the switching itself adds (a period's counted cycles less the model's integral over it).
 The script checks that each curve rises; `# band` comment lines give each fit's rms error.
 
-Ramp check (CHAR_CHECK=1 runs tune_check.sp once: code 8 at two static ctl values held 24 ns each;
-the frequency is the count over whole reference periods at the end of each):
-RESULTS TO COME.
+Ramp check (run once at typ: CHAR_CHECK=1 adds tune_check.sp, code 8 at two static ctl values held
+24 ns each; the frequency is the count of cycles over whole reference periods late in each part;
+schematic, the tree of 07:05 UTC, run in build/char-dev/check2 against the tune of
+build/signoff/char-typ):
+
+| ctl | static, 12 to 24 ns (0.3 V) and 36 to 48 ns (0.8 V) | ramp (tune8) | ramp - static |
+|---|---|---|---|
+| 0.3 V | 9763.7 MHz | 9770.8 MHz | +7.1 MHz |
+| 0.8 V | 9868.4 MHz | 9875.5 MHz | +7.1 MHz |
+
+The slope agrees (104.7 MHz over the 0.5 V in both); the offset is not the ramp's speed: a ramp down
+the same band read within 1.5 to 3 MHz of the ramp up (an earlier tree, build/char-dev/t3), and
+the static run's own frequency fell by 25 MHz over its first 5 ns and by about 1 MHz more up to
+15 ns at a fixed ctl, the same with the HBTs' self-heating turned off (selft=0, build/char-dev/t5):
+slow nodes of the loads (bias filters of the dividers and the output buffer, coupling capacitors)
+still settle when the ramp runs, 1.4 to 8 ns after each band's operating point. So the tuning
+curves' slopes (Kvco) hold to about 1 %, their frequencies read about 7 MHz (0.07 %) high at typ.
 
 ### kss
 kss.sp: the sampler of sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code

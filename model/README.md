@@ -114,8 +114,10 @@ is checked at every transition of every case. Cases: corner_typ, corner_slow, co
 no_band_high (11.6 GHz), no_band_low (8.6 GHz), each also after CTRL.restart; no_fb_clk (the divider
 never starts: no_band and no_fb, no lock); trim_sat_low_index
 (TRIM_K 250), trim_sat_high_index (TRIM_K 0); lol_and_relock (the oscillator 100 MHz fast for
-200 ns); lol_cnt_register (a 100 ns kick: LOL_CNT 4 declares it, 255 rides it out); helper_order
-(a cold start, a loss and a relock: 8 transitions); reset_mid_search; register_overrides
+200 ns, 15 us after the lock); lol_cnt_register (a 100 ns kick: LOL_CNT 4 declares it, 255 rides
+it out); helper_order (a cold start, a loss and a relock: 8 transitions); shutoff_livelock (the
+divider shut-off moves the oscillator by -20 MHz: at most 2 losses, STATUS[7] auto_keep, then lock
+held 10 us with the dividers on); reset_mid_search; register_overrides
 (BANK_OVR, PTRIM_OVR, keep_div; set while CTRL.run is low, with IDLE holding ctl at hold_v for 3 us); lock_cnt_register (LOCK_CNT 32 and 200). A case that throws
 counts as failed; a failing case stays in and is listed with its reasons.
 
