@@ -7,7 +7,7 @@ div4_tspc bench: CML use at 4 fref, reference use at fref, shut-off and restart 
 *   xu3  use 1 drive, input kept running: en falls after 10 reference cycles and rises again after 26;
 *        off power and the parked level are read over cycles 16 to 24, and the division again over
 *        cycles 32 to 40 (restart)
-* Each out is loaded with 20 fF (PFD fb and logic fb_clk inputs) plus 20 fF of wire.
+* Each out is loaded with 20 fF (PFD fb and logic fb_clk inputs); its 20 fF wire is the block's own.
 * en is driven through 1 kohm with 50 ps edges. Transient: 41 reference cycles, bounded by that count;
 * figures over reference cycles 8 to 40 (an integer number of output periods in both uses).
 * Every figure is computed from whole vectors (counts, means, maxima), so none can fail to exist.
@@ -26,7 +26,6 @@ ven1 sen1 0 {vdd}
 ren1 sen1 en1 1k
 xu1 ip1 in1 out1 en1 vdd1 0 div4_tspc
 cl1 out1 0 20f
-cw1 out1 0 20f
 
 * use 2
 vck2 sck2 0 pulse(0 {vdd} {0.25/fref} 30p 30p {0.5/fref-30p} {1/fref})
@@ -37,7 +36,6 @@ ven2 sen2 0 {vdd}
 ren2 sen2 en2 1k
 xu2 ip2 in2 out2 en2 vdd2 0 div4_tspc
 cl2 out2 0 20f
-cw2 out2 0 20f
 
 * shut-off and restart, use 1 drive
 vcp3 sp3 0 dc {cml_cm} sin({cml_cm} {cml_amp} {4*fref} 0 0 0)
@@ -48,7 +46,6 @@ ven3 sen3 0 pwl(0 {vdd} {10/fref} {vdd} {10/fref+50p} 0 {26/fref} 0 {26/fref+50p
 ren3 sen3 en3 1k
 xu3 ip3 in3 out3 en3 vdd3 0 div4_tspc
 cl3 out3 0 20f
-cw3 out3 0 20f
 
 .options method=trap
 .control

@@ -22,16 +22,27 @@
 #           (2 cycles of the logic's clock, fref/4) later (the PFD's flip-flops are dynamic:
 #           fll_en must fall first), and after NDS more cycles come NP cycles read with the
 #           dividers off. The pass reads its own preset: the oscillator's mean frequency over the
-#           3 Tref before TEN (preset_df_mhz) and the error at the first enabled instant
-#           (start_err_ps).
-#   probe   only when the preset has no reftd, or when the lock pass found it stale (frequency
-#           more than LOCK_DF_MHZ off the target, or a start error more than 2 ps from START_PS):
+#           2 Tref before TEN (preset_df_mhz) and the error at the first enabled instant
+#           (start_err_ps). With the defaults (NEN 3, NSET 12, NDS 2, NP 1) the pass runs 3.25 Tref
+#           of start-up and 33 reference cycles after the enable, about 118 ns at typ.
+#           How the rows are read: the tail error and the helper's pulses over the locked tail
+#           (the last 10 cycles before the shut-off, helper enabled, dividers on: the logic of
+#           the tree drops fll_en earlier, on entering the sub-sampling state; the bench keeps
+#           it through the tail so that the dead zone is shown holding with the helper on), and
+#           power in lock over the NP cycles with the helper and the dividers off, as the logic
+#           leaves them; off_err_ps says whether the loop is still in lock there.
+#   again   a lock pass more than LOCK_DF off the target before the enable, or whose first
+#           enabled instant misses START_PS by more than 1 ps, is run again (at most 3 lock
+#           passes): up to the enable it is a probe of its own preset, so ctl moves by its
+#           frequency error over kvco and the reference by the time that correction moves the
+#           crossings at the enable, and by the start error's miss.
+#   probe   only when the preset has no reftd, or a lock pass lies more than 0.2 V of kvco off:
 #           the same start-up with the sub-sampling path off, to TEN + 1.2 Tref. It reads the
-#           frequency over the 3 Tref before TEN, and where the oscillator's crossings and the
+#           frequency over the 2 Tref before TEN, and where the oscillator's crossings and the
 #           divided edge fall against the first sampling instant after TEN. A probe more than
 #           PTOL off the target is repeated at the control voltage that its error and kvco give
 #           (the secant from the second on, at most 3 probes); a band more than 0.2 V of kvco
-#           off moves the bank code first. The lock pass then runs again at the control voltage
+#           off moves the bank code first. The lock pass then runs at the control voltage
 #           corrected by the last probe's error, with the reference moved so that the first
 #           enabled instant falls START_PS before a crossing of the stable slope and the divided
 #           edge within half an oscillator period of the reference edge (the helper's dead zone).
@@ -54,7 +65,7 @@
 #                  power in lock as the logic leaves it
 #   off_err_ps     largest |phase error| over those NP cycles (the loop still in lock)
 #   start_err_ps, preset_df_mhz, ctl_end_v, bank_code  for the record; preset_stale 1 when
-#                  the preset's own lock pass was rerun after probes, probes their number
+#                  the first lock pass was run again, lock_passes and probes their numbers
 #   probe_core_s, lock_core_s, bench_core_min  CPU time of the passes (user + system)
 # The lock pass's error trajectory goes to lock_traj.txt in $SIGNOFF_DIR (see below).
 set -euo pipefail
@@ -68,17 +79,18 @@ done
 MEAS="$ROOT/build/meas/nossclk_meas"
 [ -x "$MEAS" ] || { echo "loop: $MEAS is not built (run make)" >&2; exit 2; }
 command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit 2; }
+[ -x /usr/bin/time ] || { echo "loop: /usr/bin/time (GNU time, for the CPU time of each pass) is missing" >&2; exit 2; }
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
 
 int() { [[ "$2" =~ ^[0-9]+$ ]] || { echo "loop: $1 = '$2' is not a whole number" >&2; exit 2; }; }
-NSET=${LOOP_NSET:-16}        # reference cycles of settling after the enable, before the tail
-NDS=${LOOP_NDS:-1}           # cycles after div_en falls before the power reading
-NP=${LOOP_NP:-2}             # cycles of the power reading
-NEN=${LOOP_NEN:-4}           # TEN = TD0 + (NEN + 1/4) Tref
-START_PS=${LOOP_START_PS:-5} # preset phase error at the first enabled sampling instant
+NSET=${LOOP_NSET:-12}        # reference cycles of settling after the enable, before the tail
+NDS=${LOOP_NDS:-2}           # cycles after div_en falls before the power reading
+NP=${LOOP_NP:-1}             # cycles of the power reading
+NEN=${LOOP_NEN:-3}           # TEN = TD0 + (NEN + 1/4) Tref
+START_PS=${LOOP_START_PS:-4} # preset phase error at the first enabled sampling instant
 TRIM=${LOOP_TRIM:-8}         # pulse-width code of the run
 PTOL=${LOOP_PTOL_MHZ:-2}     # a probe within this of the target is used as it is
-LOCK_DF=${LOOP_LOCK_DF_MHZ:-0.3} # a preset lock pass within this of the target is kept
+LOCK_DF=${LOOP_LOCK_DF_MHZ:-0.3} # a lock pass this near the target and within 1 ps of START_PS is kept
 for v in NSET NDS NP NEN TRIM; do int "$v" "${!v}"; done
 
 cd "$SIGNOFF_DIR"
@@ -125,7 +137,7 @@ TD0=2e-9                         # the reference sine starts here in the probes 
 TEN=$(calc "$TD0 + ($NEN + 0.25)*$TREF")
 TFL=$(calc "$TEN - 2*$TREF")     # fll_en rises
 TPROBE=$(calc "$TEN + 1.2*$TREF")
-FWIN=$(calc "$TEN - 3*$TREF")    # the probe reads frequency over [FWIN, TEN]
+FWIN=$(calc "$TEN - 2*$TREF")    # the probe reads frequency over [FWIN, TEN]
 NEVER=1                          # a switching time past the end of a pass
 set_bank() { b0=$((BANK & 1)); b1=$(((BANK >> 1) & 1)); b2=$(((BANK >> 2) & 1)); b3=$(((BANK >> 3) & 1)); }
 set_bank
@@ -233,7 +245,7 @@ lock_pass() {
   TSTOP=$(calc "$TPWR + $NP*$TREF")
   run_pass lock "$CTLN" "$REFTD" 1 "$TENL" "$TFLL" "$TFLOFF" "$TDIVOFF" "$TSTOP"
   CORE_LOCK=$(calc "$CORE_LOCK + $PASS_CORE")
-  "$MEAS" freq lock.wave --p "$P" --n "$N" --from "$(calc "$TENL - 3*$TREF")" --to "$TENL" > lock.freq
+  "$MEAS" freq lock.wave --p "$P" --n "$N" --from "$(calc "$TENL - 2*$TREF")" --to "$TENL" > lock.freq
   FL=$(calc "$(fig f_ghz lock.freq)*1e9")
   "$MEAS" phase lock.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
     --from "$TENL" --out lock_err.txt --last 1 > lock.phase
@@ -241,28 +253,39 @@ lock_pass() {
   START=$(num start_err_ps "$START")
 }
 
-CORE_PROBE=0; CORE_LOCK=0; STALE=0
+CORE_PROBE=0; CORE_LOCK=0; STALE=0; NLOCK=0
 if [ "$REFTDP" = - ]; then
   CTLP=$CTLA; probe_and_place
 else
   CTLN=$CTLA; REFTD=$REFTDP
 fi
-lock_pass
-if [ "$REFTDP" != - ] && [ "$(calc "(($FL - $FT)^2 > ($LOCK_DF*1e6)^2 || ($START - $START_PS)^2 > 4) ? 1 : 0")" = 1 ]; then
-  echo "loop: the preset is stale (lock pass at $(calc "($FL - $FT)/1e6") MHz off, start error $START ps): probing" >&2
-  STALE=1; mv lock.wave lock_stale.wave; mv lock.log lock_stale.log
-  CTLP=$CTLA; probe_and_place
-  lock_pass
-fi
+while :; do
+  lock_pass; NLOCK=$((NLOCK + 1))
+  miss=$(calc "(($FL - $FT)^2 > ($LOCK_DF*1e6)^2 || ($START - $START_PS)^2 > 1) ? 1 : 0")
+  { [ "$miss" = 1 ] && [ $NLOCK -lt 3 ]; } || break
+  STALE=1
+  mv lock.wave "lock_try$NLOCK.wave"; mv lock.log "lock_try$NLOCK.log"
+  if [ "$(calc "($FL - $FT)^2 > (0.2*$KVCO)^2 ? 1 : 0")" = 1 ]; then
+    echo "loop: lock pass $NLOCK $(calc "($FL - $FT)/1e6") MHz off: probing" >&2
+    CTLP=$CTLN; probe_and_place
+    continue
+  fi
+  # Up to the enable a lock pass is a probe of its own preset: ctl moves by its frequency error
+  # over kvco, and the reference by the time that moves the crossings at the enable (the
+  # oscillator runs at the new frequency from the start) and by the start error's miss.
+  echo "loop: lock pass $NLOCK $(calc "($FL - $FT)/1e6") MHz off, start error $START ps: corrected" >&2
+  REFTD=$(calc "$REFTD + $TENL*($FL - $FT)/$FT + ($START - $START_PS)*1e-12")
+  CTLN=$(clamp "$(calc "$CTLN - ($FL - $FT)/$KVCO")")
+done
 echo "loop: preset line for this circuit: $SIGNOFF_CORNER $BANK $CTLN $KVCO $BSTEP $EDGE $REFTD" >&2
 
 L=lock.wave
-cut() { # FILE T OUT: the rows of FILE with time <= T (the header kept), for a window's end
+cutwave() { # FILE T OUT: the rows of FILE with time <= T (the header kept), for a window's end
   awk -v t="$2" 'NR == 1 || $1 ~ /^#/ { print; next } $1 + 0 <= t + 0 { print }' "$1" > "$3"
   [ "$(wc -l < "$3")" -gt 2 ] || { echo "loop: nothing of $1 before $2" >&2; exit 2; }
 }
-cut "$L" "$TFLOFF" lock_on.wave    # from the start to the helper shut-off
-cut "$L" "$TENL" lock_pre.wave     # from the start to the enable
+cutwave "$L" "$TFLOFF" lock_on.wave    # from the start to the helper shut-off
+cutwave "$L" "$TENL" lock_pre.wave     # from the start to the enable
 # the phase error at every sampling instant from the enable, with its slips (lock_pass read it)
 SLIPS=$(fig cycle_slips lock.phase)
 int cycle_slips "$SLIPS"
@@ -276,7 +299,7 @@ NTAIL=$(fig edges lock_tail.phase)
 [ "$NTAIL" = $((NSET + 10)) ] || { echo "loop: $NTAIL sampling instants from the enable to the shut-off, not $((NSET + 10))" >&2; exit 2; }
 "$MEAS" pulses lock_on.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TTAIL" > lock.pulses
 "$MEAS" pulses lock_pre.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TFLL" > lock_pre.pulses
-cut "$L" "$TTAIL" lock_set.wave    # from the start to the locked tail
+cutwave "$L" "$TTAIL" lock_set.wave    # from the start to the locked tail
 "$MEAS" pulses lock_set.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TENL" > lock_set.pulses
 "$MEAS" spur "$L" --p "$P" --n "$N" --fref "$FREF" --from "$TTAIL" --to "$(calc "$TTAIL + 10*$TREF")" > lock.spur
 "$MEAS" mean "$L" --col 'i(vvcc)' --from "$TPWR" --to "$TSTOP" > lock.icc
@@ -299,16 +322,18 @@ cut "$L" "$TTAIL" lock_set.wave    # from the start to the locked tail
 } > lock_traj.txt
 [ "$(grep -c '^[0-9]' lock_traj.txt)" -ge $((NSET + 10)) ] || { echo "loop: lock_traj.txt is short" >&2; exit 2; }
 
-TAIL=$(fig tail_err_ps lock_tail.phase)
-put tail_err_ps "$TAIL"
-put tail_mean_ps "$(fig tail_mean_ps lock_tail.phase)"
+# the lock rows read the unwrapped error (against the crossing the preset aimed at): a slip
+# after the enable leaves the tail a whole period or more off, never a small wrapped value
+put tail_err_ps "$(fig tail_err_unwrapped_ps lock_tail.phase)"
+put tail_mean_ps "$(fig tail_mean_unwrapped_ps lock_tail.phase)"
+put tail_err_wrapped_ps "$(fig tail_err_ps lock_tail.phase)"
 put cycle_slips "$SLIPS"
 put fll_pulses "$(fig pulses lock.pulses)"
 put fll_pulses_pre "$((PPRE + $(fig pulses lock_pre.pulses)))"
 put fll_pulses_settle "$(fig pulses lock_set.pulses)"
 put spur_dbc "$(fig spur_dbc lock.spur)"
 put power_mw "$(calc "-1e3*($(fig mean lock.icc)*$VCC + $(fig mean lock.idd)*$VDD)")"
-put off_err_ps "$(fig tail_err_ps lock_off.phase)"
+put off_err_ps "$(fig tail_err_unwrapped_ps lock_off.phase)"
 put start_err_ps "$START"
 put preset_df_mhz "$(calc "($FL - $FT)/1e6")"
 put preset_ctl_v "$CTLN"
@@ -316,6 +341,7 @@ put ctl_end_v "$(fig mean lock.ctl)"
 put bank_code "$BANK"
 put probes "$NPROBE"
 put preset_stale "$STALE"
+put lock_passes "$NLOCK"
 put probe_core_s "$CORE_PROBE"
 put lock_core_s "$CORE_LOCK"
 put bench_core_min "$(calc "($CORE_PROBE + $CORE_LOCK)/60")"

@@ -59,7 +59,7 @@ Rhold holds hold 1k
 * the serializer's clock input: 50 fF a side
 Cop outp 0 50f
 Con outn 0 50f
-* the logic's clock inputs: a flip-flop's clock pin and its wire, 10 fF each
+* the logic's clock inputs: a flip-flop's clock pin, 10 fF each (the wires are div4_tspc's own)
 Cclk clk 0 10f
 Cfb fb_clk 0 10f
 Cwin ss_win 0 5f

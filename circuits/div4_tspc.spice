@@ -56,33 +56,14 @@
 *   output buffer mo1 2 / 2.4 um, mo2 5 / 10 um, mo3 14 / 28 um (taper about 3): 10-90 % edges under
 *     45 ps into 40 fF at the slow corner.
 *
-* Wire loads: the block is small (about 30 x 40 um with the folded resistors); no internal net is long
-*   and none carries a cw_ capacitor. The output wire to the PFD's fb input and the logic's fb_clk input
-*   (20 fF) lies outside the block and is in the bench, with 20 fF of gate load.
+* Wire loads: the block is small (about 30 x 40 um with the folded resistors); no internal net is long.
+*   The output wire to the PFD's fb input and the logic's clock input, about 150 um: cw_out 20 fF.
 * Bias: none (self-biased); supplies vdd and gnd only.
 *
-* Simulated: bench benches/div4_tspc.sp (bench div4_tspc, configuration build/dev/div4_tspc.toml),
-*   schematic, at typ, slow and fast. Use 1 is 0.4 V peak-to-peak a side around 1.2 V at 4 fref behind
-*   200 ohm; use 2 is a 30 ps-edge rail-to-rail clock at fref behind 100 ohm, with in at vdd/2 through
-*   10 kohm; out loaded with 40 fF.
-*                        typ      slow     fast
-*     ok_cml / ok_ref    1 / 1    1 / 1    1 / 1    (output at exactly a quarter of the input)
-*     duty_pct (use 1)   49.97    49.91    50.03    (use 2: 50.02, 50.03, 50.02)
-*     rise_ps / fall_ps  32.6/27.9 43.4/37.9 25.4/22.4 (10-90 %, into 40 fF)
-*     div4_power_uw      233      202      277      (use 1; use 2: 63, 56, 73)
-*     off_power_uw       0.027    0.050    0.020    (en low, input still running; off_low = 1)
-*     ok_restart         1        1        1        (dividing again 6 reference cycles after en rises)
-*     cin_ip/in_ff       16.4/17.1 17.7/18.3 15.0/16.7
-*     lv_max_v           1.20     1.14     1.26     (= vdd: a and b stay within vdd of every terminal)
-*   Sweeps at the slow corner (--at; cml_amp is the amplitude a side): cml_amp 0.15 and 0.3 V (0.3 and
-*   0.6 V peak-to-peak a side) pass every figure; 0.1 V divides but needs more than 6 reference cycles
-*   to restart; 0.05 V does not divide. With fref from 150 MHz to 500 MHz (CML input 0.6 to 2 GHz)
-*   ok_cml and ok_ref hold (at 500 MHz the restart check, whose window is counted in reference cycles,
-*   fails: restart takes between 12 and 19 ns at the slow corner); at 550 MHz the converter stops.
-*   cml_amp 0.3 V at the fast corner reads lv_max_v = vdd. cml_cm 0.5 and 1.4 V at the fast corner give
-*   the same figures as 1.2 V (the common mode sits only across the coupling capacitors).
-*   Mismatch (--samples 5 at typ): every sample divides, restarts and parks low; duty 49.94 to
-*   50.09 %, edges 31 to 33 / 28 to 29 ps, power 231 to 235 uW.
+* Figures: bench div4_tspc (benches/div4_tspc.sp) at typ, slow and fast, with sweeps of the CML
+*   amplitude and of fref at the slow corner; docs/datasheet.md (generated). Targets: exactly a
+*   quarter of the input in both uses, duty 50 +- 1 %, edges under 45 ps into 40 fF at slow,
+*   restart within 6 reference cycles of en, parked low with en low, no terminal beyond vdd.
 *
 .subckt div4_tspc ip in out en vdd gnd
 
@@ -157,5 +138,7 @@ xmo2_n y2c y2b gnd gnd sg13_lv_nmos w=5u l=0.13u ng=2
 xmo2_p y2c y2b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
 xmo3_n out y2c gnd gnd sg13_lv_nmos w=14u l=0.13u ng=6
 xmo3_p out y2c vdd vdd sg13_lv_pmos w=28u l=0.13u ng=10
+* the output wire
+cw_out out gnd 20f
 
 .ends div4_tspc

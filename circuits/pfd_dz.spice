@@ -56,25 +56,9 @@
 * Bias: none (CMOS logic on vdd). Power about 33 uW at typ with both clocks running.
 * Devices: 78 (sg13_lv_nmos and sg13_lv_pmos).
 *
-* Simulated: bench benches/pfd_dz.sp (bench "pfd_dz"), schematic, corners typ, slow and fast.
-*   ref 20 ps and fb 40 ps edges behind 100 ohm, 50 % duty; fb offset swept -2.4 to +2.4 ns in
-*   0.2 ns steps (10 cycles each), dead-zone edges refined to 6 ps; fb at 0.9 and 1.1 fref.
-*   figure            typ      slow     fast
-*   dz_lag_ns         1.619    1.600    1.637
-*   dz_lead_ns        1.656    1.637    1.675
-*   pulses_inside     0        0        0        (any pulse for |offset| <= 1.2 ns)
-*   wrong_pulses      0        0        0        (dn for a lag or up for a lead, whole sweep)
-*   up_slope          1        1.001    1        (ns of up width per ns of lag, 2.0 to 2.4 ns)
-*   dn_slope          1        1        1
-*   up_width_2p4_ns   0.884    0.943    0.835
-*   freq_up_ok        1        1        1        (fb at 0.9 fref: up pulses, no dn)
-*   freq_dn_ok        1        1        1        (fb at 1.1 fref: dn pulses, no up)
-*   en_hold_pulses    0        0        0        (en low, 2.4 ns lag and lead)
-*   pfd_power_uw      33.2     29.9     37.0     (offset 0)
-*   rearm_ns          0.390    0.545    0.285    (fb edge to reset released, 2.4 ns lag)
-*   Tref/2 (ns)       1.600    1.569    1.633
-*   Mismatch, typ, 2 samples (--samples 2): dz_lag_ns 1.613 to 1.625, dz_lead_ns 1.656 to
-*   1.663, up_slope 1.000 to 1.005, pulses_inside 0, wrong_pulses 0, freq tests 1, en_hold 0.
+* Figures: bench pfd_dz (benches/pfd_dz.sp) at typ, slow and fast; docs/datasheet.md (generated).
+*   Targets: dead zone Tref/2 to Tref/2 + 70 ps either way at every corner, no pulse inside it and no
+*   wrong-sign pulse anywhere, pulse width growing 1 ns per ns beyond it, tens of uW.
 
 * ---- static CMOS gates ----
 .subckt pfd_dz_inv a y vdd gnd wn=0.3u wp=0.6u lch=0.13u

@@ -55,25 +55,9 @@
 * When a bit is 0 its capacitor's bottom plate floats and follows a (about -0.4 V to 0.9 V at fast);
 *   no device sees more than vdd.
 *
-* Simulated: bench "pulser" (benches/pulser.sp), `signoff sim build/dev/pulser.toml pulser --corner
-*   typ,slow,fast -j 1`, schematic; runs in build/signoff/pulser.sim.pulser/spec/pulser/CORNER:
-*   figure              typ      slow     fast
-*   tau_ps (code 8)     295.4    414.6    213.7
-*   tau_min_ps (0)      162.5    231.9    116.3
-*   tau_max_ps (15)     602.5    836.2    429.4
-*   lsb_min_ps           11.6     16.9      8.3   (monotonic at every corner)
-*   lsb_max_ps           71.1    103.8     48.9   (14 to 15)
-*   start_ps             53.3     74.5     39.8   (spread over the codes under 0.05 ps)
-*   gap_ps (code 15)    948      662     1165
-*   overlap_ps            0.07     0        2.0
-*   skew_rise/fall_ps  -3.2/-0.7 -2.4/-2.3 -2.2/+1.2
-*   pulser_power_uw     108       93      127    (code 8; with en low 50 / 41 / 62 uW)
-*   ref_cin_ff           14.1     12.7     15.1
-*   en_settle_err_pct     0.04     0.03     0.03
-*   ref_rise_ps (bench)  21.7     29.9     16.6
-*   Mismatch, typ, 10 samples (build/signoff/pulser.mc): tau_ps 287.9..310.5 (sigma 7.3),
-*   tau_min_ps 156.1..167.3, tau_max_ps 575.1..635.3, lsb_min_ps 11.3..12.2 (monotonic in every
-*   sample), start_ps 52.7..54.2, overlap_ps 0..1.9.
+* Figures: bench pulser (benches/pulser.sp) at typ, slow and fast, and 10 mismatch samples at typ;
+*   docs/datasheet.md (generated). Targets: tau about 300 ps at code 8 at typ, 150 to 600 ps over
+*   the codes, monotonic; start under 80 ps; no overlap with tracking; ref load under 15 fF.
 * Over corners: tau at a fixed code moves +40 % at slow and -28 % at fast. Iref = (vdd - Vgs)/R falls
 *   at slow (lower vdd, higher Vgs at ss, rppd +10 %) while cap_cmim rises 10 %, and the gates are
 *   slower; at fast all of it goes the other way. The gain trim after lock absorbs it: about 300 ps

@@ -30,4 +30,12 @@ At slow and fast (same command, --corner slow/fast): mis_06_pct 2.2 / 0.8, mis_0
 2.5 to 6 mV at the ends of the range).
 The lpf bench now carries the disabled pump on ctl (benches/lpf.sp).
 
+**Seen next** (the bias block's owner, bias alone at typ): opening ib with en low put the bias
+block's ib_fll output into triode, and at each enable the charge it gave back moved ib_vco by
++5.3 % 100 ns after the step, +0.6 % after 1 us: the oscillator's creep after start-up that the
+loop bench's presets had to allow for (docs/notes/loop-preset-drift.md). **Fix**: with en low, ib
+is steered into a second diode of nb's size, so the ib node sits at the same voltage on and off
+(bench fll_cp at typ: ib_v = ib_off_v = 0.482 V); the disabled pump now draws its 50 uA of ib
+(off_power_uw 59.8).
+
 **Run.** `signoff sim signoff/nossclk.toml fll_cp --corner typ` (and slow, fast).

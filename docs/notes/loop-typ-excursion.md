@@ -16,3 +16,21 @@ the pump's output error current, which the sspd bench measures at 0.6 V only.
 
 Next: run the sspd bench with the filter node at 0.4 and 0.8 V, and the loop at band 7 and band 8
 side by side; not done yet. The row lock_typ stays in signoff/pending with this figure.
+
+## What the later runs showed
+
+Cause found (the bias block's owner, the bias block alone at typ): with en low the helper pump
+opened its ib input, which put the bias block's ib_fll output into triode; when fll_en rose (at
+0.5 ns in that bench) the charge given back through the bias block's 40 kohm / 7 pF gate filter
+moved ib_vco by +5.3 % 100 ns after the step and +0.6 % after 1 us. So the oscillator crept for
+hundreds of ns after the helper's enable, not after start-up as such; with fll_en held low the top
+showed no creep. The 1.7 MHz "after the detector's enable" was that creep.
+
+Run of the reworked bench (benches/loop.sh: probes and the lock pass with fll_en rising 2 Tref
+before the enable, detector enabled at 15.7 ns, 16 + 10 cycles to the helper shut-off;
+`signoff sim signoff/nossclk.toml loop --corner typ --out build/signoff/loop-typ`, schematic,
+working-tree blocks of about 06:55, the helper pump still opening ib): from 4.34 ps the error fell
+without overshoot to 1.27 ps at cycle 21 and then drifted up to 1.99 ps by cycle 29 (the creep
+after the helper's enable); tail_err_ps 1.51 over cycles 16 to 25, cycle_slips 0, no helper
+pulse. Fix: circuits/fll_cp.spice steers ib into a second diode with en low, so that the bias
+block sees no step (docs/notes/fll_cp-redesign.md).
