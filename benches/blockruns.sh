@@ -240,17 +240,23 @@ TS1=$(lib_calc "0.75*$TREF + $RBD")          # first sampling edge of the decks 
 
 # ---------------------------------------------------------------- stage 2: kss, lock window, dead zone, divider start
 NK=13
+# the phase and ctl steps come right after the pulse (the charge is read up to 50 ps before them)
+KQW=$(lib_calc "0.3e-9 + $TAU8")
 lib_deck kss "$ROOT/benches/char/kss.sp" \
-  ".param amp=$AMP dly0=$TS1 pstep=3e-12 tsw0=$(lib_calc "$TS1 + 2e-9") tstep=2e-12 tstop=$(lib_calc "$TS1 + ($NK - 1)*$TREF + 1.3e-9")"
+  ".param amp=$AMP dly0=$TS1 pstep=3e-12 tsw0=$(lib_calc "$TS1 + $KQW + 0.05e-9") tstep=2e-12 tstop=$(lib_calc "$TS1 + ($NK - 1)*$TREF + 1.3e-9")"
 NW=10; DLO=0.080; DSTEP=0.005
 lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
   ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=5e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
-DZ0=40e-12; DZSTEP=5e-12; NDZ=28
+# both sweeps start 20 ps inside Tref/2 (the dead zone lies 0 to 70 ps beyond it by design), 5 ps
+# a cycle; copy B's extra pulse comes 0.4 ns after the first sampling edge
+DZ0=20e-12; DZSTEP=5e-12; NDZ=28
 lib_deck pfd "$ROOT/benches/char/pfd.sp" \
-  ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0") dstep=$DZSTEP tstep=5e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1)*$TREF")"
+  ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfx=$(lib_calc "$TS1 + 0.4e-9") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0")" \
+  ".param dstep=$DZSTEP tstep=10e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1.5)*$TREF")"
 TEN=1e-9
+lib_deck divbias "$ROOT/benches/char/divbias.sp" ".param ten=$TEN tstep=50e-12 tstop=150e-9"
 lib_deck divstart "$ROOT/benches/char/divstart.sp" \
-  ".param amp=$AMP ten=$TEN tstep=2e-12 tstop=$(lib_calc "$TEN + 4.5*$TREF")"
+  ".param amp=$AMP ten=$TEN tstep=2e-12 tstop=$(lib_calc "$TEN + 30e-9")"
 # noise: the blocks' .noise, the reference buffer, and the oscillator's impulse sensitivity at the
 # lock point (its bias points feed stage 3)
 lib_deck noise "$ROOT/benches/char/noise.sp" ".param vcm=$VCM"
@@ -262,7 +268,7 @@ TKP=$(lib_calc "($MKICK + 1/$NKICK)*$TOSC")
 TK0=2.5e-9
 LB="k0=$((LBAND & 1)) k1=$(((LBAND >> 1) & 1)) k2=$(((LBAND >> 2) & 1)) k3=$(((LBAND >> 3) & 1))"
 lib_deck isf "$ROOT/benches/char/isf.sp" ".param $LB cl=$LCTL tk0=$TK0 tkp=$TKP tstep=$TSTEP tstop=$(lib_calc "$TK0 + $NKICK*$TKP")"
-lib_run_all kss pfd divstart lockwin noise refnoise isf
+lib_run_all kss pfd divstart divbias lockwin noise refnoise isf
 
 # ---- kss: charge per cycle into ctl against the phase at the sampling instant, per control voltage
 "$MEAS" phase kss/kss.wave --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out kss/err.txt > kss/phase.txt
@@ -276,7 +282,7 @@ for j in $(seq 2 $NK); do
   er=$(awk -v j="$j" 'NR == j + 1 { print $2 }' kss/err.txt)
   pr=$(sed -n "${j}p" kss/pr.txt); pf=$(sed -n "${j}p" kss/pf.txt)
   [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "the kss run lacks sampling instant or pulse $j"
-  q=$(lib_calc "$(kmean 'i(vc0)' "$ts" "$(lib_calc "$ts + 1e-9")")*1e-9")
+  q=$(lib_calc "$(kmean 'i(vc0)' "$ts" "$(lib_calc "$ts + $KQW")")*$KQW")
   mid=$(lib_calc "($pr + $pf)/2")
   vm=$(kmean vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
   vp=$(kmean vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
@@ -303,7 +309,8 @@ fitline() { # COLUMN: slope (V per s of phase error) and value at zero error, al
 }
 read -r SV_MID V0_MID <<<"$(fitline 5)"
 read -r SV_POST V0_POST <<<"$(fitline 6)"
-SAMPLER_V_PER_RAD=$(lib_calc "$SV_MID/(2*3.14159265358979*$FT)")
+# (its magnitude: the held sp - sn falls as the oscillator is late)
+SAMPLER_V_PER_RAD=$(lib_calc "($SV_MID < 0 ? -($SV_MID) : $SV_MID)/(2*3.14159265358979*$FT)")
 
 # ---- lock window: volts of held difference (lockwin run), then a phase error through the held slope
 "$MEAS" edges lockwin/lockwin.wave --p 'v(ref)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > lockwin/edges.txt
@@ -322,28 +329,55 @@ winedge() { # SIGN (1 or -1): the window edge in volts on that side, midway betw
 WIN_HI=$(winedge 1); WIN_LO=$(winedge -1)
 LW_HI=$(lib_calc "($WIN_HI - $V0_POST)/$SV_POST")
 LW_LO=$(lib_calc "($WIN_LO - $V0_POST)/$SV_POST")
-LOCK_WINDOW=$(lib_calc "(($LW_HI < 0 ? -$LW_HI : $LW_HI) + ($LW_LO < 0 ? -$LW_LO : $LW_LO))/2")
+LOCK_WINDOW=$(lib_calc "(($LW_HI < 0 ? -($LW_HI) : $LW_HI) + ($LW_LO < 0 ? -($LW_LO) : $LW_LO))/2")
 
-# ---- helper dead zone: the first pulse as the offset grows, lag (copy A, up) and lead (copy B, dn)
-edges_of() { "$MEAS" edges pfd/pfd.wave --p "$1" --vth "$VTH" --dir rise --from 1e-9 --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }'; }
-edges_of 'v(ref)' > pfd/ref.txt; edges_of 'v(fba)' > pfd/fba.txt; edges_of 'v(fbb)' > pfd/fbb.txt
-TUP=$(edges_of 'v(upa)' | head -1); TDN=$(edges_of 'v(dnb)' | head -1)
-[ -n "$TUP" ] || lib_die "no up pulse in the lag sweep (dead zone beyond $NDZ steps)"
-[ -n "$TDN" ] || lib_die "no dn pulse in the lead sweep (dead zone beyond $NDZ steps)"
-DZ_LAG=$(awk -v tu="$TUP" -v st="$DZSTEP" 'FILENAME == ARGV[1] { if ($1 < tu) { r = $1; nr++ }; next } $1 > r && !f { f = 1; lag = $1 - r }
-  END { if (!f || nr < 2) exit 1; printf "%.6g\n", lag - st/2 }' pfd/ref.txt pfd/fba.txt) || lib_die "the first up pulse came in the first cycle (lag sweep starts too late)"
-DZ_LEAD=$(awk -v td="$TDN" -v st="$DZSTEP" 'FILENAME == ARGV[1] { if ($1 < td) { fb = $1; nf++ }; next } $1 > td && !f { f = 1; lead = $1 - fb }
-  END { if (!f || nf < 2) exit 1; printf "%.6g\n", lead - st/2 }' pfd/fbb.txt pfd/ref.txt) || lib_die "the first dn pulse came in the first cycle (lead sweep starts too late)"
+# ---- helper dead zone: the first cycle whose pump charge passes QTH as the offset grows, lag
+# (copy A, up, charge into ctl) and lead (copy B, dn, charge out of ctl)
+QTH=0.5e-15
+"$MEAS" edges pfd/pfd.wave --p 'v(ref)' --vth "$VTH" --dir rise --from "$(lib_calc "$TS1 - 0.05e-9")" --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > pfd/ref.txt
+"$MEAS" edges pfd/pfd.wave --p 'v(fba)' --vth "$VTH" --dir rise --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > pfd/fba.txt
+"$MEAS" edges pfd/pfd.wave --p 'v(fbb)' --vth "$VTH" --dir rise --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > pfd/fbb.txt
+: > pfd/cycles.txt
+nref=$(wc -l < pfd/ref.txt)
+for k in $(seq 1 $((nref - 1))); do
+  r0=$(sed -n "${k}p" pfd/ref.txt); r1=$(sed -n "$((k + 1))p" pfd/ref.txt)
+  qa=$(lib_calc "$("$MEAS" mean pfd/pfd.wave --col 'i(vca)' --from "$r0" --to "$r1" | awk '$1 == "mean" { print $3 }')*($r1 - $r0)")
+  lag=$(awk -v r="$r0" '$1 > r { printf "%.6g\n", $1 - r; exit }' pfd/fba.txt)
+  # copy B: from its fb edge in this period (its dn pulse ends at the next ref edge r1, or just after)
+  fb=$(awk -v r0="$r0" -v r1="$r1" '$1 > r0 && $1 < r1 { print $1; exit }' pfd/fbb.txt)
+  qb=0; lead=0
+  if [ -n "$fb" ]; then
+    lead=$(lib_calc "$r1 - $fb")
+    qb=$(lib_calc "$("$MEAS" mean pfd/pfd.wave --col 'i(vcb)' --from "$fb" --to "$(lib_calc "$fb + 0.9*$TREF")" | awk '$1 == "mean" { print $3 }')*0.9*$TREF")
+  fi
+  echo "$k ${lag:-0} $lead $qa $qb" >> pfd/cycles.txt
+done
+dzfirst() { # LAGCOL QCOL SIGN: the offset midway between the last cycle without a pulse and the first
+  # with one, from cycle 2 (cycle 1 carries the pumps' enable kick, and copy B's extra pulse)
+  awk -v c="$1" -v qc="$2" -v sg="$3" -v th="$QTH" '$1 >= 2 && $c > 0 && !f { if ($qc*sg > th) { f = 1; if (!n) exit 1; printf "%.6g\n", ($c + last)/2 } else { last = $c; n++ } }
+    END { if (!f) exit 1 }' pfd/cycles.txt
+}
+DZ_LAG=$(dzfirst 2 4 1) || lib_die "no lag dead-zone edge inside the sweep (pfd/cycles.txt)"
+DZ_LEAD=$(dzfirst 3 5 -1) || lib_die "no lead dead-zone edge inside the sweep (pfd/cycles.txt)"
 
-# ---- divider start: div_en's mid crossing to the first fb_clk edge after which two periods are
-# within 3 % of 32 oscillator periods
-TEN50=$("$MEAS" edges divstart/divstart.wave --p 'v(div_en)' --vth "$VTH" --dir rise --count 1 | awk '$1 == "t1" { print $3 }')
-[ -n "$TEN50" ] || lib_die "div_en never rose in the divider run"
-DIV_START=$("$MEAS" edges divstart/divstart.wave --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$TEN50" --count 100 \
-  | awk -v t0="$TEN50" -v tr="$TREF" '$1 ~ /^t[0-9]+$/ { t[n++] = $3 }
+# ---- divider start: (1) div_en's mid crossing to ib_d1 at 95 % of its end value (the bias's
+# turn-on), plus (2) the dividers' en to the first fb_clk edge after which two periods are
+# within 3 % of 32 oscillator periods, with their currents on
+den50() { "$MEAS" edges "$1/divstart.wave" --p 'v(div_en)' --vth "$VTH" --dir rise --count 1 | awk '$1 == "t1" { print $3 }'; }
+TEN1=$(den50 divbias); TEN2=$(den50 divstart)
+[ -n "$TEN1" ] && [ -n "$TEN2" ] || lib_die "div_en never rose in a divider run"
+# i(vid) is the current from the bias into ib_d1 (negative: it flows out of the source's + side)
+IDEND=$("$MEAS" mean divbias/divstart.wave --col 'i(vid)' --from 140e-9 --to 150e-9 | awk '$1 == "mean" { print $3 }')
+[ -n "$IDEND" ] || lib_die "no end current in the divider bias run"
+DIV_IB=$("$MEAS" edges divbias/divstart.wave --p 'i(vid)' --vth "$(lib_calc "0.95*$IDEND")" --dir any --from "$TEN1" --count 1000 \
+  | awk -v t0="$TEN1" '$1 ~ /^t[0-9]+$/ { t = $3 } END { if (t == "") exit 1; printf "%.6g\n", t - t0 }') \
+  || lib_die "ib_d1 never reached 95 % of its end value"
+DIV_CHAIN=$("$MEAS" edges divstart/divstart.wave --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$TEN2" --count 100 \
+  | awk -v t0="$TEN2" -v tr="$TREF" '$1 ~ /^t[0-9]+$/ { t[n++] = $3 }
     END { for (i = 0; i + 2 < n; i++) { a = (t[i+1] - t[i])/tr; b = (t[i+2] - t[i+1])/tr
             if (a > 0.97 && a < 1.03 && b > 0.97 && b < 1.03) { printf "%.6g\n", t[i] - t0; exit } }
           exit 1 }') || lib_die "no valid fb_clk edge within the divider run"
+DIV_START=$(lib_calc "$DIV_IB + $DIV_CHAIN")
 
 # ---------------------------------------------------------------- noise
 # ngspice has no periodic noise analysis and its devices are silent in a transient: every noise
@@ -515,6 +549,7 @@ done
   echo "fll_dz_lead_s $DZ_LEAD"
   echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error"
   echo "lock_window_s $LOCK_WINDOW"
+  echo "# divider start: bias turn-on $DIV_IB s (ib_d1 to 95 %) plus the chain's $DIV_CHAIN s (run apart)"
   echo "div_start_s $DIV_START"
   echo "sampler_v_per_rad $SAMPLER_V_PER_RAD"
   echo "# noise: estimates (ngspice has no periodic noise analysis; devices are silent in a transient)"

@@ -102,9 +102,6 @@ lib_deck() {
   local name=$1 body=$2 l
   shift 2
   case "$name" in ""|*/*|.*) lib_die "bad run name '$name'";; esac
-  rm -rf "$name"
-  mkdir "$name"
-  lib_spiceinit "$name"
   {
     echo "$name ($LIB_WHO, corner ${SIGNOFF_CORNER:-?})"
     echo ".include $SIGNOFF_HEADER"
@@ -112,12 +109,23 @@ lib_deck() {
     for l in "$@"; do echo "$l"; done
     lib_expand "$body"
     echo ".end"
-  } > "$name/run.sp"
+  } > "$name.deck.tmp"
+  # LIB_REUSE=1 (a development aid, never in signoff): keep a finished run whose deck and netlist
+  # are unchanged
+  if [ "${LIB_REUSE:-0}" = 1 ] && [ -f "$name/cpu" ] && cmp -s "$name.deck.tmp" "$name/run.sp" \
+     && [ "$name/cpu" -nt "$SIGNOFF_NETLIST" ]; then
+    rm -f "$name.deck.tmp"; touch "$name/reused"; return 0
+  fi
+  rm -rf "$name"
+  mkdir "$name"
+  lib_spiceinit "$name"
+  mv "$name.deck.tmp" "$name/run.sp"
 }
 
 lib_run() {
   local name=$1 rc=0
   [ -f "$name/run.sp" ] || lib_die "no deck $name/run.sp"
+  if [ -f "$name/reused" ]; then echo "$LIB_WHO: run $name reused (LIB_REUSE=1)" >&2; return 0; fi
   ( cd "$name" && /usr/bin/time -f '%U %S' -o time.txt ngspice -b run.sp > run.log 2>&1 ) || rc=$?
   [ -s "$name/time.txt" ] || lib_die "no CPU time for run $name"
   awk 'END { if (NF < 2) exit 1; printf "%.3f\n", $(NF-1) + $NF }' "$name/time.txt" > "$name/cpu" \

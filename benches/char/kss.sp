@@ -4,12 +4,14 @@
 * Blocks, wired as circuits/nossclk_analog.spice wires them: bias (every ib; div_en high), refbuf
 * (from the 50 ohm sine on ref_in) clocking the sampler of sspd_cp and the pulser (en high, code 8),
 * whose pulse drives the pump; the pump's output into ctl, held by the bench's staircase.
-* Tank stand-in (as in benches/sspd.sp): two antiphase sines at 32 fref around vcc, each behind
-* 150 ohm, of the differential peak amplitude amp that the tune run measured where the oscillator
-* locks. Its phase steps once a reference cycle, 2 ns after each sampling edge (in the hold,
-* after the pulse): cycle k (k >= 1) is delayed by dly0 + pe(k), pe cycling through -pstep, 0,
-* +pstep; ctl steps from 0.3 V by 0.2 V after every third cycle (0.3, 0.5, 0.7, 0.9 V), at the
-* same instants, so that neither step falls inside a pulse.
+* Tank stand-in: two antiphase sines at 32 fref around vcc, each behind 10 ohm (the tank's
+* impedance is low at the sampler's input, whose capacitance the coil resonates: the pins see the
+* amplitude the tank has), of the differential peak amplitude amp that the tune run measured where
+* the oscillator locks. Its phase steps once a reference cycle, right after each pulse (tsw0 - dly0 after each
+* sampling edge, in the hold): cycle k (k >= 1) is delayed by dly0 + pe(k), pe cycling through
+* -pstep, 0, +pstep; ctl steps from 0.3 V by 0.2 V after every third cycle (0.3, 0.5, 0.7, 0.9 V),
+* at the same instants: neither step falls inside a pulse, and the pump's dummy node has most of a
+* period to follow ctl. The script reads the charge from each sampling edge to 50 ps before the step.
 * Loads standing for blocks left out: ref 40 fF (the helper PFD, the divide-by-4, the lock
 * comparator's clock and 25 fF of wire); sp, sn 5 fF a side (the lock comparator's input).
 * Parameters from the script: amp, dly0 (the delay that puts a rising crossing of the stand-in on
@@ -39,8 +41,8 @@ Csn sn 0 5f
 .func pe(k) {(k < 1) ? 0 : pstep*(k - 1 - 3*floor((k - 1)/3) - 1)}
 Btp tps 0 v = {vcc} + 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Btn tns 0 v = {vcc} - 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
-Rtp tps vp 150
-Rtn tns vn 150
+Rtp tps vp 10
+Rtn tns vn 10
 * ctl: 0.3 V, then +0.2 V at the steps after cycles 3, 6 and 9 (100 ps edges)
 Vc0 c1 0 0.3
 Vc1 c2 c1 pulse(0 0.2 {tsw0+3/fref} 100p 100p 1 2)

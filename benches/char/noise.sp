@@ -17,7 +17,7 @@ Vdiv div_en 0 {vdd}
 * ---- 1: pump on
 *@inst X1b bias en=vdd ib_vco=n1v ib_sf=n1s ib_cp=ib1 ib_d1=n1d1 ib_d2=n1d2 ib_d3=n1d3 ib_ob=n1o ib_fll=n1f vmid=n1m
 *@inst X1p pump sp=sp1 sn=sn1 pul=vdd pulb=0 out=out1 ib=ib1
-V1p sp1 0 {vcm}
+V1p sp1 0 dc {vcm} ac 1
 V1n sn1 0 {vcm}
 V1o out1 0 0.6
 H1 h1 0 V1o 1

@@ -16,7 +16,7 @@ Vb2 b2 0 {k2*vdd}
 Vb3 b3 0 {k3*vdd}
 *@inst Xvco vco
 *@inst Xcoil coil a=tp b=tn ct=vcc
-Vfp tp 0 {vcc}
+Vfp tp 0 dc {vcc} ac 1
 Vfn tn 0 {vcc}
 Vf1 xvco.bp1 0 {vcc - 0.2}
 Vf2 xvco.bp2 0 {vcc - 0.2}
