@@ -69,7 +69,7 @@ module nossclk_ctrl (
   logic       trim_ready, trim_done, trim_sat;
 
   // lock detector and sequencer
-  logic       lock_ok, lol_det, en_lock, en_lol, trim_go, lol_set;
+  logic       lock_ok, lol_det, en_lock, en_lol, trim_go, lol_set, auto_keep;
   logic [3:0] state;
   logic       seq_start, search_start, search_flag;
 
@@ -171,6 +171,7 @@ module nossclk_ctrl (
       .en_lol      (en_lol),
       .trim_go     (trim_go),
       .lol_set     (lol_set),
+      .auto_keep   (auto_keep),
       .hold        (hold),
       .ss_en       (ss_en),
       .fll_en      (fll_en),
@@ -205,6 +206,7 @@ module nossclk_ctrl (
       .st_trim_done  (trim_done),
       .st_trim_sat   (trim_sat),
       .st_no_fb      (no_fb),
+      .st_auto_keep  (auto_keep),
       .st_bank       (bank),
       .st_ptrim      (ptrim),
       .st_count      (count_final),

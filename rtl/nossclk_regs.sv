@@ -14,7 +14,7 @@
 //  7 FLL_WAIT     rw 16    helper-loop time in units of 16 clk cycles (3.3 us: the loop model's
 //                          helper loop settles from a far ctl in it; 1.6 us did not)
 //  8 STATUS       ro       [0] lock [1] lol (sticky, write 1 to clear) [2] no_band
-//                          [3] search_done [4] trim_done [5] trim_sat [6] no_fb
+//                          [3] search_done [4] trim_done [5] trim_sat [6] no_fb [7] auto_keep
 //  9 BANK ro   10 PTRIM ro   11 COUNT_LO ro   12 COUNT_HI ro (count of the final band)
 // 13 STATE ro  14 STEP ro (counts per code, saturating at 255)   15 LOL_EVENTS ro (saturating)
 // lol_set (from the sequencer) wins over a clearing write in the same cycle.
@@ -51,6 +51,7 @@ module nossclk_regs #(
     input  logic          st_trim_done,
     input  logic          st_trim_sat,
     input  logic          st_no_fb,
+    input  logic          st_auto_keep,
     input  logic [3:0]    st_bank,
     input  logic [3:0]    st_ptrim,
     input  logic [CW-1:0] st_count,
@@ -128,7 +129,7 @@ module nossclk_regs #(
       4'd7:  reg_rdata = fll_wait;
       4'd8:
       reg_rdata = {
-        1'b0, st_no_fb, st_trim_sat, st_trim_done, st_search_done, st_no_band, lol, st_lock
+        st_auto_keep, st_no_fb, st_trim_sat, st_trim_done, st_search_done, st_no_band, lol, st_lock
       };
       4'd9:  reg_rdata = {4'h0, st_bank};
       4'd10: reg_rdata = {4'h0, st_ptrim};

@@ -22,6 +22,10 @@
 //             a transient (a few loop time constants, about 0.5 us), not a loss of lock; a real
 //             one is still seen, LOL_BLANK cycles later. Then TRIM, if CTRL.trim_en and not
 //             CTRL.ovr_trim and a search gave a step and the trim is not done yet.
+//             A loss of lock within WATCH clk cycles of the shut-off sets auto_keep (sticky until
+//             the next start, STATUS[7]): from then on lock keeps div_en high as CTRL.keep_div
+//             does, so that a shut-off that the loop cannot ride does not repeat lock, shut-off,
+//             loss of lock for ever.
 //   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED.
 //   In LOCKED and TRIM, ss_win high for LOL_CNT clk cycles is a loss of lock: lock = 0, lol_set
 //   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the
@@ -39,7 +43,8 @@ module nossclk_seq #(
     parameter int GAP        = 3,
     parameter int SS_TIMEOUT = 2048,
     parameter int HOLD_WAIT  = 128,
-    parameter int LOL_BLANK  = 128
+    parameter int LOL_BLANK  = 128,
+    parameter int WATCH      = 1024
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -64,6 +69,7 @@ module nossclk_seq #(
     output logic       en_lol,
     output logic       trim_go,
     output logic       lol_set,       // pulse
+    output logic       auto_keep,     // STATUS[7]: the dividers stay on in lock
     output logic       hold,
     output logic       ss_en,
     output logic       fll_en,
@@ -79,14 +85,16 @@ module nossclk_seq #(
   logic        want_div, want_fll;
   logic [1:0]  div_age, fll_off_age;
   logic        helper_off;
-  logic [7:0]  lk_age;     // clk cycles in LOCKED/TRIM with the helper off, saturating at LOL_BLANK
+  logic [10:0] lk_age;     // clk cycles in LOCKED/TRIM with the helper off, saturating at WATCH
   logic        settled;    // lk_age has reached LOL_BLANK
+  logic        early;      // lk_age is under WATCH
 
   assign en_lock    = (state == ST_SS) && !fll_en;
-  assign settled    = (lk_age == 8'(LOL_BLANK));
+  assign settled    = (lk_age >= 11'(LOL_BLANK));
+  assign early      = (lk_age < 11'(WATCH));
   assign en_lol     = ((state == ST_LOCKED) || (state == ST_TRIM)) && settled;
   assign trim_go    = (state == ST_TRIM);
-  assign helper_off = !fll_en && (keep_div || !div_en);
+  assign helper_off = !fll_en && (keep_div || auto_keep || !div_en);
 
   always_comb begin
     want_div = 1'b0;
@@ -97,7 +105,7 @@ module nossclk_seq #(
         want_div = 1'b1;
         want_fll = 1'b1;
       end
-      ST_LOCKED, ST_TRIM: want_div = keep_div;
+      ST_LOCKED, ST_TRIM: want_div = keep_div || auto_keep;
       default: ;
     endcase
   end
@@ -112,6 +120,7 @@ module nossclk_seq #(
       lol_set      <= 1'b0;
       relock       <= 1'b0;
       skip         <= 1'b0;
+      auto_keep    <= 1'b0;
       fll_timer    <= '0;
     end else begin
       start        <= 1'b0;
@@ -130,6 +139,7 @@ module nossclk_seq #(
             fll_timer   <= '0;
             state       <= ST_SEARCH;
             skip        <= ovr_bank;
+            auto_keep   <= 1'b0;
             if (!ovr_bank) search_start <= 1'b1;
           end
           ST_SEARCH: begin
@@ -173,6 +183,7 @@ module nossclk_seq #(
               relock    <= 1'b1;
               lol_set   <= 1'b1;
               fll_timer <= '0;
+              if (early && !keep_div && !auto_keep) auto_keep <= 1'b1;
             end else if (state == ST_LOCKED) begin
               if (settled && trim_en && !ovr_trim && trim_ready && !trim_done) state <= ST_TRIM;
             end else if (trim_done || ovr_trim || !trim_en) begin
@@ -189,7 +200,7 @@ module nossclk_seq #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) lk_age <= '0;
     else if (!((state == ST_LOCKED) || (state == ST_TRIM)) || !helper_off) lk_age <= '0;
-    else if (!settled) lk_age <= lk_age + 8'd1;
+    else if (early) lk_age <= lk_age + 11'd1;
   end
 
   // ---- registered outputs, decoded from the state ----

@@ -117,7 +117,7 @@ module tb_units;
   wire  [3:0] r_bank_ovr, r_ptrim_ovr, r_log2w;
   wire  [7:0] r_lock_cnt, r_lol_cnt, r_trim_k, r_fll_wait;
   logic       r_lock = 1'b0, r_lol_set = 1'b0, r_no_band = 1'b0, r_sdone = 1'b0, r_tdone = 1'b0;
-  logic       r_tsat = 1'b0, r_no_fb = 1'b0;
+  logic       r_tsat = 1'b0, r_no_fb = 1'b0, r_akeep = 1'b0;
   logic [3:0] r_sbank = 4'd5, r_sptrim = 4'd9, r_state = 4'd6;
   logic [13:0] r_count = 14'h2A5C;
   logic [7:0] r_step = 8'd77;
@@ -129,7 +129,7 @@ module tb_units;
       .ptrim_ovr(r_ptrim_ovr), .lock_cnt(r_lock_cnt), .lol_cnt(r_lol_cnt), .log2w(r_log2w),
       .trim_k(r_trim_k), .fll_wait(r_fll_wait), .st_lock(r_lock), .lol_set(r_lol_set),
       .st_no_band(r_no_band), .st_search_done(r_sdone), .st_trim_done(r_tdone),
-      .st_trim_sat(r_tsat), .st_no_fb(r_no_fb), .st_bank(r_sbank), .st_ptrim(r_sptrim),
+      .st_trim_sat(r_tsat), .st_no_fb(r_no_fb), .st_auto_keep(r_akeep), .st_bank(r_sbank), .st_ptrim(r_sptrim),
       .st_count(r_count), .st_state(r_state), .st_step(r_step), .lol(r_lol));
 
   task automatic rwrite(input logic [3:0] a, input logic [7:0] d);
@@ -442,13 +442,15 @@ module tb_units;
     snap_r();
     report("regs_lol_events_saturate", rv[15] == 8'd255, $sformatf("%0d", rv[15]));
     r_lock = 1'b1; r_no_band = 1'b0; r_sdone = 1'b1; r_tdone = 1'b0; r_tsat = 1'b1; r_no_fb = 1'b0;
+    r_akeep = 1'b1;
     rwrite(4'd8, 8'h02);
     snap_r();
     v = rv[8];
     r_lock = 1'b0; r_no_band = 1'b1; r_sdone = 1'b0; r_tdone = 1'b1; r_tsat = 1'b0; r_no_fb = 1'b1;
+    r_akeep = 1'b0;
     snap_r();
     st = rv[8];
-    report("regs_status_bits", v == 8'b0010_1001 && st == 8'b0101_0100,
+    report("regs_status_bits", v == 8'b1010_1001 && st == 8'b0101_0100,
            $sformatf("%b and %b", v, st));
 
     // ---------------- top ----------------
@@ -577,7 +579,8 @@ module tb_units;
     ok = ok && t_ptrim == 4'd5 && !bitof(tv[8], 5);
     report("top_trim", ok, $sformatf("STEP %0d, ptrim %0d, STATUS %b, %0d fast moves", v, t_ptrim,
                                      tv[8], ptrim_fast_moves));
-    // loss of lock: ss_win held high
+    // loss of lock: ss_win held high, more than WATCH = 1024 clk cycles after the shut-off
+    repeat (1100) @(negedge cclk);
     force_out = 1'b1;
     k = 0;
     while (t_lock && k < 100) begin
@@ -595,9 +598,34 @@ module tb_units;
     wait_state(4'd5, 4000, waited);
     twrite(4'd8, 8'h02);
     snap_t();
-    ok = t_lock && !t_lol && !bitof(tv[8], 1) && t_bank == tv[9];
-    report("top_relock_and_lol_clear", ok, $sformatf("lock %b lol %b after %0d cycles", t_lock, t_lol,
-                                                     waited));
+    repeat (20) @(negedge cclk);
+    snap_t();
+    ok = ok && !t_div_en && !bitof(tv[8], 7);
+    report("top_relock_and_lol_clear", ok, $sformatf("lock %b lol %b after %0d cycles; then div_en %b, STATUS %b",
+                                                     t_lock, t_lol, waited, t_div_en, tv[8]));
+    // a loss of lock soon after the shut-off (300 cycles, inside WATCH): auto_keep, and the next
+    // lock keeps the dividers on
+    twrite(4'd0, 8'h13);  // run, restart, trim_en
+    repeat (3) @(negedge cclk);
+    wait_state(4'd5, 8000, waited);
+    repeat (300) @(negedge cclk);
+    force_out = 1'b1;
+    repeat (12) @(negedge cclk);
+    force_out = 1'b0;
+    wait_state(4'd5, 4000, waited);
+    repeat (200) @(negedge cclk);
+    snap_t();
+    ok = t_lock && t_div_en && !t_fll_en && bitof(tv[8], 7) && tv[15] == 8'd2;
+    v = tv[8];
+    st = {5'd0, t_lock, t_div_en, t_fll_en};
+    t0 = tv[15];
+    twrite(4'd0, 8'h13);
+    repeat (3) @(negedge cclk);
+    snap_t();
+    ok = ok && !bitof(tv[8], 7);
+    report("top_auto_keep_after_early_lol", ok,
+           $sformatf("relocked after %0d cycles: lock %b div_en %b fll_en %b STATUS %b LOL_EVENTS %0d; after a restart STATUS %b",
+                     waited, st[2], st[1], st[0], v, t0, tv[8]));
     // keep_div: div_en stays on in lock
     twrite(4'd0, 8'h33);  // run, restart, trim_en, keep_div
     repeat (3) @(negedge cclk);

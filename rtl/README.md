@@ -57,7 +57,7 @@ ss_en, fll_en, div_en, lock and lol 0.
 | 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
 | 6 | TRIM_K | rw [12] | the trim table's index base (see Trim); **provisional** reset value |
 | 7 | FLL_WAIT | rw [16] | helper-loop time, in units of 16 clk cycles (counted while fll_en is high) |
-| 8 | STATUS | ro, bit 1 w1c | [0] lock, [1] lol (sticky; a written 1 clears it; a new loss of lock in the same cycle wins), [2] no_band, [3] search_done, [4] trim_done, [5] trim_sat, [6] no_fb |
+| 8 | STATUS | ro, bit 1 w1c | [0] lock, [1] lol (sticky; a written 1 clears it; a new loss of lock in the same cycle wins), [2] no_band, [3] search_done, [4] trim_done, [5] trim_sat, [6] no_fb, [7] auto_keep |
 | 9 | BANK | ro | the bank pin |
 | 10 | PTRIM | ro | the ptrim pin |
 | 11 | COUNT_LO | ro | count of the final band (the search window that counted it), bits 7:0 |
@@ -67,7 +67,7 @@ ss_en, fll_en, div_en, lock and lol 0.
 | 15 | LOL_EVENTS | ro | number of losses of lock since reset, saturating at 255 |
 
 Writes to read-only addresses are ignored (except the clearing 1 to STATUS bit 1). STATUS bits
-2 to 6 are cleared when the sequencer leaves IDLE (a new start); lol and LOL_EVENTS only by the
+2 to 7 are cleared when the sequencer leaves IDLE (a new start); lol and LOL_EVENTS only by the
 clearing write and by rst_n.
 
 ## Behaviour
@@ -106,8 +106,8 @@ through the helper interlock below):
 | 2 FAIL | 1 | 1 | 0 | 0 | 0 |
 | 3 FLL | 0 | 1 | 1 | 0 (1 after a loss of lock) | 0 |
 | 4 SS | 0 | 1 | 0 | 1 | 0 |
-| 5 LOCKED | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
-| 6 TRIM | 0 | 0 (1 with keep_div) | 0 | 1 | 1 |
+| 5 LOCKED | 0 | 0 (1 with keep_div or auto_keep) | 0 | 1 | 1 |
+| 6 TRIM | 0 | 0 (1 with keep_div or auto_keep) | 0 | 1 | 1 |
 
 1. IDLE -> SEARCH at once. With CTRL.ovr_bank there is no search (and so no trim): SEARCH only
    holds ctl at mid-supply for 128 clk cycles with BANK_OVR, then FLL.
@@ -125,7 +125,10 @@ through the helper interlock below):
    shut-off changes the tank's load, so the oscillator steps a little and the loop answers with
    a transient of a few loop time constants (about 0.5 us), which is not a loss of lock; a real
    one is still seen, 128 cycles later. Then TRIM if CTRL.trim_en and not CTRL.ovr_trim and the
-   search gave a fitted step and the trim is not done yet.
+   search gave a fitted step and the trim is not done yet. A loss of lock within 1024 clk cycles
+   (13 us, WATCH of nossclk_seq) of the shut-off sets STATUS.auto_keep (bit 7, sticky until the
+   next start): from then on lock keeps div_en high as CTRL.keep_div does, so that a shut-off the
+   loop cannot ride does not repeat lock, shut-off, loss of lock for ever.
 6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED.
 7. In LOCKED and TRIM (after the 128 cycles of step 5): ss_win high for LOL_CNT consecutive clk
    cycles is a loss of lock: lock = 0
@@ -197,7 +200,7 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 ## Changes from the first contract
 - The search's final band is the nearer of the two bands around the target (both counted in the
   four windows); a fifth window counts band 0 when the binary search ends there.
-- COUNT_LO/HI hold the final band's count; STATUS bit 6 is no_fb.
+- COUNT_LO/HI hold the final band's count; STATUS bit 6 is no_fb, bit 7 auto_keep.
 - TRIM_K is the trim table's index base (reset 12, provisional); trim_sat means the index was
   clamped or the fit found no falling step.
 - fll_en and div_en are 4 clk cycles apart (at least 2 asked). FAIL keeps div_en = 1.
@@ -205,7 +208,8 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
   for FLL; the first window of a search waits 128 clk cycles (the others 8).
 - FLL_WAIT resets to 16 (3.3 us), not 8.
 - Loss of lock is looked for only from 128 clk cycles after the helper's shut-off in lock (the
-  trim starts then too).
+  trim starts then too); a loss within 1024 clk cycles of the shut-off sets STATUS[7] auto_keep,
+  and the dividers then stay on in lock until the next start.
 - ovr_bank runs no search, so no trim (ptrim stays PTRIM_OVR); its SEARCH state only holds ctl
   for 128 clk cycles before FLL.
 - LOCK_CNT and LOL_CNT of 0 count as 1; SEARCH_LOG2W writes are clamped to 4..10.
