@@ -7,14 +7,16 @@
 #                   lock_traj.txt (unwrapped error); the title names the run folder (LOCK_RUN)
 #                   and the command that makes it
 #   tuning_typ.png  oscillator frequency against ctl for every band at typ (schematic), from the
-#                   vco bench's tuning.txt
+#                   vco bench's tuning.txt (two points a band, ctl 0.2 and 1.0 V, with the sampler
+#                   clocked at fref; TUNE_RUN names another run folder)
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 command -v gnuplot >/dev/null || { echo "make_plots: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 2; }
 out=docs/plots
 lockrun=${LOCK_RUN:-build/signoff/nossclk.sim.loop/spec/loop/typ}
 lock=$lockrun/lock_traj.txt
-tune=build/signoff/nossclk.sim.vco/spec/vco/typ/tuning.txt
+tunerun=${TUNE_RUN:-build/signoff/nossclk.sim.vco/spec/vco/typ}
+tune=$tunerun/tuning.txt
 [ -s "$lock" ] || { echo "make_plots: $lock is missing: run make loop CORNER=typ" >&2; exit 2; }
 [ -s "$tune" ] || { echo "make_plots: $tune is missing: run make bench BENCH=vco CORNER=typ" >&2; exit 2; }
 toff=$(awk '$2 == "t_off_s" && $3 == "=" { print $4 }' "$lock")
@@ -38,7 +40,7 @@ GP
 gnuplot <<GP
 set terminal pngcairo size 720,480 font ",10"
 set output "$out/tuning_typ.png"
-set title "Oscillator tuning, every band (schematic), corner typ: signoff sim vco --corner typ"
+set title "Oscillator tuning, typ (schematic, sampler clocked): signoff sim signoff/nossclk.toml vco --corner typ"
 set xlabel "ctl (V)"
 set ylabel "frequency (GHz)"
 set grid

@@ -1,0 +1,34 @@
+# vco: amplitude over the corners, and the amplitude control
+
+**Seen.** With a fixed tail the tank swung 0.60 to 0.62 V (differential peak) at slow and up to
+1.18 V at fast (bench vco, the three corners, before this change); at fast the core's Vce reached
+the model's 1.6 V and the first divider's lv clock switches 1.325 V, over 1.32 V. Three amplitude
+controls were tried (development decks with the real bias block and loads, code 0 at ctl 0.2 and
+1.0 V and code 15 at 0.2 and 1.0 V, 8 to 12 ns, schematic):
+1. Two npn13G2 on the common emitter node, bases driven harder than the core's (0.77 against 0.35
+   of the swing) and biased 0.12 to 0.2 V under vb: an instant soft limiter. It held 0.41 to 0.42 V
+   at slow against 0.66 to 0.73 V at fast (bias 0.08 vcc under vb), 0.53 against 0.90 to 0.99 V
+   (0.15 vcc): the corner ratio stayed 1.7 to 1.8.
+2. A three-HBT comparator (two tank-driven bases at vd against one at vb) whose tank-side current,
+   through a PMOS mirror, is taken out of the core's emitter node: 0.52 to 0.58 V at slow, 0.71 to
+   0.84 V at fast; with three times the gain, 0.39 to 0.44 against 0.59 to 0.65 V.
+3. The same comparator, its reference-side current ADDED (x2.25) to ib in the tail's diode, and the
+   emitter node pk held by 0.3 pF (a peak detector): 0.64 V at slow and 0.80 to 0.85 V at fast
+   (code 7, ctl 0.6 V, 30 ns, settled by 5 ns), flat over the bands.
+
+**Cause.** In 1 and 2 the comparison is soft: the detector conducts for a share of each cycle that
+grows as the peak passes the threshold, and that share (how much current the loop must take away)
+differs between corners, so the held amplitude followed the corner's spare current; at 125 C the
+threshold of 0.19 V is only 5.5 thermal voltages, and the exponential tail lets the detector act
+early. In 3 the peak-held pk makes the comparison sharp, and the loop only gives current (the
+ib-only tail, 0.4 of the former tail, is too little for 0.6 V anywhere), so the loop is always in
+control.
+
+**Fix (circuits/vco.spice).** Version 3. The held amplitude is about 2 (vb - vd)/0.77 plus the
+detector's Vbe terms; vb - vd = 0.158 vcc. What remains: the corner spread of the held amplitude
+(about 1.3 from slow to fast: vb - vd follows vcc and the Vbe terms temperature), and a start-up
+overshoot at fast (about 1.55 V for 1 to 2 ns after a 60 fC kick, from the DC operating point with
+the whole tail on) that the loop is too slow to stop.
+
+**Run.** `signoff sim signoff/nossclk.toml vco --corner fast` (and typ, slow): amp_min_v,
+amp_max_v, vce_max_v, lv_max_v, su_vce_max_v, startup_ns.

@@ -1,0 +1,25 @@
+# vco bench: cost, ideal bias and a tracking sampler
+
+**Seen.** The tuning bench ran 80 transients a corner (16 bands x 5 control voltages, 5.2 ns each,
+plus two 15 ns start-ups), about 20 core-minutes a corner, and the fault tests/faults/vco_msb_half
+.patch reran it at every corner. It fed ib from a 50 uA source with a 100 kohm shunt (46.7 uA into
+the diode), and held the sampler's clock low, so the sampler always tracked: its track/hold load
+moves the mean frequency by about 45 MHz between always-tracking and clocked (docs/notes/loop-
+reference-spur.md), which the tuning curves missed.
+
+**Cause.** One transient a point, each from its own operating point, with a settling time longer
+than its measurement; the bench's stand-ins for the bias and the clock.
+
+**Fix (benches/vco.sp, benches/vco_post.sh).** ib comes from the real bias block, through a 0 V
+ammeter (the power uses the measured ib); the sampler is clocked at fref by the real refbuf from a
+50 ohm sine; the pump's output sits on ctl. One transient a band: a 60 fC start, one reference
+period at ctl 0.2 V, a step, one period at 1.0 V (whole periods, because the track/hold load moves
+the frequency within each period). The frequencies come from nossclk_meas in the post script.
+Four short runs give the sensitivities to ib, vcc and vdd at code 7, and one start-up run from
+0.6 fC gives the start-up time, the device voltages while the amplitude loop settles, and the
+drift from about 20 ns. What is left: the bench still costs about 12 core-minutes a corner on a
+loaded machine (16 band runs of about 11 ns with some 260 kit devices, at about 2 s of CPU per ns),
+against about 5 wanted; the two-point curves give each band's mean Kvco, not its local slope.
+
+**Run.** `signoff sim signoff/nossclk.toml vco --corner typ` (and slow, fast); tuning.txt in the
+run folder.
