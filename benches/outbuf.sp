@@ -4,13 +4,15 @@ outbuf bench: duty cycle, swing and edges of the CML output buffer from a tank-l
 * ib: from the real bias block (about 50 uA), on vcc and vdd.
 * Load: 50 fF a side on op/on (the serializer's clock input).
 * Transient of 40 ns at 1 ps maximum step; figures from the last 20 ns.
-* Figures: duty_pct (share of time v(op)-v(on) > 0, over whole periods between rising zero
-*   crossings, crossings interpolated), swing_mv (differential peak-to-peak), swing_se_mv (op alone,
+* Figures: duty_pct (share of time v(op)-v(on) > 0, over the whole periods of the last 20 ns) comes
+*   from benches/outbuf_post.sh (nossclk_meas duty on outbuf_wave.txt, run as the bench's post
+*   script); this deck prints swing_mv (differential peak-to-peak), swing_se_mv (op alone,
 *   peak-to-peak), cm_v (output common mode), rise_ps and fall_ps (20-80 % of the differential),
 *   delay_ps (input rising zero crossing to output rising zero crossing), outbuf_power_mw (vcc and
 *   ib), cin_ff (small-signal load of ip on the tank at fin, from .ac at the bias point),
 *   cin_ls_ff (the same from the fundamental of the input current in the transient).
-* Writes outbuf_wave.txt: v(op) v(on) over the last 2 ns.
+* Writes outbuf_wave.txt: v(op) v(on) over the last 20 ns, on a uniform 0.5 ps grid (linearize).
+* Cost: about 1 core-minute a corner and sample.
 .options method=trap
 .param fin = {32*fref}
 .param atank = 0.4
@@ -21,7 +23,7 @@ Vcc vcc 0 {vcc}
 * block's input diode at 0.5 V. Vibm reads the current it gives the buffer.
 Vdd vdd 0 {vdd}
 Vccb vccb 0 {vcc}
-Xbias vdd tb1 tb2 tb3 tb4 tb5 tb6 ibx tb7 vmidb vccb vdd 0 bias
+Xbias vdd vdd tb1 tb2 tb3 tb4 tb5 tb6 ibx tb7 vmidb vccb vdd 0 bias
 Rt1 tb1 0 10k
 Rt2 tb2 0 10k
 Rt3 tb3 0 10k
@@ -76,23 +78,7 @@ meas tran onavg avg v(on) from=20n to=40n
 meas tran ivcc avg i(vcc) from=20n to=40n
 meas tran iibp avg i(vibm) from=20n to=40n
 let iib = -iibp
-meas tran t1 when vd=0 rise=1 td=20n
 meas tran tk when vd=0 rise=1 td=39.8n
-let nper = floor((tk - t1)*fin + 0.5)
-echo "periods = $&nper"
-* interpolated share of positive time, segment by segment
-let n = length(vd)
-let a = vd[0,n-2]
-let b = vd[1,n-1]
-let ta = time[0,n-2]
-let tb = time[1,n-1]
-let dt = tb - ta
-let frac = ((a + abs(a)) + (b + abs(b)))/(2*(abs(a) + abs(b)) + 1e-30)
-let win = (ta ge t1) * (tb le tk)
-let tpos = mean(dt*frac*win)
-let twin = mean(dt*win)
-let duty_pct = 100*tpos/twin
-echo "duty_pct = $&duty_pct"
 let swing_mv = 1000*(vmax - vmin)
 echo "swing_mv = $&swing_mv"
 let swing_se_mv = 1000*(opmax - opmin)
@@ -134,7 +120,7 @@ let ir = mean(ii*cos(wt))
 let iq = -mean(ii*sin(wt))
 let cin_ls_ff = 1e15*(iq*vr - ir*vi)/((vr*vr + vi*vi)*2*pi*fl)
 echo "cin_ls_ff = $&cin_ls_ff"
-let i0 = nl - 4001
+let i0 = nl - 40001
 let tw = time[i0,nl-1]
 let opw = v(op)[i0,nl-1]
 let onw = v(on)[i0,nl-1]

@@ -1,100 +1,99 @@
 * bias: the on-chip current reference of nossclk, with a PMOS mirror for every block's ib input.
 *
-* Ports: en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd
+* Ports: en div_en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd
 *   en       CMOS level (0/vdd): high runs the reference (the IP ties it to vdd); low turns every
 *            output current, the core and the vmid divider off
+*   div_en   CMOS level (0/vdd), the dividers' enable: low cuts ib_d1, ib_d2 and ib_d3 (the three
+*            div2_cml cells then draw leakage only)
 *   ib_*     current outputs: each SOURCES 50 uA into a block's diode-connected NMOS or npn at
-*            0.3 V to 0.9 V. ib_vco, ib_sf, ib_d1, ib_d2, ib_d3, ib_ob come from cascoded sg13_hv
-*            PMOS mirrors on vcc; ib_cp and ib_fll from long sg13_lv PMOS mirrors on vdd
+*            0.3 V to 0.9 V. ib_vco, ib_sf, ib_d1, ib_d2, ib_d3, ib_ob come from sg13_hv PMOS
+*            mirrors on vcc; ib_cp and ib_fll from long sg13_lv PMOS mirrors on vdd
 *   vmid     vdd/2 from an rppd divider (52 kohm source, 1 pF to gnd), a DC reference
 *   vcc, vdd, gnd   1.5 V and 1.2 V supplies, ground
+* Targets: 50 uA at every output within about +-6 % over the corners; no output moved by a step, an
+*   enable or RF on another, or on its own output voltage; the vcc outputs settle within some 10 ns.
 *
 * Topology
 *   1. Constant-gm (beta-multiplier) core on vdd: MN1 (diode) and MN2 (4 times MN1's width, with the
-*      rppd R in its source) under the PMOS mirror MP1/MP2; a current I1 = 9.4 uA in each branch.
-*      Its current follows 1/(mu R^2) and rises about twofold from -40 C to 125 C.
-*   2. A Vgs/R branch: MP3 copies I1 into MNa (weak inversion, Vgs about 0.28 V); the follower MNb
-*      holds Vgs(MNa) across R2, so that it draws I2 = Vgs/R2 = 14.6 uA, which falls with temperature.
-*   3. The sum: MN3 (half of MN1) adds I1/2 = 4.7 uA to I2 in the diode MPs on vdd (20 uA). A quarter
-*      of the sum is the constant-gm current and three quarters are Vgs/R: the temperature slopes
-*      cancel, and the resistor's process spread (+-10 %) is partly offset by the constant-gm part at
-*      the slow (hot, high R) and fast (cold, low R) corners.
-*   4. vdd outputs ib_cp, ib_fll: 5 units of MPs's unit (2.5 times MPs) each, with their gates fed
-*      from MPs's gate through 40 kohm (R with the 7 pF of gate, a 0.3 us low-pass), so that a step
-*      on one vdd output does not kick the other's gate or the vcc side.
+*      rppd R in its source) under the PMOS mirror MP1/MP2; a current I1 of about 9.4 uA a branch,
+*      which follows 1/(mu R^2) and rises about twofold from -40 C to 125 C.
+*   2. A Vgs/R branch: MP3 copies I1 into MNa (weak inversion); the follower MNb holds Vgs(MNa)
+*      across R2, so that it draws I2 = Vgs/R2 (about 14.6 uA), which falls with temperature.
+*   3. The sum: MN3 (half of MN1) adds I1/2 to I2 in the diode MPs on vdd (20 uA). A quarter of the
+*      sum is constant-gm and three quarters Vgs/R: the temperature slopes cancel, and the
+*      resistor's process spread is partly offset by the constant-gm part at the slow and fast corners.
+*   4. vdd outputs ib_cp, ib_fll: 5 units each, each on a diode of its own (MPv, MPw: 20 uA from
+*      the NMOS mirror of step 5 through an hv cascode), its gate behind 40 kohm (a 0.3 us low-pass
+*      with the 7 pF of gate). The helper pump opens its ib input when disabled, so ib_fll swings
+*      between vdd and 0.5 V and its device leaves and re-enters saturation. While the gates hung
+*      on the sum diode, which also feeds the vcc side, that gate charge moved ib_cp by 10 % and
+*      every vcc output by 5 % for about 1 us (the oscillator's start-up creep:
+*      docs/notes/bias-vdd-gate-kick.md, docs/notes/bias-fll-enable-creep.md). Now it stays on MPw,
+*      and the cascode keeps it off the NMOS mirror; ib_fll itself still takes about 1 us to
+*      settle. Without the 40 kohm (or with 10 kohm) the whole top's operating point did not
+*      converge (docs/notes/bias-top-operating-point.md).
 *   5. To vcc: MPx (a copy of the sum, with a gate-at-ground PMOS cascode MPxc that gives it about
-*      the drain voltage of MPs) into a Sooch-cascoded NMOS mirror (MNx, MNxc; MNy, MNyc; MNz, MNzc):
-*      the sg13_hv NMOS cascodes keep the sg13_lv mirror devices at one drain voltage (0.2 V, set by
-*      MNcd on Rc) and shield them from vcc. MNy sinks 20 uA from the vcc reference, MNz 10 uA
-*      for the cascode bias.
-*   6. vcc outputs: low-voltage cascode mirror of sg13_hv PMOS. Reference Mr1/Mr2 (gate of Mr1 at the
-*      cascode's drain); cascode bias vbpc = vcc - Vsg(Mb1) - 10 uA x Rb; outputs 5 units over
-*      5 cascode units each (2.5 times the reference).
-*   7. Start-up: Msp (weak, long) pulls su up; Msn then pulls the core's PMOS gate down, and the core
-*      current in Msk pulls su back to 20 mV once it runs. Off state (en low): Mo1/Mo3 pull the vdd
-*      PMOS gates to vdd, Mo5 pulls vbp to vcc, Mo2/Mo4/Mo6 pull n1, d and y to gnd, Mso holds su
-*      low and Msp is off, the vmid foot switch Mmf opens.
+*      MPs's drain voltage) into a Sooch-cascoded NMOS mirror (MNx, MNxc; MNy, MNyc; MNyd, MNydc):
+*      the hv NMOS cascodes hold the lv mirror devices at one drain voltage (about 0.2 V, set by
+*      MNcd on Rc) and shield them from vcc (docs/notes/bias-nmos-mirror-vds.md). MNy sinks 50 uA
+*      from the vcc diode Mr1 (node vbp), MNyd 20 uA from the dividers' diode Mr1d (node vbpd), MNv
+*      and MNw 20 uA each from the vdd diodes MPv and MPw.
+*   6. vcc outputs: plain mirrors of sg13_hv PMOS, no cascode. ib_vco, ib_sf and ib_ob hang on vbp,
+*      each output's 5 units taking their gate from vbp through its own rppd Rg (20 kohm; with the
+*      output's 0.5 pF of gate, a 10 ns low-pass), so that a step or RF on one output stays off the
+*      others' gates. With no cascode there is no high-impedance cascode-bias node (it had a 250 ns
+*      time constant) for RF on the outputs to pump through the cascodes' Cgd; the mirror devices
+*      sit at 0.4 to 1.1 V of Vsd, far in saturation, where RF on the drain is not rectified and a
+*      moved output moves its current little.
+*   7. ib_d1..ib_d3 hang on vbpd, a diode of their own: div_en low pulls vbpd to vcc (Mdo), which
+*      turns the three outputs off, while MNyd's 20 uA flows on through Mdo, so that neither node d
+*      nor vbp (and so ib_vco) sees the switching (docs/notes/bias-divider-switch-kick.md). Their
+*      gates have no Rg: with it the whole top's operating point did not converge
+*      (docs/notes/bias-top-operating-point.md), and the three dividers switch together.
+*      Turn-on: vbpd's 1.5 pF of gate charged by 20 uA, about 45 ns to 95 %.
+*   8. Start-up: Msp (weak, long) pulls su up; Msn then pulls the core's PMOS gate down, and the core
+*      current in Msk pulls su back to 20 mV once it runs. Off state (en low): Mo1, Mo3, Mo8, Mo9
+*      pull the vdd PMOS gates to vdd, Mo5 and Mo7 pull vbp and vbpd to vcc, Mo2/Mo4/Mo6 pull n1, d
+*      and y to gnd, Mso holds su low and Msp is off, the vmid foot switch Mmf opens.
 *
 * Sizes and their reasons
-*   Core: MN1 2 x (1/2 um), MN2 8 x (1/2 um): K = 4 between the two densities. L = 2 um for
-*      supply rejection without cascodes (vdd 1.14 V leaves no headroom for them). MP1..MP3 4/2 um.
-*      R = rppd 1 x 47.7 um (12.5 kohm typical) sets I1 = 9.4 uA.
-*   MNa 8/1 um: weak inversion, so that its Vgs (0.27 to 0.28 V at the three corners) leaves the
-*      follower MNb (8/1 um) 0.35 V of drain room under the sum node even at the slow corner.
-*      R2 = rppd 1 x 73 um (19 kohm) sets I2 = 14.6 uA; its length centres the corners.
-*   Vdd PMOS unit: sg13_lv_pmos 48/4 um (ng = 4), 10 uA a unit: W/L = 12 keeps Vdsat near 0.1 V,
-*      so that the output holds at 0.9 V with vdd = 1.14 V (0.24 V of Vsd); L = 4 um for an
-*      output resistance of 0.5 to 0.6 Mohm. MPs 2 units, MPx 2, MPc 1, ib_cp and ib_fll 5 each.
-*   Gate resistors Rgcp, Rgfl: rppd 1 x 154 um (40 kohm): a 0.6 V, 1 ns step on ib_fll moves ib_cp's
-*      current by 0.8 % (10 % with the gates tied, see docs/notes/bias-vdd-gate-kick.md).
-*   NMOS to vcc: sg13_lv_nmos 8/4 um units (10 uA), sg13_hv_nmos 8/0.45 um cascodes. Rc rppd
-*      1 x 85 um (22 kohm) puts the mirror drains at 0.2 V, above the units' Vdsat (about 0.1 V).
-*   Vcc PMOS unit: sg13_hv_pmos 20/1 um (ng = 2), 10 uA a unit. Rb rppd 1 x 120 um (31 kohm) gives
-*      Mr1 and the output mirror devices 0.2 V of Vsd; the cascodes then have 0.3 V at a 0.9 V output
-*      with vcc = 1.425 V. Output resistance 22 to 90 Mohm.
-*   Decoupling: cap_cmim 25.8 x 25.8 um (1 pF) from vbp and from vbpc to vcc, and from vmid to gnd.
-*   vmid: two rppd 0.5 x 200 um (104 kohm each), 5.8 uA; foot switch sg13_lv_nmos 2/0.13 um.
-*   Enable inverter and off switches: minimum-size lv devices; Mo5 is sg13_hv_pmos (its drain is on
-*      vcc's side) and stays off with en at vdd (0.3 V of Vsg: it moves the outputs by < 0.01 %).
-*   Device voltages: every sg13_lv device is on vdd nets; the two lv NMOS on the vcc side (MNy, MNz)
-*      sit under hv cascodes whose gate vc is under vdd, so their drains stay at 0.2 V.
+*   Core: MN1 2 x (1/2 um), MN2 8 x (1/2 um): K = 4. L = 2 um for supply rejection without cascodes
+*      (vdd 1.14 V leaves no headroom for them). MP1..MP3 4/2 um. R = rppd 1 x 47.7 um (12.5 kohm
+*      typical) sets I1. MNa 8/1 um: weak inversion, so that the follower MNb (8/1 um) keeps 0.35 V
+*      of drain room under the sum node at the slow corner. R2 = rppd 1 x 73 um (19 kohm): its
+*      length centres the corners.
+*   Vdd PMOS unit: sg13_lv_pmos 48/4 um (ng = 4), 10 uA a unit: Vdsat near 0.1 V, so that the
+*      output holds at 0.9 V with vdd = 1.14 V; L = 4 um for 0.5 to 0.6 Mohm. MPs 2 units, MPx 2,
+*      MPc 1, MPv and MPw 2, ib_cp and ib_fll 5 each. Gate resistors Rgcp, Rgfl: rppd 1 x 154 um
+*      (40 kohm).
+*   NMOS mirror: sg13_lv_nmos 8/4 um units (10 uA), sg13_hv_nmos 8/0.45 um cascodes; MNy m = 5,
+*      MNyd, MNv, MNw m = 2. Rc rppd 1 x 85 um (22 kohm) puts the mirror drains at 0.2 V, above
+*      the units' Vdsat (0.1 V).
+*   Vcc PMOS unit: sg13_hv_pmos 20/1 um (ng = 2), 10 uA a unit, Vsg about 0.7 V: L = 1 um gives
+*      about 1.4 Mohm at 50 uA (5 units), so a 10 mV move of an output moves its current by 7 nA.
+*      Mr1 is 5 units, so that vbp's 1/gm with its 3 pF of gate and cap settles in some 10 ns;
+*      Mr1d 2 units. Rg*: rppd 0.5 x 38 um (about 20 kohm). Mdo sg13_hv_pmos 2/0.45 um: it holds
+*      vbpd within 0.1 V of vcc with MNyd's 20 uA through it.
+*   Decoupling: cap_cmim 25.8 x 25.8 um (1 pF) from vbp to vcc, and from vmid to gnd.
+*   vmid: two rppd 0.5 x 200 um (104 kohm each); foot switch sg13_lv_nmos 2/0.13 um.
+*   Enable inverter and off switches: minimum-size devices. Mo5, Mo7 and Mdo are sg13_hv_pmos
+*      (drains on vcc's side), off with their gate at vdd (0.3 V of Vsg).
+*   Device voltages: every sg13_lv device is on vdd nets; the lv NMOS mirror devices under their hv
+*      cascodes (gate vc under vdd) keep their drains at 0.2 V, even with vbpd at vcc.
 *
 * Estimated wire loads: each ib_* output runs about 400 um to its block: 60 fF (cw_vco, cw_sf, cw_cp,
 *   cw_d1, cw_d2, cw_d3, cw_ob, cw_fll); vmid runs about 250 um to div4_tspc: 40 fF (cw_vmid).
 *
-* Bias needed: none (it is the reference). Supplies: vdd 184.6 uA and vcc 328.6 uA at typ with all
-*   eight outputs delivering (of which 100 uA and 300 uA are the outputs): 714 uW in all, 144 uW of it
-*   the reference itself.
-*
-* Simulated: bench "bias" (benches/bias.sp), corners typ, slow, fast, and 10 mismatch samples at typ.
-*                           typ      slow     fast
-*   i_vco_ua               49.79    47.88    52.87
-*   i_cp_ua                49.58    47.23    52.68
-*   i_min_ua (8 outputs,   48.97    46.60    51.93     (over 0.3 to 0.9 V on the swept outputs)
-*   i_max_ua  and sweeps)  49.99    47.89    53.05
-*   rout_mohm (lower)       0.59     0.53     0.54     (the vdd output, ib_fll)
-*   rout_vcc_mohm          57.4     22.3     90.2      (ib_ob)
-*   vout_max_vcc_v         >1.2      1.10    >1.2      (98 % of the current kept up to here)
-*   vout_max_vdd_v          0.95     0.90     0.95
-*   i_interact_pct          0.003    0.001    0.003    (DC, one output swept 0 to 1.2 V)
-*   i_step_pct              0.78     0.74     0.81     (0.6 V step in 1 ns on ib_ob, then ib_fll)
-*   start_ok, restart_ok    1, 1     1, 1     1, 1     (1 us supply ramp; en low then high)
-*   i_off_ua (en low)       0.0004   0.029    0.0004
-*   vmid_v                  0.601    0.571    0.631
-*   bias_power_uw         714      657      793
-*   icc_ua, idd_ua       328.6/184.6  315.9/181.4  348.9/193.4
-*   i_settle_pct            3.3      5.1      2.1      (ib_vco, ib_cp from 2.0 to 2.9 us)
-*   noise, pA/rtHz: ib_vco 53 at 10 kHz, 14 at 1 MHz; ib_cp 51 and 8.9 (typ); within 10 % at
-*   slow and fast.
-*   Mismatch (10 samples, typ): every output 47.7 to 52.6 uA, start_ok = 1 in all.
-*   Temperature at each process corner and its supplies (-40, 27, 125 C), ib_vco at 0.6 V:
-*   tt 50.3 / 49.8 / 51.4, ss 48.5 / 47.6 / 47.9, ff 52.9 / 53.0 / 56.5 uA.
-*   Start-up also checked, on copies of the bench with its ramps edited, with vcc 0.5 us after vdd,
-*   vdd 0.5 us after vcc, and a 20 us ramp of both: every output within 20 % at every corner.
-*   Runs: build/signoff/bias.sim.bias/spec/bias/{typ,slow,fast} (signoff sim build/dev/bias.toml
-*   bias -j 1) and build/signoff/bias-mc/spec/bias/typ_sample_* (--samples 10 --out build/signoff/bias-mc).
+* Bench: benches/bias.sp (outputs, output resistance, isolation, supply sensitivity, start-up,
+*   enables, noise). Figures: docs/datasheet.md (generated).
 
-.subckt bias en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd
+* one vcc output: 5 hv PMOS units whose gate is fed from vbp through its own 20 kohm
+.subckt bias_vout out g vcc gnd
+XRg g gg gnd rppd w=0.5u l=38u b=0
+XM out gg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
+.ends bias_vout
+
+.subckt bias en div_en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd
 * enable: enb = not en (vdd)
 XMie enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMip enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -122,11 +121,6 @@ XR2 x gnd gnd rppd w=1u l=73u b=0
 XMN3 sum n1 gnd gnd sg13_lv_nmos w=1u l=2u ng=1 m=1
 XMPs sum sum vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=2
 XMo3 sum en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* vdd outputs, gates behind 40 kohm
-XRgcp sum gcp gnd rppd w=1u l=154u b=0
-XRgfl sum gfl gnd rppd w=1u l=154u b=0
-XMcp ib_cp gcp vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=5
-XMfl ib_fll gfl vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=5
 * ---- to the vcc side: copy of the sum into a Sooch-cascoded NMOS mirror
 XMPx px sum vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=2
 XMPxc d gnd px vdd sg13_lv_pmos w=6u l=1u ng=1 m=2
@@ -138,32 +132,43 @@ XMPc pc sum vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=1
 XMPcc vc gnd pc vdd sg13_lv_pmos w=6u l=1u ng=1 m=1
 XMNcd vc vc rc gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=1
 XRc rc gnd gnd rppd w=1u l=85u b=0
-XMNy fy d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=2
-XMNyc vbp vc fy gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=2
-XMNz fz d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=1
-XMNzc vbpc vc fz gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-* reference branch: low-voltage cascode
-XMr1 ra vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=2
-XMr2 vbp vbpc ra vcc sg13_hv_pmos w=20u l=1u ng=2 m=2
-* cascode bias
-XMb1 gb gb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=1
-XRb gb vbpc gnd rppd w=1u l=120u b=0
+XMNy fy d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=5
+XMNyc vbp vc fy gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=5
+* vcc diode: 50 uA
+XMr1 vbp vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
 XCbp vbp vcc cap_cmim w=25.8u l=25.8u
-XCbpc vbpc vcc cap_cmim w=25.8u l=25.8u
 XMo5 vbp en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
-* vcc outputs
-XMa1 a1 vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMa2 ib_vco vbpc a1 vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMb1o a2 vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMb2o ib_sf vbpc a2 vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMc1 a3 vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMc2 ib_d1 vbpc a3 vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMd1 a4 vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMd2 ib_d2 vbpc a4 vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMe1 a5 vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMe2 ib_d3 vbpc a5 vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMf1 a6 vbp vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
-XMf2 ib_ob vbpc a6 vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
+* vcc outputs (bias_vout, above): each gate behind its own 20 kohm
+Xovco ib_vco vbp vcc gnd bias_vout
+Xosf ib_sf vbp vcc gnd bias_vout
+Xoob ib_ob vbp vcc gnd bias_vout
+* divider outputs: their own diode (20 uA), which div_en low pulls to vcc while MNyd's current
+* flows on through the pull-up, so that node d and vbp see no step
+* ---- vdd outputs: each its own diode (MPv for ib_cp, MPw for ib_fll; 20 uA each from the NMOS
+* mirror through an hv cascode), gates behind 40 kohm, so that a step on one never reaches the
+* other or the sum node (and so the vcc side)
+XMNv fyv d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=2
+XMNvc pv vc fyv gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=2
+XMPv pv pv vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=2
+XMo8 pv en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XRgcp pv gcp gnd rppd w=1u l=154u b=0
+XMcp ib_cp gcp vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=5
+XMNw fyw d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=2
+XMNwc pw vc fyw gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=2
+XMPw pw pw vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=2
+XMo9 pw en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XRgfl pw gfl gnd rppd w=1u l=154u b=0
+XMfl ib_fll gfl vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=5
+* ---- divider outputs
+XMNyd fyd d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=2
+XMNydc vbpd vc fyd gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=2
+XMr1d vbpd vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=2
+XMdo vbpd div_en vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMo7 vbpd en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+XMd1 ib_d1 vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
+XMd2 ib_d2 vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
+XMd3 ib_d3 vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
+
 * vmid
 XRm1 vdd vmid gnd rppd w=0.5u l=200u b=0
 XRm2 vmid mf gnd rppd w=0.5u l=200u b=0

@@ -24,6 +24,11 @@
 * Sizes and why
 *   XMref 2u/0.26u: 25 uA/um at 50 uA, ib pin at 0.52 to 0.58 V; L = 0.26u for matching and
 *     output resistance of the mirrors.
+*   ib filter: the mirrors' gates gb hang on the diode through XRf (rppd 0.5u x 19u, about
+*     10 kohm) with XCf (cap_cmim 18.2u x 18.2u, 0.5 pF) and their own 0.15 pF to gnd: the tails'
+*     and followers' RF, coupled through their Cgd, stays on gb (a few % of it) and the ib line
+*     sees 40 dB less again, so that no RF reaches the bias block's mirror. Time constant about
+*     7 ns; no DC flows in XRf.
 *   XMm3/XMs3 18u/0.26u (x9, 0.45 mA nominal; about 0.42 mA at their 0.15 to 0.2 V drain): latch
 *     swing I*R of about 0.4 V into 0.96 kohm.
 *   XRm*/XRs* rppd 0.5u x 1.6u (0.96 kohm typ): 0.35 to 0.38 V swing; the forward base-collector
@@ -53,30 +58,25 @@
 *   cw_sq, cw_sqb 3 fF: slave collectors to the master's data pair, own hold pair and followers.
 *   cw_op, cw_on 5 fF: output to the next cell or the converter (short run between cells).
 *
-* Bias: ib = 50 uA in (bias convention), sunk by XMref; the cell takes 1.02 mA from vcc at typ
-*   (0.95 to 1.06 mA over corners; 1.6 mW a cell at typ with its ib). With en low the cell's own vcc
-*   current is leakage only (0.2 uA typ, 2 uA at 125 C); the 50 uA of ib then flows to gnd through
-*   XNoff, so the bias block should also shut ib_d1..ib_d3 with div_en to save its 75 uW a cell.
+* Bias: ib = 50 uA in (bias convention), sunk by XMref; about 1 mA from vcc a cell. With en low
+*   the cell's own vcc current is leakage only, and the bias block cuts ib_d1..ib_d3 with div_en
+*   (the IP drives both from div_en), so the cell then draws leakage only; if ib still came,
+*   XNoff would sink it to gnd.
 *
 * Levels: in - any common mode from about 0.5 V to vcc, at least about 0.3 V peak to peak a side
 *   (0.6 V peak differential); out - common mode 0.53 to 0.56 V, 0.29 to 0.38 V peak to peak a
 *   side when clocked by an identical cell (0.35 to 0.38 V from the tank).
 *
-* Simulated: benches/div2_cml.sp (bench div2_cml, build/dev/div2_cml.toml): three cells in
-*   cascade from a 32*fref sinusoid of 0.8 V differential peak around vcc through 100 ohm a side
-*   (with the other tank loads), last loaded by 20 fF a side; lone cells at 12 and 7 GHz; a chain
-*   with en low. 8 ns transient, judged over 2 to 8 ns.
-*   corner  div_ok  f1/f2/f3 GHz           swing1/2/3 mV  cm1 V  power mW (3 cells)  off uW  lv max V  ok_12g ok_7g
-*   typ     1       5.000/2.4998/1.2500    379/323/344    0.534  4.80                0.79    1.16      1      1
-*   slow    1       5.100/2.5500/1.2749    353/286/325    0.544  4.26                8.10    1.13      1      1
-*   fast    1       4.8999/2.4499/1.2249   383/327/338    0.553  5.25                0.54    1.17      1      1
-*   Also at each corner (same bench, --at): tank 0.6 and 1.0 V differential peak divide; the lone
-*   cell divides at 3, 7, 8, 12 and 16 GHz (16 GHz with 39 steps a cycle); worst lv_max_v 1.25 V
-*   (fast, 1.0 V tank). Mismatch, 10 samples at typ, slow and fast: every sample divides (slow: swing2
-*   256 mV at least; vbc_max_v up to 0.42 V). Outputs with en low move by less than 8 mV peak to peak.
+* Bench: benches/div2_cml.sp with benches/div2_cml_post.sh (three cells in cascade from a 32*fref
+*   tank-like source, lone cells at 12 and 7 GHz, a chain switched off; ib from the bias block).
+*   Targets: divides at every corner from the tank at 0.6 to 1.2 V differential peak and from 7 to
+*   12 GHz; lv devices within 1.32 V; latch Vbc under about 0.45 V forward.
+* Figures: docs/datasheet.md (generated).
 .subckt div2_cml ip in op on en ib vcc gnd
 * ---- bias: ib diode and enable ----
 XMref ib ib gnd gnd sg13_lv_nmos w=2u l=0.26u ng=2
+XRf ib gb gnd rppd w=0.5u l=19u
+XCf gb gnd cap_cmim w=18.2u l=18.2u
 XPi enb en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 XNi enb en gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 XNoff ib enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
@@ -103,7 +103,7 @@ XQm3 mqb mq eh1 gnd npn13G2 Nx=1
 XQm4 mq mqb eh1 gnd npn13G2 Nx=1
 XMm1 em1 gp s1 gnd sg13_lv_nmos w=6u l=0.13u ng=3
 XMm2 eh1 gn s1 gnd sg13_lv_nmos w=6u l=0.13u ng=3
-XMm3 s1 ib gnd gnd sg13_lv_nmos w=18u l=0.26u ng=9
+XMm3 s1 gb gnd gnd sg13_lv_nmos w=18u l=0.26u ng=9
 * ---- slave latch: tracks while gn is high ----
 XRs1 vcc sq gnd rppd w=0.5u l=1.6u
 XRs2 vcc sqb gnd rppd w=0.5u l=1.6u
@@ -113,12 +113,12 @@ XQs3 sqb sq eh2 gnd npn13G2 Nx=1
 XQs4 sq sqb eh2 gnd npn13G2 Nx=1
 XMs1 es1 gn s2 gnd sg13_lv_nmos w=6u l=0.13u ng=3
 XMs2 eh2 gp s2 gnd sg13_lv_nmos w=6u l=0.13u ng=3
-XMs3 s2 ib gnd gnd sg13_lv_nmos w=18u l=0.26u ng=9
+XMs3 s2 gb gnd gnd sg13_lv_nmos w=18u l=0.26u ng=9
 * ---- output emitter followers ----
 XQf1 vcc sq op gnd npn13G2 Nx=1
 XQf2 vcc sqb on gnd npn13G2 Nx=1
-XMf1 op ib gnd gnd sg13_lv_nmos w=6u l=0.26u ng=3
-XMf2 on ib gnd gnd sg13_lv_nmos w=6u l=0.26u ng=3
+XMf1 op gb gnd gnd sg13_lv_nmos w=6u l=0.26u ng=3
+XMf2 on gb gnd gnd sg13_lv_nmos w=6u l=0.26u ng=3
 * ---- estimated wire loads (removed once the cell is drawn and extracted) ----
 cw_gp gp gnd 3f
 cw_gn gn gnd 3f

@@ -17,8 +17,8 @@
 * Estimated wire loads belong to the leaf blocks' header comments and netlists.
 
 .subckt nossclk_analog ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div_en hold vcc vdd gnd
-* bias: always on while the IP is powered
-Xbias vdd ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd bias
+* bias: always on while the IP is powered; div_en cuts the three CML dividers' currents
+Xbias vdd div_en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd bias
 * reference path
 Xrefbuf ref_in ref vdd gnd refbuf
 * sub-sampling detector and pump (one drawn cell), pulser, lock comparator

@@ -17,7 +17,7 @@
 *   would saturate a pair whose collectors sit below vcc; AC coupling also blocks the tank's DC
 *   differential offset.  The divider Cc / (Cc + base) passes about 0.23 V peak a side, which switches
 *   the pair hard while the input slope (about 29 mV/ps differential) keeps the pair's offset small
-*   in time.  Tank load: cin_ff / cin_ls_ff in the table below (limit 25 fF a side).
+*   in time.  Tank load: cin_ff / cin_ls_ff in the datasheet (limit 25 fF a side).
 * - vb = t1 - 50 uA x 2.1 kohm (XRvb, mirror XMvb), about 0.1 V, decoupled by 150 fF: the stage-1 bases ride just
 *   below the stage-1 load top t1, so stage 1's Vbc stays under about 0.46 V at 125 C.  XRvx
 *   (7.9 kohm, 0.4 V) keeps the lv mirror XMvb's drain near 0.9 V at the fast corner, under 1.32 V.
@@ -34,40 +34,32 @@
 *   peaks, where the junction is far from conduction.
 * - Tails: sg13_lv_nmos 2/0.5 um x2 fingers, m = 32 and 60 off the ib diode (m = 1): 1.6 and 3.0 mA.
 *   Their drains sit at 0.35 to 0.67 V (Vds <= 1.32 V always); lv devices see at most about 0.7 V.
+* - ib filter: the tails' and XMvb's gates gt hang on the diode through XRf (rppd 0.5 x 19 um, about
+*   10 kohm) with XCf (cap_cmim 25.8 x 25.8 um, 1 pF) and their own 1 pF of gate to gnd: the 2 fin
+*   ripple of the tails' drains, coupled through their Cgd, is held on gt (about 1/40 of it) and kept
+*   off the diode and the bias line (-40 dB more at 20 GHz), so that no RF reaches the bias block's
+*   mirror. Time constant about 20 ns; no DC flows in XRf.
 *
 * Output: op/on common mode vcc - 0.30 V (about 1.20 V typ, 1.10 V slow, 1.29 V fast), 0.55 to 0.6 V
 *   peak-to-peak a side.  The next stage must accept that common mode (or AC-couple).
-* Bias: ib = 50 uA in, sunk by the diode XMref (ib node 0.50 to 0.61 V).  Power at typ: see below.
+* Bias: ib = 50 uA in, sunk by the diode XMref (ib node 0.50 to 0.61 V).
 *
 * Estimated wire loads (ideal C, cw_*): bp/bn 1 fF (coupling cap to four bases), c1p/c1n 2 fF
 *   (stage-1 collectors to four stage-2 bases), op/on 3 fF (four collectors and resistors to the
 *   output pins).  The wire from the tank to ip/in is counted in the tank's own wiring load, and the
 *   wire from op/on onward in the 50 fF of the next stage.
 *
-* Simulated: bench benches/outbuf.sp (bench "outbuf"), schematic, configuration build/dev/outbuf.toml;
-*   0.8 V differential peak tank-like source (100 ohm, 10 fF a side), 50 fF a side on op/on, 40 ns.
-*   corner           typ           slow          fast      (runs: build/signoff/outbuf.nom_CORNER,
-*                                                            mismatch build/signoff/outbuf.mm_CORNER)
-*   duty_pct (nom)   50.000        50.002        50.001
-*   duty, 10 mism.   49.85..50.36  49.74..50.69  49.91..50.21   (sigma 0.14, 0.26, 0.08 %)
-*   swing_se_mv      600 (580..624) 581 (567..601) 599 (576..629)   op alone, peak-to-peak
-*   swing_mv (diff)  1195          1159          1193
-*   rise_ps 20-80 %  22.0          21.8          21.7
-*   cm_v             1.20          1.10          1.29
-*   delay_ps         17.3          20.6          14.6
-*   power_mw         6.09          5.58          6.68          (vcc and ib; 5.90..6.31 typ under mismatch)
-*   cin_ff (small)   20.5          21.5          19.4          (at the bias point, .ac; up to 22.5 mism.)
-*   cin_ls_ff        15.9          17.9          14.0          (fundamental of the input current)
-*   Nominal runs with other tank drives (checks before XRvx was added, not rows): 0.6 V peak: duty 50.00 %, 571 / 585 mV
-*   swing (slow / fast); 1.0 V peak: 50.00 %, 588 / 610 mV.  A tank whose sides differ in amplitude
-*   (0.44 / 0.36 V, a 10 % common-mode part at fin) moves the duty to 50.54 % (slow) and 50.32 %
-*   (fast): the common mode at fin breaks the half-period symmetry; a smaller tail capacitance did
-*   not change it.
+* Bench: benches/outbuf.sp (bench "outbuf"): 0.8 V differential peak tank-like source (100 ohm,
+*   10 fF a side), 50 fF a side on op/on, ib from the bias block, 40 ns; duty by nossclk_meas.
+*   Target: duty 47 to 53 % under mismatch at every corner (49 to 51 % stretch).
+* Figures: docs/datasheet.md (generated).
 .subckt outbuf ip in op on ib vcc gnd
 XMref ib ib gnd gnd sg13_lv_nmos w=2u l=0.5u ng=2
-XMt1 e1 ib gnd gnd sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-XMt2 e2 ib gnd gnd sg13_lv_nmos w=2u l=0.5u ng=2 m=60
-XMvb vx ib gnd gnd sg13_lv_nmos w=2u l=0.5u ng=2
+XRf ib gt gnd rppd w=0.5u l=19u
+XCf gt gnd cap_cmim w=25.8u l=25.8u
+XMt1 e1 gt gnd gnd sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+XMt2 e2 gt gnd gnd sg13_lv_nmos w=2u l=0.5u ng=2 m=60
+XMvb vx gt gnd gnd sg13_lv_nmos w=2u l=0.5u ng=2
 XRvx vb vx gnd rppd w=0.5u l=15u
 XCcp ip bp cap_cmim w=5u l=5u
 XCcn in bn cap_cmim w=5u l=5u

@@ -1,0 +1,93 @@
+#!/usr/bin/env bash
+# creep: the oscillator's free-running frequency after start-up, in the whole analog top with the
+# loop open (benches/dev/creep.sp), and its jump when the dividers switch off.
+#   signoff sim benches/dev/creep.toml creep --corner typ --out build/signoff/bias-creep-typ
+#   signoff sim benches/dev/creep.toml creep_fll --corner typ --out build/signoff/bias-creepf-typ
+# The argument 'fll' raises fll_en at 0.5 ns, as benches/loop.sp does; without it fll_en stays low.
+# The bank code is the corner's preset (benches/loop_presets.txt); ctl sits at the hold divider's
+# mid-supply. The frequency is read by nossclk_meas freq in windows of 6 reference periods,
+# window j from 6 j Tref to 6 (j + 1) Tref; div_en falls at 60 Tref (the end of window 9).
+# Figures:
+#   f_wJ_mhz       window J's frequency, less 32 fref (MHz), J = 0..11
+#   creep_mhz      the largest minus the smallest of windows 1..9 (about 20 ns to 60 Tref)
+#   f8_wK_mhz, creep8_mhz   the same over windows of 8 Tref from 20 ns (K = 0..5, to 20 ns + 48 Tref):
+#                  a whole number of periods of the logic clock (fref/4, from the reference), whose
+#                  switching moves the oscillator a little each period; 6-Tref windows hold 1.5 of
+#                  its periods and so alternate by a few 0.1 MHz even when nothing drifts
+#   drift_mhz      window 9 less window 1
+#   divoff_jump_mhz  window 11 (div_en low since 6 Tref) less window 9
+#   d_<node>_mv    the mean of each ib node and vbpc in window 9 less that in window 1 (mV)
+#   icc_on_ma, icc_off_ma  vcc current in windows 9 and 11 (mA)
+set -euo pipefail
+ROOT=$(pwd)
+for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_FREF; do
+  [ -n "${!v:-}" ] || { echo "creep: $v is not set" >&2; exit 2; }
+done
+MEAS="$ROOT/build/meas/nossclk_meas"
+[ -x "$MEAS" ] || { echo "creep: $MEAS is not built (run make)" >&2; exit 2; }
+: "${PDK_ROOT:?creep: PDK_ROOT is not set}"
+cd "$SIGNOFF_DIR"
+osdi="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
+cat > .spiceinit <<EOI
+set num_threads=1
+set ng_nomodcheck
+set numdgt=15
+osdi $osdi/psp103.osdi
+osdi $osdi/psp103_nqs.osdi
+osdi $osdi/r3_cmc.osdi
+osdi $osdi/mosvar.osdi
+EOI
+calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
+fig() { local v; v=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3; f = 1 } END { if (!f) exit 1 }' "$2") \
+  || { echo "creep: no '$1' in $2" >&2; exit 2; }; echo "$v"; }
+BANK=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2 }' "$ROOT/benches/loop_presets.txt")
+[ -n "$BANK" ] || { echo "creep: no preset for $SIGNOFF_CORNER" >&2; exit 2; }
+case "${1:-}" in fll) FLLON=1;; "") FLLON=0;; *) echo "creep: unknown argument $1" >&2; exit 2;; esac
+TREF=$(calc "1/$SIGNOFF_FREF"); TW=$(calc "6*$TREF"); TDOFF=$(calc "10*$TW"); TSTOP=$(calc "12*$TW")
+{
+  echo "nossclk creep, corner $SIGNOFF_CORNER"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $ROOT/circuits/nossclk_analog.spice"
+  echo ".param bk0=$((BANK & 1)) bk1=$(((BANK >> 1) & 1)) bk2=$(((BANK >> 2) & 1)) bk3=$(((BANK >> 3) & 1))"
+  echo ".param tdoff=$TDOFF tstop=$TSTOP fllon=$FLLON"
+  cat "$ROOT/benches/dev/creep.sp"
+  echo ".end"
+} > creep_run.sp
+if [ -z "${CREEP_REUSE:-}" ]; then
+rm -f creep_wave.txt
+ngspice -b creep_run.sp > creep_run.log 2>&1 || { echo "creep: ngspice failed" >&2; tail -20 creep_run.log >&2; exit 1; }
+if grep -qiE '^ *error|fatal|timestep too small' creep_run.log; then
+  echo "creep: ngspice reported an error" >&2; exit 1; fi
+fi
+[ -s creep_wave.txt ] || { echo "creep: no waveform" >&2; exit 1; }
+P='v(xtop.tp)'; N='v(xtop.tn)'
+declare -a F
+for j in $(seq 0 11); do
+  "$MEAS" freq creep_wave.txt --p "$P" --n "$N" --from "$(calc "$j*$TW")" --to "$(calc "($j+1)*$TW")" > f$j.txt
+  F[$j]=$(calc "($(fig f_ghz f$j.txt)*1e9 - 32*$SIGNOFF_FREF)/1e6")
+  echo "f_w${j}_mhz = ${F[$j]}"
+done
+lo=${F[1]}; hi=${F[1]}
+for j in $(seq 1 9); do lo=$(calc "(${F[$j]} < $lo) ? ${F[$j]} : $lo"); hi=$(calc "(${F[$j]} > $hi) ? ${F[$j]} : $hi"); done
+echo "creep_mhz = $(calc "$hi - $lo")"
+echo "drift_mhz = $(calc "${F[9]} - ${F[1]}")"
+lo=""; hi=""
+for k in $(seq 0 5); do
+  "$MEAS" freq creep_wave.txt --p "$P" --n "$N" --from "$(calc "20e-9 + $k*8*$TREF")" --to "$(calc "20e-9 + ($k+1)*8*$TREF")" > g$k.txt
+  g=$(calc "($(fig f_ghz g$k.txt)*1e9 - 32*$SIGNOFF_FREF)/1e6")
+  echo "f8_w${k}_mhz = $g"
+  if [ -z "$lo" ]; then lo=$g; hi=$g; fi
+  lo=$(calc "($g < $lo) ? $g : $lo"); hi=$(calc "($g > $hi) ? $g : $hi")
+done
+echo "creep8_mhz = $(calc "$hi - $lo")"
+echo "divoff_jump_mhz = $(calc "${F[11]} - ${F[9]}")"
+meanw() { "$MEAS" mean creep_wave.txt --col "$1" --from "$(calc "$2*$TW")" --to "$(calc "($2+1)*$TW")" > m.txt; fig mean m.txt; }
+echo "fll_on = $FLLON"
+for n in ib_vco ib_sf ib_d1 ib_d2 ib_d3 ib_ob ib_cp ib_fll xbias.vbp; do
+  a=$(meanw "v(xtop.$n)" 1); b=$(meanw "v(xtop.$n)" 9)
+  echo "v1_${n#xbias.}_v = $a"
+  echo "d_${n#xbias.}_mv = $(calc "1e3*($b - $a)")"
+done
+echo "icc_on_ma = $(calc "-1e3*$(meanw 'i(vvcc)' 9)")"
+echo "icc_off_ma = $(calc "-1e3*$(meanw 'i(vvcc)' 11)")"
