@@ -1,6 +1,7 @@
 // Linear: the linearised loop, continuous-time and sampled (see linear.h).
 #include "linear.h"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 
@@ -36,7 +37,12 @@ double last_fall(const std::function<double(double)>& fn, double lo, double hi) 
 }  // namespace
 
 Linear::Linear(const Params& p, const OperatingPoint& op) {
-  kss_ = p.kss_at(op.ctl);
+  // the detector's slope at its operating point on the sine: kss sin(theta0) + ioff = 0 there,
+  // so the small-signal gain is kss cos(theta0)
+  const double k0 = p.kss_at(op.ctl);
+  const double s0 = std::clamp(-p.ioff_at(op.ctl) / k0, -0.99, 0.99);
+  theta0_ = std::asin(s0);
+  kss_ = k0 * std::cos(theta0_);
   tau_ = p.tau[static_cast<size_t>(op.ptrim)];
   tref_ = p.tref();
   kd_ = kss_ * tau_ / tref_;

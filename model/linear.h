@@ -2,7 +2,8 @@
 //
 // Continuous-time approximation ("A Low Noise Sub-Sampling PLL ...", Section III-A; "Jitter
 // Analysis and a Benchmarking Figure-of-Merit for Phase-Locked Loops", Section II, eqs. (1), (3)):
-//   G(s) = Kd Z(s) Kv / s,  Kd = kss(ctl) tau(ptrim) / Tref  (A per rad; no 1/N: the sub-sampling
+//   G(s) = Kd Z(s) Kv / s,  Kd = kss(ctl) cos(theta0) tau(ptrim) / Tref  (A per rad; theta0 the
+//   static error where kss sin(theta0) + ioff = 0, the slope of the sine there; no 1/N: the sub-sampling
 //   detector compares the oscillator's own phase), Kv = 2 pi Kvco(bank, ctl) (rad/s per V),
 //   Z(s) = (1 + s R C1) / (s (C1 + C2') (1 + s R C1 C2' / (C1 + C2'))),  C2' = C2 + ctl_extra.
 //   H(s) = G / (1 + G) (reference to output), 1 - H (oscillator to output).
@@ -46,10 +47,11 @@ class Linear {
   LoopFigures figures() const;
   double kd() const { return kd_; }
   double kv() const { return kv_; }
+  double theta0() const { return theta0_; }  // the detector's static operating point (rad)
 
  private:
   void build_z();
-  double kd_, kvco_, kv_, r_, c1_, c2_, tref_, tau_, kss_;
+  double kd_, kvco_, kv_, r_, c1_, c2_, tref_, tau_, kss_, theta0_ = 0;
   double ad_[3][3], bd_[3];
 };
 

@@ -268,6 +268,17 @@ void test_event_core(const std::string& cases) {
     // 10 ns at 60 MHz low: the phase falls 0.6 cycles behind the free run
     near(loop.phase() - f_on * 10e-9, -0.6, 1e-6, "divider load: the phase integrates the offset");
   }
+  // a large offset current puts the detector on the sine's slope: the linear loop uses
+  // kss cos(theta0) and still matches the event model
+  {
+    Params q = p;
+    for (auto& k : q.kss) k.ioff_a = -0.45 * k.a_per_rad;
+    OperatingPoint op{bank, 8, ctl};
+    Linear lin(q, op);
+    near(lin.theta0(), std::asin(0.45), 1e-3, "offset: theta0 from ioff/kss");
+    std::complex<double> h = sine_response(q, op, 4e6, 0.5e-12, 3000);
+    near(std::abs(h), std::abs(lin.Hz(4e6)), 0.02 * std::abs(lin.Hz(4e6)), "offset: |H| at 4 MHz with kss cos(theta0)");
+  }
   // the helper PFD: an oscillator 20 MHz slow gets up pulses only; 20 MHz fast, dn only; inside
   // the dead zone none
   for (int sgn : {-1, +1}) {

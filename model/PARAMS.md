@@ -78,7 +78,10 @@ stand-in (two antiphase sines at 32 fref around vcc behind 150 ohm, as benches/s
 amplitude the tune run measured in the lock band at the lock point; its phase steps between cycles
 (-3, 0, +3 ps) in the hold, after the pulse. The phase error is nossclk_meas phase --dir rise (the
 tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
-integral of the current into ctl over 1 ns from each sampling edge. A line through the three cycles
+integral of the current into ctl from each sampling edge to 0.3 ns + tau(8) after it (the phase and
+ctl steps come 50 ps later); after the pulse the pump's output carries a small current that
+reverses within the cycle: from there to the next edge it integrates to under 0.05 fC (typ, cycles
+without a step), about 5 % of the charge at zero error. A line through the three cycles
 of each ctl gives the charge per radian and at zero error; both are divided by that cycle's pulse
 width, so that **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl
 when the oscillator is late.
@@ -136,4 +139,33 @@ committed): the limits, every [[cell]] entry of signoff/nossclk.toml, and one co
     signoff sim build/dev-char.toml model --corner typ --out build/signoff/char-typ
 
 ## Measured (schematic)
-RESULTS TO COME.
+Runs: `signoff sim build/dev-char.toml model --corner CORNER --out build/signoff/char-CORNER` (the
+configuration above), on the tree of 07:05 to 07:50 UTC (other blocks were changing: each run takes
+the circuits as they were), schematic with estimated wire loads. The typ folder was completed with
+LIB_REUSE=1 after fixes to the dead-zone, divider-start and kss decks (each changed deck ran again;
+unchanged ones were kept). params.txt in each run folder holds every value; a summary:
+
+| key | typ | slow | fast |
+|---|---|---|---|
+| lock band, ctl there, tank amplitude | 6, 0.644 V, 0.742 V | SLOW1 | FAST1 |
+| hold_v, hold_r_ohm | 0.612 V, 25.1 kohm | SLOW2 | FAST2 |
+| kss at 0.3/0.5/0.7/0.9 V (uA/rad, during the pulse) | 10.9 / 7.1 / 6.2 / 5.8 | SLOW3 | FAST3 |
+| ioff at the same (uA) | -2.8 / -2.7 / -3.2 / -4.8 | SLOW4 | FAST4 |
+| tau code 0 / 8 / 15 (ps) | 162 / 298 / 603 | SLOW5 | FAST5 |
+| lpf R, C1, C2 | 11.89 kohm, 20.0 pF, 1.528 pF | SLOW6 | FAST6 |
+| ctl_extra_f (1 MHz; 1 GHz), ctl_leak_a | 50 fF (56 fF), +0.18 nA | SLOW7 | FAST7 |
+| fll_i_up_a, fll_i_dn_a | 59.7, 60.5 uA | SLOW8 | FAST8 |
+| fll_dz_lag_s, fll_dz_lead_s | 1.672, 1.668 ns | SLOW9 | FAST9 |
+| lock window (held V; phase) | -102.5 .. +107.5 mV; -7.7 .. +11.8 ps (key 9.8 ps) | SLOW10 | FAST10 |
+| div_start_s (bias + chain) | 63.1 ns (42.1 + 20.9) | SLOW11 | FAST11 |
+| sampler_v_per_rad | 0.173 | SLOW12 | FAST12 |
+| pn_vco at 10 kHz / 100 kHz / 1 MHz / 10 MHz (dBc/Hz, estimate) | -53.0 / -81.9 / -106.7 / -127.7 | SLOW13 | FAST13 |
+| noise_pump (A2/Hz, corner) | 1.09e-23, 3.2 MHz | SLOW14 | FAST14 |
+| noise_sampler_v2 | 3.65e-7 V2 (0.60 mV rms) | SLOW15 | FAST15 |
+| noise_ref_s2_hz | 1.05e-34 s2/Hz | SLOW16 | FAST16 |
+| noise_bias_a2_hz, sens_vco_ib | 2.49e-22 A2/Hz, -0.288 MHz/uA | SLOW17 | FAST17 |
+| char_core_min | 13.1 | SLOW18 | FAST18 |
+
+What the figures say about the circuits (for their owners; nothing here changes them): the
+detector's zero (where the pump's charge per cycle is zero, -ioff/kss) lies at +4 ps (ctl 0.3 V)
+to +13 ps (0.9 V) of phase error at typ, and the lock window is asymmetric about zero error.
