@@ -177,7 +177,7 @@ Fails case_corner(const Params& p, std::vector<std::string>& notes) {
   if (lock_us > 20) f.push_back(fmt("lock after %.2f us (row: at most 20)", lock_us));
   uint8_t st = h.reg(R_STATUS);
   if (!(st & S_SEARCH_DONE)) f.push_back("status.search_done low after lock");
-  if (st & (S_NO_BAND | S_LOL)) f.push_back(fmt("status 0x%02.0f flags no_band or lol at lock", st));
+  if (st & (S_NO_BAND | S_LOL)) f.push_back(fmt("status %.0f flags no_band or lol at lock", st));
   int eb = expected_band(p);
   int bank = h.loop().controls().bank;
   // the search resolves a band's frequency to one count of its window (fvco/4W, W = 128 at reset):
@@ -244,7 +244,7 @@ Fails case_no_fb(const Params& base, std::vector<std::string>& notes) {
   if (h.reg(R_STATE) != ST_FAIL) f.push_back(fmt("state %.0f, not FAIL", h.reg(R_STATE)));
   if (h.loop().controls().fll_en || h.loop().controls().ss_en) f.push_back("helper or detector on without fb_clk");
   order_fails(h, f);
-  notes.push_back(fmt("status 0x%02.0f", st));
+  notes.push_back(fmt("status %.0f", st));
   return f;
 }
 
@@ -344,7 +344,7 @@ Fails case_shutoff_livelock(const Params& base, double df, std::vector<std::stri
   if (h.loop().controls().fll_en) f.push_back("fll_en high at the end");
   if (std::fabs(h.loop().freq_now() / p.ftarget() - 1) > 1e-3) f.push_back("not at 32 fref at the end");
   order_fails(h, f);
-  notes.push_back(fmt("shift %.0f MHz: %.0f lol events, status 0x%02.0f", df / 1e6, ev, st));
+  notes.push_back(fmt("shift %.0f MHz: %.0f lol events, status %.0f", df / 1e6, ev, st));
   return f;
 }
 
