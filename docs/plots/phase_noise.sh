@@ -20,7 +20,7 @@ corner=$(awk '$1 == "corner" { print $2; exit }' "$params")
 gnuplot <<GP
 set terminal pngcairo size 640,360 font ",8"
 set output "docs/plots/phase_noise.png"
-set title "Phase noise by source, MODEL ESTIMATE (.noise and simulated sensitivities), corner $corner\nnossclk_model run --params $params: integrated 10 kHz to 100 MHz $jit ps rms" noenhanced
+set title "Phase noise by source, MODEL ESTIMATE (.noise, sensitivities), $corner\nnossclk_model run --params $params\n10 kHz to 100 MHz: $jit ps rms" noenhanced
 set logscale x
 set xrange [1e4:1e8]
 set xlabel "offset (Hz)"
