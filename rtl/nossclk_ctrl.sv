@@ -157,6 +157,7 @@ module nossclk_ctrl (
       .trim_en     (trim_en),
       .keep_div    (keep_div),
       .fll_wait    (fll_wait),
+      .lock_cnt    (lock_cnt),
       .search_done (search_done),
       .no_band     (no_band),
       .lock_ok     (lock_ok),

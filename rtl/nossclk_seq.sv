@@ -13,8 +13,10 @@
 //             the sub-sampling loop moves the phase by up to half an oscillator period and can
 //             leave the helper PFD just outside its dead zone, where it would pump against the
 //             main loop every cycle. Lock after ss_win low for LOCK_CNT consecutive clk cycles,
-//             counted once fll_en is low. No lock within SS_TIMEOUT clk cycles: back to FLL (with
-//             ss_en = 0), then SS again.
+//             counted once fll_en is low. No lock within LOCK_CNT + SS_EXTRA clk cycles (256 at
+//             the reset value of LOCK_CNT, 3.3 us; a good lock takes LOCK_CNT and about 1 us of
+//             settling): back to FLL (with ss_en = 0), then SS again. A short SS bounds how far
+//             the loop drifts when the helper left it too far off for the sub-sampling loop.
 //   5 LOCKED  lock = 1; the dividers are switched off (div_en falls; fll_en is already low since
 //             SS) unless CTRL.keep_div keeps div_en. For LOL_BLANK clk cycles after the helper is
 //             off, loss of lock is not looked for and the trim waits: the shut-off moves the
@@ -41,7 +43,7 @@
 
 module nossclk_seq #(
     parameter int GAP        = 3,
-    parameter int SS_TIMEOUT = 2048,
+    parameter int SS_EXTRA   = 224,
     parameter int HOLD_WAIT  = 128,
     parameter int LOL_BLANK  = 128,
     parameter int WATCH      = 1024
@@ -55,6 +57,7 @@ module nossclk_seq #(
     input  logic       trim_en,
     input  logic       keep_div,
     input  logic [7:0] fll_wait,
+    input  logic [7:0] lock_cnt,
     input  logic       search_done,   // pulse
     input  logic       no_band,
     input  logic       lock_ok,
@@ -169,7 +172,7 @@ module nossclk_seq #(
           ST_SS: begin
             if (lock_ok) begin
               state <= ST_LOCKED;
-            end else if (fll_timer == 12'(SS_TIMEOUT - 1)) begin
+            end else if (fll_timer >= 12'(lock_cnt) + 12'(SS_EXTRA - 1)) begin
               state     <= ST_FLL;
               relock    <= 1'b0;
               fll_timer <= '0;

@@ -489,7 +489,8 @@ module tb_units;
            $sformatf("search done %0d clk cycles after the restart, band %0d (nearest %0d), STATE %0d",
                      k, tv[9], nearest_band(128), tv[13]));
 
-    // SS: the helper off, the dividers on; no lock within SS_TIMEOUT: back to FLL, then SS again
+    // SS: the helper off, the dividers on; no lock within LOCK_CNT + 224 = 256 clk cycles: back to
+    // FLL, then SS again
     base = 1.0;
     force_out = 1'b1;
     top_reset();
@@ -507,7 +508,7 @@ module tb_units;
     end
     t0 = tv[13];
     repeat (10) @(negedge cclk);
-    ok = (k >= 2030 && k <= 2050) && t0 == 3 && t_fll_en && !t_ss_en && !t_lock;
+    ok = (k >= 245 && k <= 262) && t0 == 3 && t_fll_en && !t_ss_en && !t_lock;
     v = {t_fll_en, t_ss_en};
     force_out = 1'b0;
     wait_state(4'd5, 2000, waited);

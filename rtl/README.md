@@ -117,8 +117,9 @@ through the helper interlock below):
    loop moves the phase by up to half an oscillator period, which can leave the helper PFD just
    outside its dead zone, pumping against the main loop every cycle. Lock after ss_win
    (synchronised) low for LOCK_CNT consecutive clk cycles, counted once fll_en is low; any high
-   cycle restarts the count. No lock within 2048 clk cycles (26 us, SS_TIMEOUT of nossclk_seq):
-   back to FLL with ss_en = 0, then SS again.
+   cycle restarts the count. No lock within LOCK_CNT + 224 clk cycles (256 at the reset value,
+   3.3 us; SS_EXTRA of nossclk_seq): back to FLL with ss_en = 0, then SS again. A short SS bounds
+   how far the loop drifts when the helper left it too far off for the sub-sampling loop.
 5. LOCKED: lock = 1; div_en falls (not with keep_div; fll_en is already low since SS, and were
    it not, div_en would fall 4 clk cycles after it). For 128 clk cycles (1.6 us, LOL_BLANK of
    nossclk_seq) after the helper is off, loss of lock is not looked for and the trim waits: the
@@ -204,8 +205,8 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - TRIM_K is the trim table's index base (reset 12, provisional); trim_sat means the index was
   clamped or the fit found no falling step.
 - fll_en and div_en are 4 clk cycles apart (at least 2 asked). FAIL keeps div_en = 1.
-- SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after 2048 clk cycles
-  for FLL; the first window of a search waits 128 clk cycles (the others 8).
+- SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after LOCK_CNT + 224
+  clk cycles for FLL; the first window of a search waits 128 clk cycles (the others 8).
 - FLL_WAIT resets to 16 (3.3 us), not 8.
 - Loss of lock is looked for only from 128 clk cycles after the helper's shut-off in lock (the
   trim starts then too); a loss within 1024 clk cycles of the shut-off sets STATUS[7] auto_keep,
