@@ -8,31 +8,33 @@
 # thread (transient only, with the KLU solver); any failed run, missing file or unreadable result
 # stops it with a non-zero exit, and every figure is assigned and checked before it is printed.
 #
-# The run is the end of acquisition as the logic leaves it, then the lock and the divider shut-off.
-# Times are counted in reference periods Tref from the reference sine's start; the enable TEN and
-# every switching time sit a quarter period after a rising crossing of the sine, halfway between
-# two sampling instants, so that no pulse and no PFD decision is cut short. fll_en rises 2 Tref
-# before TEN (before that the PFD is held in reset, so that it takes no decision on the
-# start-up's edges); div_en is high from the start.
+# The run is the end of acquisition as the logic leaves it, then the lock and the logic's helper
+# shut-off. Times are counted in reference periods Tref from the reference sine's start (which
+# rises from its mean); the enable TEN and every switching time sit halfway between two sampling
+# instants, so that no pulse and no PFD decision is cut short. fll_en rises 2 Tref before TEN
+# (before that the PFD is held in reset, so that it takes no decision on the start-up's edges);
+# div_en is high from the start.
 #   lock    the closed loop from the preset of benches/loop_presets.txt: bank code, control
 #           voltage and the reference's start delay (reftd), which sets where the first enabled
-#           sampling instant falls against the oscillator's crossings. ss_en rises at TEN. After
-#           NSET reference cycles of settling come the 10 cycles of the locked tail, with the
-#           helper enabled; then the logic's helper shut-off: fll_en falls, div_en falls 8 Tref
+#           sampling instant falls against the oscillator's crossings: START_PS (10 ps, within
+#           the specification's 20 ps of lock and well beyond the rows' 3 ps) before a crossing
+#           of the stable slope. ss_en rises at TEN, NEN + 1/2 periods after the reference starts.
+#           The pass runs NCYC (40) reference cycles after the enable, "about 40 reference
+#           cycles" as the specification words the whole-loop run. After NFL (18) cycles, the
+#           loop settled, comes the logic's helper shut-off: fll_en falls, and div_en 8 cycles
 #           (2 cycles of the logic's clock, fref/4) later (the PFD's flip-flops are dynamic:
-#           fll_en must fall first), and after NDS more cycles come NP cycles read with the
-#           dividers off. The pass reads its own preset: the oscillator's mean frequency over the
-#           2 Tref before TEN (preset_df_mhz) and the error at the first enabled instant
-#           (start_err_ps). With the defaults (NEN 3, NSET 12, NDS 2, NP 1) the pass runs 3.25 Tref
-#           of start-up and 33 reference cycles after the enable, about 118 ns at typ.
-#           How the rows are read: the tail error and the helper's pulses over the locked tail
-#           (the last 10 cycles before the shut-off, helper enabled, dividers on: the logic of
-#           the tree drops fll_en earlier, on entering the sub-sampling state; the bench keeps
-#           it through the tail so that the dead zone is shown holding with the helper on), and
-#           power in lock over the NP cycles with the helper and the dividers off, as the logic
-#           leaves them; off_err_ps says whether the loop is still in lock there.
+#           fll_en must fall first); the last 10 cycles, from 4 cycles after div_en's fall, are
+#           the locked tail, with the helper and the dividers off as the logic leaves them in
+#           lock. The pass reads its own preset: the oscillator's mean frequency over the 2 Tref
+#           before TEN (preset_df_mhz) and the error at the first enabled instant (start_err_ps).
+#           About 3.5 Tref of start-up and 40 cycles: 139 ns at typ.
+#           How the rows are read: the tail error and power over the last 10 reference cycles
+#           (dividers and helper off); the helper's pulses from the enable to the shut-off, the
+#           whole time that the helper is enabled in lock (the logic of the tree drops fll_en on
+#           entering the sub-sampling state; the bench keeps it on to the shut-off, so that the
+#           dead zone is shown holding with the helper enabled).
 #   again   a lock pass more than LOCK_DF off the target before the enable, or whose first
-#           enabled instant misses START_PS by more than 1 ps, is run again (at most 3 lock
+#           enabled instant misses START_PS by more than 1 ps, is run again (at most 2 lock
 #           passes): up to the enable it is a probe of its own preset, so ctl moves by its
 #           frequency error over kvco and the reference by the time that correction moves the
 #           crossings at the enable, and by the start error's miss.
@@ -49,21 +51,18 @@
 #           The bench prints the preset line that reproduces that lock pass (on stderr): putting
 #           it into benches/loop_presets.txt makes the next run a single pass.
 # Figures (nossclk_meas, from the lock pass's waveforms):
-#   tail_err_ps    largest |phase error| over the locked tail (the 10 reference cycles before the
-#                  helper shut-off starts): the reference sampling instant (rising vdd/2 crossing
-#                  of the sampler's clk, net ref) against the oscillator crossing of the stable
-#                  slope, on the error unwrapped over the whole run, so that a slipping loop
-#                  shows its slips in it, never a wrapped small value
+#   tail_err_ps    largest |phase error| over the last 10 reference cycles: the reference sampling
+#                  instant (rising vdd/2 crossing of the sampler's clk, net ref) against the
+#                  oscillator crossing of the stable slope, on the error unwrapped over the whole
+#                  run (tail_err_unwrapped_ps), so that a slip after the enable leaves it a period
+#                  or more off, never a small wrapped value; tail_err_wrapped_ps beside it
 #   cycle_slips    jumps of about one oscillator period between neighbouring instants of the
-#                  error, from the enable to the end of the run; any slip also fails the lock rows
-#                  (tail_err_ps is then printed as the unwrapped error, at least one period)
-#   fll_pulses     helper PFD pulses (up and dn past vdd/2) over the locked tail, helper enabled
-#   fll_pulses_pre helper pulses from fll_en's rise to TEN in the lock pass, and in the probes;
-#                  fll_pulses_settle from the enable to the locked tail
-#   spur_dbc       largest reference spur of v(tp) - v(tn) over the locked tail (FFT)
-#   power_mw       mean power from vcc and vdd over the NP cycles read with the dividers off:
-#                  power in lock as the logic leaves it
-#   off_err_ps     largest |phase error| over those NP cycles (the loop still in lock)
+#                  error, from the enable to the end of the run
+#   on_err_ps      largest |phase error| over the 10 cycles before the helper shut-off
+#   fll_pulses     helper PFD pulses (up and dn past vdd/2) from the enable to fll_en's fall
+#   fll_pulses_pre helper pulses from fll_en's rise to TEN in the lock pass, and in the probes
+#   spur_dbc       largest reference spur of v(tp) - v(tn) over the last 10 cycles (FFT)
+#   power_mw       mean power from vcc and vdd over the last 10 cycles: power in lock
 #   start_err_ps, preset_df_mhz, ctl_end_v, bank_code  for the record; preset_stale 1 when
 #                  the first lock pass was run again, lock_passes and probes their numbers
 #   probe_core_s, lock_core_s, bench_core_min  CPU time of the passes (user + system)
@@ -83,15 +82,15 @@ command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
 
 int() { [[ "$2" =~ ^[0-9]+$ ]] || { echo "loop: $1 = '$2' is not a whole number" >&2; exit 2; }; }
-NSET=${LOOP_NSET:-12}        # reference cycles of settling after the enable, before the tail
-NDS=${LOOP_NDS:-2}           # cycles after div_en falls before the power reading
-NP=${LOOP_NP:-1}             # cycles of the power reading
-NEN=${LOOP_NEN:-3}           # TEN = TD0 + (NEN + 1/4) Tref
-START_PS=${LOOP_START_PS:-4} # preset phase error at the first enabled sampling instant
+NCYC=${LOOP_NCYC:-40}        # reference cycles of the lock pass after the enable
+NFL=${LOOP_NFL:-18}          # fll_en falls after this many cycles; div_en 8 cycles later
+NEN=${LOOP_NEN:-3}           # TEN = TD0 + (NEN + 1/2) Tref
+START_PS=${LOOP_START_PS:-10} # preset phase error at the first enabled sampling instant
 TRIM=${LOOP_TRIM:-8}         # pulse-width code of the run
 PTOL=${LOOP_PTOL_MHZ:-2}     # a probe within this of the target is used as it is
-LOCK_DF=${LOOP_LOCK_DF_MHZ:-0.3} # a lock pass this near the target and within 1 ps of START_PS is kept
-for v in NSET NDS NP NEN TRIM; do int "$v" "${!v}"; done
+LOCK_DF=${LOOP_LOCK_DF_MHZ:-1}   # a lock pass this near the target and within 1 ps of START_PS is kept
+for v in NCYC NFL NEN TRIM; do int "$v" "${!v}"; done
+[ $((NFL + 8 + 2 + 10)) -le "$NCYC" ] || { echo "loop: NCYC $NCYC leaves no 10-cycle tail 2 cycles after div_en falls (NFL $NFL)" >&2; exit 2; }
 
 cd "$SIGNOFF_DIR"
 osdi="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -134,7 +133,7 @@ VTH=$(calc "$VDD/2")
 FT=$(calc "32*$FREF")           # target oscillator frequency (Hz)
 TREF=$(calc "1/$FREF")
 TD0=2e-9                         # the reference sine starts here in the probes (the lock pass moves it)
-TEN=$(calc "$TD0 + ($NEN + 0.25)*$TREF")
+TEN=$(calc "$TD0 + ($NEN + 0.5)*$TREF")
 TFL=$(calc "$TEN - 2*$TREF")     # fll_en rises
 TPROBE=$(calc "$TEN + 1.2*$TREF")
 FWIN=$(calc "$TEN - 2*$TREF")    # the probe reads frequency over [FWIN, TEN]
@@ -238,11 +237,12 @@ lock_pass() {
   D=$(calc "$REFTD - $TD0")
   TENL=$(calc "$TEN + $D")
   TFLL=$(calc "$TFL + $D")
-  TTAIL=$(calc "$TENL + $NSET*$TREF")                     # the locked tail: 10 instants
-  TFLOFF=$(calc "$TENL + ($NSET + 10)*$TREF")             # helper shut-off: fll_en falls
+  TFLOFF=$(calc "$TENL + $NFL*$TREF")                     # helper shut-off: fll_en falls
+  TON=$(calc "$TFLOFF - 10*$TREF")                        # the 10 cycles before it
   TDIVOFF=$(calc "$TFLOFF + 8*$TREF")                     # div_en falls
-  TPWR=$(calc "$TDIVOFF + $NDS*$TREF")                    # power reading from here, NP periods
-  TSTOP=$(calc "$TPWR + $NP*$TREF")
+  TSTOP=$(calc "$TENL + $NCYC*$TREF")
+  TTAIL=$(calc "$TSTOP - 10*$TREF")                       # the tail: the last 10 instants
+  TEND=$(calc "$TSTOP - 1e-12")                           # windows end just inside the data
   run_pass lock "$CTLN" "$REFTD" 1 "$TENL" "$TFLL" "$TFLOFF" "$TDIVOFF" "$TSTOP"
   CORE_LOCK=$(calc "$CORE_LOCK + $PASS_CORE")
   "$MEAS" freq lock.wave --p "$P" --n "$N" --from "$(calc "$TENL - 2*$TREF")" --to "$TENL" > lock.freq
@@ -262,7 +262,7 @@ fi
 while :; do
   lock_pass; NLOCK=$((NLOCK + 1))
   miss=$(calc "(($FL - $FT)^2 > ($LOCK_DF*1e6)^2 || ($START - $START_PS)^2 > 1) ? 1 : 0")
-  { [ "$miss" = 1 ] && [ $NLOCK -lt 3 ]; } || break
+  { [ "$miss" = 1 ] && [ $NLOCK -lt 2 ]; } || break
   STALE=1
   mv lock.wave "lock_try$NLOCK.wave"; mv lock.log "lock_try$NLOCK.log"
   if [ "$(calc "($FL - $FT)^2 > (0.2*$KVCO)^2 ? 1 : 0")" = 1 ]; then
@@ -289,38 +289,37 @@ cutwave "$L" "$TENL" lock_pre.wave     # from the start to the enable
 # the phase error at every sampling instant from the enable, with its slips (lock_pass read it)
 SLIPS=$(fig cycle_slips lock.phase)
 int cycle_slips "$SLIPS"
-# the locked tail: the last 10 instants before the helper shut-off
-"$MEAS" phase lock_on.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
-  --from "$TENL" --last 10 > lock_tail.phase
-# the power window: the last NP instants of the run
+NEDGES=$(fig edges lock.phase)
+[ "$NEDGES" = "$NCYC" ] || { echo "loop: $NEDGES sampling instants from the enable to the end, not $NCYC" >&2; exit 2; }
+# the tail: the last 10 instants of the run, helper and dividers off
 "$MEAS" phase "$L" --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
-  --from "$TENL" --last "$NP" > lock_off.phase
-NTAIL=$(fig edges lock_tail.phase)
-[ "$NTAIL" = $((NSET + 10)) ] || { echo "loop: $NTAIL sampling instants from the enable to the shut-off, not $((NSET + 10))" >&2; exit 2; }
-"$MEAS" pulses lock_on.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TTAIL" > lock.pulses
+  --from "$TENL" --last 10 > lock_tail.phase
+# the 10 instants before the helper shut-off (helper enabled, dividers on)
+"$MEAS" phase lock_on.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
+  --from "$TENL" --last 10 > lock_on.phase
+"$MEAS" pulses lock_on.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TENL" > lock.pulses
 "$MEAS" pulses lock_pre.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TFLL" > lock_pre.pulses
-cutwave "$L" "$TTAIL" lock_set.wave    # from the start to the locked tail
-"$MEAS" pulses lock_set.wave --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TENL" > lock_set.pulses
-"$MEAS" spur "$L" --p "$P" --n "$N" --fref "$FREF" --from "$TTAIL" --to "$(calc "$TTAIL + 10*$TREF")" > lock.spur
-"$MEAS" mean "$L" --col 'i(vvcc)' --from "$TPWR" --to "$TSTOP" > lock.icc
-"$MEAS" mean "$L" --col 'i(vvdd)' --from "$TPWR" --to "$TSTOP" > lock.idd
-"$MEAS" mean "$L" --col 'v(xtop.ctl)' --from "$TTAIL" --to "$TFLOFF" > lock.ctl
+"$MEAS" spur "$L" --p "$P" --n "$N" --fref "$FREF" --from "$TTAIL" --to "$TEND" > lock.spur
+"$MEAS" mean "$L" --col 'i(vvcc)' --from "$TTAIL" --to "$TEND" > lock.icc
+"$MEAS" mean "$L" --col 'i(vvdd)' --from "$TTAIL" --to "$TEND" > lock.idd
+"$MEAS" mean "$L" --col 'v(xtop.ctl)' --from "$TTAIL" --to "$TEND" > lock.ctl
 
 # the trajectory for the model comparison: one line a sampling instant from the enable
 {
   echo "# nossclk loop bench, lock pass, corner $SIGNOFF_CORNER, schematic (benches/loop.sh)"
   echo "# phase error at each reference sampling instant from the enable (ss_en rising at ten_s),"
   echo "# unwrapped; positive: the oscillator crosses after the instant. Columns: t_s (time from"
-  echo "# the enable, s) err_ps. The helper shut-off starts at t_off_s."
+  echo "# the enable, s) err_ps. fll_en falls at t_off_s, div_en at t_div_s (from the enable)."
   echo "# ten_s = $TENL"
   echo "# t_off_s = $(calc "$TFLOFF - $TENL")"
+  echo "# t_div_s = $(calc "$TDIVOFF - $TENL")"
   echo "# fref_hz = $FREF"
   echo "# start_err_ps = $START"
   echo "# preset_df_mhz = $(calc "($FL - $FT)/1e6")"
   echo "t_s err_ps"
   awk -v t0="$TENL" '$1 ~ /^[-+.0-9]/ && NF >= 3 { printf "%.6e %.4f\n", $1 - t0, $3 }' lock_err.txt
 } > lock_traj.txt
-[ "$(grep -c '^[0-9]' lock_traj.txt)" -ge $((NSET + 10)) ] || { echo "loop: lock_traj.txt is short" >&2; exit 2; }
+[ "$(grep -c '^[0-9]' lock_traj.txt)" -ge "$NCYC" ] || { echo "loop: lock_traj.txt is short" >&2; exit 2; }
 
 # the lock rows read the unwrapped error (against the crossing the preset aimed at): a slip
 # after the enable leaves the tail a whole period or more off, never a small wrapped value
@@ -330,10 +329,9 @@ put tail_err_wrapped_ps "$(fig tail_err_ps lock_tail.phase)"
 put cycle_slips "$SLIPS"
 put fll_pulses "$(fig pulses lock.pulses)"
 put fll_pulses_pre "$((PPRE + $(fig pulses lock_pre.pulses)))"
-put fll_pulses_settle "$(fig pulses lock_set.pulses)"
 put spur_dbc "$(fig spur_dbc lock.spur)"
 put power_mw "$(calc "-1e3*($(fig mean lock.icc)*$VCC + $(fig mean lock.idd)*$VDD)")"
-put off_err_ps "$(fig tail_err_unwrapped_ps lock_off.phase)"
+put on_err_ps "$(fig tail_err_unwrapped_ps lock_on.phase)"
 put start_err_ps "$START"
 put preset_df_mhz "$(calc "($FL - $FT)/1e6")"
 put preset_ctl_v "$CTLN"

@@ -6,10 +6,10 @@
 * Parameters set by benches/loop.sh for each pass:
 *   ctl0    preset control voltage (V), put on the filter's two capacitors by .ic
 *   bk0..bk3  preset bank code bits (0 or 1)
-*   reftd   delay of the reference sine (s), which starts at its peak (a cosine): it moves the
-*           reference edges against the oscillator. Before reftd the input rests at its peak,
-*           so the operating point finds the inverter chain at its rails, not at its
-*           high-gain midpoint (where the DC solution does not converge)
+*   reftd   delay of the reference sine (s), which starts at its mean, rising: it moves the
+*           reference edges against the oscillator. refbuf's input is AC-coupled, so the sine
+*           carries no step in its mean; the self-biased first stage sits at its midpoint at the
+*           operating point, which .nodeset helps to (as in the vco bench)
 *   ten     time at which ss_en rises (s); enon 1 for a closed-loop pass, 0 for a probe (ss_en low)
 *   tfl     fll_en rises (after the operating point, at which the PFD must be held in reset: with
 *           it enabled, its flip-flops' undefined DC states made the operating point fail)
@@ -26,7 +26,7 @@
 
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} {reftd} 0 90)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} {reftd} 0 0)
 Rref refsrc ref_in 50
 * logic outputs: bank code, trim code, enables
 .param tb0={bk0*vdd} tb1={bk1*vdd} tb2={bk2*vdd} tb3={bk3*vdd}
@@ -68,6 +68,8 @@ Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div
 
 * preset control voltage on both filter capacitors; a small imbalance starts the oscillator
 .ic v(xtop.ctl)={ctl0} v(xtop.xlpf.n1)={ctl0} v(xtop.tp)={vcc-0.01} v(xtop.tn)={vcc+0.01}
+* refbuf's self-biased first stage
+.nodeset v(xtop.xrefbuf.g1)={vdd/2} v(xtop.xrefbuf.n1)={vdd/2}
 
 * transient only: the KLU solver (1.4 times faster here, the same waveform); gmin 1e-11 (ten
 * times the default): the whole top's operating point failed with the default (a PSP noise node of

@@ -17,19 +17,21 @@ ngspice `rusage all`, one thread, the machine shared with other runs):
 
 **Fix.**
 - benches/loop.sp: KLU (transient only).
-- fll_cp 84 -> 26 devices (docs/notes/fll_cp-redesign.md), lockcmp 78 -> 52
+- fll_cp 84 -> 28 devices (docs/notes/fll_cp-redesign.md), lockcmp 78 -> 46 transistors
   (docs/notes/lockcmp-redesign.md).
-- benches/loop.sh: the detector is enabled 3.25 reference periods after the reference starts
-  (about 12.4 ns at typ, from 50 ns); the lock pass runs 12 cycles of settling, the 10-cycle
-  tail, 8 cycles of helper shut-off and 2 + 1 cycles with the dividers off: 33 cycles after the
-  enable, about 118 ns at typ. The preset in benches/loop_presets.txt now carries the reference's
-  start delay as well as the bank code and control voltage, so that a run whose preset is current
-  is one pass; probes (about 16 ns each) run only when the preset is missing or found stale, and
-  the bench then prints the preset line to commit.
+- benches/loop.sh: the detector is enabled 3.5 reference periods after the reference starts
+  (about 13 ns at typ, from 50 ns); the lock pass runs 40 cycles after the enable (the
+  specification's "about 40 reference cycles"), from a 10 ps start: 18 cycles to settle with the
+  helper on, the helper shut-off (fll_en, then div_en 8 cycles later), and the tail of the last 10
+  cycles with both off: about 139 ns at typ. The preset in benches/loop_presets.txt carries the
+  reference's start delay as well as the bank code and control voltage, so that a run whose preset
+  is current is one pass; a lock pass that finds its preset stale is its own probe and runs once
+  more, and probes (about 16 ns each) run only when the preset has no delay or lies a band off.
+  The bench then prints the preset line to commit.
 - Measured with 16 cycles of settling and 2 + 2 after the shut-off (134 to 138 ns), the lock pass
   alone took 1022 core-s at typ and 1402 at fast (7.6 and 10.2 core-s a simulated ns, the machine
   shared by about ten runs): the fast corner costs a third more a ns, so 20 core-minutes there
-  hold about 118 ns.
+  hold about 118 ns: the 40-cycle pass (about 139 to 143 ns) is over 20 core-minutes there.
 - The bench prints the CPU time of its passes (probe_core_s, lock_core_s, bench_core_min).
 
 **Run.** `signoff sim signoff/nossclk.toml loop --corner typ --out build/signoff/loop-typ`;
