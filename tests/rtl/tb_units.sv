@@ -308,8 +308,18 @@ module tb_units;
                                {tv[12], tv[11]}));
   endtask
 
-  task automatic trim_case(input string name, input real step_rel, input logic [3:0] lo,
-                           input logic [3:0] hi, input bit want_sat);
+  // the bench's copy of the trim table (nossclk_trim's TRIM_TABLE default; the case
+  // trim_table_matches checks that the two agree): the trim cases expect an INDEX range and take
+  // their codes from it, so that a new table changes this line only
+  localparam logic [63:0] TB_TABLE = 64'h0000_0123_4555_6788;
+  function automatic bit code_in(input logic [3:0] c, input integer lo, input integer hi);
+    integer i;
+    code_in = 1'b0;
+    for (i = lo; i <= hi; i = i + 1) if (TB_TABLE[4*i+:4] == c) code_in = 1'b1;
+  endfunction
+
+  task automatic trim_case(input string name, input real step_rel, input integer lo,
+                           input integer hi, input bit want_sat);
     integer waited, k;
     bit ok;
     rel_step = step_rel;
@@ -323,10 +333,10 @@ module tb_units;
       k = k + 1;
       snap_t();
     end
-    ok = bitof(tv[8], 4) && t_ptrim >= lo && t_ptrim <= hi && bitof(tv[8], 5) == want_sat &&
+    ok = bitof(tv[8], 4) && code_in(t_ptrim, lo, hi) && bitof(tv[8], 5) == want_sat &&
          ptrim_fast_moves == 0 && t_lock;
-    report(name, ok, $sformatf("band step %0.2f %% a code: STEP %0d, ptrim %0d, STATUS %b, %0d clk cycles in TRIM",
-                               100.0 * step_rel, tv[14], t_ptrim, tv[8], k));
+    report(name, ok, $sformatf("band step %0.2f %% a code: STEP %0d, ptrim %0d (index %0d..%0d), STATUS %b, %0d clk cycles in TRIM",
+                               100.0 * step_rel, tv[14], t_ptrim, lo, hi, tv[8], k));
   endtask
 
   // =====================================================================================
@@ -576,8 +586,8 @@ module tb_units;
     // expected step: counts per code = 4W * base * rel_step = 512 * 0.0085 = 4.35
     v = tv[14];
     ok = bitof(tv[8], 4) && v == 8'd4 && ptrim_fast_moves == 0 && t_ptrim == tv[10];
-    // s_norm = 16 * 4.35 = 69.6, index = floor(s_norm / 4) - 12 = 5 (+-1): table code 5
-    ok = ok && t_ptrim == 4'd5 && !bitof(tv[8], 5);
+    // s_norm = 16 * 4.35 = 69.6, index = floor(s_norm / 4) - 12 = 5 (+-1)
+    ok = ok && code_in(t_ptrim, 4, 6) && !bitof(tv[8], 5);
     report("top_trim", ok, $sformatf("STEP %0d, ptrim %0d, STATUS %b, %0d fast moves", v, t_ptrim,
                                      tv[8], ptrim_fast_moves));
     // loss of lock: ss_win held high, more than WATCH = 1024 clk cycles after the shut-off
@@ -643,10 +653,10 @@ module tb_units;
     st = tv[8];
     report("top_bank_override", t_bank == 4'd3 && waited >= 125 && waited < 135 && !st[3],
            $sformatf("bank %0d, FLL after %0d clk cycles of hold, STATE %0d, STATUS %b", t_bank, waited, tv[13], st));
-    // a steeper band step (a larger oscillator gain) trims to a narrower pulse (1.10 %: index 10
-    // +-1, codes 0 to 2); a step below the table's range saturates at index 0 (code 8, trim_sat)
-    trim_case("top_trim_steeper_step", 0.0110, 4'd0, 4'd2, 1'b0);
-    trim_case("top_trim_saturates", 0.0040, 4'd8, 4'd8, 1'b1);
+    // a steeper band step (a larger oscillator gain): 1.10 %, s_norm about 90, index 10 to 11
+    // (+-1); a step below the table's range saturates at index 0 with trim_sat
+    trim_case("top_trim_steeper_step", 0.0110, 9, 12, 1'b0);
+    trim_case("top_trim_saturates", 0.0040, 0, 0, 1'b1);
     rel_step = 0.0093;
     base = 1.0;
     top_reset();
@@ -661,14 +671,17 @@ module tb_units;
     // (a larger oscillator gain) never asks for a wider pulse (the netlist has no parameters: the
     // GATE run reads nothing here and passes the case)
     ok = 1'b1;
+    for (k = 1; k < 16; k = k + 1) if (TB_TABLE[4*k+:4] > TB_TABLE[4*(k-1)+:4]) ok = 1'b0;
+    report("trim_table_monotone", ok, $sformatf("the bench's copy %h", TB_TABLE));
 `ifndef GATE
-    for (k = 1; k < 16; k = k + 1)
-      if (u_top.u_trim.TRIM_TABLE[4*k+:4] > u_top.u_trim.TRIM_TABLE[4*(k-1)+:4]) ok = 1'b0;
-    trim_table_text = $sformatf("TRIM_TABLE %h", u_top.u_trim.TRIM_TABLE);
+    ok = (u_top.u_trim.TRIM_TABLE == TB_TABLE);
+    trim_table_text = $sformatf("nossclk_trim's TRIM_TABLE %h, the bench's %h", u_top.u_trim.TRIM_TABLE,
+                                TB_TABLE);
 `else
-    trim_table_text = "not read on the netlist";
+    ok = 1'b1;
+    trim_table_text = "not read on the netlist (no parameters there)";
 `endif
-    report("trim_table_monotone", ok, trim_table_text);
+    report("trim_table_matches", ok, trim_table_text);
     report("top_helper_order", order_bad == 0,
            $sformatf("%0d helper-order violations in the whole top run (fll_en high with div_en low, or under 2 clk cycles between their edges)",
                      order_bad));
