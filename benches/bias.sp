@@ -28,13 +28,14 @@ bias bench: output currents, output resistance, isolation, supply sensitivity, s
 *   restart_ok               1 if every output is back within 20 % 1 us after en rises again
 *   i_den_step_pct           the largest move of ib_vco's current from 8.55 to 9.4 us, while div_en
 *                            falls (8.6 us) and rises (9.0 us), from its value at 8.55 us
-*   d_on_ns                  the time from div_en's rise to ib_d1 reaching 95 % of its current
+*   d_on_ns                  the time from div_en's rise to ib_d2 reaching 95 % of its current
 *   i_step_pct               the largest move of ib_vco's or ib_cp's current from 7.35 to 8.55 us, while
 *                            ib_ob steps by 0.6 V and ib_fll rises to vdd and falls again, from its
 *                            value at 7.35 us (transient isolation)
 *   i_off_ua, off_power_uw   with en low (operating point): the largest output current, and the
 *                            power drawn from both supplies
-*   i_doff_ua                with div_en low (operating point): the largest of ib_d1..ib_d3
+*   i_doff_ua                with div_en low (operating point): the larger of ib_d2 and ib_d3 (div_en
+*                            does not cut ib_d1: the first divider stays on)
 *   vmid_v, bias_power_uw    vmid, and the power drawn from both supplies (loads included)
 *   icc_ua, idd_ua           the supply currents (the outputs' 300 uA and 100 uA included)
 *   in_vco_10k_pa, in_vco_1m_pa, in_cp_10k_pa, in_cp_1m_pa   output current noise of ib_vco and
@@ -211,8 +212,8 @@ foreach out vco cp
   let k = k + 1
 end
 setplot $pl
-let ion = 0.95*i0_d1/1e6
-meas tran ton when i(vi_d1)=ion rise=1 from=9.0u
+let ion = 0.95*i0_d2/1e6
+meas tran ton when i(vi_d2)=ion rise=1 from=9.0u
 setplot const
 let d_on_ns = 1e9*({$pl}.ton - 9.0e-6)
 * ---- div_en low: operating point with the dividers' outputs off
@@ -220,7 +221,7 @@ alter vdens dc = 0
 op
 set pl = $curplot
 setplot const
-let i_doff_ua = 1e6*max(max(abs({$pl}.i(vi_d1)), abs({$pl}.i(vi_d2))), abs({$pl}.i(vi_d3)))
+let i_doff_ua = 1e6*max(abs({$pl}.i(vi_d2)), abs({$pl}.i(vi_d3)))
 alter vdens dc = $&vdd
 * ---- en low: operating point with every current off
 alter vens dc = 0

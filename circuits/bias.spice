@@ -3,8 +3,9 @@
 * Ports: en div_en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd
 *   en       CMOS level (0/vdd): high runs the reference (the IP ties it to vdd); low turns every
 *            output current, the core and the vmid divider off
-*   div_en   CMOS level (0/vdd), the dividers' enable: low cuts ib_d1, ib_d2 and ib_d3 (the three
-*            div2_cml cells then draw leakage only)
+*   div_en   CMOS level (0/vdd), the dividers' enable: low cuts ib_d2 and ib_d3 (the second and
+*            third div2_cml cells then draw leakage only); ib_d1 stays on, as the first cell does
+*            (it is the tank's load, which must not change in lock)
 *   ib_*     current outputs: each SOURCES 50 uA into a block's diode-connected NMOS or npn at
 *            0.3 V to 0.9 V. ib_vco, ib_sf, ib_d1, ib_d2, ib_d3, ib_ob come from sg13_hv PMOS
 *            mirrors on vcc; ib_cp and ib_fll from long sg13_lv PMOS mirrors on vdd
@@ -36,21 +37,22 @@
 *      MPs's drain voltage) into a Sooch-cascoded NMOS mirror (MNx, MNxc; MNy, MNyc; MNyd, MNydc):
 *      the hv NMOS cascodes hold the lv mirror devices at one drain voltage (about 0.2 V, set by
 *      MNcd on Rc) and shield them from vcc (docs/notes/bias-nmos-mirror-vds.md). MNy sinks 50 uA
-*      from the vcc diode Mr1 (node vbp), MNyd 20 uA from the dividers' diode Mr1d (node vbpd), MNv
+*      from the vcc diode Mr1 (node vbp), MNyd 10 uA from the dividers' diode Mr1d (node vbpd), MNv
 *      and MNw 20 uA each from the vdd diodes MPv and MPw.
-*   6. vcc outputs: plain mirrors of sg13_hv PMOS, no cascode. ib_vco, ib_sf and ib_ob hang on vbp,
+*   6. vcc outputs: plain mirrors of sg13_hv PMOS, no cascode. ib_vco, ib_sf, ib_ob, ib_d1 on vbp,
 *      each output's 5 units taking their gate from vbp through its own rppd Rg (20 kohm; with the
 *      output's 0.5 pF of gate, a 10 ns low-pass), so that a step or RF on one output stays off the
 *      others' gates. With no cascode there is no high-impedance cascode-bias node (it had a 250 ns
 *      time constant) for RF on the outputs to pump through the cascodes' Cgd; the mirror devices
 *      sit at 0.4 to 1.1 V of Vsd, far in saturation, where RF on the drain is not rectified and a
 *      moved output moves its current little.
-*   7. ib_d1..ib_d3 hang on vbpd, a diode of their own: div_en low pulls vbpd to vcc (Mdo), which
-*      turns the three outputs off, while MNyd's 20 uA flows on through Mdo, so that neither node d
+*   7. ib_d2, ib_d3 hang on vbpd, a diode of their own: div_en low pulls vbpd to vcc (Mdo), which
+*      turns the two outputs off, while MNyd's 10 uA flows on through Mdo, so that neither node d
 *      nor vbp (and so ib_vco) sees the switching (docs/notes/bias-divider-switch-kick.md). Their
 *      gates have no Rg: with it the whole top's operating point did not converge
-*      (docs/notes/bias-top-operating-point.md), and the three dividers switch together.
-*      Turn-on: vbpd's 1.5 pF of gate charged by 20 uA, about 45 ns to 95 %.
+*      (docs/notes/bias-top-operating-point.md), and the two dividers switch together. Turn-on:
+*      vbpd's 1 pF of gate charged by 10 uA. ib_d1 is not cut: the first divider is the tank's
+*      load and stays on (docs/notes/div2_cml-shutoff-tank-load.md).
 *   8. Start-up: Msp (weak, long) pulls su up; Msn then pulls the core's PMOS gate down, and the core
 *      current in Msk pulls su back to 20 mV once it runs. Off state (en low): Mo1, Mo3, Mo8, Mo9
 *      pull the vdd PMOS gates to vdd, Mo5 and Mo7 pull vbp and vbpd to vcc, Mo2/Mo4/Mo6 pull n1, d
@@ -67,13 +69,13 @@
 *      MPc 1, MPv and MPw 2, ib_cp and ib_fll 5 each. Gate resistors Rgcp, Rgfl: rppd 1 x 154 um
 *      (40 kohm).
 *   NMOS mirror: sg13_lv_nmos 8/4 um units (10 uA), sg13_hv_nmos 8/0.45 um cascodes; MNy m = 5,
-*      MNyd, MNv, MNw m = 2. Rc rppd 1 x 85 um (22 kohm) puts the mirror drains at 0.2 V, above
+*      MNv, MNw m = 2, MNyd m = 1. Rc rppd 1 x 85 um (22 kohm) puts the mirror drains at 0.2 V, above
 *      the units' Vdsat (0.1 V).
 *   Vcc PMOS unit: sg13_hv_pmos 20/1 um (ng = 2), 10 uA a unit, Vsg about 0.7 V: L = 1 um gives
 *      about 1.4 Mohm at 50 uA (5 units), so a 10 mV move of an output moves its current by 7 nA.
 *      Mr1 is 5 units, so that vbp's 1/gm with its 3 pF of gate and cap settles in some 10 ns;
-*      Mr1d 2 units. Rg*: rppd 0.5 x 38 um (about 20 kohm). Mdo sg13_hv_pmos 2/0.45 um: it holds
-*      vbpd within 0.1 V of vcc with MNyd's 20 uA through it.
+*      Mr1d 1 unit. Rg*: rppd 0.5 x 38 um (about 20 kohm). Mdo sg13_hv_pmos 2/0.45 um: it holds
+*      vbpd within 0.1 V of vcc with MNyd's 10 uA through it.
 *   Decoupling: cap_cmim 25.8 x 25.8 um (1 pF) from vbp to vcc, and from vmid to gnd.
 *   vmid: two rppd 0.5 x 200 um (104 kohm each); foot switch sg13_lv_nmos 2/0.13 um.
 *   Enable inverter and off switches: minimum-size devices. Mo5, Mo7 and Mdo are sg13_hv_pmos
@@ -142,8 +144,9 @@ XMo5 vbp en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 Xovco ib_vco vbp vcc gnd bias_vout
 Xosf ib_sf vbp vcc gnd bias_vout
 Xoob ib_ob vbp vcc gnd bias_vout
-* divider outputs: their own diode (20 uA), which div_en low pulls to vcc while MNyd's current
-* flows on through the pull-up, so that node d and vbp see no step
+Xod1 ib_d1 vbp vcc gnd bias_vout
+* second and third dividers' outputs: their own diode (10 uA), which div_en low pulls to vcc while
+* MNyd's current flows on through the pull-up, so that node d and vbp see no step
 * ---- vdd outputs: each its own diode (MPv for ib_cp, MPw for ib_fll; 20 uA each from the NMOS
 * mirror through an hv cascode), gates behind 40 kohm, so that a step on one never reaches the
 * other or the sum node (and so the vcc side)
@@ -160,12 +163,11 @@ XMo9 pw en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XRgfl pw gfl gnd rppd w=1u l=154u b=0
 XMfl ib_fll gfl vdd vdd sg13_lv_pmos w=48u l=4u ng=4 m=5
 * ---- divider outputs
-XMNyd fyd d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=2
-XMNydc vbpd vc fyd gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=2
-XMr1d vbpd vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=2
+XMNyd fyd d gnd gnd sg13_lv_nmos w=8u l=4u ng=1 m=1
+XMNydc vbpd vc fyd gnd sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+XMr1d vbpd vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=1
 XMdo vbpd div_en vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 XMo7 vbpd en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
-XMd1 ib_d1 vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
 XMd2 ib_d2 vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
 XMd3 ib_d3 vbpd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=5
 

@@ -59,9 +59,11 @@
 *   cw_op, cw_on 5 fF: output to the next cell or the converter (short run between cells).
 *
 * Bias: ib = 50 uA in (bias convention), sunk by XMref; about 1 mA from vcc a cell. With en low
-*   the cell's own vcc current is leakage only, and the bias block cuts ib_d1..ib_d3 with div_en
-*   (the IP drives both from div_en), so the cell then draws leakage only; if ib still came,
-*   XNoff would sink it to gnd.
+*   the cell's own vcc current is leakage only, and the bias block cuts ib_d2 and ib_d3 with
+*   div_en (the IP drives both from div_en), so those cells then draw leakage only; if ib still
+*   came, XNoff would sink it to gnd. The IP keeps the first cell on (en at vdd): switched off, its
+*   clock switches' capacitance on the tank changes and moves the oscillator by some 100 MHz
+*   (docs/notes/div2_cml-shutoff-tank-load.md).
 *
 * Levels: in - any common mode from about 0.5 V to vcc, at least about 0.3 V peak to peak a side
 *   (0.6 V peak differential); out - common mode 0.53 to 0.56 V, 0.29 to 0.38 V peak to peak a

@@ -17,7 +17,7 @@
 * Estimated wire loads belong to the leaf blocks' header comments and netlists.
 
 .subckt nossclk_analog ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div_en hold vcc vdd gnd
-* bias: always on while the IP is powered; div_en cuts the three CML dividers' currents
+* bias: always on while the IP is powered; div_en cuts the second and third CML dividers' currents
 Xbias vdd div_en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd bias
 * reference path
 Xrefbuf ref_in ref vdd gnd refbuf
@@ -30,8 +30,9 @@ Xlpf ctl hold vdd gnd lpf
 * oscillator and its coil (centre tap on vcc)
 Xvco ctl b0 b1 b2 b3 tp tn ib_vco vcc gnd vco
 Xcoil tp tn vcc gnd coil
-* helper loop: /2 /2 /2 (CML), /4 (TSPC), dead-zone PFD, helper pump
-Xd1 tp tn d1p d1n div_en ib_d1 vcc gnd div2_cml
+* helper loop: /2 /2 /2 (CML), /4 (TSPC), dead-zone PFD, helper pump. The first divider stays on
+* (en at vdd, ib_d1 not cut): it is the tank's load, which must not change when div_en falls in lock
+Xd1 tp tn d1p d1n vdd ib_d1 vcc gnd div2_cml
 Xd2 d1p d1n d2p d2n div_en ib_d2 vcc gnd div2_cml
 Xd3 d2p d2n d3p d3n div_en ib_d3 vcc gnd div2_cml
 Xd4 d3p d3n fb_clk div_en vdd gnd div4_tspc

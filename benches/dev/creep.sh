@@ -4,13 +4,16 @@
 #   signoff sim benches/dev/creep.toml creep --corner typ --out build/signoff/bias-creep-typ
 #   signoff sim benches/dev/creep.toml creep_fll --corner typ --out build/signoff/bias-creepf-typ
 # The argument 'fll' raises fll_en at 0.5 ns, as benches/loop.sp does; without it fll_en stays low.
+# The argument 'short' runs 7 windows (to 42 Tref, no divider switch-off) with KLU, for the slow and
+# fast corners: about 40 % of the full run's time.
+#   signoff sim benches/dev/creep.toml creep_short --corner slow --out build/signoff/bias-creeps-slow
 # The bank code is the corner's preset (benches/loop_presets.txt); ctl sits at the hold divider's
 # mid-supply. The frequency is read by nossclk_meas freq in windows of 6 reference periods,
 # window j from 6 j Tref to 6 (j + 1) Tref; div_en falls at 60 Tref (the end of window 9).
 # Figures:
 #   f_wJ_mhz       window J's frequency, less 32 fref (MHz), J = 0..11
 #   creep_mhz      the largest minus the smallest of windows 1..9 (about 20 ns to 60 Tref)
-#   f8_wK_mhz, creep8_mhz   the same over windows of 8 Tref from 20 ns (K = 0..5, to 20 ns + 48 Tref):
+#   f8_wK_mhz, creep8_mhz   the same over windows of 8 Tref from 20 ns (to the switch-off or the end):
 #                  a whole number of periods of the logic clock (fref/4, from the reference), whose
 #                  switching moves the oscillator a little each period; 6-Tref windows hold 1.5 of
 #                  its periods and so alternate by a few 0.1 MHz even when nothing drifts
@@ -42,8 +45,16 @@ fig() { local v; v=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3; f = 1 } END
   || { echo "creep: no '$1' in $2" >&2; exit 2; }; echo "$v"; }
 BANK=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2 }' "$ROOT/benches/loop_presets.txt")
 [ -n "$BANK" ] || { echo "creep: no preset for $SIGNOFF_CORNER" >&2; exit 2; }
-case "${1:-}" in fll) FLLON=1;; "") FLLON=0;; *) echo "creep: unknown argument $1" >&2; exit 2;; esac
-TREF=$(calc "1/$SIGNOFF_FREF"); TW=$(calc "6*$TREF"); TDOFF=$(calc "10*$TW"); TSTOP=$(calc "12*$TW")
+FLLON=0; NW=12; SOLVER=""
+for a in "$@"; do
+  case "$a" in
+    fll) FLLON=1;;
+    short) NW=7; SOLVER=klu;;
+    *) echo "creep: unknown argument $a" >&2; exit 2;;
+  esac
+done
+TREF=$(calc "1/$SIGNOFF_FREF"); TW=$(calc "6*$TREF"); TSTOP=$(calc "$NW*$TW")
+TDOFF=$(calc "10*$TW"); [ "$NW" -ge 12 ] || TDOFF=$(calc "2*$TSTOP")
 {
   echo "nossclk creep, corner $SIGNOFF_CORNER"
   echo ".include $SIGNOFF_HEADER"
@@ -51,6 +62,7 @@ TREF=$(calc "1/$SIGNOFF_FREF"); TW=$(calc "6*$TREF"); TDOFF=$(calc "10*$TW"); TS
   echo ".include $ROOT/circuits/nossclk_analog.spice"
   echo ".param bk0=$((BANK & 1)) bk1=$(((BANK >> 1) & 1)) bk2=$(((BANK >> 2) & 1)) bk3=$(((BANK >> 3) & 1))"
   echo ".param tdoff=$TDOFF tstop=$TSTOP fllon=$FLLON"
+  [ -z "$SOLVER" ] || echo ".options klu"
   cat "$ROOT/benches/dev/creep.sp"
   echo ".end"
 } > creep_run.sp
@@ -63,17 +75,19 @@ fi
 [ -s creep_wave.txt ] || { echo "creep: no waveform" >&2; exit 1; }
 P='v(xtop.tp)'; N='v(xtop.tn)'
 declare -a F
-for j in $(seq 0 11); do
+for j in $(seq 0 $((NW - 1))); do
   "$MEAS" freq creep_wave.txt --p "$P" --n "$N" --from "$(calc "$j*$TW")" --to "$(calc "($j+1)*$TW")" > f$j.txt
   F[$j]=$(calc "($(fig f_ghz f$j.txt)*1e9 - 32*$SIGNOFF_FREF)/1e6")
   echo "f_w${j}_mhz = ${F[$j]}"
 done
+JL=$((NW >= 12 ? 9 : NW - 1))
 lo=${F[1]}; hi=${F[1]}
-for j in $(seq 1 9); do lo=$(calc "(${F[$j]} < $lo) ? ${F[$j]} : $lo"); hi=$(calc "(${F[$j]} > $hi) ? ${F[$j]} : $hi"); done
+for j in $(seq 1 $JL); do lo=$(calc "(${F[$j]} < $lo) ? ${F[$j]} : $lo"); hi=$(calc "(${F[$j]} > $hi) ? ${F[$j]} : $hi"); done
 echo "creep_mhz = $(calc "$hi - $lo")"
-echo "drift_mhz = $(calc "${F[9]} - ${F[1]}")"
+echo "drift_mhz = $(calc "${F[$JL]} - ${F[1]}")"
+K8=$(awk -v a="$TREF" -v b="$([ "$NW" -ge 12 ] && echo "$TDOFF" || echo "$TSTOP")" 'BEGIN { print int((b - 20e-9)/(8*a)) - 1 }')
 lo=""; hi=""
-for k in $(seq 0 5); do
+for k in $(seq 0 $K8); do
   "$MEAS" freq creep_wave.txt --p "$P" --n "$N" --from "$(calc "20e-9 + $k*8*$TREF")" --to "$(calc "20e-9 + ($k+1)*8*$TREF")" > g$k.txt
   g=$(calc "($(fig f_ghz g$k.txt)*1e9 - 32*$SIGNOFF_FREF)/1e6")
   echo "f8_w${k}_mhz = $g"
@@ -81,13 +95,13 @@ for k in $(seq 0 5); do
   lo=$(calc "($g < $lo) ? $g : $lo"); hi=$(calc "($g > $hi) ? $g : $hi")
 done
 echo "creep8_mhz = $(calc "$hi - $lo")"
-echo "divoff_jump_mhz = $(calc "${F[11]} - ${F[9]}")"
+[ "$NW" -lt 12 ] || echo "divoff_jump_mhz = $(calc "${F[11]} - ${F[9]}")"
 meanw() { "$MEAS" mean creep_wave.txt --col "$1" --from "$(calc "$2*$TW")" --to "$(calc "($2+1)*$TW")" > m.txt; fig mean m.txt; }
 echo "fll_on = $FLLON"
 for n in ib_vco ib_sf ib_d1 ib_d2 ib_d3 ib_ob ib_cp ib_fll xbias.vbp; do
-  a=$(meanw "v(xtop.$n)" 1); b=$(meanw "v(xtop.$n)" 9)
+  a=$(meanw "v(xtop.$n)" 1); b=$(meanw "v(xtop.$n)" $JL)
   echo "v1_${n#xbias.}_v = $a"
   echo "d_${n#xbias.}_mv = $(calc "1e3*($b - $a)")"
 done
-echo "icc_on_ma = $(calc "-1e3*$(meanw 'i(vvcc)' 9)")"
-echo "icc_off_ma = $(calc "-1e3*$(meanw 'i(vvcc)' 11)")"
+echo "icc_on_ma = $(calc "-1e3*$(meanw 'i(vvcc)' $JL)")"
+[ "$NW" -lt 12 ] || echo "icc_off_ma = $(calc "-1e3*$(meanw 'i(vvcc)' 11)")"

@@ -40,7 +40,7 @@ Cfb fb_clk 0 10f
 Cwin ss_win 0 5f
 Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div_en hold vcc vdd 0 nossclk_analog
 .ic v(xtop.ctl)={vdd/2} v(xtop.xlpf.n1)={vdd/2} v(xtop.tp)={vcc-0.01} v(xtop.tn)={vcc+0.01}
-.options method=trap klu
+.options method=trap
 .tran 1p {tstop} 0 2p
 .control
   set noaskquit

@@ -17,12 +17,18 @@ Later, with ib_cp and ib_fll on diodes of their own, taking away their 40 kohm g
 making them 10 kohm) made the same operating point fail again; with 40 kohm it solves by dynamic
 gmin stepping.
 
+Those runs used `.options klu`. With the tree as it stood at 07:45 (the oscillator's amplitude
+control and the helper pump's second diode in), the creep deck's transient operating point failed
+with KLU and solved with the default sparse solver (copies of the run deck, build/bias-scratch
+t2_a.sp and t2_c.sp); the failures above were seen with KLU, and the base case of the first one
+also fails dynamic gmin stepping with the sparse solver.
+
 Fix (circuits/bias.spice): the three divider outputs take vbpd directly (no gate resistor); ib_cp
 and ib_fll keep 40 kohm. They
 switch together and only feed the dividers, so the resistor's isolation between them is not
 needed; vbpd is apart from vbp, which keeps the oscillator's ib isolated. benches/dev/creep.sp
-raises hold at 0.5 ns (after the operating point) with ctl set to mid-supply by .ic, as the loop
-deck does with hold low: with hold high at the operating point the top needed source stepping
+uses the default solver (no KLU), and raises hold at 0.5 ns (after the operating point) with ctl
+set to mid-supply by .ic, as the loop deck does with hold low: with hold high at the operating point the top needed source stepping
 with the old bias block and failed with the new one.
 
 Run: `signoff sim benches/dev/creep.toml creep --corner typ --out build/signoff/bias-creep-typ1`
