@@ -7,7 +7,7 @@
 #    figures, a target that no band reaches (both ends), a saturating trim (both ends), loss of
 #    lock and relock, the LOL_CNT threshold, the helper order at every transition, a reset in
 #    mid-search, register overrides, the LOCK_CNT threshold). The corners' block figures are the
-#    params files of tests/cases/model/ named below (MODEL_LOGIC_PARAMS overrides the prefix).
+#    params files of tests/cases/model/ (below); the cases other than the corners use typ's.
 #    It prints a line a case, then failures = N (failed cases) and cases = N.
 # 2. tests/rtl/run.sh: the logic's own Icarus unit bench (unit_cases, unit_failures); its cases and
 #    failures are added into the two figures (model_cases, model_failures, unit_cases and
@@ -28,10 +28,18 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then
 fi
 OUT=${SIGNOFF_DIR:-$ROOT/build/logic}
 mkdir -p "$OUT"
-PFX=${MODEL_LOGIC_PARAMS:-$ROOT/tests/cases/model/params_hand}
-for c in typ slow fast; do [ -s "${PFX}_$c.txt" ] || { echo "logic: ${PFX}_$c.txt is missing" >&2; exit 2; }; done
+# each corner's params: the committed copy of a block characterisation (params_CORNER.txt, made by
+# tests/cases/model/snapshot.sh from a blockruns.sh run) where there is one, else the hand-made test
+# input (params_hand_CORNER.txt); the bench says which it used
+declare -A PF
+for c in typ slow fast; do
+  if [ -s "$ROOT/tests/cases/model/params_$c.txt" ]; then PF[$c]="$ROOT/tests/cases/model/params_$c.txt"
+  elif [ -s "$ROOT/tests/cases/model/params_hand_$c.txt" ]; then PF[$c]="$ROOT/tests/cases/model/params_hand_$c.txt"
+  else echo "logic: no params file for corner $c in tests/cases/model/" >&2; exit 2; fi
+  echo "# corner $c: ${PF[$c]#$ROOT/}"
+done
 
-"$MODEL" logic --typ "${PFX}_typ.txt" --slow "${PFX}_slow.txt" --fast "${PFX}_fast.txt" > "$OUT/logic_cases.txt" 2> "$OUT/logic_cases.err" || {
+"$MODEL" logic --typ "${PF[typ]}" --slow "${PF[slow]}" --fast "${PF[fast]}" > "$OUT/logic_cases.txt" 2> "$OUT/logic_cases.err" || {
   echo "logic: nossclk_model logic failed" >&2; cat "$OUT/logic_cases.err" >&2; exit 1; }
 fig() { # NAME FILE: the integer value of 'NAME = N' in FILE, or fail
   awk -v n="$1" '$1 == n && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; f = 1 } END { if (!f) exit 1 }' "$2" ||

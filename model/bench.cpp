@@ -445,13 +445,17 @@ Fails case_lock_cnt(const Params& p, std::vector<std::string>& notes) {
     Harness h(p);
     h.power_on();
     h.write(R_LOCK_CNT, static_cast<uint8_t>(cnt[i]));
+    // from the LAST rise of ss_en before the lock (an SS attempt that gives up goes back to FLL)
     double t_ss = -1;
+    bool ss_prev = false;
     bool ok = h.loop().run_while_not(
         [&] {
-          if (t_ss < 0 && h.loop().controls().ss_en) t_ss = h.loop().t();
+          bool ss = h.loop().controls().ss_en;
+          if (ss && !ss_prev) t_ss = h.loop().t();
+          ss_prev = ss;
           return h.loop().pins().lock;
         },
-        h.t_release() + 30e-6);
+        h.t_release() + 60e-6);
     if (!ok || t_ss < 0) { f.push_back(fmt("no lock with LOCK_CNT = %.0f", cnt[i])); return f; }
     dt[i] = (h.t_lock_rise() - t_ss) / (4 * p.tref());  // clk cycles from ss_en to lock
     if (dt[i] < cnt[i]) f.push_back(fmt("lock %.1f clk cycles after ss_en, fewer than LOCK_CNT = %.0f", dt[i], cnt[i]));

@@ -37,16 +37,16 @@ is still wired.
 | noise_sampler_v2 | V2 | noise.sp, circuit 2: .noise of sp - sn with the sampler tracking, integrated 1 kHz to 1 THz (what a hold freezes: kT/C and the followers) |
 | noise_ref_s2_hz | s2/Hz | refnoise.sp: ESTIMATE (below) |
 | noise_bias_a2_hz | A2/Hz | noise.sp, circuit 3: .noise of the bias block's ib_vco current into the vco's ib pin, at 1 MHz |
-| sens_vco_ib_hz_per_a | Hz/A | tune.sp, code 8: a 10 uA step into ib_vco for 2.5 ns with the sampler holding; three 2 ns windows (before, during, after) cancel a linear drift |
+| sens_vco_ib_hz_per_a | Hz/A | tune.sp, code 8, ctl 0.6 V: a 10 uA step into ib_vco (on top of the bias block's output); three windows of two reference periods (before, during, after) cancel a linear drift |
 
 ### tune
 One transient a band, from the band's own operating point (a bank code changed inside a run takes
 tens of ns to settle: the bank's switch nodes charge through their 20 kohm bias resistors; a first
 version that stepped the code inside one run read 5 to 12 MHz rms off its own fit). The load is the
 top's (load_top.sp): the bias block feeds every ib, refbuf clocks the sampler at fref, the pump is
-off (ss_en low), the first div2_cml runs into 20 fF a side, outbuf into 50 fF a side. After the
-start-up (sampler holding), the reference runs and ctl ramps from 0.1 to 1.1 V over two reference
-periods. The sampler puts the tank in two states, tracking and holding, whose frequencies differ
+off (ss_en low), the first div2_cml runs into 20 fF a side, outbuf into 50 fF a side; refbuf (AC
+coupled) runs from a 50 ohm sine that starts at its mid level at t = 0. After 1.4 ns of start-up
+ctl ramps from 0.1 to 1.1 V over two reference periods. The sampler puts the tank in two states, tracking and holding, whose frequencies differ
 by 60 to 100 MHz; each oscillator cycle that lies wholly in one state gives a frequency at its ctl,
 and a least-squares fit f = P(ctl) + s Q(ctl) (P of degree 5, Q the hold-track split of degree 2,
 s = +-1/2) gives f = P + (H - 1/2) Q + E, with H the hold share of a period (from ref's edges) and E
@@ -74,8 +74,9 @@ curves' slopes (Kvco) hold to about 1 %, their frequencies read about 7 MHz (0.0
 ### kss
 kss.sp: the sampler of sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code
 8, drive ctl held by a source at 0.3, 0.5, 0.7, 0.9 V (three reference cycles each). The tank is a
-stand-in (two antiphase sines at 32 fref around vcc behind 150 ohm, as benches/sspd.sp) at the
-amplitude the tune run measured in the lock band at the lock point; its phase steps between cycles
+stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low at
+the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run measured
+in the lock band at the lock point; its phase steps between cycles
 (-3, 0, +3 ps) in the hold, after the pulse. The phase error is nossclk_meas phase --dir rise (the
 tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
 integral of the current into ctl from each sampling edge to 0.3 ns + tau(8) after it (the phase and
@@ -100,15 +101,21 @@ comparator reads) against the phase error: slope and value at zero. lock_window_
 two edges' distances in phase; both edges are in a comment.
 
 ### helper dead zone
-pfd.sp: two copies of pfd_dz clocked by refbuf, each into its own fll_cp, fb from a 50 ps edge
-source behind 100 ohm (standing for div4_tspc) whose offset grows by 5 ps a cycle from Tref/2 - 40 ps:
-lag in one copy, lead in the other. The dead zone is the offset midway between the last cycle
-without a pulse and the first with one (up for lag, dn for lead).
+pfd.sp: two copies of pfd_dz clocked by refbuf, each into its own fll_cp (into ctl held at 0.6 V),
+fb from a 50 ps edge source behind 100 ohm (standing for div4_tspc) whose offset grows by 5 ps a
+cycle from Tref/2 - 20 ps: lag in one copy, lead in the other (with one extra fb pulse first, so
+that its PFD pairs each fb edge with the next ref edge: docs/notes/char-pfd-pairing.md). The dead
+zone is the offset midway between the last cycle whose helper-pump charge stays under 0.5 fC and
+the first above it (into ctl for lag, out of it for lead). The PFD's up and dn cross vdd/2 some
+cycles earlier, as runts the pump does not follow.
 
 ### divider start
-divstart.sp: the three div2_cml and the div4_tspc with the bias block, div_en rising at 1 ns behind
-1 kohm, the tank a stand-in at 32 fref of the measured amplitude: the time from div_en's mid crossing
-to the first fb_clk edge after which two periods are within 3 % of Tref.
+Two parts, added: divbias.sp times the bias block's turn-on of the dividers' currents after div_en
+rises (ib_d1 to 95 % of its end value; the three outputs into diodes of the dividers' reference size:
+with the dividers themselves a latch's start stopped ngspice); divstart.sp runs the three div2_cml
+and the div4_tspc with the currents on, their en rising at 1 ns behind 1 kohm, the tank a stand-in at
+32 fref of the measured amplitude behind 10 ohm: the time to the first fb_clk edge after which two
+periods are within 3 % of Tref. One run over the bias's 40-odd ns at 2 ps steps would cost more.
 
 ### noise (estimates)
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no noise here
@@ -120,9 +127,12 @@ comes from a transient.
   differential short-circuit current at the tank (the vco's own devices and the coil's loss; ib from
   a noiseless source). L(df) = [<g^2 S(f0)> + <g sqrt(S(df) - S(100 MHz))>^2] / (2 (2 pi df)^2), the
   second term the upconverted flicker, <> the mean over the cycle.
-- Reference buffer: input-referred noise of its first four stages at their crossing bias at 1 MHz,
-  over the input's slope at its mid crossing; plus the delay's supply sensitivity (two transients,
-  vdd and vdd + 20 mV) times a supply noise of 30 nV/rtHz (an assumption, stated here).
+- Reference buffer: the first stage's output noise at 1 MHz referred to the input, at the operating
+  point (the AC-coupled stage biases itself at its threshold), over the input's slope at its mid
+  crossing; plus the delay's supply sensitivity (two transients, vdd and vdd + 20 mV) times a supply
+  noise of 30 nV/rtHz (an assumption, stated here).
+- Oscillator kicks (isf.sp) run with the sampler's clk held at vdd (holding): a clocked sampler's
+  two states would move the phase between the windows before and after a kick.
 
 ## Development configuration
 The bench runs through signoff with the configuration below (build/dev-char.toml; build/ is not

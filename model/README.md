@@ -119,7 +119,10 @@ it out); helper_order (a cold start, a loss and a relock: 8 transitions); shutof
 divider shut-off moves the oscillator by -20 MHz: at most 2 losses, STATUS[7] auto_keep, then lock
 held 10 us with the dividers on); reset_mid_search; register_overrides
 (BANK_OVR, PTRIM_OVR, keep_div; set while CTRL.run is low, with IDLE holding ctl at hold_v for 3 us); lock_cnt_register (LOCK_CNT 32 and 200). A case that throws
-counts as failed; a failing case stays in and is listed with its reasons.
+counts as failed; a failing case stays in and is listed with its reasons. benches/logic.sh takes
+each corner's params from tests/cases/model/params_CORNER.txt (a committed copy of a blockruns.sh
+run, first line naming it; tests/cases/model/snapshot.sh makes it) where there is one, else from
+the hand-made params_hand_CORNER.txt, and prints which; the cases other than the corners use typ's.
 
 ## Tests (model/tests/test_model.cpp)
 
