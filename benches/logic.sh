@@ -29,11 +29,13 @@ fi
 OUT=${SIGNOFF_DIR:-$ROOT/build/logic}
 mkdir -p "$OUT"
 # each corner's params: the committed copy of a block characterisation (params_CORNER.txt, made by
-# tests/cases/model/snapshot.sh from a blockruns.sh run) where there is one, else the hand-made test
+# tests/cases/model/snapshot.sh from a blockruns.sh run) where there is one, else the estimate
+# scaled from typ's (params_est_CORNER.txt, tests/cases/model/estimate.sh), else the hand-made test
 # input (params_hand_CORNER.txt); the bench says which it used
 declare -A PF
 for c in typ slow fast; do
   if [ -s "$ROOT/tests/cases/model/params_$c.txt" ]; then PF[$c]="$ROOT/tests/cases/model/params_$c.txt"
+  elif [ -s "$ROOT/tests/cases/model/params_est_$c.txt" ]; then PF[$c]="$ROOT/tests/cases/model/params_est_$c.txt"
   elif [ -s "$ROOT/tests/cases/model/params_hand_$c.txt" ]; then PF[$c]="$ROOT/tests/cases/model/params_hand_$c.txt"
   else echo "logic: no params file for corner $c in tests/cases/model/" >&2; exit 2; fi
   echo "# corner $c: ${PF[$c]#$ROOT/}"

@@ -122,7 +122,9 @@ held 10 us with the dividers on); reset_mid_search; register_overrides
 counts as failed; a failing case stays in and is listed with its reasons. benches/logic.sh takes
 each corner's params from tests/cases/model/params_CORNER.txt (a committed copy of a blockruns.sh
 run, first line naming it; tests/cases/model/snapshot.sh makes it) where there is one, else from
-the hand-made params_hand_CORNER.txt, and prints which; the cases other than the corners use typ's.
+params_est_CORNER.txt (typ's scaled to the corner by the block benches' ratios:
+tests/cases/model/estimate.sh, a hand-made estimate), else from the hand-made
+params_hand_CORNER.txt, and prints which; the cases other than the corners use typ's.
 
 ## Tests (model/tests/test_model.cpp)
 
