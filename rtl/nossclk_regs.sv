@@ -10,7 +10,7 @@
 //  3 LOCK_CNT     rw 32    clk cycles of ss_win low for lock (0 counts as 1)
 //  4 LOL_CNT      rw 4     clk cycles of ss_win high for loss of lock (0 counts as 1)
 //  5 SEARCH_LOG2W rw 7     window W = 2^value clk cycles; a write is clamped to 4..10
-//  6 TRIM_K       rw 12    trim table's index base (PROVISIONAL reset value, see nossclk_trim)
+//  6 TRIM_K       rw 12    trim table's index base (from the loop model, see nossclk_trim)
 //  7 FLL_WAIT     rw 16    helper-loop time in units of 16 clk cycles (3.3 us: the loop model's
 //                          helper loop settles from a far ctl in it; 1.6 us did not)
 //  8 STATUS       ro       [0] lock [1] lol (sticky, write 1 to clear) [2] no_band

@@ -32,17 +32,19 @@
 //   band's own; the table's index quantisation is 0.049 % of fvco a code, about 5 % of the step.
 //   Not measured at all: the detector gain (sampler and pump) and the varactor's own spread
 //   against the bank's unit capacitor, which the step does not see.
-// PROVISIONAL (a placeholder until it is redone): the default TRIM_TABLE below and the reset value
-// of TRIM_K (12, in nossclk_regs) are the loop model's first choice, made from HAND-MADE block
-// parameters, not yet from the benches' pulse widths and gains: its searches at typ, slow and fast
-// over the fref range land on indices 4 to 6 (code 5); outside them the table follows
-// tau ~ 1/step. The model is to supply it again from the benches' parameters.
-
+// The default TRIM_TABLE below and the reset value of TRIM_K (12, in nossclk_regs) are the loop
+// model's choice from the typical corner's block parameters (the block benches at typ) and from
+// slow and fast ESTIMATES scaled from typ by the block benches' corner ratios: PROVISIONAL for
+// slow and fast until their own block parameters exist. All three corners' searches land on
+// indices 4 to 5 (the band step, about 0.84 % of fvco a code, does not tell the corners apart),
+// so the table acts there as the constant code 14; outside indices 4 to 6 it follows tau ~ 1/step.
+// The model's budget: it holds if the real slow and fast loop gains lie within about -20 % to
+// +27 % of the estimates.
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
-    // entry i is TRIM_TABLE[4*i+3 : 4*i]; PROVISIONAL (see above): 8,8,7,6,5,5,5,4,3,2,1,0,0,0,0,0
-    parameter logic [63:0] TRIM_TABLE  = 64'h0000_0123_4555_6788
+    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 15,15,15,15,14,14,14,13,13,12,12,11,11,10,10,10
+    parameter logic [63:0] TRIM_TABLE  = 64'hAAAB_BCCD_DEEE_FFFF
 ) (
     input  logic          clk,
     input  logic          rst_n,

@@ -55,7 +55,7 @@ ss_en, fll_en, div_en, lock and lol 0.
 | 3 | LOCK_CNT | rw [32] | clk cycles of ss_win low, consecutive, for lock (0 counts as 1) |
 | 4 | LOL_CNT | rw [4] | clk cycles of ss_win high, consecutive, for a loss of lock (0 counts as 1) |
 | 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
-| 6 | TRIM_K | rw [12] | the trim table's index base (see Trim); **provisional** reset value |
+| 6 | TRIM_K | rw [12] | the trim table's index base (see Trim), from the loop model |
 | 7 | FLL_WAIT | rw [16] | helper-loop time, in units of 16 clk cycles (counted while fll_en is high) |
 | 8 | STATUS | ro, bit 1 w1c | [0] lock, [1] lol (sticky; a written 1 clears it; a new loss of lock in the same cycle wins), [2] no_band, [3] search_done, [4] trim_done, [5] trim_sat, [6] no_fb, [7] auto_keep |
 | 9 | BANK | ro | the bank pin |
@@ -181,11 +181,15 @@ TRIM_K, clamped to 0..15; target = TRIM_TABLE[index]. A clamped index, or a fit 
 step, sets trim_sat (with no falling step the target is PTRIM_OVR). The table is the module
 parameter TRIM_TABLE of nossclk_trim (entry i in bits 4i+3..4i).
 
-**Provisional (a placeholder until redone)**: TRIM_TABLE = 8,8,7,6,5,5,5,4,3,2,1,0,0,0,0,0
-(index 0 to 15) and TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at
-1.32 %) are the loop model's first choice from HAND-MADE block parameters, not yet from the
-benches' parameters: its searches at typ, slow and fast over the fref range land on indices 4 to 6
-(code 5); outside them the table follows tau ~ 1/step (a larger step wants a narrower pulse).
+**From the loop model, provisional for slow and fast**: TRIM_TABLE = 15,15,15,15,14,14,14,13,
+13,12,12,11,11,10,10,10 (index 0 to 15; 64'hAAAB_BCCD_DEEE_FFFF) and TRIM_K = 12 (index 0 at a
+step of 0.59 % of fvco per code, index 15 at 1.32 %) are the loop model's choice from the typical
+corner's block parameters and from slow and fast estimates scaled from typ by the block benches'
+corner ratios, not yet from the slow and fast corners' own block parameters. All three searches
+land on indices 4 to 5 (the band step, about 0.84 % a code, does not tell the corners apart), so
+the table acts there as the constant code 14; outside indices 4 to 6 it follows tau ~ 1/step. The
+model's budget: it holds if the real slow and fast loop gains lie within about -20 % to +27 % of
+the estimates.
 
 Error budget of the step (W = 128, one band about 5 counts): +-1 count a window gives about
 0.1 count per code on the fit (2 % of the step); the fit averages the band steps over the 4 to 8
@@ -202,7 +206,7 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - The search's final band is the nearer of the two bands around the target (both counted in the
   four windows); a fifth window counts band 0 when the binary search ends there.
 - COUNT_LO/HI hold the final band's count; STATUS bit 6 is no_fb, bit 7 auto_keep.
-- TRIM_K is the trim table's index base (reset 12, provisional); trim_sat means the index was
+- TRIM_K is the trim table's index base (reset 12, from the loop model); trim_sat means the index was
   clamped or the fit found no falling step.
 - fll_en and div_en are 4 clk cycles apart (at least 2 asked). FAIL keeps div_en = 1.
 - SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after LOCK_CNT + 224
