@@ -7,8 +7,9 @@
 #   kss, ioff x 0.578 (slow), x 1.056 (fast): the sspd bench's mean detector gain at code 8
 #             (1.08 / 0.98 against 1.3 uA/rad) over the tau ratio, times the Tref ratio
 #   tune      every point moved to the corner's reference: f x (32 fref_corner)/(32 fref_typ), and
-#             its slope about ctl 0.6 V scaled by 0.80 (slow) and 1.11 (fast): the vco bench's
-#             band-mean Kvco ratios of the first landing
+#             its slope about ctl 0.6 V scaled by 0.845 (slow) and 0.833 (fast): the vco bench
+#             (schematic, 08:16 UTC, osc-vco3 runs) gives band-mean Kvco 202 (slow, band 0) and
+#             199 MHz/V (fast, band 14) in the bands that lock, against 239 MHz/V at typ's lock point
 #   lpf R, C  x 1.1 (slow), x 0.9 (fast): rppd and cap_cmim at wcs and bcs
 #   corner, fref_hz, vdd, vcc, temp_c: the corner's
 # Run: bash tests/cases/model/estimate.sh (from anywhere).
@@ -37,6 +38,6 @@ est() { # corner fref vdd vcc temp tau kss kv rc
       }
     }' params_typ.txt > "params_est_$1.txt"
 }
-est slow 318.75e6 1.14 1.425 125 1.407 0.578 0.80 1.1
-est fast 306.25e6 1.26 1.575 -40 0.725 1.056 1.11 0.9
+est slow 318.75e6 1.14 1.425 125 1.407 0.578 0.845 1.1
+est fast 306.25e6 1.26 1.575 -40 0.725 1.056 0.833 0.9
 echo "wrote params_est_slow.txt and params_est_fast.txt"
