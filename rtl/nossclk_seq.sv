@@ -28,7 +28,10 @@
 //             the next start, STATUS[7]): from then on lock keeps div_en high as CTRL.keep_div
 //             does, so that a shut-off that the loop cannot ride does not repeat lock, shut-off,
 //             loss of lock for ever.
-//   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED.
+//   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED. The trim
+//             starts in FLL (the step is known from the search; ss_en is low there on the way
+//             up), so that SS acquires at the trimmed loop gain; TRIM only finishes what FLL
+//             left.
 //   In LOCKED and TRIM, ss_win high for LOL_CNT clk cycles is a loss of lock: lock = 0, lol_set
 //   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the
 //   same bank, then SS. CTRL.ovr_bank skips the search: SEARCH then only holds ctl for HOLD_WAIT
@@ -96,7 +99,10 @@ module nossclk_seq #(
   assign settled    = (lk_age >= 11'(LOL_BLANK));
   assign early      = (lk_age < 11'(WATCH));
   assign en_lol     = ((state == ST_LOCKED) || (state == ST_TRIM)) && settled;
-  assign trim_go    = (state == ST_TRIM);
+  // the trim moves ptrim during FLL already (the step is known from the search, and ss_en is low
+  // there on the way up), so that SS acquires at the trimmed gain; what is left (a short
+  // FLL_WAIT) is done in TRIM after lock
+  assign trim_go    = (state == ST_TRIM) || ((state == ST_FLL) && trim_en && !ovr_trim);
   assign helper_off = !fll_en && (keep_div || auto_keep || !div_en);
 
   always_comb begin

@@ -219,7 +219,7 @@ module tb_units;
   logic [3:0] p_ptrim = 4'd8;
   always @(posedge cclk) begin
     if (t_ptrim !== p_ptrim) begin
-      if (top_state == 4'd6 && since_ptrim < 16) ptrim_fast_moves = ptrim_fast_moves + 1;
+      if ((top_state == 4'd6 || top_state == 4'd3) && since_ptrim < 16) ptrim_fast_moves = ptrim_fast_moves + 1;
       since_ptrim = 1;
     end else since_ptrim = since_ptrim + 1;
     p_ptrim = t_ptrim;
@@ -333,9 +333,11 @@ module tb_units;
       k = k + 1;
       snap_t();
     end
+    repeat (5) @(negedge cclk);
+    snap_t();
     ok = bitof(tv[8], 4) && code_in(t_ptrim, lo, hi) && bitof(tv[8], 5) == want_sat &&
          ptrim_fast_moves == 0 && t_lock;
-    report(name, ok, $sformatf("band step %0.2f %% a code: STEP %0d, ptrim %0d (index %0d..%0d), STATUS %b, %0d clk cycles in TRIM",
+    report(name, ok, $sformatf("band step %0.2f %% a code: STEP %0d, ptrim %0d (index %0d..%0d), STATUS %b, %0d clk cycles from lock to trim_done",
                                100.0 * step_rel, tv[14], t_ptrim, lo, hi, tv[8], k));
   endtask
 

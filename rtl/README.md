@@ -130,7 +130,10 @@ through the helper interlock below):
    (13 us, WATCH of nossclk_seq) of the shut-off sets STATUS.auto_keep (bit 7, sticky until the
    next start): from then on lock keeps div_en high as CTRL.keep_div does, so that a shut-off the
    loop cannot ride does not repeat lock, shut-off, loss of lock for ever.
-6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED.
+6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED. The
+   trim starts already in FLL (the step is known from the search, and ss_en is low there on the
+   way up), so SS acquires at the trimmed loop gain; TRIM after lock only finishes what FLL left
+   (a short FLL_WAIT).
 7. In LOCKED and TRIM (after the 128 cycles of step 5): ss_win high for LOL_CNT consecutive clk
    cycles is a loss of lock: lock = 0
    at once, STATUS.lol = 1 (and the lol pin), LOL_EVENTS + 1, div_en rises, fll_en 4 clk cycles
@@ -212,6 +215,8 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after LOCK_CNT + 224
   clk cycles for FLL; the first window of a search waits 128 clk cycles (the others 8).
 - FLL_WAIT resets to 16 (3.3 us), not 8.
+- The trim moves ptrim during FLL, before SS, not after lock (TRIM finishes it if FLL was too
+  short): the loop model's cold lock at typ, worst of 17 divider phases, went from 26.7 to 13.1 us.
 - Loss of lock is looked for only from 128 clk cycles after the helper's shut-off in lock (the
   trim starts then too); a loss within 1024 clk cycles of the shut-off sets STATUS[7] auto_keep,
   and the dividers then stay on in lock until the next start.
