@@ -5,6 +5,7 @@
 //       operating point: bandwidth and phase margin (sampled and continuous-time linear loop,
 //       and a sine of phase injected into the event model), and the jitter estimate.
 //   nossclk_model step  --params P --start-ps S --bank B --ctl V|auto --cycles N --out F [--ptrim C]
+//                       [--fll-off K --div-off M]
 //       the preset phase step of the transistor loop bench: table "t_s err_ps unwrapped_ps" at each sampling
 //       instant from the detector's enable (helper loop and divider on, as in that bench).
 //   nossclk_model logic --typ P --slow P --fast P
@@ -171,11 +172,30 @@ int cmd_step(const Args& a) {
   loop.set_controls(c);
   loop.start_divider_running(0.0);  // the divided edge on the crossing next to the reference edge
   loop.record(true);
-  loop.run_until((static_cast<double>(cycles) - 0.5) * p.tref());
+  // the helper's shut-off part-way, as the transistor bench does it: fll_en falls after the
+  // sampling instant of cycle --fll-off, div_en after that of --div-off (0: never)
+  long fll_off = static_cast<long>(a.num("fll-off", 0)), div_off = static_cast<long>(a.num("div-off", 0));
+  if (fll_off < 0 || div_off < 0 || (div_off > 0 && fll_off > 0 && div_off < fll_off + 1))
+    throw ParamsError("--div-off must come after --fll-off");
+  if (div_off > 0 && fll_off == 0) throw ParamsError("--div-off needs --fll-off (fll_en falls first)");
+  auto at_cycle = [&](long k) { return (static_cast<double>(k) + 0.5) * p.tref(); };
+  const double t_end = (static_cast<double>(cycles) - 0.5) * p.tref();
+  if (fll_off > 0 && at_cycle(fll_off) < t_end) {
+    loop.run_until(at_cycle(fll_off));
+    c.fll_en = false;
+    loop.set_controls(c);
+  }
+  if (div_off > 0 && at_cycle(div_off) < t_end) {
+    loop.run_until(at_cycle(div_off));
+    c.div_en = false;
+    loop.set_controls(c);
+  }
+  loop.run_until(t_end);
   std::ofstream o(a.get("out"));
   if (!o) throw ParamsError("cannot write " + a.get("out"));
   o << "# model step: corner " << p.corner << ", params " << p.source << ", bank " << bank << ", ctl " << ctl
-    << " V, ptrim " << ptrim << ", start " << start * 1e12 << " ps\n"
+    << " V, ptrim " << ptrim << ", start " << start * 1e12 << " ps, fll_en off after cycle " << fll_off
+    << ", div_en off after cycle " << div_off << " (0: never)\n"
     << "# err_ps: against the nearest rising crossing; unwrapped_ps: against the crossing the preset aimed at\n"
     << "t_s err_ps unwrapped_ps\n";
   char buf[64];
@@ -321,7 +341,8 @@ int main(int argc, char** argv) {
   std::string cmd = argv[1];
   try {
     if (cmd == "run") return cmd_run(parse(argc, argv, 2, {"params", "pn-table"}));
-    if (cmd == "step") return cmd_step(parse(argc, argv, 2, {"params", "start-ps", "bank", "ctl", "cycles", "out", "ptrim"}));
+    if (cmd == "step")
+      return cmd_step(parse(argc, argv, 2, {"params", "start-ps", "bank", "ctl", "cycles", "out", "ptrim", "fll-off", "div-off"}));
     if (cmd == "logic") return cmd_logic(parse(argc, argv, 2, {"typ", "slow", "fast"}));
     if (cmd == "trim") return cmd_trim(parse(argc, argv, 2, {"params"}));
     if (cmd == "trim-table") return cmd_trim_table(parse(argc, argv, 2, {"params"}));

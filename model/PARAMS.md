@@ -77,7 +77,9 @@ kss.sp: the sampler of sspd_cp, clocked by refbuf, and the pump, pulsed by the r
 stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low at
 the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run measured
 in the lock band at the lock point; its phase steps between cycles
-(-3, 0, +3 ps) in the hold, after the pulse. The phase error is nossclk_meas phase --dir rise (the
+in the hold, after the pulse. A first run (kss0: ctl 0.6 V, nine phases 3 ps apart, -12 to +12 ps)
+finds where the charge per cycle crosses zero; the second puts three phases 3 ps apart around that
+zero at each ctl (the pump leaves its linear range some 5 ps away from it). The phase error is nossclk_meas phase --dir rise (the
 tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
 integral of the current into ctl from each sampling edge to 0.3 ns + tau(8) after it (the phase and
 ctl steps come 50 ps later); after the pulse the pump's output carries a small current that

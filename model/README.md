@@ -82,13 +82,16 @@ Newton's method on the monotonic phase.
   continuous-time ones. `--pn-table F` writes L(f) by source for the plot
   (docs/plots/phase_noise.sh).
 
-`nossclk_model step --params P --start-ps S --bank B --ctl V|auto --cycles N --out F [--ptrim C]`:
+`nossclk_model step --params P --start-ps S --bank B --ctl V|auto --cycles N --out F [--ptrim C]
+[--fll-off K --div-off M]`:
 the transistor loop bench's preset (benches/loop.sh): ss_en, fll_en and div_en high, hold low, ctl
 and v1 at V, the first enabled sampling instant S ps before the rising crossing, the divided edge
 on that crossing (inside the dead zone). F holds `t_s err_ps unwrapped_ps`, one row per sampling
 instant (err = nearest rising crossing minus the instant, + = oscillator late, as `nossclk_meas
 phase --dir rise`; unwrapped = against the crossing the preset aimed at, 32 cycles on each period,
-so that a slip shows); it prints cycle_slips.
+so that a slip shows); it prints cycle_slips. With --fll-off K and --div-off M, fll_en falls after
+the sampling instant of cycle K and div_en after that of cycle M (M > K), as the transistor bench
+shuts the helper off part-way.
 
 `nossclk_model logic --typ P --slow P --fast P`: the logic bench (below). `nossclk_model trim
 --params P ...` and `trim-table --params P ...`: design aids for the gain trim.
