@@ -216,7 +216,10 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
   clk cycles for FLL; the first window of a search waits 128 clk cycles (the others 8).
 - FLL_WAIT resets to 16 (3.3 us), not 8.
 - The trim moves ptrim during FLL, before SS, not after lock (TRIM finishes it if FLL was too
-  short): the loop model's cold lock at typ, worst of 17 divider phases, went from 26.7 to 13.1 us.
+  short). The loop model's logic bench (benches/logic.sh, case corner_typ, the model's
+  params_typ.txt, worst of 17 divider phases) read a cold lock of 26.73 us with the trim after
+  lock (rtl of commit 8807b2c) and 13.05 us with it in FLL (commit b457a93), both run on a copy
+  of the tree; slow and fast (estimated parameters) 19.47 -> 19.07 and 22.29 -> 13.43 us.
 - Loss of lock is looked for only from 128 clk cycles after the helper's shut-off in lock (the
   trim starts then too); a loss within 1024 clk cycles of the shut-off sets STATUS[7] auto_keep,
   and the dividers then stay on in lock until the next start.
