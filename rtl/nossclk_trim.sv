@@ -22,7 +22,8 @@
 //      same name, the index base; one index is 4/8192 = 0.049 % of fvco per code), clamped to
 //      0..15; the target code is TRIM_TABLE[index]. A clamped index (a step outside the table's
 //      range) or a step that is not negative flags trim_sat.
-//   5. After lock (go high): ptrim moves one code every MOVE_CYCLES clk cycles toward the target;
+//   5. While go is high (the sequencer's FLL on the way up, and TRIM after lock): ptrim moves one
+//      code every MOVE_CYCLES clk cycles toward the target;
 //      trim_done when it is there. Until the trim starts ptrim follows PTRIM_OVR (reset 8).
 // Error budget of the measured step (W = 128, so 4W = 512 counts and one band is about 5 counts):
 //   count quantisation +-1 count a window: with the search's code spread (sum (x - mean)^2 >= 9
@@ -56,7 +57,7 @@ module nossclk_trim #(
     input  logic [3:0]    log2w,       // the search's window (held from its start)
     input  logic [7:0]    trim_k,
     input  logic [3:0]    ptrim_ovr,
-    input  logic          go,          // in the sequencer's TRIM state
+    input  logic          go,          // the sequencer's FLL (on the way up) or TRIM state
     output logic [3:0]    ptrim_q,
     output logic [7:0]    step,        // counts per code, saturating at 255
     output logic          trim_ready,  // the step is fitted and the target set from it
