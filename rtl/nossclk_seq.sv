@@ -102,7 +102,7 @@ module nossclk_seq #(
   // the trim moves ptrim during FLL already (the step is known from the search, and ss_en is low
   // there on the way up), so that SS acquires at the trimmed gain; what is left (a short
   // FLL_WAIT) is done in TRIM after lock
-  assign trim_go    = (state == ST_TRIM) || ((state == ST_FLL) && trim_en && !ovr_trim);
+  assign trim_go    = (state == ST_TRIM) || ((state == ST_FLL) && !relock && trim_en && !ovr_trim);
   assign helper_off = !fll_en && (keep_div || auto_keep || !div_en);
 
   always_comb begin
