@@ -33,8 +33,8 @@
 *     diode node, and the tail follows the amplitude loop within a few ns.
 *   xmt 39 units fixed; xmt0..xmt3 1.5/3/6/12 units switched by b0..b3 through lv NMOS xst*: the
 *     lower bands (coil Q lower, closed switches lossier) start with more current.
-*   string xrs1..xrs4 (rppd 1 um wide, 134 squares, about 43 uA): vb = 0.86 vcc (base bias; the
-*     common emitter then sits at 0.45 to 0.58 V, headroom for the tail), vd = vb - 0.158 vcc
+*   string xrs1..xrs4 (rppd 1 um wide, 144 squares, about 40 uA): vb = 0.86 vcc (base bias; the
+*     common emitter then sits at 0.45 to 0.58 V, headroom for the tail), vd = vb - 0.155 vcc
 *     (sets the regulated amplitude, about 2 (vb - vd) / 0.77 plus the detector's Vbe terms),
 *     vg = 0.64 vcc (varactor B, about vcc - 0.54 V); 0.5 pF on each tap.
 *   xqd1/xqd2/xqr npn13G2 Nx=1, xrk 9 kohm, xcpk 0.3 pF: a detector current of about 50 uA; the
@@ -79,8 +79,8 @@ xst2 e b2 d2 gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=4
 xst3 e b3 d3 gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=8
 * base, detector and varactor bias: an rppd string from vcc (ratios of vcc, no part of ib)
 xrs1 vcc vb gnd rppd w=1u l=20u
-xrs2 vb vd gnd rppd w=1u l=22.7u
-xrs3 vd vg gnd rppd w=1u l=8.9u
+xrs2 vb vd gnd rppd w=1u l=22.3u
+xrs3 vd vg gnd rppd w=1u l=9.3u
 xrs4 vg gnd gnd rppd w=1u l=92u
 xcvb vb gnd cap_cmim w=18u l=18u
 xcvd vd gnd cap_cmim w=18u l=18u

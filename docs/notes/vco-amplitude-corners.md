@@ -25,10 +25,16 @@ ib-only tail, 0.4 of the former tail, is too little for 0.6 V anywhere), so the 
 control.
 
 **Fix (circuits/vco.spice).** Version 3. The held amplitude is about 2 (vb - vd)/0.77 plus the
-detector's Vbe terms; vb - vd = 0.158 vcc. What remains: the corner spread of the held amplitude
-(about 1.3 from slow to fast: vb - vd follows vcc and the Vbe terms temperature), and a start-up
-overshoot at fast (about 1.55 V for 1 to 2 ns after a 60 fC kick, from the DC operating point with
-the whole tail on) that the loop is too slow to stop.
+detector's Vbe terms; vb - vd = 0.155 vcc. In the vco bench (every band, ctl 0.2 and 1.0 V,
+schematic): 0.639 to 0.669 V at slow, 0.745 to 0.775 V at typ, 0.815 to
+0.908 V at fast; the largest Vce 1.27 / 1.34 / 1.42 V and the largest lv device voltage 1.07 /
+1.17 / 1.27 V (slow / typ / fast), against 1.6 and 1.32 V. What remains: at fast in the top codes
+(code 15: 0.908 V) the ib-only tail alone gives about 0.9 V, so the loop has nothing left to take
+(a smaller ib-only share, 6 diode units instead of 5, is the next step, not run); and a start-up
+overshoot: from the DC operating point with the whole tail on, the tank reaches about 1.55 V for 1
+to 2 ns, and Vce 1.69 V at fast (su_vce_max_v; 1.50 V at typ, 1.34 V at slow), before the loop,
+about 2 ns slow, takes the current away. A supply that ramps over microseconds lets the loop
+follow; that was not simulated.
 
 **Run.** `signoff sim signoff/nossclk.toml vco --corner fast` (and typ, slow): amp_min_v,
 amp_max_v, vce_max_v, lv_max_v, su_vce_max_v, startup_ns.

@@ -17,9 +17,12 @@ period at ctl 0.2 V, a step, one period at 1.0 V (whole periods, because the tra
 the frequency within each period). The frequencies come from nossclk_meas in the post script.
 Four short runs give the sensitivities to ib, vcc and vdd at code 7, and one start-up run from
 0.6 fC gives the start-up time, the device voltages while the amplitude loop settles, and the
-drift from about 20 ns. What is left: the bench still costs about 12 core-minutes a corner on a
-loaded machine (16 band runs of about 11 ns with some 260 kit devices, at about 2 s of CPU per ns),
-against about 5 wanted; the two-point curves give each band's mean Kvco, not its local slope.
+drift from about 20 ns. What is left: the bench still costs 14.2, 12.7 and 18.0 CPU-minutes at
+typ, slow and fast (user time of `signoff sim`, on a machine loaded with 8 to 10 runs; 15, 15 and
+21 minutes of wall time): 16 band runs of about 11 ns, four of 8 ns and one of 27 ns, some 270 ns
+in all with about 260 kit devices, at 2 to 4 s of CPU per ns. That is against about 5 wanted; the
+two-point curves give each band's mean Kvco, not its local slope. The fault reruns it at each
+corner.
 
 **Run.** `signoff sim signoff/nossclk.toml vco --corner typ` (and slow, fast); tuning.txt in the
 run folder.

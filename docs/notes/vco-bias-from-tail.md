@@ -19,5 +19,13 @@ corners.md) holds the amplitude, so a change of ib moves the frequency far less.
 prints the sensitivities kib_mhz_ua, kvcc_mhz_v, kvdd_mhz_v and drift_mhz (the frequency change
 between [R5, R7] and [R7, R9] after a 0.6 fC start).
 
+With it, at typ: kib_mhz_ua 0.246 (the former design: about 1 MHz/uA, not rerun here), drift_mhz -0.20 (the last
+0.2 to 0.3 MHz of a settling of about 1 MHz from 4 to 17 ns); the bench's start run
+extended to 62 ns (a development copy of benches/vco.sp, code 7, ctl 0.6 V, schematic, before a last
+0.3 % trim of vd) read the
+frequency over two-period windows from 17 ns on between 9.95442 and 9.95497 GHz with no trend (the
+windows' own reading error is about 0.2 to 0.3 MHz), and the diode node moved 0.37 mV from 5 to
+60 ns. The loop's creep also had a part in the bias block (not this cell's).
+
 **Run.** `signoff sim signoff/nossclk.toml vco --corner typ` (and slow, fast): kib_mhz_ua,
 drift_mhz.
