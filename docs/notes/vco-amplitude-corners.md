@@ -30,7 +30,9 @@ schematic): 0.639 to 0.669 V at slow, 0.745 to 0.775 V at typ, 0.815 to
 0.908 V at fast; the largest Vce 1.27 / 1.34 / 1.42 V and the largest lv device voltage 1.07 /
 1.17 / 1.27 V (slow / typ / fast), against 1.6 and 1.32 V. What remains: at fast in the top codes
 (code 15: 0.908 V) the ib-only tail alone gives about 0.9 V, so the loop has nothing left to take
-(a smaller ib-only share, 6 diode units instead of 5, is the next step, not run); and a start-up
+(6 diode units instead of 5, a smaller ib-only share, gave 0.806 V there and a start-up Vce of
+1.65 V, but 0.577 V at slow in code 0, where the whole tail then no longer reaches the held level:
+not taken; development decks of 14 ns, schematic); and a start-up
 overshoot: from the DC operating point with the whole tail on, the tank reaches about 1.55 V for 1
 to 2 ns, and Vce 1.69 V at fast (su_vce_max_v; 1.50 V at typ, 1.34 V at slow), before the loop,
 about 2 ns slow, takes the current away. A supply that ramps over microseconds lets the loop
