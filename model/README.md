@@ -102,10 +102,27 @@ go to stderr with a non-zero exit, and no figure is printed.
 ## The gain trim
 
 The logic sets ptrim from TRIM_TABLE[floor(s_norm/4) - TRIM_K], s_norm = the search's band step
-relative to 4W in 2^-13 units (rtl/nossclk_trim.sv). `nossclk_model trim-table` emulates the search
-at every reference from 306.25 to 318.75 MHz in 0.5 MHz steps for each params file given, and
-lists per index base the ptrim codes that keep the sampled loop within 2.3 to 4.5 MHz and at least
-57 deg (margins inside the rows), and the codes common to all.
+relative to 4W in 2^-13 units (rtl/nossclk_trim.sv: a table lookup). `nossclk_model trim-table`
+emulates the search at every reference from 306.25 to 318.75 MHz in 0.5 MHz steps for each params
+file given, and lists per index base the ptrim codes that keep the sampled loop within 2.3 to
+4.5 MHz and at least 57 deg (margins inside the rows); `nossclk_model trim` lists the loop at every
+code for the band the search picks.
+
+The table given to the logic (TRIM_K = 12; index 0..15 = 15,15,15,15,15,15,15,14,14,13,13,12,12,
+11,11,10, i.e. 64'hABBC_CDDE_EFFF_FFFF) comes from the typ characterisation
+(tests/cases/model/params_typ.txt) and the slow and fast ESTIMATES scaled from it
+(tests/cases/model/estimate.sh), because blockruns.sh had not yet run at slow and fast:
+- all three searches land on index base 16 or 17 (indices 4 and 5): the band step is 0.84 % of
+  fvco a code at every corner, so it does not tell the corners apart, and the table acts as one
+  code, 15, for this design. At code 15: typ bw 4.45 MHz, pm 59.3 deg; slow 3.47 MHz, 59.4 deg;
+  fast 2.59 MHz, 55.4 deg (code 14 gives fast 53.8 deg).
+- outside indices 4 to 6 the entries follow tau ~ 1/step (a larger step, a larger Kvco, a narrower
+  pulse), which the band step does measure within one corner.
+- error budget: at code 15 the rows hold if the loop gain (kss cos(theta0) tau Kvco) is within
+  +11 % (typ's bandwidth reaches 5 MHz) and about -2 % (fast's margin reaches 55 deg) of the
+  estimate. The band step does not see the detector gain (sampler and pump) at all, and that is
+  where the corners differ most; a fast corner with less gain than estimated fails the margin
+  whatever the table, since code 15 is the widest pulse.
 
 ## The logic bench (model/bench.cpp; benches/logic.sh)
 
