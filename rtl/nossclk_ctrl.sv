@@ -12,6 +12,11 @@
 // domain through two flops of that domain's clock (synchronous deassert). Every output is a
 // flip-flop, or (reg_rdata) combinational from reg_addr and flip-flops, so all are defined
 // while and after rst_n is low. Each block is one file: see rtl/README.md.
+// PTRIM_ACQ is the acquisition code: PTRIM_OVR's reset value, the pulse-width code that the bank
+// search, the helper loop (FLL) and the sub-sampling loop's acquisition (SS) run with, before the
+// trim after lock moves ptrim to the band step's code (nossclk_trim). It is the loop model's
+// choice of the code with the best worst-case cold lock over the corners: a wider pulse gives the
+// sub-sampling loop more gain and so more pull-in of the frequency error the helper leaves.
 
 module nossclk_ctrl (
     input  logic       clk,
@@ -31,7 +36,8 @@ module nossclk_ctrl (
     input  logic       reg_we,
     output logic [7:0] reg_rdata
 );
-  localparam int CW = 14;
+  localparam int         CW        = 14;
+  localparam logic [3:0] PTRIM_ACQ = 4'd14;  // the acquisition code (see above)
 
   logic rst_c_n, rst_f_n;
 
@@ -116,7 +122,7 @@ module nossclk_ctrl (
       .count_final(count_final)
   );
 
-  nossclk_trim #(.CW(CW)) u_trim (
+  nossclk_trim #(.CW(CW), .PTRIM_ACQ(PTRIM_ACQ)) u_trim (
       .clk       (clk),
       .rst_n     (rst_c_n),
       .clear     (seq_start),
@@ -180,7 +186,7 @@ module nossclk_ctrl (
       .lock        (lock)
   );
 
-  nossclk_regs #(.CW(CW)) u_regs (
+  nossclk_regs #(.CW(CW), .PTRIM_ACQ(PTRIM_ACQ)) u_regs (
       .clk           (clk),
       .rst_n         (rst_c_n),
       .reg_addr      (reg_addr),
@@ -217,7 +223,8 @@ module nossclk_ctrl (
   );
 
   // bank and ptrim: the override registers when CTRL asks for them (live), else the search's
-  // band and the trim's code
+  // band and the trim's code (PTRIM_OVR, the acquisition code at reset, until the trim after lock
+  // starts)
   assign bank  = ovr_bank ? bank_ovr : bank_search;
   assign ptrim = ovr_trim ? ptrim_ovr : ptrim_q;
 endmodule

@@ -6,7 +6,9 @@
 //  0 CTRL         rw 0x11  [0] run [1] restart (write 1: one-cycle pulse, reads 0 after)
 //                          [2] ovr_bank [3] ovr_trim [4] trim_en [5] keep_div
 //  1 BANK_OVR     rw 8     [3:0]
-//  2 PTRIM_OVR    rw 8     [3:0]
+//  2 PTRIM_OVR    rw ACQ   [3:0] ptrim while ovr_trim, and before the trim after lock; reset:
+//                          the acquisition code PTRIM_ACQ (set by nossclk_ctrl), the pulse width
+//                          that the search, FLL and SS run with
 //  3 LOCK_CNT     rw 32    clk cycles of ss_win low for lock (0 counts as 1)
 //  4 LOL_CNT      rw 4     clk cycles of ss_win high for loss of lock (0 counts as 1)
 //  5 SEARCH_LOG2W rw 7     window W = 2^value clk cycles; a write is clamped to 4..10
@@ -21,7 +23,8 @@
 
 module nossclk_regs #(
     parameter int          CW          = 14,
-    parameter logic [7:0]  TRIM_K_INIT = 8'd12
+    parameter logic [7:0]  TRIM_K_INIT = 8'd12,
+    parameter logic [3:0]  PTRIM_ACQ            // PTRIM_OVR's reset value (no default: the top sets it)
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -74,7 +77,7 @@ module nossclk_regs #(
       trim_en    <= 1'b1;
       keep_div   <= 1'b0;
       bank_ovr   <= 4'd8;
-      ptrim_ovr  <= 4'd8;
+      ptrim_ovr  <= PTRIM_ACQ;
       lock_cnt   <= 8'd32;
       lol_cnt    <= 8'd4;
       log2w      <= 4'd7;

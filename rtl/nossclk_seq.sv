@@ -8,7 +8,8 @@
 //             lock = 0), STATUS.no_band = 1, until CTRL.restart (or run low).
 //   3 FLL     hold = 0, fll_en = 1, div_en = 1: the helper loop pulls the frequency in for
 //             FLL_WAIT x 16 clk cycles, counted while fll_en is high. ss_en = 0 on the way up,
-//             1 on the way back after a loss of lock.
+//             1 on the way back after a loss of lock. ptrim is not trimmed here: SEARCH, FLL and
+//             SS run at PTRIM_OVR, the acquisition code at reset (the trim comes after lock).
 //   4 SS      ss_en = 1, fll_en = 0, div_en still 1: the helper is switched off on entry, since
 //             the sub-sampling loop moves the phase by up to half an oscillator period and can
 //             leave the helper PFD just outside its dead zone, where it would pump against the
@@ -28,10 +29,10 @@
 //             the next start, STATUS[7]): from then on lock keeps div_en high as CTRL.keep_div
 //             does, so that a shut-off that the loop cannot ride does not repeat lock, shut-off,
 //             loss of lock for ever.
-//   6 TRIM    as LOCKED; nossclk_trim moves ptrim to its target, then back to LOCKED. The trim
-//             starts in FLL (the step is known from the search; ss_en is low there on the way
-//             up), so that SS acquires at the trimmed loop gain; TRIM only finishes what FLL
-//             left.
+//   6 TRIM    as LOCKED; nossclk_trim moves ptrim from the acquisition code to its target, one
+//             code every 16 clk cycles, then back to LOCKED. The trim runs after lock only: the
+//             cold lock is acquired at the fixed acquisition code, the trim then sets the locked
+//             loop's gain (see nossclk_trim).
 //   In LOCKED and TRIM, ss_win high for LOL_CNT clk cycles is a loss of lock: lock = 0, lol_set
 //   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the
 //   same bank, then SS. CTRL.ovr_bank skips the search: SEARCH then only holds ctl for HOLD_WAIT
@@ -99,10 +100,8 @@ module nossclk_seq #(
   assign settled    = (lk_age >= 11'(LOL_BLANK));
   assign early      = (lk_age < 11'(WATCH));
   assign en_lol     = ((state == ST_LOCKED) || (state == ST_TRIM)) && settled;
-  // the trim moves ptrim during FLL already (the step is known from the search, and ss_en is low
-  // there on the way up), so that SS acquires at the trimmed gain; what is left (a short
-  // FLL_WAIT) is done in TRIM after lock
-  assign trim_go    = (state == ST_TRIM) || ((state == ST_FLL) && !relock && trim_en && !ovr_trim);
+  // the trim moves ptrim in TRIM only, after lock (acquisition runs at the acquisition code)
+  assign trim_go    = (state == ST_TRIM);
   assign helper_off = !fll_en && (keep_div || auto_keep || !div_en);
 
   always_comb begin

@@ -22,9 +22,21 @@
 //      same name, the index base; one index is 4/8192 = 0.049 % of fvco per code), clamped to
 //      0..15; the target code is TRIM_TABLE[index]. A clamped index (a step outside the table's
 //      range) or a step that is not negative flags trim_sat.
-//   5. While go is high (the sequencer's FLL on the way up, and TRIM after lock): ptrim moves one
-//      code every MOVE_CYCLES clk cycles toward the target;
-//      trim_done when it is there. Until the trim starts ptrim follows PTRIM_OVR (reset 8).
+//   5. AFTER LOCK ONLY (go high: the sequencer's TRIM state, entered from LOCKED once the
+//      helper's shut-off is LOL_BLANK clk cycles old): ptrim moves one code every MOVE_CYCLES clk
+//      cycles toward the target; trim_done when it is there. Until the trim starts ptrim follows
+//      PTRIM_OVR, whose reset value is the acquisition code PTRIM_ACQ: the bank search, the
+//      helper loop (FLL) and the sub-sampling loop's acquisition (SS) all run at that fixed code.
+//   When and why: the trim sets the loop gain for the locked loop (its bandwidth and phase margin,
+//   so its jitter), which is what the band step predicts; acquisition wants something else, the
+//   sub-sampling loop's pull-in of the frequency error the helper leaves, which grows with the
+//   pulse width, so it runs at a fixed code chosen by the loop model for the best worst-case
+//   cold lock over the corners, the same whatever the step reads. Lock is declared at that code
+//   and the trim (excluded from the cold-lock time) moves from it afterwards. One code every
+//   MOVE_CYCLES clk cycles (16, about 0.2 us) scales the pump's charge per cycle in small steps
+//   and leaves its zero (the locked phase) where it is: the gain changes, not the phase the loop
+//   holds. A loss of lock during the trim is still detected (LOL_CNT) and sends the loop back to
+//   FLL at the code reached; the trim finishes after the relock.
 // Error budget of the measured step (W = 128, so 4W = 512 counts and one band is about 5 counts):
 //   count quantisation +-1 count a window: with the search's code spread (sum (x - mean)^2 >= 9
 //   for four trials) the slope's error is about 0.1 count per code, 2 % of the step; the band
@@ -44,6 +56,7 @@
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
+    parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
     // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 15,15,15,15,14,14,14,13,13,12,12,11,11,10,10,10
     parameter logic [63:0] TRIM_TABLE  = 64'hAAAB_BCCD_DEEE_FFFF
 ) (
@@ -57,7 +70,7 @@ module nossclk_trim #(
     input  logic [3:0]    log2w,       // the search's window (held from its start)
     input  logic [7:0]    trim_k,
     input  logic [3:0]    ptrim_ovr,
-    input  logic          go,          // the sequencer's FLL (on the way up) or TRIM state
+    input  logic          go,          // the sequencer's TRIM state (after lock)
     output logic [3:0]    ptrim_q,
     output logic [7:0]    step,        // counts per code, saturating at 255
     output logic          trim_ready,  // the step is fitted and the target set from it
@@ -155,13 +168,13 @@ module nossclk_trim #(
       step_bad     <= 1'b0;
       step_valid   <= 1'b0;
       step         <= '0;
-      target       <= 4'd8;
+      target       <= PTRIM_ACQ;
       trim_ready   <= 1'b0;
       trim_sat     <= 1'b0;
       trim_done    <= 1'b0;
       started      <= 1'b0;
       move_cnt     <= '0;
-      ptrim_q      <= 4'd8;
+      ptrim_q      <= PTRIM_ACQ;
     end else if (clear) begin
       n            <= '0;
       sx           <= '0;

@@ -10,12 +10,15 @@
 // addresses) and each bit that is x or z is counted. Check points: while rst_n is low (one time
 // unit after it falls, before any clock edge for the power-on reset, and after 4 clk cycles), and
 // at 1, 2, 3, 4, 8, 16, 64 and 256 clk cycles after each release (in the middle of the cycle).
-// It also checks the reset values of the pins (bank 8, ptrim 8, hold 1, everything else 0) while
-// rst_n is low, and of the 16 registers right after the power-on release.
+// It also checks the reset values of the pins (bank 8, ptrim ACQ, hold 1, everything else 0) while
+// rst_n is low, and of the 16 registers right after the power-on release. ACQ is the acquisition
+// code, PTRIM_OVR's reset value (nossclk_ctrl's PTRIM_ACQ): ptrim and PTRIM_OVR/PTRIM read it in
+// reset, before any trim.
 // Prints: reset_checks, reset_value_errors and reset_unknown_bits = N. run.sh fails on a nonzero
 // value or a missing line.
 
 module tb_reset;
+  localparam logic [3:0] ACQ = 4'd14;  // the acquisition code (nossclk_ctrl's PTRIM_ACQ)
   logic       clk = 1'b0, fb_clk = 1'b0, rst_n = 1'b1, ss_win = 1'b1;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
@@ -67,7 +70,7 @@ module tb_reset;
   endtask
 
   task automatic check_pins_in_reset(input string where);
-    if (bank !== 4'd8 || ptrim !== 4'd8 || hold !== 1'b1 || ss_en !== 1'b0 || fll_en !== 1'b0 ||
+    if (bank !== 4'd8 || ptrim !== ACQ || hold !== 1'b1 || ss_en !== 1'b0 || fll_en !== 1'b0 ||
         div_en !== 1'b0 || lock !== 1'b0 || lol !== 1'b0) begin
       value_errors = value_errors + 1;
       $display("reset test: wrong pin values %s: bank %b ptrim %b hold %b ss_en %b fll_en %b div_en %b lock %b lol %b",
@@ -78,8 +81,8 @@ module tb_reset;
   task automatic check_registers(input string where);
     logic [7:0] expect_v[16];
     integer a;
-    expect_v = '{8'h11, 8'd8, 8'd8, 8'd32, 8'd4, 8'd7, 8'd12, 8'd16,
-                 8'h00, 8'd8, 8'd8, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00};
+    expect_v = '{8'h11, 8'd8, {4'h0, ACQ}, 8'd32, 8'd4, 8'd7, 8'd12, 8'd16,
+                 8'h00, 8'd8, {4'h0, ACQ}, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00};
     for (a = 0; a < 16; a = a + 1) begin
       reg_addr = a[3:0];
       #1;

@@ -13,7 +13,8 @@
 //   top    nossclk_ctrl around a behavioural oscillator (fb_clk period set by the bank code, no
 //          ctl), a scripted ss_win and the register port: band choice, no_band at both ends,
 //          band 0 through the fifth window, a dead fb_clk, lock, the helper shut-off order, the
-//          trim, loss of lock and relock, the bank override, keep_div and run low.
+//          trim (after lock only: search, FLL and SS run at the acquisition code, PTRIM_OVR's
+//          reset value), loss of lock and relock, the bank override, keep_div and run low.
 // Time unit: one unit stands for 10 ps (no timescale); clk has a period of 1280 units. The fb_clk
 // edges are scheduled on absolute real times, so that rounding to whole units never accumulates.
 
@@ -122,7 +123,11 @@ module tb_units;
   logic [13:0] r_count = 14'h2A5C;
   logic [7:0] r_step = 8'd77;
 
-  nossclk_regs #(.CW(14)) u_regs (
+  // the bench's copy of the acquisition code (nossclk_ctrl's PTRIM_ACQ, PTRIM_OVR's reset value;
+  // the case acq_code_matches checks that the two agree)
+  localparam logic [3:0] TB_ACQ = 4'd14;
+
+  nossclk_regs #(.CW(14), .PTRIM_ACQ(TB_ACQ)) u_regs (
       .clk(cclk), .rst_n(r_rst_n), .reg_addr(r_addr), .reg_wdata(r_wdata), .reg_we(r_we),
       .reg_rdata(r_rdata), .run(r_run), .restart(r_restart), .ovr_bank(r_ovr_bank),
       .ovr_trim(r_ovr_trim), .trim_en(r_trim_en), .keep_div(r_keep_div), .bank_ovr(r_bank_ovr),
@@ -214,15 +219,38 @@ module tb_units;
   assign top_state = u_top.u_seq.state;
 `endif
 
-  // ptrim-move monitor: clk cycles between changes of ptrim while trimming
-  integer ptrim_fast_moves = 0, since_ptrim = 1000;
-  logic [3:0] p_ptrim = 4'd8;
+  // ptrim-move monitor: clk cycles between changes of ptrim while trimming; and any change of
+  // ptrim outside TRIM while the loop is locked (LOCKED: the trim moves in TRIM only)
+  integer ptrim_fast_moves = 0, since_ptrim = 1000, ptrim_moves_locked = 0;
+  logic [3:0] p_ptrim = TB_ACQ;
   always @(posedge cclk) begin
     if (t_ptrim !== p_ptrim) begin
-      if ((top_state == 4'd6 || top_state == 4'd3) && since_ptrim < 16) ptrim_fast_moves = ptrim_fast_moves + 1;
+      if (top_state == 4'd6 && since_ptrim < 16) ptrim_fast_moves = ptrim_fast_moves + 1;
+      if (top_state == 4'd5) ptrim_moves_locked = ptrim_moves_locked + 1;
       since_ptrim = 1;
     end else since_ptrim = since_ptrim + 1;
     p_ptrim = t_ptrim;
+  end
+
+  // acquisition monitor: from each start (STATE 0, or rst_n low) until the first lock, ptrim must
+  // be PTRIM_OVR (acq_expect: the acquisition code at reset, or what a case wrote there) in FLL
+  // and SS (the trim comes after lock); counted over the whole top run (acq_cycles: the cycles
+  // checked, so that the check is not empty)
+  integer acq_bad = 0, acq_cycles = 0, acq_locks = 0;
+  bit     been_locked = 1'b0;
+  logic [3:0] acq_expect = TB_ACQ;
+  always @(posedge cclk) begin
+    if (!t_rst_n || top_state == 4'd0) been_locked = 1'b0;
+    else if (top_state == 4'd5 || top_state == 4'd6) begin
+      if (!been_locked) begin
+        acq_locks = acq_locks + 1;
+        if (t_ptrim !== acq_expect) acq_bad = acq_bad + 1;  // lock is declared at the acquisition code
+      end
+      been_locked = 1'b1;
+    end else if (!been_locked && (top_state == 4'd3 || top_state == 4'd4)) begin
+      acq_cycles = acq_cycles + 1;
+      if (t_ptrim !== acq_expect) acq_bad = acq_bad + 1;
+    end
   end
 
   task automatic twrite(input logic [3:0] a, input logic [7:0] d);
@@ -321,13 +349,17 @@ module tb_units;
   task automatic trim_case(input string name, input real step_rel, input integer lo,
                            input integer hi, input bit want_sat);
     integer waited, k;
-    bit ok;
+    bit ok, at_lock_ok;
+    logic [3:0] pt_lock;
     rel_step = step_rel;
     base = 1.0;
     top_reset();
     wait_state(4'd5, 8000, waited);
     k = 0;
     snap_t();
+    // lock is declared at the acquisition code, before the trim
+    pt_lock = t_ptrim;
+    at_lock_ok = (waited < 8000) && (t_ptrim == TB_ACQ) && !bitof(tv[8], 4);
     while (!bitof(tv[8], 4) && k < 3000) begin
       @(negedge cclk);
       k = k + 1;
@@ -335,10 +367,10 @@ module tb_units;
     end
     repeat (5) @(negedge cclk);
     snap_t();
-    ok = bitof(tv[8], 4) && code_in(t_ptrim, lo, hi) && bitof(tv[8], 5) == want_sat &&
-         ptrim_fast_moves == 0 && t_lock;
-    report(name, ok, $sformatf("band step %0.2f %% a code: STEP %0d, ptrim %0d (index %0d..%0d), STATUS %b, %0d clk cycles from lock to trim_done",
-                               100.0 * step_rel, tv[14], t_ptrim, lo, hi, tv[8], k));
+    ok = at_lock_ok && bitof(tv[8], 4) && code_in(t_ptrim, lo, hi) && bitof(tv[8], 5) == want_sat &&
+         ptrim_fast_moves == 0 && t_lock && k >= 128;
+    report(name, ok, $sformatf("band step %0.2f %% a code: ptrim %0d at lock, then STEP %0d, ptrim %0d (index %0d..%0d), STATUS %b, %0d clk cycles from lock to trim_done",
+                               100.0 * step_rel, pt_lock, tv[14], t_ptrim, lo, hi, tv[8], k));
   endtask
 
   // =====================================================================================
@@ -385,7 +417,7 @@ module tb_units;
     #50 r_rst_n = 1'b0;
     #2000 r_rst_n = 1'b1;
     @(negedge cclk);
-    expect_v = '{8'h11, 8'd8, 8'd8, 8'd32, 8'd4, 8'd7, 8'd12, 8'd16,
+    expect_v = '{8'h11, 8'd8, {4'h0, TB_ACQ}, 8'd32, 8'd4, 8'd7, 8'd12, 8'd16,
                  8'h00, 8'd5, 8'd9, 8'h5C, 8'h2A, 8'd6, 8'd77, 8'h00};
     ok = 1'b1;
     snap_r();
@@ -577,21 +609,33 @@ module tb_units;
     report("top_lock_and_helper_off", ok,
            $sformatf("after %0d clk cycles: lock %b, STATUS %b, fll_en %b, div_en %b, ss_en %b, hold %b",
                      waited, t_lock, tv[8], t_fll_en, t_div_en, t_ss_en, t_hold));
+    // the trim after lock: still at the acquisition code and not trimmed 10 cycles after lock;
+    // TRIM starts LOL_BLANK = 128 clk cycles after the shut-off (which follows lock by 1 to 2
+    // cycles), then one code every 16 clk cycles from the acquisition code to the target
+    st = {t_ptrim, 3'd0, bitof(tv[8], 4)};
     wait_state(4'd6, 200, waited);
+    t0 = waited;
     k = 0;
+    cnt = 0;
+    v = {4'h0, t_ptrim};
     snap_t();
     while (!bitof(tv[8], 4) && k < 2000) begin
       @(negedge cclk);
+      if ({4'h0, t_ptrim} != v) cnt = cnt + 1;
+      v = {4'h0, t_ptrim};
       k = k + 1;
       snap_t();
     end
     // expected step: counts per code = 4W * base * rel_step = 512 * 0.0085 = 4.35
     v = tv[14];
+    waited = (t_ptrim > TB_ACQ) ? t_ptrim - TB_ACQ : TB_ACQ - t_ptrim;  // codes moved
     ok = bitof(tv[8], 4) && v == 8'd4 && ptrim_fast_moves == 0 && t_ptrim == tv[10];
     // s_norm = 16 * 4.35 = 69.6, index = floor(s_norm / 4) - 12 = 5 (+-1)
     ok = ok && code_in(t_ptrim, 4, 6) && !bitof(tv[8], 5);
-    report("top_trim", ok, $sformatf("STEP %0d, ptrim %0d, STATUS %b, %0d fast moves", v, t_ptrim,
-                                     tv[8], ptrim_fast_moves));
+    ok = ok && st[7:4] == TB_ACQ && !st[0] && t0 >= 115 && t0 <= 125 && cnt == waited &&
+         k >= 16 * waited && k <= 16 * waited + 3;
+    report("top_trim", ok, $sformatf("10 cycles after lock ptrim %0d, trim_done %b; TRIM %0d cycles later; STEP %0d, ptrim %0d after %0d moves in %0d clk cycles, STATUS %b, %0d fast moves",
+                                     st[7:4], st[0], t0, v, t_ptrim, cnt, k, tv[8], ptrim_fast_moves));
     // loss of lock: ss_win held high, more than WATCH = 1024 clk cycles after the shut-off
     repeat (1100) @(negedge cclk);
     force_out = 1'b1;
@@ -659,6 +703,30 @@ module tb_units;
     // (+-1); a step below the table's range saturates at index 0 with trim_sat
     trim_case("top_trim_steeper_step", 0.0110, 9, 12, 1'b0);
     trim_case("top_trim_saturates", 0.0040, 0, 0, 1'b1);
+    // PTRIM_OVR written after reset (a code far from the acquisition code's default) is the code
+    // that FLL and SS run with and lock is declared at (the monitor above checks every cycle);
+    // the trim after lock then moves from it
+    rel_step = 0.0085;
+    base = 1.0;
+    top_reset();
+    acq_expect = (TB_ACQ > 4'd7) ? 4'd2 : 4'd13;
+    repeat (3) @(negedge cclk);
+    twrite(4'd2, {4'h0, acq_expect});
+    wait_state(4'd5, 8000, waited);
+    v = {4'h0, t_ptrim};
+    k = 0;
+    snap_t();
+    while (!bitof(tv[8], 4) && k < 3000) begin
+      @(negedge cclk);
+      k = k + 1;
+      snap_t();
+    end
+    ok = (waited < 8000) && v == {4'h0, acq_expect} && bitof(tv[8], 4) && code_in(t_ptrim, 4, 6) &&
+         k >= 128 + 16 * ((acq_expect > t_ptrim) ? acq_expect - t_ptrim : t_ptrim - acq_expect);
+    report("top_acq_from_ptrim_ovr", ok,
+           $sformatf("PTRIM_OVR %0d written: ptrim %0d at lock, then %0d after the trim, %0d clk cycles from lock to trim_done",
+                     acq_expect, v, t_ptrim, k));
+    acq_expect = TB_ACQ;
     rel_step = 0.0093;
     base = 1.0;
     top_reset();
@@ -684,6 +752,20 @@ module tb_units;
     trim_table_text = "not read on the netlist (no parameters there)";
 `endif
     report("trim_table_matches", ok, trim_table_text);
+    report("top_acquisition_code", acq_bad == 0 && acq_cycles > 1000 && acq_locks >= 6 &&
+           ptrim_moves_locked == 0,
+           $sformatf("%0d clk cycles of FLL and SS before a first lock, %0d first locks: %0d cycles or locks with ptrim not PTRIM_OVR (acquisition code %0d); %0d ptrim changes in LOCKED",
+                     acq_cycles, acq_locks, acq_bad, TB_ACQ, ptrim_moves_locked));
+`ifndef GATE
+    ok = (u_top.PTRIM_ACQ == TB_ACQ) && (u_top.u_trim.PTRIM_ACQ == TB_ACQ) &&
+         (u_top.u_regs.PTRIM_ACQ == TB_ACQ);
+    trim_table_text = $sformatf("nossclk_ctrl's PTRIM_ACQ %0d (nossclk_trim's %0d, nossclk_regs's %0d), the bench's %0d",
+                                u_top.PTRIM_ACQ, u_top.u_trim.PTRIM_ACQ, u_top.u_regs.PTRIM_ACQ, TB_ACQ);
+`else
+    ok = 1'b1;
+    trim_table_text = "not read on the netlist (no parameters there; regs_reset_values, top_trim and top_acquisition_code check the code)";
+`endif
+    report("acq_code_matches", ok, trim_table_text);
     report("top_helper_order", order_bad == 0,
            $sformatf("%0d helper-order violations in the whole top run (fll_en high with div_en low, or under 2 clk cycles between their edges)",
                      order_bad));

@@ -42,8 +42,8 @@ bench, tests/rtl/run.sh), `make -C rtl all`.
 
 Every output is a flip-flop, or (reg_rdata, bank and ptrim through their override muxes)
 combinational from flip-flops and reg_addr, and every flip-flop takes rst_n asynchronously: all
-outputs are defined while rst_n is low and after it. Values in reset: bank 8, ptrim 8, hold 1,
-ss_en, fll_en, div_en, lock and lol 0.
+outputs are defined while rst_n is low and after it. Values in reset: bank 8, ptrim 14 (the
+acquisition code), hold 1, ss_en, fll_en, div_en, lock and lol 0.
 
 ## Register map (reset values in brackets)
 
@@ -51,7 +51,7 @@ ss_en, fll_en, div_en, lock and lol 0.
 |---|---|---|---|
 | 0 | CTRL | rw [0x11] | [0] run, [1] restart (write 1: a one-cycle pulse, reads 0 afterwards), [2] ovr_bank, [3] ovr_trim, [4] trim_en, [5] keep_div; [7:6] read 0 |
 | 1 | BANK_OVR | rw [8] | [3:0] the bank while ovr_bank |
-| 2 | PTRIM_OVR | rw [8] | [3:0] the trim code while ovr_trim, and before the trim |
+| 2 | PTRIM_OVR | rw [14] | [3:0] the trim code while ovr_trim, and before the trim after lock: the code the search, FLL and SS run with (reset: the acquisition code, PTRIM_ACQ of nossclk_ctrl) |
 | 3 | LOCK_CNT | rw [32] | clk cycles of ss_win low, consecutive, for lock (0 counts as 1) |
 | 4 | LOL_CNT | rw [4] | clk cycles of ss_win high, consecutive, for a loss of lock (0 counts as 1) |
 | 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
@@ -113,6 +113,8 @@ through the helper interlock below):
    holds ctl at mid-supply for 128 clk cycles with BANK_OVR, then FLL.
 2. SEARCH: the bank search (below). no_band -> FAIL, which holds until CTRL.restart or run low.
 3. FLL: the helper loop for FLL_WAIT x 16 clk cycles, counted from when fll_en is high.
+   SEARCH, FLL and SS run at ptrim = PTRIM_OVR, the acquisition code 14 at reset (see Trim); the
+   trim does not move before lock.
 4. SS: ss_en = 1, and the helper is switched off (fll_en falls, div_en stays): the sub-sampling
    loop moves the phase by up to half an oscillator period, which can leave the helper PFD just
    outside its dead zone, pumping against the main loop every cycle. Lock after ss_win
@@ -130,10 +132,10 @@ through the helper interlock below):
    (13 us, WATCH of nossclk_seq) of the shut-off sets STATUS.auto_keep (bit 7, sticky until the
    next start): from then on lock keeps div_en high as CTRL.keep_div does, so that a shut-off the
    loop cannot ride does not repeat lock, shut-off, loss of lock for ever.
-6. TRIM: ptrim moves one code every 16 clk cycles to its target, then trim_done and LOCKED. The
-   trim starts already in FLL (the step is known from the search, and ss_en is low there on the
-   way up), so SS acquires at the trimmed loop gain; TRIM after lock only finishes what FLL left
-   (a short FLL_WAIT).
+6. TRIM (after lock only): ptrim moves from the acquisition code one code every 16 clk cycles to
+   its target, then trim_done and LOCKED. Lock is declared at the acquisition code; the trim's
+   time is not part of the cold lock (the specification's cold-lock row counts the bank search
+   and excludes the gain trim).
 7. In LOCKED and TRIM (after the 128 cycles of step 5): ss_win high for LOL_CNT consecutive clk
    cycles is a loss of lock: lock = 0
    at once, STATUS.lol = 1 (and the lol pin), LOL_EVENTS + 1, div_en rises, fll_en 4 clk cycles
@@ -169,6 +171,24 @@ no_band sends the sequencer to FAIL. A missing fb_clk gives counts of 0, so it e
 (band 0) with STATUS.no_fb. COUNT is the count of the final band.
 
 ### Trim (nossclk_trim)
+When it moves: after lock only, in the sequencer's TRIM state, which LOCKED enters 128 clk cycles
+(LOL_BLANK) after the helper's shut-off; one code every 16 clk cycles (MOVE_CYCLES, about 0.2 us)
+from the acquisition code to the target; a loss of lock during the trim sends the loop to FLL at
+the code reached and the trim finishes after the relock. Until the trim starts, ptrim is PTRIM_OVR,
+whose reset value is the **acquisition code 14** (PTRIM_ACQ of nossclk_ctrl): the bank search, the
+helper loop and the sub-sampling loop's acquisition all run at that fixed code.
+
+Why: the trim sets the locked loop's gain (bandwidth and phase margin, and so its jitter), which is
+what the band step predicts. Acquisition wants something else: the sub-sampling loop must pull in
+the frequency error the helper loop leaves, and its pull-in grows with its gain, so with the pulse
+width. The acquisition code is the loop model's choice of the code with the best worst-case cold
+lock over typ, slow and fast (nossclk_model's logic bench with CTRL.ovr_trim and PTRIM_OVR set to
+the code, rtl of commit 0a00bcf, FLL_WAIT 16, worst of 17 divider phases; typ from the block
+benches, slow and fast estimated from typ): worst cold lock typ / slow / fast 26.7 / 25.6 / 22.0 us
+at code 8, 20.0 / 25.7 / 27.8 at 11, 19.7 / 19.0 / 28.0 at 12, 19.9 / 19.0 / 21.5 at 14, 19.8 / 19.2 /
+22.3 at 15; 14 has the lowest worst (21.5 us, fast). A pulse-width step of one code changes the
+pump's charge per cycle and leaves its zero (the locked phase) where it is.
+
 What it measures: the band step, as the least-squares slope of count against code over the
 search's windows (4, or 5 with the fifth window): step = -(n Sxy - Sx Sy) / (n Sxx - Sx^2), with 4
 fraction bits (a serial multiplier and a restoring divider, under 70 clk cycles after the search).
@@ -215,11 +235,8 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after LOCK_CNT + 224
   clk cycles for FLL; the first window of a search waits 128 clk cycles (the others 8).
 - FLL_WAIT resets to 16 (3.3 us), not 8.
-- The trim moves ptrim during FLL, before SS, not after lock (TRIM finishes it if FLL was too
-  short). The loop model's logic bench (benches/logic.sh, case corner_typ, the model's
-  params_typ.txt, worst of 17 divider phases) read a cold lock of 26.73 us with the trim after
-  lock (rtl of commit 8807b2c) and 13.05 us with it in FLL (commit b457a93), both run on a copy
-  of the tree; slow and fast (estimated parameters) 19.47 -> 19.07 and 22.29 -> 13.43 us.
+- PTRIM_OVR resets to 14, the acquisition code (the search, FLL and SS run at it; the trim after
+  lock moves from it), not 8.
 - Loss of lock is looked for only from 128 clk cycles after the helper's shut-off in lock (the
   trim starts then too); a loss within 1024 clk cycles of the shut-off sets STATUS[7] auto_keep,
   and the dividers then stay on in lock until the next start.
