@@ -47,18 +47,20 @@
 //   against the bank's unit capacitor, which the step does not see.
 // The default TRIM_TABLE below and the reset value of TRIM_K (12, in nossclk_regs) are the loop
 // model's choice from the typical corner's block parameters (the block benches at typ) and from
-// slow and fast ESTIMATES scaled from typ by the block benches' corner ratios: PROVISIONAL for
-// slow and fast until their own block parameters exist. All three corners' searches land on
-// indices 4 to 5 (the band step, about 0.84 % of fvco a code, does not tell the corners apart),
-// so the table acts there as the constant code 14; outside indices 4 to 6 it follows tau ~ 1/step.
-// The model's budget: it holds if the real slow and fast loop gains lie within about -20 % to
-// +27 % of the estimates.
+// slow and fast ESTIMATES scaled from typ by the block benches' corner ratios (the oscillator
+// gain taken from the vco bench in the bands that lock): PROVISIONAL for slow and fast until
+// their own block parameters exist. All three corners' searches land on indices 4 to 5 (the band
+// step, about 0.84 % of fvco a code, does not tell the corners apart), so the table acts there
+// as the constant code 15, the top of the range; outside indices 4 to 6 it follows tau ~ 1/step.
+// The model's budget: about +11 % of loop gain at typ (bandwidth) and about -2 % at fast (phase
+// margin) against the estimates; a fast corner with less gain than estimated needs a wider pulse
+// range, which the table cannot give.
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
-    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 15,15,15,15,14,14,14,13,13,12,12,11,11,10,10,10
-    parameter logic [63:0] TRIM_TABLE  = 64'hAAAB_BCCD_DEEE_FFFF
+    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 15,15,15,15,15,15,15,14,14,13,13,12,12,11,11,10
+    parameter logic [63:0] TRIM_TABLE  = 64'hABBC_CDDE_EFFF_FFFF
 ) (
     input  logic          clk,
     input  logic          rst_n,

@@ -204,15 +204,17 @@ TRIM_K, clamped to 0..15; target = TRIM_TABLE[index]. A clamped index, or a fit 
 step, sets trim_sat (with no falling step the target is PTRIM_OVR). The table is the module
 parameter TRIM_TABLE of nossclk_trim (entry i in bits 4i+3..4i).
 
-**From the loop model, provisional for slow and fast**: TRIM_TABLE = 15,15,15,15,14,14,14,13,
-13,12,12,11,11,10,10,10 (index 0 to 15; 64'hAAAB_BCCD_DEEE_FFFF) and TRIM_K = 12 (index 0 at a
+**From the loop model, provisional for slow and fast**: TRIM_TABLE = 15,15,15,15,15,15,15,14,
+14,13,13,12,12,11,11,10 (index 0 to 15; 64'hABBC_CDDE_EFFF_FFFF) and TRIM_K = 12 (index 0 at a
 step of 0.59 % of fvco per code, index 15 at 1.32 %) are the loop model's choice from the typical
 corner's block parameters and from slow and fast estimates scaled from typ by the block benches'
-corner ratios, not yet from the slow and fast corners' own block parameters. All three searches
-land on indices 4 to 5 (the band step, about 0.84 % a code, does not tell the corners apart), so
-the table acts there as the constant code 14; outside indices 4 to 6 it follows tau ~ 1/step. The
-model's budget: it holds if the real slow and fast loop gains lie within about -20 % to +27 % of
-the estimates.
+corner ratios (the oscillator gain from the vco bench in the bands that lock), not yet from the
+slow and fast corners' own block parameters. All three searches land on indices 4 to 5 (the band
+step, about 0.84 % a code, does not tell the corners apart), so the table acts there as the
+constant code 15, the top of the range; outside indices 4 to 6 it follows tau ~ 1/step. The
+model's budget: about +11 % of loop gain at typ (bandwidth) and about -2 % at fast (phase
+margin) against the estimates; less gain at fast than estimated needs a wider pulse range, which
+the table cannot give.
 
 Error budget of the step (W = 128, one band about 5 counts): +-1 count a window gives about
 0.1 count per code on the fit (2 % of the step); the fit averages the band steps over the 4 to 8
