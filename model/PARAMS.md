@@ -81,10 +81,11 @@ in the hold, after the pulse. A first run (kss0: ctl 0.6 V, nine phases 3 ps apa
 finds where the charge per cycle crosses zero; the second puts three phases 3 ps apart around that
 zero at each ctl (the pump leaves its linear range some 5 ps away from it). The phase error is nossclk_meas phase --dir rise (the
 tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
-integral of the current into ctl from each sampling edge to 0.3 ns + tau(8) after it (the phase and
-ctl steps come 50 ps later); after the pulse the pump's output carries a small current that
-reverses within the cycle: from there to the next edge it integrates to under 0.05 fC (typ, cycles
-without a step), about 5 % of the charge at zero error. A line through the three cycles
+integral of the current into ctl over the whole reference period from each sampling edge (after
+the pulse the pump's output carries a current that ends within the period but is not small: read
+only to the pulse's end, the charge at zero error came out 0.5 to 0.7 fC higher at typ). Each ctl
+group starts with a settling cycle at its first phase, not read (the ctl step falls in it; and
+the pump's charge depends a little on the cycle before). A line through the three read cycles
 of each ctl gives the charge per radian and at zero error; both are divided by that cycle's pulse
 width, so that **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl
 when the oscillator is late.
