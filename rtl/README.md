@@ -182,12 +182,16 @@ Why: the trim sets the locked loop's gain (bandwidth and phase margin, and so it
 what the band step predicts. Acquisition wants something else: the sub-sampling loop must pull in
 the frequency error the helper loop leaves, and its pull-in grows with its gain, so with the pulse
 width. The acquisition code is the loop model's choice of the code with the best worst-case cold
-lock over typ, slow and fast (nossclk_model's logic bench with CTRL.ovr_trim and PTRIM_OVR set to
-the code, rtl of commit 0a00bcf, FLL_WAIT 16, worst of 17 divider phases; typ from the block
-benches, slow and fast estimated from typ): worst cold lock typ / slow / fast 26.7 / 25.6 / 22.0 us
-at code 8, 20.0 / 25.7 / 27.8 at 11, 19.7 / 19.0 / 28.0 at 12, 19.9 / 19.0 / 21.5 at 14, 19.8 / 19.2 /
-22.3 at 15; 14 has the lowest worst (21.5 us, fast). A pulse-width step of one code changes the
-pump's charge per cycle and leaves its zero (the locked phase) where it is.
+lock over typ, slow and fast. Loop-model figures (the C++ event model around this logic, not a
+circuit simulation): `build/model/nossclk_model run --params tests/cases/model/params_typ.txt`
+(and params_est_slow.txt, params_est_fast.txt: typ from the block benches, slow and fast
+estimated from typ), lock_us the worst of 17 divider phases, run on copies of the tree at commit
+410bb1a with PTRIM_ACQ set to each code, read cold locks (typ / slow / fast) of
+26.7 / 25.6 / 22.0 us at code 8, 20.2 / 25.3 / 21.5 at 10, 20.0 / 25.7 / 27.8 at 11, 19.7 / 19.0 /
+28.0 at 12, 19.7 / 19.7 / 22.0 at 13, 19.8 / 19.0 / 21.5 at 14 and 19.8 / 19.2 / 22.3 at 15 (the
+loop model's own sweep with PTRIM_OVR written agrees): 14 has the lowest worst, 21.5 us at fast,
+and none keeps all three under 20 us. A pulse-width step of one code changes the pump's charge
+per cycle and leaves its zero (the locked phase) where it is.
 
 What it measures: the band step, as the least-squares slope of count against code over the
 search's windows (4, or 5 with the fifth window): step = -(n Sxy - Sx Sy) / (n Sxx - Sx^2), with 4
