@@ -3,23 +3,25 @@ div2_cml bench: three dividers in cascade from a tank-like source, lone cells at
 *   loads (sampler 10 fF, outbuf 25 fF, wiring 15 fF a side) -> div2_cml x3 -> 20 fF a side (converter).
 * Chain B: 12 GHz, same source, first cell loaded by a second identical cell (ok_12g judges the first).
 * Chain C: 7 GHz, the same (ok_7g).
-* Chain D: as chain A with the cells' en low and the bias block's div_en low, as in lock.
+* Chain D: as the IP's divider chain in lock: a first cell D0 on (en high, ib_d1, which div_en does
+*   not cut) drives two cells D1, D2 with their en low and the bias block's div_en low.
 * ib: every cell's ib comes from a real bias block (circuits/bias.spice) on its own vcc source, as
 *   in the IP: XBA (div_en high) feeds chain A from ib_d1..ib_d3 and chains B and C from its other vcc
-*   outputs; XBD (div_en low) feeds chain D from ib_d1..ib_d3 and cell C2 from ib_vco. Their unused
-*   outputs end in 10 kohm (about a block's input diode at 0.5 V). A 0 V source vm_CELL in each ib
-*   line reads the current that the cell takes.
+*   outputs; XBD (div_en low) feeds chain D from ib_d1, ib_d2 and ib_d3 (div_en cuts the last two)
+*   and cell C2 from ib_vco. Their unused outputs end in 10 kohm (about a block's input diode at 0.5 V). A 0 V source vm_CELL in each ib line reads
+*   the current that the cell takes.
 * The deck writes div2_wave.txt (every clock, every output, the supply and ib currents); the post
 *   script benches/div2_cml_post.sh reads it with nossclk_meas (freq, mean) and prints:
 *   div_ok (each of chain A's stages at half its input's frequency, within 0.1 %, over 2 to 8 ns),
 *   f_in_ghz f1_ghz f2_ghz f3_ghz, ok_12g f12_out_ghz, ok_7g f7_out_ghz, div_power_mw (chain A's vcc
 *   and the ib currents it takes, at vcc), cell_power_mw, off_power_uw (chain D's vcc and its ib
-*   currents), off_ib_ua (chain D's three ib currents).
+*   currents, D1 and D2), off_ib_ua (D1's and D2's ib currents).
 * This deck prints (vector arithmetic over the run, no measure that may fail):
 *   swingN_mv, cmN_v  single-ended peak to peak of dNp after 2 ns, and the middle of its extremes
-*   off_swing_mv      peak to peak of chain D's first output after 2 ns
+*   off_swing_mv      peak to peak of D1's output after 2 ns
 *   lv_max_v          largest voltage between two terminals (bulk at gnd) of any lv device of cells
-*                     A1 and D1 over the run (limit 1.32 V)
+*                     A1 (on, from the tank) and D1 (off, from D0) over the run (limit 1.32 V);
+*                     lv_max_a1_v, lv_max_d1_v each cell's
 *   vbc_max_v         largest forward base-collector voltage of a latch HBT in cell A1 after 2 ns
 *   vib_v             cell A1's ib pin after 2 ns (the bias convention: 0.3 to 0.9 V)
 * atank (tank peak a side), fhi and flo can be moved with --at for margin runs.
@@ -36,6 +38,7 @@ Vca vcca 0 {vcc}
 Vcb vccb 0 {vcc}
 Vcc vccc 0 {vcc}
 Vcd vccd 0 {vcc}
+Vce vcce 0 {vcc}
 Vcbias vccbias 0 {vcc}
 Vdd vdd 0 {vdd}
 Vz zz 0 0
@@ -61,9 +64,9 @@ Vm_b1 oa_vco ibb1 0
 Vm_b2 oa_sf ibb2 0
 Vm_c1 oa_ob ibc1 0
 Vm_c2 od_vco ibc2 0
-Vm_d1 od_d1 ibd1 0
-Vm_d2 od_d2 ibd2 0
-Vm_d3 od_d3 ibd3 0
+Vm_d0 od_d1 ibd0 0
+Vm_d1 od_d2 ibd1 0
+Vm_d2 od_d3 ibd2 0
 
 * ---- tank-like sources: a sine of peak a a side around vcc, 100 ohm, 50 fF a side ----
 .subckt div2_src p n vc=1.5 a=0.4 f=10e9
@@ -96,11 +99,11 @@ Clcp c2p 0 20f
 Clcn c2n 0 20f
 * ---- chain D: en low ----
 XSD tdp tdn div2_src vc={vcc} a={atank} f={fin}
-XD1 tdp tdn e1p e1n en_off ibd1 vccd 0 div2_cml
+XD0 tdp tdn e0p e0n en_on ibd0 vcce 0 div2_cml
+XD1 e0p e0n e1p e1n en_off ibd1 vccd 0 div2_cml
 XD2 e1p e1n e2p e2n en_off ibd2 vccd 0 div2_cml
-XD3 e2p e2n e3p e3n en_off ibd3 vccd 0 div2_cml
-Cldp e3p 0 20f
-Cldn e3n 0 20f
+Cldp e2p 0 20f
+Cldn e2n 0 20f
 
 .tran 1.6p {tstop} 0 1.6p
 
@@ -140,6 +143,7 @@ foreach cell a1 d1
   set ds = ( $ib {$x}.g {$x}.sx {$x}.gf {$x}.gf2 {$x}.em1 {$x}.eh1 {$x}.s1 {$x}.es1 {$x}.eh2 {$x}.s2 $op $on )
   set gs = ( $ib {$x}.g $en {$x}.gf {$x}.gf2 {$x}.gp {$x}.gn {$x}.gb {$x}.gn {$x}.gp {$x}.gb {$x}.gb {$x}.gb )
   set ss = ( zz {$x}.sg zz {$x}.gf2 {$x}.g {$x}.s1 {$x}.s1 zz {$x}.s2 {$x}.s2 zz zz zz )
+  let lvc = 0
   let j = 1
   repeat 13
     set jj = "$&j"
@@ -152,9 +156,11 @@ foreach cell a1 d1
     let lo = (a + b - abs(a - b))/2
     let lo = (lo + s - abs(lo - s))/2
     let lo = (lo - abs(lo))/2
-    let lv_max_v = max(lv_max_v, vecmax(hi - lo))
+    let lvc = max(lvc, vecmax(hi - lo))
     let j = j + 1
   end
+  echo "lv_max_{$cell}_v = $&lvc"
+  let lv_max_v = max(lv_max_v, lvc)
   let c = c + 1
 end
 echo "lv_max_v = $&lv_max_v"
@@ -171,6 +177,6 @@ end
 echo "vbc_max_v = $&vbc_max_v"
 let vib_v = vecmax(v(iba1)*wv)
 echo "vib_v = $&vib_v"
-wrdata div2_wave.txt v(tap) v(tan) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) v(tbp) v(tbn) v(b1p) v(b1n) v(tcp) v(tcn) v(c1p) v(c1n) i(vca) i(vcd) i(vm_a1) i(vm_a2) i(vm_a3) i(vm_d1) i(vm_d2) i(vm_d3)
+wrdata div2_wave.txt v(tap) v(tan) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n) v(tbp) v(tbn) v(b1p) v(b1n) v(tcp) v(tcn) v(c1p) v(c1n) i(vca) i(vcd) i(vm_a1) i(vm_a2) i(vm_a3) i(vm_d1) i(vm_d2)
 .endc
 .end

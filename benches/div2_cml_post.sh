@@ -5,8 +5,8 @@
 #   div_ok        1 if each of chain A's three stages runs at half its input's frequency within 0.1 %
 #   ok_12g, ok_7g the same for the lone cells at 12 and 7 GHz
 #   div_power_mw  chain A: vcc x (its cells' vcc current + the ib currents they take); cell_power_mw a third
-#   off_power_uw  chain D (en and div_en low): vcc x (its cells' vcc current + their ib currents)
-#   off_ib_ua     chain D's three ib currents together
+#   off_power_uw  chain D (two cells, en and div_en low): vcc x (their vcc current + their ib currents)
+#   off_ib_ua     chain D's two ib currents together
 set -euo pipefail
 : "${SIGNOFF_DIR:?div2_cml_post: SIGNOFF_DIR is not set}"
 : "${SIGNOFF_VCC:?div2_cml_post: SIGNOFF_VCC is not set}"
@@ -30,9 +30,8 @@ fb=$(freq tb); fb1=$(freq b1); fc=$(freq tc); fc1=$(freq c1)
 ok=$(calc "$(half $fi $f1)*$(half $f1 $f2)*$(half $f2 $f3)")
 ia=$(mean 'i(vca)'); id=$(mean 'i(vcd)')
 iba=0; ibd=0
-for k in 1 2 3; do
-  iba=$(calc "$iba + $(mean "i(vm_a$k)")"); ibd=$(calc "$ibd + $(mean "i(vm_d$k)")")
-done
+for k in 1 2 3; do iba=$(calc "$iba + $(mean "i(vm_a$k)")"); done
+for k in 1 2; do ibd=$(calc "$ibd + $(mean "i(vm_d$k)")"); done
 pa=$(calc "1e3*$SIGNOFF_VCC*(-($ia) + $iba)")
 echo "div_ok = $ok"
 echo "f_in_ghz = $fi"

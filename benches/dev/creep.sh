@@ -4,8 +4,9 @@
 #   signoff sim benches/dev/creep.toml creep --corner typ --out build/signoff/bias-creep-typ
 #   signoff sim benches/dev/creep.toml creep_fll --corner typ --out build/signoff/bias-creepf-typ
 # The argument 'fll' raises fll_en at 0.5 ns, as benches/loop.sp does; without it fll_en stays low.
-# The argument 'short' runs 7 windows (to 42 Tref, no divider switch-off) with KLU, for the slow and
-# fast corners: about 40 % of the full run's time.
+# The argument 'short' runs 7 windows (to 42 Tref, no divider switch-off), for the slow and fast
+# corners: about 55 % of the full run's time; 'klu' adds .options klu (faster, but the operating
+# point failed with it at fast).
 #   signoff sim benches/dev/creep.toml creep_short --corner slow --out build/signoff/bias-creeps-slow
 # The bank code is the corner's preset (benches/loop_presets.txt); ctl sits at the hold divider's
 # mid-supply. The frequency is read by nossclk_meas freq in windows of 6 reference periods,
@@ -49,7 +50,8 @@ FLLON=0; NW=12; SOLVER=""
 for a in "$@"; do
   case "$a" in
     fll) FLLON=1;;
-    short) NW=7; SOLVER=klu;;
+    short) NW=7;;
+    klu) SOLVER=klu;;
     *) echo "creep: unknown argument $a" >&2; exit 2;;
   esac
 done

@@ -4,11 +4,13 @@
 * (fllon = 1: the helper pump takes its ib, with its PFD in its dead zone or not; hold holds ctl).
 * benches/dev/creep.sh writes the run deck: title, the corner's header, the blocks, the analog top,
 * .param bk0..bk3 tdoff tstop fllon, then this body.
-* Sources: the reference as in benches/loop.sp (a sine of 0.8 V peak-to-peak around vdd/2 from
-* 50 ohm, starting at its peak at 2 ns); the logic's outputs are bench sources behind 1 kohm.
+* Sources: the reference is a sine of 0.8 V peak-to-peak around vdd/2 from 50 ohm that starts at
+* 2 ns from its mean (the AC-coupled reference buffer's self-bias, about 0.5 us, then starts where
+* it stays; started from the sine's peak it drifted for about 1 us and moved the oscillator by
+* some 0.8 MHz at slow); the logic's outputs are bench sources behind 1 kohm.
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} 2n 0 90)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 2n 0 0)
 Rref refsrc ref_in 50
 Vb0 b0s 0 {bk0*vdd}
 Vb1 b1s 0 {bk1*vdd}
@@ -39,6 +41,7 @@ Cclk clk 0 10f
 Cfb fb_clk 0 10f
 Cwin ss_win 0 5f
 Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div_en hold vcc vdd 0 nossclk_analog
+.nodeset v(xtop.xrefbuf.g1)={vdd/2} v(xtop.xrefbuf.n1)={vdd/2}
 .ic v(xtop.ctl)={vdd/2} v(xtop.xlpf.n1)={vdd/2} v(xtop.tp)={vcc-0.01} v(xtop.tn)={vcc+0.01}
 .options method=trap
 .tran 1p {tstop} 0 2p
