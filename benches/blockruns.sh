@@ -10,8 +10,16 @@
 # missing file, unread figure or value out of its sane range stops it with a non-zero exit, and no
 # params.txt is left behind.
 #
-# CHAR_CHECK=1 runs, in addition, the ramp check of model/PARAMS.md (static points against the
-# ramp of one band; not part of the budget, run once).
+# Stages (decks in benches/char/; model/PARAMS.md says what each measures and how):
+#   1  tune (one run a band), ctl (the filter node, hold, helper pump)
+#   2  tau (every trim code) and isf, then kss, lockwin, pfd (dead zone), divbias and divstart
+#      (divider start), noise, refnoise: they take the lock point, the tank's amplitude and the
+#      first sampling edge from stage 1, the pulse width and the held common mode from tau
+#   3  vconoise (the oscillator's noise at the bias points the isf run read)
+# Development aids (never set by signoff): CHAR_CHECK=1 adds the ramp check of model/PARAMS.md
+# (static points against the ramp of one band; its CPU time then counts in char_core_min);
+# CHAR_CODES="8 3" runs fewer bands (params.txt then fails); LIB_REUSE=1 (benches/lib.sh) keeps
+# finished runs whose deck is unchanged.
 set -euo pipefail
 # (the whole script is one function, read in full before it runs: editing the file during a run
 # cannot change what the run does)
@@ -38,27 +46,27 @@ rm -f params.txt
 lib_spiceinit .
 
 # ---------------------------------------------------------------- tune
-# One run a band (codes 0..15), each from its own operating point: start-up with the sampler
-# holding (ref at its peak), then the reference runs and ctl ramps from CLO to CHI over TR. The
-# code-8 run first holds ctl at CMID for the ib sensitivity (three windows, WIN each).
+# One run a band (codes 0..15), each from its own operating point, the reference running from the
+# start; ctl ramps from CLO to CHI over TR. The code-8 run first holds ctl at CMID for the ib
+# sensitivity (three windows, WIN each).
 TSTEP=1.8e-12                   # 50 steps a cycle up to 11.1 GHz
 TR=$(lib_calc "2*$TREF")        # the ramp: two reference periods (two hold and two track states)
 CLO=0.10
 CHI=1.10
 CMID=0.6
 DIB=10e-6                       # the ib step for the sensitivity: 20 % of ib_vco
-WIN=2e-9
+WIN=$(lib_calc "2*$TREF")
 tune_deck() { # CODE
-  local c=$1 ctl0=$CLO tref0=0.2e-9 dib=0 tsa=1 tsb=2 tr0 tr1
+  local c=$1 ctl0=$CLO tc=0.2e-9 dib=0 tsa=1 tsb=2 tr0 tr1
   if [ "$c" = 8 ]; then
     ctl0=$CMID; dib=$DIB
     tsa=$(lib_calc "2e-9 + $WIN + 0.05e-9"); tsb=$(lib_calc "$tsa + 0.55e-9 + $WIN")
-    tref0=$(lib_calc "$tsb + 0.55e-9 + $WIN + 0.1e-9")
+    tc=$(lib_calc "$tsb + 0.55e-9 + $WIN + 0.1e-9")
   fi
-  tr0=$(lib_calc "$tref0 + 1.4e-9"); tr1=$(lib_calc "$tr0 + $TR")
+  tr0=$(lib_calc "$tc + 1.4e-9"); tr1=$(lib_calc "$tr0 + $TR")
   lib_deck "tune$c" "$ROOT/benches/char/tune.sp" \
     ".param k0=$((c & 1)) k1=$(((c >> 1) & 1)) k2=$(((c >> 2) & 1)) k3=$(((c >> 3) & 1))" \
-    ".param tstep=$TSTEP ctl0=$ctl0 clo=$CLO chi=$CHI tref0=$tref0 tr0=$tr0 tr1=$tr1" \
+    ".param tstep=$TSTEP ctl0=$ctl0 clo=$CLO chi=$CHI tc=$tc tr0=$tr0 tr1=$tr1" \
     ".param dib=$dib tsa=$tsa tsb=$tsb tstop=$tr1"
   echo "$tr0 $tr1 $tsa $tsb" > "tune$c/times"
 }
@@ -98,14 +106,15 @@ tune_fit() {
     function model(c, s,   xx, y, p) { xx = (c - 0.6)/0.45; y = 0; for (p = 0; p <= DP; p++) y += X[p]*xx^p; for (p = 0; p <= DQ; p++) y += s*X[DP + 1 + p]*xx^p; return y }
     function ctlat(t,   lo, hi, md) { lo = 0; hi = nw - 1; while (hi - lo > 1) { md = int((lo + hi)/2); if (tw[md] <= t) lo = md; else hi = md }; return cw[lo] + (cw[hi] - cw[lo])*(t - tw[lo])/(tw[hi] - tw[lo]) }
     function phase(t,   lo, hi, md) { lo = 0; hi = nx - 1; while (hi - lo > 1) { md = int((lo + hi)/2); if (x[md] <= t) lo = md; else hi = md }; return lo + (t - x[lo])/(x[hi] - x[lo]) }
+    BEGIN { nr = 0; nx = 0; nw = 0 }   # (an unset index is "", not 0)
     FILENAME == ARGV[1] { re[nr] = $1; up[nr++] = $2; next }
     FILENAME == ARGV[2] { x[nx++] = $1; next }
     FNR > 1 { tw[nw] = $1; cw[nw++] = $4 }
     END {
       DP = 5; DQ = 2; NU = DP + DQ + 2
-      re[nr] = tz + tref; up[nr] = 1 - up[nr - 1]; nr++   # the last state lasts to the end
       hs = 0; hn = 0
       for (e = 0; e + 1 < nr; e++) if (up[e] == 1 && up[e + 1] == 0 && re[e] > ta - tref) { hs += re[e + 1] - re[e]; hn++ }
+      re[nr] = tz + tref; up[nr] = 1 - up[nr - 1]; nr++   # the last state lasts to the end (not in H)
       if (hn < 1 || nx < 20 || nw < 10) { print "tune_fit: code " code ": too few edges or rows" > "/dev/stderr"; exit 1 }
       H = hs/hn/tref
       j = 0; n = 0; nh = 0; nt = 0; cmin = 9; cmax = -9
@@ -163,13 +172,7 @@ runs=""
 for c in $CODES; do tune_deck "$c"; runs="$runs tune$c"; done
 COP=0.6
 lib_deck ctl "$ROOT/benches/char/ctl.sp" ".param cop=$COP"
-# the first sampling edge of decks whose reference sine starts at t = 0 (from its peak) falls at
-# 3/4 of a period plus the buffer's delay; RBD0 is a first guess of that delay, good to 0.15 ns
-# (the code steps fall a quarter period away from any edge)
-RBD0=0.4e-9
-TC0=$(lib_calc "1.5*$TREF + $RBD0")
-lib_deck tau "$ROOT/benches/char/tau.sp" ".param tc0=$TC0 tstep=5e-12 tstop=$(lib_calc "$TC0 + 32.3*$TREF")"
-runs="$runs ctl tau"
+runs="$runs ctl"
 if [ "${CHAR_CHECK:-0}" = 1 ]; then
   lib_deck check "$ROOT/benches/char/tune_check.sp" \
     ".param tstep=$TSTEP c1=0.3 c2=0.8 tsw=24e-9 tstop=48e-9"
@@ -177,6 +180,12 @@ if [ "${CHAR_CHECK:-0}" = 1 ]; then
 fi
 lib_run_all $runs
 for c in $CODES; do tune_fit "tune$c" "$c"; done
+# the first sampling edge of every deck whose reference sine starts at t = 0 (from its mid level,
+# as in tune.sp): from a tune run's ref
+RB=$(for c in $CODES; do [ "$c" != 8 ] && { echo "$c"; break; }; done)
+[ -n "$RB" ] || lib_die "no tune run other than code 8"
+TS1=$(awk '$2 == 1 { printf "%.6g\n", $1; exit }' "tune$RB/re.txt")
+[ -n "$TS1" ] || lib_die "no rising ref edge in tune$RB"
 
 # ---- the filter node: R, C1, C2 of the filter alone; the other loads; leakage; hold; helper pump
 read_op() { awk -v k="$1" '$1 == k { print $2; f = 1 } END { if (!f) exit 1 }' ctl/ctl_op.txt || lib_die "no $1 in ctl/ctl_op.txt"; }
@@ -201,18 +210,6 @@ HOLD_V=$(lib_calc "$COP - 0.1 + $HI1*$HOLD_R")
 FLL_UP=$(read_op fll_up_a)
 FLL_DN=$(lib_calc "-($(read_op fll_dn_a))")
 
-# ---- pulse width for every code (pulse 2k + 3, the second at code k)
-"$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/rise.txt
-"$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/fall.txt
-paste tau/rise.txt tau/fall.txt | awk 'NR >= 3 && NR <= 33 && NR % 2 == 1 { if ($2 <= $1) exit 1; print "tau", (NR - 3)/2, $2 - $1 } END { if (NR < 33) exit 1 }' > tau/tau.txt \
-  || lib_die "the tau run gave fewer than 33 whole pulses"
-TAU8=$(awk '$2 == 8 { print $3 }' tau/tau.txt)
-# the held common mode while the pump pulses (for the lock comparator's run): sp, sn at the middle
-# of the hold of the last cycle
-R1=$(sed -n 33p tau/rise.txt)
-VCM=$("$MEAS" mean tau/tau.wave --col 'vcm' --from "$(lib_calc "$R1 + 0.6e-9")" --to "$(lib_calc "$R1 + 1.2e-9")" | awk '$1 == "mean" { print $3 }')
-[ -n "$VCM" ] || lib_die "no held common mode from the tau run"
-
 # ---- where the loop locks: the band whose 32 fref point lies nearest hold_v (as the bank search
 # picks it), its control voltage there, and the tank's amplitude at that point
 FT=$(lib_calc "32*$FREF")
@@ -226,24 +223,51 @@ read -r LBAND LCTL <<<"$(cat tune*/fit.txt | awk -v ft="$FT" -v hv="$HOLD_V" '
         d = (x - hv)^2; if (d < best) { best = d; bb = b; bx = x }
       }
     if (best == 9) exit 1
-    print bb, bx
+    printf "%d %.3f\n", bb, bx   # to the mV: the decks that take it do not change with the fit'"'"'s last digits
   }')" || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
 [ -n "${LCTL:-}" ] || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
 AMP=$(awk -v c="$LCTL" 'NR > 1 && $4 > c - 0.05 && $4 < c + 0.05 { d = $2 - $3; if (!n++ || d > hi) hi = d; if (n == 1 || d < lo) lo = d }
-  END { if (n < 100) exit 1; printf "%.6g\n", (hi - lo)/2 }' "tune$LBAND/tune.wave") || lib_die "no amplitude near the lock point"
-# the reference buffer's delay (sine's rising mid crossing to ref's rising vdd/2 crossing), from
-# a tune run whose reference starts at 0.2 ns
-RB=$(for c in $CODES; do [ "$c" != 8 ] && { echo "$c"; break; }; done)
-[ -n "$RB" ] || lib_die "no tune run with the reference from 0.2 ns"
-RBD=$(awk -v t0=0.2e-9 -v tr="$TREF" '$2 == 1 { printf "%.6g\n", $1 - t0 - 0.75*tr; exit }' "tune$RB/re.txt")
-TS1=$(lib_calc "0.75*$TREF + $RBD")          # first sampling edge of the decks below
+  END { if (n < 100) exit 1; printf "%.3f\n", (hi - lo)/2 }' "tune$LBAND/tune.wave") || lib_die "no amplitude near the lock point"
 
-# ---------------------------------------------------------------- stage 2: kss, lock window, dead zone, divider start
-NK=13
-# the phase and ctl steps come right after the pulse (the charge is read up to 50 ps before them)
+# ---------------------------------------------------------------- stage 2a: tau (kss needs its pulse width)
+TC0=$(lib_calc "$TS1 + 0.75*$TREF")
+lib_deck tau "$ROOT/benches/char/tau.sp" ".param tc0=$TC0 tstep=5e-12 tstop=$(lib_calc "$TC0 + 32.3*$TREF")"
+# the oscillator's impulse sensitivity needs only the lock point: it runs beside tau
+NKICK=16; MKICK=10
+TOSC=$(lib_calc "1/$FT")
+TKP=$(lib_calc "($MKICK + 1/$NKICK)*$TOSC")
+TK0=2.5e-9
+LB="k0=$((LBAND & 1)) k1=$(((LBAND >> 1) & 1)) k2=$(((LBAND >> 2) & 1)) k3=$(((LBAND >> 3) & 1))"
+lib_deck isf "$ROOT/benches/char/isf.sp" ".param $LB cl=$LCTL tk0=$TK0 tkp=$TKP tstep=$TSTEP tstop=$(lib_calc "$TK0 + $NKICK*$TKP")"
+lib_run_all tau isf
+# ---- pulse width for every code (pulse 2k + 3, the second at code k)
+"$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/rise.txt
+"$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/fall.txt
+paste tau/rise.txt tau/fall.txt | awk 'NR >= 3 && NR <= 33 && NR % 2 == 1 { if ($2 <= $1) exit 1; print "tau", (NR - 3)/2, $2 - $1 } END { if (NR < 33) exit 1 }' > tau/tau.txt \
+  || lib_die "the tau run gave fewer than 33 whole pulses"
+TAU8=$(awk '$2 == 8 { print $3 }' tau/tau.txt)
+# the held common mode while the pump pulses (for the lock comparator's run): sp, sn at the middle
+# of the hold of the last cycle
+R1=$(sed -n 33p tau/rise.txt)
+VCM=$("$MEAS" mean tau/tau.wave --col 'vcm' --from "$(lib_calc "$R1 + 0.6e-9")" --to "$(lib_calc "$R1 + 1.2e-9")" | awk '$1 == "mean" { print $3 }')
+[ -n "$VCM" ] || lib_die "no held common mode from the tau run"
+
+
+# ---------------------------------------------------------------- stage 2b: kss, lock window, dead zone, divider start
+NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor edges 1 and 2)
+# kss: a run a control voltage, ctl held at 0.3, 0.5, 0.7, 0.9 V, the stand-in's phase sweeping in
+# one direction through seven values 3 ps apart (-9 .. +9 ps), after four cycles of warm-up (the
+# first cycles after the operating point, and a jump of the phase, carry charges of their own);
+# the phase step comes right after each pulse
 KQW=$(lib_calc "0.3e-9 + $TAU8")
-lib_deck kss "$ROOT/benches/char/kss.sp" \
-  ".param amp=$AMP dly0=$TS1 pstep=3e-12 tsw0=$(lib_calc "$TS1 + $KQW + 0.05e-9") tstep=2e-12 tstop=$(lib_calc "$TS1 + ($NK - 1)*$TREF + 1.3e-9")"
+NKW=4; NKP=7
+KSS_RUNS=""
+for cv in 3 5 7 9; do
+  lib_deck "kss$cv" "$ROOT/benches/char/kss.sp" \
+    ".param amp=$AMP dly0=$TS1 p0=0 pstep=3e-12 nper=$NKP nset=0 c0=0.$cv cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
+    ".param tstep=2e-12 tstop=$(lib_calc "$TS1 + ($NKW + $NKP)*$TREF + 0.2e-9")"
+  KSS_RUNS="$KSS_RUNS kss$cv"
+done
 NW=10; DLO=0.080; DSTEP=0.005
 lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
   ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=5e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
@@ -262,50 +286,58 @@ lib_deck divstart "$ROOT/benches/char/divstart.sp" \
 lib_deck noise "$ROOT/benches/char/noise.sp" ".param vcm=$VCM"
 DVDD=0.02
 lib_deck refnoise "$ROOT/benches/char/refnoise.sp" ".param dvdd=$DVDD"
-NKICK=16; MKICK=10
-TOSC=$(lib_calc "1/$FT")
-TKP=$(lib_calc "($MKICK + 1/$NKICK)*$TOSC")
-TK0=2.5e-9
-LB="k0=$((LBAND & 1)) k1=$(((LBAND >> 1) & 1)) k2=$(((LBAND >> 2) & 1)) k3=$(((LBAND >> 3) & 1))"
-lib_deck isf "$ROOT/benches/char/isf.sp" ".param $LB cl=$LCTL tk0=$TK0 tkp=$TKP tstep=$TSTEP tstop=$(lib_calc "$TK0 + $NKICK*$TKP")"
-lib_run_all kss pfd divstart divbias lockwin noise refnoise isf
+lib_run_all $KSS_RUNS pfd divstart divbias lockwin noise refnoise
 
-# ---- kss: charge per cycle into ctl against the phase at the sampling instant, per control voltage
-"$MEAS" phase kss/kss.wave --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out kss/err.txt > kss/phase.txt
-"$MEAS" edges kss/kss.wave --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > kss/pr.txt
-"$MEAS" edges kss/kss.wave --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > kss/pf.txt
-kmean() { "$MEAS" mean kss/kss.wave --col "$1" --from "$2" --to "$3" | awk '$1 == "mean" { print $3; f = 1 } END { if (!f) exit 1 }' \
-  || lib_die "no mean of $1 over $2 .. $3 in the kss run"; }
-: > kss/cycles.txt
-for j in $(seq 2 $NK); do
-  ts=$(awk -v j="$j" 'NR == j + 1 { print $1 }' kss/err.txt)
-  er=$(awk -v j="$j" 'NR == j + 1 { print $2 }' kss/err.txt)
-  pr=$(sed -n "${j}p" kss/pr.txt); pf=$(sed -n "${j}p" kss/pf.txt)
-  [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "the kss run lacks sampling instant or pulse $j"
-  q=$(lib_calc "$(kmean 'i(vc0)' "$ts" "$(lib_calc "$ts + $KQW")")*$KQW")
-  mid=$(lib_calc "($pr + $pf)/2")
-  vm=$(kmean vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
-  vp=$(kmean vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
-  echo "$j $(lib_calc "0.3 + 0.2*int(($j - 2)/3)") $er $q $vm $vp $(lib_calc "$pf - $pr")" >> kss/cycles.txt
+# ---- kss: charge per cycle into ctl (over whole periods) against the phase at the sampling
+# instant, per control voltage
+kcharge() { # RUN EDGE: the charge into ctl from sampling edge EDGE to the next one
+  local ts tn
+  ts=$(awk -v j="$2" 'NR == j + 1 { print $1 }' "$1/err.txt"); tn=$(awk -v j="$2" 'NR == j + 2 { print $1 }' "$1/err.txt")
+  [ -n "$ts" ] && [ -n "$tn" ] || lib_die "no sampling edges $2 and $(($2 + 1)) in $1"
+  lib_calc "$("$MEAS" mean "$1/kss.wave" --col 'i(vc0)' --from "$ts" --to "$tn" | awk '$1 == "mean" { print $3 }')*($tn - $ts)"
+}
+kmean() { "$MEAS" mean "$1/kss.wave" --col "$2" --from "$3" --to "$4" | awk '$1 == "mean" { print $3; f = 1 } END { if (!f) exit 1 }' \
+  || lib_die "no mean of $2 over $3 .. $4 in $1"; }
+: > kss_cycles.txt
+: > kss_table.txt
+for cv in 3 5 7 9; do
+  r="kss$cv"
+  "$MEAS" phase "$r/kss.wave" --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out "$r/err.txt" > "$r/phase.txt"
+  "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pr.txt"
+  "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pf.txt"
+  : > "$r/cycles.txt"
+  for j in $(seq $((NKW + 2)) $((NKW + NKP))); do   # the first phase, just after the jump from the warm-up's, is not read
+    ts=$(awk -v j="$j" 'NR == j + 1 { print $1 }' "$r/err.txt"); er=$(awk -v j="$j" 'NR == j + 1 { print $2 }' "$r/err.txt")
+    pr=$(sed -n "${j}p" "$r/pr.txt"); pf=$(sed -n "${j}p" "$r/pf.txt")
+    [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "$r lacks sampling instant or pulse $j"
+    mid=$(lib_calc "($pr + $pf)/2")
+    vm=$(kmean "$r" vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
+    vp=$(kmean "$r" vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
+    echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr")" >> "$r/cycles.txt"
+  done
+  cat "$r/cycles.txt" >> kss_cycles.txt
+  # the zero: where the charge rises through zero, nearest zero phase; kss and ioff from a line
+  # through the three cycles nearest it, divided by their mean pulse width
+  awk -v ft="$FT" -v cv="0.$cv" '
+    BEGIN { n = 0 }
+    { pe[n] = $3; q[n] = $4; tau[n] = $7; n++ }
+    END {
+      for (i = 1; i < n; i++) if (q[i - 1] < 0 && q[i] >= 0) { z = pe[i - 1] - q[i - 1]*(pe[i] - pe[i - 1])/(q[i] - q[i - 1]); if (!f || z*z < zb*zb) zb = z; f = 1 }
+      if (!f) exit 1
+      for (k = 0; k < 3; k++) { b = -1; for (i = 0; i < n; i++) if (!u[i] && (b < 0 || (pe[i] - zb)^2 < (pe[b] - zb)^2)) b = i; u[b] = 1
+        th = 2*3.14159265358979*ft*pe[b]*1e-12; sx += th; sy += q[b]; sxx += th*th; sxy += th*q[b]; st += tau[b] }
+      d = 3*sxx - sx^2; if (d <= 0) exit 1
+      k = (3*sxy - sx*sy)/d; q0 = (sy - k*sx)/3; t = st/3
+      printf "kss %s %.6e %.6e\n", cv, k/t, q0/t
+    }' "$r/cycles.txt" >> kss_table.txt || lib_die "the charge of $r does not rise through zero within -6 .. +9 ps ($r/cycles.txt)"
 done
-# per control voltage: least-squares line of charge against phase (rad); current during the pulse
-# = charge / (the pulse width of that cycle)
-awk -v ft="$FT" '
-  { g = $2; th = 2*3.14159265358979*ft*$3*1e-12; n[g]++; sx[g] += th; sy[g] += $4; sxx[g] += th*th; sxy[g] += th*$4; st[g] += $7 }
-  END {
-    for (g in n) {
-      d = n[g]*sxx[g] - sx[g]^2; if (n[g] < 3 || d <= 0) exit 1
-      k = (n[g]*sxy[g] - sx[g]*sy[g])/d; q0 = (sy[g] - k*sx[g])/n[g]; tau = st[g]/n[g]
-      printf "kss %.2f %.6e %.6e\n", g, k/tau, q0/tau
-    }
-  }' kss/cycles.txt | sort -k2,2g > kss/kss.txt || lib_die "no kss fit"
-[ "$(wc -l < kss/kss.txt)" = 4 ] || lib_die "kss needs four control voltages"
+[ "$(wc -l < kss_table.txt)" = 4 ] || lib_die "kss needs four control voltages"
 # the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad) and
 # after the pulse (what the lock comparator reads)
-fitline() { # COLUMN: slope (V per s of phase error) and value at zero error, all cycles
-  awk -v c="$1" '{ x = $3*1e-12; y = $c; n++; sx += x; sy += y; sxx += x*x; sxy += x*y }
-    END { d = n*sxx - sx^2; if (n < 3 || d <= 0) exit 1; k = (n*sxy - sx*sy)/d; printf "%.6e %.6e\n", k, (sy - k*sx)/n }' kss/cycles.txt \
-    || lib_die "no line through column $1 of kss/cycles.txt"
+fitline() { # COLUMN: slope (V per s of phase error) and value at zero error, cycles within 6 ps
+  awk -v c="$1" '$3*$3 <= 36 { x = $3*1e-12; y = $c; n++; sx += x; sy += y; sxx += x*x; sxy += x*y }
+    END { d = n*sxx - sx^2; if (n < 3 || d <= 0) exit 1; k = (n*sxy - sx*sy)/d; printf "%.6e %.6e\n", k, (sy - k*sx)/n }' kss_cycles.txt \
+    || lib_die "no line through column $1 of kss_cycles.txt"
 }
 read -r SV_MID V0_MID <<<"$(fitline 5)"
 read -r SV_POST V0_POST <<<"$(fitline 6)"
@@ -366,12 +398,18 @@ DZ_LEAD=$(dzfirst 3 5 -1) || lib_die "no lead dead-zone edge inside the sweep (p
 den50() { "$MEAS" edges "$1/divstart.wave" --p 'v(div_en)' --vth "$VTH" --dir rise --count 1 | awk '$1 == "t1" { print $3 }'; }
 TEN1=$(den50 divbias); TEN2=$(den50 divstart)
 [ -n "$TEN1" ] && [ -n "$TEN2" ] || lib_die "div_en never rose in a divider run"
-# i(vid) is the current from the bias into ib_d1 (negative: it flows out of the source's + side)
-IDEND=$("$MEAS" mean divbias/divstart.wave --col 'i(vid)' --from 140e-9 --to 150e-9 | awk '$1 == "mean" { print $3 }')
-[ -n "$IDEND" ] || lib_die "no end current in the divider bias run"
-DIV_IB=$("$MEAS" edges divbias/divstart.wave --p 'i(vid)' --vth "$(lib_calc "0.95*$IDEND")" --dir any --from "$TEN1" --count 1000 \
-  | awk -v t0="$TEN1" '$1 ~ /^t[0-9]+$/ { t = $3 } END { if (t == "") exit 1; printf "%.6g\n", t - t0 }') \
-  || lib_die "ib_d1 never reached 95 % of its end value"
+# each output's current (into its diode); the latest of the three last 95 % crossings after div_en
+# (an output div_en does not switch is at its end value from the start: 0)
+DIV_IB=0
+for o in 1 2 3; do
+  iend=$("$MEAS" mean divbias/divstart.wave --col "i(v${o}d)" --from 140e-9 --to 150e-9 | awk '$1 == "mean" { print $3 }')
+  [ -n "$iend" ] || lib_die "no end current of ib_d$o in the divider bias run"
+  t95=$(awk -v c=$((o + 2)) -v t0="$TEN1" -v th="$(lib_calc "0.95*$iend")" -v e="$iend" 'NR > 1 && $1 >= t0 {
+      on = (e > 0) ? ($c >= th) : ($c <= th); if (!on) last = $1; n++ }
+    END { if (!n) exit 1; if (last == "") print 0; else printf "%.6g\n", last - t0 }' divbias/divstart.wave) \
+    || lib_die "no rows after div_en in the divider bias run"
+  DIV_IB=$(lib_calc "($t95 > $DIV_IB) ? $t95 : $DIV_IB")
+done
 DIV_CHAIN=$("$MEAS" edges divstart/divstart.wave --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$TEN2" --count 100 \
   | awk -v t0="$TEN2" -v tr="$TREF" '$1 ~ /^t[0-9]+$/ { t[n++] = $3 }
     END { for (i = 0; i + 2 < n; i++) { a = (t[i+1] - t[i])/tr; b = (t[i+2] - t[i+1])/tr
@@ -384,7 +422,7 @@ DIV_START=$(lib_calc "$DIV_IB + $DIV_CHAIN")
 # figure here is an estimate from .noise at bias points, combined with sensitivities measured in
 # transients (model/PARAMS.md says how for each).
 spec_at() { # FILE F: the density (column 2, per rtHz) at F, interpolated in log-log, squared
-  awk -v f="$2" 'NR > 1 && $1 > 0 && $2 > 0 { x[n] = log($1); y[n] = log($2); n++ }
+  awk -v f="$2" 'BEGIN { n = 0 } NR > 1 && $1 > 0 && $2 > 0 { x[n] = log($1); y[n] = log($2); n++ }
     END { lf = log(f); for (i = 1; i < n; i++) if (x[i - 1] <= lf && lf <= x[i]) {
             v = exp(y[i - 1] + (y[i] - y[i - 1])*(lf - x[i - 1])/(x[i] - x[i - 1])); printf "%.6e\n", v*v; exit }
           exit 1 }' "$1" || lib_die "no density at $2 Hz in $1"
@@ -405,11 +443,12 @@ FB=$(fwin "$(lib_calc "$TSA + 0.55e-9")" "$TSB")
 FC=$(fwin "$(lib_calc "$TSB + 0.55e-9")" "$(lib_calc "$TSB + 0.55e-9 + $WIN")")
 [ -n "$FA" ] && [ -n "$FB" ] && [ -n "$FC" ] || lib_die "no frequency in the ib-step windows of tune8"
 SENS_IB=$(lib_calc "($FB - ($FA + $FC)/2)/$DIB")
-# reference buffer: input noise at 1 MHz over the input's slope at its mid crossing, plus the
+# reference buffer: input noise at 1 MHz over the input's slope at its mid crossing (the sine
+# rises through it at 3 Tref), plus the
 # delay's supply sensitivity times a supply noise of VDDN (stated: 30 nV/rtHz, white)
 VDDN=30e-9
 REF_SIN=$(spec_at refnoise/ref_noise.txt 1e6)
-rise_at() { "$MEAS" edges "refnoise/$1" --p "$2" --vth "$3" --dir rise --from "$(lib_calc "2*$TREF")" --count 1 | awk '$1 == "t1" { print $3 }'; }
+rise_at() { "$MEAS" edges "refnoise/$1" --p "$2" --vth "$3" --dir rise --from "$(lib_calc "2.75*$TREF")" --count 1 | awk '$1 == "t1" { print $3 }'; }
 TI45=$(rise_at ref_a.wave 'v(in)' "$(lib_calc "0.45*$VDD")"); TI55=$(rise_at ref_a.wave 'v(in)' "$(lib_calc "0.55*$VDD")")
 SR_IN=$(lib_calc "0.1*$VDD/($TI55 - $TI45)")
 DA=$(lib_calc "$(rise_at ref_a.wave 'v(ref)' "$VTH") - $(rise_at ref_a.wave 'v(in)' "$VTH")")
@@ -423,6 +462,7 @@ REF_S2=$(lib_calc "$REF_SIN/$SR_IN^2 + ($REF_KV*$VDDN)^2")
 "$MEAS" edges isf/isf.wave --p 'v(tp)' --n 'v(tn)' --vth 0 --dir rise --from 1e-9 --count 100000 \
   | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > isf/xr.txt
 awk -v tk0="$TK0" -v tkp="$TKP" -v nk="$NKICK" -v q=5e-15 '
+  BEGIN { nx = 0; nr = 0; nw = 0 }
   FILENAME == ARGV[1] { x[nx++] = $1; next }
   FILENAME == ARGV[2] { r[nr++] = $1; next }
   FNR > 1 { tw[nw] = $1; for (c = 2; c <= 5; c++) w[nw, c] = $c; nw++ }
@@ -483,7 +523,7 @@ for j in $(seq 0 $((NKICK - 1))); do
 done
 # L(df) = [ <g^2 S_rf> + <g sqrt(S_base(df) - S_base(100 MHz))>^2 ] / (2 (2 pi df)^2), <> the mean
 # over the cycle (trapezoid over the sorted phases), g the phase step per charge of the kicks
-awk '{ th[n] = $1; g[n] = $2; srf[n] = $3; s8[n] = $4; sb[n, 0] = $5; sb[n, 1] = $6; sb[n, 2] = $7; sb[n, 3] = $8; n++ }
+awk 'BEGIN { n = 0 } { th[n] = $1; g[n] = $2; srf[n] = $3; s8[n] = $4; sb[n, 0] = $5; sb[n, 1] = $6; sb[n, 2] = $7; sb[n, 3] = $8; n++ }
   END {
     if (n < 8) exit 1
     for (i = 0; i < n; i++) { a = th[(i + n - 1)%n]; b = th[(i + 1)%n]; d = b - a; if (d <= 0) d += 1; wt[i] = d/2; ws += wt[i] }
@@ -516,7 +556,7 @@ sane noise_pump_a2_hz "$PUMP_W" 1e-30 1e-18; sane noise_sampler_v2 "$SAMPLER_V2"
 sane noise_ref_s2_hz "$REF_S2" 1e-40 1e-26; sane noise_bias_a2_hz "$BIAS_S" 1e-32 1e-20
 sane sens_vco_ib_hz_per_a "$SENS_IB" -1e14 1e14
 while read -r _ f l; do sane "pn_vco_dbc_hz $f" "$l" -200 -40; done < vconoise/pn.txt
-while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done < kss/kss.txt
+while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done < kss_table.txt
 for c in $(seq 0 15); do
   [ -f "tune$c/fit.txt" ] || lib_die "no tuning curve for band $c (CHAR_CODES=${CHAR_CODES:-all})"
   awk '$1 == "tune" { n++; if ($4 < 5e9 || $4 > 15e9 || (n > 1 && $4 <= p)) exit 1; p = $4 } END { if (n < 8) exit 1 }' "tune$c/fit.txt" \
@@ -535,7 +575,7 @@ done
   echo "hold_r_ohm $HOLD_R"
   echo "# the loop locks in band $LBAND at ctl $LCTL V; tank amplitude there $AMP V (differential peak)"
   echo "# kss at the pulse of code 8; charge per cycle = (kss * phase + ioff) * tau"
-  cat kss/kss.txt
+  cat kss_table.txt
   cat tau/tau.txt
   echo "lpf_r_ohm $LPF_R"
   echo "lpf_c1_f $LPF_C1"
@@ -549,7 +589,7 @@ done
   echo "fll_dz_lead_s $DZ_LEAD"
   echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error"
   echo "lock_window_s $LOCK_WINDOW"
-  echo "# divider start: bias turn-on $DIV_IB s (ib_d1 to 95 %) plus the chain's $DIV_CHAIN s (run apart)"
+  echo "# divider start: bias turn-on $DIV_IB s (ib_d1..ib_d3 to 95 %) plus the chain's $DIV_CHAIN s (run apart)"
   echo "div_start_s $DIV_START"
   echo "sampler_v_per_rad $SAMPLER_V_PER_RAD"
   echo "# noise: estimates (ngspice has no periodic noise analysis; devices are silent in a transient)"

@@ -21,6 +21,8 @@
 #   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/, counts its CPU seconds
 #                               into NAME/cpu, and fails on a non-zero exit or an error in the log
 #   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once; fails if any did
+#   LIB_REUSE=1                 (development only) lib_deck keeps a finished run whose deck, but for
+#                               its comments, and netlist are unchanged; lib_run then skips it
 #   lib_cpu_total               the sum of every */cpu under the working folder (seconds)
 
 LIB_WHO=${LIB_WHO:-bench}
@@ -110,9 +112,10 @@ lib_deck() {
     lib_expand "$body"
     echo ".end"
   } > "$name.deck.tmp"
-  # LIB_REUSE=1 (a development aid, never in signoff): keep a finished run whose deck and netlist
-  # are unchanged
-  if [ "${LIB_REUSE:-0}" = 1 ] && [ -f "$name/cpu" ] && cmp -s "$name.deck.tmp" "$name/run.sp" \
+  # LIB_REUSE=1 (a development aid, never in signoff): keep a finished run whose deck (but for its
+  # comment lines) and netlist are unchanged
+  if [ "${LIB_REUSE:-0}" = 1 ] && [ -f "$name/cpu" ] && [ -f "$name/run.sp" ] \
+     && cmp -s <(grep -v '^\*' "$name.deck.tmp") <(grep -v '^\*' "$name/run.sp") \
      && [ "$name/cpu" -nt "$SIGNOFF_NETLIST" ]; then
     rm -f "$name.deck.tmp"; touch "$name/reused"; return 0
   fi

@@ -1,6 +1,6 @@
 * char/isf.sp: body of the impulse-sensitivity deck of benches/blockruns.sh (not a deck by itself).
 * The oscillator in the top's load (char/load_top.sp) at the lock point (code k3..k0, ctl = cl),
-* the sampler holding (ref_in rests at its peak: a static load, no reference disturbance), takes a
+* the sampler holding (its clk ref held at vdd: a static load, no reference disturbance), takes a
 * small differential charge kick (q = 5 fC: 1 mA peak, 10 ps triangle, into tp and out of tn) every
 * (m + 1/nk) periods of 32 fref, so that nk kicks fall at phases spread over one period. The
 * script reads the phase step each kick leaves (the impulse sensitivity at that phase, rad/C),
@@ -8,7 +8,7 @@
 * before the first kick (the bias points of the noise deck, char/vconoise.sp).
 * Parameters from the script: k0..k3, cl, tk0 (first kick), tkp (kick period), tstep, tstop.
 *@include char/load_top.sp
-Vref ref_in 0 {vdd/2 + 0.4}
+Vck ref 0 {vdd}
 Vctl ctl 0 {cl}
 Vb0 b0s 0 {k0*vdd}
 Vb1 b1s 0 {k1*vdd}

@@ -1,26 +1,33 @@
 * char/kss.sp: body of the kss deck of benches/blockruns.sh (not a deck by itself): the
 * sub-sampling detector and pump's charge per reference cycle against the oscillator's phase at
-* the sampling instant, at four control voltages, with the real pulse at code 8.
+* the sampling instant, with the real pulse at code 8.
 * Blocks, wired as circuits/nossclk_analog.spice wires them: bias (every ib; div_en high), refbuf
 * (from the 50 ohm sine on ref_in) clocking the sampler of sspd_cp and the pulser (en high, code 8),
-* whose pulse drives the pump; the pump's output into ctl, held by the bench's staircase.
+* whose pulse drives the pump; the pump's output into ctl, held by the bench's source.
 * Tank stand-in: two antiphase sines at 32 fref around vcc, each behind 10 ohm (the tank's
 * impedance is low at the sampler's input, whose capacitance the coil resonates: the pins see the
 * amplitude the tank has), of the differential peak amplitude amp that the tune run measured where
-* the oscillator locks. Its phase steps once a reference cycle, right after each pulse (tsw0 - dly0 after each
-* sampling edge, in the hold): cycle k (k >= 1) is delayed by dly0 + pe(k), pe cycling through
-* -pstep, 0, +pstep; ctl steps from 0.3 V by 0.2 V after every third cycle (0.3, 0.5, 0.7, 0.9 V),
-* at the same instants: neither step falls inside a pulse, and the pump's dummy node has most of a
-* period to follow ctl. The script reads the charge from each sampling edge to 50 ps before the step.
+* the oscillator locks. Its phase steps once a reference cycle, right after each pulse (tsw0 - dly0
+* after each sampling edge, in the hold): cycle k (k >= 1) is delayed by dly0 + pe(k), pe running
+* through nper - nset values pstep apart centred on p0, the first of them held for nset + 1 cycles
+* (the pump's charge depends a little on the cycle before: after a jump the first cycle settles),
+* again and again; ctl steps from c0 by cstep once each nper cycles, in a settling cycle, at the
+* same instants as the phase steps: neither step falls inside a pulse, and the pump's dummy node
+* has most of a period to follow ctl. The script reads the charge over whole reference periods
+* (sampling edge to sampling edge) in cycles without a ctl step: after the pulse the pump's output
+* carries a current that ends within the cycle but is not small.
+* benches/blockruns.sh makes one run a control voltage: c0 = 0.3, 0.5, 0.7 or 0.9 V, cstep = 0,
+* nper = 7, nset = 0, p0 = 0, pstep = 3 ps, the first step after four cycles of warm-up.
 * Loads standing for blocks left out: ref 40 fF (the helper PFD, the divide-by-4, the lock
 * comparator's clock and 25 fF of wire); sp, sn 5 fF a side (the lock comparator's input).
 * Parameters from the script: amp, dly0 (the delay that puts a rising crossing of the stand-in on
-* the sampling instants), pstep, tsw0 (the first step instant), tstep, tstop.
+* the sampling instants), p0, pstep, nper, nset, c0, cstep, tsw0 (the first step instant), tstep,
+* tstop.
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vdiv div_en 0 {vdd}
 *@inst Xbias bias en=vdd
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 90)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 0)
 Rref refsrc ref_in 50
 *@inst Xrefbuf refbuf in=ref_in out=ref
 Cref ref 0 40f
@@ -38,16 +45,18 @@ Csn sn 0 5f
 * the stand-in's delay: dly0 + pe(k), k = the reference cycle since tsw0 (0 before it)
 .param ftank = {32*fref}
 .func kcyc(t) {(t < tsw0) ? 0 : floor((t - tsw0)*fref) + 1}
-.func pe(k) {(k < 1) ? 0 : pstep*(k - 1 - 3*floor((k - 1)/3) - 1)}
+.func idx(k) {k - 1 - nper*floor((k - 1)/nper + 0.01)}
+.func pe(k) {(k < 1) ? 0 : p0 + pstep*(((idx(k) < nset) ? nset : idx(k)) - nset - (nper - nset - 1)/2)}
 Btp tps 0 v = {vcc} + 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Btn tns 0 v = {vcc} - 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Rtp tps vp 10
 Rtn tns vn 10
-* ctl: 0.3 V, then +0.2 V at the steps after cycles 3, 6 and 9 (100 ps edges)
-Vc0 c1 0 0.3
-Vc1 c2 c1 pulse(0 0.2 {tsw0+3/fref} 100p 100p 1 2)
-Vc2 c3 c2 pulse(0 0.2 {tsw0+6/fref} 100p 100p 1 2)
-Vc3 ctl c3 pulse(0 0.2 {tsw0+9/fref} 100p 100p 1 2)
+* ctl: c0, then + cstep at the steps after cycles nper + nset, 2 nper + nset and 3 nper + nset
+* (100 ps edges): in the cycles that settle, which the script does not read
+Vc0 c1 0 {c0}
+Vc1 c2 c1 pulse(0 {cstep} {tsw0+(nper+nset)/fref} 100p 100p 1 2)
+Vc2 c3 c2 pulse(0 {cstep} {tsw0+(2*nper+nset)/fref} 100p 100p 1 2)
+Vc3 ctl c3 pulse(0 {cstep} {tsw0+(3*nper+nset)/fref} 100p 100p 1 2)
 .options method=trap
 .save v(vp) v(vn) v(ref) v(pul) v(sp) v(sn) v(ctl) i(vc0)
 .tran {tstep} {tstop} 0 {tstep}

@@ -2,23 +2,20 @@
 * (included by their bodies through benches/blockruns.sh; not a deck by itself).
 * Wired as circuits/nossclk_analog.spice wires them, with the nets named as there:
 *   bias      every ib_* and vmid, en and div_en high (acquisition: the dividers run)
-*   refbuf    from ref_in (the deck's 50 ohm sine) to ref, which clocks the sampler of sspd_cp
-*   sspd_cp   the sampler's followers on the tank; the pump with pul low (ss_en low): its output on
-*             ctl, which the deck drives
+*   sspd_cp   the sampler's followers on the tank, clocked by ref (the deck's: refbuf from a sine,
+*             or a static level); the pump with pul low (ss_en low): its output on ctl, which the
+*             deck drives
 *   vco, coil the oscillator (centre tap on vcc), bank b0..b3 and ctl from the deck
 *   div2_cml  the first divider, enabled, its outputs into the second divider's input
 *             (20 fF a side, docs/interfaces.md); the rest of the chain is left out (it does not
 *             load the tank)
 *   outbuf    into the serializer's 50 fF a side
-* Loads standing for blocks left out: ref 50 fF (the pulser's 14 fF, the helper PFD's 3 fF and
-* the divide-by-4's and lock comparator's clock inputs, about 10 fF, and 25 fF of wire); sp, sn
-* 5 fF a side (the lock comparator's input, benches/lockcmp.sp).
+* Loads standing for blocks left out: sp, sn 5 fF a side (the lock comparator's input,
+* benches/lockcmp.sp).
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vdiv div_en 0 {vdd}
 *@inst Xbias bias en=vdd
-*@inst Xrefbuf refbuf in=ref_in out=ref
-Cref ref 0 50f
 Vpul pul 0 0
 Vpulb pulb 0 {vdd}
 *@inst Xsspd sspd_cp vp=tp vn=tn clk=ref out=ctl

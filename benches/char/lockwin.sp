@@ -8,7 +8,7 @@
 * Parameters from the script: vcm, dlo, dstep, n, tc0 (3/4 of a period after the first edge),
 * tstep, tstop.
 Vvdd vdd 0 {vdd}
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 90)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 0)
 Rref refsrc ref_in 50
 *@inst Xrefbuf refbuf in=ref_in out=ref
 Cref ref 0 60f

@@ -20,7 +20,7 @@ Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vdiv div_en 0 {vdd}
 *@inst Xbias bias en=vdd
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 90)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 0)
 Rref refsrc ref_in 50
 *@inst Xrefbuf refbuf in=ref_in out=ref
 Cref ref 0 50f

@@ -2,16 +2,17 @@
 * itself): the jitter of ref from refbuf's own noise and from its supply.
 * refbuf from a 50 ohm source (marked noiseless: the buffer's own noise) into the ref net's load
 * (40 fF of gates, 25 fF of wire), as benches/refbuf.sp.
-* 1. The input level that puts n4 (the fourth inverter) at vdd/2 (bisection on .op), so that stages
-*    1 to 4 sit at their crossing bias; .noise at n4 referred to the input (the first stage's noise
-*    dominates) gives the input noise density; over the input's slope at its crossing (from the
-*    transient) it is a jitter density. ngspice devices are silent in a transient: an estimate.
+* 1. .noise at the operating point, where the AC-coupled first stage biases itself at its switching
+*    threshold (its crossing bias): the first stage's output noise referred to the input gives the
+*    input noise density; over the input's slope at its mid crossing (from the transient) it is a
+*    jitter density. The later stages see fast edges and are left out. ngspice devices are silent
+*    in a transient: an estimate.
 * 2. Two transients of three periods, at vdd and at vdd + dvdd: the delay from the input's rising
 *    mid crossing to ref's rising vdd/2 crossing, for the delay's supply sensitivity.
-* Parameters from the script: dvdd. Writes ref_noise.txt (input-referred spectrum), ref_op.txt,
-* ref_a.wave and ref_b.wave.
+* Parameters from the script: dvdd. Writes ref_noise.txt (input-referred spectrum), ref_a.wave and
+* ref_b.wave.
 Vsup vdd 0 {vdd}
-Vsrc src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.4 {fref} 0 0 90)
+Vsrc src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.4 {fref} 0 0 0)
 Rsrc src in 50 noisy=0
 *@inst Xrb refbuf out=ref
 Cg ref 0 40f
@@ -26,38 +27,12 @@ Cw ref 0 25f
   set numdgt=12
   let vd = cs_vdd
   let vm = vd/2
-  let lo = 0.4*vd
-  let hi = 0.6*vd
-  repeat 40
-    setplot const
-    let vx = (lo + hi)/2
-    alter vsrc dc = vx
-    op
-    if v(xrb.n4) > vm
-      setplot const
-      let hi = vx
-    else
-      setplot const
-      let lo = vx
-    end
-    destroy all
-    if hi - lo < 1e-8
-      break
-    end
-  end
-  setplot const
-  let vx = (lo + hi)/2
-  alter vsrc dc = vx
-  op
-  let v4 = v(xrb.n4)
-  echo "n4_v $&v4" > ref_op.txt
-  noise v(xrb.n4) vsrc dec 20 1e4 1e8
+  noise v(xrb.n1) vsrc dec 20 1e4 1e8
   setplot previous
   wrdata ref_noise.txt inoise_spectrum
   setplot const
   let tstop = 3.5*cs_tr
   let tmax = cs_tr/1600
-  alter vsrc dc = vm
   tran $&tmax $&tstop 0 $&tmax
   wrdata ref_a.wave v(in) v(ref)
   let vb = vd + cs_dv

@@ -3,23 +3,27 @@
 * transient from the band's own operating point (a run for each band: a bank code changed inside
 * a run takes tens of ns to settle, as the switch nodes of the bank charge through their 20 kohm
 * bias resistors).
+* The reference runs from the start: refbuf (AC-coupled) from a 50 ohm sine that starts at its
+* mid level, into the ref net's other loads (50 fF: the pulser's 14 fF, the helper PFD's 3 fF, the
+* divide-by-4's and lock comparator's clock inputs, about 10 fF; the ref wire is refbuf's own).
 * Parameters from the script: k0..k3 (the code's bits), tstep (largest time step: 50 a cycle at
-* 11.1 GHz), ctl0 (ctl from the start), tref0 (the reference starts), tr0 and tr1 (the ramp of ctl
-* from clo to chi), dib, tsa, tsb (a step of the bias current, 0 for none), tstop.
+* 11.1 GHz), ctl0 (ctl from the start), tc (ctl leaves ctl0), tr0 and tr1 (the ramp of ctl from clo
+* to chi), dib, tsa, tsb (a step of the bias current, 0 for none), tstop.
 * Phases of the run:
-*   0 .. tref0   the reference rests at its peak (ref high: the sampler holds, a static load), ctl =
-*                ctl0. Where dib is not 0, a bench source adds dib to ib_vco (the bias block's
-*                output into the vco) from tsa to tsb, so that three windows (before, during, after)
-*                give the frequency's sensitivity to ib with a linear drift cancelled.
-*   tref0 ..     the reference starts (a cosine from its peak: the inverters start at their rails)
-*                and the sampler is clocked; ctl moves to clo before tr0
+*   0 .. tc      ctl = ctl0. Where dib is not 0, a bench source adds dib to ib_vco (the bias
+*                block's output into the vco) from tsa to tsb, so that three windows (before,
+*                during, after, two reference periods each) give the frequency's sensitivity to ib
+*                with a linear drift cancelled.
+*   tc .. tr0    ctl moves to clo
 *   tr0 .. tr1   ctl ramps from clo to chi; the script reads the rising zero crossings of
 *                v(tp) - v(tn) along the ramp, and the reference's edges at the sampler's clk.
 * The bank code is static (sources behind 1 kohm, as the logic's outputs).
 *@include char/load_top.sp
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} {tref0} 0 90)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 0)
 Rref refsrc ref_in 50
-Vctl ctl 0 pwl(0 {ctl0} {tref0} {ctl0} {tr0-0.2n} {clo} {tr0} {clo} {tr1} {chi})
+*@inst Xrefbuf refbuf in=ref_in out=ref
+Cref ref 0 50f
+Vctl ctl 0 pwl(0 {ctl0} {tc} {ctl0} {tr0-0.2n} {clo} {tr0} {clo} {tr1} {chi})
 Vb0 b0s 0 {k0*vdd}
 Vb1 b1s 0 {k1*vdd}
 Vb2 b2s 0 {k2*vdd}

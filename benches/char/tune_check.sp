@@ -4,8 +4,10 @@
 * to die out: ctl = c1 from 0 to tsw, then c2 to tstop. The script reads the mean frequency over
 * whole reference periods at the end of each part and compares it with the tune run's ramp.
 *@include char/load_top.sp
-Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0.3n 0 90)
+Vref refsrc 0 sin({vdd/2} 0.4 {fref} 0 0 0)
 Rref refsrc ref_in 50
+*@inst Xrefbuf refbuf in=ref_in out=ref
+Cref ref 0 50f
 Vctl ctl 0 pulse({c1} {c2} {tsw} 200p 200p 1 2)
 Vb0 b0 0 0
 Vb1 b1 0 0

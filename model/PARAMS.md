@@ -72,23 +72,22 @@ still settle when the ramp runs, 1.4 to 8 ns after each band's operating point. 
 curves' slopes (Kvco) hold to about 1 %, their frequencies read about 7 MHz (0.07 %) high at typ.
 
 ### kss
-kss.sp: the sampler of sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code
-8, drive ctl held by a source at 0.3, 0.5, 0.7, 0.9 V (three reference cycles each). The tank is a
-stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low at
-the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run measured
-in the lock band at the lock point; its phase steps between cycles
-in the hold, after the pulse. A first run (kss0: ctl 0.6 V, nine phases 3 ps apart, -12 to +12 ps)
-finds where the charge per cycle crosses zero; the second puts three phases 3 ps apart around that
-zero at each ctl (the pump leaves its linear range some 5 ps away from it). The phase error is nossclk_meas phase --dir rise (the
+kss.sp, one run a control voltage (0.3, 0.5, 0.7, 0.9 V, ctl held by a source): the sampler of
+sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code 8, into ctl. The tank
+is a stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low
+at the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run
+measured in the lock band at the lock point. After four cycles of warm-up its phase steps once a
+cycle, right after the pulse (in the hold), through seven values 3 ps apart (-9 to +9 ps), in one
+direction; the first of them, just after the jump from the warm-up's phase, is not read (the first
+cycles after the operating point and after a jump of the phase carry charges of their own:
+docs/notes/char-kss-history.md). The phase error is nossclk_meas phase --dir rise (the
 tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
 integral of the current into ctl over the whole reference period from each sampling edge (after
-the pulse the pump's output carries a current that ends within the period but is not small: read
-only to the pulse's end, the charge at zero error came out 0.5 to 0.7 fC higher at typ). Each ctl
-group starts with a settling cycle at its first phase, not read (the ctl step falls in it; and
-the pump's charge depends a little on the cycle before). A line through the three read cycles
-of each ctl gives the charge per radian and at zero error; both are divided by that cycle's pulse
-width, so that **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl
-when the oscillator is late.
+the pulse the pump's output carries a current for some hundreds of ps). The zero is where the
+charge rises through zero nearest zero phase; a line through the three cycles nearest it gives
+the charge per radian and at zero error, both divided by those cycles' mean pulse width, so that
+**charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl when the
+oscillator is late.
 
 ### tau
 tau.sp: refbuf, the pulser and the pump of sspd_cp (its real load), the code stepping every second

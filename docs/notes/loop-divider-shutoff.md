@@ -22,3 +22,10 @@ with the dividers off as the specification words it (power_mw) and prints the er
 window (off_err_ps), which shows the lock lost; the lock rows read the tail before the shut-off.
 
 **Run.** The loop bench at typ: off_err_ps; the trajectory after t_off_s in lock_traj.txt.
+
+**Later.** With the tree at 7123217 (the bias block and div2_cml of c5f5b4d, the oscillator of
+223d45f, the sampler and pump of 54e37e2) and the bench's final sequence (div_en falling 26
+cycles after the enable, the tail over cycles 30 to 39), the error showed no step at div_en's
+fall at typ (3.32, 3.03, 2.75, 2.49 ps around it) or at slow: what moves the tank when the
+dividers stop is now below what the loop shows in 14 cycles. Not measured apart (no open-loop
+run of the new divider); the bench's tail reads it in every run.

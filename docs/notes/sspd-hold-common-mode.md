@@ -1,7 +1,7 @@
 # sampler: held common mode pulled below the interface range by charge injection
 
 **Seen.** With a 4 um then 10 um NMOS switch and a hold node of 10 to 15 fF, the held common mode at
-the pulse (sp_cm_v) was 0.13 V at typical and 0.04 V at slow (`signoff sim build/dev/sspd.toml sspd
+the pulse (sp_cm_v) was 0.13 V at typical and 0.04 V at slow (`signoff sim signoff/nossclk.toml sspd
 --corner slow --samples 0`); the interface asks for 0.2 to 0.8 V, and the slow pump Gm fell to 8 uS.
 
 **Cause.** The channel charge released when the switch opens goes half into the hold node; at these

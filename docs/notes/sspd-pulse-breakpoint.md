@@ -2,7 +2,7 @@
 
 **Seen.** The first runs of `benches/sspd.sp` stopped at the start of the third reference edge
 (time = 6.6 ns, timestep = 2.5e-24) with "trouble with node vout#branch" (and, under mismatch,
-"vdd_b#branch"), in `signoff sim build/dev/sspd.toml sspd --corner typ --samples 0`.
+"vdd_b#branch"), in `signoff sim signoff/nossclk.toml sspd --corner typ --samples 0`.
 
 **Cause.** Not the circuit: the step collapsed to one rounding unit of the time value at a PULSE
 breakpoint (t0 + 2 Tref). Two breakpoints of the periodic sources land a rounding error apart, and

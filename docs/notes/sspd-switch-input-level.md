@@ -1,7 +1,7 @@
 # sampler: switch opening and track delay moved together over corners
 
 **Seen.** With the hold switch driven straight from the source follower, the static phase error was
--0.3 ps at typical, +4.7 ps at slow and -3.8 ps at fast (`signoff sim build/dev/sspd.toml sspd
+-0.3 ps at typical, +4.7 ps at slow and -3.8 ps at fast (`signoff sim signoff/nossclk.toml sspd
 --corner slow --samples 0`, then fast), and resizing the inverter or the switch only moved the whole
 set (for instance -4.3, -1.0, -6.9 ps). The follower also clipped at the slow corner (follower gain
 0.34 to 0.49 on the fundamental).

@@ -22,17 +22,32 @@ and the sampler, for its -46 dBc.
 switch's size (XSPD/XSND, gate clkx, closed while the sampler holds) into a replica of the hold
 node (spd/snd): the main dummy switch's size with its gate at gnd (as XDP/XDN sit while the real
 node tracks), a PMOS of the pump's input width (8u/0.13u, source, drain and bulk at vdd: about
-the gate capacitance of the saturated 8u/0.2u input device) and a cap_cmim for the lock comparator
-input and the rest, 2.4u x 2.4u. Its size was set with the bench: 1.8u gave dc_ff = -0.31 (typ),
-2.1u -0.21, 2.6u +0.11. So the follower always drives one hold node. The cell's mean load on each
-tank node rose from about 18.8 fF to about 22.3 fF, which lowers the oscillator by about 50 MHz at
-a given ctl (the loop's presets).
+the gate capacitance of the saturated input device) and a cap_cmim for the lock comparator's input
+and the rest. So the follower always drives one hold node. Its size is set with the bench at typ;
+it has to be set again whenever the clocks or the hold node change: with 2.4u x 2.4u, right for the
+first clock drivers, the faster hold-edge clocks of docs/notes/sspd-hold-edge-kick.md left the track
+half 0.51 fF higher (spur_est_dbc = -42.3), and an open-loop run of the real oscillator and coil
+with the cell clocked (benches/sspd_spur.sp, ctl held, nossclk_meas spur) read -40.7 dBc, against
+-56.8 dBc with the sampler's clk tied low (always tracking; an edited copy of that deck, not in the tree). 3.1u left 0.29 fF; 3.8u x 3.8u leaves
+0.06 fF (spur_est_dbc = -60.3 at typ). The cell's mean load on each tank node rose from about
+18.8 fF to about 22.9 fF, which lowers the oscillator by about 60 MHz at a given ctl (the loop's
+presets).
 
-**Still open.** The residual depends on how well the replica matches the real hold node once
-drawn: at the coupling seen here, 1 fF of mismatch at the hold node is about 0.07 fF at the tank,
--58 dBc on its own; the drawn cell must lay sp and spd (and sn, snd) out alike. The loop's own
+**Second cause: the edges' kicks.** With the load equal in both halves (3.8u: the clocked
+oscillator's carrier, 9.9555 GHz, equals the always-tracking one), the open-loop real-tank run still
+read -39.9 dBc at typ: the step of the load was no longer the main term. At each edge the main
+switch and the dummy-path switch trade channel charge through fsp (XSP releases it as it opens,
+XSPD takes it as it closes), but clkx came one small inverter after clkb, so fsp saw a charge
+doublet at each edge, and the follower passed part of it to the tank. A four times stronger clkx
+inverter (XKN/XKP 4u/8u) brought the run to -44.2 dBc at typ (benches/sspd_spur.sp, schematic).
+
+**Still open.** -44.2 dBc is not well under the specification's -40 dBc; the doublet's width (the
+clkx inverter's delay) is what is left, and a clkx that falls and rises exactly with clkb (without
+overlapping it) is the next step; not tried. The load residual depends on how well the replica
+matches the real hold node once drawn: the drawn cell must lay sp and spd (and sn, snd) out alike, their wiring included, and the
+replica's capacitor is to be set again on the extracted cell with the same bench. The loop's own
 figure (ref_spur) is read from the loop bench, with the extracted cell.
 
-**Run.** `signoff sim signoff/nossclk.toml sspd_load --corner typ` (the bench is asked for in
-signoff/nossclk.toml; until it is there, any configuration that lists it with the cells sspd_cp,
-bias, refbuf, pulser and lockcmp). Figures: docs/datasheet.md (generated).
+**Run.** `signoff sim signoff/nossclk.toml sspd_load --corner typ` and `signoff sim
+signoff/nossclk.toml sspd_spur --corner typ` (both benches are asked for in signoff/nossclk.toml).
+Figures: docs/datasheet.md (generated).
