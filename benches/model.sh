@@ -53,7 +53,9 @@ read -r BANK _ <<<"$preset"
   echo "model: nossclk_model step failed" >&2; cat model_step.err >&2; exit 1; }
 
 # every figure must be there and be a number
-for f in lock_us bw_mhz pm_deg jitter_ps bw_event_mhz bw_event_diff_pct; do
+# (lock_us is left out by the model when a divider start phase never locks: the row then has no
+# figure and fails, while the loop figures stand)
+for f in bw_mhz pm_deg jitter_ps bw_event_mhz bw_event_diff_pct lock_phases_without_lock; do
   awk -v n="$f" '$1 == n && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { ok = 1 } END { exit !ok }' model_run.txt ||
     { echo "model: no figure $f from nossclk_model run" >&2; exit 1; }
 done

@@ -84,13 +84,17 @@ int cmd_run(const Args& a) {
   }
   // the divider's phase at its start is not known: the cold start again for 16 start phases,
   // and lock_us is the worst of them (the first run above, phase 16 cycles, is one of them)
+  // a start phase that never locks within 60 us leaves lock_us unprinted (the row then has no
+  // figure and fails); the loop figures at the trimmed point are still given
   double lock_worst = cs.lock_us, lock_best = cs.lock_us;
+  int no_lock = 0;
   for (int k = 0; k < 16; ++k) {
     ColdStart c = cold_start(p, 60e-6, 2.0 * k + 0.5);
     if (!c.locked) {
       std::fprintf(stderr, "nossclk_model: no lock within 60 us at corner %s with the divider started %.1f cycles in\n",
                    p.corner.c_str(), 2.0 * k + 0.5);
-      return 1;
+      ++no_lock;
+      continue;
     }
     lock_worst = std::max(lock_worst, c.lock_us);
     lock_best = std::min(lock_best, c.lock_us);
@@ -104,7 +108,8 @@ int cmd_run(const Args& a) {
   std::printf("# corner %s, params %s\n", p.corner.c_str(), p.source.c_str());
   std::printf("# bw_mhz, pm_deg: the sampled (z-domain) linear loop at the trimmed point; *_ct_*: the\n"
               "# continuous-time approximation; bw_event_mhz: a sine of phase injected into the event model\n");
-  fig("lock_us", lock_worst);
+  if (no_lock == 0) fig("lock_us", lock_worst);
+  fig("lock_phases_without_lock", no_lock);
   fig("lock_best_us", lock_best);
   fig("trim_done", cs.trimmed ? 1 : 0);
   fig("bank_code", cs.bank);

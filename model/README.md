@@ -60,7 +60,9 @@ Newton's method on the monotonic phase.
 - `lock_us`: cold start from reset (ctl and C1 discharged, rst_n low 20 ns), bank search included,
   to the rise of the lock pin; the trim is not included. The divider's phase at its start is not
   known, so the cold start runs with 17 start phases (its first rising edge 0.5 to 30.5 oscillator
-  cycles after it starts) and `lock_us` is the worst of them (`lock_best_us` the best). The first
+  cycles after it starts) and `lock_us` is the worst of them (`lock_best_us` the best). If one of
+  them never locks within 60 us, `lock_us` is not printed (the row has no figure and fails) and
+  `lock_phases_without_lock` counts them; the loop figures are still given. The first
   run goes on to trim_done and 5 us more, and gives the trimmed point.
 - At the trimmed point (final bank, ptrim, mean ctl over the last 200 cycles), the linearised loop
   (linear.h): `bw_mhz`, `pm_deg`, `fc_mhz`, `peak_db` from the **sampled form**: the state
