@@ -34,3 +34,9 @@ without overshoot to 1.27 ps at cycle 21 and then drifted up to 1.99 ps by cycle
 after the helper's enable); tail_err_ps 1.51 over cycles 16 to 25, cycle_slips 0, no helper
 pulse. Fix: circuits/fll_cp.spice steers ib into a second diode with en low, so that the bias
 block sees no step (docs/notes/fll_cp-redesign.md).
+
+With the helper pump's fix and the final bench (tree 7123217, bench 3b726dd, `signoff sim
+signoff/nossclk.toml loop --corner typ --out build/signoff/loop-typ-f`): from a 9.42 ps start the
+error fell without overshoot to 0.31 ps at the 40th cycle, through the helper shut-off and the
+divider shut-off with no step; tail_err_ps 1.99, the row lock_typ met in the bench's own run.
+The excursion of the landed bench is gone.
