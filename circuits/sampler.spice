@@ -39,12 +39,17 @@
 *   XJN/XJP  lv NMOS 2u, PMOS 4u: clkd must rise as soon as clkb has fallen, or the hold nodes sit
 *            near 0 V (the switches' charge) for the first 150 ps of the pump's pulse (the 0.5u/1u
 *            first landing did): the pump then loses most of the pulse to a common-mode transient.
-*   XSPD/XSND lv NMOS 9u/0.13u (the main switch's size), XKN/XKP 1u/2u (clkx).
+*   XSPD/XSND lv NMOS 9u/0.13u (the main switch's size). XKN/XKP 2u/4u: clkx must follow clkb
+*            closely, so that the channel charge XSP gives fsp as it opens and the charge XSPD takes
+*            from fsp as it closes (and the reverse at the other edge) cancel at fsp instead of
+*            kicking the tank twice; and no faster, or XSPD closes while XSP is still open and the
+*            replica's charge reaches the held sample (docs/notes/sspd-track-hold-tank-load.md).
 *   Replica hold node spd/snd: XDPD/XDND 4.5u/0.13u with the gate at gnd (the state of XDP/XDN
 *            while the real node tracks); XRPP/XRPN lv PMOS 8u/0.13u with source, drain and bulk at
-*            vdd (about the gate of the pump's saturated input device); XRCP/XRCN cap_cmim 2.4u x 2.4u
-*            for the lock comparator's input and the rest, set with benches/sspd_load.sp for equal
-*            load in both halves (1.8u left the track half 0.31 fF higher at typ, 2.6u 0.11 fF lower).
+*            vdd (about the gate of the pump's saturated input device); XRCP/XRCN cap_cmim 3.8u x 3.8u
+*            for the lock comparator's input, the clkb node's heavier driver and the rest: its size
+*            is the one that equalises the load of the two halves in benches/sspd_load.sp at typ
+*            (the tank's load step sets the reference spur; docs/notes/sspd-track-hold-tank-load.md).
 *   Hold node: no capacitor of its own (switch and dummy junctions, the pump's input gate, the lock
 *            comparator, wiring): kT/C well under the other noise, and no extra track delay.
 *
@@ -83,16 +88,16 @@ XSP fsp clkb sp gnd sg13_lv_nmos w=9u l=0.13u ng=3 m=1
 XSN fsn clkb sn gnd sg13_lv_nmos w=9u l=0.13u ng=3 m=1
 XDP sp clkd sp gnd sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
 XDN sn clkd sn gnd sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
-XKP clkx clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XKN clkx clkb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XKP clkx clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XKN clkx clkb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XSPD fsp clkx spd gnd sg13_lv_nmos w=9u l=0.13u ng=3 m=1
 XSND fsn clkx snd gnd sg13_lv_nmos w=9u l=0.13u ng=3 m=1
 XDPD spd gnd spd gnd sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
 XDND snd gnd snd gnd sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
 XRPP vdd spd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XRPN vdd snd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XRCP spd gnd cap_cmim w=2.4u l=2.4u
-XRCN snd gnd cap_cmim w=2.4u l=2.4u
+XRCP spd gnd cap_cmim w=3.8u l=3.8u
+XRCN snd gnd cap_cmim w=3.8u l=3.8u
 cw_spd spd gnd 2f
 cw_snd snd gnd 2f
 cw_clkx clkx gnd 2f

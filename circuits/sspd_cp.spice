@@ -28,7 +28,8 @@
 * Bias: ib_sf and ib_cp, 50 uA each. Levels: sp/sn common mode about 0.22 to 0.25 V over corners;
 *   out works from 0.2 to 1.0 V, with the pump's cascodes saturated from about 0.35 to 0.85 V.
 * Figures: docs/datasheet.md (generated), from benches/sspd.sp (static phase error, Kss, Gm, error
-*   current at the ends of out) and benches/sspd_load.sp (the tank load in track and hold).
+*   current at the ends of out), benches/sspd_load.sp (the tank load in track and hold) and
+*   benches/sspd_spur.sp (the spur the cell alone puts on the real tank, open loop).
 .subckt sspd_cp vp vn clk pul pulb out sp sn ib_sf ib_cp vcc vdd gnd
 XS vp vn clk sp sn ib_sf vcc vdd gnd sampler
 XP sp sn pul pulb out ib_cp vdd gnd pump

@@ -39,11 +39,16 @@ read -39.9 dBc at typ: the step of the load was no longer the main term. At each
 switch and the dummy-path switch trade channel charge through fsp (XSP releases it as it opens,
 XSPD takes it as it closes), but clkx came one small inverter after clkb, so fsp saw a charge
 doublet at each edge, and the follower passed part of it to the tank. A four times stronger clkx
-inverter (XKN/XKP 4u/8u) brought the run to -44.2 dBc at typ (benches/sspd_spur.sp, schematic).
+inverter (XKN/XKP 4u/8u) brought the run to -44.2 dBc at typ, but it closes XSPD before XSP has
+fully opened: the replica's charge then reaches the held sample, and the static phase error moved
+from -3.05 to +3.52 ps at typ (+4.47 ps at slow). The cell keeps 2u/4u: -42.9 dBc at typ
+(`signoff sim signoff/nossclk.toml sspd_spur --corner typ`, schematic) and +2.10 ps of static
+phase error at typ.
 
-**Still open.** -44.2 dBc is not well under the specification's -40 dBc; the doublet's width (the
-clkx inverter's delay) is what is left, and a clkx that falls and rises exactly with clkb (without
-overlapping it) is the next step; not tried. The load residual depends on how well the replica
+**Still open.** -42.9 dBc is not well under the specification's -40 dBc; the doublet's width (the
+clkx inverter's delay) is what is left. A clkx that turns XSPD on exactly as XSP turns off, and no
+earlier (for example clkx taken from clkd's inverter with its threshold set just below the
+switch's), is the next step; not tried. The spur was read open loop at typ only. The load residual depends on how well the replica
 matches the real hold node once drawn: the drawn cell must lay sp and spd (and sn, snd) out alike, their wiring included, and the
 replica's capacitor is to be set again on the extracted cell with the same bench. The loop's own
 figure (ref_spur) is read from the loop bench, with the extracted cell.
