@@ -2,8 +2,8 @@
 
 The contract between the analog leaf blocks: levels, timing, bias and loads. Every block file
 (`circuits/NAME.spice`) keeps to it, and the analog top (`circuits/nossclk_analog.spice`) wires the
-blocks by it. Figures here are design targets, not results; results are in the README's table and
-each block's header comment.
+blocks by it. Figures here are design targets, not results; results are in the generated datasheet
+(docs/datasheet.md, `make datasheet`).
 
 ## Supplies and corners
 - vcc = 1.5 V (HBT blocks: vco, div2_cml, outbuf, the sampler's followers), vdd = 1.2 V (CMOS),
@@ -37,19 +37,23 @@ each block's header comment.
   and mirrors it to the currents it needs. The ib node sits between 0.3 V and 0.9 V.
 - The bias block feeds ib_vco, ib_sf, ib_d1, ib_d2, ib_d3, ib_ob from vcc-side mirrors, and ib_cp,
   ib_fll from vdd-side mirrors. It also gives vmid (about vdd/2, high impedance, a DC reference).
-- Block benches feed ib from a 50 uA current source (some with a 100 kohm shunt to ground or to
-  the supply, standing for the mirror's output resistance; each bench's header says which).
+- Benches feed every ib input from the real bias block (circuits/bias.spice), as the analog top
+  does, so that the corner's supplies and the mirrors' output resistance reach the block.
+- With div_en low the bias block cuts ib_d2 and ib_d3 (the second and third CML dividers and the
+  TSPC divider go off); the first CML divider stays on, so that the tank's load does not change
+  at the logic's divider shut-off.
 
 ## Ports added to blocks.md
 - sspd_cp: `vp vn clk pul pulb out sp sn ib_sf ib_cp vcc vdd gnd`. sp and sn (the held samples)
   are outputs of the cell because the lock comparator reads them.
-- bias: `en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd` (blocks.md's ib_*
-  spelled out, and vmid, the DC reference of the logic clock's divide-by-4).
+- bias: `en div_en ib_vco ib_sf ib_cp ib_d1 ib_d2 ib_d3 ib_ob ib_fll vmid vcc vdd gnd` (blocks.md's
+  ib_* spelled out; div_en, the dividers' enable from the logic; vmid, the DC reference of the
+  logic clock's divide-by-4).
 
 ## Levels between blocks
 | net | driver -> loads | level | timing |
 |---|---|---|---|
-| ref_in | 50 ohm source -> refbuf | sine, 0.8 V peak-to-peak around vdd/2, DC-coupled | fref |
+| ref_in | 50 ohm source -> refbuf | sine, 0.8 V peak-to-peak, AC-coupled inside refbuf (5 pF into a self-biased first stage): any DC level | fref |
 | ref | refbuf -> sampler clk, pulser, pfd_dz ref, div4_tspc (logic /4), lockcmp clk | CMOS 0/vdd | 10-90 % edges <= 25 ps, duty 50 +- 3 % |
 | tp, tn | vco (tank, with the coil) -> sampler, div2_cml #1, outbuf | centre tap on vcc, differential 0.6 to 1.0 V peak | fvco |
 | sp, sn | sampler -> pump, lockcmp | held samples; common mode set by the sampler (0.2 to 0.8 V) | held while ref is high |
@@ -66,9 +70,9 @@ each block's header comment.
 ## Loads a block bench uses (until the real next stage is in the bench)
 - tank (tp/tn), each side: sampler follower 10 fF, div2_cml input 20 fF, outbuf input 25 fF,
   wiring 15 fF.
-- ref: 40 fF of gates plus 25 fF of wiring.
+- ref: 40 fF of gates; its 25 fF of wiring is an estimated load inside refbuf.spice.
 - sp/sn: lockcmp input 5 fF a side.
-- ctl: the filter (R 12 kohm with C1 16 pF, C2 1.2 pF, first cut) and the varactor.
+- ctl: the filter (R 12 kohm with C1 20 pF, C2 1.5 pF: circuits/lpf.spice) and the varactor.
 - outp/outn: 50 fF a side (the serializer's clock input).
 
 ## Loop targets (first cut, to be set from measured block figures)
