@@ -115,6 +115,8 @@ tune_fit() {
       hs = 0; hn = 0
       for (e = 0; e + 1 < nr; e++) if (up[e] == 1 && up[e + 1] == 0 && re[e] > ta - tref) { hs += re[e + 1] - re[e]; hn++ }
       re[nr] = tz + tref; up[nr] = 1 - up[nr - 1]; nr++   # the last state lasts to the end (not in H)
+      for (e = nr; e > 0; e--) { re[e] = re[e - 1]; up[e] = up[e - 1] }   # and the first from the start
+      re[0] = -1; up[0] = 1 - up[1]; nr++
       if (hn < 1 || nx < 20 || nw < 10) { print "tune_fit: code " code ": too few edges or rows" > "/dev/stderr"; exit 1 }
       H = hs/hn/tref
       j = 0; n = 0; nh = 0; nt = 0; cmin = 9; cmax = -9
@@ -280,7 +282,7 @@ lib_deck pfd "$ROOT/benches/char/pfd.sp" \
 TEN=1e-9
 lib_deck divbias "$ROOT/benches/char/divbias.sp" ".param ten=$TEN tstep=50e-12 tstop=150e-9"
 lib_deck divstart "$ROOT/benches/char/divstart.sp" \
-  ".param amp=$AMP ten=$TEN tstep=2e-12 tstop=$(lib_calc "$TEN + 30e-9")"
+  ".param amp=$AMP ten=$TEN tstep=2e-12 tstop=$(lib_calc "$TEN + 60e-9")"
 # noise: the blocks' .noise, the reference buffer, and the oscillator's impulse sensitivity at the
 # lock point (its bias points feed stage 3)
 lib_deck noise "$ROOT/benches/char/noise.sp" ".param vcm=$VCM"
@@ -323,15 +325,17 @@ for cv in 3 5 7 9; do
     { pe[n] = $3; q[n] = $4; tau[n] = $7; n++ }
     END {
       for (i = 1; i < n; i++) if (q[i - 1] < 0 && q[i] >= 0) { z = pe[i - 1] - q[i - 1]*(pe[i] - pe[i - 1])/(q[i] - q[i - 1]); if (!f || z*z < zb*zb) zb = z; f = 1 }
-      if (!f) exit 1
+      # no zero inside the sweep: the three cycles of least charge, where the charge comes nearest it
+      if (!f) { b = 0; for (i = 1; i < n; i++) if (q[i]*q[i] < q[b]*q[b]) b = i; zb = pe[b]
+        printf "# kss at %s V: the charge does not cross zero within the sweep; line through the three cycles nearest it\n", cv }
       for (k = 0; k < 3; k++) { b = -1; for (i = 0; i < n; i++) if (!u[i] && (b < 0 || (pe[i] - zb)^2 < (pe[b] - zb)^2)) b = i; u[b] = 1
         th = 2*3.14159265358979*ft*pe[b]*1e-12; sx += th; sy += q[b]; sxx += th*th; sxy += th*q[b]; st += tau[b] }
       d = 3*sxx - sx^2; if (d <= 0) exit 1
       k = (3*sxy - sx*sy)/d; q0 = (sy - k*sx)/3; t = st/3
       printf "kss %s %.6e %.6e\n", cv, k/t, q0/t
-    }' "$r/cycles.txt" >> kss_table.txt || lib_die "the charge of $r does not rise through zero within -6 .. +9 ps ($r/cycles.txt)"
+    }' "$r/cycles.txt" >> kss_table.txt || lib_die "no kss line from $r ($r/cycles.txt)"
 done
-[ "$(wc -l < kss_table.txt)" = 4 ] || lib_die "kss needs four control voltages"
+[ "$(grep -c '^kss' kss_table.txt)" = 4 ] || lib_die "kss needs four control voltages"
 # the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad) and
 # after the pulse (what the lock comparator reads)
 fitline() { # COLUMN: slope (V per s of phase error) and value at zero error, cycles within 6 ps
@@ -556,7 +560,7 @@ sane noise_pump_a2_hz "$PUMP_W" 1e-30 1e-18; sane noise_sampler_v2 "$SAMPLER_V2"
 sane noise_ref_s2_hz "$REF_S2" 1e-40 1e-26; sane noise_bias_a2_hz "$BIAS_S" 1e-32 1e-20
 sane sens_vco_ib_hz_per_a "$SENS_IB" -1e14 1e14
 while read -r _ f l; do sane "pn_vco_dbc_hz $f" "$l" -200 -40; done < vconoise/pn.txt
-while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done < kss_table.txt
+grep '^kss' kss_table.txt | while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done
 for c in $(seq 0 15); do
   [ -f "tune$c/fit.txt" ] || lib_die "no tuning curve for band $c (CHAR_CODES=${CHAR_CODES:-all})"
   awk '$1 == "tune" { n++; if ($4 < 5e9 || $4 > 15e9 || (n > 1 && $4 <= p)) exit 1; p = $4 } END { if (n < 8) exit 1 }' "tune$c/fit.txt" \

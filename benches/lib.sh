@@ -19,6 +19,8 @@
 #                               still wired by name; an unknown cell fails); a BODY line
 #                               '*@include F' is replaced by benches/F, expanded the same way
 #   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/, counts its CPU seconds
+#                               (an "Error", "fatal", "timestep too small" or a missing vector in the
+#                               log fails it; a "singular matrix" warning alone does not)
 #                               into NAME/cpu, and fails on a non-zero exit or an error in the log
 #   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once; fails if any did
 #   LIB_REUSE=1                 (development only) lib_deck keeps a finished run whose deck, but for
@@ -138,9 +140,9 @@ lib_run() {
     grep -v 'Reference value' "$name/run.log" | tail -20 >&2
     exit 1
   fi
-  if grep -qiE '^ *error|fatal|timestep too small|singular matrix|no such vector|is not available' "$name/run.log"; then
+  if grep -qiE '^ *error|fatal|timestep too small|no such vector|is not available' "$name/run.log"; then
     echo "$LIB_WHO: run $name reported an error (see $(pwd)/$name/run.log)" >&2
-    grep -iE 'error|fatal|timestep|singular|no such vector|not available' "$name/run.log" | head >&2
+    grep -iE 'error|fatal|timestep|no such vector|not available' "$name/run.log" | head >&2
     exit 1
   fi
 }

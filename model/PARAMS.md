@@ -152,32 +152,35 @@ committed): the limits, every [[cell]] entry of signoff/nossclk.toml, and one co
 
 ## Measured (schematic)
 Runs: `signoff sim build/dev-char.toml model --corner CORNER --out build/signoff/char-CORNER` (the
-configuration above), on the tree of 07:05 to 07:50 UTC (other blocks were changing: each run takes
-the circuits as they were), schematic with estimated wire loads. The typ folder was completed with
-LIB_REUSE=1 after fixes to the dead-zone, divider-start and kss decks (each changed deck ran again;
-unchanged ones were kept). params.txt in each run folder holds every value; a summary:
+configuration above), schematic with estimated wire loads. Other blocks changed during the day:
+each run takes the circuits as they were. typ (A) is the tree of 07:05 UTC with the script of
+commit 73af3b8 (kss then read to the pulse's end, three phases a ctl: superseded); slow is the tree of
+08:24 UTC with this script (finished with LIB_REUSE=1 after the kss, dead-zone and divider-start
+fixes: each changed deck ran again, unchanged ones were kept); typ (B) and fast: see the end of
+this section. Every value is in params.txt of the run folder; a summary:
 
-| key | typ | slow | fast |
-|---|---|---|---|
-| lock band, ctl there, tank amplitude | 6, 0.644 V, 0.742 V | SLOW1 | FAST1 |
-| hold_v, hold_r_ohm | 0.612 V, 25.1 kohm | SLOW2 | FAST2 |
-| kss at 0.3/0.5/0.7/0.9 V (uA/rad, during the pulse) | 10.9 / 7.1 / 6.2 / 5.8 | SLOW3 | FAST3 |
-| ioff at the same (uA) | -2.8 / -2.7 / -3.2 / -4.8 | SLOW4 | FAST4 |
-| tau code 0 / 8 / 15 (ps) | 162 / 298 / 603 | SLOW5 | FAST5 |
-| lpf R, C1, C2 | 11.89 kohm, 20.0 pF, 1.528 pF | SLOW6 | FAST6 |
-| ctl_extra_f (1 MHz; 1 GHz), ctl_leak_a | 50 fF (56 fF), +0.18 nA | SLOW7 | FAST7 |
-| fll_i_up_a, fll_i_dn_a | 59.7, 60.5 uA | SLOW8 | FAST8 |
-| fll_dz_lag_s, fll_dz_lead_s | 1.672, 1.668 ns | SLOW9 | FAST9 |
-| lock window (held V; phase) | -102.5 .. +107.5 mV; -7.7 .. +11.8 ps (key 9.8 ps) | SLOW10 | FAST10 |
-| div_start_s (bias + chain) | 63.1 ns (42.1 + 20.9) | SLOW11 | FAST11 |
-| sampler_v_per_rad | 0.173 | SLOW12 | FAST12 |
-| pn_vco at 10 kHz / 100 kHz / 1 MHz / 10 MHz (dBc/Hz, estimate) | -53.0 / -81.9 / -106.7 / -127.7 | SLOW13 | FAST13 |
-| noise_pump (A2/Hz, corner) | 1.09e-23, 3.2 MHz | SLOW14 | FAST14 |
-| noise_sampler_v2 | 3.65e-7 V2 (0.60 mV rms) | SLOW15 | FAST15 |
-| noise_ref_s2_hz | 1.05e-34 s2/Hz | SLOW16 | FAST16 |
-| noise_bias_a2_hz, sens_vco_ib | 2.49e-22 A2/Hz, -0.288 MHz/uA | SLOW17 | FAST17 |
-| char_core_min | 13.1 | SLOW18 | FAST18 |
+| key | typ (A), 07:05 tree | slow, 08:24 tree |
+|---|---|---|
+| lock band, ctl there, tank amplitude | 6, 0.644 V, 0.742 V | 0, 0.419 V, 0.531 V |
+| hold_v, hold_r_ohm | 0.612 V, 25.1 kohm | 0.580 V |
+| kss at 0.3/0.5/0.7/0.9 V (uA/rad, during the pulse) | 10.9 / 7.1 / 6.2 / 5.8 (superseded method) | 7.0 / 6.0 / 8.1 / 10.6 (0.9 V: zero beyond +9 ps) |
+| ioff at the same (uA) | -2.8 / -2.7 / -3.2 / -4.8 | -0.5 / -2.6 / -3.9 / -7.4 |
+| tau code 0 / 8 / 15 (ps) | 162 / 298 / 603 | 230 / 419 / 837 |
+| lpf R, C1, C2 | 11.89 kohm, 20.0 pF, 1.528 pF | 13.33 kohm, 22.0 pF, 1.678 pF |
+| ctl_extra_f (1 MHz), ctl_leak_a | 50 fF, +0.18 nA | 47 fF, +1.7 nA |
+| fll_i_up_a, fll_i_dn_a | 59.7, 60.5 uA | 55.7, 56.9 uA |
+| fll_dz_lag_s, fll_dz_lead_s | 1.672, 1.668 ns | 1.646, 1.661 ns |
+| lock window (held V; phase) | -102.5 .. +107.5 mV; -7.7 .. +11.8 ps (key 9.8 ps) | -87.5 .. +87.5 mV; -14.6 .. +16.7 ps (key 15.7 ps) |
+| div_start_s (bias + chain) | 63.1 ns (42.1 + 20.9) | 93.1 ns (60.4 + 32.7) |
+| sampler_v_per_rad | 0.173 | 0.090 |
+| pn_vco 10 kHz / 100 kHz / 1 MHz / 10 MHz (dBc/Hz, estimate) | -53.0 / -81.9 / -106.7 / -127.7 | -40.2 / -69.9 / -97.7 / -120.8 |
+| noise_pump (A2/Hz, corner) | 1.09e-23, 3.2 MHz | 1.39e-23, 1.6 MHz |
+| noise_sampler_v2 | 3.65e-7 V2 | 4.29e-7 V2 |
+| noise_ref_s2_hz | 1.05e-34 s2/Hz | 7.2e-34 s2/Hz |
+| noise_bias_a2_hz, sens_vco_ib | 2.49e-22 A2/Hz, -0.29 MHz/uA | 2.91e-22 A2/Hz, +0.65 MHz/uA |
+| CPU of the runs (core-minutes) | 13.1 | 23.4 |
+| nossclk_model run on it | bw 2.05 MHz, pm 55.2 deg | bw 5.84 MHz, pm 55.4 deg |
 
 What the figures say about the circuits (for their owners; nothing here changes them): the
-detector's zero (where the pump's charge per cycle is zero, -ioff/kss) lies at +4 ps (ctl 0.3 V)
-to +13 ps (0.9 V) of phase error at typ, and the lock window is asymmetric about zero error.
+detector's zero (where the pump's charge per cycle is zero, -ioff/kss) moves with ctl by several
+ps, and at slow lies beyond +9 ps at ctl 0.9 V; the lock window is asymmetric about zero error.
