@@ -14,7 +14,7 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 *   2. The run: the tank runs at 32 fref plus an offset until t1, so that 32 oscillator periods are
 *      Tref - slide, and at 32 fref after it. After nwarm cycles at the start, the rising crossing
 *      of v(vp) - v(vn) falls pe0 (plus the source's lag) after the sampling instant and moves
-*      slide earlier each cycle over ncyc cycles, out at 0.6 V (about +8 to -7 ps at typ). At t1
+*      slide earlier each cycle over ncyc cycles, out at 0.6 V (about +10.5 to -8.5 ps). At t1
 *      (half a cycle after the one after the last of them) the phase stops and out steps to 0.2 V:
 *      two cycles to settle, two measured. Then out ramps to 1.0 V over 1.2 cycles (slowly, so that
 *      the pump's dummy-node followers hand over as they do when ctl moves): one cycle to settle,
@@ -31,9 +31,9 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 * .options minbreak: see docs/notes/sspd-pulse-breakpoint.md.
 .param avco = {vcc > 1.55 ? 1.15 : (vcc < 1.45 ? 0.60 : 0.82)}
 .param slide = 1.25p
-.param ncyc = 12
+.param ncyc = 16
 .param nwarm = 4
-.param pe0 = 5p
+.param pe0 = 7p
 .param fvco = {32*fref}
 .param dfs = {slide*32*fref*fref/(1 - slide*fref)}
 .param tstop = {1n + (nwarm + ncyc + 10.3)/fref}

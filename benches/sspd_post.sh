@@ -35,9 +35,9 @@ for f in sspd_cycles.txt sspd_out.txt sspd_power.txt; do
 done
 num='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
 
-# the slide: at least 10 of its 12 cycles, every field a number
+# the slide: at least 14 of its 16 cycles, every field a number
 n=$(awk 'NR > 1 && NF == 5' "$D/sspd_cycles.txt" | wc -l)
-[ "$n" -ge 10 ] || { echo "sspd_post: only $n measured cycles in sspd_cycles.txt" >&2; exit 2; }
+[ "$n" -ge 14 ] || { echo "sspd_post: only $n measured cycles in sspd_cycles.txt" >&2; exit 2; }
 for f in sspd_cycles.txt sspd_out.txt; do
   awk -v re="$num" -v f="$f" 'NR > 1 { for (i = 1; i <= NF; i++) if ($i !~ re) { print "sspd_post: bad field " $i " in " f " line " NR > "/dev/stderr"; exit 1 } }' "$D/$f"
 done

@@ -22,13 +22,13 @@ slope, 8 mV/ps at slow against 14 at typ).
 circuits/bias.spice, clk from circuits/refbuf.spice fed by a 0.8 V peak-to-peak sine from 50 ohm,
 pul/pulb from circuits/pulser.spice at code 8, sp/sn into circuits/lockcmp.spice, and the tank from
 sinusoids behind 150 ohm at each corner's amplitude (0.60 / 0.82 / 1.15 V differential peak at
-slow / typ / fast). Four warm-up cycles, then a slide of 12 cycles at 1.25 ps a cycle; then the
+slow / typ / fast). Four warm-up cycles, then a slide of 16 cycles at 1.25 ps a cycle (about +10.5 to -8.5 ps); then the
 phase stops and out goes to 0.2 V and (slowly, as ctl moves) to 1.0 V for the pump's error current
 at the ends. The deck writes its per-cycle tables; the post script takes the static phase error
 from `nossclk_meas zero` and the slopes from the cycles nearest the zero. In ngspice's control
 language, `gt`, `ge`, `lt` and `le` are operators: a vector named so makes a statement invalid.
 
-**Cost.** About 3.5 core-minutes a sample at typ on this machine (the bias block, buffer, pulser and
+**Cost.** About 4.5 to 5 core-minutes a sample on this machine (measured at slow with two runs at once) (the bias block, buffer, pulser and
 comparator are three quarters of the devices); 30 samples in CI.
 
 **Run.** `signoff sim signoff/nossclk.toml sspd --corner typ` (with the bench's cells and post script

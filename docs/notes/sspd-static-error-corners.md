@@ -19,8 +19,13 @@ gave +1.0 ps at typ but moved the fast corner past -5 ps; 7u gave +0.2 ps at typ
 fast; 8u -2.3 and -3.5 ps; a 15 fF hold capacitor on each hold node moved typ to about -4 ps. The
 fast corner (shortest pulse) is the most sensitive to anything that changes the hold-edge charge.
 
-**Fix.** None that holds at every corner: the committed 9u switches give the smallest worst case
-found (3.05 ps at typ). The pump's UP path must become as fast as its DN path (the same number of
+**Then.** The faster clkx inverter that the reference spur needed
+(docs/notes/sspd-track-hold-tank-load.md) moved the error again: with the cell as committed last (clkx 2u/4u, replica 3.8u) it is
++2.10 ps at typ, +4.42 ps at slow and about -5.4 ps at fast (the fast run's zero fell outside the
+slide, which was then widened; `signoff sim signoff/nossclk.toml sspd --corner C --samples 0`).
+
+**Fix.** None that holds at every corner. With the first clkx inverter the 9u switches gave the
+smallest worst case found (3.05 ps at typ), but that inverter left the spur at about -40 dBc. The pump's UP path must become as fast as its DN path (the same number of
 mirror stages, or a structure whose common-mode response cancels within any pulse), so that the
 hold-edge transient drops out of the charge; that is open, and it is also what limits the row under
 mismatch (docs/notes/sspd-pump-mismatch.md).
