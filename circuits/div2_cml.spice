@@ -31,8 +31,9 @@
 *     7 ns; no DC flows in XRf.
 *   XMm3/XMs3 18u/0.26u (x9, 0.45 mA nominal; about 0.42 mA at their 0.15 to 0.2 V drain): latch
 *     swing I*R of about 0.4 V into 0.96 kohm.
-*   XRm*/XRs* rppd 0.5u x 1.6u (0.96 kohm typ): 0.35 to 0.38 V swing; the forward base-collector
-*     voltage of the latch HBTs stays at 0.39 V or less (vbc_max_v). Tau about 20 ps.
+*   XRm*/XRs* rppd 0.5u x 1.6u (0.96 kohm typ): about 0.4 V swing; the forward base-collector
+*     voltage of the latch HBTs stays near 0.4 V at 125 C (vbc_max_v; more at -40 C, where the
+*     junction is farther from conduction). Tau about 20 ps.
 *   Latch and follower npn13G2 Nx=1: 0.2 to 0.45 mA, far under the model's 3 mA a unit, least
 *     capacitance; the cell divides from 3 to 16 GHz at every corner.
 *   Clock switches 6u/0.13u: minimum L for speed; W balances the tank load (20 fF a side at most:
@@ -49,8 +50,10 @@
 *     2u/0.45u sinks the 50 uA at about 0.1 V, under every mirror's threshold; XPg hv 2u/0.45u;
 *     XMen lv 2u/0.13u (gate at vdd level); XNgon hv 0.5u/0.45u with XMgd/XMgd2 lv 0.5u/0.13u.
 *   Every device that can see vcc or the tank across two terminals (inverter, enb gates, XNgon's
-*     drain) is hv or npn13G2; lv devices stay within 1.26 V (lv_max_v, worst: fast corner with a
-*     1.0 V peak tank).
+*     drain) is hv or npn13G2; lv devices must stay within 1.32 V (lv_max_v): with a 0.8 V peak
+*     tank the largest is vdd itself (XMen's gate) at every corner, but the enabled first cell
+*     reaches 1.33 V at the fast corner with a 1.18 V peak tank, so the tank's amplitude control
+*     must keep it well under that there.
 *
 * Estimated wire loads (ideal C, cw_*, for a cell of about 30 x 40 um; remove when extracted)
 *   cw_gp, cw_gn 3 fF: each clock line runs to four switch gates (master and slave).
@@ -66,8 +69,8 @@
 *   (docs/notes/div2_cml-shutoff-tank-load.md).
 *
 * Levels: in - any common mode from about 0.5 V to vcc, at least about 0.3 V peak to peak a side
-*   (0.6 V peak differential); out - common mode 0.53 to 0.56 V, 0.29 to 0.38 V peak to peak a
-*   side when clocked by an identical cell (0.35 to 0.38 V from the tank).
+*   (0.6 V peak differential); out - common mode about 0.5 V, 0.3 to 0.45 V peak to peak a side
+*   (datasheet).
 *
 * Bench: benches/div2_cml.sp with benches/div2_cml_post.sh (three cells in cascade from a 32*fref
 *   tank-like source, lone cells at 12 and 7 GHz, a chain switched off; ib from the bias block).
