@@ -181,6 +181,14 @@ this section. Every value is in params.txt of the run folder; a summary:
 | CPU of the runs (core-minutes) | 13.1 | 23.4 |
 | nossclk_model run on it | bw 2.05 MHz, pm 55.2 deg | bw 5.84 MHz, pm 55.4 deg |
 
+typ (B): the tree of about 08:00 UTC (AC-coupled refbuf, the vco's amplitude control) with this
+script, build/signoff/char-typ2 (finished with LIB_REUSE=1): lock band 6 at ctl 0.444 V, tank
+0.738 V; kss 10.7 / 7.9 / 11.4 / 19.9 uA/rad, ioff +3.3 / +0.34 / -0.11 / -1.65 uA; tau 162 / 297 /
+603 ps; lpf 11.89 kohm, 20.0 pF, 1.528 pF; ctl_extra 50 fF; fll 60.1 / 60.9 uA; dead zone 1.658 /
+1.667 ns; lock window -12.2 .. +6.0 ps (key 9.1 ps); div_start 78.4 ns (57.4 + 21.0); sampler
+0.161 V/rad; pn_vco -47.5 / -77.1 / -104.3 / -126.7 dBc/Hz; noise_ref 5.5e-34 s2/Hz; sens_vco_ib
++0.28 MHz/uA; 22.0 core-minutes; nossclk_model run: bw 9.42 MHz, pm 50.9 deg.
+
 What the figures say about the circuits (for their owners; nothing here changes them): the
 detector's zero (where the pump's charge per cycle is zero, -ioff/kss) moves with ctl by several
 ps, and at slow lies beyond +9 ps at ctl 0.9 V; the lock window is asymmetric about zero error.
