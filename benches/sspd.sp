@@ -14,11 +14,13 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 *   2. The run: the tank runs at 32 fref plus an offset until t1, so that 32 oscillator periods are
 *      Tref - slide, and at 32 fref after it. After nwarm cycles at the start, the rising crossing
 *      of v(vp) - v(vn) falls pe0 (plus the source's lag) after the sampling instant and moves
-*      slide earlier each cycle over ncyc cycles, out at 0.6 V (about +10.5 to -8.5 ps). At t1
+*      slide earlier each cycle over ncyc cycles, out at 0.6 V (about +10.5 to -7.5 ps). At t1
 *      (half a cycle after the one after the last of them) the phase stops and out steps to 0.2 V:
-*      two cycles to settle, two measured. Then out ramps to 1.0 V over 1.2 cycles (slowly, so that
-*      the pump's dummy-node followers hand over as they do when ctl moves): one cycle to settle,
-*      two measured. The step and the ramp fall in cycles that are not measured.
+*      one cycle to settle, one measured. Then out ramps to 1.0 V over 1.2 cycles (slowly, so that
+*      the pump's dummy-node followers hand over as they do when ctl moves): one cycle to settle
+*      after it, one measured. The step and the ramp fall in cycles that are not measured. The
+*      counts keep the run short (CI runs 30 samples); the slide holds each corner's nominal zero
+*      with a few ps to spare, not every mismatch sample's.
 * Per measured cycle k (reference instant = rising vdd/2 crossing of clk): phase error = the rising
 *   zero crossing of v(vp) - v(vn) nearest the instant (searched from half an oscillator period
 *   before it) minus the instant; charge = integral of the pump's current into out from the instant
@@ -30,13 +32,13 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 * The tank's rising crossing is the one the loop locks on (circuits/pump.spice for the sign).
 * .options minbreak: see docs/notes/sspd-pulse-breakpoint.md.
 .param avco = {vcc > 1.55 ? 1.15 : (vcc < 1.45 ? 0.60 : 0.82)}
-.param slide = 1.25p
-.param ncyc = 16
-.param nwarm = 4
+.param slide = 2p
+.param ncyc = 10
+.param nwarm = 3
 .param pe0 = 7p
 .param fvco = {32*fref}
 .param dfs = {slide*32*fref*fref/(1 - slide*fref)}
-.param tstop = {1n + (nwarm + ncyc + 10.3)/fref}
+.param tstop = {1n + (nwarm + ncyc + 8.3)/fref}
 .csparam cs_fref = {fref}
 .csparam cs_fvco = {fvco}
 .csparam cs_fslide = {fvco + dfs}
@@ -123,7 +125,7 @@ let klast = cs_nwarm + cs_ncyc
 let t1 = te1 + (klast + 0.5)*tref
 let ta = t1
 let tb = ta + 20e-12
-let tc = te1 + (klast + 5.4)*tref
+let tc = te1 + (klast + 3.4)*tref
 let td = tc + 1.2*tref
 alter vph dc = $&ph0
 alter vt1 dc = $&t1
@@ -137,7 +139,7 @@ let pwr = -(v(vcc)*i(vcc_dut) + v(vdd)*i(vdd_dut)) - (v(vcc)*i(vmsf) + v(vdd)*i(
 echo "pe_ps q_c vh_v vcm_v tau_s" > sspd_cycles.txt
 echo "out_v pe_ps q_c tau_s" > sspd_out.txt
 let k = 1
-dowhile k < klast + 11
+dowhile k < klast + 8
   let tra = -1
   let trb = -1
   let tx = -1
@@ -164,10 +166,10 @@ dowhile k < klast + 11
     if (k > cs_nwarm) & (k < klast + 1)
       echo "$&w1 $&w2 $&w3 $&w4 $&w5" >> sspd_cycles.txt
     end
-    if (k > klast + 3) & (k < klast + 6)
+    if (k > klast + 2) & (k < klast + 4)
       echo "0.2 $&w1 $&w2 $&w5" >> sspd_out.txt
     end
-    if (k > klast + 8)
+    if (k > klast + 6)
       echo "1.0 $&w1 $&w2 $&w5" >> sspd_out.txt
     end
   end

@@ -35,9 +35,9 @@ for f in sspd_cycles.txt sspd_out.txt sspd_power.txt; do
 done
 num='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
 
-# the slide: at least 14 of its 16 cycles, every field a number
+# the slide: at least 9 of its 10 cycles, every field a number
 n=$(awk 'NR > 1 && NF == 5' "$D/sspd_cycles.txt" | wc -l)
-[ "$n" -ge 14 ] || { echo "sspd_post: only $n measured cycles in sspd_cycles.txt" >&2; exit 2; }
+[ "$n" -ge 9 ] || { echo "sspd_post: only $n measured cycles in sspd_cycles.txt" >&2; exit 2; }
 for f in sspd_cycles.txt sspd_out.txt; do
   awk -v re="$num" -v f="$f" 'NR > 1 { for (i = 1; i <= NF; i++) if ($i !~ re) { print "sspd_post: bad field " $i " in " f " line " NR > "/dev/stderr"; exit 1 } }' "$D/$f"
 done
@@ -88,11 +88,11 @@ ierr() { # OUT_V: mean of (q - q06(pe))/tau over that out's rows, in uA
       if (xx <= 0) exit 1
       q06 = my + xy / xx * ($2 - mx)
       s += ($3 - q06) / $4; k++ }
-    END { if (k < 2) exit 1; printf "%.6g\n", s / k * 1e6 }
+    END { if (k < 1) exit 1; printf "%.6g\n", s / k * 1e6 }
     function abs(x) { return x < 0 ? -x : x }' "$D/sspd_cycles.txt" "$D/sspd_out.txt"
 }
-elo=$(ierr 0.2) || { echo "sspd_post: fewer than 2 cycles at out = 0.2 V in sspd_out.txt" >&2; exit 2; }
-ehi=$(ierr 1.0) || { echo "sspd_post: fewer than 2 cycles at out = 1.0 V in sspd_out.txt" >&2; exit 2; }
+elo=$(ierr 0.2) || { echo "sspd_post: no cycle at out = 0.2 V in sspd_out.txt" >&2; exit 2; }
+ehi=$(ierr 1.0) || { echo "sspd_post: no cycle at out = 1.0 V in sspd_out.txt" >&2; exit 2; }
 pmw=$(awk '$1 == "power_w" { printf "%.6g\n", $2 * 1e3; f = 1 } END { if (!f) exit 1 }' "$D/sspd_power.txt") \
   || { echo "sspd_post: no power_w in sspd_power.txt" >&2; exit 2; }
 

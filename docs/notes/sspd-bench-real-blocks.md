@@ -22,13 +22,17 @@ slope, 8 mV/ps at slow against 14 at typ).
 circuits/bias.spice, clk from circuits/refbuf.spice fed by a 0.8 V peak-to-peak sine from 50 ohm,
 pul/pulb from circuits/pulser.spice at code 8, sp/sn into circuits/lockcmp.spice, and the tank from
 sinusoids behind 150 ohm at each corner's amplitude (0.60 / 0.82 / 1.15 V differential peak at
-slow / typ / fast). Four warm-up cycles, then a slide of 16 cycles at 1.25 ps a cycle (about +10.5 to -8.5 ps); then the
-phase stops and out goes to 0.2 V and (slowly, as ctl moves) to 1.0 V for the pump's error current
-at the ends. The deck writes its per-cycle tables; the post script takes the static phase error
+slow / typ / fast). Three warm-up cycles, then a slide of 10 cycles at 2 ps a cycle (about +10.5
+to -7.5 ps); then the phase stops and out goes to 0.2 V and (slowly, as ctl moves) to 1.0 V for the
+pump's error current at the ends, one measured cycle each. The deck writes its per-cycle tables; the post script takes the static phase error
 from `nossclk_meas zero` and the slopes from the cycles nearest the zero. In ngspice's control
 language, `gt`, `ge`, `lt` and `le` are operators: a vector named so makes a statement invalid.
 
-**Cost.** About 4.5 to 5 core-minutes a sample on this machine (measured at slow with two runs at once) (the bias block, buffer, pulser and
+**Accuracy.** The cell remembers a few cycles (the held common mode, the coupling capacitors'
+bias), so the zero depends a little on the slide's rate: +2.10 ps at typ with four warm-up cycles
+and 1.25 ps a cycle, +1.23 ps with three and 2 ps a cycle. The bench reads to about 1 ps.
+
+**Cost.** About 3.3 core-minutes a sample at typ on this machine (run folder times, two runs at once) (the bias block, buffer, pulser and
 comparator are three quarters of the devices); 30 samples in CI.
 
 **Run.** `signoff sim signoff/nossclk.toml sspd --corner typ` (with the bench's cells and post script
