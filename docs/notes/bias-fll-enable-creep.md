@@ -24,6 +24,11 @@ NMOS mirror through hv cascodes; a step on ib_fll stays on MPw. The same step no
 cascode, so no slow vbpc node); the dividers have a diode of their own as well
 (docs/notes/bias-divider-switch-kick.md). Whole top, fll_en rising at 0.5 ns, new circuits: every
 ib node within 0.4 mV over the same windows (ib_vco 0.13 mV).
+With fll_en low and the new circuits (tree of about 07:51 and later), the frequency over 8-Tref
+windows from 20 ns still moved by 0.73 MHz at typ and 0.80 MHz at slow (reference sine started at
+its peak) and 0.22 MHz at fast (started at its mean), while vbp stayed within 0.015 mV and every ib
+node within 0.4 mV: that remainder is not the bias block's (at slow idd rose 0.1 mA over the same
+time: the AC-coupled reference buffer's self-bias settling is the suspect).
 Still open: with fll_en rising, ib_fll itself (the helper pump's current) settles over about 1 us
 (its 40 kohm gate filter, which the top's operating point needs: docs/notes/bias-top-operating-point.md).
 Run: `signoff sim benches/dev/creep.toml creep_fll --corner typ --out build/signoff/bias-creepf-typ`
