@@ -14,5 +14,5 @@ while IFS= read -r dir; do
   read -r t0 t1 < <(find "$dir" -maxdepth 1 -type f -printf '%T@\n' | sort -n | awk 'NR == 1 { a = $1 } { b = $1 } END { print a, b }')
   rel=${dir#"$top"/}
   awk -v r="$rel" -v a="$t0" -v b="$t1" 'BEGIN { printf "  %-60s %8.1f s\n", r, b - a }'
-done < <(find "$top" -type f \( -name run.sp -o -name run.log \) -printf '%h\n' | sort -u)
+done < <(find "$top" -type f \( -name run.log -o -name command.log \) -printf '%h\n' | sort -u)
 [ "$found" = 1 ] || { echo "bench-times: no run folder under $top" >&2; exit 1; }
