@@ -46,21 +46,20 @@
 //   Not measured at all: the detector gain (sampler and pump) and the varactor's own spread
 //   against the bank's unit capacitor, which the step does not see.
 // The default TRIM_TABLE below and the reset value of TRIM_K (12, in nossclk_regs) are the loop
-// model's choice from the typical corner's block parameters (the block benches at typ) and from
-// slow and fast ESTIMATES scaled from typ by the block benches' corner ratios (the oscillator
-// gain taken from the vco bench in the bands that lock): PROVISIONAL for slow and fast until
-// their own block parameters exist. All three corners' searches land on indices 4 to 5 (the band
-// step, about 0.84 % of fvco a code, does not tell the corners apart), so the table acts there
-// as the constant code 15, the top of the range; outside indices 4 to 6 it follows tau ~ 1/step.
-// The model's budget: about +11 % of loop gain at typ (bandwidth) and about -2 % at fast (phase
-// margin) against the estimates; a fast corner with less gain than estimated needs a wider pulse
-// range, which the table cannot give.
+// model's choice (`nossclk_model trim` and `run`) from the block runs of the current circuits at
+// typ and slow (benches/blockruns.sh); the fast corner's block runs did not complete, so fast is
+// not yet in it. The searches land on indices 4 to 6 (the band step, about 0.84 % of fvco a code,
+// does not tell the corners apart), where the table gives code 7. The detector's gain, which the
+// step does not see, moves about twofold over ctl (the typ search may lock in band 6 at ctl
+// 0.44 V or band 7 at 0.81 V, at the edge of its count resolution): code 7 keeps both within the
+// rows in the model (about 2.9 and 4.5 MHz, 58 to 59 deg; slow 2.7 MHz, 59.5 deg), where code 9
+// put band 7 at 5.5 MHz. Outside indices 4 to 6 the table follows tau ~ 1/step.
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
-    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 15,15,15,15,15,15,15,14,14,13,13,12,12,11,11,10
-    parameter logic [63:0] TRIM_TABLE  = 64'hABBC_CDDE_EFFF_FFFF
+    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 11,10,9,8,7,7,7,6,6,5,5,4,4,3,3,2
+    parameter logic [63:0] TRIM_TABLE  = 64'h2334_4556_6777_89AB
 ) (
     input  logic          clk,
     input  logic          rst_n,
