@@ -30,17 +30,11 @@ done
 MEAS="$ROOT/build/meas/nossclk_meas"
 [ -x "$MEAS" ] || { echo "creep: $MEAS is not built (run make)" >&2; exit 2; }
 : "${PDK_ROOT:?creep: PDK_ROOT is not set}"
+LIB_WHO=creep
+# shellcheck source=benches/lib.sh
+source "$ROOT/benches/lib.sh"
 cd "$SIGNOFF_DIR"
-osdi="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
-cat > .spiceinit <<EOI
-set num_threads=1
-set ng_nomodcheck
-set numdgt=15
-osdi $osdi/psp103.osdi
-osdi $osdi/psp103_nqs.osdi
-osdi $osdi/r3_cmc.osdi
-osdi $osdi/mosvar.osdi
-EOI
+lib_spiceinit .
 calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
 fig() { local v; v=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3; f = 1 } END { if (!f) exit 1 }' "$2") \
   || { echo "creep: no '$1' in $2" >&2; exit 2; }; echo "$v"; }
