@@ -136,23 +136,17 @@ comes from a transient.
 - Oscillator kicks (isf.sp) run with the sampler's clk held at vdd (holding): a clocked sampler's
   two states would move the phase between the windows before and after a kick.
 
-## Development configuration
-The bench runs through signoff with the configuration below (build/dev-char.toml; build/ is not
-committed): the limits, every [[cell]] entry of signoff/nossclk.toml, and one command bench.
+## How it is run
+signoff/nossclk.toml has the bench `blocks` (command `bash benches/blockruns.sh`, every block in
+`cell`; no row uses it, so `signoff run` does not run it): `make blocks CORNER=typ` runs
 
-    include = "signoff/nossclk.limits.toml"
-    # ... every [[cell]] entry of signoff/nossclk.toml, unchanged ...
-    [[bench]]
-    name = "model"
-    command = "bash benches/blockruns.sh"
-    cell = ["refbuf", "sspd_cp", "pulser", "lpf", "vco", "coil", "div2_cml", "div4_tspc", "pfd_dz", "fll_cp", "lockcmp", "outbuf", "bias"]
-    minutes = 30
+    signoff sim signoff/nossclk.toml blocks --corner typ
 
-    signoff sim build/dev-char.toml model --corner typ --out build/signoff/char-typ
+and the command benches `model` and `loop` run the same script first. The runs below were made
+through an equal development configuration before that entry existed.
 
 ## Measured (schematic)
-Runs: `signoff sim build/dev-char.toml model --corner CORNER --out build/signoff/char-CORNER` (the
-configuration above), schematic with estimated wire loads. Other blocks changed during the day:
+Runs: `signoff sim signoff/nossclk.toml blocks --corner CORNER --out build/signoff/char-CORNER` (then through the equal development configuration), schematic with estimated wire loads. Other blocks changed during the day:
 each run takes the circuits as they were. typ (A) is the tree of 07:05 UTC with the script of
 commit 73af3b8 (kss then read to the pulse's end, three phases a ctl: superseded); slow is the tree of
 08:24 UTC with this script (finished with LIB_REUSE=1 after the kss, dead-zone and divider-start

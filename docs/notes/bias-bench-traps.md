@@ -10,5 +10,5 @@ Seen, in the first runs of benches/bias.sp:
 3. Figures read as `$&tran1.x` failed: the transient's plot was named tran2. Fix: each figure is
    copied into a shell variable (`set o_x = $&x`) while its plot is current, and echoed at the end.
 
-Run that showed them: `signoff sim build/dev/bias.toml bias --corner typ`, the first runs of the
+Run that showed them: `signoff sim signoff/nossclk.toml bias --corner typ`, the first runs of the
 full bench (errors in run.log).

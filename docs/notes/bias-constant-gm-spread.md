@@ -18,5 +18,5 @@ The Vgs/R part falls by about 16 % from -40 C to 125 C and cancels the core's ri
 53.0 / 56.5 uA at -40 / 27 / 125 C, and 46.6 to 53.1 uA over all outputs and the sweep at the three
 corners. What is left is the resistor's own spread (every R-based current goes as 1/R).
 
-Runs that showed it: `signoff sim build/dev/bias.toml bias --corner typ|slow|fast`, first with the core
+Runs that showed it: `signoff sim signoff/nossclk.toml bias --corner typ|slow|fast`, first with the core
 alone, then with `--at temp=-40,27,125` on the equal mix and on the final mix.

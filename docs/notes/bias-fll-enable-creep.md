@@ -14,7 +14,7 @@ its 5-unit lv PMOS output is out of saturation. When fll_en rises, ib_fll falls 
 device re-enters saturation and its gate charge changes by some pC. In the old bias block that gate
 hung on the sum diode MPs through 40 kohm, so the charge flowed into the sum node for about 1 us
 (40 kohm with 7 pF of gate), and MPs also feeds the vcc side through MPx: every vcc output moved
-with it. The bias block alone, ib_fll stepped from vdd to 0.5 V at 100 ns (build/bias-scratch,
+with it. The bias block alone, ib_fll stepped from vdd to 0.5 V at 100 ns (hand-edited copies of the bench deck, not kept in the tree,
 kick.sp, typ): ib_vco 49.83 uA before, 52.49 uA at 200 ns, 51.46 at 400 ns, 50.14 at 1 us; ib_cp
 +2.6 %. vbpc, the cascode bias (31 kohm into the cascodes' 6 pF of gate), followed the NMOS
 mirror's current, which is why it fell.

@@ -12,5 +12,5 @@ Fix: MNa is now 8/1 um, in weak inversion: Vgs is 0.27 to 0.28 V at the three co
 has 0.39 V (slow) of drain room and y sits at 0.60 to 0.62 V. R2 was shortened to keep the current
 (this also changed the temperature slope of the Vgs/R part; see bias-constant-gm-spread.md).
 
-Run that showed it: `signoff sim build/dev/bias.toml bias --corner slow` on the operating-point
+Run that showed it: `signoff sim signoff/nossclk.toml bias --corner slow` on the operating-point
 exploration deck (node voltages printed).

@@ -12,5 +12,5 @@ of its cascode, and the cascodes' gate vc comes from an hv NMOS diode on rppd Rc
 that all three lv mirror devices sit at 0.19 to 0.21 V. The vcc outputs are now within 0.4 % of the
 vdd outputs at every corner (fast: 52.87 uA against 52.68 uA).
 
-Run that showed it: `signoff sim build/dev/bias.toml bias --corner fast` with the mirror currents
+Run that showed it: `signoff sim signoff/nossclk.toml bias --corner fast` with the mirror currents
 probed (vcc reference 21.59 uA against the 20.6 uA sum).

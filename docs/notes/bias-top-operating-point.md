@@ -8,7 +8,7 @@ limiting function received NaN'). The bias bench alone (benches/bias.sp) solved 
 corners with the same block.
 
 Cause: not found in the model; it is numerical. Runs of the top's operating point on copies of the
-cell file (build/bias-scratch) showed: every vcc output on vbp with its gate resistor - solves;
+cell file (edited by hand, not kept in the tree) showed: every vcc output on vbp with its gate resistor - solves;
 ib_vco on vbpd behind its resistor with the dividers on vbp - solves; the dividers on vbpd with no
 gate resistor - solves; any divider on vbpd behind a gate resistor - fails; a cap or the pull-ups
 on vbpd, or a 50 uA diode in place of the 20 uA one, change nothing.
@@ -19,7 +19,7 @@ gmin stepping.
 
 Those runs used `.options klu`. With the tree as it stood at 07:45 (the oscillator's amplitude
 control and the helper pump's second diode in), the creep deck's transient operating point failed
-with KLU and solved with the default sparse solver (copies of the run deck, build/bias-scratch
+with KLU and solved with the default sparse solver (copies of the run deck, edited by hand and not kept in the tree
 t2_a.sp and t2_c.sp); the failures above were seen with KLU, and the base case of the first one
 also fails dynamic gmin stepping with the sparse solver.
 

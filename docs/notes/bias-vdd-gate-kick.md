@@ -15,5 +15,5 @@ side. Now the largest move is 0.78 % (typ), 0.74 % (slow), 0.81 % (fast). The pr
 with a 0.3 us time constant after start-up (3 to 5 % short of its end value 1 us after the ramp
 ends, well inside the 20 % start check).
 
-Run that showed it: `signoff sim build/dev/bias.toml bias --corner fast`, the first bench run with
+Run that showed it: `signoff sim signoff/nossclk.toml bias --corner fast`, the first bench run with
 the step test.

@@ -17,5 +17,5 @@ settling applies to the chip's bank search (each code change takes tens of ns be
 means anything); the logic's 8-cycle windows at fref/4 (100 ns) are longer than that, but this is
 for the oscillator's and the logic's owners to judge.
 
-Run: `signoff sim build/dev-char.toml model --corner typ` (the configuration's text is in
+Run: `signoff sim signoff/nossclk.toml blocks --corner typ` (the configuration's text is in
 model/PARAMS.md): every `# band` line of params.txt gives a fit rms under 1 MHz.

@@ -1,6 +1,6 @@
 # The block characterisation costs more than its 5 core-minutes a corner
 
-Seen: `signoff sim build/dev-char.toml model --corner typ --out build/signoff/char-typ` (the
+Seen: `signoff sim signoff/nossclk.toml blocks --corner typ --out build/signoff/char-typ` (the
 configuration's text is in model/PARAMS.md), schematic: char_core_min = 13.08 (785 CPU seconds over
 27 ngspice runs), against an aim of at most 5 core-minutes a corner. By run (s): the 16 tune runs
 428 (22 to 50 each), kss 95, divstart 80, pfd 51, isf 50, tau 50, lockwin 21, the rest 11. The

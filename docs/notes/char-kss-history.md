@@ -1,7 +1,7 @@
 # The detector's charge per cycle depends on the cycles before it
 
 Seen: benches/char/kss.sp on the tree of about 08:00 UTC at typ (schematic;
-build/signoff/char-typ2, `signoff sim build/dev-char.toml model --corner typ` then the script again
+build/signoff/char-typ2, `signoff sim signoff/nossclk.toml blocks --corner typ` then the script again
 with LIB_REUSE=1). At ctl 0.6 V, a sweep of nine phases 3 ps apart in one direction (kss0) gave a
 charge per cycle rising through zero at -0.3 ps, 0.94 fC per 3 ps near it. Groups of three phases
 (-3, 0, +3 ps about that zero, after one settling cycle, ctl 0.3, 0.5, 0.7, 0.9 V) gave charges

@@ -1,6 +1,6 @@
 # The dead-zone deck stops at the fast corner
 
-Seen: `signoff sim build/dev-char.toml model --corner fast --out build/signoff/char-fast`, then
+Seen: `signoff sim signoff/nossclk.toml blocks --corner fast --out build/signoff/char-fast`, then
 benches/blockruns.sh again on that folder with LIB_REUSE=1 (schematic, the tree of about 08:50 UTC):
 the run pfd stopped at 18.2 ns with "Timestep too small ... trouble with node vcb#branch" (the
 source that holds copy B's helper-pump output at 0.6 V), so the fast corner has no params.txt.

@@ -15,4 +15,4 @@ first edge it sees is fb (benches/char/pfd.sp). The loop deck and the chip enabl
 time: the helper's dead zone as a lead then depends on which pairing the PFD starts in, which the
 model should know (reported to its owner).
 
-Run: `signoff sim build/dev-char.toml model --corner typ`: fll_dz_lead_s in params.txt.
+Run: `signoff sim signoff/nossclk.toml blocks --corner typ`: fll_dz_lead_s in params.txt.

@@ -13,5 +13,5 @@ Fix: benches/char/tau.sp holds each code for two cycles and reads the second (wi
 third). The longer first pulse after a trim step is the pulser's behaviour in the chip too (one
 cycle of up to 15 % more loop gain after each trim step); not changed here.
 
-Run: the tau lines of params.txt from `signoff sim build/dev-char.toml model --corner typ` rise
+Run: the tau lines of params.txt from `signoff sim signoff/nossclk.toml blocks --corner typ` rise
 with the code.

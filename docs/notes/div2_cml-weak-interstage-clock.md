@@ -3,7 +3,7 @@
 **Seen.** First cut of the cell (coupling caps 61 fF, loads about 780 ohm, tails 0.4 mA, clock
 switches 10 um): at the slow corner (ss, 1.425 V, 125 C, 10.2 GHz in) the first two cells divided,
 but the third counted 23 rising output crossings in the 6 ns window against 15 of its input
-(f3_ghz = 3.86 against 1.275, div_ok = 0), in `signoff sim build/dev/div2_cml.toml div2_cml
+(f3_ghz = 3.86 against 1.275, div_ok = 0), in `signoff sim signoff/nossclk.toml div2_cml
 --corner slow`, run folder build/signoff/div2_cml.sim.div2_cml/spec/div2_cml/slow/ (that folder now holds
 the fixed design's run).
 

@@ -1,7 +1,7 @@
 # fll_cp: the helper pump was larger than its job, and loaded ctl by 0.3 pF in lock
 
 **Seen.** The whole transistor loop bench took about 70 core-minutes a corner in CI. A 20 ns pass
-of the loop deck at typ (KLU, 2 ps steps, build/loop-dev/probe, ngspice `rusage`) took 212 core-s
+of the loop deck at typ (KLU, 2 ps steps, a copy of the loop deck edited by hand, not kept in the tree, ngspice `rusage`) took 212 core-s
 with every block and 157 core-s with fll_cp (84 devices) and lockcmp (78) taken out: a quarter of
 the cost for a fifth of the devices; 88 % of the time is the devices' load (`Transient load time`),
 so the cost goes with the device count. In lock the disabled pump also held its sense node os

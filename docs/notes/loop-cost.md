@@ -5,7 +5,7 @@ minutes at the fast corner, about 70 core-minutes a corner, and CI as a whole 11
 minutes. It simulated about 300 ns a corner: three preset passes (21.6, 21.6 and 60 ns) and a
 lock pass of 50 ns of start-up plus 60 reference cycles.
 
-**Cause.** Measured on 20 ns and 15 ns passes of the loop deck at typ (build/loop-dev/probe,
+**Cause.** Measured on 20 ns and 15 ns passes of the loop deck at typ (a copy of the loop deck edited by hand, not kept in the tree,
 ngspice `rusage all`, one thread, the machine shared with other runs):
 - The step is pinned at the 2 ps maximum (7515 accepted points in 15 ns, no rejected ones), the
   50 steps an oscillator cycle that frequency needs; about 3.5 Newton iterations a point.

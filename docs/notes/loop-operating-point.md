@@ -30,4 +30,4 @@ way at another off switch, so it is the operating point of the whole top, not th
    converged (dynamic gmin stepping, no other change); 10 pS on each junction moves no figure of
    the loop (0.1 nA into ctl at the most, 5 mV a millisecond on its 21.5 pF). loop.sh fails a
    pass on a singular matrix after the operating point, not on one that gmin stepping met on its
-   way to it. Run: build/loop-dev/op (copies of probe1.sp with a 10 ps transient).
+   way to it. Run: hand-edited copies, not kept in the tree (copies of probe1.sp with a 10 ps transient).

@@ -2,7 +2,7 @@
 
 **Seen.** The first cut of the output buffer (stage 1 one Nx=1 device a side, stage 2 one Nx=3 device
 a side, each load one rppd) held the binding duty row but missed the stretch row at typ: 10 mismatch
-samples from 48.93 to 50.62 % (sigma 0.51 %), `signoff sim build/dev/outbuf.toml outbuf --corner typ
+samples from 48.93 to 50.62 % (sigma 0.51 %), `signoff sim signoff/nossclk.toml outbuf --corner typ
 --samples 10`, run folder build/signoff/outbuf.sim.outbuf/spec/outbuf/typ_sample_*.
 
 **Cause.** The kit's mismatch model for npn13G2 draws one area factor per instance,

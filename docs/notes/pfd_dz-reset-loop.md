@@ -3,7 +3,7 @@
 **Seen.** The first version used static master-slave flip-flops (transmission gates, a NAND in the
 master and a NOR in the slave for the reset, the clock buffered twice) for all four flip-flops, and
 resampled the raw UP and DN outputs themselves on the falling edges. Bench pfd_dz
-(`signoff sim build/dev/pfd_dz.toml pfd_dz`):
+(`signoff sim signoff/nossclk.toml pfd_dz`):
 - typ: at 1.2 ns lag the PFD gave up pulses 140 ps wide, so the dead zone was about 1.1 ns, not
   Tref/2 = 1.6 ns (raw UP stayed high until 0.5 ns after the fb edge: clock to output 210 ps, the
   reset 220 ps later, and 100 ps from the reset to the output);

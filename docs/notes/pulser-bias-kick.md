@@ -15,5 +15,5 @@ mirrors' sources stay on ground and only their small drain overlap sees s; the m
 0.3 um x 0.6 um (a third of the gate area), and vbn got a 300 fF cap_cmim. vbn now moves by
 +-7 mV, the ramp on the delay node is straight, and the width follows the current.
 
-Run: `signoff sim build/dev/pulser.toml pulser --corner typ`, waveforms of v(xdut.a), v(xdut.s),
+Run: `signoff sim signoff/nossclk.toml pulser --corner typ`, waveforms of v(xdut.a), v(xdut.s),
 v(xdut.vbn) written at codes 0 and 15.

@@ -11,4 +11,4 @@ were not binary either, so the off-state junction capacitance did not scale with
 Fix: selector and capacitor-switch widths binary (0.3, 0.6, 1.2, 2.4 um). The 7 to 8 step is now
 28 ps between 20 ps and 26 ps, and the rest of the table is smooth.
 
-Run: `signoff sim build/dev/pulser.toml pulser --corner typ`, pulser_codes.txt in the run folder.
+Run: `signoff sim signoff/nossclk.toml pulser --corner typ`, pulser_codes.txt in the run folder.

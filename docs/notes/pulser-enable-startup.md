@@ -14,5 +14,5 @@ keep the current), and the delay cell runs with it; en acts only on the threshol
 nand(a, en)), which holds c and so pul low. The first pulse after en now matches the fourth within
 0.04 % at every corner. The cost is the block's power with en low: 50 uW at typ instead of 1.2 uW.
 
-Run: `signoff sim build/dev/pulser.toml pulser --corner typ,slow,fast -j 1`, figures
+Run: `signoff sim signoff/nossclk.toml pulser --corner typ,slow,fast -j 1`, figures
 en_first_tau_ps, en_fourth_tau_ps, en_settle_err_pct.

@@ -13,7 +13,7 @@ Fix: the switch moved to the vdd side as a PMOS driven by the inverted enable (X
 the resistor now runs from it to the diode. The drop across the switch is 50 mV and the width follows
 the resistor again (code 8 went from 337 ps to 275 ps when the resistor went from 50 um to 45 um).
 
-Run: `signoff sim build/dev/pulser.toml pulser --corner typ` (netlist of that time), probe
+Run: `signoff sim signoff/nossclk.toml pulser --corner typ` (netlist of that time), probe
 v(xdut.nr1) at 3 ns.
 
 Later the switch was removed altogether, with the reference always on (see pulser-enable-startup.md).

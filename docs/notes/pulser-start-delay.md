@@ -14,5 +14,5 @@ one stage; the ref inputs' PMOS are minimum (they act only when ref falls, after
 stages are skewed for the edges that matter. Start is now 53 ps at typ, the pul and pulb crossings
 are within 3 ps of each other on both edges, and code 0 is 168 ps.
 
-Run: `signoff sim build/dev/pulser.toml pulser --corner typ`, figures start_ps, skew_rise_ps,
+Run: `signoff sim signoff/nossclk.toml pulser --corner typ`, figures start_ps, skew_rise_ps,
 skew_fall_ps, overlap_ps.

@@ -2,7 +2,7 @@
 
 **Seen.** The first chains of four inverters (stage 1 N 8/P 28 um at L = 0.3 um, then N 1.5/P 4, N
 3/P 8, driver N 8/P 20 at L = 0.13 um) gave 10-90 % edges at ref of 41 to 57 ps at typical, and 47
-ps at slow with a driver of N 14/P 36 (bench refbuf, build/dev/refbuf.toml, `--corner slow`),
+ps at slow with a driver of N 14/P 36 (bench refbuf, `signoff sim signoff/nossclk.toml refbuf --corner slow`),
 against 25 ps at most. Making the driver larger alone (N 32/P 80) still gave 33 ps at slow. (These early runs used a
 8 ps step, which reads edges about 1.5 ps slow: docs/notes/refbuf-time-step.md.)
 
