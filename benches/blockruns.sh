@@ -273,11 +273,14 @@ done
 NW=10; DLO=0.080; DSTEP=0.005
 lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
   ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=5e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
-# both sweeps start 20 ps inside Tref/2 (the dead zone lies 0 to 70 ps beyond it by design), 5 ps
-# a cycle; copy B's extra pulse comes 0.4 ns after the first sampling edge
+# both sweeps start about 20 ps inside Tref/2 (the dead zone lies 0 to 70 ps beyond it by design),
+# 5 ps a cycle; copy B's extra pulse comes 0.4 ns after the first sampling edge. Copy B starts half
+# a sweep step later than A's mirror image: otherwise both copies' fb edges meet at the same
+# instant at the fourth cycle, and two source breakpoints a rounding error apart stop the
+# transient ('timestep too small' at the fast corner; docs/notes/char-pfd-fast-timestep.md)
 DZ0=20e-12; DZSTEP=5e-12; NDZ=28
 lib_deck pfd "$ROOT/benches/char/pfd.sp" \
-  ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfx=$(lib_calc "$TS1 + 0.4e-9") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0")" \
+  ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfx=$(lib_calc "$TS1 + 0.4e-9") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0 + $DZSTEP/2")" \
   ".param dstep=$DZSTEP tstep=10e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1.5)*$TREF")"
 TEN=1e-9
 lib_deck divbias "$ROOT/benches/char/divbias.sp" ".param ten=$TEN tstep=50e-12 tstop=150e-9"
