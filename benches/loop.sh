@@ -86,8 +86,8 @@ NCYC=${LOOP_NCYC:-40}        # reference cycles of the lock pass after the enabl
 NFL=${LOOP_NFL:-18}          # fll_en falls after this many cycles; div_en 8 cycles later
 NEN=${LOOP_NEN:-3}           # TEN = TD0 + (NEN + 1/2) Tref
 START_PS=${LOOP_START_PS:-10} # preset phase error at the first enabled sampling instant
-TRIM=${LOOP_TRIM:-7}         # pulse-width code of the run: the code that the logic's gain trim
-                             # sets after lock (rtl/nossclk_trim.sv's table: code 7 at the indices
+TRIM=${LOOP_TRIM:-8}         # pulse-width code of the run: the code that the logic's gain trim
+                             # sets after lock (rtl/nossclk_trim.sv's table: code 8 at the indices
                              # the searches of typ and slow reach; the acquisition code is 14)
 PTOL=${LOOP_PTOL_MHZ:-2}     # a probe within this of the target is used as it is
 LOCK_DF=${LOOP_LOCK_DF_MHZ:-1}   # a lock pass this near the target and within 1 ps of START_PS is kept

@@ -49,7 +49,7 @@ preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3 }' "$R
 [ -n "$preset" ] || { echo "model: no preset for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 2; }
 read -r BANK _ <<<"$preset"
 "$MODEL" step --params "$P" --start-ps "$START" --bank "$BANK" --ctl auto --cycles "${MODEL_STEP_CYCLES:-60}" \
-  --ptrim "${LOOP_TRIM:-7}" --out step.txt > model_step.txt 2> model_step.err || {
+  --ptrim "${LOOP_TRIM:-8}" --out step.txt > model_step.txt 2> model_step.err || {
   echo "model: nossclk_model step failed" >&2; cat model_step.err >&2; exit 1; }
 
 # every figure must be there and be a number

@@ -85,7 +85,9 @@ ikick 0 tp pulse(0 {pkick} 20p 10p 10p 50p)
 * DC hint: refbuf's self-biased first stage at about vdd/2 (its threshold), so that the operating point
 * does not wander through the chain's high-gain region
 .nodeset v(xrb.g1)={vdd/2} v(xrb.n1)={vdd/2}
-.options method=trap klu
+* the default sparse solver: with KLU the operating point of band 1 failed at the slow corner
+* (timestep too small at the amplitude detector xqd1), where the default solver solves it
+.options method=trap
 .save v(tp) v(tn) v(ctl) v(ref) i(vsup) i(vib) v(xdut.e) v(xdut.bp1) v(xdut.bp2) v(xdut.pk)
 + v(ibv) v(xdiv.gp) v(xdiv.gn) v(xdiv.s1) v(xdiv.s2) v(xdiv.em1) v(xdiv.eh1) v(xdiv.es1) v(xdiv.eh2)
 .control

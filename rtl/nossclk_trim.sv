@@ -49,17 +49,18 @@
 // model's choice (`nossclk_model trim` and `run`) from the block runs of the current circuits at
 // typ and slow (benches/blockruns.sh); the fast corner's block runs did not complete, so fast is
 // not yet in it. The searches land on indices 4 to 6 (the band step, about 0.84 % of fvco a code,
-// does not tell the corners apart), where the table gives code 7. The detector's gain, which the
-// step does not see, moves about twofold over ctl (the typ search may lock in band 6 at ctl
-// 0.44 V or band 7 at 0.81 V, at the edge of its count resolution): code 7 keeps both within the
-// rows in the model (about 2.9 and 4.5 MHz, 58 to 59 deg; slow 2.7 MHz, 59.5 deg), where code 9
-// put band 7 at 5.5 MHz. Outside indices 4 to 6 the table follows tau ~ 1/step.
+// does not tell the corners apart), where the table gives code 8. The detector's gain, which the
+// step does not see, moves about twofold over ctl (the typ search may lock in band 6 or band 7,
+// at the edge of its count resolution), so the code sits low in the range that keeps the rows:
+// in the model on the block runs of CI's run at commit 0c44660, code 8 gives 3.19 MHz and
+// 59.2 deg at typ and 4.52 MHz and 58.3 deg at slow (code 9 put typ's band 7 at 5.5 MHz).
+// Outside indices 4 to 6 the table follows tau ~ 1/step.
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
-    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 11,10,9,8,7,7,7,6,6,5,5,4,4,3,3,2
-    parameter logic [63:0] TRIM_TABLE  = 64'h2334_4556_6777_89AB
+    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 12,11,10,9,8,8,8,7,7,6,6,5,5,4,4,3
+    parameter logic [63:0] TRIM_TABLE  = 64'h3445_5667_7888_9ABC
 ) (
     input  logic          clk,
     input  logic          rst_n,

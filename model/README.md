@@ -110,14 +110,15 @@ file given, and lists per index base the ptrim codes that keep the sampled loop 
 4.5 MHz and at least 57 deg (margins inside the rows); `nossclk_model trim` lists the loop at every
 code for the band the search picks.
 
-The table given to the logic (TRIM_K = 12; index 0..15 = 11,10,9,8,7,7,7,6,6,5,5,4,4,3,3,2, i.e.
-64'h2334_4556_6777_89AB) comes from `nossclk_model trim` and `run` on the block runs of the current
+The table given to the logic (TRIM_K = 12; index 0..15 = 12,11,10,9,8,8,8,7,7,6,6,5,5,4,4,3, i.e.
+64'h3445_5667_7888_9ABC) comes from `nossclk_model trim` and `run` on the block runs of the current
 circuits at typ and slow (the fast corner's block runs did not complete):
 - the searches land on index bases 16 to 18 (indices 4 to 6): the band step is about 0.84 % of
   fvco a code at every corner, so it does not tell the corners apart, and the table acts as one
-  code, 7, for this design. The detector's gain moves about twofold over ctl, and at typ the
-  search may lock in band 6 (ctl 0.44 V) or band 7 (0.81 V): code 7 gives about 2.9 and 4.6 MHz
-  there, 58 to 59 deg, and slow 2.7 MHz, 59.5 deg; code 9 put typ's band 7 at 5.5 MHz.
+  code, 8, for this design. The detector's gain moves about twofold over ctl, and at typ the
+  search may lock in band 6 or band 7: on the block runs of CI's run at commit 0c44660, code 8
+  gives 3.19 MHz and 59.2 deg at typ and 4.52 MHz and 58.3 deg at slow; code 9 put typ's band 7
+  at 5.5 MHz.
 - outside indices 4 to 6 the entries follow tau ~ 1/step (a larger step, a larger Kvco, a narrower
   pulse), which the band step does measure within one corner.
 - error budget: at code 15 the rows hold if the loop gain (kss cos(theta0) tau Kvco) is within

@@ -208,14 +208,14 @@ TRIM_K, clamped to 0..15; target = TRIM_TABLE[index]. A clamped index, or a fit 
 step, sets trim_sat (with no falling step the target is PTRIM_OVR). The table is the module
 parameter TRIM_TABLE of nossclk_trim (entry i in bits 4i+3..4i).
 
-**From the loop model**: TRIM_TABLE = 11,10,9,8,7,7,7,6,6,5,5,4,4,3,3,2 (index 0 to 15; 64'h2334_4556_6777_89AB) and
+**From the loop model**: TRIM_TABLE = 12,11,10,9,8,8,8,7,7,6,6,5,5,4,4,3 (index 0 to 15; 64'h3445_5667_7888_9ABC) and
 TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at 1.32 %) are the loop
 model's choice (`nossclk_model trim` and `run`) from the block runs of the current circuits at typ
 and slow; the fast corner's block runs did not complete, so fast is not in it yet. The searches
-land on indices 4 to 6, where the table gives code 7. The detector's gain, which the band step
-does not see, moves about twofold over ctl (at typ the search may lock in band 6 at ctl 0.44 V or
-in band 7 at 0.81 V): code 7 keeps both within the rows in the model (about 2.9 and 4.5 MHz, 58 to
-59 deg; slow 2.7 MHz, 59.5 deg), where code 9 put band 7 at 5.5 MHz. Outside indices 4 to 6 the
+land on indices 4 to 6, where the table gives code 8. The detector's gain, which the band step
+does not see, moves about twofold over ctl (at typ the search may lock in band 6 or band 7): code 8
+gives 3.19 MHz and 59.2 deg at typ and 4.52 MHz and 58.3 deg at slow in the model on the block
+runs of CI's run at commit 0c44660, where code 9 put typ's band 7 at 5.5 MHz. Outside indices 4 to 6 the
 table follows tau ~ 1/step.
 
 Error budget of the step (W = 128, one band about 5 counts): +-1 count a window gives about
