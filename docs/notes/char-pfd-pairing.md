@@ -1,4 +1,4 @@
-# The lead sweep of the dead-zone deck gave no pulse
+# The early-fb sweep of the dead-zone deck gave no pulse
 
 Seen: benches/char/pfd.sp, copy B (fb leading ref by T/2 - 20 ps, growing 5 ps a cycle to T/2 +
 90 ps), gave no dn pulse in 22 cycles at typ, while the pfd_dz bench reads a lead dead zone of
