@@ -11,9 +11,13 @@
 #    (from .noise and simulated sensitivities: an estimate, see model/README.md), with the phase
 #    noise by source in pn.txt.
 # 3. nossclk_model step: the transistor loop bench's preset phase step (MODEL_STEP, default
-#    phase:5ps; the bank of benches/loop_presets.txt, ctl where the model's tune table gives
-#    32 fref in that bank, as the loop bench solves its own preset ctl) as the table step.txt
-#    (t_s err_ps at each sampling instant from the detector's enable), for loop.step_err_pct.
+#    phase:5ps) at the loop bench's code (LOOP_TRIM), from the model's own lock point: the band and
+#    ctl at which its cold start locked (bank_code, ctl_lock_v of step 2), as the loop bench starts
+#    from its own preset. The two need not be the same band: the block runs' tuning ramps read
+#    several MHz high (docs/notes/char-bank-step-settling.md), so at fast the model locks in band
+#    14 where the transistor loop's preset is band 13, whose table does not reach 32 fref. Written
+#    as the table step.txt (t_s err_ps at each sampling instant from the detector's enable), for
+#    loop.step_err_pct; step_bank and step_ctl_v say where it ran.
 # Figures: `name = number` (bw_mhz, pm_deg, lock_us, jitter_ps and the others of nossclk_model).
 # Any missing tool, file or figure, or a failed run, stops it with a non-zero exit.
 set -euo pipefail
@@ -45,10 +49,12 @@ case "$STEP" in
   phase:*ps) START=${STEP#phase:}; START=${START%ps} ;;
   *) echo "model: MODEL_STEP '$STEP' is not of the form phase:Nps" >&2; exit 2 ;;
 esac
-preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3 }' "$ROOT/benches/loop_presets.txt")
-[ -n "$preset" ] || { echo "model: no preset for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 2; }
-read -r BANK _ <<<"$preset"
-"$MODEL" step --params "$P" --start-ps "$START" --bank "$BANK" --ctl auto --cycles "${MODEL_STEP_CYCLES:-60}" \
+run_fig() { # NAME: the value of 'NAME = number' in model_run.txt, or fail
+  awk -v n="$1" '$1 == n && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print $3; f = 1 } END { exit !f }' model_run.txt ||
+    { echo "model: no figure $1 from nossclk_model run, so no lock point for the step" >&2; exit 1; }
+}
+BANK=$(run_fig bank_code); CTL=$(run_fig ctl_lock_v)
+"$MODEL" step --params "$P" --start-ps "$START" --bank "$BANK" --ctl "$CTL" --cycles "${MODEL_STEP_CYCLES:-60}" \
   --ptrim "${LOOP_TRIM:-8}" --out step.txt > model_step.txt 2> model_step.err || {
   echo "model: nossclk_model step failed" >&2; cat model_step.err >&2; exit 1; }
 
@@ -61,3 +67,5 @@ for f in bw_mhz pm_deg jitter_ps bw_event_mhz bw_event_diff_pct lock_phases_with
 done
 grep -v '^#' model_run.txt
 sed -e 's/^\([a-z_]*\) =/step_\1 =/' -e 's/^step_step_/step_/' model_step.txt
+echo "step_bank = $BANK"
+echo "step_ctl_v = $CTL"

@@ -103,11 +103,15 @@ END {
     touch = (top[l] >= 9.8 && bot[l] <= 10.2) || (top[h] >= 9.8 && bot[h] <= 10.2)
     if (touch && o < ov) ov = o
   }
-  if (ov == 1e9) { print "vco_post: no band touches 9.8 to 10.2 GHz" > "/dev/stderr"; exit 2 }
-  if (tb < 0) { print "vco_post: no band reaches 32 fref = " ft " GHz" > "/dev/stderr"; exit 2 }
-  printf "band_low_ghz = %.5f\nband_high_ghz = %.5f\noverlap_pct = %.2f\noverlap_all_pct = %.2f\n", lo, hi, ov, ova
+  # the range figures stand on the two points of every band; overlap_pct and the target band exist only
+  # where a band touches 9.8 to 10.2 GHz (and reaches 32 fref): where none does they are left out,
+  # said so here, and the row band_overlap fails for want of its figure
+  printf "band_low_ghz = %.5f\nband_high_ghz = %.5f\noverlap_all_pct = %.2f\n", lo, hi, ova
   printf "kvco_band_min_mhz_v = %.1f\nkvco_band_max_mhz_v = %.1f\n", kmin, kmax
-  printf "target_band = %d\ntarget_ctl_v = %.4f\nkvco_target_mhz_v = %.1f\n", tb, tc, k[tb]
+  if (ov == 1e9) print "vco_post: no band touches 9.8 to 10.2 GHz: overlap_pct is not printed" > "/dev/stderr"
+  else printf "overlap_pct = %.2f\n", ov
+  if (tb < 0) print "vco_post: no band reaches 32 fref = " ft " GHz: target_band, target_ctl_v and kvco_target_mhz_v are not printed" > "/dev/stderr"
+  else printf "target_band = %d\ntarget_ctl_v = %.4f\nkvco_target_mhz_v = %.1f\n", tb, tc, k[tb]
 }' tuning.txt
 
 # sensitivities at code 7, ctl 0.6 V, window W1 of each run
