@@ -336,6 +336,71 @@ int cmd_trim(const Args& a) {
   return 0;
 }
 
+
+// the cold start's time per phase of the sequencer, for every divider start phase: the search's end
+// (hold falls), each FLL and SS period (fll_en high, fll_en low with ss_en), the frequency error
+// when each SS starts, and the lock
+int cmd_trace(const Args& a) {
+  Params p = read_params(a.get("params"));
+  // --fref F: the same blocks at another reference (a sweep of the reference range)
+  if (a.kv.count("fref")) p.fref_hz = a.num("fref");
+  std::printf("# model trace: corner %s, params %s; times in us from the reset's release\n", p.corner.c_str(), p.source.c_str());
+  std::printf("# phase search_end [fll_on fll_off df_at_ss_mhz]... lock_us\n");
+  double worst = 0;
+  for (int k = -1; k < 16; ++k) {
+    double off = k < 0 ? 16.0 : 2.0 * k + 0.5;
+    Harness h(p);
+    h.loop().set_divider_origin_offset(off);
+    h.loop().record(true);
+    h.power_on();
+    // register writes before the search's first window (design exploration): --reg ADDR=VALUE
+    if (a.kv.count("reg"))
+      for (const auto& w : a.kv.at("reg")) {
+        unsigned ad = 0, v = 0;
+        if (std::sscanf(w.c_str(), "%u=%u", &ad, &v) != 2 || ad > 15 || v > 255) throw ParamsError("--reg wants ADDR=VALUE");
+        h.write(static_cast<uint8_t>(ad), static_cast<uint8_t>(v));
+      }
+    h.flush_writes(h.loop().t() + 1e-6);
+    bool locked = h.run_until_lock(60e-6);
+    const double t0 = h.t_release();
+    const auto& s = h.loop().samples();
+    auto df_at = [&](double t, int bank) {
+      // the frequency at the reference sample nearest t
+      size_t lo = 0, hi = s.size();
+      while (hi - lo > 1) {
+        size_t m = (lo + hi) / 2;
+        if (s[m].t <= t) lo = m; else hi = m;
+      }
+      return s.empty() ? 0.0 : (p.freq(bank, s[lo].ctl) - p.ftarget()) / 1e6;
+    };
+    if (a.kv.count("series")) {
+      // one row every 32 reference cycles: t_us state df_mhz ctl_v err_ps helper_pulses
+      if (std::fabs(off - a.num("series")) > 1e-9) continue;
+      // the last column: the share of the 32 cycles with the lock comparator's window out (ss_win high)
+      long n = 0, hi = 0;
+      for (const auto& r : s) {
+        hi += std::fabs(std::sin(r.theta)) > std::sin(2 * PI * p.ftarget() * p.lock_window_s);
+        if (++n % 32) continue;
+        std::printf("%8.3f %d %+8.3f %.4f %+8.2f %5.2f\n", (r.t - t0) * 1e6, r.ss_en ? 1 : 0,
+                    (p.freq(h.loop().controls().bank, r.ctl) - p.ftarget()) / 1e6, r.ctl, r.err_s * 1e12, hi / 32.0);
+        hi = 0;
+      }
+    }
+    std::printf("%5.1f", off);
+    worst = std::max(worst, locked ? (h.t_lock_rise() - t0) * 1e6 : 1e9);
+    bool first = true;
+    for (const auto& tr : h.loop().transitions()) {
+      if (tr.t > t0 && tr.before.hold && !tr.after.hold && first) { std::printf("  srch %6.3f", (tr.t - t0) * 1e6); first = false; }
+      if (!tr.before.fll_en && tr.after.fll_en) std::printf("  fll %6.3f", (tr.t - t0) * 1e6);
+      if (tr.before.fll_en && !tr.after.fll_en) std::printf("-%6.3f ss(df %+6.2f)", (tr.t - t0) * 1e6, df_at(tr.t, tr.after.bank));
+    }
+    if (locked) std::printf("  lock %6.3f", (h.t_lock_rise() - t0) * 1e6); else std::printf("  NO LOCK");
+    std::printf("  bank %d\n", h.loop().controls().bank);
+  }
+  std::printf("worst_lock_us = %.4g\n", worst);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -350,6 +415,7 @@ int main(int argc, char** argv) {
       return cmd_step(parse(argc, argv, 2, {"params", "start-ps", "bank", "ctl", "cycles", "out", "ptrim", "fll-off", "div-off"}));
     if (cmd == "logic") return cmd_logic(parse(argc, argv, 2, {"typ", "slow", "fast"}));
     if (cmd == "trim") return cmd_trim(parse(argc, argv, 2, {"params"}));
+    if (cmd == "trace") return cmd_trace(parse(argc, argv, 2, {"params", "reg", "series", "fref"}));
     if (cmd == "trim-table") return cmd_trim_table(parse(argc, argv, 2, {"params"}));
     std::fprintf(stderr, "nossclk_model: unknown command '%s'\n", cmd.c_str());
     return 2;

@@ -16,7 +16,10 @@
 // search, the helper loop (FLL) and the sub-sampling loop's acquisition (SS) run with, before the
 // trim after lock moves ptrim to the band step's code (nossclk_trim). It is the loop model's
 // choice of the code with the best worst-case cold lock over the corners: a wider pulse gives the
-// sub-sampling loop more gain and so more pull-in of the frequency error the helper leaves.
+// sub-sampling loop more gain and so more pull-in of the frequency error the helper leaves
+// (the pull-in grows about as the square of the pulse width, the detector offset's drift against
+// it only as the width), and a faster drift to the helper's next correction when it does not
+// capture.
 
 module nossclk_ctrl (
     input  logic       clk,
@@ -75,7 +78,7 @@ module nossclk_ctrl (
   logic       trim_ready, trim_done, trim_sat;
 
   // lock detector and sequencer
-  logic       lock_ok, lol_det, en_lock, en_lol, trim_go, lol_set, auto_keep;
+  logic       lock_ok, lol_det, capture, near, en_lock, en_lol, en_fll, trim_go, lol_set, auto_keep;
   logic [3:0] state;
   logic       seq_start, search_start, search_flag;
 
@@ -149,8 +152,11 @@ module nossclk_ctrl (
       .lol_cnt (lol_cnt),
       .en_lock (en_lock),
       .en_lol  (en_lol),
+      .en_fll  (en_fll),
       .lock_ok (lock_ok),
-      .lol_det (lol_det)
+      .lol_det (lol_det),
+      .capture (capture),
+      .near    (near)
   );
 
   nossclk_seq u_seq (
@@ -168,6 +174,8 @@ module nossclk_ctrl (
       .no_band     (no_band),
       .lock_ok     (lock_ok),
       .lol_det     (lol_det),
+      .capture     (capture),
+      .near        (near),
       .trim_ready  (trim_ready),
       .trim_done   (trim_done),
       .state       (state),
@@ -176,6 +184,7 @@ module nossclk_ctrl (
       .search_flag (search_flag),
       .en_lock     (en_lock),
       .en_lol      (en_lol),
+      .en_fll      (en_fll),
       .trim_go     (trim_go),
       .lol_set     (lol_set),
       .auto_keep   (auto_keep),

@@ -13,8 +13,9 @@
 //  4 LOL_CNT      rw 4     clk cycles of ss_win high for loss of lock (0 counts as 1)
 //  5 SEARCH_LOG2W rw 7     window W = 2^value clk cycles; a write is clamped to 4..10
 //  6 TRIM_K       rw 12    trim table's index base (from the loop model, see nossclk_trim)
-//  7 FLL_WAIT     rw 16    helper-loop time in units of 16 clk cycles (3.3 us: the loop model's
-//                          helper loop settles from a far ctl in it; 1.6 us did not)
+//  7 FLL_WAIT     rw 16    the longest helper-loop time, in units of 64 clk cycles (13 us); FLL
+//                          ends earlier when the sub-sampling loop has captured or is near
+//                          (nossclk_seq)
 //  8 STATUS       ro       [0] lock [1] lol (sticky, write 1 to clear) [2] no_band
 //                          [3] search_done [4] trim_done [5] trim_sat [6] no_fb [7] auto_keep
 //  9 BANK ro   10 PTRIM ro   11 COUNT_LO ro   12 COUNT_HI ro (count of the final band)

@@ -6,18 +6,35 @@
 //             runs. Then FAIL on no_band, otherwise FLL.
 //   2 FAIL    no band reaches the target: outputs as in SEARCH (hold = 1, fll_en = ss_en = 0,
 //             lock = 0), STATUS.no_band = 1, until CTRL.restart (or run low).
-//   3 FLL     hold = 0, fll_en = 1, div_en = 1: the helper loop pulls the frequency in for
-//             FLL_WAIT x 16 clk cycles, counted while fll_en is high. ss_en = 0 on the way up,
-//             1 on the way back after a loss of lock. ptrim is not trimmed here: SEARCH, FLL and
-//             SS run at PTRIM_OVR, the acquisition code at reset (the trim comes after lock).
+//   3 FLL     hold = 0, fll_en = 1, div_en = 1, and ss_en = 1: the helper loop and the
+//             sub-sampling loop run together. The helper's dead zone covers nearly the whole
+//             reference period, so it corrects the frequency only when the divided edge drifts
+//             out of it, and leaves a few MHz each time; the sub-sampling loop pulls in the part of
+//             that on one side (its detector's offset drifts the frequency the other way: pulled in
+//             if that drift brings it to zero, otherwise carried to the helper's next correction,
+//             which sends it back across). FLL ends, for SS, at the first of:
+//               - ss_win low for CAPTURE_CNT (nossclk_lockdet, 32) consecutive clk cycles (the
+//                 sub-sampling loop has the phase: it captured while the helper rests in its
+//                 dead zone);
+//               - ss_win high for NEAR_CNT (nossclk_lockdet, 32) consecutive clk cycles: the beat of
+//                 the held error is slower than about 1 MHz, or the helper holds the phase just
+//                 outside its dead zone against the sub-sampling loop (the two pumps balance with
+//                 a static error outside the lock window); either way the sub-sampling loop alone
+//                 takes it from there;
+//               - FLL_WAIT x 64 clk cycles with fll_en high (a bound, 1024 cycles or 13 us at the
+//                 reset value 16).
+//             ptrim is not trimmed here: SEARCH, FLL and SS run at PTRIM_OVR, the acquisition
+//             code at reset (the trim comes after lock).
 //   4 SS      ss_en = 1, fll_en = 0, div_en still 1: the helper is switched off on entry, since
 //             the sub-sampling loop moves the phase by up to half an oscillator period and can
 //             leave the helper PFD just outside its dead zone, where it would pump against the
 //             main loop every cycle. Lock after ss_win low for LOCK_CNT consecutive clk cycles,
-//             counted once fll_en is low. No lock within LOCK_CNT + SS_EXTRA clk cycles (256 at
-//             the reset value of LOCK_CNT, 3.3 us; a good lock takes LOCK_CNT and about 1 us of
-//             settling): back to FLL (with ss_en = 0), then SS again. A short SS bounds how far
-//             the loop drifts when the helper left it too far off for the sub-sampling loop.
+//             counted once fll_en is low. No lock within LOCK_CNT + SS_EXTRA clk cycles (96 at
+//             the reset value of LOCK_CNT, 1.2 us; from a capture in FLL lock takes LOCK_CNT and
+//             two or three cycles of the synchroniser): back to FLL (ss_en stays 1), then SS
+//             again. A short SS costs little when FLL ended on an aliased ss_win (ss_win is read
+//             once a clk cycle, every fourth decision: near df = n fref/8 its samples can stay
+//             alike for a while).
 //   5 LOCKED  lock = 1; the dividers are switched off (div_en falls; fll_en is already low since
 //             SS) unless CTRL.keep_div keeps div_en. For LOL_BLANK clk cycles after the helper is
 //             off, loss of lock is not looked for and the trim waits: the shut-off moves the
@@ -47,7 +64,7 @@
 
 module nossclk_seq #(
     parameter int GAP        = 3,
-    parameter int SS_EXTRA   = 224,
+    parameter int SS_EXTRA   = 64,
     parameter int HOLD_WAIT  = 128,
     parameter int LOL_BLANK  = 128,
     parameter int WATCH      = 1024
@@ -66,6 +83,8 @@ module nossclk_seq #(
     input  logic       no_band,
     input  logic       lock_ok,
     input  logic       lol_det,
+    input  logic       capture,       // ss_win low for CAPTURE_CNT cycles while en_fll
+    input  logic       near,          // ss_win high for NEAR_CNT cycles while en_fll
     input  logic       trim_ready,
     input  logic       trim_done,
     output logic [3:0] state,
@@ -74,6 +93,7 @@ module nossclk_seq #(
     output logic       search_flag,   // STATUS.search_done
     output logic       en_lock,
     output logic       en_lol,
+    output logic       en_fll,
     output logic       trim_go,
     output logic       lol_set,       // pulse
     output logic       auto_keep,     // STATUS[7]: the dividers stay on in lock
@@ -86,9 +106,8 @@ module nossclk_seq #(
   localparam logic [3:0] ST_IDLE = 4'd0, ST_SEARCH = 4'd1, ST_FAIL = 4'd2, ST_FLL = 4'd3,
                          ST_SS = 4'd4, ST_LOCKED = 4'd5, ST_TRIM = 4'd6;
 
-  logic        relock;     // FLL entered after a loss of lock: ss_en stays 1
   logic        skip;       // this start skips the search (CTRL.ovr_bank at the start)
-  logic [11:0] fll_timer;  // clk cycles with fll_en high in FLL; clk cycles in SS
+  logic [13:0] fll_timer;  // clk cycles with fll_en high in FLL; clk cycles in SS
   logic        want_div, want_fll;
   logic [1:0]  div_age, fll_off_age;
   logic        helper_off;
@@ -97,6 +116,7 @@ module nossclk_seq #(
   logic        early;      // lk_age is under WATCH
 
   assign en_lock    = (state == ST_SS) && !fll_en;
+  assign en_fll     = (state == ST_FLL) && fll_en && ss_en;  // capture and near: FLL's ends
   assign settled    = (lk_age >= 11'(LOL_BLANK));
   assign early      = (lk_age < 11'(WATCH));
   assign en_lol     = ((state == ST_LOCKED) || (state == ST_TRIM)) && settled;
@@ -126,7 +146,6 @@ module nossclk_seq #(
       search_start <= 1'b0;
       search_flag  <= 1'b0;
       lol_set      <= 1'b0;
-      relock       <= 1'b0;
       skip         <= 1'b0;
       auto_keep    <= 1'b0;
       fll_timer    <= '0;
@@ -136,14 +155,12 @@ module nossclk_seq #(
       lol_set      <= 1'b0;
       if (search_done) search_flag <= 1'b1;
       if (!run || restart) begin
-        state  <= ST_IDLE;
-        relock <= 1'b0;
+        state <= ST_IDLE;
       end else begin
         case (state)
           ST_IDLE: begin
             start       <= 1'b1;
             search_flag <= 1'b0;
-            relock      <= 1'b0;
             fll_timer   <= '0;
             state       <= ST_SEARCH;
             skip        <= ovr_bank;
@@ -152,11 +169,11 @@ module nossclk_seq #(
           end
           ST_SEARCH: begin
             if (skip) begin
-              if (fll_timer == 12'(HOLD_WAIT - 1)) begin
+              if (fll_timer == 14'(HOLD_WAIT - 1)) begin
                 state     <= ST_FLL;
                 fll_timer <= '0;
               end else begin
-                fll_timer <= fll_timer + 12'd1;
+                fll_timer <= fll_timer + 14'd1;
               end
             end else begin
               if (search_done) state <= no_band ? ST_FAIL : ST_FLL;
@@ -166,29 +183,27 @@ module nossclk_seq #(
           ST_FAIL: ;
           ST_FLL: begin
             if (fll_en) begin
-              if (fll_timer >= {fll_wait, 4'h0}) begin
+              if (capture || near || (fll_timer >= {fll_wait, 6'h00})) begin
                 state     <= ST_SS;
                 fll_timer <= '0;
               end else begin
-                fll_timer <= fll_timer + 12'd1;
+                fll_timer <= fll_timer + 14'd1;
               end
             end
           end
           ST_SS: begin
             if (lock_ok) begin
               state <= ST_LOCKED;
-            end else if (fll_timer >= 12'(lock_cnt) + 12'(SS_EXTRA - 1)) begin
+            end else if (fll_timer >= 14'(lock_cnt) + 14'(SS_EXTRA - 1)) begin
               state     <= ST_FLL;
-              relock    <= 1'b0;
               fll_timer <= '0;
             end else begin
-              fll_timer <= fll_timer + 12'd1;
+              fll_timer <= fll_timer + 14'd1;
             end
           end
           ST_LOCKED, ST_TRIM: begin
             if (lol_det) begin
               state     <= ST_FLL;
-              relock    <= 1'b1;
               lol_set   <= 1'b1;
               fll_timer <= '0;
               if (early && !keep_div && !auto_keep) auto_keep <= 1'b1;
@@ -219,8 +234,7 @@ module nossclk_seq #(
       lock  <= 1'b0;
     end else begin
       hold  <= (state == ST_IDLE) || (state == ST_SEARCH) || (state == ST_FAIL);
-      ss_en <= (state == ST_SS) || (state == ST_LOCKED) || (state == ST_TRIM) ||
-               ((state == ST_FLL) && relock);
+      ss_en <= (state == ST_FLL) || (state == ST_SS) || (state == ST_LOCKED) || (state == ST_TRIM);
       lock  <= ((state == ST_LOCKED) || (state == ST_TRIM)) && !lol_det;
     end
   end

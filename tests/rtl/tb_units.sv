@@ -533,8 +533,8 @@ module tb_units;
            $sformatf("search done %0d clk cycles after the restart, band %0d (nearest %0d), STATE %0d",
                      k, tv[9], nearest_band(128), tv[13]));
 
-    // SS: the helper off, the dividers on; no lock within LOCK_CNT + 224 = 256 clk cycles: back to
-    // FLL, then SS again
+    // SS: the helper off, the dividers on; no lock within LOCK_CNT + 64 = 96 clk cycles: back to
+    // FLL (ss_en stays high), then SS again
     base = 1.0;
     force_out = 1'b1;
     top_reset();
@@ -552,13 +552,72 @@ module tb_units;
     end
     t0 = tv[13];
     repeat (10) @(negedge cclk);
-    ok = (k >= 245 && k <= 262) && t0 == 3 && t_fll_en && !t_ss_en && !t_lock;
+    ok = (k >= 85 && k <= 102) && t0 == 3 && t_fll_en && t_ss_en && !t_lock;
     v = {t_fll_en, t_ss_en};
     force_out = 1'b0;
     wait_state(4'd5, 2000, waited);
     ok = ok && waited < 2000;
     report("top_ss_timeout", ok, $sformatf("left SS after %0d clk cycles for STATE %0d (10 cycles later fll_en %b ss_en %b); locked %0d cycles after ss_win returned",
                                            k, t0, v[1], v[0], waited));
+
+    // FLL runs with ss_en high and ends on the sub-sampling loop's capture: ss_win low for LOCK_CNT
+    // = 32 clk cycles (the bench's ss_win falls 20 cycles after ss_en rises), long before its bound
+    // of FLL_WAIT x 64 = 1024 cycles; then SS with the helper off, and lock LOCK_CNT cycles later
+    base = 1.0;
+    top_reset();
+    wait_state(4'd3, 4000, waited);  // FLL
+    k = 0;
+    t0 = 0;
+    snap_t();
+    while (tv[13] == 8'd3 && k < 3000) begin
+      @(negedge cclk);
+      k = k + 1;
+      if (t_fll_en && !t_ss_en) t0 = t0 + 1;
+      snap_t();
+    end
+    wait_state(4'd5, 400, waited);
+    ok = (k >= 20 + 32) && (k <= 20 + 32 + 8) && t0 == 0 && waited >= 32 && waited <= 40;
+    report("top_fll_ends_on_capture", ok,
+           $sformatf("FLL for %0d clk cycles (%0d with fll_en high and ss_en low), lock %0d cycles after SS",
+                     k, t0, waited));
+
+    // ss_win held high in FLL (a beat slower than the window, or the two pumps balancing off the
+    // window): FLL ends after NEAR_CNT = 32 cycles of it
+    base = 1.0;
+    force_out = 1'b1;
+    top_reset();
+    wait_state(4'd3, 4000, waited);  // FLL
+    k = 0;
+    snap_t();
+    while (tv[13] == 8'd3 && k < 3000) begin
+      @(negedge cclk);
+      k = k + 1;
+      snap_t();
+    end
+    force_out = 1'b0;
+    ok = (waited < 4000) && (k >= 32) && (k <= 32 + 8) && tv[13] == 8'd4;
+    wait_state(4'd5, 400, waited);
+    ok = ok && waited < 400;
+    report("top_fll_ends_near", ok, $sformatf("FLL for %0d clk cycles with ss_win high, then STATE 4; lock %0d cycles later",
+                                              k, waited));
+
+    // neither a capture nor a long high run (chatter: one high cycle in 20): FLL lasts its bound,
+    // FLL_WAIT x 64 clk cycles counted while fll_en is high (1024 at the reset value 16)
+    base = 1.0;
+    chatter = 1'b1;
+    top_reset();
+    wait_state(4'd3, 4000, waited);  // FLL
+    k = 0;
+    snap_t();
+    while (tv[13] == 8'd3 && k < 3000) begin
+      @(negedge cclk);
+      k = k + 1;
+      snap_t();
+    end
+    chatter = 1'b0;
+    ok = (waited < 4000) && (k >= 1024) && (k <= 1024 + 8) && tv[13] == 8'd4;
+    report("top_fll_wait_bound", ok, $sformatf("FLL for %0d clk cycles with ss_win high one cycle in 20, then STATE %0d",
+                                               k, tv[13]));
 
     // lock only after LOCK_CNT consecutive lows: with chatter no lock in 3000 cycles
     base = 1.0;
