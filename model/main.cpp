@@ -12,6 +12,9 @@
 //       the logic's self-checking bench: one line a case, then failures = N and cases = N.
 //   nossclk_model trim  --params P [--params P ...]
 //       design aid for the gain trim: loop figures for every ptrim at the band the search picks.
+//   nossclk_model trace --params P [--reg A=V ...] [--fref F] [--series PHASE]
+//       design aid for the cold start: per divider start phase, the time of each phase of the
+//       sequencer and the frequency error where each FLL period ends (model/README.md).
 // Figures are printed as `name = number`. Errors go to stderr with exit status 2 (bad input) or
 // 1 (a figure could not be made); no figure is printed then.
 #include <algorithm>
@@ -374,7 +377,7 @@ int cmd_trace(const Args& a) {
       return s.empty() ? 0.0 : (p.freq(bank, s[lo].ctl) - p.ftarget()) / 1e6;
     };
     if (a.kv.count("series")) {
-      // one row every 32 reference cycles: t_us state df_mhz ctl_v err_ps helper_pulses
+      // one row every 32 reference cycles: t_us ss_en df_mhz ctl_v err_ps, then the share below
       if (std::fabs(off - a.num("series")) > 1e-9) continue;
       // the last column: the share of the 32 cycles with the lock comparator's window out (ss_win high)
       long n = 0, hi = 0;
@@ -397,7 +400,7 @@ int cmd_trace(const Args& a) {
     if (locked) std::printf("  lock %6.3f", (h.t_lock_rise() - t0) * 1e6); else std::printf("  NO LOCK");
     std::printf("  bank %d\n", h.loop().controls().bank);
   }
-  std::printf("worst_lock_us = %.4g\n", worst);
+  if (!a.kv.count("series")) std::printf("worst_lock_us = %.4g\n", worst);
   return 0;
 }
 
@@ -405,7 +408,7 @@ int cmd_trace(const Args& a) {
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: nossclk_model run|step|logic|trim ... (see model/README.md)\n");
+    std::fprintf(stderr, "usage: nossclk_model run|step|logic|trim|trim-table|trace ... (see model/README.md)\n");
     return 2;
   }
   std::string cmd = argv[1];

@@ -15,7 +15,8 @@
 //      divider, one quotient bit a clk cycle (DW cycles). STEP = integer part, saturating at 255.
 //      The products (x*y at each window, then the four of num and den) share one serial
 //      shift-and-add multiplier, 7 clk cycles a product; all of it takes under 70 clk cycles after
-//      the search, well inside the helper loop's FLL_WAIT.
+//      the search, long before the trim needs it (after lock and LOL_BLANK: at least
+//      CAPTURE_CNT + LOCK_CNT + LOL_BLANK clk cycles after the search).
 //   3. The step relative to the target count 4W, in units of 2^-13 (W-independent):
 //      s_norm = step16 * 2^(7 - log2w), where step16 is the step times 16.
 //   4. A TABLE LOOKUP, not a formula: index = s_norm/4 - TRIM_K (TRIM_K is the register of the

@@ -95,6 +95,16 @@ so that a slip shows); it prints cycle_slips. With --fll-off K and --div-off M, 
 the sampling instant of cycle K and div_en after that of cycle M (M > K), as the transistor bench
 shuts the helper off part-way.
 
+`nossclk_model trace --params P [--reg A=V ...] [--fref F] [--series PHASE]`: a design aid for the
+cold start. For each of the 17 divider start phases one line: the search's end (hold falls), each
+FLL period (fll_en high to low) with the frequency error where it ends (from ctl at the nearest
+reference sample, so it carries the filter's ripple), the lock and the final bank; then
+worst_lock_us (1e9 if a phase did not lock within 60 us). --reg writes registers (address=value)
+from the seventh clk cycle after the reset's release, before the FLL (SEARCH_LOG2W is read at
+the search's start, so a write of it comes too late); --fref replaces the params file's reference;
+--series PHASE prints, for that start phase, one row every 32 reference cycles: t_us, ss_en,
+df_mhz, ctl_v, err_ps and the share of those cycles with the lock comparator's window out.
+
 `nossclk_model logic --typ P --slow P --fast P`: the logic bench (below). `nossclk_model trim
 --params P ...` and `trim-table --params P ...`: design aids for the gain trim.
 

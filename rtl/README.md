@@ -56,7 +56,7 @@ acquisition code), hold 1, ss_en, fll_en, div_en, lock and lol 0.
 | 4 | LOL_CNT | rw [4] | clk cycles of ss_win high, consecutive, for a loss of lock (0 counts as 1) |
 | 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
 | 6 | TRIM_K | rw [12] | the trim table's index base (see Trim), from the loop model |
-| 7 | FLL_WAIT | rw [16] | helper-loop time, in units of 16 clk cycles (counted while fll_en is high) |
+| 7 | FLL_WAIT | rw [16] | the longest helper-loop time, in units of 64 clk cycles (counted while fll_en is high; 1024 cycles, 13 us, at reset); FLL ends earlier on the sub-sampling loop's capture or a long high run of ss_win (Sequencer, step 3) |
 | 8 | STATUS | ro, bit 1 w1c | [0] lock, [1] lol (sticky; a written 1 clears it; a new loss of lock in the same cycle wins), [2] no_band, [3] search_done, [4] trim_done, [5] trim_sat, [6] no_fb, [7] auto_keep |
 | 9 | BANK | ro | the bank pin |
 | 10 | PTRIM | ro | the ptrim pin |
@@ -104,7 +104,7 @@ through the helper interlock below):
 | 0 IDLE | 1 | 0 | 0 | 0 | 0 |
 | 1 SEARCH | 1 | 1 | 0 | 0 | 0 |
 | 2 FAIL | 1 | 1 | 0 | 0 | 0 |
-| 3 FLL | 0 | 1 | 1 | 0 (1 after a loss of lock) | 0 |
+| 3 FLL | 0 | 1 | 1 | 1 | 0 |
 | 4 SS | 0 | 1 | 0 | 1 | 0 |
 | 5 LOCKED | 0 | 0 (1 with keep_div or auto_keep) | 0 | 1 | 1 |
 | 6 TRIM | 0 | 0 (1 with keep_div or auto_keep) | 0 | 1 | 1 |
@@ -112,16 +112,28 @@ through the helper interlock below):
 1. IDLE -> SEARCH at once. With CTRL.ovr_bank there is no search (and so no trim): SEARCH only
    holds ctl at mid-supply for 128 clk cycles with BANK_OVR, then FLL.
 2. SEARCH: the bank search (below). no_band -> FAIL, which holds until CTRL.restart or run low.
-3. FLL: the helper loop for FLL_WAIT x 16 clk cycles, counted from when fll_en is high.
+3. FLL: the helper loop and the sub-sampling loop together (fll_en and ss_en high). The helper's
+   dead zone covers nearly the whole reference period, so it corrects the frequency only when the
+   divided edge drifts out of it, and leaves a few MHz each time; the sub-sampling loop pulls in
+   what lies on one side of zero, and its detector's offset drifts the rest away until the helper's
+   next correction sends it across (docs/notes/model-fll-residual.md gives the traces). FLL ends,
+   for SS, at the first of: ss_win (synchronised) low for CAPTURE_CNT = 32 consecutive clk cycles
+   (the sub-sampling loop has the phase); ss_win high for NEAR_CNT = 32 consecutive cycles (the
+   held error beats slower than about 1 MHz, or the two pumps balance with the phase just outside
+   the helper's dead zone and a static error outside the lock window:
+   docs/notes/model-fll-ss-deadlock.md); FLL_WAIT x 64 clk cycles with fll_en high (1024, 13 us,
+   at reset: a bound). CAPTURE_CNT and NEAR_CNT are parameters of nossclk_lockdet.
    SEARCH, FLL and SS run at ptrim = PTRIM_OVR, the acquisition code 14 at reset (see Trim); the
    trim does not move before lock.
 4. SS: ss_en = 1, and the helper is switched off (fll_en falls, div_en stays): the sub-sampling
    loop moves the phase by up to half an oscillator period, which can leave the helper PFD just
    outside its dead zone, pumping against the main loop every cycle. Lock after ss_win
    (synchronised) low for LOCK_CNT consecutive clk cycles, counted once fll_en is low; any high
-   cycle restarts the count. No lock within LOCK_CNT + 224 clk cycles (256 at the reset value,
-   3.3 us; SS_EXTRA of nossclk_seq): back to FLL with ss_en = 0, then SS again. A short SS bounds
-   how far the loop drifts when the helper left it too far off for the sub-sampling loop.
+   cycle restarts the count. No lock within LOCK_CNT + 64 clk cycles (96 at the reset value,
+   1.2 us; SS_EXTRA of nossclk_seq): back to FLL (ss_en stays 1), then SS again. From a capture
+   or a deadlock in FLL, lock comes LOCK_CNT and two or three synchroniser cycles after SS starts;
+   a short SS costs little when FLL ended on an aliased ss_win (read once a clk cycle, every
+   fourth decision: near df = n fref/8 its samples can stay alike for tens of cycles).
 5. LOCKED: lock = 1; div_en falls (not with keep_div; fll_en is already low since SS, and were
    it not, div_en would fall 4 clk cycles after it). For 128 clk cycles (1.6 us, LOL_BLANK of
    nossclk_seq) after the helper is off, loss of lock is not looked for and the trim waits: the
@@ -149,9 +161,9 @@ rises after it, 4 clk cycles apart (the contract asks for at least 2: the helper
 flip-flops are dynamic).
 
 Timing at the reset values (W = 128, no fifth window), as the unit bench runs it with an ideal
-oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in about 1000 clk cycles
-(13 us at fref = 312.5 MHz): the first settle 128, the search about 4 x (8 + W + 7), FLL 4 + 257,
-SS 20 + 2 + 32. Register writes in the first 2 clk cycles after rst_n rises are lost (the
+oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in about 780 clk cycles
+(10 us at fref = 312.5 MHz): the first settle 128, the search about 4 x (8 + W + 7), FLL
+20 + 32 + 4 (capture), SS 2 + 32. Register writes in the first 2 clk cycles after rst_n rises are lost (the
 release is synchronised): write from the third cycle on.
 
 ### Bank search (nossclk_search)
@@ -190,7 +202,12 @@ estimated from typ), lock_us the worst of 17 divider phases, run on copies of th
 26.7 / 25.6 / 22.0 us at code 8, 20.2 / 25.3 / 21.5 at 10, 20.0 / 25.7 / 27.8 at 11, 19.7 / 19.0 /
 28.0 at 12, 19.7 / 19.7 / 22.0 at 13, 19.8 / 19.0 / 21.5 at 14 and 19.8 / 19.2 / 22.3 at 15 (the
 loop model's own sweep with PTRIM_OVR written agrees): 14 has the lowest worst, 21.5 us at fast,
-and none keeps all three under 20 us. A pulse-width step of one code changes the pump's charge
+and none keeps all three under 20 us. That sweep predates the present FLL (the sub-sampling
+loop on in it, Sequencer step 3); with it, `build/model/nossclk_model trace --params P --reg 2=C`
+(PTRIM_OVR written before the FLL) on tests/cases/model/params_typ.txt, params_slow.txt and
+params_fast.txt reads 15.08 / 16.54 / 17.56 us at code 12, 14.92 / 16.47 / 17.64 at 13,
+15.22 / 16.21 / 17.80 at 14 and 15.19 / 16.09 / 16.23 at 15 (loop model, worst of 17 divider
+phases): 15 would be 1.6 us better at fast; 14 is kept, the reset value the reset test holds. A pulse-width step of one code changes the pump's charge
 per cycle and leaves its zero (the locked phase) where it is.
 
 What it measures: the band step, as the least-squares slope of count against code over the
@@ -227,7 +244,8 @@ step.
 ### Lock and loss of lock (nossclk_lockdet)
 ss_win through a two-flop synchroniser (reset value 1, out of the window), read once a clk cycle
 (every fourth reference decision). Two 8-bit saturating run-length counters: consecutive lows in
-SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL_CNT).
+SS (lock at LOCK_CNT) and in FLL (capture at CAPTURE_CNT = 32), consecutive highs in LOCKED and
+TRIM (loss of lock at LOL_CNT) and in FLL (near at NEAR_CNT = 32).
 
 ## Changes from the first contract
 - The search's final band is the nearer of the two bands around the target (both counted in the
@@ -236,9 +254,11 @@ SS (lock at LOCK_CNT), consecutive highs in LOCKED and TRIM (loss of lock at LOL
 - TRIM_K is the trim table's index base (reset 12, from the loop model); trim_sat means the index was
   clamped or the fit found no falling step.
 - fll_en and div_en are 4 clk cycles apart (at least 2 asked). FAIL keeps div_en = 1.
-- SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after LOCK_CNT + 224
+- SS runs with fll_en = 0 (div_en stays 1 until LOCKED), and SS gives up after LOCK_CNT + 64
   clk cycles for FLL; the first window of a search waits 128 clk cycles (the others 8).
-- FLL_WAIT resets to 16 (3.3 us), not 8.
+- FLL runs with ss_en = 1 (before only after a loss of lock) and ends on capture (ss_win low
+  32 cycles) or near (ss_win high 32 cycles) or after FLL_WAIT x 64 clk cycles; FLL_WAIT resets
+  to 16 (13 us, a bound; it was the fixed FLL time in units of 16 cycles, 3.3 us).
 - PTRIM_OVR resets to 14, the acquisition code (the search, FLL and SS run at it; the trim after
   lock moves from it), not 8.
 - Loss of lock is looked for only from 128 clk cycles after the helper's shut-off in lock (the

@@ -16,4 +16,8 @@ falls well inside the dead zone once near lock).
 Fix: asked of the logic: drop fll_en on entering SS (div_en may stay until LOCKED, the order kept),
 or hold the lock detector off until fll_en has been low some cycles. The analog alternative, a
 dead zone nearer Tref, is not open to a three-state PFD. Open; the case stays in.
+Since then (rtl/nossclk_seq.sv): SS runs with fll_en low and lock is counted only with fll_en low;
+FLL now runs with the sub-sampling loop on (docs/notes/model-fll-residual.md), where the same
+balance appears as ss_win staying high with the frequency locked, and FLL ends for SS after 32 clk
+cycles of it (NEAR_CNT of nossclk_lockdet), where the helper is off.
 Run: `make -C model && bash benches/logic.sh` (case register_overrides).
