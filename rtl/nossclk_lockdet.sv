@@ -14,10 +14,10 @@
 //            while en_lol (LOCKED or TRIM) or en_fll.
 //            lol_det = en_lol && high_run >= LOL_CNT (0 counts as 1).
 //            near = en_fll && high_run >= NEAR_CNT: in FLL a long run of ss_win high means the
-//            held error is beating slower than about 1 MHz (a run of 32 cycles, 0.41 us, is under
-//            a fifth of the beat's period there: |sin| stays above the window's edge for about
-//            three tenths of it between the zeros) or the helper is holding the phase off the lock
-//            window against the sub-sampling loop.
+//            held error is beating slower than about 1 MHz, or the helper is holding the phase
+//            off the lock window against the sub-sampling loop. (ss_win is high for 0.4 to 0.7 of
+//            each half period 1/(2 df) of the beat, by the corner's window, so a run of 32 cycles,
+//            0.41 us, needs df under 0.5 to 0.9 MHz.)
 // A clk cycle is four reference cycles, so the comparator is read at every fourth decision.
 
 module nossclk_lockdet #(
