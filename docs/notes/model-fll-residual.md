@@ -45,6 +45,10 @@ Cause: two things together.
   nothing brings it back until SS gives up (3.3 us) and FLL runs again.
 
 ## Attempts (loop model; each on the three params files of CI's run; worst of 17 phases)
+Each figure is `worst_lock_us` of `build/model/nossclk_model trace --params
+tests/cases/model/params_CORNER.txt` (with the options given) on the tree with the change made
+and `make -C model` run, typ / slow / fast, at each corner's own reference unless said;
+`trace` gives the same worst as `run`'s lock_us.
 1. FLL_WAIT alone, written through the register (`trace --reg 7=N`), rtl of 55539a0: N = 1, 2, 4
    gave no lock at typ and slow; 8: 25.96 / 56.29 / 28.28 us (typ / slow / fast); 12: 17.96 /
    24.61 / 24.54; 16: 19.56 / 20.65 / 27.02; 24: 22.61 / 23.97 / 31.67. No value meets the row.
