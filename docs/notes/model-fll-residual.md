@@ -102,7 +102,7 @@ each of 11 references): at most 15.5 us (typ), 17.0 (slow), 18.5 (fast), with no
 311.25, 313.75 and 316.25 MHz, as with the rtl of 55539a0: there the frequency locks but the
 static error stays outside the lock window (7.1 ps at fast), so ss_win never falls.
 
-Open: the aim of 15 us is met at typ only. What is left is the search (8.8 to 10.4 us) and, when
+Open: the aim of 15 us is not reached (15.2 us at typ, 16.2 at slow, 17.8 at fast). What is left is the search (8.8 to 10.4 us) and, when
 the helper's residual lies on the side the offset drives away, the drift through the whole dead
 zone to its next correction (up to about 4.5 us at fast). For the circuits' owners (model figures
 on copies of the params files in a scratch folder, the final logic, worst of 17 phases):
