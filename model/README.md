@@ -120,16 +120,18 @@ file given, and lists per index base the ptrim codes that keep the sampled loop 
 4.5 MHz and at least 57 deg (margins inside the rows); `nossclk_model trim` lists the loop at every
 code for the band the search picks.
 
-The table given to the logic (TRIM_K = 12; index 0..15 = 12,11,10,9,8,8,8,7,7,6,6,5,5,4,4,3, i.e.
-64'h3445_5667_7888_9ABC) comes from `nossclk_model trim` and `run` on the block runs of the current
-circuits at typ and slow (the fast corner's block runs did not complete):
-- the searches land on index bases 16 to 18 (indices 4 to 6): the band step is about 0.84 % of
-  fvco a code at every corner, so it does not tell the corners apart, and the table acts as one
-  code, 8, for this design. The detector's gain moves about twofold over ctl, and at typ the
-  search may lock in band 6 or band 7: on the block runs of CI's run at commit 0c44660, code 8
-  gives 3.19 MHz and 59.2 deg at typ and 4.52 MHz and 58.3 deg at slow; code 9 put typ's band 7
-  at 5.5 MHz.
-- outside indices 4 to 6 the entries follow tau ~ 1/step (a larger step, a larger Kvco, a narrower
+The table given to the logic (TRIM_K = 12; index 0..15 = 12,12,12,11,8,8,8,7,7,6,6,5,5,4,4,3, i.e.
+64'h3445_5667_7888_BCCC) comes from `nossclk_model trim`, `trim-table` and `run` on the block runs
+of the current circuits at typ, slow and fast (CI's run at commit 0c44660):
+- the typ and slow searches land on indices 4 to 6: the band step is about 0.84 % of fvco a code
+  at every corner, so it hardly tells the corners apart, and the table gives code 8 there. The
+  detector's gain moves about twofold over ctl, and at typ the search may lock in band 6 or band
+  7: code 8 gives 3.19 MHz and 59.2 deg at typ and 4.52 MHz and 58.3 deg at slow; code 9 put typ's
+  band 7 at 5.5 MHz.
+- the fast search lands on index 3 (3 counts a code at its reference), where code 11 gives
+  3.00 MHz and 57.1 deg (code 9 gave 55.2, code 8 54.2 deg); indices 0 to 2, which no search
+  reaches, hold the top code 12.
+- above index 6 the entries follow tau ~ 1/step (a larger step, a larger Kvco, a narrower
   pulse), which the band step does measure within one corner.
 - error budget: at code 15 the rows hold if the loop gain (kss cos(theta0) tau Kvco) is within
   +11 % (typ's bandwidth reaches 5 MHz) and about -2 % (fast's margin reaches 55 deg) of the
