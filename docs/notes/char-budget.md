@@ -22,3 +22,11 @@ of every corner (-80 s). Nothing of this is done: the figures would lose what th
 
 Run: the command above; `char_core_min` is printed by benches/blockruns.sh, and each run's CPU
 seconds are in its folder's `cpu` file.
+
+Tried and not used: a store of block runs keyed on a SHA-256 of each deck, the corner's header, the
+subcircuits it instantiates and ngspice's version (on a development branch, not merged). At typ,
+schematic, `signoff sim signoff/nossclk.toml blocks --corner typ`: a second run reused all 30 runs
+in 20 s, and a copy of the tree with the filter fault applied ran only the filter deck (28 s), with
+params.txt identical otherwise. It is not used because the benches here share no results: each run
+starts from nothing, so a fault's model bench measures every block again (about 22 core-minutes a
+corner).
