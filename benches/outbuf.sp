@@ -3,17 +3,28 @@ outbuf bench: duty cycle, swing and edges of the CML output buffer from a tank-l
 *   with 10 fF to ground a side (the tank's other loads are outside this block's bench).
 * ib: from the real bias block (about 50 uA), on vcc and vdd.
 * Load: 50 fF a side on op/on (the serializer's clock input).
-* Transient of 40 ns at 1 ps maximum step; figures from the last 20 ns.
-* Figures: duty_pct (share of time v(op)-v(on) > 0, over the whole periods of the last 20 ns) comes
+* Transient of tstop = 12 ns at 1 ps maximum step; figures from the last twin = 6 ns (60 periods).
+*   The duty cycle settles in about 4 ns and then creeps by about 0.01 % (the tails' gate filter,
+*   about 20 ns, is still settling at 40 ns); swing, common mode and power creep with it and read
+*   up to 1.3 % off the 40 ns run's, cin_ls_ff up to 2.6 % (docs/notes/outbuf-bench-cost.md).
+* Figures: duty_pct (share of time v(op)-v(on) > 0, over the whole periods of the last 6 ns) comes
 *   from benches/outbuf_post.sh (nossclk_meas duty on outbuf_wave.txt, run as the bench's post
 *   script); this deck prints swing_mv (differential peak-to-peak), swing_se_mv (op alone,
 *   peak-to-peak), cm_v (output common mode), rise_ps and fall_ps (20-80 % of the differential),
 *   delay_ps (input rising zero crossing to output rising zero crossing), outbuf_power_mw (vcc and
 *   ib), cin_ff (small-signal load of ip on the tank at fin, from .ac at the bias point),
 *   cin_ls_ff (the same from the fundamental of the input current in the transient).
-* Writes outbuf_wave.txt: v(op) v(on) over the last 20 ns, on a uniform 0.5 ps grid (linearize).
-* Cost: about 1 core-minute a corner and sample.
+* Writes outbuf_wave.txt: v(op) v(on) over the last 6 ns, on a uniform 0.5 ps grid (linearize).
+* Saves only the vectors the control section reads.
+* Cost: about 0.4 core-minute a corner and sample (40 ns took 1.1 to 1.3).
 .options method=trap
+* run length and the window at its end that the figures come from
+.param tstop = 12n
+.param twin = 6n
+.csparam cs_tstop = {tstop}
+.csparam cs_t0 = {tstop - twin}
+* only what the control section reads
+.save v(op) v(on) v(tp) v(tn) v(ipx) i(vmp) v(nfin) v(nvcc) i(vcc) i(vibm)
 .param fin = {32*fref}
 .param atank = 0.4
 
@@ -56,6 +67,10 @@ Cln on 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
+let tend = cs_tstop
+let t0 = cs_t0
+let tkd = tend - 0.2e-9
+let nwin = floor((tend - t0)/0.5e-12 + 0.5)
 op
 let fin = v(nfin)
 let vccv = v(nvcc)
@@ -64,21 +79,21 @@ let yin = i(vmp)/v(ipx)
 let cin = imag(yin)/(2*pi*frequency)
 let cin_ff = real(cin)*1e15
 echo "cin_ff = $&cin_ff"
-tran 0.5p 40n 0 1p
+tran 0.5p $&tend 0 1p
 let vd = v(op) - v(on)
 let vi = v(tp) - v(tn)
-meas tran fin avg v(nfin) from=20n to=40n
-meas tran vccv avg v(nvcc) from=20n to=40n
-meas tran vmax max vd from=20n to=40n
-meas tran vmin min vd from=20n to=40n
-meas tran opmax max v(op) from=20n to=40n
-meas tran opmin min v(op) from=20n to=40n
-meas tran opavg avg v(op) from=20n to=40n
-meas tran onavg avg v(on) from=20n to=40n
-meas tran ivcc avg i(vcc) from=20n to=40n
-meas tran iibp avg i(vibm) from=20n to=40n
+meas tran fin avg v(nfin) from=$&t0 to=$&tend
+meas tran vccv avg v(nvcc) from=$&t0 to=$&tend
+meas tran vmax max vd from=$&t0 to=$&tend
+meas tran vmin min vd from=$&t0 to=$&tend
+meas tran opmax max v(op) from=$&t0 to=$&tend
+meas tran opmin min v(op) from=$&t0 to=$&tend
+meas tran opavg avg v(op) from=$&t0 to=$&tend
+meas tran onavg avg v(on) from=$&t0 to=$&tend
+meas tran ivcc avg i(vcc) from=$&t0 to=$&tend
+meas tran iibp avg i(vibm) from=$&t0 to=$&tend
 let iib = -iibp
-meas tran tk when vd=0 rise=1 td=39.8n
+meas tran tk when vd=0 rise=1 td=$&tkd
 let swing_mv = 1000*(vmax - vmin)
 echo "swing_mv = $&swing_mv"
 let swing_se_mv = 1000*(opmax - opmin)
@@ -103,13 +118,15 @@ let delay_ps = 1e12*(tk - tin)
 echo "delay_ps = $&delay_ps"
 let outbuf_power_mw = -1000*vccv*(ivcc + iib)
 echo "outbuf_power_mw = $&outbuf_power_mw"
-* the last 2 ns, on a uniform 0.5 ps grid, in a plot of its own
+* the last twin, on a uniform 0.5 ps grid, in a plot of its own
 set finv = "$&fin"
+set nwv = "$&nwin"
 linearize v(op) v(on) v(ipx) i(vmp)
 let fl = $finv
+let nw = $nwv
 let nl = length(time)
-* large-signal input load of ip: fundamental of i(vmp) against v(ipx) over the last 20 ns
-let j0 = nl - 40001
+* large-signal input load of ip: fundamental of i(vmp) against v(ipx) over the last twin
+let j0 = nl - nw - 1
 let tt = time[j0,nl-1]
 let vv = v(ipx)[j0,nl-1]
 let ii = i(vmp)[j0,nl-1]
@@ -120,7 +137,7 @@ let ir = mean(ii*cos(wt))
 let iq = -mean(ii*sin(wt))
 let cin_ls_ff = 1e15*(iq*vr - ir*vi)/((vr*vr + vi*vi)*2*pi*fl)
 echo "cin_ls_ff = $&cin_ls_ff"
-let i0 = nl - 40001
+let i0 = nl - nw - 1
 let tw = time[i0,nl-1]
 let opw = v(op)[i0,nl-1]
 let onw = v(on)[i0,nl-1]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# outbuf bench's post script: the duty cycle of v(op) - v(on) over the last 20 ns of the run, from
+# outbuf bench's post script: the duty cycle of v(op) - v(on) over the last twin (6 ns) of the run, from
 # the wave file that benches/outbuf.sp writes in $SIGNOFF_DIR, by nossclk_meas duty. It starts in the
 # project's root; a missing tool, file or figure fails.
 set -euo pipefail
