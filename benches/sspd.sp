@@ -9,25 +9,35 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 *   of benches/loop_presets.txt, circuits/vco.spice). out (the filter node ctl) is held by a source
 *   whose current is integrated per reference cycle; the cell's supplies are its own.
 * Passes (one ngspice run):
-*   1. 1.4 reference periods after the sine starts: where the buffer's second rising edge falls
-*      (vdd/2 at clk); the edges then repeat every Tref, edge k at t_e1 + (k - 1) Tref.
+*   1. 1.25 reference periods after the sine starts: where the buffer's second rising edge falls
+*      (vdd/2 at clk); the edges then repeat every Tref, edge k at t_e1 + (k - 1) Tref. Same step
+*      as pass 2: an 8 ps step put the edge 0.9 ps late, which moved the whole slide.
 *   2. The run: the tank runs at 32 fref plus an offset until t1, so that 32 oscillator periods are
 *      Tref - slide, and at 32 fref after it. After nwarm cycles at the start, the rising crossing
 *      of v(vp) - v(vn) falls pe0 (plus the source's lag) after the sampling instant and moves
-*      slide earlier each cycle over ncyc cycles, out at 0.6 V (about +10.5 to -7.5 ps). At t1
+*      slide earlier each cycle over ncyc cycles, out at 0.6 V (about +10.5 to -7.5 ps). With
+*      tail = 0 (the default, CI's) the run ends there, 0.3 ns after the edge that closes the last
+*      slide cycle. With tail = 1 (signoff sim ... --at tail=1), at t1
 *      (half a cycle after the one after the last of them) the phase stops and out steps to 0.2 V:
 *      one cycle to settle, one measured. Then out ramps to 1.0 V over 1.2 cycles (slowly, so that
 *      the pump's dummy-node followers hand over as they do when ctl moves): one cycle to settle
-*      after it, one measured. The step and the ramp fall in cycles that are not measured. The
-*      counts keep the run short (CI runs 30 samples); the slide holds each corner's nominal zero
-*      with a few ps to spare, not every mismatch sample's.
+*      after it, one measured. The step and the ramp fall in cycles that are not measured; neither
+*      measured cycle has settled (its charge still moves 2 to 3.5 fC a cycle at typ). The tail
+*      does not reach back into the slide, so the row's figure is the same with or without it.
+*      The counts keep the run short (CI runs 30 samples); the slide holds each corner's nominal
+*      zero with a few ps to spare, not every mismatch sample's.
+* Cost: every time point is at the 2 ps maximum step (the truncation estimate never asks for less),
+*   about 5.5 ms a point; a 4 ps step moved the typ zero by +0.13 ps, so the step stays. The run
+*   is as long as the phase error needs: 1.5 to 2.3 core-minutes a sample with tail = 0, against
+*   3.2 to 3.7 before the tail was made optional (docs/notes/sspd-bench-cost.md).
 * Per measured cycle k (reference instant = rising vdd/2 crossing of clk): phase error = the rising
 *   zero crossing of v(vp) - v(vn) nearest the instant (searched from half an oscillator period
 *   before it) minus the instant; charge = integral of the pump's current into out from the instant
 *   to the next; held sp - sn and common mode at mid-pulse; pulse width (pul at vdd/2).
 * Writes in the run folder: sspd_cycles.txt (pass 2: pe_ps q_c vh_v vcm_v tau_s, one line a cycle),
-*   sspd_out.txt (the cycles at 0.2 V and 1.0 V: out_v pe_ps q_c tau_s), sspd_power.txt (the
-*   cell's mean power over the slide, both supplies and the two bias inputs). benches/sspd_post.sh turns them into the
+*   sspd_out.txt (tail = 1 only: the cycles at 0.2 V and 1.0 V: out_v pe_ps q_c tau_s),
+*   sspd_mode.txt (tail 0 or 1, for the post script), sspd_power.txt (the cell's mean power over
+*   the slide, both supplies and the two bias inputs). benches/sspd_post.sh turns them into the
 *   figures (phase_err_ps from nossclk_meas zero). The deck prints no figure of its own.
 * The tank's rising crossing is the one the loop locks on (circuits/pump.spice for the sign).
 * .options minbreak: see docs/notes/sspd-pulse-breakpoint.md.
@@ -36,9 +46,11 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 .param ncyc = 10
 .param nwarm = 3
 .param pe0 = 7p
+* 1: run the cycles at out = 0.2 V and 1.0 V after the slide (i_err_lo_ua, i_err_hi_ua)
+.param tail = 0
 .param fvco = {32*fref}
 .param dfs = {slide*32*fref*fref/(1 - slide*fref)}
-.param tstop = {1n + (nwarm + ncyc + 8.3)/fref}
+.param tstop = {1.3n + (nwarm + ncyc + 7*tail)/fref}
 .csparam cs_fref = {fref}
 .csparam cs_fvco = {fvco}
 .csparam cs_fslide = {fvco + dfs}
@@ -49,6 +61,7 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 .csparam cs_nwarm = {nwarm}
 .csparam cs_pe0 = {pe0}
 .csparam cs_tstop = {tstop}
+.csparam cs_tail = {tail}
 
 * supplies: the cell's own, and the other blocks'
 Vcc_dut vcc 0 {vcc}
@@ -97,7 +110,11 @@ Cwin win 0 5f
 * filter node held at 0.6 V; i(vout) > 0 is charge into ctl
 Vout out 0 PWL(0 0.6 1 0.6)
 
+* The default sparse solver: with klu the operating point fails at fast samples 1 and 2 (the gmin
+* steps find singular matrices) and moved the slow zero by 0.005 ps, for 7 % of the time
 .options method=trap minbreak=1e-15
+* only what the control section reads
+.save v(clk) v(pul) v(vp) v(vn) v(sp) v(sn) i(vout) v(vcc) v(vdd) i(vcc_dut) i(vdd_dut) i(vmsf) i(vmcp)
 .tran 2p {tstop} 0 2p
 
 .control
@@ -106,7 +123,7 @@ let hv = cs_vdd/2
 let tref = 1/cs_fref
 * ---- pass 1: the reference buffer's second rising edge (the first after half a period); edge k
 * of the run is then te1 + (k - 1) Tref, and each is looked for from a quarter period before
-let tpre = 0.5e-9 + 1.4*tref
+let tpre = 0.5e-9 + 1.25*tref
 let tskip = 0.5e-9 + 0.5*tref
 tran 2p $&tpre 0 2p
 let te2x = -1
@@ -137,9 +154,12 @@ let vs = v(sp) - v(sn)
 let vc = (v(sp) + v(sn))/2
 let pwr = -(v(vcc)*i(vcc_dut) + v(vdd)*i(vdd_dut)) - (v(vcc)*i(vmsf) + v(vdd)*i(vmcp))
 echo "pe_ps q_c vh_v vcm_v tau_s" > sspd_cycles.txt
-echo "out_v pe_ps q_c tau_s" > sspd_out.txt
+echo "tail $&cs_tail" > sspd_mode.txt
+if cs_tail > 0
+  echo "out_v pe_ps q_c tau_s" > sspd_out.txt
+end
 let k = 1
-dowhile k < klast + 8
+dowhile k < klast + 1 + 7*cs_tail
   let tra = -1
   let trb = -1
   let tx = -1

@@ -2,7 +2,9 @@
 # sspd_post: the figures of the sspd bench (benches/sspd.sp), from the tables the deck writes in
 # $SIGNOFF_DIR. Run by signoff after each run of the deck (post), from the project's root.
 #   sspd_cycles.txt  the slide (out at 0.6 V): pe_ps q_c vh_v vcm_v tau_s, one row a cycle
-#   sspd_out.txt     the cycles after it at a fixed phase, out at 0.2 V and 1.0 V: out_v pe_ps q_c tau_s
+#   sspd_out.txt     (tail 1 only) the cycles after it at a fixed phase, out at 0.2 V and 1.0 V:
+#                    out_v pe_ps q_c tau_s
+#   sspd_mode.txt    tail 0 or 1: whether the deck ran those cycles (its parameter tail)
 #   sspd_power.txt   power_w (the cell's mean power over the slide)
 # Figures:
 #   phase_err_ps          the static phase error: the zero of the pump's charge per reference
@@ -18,7 +20,8 @@
 #                         and at 1.0 V: (charge per cycle - the charge at 0.6 V at the same phase
 #                         error, from the least-squares line of the 5 slide cycles nearest it) over
 #                         the pulse width. It is the current the pump puts into ctl at the lock
-#                         point when ctl sits at that end of its range
+#                         point when ctl sits at that end of its range. Printed with tail 1 only (signoff
+#                         sim ... sspd --at tail=1); CI's runs (tail 0) print neither
 #   window_lo_ps, window_hi_ps  the phase errors at the two ends of the slide
 #   sspd_power_mw         both supplies of the cell and its two bias inputs
 # The slopes and means are awk arithmetic on the deck's tables (no fit in nossclk_meas);
@@ -30,7 +33,12 @@ ROOT=$(pwd)
 MEAS="$ROOT/build/meas/nossclk_meas"
 D="${SIGNOFF_DIR:?sspd_post: SIGNOFF_DIR is not set}"
 [ -x "$MEAS" ] || { echo "sspd_post: $MEAS is not built (run make)" >&2; exit 2; }
-for f in sspd_cycles.txt sspd_out.txt sspd_power.txt; do
+[ -s "$D/sspd_mode.txt" ] || { echo "sspd_post: $D/sspd_mode.txt is missing or empty (the deck failed)" >&2; exit 2; }
+tail=$(awk '$1 == "tail" && ($2 == "0" || $2 == "1") { print $2; k = 1 } END { if (!k) exit 1 }' "$D/sspd_mode.txt") \
+  || { echo "sspd_post: no tail 0 or 1 in sspd_mode.txt" >&2; exit 2; }
+tables="sspd_cycles.txt sspd_power.txt"
+[ "$tail" = 1 ] && tables="$tables sspd_out.txt"
+for f in $tables; do
   [ -s "$D/$f" ] || { echo "sspd_post: $D/$f is missing or empty (the deck failed)" >&2; exit 2; }
 done
 num='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
@@ -38,7 +46,8 @@ num='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
 # the slide: at least 9 of its 10 cycles, every field a number
 n=$(awk 'NR > 1 && NF == 5' "$D/sspd_cycles.txt" | wc -l)
 [ "$n" -ge 9 ] || { echo "sspd_post: only $n measured cycles in sspd_cycles.txt" >&2; exit 2; }
-for f in sspd_cycles.txt sspd_out.txt; do
+for f in $tables; do
+  [ "$f" = sspd_power.txt ] && continue
   awk -v re="$num" -v f="$f" 'NR > 1 { for (i = 1; i <= NF; i++) if ($i !~ re) { print "sspd_post: bad field " $i " in " f " line " NR > "/dev/stderr"; exit 1 } }' "$D/$f"
 done
 
@@ -91,8 +100,11 @@ ierr() { # OUT_V: mean of (q - q06(pe))/tau over that out's rows, in uA
     END { if (k < 1) exit 1; printf "%.6g\n", s / k * 1e6 }
     function abs(x) { return x < 0 ? -x : x }' "$D/sspd_cycles.txt" "$D/sspd_out.txt"
 }
-elo=$(ierr 0.2) || { echo "sspd_post: no cycle at out = 0.2 V in sspd_out.txt" >&2; exit 2; }
-ehi=$(ierr 1.0) || { echo "sspd_post: no cycle at out = 1.0 V in sspd_out.txt" >&2; exit 2; }
+elo=0; ehi=0
+if [ "$tail" = 1 ]; then
+  elo=$(ierr 0.2) || { echo "sspd_post: no cycle at out = 0.2 V in sspd_out.txt" >&2; exit 2; }
+  ehi=$(ierr 1.0) || { echo "sspd_post: no cycle at out = 1.0 V in sspd_out.txt" >&2; exit 2; }
+fi
 pmw=$(awk '$1 == "power_w" { printf "%.6g\n", $2 * 1e3; f = 1 } END { if (!f) exit 1 }' "$D/sspd_power.txt") \
   || { echo "sspd_post: no power_w in sspd_power.txt" >&2; exit 2; }
 
@@ -105,8 +117,10 @@ echo "gm_us = $gm"
 echo "held_slope_mv_per_ps = $slope"
 echo "sp_cm_v = $cm"
 echo "pulse_ps = $tau"
-echo "i_err_lo_ua = $elo"
-echo "i_err_hi_ua = $ehi"
+if [ "$tail" = 1 ]; then
+  echo "i_err_lo_ua = $elo"
+  echo "i_err_hi_ua = $ehi"
+fi
 echo "window_lo_ps = $hi"
 echo "window_hi_ps = $lo"
 echo "sspd_power_mw = $pmw"

@@ -33,7 +33,8 @@ bias), so the zero depends a little on the slide's rate: +2.10 ps at typ with fo
 and 1.25 ps a cycle, +1.23 ps with three and 2 ps a cycle. The bench reads to about 1 ps.
 
 **Cost.** About 3.3 core-minutes a sample at typ on this machine (run folder times, two runs at once) (the bias block, buffer, pulser and
-comparator are three quarters of the devices); 30 samples in CI.
+comparator are three quarters of the devices); 30 samples in CI. Later shortened to the slide alone
+in CI's runs, the cycles at out = 0.2 V and 1.0 V with `--at tail=1` only (docs/notes/sspd-bench-cost.md).
 
 **Run.** `signoff sim signoff/nossclk.toml sspd --corner typ` (with the bench's cells and post script
 as asked for in signoff/nossclk.toml). Figures: docs/datasheet.md (generated).
