@@ -50,7 +50,7 @@
 *   wire from op/on onward in the 50 fF of the next stage.
 *
 * Bench: benches/outbuf.sp (bench "outbuf"): 0.8 V differential peak tank-like source (100 ohm,
-*   10 fF a side), 50 fF a side on op/on, ib from the bias block, 40 ns; duty by nossclk_meas.
+*   10 fF a side), 50 fF a side on op/on, ib from the bias block, 12 ns, the duty read over its last 6 ns; duty by nossclk_meas.
 *   Target: duty 47 to 53 % under mismatch at every corner (49 to 51 % stretch).
 * Figures: docs/datasheet.md (generated).
 .subckt outbuf ip in op on ib vcc gnd
