@@ -12,7 +12,7 @@ What is known: the preset pass (a3, detector off) reads the target frequency to 
 helper loop gives no pulse, so the shift comes with the sub-sampling path's activity, and it is
 larger at ctl 0.43 V than at 0.83 V. Candidates: the pump's dummy-node buffer not holding the
 dummy at ctl near 0.43 V (charge shared at each switch-over acts as a ctl-dependent leakage), and
-the pump's output error current, which the sspd bench then measured at 0.6 V only (it now sweeps its output over 0.2 to 1.0 V).
+the pump's output error current, which the sspd bench then measured at 0.6 V only (it now reads it at 0.2 and 1.0 V too, with tail = 1).
 
 Next: run the sspd bench with the filter node at 0.4 and 0.8 V, and the loop at band 7 and band 8
 side by side; not done yet. The row lock_typ stays in signoff/pending with this figure.
