@@ -19,6 +19,15 @@
 #           sampling instant falls against the oscillator's crossings: START_PS (10 ps, within
 #           the specification's 20 ps of lock and well beyond the rows' 3 ps) before a crossing
 #           of the stable slope. ss_en rises at TEN, NEN + 1/2 periods after the reference starts.
+#           NEN (8) lets the start-up settle first: from the operating point the oscillator's
+#           frequency at a fixed control voltage falls by about 1.3 MHz at typ (1.1 MHz at
+#           slow) as its swing builds up, with a time constant of about 5 ns (the oscillator's
+#           rppd bias taps and the sampler's switch-input bias settle), and is flat from about
+#           24 ns. With the enable at 3.5 Tref the preset was read inside that fall and the
+#           loop met the rest of it as a frequency step after the enable (the note "The
+#           transistor loop at typ: a start-up creep met at the enable, and a weak detector
+#           slope"); in the IP the oscillator has run through the whole acquisition before
+#           ss_en rises.
 #           The pass runs NCYC (40) reference cycles after the enable, "about 40 reference
 #           cycles" as the specification words the whole-loop run. After NFL (18) cycles, the
 #           loop settled, comes the logic's helper shut-off: fll_en falls, and div_en 8 cycles
@@ -27,7 +36,7 @@
 #           the locked tail, with the helper and the dividers off as the logic leaves them in
 #           lock. The pass reads its own preset: the oscillator's mean frequency over the 2 Tref
 #           before TEN (preset_df_mhz) and the error at the first enabled instant (start_err_ps).
-#           About 3.5 Tref of start-up and 40 cycles: 139 ns at typ.
+#           About 8.5 Tref of start-up and 40 cycles: 155 ns at typ.
 #           How the rows are read: the tail error and power over the last 10 reference cycles
 #           (dividers and helper off); the helper's pulses from the enable to the shut-off, the
 #           whole time that the helper is enabled in lock (the logic of the tree drops fll_en on
@@ -84,7 +93,7 @@ command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit
 int() { [[ "$2" =~ ^[0-9]+$ ]] || { echo "loop: $1 = '$2' is not a whole number" >&2; exit 2; }; }
 NCYC=${LOOP_NCYC:-40}        # reference cycles of the lock pass after the enable
 NFL=${LOOP_NFL:-18}          # fll_en falls after this many cycles; div_en 8 cycles later
-NEN=${LOOP_NEN:-3}           # TEN = TD0 + (NEN + 1/2) Tref
+NEN=${LOOP_NEN:-8}           # TEN = TD0 + (NEN + 1/2) Tref, after the start-up's settling
 START_PS=${LOOP_START_PS:-10} # preset phase error at the first enabled sampling instant
 TRIM=${LOOP_TRIM:-8}         # pulse-width code of the run: the code that the logic's gain trim
                              # sets after lock (rtl/nossclk_trim.sv's table: code 8 at the indices

@@ -11,8 +11,8 @@
 * current, cascode mirrors divert it into the loop filter, and outside the pulse the UP and DN
 * currents are steered to a dummy node held near ctl, so that no charge is shared with the filter):
 *   PMOS pair XP1/XP2 (tail XPT, 80 uA) -> low-voltage cascode NMOS diodes XN1/XN1C, XN2/XN2C
-*   DN: XDN/XDNC mirror the sn branch (8:3) and sink from xdn; UP: XM1/XM1C copy the sp branch into
-*   the PMOS low-voltage cascode mirror XPU/XPUC, whose output XUP/XUPC (8:3) sources into xup.
+*   DN: XDN/XDNC mirror the sn branch (8:5) and sink from xdn; UP: XM1/XM1C copy the sp branch into
+*   the PMOS low-voltage cascode mirror XPU/XPUC, whose output XUP/XUPC (8:5) sources into xup.
 *   Steering: XSDO/XSUO connect xdn/xup to out while pul is high, XSDD/XSUD to the dummy node dum
 *   while pulb is high. dum is held at out by two 5-transistor unity followers in parallel, one with
 *   an NMOS input (XOT1, XO1-XO4) and one with a PMOS input (XOT2, XO5-XO8), so that it follows ctl
@@ -35,20 +35,24 @@
 *            threshold mismatch. Its gate, about 30 fF, is most of the hold node.
 *   XN*, XM1 lv NMOS units 1.5u/0.45u (8 per branch), XPU units 3u/0.45u (8): 5 uA a unit (moderate
 *            inversion, as the first landing's 1u/0.3u units at 5.5 uA), 1.5x longer for matching.
-*   XDN, XUP 3 units: 15 uA out of the 40 uA branches, so that the loop gain Kss rises by about 1.5x
-*            over the first landing's at typ, not 2x (the loop's filter was set for it).
+*   XDN, XUP 5 units: 25 uA out of the 40 uA branches. With 3 units (15 uA) the detector's charge
+*            per cycle near its zero rose by only 0.15 fC/ps at typ (ctl 0.45 V, where the loop
+*            now locks), and the transistor loop took over 100 ns to come down from a 10 ps start;
+*            5 units give 0.33 fC/ps and move the zero from +1.6 to +0.6 ps at typ (+2.5 to +1.6 ps
+*            at slow), on a stiff tank stand-in (the note "The transistor loop at typ: a start-up creep
+*            met at the enable, and a weak detector slope").
 *   Cascodes XN1C, XN2C, XM1C, XDNC share vbn (XVBN 0.3u/1.2u fed 10 uA by XPVB), and XPUC, XUPC
 *            share vbp (XVBP 0.5u/1.2u, 10 uA from XNVB): every mirror device then has the same
 *            drain voltage as its reference (docs/notes/sspd-pump-mirror-offset.md).
-*   XSDO/XSDD lv NMOS 0.45u/0.13u and XSUO/XSUD lv PMOS 0.9u/0.13u: the least that carries 15 uA with
-*            about 0.1 V across; small channel charge and small xup/xdn capacitance.
+*   XSDO/XSDD lv NMOS 0.45u/0.13u and XSUO/XSUD lv PMOS 0.9u/0.13u: sized for 15 uA with about
+*            0.1 V across (about 0.17 V at 25 uA); small channel charge and xup/xdn capacitance.
 *   Follower OTAs: tails 10 uA (XOT1 from ib, XOT2 from pb); XCD cap_cmim 5u x 5u (about 38 fF).
 *   XB0 5 x 1u/0.5u (ib node about 0.43 V), XB1 2 units (20 uA) into XPB 2 x 2u/0.5u, XPT 8 units.
 *
 * Estimated wire loads (ideal C, named cw_*): cw_out 2 fF (switches to the cell's out pin),
 *   cw_dum 2 fF (dummy node).
 *
-* Bias: ib 50 uA. Supply: vdd about 0.25 mA (tail 80 uA, mirrors, cascode biases, followers).
+* Bias: ib 50 uA. Supply: vdd about 0.27 mA (tail 80 uA, mirrors, cascode biases, followers).
 * Figures: docs/datasheet.md (generated), from benches/sspd.sp with the sampler in sspd_cp.
 .subckt pump sp sn pul pulb out ib vdd gnd
 XB0 ib ib gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=5
@@ -61,16 +65,16 @@ XN1 n1m d1 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
 XN1C d1 vbn n1m gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
 XN2 n2m d2 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
 XN2C d2 vbn n2m gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
-XDN xdnm d2 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=3
-XDNC xdn vbn xdnm gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=3
+XDN xdnm d2 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=5
+XDNC xdn vbn xdnm gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=5
 XSDO out pul xdn gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
 XSDD dum pulb xdn gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
 XM1 m1m d1 gnd gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
 XM1C pg vbn m1m gnd sg13_lv_nmos w=1.5u l=0.45u ng=1 m=8
 XPU pm pg vdd vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=8
 XPUC pg vbp pm vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=8
-XUP xupm pg vdd vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=3
-XUPC xup vbp xupm vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=3
+XUP xupm pg vdd vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=5
+XUPC xup vbp xupm vdd sg13_lv_pmos w=3u l=0.45u ng=1 m=5
 XSUO out pulb xup vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 XSUD dum pul xup vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 XVBN vbn vbn gnd gnd sg13_lv_nmos w=0.3u l=1.2u ng=1 m=1

@@ -35,3 +35,9 @@ corner's gain (a wider pulse at slow), and a smaller start or more cycles would 
 without changing the design. The row stays open with 3.06 ps.
 
 **Run.** The command above at --corner slow; lock_traj.txt in the run folder.
+
+**Later.** The bench then enabled the detector inside the oscillator's start-up creep (about
+-1.3 MHz at a fixed ctl, settled by about 24 ns), which the loop met as a frequency step; the bench
+now enables it at 8.5 Tref, and the pump's output mirrors were raised for the detector's slope
+near lock (the note "The transistor loop at typ: a start-up creep met at the enable, and a weak
+detector slope", with the runs of both trees).

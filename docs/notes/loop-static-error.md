@@ -1,26 +1,93 @@
-# The transistor loop at typ drifts to 14 ps after the enable and returns slowly
+# The transistor loop at typ: a start-up creep met at the enable, and a weak detector slope
 
-Seen: CI's clean-clone run of commit 0c44660 (`signoff run signoff/nossclk.toml`, loop bench at
+**Seen.** CI's clean-clone run of commit 0c44660 (`signoff run signoff/nossclk.toml`, loop bench at
 the trimmed code 7, presets current: preset_df_mhz 0.0004, start_err_ps 10.02, one lock pass)
-read tail_err_ps = 15.34 at typ, 6.99 at slow; the same bench at code 8
-(`LOOP_TRIM=8 signoff sim signoff/nossclk.toml loop --corner C`, now the default) read 13.70 at
-typ and 6.16 at slow (fast: 1.20). At typ the error rises from 10 ps to 14.0 ps by about 70 ns
-after the enable and then falls slowly (12.9 ps at the end of the 40 cycles), through the
-helper's shut-off: the loop answers a disturbance far more slowly than the model's 3.2 MHz
-bandwidth at that code would. At slow it falls from 10 ps to about 6 ps; at fast to 0 in 40 cycles. The loop bench on the tree of commit 7123217, code 8, had settled
-at 1.99 ps (typ), 3.06 (slow) and 2.95 (fast) (docs/notes/loop-lock-corners.md).
+read tail_err_ps = 15.34 at typ, 6.99 at slow; the same bench at code 8 (now the default) read
+13.70 at typ, 6.16 at slow and 1.20 at fast. At typ the error rose from its 10 ps start to 14.0 ps
+at the 23rd cycle after the enable and fell only to 12.9 ps by the 40th, through the helper's
+shut-off. The loop bench on the tree of commit 7123217, code 8, had read 1.99 ps (typ), 3.06 (slow)
+and 2.95 (fast) (the note "The transistor loop at the slow corner settles too slowly for its 40
+cycles").
 
-Cause: not found; a static error of the detector, or a slow disturbance after the enable. Between those two trees the sampler changed (59bb833: the replica hold node
-re-sized for an equal tank load, and a faster clock for the dummy switches, which the sampler's
-own notes say moved the static error by several ps, docs/notes/sspd-hold-edge-kick.md), and the
-bias block and the first divider changed (the first divider stays on). The sspd bench reads the
-cell's static error as +1.23 ps at typ, so the bench and the loop disagree by about 12 ps: the
-bench's conditions (its pump output swept at 0.2 and 1.0 V, the tank driven behind 150 ohm at a
-fixed amplitude) do not reproduce the loop's (ctl 0.45 V, the real tank with its load and the
-amplitude control). The model's own estimate of the static error from the block runs' kss and
-offset current at the lock ctl is 7.0 ps at typ (model bench, tail_err_ps).
+**Cause** (schematic, typ unless said; the runs are listed under Attempts).
+1. *A start-up creep met at the enable.* In the lock pass of attempt 1 the oscillator's frequency
+   per reference period, less kvco times the period's mean ctl (so at a fixed control voltage),
+   fell from +0.07 MHz (4.9 ns) to -1.32 MHz (24 ns) against the target, with a time constant of
+   about 5 ns, and then stayed within 0.2 MHz of -1.2 MHz to the end of the run (136 ns), through
+   the helper's and the dividers' shut-off. The bench read its preset frequency over the 2 Tref
+   before the enable (6.1 to 12.5 ns), inside that fall, and enabled the detector at 12.5 ns: the
+   loop met about -1.2 MHz as a step after the enable. A step of frequency is absorbed by the
+   filter's integrating capacitor (R C1 = 11.9 kohm x 20 pF, about 240 ns), and until it is the
+   phase error must stay large enough to drive it: that was the rise to 14 ps and the slow return.
+   The same creep is in open-loop runs of the oscillator and the cell with ctl held and the loop
+   open (about -0.9 MHz from 7 to 17 ns), with the sampler of commit 7123217 as with the current
+   one, and with or without the detector's pulses: the pump's pulses themselves do not move the
+   tank (the enable changed the open-loop frequency by 0.003 MHz). At slow the creep is -1.07 MHz,
+   flat from about 24 ns (a short copy of the lock deck). Nodes seen moving over 5 to 27 ns (a copy
+   of the lock deck to 32 ns with them saved): the oscillator's rppd bias taps vb, vd and vg (+1.5
+   to +2.0 mV, still moving at 27 ns), the sampler's switch-input bias vb (-17.6 mV) and switch
+   input fsp (-51 mV, mean); the bias block's outputs within 0.6 mV. In the IP the oscillator runs
+   through the whole acquisition (bank search, helper loop) before ss_en rises, so this creep is
+   the bench's own start-up, 12.5 ns after the operating point.
+2. *A weak detector slope near lock at typ.* The sampler and pump with a stiff tank stand-in
+   (two antiphase sines at 32 fref behind 10 ohm, the loop's tank amplitude 0.754 V, ctl held at
+   the lock's 0.445 V, the phase sliding 1 ps a cycle from +18 to -2 ps, charge into ctl over each
+   reference period; a development deck built like the kss deck of the block runs, not kept):
+   zero at +1.56 ps, but a slope of only 0.15 fC/ps within 5 ps of it (0.3 to 0.7 fC/ps from 7 to
+   16 ps), the lowest of the three corners (slow, ctl 0.404 V: +2.54 ps and 0.31 fC/ps). The block
+   runs' kss (model parameters, the tree of 0c44660) shows the same dip at 0.5 V (8.4 uA/rad,
+   against 11.3 at 0.3 V and 12.2 at 0.7 V). With it the loop, started 10 ps off, came down with a
+   time constant of over 100 ns at typ once the creep was out of the way (attempt 4).
+3. *The sampler change of commit 59bb833 is not the cause.* With the sampler and sspd_cp of commit
+   7123217 in the current tree the loop read 4.08 ps (attempt 2): its trajectory fell from 11 ps,
+   but on the stiff stand-in that sampler's zero lies near -4 ps (more charge by 1.2 to 1.5 fC at
+   every phase), so the loop was passing through the tail on its way to about -4 ps, and its spur
+   read -39.70 dBc, over the -40 dBc of ref_spur. The earlier 1.99 ps at 7123217 was most likely
+   such a passage too.
+4. *The fast corner.* On the stiff stand-in at the fast corner's lock ctl (0.334 V, amplitude
+   0.826 V) the charge per cycle is still +1.27 fC at -1.4 ps with the 3-unit pump (+2.37 fC with
+   5 units): the zero lies beyond -5 ps, where the sspd bench's -5.2 ps at fast also points (the
+   note "sampler and pump: the static phase error moves by about 5 ps over the corners"). The fast
+   loop's 1.20 ps of the old bench was read while the creep pushed the error the other way.
 
-Fix: none yet. Next: run the sspd bench with its output held at the loop's ctl and the tank from
-the real oscillator, and split the error between the cell's edge kicks and the pump's offset.
+**Fix.**
+- benches/loop.sh: the enable at NEN = 8 (8.5 Tref after the reference starts, about 28.5 ns)
+  instead of 3, after the creep has settled; fll_en still rises 2 Tref before it. The preset
+  frequency is read over the 2 Tref before the enable as before, now on the settled oscillator.
+  The lock pass is about 16 ns longer (about 155 ns at typ).
+- benches/loop_presets.txt: each corner's control voltage and reference delay for the later
+  enable, from short copies of the lock deck to 1.2 Tref after it (the bench's own correction
+  step, computed once outside the bench), then the bench's own preset lines.
+- circuits/pump.spice: XDN/XDNC and XUP/XUPC 5 units instead of 3 (25 uA out of each 40 uA
+  branch): on the stiff stand-in the slope near the zero is 0.33 fC/ps at typ (from 0.15) and the
+  zero +0.61 ps (from +1.56); at slow +1.59 ps and 0.56 fC/ps (from +2.54 ps). At fast the extra
+  gain moves the charge further positive (the fast corner's zero is the cell's open problem).
 
-Run: `signoff sim signoff/nossclk.toml loop --corner typ` (lock_traj.txt in its folder).
+**Attempts** (each a loop bench run unless said; every run folder under build/dev/looptyp/).
+1. Current tree (0c44660's circuits, code 8), typ: tail_err_ps 13.70, spur -41.02 dBc, power
+   13.75 mW, 0 helper pulses, no slip; the error peaked at 13.99 ps at cycle 23 and read 12.87 at
+   cycle 40 (A_base_typ).
+2. The sampler and sspd_cp of commit 7123217 in the current tree, typ, its preset set from a short
+   copy of the lock deck (P1_Bshort: 4.16 MHz fast and 3.4 ps off with the current preset):
+   tail_err_ps 4.08, spur -39.70 dBc (over the limit), still falling 0.18 ps a cycle at the end
+   (B2_oldsampler_typ, run on a copy of the tree outside the worktree; not kept).
+3. Diagnosis, not loop bench runs: copies of the lock deck with more nodes saved (D1_diag to 58 ns,
+   D2_nodes to 32 ns), open-loop runs of the oscillator, coil, first divider, output buffer and the
+   cell with ctl held, enable on and off (E1_en_cur, E0_en_cur, E1B_en_old), the stiff stand-in
+   (S1 current, S2 the 7123217 sampler, S3 pump 5 units, S4 pump 4 units at typ; S5 current and S6
+   5 units at slow; S8 current, S9 4 units, S7 5 units at fast), the pump's dummy node and DC
+   offset against ctl (DC). Development decks, not kept in the tree.
+4. The enable at NEN = 8, current circuits, typ: tail_err_ps 5.41, spur -40.64 dBc; the error sat
+   at 9.7 to 9.8 ps for 5 cycles and then fell about 0.18 ps a cycle, 4.28 ps at cycle 40: no
+   step any more, but the slow approach of cause 2 (R1_nen8_typ).
+5. The enable at NEN = 8 and the pump at 5 units, typ, slow and fast: see the table below
+   (R2_pm5_typ, R2_pm5_slow, R2_pm5_fast).
+
+**Still open.** The fast corner's static error (cause 4), the cell's own; the pump's small-signal
+slope dip near ctl 0.45 to 0.5 V at typ (its dummy node is held within 8 mV of ctl at DC, but
+not while the held error is tens of mV: 0.54 to 0.58 V against ctl 0.445 V in the lock pass of
+attempt 1, where the followers cannot carry the pump's UP - DN current); the model's block figures
+(kss, ioff, the sspd bench's figures) move with the pump's change and were not rerun.
+
+**Run.** `signoff sim signoff/nossclk.toml loop --corner typ --out build/dev/looptyp/R2_pm5_typ`
+(lock_traj.txt and command.log in its spec/loop/typ folder); the same at --corner slow and fast.

@@ -32,3 +32,14 @@ mismatch (docs/notes/sspd-pump-mismatch.md).
 
 **Run.** `signoff sim signoff/nossclk.toml sspd --corner typ` (and slow, fast), with the bench's cells
 and post script as asked for in signoff/nossclk.toml. Figures: docs/datasheet.md (generated).
+
+**Later (the cell in the loop's conditions).** The cell with a stiff tank stand-in (antiphase
+sines at 32 fref behind 10 ohm at each corner's loop amplitude, ctl held at each corner's lock
+control voltage, the phase sliding 1 ps a cycle; a development deck, not kept), schematic: the
+charge per cycle crosses zero at +1.56 ps at typ (ctl 0.445 V) and +2.54 ps at slow (0.404 V), and
+not within the sweep at fast (0.334 V): still +1.27 fC at -1.4 ps, the zero beyond -5 ps. With
+the pump's output mirrors at 5 units instead of 3 (circuits/pump.spice): +0.61 ps at typ, +1.59 ps
+at slow, and +2.37 fC at -1.4 ps at fast. At typ the slope near the zero is low with 3 units
+(0.15 fC/ps, against 0.31 at slow): the transistor loop's slow approach (the note "The transistor
+loop at typ: a start-up creep met at the enable, and a weak detector slope"). The fast corner's
+zero is still open.
