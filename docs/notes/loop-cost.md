@@ -36,3 +36,9 @@ ngspice `rusage all`, one thread, the machine shared with other runs):
 
 **Run.** `signoff sim signoff/nossclk.toml loop --corner typ --out build/signoff/loop-typ`;
 the figures bench_core_min and lock_core_s.
+
+**Later.** The detector is now enabled 8.5 reference periods after the reference starts, after the
+oscillator's start-up creep (the note "The transistor loop at typ: a start-up creep met at the
+enable, and a weak detector slope"): the lock pass runs about 155 ns at typ. Its CPU time in the
+runs of that note (build/dev/looptyp/R2_pm5_C, three runs at once): 1282 core-s at typ, 1207 at
+slow, 1629 at fast (lock_core_s).

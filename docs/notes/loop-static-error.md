@@ -80,10 +80,27 @@ cycles").
 4. The enable at NEN = 8, current circuits, typ: tail_err_ps 5.41, spur -40.64 dBc; the error sat
    at 9.7 to 9.8 ps for 5 cycles and then fell about 0.18 ps a cycle, 4.28 ps at cycle 40: no
    step any more, but the slow approach of cause 2 (R1_nen8_typ).
-5. The enable at NEN = 8 and the pump at 5 units, typ, slow and fast: see the table below
-   (R2_pm5_typ, R2_pm5_slow, R2_pm5_fast).
+5. The enable at NEN = 8 and the pump at 5 units, typ, slow and fast (R2_pm5_typ, R2_pm5_slow,
+   R2_pm5_fast; the tree as committed, one lock pass each, every printed preset line equal to
+   benches/loop_presets.txt):
 
-**Still open.** The fast corner's static error (cause 4), the cell's own; the pump's small-signal
+| corner | tail_err_ps | tail_mean_ps | last instant | start_err_ps | preset_df_mhz | spur_dbc | power_mw | fll_pulses | cycle_slips | lock_core_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ  | 1.27 | +1.24 | +1.27 ps | 9.69 | +0.115  | -41.25 | 13.74 | 0 | 0 | 1282 |
+| slow | 3.36 | +2.92 | +3.36 ps | 9.77 | -0.005  | -42.32 | 12.06 | 0 | 0 | 1207 |
+| fast | 4.70 | -4.44 | -4.37 ps | 9.92 | +0.0003 | -42.56 | 15.78 | 0 | 0 | 1629 |
+
+   typ fell without overshoot from 9.69 ps to 1.22 ps at cycle 33 and held 1.22 to 1.27 ps:
+   lock_typ met. slow fell to 2.00 ps at cycle 25 and then rose about 0.1 ps a cycle to 3.36 ps:
+   its frequency at a fixed ctl was still falling after the enable (-0.20 MHz at cycle 9, -0.50
+   MHz at cycle 27: the slow corner's creep has a slower part that 8.5 Tref does not wait out),
+   and ctl, which had overshot from 403.7 to 412.6 mV, came back to 404.1 mV. fast overshot from
+   9.92 ps to -8.23 ps at cycle 17 and settled at -4.37 ps: the cell's static error at fast
+   (cause 4), now shown by the bench. lock_corners is missed at slow and fast.
+
+**Still open.** The fast corner's static error (cause 4, about -4.4 ps in the loop), the cell's
+own; the slow corner's slower creep and its zero near +3 ps in the loop (against +1.6 ps on the
+stiff stand-in); the pump's small-signal
 slope dip near ctl 0.45 to 0.5 V at typ (its dummy node is held within 8 mV of ctl at DC, but
 not while the held error is tens of mV: 0.54 to 0.58 V against ctl 0.445 V in the lock pass of
 attempt 1, where the followers cannot carry the pump's UP - DN current); the model's block figures
