@@ -42,8 +42,8 @@ cycles").
    7123217 in the current tree the loop read 4.08 ps (attempt 2): its trajectory fell from 11 ps,
    but on the stiff stand-in that sampler's zero lies near -4 ps (more charge by 1.2 to 1.5 fC at
    every phase), so the loop was passing through the tail on its way to about -4 ps, and its spur
-   read -39.70 dBc, over the -40 dBc of ref_spur. The earlier 1.99 ps at 7123217 was most likely
-   such a passage too.
+   read -39.70 dBc, over the -40 dBc of ref_spur. The earlier 1.99 ps at 7123217 may have been such
+   a passage too (its trajectory was not rerun here).
 4. *The fast corner.* On the stiff stand-in at the fast corner's lock ctl (0.334 V, amplitude
    0.826 V) the charge per cycle is still +1.27 fC at -1.4 ps with the 3-unit pump (+2.37 fC with
    5 units): the zero lies beyond -5 ps, where the sspd bench's -5.2 ps at fast also points (the
