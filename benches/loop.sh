@@ -95,12 +95,13 @@ NCYC=${LOOP_NCYC:-40}        # reference cycles of the lock pass after the enabl
 NFL=${LOOP_NFL:-18}          # fll_en falls after this many cycles; div_en 8 cycles later
 NEN=${LOOP_NEN:-8}           # TEN = TD0 + (NEN + 1/2) Tref, after the start-up's settling
 START_PS=${LOOP_START_PS:-10} # preset phase error at the first enabled sampling instant
-TRIM=${LOOP_TRIM:-8}         # pulse-width code of the run: the code that the logic's gain trim
-                             # sets after lock (rtl/nossclk_trim.sv's table: code 8 at the indices
-                             # the searches of typ and slow reach; the acquisition code is 14)
+TRIM=${LOOP_TRIM:-}          # pulse-width code of the run; default the preset's ptrim column:
+                             # the code that the logic's gain trim sets after lock at that corner
+                             # (rtl/nossclk_trim.sv's table, in the model on the block runs; the
+                             # acquisition code is 14)
 PTOL=${LOOP_PTOL_MHZ:-2}     # a probe within this of the target is used as it is
 LOCK_DF=${LOOP_LOCK_DF_MHZ:-1}   # a lock pass this near the target and within 1 ps of START_PS is kept
-for v in NCYC NFL NEN TRIM; do int "$v" "${!v}"; done
+for v in NCYC NFL NEN; do int "$v" "${!v}"; done
 [ $((NFL + 8 + 2 + 10)) -le "$NCYC" ] || { echo "loop: NCYC $NCYC leaves no 10-cycle tail 2 cycles after div_en falls (NFL $NFL)" >&2; exit 2; }
 
 cd "$SIGNOFF_DIR"
@@ -129,10 +130,15 @@ fig() { # NAME FILE: the value of 'NAME = number' in FILE, or fail
 OUTFIGS=()
 put() { OUTFIGS+=("$1 = $(num "$1" "$2")"); } # checked now, printed at the end
 
-preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3, $4, $5, $6, $7 }' "$ROOT/benches/loop_presets.txt")
+preset=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2, $3, $4, $5, $6, $7, $8, $9 }' "$ROOT/benches/loop_presets.txt")
 [ -n "$preset" ] || { echo "loop: no preset for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 2; }
-read -r BANK CTLA KVCO BSTEP EDGE REFTDP <<<"$preset"
-[ -n "${REFTDP:-}" ] || { echo "loop: the preset for corner $SIGNOFF_CORNER has too few columns" >&2; exit 2; }
+read -r BANK CTLA KVCO BSTEP EDGE REFTDP PTRIMP EXTRA <<<"$preset"
+[ -n "${PTRIMP:-}" ] || { echo "loop: the preset for corner $SIGNOFF_CORNER has too few columns" >&2; exit 2; }
+[ -z "${EXTRA:-}" ] || { echo "loop: the preset for corner $SIGNOFF_CORNER has too many columns" >&2; exit 2; }
+int ptrim "$PTRIMP"
+TRIM=${TRIM:-$PTRIMP}
+int TRIM "$TRIM"
+[ "$TRIM" -le 15 ] || { echo "loop: trim code $TRIM is over 15" >&2; exit 2; }
 [ "$REFTDP" = - ] || num reftd "$REFTDP" >/dev/null
 int bank "$BANK"; num ctl "$CTLA" >/dev/null; num kvco "$KVCO" >/dev/null; num bstep "$BSTEP" >/dev/null
 case "$EDGE" in rise|fall) ;; *) echo "loop: lock edge '$EDGE' is neither rise nor fall" >&2; exit 2;; esac
@@ -288,7 +294,7 @@ while :; do
   REFTD=$(calc "$REFTD + $TENL*($FL - $FT)/$FT + ($START - $START_PS)*1e-12")
   CTLN=$(clamp "$(calc "$CTLN - ($FL - $FT)/$KVCO")")
 done
-echo "loop: preset line for this circuit: $SIGNOFF_CORNER $BANK $CTLN $KVCO $BSTEP $EDGE $REFTD" >&2
+echo "loop: preset line for this circuit: $SIGNOFF_CORNER $BANK $CTLN $KVCO $BSTEP $EDGE $REFTD $PTRIMP" >&2
 
 L=lock.wave
 cutwave() { # FILE T OUT: the rows of FILE with time <= T (the header kept), for a window's end

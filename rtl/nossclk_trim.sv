@@ -66,7 +66,7 @@ module nossclk_trim #(
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
     // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 12,12,12,11,8,8,8,7,7,6,6,5,5,4,4,3
-    parameter logic [63:0] TRIM_TABLE  = 64'h3445_5667_7888_BCCC
+    parameter logic [63:0] TRIM_TABLE  = 64'h0000_0000_0000_1234
 ) (
     input  logic          clk,
     input  logic          rst_n,
