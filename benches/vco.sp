@@ -12,7 +12,9 @@ vco tuning bench: every band at three control voltages, amplitude, device voltag
 *               one reference period Tref each: W1 = [t1, t1 + Tref] with t1 = 1.25 Tref + 0.3 ns
 *               (about 4.3 ns: the amplitude has settled), ctl 0.2 V; ts1 = t1 + Tref + 50 ps; W2 =
 *               [ts1 + 0.3 ns, ts1 + 0.3 ns + Tref], ctl 1.0 V. Whole periods, because the sampler's
-*               track/hold load moves the frequency within each period.
+*               track/hold load moves the frequency within each period. Each run stops 20 ps after
+*               W2 (the post reads nothing later). The frequency still moves at W1 (most at slow),
+*               so W1 and the step cannot come earlier without moving the figures.
 *   sens runs   code 7 at ctl 0.6 V, window W1 only: nominal, ib + 2 uA (into the vco's ib pin), vcc
 *               + 25 mV (every vcc source), vdd + 25 mV (every vdd source).
 *   start run   code 7 at ctl 0.6 V from a 0.6 fC kick, to t1 + 7 Tref: start-up time and the
@@ -29,6 +31,9 @@ vco tuning bench: every band at three control voltages, amplitude, device voltag
 * time the envelope reaches 90 % of its settled amplitude), vco_power_mw (largest band, from i(vsup)
 * and i(vib)), and the same device voltages over the start-up run (su_vce_max_v, su_lv_max_v).
 * Time step 2 ps (50 steps a cycle at 10 GHz), as in the loop bench.
+* Cost: about 3.5 s of CPU for each simulated ns (nearly all device evaluation), 235 ns in all, about
+* 13 core-minutes a corner (the note 'vco bench: its cost a corner stays near 13 core-minutes at
+* the same figures' gives where it goes). Only what the post and the measures below read is saved.
 
 .param pctl0=0.2 dctl1=0.8 pb0=0 pb1=0 pb2=0 pb3=0 pkick=1m dib=0 dvcc=0 dvdd=0
 .param tr={1/fref}
@@ -88,7 +93,7 @@ ikick 0 tp pulse(0 {pkick} 20p 10p 10p 50p)
 * the default sparse solver: with KLU the operating point of band 1 failed at the slow corner
 * (timestep too small at the amplitude detector xqd1), where the default solver solves it
 .options method=trap
-.save v(tp) v(tn) v(ctl) v(ref) i(vsup) i(vib) v(xdut.e) v(xdut.bp1) v(xdut.bp2) v(xdut.pk)
+.save v(tp) v(tn) v(ctl) i(vsup) i(vib) v(xdut.e) v(xdut.bp1) v(xdut.bp2) v(xdut.pk)
 + v(ibv) v(xdiv.gp) v(xdiv.gn) v(xdiv.s1) v(xdiv.s2) v(xdiv.em1) v(xdiv.eh1) v(xdiv.es1) v(xdiv.eh2)
 .control
 set noaskquit
@@ -106,7 +111,7 @@ let t1b = t1 + trv
 let ts1 = t1b + 0.05e-9
 let w2a = ts1 + 0.3e-9
 let w2b = w2a + trv
-let tstop = w2b + 0.1e-9
+let tstop = w2b + 0.02e-9
 let amn = 99
 let amx = 0
 let vcex = 0
@@ -180,7 +185,7 @@ while bi < nb
   let a2 = (x2 - n2)/2
   let pw = (-isup + iibm)*vccv*1000
   set bs = "$&bi"
-  wrdata band_{$bs}.txt v(tp) v(tn) v(ref) v(ctl)
+  wrdata band_{$bs}.txt v(tp) v(tn) v(ctl)
   echo $&bi $&a1 $&a2 >> amp.txt
   let amw = (a1 + a2 - abs(a1 - a2))/2
   let axw = (a1 + a2 + abs(a1 - a2))/2
@@ -236,7 +241,7 @@ while si < 4
   reset
   tran 2p $&tss 0 2p
   set ss = "$&si"
-  wrdata sens_{$ss}.txt v(tp) v(tn) v(ref) v(ctl)
+  wrdata sens_{$ss}.txt v(tp) v(tn) v(ctl)
   setplot const
   let si = si + 1
 end
@@ -278,7 +283,7 @@ foreach q lvpa lg1 lg2 lg3 lg4
     let sulv = mq
   end
 end
-wrdata start.txt v(tp) v(tn) v(ref) v(ctl)
+wrdata start.txt v(tp) v(tn) v(ctl)
 let sun = 99
 if tx > 0
   let sun = tx*1e9
