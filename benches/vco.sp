@@ -13,8 +13,8 @@ vco tuning bench: every band at three control voltages, amplitude, device voltag
 *               (about 4.3 ns: the amplitude has settled), ctl 0.2 V; ts1 = t1 + Tref + 50 ps; W2 =
 *               [ts1 + 0.3 ns, ts1 + 0.3 ns + Tref], ctl 1.0 V. Whole periods, because the sampler's
 *               track/hold load moves the frequency within each period. Each run stops 20 ps after
-*               W2 (the post reads nothing later). The frequency still moves at W1 (most at slow),
-*               so W1 and the step cannot come earlier without moving the figures.
+*               W2 (the post reads nothing later). The frequency still moves at W1 (most at slow and
+*               fast), so W1 and the step cannot come earlier without moving the figures.
 *   sens runs   code 7 at ctl 0.6 V, window W1 only: nominal, ib + 2 uA (into the vco's ib pin), vcc
 *               + 25 mV (every vcc source), vdd + 25 mV (every vdd source).
 *   start run   code 7 at ctl 0.6 V from a 0.6 fC kick, to t1 + 7 Tref: start-up time and the
@@ -31,7 +31,7 @@ vco tuning bench: every band at three control voltages, amplitude, device voltag
 * time the envelope reaches 90 % of its settled amplitude), vco_power_mw (largest band, from i(vsup)
 * and i(vib)), and the same device voltages over the start-up run (su_vce_max_v, su_lv_max_v).
 * Time step 2 ps (50 steps a cycle at 10 GHz), as in the loop bench.
-* Cost: about 3.5 s of CPU for each simulated ns (nearly all device evaluation), 235 ns in all, about
+* Cost: about 3.5 s of CPU a simulated ns (nearly all device evaluation), 235 ns in all, about
 * 13 core-minutes a corner (the note 'vco bench: its cost a corner stays near 13 core-minutes at
 * the same figures' gives where it goes). Only what the post and the measures below read is saved.
 

@@ -22,7 +22,8 @@ typ, slow and fast (user time of `signoff sim`, on a machine loaded with 8 to 10
 21 minutes of wall time): 16 band runs of about 11 ns, four of 8 ns and one of 27 ns, some 270 ns
 in all with about 260 kit devices, at 2 to 4 s of CPU per ns. That is against about 5 wanted; the
 two-point curves give each band's mean Kvco, not its local slope. The fault reruns it at each
-corner.
+corner. Where that time goes, and why it stays there at the same figures: the note 'vco bench: its
+cost a corner stays near 13 core-minutes at the same figures'.
 
 **Run.** `signoff sim signoff/nossclk.toml vco --corner typ` (and slow, fast); tuning.txt in the
 run folder.
