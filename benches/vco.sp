@@ -30,7 +30,8 @@ vco tuning bench: every band at three control voltages, amplitude, device voltag
 * tail node, the amplitude control's PMOS output, the divider's clock switches), startup_ns (first
 * time the envelope reaches 90 % of its settled amplitude), vco_power_mw (largest band, from i(vsup)
 * and i(vib)), and the same device voltages over the start-up run (su_vce_max_v, su_lv_max_v).
-* Time step 2 ps (50 steps a cycle at 10 GHz), as in the loop bench.
+* Time step 2 ps (50 steps a cycle at 10 GHz; 45 to 47 in the top bands above 10.6 GHz), as in the
+* loop bench.
 * Cost: about 3.5 s of CPU a simulated ns (nearly all device evaluation), 235 ns in all, about
 * 13 core-minutes a corner (the note 'vco bench: its cost a corner stays near 13 core-minutes at
 * the same figures' gives where it goes). Only what the post and the measures below read is saved.

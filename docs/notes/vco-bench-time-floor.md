@@ -112,4 +112,8 @@ corner.
 **Fault.** In a copy of the tree with tests/faults/vco_msb_half.patch applied, the changed bench at
 typ (schematic, run build/dev/vcocost/fault_typ in that copy): band_low_ghz = 9.94567, over the 9.8
 GHz of the row, so band_low is missed and the fault is caught at typ (band_high_ghz 11.06932,
-overlap_pct 91.67; 596 s of user time). Its operating points all solved.
+overlap_pct 91.67; 596 s of user time). At fast (run build/dev/vcocost/fault_fast in that copy):
+band_low_ghz = 10.32141, missed, so the fault is caught at fast as well; band_high_ghz 11.43547; no
+band touches 9.8 to 10.2 GHz there, so the post printed the range figures and left overlap_pct out,
+as it should (the row band_overlap then fails for want of its figure). All 21 operating points
+solved in both runs. Slow was not run with the fault.
