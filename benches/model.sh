@@ -11,9 +11,9 @@
 #    (from .noise and simulated sensitivities: an estimate, see model/README.md), with the phase
 #    noise by source in pn.txt.
 # 3. nossclk_model step: the transistor loop bench's preset phase step (MODEL_STEP, default
-#    phase:5ps) at the loop bench's code (LOOP_TRIM), from the model's own lock point: the band and
-#    ctl at which its cold start locked (bank_code, ctl_lock_v of step 2), as the loop bench starts
-#    from its own preset. The two need not be the same band: the block runs' tuning ramps read
+#    phase:5ps) from the model's own lock point: the band, ctl and trimmed code at which its cold
+#    start ended (bank_code, ctl_lock_v, ptrim_code of step 2), as the loop bench starts from its
+#    own preset (whose ptrim column holds the code the trim sets at that corner). The two need not be the same band: the block runs' tuning ramps read
 #    several MHz high (docs/notes/char-bank-step-settling.md), so at fast the model locks in band
 #    14 where the transistor loop's preset is band 13, whose table does not reach 32 fref. Written
 #    as the table step.txt (t_s err_ps at each sampling instant from the detector's enable), for
@@ -53,9 +53,9 @@ run_fig() { # NAME: the value of 'NAME = number' in model_run.txt, or fail
   awk -v n="$1" '$1 == n && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print $3; f = 1 } END { exit !f }' model_run.txt ||
     { echo "model: no figure $1 from nossclk_model run, so no lock point for the step" >&2; exit 1; }
 }
-BANK=$(run_fig bank_code); CTL=$(run_fig ctl_lock_v)
+BANK=$(run_fig bank_code); CTL=$(run_fig ctl_lock_v); PT=$(run_fig ptrim_code)
 "$MODEL" step --params "$P" --start-ps "$START" --bank "$BANK" --ctl "$CTL" --cycles "${MODEL_STEP_CYCLES:-60}" \
-  --ptrim "${LOOP_TRIM:-8}" --out step.txt > model_step.txt 2> model_step.err || {
+  --ptrim "$PT" --out step.txt > model_step.txt 2> model_step.err || {
   echo "model: nossclk_model step failed" >&2; cat model_step.err >&2; exit 1; }
 
 # every figure must be there and be a number
@@ -69,3 +69,4 @@ grep -v '^#' model_run.txt
 sed -e 's/^\([a-z_]*\) =/step_\1 =/' -e 's/^step_step_/step_/' model_step.txt
 echo "step_bank = $BANK"
 echo "step_ctl_v = $CTL"
+echo "step_ptrim = $PT"

@@ -48,24 +48,23 @@
 //   against the bank's unit capacitor, which the step does not see.
 // The default TRIM_TABLE below and the reset value of TRIM_K (12, in nossclk_regs) are the loop
 // model's choice (`nossclk_model trim`, `trim-table` and `run`) from the block runs of the current
-// circuits at typ, slow and fast (benches/blockruns.sh; the recorded runs of CI's run at commit
-// 0c44660, tests/cases/model/params_*.txt). The band step, about 0.84 % of fvco a code, hardly
-// tells the corners apart: the typ and slow searches land on indices 4 to 6, where the table
-// gives code 8; the fast search lands on index 3 (a step of 3 counts a code at fast's own
-// reference), where the table gives 11. The detector's gain, which the step does not see, moves
-// about twofold over ctl (the typ search may lock in band 6 or band 7, at the edge of its count
-// resolution), so the code sits low in the range that keeps the rows: in the model on those runs,
-// code 8 gives 3.19 MHz and 59.2 deg at typ and 4.52 MHz and 58.3 deg at slow (code 9 put typ's
-// band 7 at 5.5 MHz), and code 11 gives 3.00 MHz and 57.1 deg at fast (code 9 gave 55.2 deg).
-// Indices 0 to 2 (never reached by these searches) hold the top code 12; above index 6 the table
-// follows tau ~ 1/step. It is a lookup fitted to three corners' block runs, not a law: over the
-// whole reference range no single code per index keeps the rows at every corner
-// (`nossclk_model trim-table`).
+// circuits at typ, slow and fast (benches/blockruns.sh, recorded in tests/cases/model/params_*.txt
+// from the runs of the tree with the pump's output mirrors at 5 units). The band step, about
+// 0.84 % of fvco a code, hardly tells the corners apart: the typ and slow searches land on indices
+// 4 to 6, the fast search on index 3. With that pump the detector's gain (which the step does not
+// see) is about 2.3 times what it was at 3 units, so the loop's gain sits at the bottom of the
+// pulse-width range: at code 0 the model gives 3.88 MHz and 59.6 deg at typ and 4.52 MHz and
+// 58.4 deg at slow (code 2 takes slow to 5.15 MHz, over the bandwidth's 5 MHz), and at fast code
+// 1 gives 3.11 MHz and 57.5 deg. The entries: index 0 to 3 = 4, 3, 2, 1 (tau ~ 1/step, one code
+// about 7 % of tau), index 4 and above = 0, the narrowest pulse: a loop gain above the model's
+// estimate at typ or slow cannot be trimmed lower. It is a lookup fitted to three corners' block
+// runs, not a law: over the whole reference range no single code per index keeps the rows at
+// every corner (`nossclk_model trim-table`).
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
-    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 12,12,12,11,8,8,8,7,7,6,6,5,5,4,4,3
+    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 4,3,2,1,0,0,0,0,0,0,0,0,0,0,0,0
     parameter logic [63:0] TRIM_TABLE  = 64'h0000_0000_0000_1234
 ) (
     input  logic          clk,

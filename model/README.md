@@ -120,24 +120,22 @@ file given, and lists per index base the ptrim codes that keep the sampled loop 
 4.5 MHz and at least 57 deg (margins inside the rows); `nossclk_model trim` lists the loop at every
 code for the band the search picks.
 
-The table given to the logic (TRIM_K = 12; index 0..15 = 12,12,12,11,8,8,8,7,7,6,6,5,5,4,4,3, i.e.
-64'h3445_5667_7888_BCCC) comes from `nossclk_model trim`, `trim-table` and `run` on the block runs
-of the current circuits at typ, slow and fast (CI's run at commit 0c44660):
+The table given to the logic (TRIM_K = 12; index 0..15 = 4,3,2,1,0,0,0,0,0,0,0,0,0,0,0,0, i.e.
+64'h0000_0000_0000_1234) comes from `nossclk_model trim`, `trim-table` and `run` on the block runs
+of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt, the pump's output
+mirrors at 5 units):
 - the typ and slow searches land on indices 4 to 6: the band step is about 0.84 % of fvco a code
-  at every corner, so it hardly tells the corners apart, and the table gives code 8 there. The
-  detector's gain moves about twofold over ctl, and at typ the search may lock in band 6 or band
-  7: code 8 gives 3.19 MHz and 59.2 deg at typ and 4.52 MHz and 58.3 deg at slow; code 9 put typ's
-  band 7 at 5.5 MHz.
-- the fast search lands on index 3 (3 counts a code at its reference), where code 11 gives
-  3.00 MHz and 57.1 deg (code 9 gave 55.2, code 8 54.2 deg); indices 0 to 2, which no search
-  reaches, hold the top code 12.
-- above index 6 the entries follow tau ~ 1/step (a larger step, a larger Kvco, a narrower
-  pulse), which the band step does measure within one corner.
-- error budget: at code 15 the rows hold if the loop gain (kss cos(theta0) tau Kvco) is within
-  +11 % (typ's bandwidth reaches 5 MHz) and about -2 % (fast's margin reaches 55 deg) of the
-  estimate. The band step does not see the detector gain (sampler and pump) at all, and that is
-  where the corners differ most; a fast corner with less gain than estimated fails the margin
-  whatever the table, since code 15 is the widest pulse.
+  at every corner, so it hardly tells the corners apart. The detector's gain with that pump puts
+  the loop at the bottom of the pulse-width range: code 0 gives 3.88 MHz and 59.6 deg at typ and
+  4.52 MHz and 58.4 deg at slow; code 2 takes slow to 5.15 MHz. A loop gain above the estimate
+  there cannot be trimmed lower.
+- the fast search lands on index 3 (3 counts a code at its reference), where code 1 gives
+  3.11 MHz and 57.5 deg; indices 0 to 2, which no search reaches, follow tau ~ 1/step (4, 3, 2).
+- error budget: at code 0 slow's bandwidth (4.52 MHz) is 0.48 MHz under the 5 MHz limit, and
+  no narrower pulse exists, so a slow corner with about 11 % more loop bandwidth than estimated
+  fails the row whatever the table; fast's margin at code 1 (57.5 deg) is 2.5 deg over 55. The
+  band step does not see the detector gain (sampler and pump) at all, and that is where the
+  corners differ most.
 
 ## The logic bench (model/bench.cpp; benches/logic.sh)
 

@@ -17,3 +17,12 @@ or slow over the reference range; fast over the range still has references where
 
 Run: `make -C model && build/model/nossclk_model run --params tests/cases/model/params_fast.txt`;
 `signoff sim signoff/nossclk.toml logic` (failures 0, cases 66).
+
+Later: with the pump's output mirrors at 5 units (docs/notes/loop-static-error.md) the detector's
+gain rose about 2.3 times, and the model bench on that tree (`signoff sim signoff/nossclk.toml
+model --corner C`, schematic block runs) read bandwidth 6.90 / 7.59 / 6.69 MHz and phase margin
+56.1 / 51.4 / 58.3 deg at typ / slow / fast with that table (codes 8, 8, 11). The table is now
+4,3,2,1 at indices 0 to 3 and 0 above (64'h0000_0000_0000_1234): codes 0, 0, 1 give 3.88 MHz and
+59.6 deg, 4.52 MHz and 58.4 deg, 3.11 MHz and 57.5 deg (`nossclk_model run` on those block runs,
+recorded in tests/cases/model/params_*.txt). The trim now sits at the bottom of its range at typ
+and slow.
