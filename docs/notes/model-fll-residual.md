@@ -120,3 +120,9 @@ have to show keep their rows first.
 Run: `make -C model && for c in typ slow fast; do build/model/nossclk_model run --params
 tests/cases/model/params_$c.txt; done` (lock_us), and `build/model/nossclk_model trace --params
 tests/cases/model/params_fast.txt` for the periods per phase.
+
+Later: on the block runs of the tree with the pump's output mirrors at 5 units (recorded in
+tests/cases/model/params_*.txt) and the trim table of that tree, lock_us reads 13.01 (typ), 15.01
+(slow) and 13.55 us (fast), and `trace --fref F` at 306.25, 308.75, 311.25, 313.75, 316.25 and
+318.75 MHz finds a lock at every corner and reference, worst 16.97 us (slow at 306.25 MHz); the
+fast corner's references without lock are gone with the detector's larger gain.
