@@ -14,7 +14,7 @@
 #   make loop-behavioural   the behavioural loop (a design aid for the loop parameters)
 #   make signoff         signoff run, whole, on every configuration in signoff/
 #   make datasheet       docs/datasheet.md and the README's results from the last signoff run
-#   make plots           the committed PNG plots, from the runs named in docs/plots.md
+#   make plots           the committed PNG plots, from the last whole signoff run (RUN=folder)
 #
 # The parts not built yet (pnr, layout, sweeps) have targets that say so and fail: see
 # signoff/pending.
