@@ -281,6 +281,20 @@ module tb_units;
     end
   endtask
 
+  // from a reset: wait for FLL (STATE 3, at most 4000 clk cycles: waited), then count its clk
+  // cycles until STATE leaves 3 (n, at most 3000)
+  task automatic fll_length(output integer waited, output integer n);
+    top_reset();
+    wait_state(4'd3, 4000, waited);
+    n = 0;
+    snap_t();
+    while (tv[13] == 8'd3 && n < 3000) begin
+      @(negedge cclk);
+      n = n + 1;
+      snap_t();
+    end
+  endtask
+
   task automatic top_reset();
     @(negedge cclk) t_rst_n = 1'b0;
     repeat (3) @(negedge cclk);
@@ -585,15 +599,7 @@ module tb_units;
     // window): FLL ends after NEAR_CNT = 32 cycles of it
     base = 1.0;
     force_out = 1'b1;
-    top_reset();
-    wait_state(4'd3, 4000, waited);  // FLL
-    k = 0;
-    snap_t();
-    while (tv[13] == 8'd3 && k < 3000) begin
-      @(negedge cclk);
-      k = k + 1;
-      snap_t();
-    end
+    fll_length(waited, k);
     force_out = 1'b0;
     ok = (waited < 4000) && (k >= 32) && (k <= 32 + 8) && tv[13] == 8'd4;
     wait_state(4'd5, 400, waited);
@@ -605,15 +611,7 @@ module tb_units;
     // FLL_WAIT x 64 clk cycles counted while fll_en is high (1024 at the reset value 16)
     base = 1.0;
     chatter = 1'b1;
-    top_reset();
-    wait_state(4'd3, 4000, waited);  // FLL
-    k = 0;
-    snap_t();
-    while (tv[13] == 8'd3 && k < 3000) begin
-      @(negedge cclk);
-      k = k + 1;
-      snap_t();
-    end
+    fll_length(waited, k);
     chatter = 1'b0;
     ok = (waited < 4000) && (k >= 1024) && (k <= 1024 + 8) && tv[13] == 8'd4;
     report("top_fll_wait_bound", ok, $sformatf("FLL for %0d clk cycles with ss_win high one cycle in 20, then STATE %0d",
