@@ -98,7 +98,23 @@ cycles").
    9.92 ps to -8.23 ps at cycle 17 and settled at -4.37 ps: the cell's static error at fast
    (cause 4), now shown by the bench. lock_corners is missed at slow and fast.
 
-**Still open.** The fast corner's static error (cause 4, about -4.4 ps in the loop), the cell's
+6. The trim re-fitted for the 5-unit pump (the model bench on that tree read bandwidth 6.90 /
+   7.59 / 6.69 MHz at code 8, over the row's 5 MHz, docs/notes/logic-trim-fast-margin.md), so the
+   loop bench runs at the trimmed codes 0 (typ, slow) and 1 (fast), from the preset's new ptrim
+   column (build/dev/final/loop_C in a worktree of commit fb1197c): typ 5.56 ps, slow 5.55 ps.
+   Neither error overshoots; each falls from 9.7 ps with a time constant of about 40 ns and levels
+   off, typ near 5.2 ps and slow at 5.30 ps by the 40th cycle: a static error, not a slow
+   settling. At code 8 (pulse 297 ps at typ) the same loop held +1.25 ps; at code 0 (162 ps) it
+   holds about +5 ps, so most of the error is a charge per cycle that does not scale with the
+   pulse width (the cell's switch kicks and the pump's offset), divided by a gain that does. The
+   model's step at code 0 on the same block runs ends at +5.85 ps (typ) and +5.32 ps (slow).
+   Spur -40.57 dBc at typ, -41.89 at slow; 0 helper pulses; 13.74 mW at typ.
+   lock_typ is missed at code 0; meeting it at code 8 would take the bandwidth over its limit.
+
+**Still open.** The static error at the trimmed code (attempt 6): the charge per cycle that
+does not scale with the pulse width is to be made smaller in the cell, or the pump's current
+lower with a wider pulse at the same bandwidth, so that the error falls under 3 ps with the
+bandwidth inside its row. The fast corner's static error (cause 4, about -4.4 ps in the loop), the cell's
 own; the slow corner's slower creep and its zero near +3 ps in the loop (against +1.6 ps on the
 stiff stand-in); the pump's small-signal
 slope dip near ctl 0.45 to 0.5 V at typ (its dummy node is held within 8 mV of ctl at DC, but
