@@ -29,7 +29,7 @@ for c in typ slow fast; do
   gnuplot <<GP
 set terminal pngcairo size 720,420 font ",10"
 set output "$out/lock_$c.png"
-set title "Lock, transistor loop (schematic), $c: loop bench of $name" font ",9" noenhanced
+set title "Lock, transistor loop (schematic), $c\nloop bench of $name" font ",9" noenhanced
 set xlabel "time after the detector's enable (ns)"
 set ylabel "phase error at the sampling instant (ps, unwrapped)"
 set grid
@@ -45,7 +45,7 @@ GP
   gnuplot <<GP
 set terminal pngcairo size 720,480 font ",10"
 set output "$out/tuning_$c.png"
-set title "Oscillator tuning, $c (schematic, sampler clocked): vco bench of $name" font ",9" noenhanced
+set title "Oscillator tuning, $c (schematic, sampler clocked)\nvco bench of $name" font ",9" noenhanced
 set xlabel "ctl (V)"
 set ylabel "frequency (GHz)"
 set grid
