@@ -395,8 +395,10 @@ estimated from typ), lock_us the worst of 17 divider phases, run on copies of th
 loop model's own sweep with PTRIM_OVR written agrees): 14 has the lowest worst, 21.5 us at fast,
 and none keeps all three under 20 us. That sweep predates the present FLL (the sub-sampling
 loop on in it, Sequencer step 3); with it, `build/model/nossclk_model trace --params P --reg 2=C`
-(PTRIM_OVR written before the FLL) on tests/cases/model/params_typ.txt, params_slow.txt and
-params_fast.txt reads 15.08 / 16.54 / 17.56 us at code 12, 14.92 / 16.47 / 17.64 at 13,
+(PTRIM_OVR written before the FLL) on the block runs then recorded in
+tests/cases/model/params_typ.txt, params_slow.txt and params_fast.txt (commit 0c44660's, the pump
+at 3 units; the files now hold the runs with the pump at 5 units, on which the code 14 reads
+13.01 / 15.01 / 13.55 us) read 15.08 / 16.54 / 17.56 us at code 12, 14.92 / 16.47 / 17.64 at 13,
 15.22 / 16.21 / 17.80 at 14 and 15.19 / 16.09 / 16.23 at 15 (loop model, worst of 17 divider
 phases): 15 would be 1.6 us better at fast; 14 is kept, the reset value the reset test holds. A pulse-width step of one code changes the pump's charge
 per cycle and leaves its zero (the locked phase) where it is.
