@@ -88,7 +88,8 @@ cores: `make test` passed, and `signoff run signoff/nossclk.toml` ended SIGNOFF 
 group OPEN with 14 of 24 items passed, every failure on the open list; the three faults caught)
 after 3620 s, 3703 s for the whole of .ci/run, over its aim of 45 minutes (open row ci_cost). Its
 spec/table.md and spec/values.csv were copied into build/signoff/ci-88f3c55 for `make datasheet`.
-The commits after it change only this README, docs/datasheet.md, the plots and notes.
+The commits after it change only documents (this README, docs/datasheet.md, docs/interfaces.md,
+rtl/README.md) and the plots.
 
 Plots (each names its run; schematic unless it says model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and
