@@ -89,7 +89,7 @@ group OPEN with 14 of 24 items passed, every failure on the open list; the three
 after 3620 s, 3703 s for the whole of .ci/run, over its aim of 45 minutes (open row ci_cost). Its
 spec/table.md and spec/values.csv were copied into build/signoff/ci-88f3c55 for `make datasheet`.
 The commits after it change only documents (this README, docs/datasheet.md, docs/interfaces.md,
-rtl/README.md) and the plots.
+rtl/README.md) and the plots with their script (docs/plots/make_plots.sh).
 
 Plots (each names its run; schematic unless it says model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and
