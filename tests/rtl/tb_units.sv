@@ -282,15 +282,18 @@ module tb_units;
   endtask
 
   // from a reset: wait for FLL (STATE 3, at most 4000 clk cycles: waited), then count its clk
-  // cycles until STATE leaves 3 (n, at most 3000)
-  task automatic fll_length(output integer waited, output integer n);
+  // cycles until STATE leaves 3 (n, at most 3000), and those of them with fll_en high and ss_en
+  // low (solo)
+  task automatic fll_length(output integer waited, output integer n, output integer solo);
     top_reset();
     wait_state(4'd3, 4000, waited);
     n = 0;
+    solo = 0;
     snap_t();
     while (tv[13] == 8'd3 && n < 3000) begin
       @(negedge cclk);
       n = n + 1;
+      if (t_fll_en && !t_ss_en) solo = solo + 1;
       snap_t();
     end
   endtask
@@ -578,17 +581,7 @@ module tb_units;
     // = 32 clk cycles (the bench's ss_win falls 20 cycles after ss_en rises), long before its bound
     // of FLL_WAIT x 64 = 1024 cycles; then SS with the helper off, and lock LOCK_CNT cycles later
     base = 1.0;
-    top_reset();
-    wait_state(4'd3, 4000, waited);  // FLL
-    k = 0;
-    t0 = 0;
-    snap_t();
-    while (tv[13] == 8'd3 && k < 3000) begin
-      @(negedge cclk);
-      k = k + 1;
-      if (t_fll_en && !t_ss_en) t0 = t0 + 1;
-      snap_t();
-    end
+    fll_length(waited, k, t0);
     wait_state(4'd5, 400, waited);
     ok = (k >= 20 + 32) && (k <= 20 + 32 + 8) && t0 == 0 && waited >= 32 && waited <= 40;
     report("top_fll_ends_on_capture", ok,
@@ -599,7 +592,7 @@ module tb_units;
     // window): FLL ends after NEAR_CNT = 32 cycles of it
     base = 1.0;
     force_out = 1'b1;
-    fll_length(waited, k);
+    fll_length(waited, k, t0);
     force_out = 1'b0;
     ok = (waited < 4000) && (k >= 32) && (k <= 32 + 8) && tv[13] == 8'd4;
     wait_state(4'd5, 400, waited);
@@ -611,7 +604,7 @@ module tb_units;
     // FLL_WAIT x 64 clk cycles counted while fll_en is high (1024 at the reset value 16)
     base = 1.0;
     chatter = 1'b1;
-    fll_length(waited, k);
+    fll_length(waited, k, t0);
     chatter = 1'b0;
     ok = (waited < 4000) && (k >= 1024) && (k <= 1024 + 8) && tv[13] == 8'd4;
     report("top_fll_wait_bound", ok, $sformatf("FLL for %0d clk cycles with ss_win high one cycle in 20, then STATE %0d",

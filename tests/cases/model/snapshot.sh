@@ -11,6 +11,8 @@ grep -q "^corner $corner\$" "$src" || { echo "snapshot: $src is not of corner $c
 dst="$(dirname "$0")/params_$corner.txt"
 {
   echo "# COPY of a block characterisation (schematic) by tests/cases/model/snapshot.sh, from: $run"
-  cat "$src"
+  # the netlist's path as the project sees it: an absolute path of this machine is cut back to the
+  # part from build/ on, so that the copy holds no path of the machine it was made on
+  sed -E 's#^(\# from \$SIGNOFF_NETLIST = )/.*/(build/[^ ]*)#\1\2 (the run folder, relative to the project)#' "$src"
 } > "$dst"
 echo "wrote $dst"
