@@ -7,8 +7,8 @@ fll_cp bench: pump currents, matching, leakage, load on out, charge per pulse an
 *        its swing is written pulse(... 50p 50p W-50p ...).
 * en   : a bench source behind 1 kohm (static, or a 100 ps step at ten for the enable kick).
 * out  : held by vout (through rout = 1 mohm) at vo (0.2, 0.6, 1.0 V in turn); i(vout) is the
-*        pump's output current (positive into out, sourced by up). The filter stand-in (12 kohm
-*        in series with 20 pF, 1.5 pF in shunt) returns to fg, a copy of vout, and carries no
+*        pump's output current (positive into out, sourced by up). The filter stand-in (6 kohm
+*        in series with 40 pF, 3 pF in shunt, circuits/lpf.spice) returns to fg, a copy of vout, and carries no
 *        current then; in the enable-kick run rout is 10 Mohm and the filter alone holds out.
 * Prints (magnitudes unless said):
 *   iup_ua, idn_ua, mis_06_pct   up and dn currents at out = 0.6 V (op) and 200 |iup - idn| / (iup + idn)
@@ -43,9 +43,9 @@ ren ens en 1k
 vout outs 0 dc {vo} ac 1
 rout outs out {rro}
 vfg fg 0 dc {vo} ac 1
-rf out ff 12k
-cf ff fg 20p
-cfs out fg 1.5p
+rf out ff 6k
+cf ff fg 40p
+cfs out fg 3p
 xdut up dn en out ib vdd 0 fll_cp
 .options method=trap
 .control

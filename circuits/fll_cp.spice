@@ -8,7 +8,7 @@
 * Targets: I_fll 50 to 100 uA either way (docs/interfaces.md); up and dn within a few % at
 *   mid-range and within about 20 % at the ends of 0.2 to 1.0 V (the helper's gain only sets how
 *   fast it pulls the frequency in); with up = dn = 0 nothing on out moves (the helper may stay
-*   enabled in lock, in its dead zone); disabled, a few fF on ctl (the filter's C2 is 1.5 pF).
+*   enabled in lock, in its dead zone); disabled, a few fF on ctl (the filter's C2 is 3 pF).
 *
 * Topology: current steering with the switches at the sources' drains. A PMOS source (60 uA) is
 *   steered by a PMOS pair to out (up high) or to the dummy node dum; an NMOS source (60 uA) by an

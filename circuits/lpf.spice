@@ -10,18 +10,30 @@
 * foot switch in the divider cuts its current when hold is low, so the divider costs nothing in lock.
 *
 * Sizes and their reasons:
-*   R  = 12 kohm: rppd w = 1 um, l = 46 um (260 ohm/sq: 46 squares plus the two heads, 35 ohm each).
-*        With C1 it places the zero at 1/(2 pi R C1) = 0.66 MHz, a factor 3.8 under the 2.5 MHz
-*        crossover, which gives the most phase margin that C1/C2 = 13.3 allows (60 deg).
-*        Its noise (14 nV/rtHz) is filtered by the loop; it is in the jitter budget of the model.
-*   C1 = 20 pF: four cap_cmim of 57.7 um x 57.7 um (1.5 fF/um2, 5.0 pF each). The largest area of
-*        the IP (13,300 um2); the pulsed gain control keeps it this small.
-*   C2 = 1.5 pF: one cap_cmim of 31.6 um x 31.6 um. Sets the pole at 1/(2 pi R C1C2/(C1+C2)) =
-*        9.5 MHz, 3.8 times over the crossover, and filters the pump's pulses (ripple at fref).
-*   These values come from the behavioural loop (benches/loop_behavioural.sp) with the gains of
-*   docs/interfaces.md; they are recomputed from the measured block gains in the datasheet.
-*   Divider: two rppd of w = 1 um, l = 150 um (39 kohm each): a 20 kohm source, so that holding
-*        brings ctl to vdd/2 in about 0.5 us (C1 + C2 = 21.5 pF), far under the bank search's time.
+*   R  = 6 kohm: rppd w = 1 um, l = 23 um (about 257 ohm/sq: 23 squares plus the two heads).
+*        R sets the loop's gain for a given pump: the crossover goes as Kd R Kvco, where Kd, the
+*        detector's charge per cycle and radian, goes as the pump pulse width tau. The pump's charge
+*        per cycle that does not scale with tau (its switches' kicks) divided by Kd is a static phase
+*        error, so the loop wants the widest pulse that keeps the bandwidth: at 12 kohm the gain trim
+*        had to set the narrowest code (about 160 ps at typ) and the transistor loop held about
+*        +5 ps; at 6 kohm the same bandwidth needs about twice the pulse (the trim lands near the
+*        middle of its 16 codes), and the loop held about +1.3 ps at that pulse width (the note
+*        "The transistor loop at typ: a start-up creep met at the enable, and a weak detector
+*        slope"). R's own noise current (1.7 pA/rtHz) is twice that of 12 kohm, its noise voltage
+*        on ctl (10 nV/rtHz) lower; both are in the model's jitter budget.
+*        With C1 it places the zero at 1/(2 pi R C1) = 0.66 MHz, a factor of about 5 under the
+*        crossover the trim sets, which gives the most phase margin that C1/C2 = 13.3 allows.
+*   C1 = 40 pF: eight cap_cmim of 57.7 um x 57.7 um (1.5 fF/um2, 5.0 pF each). It keeps R C1 (the
+*        zero) where the 12 kohm and 20 pF filter had it. The largest area of the IP (26,600 um2).
+*   C2 = 3.0 pF: two cap_cmim of 31.6 um x 31.6 um. Keeps R C1 C2/(C1 + C2) (the pole, 9.5 MHz)
+*        and C1/C2; it also halves the ripple of the pump's pulses (charge over C2) at fref.
+*   These values keep the filter's time constants of the first design (from the behavioural loop,
+*        benches/loop_behavioural.sp) at half its impedance; the bandwidth and phase margin that
+*        they give with the measured block gains are the model's (docs/datasheet.md).
+*   Divider: two rppd of w = 1 um, l = 75 um (19.5 kohm each): a 9.75 kohm source, so that holding
+*        brings ctl to vdd/2 with a time constant of about 0.42 us (C1 + C2 = 43 pF), as before the
+*        filter's capacitance doubled, far under the 3 us the sequencer holds ctl before a search.
+*        It draws about 31 uA from vdd, during the hold only.
 *   Transmission gate: sg13_lv_nmos and sg13_lv_pmos, w = 1 um, l = 0.13 um: about 1 kohm, small
 *        beside the divider. Off, it leaks well under 1 pA at 27 C (the held ctl moves 0.05 mV a
 *        microsecond at 125 C at the most, which the loop removes).
@@ -33,16 +45,21 @@
 
 .subckt lpf ctl hold vdd gnd
 * R in series with C1
-XR ctl n1 gnd rppd w=1u l=46u b=0
+XR ctl n1 gnd rppd w=1u l=23u b=0
 XC1a n1 gnd cap_cmim w=57.7u l=57.7u
 XC1b n1 gnd cap_cmim w=57.7u l=57.7u
 XC1c n1 gnd cap_cmim w=57.7u l=57.7u
 XC1d n1 gnd cap_cmim w=57.7u l=57.7u
+XC1e n1 gnd cap_cmim w=57.7u l=57.7u
+XC1f n1 gnd cap_cmim w=57.7u l=57.7u
+XC1g n1 gnd cap_cmim w=57.7u l=57.7u
+XC1h n1 gnd cap_cmim w=57.7u l=57.7u
 * C2 in shunt
-XC2 ctl gnd cap_cmim w=31.6u l=31.6u
+XC2a ctl gnd cap_cmim w=31.6u l=31.6u
+XC2b ctl gnd cap_cmim w=31.6u l=31.6u
 * hold: divider with its foot switch, and a transmission gate to ctl
-XRd1 vdd mid gnd rppd w=1u l=150u b=0
-XRd2 mid foot gnd rppd w=1u l=150u b=0
+XRd1 vdd mid gnd rppd w=1u l=75u b=0
+XRd2 mid foot gnd rppd w=1u l=75u b=0
 XMf foot hold gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XMin holdb hold gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMip holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -72,7 +72,7 @@ blocks by it. Figures here are design targets, not results; results are in the g
   wiring 15 fF.
 - ref: 40 fF of gates; its 25 fF of wiring is an estimated load inside refbuf.spice.
 - sp/sn: lockcmp input 5 fF a side.
-- ctl: the filter (R 12 kohm with C1 20 pF, C2 1.5 pF: circuits/lpf.spice) and the varactor.
+- ctl: the filter (R 6 kohm with C1 40 pF, C2 3 pF: circuits/lpf.spice) and the varactor.
 - outp/outn: 50 fF a side (the serializer's clock input).
 
 ## Loop targets (first cut, to be set from measured block figures)
