@@ -27,3 +27,11 @@ cost a corner stays near 13 core-minutes at the same figures'.
 
 **Run.** `signoff sim signoff/nossclk.toml vco --corner typ` (and slow, fast); tuning.txt in the
 run folder.
+
+**Later.** The fault no longer reruns this bench: the second circuit fault is now
+tests/faults/outbuf_load_miswired.patch (a load piece of the output buffer's first stage wired to
+the wrong collector), caught by the row duty_cycle in the output buffer bench, about 0.35
+core-minutes a sample (43.7 to 44.5 % at typ over its 10 samples under the fault, schematic,
+`signoff sim signoff/nossclk.toml outbuf --corner typ` in a copy of the tree with the patch
+applied). The bank fault tests/faults/vco_msb_half.patch, caught by band_low at typ and fast, was
+removed with it: it cost about 45 core-minutes of CI for a row that the vco bench already holds.
