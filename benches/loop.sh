@@ -74,8 +74,59 @@
 #   power_mw       mean power from vcc and vdd over the last 10 cycles: power in lock
 #   start_err_ps, preset_df_mhz, ctl_end_v, bank_code  for the record; preset_stale 1 when
 #                  the first lock pass was run again, lock_passes and probes their numbers
-#   probe_core_s, lock_core_s, bench_core_min  CPU time of the passes (user + system)
+#   probe_core_s, lock_core_s  CPU time of the transistor passes (user + system); char_core_min
+#                  that of the block runs (blockruns.sh's own figure); bench_core_min all of it
 # The lock pass's error trajectory goes to lock_traj.txt in $SIGNOFF_DIR (see below).
+#
+# The model comparison (row model_agreement):
+#   blocks  benches/blockruns.sh measures the blocks at this corner through the same
+#           $SIGNOFF_HEADER and $SIGNOFF_NETLIST and writes params.txt for the C++ model (as the
+#           model bench does). It starts in the background at the beginning, in its own folder
+#           $SIGNOFF_DIR/blocks (its log: $SIGNOFF_DIR/blockruns.log), two ngspice runs at once
+#           (LIB_JOBS=2) beside the transistor passes' one; the bench waits for it after the
+#           transistor figures and fails if it failed. A failure of the bench before then ends it
+#           (by its process id and those of its children).
+#   lock point  `nossclk_model run` on that params.txt gives the model's own lock point
+#           (bank_code, ctl_lock_v), and the step starts there, not at the preset's band and
+#           ctl: the model's tuning table sits a few MHz off the transistor deck
+#           (docs/notes/model-step-preset-band.md; at typ, on the recorded block runs
+#           tests/cases/model/params_typ.txt, the preset's band 6 at 0.4496 V runs 4.2 MHz slow
+#           in the model, which then drifts from +10 to +43 ps in 40 cycles instead of settling,
+#           and at fast the preset's band 13 does not reach 32 fref in the model at all). At its
+#           own lock point the model starts without a frequency error, as the transistor pass does
+#           (within LOCK_DF), so that the two differ by their phase-step responses and not by
+#           the table's offset (a 0.1 MHz error at the start moves step_err_pct by about 20
+#           points at typ: docs/notes/model-agreement-typ.md). step_bank and step_ctl_v say where
+#           it ran (the two bands may differ, as at fast: a table offset of more than a band step).
+#   step    `nossclk_model step --params params.txt --start-ps S --bank B --ctl C --ptrim T
+#           --cycles NCYC --fll-off NFL-1 --div-off NFL+7`: S the transistor pass's own
+#           start_err_ps, T the transistor pass's trim code (the preset's ptrim column), NCYC
+#           instants as in the lock pass, and the helper shut-off at the same instants: the model
+#           samples at k Tref (k = 0 the first enabled instant) and switches at (K + 1/2) Tref, the
+#           transistor pass's fll_en falls NFL Tref after its enable, which lies half a period
+#           before its first instant, so both have NFL instants with the helper on (div_en 8 Tref
+#           later). Its table: model_step.txt (t_s err_ps unwrapped_ps).
+#   compare `nossclk_meas step model_step.txt lock_traj.txt --model-col unwrapped_ps`: both
+#           are the phase error at each sampling instant, unwrapped, positive when the oscillator
+#           crosses the stable slope after the instant (as `nossclk_meas phase` and the model both
+#           define it; the bench checks that both first rows equal start_err_ps). Time origin:
+#           the detector's enable. The model's table counts from its first instant, which lies
+#           Tref/2 after its enable (--model-t0 = -Tref/2); the transistor's from ss_en's rise,
+#           which lies Tref/2 + step_t_shift_ps before its first instant (the reference buffer's
+#           delay and where the reference sine crosses its mean): --tran-t0 = step_t_shift_ps,
+#           so that the k-th instant after the enable meets the k-th (the bench fails if the
+#           shift is over Tref/4 or the instants do not pair up).
+#   step_err_pct   = 100 rms(d)/rms(x - x_f), with x the transistor's error and m the model's at
+#                  the same instant, d = m - x, and x_f the mean of x over the last 10 instants,
+#                  over all NCYC instants from the first enabled one: the model's error against
+#                  the transistor's step response about its own final value (a difference of
+#                  final values counts in d)
+#   step_peak_pct  = 100 max|d|/max|x - x_f|; step_peak_t the time of max|d| from the enable (s)
+#   step_offset_ps = m_f - x_f (the final values' difference); step_rms_ps = rms(x - x_f);
+#   step_points    the instants compared (NCYC)
+#   step_bank, step_ctl_v, step_ptrim, step_start_ps  where the model's step ran;
+#   step_model_tail_err_ps, step_model_slips  the model's own tail error and slips
+#   The tables: model_step.txt, lock_traj.txt and step_cmp.txt (t_s model_ps tran_ps diff_ps).
 set -euo pipefail
 
 ROOT=$(pwd)
@@ -86,6 +137,9 @@ done
 [ -s "$SIGNOFF_NETLIST" ] || { echo "loop: $SIGNOFF_NETLIST is missing or empty" >&2; exit 2; }
 MEAS="$ROOT/build/meas/nossclk_meas"
 [ -x "$MEAS" ] || { echo "loop: $MEAS is not built (run make)" >&2; exit 2; }
+MODEL="$ROOT/build/model/nossclk_model"
+[ -x "$MODEL" ] || { echo "loop: $MODEL is not built (run make)" >&2; exit 2; }
+[ -f "$ROOT/benches/blockruns.sh" ] || { echo "loop: benches/blockruns.sh is missing: no block figures for the model" >&2; exit 2; }
 command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit 2; }
 [ -x /usr/bin/time ] || { echo "loop: /usr/bin/time (GNU time, for the CPU time of each pass) is missing" >&2; exit 2; }
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
@@ -102,7 +156,36 @@ TRIM=${LOOP_TRIM:-}          # pulse-width code of the run; default the preset's
 PTOL=${LOOP_PTOL_MHZ:-2}     # a probe within this of the target is used as it is
 LOCK_DF=${LOOP_LOCK_DF_MHZ:-1}   # a lock pass this near the target and within 1 ps of START_PS is kept
 for v in NCYC NFL NEN; do int "$v" "${!v}"; done
+[ "$NFL" -ge 2 ] || { echo "loop: NFL $NFL: the helper must stay on for 2 cycles or more" >&2; exit 2; }
 [ $((NFL + 8 + 2 + 10)) -le "$NCYC" ] || { echo "loop: NCYC $NCYC leaves no 10-cycle tail 2 cycles after div_en falls (NFL $NFL)" >&2; exit 2; }
+
+# ---- the block runs for the model, in the background (see "The model comparison" above) ----
+abspath() { case "$1" in /*) echo "$1" ;; *) echo "$ROOT/$1" ;; esac; }
+RUNDIR=$(abspath "$SIGNOFF_DIR")
+BLK="$RUNDIR/blocks"
+mkdir -p "$BLK"
+( cd "$ROOT" && SIGNOFF_DIR="$BLK" SIGNOFF_HEADER=$(abspath "$SIGNOFF_HEADER") \
+    SIGNOFF_NETLIST=$(abspath "$SIGNOFF_NETLIST") LIB_JOBS=2 exec bash "$ROOT/benches/blockruns.sh" ) \
+  > "$RUNDIR/blockruns.log" 2>&1 &
+BLK_PID=$!
+BLK_DONE=0
+tree_of() { # PID: it and its descendants, parents first
+  local c
+  echo "$1"
+  for c in $(ps -o pid= --ppid "$1" 2>/dev/null); do tree_of "$c"; done
+}
+stop_blocks() { # on any exit before the block runs were waited for: end them by process id
+  local pids
+  [ "$BLK_DONE" = 1 ] && return 0
+  kill -0 "$BLK_PID" 2>/dev/null || return 0
+  pids=$(tree_of "$BLK_PID")
+  # shellcheck disable=SC2086
+  kill $pids 2>/dev/null || true
+  echo "loop: the block runs (process $BLK_PID) were stopped" >&2
+}
+trap stop_blocks EXIT
+trap 'exit 143' TERM
+trap 'exit 130' INT
 
 cd "$SIGNOFF_DIR"
 osdi="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -359,5 +442,59 @@ put preset_stale "$STALE"
 put lock_passes "$NLOCK"
 put probe_core_s "$CORE_PROBE"
 put lock_core_s "$CORE_LOCK"
-put bench_core_min "$(calc "($CORE_PROBE + $CORE_LOCK)/60")"
+
+# ---- the model's phase step from the same preset, against the lock pass ----
+if ! wait "$BLK_PID"; then
+  BLK_DONE=1
+  echo "loop: benches/blockruns.sh failed (see $RUNDIR/blockruns.log)" >&2; tail -20 "$RUNDIR/blockruns.log" >&2; exit 1
+fi
+BLK_DONE=1
+PARAMS="$BLK/params.txt"
+[ -s "$PARAMS" ] || { echo "loop: blockruns.sh wrote no $PARAMS" >&2; exit 1; }
+CHAR_MIN=$(fig char_core_min "$RUNDIR/blockruns.log")
+# the model's own lock point
+"$MODEL" run --params "$PARAMS" > model_run.txt 2> model_run.err || {
+  echo "loop: nossclk_model run failed" >&2; cat model_run.err >&2; exit 1; }
+MBANK=$(fig bank_code model_run.txt); int "bank_code of nossclk_model run" "$MBANK"
+MCTL=$(fig ctl_lock_v model_run.txt)
+"$MODEL" step --params "$PARAMS" --start-ps "$START" --bank "$MBANK" --ctl "$MCTL" --ptrim "$TRIM" \
+  --cycles "$NCYC" --fll-off $((NFL - 1)) --div-off $((NFL + 7)) --out model_step.txt > model_step.fig 2> model_step.err || {
+  echo "loop: nossclk_model step failed" >&2; cat model_step.err >&2; exit 1; }
+# both tables: NCYC instants, the same first error, the same spacing
+first_row() { awk -v c="$2" '$1 ~ /^[-+.0-9]/ { print $c; exit }' "$1"; }
+rows() { awk '$1 ~ /^[-+.0-9]/ { n++ } END { print n + 0 }' "$1"; }
+[ "$(rows model_step.txt)" = "$NCYC" ] || { echo "loop: model_step.txt has $(rows model_step.txt) instants, not $NCYC" >&2; exit 2; }
+[ "$(rows lock_traj.txt)" = "$NCYC" ] || { echo "loop: lock_traj.txt has $(rows lock_traj.txt) instants, not $NCYC" >&2; exit 2; }
+M0T=$(num "model's first instant" "$(first_row model_step.txt 1)")
+M0=$(num "model's first error" "$(first_row model_step.txt 3)")
+X0T=$(num "transistor's first instant" "$(first_row lock_traj.txt 1)")
+X0=$(num "transistor's first error" "$(first_row lock_traj.txt 2)")
+[ "$(calc "($M0T == 0 && ($M0 - $START)^2 < 0.01^2 && ($X0 - $START)^2 < 0.01^2) ? 1 : 0")" = 1 ] || {
+  echo "loop: the step tables do not start alike: model $M0 ps at $M0T s, transistors $X0 ps, start_err_ps $START" >&2; exit 2; }
+TSHIFT=$(calc "$X0T - $TREF/2")
+[ "$(calc "($TSHIFT)^2 < ($TREF/4)^2 ? 1 : 0")" = 1 ] || {
+  echo "loop: the transistor's first instant lies $X0T s after its enable, not about Tref/2" >&2; exit 2; }
+# the k-th instant after each enable, paired (within Tref/4 once shifted: no instant missing)
+paste <(awk '$1 ~ /^[-+.0-9]/ { print $1 }' model_step.txt) <(awk '$1 ~ /^[-+.0-9]/ { print $1 }' lock_traj.txt) \
+  | awk -v h="$(calc "$TREF/2")" -v s="$TSHIFT" '{ d = ($2 - s) - ($1 + h); if (d < 0) d = -d; if (d > h/2) bad++ } END { exit bad > 0 }' \
+  || { echo "loop: the model's and the transistor's instants do not pair up (model_step.txt, lock_traj.txt)" >&2; exit 2; }
+"$MEAS" step model_step.txt lock_traj.txt --model-col unwrapped_ps --tran-col err_ps \
+  --model-t0 "$(calc "-$TREF/2")" --tran-t0 "$TSHIFT" --settle 10 --out step_cmp.txt > step.fig
+[ "$(fig points step.fig)" = "$NCYC" ] || { echo "loop: nossclk_meas step compared $(fig points step.fig) instants, not $NCYC" >&2; exit 2; }
+
+put step_err_pct "$(fig step_err_pct step.fig)"
+put step_peak_pct "$(fig step_peak_pct step.fig)"
+put step_peak_t "$(fig step_peak_t step.fig)"
+put step_offset_ps "$(fig step_offset_ps step.fig)"
+put step_rms_ps "$(fig step_rms_ps step.fig)"
+put step_points "$(fig points step.fig)"
+put step_t_shift_ps "$(calc "$TSHIFT*1e12")"
+put step_bank "$MBANK"
+put step_ctl_v "$MCTL"
+put step_ptrim "$TRIM"
+put step_start_ps "$START"
+put step_model_tail_err_ps "$(fig tail_err_ps model_step.fig)"
+put step_model_slips "$(fig cycle_slips model_step.fig)"
+put char_core_min "$CHAR_MIN"
+put bench_core_min "$(calc "($CORE_PROBE + $CORE_LOCK)/60 + $CHAR_MIN")"
 printf '%s\n' "${OUTFIGS[@]}"

@@ -16,8 +16,10 @@
 #    own preset (whose ptrim column holds the code the trim sets at that corner). The two need not be the same band: the block runs' tuning ramps read
 #    several MHz high (docs/notes/char-bank-step-settling.md), so at fast the model locks in band
 #    14 where the transistor loop's preset is band 13, whose table does not reach 32 fref. Written
-#    as the table step.txt (t_s err_ps at each sampling instant from the detector's enable), for
-#    loop.step_err_pct; step_bank and step_ctl_v say where it ran.
+#    as the table step.txt (t_s err_ps at each sampling instant from the detector's enable);
+#    step_bank and step_ctl_v say where it ran. The loop bench (benches/loop.sh) runs its own step
+#    from the same kind of lock point, with its transistor pass's start error, cycles and helper
+#    shut-off, against that pass: loop.step_err_pct.
 # Figures: `name = number` (bw_mhz, pm_deg, lock_us, jitter_ps and the others of nossclk_model).
 # Any missing tool, file or figure, or a failed run, stops it with a non-zero exit.
 set -euo pipefail
