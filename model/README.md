@@ -120,22 +120,21 @@ file given, and lists per index base the ptrim codes that keep the sampled loop 
 4.5 MHz and at least 57 deg (margins inside the rows); `nossclk_model trim` lists the loop at every
 code for the band the search picks.
 
-The table given to the logic (TRIM_K = 12; index 0..15 = 4,3,2,1,0,0,0,0,0,0,0,0,0,0,0,0, i.e.
-64'h0000_0000_0000_1234) comes from `nossclk_model trim`, `trim-table` and `run` on the block runs
-of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt, the pump's output
-mirrors at 5 units):
-- the typ and slow searches land on indices 4 to 6: the band step is about 0.84 % of fvco a code
-  at every corner, so it hardly tells the corners apart. The detector's gain with that pump puts
-  the loop at the bottom of the pulse-width range: code 0 gives 3.88 MHz and 59.6 deg at typ and
-  4.52 MHz and 58.4 deg at slow; code 2 takes slow to 5.15 MHz. A loop gain above the estimate
-  there cannot be trimmed lower.
-- the fast search lands on index 3 (3 counts a code at its reference), where code 1 gives
-  3.11 MHz and 57.5 deg; indices 0 to 2, which no search reaches, follow tau ~ 1/step (4, 3, 2).
-- error budget: at code 0 slow's bandwidth (4.52 MHz) is 0.48 MHz under the 5 MHz limit, and
-  no narrower pulse exists, so a slow corner with about 11 % more loop bandwidth than estimated
-  fails the row whatever the table; fast's margin at code 1 (57.5 deg) is 2.5 deg over 55. The
-  band step does not see the detector gain (sampler and pump) at all, and that is where the
-  corners differ most.
+The table given to the logic (TRIM_K = 12; index 0..15 = 15,14,12,12,12,8,7,6,5,4,3,2,1,0,0,0,
+i.e. 64'h0000_1234_578C_CCEF) comes from `nossclk_model trim`, `trim-table` and `run` on the block
+runs of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt, the filter at
+6 kohm, 40 pF and 3 pF):
+- at each corner's own reference the typ search lands on index 5, slow's on 6 and fast's on 4:
+  the band step is about 0.84 % of fvco a code at every corner, so it hardly tells the corners
+  apart, and the detector gain, which differs most, is not seen by it.
+- the codes: 8 at typ (3.60 MHz, 59.9 deg; codes 0 to 11 keep 2.3 to 4.5 MHz and 57 deg), 7 at
+  slow (3.74 MHz, 59.7 deg; 0 to 10) and 12 at fast (3.80 MHz, 59.2 deg; 7 to 14). Indices 2 and 3
+  (fast at other references) hold 12, which misses that inner margin at a few of them; indices 7
+  and above follow tau ~ 1/step. The table never rises with the index.
+- error budget: at the trimmed codes the bandwidth sits 1.2 to 1.4 MHz under the row's 5 MHz and
+  the phase margin 4 to 5 deg over its 55; the trim has codes to spare either way at every corner.
+  The loop bench's phase step reads the transistor loop faster than the model at the same code
+  (loop.step_err_pct), so the model's bandwidth is likely an underestimate.
 
 ## The logic bench (model/bench.cpp; benches/logic.sh)
 

@@ -227,16 +227,14 @@ TRIM_K, clamped to 0..15; target = TRIM_TABLE[index]. A clamped index, or a fit 
 step, sets trim_sat (with no falling step the target is PTRIM_OVR). The table is the module
 parameter TRIM_TABLE of nossclk_trim (entry i in bits 4i+3..4i).
 
-**From the loop model**: TRIM_TABLE = 4,3,2,1,0,0,0,0,0,0,0,0,0,0,0,0 (index 0 to 15; 64'h0000_0000_0000_1234) and
-TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at 1.32 %) are the loop
-model's choice (`nossclk_model trim`, `trim-table` and `run`) from the block runs of the current
-circuits at typ, slow and fast (tests/cases/model/params_*.txt, the pump's output mirrors at 5
-units). The typ and slow searches land on indices 4 to 6, where code 0, the narrowest pulse, gives
-3.88 MHz and 59.6 deg at typ and 4.52 MHz and 58.4 deg at slow (code 2 takes slow over 5 MHz). The
-fast search lands on index 3, where code 1 gives 3.11 MHz and 57.5 deg. Indices 0 to 2, never
-reached, follow tau ~ 1/step. At typ and slow the trim sits at the bottom of its range: a loop gain
-above the model's estimate there cannot be trimmed lower. It is a lookup fitted to three corners,
-not a law.
+**From the loop model**: TRIM_TABLE = 15,14,12,12,12,8,7,6,5,4,3,2,1,0,0,0 (index 0 to 15;
+64'h0000_1234_578C_CCEF) and TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at
+1.32 %) are the loop model's choice (`nossclk_model trim`, `trim-table` and `run`) from the block
+runs of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt, the filter at
+6 kohm, 40 pF and 3 pF). At each corner's own reference the typ search lands on index 5 (code 8:
+3.60 MHz and 59.9 deg), slow's on index 6 (code 7: 3.74 MHz and 59.7 deg) and fast's on index 4
+(code 12: 3.80 MHz and 59.2 deg): the trim sits near the middle of its range, with codes to spare
+either way. It is a lookup fitted to three corners, not a law.
 
 Error budget of the step (W = 128, one band about 5 counts): +-1 count a window gives about
 0.1 count per code on the fit (2 % of the step); the fit averages the band steps over the 4 to 8
