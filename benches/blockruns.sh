@@ -11,15 +11,24 @@
 # params.txt is left behind.
 #
 # Stages (decks in benches/char/; model/PARAMS.md says what each measures and how):
-#   1  tune (one run a band), ctl (the filter node, hold, helper pump)
-#   2  tau (every trim code) and isf, then kss, lockwin, pfd (dead zone), divbias and divstart
-#      (divider start), noise, refnoise: they take the lock point, the tank's amplitude and the
-#      first sampling edge from stage 1, the pulse width and the held common mode from tau
+#   1  tune of bands 0 and 15, ctl (the filter node, hold, helper pump); every other band's curve
+#      derived from those two (1/f^2 linear in the code), then tune runs for the bands whose
+#      derived curve comes within 0.2 % of 32 fref (the lock band among them), beside tau (every
+#      trim code)
+#   2  isf (the impulse sensitivity, then the frequency's sensitivity to ib_vco) at the lock point,
+#      kss, lockwin, pfd (dead zone), divbias and divstart (divider start), noise, refnoise: they
+#      take the lock point, the tank's amplitude and the first sampling edge from stage 1, the
+#      pulse width and the held common mode from tau
 #   3  vconoise (the oscillator's noise at the bias points the isf run read)
+# Cost (char_core_min): about 22 core-minutes a corner before (16 tune runs, the code-8 run 3.8
+# times as long for the ib sensitivity, and steps of 2 to 5 ps in decks without a tank signal);
+# now 3 to 5 tune runs, the sensitivity in the isf run, steps of 10 to 20 ps where no tank signal
+# runs (tau, lockwin, pfd) and 3 ps in the stand-in decks (kss, divstart), KLU in every transient
+# (never in a .noise deck): docs/notes/char-budget.md has the figures and what each change moved.
 # Development aids (never set by signoff): CHAR_CHECK=1 adds the ramp check of model/PARAMS.md
 # (static points against the ramp of one band; its CPU time then counts in char_core_min);
-# CHAR_CODES="8 3" runs fewer bands (params.txt then fails); LIB_REUSE=1 (benches/lib.sh) keeps
-# finished runs whose deck is unchanged.
+# CHAR_ALL=1 measures every band (the check of the derived curves); LIB_REUSE=1 (benches/lib.sh)
+# keeps finished runs whose deck is unchanged.
 set -euo pipefail
 # (the whole script is one function, read in full before it runs: editing the file during a run
 # cannot change what the run does)
@@ -46,29 +55,19 @@ rm -f params.txt
 lib_spiceinit .
 
 # ---------------------------------------------------------------- tune
-# One run a band (codes 0..15), each from its own operating point, the reference running from the
-# start; ctl ramps from CLO to CHI over TR. The code-8 run first holds ctl at CMID for the ib
-# sensitivity (three windows, WIN each).
+# One run a measured band, each from its own operating point, the reference running from the
+# start; ctl ramps from CLO to CHI over TR after a start-up of 1.4 ns.
 TSTEP=1.8e-12                   # 50 steps a cycle up to 11.1 GHz
 TR=$(lib_calc "2*$TREF")        # the ramp: two reference periods (two hold and two track states)
 CLO=0.10
 CHI=1.10
-CMID=0.6
-DIB=10e-6                       # the ib step for the sensitivity: 20 % of ib_vco
-WIN=$(lib_calc "2*$TREF")
 tune_deck() { # CODE
-  local c=$1 ctl0=$CLO tc=0.2e-9 dib=0 tsa=1 tsb=2 tr0 tr1
-  if [ "$c" = 8 ]; then
-    ctl0=$CMID; dib=$DIB
-    tsa=$(lib_calc "2e-9 + $WIN + 0.05e-9"); tsb=$(lib_calc "$tsa + 0.55e-9 + $WIN")
-    tc=$(lib_calc "$tsb + 0.55e-9 + $WIN + 0.1e-9")
-  fi
+  local c=$1 tc=0.2e-9 tr0 tr1
   tr0=$(lib_calc "$tc + 1.4e-9"); tr1=$(lib_calc "$tr0 + $TR")
   lib_deck "tune$c" "$ROOT/benches/char/tune.sp" \
     ".param k0=$((c & 1)) k1=$(((c >> 1) & 1)) k2=$(((c >> 2) & 1)) k3=$(((c >> 3) & 1))" \
-    ".param tstep=$TSTEP ctl0=$ctl0 clo=$CLO chi=$CHI tc=$tc tr0=$tr0 tr1=$tr1" \
-    ".param dib=$dib tsa=$tsa tsb=$tsb tstop=$tr1"
-  echo "$tr0 $tr1 $tsa $tsb" > "tune$c/times"
+    ".param tstep=$TSTEP ctl0=$CLO clo=$CLO chi=$CHI tc=$tc tr0=$tr0 tr1=$tr1 tstop=$tr1"
+  echo "$tr0 $tr1" > "tune$c/times"
 }
 
 # tune_fit DIR CODE: 'tune CODE CTL F' at ctl = 0.2, 0.3 .. 1.0 V, and '# band ...' (fit quality).
@@ -168,10 +167,21 @@ tune_fit() {
     }' "$d/re.txt" "$d/xr.txt" "$d/tune.wave" > "$d/fit.txt" || lib_die "no tuning curve for code $c"
 }
 
-# ---------------------------------------------------------------- stage 1: tune, ctl, tau
-CODES=${CHAR_CODES:-8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15}   # fewer only while developing: params.txt then fails
+# ---------------------------------------------------------------- stage 1: tune (end bands), ctl
+# The bank's bits are binary-weighted capacitors in parallel on the tank, so 1/f^2 (L times the
+# tank's capacitance) is near linear in the code at each ctl:
+#   1/f(c)^2 = 1/f(0)^2 + (c/15) (1/f(15)^2 - 1/f(0)^2).
+# The end bands 0 and 15 are measured; every other band is derived so, and then measured too where
+# its derived curve comes within NEARM (relative) of 32 fref between 0.2 and 1.0 V: the bands the
+# loop can lock in, and the bank search's last steps, are measured; the search's first steps and
+# the bands out of reach are derived. At typ, against all 16 measured (model/PARAMS.md), the
+# derived curves lay within 6 MHz (0.06 %) of the measured ones at every ctl (band 8 within 10 MHz:
+# that run had held ctl for 22 ns before its ramp), the size of the measured fits' own rms residuals
+# (2 to 5 MHz).
+BASE="0 15"
+NEARM=0.002
 runs=""
-for c in $CODES; do tune_deck "$c"; runs="$runs tune$c"; done
+for c in $BASE; do tune_deck "$c"; runs="$runs tune$c"; done
 COP=0.6
 lib_deck ctl "$ROOT/benches/char/ctl.sp" ".param cop=$COP"
 runs="$runs ctl"
@@ -181,13 +191,49 @@ if [ "${CHAR_CHECK:-0}" = 1 ]; then
   runs="check $runs"
 fi
 lib_run_all $runs
-for c in $CODES; do tune_fit "tune$c" "$c"; done
+MEASURED=""
+for c in $BASE; do tune_fit "tune$c" "$c"; MEASURED="$MEASURED $c"; done
 # the first sampling edge of every deck whose reference sine starts at t = 0 (from its mid level,
 # as in tune.sp): from a tune run's ref
-RB=$(for c in $CODES; do [ "$c" != 8 ] && { echo "$c"; break; }; done)
-[ -n "$RB" ] || lib_die "no tune run other than code 8"
-TS1=$(awk '$2 == 1 { printf "%.6g\n", $1; exit }' "tune$RB/re.txt")
-[ -n "$TS1" ] || lib_die "no rising ref edge in tune$RB"
+TS1=$(awk '$2 == 1 { printf "%.6g\n", $1; exit }' tune0/re.txt)
+[ -n "$TS1" ] || lib_die "no rising ref edge in tune0"
+FT=$(lib_calc "32*$FREF")
+# band_curves writes bandC.txt for every band: the fit of a measured band, or the derived curve of
+# another (from the fits of bands 0 and 15)
+band_curves() {
+  local c
+  for c in $(seq 0 15); do
+    if [ -f "tune$c/fit.txt" ]; then cp "tune$c/fit.txt" "band$c.txt"; continue; fi
+    cat tune0/fit.txt tune15/fit.txt | awk -v code="$c" '
+      $1 == "tune" { f[$2, $3] = $4; n[$2]++ }
+      END {
+        if (n[0] < 9 || n[15] < 9) exit 1
+        printf "# band %d: derived from the measured bands 0 and 15 (1/f^2 linear in the code; not simulated)\n", code
+        for (k = 0; k <= 8; k++) {
+          cv = sprintf("%.2f", 0.2 + 0.1*k); s = 1/f[0, cv]^2 + code/15*(1/f[15, cv]^2 - 1/f[0, cv]^2)
+          if (s <= 0) exit 1
+          printf "tune %d %s %.6e\n", code, cv, 1/sqrt(s)
+        }
+      }' > "band$c.txt" || lib_die "cannot derive the tuning curve of band $c"
+  done
+}
+band_curves
+# bands to measure as well: derived curves that reach within NEARM of 32 fref (CHAR_ALL=1: all)
+NEAR=$(for c in $(seq 0 15); do
+  [ -f "tune$c/fit.txt" ] && continue
+  if [ "${CHAR_ALL:-0}" = 1 ]; then echo "$c"; continue; fi
+  awk -v ft="$FT" -v m="$NEARM" '$1 == "tune" && $3 == "0.20" { lo = $4 } $1 == "tune" && $3 == "1.00" { hi = $4 }
+    END { if (lo <= ft*(1 + m) && hi >= ft*(1 - m)) exit 0; exit 1 }' "band$c.txt" && echo "$c"
+done | tr '\n' ' ')
+runs=""
+for c in $NEAR; do tune_deck "$c"; runs="$runs tune$c"; done
+# tau (the pump's pulse width for every code) needs only the first sampling edge: it runs beside them
+TC0=$(lib_calc "$TS1 + 0.75*$TREF")
+# (steps of 10 ps: no tank signal; at typ every code within 0.06 % of a run at 5 ps)
+lib_deck tau "$ROOT/benches/char/tau.sp" ".param tc0=$TC0 tstep=10e-12 tstop=$(lib_calc "$TC0 + 32.3*$TREF")"
+lib_run_all $runs tau
+for c in $NEAR; do tune_fit "tune$c" "$c"; MEASURED="$MEASURED $c"; done
+band_curves
 
 # ---- the filter node: R, C1, C2 of the filter alone; the other loads; leakage; hold; helper pump
 read_op() { awk -v k="$1" '$1 == k { print $2; f = 1 } END { if (!f) exit 1 }' ctl/ctl_op.txt || lib_die "no $1 in ctl/ctl_op.txt"; }
@@ -213,9 +259,9 @@ FLL_UP=$(read_op fll_up_a)
 FLL_DN=$(lib_calc "-($(read_op fll_dn_a))")
 
 # ---- where the loop locks: the band whose 32 fref point lies nearest hold_v (as the bank search
-# picks it), its control voltage there, and the tank's amplitude at that point
-FT=$(lib_calc "32*$FREF")
-read -r LBAND LCTL <<<"$(cat tune*/fit.txt | awk -v ft="$FT" -v hv="$HOLD_V" '
+# picks it), its control voltage there, and the tank's amplitude at that point (a measured band:
+# every band whose curve reaches 32 fref is one)
+read -r LBAND LCTL <<<"$(cat band*.txt | awk -v ft="$FT" -v hv="$HOLD_V" '
   $1 == "tune" { n = cnt[$2]++; c[$2, n] = $3; f[$2, n] = $4 }
   END {
     best = 9
@@ -228,20 +274,28 @@ read -r LBAND LCTL <<<"$(cat tune*/fit.txt | awk -v ft="$FT" -v hv="$HOLD_V" '
     printf "%d %.3f\n", bb, bx   # to the mV: the decks that take it do not change with the fit'"'"'s last digits
   }')" || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
 [ -n "${LCTL:-}" ] || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
+[ -f "tune$LBAND/fit.txt" ] || lib_die "the lock band $LBAND was not measured (its derived curve missed 32 fref by more than NEARM)"
 AMP=$(awk -v c="$LCTL" 'NR > 1 && $4 > c - 0.05 && $4 < c + 0.05 { d = $2 - $3; if (!n++ || d > hi) hi = d; if (n == 1 || d < lo) lo = d }
   END { if (n < 100) exit 1; printf "%.3f\n", (hi - lo)/2 }' "tune$LBAND/tune.wave") || lib_die "no amplitude near the lock point"
 
-# ---------------------------------------------------------------- stage 2a: tau (kss needs its pulse width)
-TC0=$(lib_calc "$TS1 + 0.75*$TREF")
-lib_deck tau "$ROOT/benches/char/tau.sp" ".param tc0=$TC0 tstep=5e-12 tstop=$(lib_calc "$TC0 + 32.3*$TREF")"
-# the oscillator's impulse sensitivity needs only the lock point: it runs beside tau
+# ---------------------------------------------------------------- stage 2a: the oscillator at the lock point
+# isf: the impulse sensitivity (NKICK kicks), then the frequency's sensitivity to ib_vco: three
+# windows of WS (before, during, after a step of DIB into the vco's ib) cancel a linear drift. The
+# sampler holds in this run (no reference edges), so a window need not span whole reference periods.
 NKICK=16; MKICK=10
 TOSC=$(lib_calc "1/$FT")
 TKP=$(lib_calc "($MKICK + 1/$NKICK)*$TOSC")
 TK0=2.5e-9
+TKE=$(lib_calc "$TK0 + $NKICK*$TKP")   # the last kick's after-window ends here
+DIB=10e-6                              # the ib step for the sensitivity: 20 % of ib_vco
+WS=1.6e-9
+SWA=$(lib_calc "$TKE + 0.45e-9")
+TSA=$(lib_calc "$SWA + $WS + 0.05e-9")
+TSB=$(lib_calc "$TSA + 0.55e-9 + $WS")
+TSE=$(lib_calc "$TSB + 0.55e-9 + $WS")
 LB="k0=$((LBAND & 1)) k1=$(((LBAND >> 1) & 1)) k2=$(((LBAND >> 2) & 1)) k3=$(((LBAND >> 3) & 1))"
-lib_deck isf "$ROOT/benches/char/isf.sp" ".param $LB cl=$LCTL tk0=$TK0 tkp=$TKP tstep=$TSTEP tstop=$(lib_calc "$TK0 + $NKICK*$TKP")"
-lib_run_all tau isf
+lib_deck isf "$ROOT/benches/char/isf.sp" ".param $LB cl=$LCTL tk0=$TK0 tkp=$TKP nk=$NKICK" \
+  ".param dib=$DIB tsa=$TSA tsb=$TSB tstep=$TSTEP tstop=$(lib_calc "$TSE + 0.05e-9")"
 # ---- pulse width for every code (pulse 2k + 3, the second at code k)
 "$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/rise.txt
 "$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/fall.txt
@@ -260,38 +314,50 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # kss: a run a control voltage, ctl held at 0.3, 0.5, 0.7, 0.9 V, the stand-in's phase sweeping in
 # one direction through seven values 3 ps apart (-9 .. +9 ps), after four cycles of warm-up (the
 # first cycles after the operating point, and a jump of the phase, carry charges of their own);
-# the phase step comes right after each pulse
+# the phase step comes right after each pulse. Steps of 3 ps (33 a cycle of the stand-in): at typ
+# kss5 gave kss and ioff within 0.4 % and 0.05 % of a run at 2 ps, the held difference within 1 mV
 KQW=$(lib_calc "0.3e-9 + $TAU8")
 NKW=4; NKP=7
 KSS_RUNS=""
 for cv in 3 5 7 9; do
   lib_deck "kss$cv" "$ROOT/benches/char/kss.sp" \
     ".param amp=$AMP dly0=$TS1 p0=0 pstep=3e-12 nper=$NKP nset=0 c0=0.$cv cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
-    ".param tstep=2e-12 tstop=$(lib_calc "$TS1 + ($NKW + $NKP)*$TREF + 0.2e-9")"
+    ".param tstep=3e-12 tstop=$(lib_calc "$TS1 + ($NKW + $NKP)*$TREF + 0.2e-9")"
   KSS_RUNS="$KSS_RUNS kss$cv"
 done
 NW=10; DLO=0.080; DSTEP=0.005
+# (steps of 10 ps: no tank signal; at typ the same decision in each of the 20 cycles as at 5 ps)
 lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
-  ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=5e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
+  ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=10e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
 # both sweeps start about 20 ps inside Tref/2 (the dead zone lies 0 to 70 ps beyond it by design),
 # 5 ps a cycle; copy B's extra pulse comes 0.4 ns after the first sampling edge. Copy B starts half
 # a sweep step later than A's mirror image: otherwise both copies' fb edges meet at the same
 # instant at the fourth cycle, and two source breakpoints a rounding error apart stop the
-# transient ('timestep too small' at the fast corner; docs/notes/char-pfd-fast-timestep.md)
+# transient ('timestep too small' at the fast corner; docs/notes/char-pfd-fast-timestep.md).
+# Steps of 20 ps (no tank signal): at typ both dead zones within one sweep step (5 ps) of a run at
+# 10 ps (lag -0.8 ps, lead -4.1 ps)
 DZ0=20e-12; DZSTEP=5e-12; NDZ=28
 lib_deck pfd "$ROOT/benches/char/pfd.sp" \
   ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfx=$(lib_calc "$TS1 + 0.4e-9") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0 + $DZSTEP/2")" \
-  ".param dstep=$DZSTEP tstep=10e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1.5)*$TREF")"
+  ".param dstep=$DZSTEP tstep=20e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1.5)*$TREF")"
 TEN=1e-9
 lib_deck divbias "$ROOT/benches/char/divbias.sp" ".param ten=$TEN tstep=50e-12 tstop=150e-9"
-lib_deck divstart "$ROOT/benches/char/divstart.sp" \
-  ".param amp=$AMP ten=$TEN tstep=2e-12 tstop=$(lib_calc "$TEN + 60e-9")"
+# the chain: steps of 3 ps (33 a cycle of the stand-in; its figure is a start time, not a
+# frequency), up to DSW after its en (the chain took 21 ns at typ, 33 ns at slow on the tree of
+# 08:24 UTC, and needs two periods more); at typ 21.01 ns against 21.29 ns at 2 ps. A run without
+# a valid edge by then is run again to DSL (divstart_long)
+DSW=46e-9; DSL=90e-9
+divstart_deck() { # NAME SPAN
+  lib_deck "$1" "$ROOT/benches/char/divstart.sp" \
+    ".param amp=$AMP ten=$TEN tstep=3e-12 tstop=$(lib_calc "$TEN + $2")"
+}
+divstart_deck divstart "$DSW"
 # noise: the blocks' .noise, the reference buffer, and the oscillator's impulse sensitivity at the
 # lock point (its bias points feed stage 3)
 lib_deck noise "$ROOT/benches/char/noise.sp" ".param vcm=$VCM"
 DVDD=0.02
 lib_deck refnoise "$ROOT/benches/char/refnoise.sp" ".param dvdd=$DVDD"
-lib_run_all $KSS_RUNS pfd divstart divbias lockwin noise refnoise
+lib_run_all isf $KSS_RUNS pfd divstart divbias lockwin noise refnoise
 
 # ---- kss: charge per cycle into ctl (over whole periods) against the phase at the sampling
 # instant, per control voltage
@@ -417,11 +483,22 @@ for o in 1 2 3; do
     || lib_die "no rows after div_en in the divider bias run"
   DIV_IB=$(lib_calc "($t95 > $DIV_IB) ? $t95 : $DIV_IB")
 done
-DIV_CHAIN=$("$MEAS" edges divstart/divstart.wave --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$TEN2" --count 100 \
+div_chain() { # RUN: en to the first fb_clk edge after which two periods are within 3 % of Tref
+  "$MEAS" edges "$1/divstart.wave" --p 'v(fb_clk)' --vth "$VTH" --dir rise --from "$TEN2" --count 100 \
   | awk -v t0="$TEN2" -v tr="$TREF" '$1 ~ /^t[0-9]+$/ { t[n++] = $3 }
     END { for (i = 0; i + 2 < n; i++) { a = (t[i+1] - t[i])/tr; b = (t[i+2] - t[i+1])/tr
             if (a > 0.97 && a < 1.03 && b > 0.97 && b < 1.03) { printf "%.6g\n", t[i] - t0; exit } }
-          exit 1 }') || lib_die "no valid fb_clk edge within the divider run"
+          exit 1 }'
+}
+DIV_RUN=divstart
+if ! DIV_CHAIN=$(div_chain divstart); then
+  echo "$LIB_WHO: no valid fb_clk edge within $DSW s of the dividers' en: divstart_long runs to $DSL s" >&2
+  divstart_deck divstart_long "$DSL"
+  lib_run_all divstart_long
+  DIV_RUN=divstart_long
+  TEN2=$(den50 divstart_long); [ -n "$TEN2" ] || lib_die "div_en never rose in divstart_long"
+  DIV_CHAIN=$(div_chain divstart_long) || lib_die "no valid fb_clk edge within the divider run"
+fi
 DIV_START=$(lib_calc "$DIV_IB + $DIV_CHAIN")
 
 # ---------------------------------------------------------------- noise
@@ -440,15 +517,14 @@ PUMP_FC=$(awk -v w="$PUMP_W" 'NR > 1 && $1 > 0 { s = $2*$2; if ($1 < 1e8 && s >=
 # sampler: the whole band's noise on sp - sn while tracking is what a hold freezes
 SAMPLER_V2=$(awk '$1 == "sampler_v2" { print $2 }' noise/noise_tot.txt)
 [ -n "$SAMPLER_V2" ] || lib_die "no sampler noise in noise/noise_tot.txt"
-# bias into the vco, at 1 MHz (in the loop's band), and the vco's sensitivity to it (tune8's
-# three static windows: before, during and after the ib step)
+# bias into the vco, at 1 MHz (in the loop's band), and the vco's sensitivity to it (the isf run's
+# three static windows after its kicks: before, during and after the ib step)
 BIAS_S=$(spec_at noise/noise_bias.txt 1e6)
-read -r _ _ TSA TSB < tune8/times
-fwin() { "$MEAS" freq tune8/tune.wave --p 'v(tp)' --n 'v(tn)' --from "$1" --to "$2" | awk '$1 == "f_ghz" { print $3*1e9 }'; }
-FA=$(fwin 2e-9 "$(lib_calc "2e-9 + $WIN")")
+fwin() { "$MEAS" freq isf/isf.wave --p 'v(tp)' --n 'v(tn)' --from "$1" --to "$2" | awk '$1 == "f_ghz" { print $3*1e9 }'; }
+FA=$(fwin "$SWA" "$(lib_calc "$SWA + $WS")")
 FB=$(fwin "$(lib_calc "$TSA + 0.55e-9")" "$TSB")
-FC=$(fwin "$(lib_calc "$TSB + 0.55e-9")" "$(lib_calc "$TSB + 0.55e-9 + $WIN")")
-[ -n "$FA" ] && [ -n "$FB" ] && [ -n "$FC" ] || lib_die "no frequency in the ib-step windows of tune8"
+FC=$(fwin "$(lib_calc "$TSB + 0.55e-9")" "$TSE")
+[ -n "$FA" ] && [ -n "$FB" ] && [ -n "$FC" ] || lib_die "no frequency in the ib-step windows of the isf run"
 SENS_IB=$(lib_calc "($FB - ($FA + $FC)/2)/$DIB")
 # reference buffer: input noise at 1 MHz over the input's slope at its mid crossing (the sine
 # rises through it at 3 Tref), plus the
@@ -565,9 +641,9 @@ sane sens_vco_ib_hz_per_a "$SENS_IB" -1e14 1e14
 while read -r _ f l; do sane "pn_vco_dbc_hz $f" "$l" -200 -40; done < vconoise/pn.txt
 grep '^kss' kss_table.txt | while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done
 for c in $(seq 0 15); do
-  [ -f "tune$c/fit.txt" ] || lib_die "no tuning curve for band $c (CHAR_CODES=${CHAR_CODES:-all})"
-  awk '$1 == "tune" { n++; if ($4 < 5e9 || $4 > 15e9 || (n > 1 && $4 <= p)) exit 1; p = $4 } END { if (n < 8) exit 1 }' "tune$c/fit.txt" \
-    || lib_die "the tuning curve of band $c is short, out of range or not rising (tune$c/fit.txt)"
+  [ -f "band$c.txt" ] || lib_die "no tuning curve for band $c"
+  awk '$1 == "tune" { n++; if ($4 < 5e9 || $4 > 15e9 || (n > 1 && $4 <= p)) exit 1; p = $4 } END { if (n < 8) exit 1 }' "band$c.txt" \
+    || lib_die "the tuning curve of band $c is short, out of range or not rising (band$c.txt)"
 done
 {
   echo "# nossclk block characterisation, corner $SIGNOFF_CORNER: written by benches/blockruns.sh (keys: model/PARAMS.md)"
@@ -577,7 +653,8 @@ done
   echo "vdd $VDD"
   echo "vcc $VCC"
   echo "temp_c $SIGNOFF_TEMP"
-  for c in $(seq 0 15); do grep -h '^# band' "tune$c/fit.txt"; grep -h '^tune' "tune$c/fit.txt"; done
+  echo "# tune: bands$MEASURED measured (tune runs); the others derived from bands 0 and 15 (1/f^2 linear in the code)"
+  for c in $(seq 0 15); do grep -h '^# band' "band$c.txt"; grep -h '^tune' "band$c.txt"; done
   echo "hold_v $HOLD_V"
   echo "hold_r_ohm $HOLD_R"
   echo "# the loop locks in band $LBAND at ctl $LCTL V; tank amplitude there $AMP V (differential peak)"
@@ -596,7 +673,7 @@ done
   echo "fll_dz_lead_s $DZ_LEAD"
   echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error"
   echo "lock_window_s $LOCK_WINDOW"
-  echo "# divider start: bias turn-on $DIV_IB s (ib_d1..ib_d3 to 95 %) plus the chain's $DIV_CHAIN s (run apart)"
+  echo "# divider start: bias turn-on $DIV_IB s (ib_d1..ib_d3 to 95 %) plus the chain's $DIV_CHAIN s (run apart, $DIV_RUN)"
   echo "div_start_s $DIV_START"
   echo "sampler_v_per_rad $SAMPLER_V_PER_RAD"
   echo "# noise: estimates (ngspice has no periodic noise analysis; devices are silent in a transient)"
@@ -607,7 +684,7 @@ done
   echo "noise_sampler_v2 $SAMPLER_V2"
   echo "# reference buffer: input noise $REF_SIN V2/Hz at 1 MHz over its slope $SR_IN V/s, delay $REF_KV s/V times $VDDN V/rtHz of supply"
   echo "noise_ref_s2_hz $REF_S2"
-  echo "# bias into the vco at 1 MHz; vco frequency per ib from a 10 uA step at code 8, ctl $CMID V"
+  echo "# bias into the vco at 1 MHz; vco frequency per ib from a 10 uA step at the lock point (band $LBAND, ctl $LCTL V, sampler holding): $FA, $FB, $FC Hz"
   echo "noise_bias_a2_hz $BIAS_S"
   echo "sens_vco_ib_hz_per_a $SENS_IB"
 } > params.tmp

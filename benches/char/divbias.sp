@@ -19,7 +19,7 @@ V3d ib_d3 ibd3 0
 XMd1 ibd1 ibd1 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1
 XMd2 ibd2 ibd2 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1
 XMd3 ibd3 ibd3 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1
-.options method=trap
+.options method=trap klu
 .save v(div_en) i(v1d) i(v2d) i(v3d)
 .tran {tstep} {tstop} 0 {tstep}
 .control

@@ -28,7 +28,7 @@ Rtn tns tn 10
 *@inst Xd3 div2_cml ip=d2p in=d2n op=d3p on=d3n en=div_en ib=ib_d3
 *@inst Xd4 div4_tspc ip=d3p in=d3n out=fb_clk en=div_en
 Cfb fb_clk 0 13f
-.options method=trap
+.options method=trap klu
 .save v(div_en) v(fb_clk)
 .tran {tstep} {tstop} 0 {tstep}
 .control

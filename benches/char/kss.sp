@@ -57,7 +57,7 @@ Vc0 c1 0 {c0}
 Vc1 c2 c1 pulse(0 {cstep} {tsw0+(nper+nset)/fref} 100p 100p 1 2)
 Vc2 c3 c2 pulse(0 {cstep} {tsw0+(2*nper+nset)/fref} 100p 100p 1 2)
 Vc3 ctl c3 pulse(0 {cstep} {tsw0+(3*nper+nset)/fref} 100p 100p 1 2)
-.options method=trap
+.options method=trap klu
 .save v(vp) v(vn) v(ref) v(pul) v(sp) v(sn) v(ctl) i(vc0)
 .tran {tstep} {tstop} 0 {tstep}
 .control

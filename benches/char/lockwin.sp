@@ -22,7 +22,7 @@ Csp sp 0 40f
 Csn sn 0 40f
 *@inst Xlock lockcmp clk=ref
 Cwin win 0 10f
-.options method=trap
+.options method=trap klu
 .save v(ref) v(sp) v(sn) v(win)
 .tran {tstep} {tstop} 0 {tstep}
 .control

@@ -37,7 +37,7 @@ Rfb fbs fbb 100
 *@inst Xcpb fll_cp up=upb dn=dnb en=fll_en out=ctlb ib=ib_cp
 Vca ctla 0 0.6
 Vcb ctlb 0 0.6
-.options method=trap
+.options method=trap klu
 .save v(ref) v(fba) v(fbb) v(upa) v(dna) v(upb) v(dnb) i(vca) i(vcb)
 .tran {tstep} {tstop} 0 {tstep}
 .control

@@ -37,7 +37,7 @@ Vctl ctl 0 0.6
 *@inst Xsspd sspd_cp vp=vp vn=vn clk=ref out=ctl
 Csp sp 0 5f
 Csn sn 0 5f
-.options method=trap
+.options method=trap klu
 .save v(ref) v(pul) v(pulb) v(sp) v(sn)
 .tran {tstep} {tstop} 0 {tstep}
 .control

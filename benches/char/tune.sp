@@ -8,13 +8,10 @@
 * divide-by-4's and lock comparator's clock inputs, about 10 fF; the ref wire is refbuf's own).
 * Parameters from the script: k0..k3 (the code's bits), tstep (largest time step: 50 a cycle at
 * 11.1 GHz), ctl0 (ctl from the start), tc (ctl leaves ctl0), tr0 and tr1 (the ramp of ctl from clo
-* to chi), dib, tsa, tsb (a step of the bias current, 0 for none), tstop.
+* to chi), tstop.
 * Phases of the run:
-*   0 .. tc      ctl = ctl0. Where dib is not 0, a bench source adds dib to ib_vco (the bias
-*                block's output into the vco) from tsa to tsb, so that three windows (before,
-*                during, after, two reference periods each) give the frequency's sensitivity to ib
-*                with a linear drift cancelled.
-*   tc .. tr0    ctl moves to clo
+*   0 .. tc      ctl = ctl0 (the script sets ctl0 = clo)
+*   tc .. tr0    ctl moves to clo; the oscillator starts
 *   tr0 .. tr1   ctl ramps from clo to chi; the script reads the rising zero crossings of
 *                v(tp) - v(tn) along the ramp, and the reference's edges at the sampler's clk.
 * The bank code is static (sources behind 1 kohm, as the logic's outputs).
@@ -32,11 +29,9 @@ Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k
 Rb3 b3s b3 1k
-* the bias current step into the vco's ib (a test stimulus on top of the bias block's output)
-Isens vcc ib_vco pulse(0 {dib} {tsa} 100p 100p {tsb-tsa-100p} 1)
 * a differential start on the tank, near the oscillator's amplitude: it starts within a few cycles
 .ic v(tp)={vcc-0.3} v(tn)={vcc+0.3}
-.options method=trap
+.options method=trap klu
 .save v(tp) v(tn) v(ctl) v(ref)
 .tran {tstep} {tstop} 0 {tstep}
 .control

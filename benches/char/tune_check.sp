@@ -14,7 +14,7 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 {vdd}
 .ic v(tp)={vcc-0.01} v(tn)={vcc+0.01}
-.options method=trap
+.options method=trap klu
 .save v(tp) v(tn) v(ctl) v(ref)
 .tran {tstep} {tstop} 0 {tstep}
 .control

@@ -19,7 +19,7 @@ is still wired.
 | key | values | how it is measured (deck in benches/char/) |
 |---|---|---|
 | corner, fref_hz, vdd, vcc, temp_c | | signoff's environment |
-| tune BAND CTL F_HZ | 9 a band, ctl 0.2..1.0 V by 0.1 | tune.sp, one run a band (below) |
+| tune BAND CTL F_HZ | 9 a band, ctl 0.2..1.0 V by 0.1 | tune.sp, one run a measured band; the other bands derived from bands 0 and 15 (below) |
 | hold_v | V | ctl.sp: .op with hold high at ctl 0.5 and 0.7 V (a source), the zero of the current |
 | hold_r_ohm | ohm | the same two points: the hold's source resistance |
 | kss CTL A_PER_RAD IOFF_A | at ctl 0.3, 0.5, 0.7, 0.9 V | kss.sp (below) |
@@ -37,10 +37,22 @@ is still wired.
 | noise_sampler_v2 | V2 | noise.sp, circuit 2: .noise of sp - sn with the sampler tracking, integrated 1 kHz to 1 THz (what a hold freezes: kT/C and the followers) |
 | noise_ref_s2_hz | s2/Hz | refnoise.sp: ESTIMATE (below) |
 | noise_bias_a2_hz | A2/Hz | noise.sp, circuit 3: .noise of the bias block's ib_vco current into the vco's ib pin, at 1 MHz |
-| sens_vco_ib_hz_per_a | Hz/A | tune.sp, code 8, ctl 0.6 V: a 10 uA step into ib_vco (on top of the bias block's output); three windows of two reference periods (before, during, after) cancel a linear drift |
+| sens_vco_ib_hz_per_a | Hz/A | isf.sp, after its kicks, at the lock point (lock band and ctl, the sampler holding): a 10 uA step into ib_vco (on top of the bias block's output); three windows of 1.6 ns (before, during, after) cancel a linear drift |
 
 ### tune
-One transient a band, from the band's own operating point (a bank code changed inside a run takes
+Measured bands: 0 and 15, and every band whose curve derived from them (below) comes within 0.2 %
+of 32 fref somewhere between 0.2 and 1.0 V (at typ bands 6 and 7; the lock band is always among
+them, and the script fails if it is not). The other bands are derived, not simulated: the bank's
+bits are binary-weighted capacitors on the tank, so at each ctl 1/f^2 is taken linear in the code,
+1/f(c)^2 = 1/f(0)^2 + (c/15) (1/f(15)^2 - 1/f(0)^2); their `# band` comment says so. Check (typ,
+schematic, the tree of 18:00 UTC, build/dev/blk0_typ with all 16 bands measured): the derived
+curves lay within 6 MHz of the measured ones at every ctl (band 8 within 10 MHz: that run had held
+ctl 22 ns longer before its ramp), against the measured fits' own rms residuals of 2 to 5 MHz. So
+the bank search's first steps (codes far from 32 fref) read derived frequencies; its last steps,
+the lock band and its neighbour are measured. The derived bands' Kvco follows from the two end
+bands'.
+
+A measured band is one transient, from the band's own operating point (a bank code changed inside a run takes
 tens of ns to settle: the bank's switch nodes charge through their 20 kohm bias resistors; a first
 version that stepped the code inside one run read 5 to 12 MHz rms off its own fit). The load is the
 top's (load_top.sp): the bias block feeds every ib, refbuf clocks the sampler at fref, the pump is
@@ -128,7 +140,9 @@ comes from a transient.
   forces tp, tn and the bases to their values at the same 16 phases (.op) and runs .noise of the
   differential short-circuit current at the tank (the vco's own devices and the coil's loss; ib from
   a noiseless source). L(df) = [<g^2 S(f0)> + <g sqrt(S(df) - S(100 MHz))>^2] / (2 (2 pi df)^2), the
-  second term the upconverted flicker, <> the mean over the cycle.
+  second term the upconverted flicker, <> the mean over the cycle. (Each kick is a 10 ps triangle
+  with a 1 fs top: ngspice 45 reads a pulse width of 0 as the whole run, and before that change the
+  "kicks" were one 1 mA step: docs/notes/char-isf-kick-width.md.)
 - Reference buffer: the first stage's output noise at 1 MHz referred to the input, at the operating
   point (the AC-coupled stage biases itself at its threshold), over the input's slope at its mid
   crossing; plus the delay's supply sensitivity (two transients, vdd and vdd + 20 mV) times a supply

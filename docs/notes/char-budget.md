@@ -1,32 +1,62 @@
-# The block characterisation costs more than its 5 core-minutes a corner
+# The block characterisation's cost a corner
 
-Seen: `signoff sim signoff/nossclk.toml blocks --corner typ --out build/signoff/char-typ` (the
-configuration's text is in model/PARAMS.md), schematic: char_core_min = 13.08 (785 CPU seconds over
-27 ngspice runs), against an aim of at most 5 core-minutes a corner. By run (s): the 16 tune runs
-428 (22 to 50 each), kss 95, divstart 80, pfd 51, isf 50, tau 50, lockwin 21, the rest 11. The
-machine ran 10 to 14 ngspice processes on its 8 cores at the time, which slows each one: the same
-tune deck took 2.2 s of CPU per ns of simulated time in a quieter minute and 3.1 in a busy one.
+Seen: `signoff sim signoff/nossclk.toml blocks --corner typ` (the configuration's text is in
+model/PARAMS.md), schematic, with the script of commit 119347a: 16 tune runs (the code-8 run 3.8
+times as long, for the ib sensitivity), tau at 5 ps steps, kss at 2 ps, the dead zone at 10 ps,
+the divider chain over 60 ns at 2 ps. Its cost was about 22 core-minutes a corner (char_core_min;
+13.08 on an earlier tree with fewer runs); on the tree of 18:00 UTC, a busy machine (the load
+average 9 to 14 on 8 cores), the same script did not finish within the bench's 30 minutes
+(build/dev/blk0_typ of the main tree: 1213 CPU seconds in the 19 runs it finished, tune 855, isf
+112, tau 152, ctl 7, with kss, the dead zone and the divider chain still to run). The aim is at
+most 5 core-minutes a corner.
 
-Cause: every run that carries a tank signal needs 1.8 to 2 ps steps (50 a cycle), and the decks
-that need one are large: the tune deck's top load (bias, refbuf, sampler and pump, vco, coil, first
-divider, output buffer) costs about 3 ms a step. A bank code changed inside a run settles over tens
-of ns (docs/notes/char-bank-step-settling.md), so each band needs its own run with its own start-up
-(1.4 ns) and a ramp of two reference periods (the sampler's two states need both inside the
-window). The divider chain needs about 20 ns at 10 GHz after its enable before fb_clk runs.
+Cause: every run that carries a tank signal needs 1.8 to 2 ps steps (50 a cycle), and the device
+evaluation dominates each step (84 % of a tune run's CPU is "load" time in ngspice's accounting;
+the sparse solve 12 %), so CPU is steps times devices. Sixteen tune runs of the top's load cost the
+most; after them the decks that step at 2 to 5 ps where only some of them need it.
 
-Fix: not met. What would bring it near 5 minutes (each a loss, for the owners of the model and of
-the sign-off to choose): the tune only for the bands within reach of 32 fref at the corner (about 6
-of 16; the model's parser asks for all 16), the ramp over 1.5 periods (-25 % of the tune), kss with
-two phases a control voltage (-30 % of kss), the divider's chain start from one run at typ instead
-of every corner (-80 s). Nothing of this is done: the figures would lose what the model's rows use.
+Fix (benches/blockruns.sh, benches/char/; each change measured at typ against the run it replaced,
+on the same tree):
 
-Run: the command above; `char_core_min` is printed by benches/blockruns.sh, and each run's CPU
-seconds are in its folder's `cpu` file.
+| change | run(s) | CPU before -> after (s, same load) | what moved |
+|---|---|---|---|
+| bands 0 and 15 measured, the other bands derived (1/f^2 linear in the code), then every band whose derived curve comes within 0.2 % of 32 fref measured too (typ: 6 and 7) | tune | 16 runs, about 860 -> 4 runs, about 170 | derived curves within 6 MHz of the 16 measured (model/PARAMS.md, tune) |
+| the ib sensitivity moved from a code-8 tune run (3 windows of 2 Tref, 22 ns) to the end of the isf run (3 windows of 1.6 ns, the sampler holding, at the lock point) | tune8, isf | 152 + 112 -> 150 | +0.15 MHz/uA (it is small and its sign has changed between trees) |
+| tau at 10 ps steps (no tank signal) | tau | 150 -> 90 | every code within 0.06 % |
+| kss at 3 ps (33 steps a cycle of the stand-in) | kss x 4 | 136 -> 91 each | kss -0.4 %, ioff +0.05 %, held difference within 1 mV |
+| dead zone at 20 ps | pfd | 134 -> 94 | lag -0.8 ps, lead -4.1 ps (the sweep's step is 5 ps) |
+| lock window at 10 ps | lockwin | 30 -> 16 | the same decision in all 20 cycles |
+| divider chain at 3 ps, 46 ns after en (a second run to 90 ns only if no valid edge by then) | divstart | 258 -> 115 | chain 21.01 ns against 21.29 ns |
+| `.options klu` in every transient deck (never in ctl or the .noise decks) | all transients | tune0 51.4 -> 48.7 (run side by side) | |
 
-Tried and not used: a store of block runs keyed on a SHA-256 of each deck, the corner's header, the
-subcircuits it instantiates and ngspice's version (on a development branch, not merged). At typ,
-schematic, `signoff sim signoff/nossclk.toml blocks --corner typ`: a second run reused all 30 runs
-in 20 s, and a copy of the tree with the filter fault applied ran only the filter deck (28 s), with
-params.txt identical otherwise. It is not used because the benches here share no results: each run
-starts from nothing, so a fault's model bench measures every block again (about 22 core-minutes a
-corner).
+Tried and not used: a ramp of 1.5 reference periods in tune (-20 % of a tune run) moved band 6's
+curve by -20 MHz at 1.0 V and +10 MHz at 0.2 V (the fit's hold-track split loses its support);
+kss with five phases (-3 .. +9 ps, -18 % of kss) gave kss 12 % lower at 0.5 V at the same phases
+(the cycles before a reading change its charge: docs/notes/char-kss-history.md). The store of
+block runs keyed on a SHA-256 of each deck (a development branch, not merged): the benches share
+no results, so it does not apply.
+
+Found on the way: the isf run's kicks were one 1 mA step (a pulse width of 0 in ngspice 45 lasts
+the whole run), so pn_vco_dbc_hz was not an estimate of anything until this change
+(docs/notes/char-isf-kick-width.md).
+
+Result (typ, schematic, the tree of 18:00 UTC, build/dev/blk3_typ, the load average 9 to 10):
+char_core_min = 15.91 (955 CPU seconds over 18 runs): kss 337 (four runs), tune 168 (four runs),
+isf 131, divstart 116, tau 89, pfd 74, lockwin 14, the rest 36. In that run the tune0 deck (the
+same as before but for KLU) cost 41.1 s, against 36.2 s in the first minutes of the baseline run
+and 51.9 s at 18:20 UTC: the same runs on the baseline's lighter load would come to about
+13.3 core-minutes. The model's figures at typ: see below.
+
+Still open: the aim of 5 core-minutes. What is left: kss (four runs of 11 reference periods at
+3 ps, a third of the total), isf (25 ns of the top's load at 1.8 ps), the four tune runs. Levers
+not taken: kss in one run with the ctl steps between its sweeps (-27 % of kss; an earlier form
+with short groups moved the charges: docs/notes/char-kss-history.md), fewer kicks in isf, ideal
+current sources for the bias block in the decks without a tank (about a third of each such deck's
+devices; it would hide the bias block's own coupling). CPU seconds grow with the machine's load:
+the unchanged tune0 deck cost 36 s in the first minutes of the baseline run and 41 to 52 s later
+the same hour (2.2 s per simulated ns, about 18 s, on a quiet machine in an earlier note), so
+compare char_core_min between runs of the same hour.
+
+Run: `signoff sim signoff/nossclk.toml blocks --corner typ --out build/dev/blk3_typ`;
+`char_core_min` is printed by benches/blockruns.sh, and each run's CPU seconds are in its folder's
+`cpu` file.
