@@ -99,20 +99,24 @@ the pulse the pump's output carries a current for some hundreds of ps). The zero
 charge rises through zero nearest zero phase; a line through the three cycles nearest it gives
 the charge per radian and at zero error, both divided by those cycles' mean pulse width, so that
 **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl when the
-oscillator is late.
+oscillator is late. Steps of 3 ps (33 a cycle of the stand-in): at typ, ctl 0.5 V, kss and ioff
+within 0.4 % and 0.05 % of a run at 2 ps. Five phases (-3 to +9 ps) instead of seven gave kss 12 %
+lower at the same phases (the cycles before a reading move its charge), so the sweep keeps seven.
 
 ### tau
 tau.sp: refbuf, the pulser and the pump of sspd_cp (its real load), the code stepping every second
 reference cycle; the second pulse at each code is read (the first after a bit turns on is up to 15 %
 longer: the bit's floating capacitor starts from another charge; the second is within 1 % of the
-third, checked once at typ).
+third, checked once at typ). Steps of 10 ps (no tank signal in this deck): at typ every code within
+0.06 % of a run at 5 ps (at 20 ps, up to 2 % off).
 
 ### lock window
 lockwin.sp: the lock comparator clocked by refbuf, sp/sn from sources behind 2 kohm with 40 fF a side
 at the held common mode of the tau run, the differential stepping by 5 mV a cycle from 80 to 125 mV
 on each side: the edges in volts. kss.sp gives the held difference after the pulse (what the
 comparator reads) against the phase error: slope and value at zero. lock_window_s is the mean of the
-two edges' distances in phase; both edges are in a comment.
+two edges' distances in phase; both edges are in a comment. Steps of 10 ps (at typ the same
+decision in each of the 20 cycles as at 5 ps).
 
 ### helper dead zone
 pfd.sp: two copies of pfd_dz clocked by refbuf, each into its own fll_cp (into ctl held at 0.6 V),
@@ -121,7 +125,8 @@ cycle from Tref/2 - 20 ps: lag in one copy, lead in the other (with one extra fb
 that its PFD pairs each fb edge with the next ref edge: docs/notes/char-pfd-pairing.md). The dead
 zone is the offset midway between the last cycle whose helper-pump charge stays under 0.5 fC and
 the first above it (into ctl for lag, out of it for lead). The PFD's up and dn cross vdd/2 some
-cycles earlier, as runts the pump does not follow.
+cycles earlier, as runts the pump does not follow. Steps of 20 ps (no tank signal): at typ both
+edges within one sweep step (5 ps) of a run at 10 ps.
 
 ### divider start
 Two parts, added: divbias.sp times the bias block's turn-on of the dividers' currents after div_en
@@ -130,6 +135,8 @@ with the dividers themselves a latch's start stopped ngspice); divstart.sp runs 
 and the div4_tspc with the currents on, their en rising at 1 ns behind 1 kohm, the tank a stand-in at
 32 fref of the measured amplitude behind 10 ohm: the time to the first fb_clk edge after which two
 periods are within 3 % of Tref. One run over the bias's 40-odd ns at 2 ps steps would cost more.
+The chain runs at 3 ps steps for 46 ns after en (at typ 21.01 ns against 21.29 ns at 2 ps); without
+a valid edge by then a second run (divstart_long) goes to 90 ns.
 
 ### noise (estimates)
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no noise here
@@ -196,6 +203,16 @@ script, build/signoff/char-typ2 (finished with LIB_REUSE=1): lock band 6 at ctl 
 1.667 ns; lock window -12.2 .. +6.0 ps (key 9.1 ps); div_start 78.4 ns (57.4 + 21.0); sampler
 0.161 V/rad; pn_vco -47.5 / -77.1 / -104.3 / -126.7 dBc/Hz; noise_ref 5.5e-34 s2/Hz; sens_vco_ib
 +0.28 MHz/uA; 22.0 core-minutes; nossclk_model run: bw 9.42 MHz, pm 50.9 deg.
+
+typ (C): the tree of 18:00 UTC with this script (bands 0, 6, 7, 15 measured, the others derived;
+the real kicks in isf), `signoff sim signoff/nossclk.toml blocks --corner typ --out
+build/dev/blk3_typ`: lock band 6 at ctl 0.467 V, tank 0.729 V; hold_v 0.612 V; kss 24.2 / 18.6 /
+25.9 / 32.4 uA/rad, ioff -4.3 / -7.9 / -10.6 / -15.1 uA; tau 162 / 297 / 603 ps; lpf 11.89 kohm,
+20.0 pF, 1.528 pF; fll 60.1 / 60.9 uA; dead zone 1.657 / 1.665 ns; lock window 9.9 ps; div_start
+78.4 ns (57.4 + 21.0); sampler 0.149 V/rad; pn_vco -57.6 / -80.8 / -101.4 / -121.4 dBc/Hz;
+sens_vco_ib +0.152 MHz/uA; 15.9 core-minutes (a busy machine; docs/notes/char-budget.md);
+nossclk_model run: bw 3.87 MHz, pm 59.6 deg, bank 6, ptrim 0. Against the script before (the same
+tree, all 16 bands measured): docs/notes/char-budget.md.
 
 What the figures say about the circuits (for their owners; nothing here changes them): the
 detector's zero (where the pump's charge per cycle is zero, -ioff/kss) moves with ctl by several
