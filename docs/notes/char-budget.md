@@ -71,6 +71,15 @@ against the step's 1.52 MHz).
 0.4666, ptrim_code 0 -> 0, jitter_ps 0.179 -> 0.217 (jitter_vco_ps 0.105 -> 0.179 and
 jitter_bias_ps 0.086 -> 0.038: the two keys above).
 
+slow and fast with this script (`signoff sim signoff/nossclk.toml blocks --corner slow --out
+build/dev/blk3_slow`, then `--corner fast --out build/dev/blk3_fast`; the load average 11 to 13):
+slow char_core_min = 17.06 over 17 runs (bands 0, 1, 15 measured; lock band 0 at 0.445 V; the
+chain 33.9 ns, inside the 46 ns run), fast 21.44 over 18 runs (bands 0, 13, 14, 15; lock band 14
+at 0.673 V; chain 15.7 ns; each fast tune run 68 s). nossclk_model run: slow bw 4.53 MHz, pm
+58.3 deg, bank 0, ptrim 0, lock 15.8 us; fast bw 3.10 MHz, pm 57.5 deg, bank 14, ptrim 1, lock
+13.0 us (tests/cases/model/params_slow.txt and params_fast.txt, earlier runs of the old script
+kept for the model's tests, give the same bank and ptrim and bw within 0.2 %).
+
 Still open: the aim of 5 core-minutes. What is left: kss (four runs of 11 reference periods at
 3 ps, a third of the total), isf (25 ns of the top's load at 1.8 ps), the four tune runs. Levers
 not taken: kss at 4 ps or with fewer cycles of warm-up (not measured), fewer kicks in isf, ideal
