@@ -77,8 +77,9 @@ slow char_core_min = 17.06 over 17 runs (bands 0, 1, 15 measured; lock band 0 at
 chain 33.9 ns, inside the 46 ns run), fast 21.44 over 18 runs (bands 0, 13, 14, 15; lock band 14
 at 0.673 V; chain 15.7 ns; each fast tune run 68 s). nossclk_model run: slow bw 4.53 MHz, pm
 58.3 deg, bank 0, ptrim 0, lock 15.8 us; fast bw 3.10 MHz, pm 57.5 deg, bank 14, ptrim 1, lock
-13.0 us (tests/cases/model/params_slow.txt and params_fast.txt, earlier runs of the old script
-kept for the model's tests, give the same bank and ptrim and bw within 0.2 %).
+13.0 us (tests/cases/model/params_slow.txt and params_fast.txt, copies of runs of the script
+before on the tree of commit d431928, give the same bank and ptrim, bw within 0.2 % and pm within
+0.02 deg).
 
 Still open: the aim of 5 core-minutes. What is left: kss (four runs of 11 reference periods at
 3 ps, a third of the total), isf (25 ns of the top's load at 1.8 ps), the four tune runs. Levers
