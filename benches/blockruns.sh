@@ -311,18 +311,23 @@ VCM=$("$MEAS" mean tau/tau.wave --col 'vcm' --from "$(lib_calc "$R1 + 0.6e-9")" 
 
 # ---------------------------------------------------------------- stage 2b: kss, lock window, dead zone, divider start
 NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor edges 1 and 2)
-# kss: a run a control voltage, ctl held at 0.3, 0.5, 0.7, 0.9 V, the stand-in's phase sweeping in
-# one direction through seven values 3 ps apart (-9 .. +9 ps), after four cycles of warm-up (the
-# first cycles after the operating point, and a jump of the phase, carry charges of their own);
-# the phase step comes right after each pulse. Steps of 3 ps (33 a cycle of the stand-in): at typ
+# kss: a run a control voltage, ctl held at 0.3, 0.5, 0.7, 0.9 V, the stand-in's phase sweeping
+# up through seven values 3 ps apart (-9 .. +9 ps) and back down through six (+6 .. -9 ps), after
+# four cycles of warm-up (the first cycles after the operating point, and a jump of the phase,
+# carry charges of their own); the phase step comes right after each pulse. Both directions,
+# because the charge of a cycle depends on the phase of the cycle before: at typ, ctl 0.5 V, the
+# zero sat at +7.0 ps sweeping up 3 ps a cycle, +4.2 ps sweeping up 1 ps a cycle and -1.5 ps
+# sweeping down 3 ps a cycle, a shift linear in the sweep's rate (docs/notes/char-kss-sweep-
+# direction.md). The mean of the two directions' zeros and slopes is the detector's at a phase
+# that stands still, as in lock. Steps of 3 ps (33 a cycle of the stand-in): at typ
 # kss5 gave kss and ioff within 0.4 % and 0.05 % of a run at 2 ps, the held difference within 1 mV
 KQW=$(lib_calc "0.3e-9 + $TAU8")
 NKW=4; NKP=7
 KSS_RUNS=""
 for cv in 3 5 7 9; do
   lib_deck "kss$cv" "$ROOT/benches/char/kss.sp" \
-    ".param amp=$AMP dly0=$TS1 p0=0 pstep=3e-12 nper=$NKP nset=0 c0=0.$cv cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
-    ".param tstep=3e-12 tstop=$(lib_calc "$TS1 + ($NKW + $NKP)*$TREF + 0.2e-9")"
+    ".param amp=$AMP dly0=$TS1 p0=0 pstep=3e-12 nper=$NKP nset=0 tri=1 c0=0.$cv cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
+    ".param tstep=3e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
   KSS_RUNS="$KSS_RUNS kss$cv"
 done
 NW=10; DLO=0.080; DSTEP=0.005
@@ -377,32 +382,50 @@ for cv in 3 5 7 9; do
   "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pr.txt"
   "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pf.txt"
   : > "$r/cycles.txt"
-  for j in $(seq $((NKW + 2)) $((NKW + NKP))); do   # the first phase, just after the jump from the warm-up's, is not read
+  # cycles NKW+2 .. NKW+NKP sweep up (the first phase, just after the jump from the warm-up's, is
+  # not read), cycles NKW+NKP+1 .. NKW+2*NKP-1 sweep down; column 8 says which (+1 up, -1 down)
+  for j in $(seq $((NKW + 2)) $((NKW + 2*NKP - 1))); do
+    dir=1; [ "$j" -gt $((NKW + NKP)) ] && dir=-1
     ts=$(awk -v j="$j" 'NR == j + 1 { print $1 }' "$r/err.txt"); er=$(awk -v j="$j" 'NR == j + 1 { print $2 }' "$r/err.txt")
     pr=$(sed -n "${j}p" "$r/pr.txt"); pf=$(sed -n "${j}p" "$r/pf.txt")
     [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "$r lacks sampling instant or pulse $j"
     mid=$(lib_calc "($pr + $pf)/2")
     vm=$(kmean "$r" vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
     vp=$(kmean "$r" vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
-    echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr")" >> "$r/cycles.txt"
+    echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr") $dir" >> "$r/cycles.txt"
   done
   cat "$r/cycles.txt" >> kss_cycles.txt
-  # the zero: where the charge rises through zero, nearest zero phase; kss and ioff from a line
-  # through the three cycles nearest it, divided by their mean pulse width
-  awk -v ft="$FT" -v cv="0.$cv" '
-    BEGIN { n = 0 }
-    { pe[n] = $3; q[n] = $4; tau[n] = $7; n++ }
-    END {
-      for (i = 1; i < n; i++) if (q[i - 1] < 0 && q[i] >= 0) { z = pe[i - 1] - q[i - 1]*(pe[i] - pe[i - 1])/(q[i] - q[i - 1]); if (!f || z*z < zb*zb) zb = z; f = 1 }
-      # no zero inside the sweep: the three cycles of least charge, where the charge comes nearest it
-      if (!f) { b = 0; for (i = 1; i < n; i++) if (q[i]*q[i] < q[b]*q[b]) b = i; zb = pe[b]
-        printf "# kss at %s V: the charge does not cross zero within the sweep; line through the three cycles nearest it\n", cv }
-      for (k = 0; k < 3; k++) { b = -1; for (i = 0; i < n; i++) if (!u[i] && (b < 0 || (pe[i] - zb)^2 < (pe[b] - zb)^2)) b = i; u[b] = 1
-        th = 2*3.14159265358979*ft*pe[b]*1e-12; sx += th; sy += q[b]; sxx += th*th; sxy += th*q[b]; st += tau[b] }
-      d = 3*sxx - sx^2; if (d <= 0) exit 1
-      k = (3*sxy - sx*sy)/d; q0 = (sy - k*sx)/3; t = st/3
-      printf "kss %s %.6e %.6e\n", cv, k/t, q0/t
-    }' "$r/cycles.txt" >> kss_table.txt || lib_die "no kss line from $r ($r/cycles.txt)"
+  # each direction: the zero where the charge rises through zero with the phase, nearest zero
+  # phase, and a line through the three cycles nearest it (charge per radian, and at zero error,
+  # over their mean pulse width); printed as 'k q0 tau zero_ps'
+  kline() { # DIR (+1 up, -1 down)
+    awk -v d="$1" '$8 == d' "$r/cycles.txt" | sort -g -k3 | awk -v ft="$FT" -v cv="0.$cv" -v dir="$1" '
+      BEGIN { n = 0 }
+      { pe[n] = $3; q[n] = $4; tau[n] = $7; n++ }
+      END {
+        if (n < 3) exit 1
+        for (i = 1; i < n; i++) if (q[i - 1] < 0 && q[i] >= 0) { z = pe[i - 1] - q[i - 1]*(pe[i] - pe[i - 1])/(q[i] - q[i - 1]); if (!f || z*z < zb*zb) zb = z; f = 1 }
+        # no zero inside the sweep: the three cycles of least charge, where the charge comes nearest it
+        if (!f) { b = 0; for (i = 1; i < n; i++) if (q[i]*q[i] < q[b]*q[b]) b = i; zb = pe[b]
+          printf "# kss at %s V, sweep %s: the charge does not cross zero within the sweep; line through the three cycles nearest it\n", cv, dir > "/dev/stderr" }
+        for (k = 0; k < 3; k++) { b = -1; for (i = 0; i < n; i++) if (!u[i] && (b < 0 || (pe[i] - zb)^2 < (pe[b] - zb)^2)) b = i; u[b] = 1
+          th = 2*3.14159265358979*ft*pe[b]*1e-12; sx += th; sy += q[b]; sxx += th*th; sxy += th*q[b]; st += tau[b] }
+        dd = 3*sxx - sx^2; if (dd <= 0) exit 1
+        k = (3*sxy - sx*sy)/dd; q0 = (sy - k*sx)/3; t = st/3
+        if (k <= 0) exit 1
+        printf "%.6e %.6e %.6e %.4f\n", k, q0, t, -q0/k/(2*3.14159265358979*ft)*1e12
+      }'
+  }
+  up=$(kline 1 2>>kss_table.txt) || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
+  dn=$(kline -1 2>>kss_table.txt) || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
+  # the mean of the two directions: slope (kss) and zero; ioff = -kss * the mean zero (in radians)
+  awk -v cv="0.$cv" -v ft="$FT" -v u="$up" -v w="$dn" 'BEGIN {
+      split(u, a, " "); split(w, b, " ")
+      k = (a[1] + b[1])/2; t = (a[3] + b[3])/2; z = (a[4] + b[4])/2
+      th = 2*3.14159265358979*ft*z*1e-12
+      printf "# kss at %s V: zero %+.2f ps sweeping up, %+.2f ps down (3 ps a cycle), mean %+.2f ps; slope %.3g and %.3g C/rad\n", cv, a[4], b[4], z, a[1], b[1]
+      printf "kss %s %.6e %.6e\n", cv, k/t, -k*th/t
+    }' >> kss_table.txt
 done
 [ "$(grep -c '^kss' kss_table.txt)" = 4 ] || lib_die "kss needs four control voltages"
 # the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad) and

@@ -21,7 +21,7 @@
 * Loads standing for blocks left out: ref 40 fF (the helper PFD, the divide-by-4, the lock
 * comparator's clock and 25 fF of wire); sp, sn 5 fF a side (the lock comparator's input).
 * Parameters from the script: amp, dly0 (the delay that puts a rising crossing of the stand-in on
-* the sampling instants), p0, pstep, nper, nset, c0, cstep, tsw0 (the first step instant), tstep,
+* the sampling instants), p0, pstep, nper, nset, tri (1: up and back down), c0, cstep, tsw0 (the first step instant), tstep,
 * tstop.
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
@@ -46,7 +46,11 @@ Csn sn 0 5f
 .param ftank = {32*fref}
 .func kcyc(t) {(t < tsw0) ? 0 : floor((t - tsw0)*fref) + 1}
 .func idx(k) {k - 1 - nper*floor((k - 1)/nper + 0.01)}
-.func pe(k) {(k < 1) ? 0 : p0 + pstep*(((idx(k) < nset) ? nset : idx(k)) - nset - (nper - nset - 1)/2)}
+.func pe1(k) {(k < 1) ? 0 : p0 + pstep*(((idx(k) < nset) ? nset : idx(k)) - nset - (nper - nset - 1)/2)}
+* tri = 1: up through the nper values and back down (nper - 1 values), again and again (nset = 0)
+.func jtri(k) {k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01)}
+.func mtri(k) {(jtri(k) < nper) ? jtri(k) : 2*nper - 2 - jtri(k)}
+.func pe(k) {(k < 1) ? 0 : ((tri > 0.5) ? p0 + pstep*(mtri(k) - (nper - 1)/2) : pe1(k))}
 Btp tps 0 v = {vcc} + 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Btn tns 0 v = {vcc} - 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Rtp tps vp 10

@@ -89,15 +89,20 @@ sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code 8, i
 is a stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low
 at the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run
 measured in the lock band at the lock point. After four cycles of warm-up its phase steps once a
-cycle, right after the pulse (in the hold), through seven values 3 ps apart (-9 to +9 ps), in one
-direction; the first of them, just after the jump from the warm-up's phase, is not read (the first
-cycles after the operating point and after a jump of the phase carry charges of their own:
-docs/notes/char-kss-history.md). The phase error is nossclk_meas phase --dir rise (the
+cycle, right after the pulse (in the hold), up through seven values 3 ps apart (-9 to +9 ps) and
+back down through six (+6 to -9 ps); the first of them, just after the jump from the warm-up's
+phase, is not read (the first cycles after the operating point and after a jump of the phase carry
+charges of their own: docs/notes/char-kss-history.md). The charge of a cycle depends on the phase
+of the cycle before, so each direction has its own zero (at typ, ctl 0.5 V: +7.0 ps up, -1.5 ps
+down, a shift linear in the sweep's rate: docs/notes/char-kss-sweep-direction.md); the key holds
+the mean of the two directions, the detector's at a phase that stands still, as in lock. The phase error is nossclk_meas phase --dir rise (the
 tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
 integral of the current into ctl over the whole reference period from each sampling edge (after
-the pulse the pump's output carries a current for some hundreds of ps). The zero is where the
-charge rises through zero nearest zero phase; a line through the three cycles nearest it gives
-the charge per radian and at zero error, both divided by those cycles' mean pulse width, so that
+the pulse the pump's output carries a current for some hundreds of ps). In each direction the
+zero is where the charge rises through zero with the phase, nearest zero phase, and a line through
+the three cycles nearest it gives the charge per radian; the mean of the two slopes and the mean
+of the two zeros give the charge per radian and at zero error, both divided by those cycles' mean
+pulse width (kss_table.txt in the run folder prints each direction's zero and slope), so that
 **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl when the
 oscillator is late. Steps of 3 ps (33 a cycle of the stand-in): at typ, ctl 0.5 V, kss and ioff
 within 0.4 % and 0.05 % of a run at 2 ps. Five phases (-3 to +9 ps) instead of seven gave kss 12 %
