@@ -43,3 +43,7 @@ at slow, and +2.37 fC at -1.4 ps at fast. At typ the slope near the zero is low 
 (0.15 fC/ps, against 0.31 at slow): the transistor loop's slow approach (the note "The transistor
 loop at typ: a start-up creep met at the enable, and a weak detector slope"). The fast corner's
 zero is still open.
+
+**Later (what the fast corner's error is made of).** The sampler's part, the pump's dummy node
+running away in the bench's slide, the hold nodes' memory and the UP path's slowness, with the
+candidates tried and their figures: docs/notes/sspd-fast-corner-split.md.
