@@ -89,6 +89,7 @@ at typ.
 | s7 | s5 and s2's vb | | +1.37 | | - / 1.62 / - |
 | s8 | s6 with the clk inverter's PMOS XIP 1.5u -> 0.75u | +1.58 | +0.33 | +0.76 | 1.70 / 2.00 / 1.02 |
 | s9 | s6 with XIP 1.1u | +2.25 | | | 1.46 / - / - |
+| s10 | s8 with the fast pump of "Still open" (1u/0.2u PMOS units, tail 160 uA) | -0.22 | +3.68 | -3.28 | 2.62 / 1.57 / 2.70 |
 
 Splits (sampler part / pump part, ps): e3 typ -0.83 / +4.57, slow +2.00 / +2.39, fast -2.51 /
 +0.22; s1 typ -2.50 / +1.09, slow +0.33 / +1.97, fast -3.13 / +2.43; s5 typ -2.46 / +0.62, slow
@@ -147,8 +148,12 @@ row until the UP path is made faster (below). typ and slow were not run under mi
   - the same with 1u/0.2u PMOS units: DN 94 ps, UP 180 ps.
   Those sizes keep a third of today's NMOS mirror area and a sixth of its PMOS area, so they
   bring back the mismatch that the
-  present sizes were chosen against (docs/notes/sspd-pump-mismatch.md). They were not run in the
-  bench. An UP path as fast as DN that keeps the mirror area is still to be found.
+  present sizes were chosen against (docs/notes/sspd-pump-mismatch.md). In the bench with s8's
+  sampler (s10) they raise the slope over the pulse threefold at fast (0.030 against 0.011 fC/mV)
+  and the pump's part at fast falls to -0.23 ps. But the 160 uA pair makes the hold node heavier
+  (held slope 14.4 against 16.3 mV/ps), so the sampler's part moves to -3.26 ps at fast, and slow
+  reads +3.68 ps. An UP path as fast as DN that keeps the mirror area and the pair is still to be
+  found.
 - The sampler's part: its 2.8 ps step from typ to slow is not understood yet. None of XIN, vb or
   the bleed compresses it.
 - The bench's slide moves the held value by 16 to 35 mV a cycle. Any memory left in the hold nodes
