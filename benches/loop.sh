@@ -28,15 +28,20 @@
 #           transistor loop at typ: a start-up creep met at the enable, and a weak detector
 #           slope"); in the IP the oscillator has run through the whole acquisition before
 #           ss_en rises.
-#           The pass runs NCYC (40) reference cycles after the enable, "about 40 reference
-#           cycles" as the specification words the whole-loop run. After NFL (18) cycles, the
+#           The pass runs NCYC (56) reference cycles after the enable: the specification's
+#           whole-loop run goes on until the preset's phase error has settled, and at the
+#           trimmed codes (a bandwidth of about 3.6 MHz, the filter's zero at 0.66 MHz) the
+#           error from a 10 ps start decays with a time constant of about 12 reference cycles
+#           after the first 20: at 40 cycles it was still falling 0.07 ps a cycle at typ
+#           (docs/notes/loop-static-error.md, attempt 7); tail_drift_ps shows what is left of
+#           that fall in each run. After NFL (18) cycles, the
 #           loop settled, comes the logic's helper shut-off: fll_en falls, and div_en 8 cycles
 #           (2 cycles of the logic's clock, fref/4) later (the PFD's flip-flops are dynamic:
 #           fll_en must fall first); the last 10 cycles, from 4 cycles after div_en's fall, are
 #           the locked tail, with the helper and the dividers off as the logic leaves them in
 #           lock. The pass reads its own preset: the oscillator's mean frequency over the 2 Tref
 #           before TEN (preset_df_mhz) and the error at the first enabled instant (start_err_ps).
-#           About 8.5 Tref of start-up and 40 cycles: 155 ns at typ.
+#           About 8.5 Tref of start-up and 56 cycles: 206 ns at typ.
 #           How the rows are read: the tail error and power over the last 10 reference cycles
 #           (dividers and helper off); the helper's pulses from the enable to the shut-off, the
 #           whole time that the helper is enabled in lock (the logic of the tree drops fll_en on
@@ -67,6 +72,8 @@
 #                  or more off, never a small wrapped value; tail_err_wrapped_ps beside it
 #   cycle_slips    jumps of about one oscillator period between neighbouring instants of the
 #                  error, from the enable to the end of the run
+#   tail_drift_ps  mean phase error over the last 10 reference cycles less that over the 10
+#                  before them (lock_traj.txt): what the error still moves, the run's settling
 #   on_err_ps      largest |phase error| over the 10 cycles before the helper shut-off
 #   fll_pulses     helper PFD pulses (up and dn past vdd/2) from the enable to fll_en's fall
 #   fll_pulses_pre helper pulses from fll_en's rise to TEN in the lock pass, and in the probes
@@ -145,7 +152,7 @@ command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
 
 int() { [[ "$2" =~ ^[0-9]+$ ]] || { echo "loop: $1 = '$2' is not a whole number" >&2; exit 2; }; }
-NCYC=${LOOP_NCYC:-40}        # reference cycles of the lock pass after the enable
+NCYC=${LOOP_NCYC:-56}        # reference cycles of the lock pass after the enable
 NFL=${LOOP_NFL:-18}          # fll_en falls after this many cycles; div_en 8 cycles later
 NEN=${LOOP_NEN:-8}           # TEN = TD0 + (NEN + 1/2) Tref, after the start-up's settling
 START_PS=${LOOP_START_PS:-10} # preset phase error at the first enabled sampling instant
@@ -431,6 +438,8 @@ put fll_pulses "$(fig pulses lock.pulses)"
 put fll_pulses_pre "$((PPRE + $(fig pulses lock_pre.pulses)))"
 put spur_dbc "$(fig spur_dbc lock.spur)"
 put power_mw "$(calc "-1e3*($(fig mean lock.icc)*$VCC + $(fig mean lock.idd)*$VDD)")"
+put tail_drift_ps "$(awk -v n="$NCYC" '$1 ~ /^[-+.0-9]/ { e[k++] = $2 } END { if (k < n || k < 20) exit 1
+  for (i = k - 20; i < k - 10; i++) a += e[i]; for (i = k - 10; i < k; i++) b += e[i]; printf "%.4f\n", (b - a)/10 }' lock_traj.txt)"
 put on_err_ps "$(fig tail_err_unwrapped_ps lock_on.phase)"
 put start_err_ps "$START"
 put preset_df_mhz "$(calc "($FL - $FT)/1e6")"

@@ -48,8 +48,9 @@ Csn sn 0 5f
 .func idx(k) {k - 1 - nper*floor((k - 1)/nper + 0.01)}
 .func pe1(k) {(k < 1) ? 0 : p0 + pstep*(((idx(k) < nset) ? nset : idx(k)) - nset - (nper - nset - 1)/2)}
 * tri = 1: up through the nper values and back down (nper - 1 values), again and again (nset = 0)
-.func jtri(k) {k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01)}
-.func mtri(k) {(jtri(k) < nper) ? jtri(k) : 2*nper - 2 - jtri(k)}
+*   (written out in full: ngspice 45 finds no .func called inside a .func that a .func calls, and
+*   a test between two values equal in print (7 < 7) came out true, hence the half in the test)
+.func mtri(k) {(k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01) < nper - 0.5) ? k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01) : 2*nper - 2 - (k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01))}
 .func pe(k) {(k < 1) ? 0 : ((tri > 0.5) ? p0 + pstep*(mtri(k) - (nper - 1)/2) : pe1(k))}
 Btp tps 0 v = {vcc} + 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Btn tns 0 v = {vcc} - 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
