@@ -111,6 +111,28 @@ cycles").
    Spur -40.57 dBc at typ, -41.89 at slow; 0 helper pulses; 13.74 mW at typ.
    lock_typ is missed at code 0; meeting it at code 8 would take the bandwidth over its limit.
 
+7. The filter at half its impedance (circuits/lpf.spice: 6 kohm, 40 pF, 3 pF), so that the same
+   bandwidth needs about twice the pulse; the trim re-fitted (codes 8 / 7 / 12: the model reads
+   3.60 / 3.74 / 3.80 MHz), the loop bench at those codes with its block runs and the model's step
+   (tree of commit f8e567f, 40 cycles; `signoff sim signoff/nossclk.toml loop --corner C -j 3 --out
+   build/dev/loop_C` in a worktree, on a machine loaded with 10 to 14 runs):
+
+| corner | code | tail_err_ps | tail_mean_ps | last instant | spur_dbc | power_mw | step_err_pct |
+|---|---|---|---|---|---|---|---|
+| typ  | 8  | 3.53 | +3.11 | +2.83 ps, still falling 0.07 ps a cycle | -40.87 | 13.74 | 61.1 |
+| slow | 7  | 4.27 | +3.94 | +3.79 ps, still falling | -42.16 | 12.06 | 46.9 |
+| fast | 12 | 5.44 | -5.03 | -4.71 ps, rising back from -6.15 ps | -42.75 | 15.78 | 84.3 |
+
+   typ and slow fall without overshoot and are still falling at the 40th cycle: at typ the fall
+   decays with a time constant of about 12 cycles toward about +2.1 ps (a fit to the last 10
+   instants), so the error left after 40 cycles is mostly settling, no longer the static error of
+   attempt 6 (+5.2 ps at code 0). The bench's 40 cycles do not reach the settled error that the
+   specification's whole-loop run asks for; the bench now runs 56 (attempt 8). slow would settle
+   near +3.5 ps, over the row; fast overshoots and comes back toward about -4.5 ps, the cell's own
+   error at fast (docs/notes/sspd-fast-corner-split.md). The model's step (kss from a sweep in one
+   direction) settled 3.2 ps above the transistors at typ; its kss method is changed (the note
+   "The detector's zero moves with the direction and rate of the kss sweep").
+
 **Still open.** The static error at the trimmed code (attempt 6): the charge per cycle that
 does not scale with the pulse width is to be made smaller in the cell, or the pump's current
 lower with a wider pulse at the same bandwidth, so that the error falls under 3 ps with the
