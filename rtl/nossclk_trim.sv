@@ -67,7 +67,7 @@ module nossclk_trim #(
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
     // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 15,14,12,12,12,8,7,6,5,4,3,2,1,0,0,0
-    parameter logic [63:0] TRIM_TABLE  = 64'h0000_1234_578C_CCEF
+    parameter logic [63:0] TRIM_TABLE  = 64'h0001_2345_6777_7789
 ) (
     input  logic          clk,
     input  logic          rst_n,

@@ -356,7 +356,7 @@ module tb_units;
   // the bench's copy of the trim table (nossclk_trim's TRIM_TABLE default; the case
   // trim_table_matches checks that the two agree): the trim cases expect an INDEX range and take
   // their codes from it, so that a new table changes this line only
-  localparam logic [63:0] TB_TABLE = 64'h0000_1234_578C_CCEF;
+  localparam logic [63:0] TB_TABLE = 64'h0001_2345_6777_7789;
   function automatic bit code_in(input logic [3:0] c, input integer lo, input integer hi);
     integer i;
     code_in = 1'b0;
