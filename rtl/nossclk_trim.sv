@@ -49,24 +49,23 @@
 // The default TRIM_TABLE below and the reset value of TRIM_K (12, in nossclk_regs) are the loop
 // model's choice (`nossclk_model trim`, `trim-table` and `run`) from the block runs of the current
 // circuits at typ, slow and fast (benches/blockruns.sh, recorded in tests/cases/model/params_*.txt
-// from the runs of the tree with the filter at 6 kohm, 40 pF and 3 pF). The band step, about
-// 0.84 % of fvco a code, hardly tells the corners apart: the typ search lands on index 5, slow's
-// on 6 and fast's on 4 (at each corner's own reference). The filter's R sets the loop gain per
-// unit of pulse width; at 6 kohm the trim lands near the middle of its range, where a wider pulse
-// keeps the pump's fixed charge per cycle small against its gain (circuits/lpf.spice). The model
-// gives code 8: 3.60 MHz and 59.9 deg at typ; code 7: 3.74 MHz and 59.7 deg at slow; code 12:
-// 3.80 MHz and 59.2 deg at fast. The entries, index 0 to 15: 15, 14, 12, 12, 12, 8, 7, 6, 5, 4,
-// 3, 2, 1, 0, 0, 0 (a larger step, a narrower pulse: never rising with the index). Index 4 is
-// fast's own (codes 7 to 14 keep it inside 2.3 to 4.5 MHz and 57 deg), index 5 typ's (0 to 11),
-// index 6 slow's (0 to 10); indices 2 and 3 take fast at other references, where 12 misses that
-// margin at a few of them (`nossclk_model trim-table`); indices 7 and above follow tau ~ 1/step,
-// one code about 7 % of tau. It is a lookup fitted to three corners' block runs, not a law: over
-// the whole reference range no single code per index keeps the rows at every corner.
+// from the runs of the tree with the filter at 6 kohm, 40 pF and 3 pF, and kss read from a sweep
+// of the phase up and back down). The band step, about 0.84 % of fvco a code, hardly tells the
+// corners apart, and the detector's gain, which it does not see, is about twice as high at fast as
+// at typ: a table that rises with the step where fast's search lands (index 3 at its reference)
+// and falls where typ's and slow's do (5 and 7) cannot also fall with the step everywhere. The
+// table is flat at code 7 over indices 2 to 6, where the three corners' searches land over most
+// of the reference range, and follows tau ~ 1/step outside (one code about 7 % of tau). The model
+// gives code 7: 3.19 MHz and 59.5 deg at typ and 4.47 MHz and 59.8 deg at fast; slow's search lands
+// on index 7, code 6: 3.66 MHz and 59.7 deg. The entries, index 0 to 15: 9, 8, 7, 7, 7, 7, 7, 6, 5,
+// 4, 3, 2, 1, 0, 0, 0 (never rising with the index). fast's margin is the thinnest: code 8 takes it
+// to 4.93 MHz, near the row's 5 MHz (`nossclk_model trim`). It is a lookup fitted to three
+// corners' block runs, not a law (`nossclk_model trim-table`).
 module nossclk_trim #(
     parameter int          CW          = 14,
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  PTRIM_ACQ,         // PTRIM_OVR's reset value (no default: the top sets it)
-    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 15,14,12,12,12,8,7,6,5,4,3,2,1,0,0,0
+    // entry i is TRIM_TABLE[4*i+3 : 4*i] (see above): 9,8,7,7,7,7,7,6,5,4,3,2,1,0,0,0
     parameter logic [63:0] TRIM_TABLE  = 64'h0001_2345_6777_7789
 ) (
     input  logic          clk,

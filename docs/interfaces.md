@@ -83,6 +83,6 @@ blocks by it. Figures here are design targets, not results; results are in the g
   code range. As built, with the pump's output mirrors at 5 units: Gm 129.5 uS and Kss 2.26 uA/rad
   at typ (sspd bench without mismatch, `signoff sim signoff/nossclk.toml sspd --corner typ
   --samples 0`, schematic); with the filter's R at 6 kohm (circuits/lpf.spice) the gain trim sets
-  ptrim 8 at typ (about 300 ps), 7 at slow and 12 at fast (rtl/nossclk_trim.sv).
+  ptrim 7 at typ (about 270 ps), 6 at slow and 7 at fast (rtl/nossclk_trim.sv).
 - Helper pump: 50 to 100 uA, with a dead zone of about half a reference period either side.
 - Kvco 100 to 250 MHz/V in every band, 16 bands, adjacent overlap well above 30 % of a step.

@@ -120,21 +120,21 @@ file given, and lists per index base the ptrim codes that keep the sampled loop 
 4.5 MHz and at least 57 deg (margins inside the rows); `nossclk_model trim` lists the loop at every
 code for the band the search picks.
 
-The table given to the logic (TRIM_K = 12; index 0..15 = 15,14,12,12,12,8,7,6,5,4,3,2,1,0,0,0,
-i.e. 64'h0000_1234_578C_CCEF) comes from `nossclk_model trim`, `trim-table` and `run` on the block
-runs of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt, the filter at
-6 kohm, 40 pF and 3 pF):
-- at each corner's own reference the typ search lands on index 5, slow's on 6 and fast's on 4:
-  the band step is about 0.84 % of fvco a code at every corner, so it hardly tells the corners
-  apart, and the detector gain, which differs most, is not seen by it.
-- the codes: 8 at typ (3.60 MHz, 59.9 deg; codes 0 to 11 keep 2.3 to 4.5 MHz and 57 deg), 7 at
-  slow (3.74 MHz, 59.7 deg; 0 to 10) and 12 at fast (3.80 MHz, 59.2 deg; 7 to 14). Indices 2 and 3
-  (fast at other references) hold 12, which misses that inner margin at a few of them; indices 7
-  and above follow tau ~ 1/step. The table never rises with the index.
-- error budget: at the trimmed codes the bandwidth sits 1.2 to 1.4 MHz under the row's 5 MHz and
-  the phase margin 4 to 5 deg over its 55; the trim has codes to spare either way at every corner.
-  The loop bench's phase step reads the transistor loop faster than the model at the same code
-  (loop.step_err_pct), so the model's bandwidth is likely an underestimate.
+The table given to the logic (TRIM_K = 12; index 0..15 = 9,8,7,7,7,7,7,6,5,4,3,2,1,0,0,0, i.e.
+64'h0001_2345_6777_7789) comes from `nossclk_model trim`, `trim-table` and `run` on the block runs
+of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt: the filter at
+6 kohm, 40 pF and 3 pF, kss from a sweep up and back down):
+- at each corner's own reference the typ search lands on index 5, slow's on 7 and fast's on 3: the
+  band step is about 0.84 % of fvco a code at every corner, so it hardly tells the corners apart,
+  and the detector gain, which differs most (about twice as high at fast as at typ), is not seen
+  by it. No table that falls with the step keeps fast and typ both near the middle of the rows, so
+  it is flat at code 7 over indices 2 to 6.
+- the codes: 7 at typ (3.19 MHz, 59.5 deg), 6 at slow (3.66 MHz, 59.7 deg) and 7 at fast
+  (4.47 MHz, 59.8 deg); indices 7 and above follow tau ~ 1/step. The table never rises with the
+  index.
+- error budget: fast sits 0.53 MHz under the row's 5 MHz (code 8 would take it to 4.93 MHz); typ
+  and slow have 1.3 MHz or more either way; the phase margin is 4.5 deg or more over its 55 at
+  every corner.
 
 ## The logic bench (model/bench.cpp; benches/logic.sh)
 

@@ -227,14 +227,15 @@ TRIM_K, clamped to 0..15; target = TRIM_TABLE[index]. A clamped index, or a fit 
 step, sets trim_sat (with no falling step the target is PTRIM_OVR). The table is the module
 parameter TRIM_TABLE of nossclk_trim (entry i in bits 4i+3..4i).
 
-**From the loop model**: TRIM_TABLE = 15,14,12,12,12,8,7,6,5,4,3,2,1,0,0,0 (index 0 to 15;
-64'h0000_1234_578C_CCEF) and TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at
+**From the loop model**: TRIM_TABLE = 9,8,7,7,7,7,7,6,5,4,3,2,1,0,0,0 (index 0 to 15;
+64'h0001_2345_6777_7789) and TRIM_K = 12 (index 0 at a step of 0.59 % of fvco per code, index 15 at
 1.32 %) are the loop model's choice (`nossclk_model trim`, `trim-table` and `run`) from the block
-runs of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt, the filter at
-6 kohm, 40 pF and 3 pF). At each corner's own reference the typ search lands on index 5 (code 8:
-3.60 MHz and 59.9 deg), slow's on index 6 (code 7: 3.74 MHz and 59.7 deg) and fast's on index 4
-(code 12: 3.80 MHz and 59.2 deg): the trim sits near the middle of its range, with codes to spare
-either way. It is a lookup fitted to three corners, not a law.
+runs of the current circuits at typ, slow and fast (tests/cases/model/params_*.txt: the filter at
+6 kohm, 40 pF and 3 pF, kss from a sweep up and back down). The detector's gain, which the band
+step does not see, is about twice as high at fast as at typ, so the table is flat at code 7 where
+the searches land (indices 2 to 6): code 7 gives 3.19 MHz and 59.5 deg at typ and 4.47 MHz and
+59.8 deg at fast; slow's search lands on index 7, code 6: 3.66 MHz and 59.7 deg. It is a lookup
+fitted to three corners, not a law.
 
 Error budget of the step (W = 128, one band about 5 counts): +-1 count a window gives about
 0.1 count per code on the fit (2 % of the step); the fit averages the band steps over the 4 to 8
