@@ -42,3 +42,9 @@ oscillator's start-up creep (the note "The transistor loop at typ: a start-up cr
 enable, and a weak detector slope"): the lock pass runs about 155 ns at typ. Its CPU time in the
 runs of that note (build/dev/looptyp/R2_pm5_C, three runs at once): 1282 core-s at typ, 1207 at
 slow, 1629 at fast (lock_core_s).
+
+**Later still.** The bench runs the model's block runs of its corner beside the lock pass (for
+loop.step_err_pct), and the lock pass runs 56 cycles after the enable (about 206 ns at typ), so
+that the preset's error settles (docs/notes/loop-static-error.md, attempt 7). The block runs took
+16 to 21 core-minutes a corner on a machine loaded with 9 to 14 runs (char_core_min), two
+ngspice runs at a time; the lock pass's CPU time is printed as lock_core_s in each run.
