@@ -133,6 +133,16 @@ cycles").
    direction) settled 3.2 ps above the transistors at typ; its kss method is changed (the note
    "The detector's zero moves with the direction and rate of the kss sweep").
 
+8. The bench at 56 cycles after the enable (tail_drift_ps printed), kss read from a sweep up and
+   back down, the trim re-fitted on those block runs (codes 7 / 6 / 7: fast's detector gain is
+   about twice the one-way figure), typ (tree of commit 4d5ed79, `signoff sim
+   signoff/nossclk.toml loop --corner typ -j 3 --out build/dev/loop3_typ` in a worktree, alone on
+   the machine after its block runs): tail_err_ps 3.04, tail_mean_ps +2.83, tail_drift_ps -0.53,
+   spur -40.94 dBc, power 13.73 mW, 0 helper pulses, no slip, lock_core_s 2306; step_err_pct 28.2
+   (step_offset_ps -1.79). The error falls without overshoot from 10.1 ps and is still falling at
+   the 56th cycle: lock_typ is missed by 0.04 ps. slow and fast were not run at their new codes
+   before CI.
+
 **Still open.** The static error at the trimmed code (attempt 6): the charge per cycle that
 does not scale with the pulse width is to be made smaller in the cell, or the pump's current
 lower with a wider pulse at the same bandwidth, so that the error falls under 3 ps with the
