@@ -88,8 +88,14 @@ cores: `make test` passed, and `signoff run signoff/nossclk.toml` ended SIGNOFF 
 group OPEN with 14 of 24 items passed, every failure on the open list; the three faults caught)
 after 3620 s, 3703 s for the whole of .ci/run, over its aim of 45 minutes (open row ci_cost). Its
 spec/table.md and spec/values.csv were copied into build/signoff/ci-88f3c55 for `make datasheet`.
-The commits after it change only documents (this README, docs/datasheet.md, docs/interfaces.md,
-rtl/README.md) and the plots with their script (docs/plots/make_plots.sh).
+**The table above is out of date.** The commits after that run changed the design: the loop filter
+(6 kohm, 40 pF, 3 pF), the kss block run (a sweep up and back down), the gain trim's table (codes
+7 / 6 / 7), the loop bench (56 cycles, block runs and the model's step beside the lock pass:
+loop.step_err_pct), cheaper block runs, and the second circuit fault (the output buffer's miswired
+load piece, in place of the bank fault). A clean-clone CI run of commit daaaa1e, which holds all of
+it, was still running when these documents were last written, so `make datasheet` has not been
+run on it; the open list, signoff/pending, gives the development runs' figures of that tree with
+their commands.
 
 Plots (each names its run; schematic unless it says model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and
