@@ -93,8 +93,10 @@ spec/table.md and spec/values.csv were copied into build/signoff/ci-88f3c55 for 
 7 / 6 / 7), the loop bench (56 cycles, block runs and the model's step beside the lock pass:
 loop.step_err_pct), cheaper block runs, and the second circuit fault (the output buffer's miswired
 load piece, in place of the bank fault). A clean-clone CI run of commit daaaa1e, which holds all of
-it, was still running when these documents were last written, so `make datasheet` has not been
-run on it; the open list, signoff/pending, gives the development runs' figures of that tree with
+it, ended its spec group with an ERROR: the vco bench at fast did not finish within its 40-minute
+time-out beside the other benches (the band rows got no value at fast), so `make datasheet` has not
+been run on it. The time-out is now 90 minutes (signoff/nossclk.toml); that change has not been
+through a whole CI run here. The open list, signoff/pending, gives the figures of that tree with
 their commands.
 
 Plots (each names its run; schematic unless it says model): lock transient at
