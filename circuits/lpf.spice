@@ -17,9 +17,11 @@
 *        error, so the loop wants the widest pulse that keeps the bandwidth: at 12 kohm the gain trim
 *        had to set the narrowest code (about 160 ps at typ) and the transistor loop held about
 *        +5 ps; at 6 kohm the same bandwidth needs about twice the pulse (the trim lands near the
-*        middle of its 16 codes), and the loop held about +1.3 ps at that pulse width (the note
-*        "The transistor loop at typ: a start-up creep met at the enable, and a weak detector
-*        slope"). R's own noise current (1.7 pA/rtHz) is twice that of 12 kohm, its noise voltage
+*        middle of its 16 codes: 7 / 6 / 7 at typ / slow / fast). The transistor loop at code 8 held
+*        +1.25 ps with the 12 kohm filter (the note "The transistor loop at typ: a start-up creep
+*        met at the enable, and a weak detector slope", attempt 5); with this filter at code 7 it
+*        read 3.04 ps at typ, still settling toward about +2.1 to +2.5 ps (attempt 8, schematic,
+*        the loop bench in CI's clean-clone run of commit daaaa1e). R's own noise current (1.7 pA/rtHz) is twice that of 12 kohm, its noise voltage
 *        on ctl (10 nV/rtHz) lower; both are in the model's jitter budget.
 *        With C1 it places the zero at 1/(2 pi R C1) = 0.66 MHz, a factor of about 5 under the
 *        crossover the trim sets, which gives the most phase margin that C1/C2 = 13.3 allows.
