@@ -28,20 +28,22 @@
 #           transistor loop at typ: a start-up creep met at the enable, and a weak detector
 #           slope"); in the IP the oscillator has run through the whole acquisition before
 #           ss_en rises.
-#           The pass runs NCYC (56) reference cycles after the enable: the specification's
-#           whole-loop run goes on until the preset's phase error has settled, and at the
-#           trimmed codes (a bandwidth of about 3.6 MHz, the filter's zero at 0.66 MHz) the
-#           error from a 10 ps start decays with a time constant of about 12 reference cycles
-#           after the first 20: at 40 cycles it was still falling 0.07 ps a cycle at typ
-#           (docs/notes/loop-static-error.md, attempt 7); tail_drift_ps shows what is left of
-#           that fall in each run. After NFL (18) cycles, the
+#           The pass runs NCYC (66) reference cycles after the enable: the specification's
+#           whole-loop run goes on until the preset's phase error has settled. At the trimmed
+#           codes (a bandwidth of about 3.2 to 4.5 MHz, the filter's zero at 0.66 MHz) the error
+#           from a 10 ps start decays, after its first 25 cycles, with a time constant of about
+#           20 reference cycles at typ and 8.5 at slow (fits to CI's 56-cycle runs of commit
+#           daaaa1e): at 56 cycles typ's tail was still falling 0.53 ps per 10 cycles, with
+#           about 1 ps of that fall left (docs/notes/loop-static-error.md, attempts 7 to 9); at
+#           66 about 0.6 ps is left at the tail's first cycle. tail_drift_ps shows what is left
+#           of that fall in each run. After NFL (18) cycles, the
 #           loop settled, comes the logic's helper shut-off: fll_en falls, and div_en 8 cycles
 #           (2 cycles of the logic's clock, fref/4) later (the PFD's flip-flops are dynamic:
 #           fll_en must fall first); the last 10 cycles, from 4 cycles after div_en's fall, are
 #           the locked tail, with the helper and the dividers off as the logic leaves them in
 #           lock. The pass reads its own preset: the oscillator's mean frequency over the 2 Tref
 #           before TEN (preset_df_mhz) and the error at the first enabled instant (start_err_ps).
-#           About 8.5 Tref of start-up and 56 cycles: 206 ns at typ.
+#           About 8.5 Tref of start-up and 66 cycles: 238 ns at typ.
 #           How the rows are read: the tail error and power over the last 10 reference cycles
 #           (dividers and helper off); the helper's pulses from the enable to the shut-off, the
 #           whole time that the helper is enabled in lock (the logic of the tree drops fll_en on
@@ -89,8 +91,10 @@
 #   blocks  benches/blockruns.sh measures the blocks at this corner through the same
 #           $SIGNOFF_HEADER and $SIGNOFF_NETLIST and writes params.txt for the C++ model (as the
 #           model bench does). It starts in the background at the beginning, in its own folder
-#           $SIGNOFF_DIR/blocks (its log: $SIGNOFF_DIR/blockruns.log), two ngspice runs at once
-#           (LIB_JOBS=2) beside the transistor passes' one; the bench waits for it after the
+#           $SIGNOFF_DIR/blocks (its log: $SIGNOFF_DIR/blockruns.log), one ngspice run at a time
+#           (LIB_JOBS=1) beside the transistor passes' one: about 20 to 25 core-minutes, well
+#           inside the lock pass, so a second one at a time only loaded the machine that the
+#           other corners' lock passes share (CI runs them all at once); the bench waits for it after the
 #           transistor figures and fails if it failed. A failure of the bench before then ends it
 #           (by its process id and those of its children).
 #   lock point  `nossclk_model run` on that params.txt gives the model's own lock point
@@ -152,7 +156,7 @@ command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
 
 int() { [[ "$2" =~ ^[0-9]+$ ]] || { echo "loop: $1 = '$2' is not a whole number" >&2; exit 2; }; }
-NCYC=${LOOP_NCYC:-56}        # reference cycles of the lock pass after the enable
+NCYC=${LOOP_NCYC:-66}        # reference cycles of the lock pass after the enable
 NFL=${LOOP_NFL:-18}          # fll_en falls after this many cycles; div_en 8 cycles later
 NEN=${LOOP_NEN:-8}           # TEN = TD0 + (NEN + 1/2) Tref, after the start-up's settling
 START_PS=${LOOP_START_PS:-10} # preset phase error at the first enabled sampling instant
@@ -172,7 +176,7 @@ RUNDIR=$(abspath "$SIGNOFF_DIR")
 BLK="$RUNDIR/blocks"
 mkdir -p "$BLK"
 ( cd "$ROOT" && SIGNOFF_DIR="$BLK" SIGNOFF_HEADER=$(abspath "$SIGNOFF_HEADER") \
-    SIGNOFF_NETLIST=$(abspath "$SIGNOFF_NETLIST") LIB_JOBS=2 exec bash "$ROOT/benches/blockruns.sh" ) \
+    SIGNOFF_NETLIST=$(abspath "$SIGNOFF_NETLIST") LIB_JOBS=1 exec bash "$ROOT/benches/blockruns.sh" ) \
   > "$RUNDIR/blockruns.log" 2>&1 &
 BLK_PID=$!
 BLK_DONE=0

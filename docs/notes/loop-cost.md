@@ -48,3 +48,12 @@ loop.step_err_pct), and the lock pass runs 56 cycles after the enable (about 206
 that the preset's error settles (docs/notes/loop-static-error.md, attempt 7). The block runs took
 16 to 21 core-minutes a corner on a machine loaded with 9 to 14 runs (char_core_min), two
 ngspice runs at a time; the lock pass's CPU time is printed as lock_core_s in each run.
+
+**Later again.** The lock pass runs 66 cycles after the enable (about 238 ns at typ; the note "The
+transistor loop at typ: a start-up creep met at the enable, and a weak detector slope", attempt 9):
+lock_core_s 2738 at typ beside three to six other runs, against 2306 at 56 cycles alone on the
+machine. To make room in CI, the bench's own block runs go one at a time (LIB_JOBS=1: 20 to 25
+core-minutes, well inside the lock pass), and .ci/run gives signoff one job more than the machine
+has cores, so that the fast corner's loop bench, the longest run, no longer waits for a slot
+(CI's run of commit daaaa1e: it started 22.5 minutes after the others and ended the spec group at
+89 minutes). The bench's time-out is 105 minutes.

@@ -143,6 +143,18 @@ cycles").
    the 56th cycle: lock_typ is missed by 0.04 ps. slow and fast were not run at their new codes
    before CI.
 
+9. The bench at 66 cycles after the enable (benches/loop.sh NCYC), the rest as attempt 8, typ (tree
+   of commit b45e012 with that count, `signoff sim signoff/nossclk.toml loop --corner typ -j 3
+   --out build/dev/loop66_typ` in a worktree, beside three to six other runs): tail_err_ps 2.59,
+   tail_mean_ps +2.42, tail_drift_ps -0.41, spur -41.04 dBc, power 13.74 mW, 0 helper pulses, no
+   slip, lock_core_s 2738; step_err_pct 33.4. lock_typ is met. Why 66: fits of s + A exp(-k/tau)
+   to the last 31 instants of CI's 56-cycle runs of commit daaaa1e (least squares over tau) gave
+   s = +2.04 ps, A = 10.1 ps, tau = 19.8 cycles at typ (rms residue 0.016 ps); +3.82 ps, tau 8.5 at
+   slow; -3.62 ps at fast, settled. At typ that left about 1 ps of the fall at the 56-cycle tail's
+   first instant and leaves about 0.6 ps at 66; the fit predicted 2.64 ps for tail_err_ps at 66
+   cycles, and the run read 2.59. slow and fast are settled at 56 cycles, so the count does not
+   move them: lock_corners stays missed there by the cell's own error (+3.8 and -3.6 to -4.1 ps).
+
 **Still open.** The static error at the trimmed code (attempt 6): the charge per cycle that
 does not scale with the pulse width is to be made smaller in the cell, or the pump's current
 lower with a wider pulse at the same bandwidth, so that the error falls under 3 ps with the
