@@ -37,6 +37,7 @@ held difference is zero, from the bench's table sspd_cycles.txt.
 | c4 | c2 with the clk inverter back at XIN 16u, XIP 1.5u | +1.66 | +4.39 | -1.21 | |
 | c5 | c3 with the clk inverter back (o2, the delay, the sampler as it stands) | +0.80 | +3.88 | -3.29 | |
 | c7 | c3 with XIP 1.1u | +0.35 | +2.19 | -1.19 | |
+| c8 | c3 with a second pull-up on clkb that acts only while clkb is low (XIP2 3u, gate clk, in series with XIPS 3u, gate and drain on clkb) | -1.49 | +0.45 | -0.76 | |
 
 The pulser's start delay of c2 to c7: refd, the reference that the pulse logic sees, a second
 starved inverter on the pulser's local reference (4 mirror units, 28 uA, into 5.2 fF and the gates)
@@ -64,21 +65,27 @@ ref's load falls from 14 to 1.4 fF (ref_cin_ff).
   script's bounds). Their tune runs scatter about their fits: band 0's per-cycle frequency 9.96 /
   8.67 / 6.01 MHz rms at typ / slow / fast in c3, against 3.98 / 3.27 / 1.14 MHz for the cell as it
   stands, and 3.97 MHz at typ in c5, where only the inverter is back. With XIP 1.1u (c7) band 0
-  scatters 5.68 MHz at slow and 3.57 MHz at fast. Reading, not measured node by node: clkb's rise
-  at the start of track (the weak PMOS) is slow, so the main switch closes later against the
-  replica switch's opening (clkx follows clkb), and the followers' load steps while the two paths
-  hand over (docs/notes/sspd-track-hold-tank-load.md).
+  scatters 5.68 MHz at slow and 3.57 MHz at fast. c8 gives clkb its strong pull-up back at the
+  start of track and keeps the weak one at the hold edge, and band 0 still scatters 5.78 MHz at
+  fast, with pn_vco_dbc_hz at 10 kHz -38.4 dBc/Hz there (and its typ block runs stopped: the tune
+  run of band 15 found no operating point). c8 is not a clean test: its second pull-up also
+  conducts at the hold edge, once clkb has fallen below about vdd - |Vtp| while clk is still under
+  it. So a strong rise at the start of track, as far as c8 gives it, does not take the disturbance
+  away, and the hold edge is not cleared either. Reading, not measured node by node: the clk
+  inverter's edges move the main switches against the replica switches (clkx follows clkb through
+  XKN/XKP, sized for the old edges), and the followers' load steps while the two paths hand over
+  (docs/notes/sspd-track-hold-tank-load.md).
 
 **Fix.** None committed: the candidate that holds all three corners within 1.4 ps without mismatch
 (c3) disturbs the tank, and the one that leaves the tank alone (c5) reads +3.9 ps at slow and -3.3
-ps at fast. Next: keep the clk inverter's rise at track start as it is (a strong pull-up) while
-making its fall at the hold edge the one of s8, for example a pull-up that is released by clk
-before the pull-down fights it; then the late pulse, the stronger followers and the cascode
-decoupling of c3; then the block runs, the trim (kss moves by up to 1.8 times at typ), the loop's
-presets, the loop bench and mismatch.
+ps at fast. Next: find which edge of s8's clk inverter disturbs the tank, on the sspd_load bench
+(the load of each half in track and hold, edge by edge) rather than through the block runs' tune
+scatter, then re-time clkx (XKN/XKP) to it; then
+the block runs, the trim (kss moves by up to 1.8 times at typ), the loop's presets, the loop bench
+and mismatch.
 
 **Run.** Pulser: `signoff sim signoff/nossclk.toml pulser --corner C`. Cell: `signoff sim
 signoff/nossclk.toml sspd --corner C --samples 0`; block runs: `signoff sim signoff/nossclk.toml
-blocks --corner C` (c2, c3, c5 at typ, c7 at slow and fast), each in a worktree holding the
+blocks --corner C` (c2, c3, c8, c5 at typ, c7 at slow and fast), each in a worktree holding the
 candidate's circuit files (not kept in the tree). The delay tests, the waveform probes and the
 pump-alone step were development copies of those decks.
