@@ -88,7 +88,8 @@ cores: `make test` passed, and `signoff run signoff/nossclk.toml` ended SIGNOFF 
 group OPEN with 15 of 24 items passed, every failure on the open list; the three faults caught)
 after 5484 s, 5579 s for the whole of .ci/run, over its aim of 45 minutes (open row ci_cost). Its
 spec/table.md and spec/values.csv were copied into build/signoff/ci-58866e9 for `make datasheet`.
-The commit after it changes only this text, the datasheet, the plots and the open list's wording.
+The commits after it change only this text, the datasheet, the plots, the open list's wording and
+the notes.
 
 Plots (each names its run; schematic unless it says model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and

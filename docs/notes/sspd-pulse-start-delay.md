@@ -18,7 +18,7 @@ way from the track half.
 
 **What was tried** (none kept). Copies of the sspd bench's deck as signoff writes it, or `signoff
 sim signoff/nossclk.toml sspd --corner C --samples 0` on a worktree holding the candidate; one
-corner a run; figures phase_err_ps at typ / slow / fast; "sampler part" is the phase at which the
+corner a run, all on the schematic without mismatch; figures phase_err_ps at typ / slow / fast; "sampler part" is the phase at which the
 held difference is zero, from the bench's table sspd_cycles.txt.
 
 | candidate | change | typ | slow | fast | slope near the zero, fC/ps |
