@@ -3,24 +3,26 @@ outbuf bench: duty cycle, swing and edges of the CML output buffer from a tank-l
 *   with 10 fF to ground a side (the tank's other loads are outside this block's bench).
 * ib: from the real bias block (about 50 uA), on vcc and vdd.
 * Load: 50 fF a side on op/on (the serializer's clock input).
-* Transient of tstop = 12 ns at 1 ps maximum step; figures from the last twin = 6 ns (60 periods).
-*   The duty cycle settles in about 4 ns and then creeps by about 0.01 % (the tails' gate filter,
-*   about 20 ns, is still settling at 40 ns); swing, common mode and power creep with it and read
-*   up to 1.3 % off the 40 ns run's, cin_ls_ff up to 2.6 % (docs/notes/outbuf-bench-cost.md).
-* Figures: duty_pct (share of time v(op)-v(on) > 0, over the whole periods of the last 6 ns) comes
+* Transient of tstop = 8 ns at 2 ps maximum step (50 steps a cycle at 10 GHz); figures from the last
+*   twin = 3 ns (30 periods). The duty cycle settles in about 4 ns and then creeps by about 0.01 %
+*   (the tails' gate filter, about 20 ns, is still settling at 40 ns); swing, common mode and power
+*   creep with it and read up to 1.3 % off the 40 ns run's, cin_ls_ff up to 2.6 %
+*   (docs/notes/outbuf-bench-cost.md). Against the 12 ns run at a 1 ps step with the last 6 ns, the
+*   duty moved by 0.008 % at most (typ, slow, fast, nominal and samples 1-2).
+* Figures: duty_pct (share of time v(op)-v(on) > 0, over the whole periods of the last 3 ns) comes
 *   from benches/outbuf_post.sh (nossclk_meas duty on outbuf_wave.txt, run as the bench's post
 *   script); this deck prints swing_mv (differential peak-to-peak), swing_se_mv (op alone,
 *   peak-to-peak), cm_v (output common mode), rise_ps and fall_ps (20-80 % of the differential),
 *   delay_ps (input rising zero crossing to output rising zero crossing), outbuf_power_mw (vcc and
 *   ib), cin_ff (small-signal load of ip on the tank at fin, from .ac at the bias point),
 *   cin_ls_ff (the same from the fundamental of the input current in the transient).
-* Writes outbuf_wave.txt: v(op) v(on) over the last 6 ns, on a uniform 0.5 ps grid (linearize).
+* Writes outbuf_wave.txt: v(op) v(on) over the last 3 ns, on a uniform 0.5 ps grid (linearize).
 * Saves only the vectors the control section reads.
-* Cost: about 0.4 core-minute a corner and sample (40 ns took 1.1 to 1.3).
+* Cost: about a third of the 12 ns run's at a 1 ps step (docs/notes/outbuf-bench-cost.md).
 .options method=trap
 * run length and the window at its end that the figures come from
-.param tstop = 12n
-.param twin = 6n
+.param tstop = 8n
+.param twin = 3n
 .csparam cs_tstop = {tstop}
 .csparam cs_t0 = {tstop - twin}
 * only what the control section reads
@@ -79,7 +81,7 @@ let yin = i(vmp)/v(ipx)
 let cin = imag(yin)/(2*pi*frequency)
 let cin_ff = real(cin)*1e15
 echo "cin_ff = $&cin_ff"
-tran 0.5p $&tend 0 1p
+tran 0.5p $&tend 0 2p
 let vd = v(op) - v(on)
 let vi = v(tp) - v(tn)
 meas tran fin avg v(nfin) from=$&t0 to=$&tend

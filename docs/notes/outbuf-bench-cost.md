@@ -44,3 +44,34 @@ core-minutes, on a machine that ran other simulations beside these.
 
 **Run.** `signoff sim signoff/nossclk.toml outbuf --corner typ --samples 2 -j 1 --out
 build/dev/outbuf-typ` (and slow, fast; `--samples 0` for the nominal run).
+
+**Later: 8 ns at a 2 ps step.** The 12 ns run at a 1 ps maximum step still cost about 0.35
+core-minutes a sample, 60 samples in CI with the fault tests/faults/outbuf_load_miswired.patch.
+Now tstop = 8 ns, twin = 3 ns (30 periods, from 5 ns: the duty has settled by 4 ns) and a 2 ps
+maximum step (50 steps a cycle at 10 GHz, as the other benches). Before (the 12 ns bench:
+build/dev/ob-typ-base, ob-typ-s2-base, ob-sf-s2-base; slow and fast nominal from the table above)
+and after (build/dev/ob-nom-new, ob-s2-new), schematic, `signoff sim signoff/nossclk.toml outbuf
+--corner C --samples 0` and `--samples 2 -j 1`:
+
+| run | duty % before | after | change |
+|---|---|---|---|
+| typ nominal | 50.00023 | 50.00025 | +0.0000 |
+| typ sample 1 | 50.07670 | 50.07742 | +0.0007 |
+| typ sample 2 | 49.99322 | 49.99045 | -0.0028 |
+| slow nominal | 50.00019 | 49.99198 | -0.0082 |
+| slow sample 1 | 50.18969 | 50.19155 | +0.0019 |
+| slow sample 2 | 50.03692 | 50.02913 | -0.0078 |
+| fast nominal | 50.00033 | 50.00014 | -0.0002 |
+| fast sample 1 | 50.02855 | 50.02301 | -0.0055 |
+| fast sample 2 | 49.95949 | 49.95965 | +0.0002 |
+
+The largest change, 0.008 %, is a tenth of the margin to the stretch's 49 / 51 %. At slow nominal
+(development copies of the run, /tmp, not kept) the window alone moved it by -0.0001 %, the step
+alone by -0.0024 %, both by -0.0082 %, and a 9 ns run with the last 4 ns at 2 ps by -0.0013 %: the
+step's error per edge averages out over more periods. rise_ps and fall_ps (20-80 % of a 21 ps edge)
+are read off a coarser grid and move more; no row reads them. Under the fault (a copy of the tree
+with the patch applied, `--corner typ --samples 2 -j 1`, build/dev/ob-fault-new in that copy) the
+duty read 43.972 and 44.030 % at samples 1 and 2: missed, so the fault is still caught.
+Cost: 9 to 11 s of CPU a run on this machine against 34 to 35 s for the 12 ns bench at the same
+load (development copies of the typ nominal and sample runs, one at a time beside 6 to 8 other
+ngspice runs): about 30 %, i.e. some 0.1 core-minute a sample.
