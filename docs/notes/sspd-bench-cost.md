@@ -81,3 +81,26 @@ warm-up cycles moved it by 0.9 ps, docs/notes/sspd-bench-real-blocks.md).
 **Run.** `signoff sim signoff/nossclk.toml sspd --corner typ --samples 2 -j 1 --out
 build/dev/sspd-typ` (and slow, fast; `--samples 0` for the nominal run; `--at tail=1` for the
 error currents).
+
+**Later: the aim of 0.6 core-minutes a sample, not reached.** CI's 30 runs of this bench (row
+static_phase_error) were aimed at 0.6 core-minutes each. On today's cell (pump output mirrors at
+5 units, schematic), `signoff sim signoff/nossclk.toml sspd --corner typ --samples 0 --out
+build/dev/sspd-typ-nom-base` read phase_err_ps = +0.0468263 ps in 216.7 s of CPU on this machine
+beside 6 to 8 other ngspice runs. A copy of that run's deck with `rusage` after each pass (ngspice
+on the run folder's files, in /tmp; not kept) gave the same figure and: pass 1, 2258 time points
+and 16.8 s; pass 2, 23716 points (3 warm-up and 10 slide cycles), 71479 Newton iterations (3.0 a
+point), 164 s; about 7 ms a point at this load (5.5 at the lighter load above). 36 s would need a
+fifth of the points, or points a fifth as dear. Tried on copies of the same deck, at typ without
+mismatch:
+- pass 1 at an 8 ps step: +0.0935669 ps (+0.047), about 7 % less CPU;
+- pass 1 at 4 ps with `.options gminsteps=0` (source stepping for both operating points):
+  +0.0507544 ps (+0.004), about 5 %; but source stepping alone failed on the vco bench's operating
+  point at slow ("Transient op failed, timestep too small"), so it is no choice for 30 runs;
+- two warm-up cycles (nwarm = 2): -0.0153373 ps (-0.062), 1600 points (7 %) fewer;
+- stopping the slide once the zero is passed saves nothing for the zeros at -2 to -7 ps (most
+  samples at typ and fast: the open list's figures), which lie at its end.
+None was kept: each moves the figure by a large share of the 0.1 ps allowed for a few per cent of
+the cost. What would reach 0.6: fewer cycles (the zero depends on the slide's rate and on the
+start's residue, above and docs/notes/sspd-bench-real-blocks.md), a coarser step (+0.133 ps at
+4 ps, above), or fewer kit devices (the bias block, reference buffer, pulser and lock comparator
+are about three quarters of the 271 instances, and the bench keeps them real).
