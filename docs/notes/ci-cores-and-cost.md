@@ -14,8 +14,9 @@ printed nothing in batch mode here).
 
 **Fix (.ci/run, .ci/bench-times.sh).**
 - `signoff run -j "$(nproc)"` on every configuration in signoff/ (the loop over signoff/*.toml
-  skips the locked *.limits.toml files and fails when no configuration is left), given that each
-  bench runs one ngspice at a time.
+  skips the locked *.limits.toml files and fails when no configuration is left): one ngspice a
+  core wherever a bench runs one at a time, as every deck bench does; the loop bench
+  (benches/loop.sh) still runs its block runs beside its transistor pass.
 - Each step after the install (signoff lock, make all, make test, each `signoff run`) runs under
   GNU time; at the end CI prints each step's wall time and core-minutes (user + system of the step
   and all its children), then the whole run's wall time and core-minutes from bash's `times` in the
