@@ -1,0 +1,600 @@
+# sspd_cp layout: the sampler and pump cell (circuits/sspd_cp.spice, sampler.spice, pump.spice), drawn
+# with the kit's SG13_dev PCells by klayout.db. Writes build/layout/sspd_cp.gds (never committed).
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sspd_cp.py   (make layout)
+#
+# Floorplan (x to the right, y up, um; the cell's axis is y = 0):
+#   oscillator side (x = 0)                                                   filter side
+#   vp | follower XFP, sink XMSP | XCCP | bias rppds | XSP XDP XSPD XDPD | pump: UP mirror (PMOS)
+#   -- axis: XMB, XRF's bias node ibf | vb (XRD1/XRD2) | clock inverters |        tail, pair, replicas
+#   vn | follower XFN, sink XMSN | XCCN | bias rppds | XSN XDN XSND XDND |        DN/UP NMOS mirrors | out
+# - The two sampler halves are mirror images about the axis (one drawing, drawn twice with y -> -y):
+#   tank input, follower, coupling capacitor, bias resistor, switch and hold node of the p half have
+#   the same shapes and wire lengths as the n half's. The tank pins vp and vn face the oscillator
+#   side; out faces the filter side.
+# - The clock inverters sit on the axis under the switch column, so that clkb, clkd and clkx run a
+#   short way up and down to the switches' gates, which face the axis; the held nodes leave the
+#   switches on their far side, away from the clocks, and run straight to the pump. ctl (out) and
+#   the dummy node are at the pump's far side, away from every clock.
+# - sp and spd (sn and snd) are drawn alike: XSP/XDP and XSPD/XDPD are the same devices side by side,
+#   and their wires run on neighbouring tracks of one length to the pump, where sp reaches the input
+#   pair and spd its replica XRPP, which sits at the end of the pair's row (the tank's load step is
+#   their difference; circuits/sspd_cp.spice).
+# - The pump's input pair XP1/XP2 is common-centroid (units A B B A, two fingers each, sources
+#   outside), with dummy units at both ends, on the axis: sp comes from above and sn from below.
+#   The NMOS mirrors XN1, XM1, XN2, XDN and their cascodes are unit columns (one mirror unit under
+#   its cascode unit) in one row, interdigitated and symmetric about the row's centre, with a dummy
+#   column at each end; the PMOS mirror XPU, XUP and their cascodes likewise, in their own row.
+# - Substrate ties (ptap) line the rows of NMOS devices and every gnd strap; each PMOS group sits in
+#   one NWell with an ntap strap on vdd. vcc, vdd and gnd run as straps along the rows.
+# - Resistors are straight rppd (b = 0); a long one is drawn as segments in series (the sum of their
+#   l is the table's l), which LVS merges. MIM capacitors: the top plate (TopMetal1) is the first
+#   node of the table's entry.
+# Device sizes: the table below is the only place where a size is written; the drawing derives the
+# PCell parameters (w, l, ng) and the unit counts (m) from it.
+import os
+import pya
+
+# name: (PCell, w, l, ng, m) for MOS; (rppd, w, l) for resistors; (cmim, w, l) for capacitors.
+# XS/ is the sampler (circuits/sampler.spice), XP/ the pump (circuits/pump.spice).
+SIZES = {
+    'XS/XMB': ('nmos', 1.0, 0.3, 1, 1),
+    'XS/XRF': ('rppd', 0.5, 38.0),
+    'XS/XCF': ('cmim', 5.0, 5.0),
+    'XS/XMSP': ('nmos', 1.0, 0.3, 1, 8), 'XS/XMSN': ('nmos', 1.0, 0.3, 1, 8),
+    'XS/XFP': ('nmosHV', 20.0, 0.45, 10, 1), 'XS/XFN': ('nmosHV', 20.0, 0.45, 10, 1),
+    'XS/XCCP': ('cmim', 8.0, 8.0), 'XS/XCCN': ('cmim', 8.0, 8.0),
+    'XS/XRBP': ('rppd', 0.5, 38.0), 'XS/XRBN': ('rppd', 0.5, 38.0),
+    'XS/XRD1': ('rppd', 0.5, 50.0), 'XS/XRD2': ('rppd', 0.5, 13.0),
+    'XS/XCB': ('cmim', 10.0, 10.0),
+    'XS/XIP': ('pmos', 1.5, 0.13, 1, 1), 'XS/XIN': ('nmos', 16.0, 0.13, 8, 1),
+    'XS/XJP': ('pmos', 4.0, 0.13, 2, 1), 'XS/XJN': ('nmos', 2.0, 0.13, 1, 1),
+    'XS/XKP': ('pmos', 4.0, 0.13, 2, 1), 'XS/XKN': ('nmos', 2.0, 0.13, 1, 1),
+    'XS/XSP': ('nmos', 9.0, 0.13, 3, 1), 'XS/XSN': ('nmos', 9.0, 0.13, 3, 1),
+    'XS/XDP': ('nmos', 4.5, 0.13, 3, 1), 'XS/XDN': ('nmos', 4.5, 0.13, 3, 1),
+    'XS/XSPD': ('nmos', 9.0, 0.13, 3, 1), 'XS/XSND': ('nmos', 9.0, 0.13, 3, 1),
+    'XS/XDPD': ('nmos', 4.5, 0.13, 3, 1), 'XS/XDND': ('nmos', 4.5, 0.13, 3, 1),
+    'XS/XRPP': ('pmos', 8.0, 0.13, 2, 1), 'XS/XRPN': ('pmos', 8.0, 0.13, 2, 1),
+    'XS/XRCP': ('cmim', 3.8, 3.8), 'XS/XRCN': ('cmim', 3.8, 3.8),
+    'XP/XB0': ('nmos', 1.0, 0.5, 1, 5), 'XP/XB1': ('nmos', 1.0, 0.5, 1, 2),
+    'XP/XPB': ('pmos', 2.0, 0.5, 1, 2), 'XP/XPT': ('pmos', 2.0, 0.5, 1, 8),
+    'XP/XP1': ('pmos', 16.0, 0.2, 4, 1), 'XP/XP2': ('pmos', 16.0, 0.2, 4, 1),
+    'XP/XN1': ('nmos', 1.5, 0.45, 1, 8), 'XP/XN1C': ('nmos', 1.5, 0.45, 1, 8),
+    'XP/XN2': ('nmos', 1.5, 0.45, 1, 8), 'XP/XN2C': ('nmos', 1.5, 0.45, 1, 8),
+    'XP/XDN': ('nmos', 1.5, 0.45, 1, 5), 'XP/XDNC': ('nmos', 1.5, 0.45, 1, 5),
+    'XP/XM1': ('nmos', 1.5, 0.45, 1, 8), 'XP/XM1C': ('nmos', 1.5, 0.45, 1, 8),
+    'XP/XPU': ('pmos', 3.0, 0.45, 1, 8), 'XP/XPUC': ('pmos', 3.0, 0.45, 1, 8),
+    'XP/XUP': ('pmos', 3.0, 0.45, 1, 5), 'XP/XUPC': ('pmos', 3.0, 0.45, 1, 5),
+    'XP/XSDO': ('nmos', 0.45, 0.13, 1, 1), 'XP/XSDD': ('nmos', 0.45, 0.13, 1, 1),
+    'XP/XSUO': ('pmos', 0.9, 0.13, 1, 1), 'XP/XSUD': ('pmos', 0.9, 0.13, 1, 1),
+    'XP/XVBN': ('nmos', 0.3, 1.2, 1, 1), 'XP/XPVB': ('pmos', 2.0, 0.5, 1, 1),
+    'XP/XVBP': ('pmos', 0.5, 1.2, 1, 1), 'XP/XNVB': ('nmos', 1.0, 0.5, 1, 1),
+    'XP/XOT1': ('nmos', 1.0, 0.5, 1, 1), 'XP/XO1': ('nmos', 2.0, 0.5, 1, 1),
+    'XP/XO2': ('nmos', 2.0, 0.5, 1, 1), 'XP/XO3': ('pmos', 2.0, 0.5, 1, 1),
+    'XP/XO4': ('pmos', 2.0, 0.5, 1, 1), 'XP/XOT2': ('pmos', 2.0, 0.5, 1, 1),
+    'XP/XO5': ('pmos', 4.0, 0.5, 1, 1), 'XP/XO6': ('pmos', 4.0, 0.5, 1, 1),
+    'XP/XO7': ('nmos', 1.0, 0.5, 1, 1), 'XP/XO8': ('nmos', 1.0, 0.5, 1, 1),
+    'XP/XCD': ('cmim', 5.0, 5.0),
+}
+
+OUT = 'build/layout/sspd_cp.gds'
+
+# ---- drawing helpers (um; every coordinate is on the 5 nm grid) ----
+LIB = pya.Library.library_by_name('SG13_dev')
+LY = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'M1': (8, 0), 'V1': (19, 0), 'M2': (10, 0),
+      'V2': (29, 0), 'M3': (30, 0), 'V3': (49, 0), 'M4': (50, 0), 'V4': (66, 0), 'M5': (67, 0),
+      'TV1': (125, 0), 'TM1': (126, 0), 'NWell': (31, 0), 'pSD': (14, 0)}
+METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1']
+layout = pya.Layout()
+layout.dbu = 0.001
+
+
+def nm(v):
+    return int(round(v * 1000))
+
+
+class Frame:
+    """Draws into a cell at an offset, with y mirrored when sy = -1 (the n half of the sampler)."""
+
+    def __init__(s, cell, ox=0.0, oy=0.0, sy=1):
+        s.cell, s.ox, s.oy, s.sy = cell, ox, oy, sy
+
+    def box(s, layer, x1, y1, x2, y2):
+        ya, yb = s.oy + s.sy * y1, s.oy + s.sy * y2
+        s.cell.shapes(layout.layer(*LY[layer])).insert(
+            pya.Box(nm(s.ox + min(x1, x2)), nm(min(ya, yb)), nm(s.ox + max(x1, x2)), nm(max(ya, yb))))
+
+    def wire(s, layer, pts, w=0.2):
+        """A Manhattan wire through pts, w wide, each end carried w/2 past its point."""
+        for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
+            s.box(layer, min(x1, x2) - w / 2, min(y1, y2) - w / 2, max(x1, x2) + w / 2, max(y1, y2) + w / 2)
+
+    def label(s, layer, text, x, y):
+        s.cell.shapes(layout.layer(LY[layer][0], 25)).insert(pya.Text(text, nm(s.ox + x), nm(s.oy + s.sy * y)))
+
+    def pcell(s, name, params, x, y, h, rot=0):
+        """A PCell whose own origin goes to (x, y); h is the height of the part that is symmetric
+        about its middle (active, resistor body, MIM), so that a mirrored frame places it mirrored."""
+        pid = LIB.layout().pcell_id(name)
+        ci = layout.add_pcell_variant(LIB, pid, params)
+        ry = s.oy + (y if s.sy > 0 else -y - h)
+        s.cell.insert(pya.CellInstArray(ci, pya.Trans(rot, False, nm(s.ox + x), nm(ry))))
+        return layout.cell(ci)
+
+
+def l2(key):
+    return SIZES[key][2] / 2
+
+
+def um(v):
+    return '%gu' % v
+
+
+# via: (cut, lower metal, upper metal, cut size, lower enclosure (side, end), upper enclosure)
+VIAS = {'V1': ('V1', 'M1', 'M2', 0.19, (0.01, 0.05), (0.005, 0.05)),
+        'V2': ('V2', 'M2', 'M3', 0.19, (0.005, 0.05), (0.005, 0.05)),
+        'V3': ('V3', 'M3', 'M4', 0.19, (0.005, 0.05), (0.005, 0.05)),
+        'V4': ('V4', 'M4', 'M5', 0.19, (0.005, 0.05), (0.005, 0.05)),
+        'TV1': ('TV1', 'M5', 'TM1', 0.42, (0.1, 0.1), (0.42, 0.42))}
+MINPAD = {'M1': 0.3, 'M2': 0.38, 'M3': 0.38, 'M4': 0.38, 'M5': 0.38, 'TM1': 1.64}
+
+
+def via(f, kind, x, y, vert=True, vhi=None):
+    """A via at (x, y); its lower metal's pad is long in y (vert) or in x, its upper's likewise (vhi)."""
+    cut, lo, hi, a, elo, ehi = VIAS[kind]
+    f.box(cut, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+    for metal, (side, end), v in ((lo, elo, vert), (hi, ehi, vert if vhi is None else vhi)):
+        dx, dy = (a / 2 + side, a / 2 + end) if v else (a / 2 + end, a / 2 + side)
+        if metal == 'TM1':
+            dx = dy = 0.82
+        f.box(metal, x - dx, y - dy, x + dx, y + dy)
+
+
+def stack(f, x, y, lo, hi, vert=True):
+    """Vias from metal lo up to metal hi at one point; the metals between get pads of the least area."""
+    i, j = METALS.index(lo), METALS.index(hi)
+    for k in range(i, j):
+        via(f, ['V1', 'V2', 'V3', 'V4', 'TV1'][k], x, y, vert)
+    for metal in METALS[i + 1:j]:
+        p = MINPAD[metal] / 2
+        f.box(metal, x - p, y - p, x + p, y + p)
+
+
+def contacts(f, x1, y1, x2, y2):
+    """A row of 0.16 um contacts along the long side of a box, 0.36 um apart, 0.07 um inside it."""
+    horiz = (x2 - x1) >= (y2 - y1)
+    a, b = (x1, x2) if horiz else (y1, y2)
+    n = max(1, int((b - a - 0.30) / 0.36 + 1e-6) + 1)
+    start = round(((a + b) - ((n - 1) * 0.36 + 0.16)) / 2 / 0.005) * 0.005
+    c = ((y1 + y2) if horiz else (x1 + x2)) / 2
+    for k in range(n):
+        p = start + k * 0.36
+        if horiz:
+            f.box('Cont', p, c - 0.08, p + 0.16, c + 0.08)
+        else:
+            f.box('Cont', c - 0.08, p, c + 0.08, p + 0.16)
+
+
+def ptap(f, x1, y1, x2, y2):
+    """A substrate tie (gnd): Activ in pSD with contacts, Metal1 over it; at least 0.3 um wide."""
+    f.box('Activ', x1, y1, x2, y2)
+    f.box('pSD', x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    contacts(f, x1, y1, x2, y2)
+    f.box('M1', x1, y1, x2, y2)
+
+
+def ntap(f, x1, y1, x2, y2):
+    """An NWell tie (vdd): Activ with contacts inside the NWell, Metal1 over it."""
+    f.box('Activ', x1, y1, x2, y2)
+    contacts(f, x1, y1, x2, y2)
+    f.box('M1', x1, y1, x2, y2)
+
+
+class Mos:
+    """A MOS PCell, its active's lower left at (x, y). Its gate fingers are joined by a poly bar with
+    contacts and a Metal1 bar on the gate side ('top' or 'bot'); the strips of the terminal 'far'
+    (S or D) are carried 0.3 um out of the far side and joined by a Metal1 bar there; the other
+    terminal's strips get a Via1 each at mid-height, joined by a Metal2 bar. odd = True gives the far
+    terminal the odd strips (counted from the left); same = True puts every strip on the far bar.
+    Terminals: t['G'], t[far] = (x1, x2, y) of the Metal1 bar's centre line; t[near] = (x1, x2, y)
+    of the Metal2 bar's (Metal2 pads 0.58 um tall where there is one strip)."""
+
+    def __init__(s, f, key, x, y, gate='top', far='S', odd=False, same=False, nogate=False, ym=None, bare=False):
+        kind, w, l, ng, m = SIZES[key]
+        s.key, s.kind = key, kind
+        s.build(f, kind, w * m, l, ng * m, x, y, gate, far, odd, same, nogate, ym, bare)
+
+    def build(s, f, kind, w, l, ng, x, y, gate, far, odd, same, nogate, ym=None, bare=False):
+        pc = f.pcell(kind, {'w': um(w), 'l': um(l), 'ng': str(ng), 'm': '1'}, x, y, w / ng)
+        h = w / ng
+        pitch = l + 0.38 if kind != 'nmosHV' else l + 0.38
+        s.h, s.x, s.y = h, x, y
+        s.strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
+        s.fingers = [x + 0.34 + k * pitch + l / 2 for k in range(ng)]
+        s.right = x + 0.3 + ng * pitch
+        up = gate == 'top'
+        G = (lambda d: y + h + d) if up else (lambda d: y - d)
+        F = (lambda d: y - d) if up else (lambda d: y + h + d)
+        s.G, s.F = G, F
+        cx = s.fingers
+        s.t = {}
+        if not nogate:
+            f.box('GatPoly', cx[0] - 0.15, G(0.10), cx[-1] + 0.15, G(0.42))
+            for c in cx:
+                f.box('Cont', c - 0.08, G(0.19), c + 0.08, G(0.35))
+            f.box('M1', cx[0] - 0.15, G(0.19), cx[-1] + 0.15, G(0.49))
+            s.t['G'] = (cx[0] - 0.15, cx[-1] + 0.15, (G(0.19) + G(0.49)) / 2)
+        idx = range(len(s.strips))
+        fars = [i for i in idx if (i % 2 == 1) == odd] if not same else list(idx)
+        nears = [i for i in idx if i not in fars]
+        fx = [s.strips[i] for i in fars]
+        for v in fx:
+            f.box('M1', v - 0.08, F(0.0), v + 0.08, F(0.30))
+        f.box('M1', fx[0] - 0.08, F(0.30), fx[-1] + 0.08, F(0.51))
+        near = 'D' if far == 'S' else 'S'
+        s.t[far] = (fx[0] - 0.08, fx[-1] + 0.08, (F(0.30) + F(0.51)) / 2)
+        if nears and not bare:
+            ym = y + (h / 2 if ym is None else ym)
+            nx = [s.strips[i] for i in nears]
+            for v in nx:
+                via(f, 'V1', v, ym)
+            f.box('M2', nx[0] - 0.1, ym - 0.1, nx[-1] + 0.1, ym + 0.1)
+            if len(nx) == 1:
+                f.box('M2', nx[0] - 0.1, ym - 0.29, nx[0] + 0.1, ym + 0.29)
+            s.t[near] = (nx[0] - 0.1, nx[-1] + 0.1, ym)
+        s.near, s.far = near, far
+
+
+class Unit(Mos):
+    """One unit (one finger of the table's w / ng) of a device drawn as several units."""
+
+    def __init__(s, f, key, x, y, **kw):
+        kind, w, l, ng, m = SIZES[key]
+        s.key, s.kind = key, kind
+        s.build(f, kind, w / ng, l, 1, x, y, kw.get('gate', 'top'), kw.get('far', 'S'), kw.get('odd', False),
+                kw.get('same', False), kw.get('nogate', False), kw.get('ym'), kw.get('bare', False))
+
+
+def rppd(f, key_or_l, x, y, w=0.5):
+    """One straight rppd segment of length l: body x..x+w, y..y+l; returns its two head pads' centres
+    (bottom, top) in f's coordinates (Metal1 0.46 x 0.30 um over each end's contact)."""
+    l = key_or_l
+    f.pcell('rppd', {'w': um(w), 'l': um(l), 'b': '0', 'm': '1'}, x, y, l)
+    return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
+
+
+def rppd_h(f, l, x, y, w=0.5):
+    """A horizontal rppd segment (an unmirrored frame only): body x..x+l, y..y+w; returns its heads'
+    centres (left, right)."""
+    f.pcell('rppd', {'w': um(w), 'l': um(l), 'b': '0', 'm': '1'}, x + l, y, w, rot=1)
+    return (x - 0.28, y + w / 2), (x + l + 0.28, y + w / 2)
+
+
+def cmim(f, key, x, y):
+    """A MIM capacitor of the table's size, its MIM's lower left at (x, y)."""
+    _, w, l = SIZES[key]
+    f.pcell('cmim', {'w': um(w), 'l': um(l), 'm': '1'}, x, y, l)
+    return w, l
+
+
+def segments(key, n):
+    """The table's l of a resistor split into n straight segments on the 5 nm grid (their sum is l)."""
+    l = SIZES[key][2]
+    part = round(l / n / 0.005) * 0.005
+    return [part] * (n - 1) + [round((l - part * (n - 1)) / 0.005) * 0.005]
+
+
+def serpentine(f, key, n, x, y, top_joints=True, pitch=None):
+    """A resistor as n vertical segments at x, x + pitch, ..., bottoms at y, joined in series by Metal1
+    at the top and bottom alternately (the first joint at the top if top_joints). Returns the two
+    ends' pads (first segment's free end, last segment's free end)."""
+    heads, pitch = [], pitch or RPITCH
+    for k, l in enumerate(segments(key, n)):
+        heads.append(rppd(f, l, x + k * pitch, y))
+    for k in range(n - 1):
+        at_top = (k % 2 == 0) == top_joints
+        a, b = heads[k][1 if at_top else 0], heads[k + 1][1 if at_top else 0]
+        f.box('M1', a[0] - 0.23, min(a[1], b[1]) - 0.15, b[0] + 0.23, max(a[1], b[1]) + 0.15)
+    first = heads[0][0 if top_joints else 1]
+    last = heads[-1][1 if ((n - 2) % 2 == 0) != top_joints else 0] if n > 1 else heads[0][1]
+    return first, last, heads
+
+
+# ---- the sampler ----
+X_CAP, X_RB, X_SW, X_INV = 12.2, 21.6, 32.6, 41.6   # coupling capacitor, bias resistors, switches, clock inverters
+RPITCH = 1.35                                  # resistor segment pitch (SalBlock space 0.42)
+
+
+def sampler_half(f, p):
+    """One half of the sampler in frame f (y > 0 away from the axis); p names its devices and nets:
+    p = dict(F='XS/XFP', MS='XS/XMSP', CC='XS/XCCP', RB='XS/XRBP', S='XS/XSP', D='XS/XDP',
+    SD='XS/XSPD', DD='XS/XDPD'). Returns the points where its nets leave it."""
+    o = {}
+    ms = Mos(f, p['MS'], 1.5, 2.6, gate='bot', far='D')        # sink: D (f) up, S (gnd) on Metal2
+    fo = Mos(f, p['F'], 1.5, 4.62, gate='top', far='S')        # follower: S (f) down, D (vcc) on Metal2
+    # f node: the two far bars touch; carried right to the stack up to the capacitor's top plate
+    f.box('M1', ms.t['D'][0], 3.9, 11.0, 4.32)
+    stack(f, 10.75, 4.11, 'M1', 'TM1')
+    w, l = cmim(f, p['CC'], X_CAP, 2.6)
+    f.box('TM1', 9.93, 3.29, X_CAP + 1.0, 4.93)
+    # tank input: the follower's gate bar to the left edge
+    g = fo.t['G']
+    f.box('M1', 0.3, g[2] - 0.15, g[0] + 0.1, g[2] + 0.15)
+    via(f, 'V1', 0.45, g[2], vert=False)
+    f.box('M2', 0.0, g[2] - 0.1, 0.8, g[2] + 0.1)
+    o['tank'] = (0.3, g[2])
+    # vcc: the follower's drain bar to the vcc strap at x = 0.7 (Metal3)
+    d = fo.t['D']
+    f.box('M2', 0.6, d[2] - 0.1, d[1], d[2] + 0.1)
+    via(f, 'V2', 0.7, d[2])
+    o['vcc'] = (0.7, d[2])
+    # sink source (gnd): Metal2 bar to x = 1.2, down to the axis tie
+    sb = ms.t['S']
+    f.wire('M2', [(sb[1], sb[2]), (1.2, sb[2]), (1.2, 0.0)])
+    o['gnd_sink'] = (1.2, 0.0)
+    # sink gate (ibf): Metal2 across the axis at the bar's right end
+    gb = ms.t['G']
+    via(f, 'V1', gb[1] - 0.15, gb[2], vert=False)
+    f.wire('M2', [(gb[1] - 0.15, gb[2]), (gb[1] - 0.15, 0.0)])
+    o['ibf'] = (gb[1] - 0.15, gb[2])
+    # switch input fsp: the capacitor's bottom plate (Metal5) to Metal2 at y = 4.1
+    stack(f, X_CAP + w + 0.3, 4.1, 'M2', 'M5')
+    f.wire('M2', [(X_CAP + w + 0.3, 4.1), (X_RB + 0.25, 4.1)])
+    # bias resistor: 4 segments, fsp end first, vb end last, both at the bottom
+    fs, vb, _ = serpentine(f, p['RB'], 4, X_RB, 2.9)
+    via(f, 'V1', fs[0], fs[1], vert=False)
+    f.wire('M2', [fs, (fs[0], 4.1)])
+    o['vb'] = vb
+    # switches: XS (input fsp, hold node), XD (dummy, both ends on the hold node), the replica's
+    # XSD and XDD; their far sides (hold nodes) at the top, gates toward the axis
+    sw = Mos(f, p['S'], X_SW, 2.6, gate='bot', far='S', ym=2.0)
+    dm = Mos(f, p['D'], X_SW + 2.2, 4.1, gate='bot', far='S', same=True)
+    swd = Mos(f, p['SD'], X_SW + 4.4, 2.6, gate='bot', far='S', ym=2.0)
+    dmd = Mos(f, p['DD'], X_SW + 6.6, 4.1, gate='bot', far='S', same=True)
+    f.wire('M2', [(fs[0], 4.1), (fs[0] + 0.9, 4.1), (fs[0] + 0.9, 4.6), (swd.t['D'][1] - 0.1, 4.6)])  # fsp
+    # the dummy replica's gate (gnd): its bar carried right, down to the axis bus on Metal2
+    g = dmd.t['G']
+    f.box('M1', g[0], g[2] - 0.15, X_INV - 0.25, g[2] + 0.15)
+    via(f, 'V1', X_INV - 0.4, g[2], vert=False)
+    f.wire('M2', [(X_INV - 0.4, g[2]), (X_INV - 0.4, 0.0)])
+    for a, b in ((sw, dm), (swd, dmd)):
+        f.box('M1', a.t['S'][0], 5.9, b.t['S'][1], 6.11)
+    o['sw'], o['dm'], o['swd'], o['dmd'] = sw, dm, swd, dmd
+    return o
+
+
+def sampler(cell):
+    top, bot, f = Frame(cell, 0, 0, 1), Frame(cell, 0, 0, -1), Frame(cell)
+    P = sampler_half(top, dict(F='XS/XFP', MS='XS/XMSP', CC='XS/XCCP', RB='XS/XRBP', S='XS/XSP', D='XS/XDP',
+                               SD='XS/XSPD', DD='XS/XDPD'))
+    N = sampler_half(bot, dict(F='XS/XFN', MS='XS/XMSN', CC='XS/XCCN', RB='XS/XRBN', S='XS/XSN', D='XS/XDN',
+                               SD='XS/XSND', DD='XS/XDND'))
+    o = {}
+    # vcc strap (Metal3) joining the followers' drains
+    f.box('M3', 0.6, -P['vcc'][1] - 0.1, 0.8, P['vcc'][1] + 0.1)
+    o['vcc'] = (0.7, 0.0)
+    # axis: substrate tie (gnd) under the followers and the coupling capacitors
+    ptap(f, 2.5, -0.15, 25.8, 0.15)
+    f.box('M1', 1.05, -0.15, X_INV, 0.15)           # the axis gnd bus (Metal1)
+    stack(f, 1.2, 0.0, 'M1', 'M5')                 # gnd: tie, sinks' sources, XCF's bottom plate
+    # sinks' bias ibf through XRF (two horizontal segments on the axis, joined at the left on Metal2);
+    # ib_sf reaches its lower right end and XMB, ibf leaves its upper right end
+    la, ra = rppd_h(f, segments('XS/XRF', 2)[0], 2.2, 0.7)
+    lb, rb = rppd_h(f, segments('XS/XRF', 2)[1], 2.2, -1.2)
+    for q in (la, lb, ra, rb):
+        via(f, 'V1', q[0], q[1])
+    f.wire('M2', [la, lb])
+    f.wire('M2', [ra, (P['ibf'][0], ra[1])])
+    cmim(f, 'XS/XCF', 1.5, -2.5)
+    f.box('TM1', 4.0, -0.82, 8.72, 0.82)            # XCF's top plate (ibf) out to the right
+    stack(f, 7.9, 0.0, 'M2', 'TM1')
+    f.wire('M2', [(P['ibf'][0], 0.0), (7.9, 0.0)])
+    mb = Mos(f, 'XS/XMB', 22.2, -1.6, gate='bot', far='S')   # its source bar sits on the gnd bus
+    gx = mb.fingers[0]
+    via(f, 'V1', gx, mb.t['G'][2], vert=False)
+    f.wire('M2', [rb, (mb.t['D'][0] + 0.1, rb[1])])
+    f.wire('M2', [(gx, mb.t['G'][2]), (mb.t['D'][0] + 0.1, mb.t['G'][2]), (mb.t['D'][0] + 0.1, mb.t['D'][2])])
+    o['ib'] = rb
+    # vb: XRD1 (vdd to vb, 2 segments, ends at the top), XRD2 (vb to gnd), XCB; the bias resistors'
+    # vb ends joined across the axis (Metal2), fed from the top on Metal3
+    xr = X_RB + 4 * RPITCH
+    vdd_end, vb_end, _ = serpentine(f, 'XS/XRD1', 2, xr, -12.5, top_joints=False)
+    lo, hi = rppd(f, SIZES['XS/XRD2'][2], xr + 2 * RPITCH, -0.5)
+    f.box('M1', vb_end[0] - 0.23, vb_end[1] - 0.15, hi[0] + 0.23, hi[1] + 0.15)
+    f.box('M1', lo[0] - 0.23, lo[1] - 0.15, lo[0] + 0.23, 0.15)     # XRD2's gnd end to the bus
+    vbx = P['vb'][0]
+    for y in (P['vb'][1], -P['vb'][1]):
+        via(f, 'V1', vbx, y, vert=False)
+    f.box('M2', vbx - 0.1, -P['vb'][1], vbx + 0.1, P['vb'][1])
+    stack(f, vb_end[0], vb_end[1], 'M1', 'M3')
+    f.wire('M3', [vb_end, (vb_end[0], 14.3), (vbx, 14.3), (vbx, P['vb'][1])])
+    via(f, 'V2', vbx, P['vb'][1])
+    o['vdd_rd'] = vdd_end
+    cmim(f, 'XS/XCB', X_RB + 0.1, 2.6)
+    xc = X_RB + 0.1 + SIZES['XS/XCB'][1] / 2
+    f.box('TM1', xc - 0.82, 11.0, xc + 0.82, 15.12)                   # XCB's top plate (vb) out at the top
+    stack(f, xc, 14.3, 'M3', 'TM1')
+    xg = X_RB + 7 * RPITCH + 0.3
+    stack(f, xg, 2.3, 'M1', 'M5')                                     # XCB's bottom plate (gnd)
+    f.box('M1', xg - 0.15, -0.15, xg + 0.15, 2.3)
+    # clock inverters on the axis: each a column, NMOS above the axis and PMOS below, the gates
+    # joined on the axis; order XI (clk -> clkb), XJ (clkb -> clkd), XK (clkb -> clkx)
+    xi = X_INV
+    cols = []
+    for nk, pk, x, xp in (('XS/XIN', 'XS/XIP', xi, xi), ('XS/XJN', 'XS/XJP', xi + 4.8, xi + 4.8),
+                          ('XS/XKN', 'XS/XKP', xi + 6.52, xi + 6.52)):
+        n = Mos(f, nk, x, 0.4, gate='bot', far='S')
+        hp = SIZES[pk][1] / SIZES[pk][3]
+        pm = Mos(f, pk, xp, -0.4 - hp, gate='top', far='S', nogate=True)
+        f.box('GatPoly', pm.fingers[0] - l2(pk), -0.25, pm.fingers[-1] + l2(pk), 0.0)   # poly up to the NMOS's bar
+        d = n.t['D'][0] + 0.1 if len(n.strips) == 2 else n.strips[1]
+        f.box('M2', d - 0.1, pm.t['D'][2], d + 0.1, n.t['D'][2])       # drains joined across the axis
+        f.box('M1', n.t['S'][0], n.t['S'][2] - 0.1, n.t['S'][1], 3.3)   # sources to the taps
+        f.box('M1', pm.t['S'][0], -3.3, pm.t['S'][1], pm.t['S'][2] + 0.1)
+        cols.append((n, pm, d))
+    x2 = cols[2][0].right
+    ptap(f, xi - 0.4, 3.0, x2, 3.3)
+    f.box('pSD', cols[1][1].x - 0.18, -2.7, cols[2][1].right + 0.18, -0.1)   # one implant over XJP and XKP
+    f.box('M1', X_INV - 0.5, 3.0, xi, 3.91)          # the replica dummy's gate tie joins this tap
+    f.box('NWell', xi - 0.31, -3.54, max(c[1].right for c in cols) + 0.31, -0.09)
+    ntap(f, xi, -3.3, x2, -3.0)
+    (ni, pi, di), (nj, pj, dj), (nk, pk, dk) = cols
+    f.box('M1', nj.t['G'][1], -0.15, nk.t['G'][0], 0.15)               # XJ and XK gates (clkb)
+    # clkb: XI's drains; a Metal3 track on the axis to XSP/XSN's gates, Metal4 to XJ/XK's gates
+    stack(f, di, 0.0, 'M2', 'M4')
+    xb = (P['sw'].t['G'][0] + P['sw'].t['G'][1]) / 2
+    f.wire('M3', [(di, 0.0), (xb, 0.0)])
+    f.box('M3', xb - 0.1, -2.26, xb + 0.1, 2.26)
+    xg = (nj.t['G'][1] + nk.t['G'][0]) / 2
+    f.wire('M4', [(di, 0.0), (xg, 0.0)])
+    stack(f, xg, 0.0, 'M1', 'M4')
+    # clkd: XJ's drains; Metal3 tracks at +-0.6 to XDP/XDN's gates
+    # clkx: XK's drains; Metal4 tracks at +-0.6 to XSPD/XSND's gates
+    xd = (P['dm'].t['G'][0] + P['dm'].t['G'][1]) / 2
+    xx = (P['swd'].t['G'][0] + P['swd'].t['G'][1]) / 2
+    for sy in (1, -1):
+        stack(f, dj, 0.6 * sy, 'M2', 'M3')
+        f.wire('M3', [(dj, 0.6 * sy), (xd, 0.6 * sy), (xd, 3.76 * sy)])
+        stack(f, dk, 0.6 * sy, 'M2', 'M4')
+        f.wire('M4', [(dk, 0.6 * sy), (xx, 0.6 * sy), (xx, 2.26 * sy)])
+        stack(f, xb, 2.26 * sy, 'M1', 'M3')
+        stack(f, xd, 3.76 * sy, 'M1', 'M3')
+        stack(f, xx, 2.26 * sy, 'M1', 'M4')
+    # clk: XI's gate bar, down to the cell's bottom edge on Metal2
+    via(f, 'V1', xi + 2.9, 0.0, vert=False)
+    o['clk'] = (xi + 2.9, 0.0)
+    o['vdd_inv'] = (x2, -3.15)
+    return P, N, o
+
+
+# ---- the pump ----
+
+def pattern(counts):
+    """A row of unit columns, symmetric about its centre and interdigitated: counts = {type: units}.
+    Each half takes half of every type, spread evenly; a type with an odd count has a unit in the centre."""
+    half = {t: n // 2 for t, n in counts.items()}
+    total = sum(half.values())
+    left, used = [], {t: 0 for t in counts}
+    for i in range(total):
+        # the type that is furthest behind its even share at this point
+        t = max(sorted(half), key=lambda t: (half[t] * (i + 1) / total - used[t], half[t]))
+        left.append(t)
+        used[t] += 1
+    centre = [t for t, n in sorted(counts.items()) if n % 2]
+    return left + centre + left[::-1]
+
+
+def stack_block(f, x0, seq, types, tap):
+    """Mirror units under their cascode units, one column each, on a supply rail at y = 0 of f (a tap
+    strip, 'p' or 'n'). seq: the column types from the left, with a dummy column ('X') added at
+    each end; types: {type: (mirror key, cascode key, mirror's gate net, middle net, output net)}.
+    The mirrors' sources sit on the rail; each column's middle node joins the mirror's right strip to
+    the cascode's right strip on Metal1, and the middle nodes of a type meet on a Metal2 bus over the
+    mirror row; the cascodes' left strips (outputs) reach Metal3 buses over the cascode row; each
+    mirror's gate goes up on Metal2 to its net's output bus; the cascodes' gates share one poly bar.
+    Returns {'mid': {net: (x1, x2, y)}, 'out': {net: (x1, x2, y)}, 'casc': (x1, x2, y) (Metal1),
+    'width'}."""
+    cols = ['X'] + list(seq) + ['X']
+    k0 = next(iter(types.values()))
+    l, hL = SIZES[k0[0]][2], SIZES[k0[0]][1] / SIZES[k0[0]][3]
+    hU = SIZES[k0[1]][1] / SIZES[k0[1]][3]
+    P = l + 0.89
+    yL = 0.81
+    yU = yL + hL + 0.79
+    width = len(cols) * P - 0.21
+    (ptap if tap == 'p' else ntap)(f, x0, 0.0, x0 + width, 0.3)
+    mids = sorted({t[3] for t in types.values()})
+    outs = []
+    for t in sorted(types):
+        for net in (types[t][4], types[t][2]):
+            if net not in outs:
+                outs.append(net)
+    def tracks(h, n):   # Metal2/3 tracks over a row of height h, 0.41 um apart or spread out
+        return [0.105 + k * (0.41 if n >= 4 else (h - 0.5) / max(1, n - 1)) for k in range(n)]
+
+    tm = {net: yL + t for net, t in zip(mids, tracks(hL, len(mids)))}
+    to = {net: yU + t for net, t in zip(outs, tracks(hU, len(outs)))}
+    if tap == 'n':   # one implant over the whole PMOS block
+        f.box('pSD', x0 - 0.18, yL - 0.3, x0 + width + 0.18, yU + hU + 0.3)
+    span = {}
+
+    def extend(kind, net, x, y):
+        a = span.setdefault((kind, net), [x, x, y])
+        a[0], a[1] = min(a[0], x), max(a[1], x)
+
+    fingers = []
+    for c, t in enumerate(cols):
+        xc = x0 + c * P
+        if t == 'X':
+            key = k0
+            Lu = Unit(f, key[0], xc, yL, gate='top', far='S', same=True)
+            Uu = Unit(f, key[1], xc, yU, gate='top', far='S', same=True)
+            sx = xc - 0.35 if c == 0 else xc + P - 0.21 + 0.19
+            f.box('M1', sx, 0.0, sx + 0.16, Uu.t['G'][2] + 0.15)              # the dummy's spine to the rail
+            for bar in (Lu.t['G'], Uu.t['G'], Uu.t['S']):
+                f.box('M1', min(sx, bar[0]), bar[2] - 0.15 if bar is not Uu.t['S'] else bar[2] - 0.105,
+                      max(sx + 0.16, bar[1]), bar[2] + 0.15 if bar is not Uu.t['S'] else bar[2] + 0.105)
+            continue
+        Lk, Uk, g, mid, out = types[t]
+        Lu = Unit(f, Lk, xc, yL, gate='top', far='S', bare=True)
+        Uu = Unit(f, Uk, xc, yU, gate='top', far='S', odd=True, nogate=True, bare=True)
+        r, lft = Lu.strips[1], Uu.strips[0]
+        f.box('M1', r - 0.08, yL + hL, r + 0.08, yU - 0.3)                      # middle node
+        via(f, 'V1', r, tm[mid], vert=False)
+        extend('mid', mid, r, tm[mid])
+        via(f, 'V1', lft, to[out], vert=True)                                   # output up to Metal3
+        via(f, 'V2', lft, to[out], vert=True, vhi=False)
+        f.box('M2', lft - 0.1, to[out] - 0.145, lft + 0.1, to[out] + 0.575)
+        extend('out', out, lft, to[out])
+        gx, gy = Lu.fingers[0], Lu.t['G'][2]                                   # mirror gate up to its bus
+        via(f, 'V1', gx, gy, vert=False)
+        f.box('M2', gx - 0.1, gy, gx + 0.1, to[g])
+        via(f, 'V2', gx, to[g], vert=True, vhi=False)
+        extend('out', g, gx, to[g])
+        fingers.append(Uu.fingers[0])
+    top = yU + hU
+    f.box('GatPoly', fingers[0] - 0.15, top + 0.10, fingers[-1] + 0.15, top + 0.42)
+    for c in fingers:
+        f.box('Cont', c - 0.08, top + 0.19, c + 0.08, top + 0.35)
+    f.box('M1', fingers[0] - 0.15, top + 0.19, fingers[-1] + 0.15, top + 0.49)
+    res = {'mid': {}, 'out': {}, 'casc': (fingers[0] - 0.15, fingers[-1] + 0.15, top + 0.34), 'width': width,
+           'top': top + 0.49}
+    for (kind, net), (a, b, y) in span.items():
+        f.box('M2' if kind == 'mid' else 'M3', a - 0.145, y - 0.1, b + 0.145, y + 0.1)
+        res[kind][net] = (a - 0.145, b + 0.145, y)
+    return res
+
+
+XP0, TOP, BOT = 51.5, 15.0, -9.5     # the pump's left edge, its top (vdd) and gnd rails
+
+
+def pump(cell):
+    f = Frame(cell)
+    o = {}
+    # NMOS mirrors and cascodes (the rail, gnd, at y = BOT), PMOS mirror (the rail, vdd, at y = TOP)
+    nt = {'A': ('XP/XN1', 'XP/XN1C', 'd1', 'n1m', 'd1'), 'B': ('XP/XM1', 'XP/XM1C', 'd1', 'm1m', 'pg'),
+          'C': ('XP/XN2', 'XP/XN2C', 'd2', 'n2m', 'd2'), 'D': ('XP/XDN', 'XP/XDNC', 'd2', 'xdnm', 'xdn')}
+    nseq = pattern({t: SIZES[v[0]][4] for t, v in nt.items()})
+    nb = stack_block(Frame(cell, 0, BOT, 1), XP0, nseq, nt, 'p')
+    pt = {'A': ('XP/XPU', 'XP/XPUC', 'pg', 'pm', 'pg'), 'B': ('XP/XUP', 'XP/XUPC', 'pg', 'xupm', 'xup')}
+    pseq = pattern({t: SIZES[v[0]][4] for t, v in pt.items()})
+    xpb = XP0 + nb['width'] - (len(pseq) + 2) * (SIZES['XP/XPU'][2] + 0.89) + 0.21
+    pf = Frame(cell, 0, TOP, -1)
+    pb = stack_block(pf, xpb, pseq, pt, 'n')
+    f.box('NWell', xpb - 0.4, TOP - pb['top'] - 0.31, xpb + pb['width'] + 0.4, TOP + 0.24)
+    o['nb'], o['pb'] = nb, pb
+    return o
+
+
+def main():
+    top = layout.create_cell('sspd_cp')
+    P, N, o = sampler(top)
+    pump(top)
+    f = Frame(top)
+    for net, layer, (x, y) in (('vp', 'M2', P['tank']), ('vn', 'M2', N['tank'])):
+        f.label(layer, net, x, y if net == 'vp' else -y)
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    layout.write(OUT)
+
+
+if __name__ == '__main__':
+    main()
