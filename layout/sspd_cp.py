@@ -86,6 +86,7 @@ LY = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'M1': (8, 0), 'V1': (1
 METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1']
 layout = pya.Layout()
 layout.dbu = 0.001
+PLACED = []     # (table key, box in nm) of every PCell placed: written beside the GDS
 
 
 def nm(v):
@@ -103,6 +104,10 @@ class Frame:
         s.cell.shapes(layout.layer(*LY[layer])).insert(
             pya.Box(nm(s.ox + min(x1, x2)), nm(min(ya, yb)), nm(s.ox + max(x1, x2)), nm(max(ya, yb))))
 
+    def Y(s, y):
+        """The real y of a logical y."""
+        return s.oy + s.sy * y
+
     def wire(s, layer, pts, w=0.2):
         """A Manhattan wire through pts, w wide, each end carried w/2 past its point."""
         for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
@@ -111,13 +116,14 @@ class Frame:
     def label(s, layer, text, x, y):
         s.cell.shapes(layout.layer(LY[layer][0], 25)).insert(pya.Text(text, nm(s.ox + x), nm(s.oy + s.sy * y)))
 
-    def pcell(s, name, params, x, y, h, rot=0):
+    def pcell(s, name, params, x, y, h, rot=0, key=None):
         """A PCell whose own origin goes to (x, y); h is the height of the part that is symmetric
         about its middle (active, resistor body, MIM), so that a mirrored frame places it mirrored."""
         pid = LIB.layout().pcell_id(name)
         ci = layout.add_pcell_variant(LIB, pid, params)
         ry = s.oy + (y if s.sy > 0 else -y - h)
         s.cell.insert(pya.CellInstArray(ci, pya.Trans(rot, False, nm(s.ox + x), nm(ry))))
+        PLACED.append((key or name, layout.cell(ci).bbox().transformed(pya.Trans(rot, False, nm(s.ox + x), nm(ry)))))
         return layout.cell(ci)
 
 
@@ -198,13 +204,15 @@ class Mos:
     Terminals: t['G'], t[far] = (x1, x2, y) of the Metal1 bar's centre line; t[near] = (x1, x2, y)
     of the Metal2 bar's (Metal2 pads 0.58 um tall where there is one strip)."""
 
-    def __init__(s, f, key, x, y, gate='top', far='S', odd=False, same=False, nogate=False, ym=None, bare=False):
-        kind, w, l, ng, m = SIZES[key]
+    def __init__(s, f, key, x, y, gate='top', far='S', odd=False, same=False, nogate=False, ym=None, bare=False,
+                 w=None, ng=None):
+        kind, w0, l, ng0, m = SIZES[key]
         s.key, s.kind = key, kind
-        s.build(f, kind, w * m, l, ng * m, x, y, gate, far, odd, same, nogate, ym, bare)
+        w, ng = (w0 * m, ng0 * m) if w is None else (w, ng)
+        s.build(f, kind, w, l, ng, x, y, gate, far, odd, same, nogate, ym, bare)
 
     def build(s, f, kind, w, l, ng, x, y, gate, far, odd, same, nogate, ym=None, bare=False):
-        pc = f.pcell(kind, {'w': um(w), 'l': um(l), 'ng': str(ng), 'm': '1'}, x, y, w / ng)
+        pc = f.pcell(kind, {'w': um(w), 'l': um(l), 'ng': str(ng), 'm': '1'}, x, y, w / ng, key=s.key)
         h = w / ng
         pitch = l + 0.38 if kind != 'nmosHV' else l + 0.38
         s.h, s.x, s.y = h, x, y
@@ -240,6 +248,8 @@ class Mos:
             f.box('M2', nx[0] - 0.1, ym - 0.1, nx[-1] + 0.1, ym + 0.1)
             if len(nx) == 1:
                 f.box('M2', nx[0] - 0.1, ym - 0.29, nx[0] + 0.1, ym + 0.29)
+                if h < 0.6:   # enough Metal1 under the via
+                    f.box('M1', nx[0] - 0.15, ym - 0.15, nx[0] + 0.15, ym + 0.15)
             s.t[near] = (nx[0] - 0.1, nx[-1] + 0.1, ym)
         s.near, s.far = near, far
 
@@ -254,25 +264,24 @@ class Unit(Mos):
                 kw.get('same', False), kw.get('nogate', False), kw.get('ym'), kw.get('bare', False))
 
 
-def rppd(f, key_or_l, x, y, w=0.5):
+def rppd(f, l, x, y, w=0.5, key=None):
     """One straight rppd segment of length l: body x..x+w, y..y+l; returns its two head pads' centres
     (bottom, top) in f's coordinates (Metal1 0.46 x 0.30 um over each end's contact)."""
-    l = key_or_l
-    f.pcell('rppd', {'w': um(w), 'l': um(l), 'b': '0', 'm': '1'}, x, y, l)
+    f.pcell('rppd', {'w': um(w), 'l': um(l), 'b': '0', 'm': '1'}, x, y, l, key=key)
     return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
 
 
-def rppd_h(f, l, x, y, w=0.5):
+def rppd_h(f, l, x, y, w=0.5, key=None):
     """A horizontal rppd segment (an unmirrored frame only): body x..x+l, y..y+w; returns its heads'
     centres (left, right)."""
-    f.pcell('rppd', {'w': um(w), 'l': um(l), 'b': '0', 'm': '1'}, x + l, y, w, rot=1)
+    f.pcell('rppd', {'w': um(w), 'l': um(l), 'b': '0', 'm': '1'}, x + l, y, w, rot=1, key=key)
     return (x - 0.28, y + w / 2), (x + l + 0.28, y + w / 2)
 
 
 def cmim(f, key, x, y):
     """A MIM capacitor of the table's size, its MIM's lower left at (x, y)."""
     _, w, l = SIZES[key]
-    f.pcell('cmim', {'w': um(w), 'l': um(l), 'm': '1'}, x, y, l)
+    f.pcell('cmim', {'w': um(w), 'l': um(l), 'm': '1'}, x, y, l, key=key)
     return w, l
 
 
@@ -289,7 +298,7 @@ def serpentine(f, key, n, x, y, top_joints=True, pitch=None):
     ends' pads (first segment's free end, last segment's free end)."""
     heads, pitch = [], pitch or RPITCH
     for k, l in enumerate(segments(key, n)):
-        heads.append(rppd(f, l, x + k * pitch, y))
+        heads.append(rppd(f, l, x + k * pitch, y, key=key))
     for k in range(n - 1):
         at_top = (k % 2 == 0) == top_joints
         a, b = heads[k][1 if at_top else 0], heads[k + 1][1 if at_top else 0]
@@ -301,6 +310,20 @@ def serpentine(f, key, n, x, y, top_joints=True, pitch=None):
 
 # ---- the sampler ----
 X_CAP, X_RB, X_SW, X_INV = 12.2, 21.6, 32.6, 41.6   # coupling capacitor, bias resistors, switches, clock inverters
+X_SP = 50.8                                    # where the hold nodes turn down to the pump's input pair
+X_RC = 42.5                                    # the replica's capacitor XRCP (XRCN)
+XP0, TOP, BOT = 51.5, 15.0, -10.6    # the pump's left edge, its top (vdd) and gnd rails
+PAIR_PITCH = 1.76                    # the input pair's unit pitch
+X_GRP = 65.6                         # the followers' inputs and the steering switches
+# the pump's vertical wires (x): tail, d1, d2, vbp's turn, oa, ob, dum, xdn/xup, out, pg, the right edge
+X_TAIL, X_D1, X_D2, X_VBP = 58.4, 59.5, 57.4, 75.0
+X_OA, X_OB, X_DUM, X_STEER, X_OUT, X_PG, X_RIGHT = 66.9, 65.6, 68.33, 70.5, 72.3, 92.3, 93.3
+X_CD = 74.0                          # XCD, the dummy node's capacitor
+Y_VDD, Y_BOTTOM = 15.6, -13.0        # the vdd strap from the sampler; the cell's bottom edge (clk)
+X_RP = XP0 + 0.8 + 6 * PAIR_PITCH + 0.5                 # the replicas XRPP/XRPN
+X_RPG = X_RP + 0.34 + SIZES['XS/XRPP'][2] / 2 + (SIZES['XS/XRPP'][3] - 1) * (SIZES['XS/XRPP'][2] + 0.38) / 2
+
+
 RPITCH = 1.35                                  # resistor segment pitch (SalBlock space 0.42)
 
 
@@ -359,15 +382,40 @@ def sampler_half(f, p):
     for a, b in ((sw, dm), (swd, dmd)):
         f.box('M1', a.t['S'][0], 5.9, b.t['S'][1], 6.11)
     o['sw'], o['dm'], o['swd'], o['dmd'] = sw, dm, swd, dmd
+    # hold node (sp) and its replica (spd) to the pump, on neighbouring Metal2 tracks away from the
+    # clocks: sp down to the input pair's gate bus (Metal3 at 2.34), spd to XRPP's gate (at 4.64)
+    ys, yd = 6.9, 6.4
+    xs, xd = dm.t['S'][1] - 0.2, swd.t['S'][0] + 0.2
+    via(f, 'V1', xs, 6.005, vert=True)
+    f.wire('M2', [(xs, 6.005), (xs, ys), (X_SP, ys)])
+    via(f, 'V2', X_SP, ys)
+    f.wire('M3', [(X_SP, ys), (X_SP, 2.34)])
+    via(f, 'V1', xd, 6.005, vert=True)
+    f.wire('M2', [(xd, 6.005), (xd, yd), (X_SP - 0.45, yd)])
+    via(f, 'V2', X_SP - 0.45, yd)
+    f.wire('M3', [(X_SP - 0.45, yd), (X_SP - 0.45, 3.6)])
+    via(f, 'V2', X_SP - 0.45, 3.6)
+    f.wire('M2', [(X_SP - 0.45, 3.6), (X_RPG, 3.6)])
+    via(f, 'V2', X_RPG, 3.6)
+    f.wire('M3', [(X_RPG, 3.6), (X_RPG, 4.64)])
+    stack(f, X_RPG, 4.64, 'M1', 'M3')
+    o['hold'] = (X_SP, 4.5)
+    # the replica's capacitor XRCP over the clock inverters' end: top plate (spd) to the spd track,
+    # bottom plate (gnd) to the replica dummy's gate tie (Metal2 at X_INV - 0.4)
+    w, l = cmim(f, p['RC'], X_RC, 4.5)
+    f.box('TM1', X_RC + w - 0.5, yd - 0.82, X_RC + w + 2.4, yd + 0.82)
+    stack(f, X_RC + w + 1.6, yd, 'M2', 'TM1')
+    f.box('M5', X_INV - 0.59, 2.81, X_RC, 4.5)
+    stack(f, X_INV - 0.4, 3.0, 'M2', 'M5')
     return o
 
 
 def sampler(cell):
     top, bot, f = Frame(cell, 0, 0, 1), Frame(cell, 0, 0, -1), Frame(cell)
     P = sampler_half(top, dict(F='XS/XFP', MS='XS/XMSP', CC='XS/XCCP', RB='XS/XRBP', S='XS/XSP', D='XS/XDP',
-                               SD='XS/XSPD', DD='XS/XDPD'))
+                               SD='XS/XSPD', DD='XS/XDPD', RC='XS/XRCP'))
     N = sampler_half(bot, dict(F='XS/XFN', MS='XS/XMSN', CC='XS/XCCN', RB='XS/XRBN', S='XS/XSN', D='XS/XDN',
-                               SD='XS/XSND', DD='XS/XDND'))
+                               SD='XS/XSND', DD='XS/XDND', RC='XS/XRCN'))
     o = {}
     # vcc strap (Metal3) joining the followers' drains
     f.box('M3', 0.6, -P['vcc'][1] - 0.1, 0.8, P['vcc'][1] + 0.1)
@@ -378,8 +426,8 @@ def sampler(cell):
     stack(f, 1.2, 0.0, 'M1', 'M5')                 # gnd: tie, sinks' sources, XCF's bottom plate
     # sinks' bias ibf through XRF (two horizontal segments on the axis, joined at the left on Metal2);
     # ib_sf reaches its lower right end and XMB, ibf leaves its upper right end
-    la, ra = rppd_h(f, segments('XS/XRF', 2)[0], 2.2, 0.7)
-    lb, rb = rppd_h(f, segments('XS/XRF', 2)[1], 2.2, -1.2)
+    la, ra = rppd_h(f, segments('XS/XRF', 2)[0], 2.2, 0.7, key='XS/XRF')
+    lb, rb = rppd_h(f, segments('XS/XRF', 2)[1], 2.2, -1.2, key='XS/XRF')
     for q in (la, lb, ra, rb):
         via(f, 'V1', q[0], q[1])
     f.wire('M2', [la, lb])
@@ -398,7 +446,7 @@ def sampler(cell):
     # vb ends joined across the axis (Metal2), fed from the top on Metal3
     xr = X_RB + 4 * RPITCH
     vdd_end, vb_end, _ = serpentine(f, 'XS/XRD1', 2, xr, -12.5, top_joints=False)
-    lo, hi = rppd(f, SIZES['XS/XRD2'][2], xr + 2 * RPITCH, -0.5)
+    lo, hi = rppd(f, SIZES['XS/XRD2'][2], xr + 2 * RPITCH, -0.5, key='XS/XRD2')
     f.box('M1', vb_end[0] - 0.23, vb_end[1] - 0.15, hi[0] + 0.23, hi[1] + 0.15)
     f.box('M1', lo[0] - 0.23, lo[1] - 0.15, lo[0] + 0.23, 0.15)     # XRD2's gnd end to the bus
     vbx = P['vb'][0]
@@ -501,7 +549,7 @@ def stack_block(f, x0, seq, types, tap):
     yL = 0.81
     yU = yL + hL + 0.79
     width = len(cols) * P - 0.21
-    (ptap if tap == 'p' else ntap)(f, x0, 0.0, x0 + width, 0.3)
+    (ptap if tap == 'p' else ntap)(f, x0 - 0.35, 0.0, x0 + width + 0.45, 0.3)   # under the dummies' spines too
     mids = sorted({t[3] for t in types.values()})
     outs = []
     for t in sorted(types):
@@ -564,9 +612,6 @@ def stack_block(f, x0, seq, types, tap):
     return res
 
 
-XP0, TOP, BOT = 51.5, 15.0, -9.5     # the pump's left edge, its top (vdd) and gnd rails
-
-
 def pump(cell):
     f = Frame(cell)
     o = {}
@@ -580,20 +625,301 @@ def pump(cell):
     xpb = XP0 + nb['width'] - (len(pseq) + 2) * (SIZES['XP/XPU'][2] + 0.89) + 0.21
     pf = Frame(cell, 0, TOP, -1)
     pb = stack_block(pf, xpb, pseq, pt, 'n')
-    f.box('NWell', xpb - 0.4, TOP - pb['top'] - 0.31, xpb + pb['width'] + 0.4, TOP + 0.24)
+    # one NWell over every PMOS of the pump above the axis (the top rows, the followers' loads)
+    f.box('NWell', XP0 - 0.24, 1.4, xpb + pb['width'] + 0.4, TOP + 0.24)
     o['nb'], o['pb'] = nb, pb
+    # the input pair on the axis: ntap, dummy, A B B A (XP1 = A: gate sp on top; XP2 = B: gate sn
+    # below), dummy, and the replicas XRPP (above the axis) and XRPN (below), all in one NWell
+    k = 'XP/XP1'
+    w1, ng1 = SIZES[k][1] / 2, SIZES[k][3] // 2          # two units of half the device each
+    hp = w1 / ng1
+    up = PAIR_PITCH
+    xa = XP0 + 0.8
+    ntap(f, XP0, -hp / 2 - 0.5, XP0 + 0.3, hp / 2 + 0.5)
+    units = []
+    for i, t in enumerate('XABBAX'):
+        x = xa + i * up
+        if t == 'X':
+            u = Mos(f, k, x, -hp / 2, gate='top', far='S', same=True, w=w1, ng=ng1)
+        else:
+            u = Mos(f, k if t == 'A' else 'XP/XP2', x, -hp / 2, gate='top' if t == 'A' else 'bot', far='S',
+                    ym=hp / 2 + (1.0 if t == 'A' else -1.0), w=w1, ng=ng1)
+        units.append((t, u))
+    xr = X_RP
+    rp = Mos(f, 'XS/XRPP', xr, 0.3, gate='top', far='S', same=True)
+    rn = Mos(f, 'XS/XRPN', xr, -0.3 - SIZES['XS/XRPN'][1] / SIZES['XS/XRPN'][3], gate='bot', far='S', same=True)
+    f.box('NWell', XP0 - 0.24, -rp.h - 0.3 - 0.31 - 0.5, rp.right + 0.31, rp.h + 0.3 + 0.31 + 0.5)
+    f.box('pSD', xa - 0.18, -hp / 2 - 0.3, xr - 0.18, hp / 2 + 0.3)
+    # dummies to vdd: the left one's gate and bars to the ntap, the right one's to a spine that
+    # meets the replicas' bars on the axis
+    (_, dl), (_, dr) = units[0], units[-1]
+    for bar in (dl.t['G'], dl.t['S']):
+        f.box('M1', XP0, bar[2] - 0.105, bar[1], bar[2] + 0.105)
+    sx = dr.right + 0.25
+    f.box('M1', sx, dr.t['S'][2] - 0.105, sx + 0.16, dr.t['G'][2] + 0.15)
+    for bar in (dr.t['G'], dr.t['S']):
+        f.box('M1', bar[0], bar[2] - 0.105, sx + 0.16, bar[2] + 0.105)
+    f.box('M1', sx, -0.105, rp.t['S'][1], 0.105)
+    f.box('M1', rp.t['S'][0], rn.t['S'][2], rp.t['S'][1], rp.t['S'][2])
+    for x in (XP0 + 0.15, sx + 0.08):      # and that spine to the ntap, on Metal2 along the axis
+        via(f, 'V1', x, 0.0)
+    f.wire('M2', [(XP0 + 0.15, 0.0), (sx + 0.08, 0.0)])
+    # tail: the A units' bars (below) and the B units' (above) to Metal2 buses at -+3.0
+    xs = []
+    for t, u in units:
+        if t in 'AB':
+            sy = -1 if t == 'A' else 1
+            x0 = u.strips[0]
+            f.box('M1', x0 - 0.08, min(sy * 3.1, u.t['S'][2]), x0 + 0.08, max(sy * 3.1, u.t['S'][2]))
+            via(f, 'V1', x0, sy * 3.0, vert=False)
+            xs.append(x0)
+    for sy in (1, -1):
+        f.box('M2', min(xs) - 0.145, sy * 3.0 - 0.1, max(xs) + 0.145, sy * 3.0 + 0.1)
+    o['pair'] = units
+    o['rp'], o['rn'] = rp, rn
+    # the input pair's gate buses (sp above, sn below, Metal3), its drain buses d1 (Metal2 at +1.0)
+    # and d2 (at -1.0), and the tail
+    for t, sy in (('A', 1), ('B', -1)):
+        xg = [u.fingers[0] + (u.fingers[-1] - u.fingers[0]) / 2 for tt, u in units if tt == t]
+        for x in xg:
+            stack(f, x, sy * 2.34, 'M1', 'M3')
+        f.box('M3', X_SP - 0.1, sy * 2.34 - 0.1, max(xg) + 0.1, sy * 2.34 + 0.1)
+        xd = [u.strips[1] for tt, u in units if tt == t]
+        f.box('M2', min(xd) - 0.1, sy * 1.0 - 0.1, max(xd) + 0.1, sy * 1.0 + 0.1)
+    # ---- the rows hanging from the rails: PMOS bias and follower loads under the top rail, NMOS bias
+    # and follower loads over... under the gnd rail ----
+    tf, bf = Frame(cell, 0, TOP, -1), Frame(cell, 0, BOT + 0.3, -1)
+    ntap(f, XP0, TOP - 0.3, xpb, TOP)
+    top_row, x = {}, XP0
+    for key in ('XP/XPB', 'XP/XPT', 'XP/XPVB', 'XP/XOT2', 'XP/XO3', 'XP/XO4', 'XP/XVBP'):
+        top_row[key] = Mos(tf, key, x, 0.81, gate='top', far='S')
+        x = top_row[key].right + 0.5
+    f.box('pSD', XP0 - 0.18, TOP - 3.11, x - 0.32, TOP - 0.51)
+    bot_row, x = {}, XP0
+    for key in ('XP/XB1', 'XP/XB0', 'XP/XNVB', 'XP/XOT1', 'XP/XVBN', 'XP/XO7', 'XP/XO8'):
+        bot_row[key] = Mos(bf, key, x, 0.81, gate='top', far='S')
+        x = bot_row[key].right + 0.5
+    T, B = top_row, bot_row
+
+    def gline(fr, keys):   # one Metal1 line along the gate bars of neighbours
+        a, b = fr_t(keys[0], 'G'), fr_t(keys[-1], 'G')
+        fr.box('M1', a[0], a[2] - 0.15, b[1], a[2] + 0.15)
+
+    def fr_t(key, term):
+        return (T.get(key) or B.get(key)).t[term]
+
+    gline(tf, ['XP/XPB', 'XP/XOT2'])          # pb
+    gline(tf, ['XP/XO3', 'XP/XO4'])           # oa
+    gline(bf, ['XP/XB1', 'XP/XOT1'])          # ib_cp
+    gline(bf, ['XP/XO7', 'XP/XO8'])           # ob
+
+    def diode(fr, m, gx=None):   # a device's gate to its drain, on Metal2
+        g, d = m.t['G'], m.t['D']
+        gx = m.fingers[0] if gx is None else gx
+        if d[1] - d[0] < 0.3:    # one drain strip: enough Metal1 under its via
+            fr.box('M1', d[0] - 0.05, d[2] - 0.15, d[1] + 0.05, d[2] + 0.15)
+        via(fr, 'V1', gx, g[2], vert=False)
+        fr.wire('M2', [(gx, g[2]), (d[0] + 0.1, g[2]), (d[0] + 0.1, d[2])])
+
+    for fr, key in ((tf, 'XP/XPB'), (tf, 'XP/XO3'), (tf, 'XP/XVBP'), (bf, 'XP/XB0'), (bf, 'XP/XVBN'), (bf, 'XP/XO7')):
+        m = (T.get(key) or B.get(key))
+        diode(fr, m, m.t['D'][0] + 0.1 if key in ('XP/XPB', 'XP/XB0') else None)
+    o['top_row'], o['bot_row'] = T, B
+    # the followers' inputs and the steering switches, drawn as two mirror images about the axis:
+    # XO5 XO6 XSUD XSUO (PMOS, above) and XO1 XO2 XSDD XSDO (NMOS, below), gates toward the axis
+    grp = {}
+    for sy, keys in ((1, ('XP/XO5', 'XP/XO6', 'XP/XSUD', 'XP/XSUO')), (-1, ('XP/XO1', 'XP/XO2', 'XP/XSDD', 'XP/XSDO'))):
+        g = Frame(cell, 0, 0, sy)
+        x = X_GRP
+        ms = []
+        for key in keys:
+            ms.append(Mos(g, key, x, 2.2, gate='bot', far='S'))
+            x = ms[-1].right + (0.52 if key.endswith(('O5', 'O1')) else 0.7)
+        a, b, c, d = ms
+        g.box('M1', a.t['S'][0], a.t['S'][2] - 0.105, b.t['S'][1], a.t['S'][2] + 0.105)   # ot1 / ot2
+        g.box('M1', c.t['S'][0], c.t['S'][2] - 0.105, d.t['S'][1], c.t['S'][2] + 0.105)   # xdn / xup
+        diode(g, b)
+        for m in (a, c, d):   # gate bars carried toward the axis, where their nets arrive
+            gb = m.t['G']
+            g.box('M1', gb[0], 1.0, gb[1], gb[2])
+        grp[sy] = ms
+    f.box('pSD', X_GRP - 0.18, 1.9, grp[1][-1].right + 0.18, 2.2 + grp[1][0].h + 0.3)
+    o['grp'] = grp
+    wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb)
     return o
+
+
+def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
+    """The pump's nets between its blocks and rows (every coordinate here is the cell's own)."""
+    f = Frame(cell)
+    nY, pY = (lambda y: BOT + y), (lambda y: TOP - y)
+
+    def D(fr, m):   # the real (x, y) of a device's drain pad or bar centre
+        d = m.t['D']
+        return ((d[0] + d[1]) / 2 if d[1] - d[0] < 0.3 else d[0] + 0.1, fr.Y(d[2]))
+
+    def drop(x, y1, y2, layer, lo1, lo2):   # a vertical wire with stacks down to lo1 at y1 and lo2 at y2
+        stack(f, x, y1, lo1, layer)
+        stack(f, x, y2, lo2, layer)
+        f.wire(layer, [(x, y1), (x, y2)])
+
+    # pb: XPB (diode) to XB1's drain, on Metal4
+    xpbd, _ = D(tf, T['XP/XPB'])
+    drop(xpbd, tf.Y(T['XP/XPB'].t['G'][2]), D(bf, B['XP/XB1'])[1], 'M4', 'M2', 'M2')
+    # tail: XPT's drains to the pair's two tail buses
+    yt = D(tf, T['XP/XPT'])[1]
+    drop(X_TAIL, yt, -3.0, 'M4', 'M2', 'M2')
+    stack(f, X_TAIL, 3.0, 'M2', 'M4')
+    # d1, d2: the pair's drain buses to the NMOS block's
+    drop(X_D1, 1.0, nY(nb['out']['d1'][2]), 'M4', 'M2', 'M3')
+    drop(X_D2, -1.0, nY(nb['out']['d2'][2]), 'M4', 'M2', 'M3')
+    # vbn: XPVB's drain to the NMOS cascodes' gate bar, and XVBN (diode) to it
+    x, y = D(tf, T['XP/XPVB'])
+    drop(x, y, nY(nb['casc'][2]), 'M4', 'M2', 'M1')
+    x, y = D(bf, B['XP/XVBN'])
+    drop(x, y, nY(nb['casc'][2]), 'M4', 'M2', 'M1')
+    # vbp: XNVB's drain to the PMOS cascodes' gate bar and to XVBP (diode), on Metal5
+    x, y = D(bf, B['XP/XNVB'])
+    yc = pY(pb['casc'][2])
+    stack(f, x, y, 'M2', 'M5')
+    f.wire('M5', [(x, y), (x, yc), (X_VBP, yc)])
+    stack(f, X_VBP, yc, 'M1', 'M5')
+    xv = D(tf, T['XP/XVBP'])[0]
+    yv = tf.Y(T['XP/XVBP'].t['G'][2])
+    stack(f, xv, yv, 'M2', 'M5')
+    f.wire('M5', [(xv, yc), (xv, yv)])
+    # ot2: XOT2's drain to the PMOS followers' sources
+    x, y = D(tf, T['XP/XOT2'])
+    a = grp[1][0]
+    ys = a.t['S'][2]
+    drop(x, y, ys, 'M3', 'M2', 'M1')
+    f.box('M1', x, ys - 0.105, a.t['S'][0], ys + 0.105)
+    # ot1: XOT1's drain to the NMOS followers' sources
+    x, y = D(bf, B['XP/XOT1'])
+    a = grp[-1][0]
+    drop(x, y, -5.15, 'M4', 'M2', 'M2')
+    xs0 = a.strips[0]
+    f.wire('M2', [(x, -5.15), (xs0, -5.15)])
+    via(f, 'V1', xs0, -5.15, vert=False)
+    f.box('M1', xs0 - 0.08, -5.25, xs0 + 0.08, -a.t['S'][2])
+    # oa: XO3 (diode) and XO4's gates to XO1's drain, on Metal3
+    a = grp[-1][0]
+    xo, yo = D(tf, T['XP/XO3'])
+    yg = tf.Y(T['XP/XO3'].t['G'][2])
+    f.wire('M2', [(xo, yg), (X_OA, yg)])
+    dx, dy = a.t['D'][0] + 0.1, -a.t['D'][2]
+    f.wire('M2', [(dx, dy), (X_OA, dy)])
+    drop(X_OA, yg, dy, 'M3', 'M2', 'M2')
+    # ob: XO7 (diode) and XO8's gates to XO5's drain, on Metal4
+    a = grp[1][0]
+    xo, yo = D(bf, B['XP/XO7'])
+    f.wire('M2', [(xo, yo), (X_OB, yo)])
+    dx, dy = a.t['D'][0] + 0.1, a.t['D'][2]
+    f.wire('M2', [(X_OB, dy), (dx, dy)])
+    drop(X_OB, yo, dy, 'M4', 'M2', 'M2')
+    # dum: a Metal4 spine from XO8 to XO4, through XO2 and XO6 (diodes), with Metal2 to XSDD and XSUD
+    xo, yo = D(bf, B['XP/XO8'])
+    f.wire('M2', [(xo, yo), (X_DUM, yo)])
+    xt, yt = D(tf, T['XP/XO4'])
+    f.wire('M2', [(xt, yt), (X_DUM, yt)])
+    drop(X_DUM, yo, yt, 'M4', 'M2', 'M2')
+    for sy in (1, -1):
+        b, c = grp[sy][1], grp[sy][2]
+        stack(f, X_DUM, sy * b.t['D'][2], 'M2', 'M4')
+        f.wire('M2', [(X_DUM, sy * c.t['D'][2]), (c.t['D'][0] + 0.1, sy * c.t['D'][2])])
+    # XCD: dum on the top plate (through TopVia1 at the left), gnd on the bottom plate (a Metal5
+    # strap down to the gnd rail)
+    cmim(f, 'XP/XCD', X_CD, -2.5)
+    f.box('TM1', X_CD - 2.2, -1.72, X_CD + 0.5, -0.08)
+    stack(f, X_CD - 1.4, -0.9, 'M4', 'TM1')
+    f.wire('M5', [(X_CD - 1.4, -0.9), (X_DUM, -0.9)])
+    via(f, 'V4', X_DUM, -0.9)
+    f.box('M5', X_CD + 1.5, BOT, X_CD + 2.5, -2.5)
+    stack(f, X_CD + 2.0, BOT + 0.15, 'M1', 'M5')
+    # xdn: the NMOS block's bus to XSDD and XSDO's sources; xup likewise from the PMOS block
+    c = grp[-1][2]
+    drop(X_STEER, nY(nb['out']['xdn'][2]), -c.t['S'][2], 'M4', 'M3', 'M1')
+    c = grp[1][2]
+    y = pY(pb['out']['xup'][2])
+    f.box('M3', X_STEER - 0.145, y - 0.1, pb['out']['xup'][0], y + 0.1)
+    drop(X_STEER, y, c.t['S'][2], 'M4', 'M3', 'M1')
+    # pg: the NMOS block's bus to the PMOS block's, on Metal4 at the right end
+    y1, y2 = nY(nb['out']['pg'][2]), pY(pb['out']['pg'][2])
+    f.box('M3', nb['out']['pg'][0], y1 - 0.1, X_PG + 0.145, y1 + 0.1)
+    f.box('M3', pb['out']['pg'][0], y2 - 0.1, X_PG + 0.145, y2 + 0.1)
+    drop(X_PG, y1, y2, 'M4', 'M3', 'M3')
+    # pul (Metal3) and pulb (Metal4) cross between the two switch pairs
+    (u5, u6, sud, suo), (u1, u2, sdd, sdo) = grp[1], grp[-1]
+    for m, sy in ((sdo, -1), (sud, 1)):
+        stack(f, m.fingers[0], sy * 1.2, 'M1', 'M3')
+    f.wire('M3', [(sdo.fingers[0], -1.2), (sdo.fingers[0], 0.4), (sud.fingers[0], 0.4), (sud.fingers[0], 1.2)])
+    for m, sy in ((sdd, -1), (suo, 1)):
+        stack(f, m.fingers[0], sy * 1.2, 'M1', 'M4')
+    f.wire('M4', [(sdd.fingers[0], -1.2), (sdd.fingers[0], -0.4), (suo.fingers[0], -0.4), (suo.fingers[0], 1.2)])
+    o['pul'] = ((sdo.fingers[0] + sud.fingers[0]) / 2, 0.4)
+    o['pulb'] = ((sdo.fingers[0] + sud.fingers[0]) / 2, -0.4)
+    # out: the followers' gates (Metal3 across the axis, Metal5 to the right), the steering switches'
+    # drains (Metal3 at X_OUT), then Metal3 along the axis to the cell's right edge
+    xg = u1.fingers[0]
+    for sy in (1, -1):
+        stack(f, xg, sy * 1.2, 'M1', 'M3')
+    f.wire('M3', [(xg, -1.2), (xg, 1.2)])
+    stack(f, xg, 0.0, 'M3', 'M5')
+    f.wire('M5', [(xg, 0.0), (X_OUT, 0.0)])
+    stack(f, X_OUT, 0.0, 'M3', 'M5')
+    for m, sy in ((sdo, -1), (suo, 1)):
+        yd = sy * m.t['D'][2]
+        f.wire('M2', [(m.t['D'][0] + 0.1, yd), (X_OUT, yd)])
+        via(f, 'V2', X_OUT, yd)
+    f.wire('M3', [(X_OUT, -sdo.t['D'][2]), (X_OUT, suo.t['D'][2])])
+    f.wire('M3', [(X_OUT, 0.0), (X_RIGHT, 0.0)])
+    o['out'] = (X_RIGHT - 0.2, 0.0)
+    # vdd: the pair's ntap to the top rail (Metal4); the inverters' ntap to the pair's (Metal1)
+    drop(XP0 + 0.15, 1.5, TOP - 0.15, 'M4', 'M1', 'M1')
+    f.box('M1', X_INV + 7.3, -3.3, XP0 + 0.3, -3.0)
+    f.box('M1', XP0, -3.3, XP0 + 0.3, -2.5)
+    # gnd: the NMOS block's rail to the sampler's (the replica dummies' gate tie)
+    f.box('M1', X_INV - 0.48, BOT, X_INV - 0.32, -3.61)
+    f.box('M1', X_INV - 0.48, BOT, XP0, BOT + 0.3)
+    o['ib_cp'] = D(bf, B['XP/XB0'])
 
 
 def main():
     top = layout.create_cell('sspd_cp')
     P, N, o = sampler(top)
-    pump(top)
+    q = pump(top)
+    wire_sampler_pump(top, P, N, o)
     f = Frame(top)
-    for net, layer, (x, y) in (('vp', 'M2', P['tank']), ('vn', 'M2', N['tank'])):
-        f.label(layer, net, x, y if net == 'vp' else -y)
+    # the ports, each labelled on its metal: tank pins on the oscillator side (x = 0), out on the
+    # filter side (the right edge)
+    x, y = P['tank']
+    for name, layer, (x, y) in (('vp', 'M2', P['tank']), ('vn', 'M2', (N['tank'][0], -N['tank'][1])),
+                                ('clk', 'M4', o['clk_pin']), ('pul', 'M3', q['pul']), ('pulb', 'M4', q['pulb']),
+                                ('out', 'M3', q['out']), ('sp', 'M3', P['hold']), ('sn', 'M3', (N['hold'][0], -N['hold'][1])),
+                                ('ib_sf', 'M2', o['ib']), ('ib_cp', 'M2', q['ib_cp']), ('vcc', 'M3', o['vcc']),
+                                ('vdd', 'M2', o['vdd_pin']), ('gnd', 'M1', (10.0, 0.0))):
+        f.label(layer, name, x, y)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)
+    with open(OUT.replace('.gds', '.devices.txt'), 'w') as out:   # where each table entry was drawn
+        out.write('# key x1 y1 x2 y2 (um): every PCell of build/layout/sspd_cp.gds, written by layout/sspd_cp.py\n')
+        for key, b in PLACED:
+            out.write('%s %.3f %.3f %.3f %.3f\n' % (key, b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+
+
+def wire_sampler_pump(cell, P, N, o):
+    """The nets between the sampler and the pump: vdd from XRD1 to the pump's top rail, the clock's input."""
+    f = Frame(cell)
+    x, y = o['vdd_rd']
+    stack(f, x, y, 'M1', 'M2')
+    f.wire('M2', [(x, y), (x, Y_VDD), (XP0 + 0.15, Y_VDD), (XP0 + 0.15, TOP - 0.15)])
+    o['vdd_pin'] = (x + 2.0, Y_VDD)
+    # clk: from XI's gate bar down on Metal2 past the inverters, then Metal4 to the bottom edge
+    x, y = o['clk']
+    f.wire('M2', [(x, y), (x, -4.0)])
+    stack(f, x, -4.0, 'M2', 'M4')
+    f.wire('M4', [(x, -4.0), (x, Y_BOTTOM)])
+    o['clk_pin'] = (x, Y_BOTTOM + 0.2)
 
 
 if __name__ == '__main__':
