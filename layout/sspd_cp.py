@@ -247,7 +247,7 @@ class Mos:
                 via(f, 'V1', v, ym)
             f.box('M2', nx[0] - 0.1, ym - 0.1, nx[-1] + 0.1, ym + 0.1)
             if len(nx) == 1:
-                f.box('M2', nx[0] - 0.1, ym - 0.29, nx[0] + 0.1, ym + 0.29)
+                f.box('M2', nx[0] - 0.1, ym - 0.36, nx[0] + 0.1, ym + 0.36)
                 if h < 0.6:   # enough Metal1 under the via
                     f.box('M1', nx[0] - 0.15, ym - 0.15, nx[0] + 0.15, ym + 0.15)
             s.t[near] = (nx[0] - 0.1, nx[-1] + 0.1, ym)
@@ -316,7 +316,7 @@ XP0, TOP, BOT = 51.5, 15.0, -10.6    # the pump's left edge, its top (vdd) and g
 PAIR_PITCH = 1.76                    # the input pair's unit pitch
 X_GRP = 65.6                         # the followers' inputs and the steering switches
 # the pump's vertical wires (x): tail, d1, d2, vbp's turn, oa, ob, dum, xdn/xup, out, pg, the right edge
-X_TAIL, X_D1, X_D2, X_VBP = 58.4, 59.5, 57.4, 75.0
+X_TAIL, X_D1, X_D2, X_VBP = 58.61, 59.5, 57.4, 75.0
 X_OA, X_OB, X_DUM, X_STEER, X_OUT, X_PG, X_RIGHT = 66.9, 65.6, 68.33, 70.5, 72.3, 92.3, 93.3
 X_CD = 74.0                          # XCD, the dummy node's capacitor
 Y_VDD, Y_BOTTOM = 15.6, -13.0        # the vdd strap from the sampler; the cell's bottom edge (clk)
@@ -531,7 +531,7 @@ def pattern(counts):
     return left + centre + left[::-1]
 
 
-def stack_block(f, x0, seq, types, tap):
+def stack_block(f, x0, seq, types, tap, rail=True):
     """Mirror units under their cascode units, one column each, on a supply rail at y = 0 of f (a tap
     strip, 'p' or 'n'). seq: the column types from the left, with a dummy column ('X') added at
     each end; types: {type: (mirror key, cascode key, mirror's gate net, middle net, output net)}.
@@ -549,7 +549,8 @@ def stack_block(f, x0, seq, types, tap):
     yL = 0.81
     yU = yL + hL + 0.79
     width = len(cols) * P - 0.21
-    (ptap if tap == 'p' else ntap)(f, x0 - 0.35, 0.0, x0 + width + 0.45, 0.3)   # under the dummies' spines too
+    if rail:
+        (ptap if tap == 'p' else ntap)(f, x0 - 0.35, 0.0, x0 + width + 0.45, 0.3)   # under the dummies' spines too
     mids = sorted({t[3] for t in types.values()})
     outs = []
     for t in sorted(types):
@@ -624,9 +625,9 @@ def pump(cell):
     pseq = pattern({t: SIZES[v[0]][4] for t, v in pt.items()})
     xpb = XP0 + nb['width'] - (len(pseq) + 2) * (SIZES['XP/XPU'][2] + 0.89) + 0.21
     pf = Frame(cell, 0, TOP, -1)
-    pb = stack_block(pf, xpb, pseq, pt, 'n')
+    pb = stack_block(pf, xpb, pseq, pt, 'n', rail=False)
     # one NWell over every PMOS of the pump above the axis (the top rows, the followers' loads)
-    f.box('NWell', XP0 - 0.24, 1.4, xpb + pb['width'] + 0.4, TOP + 0.24)
+    f.box('NWell', XP0 - 0.24, 1.4, xpb + pb['width'] + 0.69, TOP + 0.24)
     o['nb'], o['pb'] = nb, pb
     # the input pair on the axis: ntap, dummy, A B B A (XP1 = A: gate sp on top; XP2 = B: gate sn
     # below), dummy, and the replicas XRPP (above the axis) and XRPN (below), all in one NWell
@@ -689,7 +690,7 @@ def pump(cell):
     # ---- the rows hanging from the rails: PMOS bias and follower loads under the top rail, NMOS bias
     # and follower loads over... under the gnd rail ----
     tf, bf = Frame(cell, 0, TOP, -1), Frame(cell, 0, BOT + 0.3, -1)
-    ntap(f, XP0, TOP - 0.3, xpb, TOP)
+    ntap(f, XP0, TOP - 0.3, xpb + pb['width'] + 0.45, TOP)       # the top rail, under both
     top_row, x = {}, XP0
     for key in ('XP/XPB', 'XP/XPT', 'XP/XPVB', 'XP/XOT2', 'XP/XO3', 'XP/XO4', 'XP/XVBP'):
         top_row[key] = Mos(tf, key, x, 0.81, gate='top', far='S')
@@ -758,9 +759,10 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
         d = m.t['D']
         return ((d[0] + d[1]) / 2 if d[1] - d[0] < 0.3 else d[0] + 0.1, fr.Y(d[2]))
 
-    def drop(x, y1, y2, layer, lo1, lo2):   # a vertical wire with stacks down to lo1 at y1 and lo2 at y2
-        stack(f, x, y1, lo1, layer)
-        stack(f, x, y2, lo2, layer)
+    def drop(x, y1, y2, layer, lo1, lo2, v1=True, v2=True):
+        """A vertical wire with stacks down to lo1 at y1 and lo2 at y2 (v: the lowest pad long in y)."""
+        stack(f, x, y1, lo1, layer, v1)
+        stack(f, x, y2, lo2, layer, v2)
         f.wire(layer, [(x, y1), (x, y2)])
 
     # pb: XPB (diode) to XB1's drain, on Metal4
@@ -768,11 +770,11 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     drop(xpbd, tf.Y(T['XP/XPB'].t['G'][2]), D(bf, B['XP/XB1'])[1], 'M4', 'M2', 'M2')
     # tail: XPT's drains to the pair's two tail buses
     yt = D(tf, T['XP/XPT'])[1]
-    drop(X_TAIL, yt, -3.0, 'M4', 'M2', 'M2')
-    stack(f, X_TAIL, 3.0, 'M2', 'M4')
+    drop(X_TAIL, yt, -3.0, 'M4', 'M2', 'M2', True, False)
+    stack(f, X_TAIL, 3.0, 'M2', 'M4', False)
     # d1, d2: the pair's drain buses to the NMOS block's
-    drop(X_D1, 1.0, nY(nb['out']['d1'][2]), 'M4', 'M2', 'M3')
-    drop(X_D2, -1.0, nY(nb['out']['d2'][2]), 'M4', 'M2', 'M3')
+    drop(X_D1, 1.0, nY(nb['out']['d1'][2]), 'M4', 'M2', 'M3', False, False)
+    drop(X_D2, -1.0, nY(nb['out']['d2'][2]), 'M4', 'M2', 'M3', False, False)
     # vbn: XPVB's drain to the NMOS cascodes' gate bar, and XVBN (diode) to it
     x, y = D(tf, T['XP/XPVB'])
     drop(x, y, nY(nb['casc'][2]), 'M4', 'M2', 'M1')
@@ -797,7 +799,7 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     # ot1: XOT1's drain to the NMOS followers' sources
     x, y = D(bf, B['XP/XOT1'])
     a = grp[-1][0]
-    drop(x, y, -5.15, 'M4', 'M2', 'M2')
+    drop(x, y, -5.15, 'M4', 'M2', 'M2', True, False)
     xs0 = a.strips[0]
     f.wire('M2', [(x, -5.15), (xs0, -5.15)])
     via(f, 'V1', xs0, -5.15, vert=False)
@@ -809,20 +811,20 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     f.wire('M2', [(xo, yg), (X_OA, yg)])
     dx, dy = a.t['D'][0] + 0.1, -a.t['D'][2]
     f.wire('M2', [(dx, dy), (X_OA, dy)])
-    drop(X_OA, yg, dy, 'M3', 'M2', 'M2')
+    drop(X_OA, yg, dy, 'M3', 'M2', 'M2', False, False)
     # ob: XO7 (diode) and XO8's gates to XO5's drain, on Metal4
     a = grp[1][0]
     xo, yo = D(bf, B['XP/XO7'])
     f.wire('M2', [(xo, yo), (X_OB, yo)])
     dx, dy = a.t['D'][0] + 0.1, a.t['D'][2]
     f.wire('M2', [(X_OB, dy), (dx, dy)])
-    drop(X_OB, yo, dy, 'M4', 'M2', 'M2')
+    drop(X_OB, yo, dy, 'M4', 'M2', 'M2', False, False)
     # dum: a Metal4 spine from XO8 to XO4, through XO2 and XO6 (diodes), with Metal2 to XSDD and XSUD
     xo, yo = D(bf, B['XP/XO8'])
     f.wire('M2', [(xo, yo), (X_DUM, yo)])
     xt, yt = D(tf, T['XP/XO4'])
     f.wire('M2', [(xt, yt), (X_DUM, yt)])
-    drop(X_DUM, yo, yt, 'M4', 'M2', 'M2')
+    drop(X_DUM, yo, yt, 'M4', 'M2', 'M2', False, False)
     for sy in (1, -1):
         b, c = grp[sy][1], grp[sy][2]
         stack(f, X_DUM, sy * b.t['D'][2], 'M2', 'M4')
@@ -831,23 +833,25 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     # strap down to the gnd rail)
     cmim(f, 'XP/XCD', X_CD, -2.5)
     f.box('TM1', X_CD - 2.2, -1.72, X_CD + 0.5, -0.08)
-    stack(f, X_CD - 1.4, -0.9, 'M4', 'TM1')
+    stack(f, X_CD - 1.4, -0.9, 'M5', 'TM1')
     f.wire('M5', [(X_CD - 1.4, -0.9), (X_DUM, -0.9)])
     via(f, 'V4', X_DUM, -0.9)
     f.box('M5', X_CD + 1.5, BOT, X_CD + 2.5, -2.5)
     stack(f, X_CD + 2.0, BOT + 0.15, 'M1', 'M5')
     # xdn: the NMOS block's bus to XSDD and XSDO's sources; xup likewise from the PMOS block
-    c = grp[-1][2]
-    drop(X_STEER, nY(nb['out']['xdn'][2]), -c.t['S'][2], 'M4', 'M3', 'M1')
-    c = grp[1][2]
+    c = grp[-1][3]
+    drop(X_STEER, nY(nb['out']['xdn'][2]), -c.t['S'][2], 'M4', 'M3', 'M1', v1=False)
+    f.box('M1', X_STEER - 0.15, -c.t['S'][2] - 0.15, c.strips[0] + 0.08, -c.t['S'][2] + 0.15)
+    c = grp[1][3]
     y = pY(pb['out']['xup'][2])
     f.box('M3', X_STEER - 0.145, y - 0.1, pb['out']['xup'][0], y + 0.1)
-    drop(X_STEER, y, c.t['S'][2], 'M4', 'M3', 'M1')
+    drop(X_STEER, y, c.t['S'][2], 'M4', 'M3', 'M1', v1=False)
+    f.box('M1', X_STEER - 0.15, c.t['S'][2] - 0.15, c.strips[0] + 0.08, c.t['S'][2] + 0.15)
     # pg: the NMOS block's bus to the PMOS block's, on Metal4 at the right end
     y1, y2 = nY(nb['out']['pg'][2]), pY(pb['out']['pg'][2])
     f.box('M3', nb['out']['pg'][0], y1 - 0.1, X_PG + 0.145, y1 + 0.1)
     f.box('M3', pb['out']['pg'][0], y2 - 0.1, X_PG + 0.145, y2 + 0.1)
-    drop(X_PG, y1, y2, 'M4', 'M3', 'M3')
+    drop(X_PG, y1, y2, 'M4', 'M3', 'M3', False, False)
     # pul (Metal3) and pulb (Metal4) cross between the two switch pairs
     (u5, u6, sud, suo), (u1, u2, sdd, sdo) = grp[1], grp[-1]
     for m, sy in ((sdo, -1), (sud, 1)):
@@ -879,8 +883,8 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     f.box('M1', X_INV + 7.3, -3.3, XP0 + 0.3, -3.0)
     f.box('M1', XP0, -3.3, XP0 + 0.3, -2.5)
     # gnd: the NMOS block's rail to the sampler's (the replica dummies' gate tie)
-    f.box('M1', X_INV - 0.48, BOT, X_INV - 0.32, -3.61)
-    f.box('M1', X_INV - 0.48, BOT, XP0, BOT + 0.3)
+    f.box('M1', X_INV - 0.3, BOT, X_INV - 0.14, -3.61)
+    f.box('M1', X_INV - 0.3, BOT, XP0, BOT + 0.3)
     o['ib_cp'] = D(bf, B['XP/XB0'])
 
 
