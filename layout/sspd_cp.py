@@ -423,6 +423,7 @@ def sampler(cell):
     # axis: substrate tie (gnd) under the followers and the coupling capacitors
     ptap(f, 2.5, -0.15, 25.8, 0.15)
     f.box('M1', 1.05, -0.15, X_INV, 0.15)           # the axis gnd bus (Metal1)
+    via(f, 'V1', X_INV - 0.4, 0.0)                  # where the replica dummies' gate ties meet it
     stack(f, 1.2, 0.0, 'M1', 'M5')                 # gnd: tie, sinks' sources, XCF's bottom plate
     # sinks' bias ibf through XRF (two horizontal segments on the axis, joined at the left on Metal2);
     # ib_sf reaches its lower right end and XMB, ibf leaves its upper right end
