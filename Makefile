@@ -15,19 +15,23 @@
 #   make signoff         signoff run, whole, on every configuration in signoff/
 #   make datasheet       docs/datasheet.md and the README's results from the last signoff run
 #   make plots           the committed PNG plots, from the last whole signoff run (RUN=folder)
+#   make layout          the drawn sampler and pump cell: build/layout/sspd_cp.gds from
+#                        layout/sspd_cp.py (KLayout with the kit's PCells); signoff/sspd_cp.toml reads it
+#   make layout-plot     docs/plots/sspd_cp_layout.png from that GDS
 #
-# The parts not built yet (pnr, layout, sweeps) have targets that say so and fail: see
-# signoff/pending.
+# The parts not built yet (pnr, sweeps) have targets that say so and fail: see signoff/pending.
 
 CORNER ?= typ
 BENCH ?= vco
 STEP ?= phase:5ps
 CONFIG := signoff/nossclk.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BLOCK_BENCHES := refbuf sspd pulser lpf vco div2_cml div4_tspc pfd_dz fll_cp lockcmp outbuf bias
 DS := build/datasheet/nossclk_datasheet
 
 .PHONY: all meas model-build datasheet-build test loop blocks model logic block-benches bench \
-	loop-behavioural signoff datasheet plots pnr layout sweeps clean
+	loop-behavioural signoff datasheet plots pnr layout layout-plot sweeps clean
 
 all: meas model-build datasheet-build
 
@@ -68,7 +72,7 @@ loop-behavioural:
 	mkdir -p build/loop_behavioural
 	cd build/loop_behavioural && ngspice -b ../../benches/loop_behavioural.sp
 
-signoff: all
+signoff: all layout
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c; done
 
 # The datasheet and the README's results table, from the last whole `signoff run` (make signoff or
@@ -83,7 +87,14 @@ datasheet: datasheet-build
 plots:
 	bash docs/plots/make_plots.sh
 
-pnr layout sweeps:
+# the drawn cell's GDS (never committed): its sign-off reads it, so this runs before signoff/sspd_cp.toml
+layout:
+	$(KLAYOUT) -r layout/sspd_cp.py
+
+layout-plot: layout
+	$(KLAYOUT) -r docs/plots/sspd_cp_layout.py
+
+pnr sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

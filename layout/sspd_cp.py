@@ -131,6 +131,11 @@ def l2(key):
     return SIZES[key][2] / 2
 
 
+def height(key):
+    """A MOS entry's finger width (its active's height as drawn)."""
+    return SIZES[key][1] / SIZES[key][3]
+
+
 def um(v):
     return '%gu' % v
 
@@ -278,9 +283,9 @@ def rppd_h(f, l, x, y, w=0.5, key=None):
     return (x - 0.28, y + w / 2), (x + l + 0.28, y + w / 2)
 
 
-def cmim(f, key, x, y):
-    """A MIM capacitor of the table's size, its MIM's lower left at (x, y)."""
-    _, w, l = SIZES[key]
+def cmim(f, key, x, y, w=None, l=None):
+    """A MIM capacitor of the table's size (or of w x l, a part of it), its MIM's lower left at (x, y)."""
+    w, l = (SIZES[key][1], SIZES[key][2]) if w is None else (w, l)
     f.pcell('cmim', {'w': um(w), 'l': um(l), 'm': '1'}, x, y, l, key=key)
     return w, l
 
@@ -309,6 +314,7 @@ def serpentine(f, key, n, x, y, top_joints=True, pitch=None):
 
 
 # ---- the sampler ----
+Y_ROW = 2.6                                    # the sampler's rows start this far from the axis
 X_CAP, X_RB, X_SW, X_INV = 12.2, 21.6, 32.6, 41.6   # coupling capacitor, bias resistors, switches, clock inverters
 X_SP = 50.8                                    # where the hold nodes turn down to the pump's input pair
 X_RC = 42.5                                    # the replica's capacitor XRCP (XRCN)
@@ -332,13 +338,17 @@ def sampler_half(f, p):
     p = dict(F='XS/XFP', MS='XS/XMSP', CC='XS/XCCP', RB='XS/XRBP', S='XS/XSP', D='XS/XDP',
     SD='XS/XSPD', DD='XS/XDPD'). Returns the points where its nets leave it."""
     o = {}
-    ms = Mos(f, p['MS'], 1.5, 2.6, gate='bot', far='D')        # sink: D (f) up, S (gnd) on Metal2
-    fo = Mos(f, p['F'], 1.5, 4.62, gate='top', far='S')        # follower: S (f) down, D (vcc) on Metal2
-    # f node: the two far bars touch; carried right to the stack up to the capacitor's top plate
-    f.box('M1', ms.t['D'][0], 3.9, 11.0, 4.32)
-    stack(f, 10.75, 4.11, 'M1', 'TM1')
-    w, l = cmim(f, p['CC'], X_CAP, 2.6)
-    f.box('TM1', 9.93, 3.29, X_CAP + 1.0, 4.93)
+    y0 = Y_ROW
+    ms = Mos(f, p['MS'], 1.5, y0, gate='bot', far='D')        # sink: D (f) up, S (gnd) on Metal2
+    yj = ms.y + ms.h + 0.51                                    # where the two far bars (f) meet
+    fo = Mos(f, p['F'], 1.5, yj + 0.51, gate='top', far='S')   # follower: S (f) down, D (vcc) on Metal2
+    # f node: carried right to the stack up to the capacitor's top plate
+    xs = fo.right + 0.65
+    assert xs + 0.31 + 0.21 + 0.6 <= X_CAP, 'the follower reaches the coupling capacitor'
+    f.box('M1', ms.t['D'][0], yj - 0.21, xs + 0.25, yj + 0.21)
+    stack(f, xs, yj, 'M1', 'TM1')
+    w, l = cmim(f, p['CC'], X_CAP, y0)
+    f.box('TM1', xs - 0.82, yj - 0.82, X_CAP + 1.0, yj + 0.82)
     # tank input: the follower's gate bar to the left edge
     g = fo.t['G']
     f.box('M1', 0.3, g[2] - 0.15, g[0] + 0.1, g[2] + 0.15)
@@ -353,45 +363,49 @@ def sampler_half(f, p):
     # sink source (gnd): Metal2 bar to x = 1.2, down to the axis tie
     sb = ms.t['S']
     f.wire('M2', [(sb[1], sb[2]), (1.2, sb[2]), (1.2, 0.0)])
-    o['gnd_sink'] = (1.2, 0.0)
     # sink gate (ibf): Metal2 across the axis at the bar's right end
     gb = ms.t['G']
     via(f, 'V1', gb[1] - 0.15, gb[2], vert=False)
     f.wire('M2', [(gb[1] - 0.15, gb[2]), (gb[1] - 0.15, 0.0)])
     o['ibf'] = (gb[1] - 0.15, gb[2])
-    # switch input fsp: the capacitor's bottom plate (Metal5) to Metal2 at y = 4.1
-    stack(f, X_CAP + w + 0.3, 4.1, 'M2', 'M5')
-    f.wire('M2', [(X_CAP + w + 0.3, 4.1), (X_RB + 0.25, 4.1)])
+    # switch input fsp: the capacitor's bottom plate (Metal5) down to Metal2
+    yf = y0 + 1.5
+    stack(f, X_CAP + w + 0.3, yf, 'M2', 'M5')
+    f.wire('M2', [(X_CAP + w + 0.3, yf), (X_RB + 0.25, yf)])
     # bias resistor: 4 segments, fsp end first, vb end last, both at the bottom
-    fs, vb, _ = serpentine(f, p['RB'], 4, X_RB, 2.9)
+    fs, vb, _ = serpentine(f, p['RB'], 4, X_RB, y0 + 0.3)
     via(f, 'V1', fs[0], fs[1], vert=False)
-    f.wire('M2', [fs, (fs[0], 4.1)])
+    f.wire('M2', [fs, (fs[0], yf)])
     o['vb'] = vb
     # switches: XS (input fsp, hold node), XD (dummy, both ends on the hold node), the replica's
-    # XSD and XDD; their far sides (hold nodes) at the top, gates toward the axis
-    sw = Mos(f, p['S'], X_SW, 2.6, gate='bot', far='S', ym=2.0)
-    dm = Mos(f, p['D'], X_SW + 2.2, 4.1, gate='bot', far='S', same=True)
-    swd = Mos(f, p['SD'], X_SW + 4.4, 2.6, gate='bot', far='S', ym=2.0)
-    dmd = Mos(f, p['DD'], X_SW + 6.6, 4.1, gate='bot', far='S', same=True)
-    f.wire('M2', [(fs[0], 4.1), (fs[0] + 0.9, 4.1), (fs[0] + 0.9, 4.6), (swd.t['D'][1] - 0.1, 4.6)])  # fsp
+    # XSD and XDD; their far sides (hold nodes) at the top, aligned, and their gates toward the axis
+    hs, hd = height(p['S']), height(p['D'])
+    sw = Mos(f, p['S'], X_SW, y0, gate='bot', far='S', ym=hs - 1.0)
+    dm = Mos(f, p['D'], sw.right + 0.37, y0 + hs - hd, gate='bot', far='S', same=True)
+    swd = Mos(f, p['SD'], dm.right + 0.37, y0, gate='bot', far='S', ym=hs - 1.0)
+    dmd = Mos(f, p['DD'], swd.right + 0.37, y0 + hs - hd, gate='bot', far='S', same=True)
+    assert dmd.right + 0.5 <= X_INV, 'the switches reach the clock inverters'
+    ym = y0 + hs - 1.0
+    f.wire('M2', [(fs[0], yf), (fs[0] + 0.9, yf), (fs[0] + 0.9, ym), (swd.t['D'][1] - 0.1, ym)])  # fsp
     # the dummy replica's gate (gnd): its bar carried right, down to the axis bus on Metal2
     g = dmd.t['G']
     f.box('M1', g[0], g[2] - 0.15, X_INV - 0.25, g[2] + 0.15)
     via(f, 'V1', X_INV - 0.4, g[2], vert=False)
     f.wire('M2', [(X_INV - 0.4, g[2]), (X_INV - 0.4, 0.0)])
+    yh = sw.t['S'][2]
     for a, b in ((sw, dm), (swd, dmd)):
-        f.box('M1', a.t['S'][0], 5.9, b.t['S'][1], 6.11)
+        f.box('M1', a.t['S'][0], yh - 0.105, b.t['S'][1], yh + 0.105)
     o['sw'], o['dm'], o['swd'], o['dmd'] = sw, dm, swd, dmd
     # hold node (sp) and its replica (spd) to the pump, on neighbouring Metal2 tracks away from the
     # clocks: sp down to the input pair's gate bus (Metal3 at 2.34), spd to XRPP's gate (at 4.64)
-    ys, yd = 6.9, 6.4
+    ys, yd = yh + 0.9, yh + 0.4
     xs, xd = dm.t['S'][1] - 0.2, swd.t['S'][0] + 0.2
-    via(f, 'V1', xs, 6.005, vert=True)
-    f.wire('M2', [(xs, 6.005), (xs, ys), (X_SP, ys)])
+    via(f, 'V1', xs, yh, vert=True)
+    f.wire('M2', [(xs, yh), (xs, ys), (X_SP, ys)])
     via(f, 'V2', X_SP, ys)
     f.wire('M3', [(X_SP, ys), (X_SP, 2.34)])
-    via(f, 'V1', xd, 6.005, vert=True)
-    f.wire('M2', [(xd, 6.005), (xd, yd), (X_SP - 0.45, yd)])
+    via(f, 'V1', xd, yh, vert=True)
+    f.wire('M2', [(xd, yh), (xd, yd), (X_SP - 0.45, yd)])
     via(f, 'V2', X_SP - 0.45, yd)
     f.wire('M3', [(X_SP - 0.45, yd), (X_SP - 0.45, 3.6)])
     via(f, 'V2', X_SP - 0.45, 3.6)
@@ -458,28 +472,31 @@ def sampler(cell):
     f.wire('M3', [vb_end, (vb_end[0], 14.3), (vbx, 14.3), (vbx, P['vb'][1])])
     via(f, 'V2', vbx, P['vb'][1])
     o['vdd_rd'] = vdd_end
-    cmim(f, 'XS/XCB', X_RB + 0.1, 2.6)
-    xc = X_RB + 0.1 + SIZES['XS/XCB'][1] / 2
-    f.box('TM1', xc - 0.82, 11.0, xc + 0.82, 15.12)                   # XCB's top plate (vb) out at the top
-    stack(f, xc, 14.3, 'M3', 'TM1')
-    xg = X_RB + 7 * RPITCH + 0.3
-    stack(f, xg, 2.3, 'M1', 'M5')                                     # XCB's bottom plate (gnd)
-    f.box('M1', xg - 0.15, -0.15, xg + 0.15, 2.3)
+    # XCB as two capacitors of half its area in parallel, one over each half's bias resistor, so
+    # that the halves stay mirror images; their top plates (vb) meet on the axis over vb's Metal2
+    a = round((SIZES['XS/XCB'][1] * SIZES['XS/XCB'][2] / 2) ** 0.5 / 0.005) * 0.005
+    for h in (top, bot):
+        cmim(h, 'XS/XCB', X_RB + 0.3, 3.0, a, a)
+        h.box('TM1', vbx - 0.82, 0.0, vbx + 0.82, 4.0)
+        stack(h, X_RB + 0.3 + a + 0.3, 2.7, 'M1', 'M5')                # bottom plate (gnd) to the axis bus
+        h.box('M1', X_RB + a + 0.45, 0.0, X_RB + a + 0.75, 2.7)
+    stack(f, vbx, 0.0, 'M2', 'TM1')
     # clock inverters on the axis: each a column, NMOS above the axis and PMOS below, the gates
     # joined on the axis; order XI (clk -> clkb), XJ (clkb -> clkd), XK (clkb -> clkx)
     xi = X_INV
     cols = []
-    for nk, pk, x, xp in (('XS/XIN', 'XS/XIP', xi, xi), ('XS/XJN', 'XS/XJP', xi + 4.8, xi + 4.8),
-                          ('XS/XKN', 'XS/XKP', xi + 6.52, xi + 6.52)):
+    x = xi
+    for nk, pk in (('XS/XIN', 'XS/XIP'), ('XS/XJN', 'XS/XJP'), ('XS/XKN', 'XS/XKP')):
         n = Mos(f, nk, x, 0.4, gate='bot', far='S')
         hp = SIZES[pk][1] / SIZES[pk][3]
-        pm = Mos(f, pk, xp, -0.4 - hp, gate='top', far='S', nogate=True)
+        pm = Mos(f, pk, x, -0.4 - hp, gate='top', far='S', nogate=True)
         f.box('GatPoly', pm.fingers[0] - l2(pk), -0.25, pm.fingers[-1] + l2(pk), 0.0)   # poly up to the NMOS's bar
         d = n.t['D'][0] + 0.1 if len(n.strips) == 2 else n.strips[1]
         f.box('M2', d - 0.1, pm.t['D'][2], d + 0.1, n.t['D'][2])       # drains joined across the axis
         f.box('M1', n.t['S'][0], n.t['S'][2] - 0.1, n.t['S'][1], 3.3)   # sources to the taps
         f.box('M1', pm.t['S'][0], -3.3, pm.t['S'][1], pm.t['S'][2] + 0.1)
         cols.append((n, pm, d))
+        x = max(n.right, pm.right) + 0.4
     x2 = cols[2][0].right
     ptap(f, xi - 0.4, 3.0, x2, 3.3)
     f.box('pSD', cols[1][1].x - 0.18, -2.7, cols[2][1].right + 0.18, -0.1)   # one implant over XJP and XKP
