@@ -1,36 +1,55 @@
 # sspd_cp layout: the sampler and pump cell (circuits/sspd_cp.spice, sampler.spice, pump.spice), drawn
-# with the kit's SG13_dev PCells by klayout.db. Writes build/layout/sspd_cp.gds (never committed).
+# with the kit's SG13_dev PCells by klayout.db. Writes build/layout/sspd_cp.gds (never committed) and
+# build/layout/sspd_cp.devices.txt (where each table entry was drawn).
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sspd_cp.py   (make layout)
 #
-# Floorplan (x to the right, y up, um; the cell's axis is y = 0):
-#   oscillator side (x = 0)                                                   filter side
-#   vp | follower XFP, sink XMSP | XCCP | bias rppds | XSP XDP XSPD XDPD | pump: UP mirror (PMOS)
-#   -- axis: XMB, XRF's bias node ibf | vb (XRD1/XRD2) | clock inverters |        tail, pair, replicas
-#   vn | follower XFN, sink XMSN | XCCN | bias rppds | XSN XDN XSND XDND |        DN/UP NMOS mirrors | out
-# - The two sampler halves are mirror images about the axis (one drawing, drawn twice with y -> -y):
-#   tank input, follower, coupling capacitor, bias resistor, switch and hold node of the p half have
-#   the same shapes and wire lengths as the n half's. The tank pins vp and vn face the oscillator
-#   side; out faces the filter side.
-# - The clock inverters sit on the axis under the switch column, so that clkb, clkd and clkx run a
-#   short way up and down to the switches' gates, which face the axis; the held nodes leave the
-#   switches on their far side, away from the clocks, and run straight to the pump. ctl (out) and
-#   the dummy node are at the pump's far side, away from every clock.
-# - sp and spd (sn and snd) are drawn alike: XSP/XDP and XSPD/XDPD are the same devices side by side,
-#   and their wires run on neighbouring tracks of one length to the pump, where sp reaches the input
-#   pair and spd its replica XRPP, which sits at the end of the pair's row (the tank's load step is
-#   their difference; circuits/sspd_cp.spice).
-# - The pump's input pair XP1/XP2 is common-centroid (units A B B A, two fingers each, sources
-#   outside), with dummy units at both ends, on the axis: sp comes from above and sn from below.
-#   The NMOS mirrors XN1, XM1, XN2, XDN and their cascodes are unit columns (one mirror unit under
-#   its cascode unit) in one row, interdigitated and symmetric about the row's centre, with a dummy
-#   column at each end; the PMOS mirror XPU, XUP and their cascodes likewise, in their own row.
-# - Substrate ties (ptap) line the rows of NMOS devices and every gnd strap; each PMOS group sits in
-#   one NWell with an ntap strap on vdd. vcc, vdd and gnd run as straps along the rows.
+# Floorplan (um; x to the right, y up; the cell's axis is y = 0; about 93 x 29 um):
+#   x 0        vp, vn (Metal2, the oscillator side), vcc strap (Metal3)
+#   x 1.5-10   followers XFP/XFN (sg13_hv) over their sinks XMSP/XMSN; on the axis XCF over XRF
+#   x 12-20    coupling capacitors XCCP/XCCN
+#   x 21-30    bias resistors XRBP/XRBN (4 segments each) under the two halves of XCB; XRD1, XRD2
+#              (vb) across the axis; XMB on the axis
+#   x 32-41    switches XSP XDP XSPD XDPD (XSN XDN XSND XDND mirrored), gates toward the axis
+#   x 41.6-50  clock inverters on the axis (XI, XJ, XK: NMOS above, PMOS below, gates joined on the
+#              axis); the replica capacitors XRCP/XRCN above and below them
+#   x 51.5-93  the pump: the vdd rail along the top edge, with the PMOS bias row (XPB XPT XPVB XOT2
+#              XO3 XO4 XVBP) and the PMOS mirror block; on the axis the input pair's row, the
+#              followers' inputs with the steering switches (PMOS above, NMOS below) and XCD; the
+#              NMOS mirror block on the gnd rail, the NMOS bias row (XB1 XB0 XNVB XOT1 XVBN XO7
+#              XO8) under it; out along the axis to the right edge (the filter side)
+# Reasons:
+# - The sampler's two halves are one drawing placed twice, y -> -y (sampler_half): tank input,
+#   follower, coupling capacitor, bias resistor, switches, hold node and its route to the pump are
+#   mirror images, so the tank inputs and the held nodes are short and equal. XCB is drawn as two
+#   capacitors of half its area, one over each half's bias resistor, for the same reason.
+# - The clock inverters sit on the axis beside the switches; clkb, clkd and clkx leave them on the
+#   axis and turn up and down to the switches' gates, which face the axis, on equal branches. The
+#   held nodes leave the switches on their far side and run to the pump above and below the
+#   inverters: no clock wire runs beside a held node or ctl (out); clk's pin route (Metal4, down to
+#   the bottom edge) crosses sn's and snd's Metal2 tracks once each, at right angles. out and the
+#   dummy node run at the pump's far end.
+# - sp and spd (sn and snd) are drawn alike: XSP/XDP and XSPD/XDPD are the same devices side by
+#   side, and their wires run on neighbouring Metal2 tracks to the pump, of about one length: sp to
+#   the input pair's gates, spd to its replica XRPP beside the pair (the tank's load step is their
+#   difference; circuits/sspd_cp.spice).
+# - The input pair XP1/XP2 is common-centroid, units A B B A (two fingers each, sources outside)
+#   with a dummy unit at each end, on the axis: sp reaches the A gates from above, sn the B gates
+#   from below. The NMOS mirrors XN1, XM1, XN2, XDN are unit columns (a mirror unit under its cascode
+#   unit), interdigitated in one row, symmetric about its centre (pattern()), with a dummy column at
+#   each end; the PMOS mirror XPU/XUP likewise in its own row.
+# - Substrate ties: the gnd rail under the NMOS mirrors, the axis bus, the clock inverters' strap;
+#   NWell ties: the vdd rail along the top, the pair's row, the inverters' PMOS. Every source reaches
+#   its supply in metal (lvs checks that nothing is fed only through the substrate or a well).
 # - Resistors are straight rppd (b = 0); a long one is drawn as segments in series (the sum of their
-#   l is the table's l), which LVS merges. MIM capacitors: the top plate (TopMetal1) is the first
-#   node of the table's entry.
-# Device sizes: the table below is the only place where a size is written; the drawing derives the
-# PCell parameters (w, l, ng) and the unit counts (m) from it.
+#   l is the table's l), which lvs merges. A MIM's top plate (TopMetal1) is its table entry's first
+#   node.
+# Wiring: every net is drawn explicitly, net by net (sampler_half, sampler, stack_block, pump,
+#   wire_pump): Metal1 inside devices and rails, Metal2/Metal3 buses and tracks, Metal4/Metal5 for
+#   the long verticals of the pump; no router.
+# Sizes: SIZES below is the only place where a device's size is written; the drawing takes every
+#   PCell's w, l and ng and every unit count (m) from it, and places the sampler's rows and the
+#   pump's rows from the devices' widths and heights. A size that moves a device much may still need
+#   the wiring's fixed x positions (X_* below) checked: DRC and LVS say where.
 import os
 import pya
 
@@ -219,7 +238,7 @@ class Mos:
     def build(s, f, kind, w, l, ng, x, y, gate, far, odd, same, nogate, ym=None, bare=False):
         pc = f.pcell(kind, {'w': um(w), 'l': um(l), 'ng': str(ng), 'm': '1'}, x, y, w / ng, key=s.key)
         h = w / ng
-        pitch = l + 0.38 if kind != 'nmosHV' else l + 0.38
+        pitch = l + 0.38                       # the kit's PCells: contact row, gate, contact row
         s.h, s.x, s.y = h, x, y
         s.strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
         s.fingers = [x + 0.34 + k * pitch + l / 2 for k in range(ng)]
