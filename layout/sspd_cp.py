@@ -580,6 +580,7 @@ def stack_block(f, x0, seq, types, tap, rail=True):
     'width'}."""
     cols = ['X'] + list(seq) + ['X']
     k0 = next(iter(types.values()))
+    assert all(SIZES[k][3] == 1 for t in types.values() for k in t[:2]), 'a unit column holds one finger'
     l, hL = SIZES[k0[0]][2], SIZES[k0[0]][1] / SIZES[k0[0]][3]
     hU = SIZES[k0[1]][1] / SIZES[k0[1]][3]
     P = l + 0.89
@@ -669,6 +670,7 @@ def pump(cell):
     # the input pair on the axis: ntap, dummy, A B B A (XP1 = A: gate sp on top; XP2 = B: gate sn
     # below), dummy, and the replicas XRPP (above the axis) and XRPN (below), all in one NWell
     k = 'XP/XP1'
+    assert SIZES[k][3] % 2 == 0 and SIZES[k][4] == 1, 'the pair is drawn as two units of half its fingers'
     w1, ng1 = SIZES[k][1] / 2, SIZES[k][3] // 2          # two units of half the device each
     hp = w1 / ng1
     up = PAIR_PITCH
