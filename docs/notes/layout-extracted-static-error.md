@@ -14,8 +14,9 @@ no zero and the row gets no value ("y never changes sign"); its slope flattens a
 negative end (1.9 to 0.6 fC over its last 1.9 ps, extracted).
 
 **Cause.** Not established. The fast corner misses on the schematic already, with or without the
-estimated loads, so the layout does not make the miss; but the row moves by 1 to 2.6 ps between these
-three netlists, which differ only in wiring capacitance: the extraction puts 9.3 fF on clkb (3 fF
+estimated loads, so the layout does not make the miss; but the row moves by up to 2.6 ps between
+these three netlists, which differ in wiring capacitance (and in the extracted devices' junction
+areas, which Magic measures finger by finger): the extraction puts 9.3 fF on clkb (3 fF
 estimated) and 25 to 35 fF on the pump's mirror nodes d1, d2 and pg, which had no estimate
 (docs/notes/layout-lvs-ideal-wire-loads.md).
 
@@ -24,7 +25,7 @@ cell's sizes should be judged on the extraction (`make layout`, then the runs be
 schematic's figure does not carry over.
 
 **Cost.** One run of the bench took 352 s of user time on the extracted cell at typ, against 159 to
-183 s on the schematic (typ, slow, fast; the machine had 6 to 7 runs on its 8 cores for both).
+183 s on the schematic (typ, slow, fast), both with a load average of about 7 on the 8 cores.
 
 **Runs.** Extracted: `signoff run -j 1 signoff/sspd_cp.toml` (build/signoff/sspd_cp, all three
 corners) and `signoff sim signoff/sspd_cp.toml sspd --corner typ --out build/dev/sspd_inc_typ` (352 s,
