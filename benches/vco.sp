@@ -58,9 +58,9 @@ vco tuning bench: the bands that the rows read (or all, all = 1), amplitude, dev
 * amplitude) and the same device voltages over the start-up run (su_vce_max_v, su_lv_max_v).
 * Time step 2 ps (50 steps a cycle at 10 GHz; 45 to 47 in the top bands above 10.6 GHz), as in the
 * loop bench.
-* Cost: about 3.5 to 5 s of CPU a simulated ns (nearly all device evaluation; more on a loaded
-* machine), 85 to 115 ns a corner with all = 0 and about 30 s for the first pass: 40 to 60 % of the
-* 235 ns with all = 1 (the notes 'vco bench: its cost a corner stays near 13 core-minutes at the
+* Cost: about 3.5 to 6 s of CPU a simulated ns (nearly all device evaluation; more on a loaded
+* machine), 83 to 113 ns a corner with all = 0 and 33 to 35 s for the first pass: about half the
+* 230 to 239 ns with all = 1 (the notes 'vco bench: its cost a corner stays near 13 core-minutes at the
 * same figures' and 'vco bench: only the bands the rows read'). Only what the post and the measures
 * below read is saved.
 
@@ -185,6 +185,11 @@ else
   * ---- first pass: the small-signal resonance of the tank (imag(1/Z) = 0 across tp, tn) at each
   * band's operating point, ctl 0.2 V and 1.0 V; linear between the points of a 200 MHz grid; a
   * band with no crossing, or more than one, in 8 to 12 GHz has no estimate and is measured whole
+  * its operating points with dynamic gmin stepping by a factor of 3 (10 by default: the direct
+  * Newton try fails on this circuit; at fast the default took 1065 iterations for band 0's, and
+  * the pass 91 s against 43, with the same estimates at the three corners); the default is set
+  * back before the runs, so that each run starts as it did before
+  option gminfactor=3
   let bi = 0
   while bi < nb
     let l0 = (bi - 2*floor(bi/2))*vddv
@@ -230,6 +235,7 @@ else
     end
     let bi = bi + 1
   end
+  option gminfactor=10
   * the ends first: the highest estimate at 1.0 V (the whole band), then the lowest at 0.2 V (its
   * W1, or the whole band if it may touch flo to fhi); they set the estimates' correction
   let il = -1

@@ -21,7 +21,8 @@ decides which bands to run from a measurement of its own, and runs only those; a
 all=1`) is the bench as before.
 - First pass: the small-signal resonance of the tank (imag(1/Z) = 0 across tp, tn, .ac on a 200 MHz
   grid from 8 to 12 GHz) at each band's operating point, ctl 0.2 and 1.0 V: 32 operating points,
-  solved as the runs' are (dynamic gmin stepping). The estimate lies 160 to
+  by dynamic gmin stepping with a factor of 3 (`option gminfactor=3`, set back to the default 10
+  before the transients). The estimate lies 160 to
   245 MHz under the measured frequency, smoothly over the bands (typ: 162 MHz at band 15 to 204 at
   band 0; fast: 167 to 245 MHz, 16 to 23 MHz more at 0.2 V than at 1.0 V).
 - Then the transients, each as before (its own operating point, the same kick, windows and step):
@@ -55,34 +56,42 @@ target_band, target_ctl_v and kvco_target_mhz_v, since the windows run are the s
 | overlap_pct | 92.39 / 92.39 | 54.06 / 54.06 | 127.67 / 127.67 |
 | bands whole / W1 only | 16 / 0, then 9 / 1 | 16 / 0, then 7 / 1 | 16 / 0, then 10 / 0 |
 | transient, ns | 234.3 / 107.2 | 230.0 / 83.4 | 238.8 / 112.8 |
-| CPU s (user + system of `signoff sim`) | 1222.5 / 541.2 | 1243.1 / 426.6 | 1569.8 / 844.6 |
-| core-minutes | 20.4 / 9.0 | 20.7 / 7.1 | 26.2 / 14.1 |
+| CPU s (user + system of `signoff sim`) | 1222.5 / 548.4 | 1243.1 / 429.4 | 1569.8 / 705.9 |
+| core-minutes | 20.4 / 9.1 | 20.7 / 7.2 | 26.2 / 11.8 |
 
 The before and after runs ran at different times beside 5 to 9 other ngspice runs, so their CPU
-times compare only roughly. Run at the same time at typ, beside the same load: the new bench took
-554.5 s (build/dev/vco-typ-pair) and the same deck with `--at all=1` 1125.3 s
-(build/dev/vco-typ-all1): 49 %. That all = 1 run printed every figure of the untouched bench at typ
-to the printed digit (amplitudes, device voltages, power, start-up, sensitivities and drift too).
-The first pass took 30 s at typ, 39 at slow and 88 at fast, where an operating point takes 1065
-Newton iterations against 388 at typ (dynamic gmin stepping; the direct Newton try fails on this
-circuit). The other figures over the windows run: amp_max_v 0.76711 against 0.76817 V at typ (the
-bands left out), kvco_band_min_mhz_v 188.7 / 170.3 against 169 / 135 at typ / slow; the rest the
-same.
+times compare only roughly. Run at the same time at typ, beside the same load, the new deck (with
+the first pass's default factor, below) took 554.5 s (build/dev/vco-typ-pair) and the same deck with
+`--at all=1` 1125.3 s (build/dev/vco-typ-all1): 49 %. That all = 1 run printed every figure of the
+untouched bench at typ to the printed digit (amplitudes, device voltages, power, start-up,
+sensitivities and drift too).
 
-**Not met.** The aim of 6 core-minutes a corner: on this loaded machine the new bench took 9.0,
-7.1 and 14.1; at the lighter load of the earlier note's runs (822 to 1101 s for the whole bench)
-49 % of the bench's cost is about 6.7 core-minutes at typ, and fast, with 10 bands whole and the
-dearest operating points, about 9 to 10. The bands that the rows read are 9 to 10 of 16 at typ and
-fast, at 11 ns each: the windows and their settling are fixed by the figures (the earlier note;
-half-period windows read 0.3 to 2.8 MHz off, and a run at 1.0 V from the start read band 0's W2
-2.0 MHz off at typ). Tried and not kept (development copies of band 5's run at typ): the pump's part
-of sspd_cp replaced by 30 fF a hold node, 15 % less CPU, W1 -0.83 MHz, and the cell is drawn as
-one; `.options noopiter` and `.options klu`, no gain measurable beside the machine's load (W1 -0.4
-and +0.5 kHz); source stepping alone for the first pass's operating points (gminsteps=0), half the
-iterations at typ, failed at slow ("Transient op failed, timestep too small").
+The first pass took 30 s at typ, 39 at slow and 88 at fast with dynamic gmin stepping's default
+factor of 10 (the direct Newton try fails on this circuit; at fast band 0's operating point took
+1065 Newton iterations against 388 at typ). With the factor at 3 for the first pass alone, copies of
+the deck stopped after it (ngspice on the run folder's files in /tmp, two at a time; not kept) took
+43 s against 91 at fast, 37 against 43 at slow and 38 against 36 at typ, with the same estimates to
+the printed digit. The bench now runs so, and its transients, and so every figure, are as before:
+the after column above, with the first pass at 35, 33 and 35 s; with the default factor the same
+deck took 541.2, 426.6 and 844.6 s (build/dev/vco-typ-new2, vco-slow-new3, vco-fast-new2), with the
+same figures.
 
-**Run.** `signoff sim signoff/nossclk.toml vco --corner C --out build/dev/vco-C-newN` (typ and
-fast: new2, slow: new3, the same deck but for comments); every band and the sensitivity and start
-runs with `--at all=1` (build/dev/vco-typ-all1). The negative checks of the post script ran on
-copies of build/dev/vco-typ-new1's folder (the first landing of the same choice, which ran the
-same bands at typ).
+The other figures, now over the windows run: amp_max_v 0.76711 against 0.76817 V at typ (a band left
+out), kvco_band_min_mhz_v 188.7 / 170.3 against 169 / 135 at typ / slow; the rest the same.
+
+**Not met.** The aim of 6 core-minutes a corner: on this loaded machine the new bench took 9.1, 7.2
+and 11.8; at the lighter load of the earlier note's runs (822 to 1101 s for the whole bench) half
+the cost is about 6.7 core-minutes at typ and 8 to 9 at fast, with 10 bands whole. The bands that
+the rows read are 9 to 10 of 16 at typ and fast, at 11 ns each, and the windows and their settling
+are fixed by the figures (the earlier note; here half-period windows read 0.3 to 2.8 MHz off, and a
+run at 1.0 V from the start read band 0's W2 2.0 MHz off at typ). Tried and not kept (development
+copies of band 5's run at typ): the pump's part of sspd_cp replaced by 30 fF a hold node, 15 % less
+CPU and W1 -0.83 MHz, but the cell is drawn as one; `.options noopiter` and `.options klu`, no gain
+measurable beside the machine's load (W1 -0.4 and +0.5 kHz); source stepping alone for the first
+pass's operating points (gminsteps=0), 40 % fewer iterations at typ, failed at slow ("Transient op
+failed, timestep too small").
+
+**Run.** `signoff sim signoff/nossclk.toml vco --corner C --out build/dev/vco-C-new4`; every band
+and the sensitivity and start runs with `--at all=1` (build/dev/vco-typ-all1). The negative checks
+of the post script ran on copies of build/dev/vco-typ-new1's folder (the first landing of the same
+choice, which ran the same bands at typ).
