@@ -121,7 +121,7 @@ solved in both runs. Slow was not run with the fault.
 **Later.** The bench now runs only the bands that the rows read, chosen by a small-signal first
 pass and the runs themselves, and the sensitivity and start runs only with `--at all=1`: every
 figure of the three rows the same to the printed digit, 83 to 113 ns of transient a corner
-instead of 228 to 240 (the note 'vco bench: only the bands the rows read'). Also measured there,
+instead of 230 to 239 (the note 'vco bench: only the bands the rows read'). Also measured there,
 on a development copy of band 5's run at typ: the pump's part of sspd_cp replaced by 30 fF a hold
 node took 15 % less CPU and moved W1 by -0.83 MHz; not kept: the sampler and pump are one cell,
 sspd_cp, to be drawn and extracted as one, and a bench that takes the sampler alone would lose it
