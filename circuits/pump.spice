@@ -49,8 +49,9 @@
 *   Follower OTAs: tails 10 uA (XOT1 from ib, XOT2 from pb); XCD cap_cmim 5u x 5u (about 38 fF).
 *   XB0 5 x 1u/0.5u (ib node about 0.43 V), XB1 2 units (20 uA) into XPB 2 x 2u/0.5u, XPT 8 units.
 *
-* Estimated wire loads (ideal C, named cw_*): cw_out 2 fF (switches to the cell's out pin),
-*   cw_dum 2 fF (dummy node).
+* Estimated wire loads (instances Xcw_* of the subcircuit wireload, circuits/wireload.spice):
+*   out 2 fF (switches to the cell's out pin), dum 2 fF (dummy node); empty in the drawn cell's
+*   configuration (circuits/wireload_drawn.spice), whose extraction carries the wiring.
 *
 * Bias: ib 50 uA. Supply: vdd about 0.27 mA (tail 80 uA, mirrors, cascode biases, followers).
 * Figures: docs/datasheet.md (generated), from benches/sspd.sp with the sampler in sspd_cp.
@@ -92,6 +93,6 @@ XO6 dum dum ot2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 XO7 ob ob gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XO8 dum ob gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XCD dum gnd cap_cmim w=5u l=5u
-cw_out out gnd 2f
-cw_dum dum gnd 2f
+Xcw_out out gnd wireload c=2f
+Xcw_dum dum gnd wireload c=2f
 .ends pump

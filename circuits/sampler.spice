@@ -53,9 +53,12 @@
 *   Hold node: no capacitor of its own (switch and dummy junctions, the pump's input gate, the lock
 *            comparator, wiring): kT/C well under the other noise, and no extra track delay.
 *
-* Estimated wire loads (ideal C, named cw_*): cw_clkb 3 fF, cw_clkx 2 fF, cw_fp/cw_fn 1 fF
-*   (follower to coupling capacitor), cw_sp/cw_sn 2 fF (hold node to the pump and to the lock
-*   comparator pins), cw_spd/cw_snd 2 fF (the replica nodes, drawn alike).
+* Estimated wire loads (instances Xcw_* of the subcircuit wireload, circuits/wireload.spice): clkb
+*   3 fF, clkx 2 fF, fp/fn 1 fF (follower to coupling capacitor), sp/sn 2 fF (hold node to the pump
+*   and to the lock comparator pins), spd/snd 2 fF (the replica nodes, drawn alike). They are the
+*   schematic's stand-in for wiring: the drawn cell's configuration (signoff/sspd_cp.toml) lists
+*   circuits/wireload_drawn.spice instead, where wireload is empty, because its extraction carries
+*   the real wiring and lvs compares the devices alone.
 *
 * Voltage limits: the followers are sg13_hv (gate up to about 2.1 V, drain at vcc). Every lv device
 *   sits in the vdd domain. At the fast corner the switch inputs dip below 0 V at the trough of the
@@ -98,12 +101,12 @@ XRPP vdd spd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XRPN vdd snd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XRCP spd gnd cap_cmim w=3.8u l=3.8u
 XRCN snd gnd cap_cmim w=3.8u l=3.8u
-cw_spd spd gnd 2f
-cw_snd snd gnd 2f
-cw_clkx clkx gnd 2f
-cw_clkb clkb gnd 3f
-cw_fp fp gnd 1f
-cw_fn fn gnd 1f
-cw_sp sp gnd 2f
-cw_sn sn gnd 2f
+Xcw_spd spd gnd wireload c=2f
+Xcw_snd snd gnd wireload c=2f
+Xcw_clkx clkx gnd wireload c=2f
+Xcw_clkb clkb gnd wireload c=3f
+Xcw_fp fp gnd wireload c=1f
+Xcw_fn fn gnd wireload c=1f
+Xcw_sp sp gnd wireload c=2f
+Xcw_sn sn gnd wireload c=2f
 .ends sampler

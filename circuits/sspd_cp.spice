@@ -23,7 +23,8 @@
 *   69 in all, within the 30 to 80 of the specification.
 * Layout: sp and spd (sn and snd) must be drawn alike, their wiring included: the tank's load step
 *   is the difference between them (docs/notes/sspd-track-hold-tank-load.md).
-* Wire loads: those of the two blocks (cw_* in each file); the cell adds no long net of its own.
+* Wire loads: those of the two blocks (instances Xcw_* of wireload in each file, circuits/wireload.spice;
+*   empty in the drawn view, circuits/wireload_drawn.spice); the cell adds no long net of its own.
 *
 * Bias: ib_sf and ib_cp, 50 uA each. Levels: sp/sn common mode about 0.22 to 0.25 V over corners;
 *   out works from 0.2 to 1.0 V, with the pump's cascodes saturated from about 0.35 to 0.85 V.

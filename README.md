@@ -10,8 +10,11 @@ searches the bank, locks, trims the loop gain and turns the helper's dividers of
 
 Status: every analog block is transistors of the kit, and the whole transistor loop settles from
 its preset at each corner; the logic (SystemVerilog), its self-checking bench and reset test, and
-the C++ event-driven loop model around the Verilated logic are built. The drawn sampler and pump
-cell and the logic's place and route are not built yet. Every row not met and every part not
+the C++ event-driven loop model around the Verilated logic are built. The sampler and pump cell
+is drawn ([layout/sspd_cp.py](layout/sspd_cp.py), [layout plot](docs/plots/sspd_cp_layout.png))
+and judged alone by [signoff/sspd_cp.toml](signoff/sspd_cp.toml): DRC, LVS, a capacitance-only
+extraction and its static error at the three corners; the loop's benches still simulate its
+schematic. The logic's place and route is not built yet. Every row not met and every part not
 built stands in [signoff/pending](signoff/pending), which CI prints; the results table below says
 which.
 
@@ -105,7 +108,8 @@ the block runs recorded in tests/cases/model/params_typ.txt).
   the specification at the typical, slow and fast corners. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the open
   list, signoff/pending; it is not a sign-off.
-- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (models, OSDI devices).
+- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (models, OSDI devices, KLayout PCells).
+- KLayout (`make layout`; signoff's drc, lvs and pex of the drawn cell run the kit's decks, Magic and netgen).
 - Verilator (the model's logic), Icarus Verilog (the reset test and the unit bench), Yosys with
   read_slang (the logic's synthesis check).
 - g++ and make (the measurements, the model, the datasheet generator), gawk, patch, GNU time;
@@ -124,10 +128,13 @@ pump current, pulse width, filter, helper, lock window, noise inputs), `make mod
 STEP=phase:5ps` (the block runs, then the C++ model around the logic), `make logic` (the logic's
 bench around the model and its reset test), `make bench BENCH=vco CORNER=fast` (one bench),
 `make block-benches CORNER=typ`, `make loop-behavioural` (a design aid), `make signoff` (the whole
-sign-off), `make datasheet` (after `make signoff`), `make plots`. `make pnr`, `make layout` and
-`make sweeps` say that their part is not built yet and fail. CI is [.ci/run](.ci/run): it installs
-what it uses, builds, runs `make test`, runs `signoff run` on every configuration in signoff/,
-prints each bench run's time and then signoff/pending.
+sign-off), `make datasheet` (after `make signoff`), `make plots`, `make layout` (the drawn cell's
+GDS, build/layout/sspd_cp.gds, never committed; signoff/sspd_cp.toml reads it), `make
+layout-plot`. `make pnr` and `make sweeps` say that their part is not built yet and fail. CI is
+[.ci/run](.ci/run): it installs what it uses, builds, runs `make test` and `make layout`, runs
+`signoff run` on every configuration in signoff/ with one job a core, and prints each step's wall
+time and core-minutes, each bench run's time, the whole run's core-minutes and then
+signoff/pending.
 
 ## Where things are
 
@@ -139,7 +146,8 @@ prints each bench run's time and then signoff/pending.
 | model/ | the C++ event-driven loop model around the Verilated logic, and its tests |
 | meas/ | the C++ measurements (phase error, spur, duty, pulses, frequency, mean, edges, zero, step) and their tests |
 | tools/datasheet/ | the datasheet generator (`make datasheet`) and its tests |
-| signoff/ | nossclk.toml (cells, benches, faults), the locked limits files, pending (the open list) |
+| signoff/ | nossclk.toml (cells, benches, faults), sspd_cp.toml (the drawn cell alone: drc, lvs, pex, its extracted static error, the layout fault), the locked limits files, pending (the open list) |
+| layout/ | sspd_cp.py, the drawn sampler and pump cell (a klayout.db script on the kit's PCells) |
 | tests/faults/ | planted design slips, applied by signoff to a copy |
 | tests/reset/, tests/rtl/ | the logic's Icarus reset test and unit bench |
 | tests/cases/ | inputs the tests use |
