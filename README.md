@@ -91,8 +91,12 @@ cores: `make test` passed, and `signoff run signoff/nossclk.toml` ended SIGNOFF 
 group OPEN with 15 of 24 items passed, every failure on the open list; the three faults caught)
 after 5484 s, 5579 s for the whole of .ci/run, over its aim of 45 minutes (open row ci_cost). Its
 spec/table.md and spec/values.csv were copied into build/signoff/ci-58866e9 for `make datasheet`.
-The commits after it change only this text, the datasheet, the plots, the open list's wording and
-the notes.
+The tree has changed since that run, so the table predates it: the vco bench runs only the bands
+that the rows read (its figures the same to the printed digit at each corner in development runs,
+docs/notes/vco-bench-measured-bands.md), the outbuf bench is shorter (duty within 0.008 %,
+docs/notes/outbuf-bench-cost.md), CI runs one signoff job a core and prints its core-minutes, and
+the drawn cell has its own configuration, signoff/sspd_cp.toml, whose row is not in this table
+(open row datasheet_drawn_cell).
 
 Plots (each names its run; schematic unless it says model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and
