@@ -57,3 +57,18 @@ core-minutes, well inside the lock pass), and .ci/run gives signoff one job more
 has cores, so that the fast corner's loop bench, the longest run, no longer waits for a slot
 (CI's run of commit daaaa1e: it started 22.5 minutes after the others and ended the spec group at
 89 minutes). The bench's time-out is 105 minutes.
+
+**Tried, not kept (a development tree of commit ac9078e, schematic, on a machine loaded with 9 to
+15 runs).**
+- The lock pass at 40 cycles after the enable from a 5 ps start (START_PS 5, helper shut-off after
+  10 cycles), with presets re-read for it: `signoff sim signoff/nossclk.toml loop --corner C`. It
+  did not settle: tail_err_ps 4.80 at typ with tail_drift_ps -0.75, 5.12 at slow with -0.57
+  (lock_core_s 1930 and 1845, over the aim of 1200 on that load), against 2.59 at typ with the
+  66-cycle pass from 10 ps. The error from the smaller start still falls with the loop's time
+  constant of about 20 cycles at typ, so the pass cannot be cut by the start error alone.
+- Cheaper block runs (kss and tau decks at coarser steps and fewer cycles, the loop bench's block
+  runs before its lock pass, one ngspice at a time): the model bench took 506 / 502 / 611 s of user
+  time at typ / slow / fast against 1117 / 1137 / 1220 s, and moved bw_mhz from 3.19 to 2.99 at typ
+  and from 4.47 to 3.81 at fast, pm_deg by under 0.6 deg, jitter_ps by under 0.015 ps. Not taken
+  into the tree: its loop runs did not settle (above), and the model's figures at the three corners
+  were not compared with the transistor loop.
