@@ -66,8 +66,8 @@ has cores, so that the fast corner's loop bench, the longest run, no longer wait
   (lock_core_s 1930 and 1845, over the aim of 1200 on that load), against 2.59 at typ with the
   66-cycle pass from 10 ps. The error from the smaller start still falls with the loop's time
   constant of about 20 cycles at typ, so the pass cannot be cut by the start error alone.
-- Cheaper block runs (kss and tau decks at coarser steps and fewer cycles, the loop bench's block
-  runs before its lock pass, one ngspice at a time): the model bench took 506 / 502 / 611 s of user
+- Cheaper block runs (one ngspice run at a time; kss in one run at the lock point; the lock band
+  measured and its neighbours derived; isf with 8 kicks; coarser steps where they moved nothing): the model bench took 506 / 502 / 611 s of user
   time at typ / slow / fast against 1117 / 1137 / 1220 s, and moved bw_mhz from 3.19 to 2.99 at typ
   and from 4.47 to 3.81 at fast, pm_deg by under 0.6 deg, jitter_ps by under 0.015 ps. Not taken
   into the tree: its loop runs did not settle (above), and the model's figures at the three corners
