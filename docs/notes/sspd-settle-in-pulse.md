@@ -139,8 +139,16 @@ XM1 are 2 units of 1.5u x 0.3u, and dominate it), and the sampler's zero centred
 followers' mismatch turned off in slow sample 6 (mm_ok=0 on XOT1, XO1 to XO8, XOT2; every
 device before them in the netlist drawn as before) the figure stayed at +6.20 ps (+6.21 with them).
 
-**Tank load.** `signoff sim signoff/nossclk.toml sspd_load --corner typ --out
-build/dev/load_fE_typ`: c_hold_ff 22.919, c_track_ff 22.899 (dc_ff 0.020), spur_est_dbc -70.5.
+**Tank load.** `signoff sim signoff/nossclk.toml sspd_load --corner C --out build/dev/load_fE_C`
+with the candidate, and the same command on a copy of the tree of commit ac9078e
+(build/dev/load_base_C). The step between the halves is smaller at every corner; the mean load is
+the same within 0.1 fF:
+
+| corner | c_hold_ff | c_track_ff | dc_ff | spur_est_dbc | cell in the tree: c_hold_ff / c_track_ff / dc_ff / spur_est_dbc |
+|---|---|---|---|---|---|
+| typ | 22.919 | 22.899 | 0.020 | -70.5 | 22.894 / 22.826 / 0.069 / -59.7 |
+| slow | 23.570 | 23.465 | 0.105 | -55.7 | 23.570 / 23.431 / 0.139 / -53.2 |
+| fast | 21.368 | 21.363 | 0.005 | -82.5 | 21.351 / 21.265 / 0.085 / -58.2 |
 
 **Spur and oscillator.** `signoff sim signoff/nossclk.toml sspd_spur --corner typ --out
 build/dev/spur_fE_typ` (the real oscillator and coil with the cell clocked, ctl held, open loop):
