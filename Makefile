@@ -18,6 +18,9 @@
 #   make layout          the drawn sampler and pump cell: build/layout/sspd_cp.gds from
 #                        layout/sspd_cp.py (KLayout with the kit's PCells); signoff/sspd_cp.toml reads it
 #   make layout-plot     docs/plots/sspd_cp_layout.png from that GDS
+#   make compare-extracted LOOP_SCH='LABEL=DIR' LOOP_EXT='LABEL=DIR'  the drawn cell against its
+#                        schematic at the three corners: docs/extracted-vs-schematic.md
+#                        (benches/compare_extracted.sh; its runs go to build/compare/)
 #
 # The parts not built yet (pnr, sweeps) have targets that say so and fail: see signoff/pending.
 
@@ -31,7 +34,7 @@ BLOCK_BENCHES := refbuf sspd pulser lpf vco div2_cml div4_tspc pfd_dz fll_cp loc
 DS := build/datasheet/nossclk_datasheet
 
 .PHONY: all meas model-build datasheet-build test loop blocks model logic block-benches bench \
-	loop-behavioural signoff datasheet plots pnr layout layout-plot sweeps clean
+	loop-behavioural signoff datasheet plots pnr layout layout-plot compare-extracted sweeps clean
 
 all: meas model-build datasheet-build
 
@@ -93,6 +96,12 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT) -r docs/plots/sspd_cp_layout.py
+
+compare-extracted: all layout
+	@[ -n "$(LOOP_SCH)" ] && [ -n "$(LOOP_EXT)" ] || { echo "make compare-extracted: give LOOP_SCH='LABEL=DIR' and LOOP_EXT='LABEL=DIR' (loop bench runs on the schematic and on the extraction)"; exit 1; }
+	bash benches/compare_extracted.sh runs
+	bash benches/compare_extracted.sh table --loop-sch '$(LOOP_SCH)' --loop-ext '$(LOOP_EXT)' > docs/extracted-vs-schematic.md.tmp
+	mv docs/extracted-vs-schematic.md.tmp docs/extracted-vs-schematic.md
 
 pnr sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,146 @@
+#!/usr/bin/env bash
+# compare_extracted: the drawn sampler and pump cell (sspd_cp) against its schematic, at each corner.
+# `make compare-extracted` runs it; it writes docs/extracted-vs-schematic.md, which is generated
+# (committed with this script, never edited by hand) and which `make datasheet` includes.
+#
+#   bash benches/compare_extracted.sh runs [CORNER ...]
+#       runs the benches sspd (nominal devices: --samples 0) and sspd_load of
+#       signoff/nossclk.toml at each corner (default typ slow fast) twice: on the cell's
+#       extraction (signoff's configured netlist: the layout key of sspd_cp) and with --schematic
+#       (the schematic with its estimated wire loads, circuits/wireload.spice), into
+#       build/compare/C-ext and build/compare/C-sch, one ngspice run at a time (-j 1): 12 runs,
+#       about 3 to 6 core-minutes each for sspd and under 1 for sspd_load.
+#   bash benches/compare_extracted.sh table --loop-sch 'LABEL=DIR' --loop-ext 'LABEL=DIR' > FILE
+#       prints the table from build/compare/ and the loop bench's spur (loop.spur_dbc, row
+#       ref_spur) from two runs of the loop bench at the three corners: DIR/spec/loop/C/command.log
+#       of a `signoff run`, or DIR/C/command.log, or DIR-C/command.log (a `signoff sim ... loop
+#       --corner C --out DIR-C`); LABEL names the run in the table.
+#
+# The figures (each as its bench prints it; nothing is measured here):
+#   static error  sspd.phase_err_ps: the zero of the pump's charge per reference cycle (nossclk_meas)
+#   held slope    sspd.held_slope_mv_per_ps: held sp - sn per ps of phase error at that zero
+#   Gm            sspd.gm_us: charge per cycle against the held voltage, over the pulse width
+#   kss           sspd.kss_ua_per_rad: the detector's gain at the zero
+#   tank load     sspd_load.c_hold_ff, c_track_ff, dc_ff: the cell's load capacitance on each tank
+#                 node while it holds and while it tracks (the sspd_load deck's own integrals,
+#                 ngspice meas, from ideal tank sources: a design aid, not a row)
+#   ref_spur      loop.spur_dbc of the two loop runs
+# A figure that a run did not give is printed as "none" with the bench's last error line; the
+# table is still written, so that a miss is shown, not skipped. Moves of more than 10 % (more than
+# 0.5 ps for the static error, more than 1 dB for the spur) are marked; each marked move is
+# explained in the note "The drawn cell against its schematic" (docs/notes/).
+set -euo pipefail
+
+ROOT=$(pwd)
+OUT="$ROOT/build/compare"
+CORNERS_ALL="typ slow fast"
+
+die() { echo "compare_extracted: $*" >&2; exit 2; }
+
+# figure NAME FILE: the value of "NAME = value" in FILE, or nothing
+figure() { [ -f "$2" ] && awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v != "") print v }' "$2" || true; }
+
+# lasterr DIR: the last line of a log that says error, for a figure that is missing
+lasterr() {
+  local l
+  l=$(cat "$1"/*.log "$1"/*/*.log "$1"/*/*/*.log 2>/dev/null | grep -i -E 'error|no zero|never' | tail -1 || true)
+  echo "${l:-no figure and no error line in its logs}" | cut -c1-160 | tr '|' '/'
+}
+
+runs() {
+  local cs=("$@")
+  [ ${#cs[@]} -gt 0 ] || cs=($CORNERS_ALL)
+  command -v signoff >/dev/null || die "signoff is not on PATH"
+  mkdir -p "$OUT"
+  local c v flag rc
+  for c in "${cs[@]}"; do
+    for v in ext sch; do
+      flag=""; [ "$v" = sch ] && flag="--schematic"
+      rc=0
+      /usr/bin/time -f "%U %S" -o "$OUT/$c-$v.time" \
+        signoff sim signoff/nossclk.toml sspd sspd_load --corner "$c" --samples 0 -j 1 $flag \
+        --out "$OUT/$c-$v" > "$OUT/$c-$v.log" 2>&1 || rc=$?
+      echo "compare_extracted: $c $v exit $rc, $(awk '{ printf "%.1f core-min", ($1 + $2)/60 }' "$OUT/$c-$v.time")" >&2
+    done
+  done
+}
+
+# sspd figure F of corner C, variant V (from the bench's post.log)
+sspdfig() { figure "$1" "$OUT/$2-$3/spec/sspd/$2/post.log"; }
+loadfig() { figure "$1" "$OUT/$2-$3/spec/sspd_load/$2/run.log"; }
+
+loopfile() {  # loopfile DIR C
+  local d=$1 c=$2 f
+  for f in "$d/spec/loop/$c/command.log" "$d/$c/command.log" "$d-$c/command.log"; do
+    [ -f "$f" ] && { echo "$f"; return; }
+  done
+  echo ""
+}
+
+# cell SCH EXT KIND: the two figures and their move; KIND pct (relative) or ps or db (absolute)
+row() {
+  local name=$1 s=$2 e=$3 kind=$4 note_s=$5 note_e=$6
+  local ss=${s:-"none ($note_s)"} es=${e:-"none ($note_e)"} mv="-"
+  if [ -n "$s" ] && [ -n "$e" ]; then
+    mv=$(awk -v s="$s" -v e="$e" -v k="$kind" 'BEGIN {
+      if (k == "pct") { if (s == 0) { print "-"; exit } d = 100*(e - s)/(s < 0 ? -s : s); m = (d > 10 || d < -10);
+                        printf "%+.1f %%%s", d, m ? " **(over 10 %)**" : "" }
+      else if (k == "ps") { d = e - s; m = (d > 0.5 || d < -0.5); printf "%+.2f ps%s", d, m ? " **(over 0.5 ps)**" : "" }
+      else { d = e - s; m = (d > 1 || d < -1); printf "%+.2f dB%s", d, m ? " **(over 1 dB)**" : "" } }')
+  fi
+  echo "| $name | $ss | $es | $mv |"
+}
+
+table() {
+  local lsch="" lext=""
+  while [ $# -gt 0 ]; do
+    case "$1" in
+      --loop-sch) lsch=$2; shift 2 ;;
+      --loop-ext) lext=$2; shift 2 ;;
+      *) die "unknown argument '$1'" ;;
+    esac
+  done
+  [ -n "$lsch" ] && [ -n "$lext" ] || die "table needs --loop-sch 'LABEL=DIR' and --loop-ext 'LABEL=DIR'"
+  local labs=${lsch%%=*} dirs=${lsch#*=} labe=${lext%%=*} dire=${lext#*=}
+  [ -d "$OUT" ] || die "$OUT is missing: run 'bash benches/compare_extracted.sh runs' first"
+  local c v
+  for c in $CORNERS_ALL; do for v in ext sch; do
+    [ -d "$OUT/$c-$v" ] || die "$OUT/$c-$v is missing: run the runs of corner $c first"
+  done; done
+  echo "# The drawn sampler and pump cell against its schematic"
+  echo
+  echo "<!-- generated by benches/compare_extracted.sh (make compare-extracted): do not edit -->"
+  echo "Generated by \`make compare-extracted\` (benches/compare_extracted.sh) on $(date -u +%Y-%m-%d) from the tree at commit $(git rev-parse --short HEAD 2>/dev/null || echo unknown); do not edit it by hand."
+  echo
+  echo "- **schematic**: \`signoff sim signoff/nossclk.toml sspd sspd_load --corner C --samples 0 --schematic\`, the cell's schematic with its estimated wire loads (circuits/wireload.spice), nominal devices."
+  echo "- **extracted**: the same without --schematic: signoff's capacitance-only extraction of layout/sspd_cp.py's GDS (the layout key of sspd_cp in signoff/nossclk.toml), nominal devices."
+  echo "- The loop's spur: loop.spur_dbc (row ref_spur) of the loop bench, schematic: $labs; extracted: $labe."
+  echo "- Moves of more than 10 % (0.5 ps for the static error, 1 dB for the spur) are marked, and explained in the note \"The drawn cell against its schematic\"."
+  echo "- The tank load is the sspd_load deck's own integral of the current from ideal tank sources (a design aid, ngspice meas), not a row's figure."
+  for c in $CORNERS_ALL; do
+    local es ee ls le
+    ee=$(lasterr "$OUT/$c-ext"); es=$(lasterr "$OUT/$c-sch")
+    echo
+    echo "## $c"
+    echo
+    echo "| figure | schematic | extracted | move |"
+    echo "|---|---|---|---|"
+    row "static error (ps)" "$(sspdfig phase_err_ps "$c" sch)" "$(sspdfig phase_err_ps "$c" ext)" ps "$es" "$ee"
+    row "held slope (mV/ps)" "$(sspdfig held_slope_mv_per_ps "$c" sch)" "$(sspdfig held_slope_mv_per_ps "$c" ext)" pct "$es" "$ee"
+    row "Gm (uS)" "$(sspdfig gm_us "$c" sch)" "$(sspdfig gm_us "$c" ext)" pct "$es" "$ee"
+    row "kss (uA/rad)" "$(sspdfig kss_ua_per_rad "$c" sch)" "$(sspdfig kss_ua_per_rad "$c" ext)" pct "$es" "$ee"
+    row "tank load holding (fF)" "$(loadfig c_hold_ff "$c" sch)" "$(loadfig c_hold_ff "$c" ext)" pct "$es" "$ee"
+    row "tank load tracking (fF)" "$(loadfig c_track_ff "$c" sch)" "$(loadfig c_track_ff "$c" ext)" pct "$es" "$ee"
+    row "hold - track (fF)" "$(loadfig dc_ff "$c" sch)" "$(loadfig dc_ff "$c" ext)" pct "$es" "$ee"
+    ls=$(loopfile "$dirs" "$c"); le=$(loopfile "$dire" "$c")
+    row "ref_spur (dBc)" "$([ -n "$ls" ] && figure spur_dbc "$ls")" "$([ -n "$le" ] && figure spur_dbc "$le")" db \
+      "$([ -n "$ls" ] && echo "no spur_dbc in $ls" || echo "no loop run of $c in $labs")" \
+      "$([ -n "$le" ] && echo "no spur_dbc in $le" || echo "no loop run of $c in $labe")"
+  done
+}
+
+case "${1:-}" in
+  runs) shift; runs "$@" ;;
+  table) shift; table "$@" ;;
+  *) die "usage: bash benches/compare_extracted.sh runs [CORNER ...] | table --loop-sch 'LABEL=DIR' --loop-ext 'LABEL=DIR'" ;;
+esac
