@@ -1,7 +1,11 @@
 // nossclk_datasheet: writes docs/datasheet.md whole, and the README's results table between its
-// two marker lines, from signoff's spec/table.md and spec/values.csv of one or more runs, the
-// limits file (row names, limits, units), the open list (signoff/pending), an optional model
-// output file, and optional section files included verbatim. See tools/datasheet/README.md.
+// two marker lines, from signoff's spec/table.md and spec/values.csv of one or more runs, one or
+// more limits files (row names, limits, units, corners), each with the name of its configuration,
+// the open list (signoff/pending), an optional model output file, and optional section files
+// included verbatim. Each run belongs to one configuration, and a configuration's rows are taken
+// from its own runs only. The runs of a drawn configuration (kind analog or cells) also give their
+// report.json, whose lvs and pex checks carry the cell's area and wiring. See
+// tools/datasheet/README.md.
 //
 // Nothing is judged here: each row's worst value, range and status are signoff's, read from the
 // run's table.md; values.csv gives every value, where it was taken and on which netlist. Any
@@ -206,11 +210,18 @@ struct Measured {  // one line of table.md
     std::string label, limit, worst, unit, where, least, greatest, status;
 };
 
+struct DrawnFigure {  // one figure of a drawn check in report.json
+    std::string check, status, name, value;  // value "" when the check gave no figure
+};
+
 struct Run {
     std::string dir, command;
+    std::string config;        // the configuration it belongs to (a --limits name)
+    bool has_report = false;   // report.json was read
     std::vector<Value> values;
     std::map<std::string, Measured> table;  // by row name
     std::vector<std::string> order;         // row names in table.md order
+    std::vector<DrawnFigure> drawn;         // a drawn configuration's lvs and pex figures
 };
 
 // One CSV record per line (signoff's rows never hold a newline); quotes as Python's csv writes them.
@@ -268,6 +279,233 @@ std::vector<std::string> md_cells(const std::string& line) {
     }
     out.push_back(trim(cur));
     return out;
+}
+
+// ---------------------------------------------------------------- report.json (JSON, as Python writes it)
+struct Json {
+    enum Kind { Null, Bool, Number, String, Array, Object } kind = Null;
+    std::string text;  // a string's value, a number's text, "true" or "false"
+    double num = 0;
+    std::vector<Json> items;                          // an array's
+    std::vector<std::pair<std::string, Json>> members;  // an object's, in file order
+    const Json* get(const std::string& k) const {
+        for (const auto& m : members)
+            if (m.first == k) return &m.second;
+        return nullptr;
+    }
+};
+
+class JsonReader {
+public:
+    JsonReader(const std::string& text, const std::string& path) : s_(text), path_(path) {}
+    Json document() {
+        Json v = value(0);
+        space();
+        if (i_ != s_.size()) fail("text after the end of the document");
+        return v;
+    }
+
+private:
+    const std::string& s_;
+    std::string path_;
+    std::size_t i_ = 0;
+
+    [[noreturn]] void fail(const std::string& what) const {
+        throw Error(path_ + ": not JSON at byte " + std::to_string(i_) + ": " + what);
+    }
+    void space() {
+        while (i_ < s_.size() && (s_[i_] == ' ' || s_[i_] == '\n' || s_[i_] == '\r' || s_[i_] == '\t')) ++i_;
+    }
+    bool word(const char* w) {
+        const std::string t(w);
+        if (s_.compare(i_, t.size(), t) != 0) return false;
+        i_ += t.size();
+        return true;
+    }
+    static void utf8(std::string& out, unsigned c) {
+        if (c < 0x80) {
+            out += static_cast<char>(c);
+        } else if (c < 0x800) {
+            out += static_cast<char>(0xC0 | (c >> 6));
+            out += static_cast<char>(0x80 | (c & 0x3F));
+        } else if (c < 0x10000) {
+            out += static_cast<char>(0xE0 | (c >> 12));
+            out += static_cast<char>(0x80 | ((c >> 6) & 0x3F));
+            out += static_cast<char>(0x80 | (c & 0x3F));
+        } else {
+            out += static_cast<char>(0xF0 | (c >> 18));
+            out += static_cast<char>(0x80 | ((c >> 12) & 0x3F));
+            out += static_cast<char>(0x80 | ((c >> 6) & 0x3F));
+            out += static_cast<char>(0x80 | (c & 0x3F));
+        }
+    }
+    unsigned hex4() {
+        if (i_ + 4 > s_.size()) fail("a short \\u escape");
+        unsigned c = 0;
+        for (int k = 0; k < 4; ++k) {
+            const char h = s_[i_++];
+            c <<= 4;
+            if (h >= '0' && h <= '9') c |= h - '0';
+            else if (h >= 'a' && h <= 'f') c |= h - 'a' + 10;
+            else if (h >= 'A' && h <= 'F') c |= h - 'A' + 10;
+            else fail("a bad \\u escape");
+        }
+        return c;
+    }
+    std::string string() {
+        ++i_;  // the opening quote
+        std::string out;
+        while (true) {
+            if (i_ >= s_.size()) fail("an unterminated string");
+            const char c = s_[i_++];
+            if (c == '"') return out;
+            if (static_cast<unsigned char>(c) < 0x20) fail("a control character in a string");
+            if (c != '\\') {
+                out += c;
+                continue;
+            }
+            if (i_ >= s_.size()) fail("an unterminated string");
+            const char e = s_[i_++];
+            switch (e) {
+                case '"': out += '"'; break;
+                case '\\': out += '\\'; break;
+                case '/': out += '/'; break;
+                case 'b': out += '\b'; break;
+                case 'f': out += '\f'; break;
+                case 'n': out += '\n'; break;
+                case 'r': out += '\r'; break;
+                case 't': out += '\t'; break;
+                case 'u': {
+                    unsigned c1 = hex4();
+                    if (c1 >= 0xD800 && c1 < 0xDC00) {
+                        if (!word("\\u")) fail("a lone surrogate");
+                        const unsigned c2 = hex4();
+                        if (c2 < 0xDC00 || c2 >= 0xE000) fail("a lone surrogate");
+                        c1 = 0x10000 + ((c1 - 0xD800) << 10) + (c2 - 0xDC00);
+                    }
+                    utf8(out, c1);
+                    break;
+                }
+                default: fail(std::string("a bad escape \\") + e);
+            }
+        }
+    }
+    Json value(int depth) {
+        if (depth > 64) fail("nested too deep");
+        space();
+        if (i_ >= s_.size()) fail("the document ends early");
+        Json v;
+        const char c = s_[i_];
+        if (c == '{') {
+            v.kind = Json::Object;
+            ++i_;
+            space();
+            if (i_ < s_.size() && s_[i_] == '}') {
+                ++i_;
+                return v;
+            }
+            while (true) {
+                space();
+                if (i_ >= s_.size() || s_[i_] != '"') fail("expected a key");
+                std::string k = string();
+                if (v.get(k)) fail("key '" + k + "' given twice");
+                space();
+                if (i_ >= s_.size() || s_[i_] != ':') fail("expected ':'");
+                ++i_;
+                v.members.push_back({k, value(depth + 1)});
+                space();
+                if (i_ < s_.size() && s_[i_] == ',') { ++i_; continue; }
+                if (i_ < s_.size() && s_[i_] == '}') { ++i_; return v; }
+                fail("expected ',' or '}'");
+            }
+        }
+        if (c == '[') {
+            v.kind = Json::Array;
+            ++i_;
+            space();
+            if (i_ < s_.size() && s_[i_] == ']') {
+                ++i_;
+                return v;
+            }
+            while (true) {
+                v.items.push_back(value(depth + 1));
+                space();
+                if (i_ < s_.size() && s_[i_] == ',') { ++i_; continue; }
+                if (i_ < s_.size() && s_[i_] == ']') { ++i_; return v; }
+                fail("expected ',' or ']'");
+            }
+        }
+        if (c == '"') {
+            v.kind = Json::String;
+            v.text = string();
+            return v;
+        }
+        if (word("true")) { v.kind = Json::Bool; v.text = "true"; return v; }
+        if (word("false")) { v.kind = Json::Bool; v.text = "false"; return v; }
+        if (word("null")) return v;
+        // a number: -?digits[.digits][e[+-]digits]; Python's NaN and Infinity are not JSON
+        const std::size_t a = i_;
+        if (i_ < s_.size() && s_[i_] == '-') ++i_;
+        auto digits = [&]() {
+            const std::size_t b = i_;
+            while (i_ < s_.size() && std::isdigit(static_cast<unsigned char>(s_[i_]))) ++i_;
+            return i_ > b;
+        };
+        if (!digits()) fail("not a value");
+        if (i_ < s_.size() && s_[i_] == '.') {
+            ++i_;
+            if (!digits()) fail("a number with no digits after its point");
+        }
+        if (i_ < s_.size() && (s_[i_] == 'e' || s_[i_] == 'E')) {
+            ++i_;
+            if (i_ < s_.size() && (s_[i_] == '+' || s_[i_] == '-')) ++i_;
+            if (!digits()) fail("a number with no exponent digits");
+        }
+        v.kind = Json::Number;
+        v.text = s_.substr(a, i_ - a);
+        v.num = std::strtod(v.text.c_str(), nullptr);
+        if (!std::isfinite(v.num)) fail("a number out of range");
+        return v;
+    }
+};
+
+const std::set<std::string> kCheckStatus = {"pass", "fail", "error", "open", "n/a"};
+const char* kDrawnChecks[] = {"lvs", "pex"};
+
+// A run's report.json: it must name the run's configuration; a drawn configuration's must hold
+// the lvs and pex checks, each with its status and figures (CELL.area_um2, CELL.wiring_fF).
+void read_report(Run& run, bool drawn) {
+    const std::string path = run.dir + "/report.json";
+    const Json doc = JsonReader(slurp(path), path).document();
+    if (doc.kind != Json::Object) throw Error(path + ": not a JSON object");
+    const Json* name = doc.get("name");
+    if (!name || name->kind != Json::String || name->text.empty()) throw Error(path + ": no configuration name");
+    if (name->text != run.config)
+        throw Error(path + ": the run is of configuration '" + name->text + "', but is given as '" + run.config + "'");
+    run.has_report = true;
+    if (!drawn) return;
+    const Json* checks = doc.get("checks");
+    if (!checks || checks->kind != Json::Object) throw Error(path + ": no checks");
+    for (const char* c : kDrawnChecks) {
+        const std::string cname(c);
+        const Json* chk = checks->get(cname);
+        if (!chk || chk->kind != Json::Object)
+            throw Error(path + ": no " + cname + " check (a drawn configuration's run must have run it)");
+        const Json* st = chk->get("status");
+        if (!st || st->kind != Json::String || !kCheckStatus.count(st->text))
+            throw Error(path + ": the " + cname + " check has no status of signoff's");
+        const Json* figs = chk->get("figures");
+        if (!figs || figs->kind != Json::Object) throw Error(path + ": the " + cname + " check has no figures");
+        if (figs->members.empty()) run.drawn.push_back({cname, st->text, "", ""});
+        for (const auto& f : figs->members) {
+            const Json* v = f.second.kind == Json::Object ? f.second.get("value") : nullptr;
+            if (!v || v->kind != Json::Number)
+                throw Error(path + ": the " + cname + " check's figure " + f.first + " has no number");
+            char b[64];
+            std::snprintf(b, sizeof b, "%.5g", v->num);
+            run.drawn.push_back({cname, st->text, f.first, b});
+        }
+    }
 }
 
 const std::set<std::string> kStatus = {"met", "missed", "measured", "not measured"};
@@ -405,6 +643,26 @@ std::vector<Corner> read_corners(const std::string& path) {
     return out;
 }
 
+bool operator==(const Corner& a, const Corner& b) { return a.name == b.name && a.text == b.text; }
+
+// One configuration: a limits file, the name it goes by, and the runs given for it.
+struct Design {
+    std::string name, limits, kind;
+    std::vector<Row> rows;
+    std::vector<Corner> corners;
+    std::vector<std::size_t> runs;  // indices into Options::runs, in the order given
+    bool drawn() const { return kind == "analog" || kind == "cells"; }
+};
+
+const std::set<std::string> kKinds = {"block", "cells", "analog", "models"};
+
+std::string read_kind(const std::string& path) {
+    auto toml = read_toml(path);
+    const std::string kind = toml.count("") ? toml[""][0].get("kind") : "";
+    if (!kKinds.count(kind)) throw Error(path + ": kind '" + kind + "' is none of block, cells, analog, models");
+    return kind;
+}
+
 struct Pending {
     std::vector<std::pair<std::string, std::string>> items;  // key, reason, in file order
     std::vector<std::string> group;                          // the "# ---- GROUP ----" heading above each
@@ -475,7 +733,8 @@ std::string source_of(const Row& r, const std::vector<const Value*>& vals) {
 }
 
 struct Options {
-    std::string limits, pending, datasheet, readme, model, model_command, title = "nossclk";
+    std::string pending, datasheet, readme, model, model_command, title = "nossclk";
+    std::vector<std::pair<std::string, std::string>> limits;  // configuration name, file, in the order given
     std::vector<Run> runs;
     std::vector<std::pair<std::string, std::string>> sections;  // title, file
     std::vector<std::string> argv;
@@ -512,22 +771,23 @@ struct Line {  // one row of the specification, ready to print
     std::string source, status, open;
 };
 
-std::vector<Line> gather(const Options& o, const std::vector<Row>& rows, const Pending& pend) {
+// The rows of one configuration, each from the runs of that configuration only.
+std::vector<Line> gather(const Options& o, const Design& d, const Pending& pend) {
     std::vector<Line> out;
-    for (const Row& r : rows) {
+    for (const Row& r : d.rows) {
         Line l;
         l.row = &r;
-        // the first run that measured the row; else the first that lists it
-        for (std::size_t i = 0; i < o.runs.size() && !l.m; ++i) {
+        // the first of its runs that measured the row; else the first that lists it
+        for (std::size_t i : d.runs) {
             auto it = o.runs[i].table.find(r.name);
-            if (it != o.runs[i].table.end() && !it->second.worst.empty()) {
+            if (!l.m && it != o.runs[i].table.end() && !it->second.worst.empty()) {
                 l.run = &o.runs[i];
                 l.run_no = i + 1;
                 l.m = &it->second;
             }
         }
-        for (std::size_t i = 0; i < o.runs.size() && !l.run; ++i)
-            if (o.runs[i].table.count(r.name)) {
+        for (std::size_t i : d.runs)
+            if (!l.run && o.runs[i].table.count(r.name)) {
                 l.run = &o.runs[i];
                 l.run_no = i + 1;
                 l.m = &o.runs[i].table.at(r.name);
@@ -535,7 +795,7 @@ std::vector<Line> gather(const Options& o, const std::vector<Row>& rows, const P
         if (l.run)
             for (const Value& v : l.run->values)
                 if (v.row == r.name) l.values.push_back(&v);
-        l.open = pend.reason("nossclk:spec:" + r.name);
+        l.open = pend.reason(d.name + ":spec:" + r.name);
         if (!l.m) {
             l.status = "not in these runs";
         } else {
@@ -565,11 +825,13 @@ std::string figure_text(const Line& l) {
     return s;
 }
 
-std::string runs_text(const Options& o) {
+// With several configurations, the runs table names each run's configuration.
+std::string runs_text(const Options& o, bool multi) {
     std::ostringstream s;
-    s << "| run | command | folder |\n|---|---|---|\n";
+    s << (multi ? "| run | configuration | command | folder |\n|---|---|---|---|\n" : "| run | command | folder |\n|---|---|---|\n");
     for (std::size_t i = 0; i < o.runs.size(); ++i)
-        s << "| run " << i + 1 << " | " << cell(code(o.runs[i].command)) << " | " << cell(o.runs[i].dir) << " |\n";
+        s << "| run " << i + 1 << " | " << (multi ? cell(o.runs[i].config) + " | " : "") << cell(code(o.runs[i].command))
+          << " | " << cell(o.runs[i].dir) << " |\n";
     return s.str();
 }
 
@@ -578,44 +840,131 @@ std::string generated_note(const Options& o) {
            "); do not edit it by hand: edit the generator or its inputs and run it again.";
 }
 
-std::string render_datasheet(const Options& o, const std::vector<Row>& rows, const std::vector<Corner>& corners,
-                             const Pending& pend, const std::vector<Line>& lines,
+std::string run_list(const Design& d) {
+    std::string s;
+    for (std::size_t k = 0; k < d.runs.size(); ++k)
+        s += (k == 0 ? "" : k + 1 == d.runs.size() ? " and " : ", ") + std::string("run ") + std::to_string(d.runs[k] + 1);
+    return s;
+}
+
+// What a configuration's section holds, said where several configurations are printed.
+std::string design_intro(const Design& d) {
+    return "Rows of " + d.limits + " (configuration " + d.name + ", kind " + d.kind + (d.drawn() ? ", drawn" : "") +
+           "), each taken from the runs of configuration " + d.name + " only (" + run_list(d) +
+           "); their open-list entries are those under " + code(d.name + ":spec:ROW") + ".\n\n";
+}
+
+std::string rows_table(const std::vector<Line>& lines, bool what) {
+    std::ostringstream s;
+    s << (what ? "| row | what | limit | figure (worst) | source | run | status |\n|---|---|---|---|---|---|---|\n"
+               : "| row | limit | figure (worst) | source | run | status |\n|---|---|---|---|---|---|\n");
+    for (const Line& l : lines) {
+        const Row& r = *l.row;
+        s << "| " << cell(r.name) << " | " << (what ? cell(r.about) + " | " : "") << cell(limit_shown(r)) << " | "
+          << cell(figure_text(l)) << " | " << cell(l.source.empty() ? "none" : l.source) << " | " << run_label(l)
+          << " | " << cell(status_text(l)) << " |\n";
+    }
+    return s.str();
+}
+
+const char* kDrawnNote =
+    "The drawn cell's figures that are no row of the specification come from report.json of its configuration's "
+    "runs: the lvs check's (**drawn layout**) and the pex check's (**extracted**), with that check's status, "
+    "signoff's own.";
+
+// A drawn configuration's lvs and pex figures, from report.json of each of its runs.
+std::string drawn_table(const Options& o, const Design& d) {
+    std::ostringstream s;
+    s << "| figure | value | source | check | run |\n|---|---|---|---|---|\n";
+    for (std::size_t i : d.runs)
+        for (const DrawnFigure& f : o.runs[i].drawn) {
+            const std::string q = f.name.substr(f.name.rfind('.') + 1);
+            const std::size_t us = q.rfind('_');
+            const std::string unit = us == std::string::npos ? "" : q.substr(us + 1);
+            s << "| " << cell(f.name.empty() ? "none" : f.name) << " | "
+              << cell(f.value.empty() ? "none" : f.value + (unit.empty() ? "" : " " + unit)) << " | "
+              << (f.check == "lvs" ? "drawn layout" : "extracted") << " | "
+              << cell(f.check + ": " + f.status + (f.value.empty() ? ", no figure" : "")) << " | run " << i + 1 << " |\n";
+        }
+    return s.str();
+}
+
+std::string render_datasheet(const Options& o, const std::vector<Design>& designs, const Pending& pend,
+                             const std::vector<std::vector<Line>>& lines,
                              const std::vector<std::pair<std::string, std::string>>& model) {
+    const bool multi = designs.size() > 1;
+    bool any_drawn = false;
+    for (const Design& d : designs) any_drawn = any_drawn || d.drawn();
     std::ostringstream s;
     s << "# " << o.title << " datasheet\n\n";
     s << "<!-- generated by make datasheet: do not edit -->\n";
     s << generated_note(o) << "\n\n";
-    s << "Its inputs: the limits (" << o.limits << ", the specification's), the open list (" << o.pending
-      << "), signoff's spec/table.md and spec/values.csv of each run below"
+    if (!multi) {
+        s << "Its inputs: the limits (" << designs[0].limits << ", the specification's)";
+    } else {
+        s << "Its inputs: the limits of each configuration (the specification's: ";
+        for (std::size_t k = 0; k < designs.size(); ++k)
+            s << (k ? ", " : "") << designs[k].limits << " for " << designs[k].name;
+        s << ")";
+    }
+    s << ", the open list (" << o.pending << "), signoff's spec/table.md and spec/values.csv of each run below"
+      << (any_drawn ? ", report.json of each run of a drawn configuration" : "")
       << (o.model.empty() ? "" : ", the model's output (" + o.model + ")") << ".\n\n";
-    s << runs_text(o) << "\n";
+    s << runs_text(o, multi) << "\n";
     s << "Each figure names its source, from the netlist column of signoff's values.csv: **schematic** (kit "
          "devices with junction areas and estimated wire loads), **extracted** (the drawn cell's extraction, "
          "signoff's configured netlist), or **model** (the C++ loop model, whose block parameters are measured "
          "at the same corner). Each row's worst value, range and status are signoff's own, from table.md; "
-         "nothing is judged here.\n\n";
-    if (!corners.empty()) {
-        s << "## Corners\n\n| corner | conditions |\n|---|---|\n";
-        for (const Corner& c : corners) s << "| " << cell(c.name) << " | " << cell(c.text) << " |\n";
+         "nothing is judged here."
+      << (any_drawn ? std::string(" ") + kDrawnNote : "") << "\n\n";
+    // the corners: once where every limits file gives the same, else each configuration's
+    bool same = true;
+    for (const Design& d : designs) same = same && d.corners == designs[0].corners;
+    auto corner_table = [&](const std::vector<Corner>& cs) {
+        s << "| corner | conditions |\n|---|---|\n";
+        for (const Corner& c : cs) s << "| " << cell(c.name) << " | " << cell(c.text) << " |\n";
+        s << "\n";
+    };
+    if (same && !designs[0].corners.empty()) {
+        s << "## Corners\n\n";
+        if (multi) {
+            s << "The same in every limits file (";
+            for (std::size_t k = 0; k < designs.size(); ++k) s << (k ? ", " : "") << designs[k].limits;
+            s << ").\n\n";
+        }
+        corner_table(designs[0].corners);
+    } else if (!same) {
+        s << "## Corners\n\nThe limits files give different corners, so each configuration's are listed.\n\n";
+        for (const Design& d : designs) {
+            s << "### " << d.name << " (" << d.limits << ")\n\n";
+            if (d.corners.empty()) s << "No corner in " << d.limits << ".\n\n";
+            else corner_table(d.corners);
+        }
+    }
+    for (std::size_t k = 0; k < designs.size(); ++k) {
+        const Design& d = designs[k];
+        s << (k == 0 ? std::string("## Rows of the specification") : "## Configuration " + d.name) << "\n\n";
+        if (multi) s << design_intro(d);
+        s << rows_table(lines[k], true);
+        if (d.drawn()) {
+            s << "\nFigures of the drawn checks, from report.json of " << run_list(d) << ":\n\n";
+            s << drawn_table(o, d);
+        }
         s << "\n";
     }
-    s << "## Rows of the specification\n\n";
-    s << "| row | what | limit | figure (worst) | source | run | status |\n|---|---|---|---|---|---|---|\n";
-    for (const Line& l : lines) {
-        const Row& r = *l.row;
-        s << "| " << cell(r.name) << " | " << cell(r.about) << " | " << cell(limit_shown(r)) << " | " << cell(figure_text(l))
-          << " | " << cell(l.source.empty() ? "none" : l.source) << " | " << run_label(l) << " | "
-          << cell(status_text(l)) << " |\n";
-    }
-    s << "\n## Every value\n\nEach value signoff took, where it was taken (corner, sample, condition), and on "
+    s << "## Every value\n\nEach value signoff took, where it was taken (corner, sample, condition), and on "
          "which netlist.\n\n";
-    std::size_t nvals = 0;
-    for (const Line& l : lines) nvals += l.values.size();
-    if (nvals == 0) {
-        s << "No row was measured in these runs.\n\n";
-    } else {
+    for (std::size_t k = 0; k < designs.size(); ++k) {
+        if (multi) s << "### " << designs[k].name << "\n\n";
+        std::size_t nvals = 0;
+        for (const Line& l : lines[k]) nvals += l.values.size();
+        if (nvals == 0) {
+            s << (multi ? "No row of " + designs[k].name + " was measured" : std::string("No row was measured"))
+              << " in these runs.\n\n";
+            continue;
+        }
         s << "| row | where | value | unit | source | run |\n|---|---|---|---|---|---|\n";
-        for (const Line& l : lines)
+        for (const Line& l : lines[k])
             for (const Value* v : l.values)
                 s << "| " << cell(l.row->name) << " | " << cell(v->where) << " | " << cell(v->value) << " | "
                   << cell(v->unit) << " | " << cell(source_of(*l.row, {v})) << " | " << run_label(l) << " |\n";
@@ -623,7 +972,8 @@ std::string render_datasheet(const Options& o, const std::vector<Row>& rows, con
     }
     // the open list, beyond the rows above
     std::set<std::string> row_keys;
-    for (const Row& r : rows) row_keys.insert("nossclk:spec:" + r.name);
+    for (const Design& d : designs)
+        for (const Row& r : d.rows) row_keys.insert(d.name + ":spec:" + r.name);
     s << "## Open list (" << o.pending << ")\n\n";
     s << "The rows above carry their own entries. Besides them, under the open list's own headings:\n\n";
     std::string last = "\x01";
@@ -661,19 +1011,26 @@ std::string render_datasheet(const Options& o, const std::vector<Row>& rows, con
     return out;
 }
 
-std::string render_results(const Options& o, const std::vector<Line>& lines) {
+std::string render_results(const Options& o, const std::vector<Design>& designs,
+                           const std::vector<std::vector<Line>>& lines) {
+    const bool multi = designs.size() > 1;
+    bool any_drawn = false;
+    for (const Design& d : designs) any_drawn = any_drawn || d.drawn();
     std::ostringstream s;
     s << "Generated by `make datasheet` (tools/datasheet/) from the runs below; do not edit between the "
          "marker lines. The command line, every value and the open list are in "
       << o.datasheet << ". Source: schematic, extracted (the drawn cell's extraction) or model, from the "
-         "netlist column of signoff's values.csv; worst value, where and status are signoff's own.\n\n";
-    s << runs_text(o) << "\n";
-    s << "| row | limit | figure (worst) | source | run | status |\n|---|---|---|---|---|---|\n";
-    for (const Line& l : lines) {
-        const Row& r = *l.row;
-        s << "| " << cell(r.name) << " | " << cell(limit_shown(r)) << " | " << cell(figure_text(l)) << " | "
-          << cell(l.source.empty() ? "none" : l.source) << " | " << run_label(l) << " | " << cell(status_text(l))
-          << " |\n";
+         "netlist column of signoff's values.csv; worst value, where and status are signoff's own."
+      << (any_drawn ? std::string(" ") + kDrawnNote : "") << "\n\n";
+    s << runs_text(o, multi) << "\n";
+    for (std::size_t k = 0; k < designs.size(); ++k) {
+        const Design& d = designs[k];
+        if (k) s << "\n";
+        if (multi)
+            s << "Configuration **" << d.name << "** (" << d.limits << ", kind " << d.kind
+              << "), each row from its own runs (" << run_list(d) << "):\n\n";
+        s << rows_table(lines[k], false);
+        if (d.drawn()) s << "\nFigures of the drawn checks, from report.json of " << run_list(d) << ":\n\n" << drawn_table(o, d);
     }
     return s.str();
 }
@@ -716,15 +1073,36 @@ void write_atomic(const std::vector<std::pair<std::string, std::string>>& files)
 }
 
 const char* kUsage =
-    "usage: nossclk_datasheet --limits FILE --pending FILE --run DIR --command TEXT [--run DIR --command TEXT ...]\n"
+    "usage: nossclk_datasheet --limits [NAME=]FILE [--limits [NAME=]FILE ...] --pending FILE\n"
+    "         --run [NAME=]DIR --command TEXT [--run [NAME=]DIR --command TEXT ...]\n"
     "         [--model FILE --model-command TEXT] [--section 'TITLE=FILE' ...] [--title NAME]\n"
     "         --datasheet OUT.md [--readme README.md]\n"
     "Writes OUT.md whole and, with --readme, the README's text between the lines\n"
     "  <!-- results: generated by make datasheet -->  and  <!-- end results -->.\n"
-    "Each --run DIR (a signoff output folder holding spec/table.md and spec/values.csv) is\n"
-    "followed by the --command that made it. A row is taken from the first run that measured it.\n"
+    "Each --limits names a configuration: NAME, or the file's name before .limits.toml; the first\n"
+    "is the main one. Each --run DIR (a signoff output folder holding spec/table.md and\n"
+    "spec/values.csv) is followed by the --command that made it, and belongs to configuration NAME\n"
+    "(a plain DIR only where one --limits is given). A row is taken from the first run of its own\n"
+    "configuration that measured it. A run's report.json, where there is one, must name the same\n"
+    "configuration; each run of a drawn configuration (kind analog or cells) must have one, with\n"
+    "its lvs and pex checks.\n"
     "A --section file is included verbatim when it exists; a missing one is said to be missing.\n"
     "Any missing or garbled input: exit 2, and no file is written.\n";
+
+// A configuration's name as signoff writes it (the configuration file's stem, maybe -VARIANT).
+bool config_name(const std::string& s) {
+    if (s.empty()) return false;
+    for (char c : s)
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-')) return false;
+    return true;
+}
+
+// "NAME=REST" -> {NAME, REST}; anything else -> {"", whole}.
+std::pair<std::string, std::string> named_value(const std::string& v) {
+    const std::size_t eq = v.find('=');
+    if (eq != std::string::npos && config_name(v.substr(0, eq))) return {v.substr(0, eq), v.substr(eq + 1)};
+    return {"", v};
+}
 
 Options parse(int argc, char** argv) {
     Options o;
@@ -742,8 +1120,20 @@ Options parse(int argc, char** argv) {
             if (v.empty()) throw Error("option " + a + " is empty");
             dst = v;
         };
-        if (a == "--limits") once(o.limits);
-        else if (a == "--pending") once(o.pending);
+        if (a == "--limits") {
+            auto nv = named_value(v);
+            if (nv.second.empty()) throw Error("--limits " + v + " names no file");
+            if (nv.first.empty()) {
+                const std::string base = nv.second.substr(nv.second.rfind('/') + 1), ext = ".limits.toml";
+                if (base.size() > ext.size() && base.compare(base.size() - ext.size(), ext.size(), ext) == 0)
+                    nv.first = base.substr(0, base.size() - ext.size());
+                if (!config_name(nv.first))
+                    throw Error("--limits " + v + ": its configuration has no name (the file's name is not NAME.limits.toml): give --limits NAME=FILE");
+            }
+            for (const auto& l : o.limits)
+                if (l.first == nv.first) throw Error("--limits: configuration " + nv.first + " given twice");
+            o.limits.push_back(nv);
+        } else if (a == "--pending") once(o.pending);
         else if (a == "--datasheet") once(o.datasheet);
         else if (a == "--readme") once(o.readme);
         else if (a == "--model") once(o.model);
@@ -751,9 +1141,11 @@ Options parse(int argc, char** argv) {
         else if (a == "--title") o.title = v;
         else if (a == "--run") {
             if (!o.runs.empty() && o.runs.back().command.empty()) throw Error("--run " + o.runs.back().dir + " has no --command");
-            if (v.empty()) throw Error("--run is empty");
+            const auto nv = named_value(v);
+            if (nv.second.empty()) throw Error("--run " + v + " names no folder");
             o.runs.push_back(Run());
-            o.runs.back().dir = v;
+            o.runs.back().config = nv.first;
+            o.runs.back().dir = nv.second;
         } else if (a == "--command") {
             if (o.runs.empty() || !o.runs.back().command.empty()) throw Error("--command must follow its --run");
             if (v.empty()) throw Error("--command is empty");
@@ -770,6 +1162,22 @@ Options parse(int argc, char** argv) {
     if (o.runs.empty()) throw Error("at least one --run DIR --command TEXT is needed");
     if (o.runs.back().command.empty()) throw Error("--run " + o.runs.back().dir + " has no --command");
     if (o.model.empty() != o.model_command.empty()) throw Error("--model and --model-command go together");
+    // each run belongs to one configuration, and each configuration has a run
+    for (Run& r : o.runs) {
+        if (r.config.empty()) {
+            if (o.limits.size() != 1)
+                throw Error("--run " + r.dir + ": with several --limits, each run names its configuration: --run NAME=" + r.dir);
+            r.config = o.limits[0].first;
+        }
+        bool known = false;
+        for (const auto& l : o.limits) known = known || l.first == r.config;
+        if (!known) throw Error("--run " + r.config + "=" + r.dir + ": no --limits gives configuration " + r.config);
+    }
+    for (const auto& l : o.limits) {
+        bool has = false;
+        for (const Run& r : o.runs) has = has || r.config == l.first;
+        if (!has) throw Error("configuration " + l.first + " (" + l.second + ") has no --run " + l.first + "=DIR");
+    }
     return o;
 }
 
@@ -778,19 +1186,36 @@ Options parse(int argc, char** argv) {
 int main(int argc, char** argv) {
     try {
         Options o = parse(argc, argv);
-        const std::vector<Row> rows = read_rows(o.limits);
-        const std::vector<Corner> corners = read_corners(o.limits);
+        std::vector<Design> designs;
+        for (const auto& l : o.limits) {
+            Design d;
+            d.name = l.first;
+            d.limits = l.second;
+            d.kind = read_kind(l.second);
+            d.rows = read_rows(l.second);
+            d.corners = read_corners(l.second);
+            for (std::size_t i = 0; i < o.runs.size(); ++i)
+                if (o.runs[i].config == d.name) d.runs.push_back(i);
+            designs.push_back(d);
+        }
         const Pending pend = read_pending(o.pending);
-        for (Run& r : o.runs) read_run(r, rows);
+        for (const Design& d : designs)
+            for (std::size_t i : d.runs) {
+                Run& r = o.runs[i];
+                read_run(r, d.rows);
+                if (d.drawn() || exists(r.dir + "/report.json")) read_report(r, d.drawn());
+            }
         std::vector<std::pair<std::string, std::string>> model;
         if (!o.model.empty()) model = read_model(o.model);
-        const std::vector<Line> lines = gather(o, rows, pend);
+        std::vector<std::vector<Line>> lines;
+        for (const Design& d : designs) lines.push_back(gather(o, d, pend));
         std::vector<std::pair<std::string, std::string>> files;
-        files.push_back({o.datasheet, render_datasheet(o, rows, corners, pend, lines, model)});
-        if (!o.readme.empty()) files.push_back({o.readme, splice_readme(o.readme, render_results(o, lines))});
+        files.push_back({o.datasheet, render_datasheet(o, designs, pend, lines, model)});
+        if (!o.readme.empty()) files.push_back({o.readme, splice_readme(o.readme, render_results(o, designs, lines))});
         write_atomic(files);
         std::cout << "nossclk_datasheet: wrote " << o.datasheet << (o.readme.empty() ? "" : " and " + o.readme)
-                  << " from " << o.runs.size() << " run" << (o.runs.size() == 1 ? "" : "s") << "\n";
+                  << " from " << o.runs.size() << " run" << (o.runs.size() == 1 ? "" : "s") << " of "
+                  << designs.size() << " configuration" << (designs.size() == 1 ? "" : "s") << "\n";
         return 0;
     } catch (const std::exception& e) {
         std::cerr << "nossclk_datasheet: error: " << e.what() << "\n";

@@ -76,6 +76,75 @@ check "a row in two runs: the first run's (hand_loop first)" 'grep -q "^| lock_t
 two hand_loop_b hand_loop
 check "a row in two runs: the first run's (hand_loop_b first)" 'grep -q "^| lock_typ | .* | 2.7 ps at typ | schematic | run 1 |" "$TMP/two.md"'
 
+# two configurations: nossclk's limits and the drawn cell's (sspd_cp). Both name the figure
+# sspd.phase_err_ps: run_sspd holds nossclk's static_phase_error (4.0445 ps at typ sample 1),
+# drawn_run the drawn cell's static_phase_error_extracted (3.5 ps at fast), with its report.json
+# (area 1234.6 um2, wiring 98.765 fF). Each row must come from its own configuration's run.
+LIMITS2="$ROOT/signoff/sspd_cp.limits.toml"
+RN=(--run "nossclk=$C/run_sspd" --command "signoff sim signoff/nossclk.toml sspd --corner typ --samples 2 -j 1"
+    --run "nossclk=$C/hand_loop" --command "hand-written test case (not a run)")
+RS=(--run "sspd_cp=$C/drawn_run" --command "hand-written test case of the drawn cell (not a run)")
+gen2() { # OUT README ARGS...: the generator on the two configurations, status in $rc
+  local out=$1 readme=$2; shift 2
+  "$BIN" --pending "$C/pending_two" "$@" --datasheet "$out" ${readme:+--readme "$readme"} > "$TMP/gen2.out" 2> "$TMP/gen2.err"
+  rc=$?
+}
+# the lines of a datasheet's section, from its "## TITLE" line to the next "## " heading
+section() { awk -v t="## $1" '/^## /{p=($0==t)} p' "$2"; }
+# ORDER LIMITS-AND-RUNS: nossclk's section title, run_sspd's and drawn_run's run numbers
+two_configs() {
+  local name=$1 ntitle=$2 stitle=$3 nrun=$4 srun=$5; shift 5
+  cp "$C/readme_in.md" "$TMP/README2.md"
+  local D2="$TMP/two_${name//[^a-z]/_}.md" R2="$TMP/README2.md"
+  gen2 "$D2" "$TMP/README2.md" "$@"
+  check "$name: exits 0" '[ $rc = 0 ] && [ ! -s "$TMP/gen2.err" ]'
+  section "$ntitle" "$D2" > "$TMP/sec_n.md"; section "$stitle" "$D2" > "$TMP/sec_s.md"
+  check "$name: nossclk's row from its own run" \
+    'grep -q "^| static_phase_error | .* | 4.0445 ps at typ sample 1 (2 values, 1.7642 to 4.0445) | schematic | run $nrun | missed on the schematic" "$TMP/sec_n.md"'
+  check "$name: the drawn cell's row from its own run" \
+    'grep -q "^| static_phase_error_extracted | .* | at least -3, at most 3 ps | 3.5 ps at fast (3 values, -0.5 to 3.5) | extracted | run $srun | missed; open list: at fast the extracted cell reads 3.5 ps" "$TMP/sec_s.md"'
+  check "$name: no value of the drawn cell in nossclk's section" '! grep -q -e "3.5 ps" -e "1234" -e "98.765" -e "run $srun" "$TMP/sec_n.md"'
+  check "$name: no value of nossclk in the drawn cell's section" '! grep -q -e "4.0445" -e "1.7642" -e "run $nrun" "$TMP/sec_s.md"'
+  check "$name: nossclk's section has no row of the drawn cell" '! grep -q "static_phase_error_extracted" "$TMP/sec_n.md"'
+  check "$name: the drawn cell's section has only its own row" '[ $(grep -c "^| [a-z_]* | [A-Z]" "$TMP/sec_s.md") = 1 ]'
+  check "$name: the drawn cell's area and wiring, from its report.json" \
+    'grep -q "^| sspd_cp.area_um2 | 1234.6 um2 | drawn layout | lvs: pass | run $srun |" "$TMP/sec_s.md" && grep -q "^| sspd_cp.wiring_fF | 98.765 fF | extracted | pex: pass | run $srun |" "$TMP/sec_s.md"'
+  check "$name: the drawn cell's pending entry in its section alone" \
+    '[ $(grep -c "at fast the extracted cell reads 3.5 ps" "$D2") = 1 ] && ! grep -q "extracted cell reads" "$TMP/sec_n.md"'
+  check "$name: a key under the wrong configuration stays in the open list" \
+    'section "Open list ($C/pending_two)" "$D2" | grep -q "^| nossclk:spec:static_phase_error_extracted | a key under the wrong configuration"'
+  check "$name: every value under its configuration" \
+    'awk "/^### sspd_cp/{p=1} /^### nossclk/{p=0} /^## Open/{p=0} p" "$D2" | grep -q "^| static_phase_error_extracted | fast | 3.5 | ps | extracted | run $srun |" && awk "/^### nossclk/{p=1} /^### sspd_cp/{p=0} /^## Open/{p=0} p" "$D2" | grep -q "^| static_phase_error | typ sample 1 | 4.04446 | ps | schematic | run $nrun |" && ! awk "/^### nossclk/{p=1} /^### sspd_cp/{p=0} /^## Open/{p=0} p" "$D2" | grep -q "static_phase_error_extracted"'
+  check "$name: the runs name their configurations" \
+    'grep -q "^| run $srun | sspd_cp | \`hand-written test case of the drawn cell" "$D2" && grep -q "^| run $nrun | nossclk | \`signoff sim signoff/nossclk.toml sspd" "$D2"'
+  check "$name: the same corners printed once" \
+    'grep -q "^The same in every limits file ($LIMITS, $LIMITS2)\.$\|^The same in every limits file ($LIMITS2, $LIMITS)\.$" "$D2" && [ $(grep -c "^| fast | ff, vdd 1.26 V, -40 C" "$D2") = 1 ]'
+  check "$name: README: each configuration's row" \
+    'grep -q "^| static_phase_error | at least -3, at most 3 ps | 4.0445 ps at typ sample 1 .* | run $nrun |" "$R2" && grep -q "^| static_phase_error_extracted | at least -3, at most 3 ps | 3.5 ps at fast .* | run $srun |" "$R2" && grep -q "^| sspd_cp.area_um2 | 1234.6 um2 | drawn layout | lvs: pass | run $srun |" "$R2"'
+  check "$name: README: text outside the markers unchanged" \
+    'diff <(sed "/results: generated/,/end results/d" "$C/readme_in.md") <(sed "/results: generated/,/end results/d" "$R2") >/dev/null'
+}
+two_configs "two configurations, nossclk first" "Rows of the specification" "Configuration sspd_cp" 1 3 \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" "${RS[@]}"
+check "two configurations: datasheet as expected (diff expected/datasheet_two.md)" \
+  'diff <(norm "$TMP/two_two_configurations__nossclk_first.md") "$C/expected/datasheet_two.md" > "$TMP/ds2.diff"'
+check "two configurations: README as expected (diff expected/README_two.md)" \
+  'diff <(norm "$TMP/README2.md") "$C/expected/README_two.md" > "$TMP/rd2.diff"'
+[ -s "$TMP/ds2.diff" ] && head -20 "$TMP/ds2.diff"
+[ -s "$TMP/rd2.diff" ] && head -20 "$TMP/rd2.diff"
+two_configs "two configurations, the drawn cell's limits and run first" "Configuration nossclk" "Rows of the specification" 2 1 \
+  --limits "$LIMITS2" --limits "$LIMITS" "${RS[@]}" "${RN[@]}"
+two_configs "two configurations, nossclk's limits first, the drawn cell's run first" "Rows of the specification" "Configuration sspd_cp" 2 1 \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RS[@]}" "${RN[@]}"
+two_configs "two configurations, the drawn cell's limits first, nossclk's runs first" "Configuration nossclk" "Rows of the specification" 1 3 \
+  --limits "$LIMITS2" --limits "$LIMITS" "${RN[@]}" "${RS[@]}"
+# corners that differ between the limits files are printed for each configuration
+gen2 "$TMP/two_corners.md" "" --limits "$LIMITS" --limits "sspd_cp=$C/limits/corners_differ.limits.toml" "${RN[@]}" "${RS[@]}"
+check "corners that differ: exits 0" '[ $rc = 0 ]'
+check "corners that differ: each configuration's, both fast corners" \
+  'grep -q "^The limits files give different corners" "$TMP/two_corners.md" && grep -q "^### nossclk ($LIMITS)" "$TMP/two_corners.md" && grep -q "^### sspd_cp ($C/limits/corners_differ.limits.toml)" "$TMP/two_corners.md" && grep -q "^| fast | ff, vdd 1.26 V, -40 C" "$TMP/two_corners.md" && grep -q "^| fast | ff, vdd 1.26 V, -20 C" "$TMP/two_corners.md" && ! grep -q "^The same in every limits file" "$TMP/two_corners.md"'
+check "a limits file named NAME=FILE" 'grep -q "Rows of $C/limits/corners_differ.limits.toml (configuration sspd_cp, kind analog, drawn)" "$TMP/two_corners.md"'
+
 # failures: non-zero, a reason on stderr, and no file written or changed
 fails() { # NAME RUN-DIR [extra options]
   local name=$1 run=$2; shift 2
@@ -106,6 +175,61 @@ fails "garbled model output" "$C/run_sspd" --model "$C/bad_model.txt" --model-co
 fails "model without its command" "$C/run_sspd" --model "$C/model.txt"
 fails "missing pending" "$C/run_sspd" --pending "$TMP/no_such_pending"
 fails "run without a command" "$C/run_sspd" --run "$C/run_outbuf"
+# a second configuration whose row has the very name, figure and about text of nossclk's
+# static_phase_error (limits/twin.limits.toml): only the configuration tells them apart, in both
+# orders of the runs (run_sspd: 4.0445 ps at typ sample 1; twin_run: 2.25 ps at slow)
+RT=(--run "twin=$C/twin_run" --command "hand-written test case (not a run)")
+RO=(--run "nossclk=$C/run_sspd" --command "signoff sim signoff/nossclk.toml sspd --corner typ --samples 2 -j 1")
+for order in first last; do
+  if [ $order = first ]; then gen2 "$TMP/twin.md" "" --limits "$LIMITS" --limits "twin=$C/limits/twin.limits.toml" "${RT[@]}" "${RO[@]}"; n=2 t=1
+  else gen2 "$TMP/twin.md" "" --limits "$LIMITS" --limits "twin=$C/limits/twin.limits.toml" "${RO[@]}" "${RT[@]}"; n=1 t=2; fi
+  check "a row of the same name in two configurations, twin's run $order: exits 0" '[ $rc = 0 ]'
+  check "a row of the same name in two configurations, twin's run $order: nossclk's from its run" \
+    'section "Rows of the specification" "$TMP/twin.md" | grep -q "^| static_phase_error | .* | 4.0445 ps at typ sample 1 (2 values, 1.7642 to 4.0445) | schematic | run $n |"'
+  check "a row of the same name in two configurations, twin's run $order: twin's from its run" \
+    'section "Configuration twin" "$TMP/twin.md" | grep -q "^| static_phase_error | .* | 2.25 ps at slow (2 values, -1.75 to 2.25) | extracted | run $t |"'
+done
+
+# failures of two configurations: ARGS replace the limits and the runs
+fails2() { # NAME WHY ARGS...: WHY is a piece of the expected message
+  local name=$1 why=$2; shift 2
+  cp "$C/readme_in.md" "$TMP/README_f.md"
+  rm -f "$TMP/fail.md"
+  "$BIN" --pending "$C/pending_two" "$@" --datasheet "$TMP/fail.md" --readme "$TMP/README_f.md" > "$TMP/f.out" 2> "$TMP/f.err"
+  local r=$?
+  check "$name: exits 2" "[ $r = 2 ]"
+  check "$name: writes no datasheet" '[ ! -e "$TMP/fail.md" ] && [ -z "$(ls "$TMP" | grep "fail.md.tmp")" ]'
+  check "$name: leaves the README" 'cmp -s "$C/readme_in.md" "$TMP/README_f.md"'
+  check "$name: says why ($why)" 'grep -q "nossclk_datasheet: error: .*$why" "$TMP/f.err"'
+}
+fails2 "missing second limits file" "cannot open '$TMP/no_such.limits.toml'" \
+  --limits "$LIMITS" --limits "sspd_cp=$TMP/no_such.limits.toml" "${RN[@]}" "${RS[@]}"
+fails2 "garbled second limits file" "garbled.limits.toml:[0-9]*: an unterminated" \
+  --limits "$LIMITS" --limits "sspd_cp=$C/limits/garbled.limits.toml" "${RN[@]}" "${RS[@]}"
+fails2 "second limits file without its kind" "no_kind.limits.toml: kind '' is none" \
+  --limits "$LIMITS" --limits "sspd_cp=$C/limits/no_kind.limits.toml" "${RN[@]}" "${RS[@]}"
+fails2 "a limits file with no configuration name" "give --limits NAME=FILE" \
+  --limits "$LIMITS" --limits "$C/pending" "${RN[@]}" "${RS[@]}"
+fails2 "a configuration given twice" "configuration nossclk given twice" \
+  --limits "$LIMITS" --limits "nossclk=$LIMITS2" "${RN[@]}" "${RS[@]}"
+fails2 "a run that names an unknown configuration" "no --limits gives configuration sspd$" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" --run "sspd=$C/drawn_run" --command x
+fails2 "a run given as the other configuration's" "no row 'static_phase_error_extracted' in the limits" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" "${RS[@]}" --run "nossclk=$C/drawn_run" --command x
+fails2 "a run with no configuration, with two limits files" "each run names its configuration" \
+  --limits "$LIMITS" --limits "$LIMITS2" --run "$C/run_sspd" --command x "${RS[@]}"
+fails2 "a configuration with no run" "configuration sspd_cp .* has no --run" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}"
+fails2 "the drawn cell's run without report.json" "cannot open '$C/drawn_no_report/report.json'" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" --run "sspd_cp=$C/drawn_no_report" --command x
+fails2 "a garbled report.json" "drawn_bad_report/report.json: not JSON" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" --run "sspd_cp=$C/drawn_bad_report" --command x
+fails2 "a report.json of another configuration" "is of configuration 'nossclk', but is given as 'sspd_cp'" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" --run "sspd_cp=$C/drawn_wrong_name" --command x
+fails2 "a report.json without the pex check" "no pex check" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" --run "sspd_cp=$C/drawn_no_pex" --command x
+fails2 "a report.json whose area is no number" "figure sspd_cp.area_um2 has no number" \
+  --limits "$LIMITS" --limits "$LIMITS2" "${RN[@]}" --run "sspd_cp=$C/drawn_bad_figure" --command x
 cp "$C/readme_in.md" "$TMP/README_nomark.md"; sed -i '/end results/d' "$TMP/README_nomark.md"; cp "$TMP/README_nomark.md" "$TMP/README_nomark.orig"
 rm -f "$TMP/fail.md"
 "$BIN" --limits "$LIMITS" --pending "$C/pending" --run "$C/run_sspd" --command x --datasheet "$TMP/fail.md" \

@@ -8,22 +8,49 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
 
 ## Command
 
-    nossclk_datasheet --limits signoff/nossclk.limits.toml --pending signoff/pending \
-        --run DIR --command TEXT [--run DIR --command TEXT ...] \
+    nossclk_datasheet --limits [NAME=]FILE [--limits [NAME=]FILE ...] --pending signoff/pending \
+        --run [NAME=]DIR --command TEXT [--run [NAME=]DIR --command TEXT ...] \
         [--model FILE --model-command TEXT] [--section 'TITLE=FILE' ...] [--title NAME] \
         --datasheet docs/datasheet.md [--readme README.md]
 
-- `--run DIR --command TEXT`: a signoff output folder, which holds spec/table.md and
-  spec/values.csv, and the command that made it (for example `--run build/signoff/nossclk
-  --command 'signoff run signoff/nossclk.toml'`). Give several pairs to combine runs. Each row
-  is taken from the first run, in the order given, that measured it.
-- `--limits`: the specification's limits. They give each row's name, limit, unit and figure.
-  signoff's table.md names a row by its `about` text, and the limits map that text back to the
-  row's name.
-- `--pending`: the open list. A row that no run measured is printed with its entry there; one
-  with no entry says "and not on the open list". A measured row that also has an entry shows
-  both its status and the entry. The other entries are listed under the open list's own
-  `# ---- heading ----` lines.
+`make datasheet` runs it on both configurations of the project:
+
+    nossclk_datasheet --limits signoff/nossclk.limits.toml --limits signoff/sspd_cp.limits.toml \
+        --pending signoff/pending \
+        --run nossclk=build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' \
+        --run sspd_cp=build/signoff/sspd_cp --command 'signoff run signoff/sspd_cp.toml' \
+        --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
+        --section 'Schematic against extraction=docs/extracted-vs-schematic.md' \
+        --title nossclk --datasheet docs/datasheet.md --readme README.md
+
+- `--limits [NAME=]FILE`: the limits of one configuration (a signoff configuration's locked
+  specification part). They give each row's name, limit, unit and figure, the corners and the
+  kind. signoff's table.md names a row by its `about` text, and the limits map that text back to
+  the row's name. Each `--limits` names a configuration: `NAME=FILE` names it NAME; a plain FILE
+  is named by its file name before `.limits.toml` (`signoff/sspd_cp.limits.toml` is `sspd_cp`), and
+  a FILE whose name does not end so needs `NAME=`. A name is letters, digits, `_` and `-`, and is
+  given once. The first `--limits` is the main configuration; the others follow it in the order
+  given.
+- `--run [NAME=]DIR --command TEXT`: a signoff output folder, which holds spec/table.md and
+  spec/values.csv, and the command that made it (for example `--run nossclk=build/signoff/nossclk
+  --command 'signoff run signoff/nossclk.toml'`). `NAME=` ties the run to the configuration of
+  that name, which a `--limits` must give; a plain DIR is allowed only where a single `--limits` is
+  given, and then belongs to it. Every configuration needs at least one run. A run's table.md and
+  values.csv are read against its own configuration's limits only, so that a run given to the
+  wrong configuration fails on its first row. Each row is taken from the first run of its own
+  configuration, in the order given, that measured it: a row is never filled from another
+  configuration's run, even where the two rows share a name or a figure (nossclk's
+  static_phase_error and sspd_cp's static_phase_error_extracted both read `sspd.phase_err_ps`).
+- report.json: where a run folder holds one, its `name` must be the run's configuration (signoff
+  writes the configuration's name there). Each run of a drawn configuration (kind `analog` or
+  `cells` in its limits) must hold one, with the checks `lvs` and `pex`, each with its status and
+  its figures (`CELL.area_um2` from lvs, `CELL.wiring_fF` from pex); a check that gave no figure is
+  printed as such.
+- `--pending`: the open list. A configuration's row that no run measured is printed with its entry
+  there, under that configuration's own key (`nossclk:spec:ROW`, `sspd_cp:spec:ROW`); one with no
+  entry says "and not on the open list". A measured row that also has an entry shows both its
+  status and the entry. The other entries (including a key whose configuration or row is not
+  given) are listed under the open list's own `# ---- heading ----` lines.
 - `--model FILE --model-command TEXT`: the model's output, lines of `name = number`, and the
   command that made it. It is printed as a section whose source is the model.
 - `--section 'TITLE=FILE'`: a section included verbatim when FILE exists (the register map, the
@@ -38,8 +65,11 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
 ## What it prints
 
 - The datasheet says that it is generated, by `make datasheet`, with the whole command line. It
-  names each run (its command and folder), the limits and the open list. The README's block
-  names the runs too.
+  names each run (its command and folder, and with several configurations its configuration),
+  the limits and the open list. The README's block names the runs too.
+- The main configuration's rows under "Rows of the specification"; each other configuration's
+  under "Configuration NAME", which names its limits file, its kind and its runs. With one
+  configuration, the runs table has no configuration column and no section names one.
 - Each row: its limit, signoff's worst value with where it was taken, the range and the number
   of values, the source, the run, and signoff's status from table.md (met, missed, measured, not
   measured, "on the schematic", "(stretch)"). The generator judges nothing itself.
@@ -48,8 +78,16 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
   figures are the model's, with blocks measured on that netlist; `loop.step_err_pct` is the model
   against that netlist; the logic and pnr benches are the logic bench and the routed logic; an
   `area_um2` figure is the drawn layout.
-- Every value of every measured row, with where it was taken, its source and its run.
-- The corners, from the limits.
+- A drawn configuration's section, in the datasheet and the README, also holds the figures of its
+  lvs and pex checks from each of its runs' report.json, which are no rows: the figure, its value
+  (5 significant digits, the unit from the figure's name, `um2` or `fF`), the source (lvs: drawn
+  layout; pex: extracted), the check and its status as signoff gave it (an area from a failed lvs
+  says `lvs: fail`), and the run.
+- Every value of every measured row, with where it was taken, its source and its run; with
+  several configurations, under each configuration's name.
+- The corners, from the limits: once where every limits file gives the same corners (names and
+  conditions, in order), and then it says so; otherwise each configuration's corners under its
+  name, with a line saying that they differ.
 
 ## Errors
 
@@ -57,20 +95,29 @@ Any missing or garbled input prints `nossclk_datasheet: error: ...` on stderr an
 Then neither output file is written or changed: both are written to `.tmp` files first and
 renamed only when both are complete. Errors are:
 
-- a missing file: limits, open list, table.md, values.csv, model output;
+- a missing file: any limits file, open list, table.md, values.csv, a drawn configuration's
+  report.json, model output;
+- a limits file: a line that is not `key = value` or a table header, an unterminated string, a key
+  given twice, no `[[spec]]` row, a row without a name of its own or a figure BENCH.NAME, a
+  min or max that is no number, or a kind other than block, cells, analog and models;
 - values.csv: a header other than `row,where,value,unit,netlist`, a line without 5 fields, a bad
-  quote, a value that is not a plain finite number, a row the limits lack, a unit that differs
-  from the limits', or a netlist other than schematic, configured and layout;
-- table.md: other header lines, a line without 8 cells, a row the limits lack, a row given twice,
-  a limit that differs from the limits', a status that is not signoff's, or a worst that does
-  not fit its status;
+  quote, a value that is not a plain finite number, a row its configuration's limits lack, a unit
+  that differs from the limits', or a netlist other than schematic, configured and layout;
+- table.md: other header lines, a line without 8 cells, a row its configuration's limits lack, a
+  row given twice, a limit that differs from the limits', a status that is not signoff's, or a
+  worst that does not fit its status;
 - the two disagreeing: a row with values but no worst, or a worst with no value, or a worst taken
   where values.csv has no value of that row;
+- report.json: text that is not JSON, a `name` that is not the run's configuration, and for a
+  drawn configuration no `lvs` or `pex` check (not run), a check without a status of signoff's
+  (pass, fail, error, open, n/a) or without its figures, or a figure without a number;
 - the open list: an entry without a reason, or a key given twice;
 - the model output: a line that is not `name = number`, or no figure;
 - the README: missing markers;
 - the command line: an unknown option, a `--run` without its `--command`, `--model` without
-  `--model-command`, or no run.
+  `--model-command`, no run, a limits file with no configuration name, a configuration given
+  twice, a run that names a configuration no `--limits` gives, a plain `--run DIR` with several
+  `--limits`, or a configuration with no run.
 
 ## Tests (tools/datasheet/tests/run_tests.sh)
 
@@ -89,3 +136,20 @@ limit or a status that is not signoff's. A row found in two runs is checked to c
 first one given, in both orders. So are a garbled model output, a model without its
 command, a missing open list, a run without its command, a README without its end marker, and
 no run.
+
+With two configurations (nossclk's limits and signoff/sspd_cp.limits.toml, with
+tests/cases/datasheet/pending_two), the tests compare both outputs with expected/datasheet_two.md
+and expected/README_two.md, and check in all four orders of the `--limits` and `--run` arguments
+that each section shows its own configuration's row, values, runs and pending entry and none of
+the other's: run_sspd's static_phase_error (4.0445 ps) and drawn_run's
+static_phase_error_extracted (3.5 ps) share the figure `sspd.phase_err_ps`; that the drawn cell's
+area and wiring come from drawn_run's report.json; that a pending key under the wrong
+configuration stays in the open list; and that equal corners are printed once and differing ones
+for each configuration. A second configuration whose row has the very name, figure and about text
+of nossclk's (limits/twin.limits.toml, twin_run) is checked to take its own run's value in both
+orders of the runs. The failure cases of two configurations are a missing, a garbled and a
+kind-less second limits file, a limits file with no configuration name, a configuration given
+twice, a run that names an unknown configuration, a run given to the other configuration, a plain
+`--run` with two limits files, a configuration with no run, and a drawn run with no, a garbled, a
+wrong-named, a pex-less and a non-numeric report.json; each must exit 2, say why, write no
+datasheet and leave the README unchanged.

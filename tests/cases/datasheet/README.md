@@ -21,9 +21,29 @@
 - hand_loop_b/spec/: hand_loop with lock_typ at 2.7 ps, to check that a row found in two runs
   is taken from the first one given.
 - pending: a small open list in the layout of signoff/pending, written for the tests.
+- pending_two: pending with a group for the drawn cell: an entry under
+  `sspd_cp:spec:static_phase_error_extracted`, and one under
+  `nossclk:spec:static_phase_error_extracted`, a key whose row nossclk lacks.
+- drawn_run/: spec/table.md, spec/values.csv and report.json written by hand in signoff's formats
+  for the drawn cell's configuration (signoff/sspd_cp.limits.toml): its row
+  static_phase_error_extracted, of the figure `sspd.phase_err_ps` that run_sspd's
+  static_phase_error also reads, at -0.5, 1.25 and 3.5 ps on the netlist `configured`, and in
+  report.json (name `sspd_cp`) the lvs figure sspd_cp.area_um2 = 1234.5678 and the pex figure
+  sspd_cp.wiring_fF = 98.7654321. Its figures are made up for the test and are no run's.
+- drawn_*/: copies of drawn_run with one fault each in report.json: drawn_no_report (none),
+  drawn_bad_report (cut short), drawn_wrong_name (name `nossclk`), drawn_no_pex (no pex check)
+  and drawn_bad_figure (the area as a string).
+- limits/: limits files written for the tests from the drawn cell's: corners_differ (the fast
+  corner at -20 C), garbled (an about text that does not close its string), no_kind (no kind),
+  and twin (kind analog, one row with the name, figure, limit and about text of nossclk's
+  static_phase_error).
+- twin_run/: a run of the configuration twin in signoff's formats, written by hand: that row at
+  -1.75 and 2.25 ps, and a report.json named `twin`.
 - model.txt (hand-written in the model's output layout, not a model run) and bad_model.txt.
 - section_pins.md: a section to include verbatim.
 - readme_in.md: a README with the two marker lines and a stale table between them.
-- expected/: the datasheet and README that the generator writes from these, with the
+- expected/: the datasheet and README that the generator writes from these (datasheet.md and
+  README.md from nossclk's limits alone; datasheet_two.md and README_two.md from nossclk's and the
+  drawn cell's limits, with pending_two, run_sspd, hand_loop and drawn_run), with the
   machine's paths as ROOT (the project's root) and TMP (the tests' folder under build/).
   They were written by the generator and then read line by line against these inputs.
