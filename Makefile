@@ -13,7 +13,8 @@
 #   make bench BENCH=vco CORNER=typ  one bench
 #   make loop-behavioural   the behavioural loop (a design aid for the loop parameters)
 #   make signoff         signoff run, whole, on every configuration in signoff/
-#   make datasheet       docs/datasheet.md and the README's results from the last signoff run
+#   make datasheet       docs/datasheet.md and the README's results from the last signoff run of
+#                        each configuration (build/signoff/nossclk and build/signoff/sspd_cp)
 #   make plots           the committed PNG plots, from the last whole signoff run (RUN=folder)
 #   make layout          the drawn sampler and pump cell: build/layout/sspd_cp.gds from
 #                        layout/sspd_cp.py (KLayout with the kit's PCells); signoff/sspd_cp.toml reads it
@@ -75,13 +76,19 @@ loop-behavioural:
 signoff: all layout
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c; done
 
-# The datasheet and the README's results table, from the last whole `signoff run` (make signoff or
-# CI), with the register map and the pin list included verbatim from their own sources.
+# The datasheet and the README's results table, from the last whole `signoff run` of each
+# configuration (make signoff or CI): nossclk's rows from build/signoff/nossclk, the drawn cell's row,
+# area and wiring from build/signoff/sspd_cp (its report.json), with the register map, the pin list and
+# the comparison of schematic and extraction included verbatim from their own sources.
+DS_RUNS := build/signoff/nossclk build/signoff/sspd_cp
 datasheet: datasheet-build
-	@[ -f build/signoff/nossclk/spec/values.csv ] || { echo "make datasheet: no build/signoff/nossclk/spec/values.csv: run make signoff first"; exit 1; }
-	$(DS) --limits signoff/nossclk.limits.toml --pending signoff/pending \
-	  --run build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' \
+	@for d in $(DS_RUNS); do [ -f $$d/spec/values.csv ] || { echo "make datasheet: no $$d/spec/values.csv: run make signoff first"; exit 1; }; done
+	@[ -f build/signoff/sspd_cp/report.json ] || { echo "make datasheet: no build/signoff/sspd_cp/report.json: run make signoff first"; exit 1; }
+	$(DS) --limits signoff/nossclk.limits.toml --limits signoff/sspd_cp.limits.toml --pending signoff/pending \
+	  --run nossclk=build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' \
+	  --run sspd_cp=build/signoff/sspd_cp --command 'signoff run signoff/sspd_cp.toml' \
 	  --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
+	  --section 'Schematic against extraction=docs/extracted-vs-schematic.md' \
 	  --title nossclk --datasheet docs/datasheet.md --readme README.md
 
 plots:
