@@ -72,3 +72,15 @@ has cores, so that the fast corner's loop bench, the longest run, no longer wait
   and from 4.47 to 3.81 at fast, pm_deg by under 0.6 deg, jitter_ps by under 0.015 ps. Not taken
   into the tree: its loop runs did not settle (above), and the model's figures at the three corners
   were not compared with the transistor loop.
+- The model's block runs made once a corner for both the model and the loop bench, through a store
+  of finished runs keyed by the hash of every input (header, netlist, decks, measurement binary,
+  ngspice and the kit's model files, the corner's settings), with flock so that the second bench
+  waited for the first (branch h/blkcache, commits 85af9d9, d85ba81, 692dc11; not merged). At typ,
+  three benches started together (`LIB_JOBS=1 signoff sim signoff/nossclk.toml blocks --corner typ`
+  twice, then `model`, folders build/dev/bs_a, bs_b, bs_m of that branch) made the 18 runs once
+  (char_core_min 15.87) and reused them at 0.01 and 0.015 core-minutes, with params.txt the same
+  byte for byte and the model's figures those of CI's run of commit 4481f2f; it would save about 56
+  core-minutes a CI run. Not taken into the tree: in this sign-off each bench run starts from
+  nothing and shares no results with another, and the loop bench measures its own blocks, so a
+  store that carries one bench's runs into another's is not used. The filter fault would not have
+  gained either: its patched filter changes the netlist and so the key.
