@@ -45,8 +45,10 @@ vco tuning bench: the bands that the rows read (or all, all = 1), amplitude, dev
 *               and start-up figures come from such runs).
 * Files in the run folder: ac.txt (band, first-pass estimates at 0.2 and 1.0 V, -1 for none), runs.txt
 * (band and level of each run: 1 W1, 2 whole), vco_mode.txt (all, margin), amp.txt, band_K.txt,
-* sens_K.txt and start.txt; benches/vco_post.sh reads them with build/meas/nossclk_meas (frequency,
-* mean ctl) and prints the frequency figures and the tuning curves (tuning.txt: band ctl_v f_ghz amp_v,
+* sens_K.txt and start.txt (band_K.txt and start.txt from t = 0, with the collector-emitter voltages
+* vce1, vce2 of the core pair and vced of the detector); benches/vco_post.sh reads them with
+* build/meas/nossclk_meas (frequency, mean ctl, peak Vce) and prints the frequency figures, the
+* start-up's largest Vce (start_vce_max_v) and the tuning curves (tuning.txt: band ctl_v f_ghz amp_v,
 * one line a window run).
 * Figures printed here (ngspice measures, not signed-off rows), over the windows run: amp_min_v,
 * amp_max_v (half the peak-to-peak of v(tp) - v(tn) in each window), vce_max_v (largest
@@ -368,7 +370,7 @@ while busy > 0
     meas tran iibm avg i(vib) from=$&t1 to=$&tend > meas.log
     let pw = (-isup + iibm)*vccv*1000
     set bs = "$&bi"
-    wrdata band_{$bs}.txt v(tp) v(tn) v(ctl)
+    wrdata band_{$bs}.txt v(tp) v(tn) v(ctl) vce1 vce2 vced
     echo $&bi $&a1 $&a2 >> amp.txt
     echo $&bi $&want >> runs.txt
     let amw = a1
@@ -682,7 +684,7 @@ foreach q lvpa lg1 lg2 lg3 lg4
     let sulv = mq
   end
 end
-wrdata start.txt v(tp) v(tn) v(ctl)
+wrdata start.txt v(tp) v(tn) v(ctl) vce1 vce2 vced
 let sun = 99
 if tx > 0
   let sun = tx*1e9

@@ -28,6 +28,11 @@
 #                  points crosses 32*fref nearest ctl = 0.6 V, that crossing, and that band's slope
 #   first_pass_err_mhz  the largest miss of the first-pass estimate (small-signal resonance),
 #                  corrected as below by the other windows run, on a window run between others
+#   start_vce_max_v, start_vce_band   the largest collector-emitter voltage of a core HBT (vce1,
+#                  vce2) or a detector HBT (vced) over the whole of every run from its operating
+#                  point (each band run from t = 0, the 60 fC kick, and the overshoot of the amplitude
+#                  before the amplitude control takes the boost away; with all = 1 the start run too,
+#                  band -1), nossclk_meas peak; against the npn13G2 model's 1.6 V (no row reads it)
 #   with all = 1 only:
 #   kib_mhz_ua, kvcc_mhz_v, kvdd_mhz_v   sensitivities at code 7, ctl 0.6 V (sens_0..3, window W1):
 #                  ib + 2 uA, every vcc + 25 mV, every vdd + 25 mV, against the nominal run
@@ -227,6 +232,22 @@ END {
   else printf "target_band = %d\ntarget_ctl_v = %.4f\nkvco_target_mhz_v = %.1f\n", tb, tc, k[tb]
   if (all == 0) printf "first_pass_err_mhz = %.2f\n", fpe * 1000
 }' ac.txt tuning.txt
+
+# the start-up's largest Vce: every run from its operating point, from t = 0
+peakvce() { "$MEAS" peak "$1" --col vce1 --col vce2 --col vced | fig peak; }
+SV=""; SB=""
+for b in $(seq 0 15); do
+  [ "${LEV[$b]}" -gt 0 ] || continue
+  v=$(peakvce "band_$b.txt")
+  if [ -z "$SV" ] || [ "$(calc "($v > $SV) ? 1 : 0")" = 1 ]; then SV=$v; SB=$b; fi
+done
+if [ "$ALL" = 1 ]; then
+  [ -s start.txt ] || { echo "vco_post: start.txt is missing" >&2; exit 2; }
+  v=$(peakvce start.txt)
+  if [ "$(calc "($v > $SV) ? 1 : 0")" = 1 ]; then SV=$v; SB=-1; fi
+fi
+echo "start_vce_max_v = $SV"
+echo "start_vce_band = $SB"
 
 [ "$ALL" = 1 ] || exit 0
 # sensitivities at code 7, ctl 0.6 V, window W1 of each run

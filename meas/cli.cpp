@@ -1,4 +1,4 @@
-// cli: subcommands phase, spur, duty, pulses, freq, mean, zero, edges, step. Each figure is printed as
+// cli: subcommands phase, spur, duty, pulses, freq, mean, peak, zero, edges, step. Each figure is printed as
 // "name = number" only after every check has passed; figures in ps, GHz, % or dBc as named.
 #include "cli.h"
 
@@ -49,6 +49,10 @@ const char* kHelp =
     "      prints f_ghz and cycles.\n"
     "  mean FILE --col NAME [--from T] [--to T]\n"
     "      Time-weighted (trapezoidal) mean of the column over the window; prints mean.\n"
+    "  peak FILE --col NAME [--col NAME ...] [--minus NAME] [--from T] [--to T]\n"
+    "      Largest sample of each column (less the column --minus, if given) in the window,\n"
+    "      the window's ends interpolated; prints peak (the largest of all), peak_t (its\n"
+    "      time, s) and peak_NAME for each column (NAME made safe as for pulses).\n"
     "  edges FILE --p NAME [--n NAME] --vth V --dir rise|fall|any [--from T] [--count K]\n"
     "      Crossings of p (or p - n) through vth in the given direction at or after --from,\n"
     "      interpolated; prints edges (how many, at most K) and t1, t2, ... (s).\n"
@@ -258,6 +262,27 @@ void cmd_mean(const std::vector<std::string>& args, std::ostringstream& out) {
     line(out, "mean", time_mean(t.time(), t.col(col), from, to));
 }
 
+void cmd_peak(const std::vector<std::string>& args, std::ostringstream& out) {
+    Options o = parse(args, {"col", "minus", "from", "to"}, {"col"});
+    if (!o.has("col")) throw MeasError("missing option --col");
+    Table t = read_wrdata(o.file);
+    const auto& time = t.time();
+    const double from = o.num_or("from", time.front()), to = o.num_or("to", time.back());
+    std::ostringstream each;
+    PeakResult worst;
+    bool first = true;
+    for (const auto& name : o.opt.at("col")) {
+        const std::vector<double> y = o.has("minus") ? difference(t.col(name), t.col(o.str("minus"))) : t.col(name);
+        PeakResult r = peak(time, y, from, to);
+        line(each, "peak_" + safe_name(name), r.value);
+        if (first || r.value > worst.value) worst = r;
+        first = false;
+    }
+    line(out, "peak", worst.value);
+    line(out, "peak_t", worst.t);
+    out << each.str();
+}
+
 void cmd_edges(const std::vector<std::string>& args, std::ostringstream& out) {
     Options o = parse(args, {"p", "n", "vth", "dir", "from", "count"});
     const std::string p = o.str("p"), dir = o.str("dir");
@@ -360,6 +385,7 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         else if (cmd == "pulses") cmd_pulses(args, o);
         else if (cmd == "freq") cmd_freq(args, o);
         else if (cmd == "mean") cmd_mean(args, o);
+        else if (cmd == "peak") cmd_peak(args, o);
         else if (cmd == "zero") cmd_zero(args, o);
         else if (cmd == "edges") cmd_edges(args, o);
         else if (cmd == "step") cmd_step(args, o);

@@ -185,6 +185,34 @@ double time_mean(const std::vector<double>& t, const std::vector<double>& y, dou
     return area / (to - from);
 }
 
+PeakResult peak(const std::vector<double>& t, const std::vector<double>& y, double from, double to) {
+    if (!(to > from)) throw MeasError("the window is empty (--to must exceed --from)");
+    if (from < t.front() || to > t.back())
+        throw MeasError("the window lies outside the data's time span");
+    auto at = [&](double x) {
+        std::size_t i = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), x) - t.begin());
+        if (i == 0) return y.front();
+        if (i >= t.size()) return y.back();
+        return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]);
+    };
+    PeakResult r;
+    r.value = at(from);
+    r.t = from;
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        if (t[i] <= from) continue;
+        if (t[i] >= to) break;
+        if (y[i] > r.value) {
+            r.value = y[i];
+            r.t = t[i];
+        }
+    }
+    if (at(to) > r.value) {
+        r.value = at(to);
+        r.t = to;
+    }
+    return r;
+}
+
 double zero_nearest_origin(const std::vector<double>& x, const std::vector<double>& y) {
     std::vector<std::size_t> idx(x.size());
     std::iota(idx.begin(), idx.end(), 0);

@@ -72,6 +72,12 @@ struct FreqResult {
 };
 FreqResult frequency(const std::vector<double>& rising_times, double from, double to);
 
+// peak: the largest value of y over [from, to], y interpolated at the window's ends, and its time.
+struct PeakResult {
+    double value = 0, t = 0;
+};
+PeakResult peak(const std::vector<double>& t, const std::vector<double>& y, double from, double to);
+
 double time_mean(const std::vector<double>& t, const std::vector<double>& y, double from,
                  double to);
 

@@ -616,6 +616,41 @@ void test_mean() {
     fails("mean window after the data", run("mean " + f + " --col v(ramp) --from 1e-9 --to 6e-9"));
 }
 
+// ---------------------------------------------------------------- peak
+void test_peak() {
+    // a: 1.2 + 0.3 sin at 5 GHz, with a bump to 1.75 at 2 ns (30 ps wide); b: 1.1 + 0.2 sin at 5 GHz
+    // with a bump to 1.6 at 4 ns; e: 0.5 V; the worst of a - e and b - e is 1.25 at 2 ns; with the
+    // bump window left out (from 2.5 ns) a - e peaks at 1.0, b - e at 1.1 (at 4 ns)
+    const std::vector<double> t = grid(6e-9, 3e-12, 0.4, 71);
+    auto bump = [](double x, double c) { const double d = (x - c) / 10e-12; return std::exp(-d * d); };
+    auto a = [&](double x) { return 1.2 + 0.3 * std::sin(2 * kPi * 5e9 * x) + 0.55 * bump(x, 2e-9); };
+    auto b = [&](double x) { return 1.1 + 0.2 * std::sin(2 * kPi * 5e9 * x) + 0.5 * bump(x, 4e-9); };
+    auto e = [](double) { return 0.5; };
+    const std::string f = g_tmp + "/peak.txt";
+    write_wave(f, {"time", "v(a)", "v(b)", "v(e)"}, t, {a, b, e});
+    for (const std::string order : {"--col v(a) --col v(b)", "--col v(b) --col v(a)"}) {
+        Run r = run("peak " + f + " " + order + " --minus v(e)");
+        near("peak of a - e and b - e (" + order + ")", r, "peak", 1.25, 0.02);
+        near("peak time (" + order + ")", r, "peak_t", 2e-9, 10e-12);
+        near("peak of a - e (" + order + ")", r, "peak_v_a", 1.25, 0.02);
+        near("peak of b - e (" + order + ")", r, "peak_v_b", 1.1, 0.02);
+    }
+    Run w = run("peak " + f + " --col v(a) --col v(b) --minus v(e) --from 2.5e-9 --to 5.9e-9");
+    near("peak after the first bump", w, "peak", 1.1, 0.02);
+    near("peak after the first bump, its time", w, "peak_t", 4e-9, 10e-12);
+    near("peak after the first bump, a - e", w, "peak_v_a", 1.0, 0.01);
+    Run v = run("peak " + f + " --col v(b) --minus v(e) --to 3.5e-9");
+    near("peak before the second bump, b - e", v, "peak_v_b", 0.8, 0.01);
+    Run n = run("peak " + f + " --col v(a)");
+    near("peak without --minus", n, "peak", 1.75, 0.02);
+    fails("peak missing column", run("peak " + f + " --col v(z)"));
+    fails("peak missing --minus column", run("peak " + f + " --col v(a) --minus v(z)"));
+    fails("peak no --col", run("peak " + f));
+    fails("peak empty window", run("peak " + f + " --col v(a) --from 3e-9 --to 2e-9"));
+    fails("peak window after the data", run("peak " + f + " --col v(a) --from 1e-9 --to 7e-9"));
+    fails("peak missing file", run("peak " + g_tmp + "/no_such_peak.txt --col v(a)"));
+}
+
 // ---------------------------------------------------------------- edges
 void test_edges() {
     // p - n = sin(2 pi f (t - tc)): rising zero crossings at tc + m/f, falling at tc + (m + 1/2)/f.
@@ -955,6 +990,7 @@ int main(int argc, char** argv) {
     test_pulses();
     test_freq();
     test_mean();
+    test_peak();
     test_zero();
     test_edges();
     test_step();

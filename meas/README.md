@@ -142,6 +142,16 @@ names give (ps, GHz, %, dBc).
   interpolated linearly at the window's ends. The window defaults to the whole run and must
   lie inside it.
 
+### peak: largest value
+
+    peak FILE --col NAME [--col NAME ...] [--minus NAME] [--from T] [--to T]
+
+- For each column (less the column --minus, sample by sample, if given) the largest sample
+  inside the window, with the window's ends interpolated linearly. Prints `peak_NAME` for each
+  column (NAME made safe as for pulses), `peak` (the largest of them) and `peak_t` (its time,
+  s). The window defaults to the whole run and must lie inside it. The vco bench reads the
+  start-up's largest collector-emitter voltage with it.
+
 ### zero: zero of a table
 
     zero TABLEFILE
@@ -288,6 +298,12 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   1 ns, the falling one (half a period later, which catches a swapped edge), p and n swapped,
   a lower threshold (5 ps earlier on the 20 ps ramp), and a crossing count; no crossing after
   --from, a bad direction, a missing column and a missing file must fail.
+- **peak**: two 5 GHz sines (1.2 + 0.3 sin and 1.1 + 0.2 sin) with a bump 30 ps wide, to 1.75
+  at 2 ns and to 1.6 at 4 ns, less a 0.5 V column: peak 1.25 at 2 ns, in both orders of the
+  columns, and each column's own peak (1.25, 1.1). From 2.5 ns: 1.1 at 4 ns (a - e 1.0);
+  to 3.5 ns, b - e peaks at 0.8 (its bump left out); without --minus: 1.75. A missing column
+  (of --col or --minus), no --col, an empty window, a window past the data and a missing file
+  must fail.
 - **step**: the error after a phase step of a second-order loop (8 ps, settling to -1.5 ps,
   wn = 2 pi 4 MHz, zeta = 0.7) at 60 reference instants 3.2 ns apart. The expected figures
   are computed in the test from the functions themselves, without interpolation.
