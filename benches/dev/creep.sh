@@ -8,8 +8,12 @@
 # corners: about 55 % of the full run's time; 'klu' adds .options klu (faster, but the operating
 # point failed with it at fast).
 #   signoff sim benches/dev/creep.toml creep_short --corner slow --out build/signoff/bias-creeps-slow
-# The bank code is the corner's preset (benches/loop_presets.txt); ctl sits at the hold divider's
-# mid-supply. The frequency is read by nossclk_meas freq in windows of 6 reference periods,
+# The bank code is the corner's preset (benches/loop_presets.txt); ctl starts where the hold divider
+# holds it: its tap with the foot switch's drop, 10 to 25 mV over vdd/2, from an operating point of
+# the filter alone with hold high (ctl0_v); the argument 'mid' starts ctl at vdd/2 instead, as the
+# deck did before, and ctl then relaxes to the tap through the divider's 9.75 kohm into the
+# filter's 43 pF (0.42 us), which at the oscillator's 200 to 250 MHz/V moves the frequency by some
+# tenths of a MHz over the windows (docs/notes/bias-fll-enable-creep.md). The frequency is read by nossclk_meas freq in windows of 6 reference periods,
 # window j from 6 j Tref to 6 (j + 1) Tref; div_en falls at 60 Tref (the end of window 9).
 # Figures:
 #   f_wJ_mhz       window J's frequency, less 32 fref (MHz), J = 0..11
@@ -21,6 +25,9 @@
 #   drift_mhz      window 9 less window 1
 #   divoff_jump_mhz  window 11 (div_en low since 6 Tref) less window 9
 #   d_<node>_mv    the mean of each ib node and vbpc in window 9 less that in window 1 (mV)
+#   ctl0_v         ctl's start (the tap, or vdd/2 with 'mid')
+#   ctl_wJ_mv      ctl's mean in window J less ctl0_v (mV), J = 0..11 (or 0..6), beside f_wJ_mhz
+#   d_ctl_mv       ctl's mean in window 9 (or 6) less that in window 1
 #   icc_on_ma, icc_off_ma  vcc current in windows 9 and 11 (mA)
 set -euo pipefail
 ROOT=$(pwd)
@@ -40,16 +47,42 @@ fig() { local v; v=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3; f = 1 } END
   || { echo "creep: no '$1' in $2" >&2; exit 2; }; echo "$v"; }
 BANK=$(awk -v c="$SIGNOFF_CORNER" '$1 !~ /^#/ && $1 == c { print $2 }' "$ROOT/benches/loop_presets.txt")
 [ -n "$BANK" ] || { echo "creep: no preset for $SIGNOFF_CORNER" >&2; exit 2; }
-FLLON=0; NW=12; SOLVER=""
+FLLON=0; NW=12; SOLVER=""; CTLMID=0
 for a in "$@"; do
   case "$a" in
     fll) FLLON=1;;
+    mid) CTLMID=1;;
     short) NW=7;;
     klu) SOLVER=klu;;
     *) echo "creep: unknown argument $a" >&2; exit 2;;
   esac
 done
 TREF=$(calc "1/$SIGNOFF_FREF"); TW=$(calc "6*$TREF"); TSTOP=$(calc "$NW*$TW")
+# ctl's start: the hold divider's tap, from the operating point of the filter alone with hold high
+VDDV=$(awk '$1 == ".param" && $2 ~ /^vdd=/ { sub(/^vdd=/, "", $2); print $2 }' "$SIGNOFF_HEADER")
+[ -n "$VDDV" ] || { echo "creep: no vdd in $SIGNOFF_HEADER" >&2; exit 2; }
+if [ "$CTLMID" = 1 ]; then
+  CTL0=$(calc "$VDDV/2")
+else
+  {
+    echo "nossclk creep: the hold divider's tap, corner $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo "Vvdd vdd 0 {vdd}"
+    echo "Vhold hold 0 {vdd}"
+    echo "Xl ctl hold vdd 0 lpf"
+    echo ".control"
+    echo "op"
+    echo "print v(ctl)"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > tap_run.sp
+  ngspice -b tap_run.sp > tap_run.log 2>&1 || { echo "creep: the tap's operating point failed" >&2; tail -20 tap_run.log >&2; exit 1; }
+  CTL0=$(awk '$1 == "v(ctl)" && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print $3; f = 1 } END { if (!f) exit 1 }' tap_run.log) \
+    || { echo "creep: no v(ctl) in tap_run.log" >&2; exit 2; }
+fi
+echo "ctl0_v = $CTL0"
 TDOFF=$(calc "10*$TW"); [ "$NW" -ge 12 ] || TDOFF=$(calc "2*$TSTOP")
 {
   echo "nossclk creep, corner $SIGNOFF_CORNER"
@@ -57,7 +90,7 @@ TDOFF=$(calc "10*$TW"); [ "$NW" -ge 12 ] || TDOFF=$(calc "2*$TSTOP")
   echo ".include $SIGNOFF_NETLIST"
   echo ".include $ROOT/circuits/nossclk_analog.spice"
   echo ".param bk0=$((BANK & 1)) bk1=$(((BANK >> 1) & 1)) bk2=$(((BANK >> 2) & 1)) bk3=$(((BANK >> 3) & 1))"
-  echo ".param tdoff=$TDOFF tstop=$TSTOP fllon=$FLLON"
+  echo ".param tdoff=$TDOFF tstop=$TSTOP fllon=$FLLON ctl0=$CTL0"
   [ -z "$SOLVER" ] || echo ".options klu"
   cat "$ROOT/benches/dev/creep.sp"
   echo ".end"
@@ -99,5 +132,7 @@ for n in ib_vco ib_sf ib_d1 ib_d2 ib_d3 ib_ob ib_cp ib_fll xbias.vbp; do
   echo "v1_${n#xbias.}_v = $a"
   echo "d_${n#xbias.}_mv = $(calc "1e3*($b - $a)")"
 done
+for j in $(seq 0 $((NW - 1))); do echo "ctl_w${j}_mv = $(calc "1e3*($(meanw 'v(xtop.ctl)' "$j") - $CTL0)")"; done
+echo "d_ctl_mv = $(calc "1e3*($(meanw 'v(xtop.ctl)' $JL) - $(meanw 'v(xtop.ctl)' 1))")"
 echo "icc_on_ma = $(calc "-1e3*$(meanw 'i(vvcc)' $JL)")"
 [ "$NW" -lt 12 ] || echo "icc_off_ma = $(calc "-1e3*$(meanw 'i(vvcc)' 11)")"

@@ -32,7 +32,8 @@ Rfl fls fll_en 1k
 Vdiv divs 0 pwl(0 {vdd} {tdoff} {vdd} {tdoff+100p} 0)
 Rdiv divs div_en 1k
 * hold rises at 0.5 ns, just after the operating point (with hold high at the operating point it
-* did not converge); ctl starts at mid-supply, where the hold divider then keeps it
+* did not converge); ctl (and the filter's C1 node) start at ctl0: the divider's tap, where the hold
+* then keeps it (benches/dev/creep.sh), or vdd/2 with its argument 'mid'
 Vhold holds 0 pwl(0 0 0.5n 0 0.6n {vdd})
 Rhold holds hold 1k
 Cop outp 0 50f
@@ -42,7 +43,7 @@ Cfb fb_clk 0 10f
 Cwin ss_win 0 5f
 Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div_en hold vcc vdd 0 nossclk_analog
 .nodeset v(xtop.xrefbuf.g1)={vdd/2} v(xtop.xrefbuf.n1)={vdd/2}
-.ic v(xtop.ctl)={vdd/2} v(xtop.xlpf.n1)={vdd/2} v(xtop.tp)={vcc-0.01} v(xtop.tn)={vcc+0.01}
+.ic v(xtop.ctl)={ctl0} v(xtop.xlpf.n1)={ctl0} v(xtop.tp)={vcc-0.01} v(xtop.tn)={vcc+0.01}
 .options method=trap
 .tran 1p {tstop} 0 2p
 .control

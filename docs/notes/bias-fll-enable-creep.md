@@ -35,3 +35,40 @@ Run: `signoff sim benches/dev/creep.toml creep_fll --corner typ --out build/sign
 (new circuits; d_*_mv figures), `signoff sim benches/dev/creep.toml creep --corner typ --out
 build/signoff/bias-creep-typ` (fll_en low: creep8_mhz), `signoff sim signoff/nossclk.toml bias
 --corner typ --out build/signoff/bias-typ` (i_step_pct: ib_fll stepped from vdd to 0.5 V).
+
+## Follow-up: the creep at a held control voltage (typ)
+
+Seen: the creep deck held ctl with `.ic` at vdd/2, while the hold divider's tap, with its foot
+switch's drop (21.7 mV at typ), sits higher: 0.61085 V at typ, 0.58281 V at slow, 0.64057 V at fast
+(operating point of the filter alone with hold high, benches/dev/creep.sh; slow and fast from
+hand-written corner headers of the same libraries, build/dev/tap), 10.85 / 12.81 / 10.57 mV over
+vdd/2. From vdd/2, ctl relaxes to the tap: C2 within the first 20 ns, then C1 through R and the
+divider (about 0.46 us). Two short runs at typ (7 windows of 6 Tref, fll_en low, the reference
+started at its mean, schematic), the frequency (nossclk_meas freq, less 32 fref) and ctl
+(nossclk_meas mean) over the deck's windows of 8 Tref from 20 ns:
+
+| window (ns) | 20 to 45.6 | 45.6 to 71.2 | 71.2 to 96.8 | 96.8 to 122.4 | move |
+|---|---|---|---|---|---|
+| ctl from vdd/2: f (MHz) | 33.4234 | 33.6826 | 33.6094 | 33.6102 | creep8 0.2592 |
+| ctl from vdd/2: ctl (mV) | 602.920 | 603.128 | 603.273 | 603.456 | +0.54 (0.13 MHz at 246 MHz/V) |
+| ctl from the tap: f (MHz) | 35.0201 | 35.1743 | 35.2652 | 35.1941 | creep8 0.2451 |
+| ctl from the tap: ctl (mV) | 611.151 | 610.967 | 610.909 | 610.867 | -0.28 (-0.07 MHz) |
+| both: vcc current (mA) | 10.275 | 10.252 | 10.243 | 10.239 | -0.036 |
+| both: mean of ref (mV) | 596.03 | 596.42 | 596.78 | 597.10 | +1.07 |
+
+Cause: ctl does relax when it starts at vdd/2 (+2.9 mV in the first 20 ns, +0.54 mV over the
+windows), but that is not the creep: with ctl started at the tap, where it then stays within
+0.3 mV, the frequency still rises by 0.25 MHz over the same windows, as it does from vdd/2 (0.26
+MHz), while the two runs' ctl moves have opposite signs. The row's earlier 0.73 MHz at typ and
+0.80 MHz at slow were read with the reference started at its peak (first section); with the
+reference started at its mean, as the deck now does, typ reads 0.25 MHz over these windows. The
+vcc current falling 36 uA and the reference buffer's mean rising 1.1 mV over the same windows, in
+both runs alike, are what still moves; which block's settling moves the oscillator was not found.
+Fix (benches/dev/creep.sh, creep.sp): the deck starts ctl and the filter's C1 node at the tap
+(ctl0_v, from the filter's own operating point), so that its figure is the frequency's move at a
+held ctl; the argument 'mid' keeps the old start, and the deck prints ctl's window means
+(ctl_wJ_mv, d_ctl_mv) beside the frequency's. Slow and fast were not rerun.
+Run: `signoff sim benches/dev/creep.toml creep_short --corner typ --out build/dev/hv_creeptap_typ`
+(ctl from the tap) and `signoff sim benches/dev/creep.toml creep_short_mid --corner typ --out
+build/dev/hv_creepmid_typ` (ctl from vdd/2); the 8-Tref window means of ctl, vcc current and ref
+read with `nossclk_meas mean` on each run's creep_wave.txt.
