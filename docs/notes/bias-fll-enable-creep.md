@@ -61,7 +61,8 @@ windows), but that is not the creep: with ctl started at the tap, where it then 
 0.3 mV, the frequency still rises by 0.25 MHz over the same windows, as it does from vdd/2 (0.26
 MHz), while the two runs' ctl moves have opposite signs. The row's earlier 0.73 MHz at typ and
 0.80 MHz at slow were read with the reference started at its peak (first section); with the
-reference started at its mean, as the deck now does, typ reads 0.25 MHz over these windows. The
+reference started at its mean, as the deck now does, typ reads 0.25 MHz over these windows (to
+122 ns: the short run; the row's windows ran to 60 Tref, 192 ns, and the full run was not repeated). The
 vcc current falling 36 uA and the reference buffer's mean rising 1.1 mV over the same windows, in
 both runs alike, are what still moves; which block's settling moves the oscillator was not found.
 Fix (benches/dev/creep.sh, creep.sp): the deck starts ctl and the filter's C1 node at the tap
