@@ -36,7 +36,8 @@ not taken; development decks of 14 ns, schematic); and a start-up
 overshoot: from the DC operating point with the whole tail on, the tank reaches about 1.55 V for 1
 to 2 ns, and Vce 1.69 V at fast (su_vce_max_v; 1.50 V at typ, 1.34 V at slow), before the loop,
 about 2 ns slow, takes the current away. A supply that ramps over microseconds lets the loop
-follow; that was not simulated.
+follow; that was not simulated. (The overshoot from the operating point, the vco bench's
+start_vce_max_v and the attempts at it: docs/notes/vco-startup-overstress.md.)
 
 **Run.** `signoff sim signoff/nossclk.toml vco --corner fast` (and typ, slow): amp_min_v,
 amp_max_v, vce_max_v, lv_max_v, su_vce_max_v, startup_ns.
