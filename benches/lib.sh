@@ -21,7 +21,9 @@
 #   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/, counts its CPU seconds
 #                               (an "Error", "fatal", "timestep too small" or a missing vector in the
 #                               log fails it; a "singular matrix" warning alone does not)
-#                               into NAME/cpu, and fails on a non-zero exit or an error in the log
+#                               into NAME/cpu, and fails on a non-zero exit or an error in the log;
+#                               a deck with .options klu whose operating point failed runs once more
+#                               with the default solver (NAME/run_sparse.sp, the first log run_klu.log)
 #   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once; fails if any did
 #   LIB_REUSE=1                 (development only) lib_deck keeps a finished run whose deck, but for
 #                               its comments, and netlist are unchanged; lib_run then skips it
@@ -128,13 +130,33 @@ lib_deck() {
 }
 
 lib_run() {
-  local name=$1 rc=0
+  local name=$1 rc=0 deck=run.sp
   [ -f "$name/run.sp" ] || lib_die "no deck $name/run.sp"
   if [ -f "$name/reused" ]; then echo "$LIB_WHO: run $name reused (LIB_REUSE=1)" >&2; return 0; fi
+  rm -f "$name/run_klu.log" "$name/time_klu.txt" "$name/run_sparse.sp"
   ( cd "$name" && /usr/bin/time -f '%U %S' -o time.txt ngspice -b run.sp > run.log 2>&1 ) || rc=$?
+  # A deck with .options klu whose operating point failed (KLU's gmin and source stepping can fail
+  # where the default sparse solver's dynamic gmin stepping converges at once: on the sampler and
+  # pump cell's extraction, docs/notes/layout-extracted-klu-operating-point.md) runs once more,
+  # the same deck with the default solver (run_sparse.sp; the failed attempt's log is run_klu.log
+  # and its CPU time counts in cpu). A run whose operating point KLU found is not touched.
+  if grep -qE 'operating point could not be simulated|Transient op failed' "$name/run.log" \
+     && grep -qiE '^\.options?( .*)? klu( |$)' "$name/run.sp"; then
+    echo "$LIB_WHO: run $name: KLU found no operating point; run again with the default solver" >&2
+    mv "$name/run.log" "$name/run_klu.log"; mv "$name/time.txt" "$name/time_klu.txt"
+    sed -E '/^\.[oO][pP][tT][iI][oO][nN][sS]? / s/ [kK][lL][uU]( |$)/\1/' "$name/run.sp" > "$name/run_sparse.sp"
+    ! grep -qiE '^\.options?( .*)? klu( |$)' "$name/run_sparse.sp" || lib_die "run $name: klu left in run_sparse.sp"
+    deck=run_sparse.sp; rc=0
+    ( cd "$name" && /usr/bin/time -f '%U %S' -o time.txt ngspice -b "$deck" > run.log 2>&1 ) || rc=$?
+  fi
   [ -s "$name/time.txt" ] || lib_die "no CPU time for run $name"
-  awk 'END { if (NF < 2) exit 1; printf "%.3f\n", $(NF-1) + $NF }' "$name/time.txt" > "$name/cpu" \
-    || lib_die "unreadable CPU time for run $name"
+  local tf t s=0
+  tf=("$name/time.txt"); [ -f "$name/time_klu.txt" ] && tf+=("$name/time_klu.txt")
+  for t in "${tf[@]}"; do
+    t=$(awk 'END { if (NF < 2) exit 1; printf "%.3f\n", $(NF-1) + $NF }' "$t") || lib_die "unreadable CPU time for run $name"
+    s=$(lib_calc "$s + $t")
+  done
+  printf '%.3f\n' "$s" > "$name/cpu"
   if [ $rc -ne 0 ]; then
     echo "$LIB_WHO: ngspice failed in run $name (exit $rc; see $(pwd)/$name/run.log)" >&2
     grep -v 'Reference value' "$name/run.log" | tail -20 >&2
