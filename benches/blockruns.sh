@@ -359,7 +359,16 @@ divstart_deck() { # NAME SPAN
 divstart_deck divstart "$DSW"
 # noise: the blocks' .noise, the reference buffer, and the oscillator's impulse sensitivity at the
 # lock point (its bias points feed stage 3)
-lib_deck noise "$ROOT/benches/char/noise.sp" ".param vcm=$VCM"
+# (a netlist whose sampler and pump cell is flat, as the drawn cell's extraction is, has no
+# subcircuit pump: the deck's circuit 1 then takes the pump in its cell, benches/char/noise.sp)
+NOISE_BODY="$ROOT/benches/char/noise.sp"
+if ! grep -qiE '^\.subckt[[:space:]]+pump[[:space:]]' "$SIGNOFF_NETLIST"; then
+  awk '/^\*@inst X1p pump / { next } /^\*@cell X1p / { sub(/^\*@cell /, "*@inst "); n++ } { print } END { exit n != 1 }' \
+    "$NOISE_BODY" > noise_body_cell.sp || lib_die "no '*@cell X1p' line in $NOISE_BODY"
+  NOISE_BODY="$(pwd)/noise_body_cell.sp"
+  echo "blockruns: noise: no .subckt pump in the netlist; the pump is measured in its cell" >&2
+fi
+lib_deck noise "$NOISE_BODY" ".param vcm=$VCM"
 DVDD=0.02
 lib_deck refnoise "$ROOT/benches/char/refnoise.sp" ".param dvdd=$DVDD"
 lib_run_all isf $KSS_RUNS pfd divstart divbias lockwin noise refnoise

@@ -3,7 +3,10 @@
 * ngspice's devices are silent in a transient, so these are small-signal estimates at a bias point.
 * 1 pump on: the pump (cell pump of sspd_cp) with pul high, sp and sn at the held common mode vcm,
 *   out held at 0.6 V, ib from its own copy of the bias block; the output current noise (H1 reads
-*   the current in V1o).
+*   the current in V1o). A netlist with no subcircuit pump (the drawn cell's extraction, which is
+*   flat) takes the '*@cell' line in its place (benches/blockruns.sh): the pump in its cell, the
+*   sampler holding (clk high, its switches off) with its tank inputs at vcc and its ib_sf from the
+*   bias block, sp and sn forced as above, so that the sampler's noise ends in V1p and V1n.
 * 2 sampler tracking: sspd_cp with clk low (switches on), the pump off (pul low), tank inputs at
 *   vcc, sp and sn loaded by the lock comparator's 5 fF; the differential noise on sp - sn, whose
 *   integral over the whole band is what a hold freezes (kT/C of the hold node and the followers).
@@ -17,6 +20,7 @@ Vdiv div_en 0 {vdd}
 * ---- 1: pump on
 *@inst X1b bias en=vdd ib_vco=n1v ib_sf=n1s ib_cp=ib1 ib_d1=n1d1 ib_d2=n1d2 ib_d3=n1d3 ib_ob=n1o ib_fll=n1f vmid=n1m
 *@inst X1p pump sp=sp1 sn=sn1 pul=vdd pulb=0 out=out1 ib=ib1
+*@cell X1p sspd_cp vp=vcc vn=vcc clk=vdd pul=vdd pulb=0 out=out1 sp=sp1 sn=sn1 ib_sf=n1s ib_cp=ib1
 V1p sp1 0 dc {vcm} ac 1
 V1n sn1 0 {vcm}
 V1o out1 0 0.6
