@@ -24,8 +24,15 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 *      after it, one measured. The step and the ramp fall in cycles that are not measured; neither
 *      measured cycle has settled (its charge still moves 2 to 3.5 fC a cycle at typ). The tail
 *      does not reach back into the slide, so the row's figure is the same with or without it.
-*      The counts keep the run short (CI runs 30 samples); the slide holds each corner's nominal
-*      zero with a few ps to spare, not every mismatch sample's.
+*      The counts keep the run short (CI runs 30 samples); the slide holds the schematic's nominal
+*      zero at each corner with a few ps to spare, not every mismatch sample's nor the extraction's
+*      at fast.
+*   3. Only when the slide's charge does not change sign (no zero in it): the same run once more,
+*      the slide moved so that the zero that the first slide points to falls at its middle (see
+*      the control section), by at most one slide's span; its cycles replace the first slide's.
+*      A run whose first slide holds its zero is what it was before pass 3 existed; the others
+*      cost one run more (the extracted cell at fast: 695 s of CPU time against about 350 s,
+*      docs/notes/sspd-slide-placed.md).
 * Cost: every time point is at the 2 ps maximum step (the truncation estimate never asks for less),
 *   about 5.5 ms a point; a 4 ps step moved the typ zero by +0.13 ps, so the step stays. The run
 *   is as long as the phase error needs: 1.5 to 2.3 core-minutes a sample with tail = 0, against
@@ -36,7 +43,8 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 *   to the next; held sp - sn and common mode at mid-pulse; pulse width (pul at vdd/2).
 * Writes in the run folder: sspd_cycles.txt (pass 2: pe_ps q_c vh_v vcm_v tau_s, one line a cycle),
 *   sspd_out.txt (tail = 1 only: the cycles at 0.2 V and 1.0 V: out_v pe_ps q_c tau_s),
-*   sspd_mode.txt (tail 0 or 1, for the post script), sspd_power.txt (the cell's mean power over
+*   sspd_mode.txt (tail 0 or 1, for the post script; slides 1 or 2 and shift_ps, the second
+*   slide's move), sspd_power.txt (the cell's mean power over
 *   the slide, both supplies and the two bias inputs). benches/sspd_post.sh turns them into the
 *   figures (phase_err_ps from nossclk_meas zero). The deck prints no figure of its own.
 * The tank's rising crossing is the one the loop locks on (circuits/pump.spice for the sign).
@@ -62,6 +70,7 @@ sspd bench: static phase error, detector gain and pump error current of the samp
 .csparam cs_pe0 = {pe0}
 .csparam cs_tstop = {tstop}
 .csparam cs_tail = {tail}
+.csparam slide_ps = {slide*1e12}
 
 * supplies: the cell's own, and the other blocks'
 Vcc_dut vcc 0 {vcc}
@@ -134,8 +143,23 @@ if te2x < 0
 end
 setplot const
 let te1 = tran1.te2x - tref
-* ---- pass 2: the crossing falls pe0 after edge nwarm+1 and slide earlier each cycle until t1
-let tstar = te1 + cs_nwarm*tref + cs_pe0
+* ---- pass 2: the crossing falls pe0r after edge nwarm+1 and slide earlier each cycle until t1.
+* pe0r is pe0 in the first slide. A slide whose charge does not change sign between two of its
+* cycles holds no zero (the post script would find none); it is run once more (pass 3, a whole
+* new run from the operating point, the same slide rate, warm-up and counts), moved so that the
+* zero estimated from the first slide falls at its middle: the zero of the line through its two
+* cycles at the end nearer zero charge (the secant of its two ends where that line's slope has
+* the other sign), moved by at most one slide's span (ncyc slide). The tables are those of the
+* last slide run; sspd_mode.txt says how many ran and by how much the second was moved.
+let pe0r = cs_pe0
+let shift_ps = 0
+let npass = 0
+let again = 1
+dowhile again > 0
+setplot const
+let npass = npass + 1
+let again = 0
+let tstar = te1 + cs_nwarm*tref + pe0r
 let cyc = cs_fslide*tstar
 let ph0 = -2*pi*(cyc - floor(cyc))
 let klast = cs_nwarm + cs_ncyc
@@ -154,10 +178,20 @@ let vs = v(sp) - v(sn)
 let vc = (v(sp) + v(sn))/2
 let pwr = -(v(vcc)*i(vcc_dut) + v(vdd)*i(vdd_dut)) - (v(vcc)*i(vmsf) + v(vdd)*i(vmcp))
 echo "pe_ps q_c vh_v vcm_v tau_s" > sspd_cycles.txt
-echo "tail $&cs_tail" > sspd_mode.txt
 if cs_tail > 0
   echo "out_v pe_ps q_c tau_s" > sspd_out.txt
 end
+* the slide's cycles as they are written: count, sign changes, the two first and the two last
+let nsl = 0
+let nsc = 0
+let pa = 0
+let qa = 0
+let pa2 = 0
+let qa2 = 0
+let pb = 0
+let qb = 0
+let pb1 = 0
+let qb1 = 0
 let k = 1
 dowhile k < klast + 1 + 7*cs_tail
   let tra = -1
@@ -185,6 +219,29 @@ dowhile k < klast + 1 + 7*cs_tail
     let w5 = tpf - tpr
     if (k > cs_nwarm) & (k < klast + 1)
       echo "$&w1 $&w2 $&w3 $&w4 $&w5" >> sspd_cycles.txt
+      let nsl = nsl + 1
+      if nsl = 1
+        let pa = w1
+        let qa = w2
+      end
+      if nsl = 2
+        let pa2 = w1
+        let qa2 = w2
+      end
+      if nsl > 1
+        if (w2 = 0) | ((qb < 0) & (w2 > 0)) | ((qb > 0) & (w2 < 0))
+          let nsc = nsc + 1
+        end
+      end
+      if nsl = 1
+        if w2 = 0
+          let nsc = nsc + 1
+        end
+      end
+      let pb1 = pb
+      let qb1 = qb
+      let pb = w1
+      let qb = w2
     end
     if (k > klast + 2) & (k < klast + 4)
       echo "0.2 $&w1 $&w2 $&w5" >> sspd_out.txt
@@ -205,5 +262,45 @@ if (tpa > 0) & (tpb > tpa)
   meas tran pavg avg pwr from=$&tpa to=$&tpb
   echo "power_w $&pavg" > sspd_power.txt
 end
+* no zero in this slide: place the next one (first slide only, and only from 3 cycles or more)
+let sh = 0
+let agn = 0
+if (nsc = 0) & (npass = 1) & (nsl > 2)
+  let sec = (qb - qa)/(pb - pa)
+  let pn = pb
+  let qn = qb
+  let sl = (qb - qb1)/(pb - pb1)
+  if abs(qa) < abs(qb)
+    let pn = pa
+    let qn = qa
+    let sl = (qa2 - qa)/(pa2 - pa)
+  end
+  if sl*sec <= 0
+    let sl = sec
+  end
+  if sl*sec > 0
+    let span = cs_ncyc*slide_ps
+    let sh = pn - qn/sl - (pa + pb)/2
+    if sh > span
+      let sh = span
+    end
+    if sh < -span
+      let sh = -span
+    end
+    let agn = 1
+  end
+end
+let pe0n = const.pe0r + sh*1e-12
+set pe0s = "$&pe0n"
+set shs = "$&sh"
+set agns = "$&agn"
+setplot const
+let pe0r = $pe0s
+let shift_ps = shift_ps + $shs
+let again = $agns
+end
+echo "tail $&cs_tail" > sspd_mode.txt
+echo "slides $&npass" >> sspd_mode.txt
+echo "shift_ps $&shift_ps" >> sspd_mode.txt
 .endc
 .end

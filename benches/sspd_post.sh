@@ -24,6 +24,8 @@
 #                         sim ... sspd --at tail=1); CI's runs (tail 0) print neither
 #   window_lo_ps, window_hi_ps  the phase errors at the two ends of the slide
 #   sspd_power_mw         both supplies of the cell and its two bias inputs
+#   slide_runs, slide_shift_ps  the slides run (1, or 2 when the first held no zero) and how far
+#                         the second was moved (ps; 0 with one)
 # The slopes and means are awk arithmetic on the deck's tables (no fit in nossclk_meas);
 # phase_err_ps, the row's figure, is nossclk_meas's. Any missing table, short table or
 # unparsed figure exits non-zero and prints no figure.
@@ -105,10 +107,13 @@ if [ "$tail" = 1 ]; then
   elo=$(ierr 0.2) || { echo "sspd_post: no cycle at out = 0.2 V in sspd_out.txt" >&2; exit 2; }
   ehi=$(ierr 1.0) || { echo "sspd_post: no cycle at out = 1.0 V in sspd_out.txt" >&2; exit 2; }
 fi
+read -r slides shift < <(awk '$1 == "slides" { n = $2 } $1 == "shift_ps" { s = $2 } END { if (n == "" || s == "") exit 1; print n, s }' "$D/sspd_mode.txt") \
+  || { echo "sspd_post: no slides or shift_ps in sspd_mode.txt" >&2; exit 2; }
+[[ "$slides" =~ ^[12]$ ]] || { echo "sspd_post: slides '$slides' in sspd_mode.txt is not 1 or 2" >&2; exit 2; }
 pmw=$(awk '$1 == "power_w" { printf "%.6g\n", $2 * 1e3; f = 1 } END { if (!f) exit 1 }' "$D/sspd_power.txt") \
   || { echo "sspd_post: no power_w in sspd_power.txt" >&2; exit 2; }
 
-for v in "$z" "$kss" "$gm" "$slope" "$cm" "$tau" "$elo" "$ehi" "$lo" "$hi" "$pmw"; do
+for v in "$z" "$kss" "$gm" "$slope" "$cm" "$tau" "$elo" "$ehi" "$lo" "$hi" "$pmw" "$shift"; do
   [[ "$v" =~ $num ]] || { echo "sspd_post: a figure is not a number ($v)" >&2; exit 2; }
 done
 echo "phase_err_ps = $z"
@@ -124,3 +129,5 @@ fi
 echo "window_lo_ps = $hi"
 echo "window_hi_ps = $lo"
 echo "sspd_power_mw = $pmw"
+echo "slide_runs = $slides"
+echo "slide_shift_ps = $shift"
