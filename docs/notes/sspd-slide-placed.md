@@ -33,7 +33,7 @@ first slide holds its zero is the run it was, to the digit.
 | fast | -7.3455 | 2 | -9.39 ps | +2.01 to -15.30 ps | 697 | no zero (+0.57 fC at -5.91 ps) |
 
 At fast the charge in the second slide crosses zero between -5.67 ps (+0.92 fC) and -7.59 ps
-(-0.13 fC), with a slope there of about a quarter of that at +2 ps: the flat stretch that the first
+(-0.13 fC), with a slope there (0.55 fC a ps) under half of that at +2 ps (1.24 fC a ps): the flat stretch that the first
 slide ended in. The row static_phase_error_extracted (-3 to +3 ps) is still not met at fast; it
 now has a figure. **Cost:** one run more wherever the first slide holds no zero (697 s against
 about 350 s for one at fast); none elsewhere. The mismatch samples of the row static_phase_error
