@@ -17,6 +17,9 @@
 #   make plots           the committed PNG plots, from the last whole signoff run (RUN=folder)
 #   make layout          the drawn sampler and pump cell: build/layout/sspd_cp.gds from
 #                        layout/sspd_cp.py (KLayout with the kit's PCells); signoff/sspd_cp.toml reads it
+#   make extract         the cell's extraction that the benches simulate:
+#                        build/extracted/sspd_cp.merged.spice (signoff extract, then its parallel
+#                        fingers merged by layout/merge_fingers.awk)
 #   make layout-plot     docs/plots/sspd_cp_layout.png from that GDS
 #
 # The parts not built yet (pnr, sweeps) have targets that say so and fail: see signoff/pending.
@@ -49,6 +52,7 @@ test: all
 	$(MAKE) -s -C model test
 	$(MAKE) -s -C tools/datasheet test
 	$(MAKE) -s -C rtl lint synth reset units
+	bash tests/merge_fingers/run_tests.sh
 
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -90,6 +94,14 @@ plots:
 # the drawn cell's GDS (never committed): its sign-off reads it, so this runs before signoff/sspd_cp.toml
 layout:
 	$(KLAYOUT) -r layout/sspd_cp.py
+
+# the drawn cell's extraction as the benches simulate it: Magic's (signoff extract, with the
+# cell's own extracted key taken away so that it extracts from the GDS), then its parallel fingers
+# as one instance each (layout/merge_fingers.awk); both configurations' `extracted` key reads it
+extract: layout
+	signoff extract -D extracted= signoff/sspd_cp.toml sspd_cp --out build/signoff/extract
+	awk -f layout/merge_fingers.awk build/extracted/sspd_cp.spice > build/extracted/sspd_cp.merged.spice.tmp
+	mv build/extracted/sspd_cp.merged.spice.tmp build/extracted/sspd_cp.merged.spice
 
 layout-plot: layout
 	$(KLAYOUT) -r docs/plots/sspd_cp_layout.py
