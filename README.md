@@ -13,8 +13,13 @@ its preset at each corner; the logic (SystemVerilog), its self-checking bench an
 the C++ event-driven loop model around the Verilated logic are built. The sampler and pump cell
 is drawn ([layout/sspd_cp.py](layout/sspd_cp.py), [layout plot](docs/plots/sspd_cp_layout.png))
 and judged alone by [signoff/sspd_cp.toml](signoff/sspd_cp.toml): DRC, LVS, a capacitance-only
-extraction and its static error at the three corners; the loop's benches still simulate its
-schematic. The logic's place and route is not built yet. Every row not met and every part not
+extraction and its static error at the three corners. Every bench of signoff/nossclk.toml that
+holds the cell (its mismatch row, the oscillator, the model's block runs, the whole loop and so
+the reference spur) simulates that extraction (`make extract`: Magic's, through `signoff
+extract`, with each set of parallel fingers merged into one instance; the other blocks are
+schematics with estimated wire loads). [docs/extracted-vs-schematic.md](docs/extracted-vs-schematic.md)
+compares the cell's extraction with its schematic at each corner (generated). The logic's place
+and route is not built yet. Every row not met and every part not
 built stands in [signoff/pending](signoff/pending), which CI prints; the results table below says
 which.
 
@@ -115,7 +120,7 @@ the block runs recorded in tests/cases/model/params_typ.txt).
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the open
   list, signoff/pending; it is not a sign-off.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (models, OSDI devices, KLayout PCells).
-- KLayout (`make layout`; signoff's drc, lvs and pex of the drawn cell run the kit's decks, Magic and netgen).
+- KLayout (`make layout`; signoff's drc, lvs and pex of the drawn cell run the kit's decks, Magic and netgen; `make extract` runs `signoff extract`).
 - Verilator (the model's logic), Icarus Verilog (the reset test and the unit bench), Yosys with
   read_slang (the logic's synthesis check).
 - g++ and make (the measurements, the model, the datasheet generator), gawk, patch, GNU time;
@@ -135,12 +140,14 @@ STEP=phase:5ps` (the block runs, then the C++ model around the logic), `make log
 bench around the model and its reset test), `make bench BENCH=vco CORNER=fast` (one bench),
 `make block-benches CORNER=typ`, `make loop-behavioural` (a design aid), `make signoff` (the whole
 sign-off), `make datasheet` (after `make signoff`), `make plots`, `make layout` (the drawn cell's
-GDS, build/layout/sspd_cp.gds, never committed; signoff/sspd_cp.toml reads it), `make
-layout-plot`. `make pnr` and `make sweeps` say that their part is not built yet and fail. CI is
-[.ci/run](.ci/run): it installs what it uses, builds, runs `make test` and `make layout`, runs
-`signoff run` on every configuration in signoff/ with one job a core, and prints each step's wall
-time and core-minutes, each bench run's time, the whole run's core-minutes and then
-signoff/pending.
+GDS, build/layout/sspd_cp.gds, never committed), `make extract` (the extraction that both
+configurations simulate, build/extracted/sspd_cp.merged.spice, never committed), `make
+layout-plot`, `make compare-extracted` (docs/extracted-vs-schematic.md). `make pnr` and `make
+sweeps` say that their part is not built yet and fail. CI is [.ci/run](.ci/run): it installs what
+it uses, builds, runs `make test` and `make extract`, runs `signoff run` on signoff/nossclk.toml
+with one job more than the cores and beside it every other configuration in signoff/ with one job,
+and prints each step's wall time and core-minutes, each bench run's time, the whole run's
+core-minutes and then signoff/pending.
 
 ## Where things are
 
