@@ -162,17 +162,22 @@ FreqResult frequency(const std::vector<double>& rising_times, double from, doubl
     return r;
 }
 
+// y interpolated linearly in t at x, held at the ends (for time_mean and peak).
+namespace {
+double interp_at(const std::vector<double>& t, const std::vector<double>& y, double x) {
+    std::size_t i = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), x) - t.begin());
+    if (i == 0) return y.front();
+    if (i >= t.size()) return y.back();
+    return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]);
+}
+}  // namespace
+
 double time_mean(const std::vector<double>& t, const std::vector<double>& y, double from,
                  double to) {
     if (!(to > from)) throw MeasError("the window is empty (--to must exceed --from)");
     if (from < t.front() || to > t.back())
         throw MeasError("the window lies outside the data's time span");
-    auto at = [&](double x) {
-        std::size_t i = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), x) - t.begin());
-        if (i == 0) return y.front();
-        if (i >= t.size()) return y.back();
-        return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]);
-    };
+    auto at = [&](double x) { return interp_at(t, y, x); };
     double area = 0, tp = from, yp = at(from);
     for (std::size_t i = 0; i < t.size(); ++i) {
         if (t[i] <= from) continue;
@@ -189,12 +194,7 @@ PeakResult peak(const std::vector<double>& t, const std::vector<double>& y, doub
     if (!(to > from)) throw MeasError("the window is empty (--to must exceed --from)");
     if (from < t.front() || to > t.back())
         throw MeasError("the window lies outside the data's time span");
-    auto at = [&](double x) {
-        std::size_t i = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), x) - t.begin());
-        if (i == 0) return y.front();
-        if (i >= t.size()) return y.back();
-        return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]);
-    };
+    auto at = [&](double x) { return interp_at(t, y, x); };
     PeakResult r;
     r.value = at(from);
     r.t = from;
