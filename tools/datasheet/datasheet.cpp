@@ -1,5 +1,6 @@
 // nossclk_datasheet: writes docs/datasheet.md whole, and the README's results table between its
-// two marker lines, from signoff's spec/table.md and spec/values.csv of one or more runs, one or
+// two marker lines, from signoff's spec/table.md and spec/values.csv of one or more runs (with the
+// cells.spice of each value's run folder, which names the cells simulated extracted), one or
 // more limits files (row names, limits, units, corners), each with the name of its configuration,
 // the open list (signoff/pending), an optional model output file, and optional section files
 // included verbatim. Each run belongs to one configuration, and a configuration's rows are taken
@@ -10,6 +11,7 @@
 // Nothing is judged here: each row's worst value, range and status are signoff's, read from the
 // run's table.md; values.csv gives every value, where it was taken and on which netlist. Any
 // missing or garbled input is an error (exit 2), and then no output file is written.
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -202,8 +204,18 @@ std::string limit_text(const Row& r) {
 }
 
 // ---------------------------------------------------------------- inputs
+// A cell's extraction as a run's cells.spice marks it: "* CELL, extracted by the project" or
+// "* CELL, extracted by Magic" (signoff writes the one or the other at the head of the extraction).
+struct Extraction {
+    std::string cell, by;  // by: "the project" or "Magic"
+    bool operator<(const Extraction& o) const { return cell != o.cell ? cell < o.cell : by < o.by; }
+    bool operator==(const Extraction& o) const { return cell == o.cell && by == o.by; }
+};
+
 struct Value {
     std::string row, where, value, unit, netlist;
+    bool has_cells = false;              // its run folder's cells.spice was read (no size figure)
+    std::vector<Extraction> extracted;   // the cells that folder's netlist holds extracted, sorted
 };
 
 struct Measured {  // one line of table.md
@@ -526,7 +538,7 @@ void read_run(Run& run, const std::vector<Row>& rows) {
         if (trim(vl[i]).empty()) throw Error(where + ": a blank line");
         const std::vector<std::string> f = csv_fields(vl[i], where);
         if (f.size() != 5) throw Error(where + ": " + std::to_string(f.size()) + " fields, expected 5");
-        Value v{f[0], f[1], f[2], f[3], f[4]};
+        Value v{f[0], f[1], f[2], f[3], f[4], false, {}};
         double d;
         if (!by_name.count(v.row)) throw Error(where + ": no row '" + v.row + "' in the limits");
         if (v.where.empty()) throw Error(where + ": no corner given");
@@ -587,6 +599,69 @@ void read_run(Run& run, const std::vector<Row>& rows) {
     }
     for (const Value& v : run.values)
         if (!run.table.count(v.row)) throw Error(run.dir + ": row " + v.row + " has values but no line in table.md");
+}
+
+// The run folder that signoff gives a point: spec/BENCH/ and the point's text (the `where` of
+// values.csv) with every character other than a letter, a digit, '_', '.', '+' and '-' made '_'.
+std::string folder_of(const std::string& where) {
+    std::string o;
+    for (char c : where)
+        o += std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '.' || c == '+' || c == '-' ? c : '_';
+    return o;
+}
+
+bool size_figure(const Row& r) {
+    const std::string q = r.figure.substr(r.figure.rfind('.') + 1);
+    return q == "area_um2" || q == "width_um" || q == "height_um";
+}
+
+// The cells.spice of the run folder of each value (signoff's netlist of that run): its first line
+// "* The cells of bench BENCH", and a line "* CELL, extracted by the project" or "..., extracted by
+// Magic" for each cell simulated from its extraction. A size figure (area_um2, width_um,
+// height_um) is taken from the layout, in no run folder. A missing or garbled file is an error.
+void read_cells(Run& run, const std::vector<Row>& rows) {
+    std::map<std::string, const Row*> by_name;
+    for (const Row& r : rows) by_name[r.name] = &r;
+    std::map<std::string, std::vector<Extraction>> seen;  // by path
+    for (Value& v : run.values) {
+        const Row& r = *by_name.at(v.row);
+        if (size_figure(r)) continue;
+        const std::string bench = r.bench();
+        std::size_t of = v.where.rfind(" samples");
+        if (of != std::string::npos && of + 8 == v.where.size() && v.where.find(", ") != std::string::npos)
+            throw Error(run.dir + "/spec/values.csv: row " + v.row + " at '" + v.where +
+                        "' is a statistic over samples, whose run folders the datasheet does not read yet");
+        const std::string path = run.dir + "/spec/" + bench + "/" + folder_of(v.where) + "/cells.spice";
+        if (!seen.count(path)) {
+            if (!exists(path))
+                throw Error("cannot open '" + path + "', the netlist of the run that gave " + v.row + " at " + v.where);
+            const std::vector<std::string> ls = lines_of(slurp(path));
+            const std::string head = "* The cells of bench " + bench;
+            if (ls.empty() || trim(ls[0]) != head)
+                throw Error(path + ":1: expected '" + head + "'");
+            std::vector<Extraction> ex;
+            bool top = true;  // the lines between the head and the first cell
+            for (std::size_t i = 1; i < ls.size(); ++i) {
+                const std::string l = trim(ls[i]);
+                const std::string where = path + ":" + std::to_string(i + 1);
+                if (top && l.compare(0, 8, ".include") == 0)
+                    throw Error(where + ": a cell given by its netlist key (.include), which the datasheet can't name yet");
+                if (!l.empty()) top = false;
+                const std::size_t k = l.find(", extracted by ");
+                if (l.compare(0, 2, "* ") != 0 || k == std::string::npos) continue;
+                const std::string name = trim(l.substr(2, k - 2)), by = l.substr(k + 15);
+                if (name.empty() || name.find(' ') != std::string::npos || (by != "the project" && by != "Magic"))
+                    throw Error(where + ": expected '* CELL, extracted by the project' or '* CELL, extracted by Magic'");
+                for (const Extraction& e : ex)
+                    if (e.cell == name) throw Error(where + ": " + name + "'s extraction twice");
+                ex.push_back({name, by});
+            }
+            std::sort(ex.begin(), ex.end());
+            seen[path] = ex;
+        }
+        v.has_cells = true;
+        v.extracted = seen[path];
+    }
 }
 
 std::vector<Row> read_rows(const std::string& path) {
@@ -715,21 +790,65 @@ std::vector<std::pair<std::string, std::string>> read_model(const std::string& p
 
 // ---------------------------------------------------------------- what a figure comes from
 // The netlist column of values.csv: "schematic", or "configured"/"layout" (the drawn cells'
-// extraction). Figures of the model bench are the model's (its blocks measured on that netlist);
-// the loop's step_err_pct compares the model with the transistor loop.
-std::string source_of(const Row& r, const std::vector<const Value*>& vals) {
+// extraction). signoff writes "schematic" wherever the bench holds any cell without a layout, so
+// a schematic figure also names the cells that its run folders' cells.spice hold extracted; where
+// those folders differ, it says so and names each. Figures of the model bench are the model's
+// (its blocks measured on that netlist); the loop's step_err_pct compares the model with the
+// transistor loop. Labels give a cell's plain name ("sampler and pump" for sspd_cp).
+using Labels = std::map<std::string, std::string>;
+
+std::string cells_text(const std::vector<Extraction>& ex, const Labels& labels, bool plain, bool by) {
+    std::string s;
+    for (std::size_t k = 0; k < ex.size(); ++k) {
+        auto it = labels.find(ex[k].cell);
+        std::string name = it == labels.end() ? ex[k].cell : plain ? it->second : it->second + " (" + ex[k].cell + ")";
+        s += (k == 0 ? "" : k + 1 == ex.size() ? " and " : ", ") + name;
+    }
+    if (ex.empty()) return "nothing extracted";
+    s += " extracted";
+    if (by) {
+        bool one = true;
+        for (const Extraction& e : ex) one = one && e.by == ex[0].by;
+        if (one) s += " by " + ex[0].by;
+        else
+            for (std::size_t k = 0; k < ex.size(); ++k) s += (k ? ", " : " (") + ex[k].cell + " by " + ex[k].by + (k + 1 == ex.size() ? ")" : "");
+    }
+    return s;
+}
+
+std::string source_of(const Row& r, const std::vector<const Value*>& vals, const Labels& labels) {
     std::set<std::string> nets;
     for (const Value* v : vals) nets.insert(v->netlist == "schematic" ? "schematic" : "extracted");
     std::string net;
     for (const auto& x : nets) net += (net.empty() ? "" : " and ") + x;
     const std::string b = r.bench();
-    const std::string q = r.figure.substr(r.figure.rfind('.') + 1);
-    if (q == "area_um2" || q == "width_um" || q == "height_um") return "drawn layout";
-    if (b == "model") return "model (blocks measured on the " + net + ")";
-    if (r.figure == "loop.step_err_pct") return "model against the " + net;
+    if (size_figure(r)) return "drawn layout";
     if (b == "logic") return "logic bench (RTL)";
     if (b == "pnr") return "routed logic (OpenROAD flow)";
-    return net;
+    // the cells extracted in the runs of the schematic figures, grouped by what each folder holds
+    std::vector<std::pair<std::vector<Extraction>, std::vector<std::string>>> groups;
+    if (net == "schematic")
+        for (const Value* v : vals) {
+            if (!v->has_cells) continue;
+            std::size_t g = 0;
+            while (g < groups.size() && !(groups[g].first == v->extracted)) ++g;
+            if (g == groups.size()) groups.push_back({v->extracted, {}});
+            groups[g].second.push_back(v->where);
+        }
+    const bool model = b == "model";
+    std::string more;  // what follows the netlist's name
+    if (groups.size() == 1 && !groups[0].first.empty()) {
+        more = ", " + cells_text(groups[0].first, labels, model, false);
+    } else if (groups.size() > 1) {
+        more = "; its runs differ:";
+        for (std::size_t g = 0; g < groups.size(); ++g) {
+            more += std::string(g ? ";" : "") + " " + cells_text(groups[g].first, labels, model, true) + " at ";
+            for (std::size_t k = 0; k < groups[g].second.size(); ++k) more += (k ? ", " : "") + groups[g].second[k];
+        }
+    }
+    if (model) return "model (blocks measured on the " + net + more + ")";
+    if (r.figure == "loop.step_err_pct") return "model against the " + net + more;
+    return net + more;
 }
 
 struct Options {
@@ -737,6 +856,7 @@ struct Options {
     std::vector<std::pair<std::string, std::string>> limits;  // configuration name, file, in the order given
     std::vector<Run> runs;
     std::vector<std::pair<std::string, std::string>> sections;  // title, file
+    Labels cells;  // --cell NAME=TEXT: a cell's plain name in the sources
     std::vector<std::string> argv;
 };
 
@@ -801,7 +921,7 @@ std::vector<Line> gather(const Options& o, const Design& d, const Pending& pend)
         } else {
             l.status = l.m->status;
         }
-        if (!l.values.empty()) l.source = source_of(r, l.values);
+        if (!l.values.empty()) l.source = source_of(r, l.values, o.cells);
         out.push_back(l);
     }
     return out;
@@ -908,14 +1028,17 @@ std::string render_datasheet(const Options& o, const std::vector<Design>& design
         s << ")";
     }
     s << ", the open list (" << o.pending << "), signoff's spec/table.md and spec/values.csv of each run below"
+      << " with the cells.spice of each value's run folder"
       << (any_drawn ? ", report.json of each run of a drawn configuration" : "")
       << (o.model.empty() ? "" : ", the model's output (" + o.model + ")") << ".\n\n";
     s << runs_text(o, multi) << "\n";
     s << "Each figure names its source, from the netlist column of signoff's values.csv: **schematic** (kit "
          "devices with junction areas and estimated wire loads), **extracted** (the drawn cell's extraction, "
          "signoff's configured netlist), or **model** (the C++ loop model, whose block parameters are measured "
-         "at the same corner). Each row's worst value, range and status are signoff's own, from table.md; "
-         "nothing is judged here."
+         "at the same corner). signoff writes schematic wherever a bench holds any cell without a layout, so a "
+         "schematic figure also names each cell that the cells.spice of its run folders marks as extracted "
+         "(\"schematic, CELL extracted\"), and says so where those folders differ. Each row's worst value, "
+         "range and status are signoff's own, from table.md; nothing is judged here."
       << (any_drawn ? std::string(" ") + kDrawnNote : "") << "\n\n";
     // the corners: once where every limits file gives the same, else each configuration's
     bool same = true;
@@ -967,7 +1090,7 @@ std::string render_datasheet(const Options& o, const std::vector<Design>& design
         for (const Line& l : lines[k])
             for (const Value* v : l.values)
                 s << "| " << cell(l.row->name) << " | " << cell(v->where) << " | " << cell(v->value) << " | "
-                  << cell(v->unit) << " | " << cell(source_of(*l.row, {v})) << " | " << run_label(l) << " |\n";
+                  << cell(v->unit) << " | " << cell(source_of(*l.row, {v}, o.cells)) << " | " << run_label(l) << " |\n";
         s << "\n";
     }
     // the open list, beyond the rows above
@@ -1019,8 +1142,9 @@ std::string render_results(const Options& o, const std::vector<Design>& designs,
     std::ostringstream s;
     s << "Generated by `make datasheet` (tools/datasheet/) from the runs below; do not edit between the "
          "marker lines. The command line, every value and the open list are in "
-      << o.datasheet << ". Source: schematic, extracted (the drawn cell's extraction) or model, from the "
-         "netlist column of signoff's values.csv; worst value, where and status are signoff's own."
+      << o.datasheet << ". Source: schematic (with the cells that its runs simulated extracted, from each run "
+         "folder's cells.spice), extracted (the drawn cell's extraction) or model, from the netlist column of "
+         "signoff's values.csv; worst value, where and status are signoff's own."
       << (any_drawn ? std::string(" ") + kDrawnNote : "") << "\n\n";
     s << runs_text(o, multi) << "\n";
     for (std::size_t k = 0; k < designs.size(); ++k) {
@@ -1075,7 +1199,8 @@ void write_atomic(const std::vector<std::pair<std::string, std::string>>& files)
 const char* kUsage =
     "usage: nossclk_datasheet --limits [NAME=]FILE [--limits [NAME=]FILE ...] --pending FILE\n"
     "         --run [NAME=]DIR --command TEXT [--run [NAME=]DIR --command TEXT ...]\n"
-    "         [--model FILE --model-command TEXT] [--section 'TITLE=FILE' ...] [--title NAME]\n"
+    "         [--model FILE --model-command TEXT] [--section 'TITLE=FILE' ...] [--cell 'CELL=TEXT' ...]\n"
+    "         [--title NAME]\n"
     "         --datasheet OUT.md [--readme README.md]\n"
     "Writes OUT.md whole and, with --readme, the README's text between the lines\n"
     "  <!-- results: generated by make datasheet -->  and  <!-- end results -->.\n"
@@ -1086,6 +1211,8 @@ const char* kUsage =
     "configuration that measured it. A run's report.json, where there is one, must name the same\n"
     "configuration; each run of a drawn configuration (kind analog or cells) must have one, with\n"
     "its lvs and pex checks.\n"
+    "Each value's run folder (spec/BENCH/WHERE/cells.spice) tells which cells were simulated\n"
+    "extracted; --cell CELL=TEXT gives such a cell's plain name in the sources.\n"
     "A --section file is included verbatim when it exists; a missing one is said to be missing.\n"
     "Any missing or garbled input: exit 2, and no file is written.\n";
 
@@ -1150,6 +1277,12 @@ Options parse(int argc, char** argv) {
             if (o.runs.empty() || !o.runs.back().command.empty()) throw Error("--command must follow its --run");
             if (v.empty()) throw Error("--command is empty");
             o.runs.back().command = v;
+        } else if (a == "--cell") {
+            const std::size_t eq = v.find('=');
+            if (eq == std::string::npos || !config_name(v.substr(0, eq)) || trim(v.substr(eq + 1)).empty())
+                throw Error("--cell takes 'CELL=TEXT', the cell's plain name");
+            if (o.cells.count(v.substr(0, eq))) throw Error("--cell " + v.substr(0, eq) + " given twice");
+            o.cells[v.substr(0, eq)] = trim(v.substr(eq + 1));
         } else if (a == "--section") {
             const std::size_t eq = v.find('=');
             if (eq == std::string::npos || eq == 0 || eq + 1 == v.size()) throw Error("--section takes 'TITLE=FILE'");
@@ -1205,6 +1338,8 @@ int main(int argc, char** argv) {
                 read_run(r, d.rows);
                 if (d.drawn() || exists(r.dir + "/report.json")) read_report(r, d.drawn());
             }
+        for (const Design& d : designs)
+            for (std::size_t i : d.runs) read_cells(o.runs[i], d.rows);
         std::vector<std::pair<std::string, std::string>> model;
         if (!o.model.empty()) model = read_model(o.model);
         std::vector<std::vector<Line>> lines;

@@ -76,6 +76,42 @@ check "a row in two runs: the first run's (hand_loop first)" 'grep -q "^| lock_t
 two hand_loop_b hand_loop
 check "a row in two runs: the first run's (hand_loop_b first)" 'grep -q "^| lock_typ | .* | 2.7 ps at typ | schematic | run 1 |" "$TMP/two.md"'
 
+# the drawn cell's extraction in the sources, from the cells.spice of each value's run folder
+# (mixed_run): sspd's two samples and model's typ hold sspd_cp extracted, vco's typ does not,
+# loop's typ does and loop's slow does not, and logic's netlist holds no cell
+mixed() { # OUT [options]: the generator on mixed_run alone, status in $rc
+  local out=$1; shift
+  "$BIN" --limits "$LIMITS" --pending "$C/pending" --run "$C/mixed_run" --command "hand-written test case (not a run)" \
+    --datasheet "$out" "$@" > "$TMP/gen_m.out" 2> "$TMP/gen_m.err"
+  rc=$?
+}
+cp "$C/readme_in.md" "$TMP/README_m.md"
+mixed "$TMP/mixed.md" --cell "sspd_cp=sampler and pump" --readme "$TMP/README_m.md"
+M="$TMP/mixed.md"
+check "extraction from cells.spice: exits 0" '[ $rc = 0 ] && [ ! -s "$TMP/gen_m.err" ]'
+check "a bench whose run holds the drawn cell extracted" \
+  'grep -q "^| static_phase_error | .* | 2.25 ps at typ sample 2 (2 values, 1.5 to 2.25) | schematic, sampler and pump (sspd_cp) extracted | run 1 |" "$M"'
+check "a bench whose run holds no extracted cell" 'grep -q "^| band_low | .* | 9.25 GHz at typ | schematic | run 1 |" "$M"'
+check "a model row whose blocks were measured with the drawn cell extracted" \
+  'grep -q "^| bandwidth | .* | 3.25 MHz at typ | model (blocks measured on the schematic, sampler and pump extracted) | run 1 |" "$M"'
+check "a row whose run folders differ says so" \
+  'grep -q "^| lock_corners | .* | 2.75 ps at slow (2 values, 1.75 to 2.75) | schematic; its runs differ: sampler and pump (sspd_cp) extracted by the project at typ; nothing extracted at slow | run 1 |" "$M"'
+check "a row whose run folders differ: each value its own folder's" \
+  'grep -q "^| lock_corners | typ | 1.75 | ps | schematic, sampler and pump (sspd_cp) extracted | run 1 |" "$M" && grep -q "^| lock_corners | slow | 2.75 | ps | schematic | run 1 |" "$M"'
+check "the logic bench keeps its source" 'grep -q "^| logic_bench | .* | 0 failures at typ | logic bench (RTL) | run 1 | met |" "$M"'
+check "README: the same source text" \
+  'grep -q "^| static_phase_error | at least -3, at most 3 ps | 2.25 ps .* | schematic, sampler and pump (sspd_cp) extracted | run 1 |" "$TMP/README_m.md" && grep -q "^| lock_corners | .* | schematic; its runs differ: sampler and pump (sspd_cp) extracted by the project at typ; nothing extracted at slow | run 1 |" "$TMP/README_m.md"'
+mixed "$TMP/mixed_nolabel.md"
+check "a cell with no --cell name goes by its own" \
+  '[ $rc = 0 ] && grep -q "^| static_phase_error | .* | schematic, sspd_cp extracted | run 1 |" "$TMP/mixed_nolabel.md" && grep -q "^| bandwidth | .* | model (blocks measured on the schematic, sspd_cp extracted) | run 1 |" "$TMP/mixed_nolabel.md"'
+# folders that differ only in who extracted the cell: sspd's sample 2 by Magic, in a copy
+rm -rf "$TMP/mixed_by"; cp -r "$C/mixed_run" "$TMP/mixed_by"
+sed -i "2s/.*/* sspd_cp, extracted by Magic/" "$TMP/mixed_by/spec/sspd/typ_sample_2/cells.spice"
+"$BIN" --limits "$LIMITS" --pending "$C/pending" --run "$TMP/mixed_by" --command x --cell "sspd_cp=sampler and pump" \
+  --datasheet "$TMP/mixed_by.md" > /dev/null 2>&1
+check "folders that differ in who extracted the cell say so" \
+  'grep -q "^| static_phase_error | .* | schematic; its runs differ: sampler and pump (sspd_cp) extracted by the project at typ sample 1; sampler and pump (sspd_cp) extracted by Magic at typ sample 2 | run 1 |" "$TMP/mixed_by.md"'
+
 # two configurations: nossclk's limits and the drawn cell's (sspd_cp). Both name the figure
 # sspd.phase_err_ps: run_sspd holds nossclk's static_phase_error (4.0445 ps at typ sample 1),
 # drawn_run the drawn cell's static_phase_error_extracted (3.5 ps at fast), with its report.json
@@ -171,6 +207,13 @@ fails "table.md: a wrong limit" "$C/bad_limit"
 fails "table.md: a worst taken where values.csv has no value" "$C/bad_where"
 fails "table.md: a status that is not signoff's" "$C/bad_status"
 fails "values.csv: a unit that differs from the limits'" "$C/bad_unit"
+fails "a missing cells.spice of a value's run folder" "$C/bad_no_cells"
+check "a missing cells.spice: says which" 'grep -q "cannot open .*bad_no_cells/spec/sspd/typ_sample_2/cells.spice., the netlist of the run that gave static_phase_error at typ sample 2" "$TMP/f.err"'
+fails "a cells.spice of another bench" "$C/bad_cells_head"
+check "a cells.spice of another bench: says why" 'grep -q "bad_cells_head/spec/sspd/typ_sample_1/cells.spice:1: expected .\* The cells of bench sspd" "$TMP/f.err"'
+fails "a cells.spice with an unknown extraction mark" "$C/bad_cells_mark"
+check "an unknown extraction mark: says why" 'grep -q "bad_cells_mark/spec/loop/typ/cells.spice:2: expected" "$TMP/f.err"'
+fails "--cell without its text" "$C/mixed_run" --cell sspd_cp
 fails "garbled model output" "$C/run_sspd" --model "$C/bad_model.txt" --model-command "x"
 fails "model without its command" "$C/run_sspd" --model "$C/model.txt"
 fails "missing pending" "$C/run_sspd" --pending "$TMP/no_such_pending"

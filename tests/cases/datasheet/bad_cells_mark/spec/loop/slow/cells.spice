@@ -1,0 +1,4 @@
+* The cells of bench loop
+* refbuf
+.subckt refbuf in out vdd gnd
+.ends refbuf

@@ -10,8 +10,8 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
 
     nossclk_datasheet --limits [NAME=]FILE [--limits [NAME=]FILE ...] --pending signoff/pending \
         --run [NAME=]DIR --command TEXT [--run [NAME=]DIR --command TEXT ...] \
-        [--model FILE --model-command TEXT] [--section 'TITLE=FILE' ...] [--title NAME] \
-        --datasheet docs/datasheet.md [--readme README.md]
+        [--model FILE --model-command TEXT] [--section 'TITLE=FILE' ...] [--cell 'CELL=TEXT' ...] \
+        [--title NAME] --datasheet docs/datasheet.md [--readme README.md]
 
 `make datasheet` runs it on both configurations of the project:
 
@@ -21,6 +21,7 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
         --run sspd_cp=build/signoff/sspd_cp --command 'signoff run signoff/sspd_cp.toml' \
         --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
         --section 'Schematic against extraction=docs/extracted-vs-schematic.md' \
+        --cell 'sspd_cp=sampler and pump' \
         --title nossclk --datasheet docs/datasheet.md --readme README.md
 
 - `--limits [NAME=]FILE`: the limits of one configuration (a signoff configuration's locked
@@ -41,6 +42,17 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
   configuration, in the order given, that measured it: a row is never filled from another
   configuration's run, even where the two rows share a name or a figure (nossclk's
   static_phase_error and sspd_cp's static_phase_error_extracted both read `sspd.phase_err_ps`).
+- cells.spice: for each value of values.csv, the netlist that signoff wrote for the run that gave
+  it, DIR/spec/BENCH/FOLDER/cells.spice: BENCH is the row's figure's bench, and FOLDER is the
+  value's `where` with every character other than a letter, a digit, `_`, `.`, `+` and `-` made
+  `_`, as signoff names its run folders (`typ sample 3` is `typ_sample_3`). Its first line is
+  `* The cells of bench BENCH`; each cell that the run simulated from its extraction is marked by a
+  line `* CELL, extracted by the project` (the cell's `extracted` netlist) or
+  `* CELL, extracted by Magic`, which signoff writes at the head of the extraction. The command
+  benches have one too (model and loop hold every block; the logic bench's holds no cell). Only a
+  size figure (`area_um2`, `width_um`, `height_um`), taken from the layout, has no run folder.
+- `--cell CELL=TEXT`: a cell's plain name in the sources (`sspd_cp=sampler and pump`); a cell
+  without one goes by its own name. Given once for each cell.
 - report.json: where a run folder holds one, its `name` must be the run's configuration (signoff
   writes the configuration's name there). Each run of a drawn configuration (kind `analog` or
   `cells` in its limits) must hold one, with the checks `lvs` and `pex`, each with its status and
@@ -74,10 +86,21 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
   of values, the source, the run, and signoff's status from table.md (met, missed, measured, not
   measured, "on the schematic", "(stretch)"). The generator judges nothing itself.
 - The source comes from the netlist column of values.csv: `schematic` is the schematic, and
-  `configured` or `layout` is the extraction. The figure's bench adds to that: the model bench's
-  figures are the model's, with blocks measured on that netlist; `loop.step_err_pct` is the model
-  against that netlist; the logic and pnr benches are the logic bench and the routed logic; an
-  `area_um2` figure is the drawn layout.
+  `configured` or `layout` is the extraction (printed `extracted`). signoff writes `schematic`
+  wherever the bench holds any cell without a layout, also where it simulated a drawn cell's
+  extraction, so a schematic figure adds each cell that the cells.spice of its values' run
+  folders marks as extracted: `schematic, sampler and pump (sspd_cp) extracted` (with
+  `--cell sspd_cp=sampler and pump`; `schematic, sspd_cp extracted` without it), and plain
+  `schematic` where those folders hold no extracted cell. Where the folders of one row differ,
+  the source says so and names what each held, with who extracted it:
+  `schematic; its runs differ: sampler and pump (sspd_cp) extracted by the project at typ;
+  nothing extracted at slow`. Each value in "Every value" has its own folder's source. The
+  figure's bench adds to that: the model bench's figures are the model's, with blocks measured on
+  that netlist (`model (blocks measured on the schematic, sampler and pump extracted)`);
+  `loop.step_err_pct` is the model against that netlist (`model against the schematic, sampler
+  and pump (sspd_cp) extracted`); the logic and pnr benches are the logic bench and the routed
+  logic, whatever their cells.spice holds; an `area_um2` figure is the drawn layout. The README's
+  results table prints the same source text.
 - A drawn configuration's section, in the datasheet and the README, also holds the figures of its
   lvs and pex checks from each of its runs' report.json, which are no rows: the figure, its value
   (5 significant digits, the unit from the figure's name, `um2` or `fF`), the source (lvs: drawn
@@ -95,8 +118,13 @@ Any missing or garbled input prints `nossclk_datasheet: error: ...` on stderr an
 Then neither output file is written or changed: both are written to `.tmp` files first and
 renamed only when both are complete. Errors are:
 
-- a missing file: any limits file, open list, table.md, values.csv, a drawn configuration's
-  report.json, model output;
+- a missing file: any limits file, open list, table.md, values.csv, the cells.spice of a value's
+  run folder, a drawn configuration's report.json, model output;
+- cells.spice: a first line other than `* The cells of bench BENCH` (of the value's own bench), a
+  line `* CELL, extracted by ...` by anyone other than the project or Magic, a cell's extraction
+  marked twice, or a cell given by its `netlist` key (an `.include` line after the first), which
+  names no cell; and a value whose `where` is a statistic over samples (`..., mean of 10
+  samples`), whose several run folders are not read yet;
 - a limits file: a line that is not `key = value` or a table header, an unterminated string, a key
   given twice, no `[[spec]]` row, a row without a name of its own or a figure BENCH.NAME, a
   min or max that is no number, or a kind other than block, cells, analog and models;
@@ -114,7 +142,7 @@ renamed only when both are complete. Errors are:
 - the open list: an entry without a reason, or a key given twice;
 - the model output: a line that is not `name = number`, or no figure;
 - the README: missing markers;
-- the command line: an unknown option, a `--run` without its `--command`, `--model` without
+- the command line: an unknown option, a `--cell` without `CELL=TEXT` or given twice, a `--run` without its `--command`, `--model` without
   `--model-command`, no run, a limits file with no configuration name, a configuration given
   twice, a run that names a configuration no `--limits` gives, a plain `--run DIR` with several
   `--limits`, or a configuration with no run.
@@ -136,6 +164,16 @@ limit or a status that is not signoff's. A row found in two runs is checked to c
 first one given, in both orders. So are a garbled model output, a model without its
 command, a missing open list, a run without its command, a README without its end marker, and
 no run.
+
+The drawn cell's extraction in the sources is checked on mixed_run: a figure whose run folders
+hold sspd_cp extracted (static_phase_error: `schematic, sampler and pump (sspd_cp) extracted`),
+one whose folder holds none (band_low: `schematic`), a model figure (bandwidth: `model (blocks
+measured on the schematic, sampler and pump extracted)`), a row whose two folders differ
+(lock_corners, said in the row and each value given its own folder's source), the logic bench's
+unchanged source, the same text in the README, a cell with no `--cell` name, and (in a copy) two
+folders that differ only in who extracted the cell. Its failure cases are a missing cells.spice
+(bad_no_cells), one whose first line names another bench (bad_cells_head), an extraction mark by
+someone unknown (bad_cells_mark) and a `--cell` without its text.
 
 With two configurations (nossclk's limits and signoff/sspd_cp.limits.toml, with
 tests/cases/datasheet/pending_two), the tests compare both outputs with expected/datasheet_two.md

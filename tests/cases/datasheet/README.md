@@ -18,6 +18,18 @@
   bad_limit (a limit that differs from the limits file), bad_where (a worst taken at a corner
   where values.csv has no value of the row), bad_status (a status that is not signoff's) and
   bad_unit (a unit that differs from the limits').
+- cells.spice: each run folder above that gave a value (run_sspd's sspd/typ_sample_1 and _2,
+  hand_loop's and hand_loop_b's loop/ and model/ folders) holds a short cells.spice written by hand
+  in signoff's layout, with no cell marked as extracted; drawn_run's and twin_run's sspd/ folders
+  mark `* sspd_cp, extracted by Magic`. They are no run's netlists.
+- mixed_run/spec/: written by hand in signoff's formats, with a cells.spice for each value: sspd's
+  typ_sample_1 and typ_sample_2 mark sspd_cp as extracted by the project, vco/typ marks nothing,
+  model/typ marks sspd_cp as extracted by Magic, loop/typ marks it as extracted by the project and
+  loop/slow does not (lock_corners's folders differ), and logic/typ holds only its first line, as
+  signoff writes it for the logic bench. Its figures are made up for the test and are no run's.
+  bad_no_cells (sspd/typ_sample_2/cells.spice missing), bad_cells_head (sspd/typ_sample_1's first
+  line names bench vco) and bad_cells_mark (loop/typ's cell "extracted by hand") are copies of it
+  with one fault each.
 - hand_loop_b/spec/: hand_loop with lock_typ at 2.7 ps, to check that a row found in two runs
   is taken from the first one given.
 - pending: a small open list in the layout of signoff/pending, written for the tests.
@@ -46,4 +58,6 @@
   README.md from nossclk's limits alone; datasheet_two.md and README_two.md from nossclk's and the
   drawn cell's limits, with pending_two, run_sspd, hand_loop and drawn_run), with the
   machine's paths as ROOT (the project's root) and TMP (the tests' folder under build/).
-  They were written by the generator and then read line by line against these inputs.
+  They were written by the generator and then read line by line against these inputs. Reading
+  cells.spice changed only the lines that describe the sources (the inputs' list and the
+  source paragraph in each datasheet, the source sentence in each README).
