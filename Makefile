@@ -86,7 +86,9 @@ signoff: all layout
 # The datasheet and the README's results table, from the last whole `signoff run` of each
 # configuration (make signoff or CI): nossclk's rows from build/signoff/nossclk, the drawn cell's row,
 # area and wiring from build/signoff/sspd_cp (its report.json), with the register map, the pin list and
-# the comparison of schematic and extraction included verbatim from their own sources.
+# the comparison of schematic and extraction included verbatim from their own sources. Each figure's
+# source names the cells that its run folders' cells.spice simulated extracted (sspd_cp, by --cell
+# under its plain name).
 DS_RUNS := build/signoff/nossclk build/signoff/sspd_cp
 datasheet: datasheet-build
 	@for d in $(DS_RUNS); do [ -f $$d/spec/values.csv ] || { echo "make datasheet: no $$d/spec/values.csv: run make signoff first"; exit 1; }; done
@@ -96,6 +98,7 @@ datasheet: datasheet-build
 	  --run sspd_cp=build/signoff/sspd_cp --command 'signoff run signoff/sspd_cp.toml' \
 	  --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
 	  --section 'Schematic against extraction=docs/extracted-vs-schematic.md' \
+	  --cell 'sspd_cp=sampler and pump' \
 	  --title nossclk --datasheet docs/datasheet.md --readme README.md
 
 plots:
