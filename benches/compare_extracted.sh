@@ -26,7 +26,8 @@
 #                 ngspice meas, from ideal tank sources: a design aid, not a row)
 #   ref_spur      loop.spur_dbc of the two loop runs
 # A figure that a run did not give is printed as "none" with the bench's last error line; the
-# table is still written, so that a miss is shown, not skipped. Moves of more than 10 % (more than
+# table is still written, so that a miss is shown, not skipped. A move in % is that of the figure's
+# magnitude (the held slope is negative). Moves of more than 10 % (more than
 # 0.5 ps for the static error, more than 1 dB for the spur) are marked; each marked move is
 # explained in the note "The drawn cell against its schematic" (docs/notes/).
 set -euo pipefail
@@ -83,7 +84,7 @@ row() {
   local ss=${s:-"none ($note_s)"} es=${e:-"none ($note_e)"} mv="-"
   if [ -n "$s" ] && [ -n "$e" ]; then
     mv=$(awk -v s="$s" -v e="$e" -v k="$kind" 'BEGIN {
-      if (k == "pct") { if (s == 0) { print "-"; exit } d = 100*(e - s)/(s < 0 ? -s : s); m = (d > 10 || d < -10);
+      if (k == "pct") { if (s == 0) { print "-"; exit } as = (s < 0 ? -s : s); ae = (e < 0 ? -e : e); d = 100*(ae - as)/as; m = (d > 10 || d < -10);
                         printf "%+.1f %%%s", d, m ? " **(over 10 %)**" : "" }
       else if (k == "ps") { d = e - s; m = (d > 0.5 || d < -0.5); printf "%+.2f ps%s", d, m ? " **(over 0.5 ps)**" : "" }
       else { d = e - s; m = (d > 1 || d < -1); printf "%+.2f dB%s", d, m ? " **(over 1 dB)**" : "" } }')
@@ -115,7 +116,7 @@ table() {
   echo "- **schematic**: \`signoff sim signoff/nossclk.toml sspd sspd_load --corner C --samples 0 --schematic -D wireload=circuits/wireload.spice\`, the cell's schematic with its estimated wire loads (circuits/wireload.spice), nominal devices."
   echo "- **extracted**: the same without --schematic and -D: the capacitance-only extraction of layout/sspd_cp.py's GDS that every bench simulates (\`make extract\`: Magic's extraction through signoff, its parallel fingers merged; the extracted key of sspd_cp in signoff/nossclk.toml), nominal devices."
   echo "- The loop's spur: loop.spur_dbc (row ref_spur) of the loop bench, schematic: $labs; extracted: $labe."
-  echo "- Moves of more than 10 % (0.5 ps for the static error, 1 dB for the spur) are marked, and explained in the note \"The drawn cell against its schematic\"."
+  echo "- A move in % is that of the figure's magnitude (the held slope is negative): extracted against schematic. Moves of more than 10 % (0.5 ps for the static error, 1 dB for the spur) are marked, and explained in the note \"The drawn cell against its schematic\" (docs/notes/layout-extracted-vs-schematic.md)."
   echo "- The tank load is the sspd_load deck's own integral of the current from ideal tank sources (a design aid, ngspice meas), not a row's figure."
   for c in $CORNERS_ALL; do
     local es ee ls le
