@@ -14,7 +14,8 @@
 #       prints the table from build/compare/ and the loop bench's spur (loop.spur_dbc, row
 #       ref_spur) from two runs of the loop bench at the three corners: DIR/spec/loop/C/command.log
 #       of a `signoff run`, or DIR/C/command.log, or DIR-C/command.log (a `signoff sim ... loop
-#       --corner C --out DIR-C`); LABEL names the run in the table.
+#       --corner C --out DIR-C`), or datasheet@REV: the ref_spur values of the generated
+#       docs/datasheet.md committed at REV (for a run whose folder is gone); LABEL names the run.
 #
 # The figures (each as its bench prints it; nothing is measured here):
 #   static error  sspd.phase_err_ps: the zero of the pump's charge per reference cycle (nossclk_meas)
@@ -77,6 +78,19 @@ loopfile() {  # loopfile DIR C
   done
   echo ""
 }
+# loopspur SOURCE C: the loop's spur at corner C from a run folder (above), or from the "Every
+# value" table of a generated datasheet committed at REV (SOURCE = datasheet@REV), for a run whose
+# folder is gone
+loopspur() {
+  local src=$1 c=$2 f
+  case "$src" in
+    datasheet@*)
+      git show "${src#datasheet@}:docs/datasheet.md" 2>/dev/null \
+        | awk -F'|' -v c="$c" '{ for (i = 1; i <= NF; i++) gsub(/^ +| +$/, "", $i) }
+            $2 == "ref_spur" && $3 == c && $5 == "dBc" { v = $4 } END { if (v != "") print v }' ;;
+    *) f=$(loopfile "$src" "$c"); [ -n "$f" ] && figure spur_dbc "$f" ;;
+  esac
+}
 
 # cell SCH EXT KIND: the two figures and their move; KIND pct (relative) or ps or db (absolute)
 row() {
@@ -133,10 +147,8 @@ table() {
     row "tank load holding (fF)" "$(loadfig c_hold_ff "$c" sch)" "$(loadfig c_hold_ff "$c" ext)" pct "$es" "$ee"
     row "tank load tracking (fF)" "$(loadfig c_track_ff "$c" sch)" "$(loadfig c_track_ff "$c" ext)" pct "$es" "$ee"
     row "hold - track (fF)" "$(loadfig dc_ff "$c" sch)" "$(loadfig dc_ff "$c" ext)" pct "$es" "$ee"
-    ls=$(loopfile "$dirs" "$c"); le=$(loopfile "$dire" "$c")
-    row "ref_spur (dBc)" "$([ -n "$ls" ] && figure spur_dbc "$ls")" "$([ -n "$le" ] && figure spur_dbc "$le")" db \
-      "$([ -n "$ls" ] && echo "no spur_dbc in $ls" || echo "no loop run of $c in $labs")" \
-      "$([ -n "$le" ] && echo "no spur_dbc in $le" || echo "no loop run of $c in $labe")"
+    row "ref_spur (dBc)" "$(loopspur "$dirs" "$c")" "$(loopspur "$dire" "$c")" db \
+      "no spur of $c in $labs" "no spur of $c in $labe"
   done
 }
 
