@@ -13,12 +13,13 @@ its preset at each corner; the logic (SystemVerilog), its self-checking bench an
 the C++ event-driven loop model around the Verilated logic are built. The sampler and pump cell
 is drawn ([layout/sspd_cp.py](layout/sspd_cp.py), [layout plot](docs/plots/sspd_cp_layout.png))
 and judged alone by [signoff/sspd_cp.toml](signoff/sspd_cp.toml): DRC, LVS, a capacitance-only
-extraction and its static error at the three corners. Every bench of signoff/nossclk.toml that
-holds the cell (its mismatch row, the oscillator, the model's block runs, the whole loop and so
-the reference spur) simulates that extraction (`make extract`: Magic's, through `signoff
-extract`, with each set of parallel fingers merged into one instance; the other blocks are
-schematics with estimated wire loads). [docs/extracted-vs-schematic.md](docs/extracted-vs-schematic.md)
-compares the cell's extraction with its schematic at each corner (generated). The logic's place
+extraction (`make extract`: Magic's, through `signoff extract`, with each set of parallel fingers
+merged into one instance) and its static error at the three corners.
+[docs/extracted-vs-schematic.md](docs/extracted-vs-schematic.md) compares that extraction with the
+cell's schematic at each corner (generated). The benches of signoff/nossclk.toml (the cell's
+mismatch row, the oscillator, the model's block runs, the whole loop and the reference spur) still
+simulate its schematic with estimated wire loads: with the extraction there, the model's block
+runs failed at slow and at fast (open row layout). The logic's place
 and route is not built yet. Every row not met and every part not
 built stands in [signoff/pending](signoff/pending), which CI prints; the results table below says
 which.

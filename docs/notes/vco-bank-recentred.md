@@ -1,4 +1,4 @@
-# The oscillator's bands re-centred for the drawn cell's extraction
+# The oscillator's bands re-centred for the drawn cell's extraction (not in the tree yet)
 
 **Seen.** With the drawn sampler and pump cell's extraction on the tank (the layout key of sspd_cp
 in signoff/nossclk.toml), the vco bench read band_high 10.2387 GHz at slow, 0.38 % over the row's
@@ -10,8 +10,12 @@ capacitor xcf (20 fF between tp and tn, 3.65 um square) had been set to leave ab
 the schematic.
 
 **Fix.** xcf 3.36 um square (about 17 fF), which moves every band up by about 0.9 % and leaves
-both ends of the range about 1.5 % clear. The tank per node is about 325 fF at 10.2 GHz
-(2/(w^2 L) with the coil's 1.5 nH), and xcf counts twice on each node; equal margins at the two
+both ends of the range about 1.5 % clear. It was in the tree of commit cadfd5b, with the layout key
+and the loop's presets for the extraction, and was taken out again with them (the block runs failed
+on the extraction at slow and fast in CI's clean-clone run of that commit: the open row layout);
+circuits/vco.spice keeps 3.65 um, which leaves band_low 9.64 GHz at fast, 1.6 % under 9.8, on the
+schematic, where 3.36 um would leave about 0.7 % (estimated from the 0.9 % move, not run). It goes
+in with the layout key. The tank per node is about 325 fF at 10.2 GHz (2/(w^2 L) with the coil's 1.5 nH), and xcf counts twice on each node; equal margins at the two
 ends want the bands about 0.96 % up, so about 6 fF less on each node, 3 fF less of xcf.
 
 **Run.** Extracted (capacitance only, Magic's extraction before its fingers were merged, which
