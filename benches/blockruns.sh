@@ -320,19 +320,14 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # sweeping down 3 ps a cycle, a shift linear in the sweep's rate (docs/notes/char-kss-sweep-
 # direction.md). The mean of the two directions' zeros and slopes is the detector's at a phase
 # that stands still, as in lock. Steps of 3 ps (33 a cycle of the stand-in): at typ
-# kss5 gave kss and ioff within 0.4 % and 0.05 % of a run at 2 ps, the held difference within 1 mV.
-# A sweep that does not hold the zero in both directions is run once more, centred where its
-# zeros lie (below, before the table is read): one kss run more for each such control voltage.
+# kss5 gave kss and ioff within 0.4 % and 0.05 % of a run at 2 ps, the held difference within 1 mV
 KQW=$(lib_calc "0.3e-9 + $TAU8")
 NKW=4; NKP=7
 KSS_RUNS=""
-kss_deck() { # CV P0: the kss deck at ctl 0.CV V, its sweep centred on P0 (s)
-  lib_deck "kss$1" "$ROOT/benches/char/kss.sp" \
-    ".param amp=$AMP dly0=$TS1 p0=$2 pstep=3e-12 nper=$NKP nset=0 tri=1 c0=0.$1 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
-    ".param tstep=3e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
-}
 for cv in 3 5 7 9; do
-  kss_deck "$cv" 0
+  lib_deck "kss$cv" "$ROOT/benches/char/kss.sp" \
+    ".param amp=$AMP dly0=$TS1 p0=0 pstep=3e-12 nper=$NKP nset=0 tri=1 c0=0.$cv cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
+    ".param tstep=3e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
   KSS_RUNS="$KSS_RUNS kss$cv"
 done
 NW=10; DLO=0.080; DSTEP=0.005
@@ -388,8 +383,10 @@ kcharge() { # RUN EDGE: the charge into ctl from sampling edge EDGE to the next 
 }
 kmean() { "$MEAS" mean "$1/kss.wave" --col "$2" --from "$3" --to "$4" | awk '$1 == "mean" { print $3; f = 1 } END { if (!f) exit 1 }' \
   || lib_die "no mean of $2 over $3 .. $4 in $1"; }
-kss_read() { # CV: kss$CV/cycles.txt from its run
-  local r="kss$1" cv=$1 j dir ts er pr pf mid vm vp
+: > kss_cycles.txt
+: > kss_table.txt
+for cv in 3 5 7 9; do
+  r="kss$cv"
   "$MEAS" phase "$r/kss.wave" --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out "$r/err.txt" > "$r/phase.txt"
   "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pr.txt"
   "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pf.txt"
@@ -406,63 +403,28 @@ kss_read() { # CV: kss$CV/cycles.txt from its run
     vp=$(kmean "$r" vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
     echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr") $dir" >> "$r/cycles.txt"
   done
-}
-# each direction: the zero where the charge rises through zero with the phase, nearest zero
-# phase, and a line through the three cycles nearest it (charge per radian, and at zero error,
-# over their mean pulse width); printed as 'k q0 tau zero_ps'
-kline() { # DIR (+1 up, -1 down)
-  awk -v d="$1" '$8 == d' "$r/cycles.txt" | sort -g -k3 | awk -v ft="$FT" -v cv="0.$cv" -v dir="$1" '
-    BEGIN { n = 0 }
-    { pe[n] = $3; q[n] = $4; tau[n] = $7; n++ }
-    END {
-      if (n < 3) exit 1
-      for (i = 1; i < n; i++) if (q[i - 1] < 0 && q[i] >= 0) { z = pe[i - 1] - q[i - 1]*(pe[i] - pe[i - 1])/(q[i] - q[i - 1]); if (!f || z*z < zb*zb) zb = z; f = 1 }
-      # no zero inside the sweep: the three cycles of least charge, where the charge comes nearest it
-      if (!f) { b = 0; for (i = 1; i < n; i++) if (q[i]*q[i] < q[b]*q[b]) b = i; zb = pe[b]
-        printf "# kss at %s V, sweep %s: the charge does not cross zero within the sweep; line through the three cycles nearest it\n", cv, dir > "/dev/stderr" }
-      for (k = 0; k < 3; k++) { b = -1; for (i = 0; i < n; i++) if (!u[i] && (b < 0 || (pe[i] - zb)^2 < (pe[b] - zb)^2)) b = i; u[b] = 1
-        th = 2*3.14159265358979*ft*pe[b]*1e-12; sx += th; sy += q[b]; sxx += th*th; sxy += th*q[b]; st += tau[b] }
-      dd = 3*sxx - sx^2; if (dd <= 0) exit 1
-      k = (3*sxy - sx*sy)/dd; q0 = (sy - k*sx)/3; t = st/3
-      if (k <= 0) exit 1
-      printf "%.6e %.6e %.6e %.4f\n", k, q0, t, -q0/k/(2*3.14159265358979*ft)*1e12
-    }'
-}
-# A sweep whose charge does not rise through zero in both directions does not hold the detector's
-# zero (on the drawn cell's extraction at fast, every control voltage: docs/notes/char-kss-sweep-
-# placed.md): it is run again, the same sweep centred on the mean of the zeros of its two
-# directions (where one has none, the zero of its line through its three cycles of least charge:
-# kline above), and read from that run. A sweep is run again once at most.
-kss_has_zero() { # CV: whether kss$CV's charge rises through zero in both directions
-  awk '{ print $8, $3, $4 }' "kss$1/cycles.txt" | sort -k1,1g -k2,2g | awk '
-    $1 == d && q < 0 && $3 >= 0 { f[$1] = 1 } { d = $1; q = $3 } END { exit !(f[1] && f[-1]) }'
-}
-KSS_AGAIN=""
-rm -f kss_table_again.txt
-for cv in 3 5 7 9; do
-  kss_read "$cv"
-  kss_has_zero "$cv" && continue
-  r="kss$cv"
-  up=$(kline 1 2>/dev/null) || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
-  dn=$(kline -1 2>/dev/null) || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
-  zc=$(awk -v u="$up" -v w="$dn" 'BEGIN { split(u, a, " "); split(w, b, " "); printf "%.2f\n", (a[4] + b[4])/2 }')
-  echo "# kss at 0.$cv V: the sweep about 0 ps holds no zero in one direction or both; run again about $zc ps" >> kss_table_again.txt
-  echo "blockruns: kss at 0.$cv V: its sweep holds no zero in one direction or both; run again centred on $zc ps" >&2
-  mkdir -p "kss${cv}_first"; mv "kss$cv"/* "kss${cv}_first"/
-  kss_deck "$cv" "$(lib_calc "$zc*1e-12")"
-  KSS_AGAIN="$KSS_AGAIN kss$cv"
-done
-if [ -n "$KSS_AGAIN" ]; then
-  # shellcheck disable=SC2086
-  lib_run_all $KSS_AGAIN
-  for r in $KSS_AGAIN; do kss_read "${r#kss}"; done
-fi
-: > kss_cycles.txt
-: > kss_table.txt
-[ -f kss_table_again.txt ] && cat kss_table_again.txt >> kss_table.txt
-for cv in 3 5 7 9; do
-  r="kss$cv"
   cat "$r/cycles.txt" >> kss_cycles.txt
+  # each direction: the zero where the charge rises through zero with the phase, nearest zero
+  # phase, and a line through the three cycles nearest it (charge per radian, and at zero error,
+  # over their mean pulse width); printed as 'k q0 tau zero_ps'
+  kline() { # DIR (+1 up, -1 down)
+    awk -v d="$1" '$8 == d' "$r/cycles.txt" | sort -g -k3 | awk -v ft="$FT" -v cv="0.$cv" -v dir="$1" '
+      BEGIN { n = 0 }
+      { pe[n] = $3; q[n] = $4; tau[n] = $7; n++ }
+      END {
+        if (n < 3) exit 1
+        for (i = 1; i < n; i++) if (q[i - 1] < 0 && q[i] >= 0) { z = pe[i - 1] - q[i - 1]*(pe[i] - pe[i - 1])/(q[i] - q[i - 1]); if (!f || z*z < zb*zb) zb = z; f = 1 }
+        # no zero inside the sweep: the three cycles of least charge, where the charge comes nearest it
+        if (!f) { b = 0; for (i = 1; i < n; i++) if (q[i]*q[i] < q[b]*q[b]) b = i; zb = pe[b]
+          printf "# kss at %s V, sweep %s: the charge does not cross zero within the sweep; line through the three cycles nearest it\n", cv, dir > "/dev/stderr" }
+        for (k = 0; k < 3; k++) { b = -1; for (i = 0; i < n; i++) if (!u[i] && (b < 0 || (pe[i] - zb)^2 < (pe[b] - zb)^2)) b = i; u[b] = 1
+          th = 2*3.14159265358979*ft*pe[b]*1e-12; sx += th; sy += q[b]; sxx += th*th; sxy += th*q[b]; st += tau[b] }
+        dd = 3*sxx - sx^2; if (dd <= 0) exit 1
+        k = (3*sxy - sx*sy)/dd; q0 = (sy - k*sx)/3; t = st/3
+        if (k <= 0) exit 1
+        printf "%.6e %.6e %.6e %.4f\n", k, q0, t, -q0/k/(2*3.14159265358979*ft)*1e12
+      }'
+  }
   up=$(kline 1 2>>kss_table.txt) || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
   dn=$(kline -1 2>>kss_table.txt) || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
   # the mean of the two directions: slope (kss) and zero; ioff = -kss * the mean zero (in radians)

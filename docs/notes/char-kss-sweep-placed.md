@@ -1,4 +1,4 @@
-# Block runs: a kss sweep that misses the detector's zero is run again about it
+# Block runs: a kss sweep that misses the detector's zero is run again about it (not in the tree yet)
 
 **Seen.** `signoff sim signoff/nossclk.toml model --corner fast --out build/dev/lk_model_fast`, on
 the drawn cell's extraction: at ctl 0.3, 0.5 and 0.7 V the kss sweep (the stand-in's phase -9 to +9
@@ -11,14 +11,17 @@ happened at fast at 0.3 V and at slow at 0.9 V (CI's clean-clone run of commit 4
 **Cause.** The sweep is centred on 0 ps; at fast the extracted cell's zero lies near -5 to -9 ps
 (the sspd bench reads -7.35 ps, docs/notes/sspd-slide-placed.md), at the sweep's end.
 
-**Fix** (benches/blockruns.sh). After the kss runs, each sweep whose charge does not rise through
+**Fix** (benches/blockruns.sh of commit 2783c19; taken out again at commit f26b795's successor, with the
+layout key of signoff/nossclk.toml: docs/notes/layout-extracted-block-runs.md). After the kss runs, each sweep whose charge does not rise through
 zero in both directions is run once more, the same deck (kss.sp's p0) centred on the mean of its two
 directions' zeros (where a direction has none, the zero of its line through its three cycles of
 least charge), and the table is read from that run. kss_table.txt says which were run again and
 where; the first run is kept in kssN_first/. Cost: one kss run more for each such control voltage
 (about 3.5 to 4.5 CPU minutes each on the extraction at fast; four at fast). Where every sweep
 holds its zero in both directions (typ on both netlists) nothing changes. The schematic's figures
-at slow and fast will move, since one sweep at each held no zero there.
+at slow and fast would move, since one sweep at each held no zero there; that was not run, so the
+fix waits for the layout key, with which it goes back in (the schematic's bench keeps the line
+through the last three cycles at those two points, as in every CI run so far).
 
 **Runs** (extraction, fast). kss before and after (A per rad over the pulse width, mean zero):
 
