@@ -11,7 +11,7 @@ happened at fast at 0.3 V and at slow at 0.9 V (CI's clean-clone run of commit 4
 **Cause.** The sweep is centred on 0 ps; at fast the extracted cell's zero lies near -5 to -9 ps
 (the sspd bench reads -7.35 ps, docs/notes/sspd-slide-placed.md), at the sweep's end.
 
-**Fix** (benches/blockruns.sh of commit 2783c19; taken out again at commit f26b795's successor, with the
+**Fix** (benches/blockruns.sh of commit 2783c19; taken out again at commit 346c3ba, with the
 layout key of signoff/nossclk.toml: docs/notes/layout-extracted-block-runs.md). After the kss runs, each sweep whose charge does not rise through
 zero in both directions is run once more, the same deck (kss.sp's p0) centred on the mean of its two
 directions' zeros (where a direction has none, the zero of its line through its three cycles of
