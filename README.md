@@ -161,7 +161,7 @@ core-minutes and then signoff/pending.
 | meas/ | the C++ measurements (phase error, spur, duty, pulses, frequency, mean, edges, zero, step) and their tests |
 | tools/datasheet/ | the datasheet generator (`make datasheet`) and its tests |
 | signoff/ | nossclk.toml (cells, benches, faults), sspd_cp.toml (the drawn cell alone: drc, lvs, pex, its extracted static error, the layout fault), the locked limits files, pending (the open list) |
-| layout/ | sspd_cp.py, the drawn sampler and pump cell (a klayout.db script on the kit's PCells) |
+| layout/ | sspd_cp.py, the drawn sampler and pump cell (a klayout.db script on the kit's PCells); merge_fingers.awk, which merges the parallel fingers of its extraction (`make extract`) |
 | tests/faults/ | planted design slips, applied by signoff to a copy |
 | tests/reset/, tests/rtl/ | the logic's Icarus reset test and unit bench |
 | tests/cases/ | inputs the tests use |
