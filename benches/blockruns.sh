@@ -6,7 +6,7 @@
 # It runs as (or inside) a command bench of signoff (`model`, `loop`), from the project's root,
 # with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, _VDD, _VCC, _TEMP, _FREF set.
 # Every deck is written from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a body in benches/char/ (see
-# benches/lib.sh, lib_deck); at most two ngspice runs go at once, each on one thread. Any failed run,
+# benches/lib.sh, lib_deck); at most two ngspice runs go at once (LIB_JOBS), each on one thread, the second only where the machine has a core free (benches/ngspice_gate.sh). Any failed run,
 # missing file, unread figure or value out of its sane range stops it with a non-zero exit, and no
 # params.txt is left behind.
 #

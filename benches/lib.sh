@@ -18,19 +18,25 @@
 #                               a net of its own name (so a block that gains or reorders a port is
 #                               still wired by name; an unknown cell fails); a BODY line
 #                               '*@include F' is replaced by benches/F, expanded the same way
-#   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/, counts its CPU seconds
+#   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/ (started through
+#                               ngspice_gated, benches/ngspice_gate.sh: it waits while the machine
+#                               runs as many ngspice processes as it has cores), counts its CPU seconds
 #                               (an "Error", "fatal", "timestep too small" or a missing vector in the
 #                               log fails it; a "singular matrix" warning alone does not)
 #                               into NAME/cpu, and fails on a non-zero exit or an error in the log;
 #                               a deck with .options klu whose operating point failed runs once more
 #                               with the default solver (NAME/run_sparse.sp, the first log run_klu.log)
-#   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once; fails if any did
+#   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once (the second
+#                               only where the machine has a core free); fails if any did
 #   LIB_REUSE=1                 (development only) lib_deck keeps a finished run whose deck, but for
 #                               its comments, and netlist are unchanged; lib_run then skips it
 #   lib_cpu_total               the sum of every */cpu under the working folder (seconds)
 
 LIB_WHO=${LIB_WHO:-bench}
 LIB_ROOT=${LIB_ROOT:-$(pwd)}   # the project's root (benches start there)
+# every ngspice run starts through ngspice_gated: one ngspice a core, machine-wide
+# shellcheck source=benches/ngspice_gate.sh
+source "$LIB_ROOT/benches/ngspice_gate.sh"
 
 lib_die() { echo "$LIB_WHO: $*" >&2; exit 2; }
 
@@ -134,7 +140,7 @@ lib_run() {
   [ -f "$name/run.sp" ] || lib_die "no deck $name/run.sp"
   if [ -f "$name/reused" ]; then echo "$LIB_WHO: run $name reused (LIB_REUSE=1)" >&2; return 0; fi
   rm -f "$name/run_klu.log" "$name/time_klu.txt" "$name/run_sparse.sp"
-  ( cd "$name" && /usr/bin/time -f '%U %S' -o time.txt ngspice -b run.sp > run.log 2>&1 ) || rc=$?
+  ( cd "$name" && ngspice_gated /usr/bin/time -f '%U %S' -o time.txt ngspice -b run.sp > run.log 2>&1 ) || rc=$?
   # A deck with .options klu whose operating point failed (KLU's gmin and source stepping can fail
   # where the default sparse solver's dynamic gmin stepping converges at once: on the sampler and
   # pump cell's extraction, docs/notes/layout-extracted-klu-operating-point.md) runs once more,
@@ -147,7 +153,7 @@ lib_run() {
     sed -E '/^\.[oO][pP][tT][iI][oO][nN][sS]? / s/ [kK][lL][uU]( |$)/\1/' "$name/run.sp" > "$name/run_sparse.sp"
     ! grep -qiE '^\.options?( .*)? klu( |$)' "$name/run_sparse.sp" || lib_die "run $name: klu left in run_sparse.sp"
     deck=run_sparse.sp; rc=0
-    ( cd "$name" && /usr/bin/time -f '%U %S' -o time.txt ngspice -b "$deck" > run.log 2>&1 ) || rc=$?
+    ( cd "$name" && ngspice_gated /usr/bin/time -f '%U %S' -o time.txt ngspice -b "$deck" > run.log 2>&1 ) || rc=$?
   fi
   [ -s "$name/time.txt" ] || lib_die "no CPU time for run $name"
   local tf t s=0
