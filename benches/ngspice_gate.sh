@@ -40,7 +40,9 @@ ngspice_child() { # PID: whether PID is, or has a child, named $NGSPICE_GATE_PRO
 
 ngspice_gated() {
   local lock="${TMPDIR:-/tmp}/nossclk-ngspice.lock" cores n fd pid rc=0
-  cores=$(nproc) && [[ "$cores" =~ ^[0-9]+$ ]] && [ "$cores" -ge 1 ] \
+  # (GNU nproc honours OMP_NUM_THREADS, which signoff sets to 1 for its tools: the cores are the
+  # machine's, so nproc runs without it)
+  cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) && [[ "$cores" =~ ^[0-9]+$ ]] && [ "$cores" -ge 1 ] \
     || { echo "ngspice_gated: nproc failed" >&2; return 2; }
   command -v flock >/dev/null || { echo "ngspice_gated: flock (util-linux) is missing" >&2; return 2; }
   exec {fd}>>"$lock" || { echo "ngspice_gated: cannot open $lock" >&2; return 2; }

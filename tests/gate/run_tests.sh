@@ -11,7 +11,8 @@ W=$(mktemp -d)
 trap 'rm -rf "$W"' EXIT
 mkdir -p "$W/bin"
 cp "$CASES/gatesim" "$W/bin/gatesim"; chmod +x "$W/bin/gatesim"
-printf '#!/bin/sh\necho "$GATE_TEST_CORES"\n' > "$W/bin/nproc"; chmod +x "$W/bin/nproc"
+# (like GNU nproc, the stand-in honours OMP_NUM_THREADS)
+printf '#!/bin/sh\nif [ -n "$OMP_NUM_THREADS" ]; then echo "$OMP_NUM_THREADS"; else echo "$GATE_TEST_CORES"; fi\n' > "$W/bin/nproc"; chmod +x "$W/bin/nproc"
 export PATH="$W/bin:$PATH" NGSPICE_GATE_PROC=gatesim TMPDIR="$W"
 # shellcheck source=benches/ngspice_gate.sh
 source "$ROOT/benches/ngspice_gate.sh"
@@ -39,6 +40,17 @@ st=0; for p in "${pids[@]}"; do wait "$p" || st=1; done
 n=$(wc -l < "$GATESIM_LOG"); mx=$(sort -n "$GATESIM_LOG" | tail -1)
 if [ "$st" = 0 ] && [ "$n" = 6 ] && [ "$mx" = 3 ]; then ok three_cores "6 runs, at most $mx at once"
 else bad three_cores "status $st, $n runs, at most $mx at once (want 6 runs, 3 at once)"; fi
+
+# 2b. inside signoff, which sets OMP_NUM_THREADS=1 for its tools, the cores are still the machine's
+export GATE_TEST_CORES=3 OMP_NUM_THREADS=1
+: > "$GATESIM_LOG"
+pids=()
+for i in 1 2 3 4 5 6; do ngspice_gated gatesim 0.6 & pids+=($!); done
+st=0; for p in "${pids[@]}"; do wait "$p" || st=1; done
+unset OMP_NUM_THREADS
+n=$(wc -l < "$GATESIM_LOG"); mx=$(sort -n "$GATESIM_LOG" | tail -1)
+if [ "$st" = 0 ] && [ "$n" = 6 ] && [ "$mx" = 3 ]; then ok omp_threads_set "6 runs, at most $mx at once with OMP_NUM_THREADS=1"
+else bad omp_threads_set "status $st, $n runs, at most $mx at once with OMP_NUM_THREADS=1 (want 6 runs, 3 at once)"; fi
 
 # 3. a run's own exit status comes back (a failed simulation must fail its bench)
 export GATE_TEST_CORES=2

@@ -28,9 +28,14 @@ signoff's order, would not wait for a slot.
   finds its core free, and only the runs that a bench adds beside its own wait (the model bench's
   second block run, the loop bench's block runs beside its pass). The fast corner's loop bench now
   starts when the second of the first seven runs has ended.
+- The gate counts the machine's cores with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset: GNU nproc
+  honours them, and signoff sets OMP_NUM_THREADS=1 for the tools it runs, so inside a bench plain
+  nproc printed 1. The first development run of the loop bench with the gate (typ, on a machine
+  running four other ngspice runs) waited at its lock pass for that reason, until it was stopped.
 - CI installs procps (pgrep) and util-linux (flock) and checks that both are there.
 - tests/gate/run_tests.sh (in `make test`): stand-in runs under a stand-in core count: six runs on
-  2 and on 3 cores never exceed that count and do run side by side, a run through /usr/bin/time is
+  2 and on 3 cores never exceed that count and do run side by side (on 3 also with
+  OMP_NUM_THREADS=1 set, under a stand-in nproc that honours it as GNU nproc does), a run through /usr/bin/time is
   counted as its child, a run's exit status comes back, and a garbled core count fails and starts
   nothing.
 
