@@ -22,16 +22,25 @@
 #   3  vconoise (the oscillator's noise at the bias points the isf run read)
 # Cost (char_core_min): about 22 core-minutes a corner before (16 tune runs, the code-8 run 3.8
 # times as long for the ib sensitivity, and steps of 2 to 5 ps in decks without a tank signal);
-# now 3 to 5 tune runs, the sensitivity in the isf run, steps of 10 to 20 ps where no tank signal
+# then 3 to 5 tune runs, the sensitivity in the isf run, steps of 10 to 20 ps where no tank signal
 # runs (tau, lockwin, pfd) and 3 ps in the stand-in decks (kss, divstart), KLU in every transient
 # (never in a .noise deck): docs/notes/char-budget.md has the figures and what each change moved.
+# 18 to 21 core-minutes a corner in CI's run of commit 6181d15 (a load of about 16 on 8 cores);
+# since, the divider chain's run ends itself once the chain runs (at typ 9664 time points against
+# 15682), the dead-zone sweep takes 10 ps a cycle over 15 cycles, and lockwin steps at 20 ps:
+# char_core_min 20.5 -> 19.2 at typ, 19.4 -> 18.7 at slow, 23.1 -> 21.3 at fast, against the
+# script before on a load of 6 to 9 (docs/notes/char-cost-cut.md, with the levers that moved the
+# figures and were not kept). What is left: kss (four runs of 17 reference periods at 3 ps, 45 %),
+# tune, isf and tau.
 # Development aids (never set by signoff): CHAR_CHECK=1 adds the ramp check of model/PARAMS.md
 # (static points against the ramp of one band; its CPU time then counts in char_core_min);
 # CHAR_ALL=1 measures every band (the check of the derived curves); LIB_REUSE=1 (benches/lib.sh)
 # keeps finished runs whose deck is unchanged.
 set -euo pipefail
-# (the whole script is one function, read in full before it runs: editing the file during a run
-# cannot change what the run does)
+# (the whole script is one function, read in full before it runs, and the call and the exit are one
+# line: editing the file during a run cannot change what the run does; with the exit on a line of
+# its own, bash read it from the edited file after main returned, and a run whose params.txt was
+# written exited 1 with a syntax error)
 main() {
 
 LIB_WHO=blockruns
@@ -314,7 +323,8 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # kss: a run a control voltage, ctl held at 0.3, 0.5, 0.7, 0.9 V, the stand-in's phase sweeping
 # up through seven values 3 ps apart (-9 .. +9 ps) and back down through six (+6 .. -9 ps), after
 # four cycles of warm-up (the first cycles after the operating point, and a jump of the phase,
-# carry charges of their own); the phase step comes right after each pulse. Both directions,
+# carry charges of their own: against four, three moved kss by up to 0.6 % at typ and 1.9 % at
+# slow, docs/notes/char-cost-cut.md); the phase step comes right after each pulse. Both directions,
 # because the charge of a cycle depends on the phase of the cycle before: at typ, ctl 0.5 V, the
 # zero sat at +7.0 ps sweeping up 3 ps a cycle, +4.2 ps sweeping up 1 ps a cycle and -1.5 ps
 # sweeping down 3 ps a cycle, a shift linear in the sweep's rate (docs/notes/char-kss-sweep-
@@ -331,30 +341,61 @@ for cv in 3 5 7 9; do
   KSS_RUNS="$KSS_RUNS kss$cv"
 done
 NW=10; DLO=0.080; DSTEP=0.005
-# (steps of 10 ps: no tank signal; at typ the same decision in each of the 20 cycles as at 5 ps)
+# (steps of 20 ps: no tank signal; at typ the same decision in each of the 20 cycles as at 10 and 5 ps)
 lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
-  ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=10e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
+  ".param vcm=$VCM dlo=$DLO dstep=$DSTEP n=$NW tc0=$(lib_calc "$TS1 + 0.75*$TREF") tstep=20e-12 tstop=$(lib_calc "$TS1 + (2*$NW + 0.97)*$TREF")"
 # both sweeps start about 20 ps inside Tref/2 (the dead zone lies 0 to 70 ps beyond it by design),
-# 5 ps a cycle; copy B's extra pulse comes 0.4 ns after the first sampling edge. Copy B starts half
+# DZSTEP a cycle; copy B's extra pulse comes 0.4 ns after the first sampling edge. Copy B starts half
 # a sweep step later than A's mirror image: otherwise both copies' fb edges meet at the same
-# instant at the fourth cycle, and two source breakpoints a rounding error apart stop the
+# instant at cycle DZ0/DZSTEP (the fourth at 5 ps a cycle), and two source breakpoints a rounding error apart stop the
 # transient ('timestep too small' at the fast corner; docs/notes/char-pfd-fast-timestep.md).
 # Steps of 20 ps (no tank signal): at typ both dead zones within one sweep step (5 ps) of a run at
-# 10 ps (lag -0.8 ps, lead -4.1 ps)
-DZ0=20e-12; DZSTEP=5e-12; NDZ=28
+# 10 ps (lag -0.8 ps, lead -4.1 ps). The sweep: 10 ps a cycle over 15 cycles, to 130 ps beyond
+# Tref/2 (the dead zones lay 37 to 92 ps beyond it at the three corners on the tree of commit
+# 6181d15); at typ lag -3.4 ps and lead -4.5 ps against 5 ps a cycle over 28 cycles
+DZ0=20e-12; DZSTEP=10e-12; NDZ=15
 lib_deck pfd "$ROOT/benches/char/pfd.sp" \
   ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfx=$(lib_calc "$TS1 + 0.4e-9") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0 + $DZSTEP/2")" \
   ".param dstep=$DZSTEP tstep=20e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1.5)*$TREF")"
 TEN=1e-9
 lib_deck divbias "$ROOT/benches/char/divbias.sp" ".param ten=$TEN tstep=50e-12 tstop=150e-9"
 # the chain: steps of 3 ps (33 a cycle of the stand-in; its figure is a start time, not a
-# frequency), up to DSW after its en (the chain took 21 ns at typ, 33 ns at slow on the tree of
-# 08:24 UTC, and needs two periods more); at typ 21.01 ns against 21.29 ns at 2 ps. A run without
-# a valid edge by then is run again to DSL (divstart_long)
-DSW=46e-9; DSL=90e-9
+# frequency: at typ 21.01 ns against 21.29 ns at 2 ps; 4 ps read 20.92 ns, and the loop model's
+# lock_us jumps by a few % with a change of tens of ps in div_start_s, docs/notes/char-cost-cut.md),
+# up to DSW after its en (the chain took 21 ns at typ, 34 ns at slow, 16 ns at fast on the tree of
+# commit 6181d15, and needs two periods more). The run stops itself once the chain runs: it pauses
+# after a count of time points (ngspice's 'stop after N', which sets no breakpoint: 'stop when
+# time = T' put one on the step grid and stopped the run with 'timestep too small'), first at DSC
+# after en, then every half reference period's worth of points, and ends at the first pause at
+# which the last three rising fb_clk edges (read from the samples, a step apart) lie within 2.5 %
+# of Tref of each other, which the script's reading (3 %, interpolated) then accepts at that edge
+# or an earlier one. The waveform up to the pause is the uninterrupted run's (at typ, 4 ps steps:
+# every fb_clk edge the same to 9 digits). A run without a valid edge by then is run again to DSL
+# (divstart_long)
+DSW=46e-9; DSL=90e-9; DSC=12e-9; DST=3e-12
 divstart_deck() { # NAME SPAN
+  local ts np n0 ns k=0 ctl=()
+  ts=$(lib_calc "$TEN + $2")
+  # pauses by count of time points (the step is DST throughout: no breakpoint after en's edge)
+  np=$(lib_calc "int($ts/$DST)"); n0=$(lib_calc "int(($TEN + $DSC)/$DST)"); ns=$(lib_calc "int($TREF/2/$DST)")
+  ctl=(".control" "  set noaskquit" "  set wr_singlescale" "  set wr_vecnames")
+  while [ $((n0 + k*ns)) -lt "$np" ]; do ctl+=("  stop after $((n0 + k*ns))"); k=$((k + 1)); done
+  local n=$k
+  ctl+=("  run" "  let go = 1" "  repeat $n" "    if go > 0.5"
+    "      let n = length(time)"
+    "      let hi = v(fb_clk) gt $VTH"
+    "      let tr = time[1,n-1]*((hi[1,n-1] - hi[0,n-2]) gt 0.5)"
+    "      let e2 = vecmax(tr)"
+    "      let tr = tr*(time[1,n-1] lt (e2 - $(lib_calc "$TREF/2")))"
+    "      let e1 = vecmax(tr)"
+    "      let tr = tr*(time[1,n-1] lt (e1 - $(lib_calc "$TREF/2")))"
+    "      let e0 = vecmax(tr)"
+    "      if (e0 > 0) & (abs((e2 - e1)/$TREF - 1) < 0.025) & (abs((e1 - e0)/$TREF - 1) < 0.025)"
+    "        let go = 0" "      end"
+    "      if go > 0.5" "        resume" "      end" "    end" "  end"
+    "  wrdata divstart.wave v(div_en) v(fb_clk)" "  quit" ".endc")
   lib_deck "$1" "$ROOT/benches/char/divstart.sp" \
-    ".param amp=$AMP ten=$TEN tstep=3e-12 tstop=$(lib_calc "$TEN + $2")"
+    ".param amp=$AMP ten=$TEN tstep=$DST tstop=$ts" "${ctl[@]}"
 }
 divstart_deck divstart "$DSW"
 # noise: the blocks' .noise, the reference buffer, and the oscillator's impulse sensitivity at the
@@ -730,5 +771,4 @@ echo "lock_ctl_v = $LCTL"
 echo "tank_amp_v = $AMP"
 }
 
-main "$@"
-exit 0
+main "$@"; exit 0

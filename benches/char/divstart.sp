@@ -12,7 +12,10 @@
 * vcc, amplitude amp, each behind 10 ohm (behind 150 ohm the divider's input took three quarters
 * of the swing and the first divider did not toggle). div_en: a logic output (source behind 1 kohm, 100 ps
 * edge).
-* Parameters from the script: amp, ten, tstep, tstop.
+* Parameters from the script: amp, ten, tstep, tstop. The script also writes the control section
+* (benches/blockruns.sh, divstart_deck): the run pauses after counts of time points (about every
+* half reference period), and ends at the first pause at which the last three rising fb_clk edges
+* are a reference period apart; it writes divstart.wave (time, v(div_en), v(fb_clk)).
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 *@inst Xbias bias en=vdd div_en=bdiv
@@ -31,11 +34,3 @@ Cfb fb_clk 0 13f
 .options method=trap klu
 .save v(div_en) v(fb_clk)
 .tran {tstep} {tstop} 0 {tstep}
-.control
-  set noaskquit
-  set wr_singlescale
-  set wr_vecnames
-  run
-  wrdata divstart.wave v(div_en) v(fb_clk)
-  quit
-.endc

@@ -120,18 +120,19 @@ lockwin.sp: the lock comparator clocked by refbuf, sp/sn from sources behind 2 k
 at the held common mode of the tau run, the differential stepping by 5 mV a cycle from 80 to 125 mV
 on each side: the edges in volts. kss.sp gives the held difference after the pulse (what the
 comparator reads) against the phase error: slope and value at zero. lock_window_s is the mean of the
-two edges' distances in phase; both edges are in a comment. Steps of 10 ps (at typ the same
-decision in each of the 20 cycles as at 5 ps).
+two edges' distances in phase; both edges are in a comment. Steps of 20 ps (at typ the same
+decision in each of the 20 cycles as at 10 and 5 ps).
 
 ### helper dead zone
 pfd.sp: two copies of pfd_dz clocked by refbuf, each into its own fll_cp (into ctl held at 0.6 V),
-fb from a 50 ps edge source behind 100 ohm (standing for div4_tspc) whose offset grows by 5 ps a
-cycle from Tref/2 - 20 ps: lag in one copy, lead in the other (with one extra fb pulse first, so
+fb from a 50 ps edge source behind 100 ohm (standing for div4_tspc) whose offset grows by 10 ps a
+cycle over 15 cycles from Tref/2 - 20 ps: lag in one copy, lead in the other (with one extra fb pulse first, so
 that its PFD pairs each fb edge with the next ref edge: docs/notes/char-pfd-pairing.md). The dead
 zone is the offset midway between the last cycle whose helper-pump charge stays under 0.5 fC and
 the first above it (into ctl for lag, out of it for lead). The PFD's up and dn cross vdd/2 some
 cycles earlier, as runts the pump does not follow. Steps of 20 ps (no tank signal): at typ both
-edges within one sweep step (5 ps) of a run at 10 ps.
+edges within one sweep step (5 ps) of a run at 10 ps; the sweep of 10 ps a cycle read both within
+5 ps of one of 5 ps a cycle over 28 cycles at all three corners (docs/notes/char-cost-cut.md).
 
 ### divider start
 Two parts, added: divbias.sp times the bias block's turn-on of the dividers' currents after div_en
@@ -140,8 +141,11 @@ with the dividers themselves a latch's start stopped ngspice); divstart.sp runs 
 and the div4_tspc with the currents on, their en rising at 1 ns behind 1 kohm, the tank a stand-in at
 32 fref of the measured amplitude behind 10 ohm: the time to the first fb_clk edge after which two
 periods are within 3 % of Tref. One run over the bias's 40-odd ns at 2 ps steps would cost more.
-The chain runs at 3 ps steps for 46 ns after en (at typ 21.01 ns against 21.29 ns at 2 ps); without
-a valid edge by then a second run (divstart_long) goes to 90 ns.
+The chain runs at 3 ps steps for up to 46 ns after en (at typ 21.01 ns against 21.29 ns at 2 ps),
+and stops itself once the chain runs: it pauses after counts of time points
+(about every half reference period from 12 ns after en) and ends at the first pause at which the
+last three rising fb_clk edges lie a reference period apart, within 2.5 %; without a valid edge by 46 ns a
+second run (divstart_long) goes to 90 ns.
 
 ### noise (estimates)
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no noise here
