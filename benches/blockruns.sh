@@ -212,7 +212,9 @@ FT=$(lib_calc "32*$FREF")
 band_curves() {
   local c
   for c in $(seq 0 15); do
-    if [ -f "tune$c/fit.txt" ]; then cp "tune$c/fit.txt" "band$c.txt"; continue; fi
+    # (a band measured in this run: a fit.txt left in the folder by an earlier run, LIB_REUSE=1,
+    # is not taken for one)
+    if [[ " $MEASURED " == *" $c "* ]]; then cp "tune$c/fit.txt" "band$c.txt"; continue; fi
     cat tune0/fit.txt tune15/fit.txt | awk -v code="$c" '
       $1 == "tune" { f[$2, $3] = $4; n[$2]++ }
       END {
@@ -229,7 +231,7 @@ band_curves() {
 band_curves
 # bands to measure as well: derived curves that reach within NEARM of 32 fref (CHAR_ALL=1: all)
 NEAR=$(for c in $(seq 0 15); do
-  [ -f "tune$c/fit.txt" ] && continue
+  [[ " $MEASURED " == *" $c "* ]] && continue
   if [ "${CHAR_ALL:-0}" = 1 ]; then echo "$c"; continue; fi
   awk -v ft="$FT" -v m="$NEARM" '$1 == "tune" && $3 == "0.20" { lo = $4 } $1 == "tune" && $3 == "1.00" { hi = $4 }
     END { if (lo <= ft*(1 + m) && hi >= ft*(1 - m)) exit 0; exit 1 }' "band$c.txt" && echo "$c"
@@ -283,7 +285,7 @@ read -r LBAND LCTL <<<"$(cat band*.txt | awk -v ft="$FT" -v hv="$HOLD_V" '
     printf "%d %.3f\n", bb, bx   # to the mV: the decks that take it do not change with the fit'"'"'s last digits
   }')" || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
 [ -n "${LCTL:-}" ] || lib_die "no band reaches 32 fref within 0.2 to 1.0 V"
-[ -f "tune$LBAND/fit.txt" ] || lib_die "the lock band $LBAND was not measured (its derived curve missed 32 fref by more than NEARM)"
+[[ " $MEASURED " == *" $LBAND "* ]] || lib_die "the lock band $LBAND was not measured (its derived curve missed 32 fref by more than NEARM)"
 AMP=$(awk -v c="$LCTL" 'NR > 1 && $4 > c - 0.05 && $4 < c + 0.05 { d = $2 - $3; if (!n++ || d > hi) hi = d; if (n == 1 || d < lo) lo = d }
   END { if (n < 100) exit 1; printf "%.3f\n", (hi - lo)/2 }' "tune$LBAND/tune.wave") || lib_die "no amplitude near the lock point"
 

@@ -47,6 +47,14 @@ That is 1.3, 0.7 and 1.9 core-minutes a corner (6, 4 and 8 %); on CI's load (pfd
 119 to 135 s, lockwin 16 s at typ) the time points cut come to about 45 s (divstart, typ), 15 s
 (slow) and 65 s (fast), 37 s (pfd) and 7 s (lockwin) a corner.
 
+Found on the way: blockruns.sh run again with LIB_REUSE=1 on a folder of an earlier run took a
+fit.txt left there for a measured band (bands 6 and 7 at typ) as measured, so it neither reused
+nor reran that band's tune run and read the old fit (a changed tune deck would have kept its old
+curve); the params.txt of build/dev/v/f_typ and f_slow carry that old fit, the same numbers, and
+call bands 6 and 7 (slow: 1) derived in their comment. The script now takes a band's fit only when
+the band was measured in the run (build/dev/v/chk2_typ: the same params.txt as f_typ, the comment
+right).
+
 Tried, not kept (typ, same base, each alone):
 - kss with two cycles of warm-up (rows 17269): kss -1.5 % at 0.3 V and -1.1 % at 0.7 V, ioff
   +5.4 % at 0.3 V (mean zero -1.19 -> -1.27 ps), lock_window_s +2.2 %, sampler_v_per_rad -2.2 %,
