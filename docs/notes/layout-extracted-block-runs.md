@@ -20,7 +20,13 @@ pass, with them:
   -2.1e12, -2.7e12 from 0.52 to 0.73 before it rises again, so its mean over the cycle, which sets
   the flicker noise's upconversion, is far from zero.
 
-**Cause.** Not established. Both are runs of the blocks around the extracted cell at corners that
+**Cause.** Found later (docs/notes/char-tank-start.md, docs/notes/char-isf-kicks-settled.md): the
+block runs' tune and isf decks start the tank at +-0.3 V, which puts 64 mA through the coil at the
+operating point and rings the tank to about 4 V when released; at slow, band 15 on the extraction,
+the default solver stopped in that ring. The isf run's first kicks fall in the amplitude's decay
+from that start, which the extracted fast tank's drift turned into a sensitivity that no LC tank
+has. A fix of both was run in a development tree and is not in this tree (those notes; open row
+block_runs_tank_start). What is written below was the first reading. Both are runs of the blocks around the extracted cell at corners that
 had not been run on the extraction with the merged fingers and the re-centred bank before CI
 (development runs on Magic's own extraction passed at slow before the re-centring; the fast model
 run on the extraction had not finished: docs/notes/layout-extracted-bench-figures.md). The slow
