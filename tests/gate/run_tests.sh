@@ -20,37 +20,31 @@ pass=0 fail=0
 ok() { echo "case $1: pass${2:+ ($2)}"; pass=$((pass + 1)); }
 bad() { echo "case $1: FAIL ($2)"; fail=$((fail + 1)); }
 
-# 1. six runs asked for at once on 2 cores: never more than 2 at a time, all six run, and two do
-# run side by side (a gate that held its lock for a whole run would run them one at a time)
-export GATE_TEST_CORES=2 GATESIM_LOG="$W/starts.txt"
-: > "$GATESIM_LOG"
-pids=()
-for i in 1 2 3 4 5 6; do ngspice_gated gatesim 0.6 & pids+=($!); done
-st=0; for p in "${pids[@]}"; do wait "$p" || st=1; done
-n=$(wc -l < "$GATESIM_LOG"); mx=$(sort -n "$GATESIM_LOG" | tail -1)
-if [ "$st" = 0 ] && [ "$n" = 6 ] && [ "$mx" = 2 ]; then ok two_cores "6 runs, at most $mx at once"
-else bad two_cores "status $st, $n runs, at most $mx at once (want 6 runs, 2 at once)"; fi
+# concurrent NAME CORES N WANT CMD...: N runs of CMD asked for at once on CORES cores must all run,
+# never more than WANT at a time, and WANT side by side (a gate that held its lock for a whole run
+# would run them one at a time)
+concurrent() {
+  local name=$1 n=$3 want=$4 i st=0 got mx p
+  export GATE_TEST_CORES=$2
+  shift 4
+  : > "$GATESIM_LOG"
+  pids=()
+  for ((i = 1; i <= n; i++)); do ngspice_gated "${@//@I@/$i}" & pids+=($!); done
+  for p in "${pids[@]}"; do wait "$p" || st=1; done
+  got=$(wc -l < "$GATESIM_LOG"); mx=$(sort -n "$GATESIM_LOG" | tail -1)
+  if [ "$st" = 0 ] && [ "$got" = "$n" ] && [ "$mx" = "$want" ]; then ok "$name" "$n runs, at most $mx at once"
+  else bad "$name" "status $st, $got runs, at most $mx at once (want $n runs, $want at once)"; fi
+}
+export GATESIM_LOG="$W/starts.txt"
 
-# 2. the same on 3 cores: 3 at once, never 4
-export GATE_TEST_CORES=3
-: > "$GATESIM_LOG"
-pids=()
-for i in 1 2 3 4 5 6; do ngspice_gated gatesim 0.6 & pids+=($!); done
-st=0; for p in "${pids[@]}"; do wait "$p" || st=1; done
-n=$(wc -l < "$GATESIM_LOG"); mx=$(sort -n "$GATESIM_LOG" | tail -1)
-if [ "$st" = 0 ] && [ "$n" = 6 ] && [ "$mx" = 3 ]; then ok three_cores "6 runs, at most $mx at once"
-else bad three_cores "status $st, $n runs, at most $mx at once (want 6 runs, 3 at once)"; fi
+# 1. six runs on 2 cores, and on 3
+concurrent two_cores 2 6 2 gatesim 0.6
+concurrent three_cores 3 6 3 gatesim 0.6
 
-# 2b. inside signoff, which sets OMP_NUM_THREADS=1 for its tools, the cores are still the machine's
-export GATE_TEST_CORES=3 OMP_NUM_THREADS=1
-: > "$GATESIM_LOG"
-pids=()
-for i in 1 2 3 4 5 6; do ngspice_gated gatesim 0.6 & pids+=($!); done
-st=0; for p in "${pids[@]}"; do wait "$p" || st=1; done
+# 2. inside signoff, which sets OMP_NUM_THREADS=1 for its tools, the cores are still the machine's
+export OMP_NUM_THREADS=1
+concurrent omp_threads_set 3 6 3 gatesim 0.6
 unset OMP_NUM_THREADS
-n=$(wc -l < "$GATESIM_LOG"); mx=$(sort -n "$GATESIM_LOG" | tail -1)
-if [ "$st" = 0 ] && [ "$n" = 6 ] && [ "$mx" = 3 ]; then ok omp_threads_set "6 runs, at most $mx at once with OMP_NUM_THREADS=1"
-else bad omp_threads_set "status $st, $n runs, at most $mx at once with OMP_NUM_THREADS=1 (want 6 runs, 3 at once)"; fi
 
 # 3. a run's own exit status comes back (a failed simulation must fail its bench)
 export GATE_TEST_CORES=2
@@ -58,13 +52,7 @@ rc=0; ngspice_gated gatesim 0 7 || rc=$?
 [ "$rc" = 7 ] && ok exit_status "7 returned" || bad exit_status "returned $rc, want 7"
 
 # 4. a run started through /usr/bin/time, as the benches start ngspice, is counted as its child
-: > "$GATESIM_LOG"
-pids=()
-for i in 1 2 3 4; do ngspice_gated /usr/bin/time -f "%U %S" -o "$W/time.$i" gatesim 0.6 & pids+=($!); done
-st=0; for p in "${pids[@]}"; do wait "$p" || st=1; done
-n=$(wc -l < "$GATESIM_LOG"); mx=$(sort -n "$GATESIM_LOG" | tail -1)
-if [ "$st" = 0 ] && [ "$n" = 4 ] && [ "$mx" = 2 ]; then ok wrapped "4 runs through /usr/bin/time, at most $mx at once"
-else bad wrapped "status $st, $n runs, at most $mx at once (want 4 runs, 2 at once)"; fi
+concurrent wrapped 2 4 2 /usr/bin/time -f "%U %S" -o "$W/time.@I@" gatesim 0.6
 
 # 5. a garbled core count fails, and starts nothing
 export GATE_TEST_CORES=x
