@@ -18,23 +18,24 @@
 #                               a net of its own name (so a block that gains or reorders a port is
 #                               still wired by name; an unknown cell fails); a BODY line
 #                               '*@include F' is replaced by benches/F, expanded the same way
-#   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/ (started through
-#                               ngspice_gated, benches/ngspice_gate.sh: it waits while the machine
-#                               runs as many ngspice processes as it has cores), counts its CPU seconds
+#   lib_run NAME                runs ngspice -b run.sp > run.log in NAME/ (with LIB_GATED=1,
+#                               through ngspice_gated, benches/ngspice_gate.sh: it waits while the
+#                               machine runs as many ngspice processes as it has cores), counts its CPU seconds
 #                               (an "Error", "fatal", "timestep too small" or a missing vector in the
 #                               log fails it; a "singular matrix" warning alone does not)
 #                               into NAME/cpu, and fails on a non-zero exit or an error in the log;
 #                               a deck with .options klu whose operating point failed runs once more
 #                               with the default solver (NAME/run_sparse.sp, the first log run_klu.log)
-#   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once (the second
-#                               only where the machine has a core free); fails if any did
+#   lib_run_all NAME...         lib_run for each, at most LIB_JOBS (default 2) at once: the first at
+#                               a time at once, each one beside it only where the machine has a
+#                               core free (LIB_GATED=1); fails if any did
 #   LIB_REUSE=1                 (development only) lib_deck keeps a finished run whose deck, but for
 #                               its comments, and netlist are unchanged; lib_run then skips it
 #   lib_cpu_total               the sum of every */cpu under the working folder (seconds)
 
 LIB_WHO=${LIB_WHO:-bench}
 LIB_ROOT=${LIB_ROOT:-$(pwd)}   # the project's root (benches start there)
-# every ngspice run starts through ngspice_gated: one ngspice a core, machine-wide
+# a run that a bench adds beside its own starts through ngspice_gated: it waits for a free core
 # shellcheck source=benches/ngspice_gate.sh
 source "$LIB_ROOT/benches/ngspice_gate.sh"
 
@@ -140,7 +141,11 @@ lib_run() {
   [ -f "$name/run.sp" ] || lib_die "no deck $name/run.sp"
   if [ -f "$name/reused" ]; then echo "$LIB_WHO: run $name reused (LIB_REUSE=1)" >&2; return 0; fi
   rm -f "$name/run_klu.log" "$name/time_klu.txt" "$name/run_sparse.sp"
-  ( cd "$name" && ngspice_gated /usr/bin/time -f '%U %S' -o time.txt ngspice -b run.sp > run.log 2>&1 ) || rc=$?
+  # a run that lib_run_all adds beside another of this bench's runs (LIB_GATED=1) waits for a free
+  # core (benches/ngspice_gate.sh); the bench's own one run at a time starts at once
+  local gate=()
+  [ "${LIB_GATED:-0}" = 1 ] && gate=(ngspice_gated)
+  ( cd "$name" && "${gate[@]}" /usr/bin/time -f '%U %S' -o time.txt ngspice -b run.sp > run.log 2>&1 ) || rc=$?
   # A deck with .options klu whose operating point failed (KLU's gmin and source stepping can fail
   # where the default sparse solver's dynamic gmin stepping converges at once: on the sampler and
   # pump cell's extraction, docs/notes/layout-extracted-klu-operating-point.md) runs once more,
@@ -153,7 +158,7 @@ lib_run() {
     sed -E '/^\.[oO][pP][tT][iI][oO][nN][sS]? / s/ [kK][lL][uU]( |$)/\1/' "$name/run.sp" > "$name/run_sparse.sp"
     ! grep -qiE '^\.options?( .*)? klu( |$)' "$name/run_sparse.sp" || lib_die "run $name: klu left in run_sparse.sp"
     deck=run_sparse.sp; rc=0
-    ( cd "$name" && ngspice_gated /usr/bin/time -f '%U %S' -o time.txt ngspice -b "$deck" > run.log 2>&1 ) || rc=$?
+    ( cd "$name" && "${gate[@]}" /usr/bin/time -f '%U %S' -o time.txt ngspice -b "$deck" > run.log 2>&1 ) || rc=$?
   fi
   [ -s "$name/time.txt" ] || lib_die "no CPU time for run $name"
   local tf t s=0
@@ -182,7 +187,11 @@ lib_run_all() {
       wait -n || fail=1
       running=$((running - 1))
     fi
-    ( lib_run "$n" ) &
+    # the first of the bench's runs at a time takes the bench's own core; a run added beside it
+    # waits for a free one (LIB_GATED)
+    if [ $running -eq 0 ]; then ( LIB_GATED=0 lib_run "$n" ) &
+    else ( LIB_GATED=1 lib_run "$n" ) &
+    fi
     running=$((running + 1))
   done
   while [ $running -gt 0 ]; do

@@ -94,10 +94,10 @@
 #           $SIGNOFF_DIR/blocks (its log: $SIGNOFF_DIR/blockruns.log), one ngspice run at a time
 #           (LIB_JOBS=1) beside the transistor passes' one: about 20 to 25 core-minutes, well
 #           inside the lock pass, so a second one at a time only loaded the machine that the
-#           other corners' lock passes share (CI runs them all at once). Every ngspice run, the
-#           passes' and the block runs', starts through benches/ngspice_gate.sh, which waits while
-#           the machine runs as many ngspice processes as it has cores: where the machine is full,
-#           the block runs wait for a core and the pass keeps its own. The bench waits for them after the
+#           other corners' lock passes share (CI runs them all at once). Neither the passes nor
+#           these block runs wait for a free core (benches/ngspice_gate.sh): the lock pass is CI's
+#           longest chain, and block runs that waited for a core in a full machine ended after it
+#           (docs/notes/ci-one-ngspice-a-core.md). The bench waits for them after the
 #           transistor figures and fails if it failed. A failure of the bench before then ends it
 #           (by its process id and those of its children).
 #   lock point  `nossclk_model run` on that params.txt gives the model's own lock point
@@ -155,11 +155,6 @@ MODEL="$ROOT/build/model/nossclk_model"
 [ -x "$MODEL" ] || { echo "loop: $MODEL is not built (run make)" >&2; exit 2; }
 [ -f "$ROOT/benches/blockruns.sh" ] || { echo "loop: benches/blockruns.sh is missing: no block figures for the model" >&2; exit 2; }
 command -v ngspice >/dev/null || { echo "loop: ngspice is not on PATH" >&2; exit 2; }
-[ -f "$ROOT/benches/ngspice_gate.sh" ] || { echo "loop: benches/ngspice_gate.sh is missing" >&2; exit 2; }
-# every pass starts through ngspice_gated: one ngspice a core, machine-wide, counted with the block
-# runs beside it and with every other bench's runs
-# shellcheck source=benches/ngspice_gate.sh
-source "$ROOT/benches/ngspice_gate.sh"
 [ -x /usr/bin/time ] || { echo "loop: /usr/bin/time (GNU time, for the CPU time of each pass) is missing" >&2; exit 2; }
 : "${PDK_ROOT:?loop: PDK_ROOT is not set}"
 
@@ -275,7 +270,7 @@ run_pass() { # NAME CTL REFTD ENON TEN TFL TFLOFF TDIVOFF TSTOP
     echo ".end"
   } > "$name.sp"
   rm -f loop_wave.txt
-  if ! ngspice_gated /usr/bin/time -f '%U %S' -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1; then
+  if ! /usr/bin/time -f '%U %S' -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1; then
     echo "loop: ngspice failed in pass $name (see $SIGNOFF_DIR/$name.log)" >&2; tail -20 "$name.log" >&2; exit 1
   fi
   # an error anywhere, or a singular matrix after the operating point (gmin stepping may meet

@@ -125,7 +125,7 @@ the block runs recorded in tests/cases/model/params_typ.txt).
 - Verilator (the model's logic), Icarus Verilog (the reset test and the unit bench), Yosys with
   read_slang (the logic's synthesis check).
 - g++ and make (the measurements, the model, the datasheet generator), gawk, patch, GNU time,
-  pgrep and flock (the benches' one ngspice a core); gnuplot only for `make plots`.
+  pgrep and flock (benches/ngspice_gate.sh); gnuplot only for `make plots`.
 
 ## Set-up and use
 
@@ -146,9 +146,9 @@ configurations simulate, build/extracted/sspd_cp.merged.spice, never committed),
 layout-plot`, `make compare-extracted` (docs/extracted-vs-schematic.md). `make pnr` and `make
 sweeps` say that their part is not built yet and fail. CI is [.ci/run](.ci/run): it installs what
 it uses, builds, runs `make test` and `make extract`, runs `signoff run` on signoff/nossclk.toml
-with one job fewer than the cores and beside it every other configuration in signoff/ with one job,
-while every ngspice run that a bench starts of its own waits for a free core
-(benches/ngspice_gate.sh: at most one ngspice process a core, machine-wide), and prints each step's wall time and core-minutes, each bench run's time, the whole run's
+with one job more than the cores and beside it every other configuration in signoff/ with one job
+(a model bench's second block run at a time waits for a free core, benches/ngspice_gate.sh), and
+prints each step's wall time and core-minutes, each bench run's time, the whole run's
 core-minutes and then signoff/pending.
 
 ## Where things are

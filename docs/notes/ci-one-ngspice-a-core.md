@@ -17,28 +17,50 @@ note "The block characterisation's cost a corner": 36 s quiet against 41 to 52 s
 deck, docs/notes/char-budget.md). One more job than cores (-j 9) was given so that the fast loop bench, the ninth long run in
 signoff's order, would not wait for a slot.
 
-**Fix.**
+**Fix, first form (commit 280712b).**
 - benches/ngspice_gate.sh: every ngspice run that the project's benches start (lib_run in
-  benches/lib.sh, the passes of benches/loop.sh) goes through `ngspice_gated`, which waits while
+  benches/lib.sh, the passes of benches/loop.sh) went through `ngspice_gated`, which waits while
   the machine runs as many processes named ngspice as it has cores (pgrep, counted with signoff's
   own deck runs), under one lock held until the new run is counted, so that two benches that wait
   at once do not both take the last core.
-- .ci/run gives signoff/nossclk.toml nproc - 1 jobs, and signoff/sspd_cp.toml its one beside it:
-  at most nproc bench runs in all. A bench that runs nothing at the moment it asks therefore always
-  finds its core free, and only the runs that a bench adds beside its own wait (the model bench's
-  second block run, the loop bench's block runs beside its pass). The fast corner's loop bench now
-  starts when the second of the first seven runs has ended.
+- .ci/run gave signoff/nossclk.toml nproc - 1 jobs, and signoff/sspd_cp.toml its one beside it.
 - The gate counts the machine's cores with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset: GNU nproc
   honours them, and signoff sets OMP_NUM_THREADS=1 for the tools it runs, so inside a bench plain
   nproc printed 1. The first development run of the loop bench with the gate (typ, on a machine
   running four other ngspice runs) waited at its lock pass for that reason, until it was stopped.
+
+**What that form did, in a clean-clone run of `.ci/run` on commit 280712b** (8 cores, an empty
+HOME, the machine otherwise idle; stopped by hand after 46 minutes, so it has no verdict; the
+number of ngspice processes sampled every 10 s with pgrep):
+- With 7 jobs the fast corner's loop bench, the ninth long run in signoff's order, started at
+  03:24:47, 15 minutes after CI and 12.4 minutes after signoff (when the vco benches at slow and
+  typ had ended), and its lock pass ran at 3.2 to 3.4 simulated ns a minute, no faster than in the
+  run of commit 6181d15 on a machine loaded twice as much (245 ns in 76 minutes there). Its pass
+  would have ended about 90 minutes after CI began, against 79 before: the gate's fewer processes
+  did not buy back the later start.
+- The count was 8 in 216 of 241 samples, 7 in 6, and 9 in 19: signoff starts its next deck run
+  in a slot whose run has just ended, and a run that waited at the gate may have taken that core in
+  the moment between, so the gate held the count at the cores only where signoff's own slots did not
+  refill.
+
+**Fix, as it stands.**
+- .ci/run gives signoff/nossclk.toml one job more than the cores again, so that the fast loop bench
+  starts at once, and signoff/sspd_cp.toml its one beside it.
+- Only a run that a bench adds beside one of its own waits at the gate: lib_run_all starts the
+  first of a bench's runs at a time at once, and each one beside it through `ngspice_gated`
+  (LIB_GATED=1). So the model bench's second block run at a time waits for a free core, and the
+  loop bench's lock pass and its block runs (one at a time, beside the pass) start at once: block
+  runs that waited for a core in a full machine would end after the pass, on the longest chain.
+- So CI still runs more ngspice processes than cores while the long benches run (open row
+  ci_cost): the nine long runs, the loop benches' block runs and the drawn cell's configuration,
+  about 13 at most, against 16 before.
 - CI installs procps (pgrep) and util-linux (flock) and checks that both are there.
 - tests/gate/run_tests.sh (in `make test`): stand-in runs under a stand-in core count: six runs on
   2 and on 3 cores never exceed that count and do run side by side (on 3 also with
-  OMP_NUM_THREADS=1 set, under a stand-in nproc that honours it as GNU nproc does), a run through /usr/bin/time is
-  counted as its child, a run's exit status comes back, and a garbled core count fails and starts
-  nothing.
+  OMP_NUM_THREADS=1 set, under a stand-in nproc that honours it as GNU nproc does), a run through
+  /usr/bin/time is counted as its child, a run's exit status comes back, and a garbled core count
+  fails and starts nothing.
 
-**Run.** `make test` (the gate's cases), and a real run of one trivial deck through lib_run. The
-whole CI with the gate is the next clean-clone run of .ci/run; its bench times and core-minutes
-show what the change moved, and until then nothing is claimed for them.
+**Run.** `make test` (the gate's cases); lib_run_all on two trivial decks with LIB_JOBS=2; the
+clean-clone run of commit 280712b above (its sample log is not kept). The whole CI with this form is
+the next clean-clone run of .ci/run; what it takes is not claimed here.
