@@ -1,23 +1,24 @@
-# benches/ngspice_gate.sh: one ngspice process a core, machine-wide (sourced by benches/lib.sh and
-# benches/loop.sh, never run by itself).
+# benches/ngspice_gate.sh: a run that a bench adds beside one of its own waits for a free core
+# (sourced by benches/lib.sh, never run by itself).
 #
 #   ngspice_gated CMD...   runs CMD, whose one ngspice run it starts (ngspice itself, or
 #                          /usr/bin/time ngspice ...), once the machine runs fewer ngspice
 #                          processes than it has cores (nproc), and returns CMD's exit status
 #
 # Why: signoff runs its bench runs side by side (-j), and the project's command benches start
-# ngspice runs of their own beside one another: the model bench's block runs two at a time, the loop
-# bench's block runs beside its transistor pass. Counted together they took the machine past one
-# ngspice a core (a load of 16 on 8 cores in CI), where every run gets a fraction of a core and
-# the longest chain, the fast corner's loop bench, ends last. Every ngspice that the project's
-# benches start waits here until a core is free, counted with signoff's own deck runs (every
-# process named ngspice on the machine, by pgrep).
+# ngspice runs of their own beside one another. Counted together they took the machine past one
+# ngspice a core (a load of 16 on 8 cores in CI). lib_run_all (benches/lib.sh) starts the first of
+# a bench's runs at a time at once and each one beside it through this gate (LIB_GATED=1): so the
+# model bench's second block run waits where the machine is full. The loop bench's lock pass and its
+# block runs (one at a time) do not wait: the fast corner's lock pass is CI's longest chain. The
+# count is every process named ngspice on the machine (pgrep), signoff's own deck runs among them.
+# CI gives signoff one job more than the cores, so the machine still runs more ngspice processes
+# than cores while the long benches run (open row ci_cost; docs/notes/ci-one-ngspice-a-core.md).
 #
-# No deadlock: .ci/run gives signoff at most nproc bench runs at once in all, so a bench that runs
-# no ngspice of its own at the moment it asks leaves its core free, and the count is below nproc;
-# only the runs a bench adds beside its own wait, and each wait ends when another run ends. The
-# wait has no time-out (its end comes from the runs, not from a clock); the bench's own `minutes`
-# in signoff/nossclk.toml still bounds the whole bench.
+# No deadlock: only runs that a bench adds beside one of its own running ones wait, so every bench
+# keeps one run going, and each wait ends when a run ends. The wait has no time-out (its end comes
+# from the runs, not from a clock); the bench's own `minutes` in signoff/nossclk.toml still bounds
+# the whole bench.
 # The wait and the start happen under one lock ($TMPDIR/nossclk-ngspice.lock), held until the new
 # ngspice is counted (or CMD has ended), so that two benches that wait at once cannot both start
 # on the last free core.
