@@ -490,11 +490,39 @@ lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
 # Steps of 20 ps (no tank signal): at typ both dead zones within one sweep step (5 ps) of a run at
 # 10 ps (lag -0.8 ps, lead -4.1 ps). The sweep: 10 ps a cycle over 15 cycles, to 130 ps beyond
 # Tref/2 (the dead zones lay 37 to 92 ps beyond it at the three corners on the tree of commit
-# 6181d15); at typ lag -3.4 ps and lead -4.5 ps against 5 ps a cycle over 28 cycles
+# 6181d15); at typ lag -3.4 ps and lead -4.5 ps against 5 ps a cycle over 28 cycles.
+# The first sampling edge of the sweep is the run's own: the control block runs to DZPRE with the
+# fb sources idle, measures the first rising ref edge after DZMIN (en is high by 0.7 ns), places
+# every fb edge from it and runs the sweep from the start (benches/char/pfd.sp); TS1 (the tune
+# run's edge, whose ref carries another load) is not used here. The pairing does not rest on the
+# placement alone: en does not clear the PFD's flip-flops, and the operating point leaves them in
+# a state of the corner's (upr set at typ, dnr set with fast NMOS and slow PMOS), which a three-
+# state PFD keeps. Two edges of one input with none of the other between leave it in that input's
+# window whatever its state: copy B's extra pulse and its train's first edge (two fb edges) open
+# the fb-first window, and copy A's train starts one period later than B's, after two ref edges,
+# so that its first fb edge closes a ref-first window and each later one meets the ref edge before
+# it. The dead zones are read from cycle DZKA = 3 in copy A (its cycle 2 closes the window the
+# first two ref edges opened), DZKB = 2 in copy B, at the same offsets (Tref/2 - 10 ps + 10 ps a
+# cycle) in the cycles read as before, over one reference period more; the reading checks the
+# pairing in each copy's raw flip-flops first and stops with a message where it is wrong
+# (docs/notes/pfd-deadzone-placed-edges.md).
 DZ0=20e-12; DZSTEP=10e-12; NDZ=15
+DZMIN=1e-9; DZPRE=$(lib_calc "$DZMIN + 1.5*$TREF")
+DZLAG0=$(lib_calc "$TREF/2 - $DZ0"); DZLEAD0=$(lib_calc "$TREF/2 - $DZ0 - $DZSTEP/2"); DZX=0.4e-9
+DZKA=3; DZKB=2   # the first cycle read: copy A from cycle 3, copy B from cycle 2 (below)
 lib_deck pfd "$ROOT/benches/char/pfd.sp" \
-  ".param tfa=$(lib_calc "$TS1 + $TREF/2 - $DZ0") tfx=$(lib_calc "$TS1 + 0.4e-9") tfb=$(lib_calc "$TS1 + $TREF/2 + $DZ0 + $DZSTEP/2")" \
-  ".param dstep=$DZSTEP tstep=20e-12 tstop=$(lib_calc "$TS1 + ($NDZ + 1.5)*$TREF")"
+  ".param tfa=1 tfx=1 tfb=1 dstep=$DZSTEP" \
+  ".control" "  set noaskquit" "  set wr_singlescale" "  set wr_vecnames" \
+  "  tran 20e-12 $DZPRE 0 20e-12" \
+  "  meas tran tr0 when v(ref)=$VTH rise=1 td=$DZMIN" \
+  "  let tfa = tr0 + $(lib_calc "$TREF + $DZLAG0")" "  let tfx = tr0 + $DZX" "  let tfb = tr0 + $TREF - $DZLEAD0" \
+  "  let tend = tr0 + $(lib_calc "($NDZ + 2.5)*$TREF")" \
+  "  echo \"tr0 \$&tr0\" > placed.txt" \
+  "  alterparam tfa = \$&tfa" "  alterparam tfx = \$&tfx" "  alterparam tfb = \$&tfb" \
+  "  reset" \
+  "  tran 20e-12 \$&tend 0 20e-12" \
+  "  wrdata pfd.wave v(ref) v(fba) v(fbb) v(upa) v(dna) v(upb) v(dnb) i(vca) i(vcb) v(xpfda.upr) v(xpfda.dnr) v(xpfdb.upr) v(xpfdb.dnr)" \
+  "  quit" ".endc"
 if [ "$SET" = full ]; then   # (the loop set: no divider start and no noise keys)
 TEN=1e-9
 lib_deck divbias "$ROOT/benches/char/divbias.sp" ".param ten=$TEN tstep=50e-12 tstop=150e-9"
@@ -694,14 +722,49 @@ LOCK_WINDOW=$(lib_calc "(($LW_HI < 0 ? -($LW_HI) : $LW_HI) + ($LW_LO < 0 ? -($LW
 # ---- helper dead zone: the first cycle whose pump charge passes QTH as the offset grows, lag
 # (copy A, up, charge into ctl) and lead (copy B, dn, charge out of ctl)
 QTH=0.5e-15
-"$MEAS" edges pfd/pfd.wave --p 'v(ref)' --vth "$VTH" --dir rise --from "$(lib_calc "$TS1 - 0.05e-9")" --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > pfd/ref.txt
+# ref edges from the run's own first sampling edge (tr0 of pfd/placed.txt: the first rising ref
+# edge after DZMIN), which placed both fb trains
+TR0=$(awk '$1 == "tr0" && $2 ~ /^[0-9.eE+-]+$/ { print $2; f = 1 } END { exit !f }' pfd/placed.txt 2>/dev/null) \
+  || lib_die "no measured first sampling edge in pfd/placed.txt"
+"$MEAS" edges pfd/pfd.wave --p 'v(ref)' --vth "$VTH" --dir rise --from "$DZMIN" --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > pfd/ref.txt
 "$MEAS" edges pfd/pfd.wave --p 'v(fba)' --vth "$VTH" --dir rise --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > pfd/fba.txt
 "$MEAS" edges pfd/pfd.wave --p 'v(fbb)' --vth "$VTH" --dir rise --count 1000 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > pfd/fbb.txt
-: > pfd/cycles.txt
 nref=$(wc -l < pfd/ref.txt)
+[ "$nref" -ge $((NDZ + 3)) ] || lib_die "the dead-zone run has $nref rising ref edges after $DZMIN s, not $((NDZ + 3)) (pfd/ref.txt)"
+# the placement: the sweep's first ref edge is the one measured in the first transient, and the
+# trains' first edges sit at their offsets from it (each within 2 ps: the fb sources' 100 ohm and
+# the reading's interpolation; the sweep steps 10 ps)
+R1=$(sed -n 1p pfd/ref.txt)
+near() { [ "$(lib_calc "($1 - ($2) < 2e-12 && ($2) - $1 < 2e-12) ? 1 : 0")" = 1 ]; }
+near "$R1" "$TR0" || lib_die "the dead-zone sweep's first ref edge ($R1 s) is not the measured one ($TR0 s): no dead zone read"
+FA1=$(sed -n 1p pfd/fba.txt); FB1=$(awk -v t="$(lib_calc "$R1 + $DZX + 0.1e-9")" '$1 > t { print; exit }' pfd/fbb.txt)
+near "${FA1:-0}" "$(lib_calc "$R1 + $TREF + $DZLAG0")" || lib_die "copy A's first fb edge (${FA1:-none} s) is not at the first ref edge + $(lib_calc "$TREF + $DZLAG0") s ($R1 s): no dead zone read"
+near "${FB1:-0}" "$(lib_calc "$R1 + $TREF - $DZLEAD0")" || lib_die "copy B's first train edge (${FB1:-none} s) is not at the first ref edge + $(lib_calc "$TREF - $DZLEAD0") s ($R1 s): no dead zone read"
+# the pairing, in each copy's raw flip-flops (upr set by ref, dnr by fb; both cleared by the
+# reset): copy A's fb edge of cycle k must meet ref edge k before it (upr and dnr low before ref
+# edge k, upr high and dnr low before the fb edge); copy B's fb edge of cycle k must meet ref edge
+# k + 1 after it (upr and dnr low before the fb edge, dnr high and upr low before ref edge k + 1).
+# Each level is the mean over 80 ps ending 40 ps before the edge, and must be within a quarter of
+# vdd of its rail. Copy A from cycle DZKA = 3, copy B from cycle DZKB = 2, as their dead zones (see
+# the deck above: the cycles before carry the enable kick and the edges that set the pairing).
+lvl() { # COL T: the mean of COL over T - 120 ps .. T - 40 ps, as 1 (high), 0 (low) or x
+  local m
+  m=$("$MEAS" mean pfd/pfd.wave --col "$1" --from "$(lib_calc "$2 - 0.12e-9")" --to "$(lib_calc "$2 - 0.04e-9")" | awk '$1 == "mean" { print $3 }')
+  [ -n "$m" ] || lib_die "no mean of $1 before $2 s in pfd/pfd.wave"
+  lib_calc "($m > 0.75*$VDD) ? 1 : (($m < 0.25*$VDD) ? 0 : -1)" | sed 's/^-1$/x/'
+}
+pairing() { # COPY(a|b) T: the state 'upr dnr' of that copy before T, as two digits
+  local u d
+  u=$(lvl "v(xpfd$1.upr)" "$2") || exit 2
+  d=$(lvl "v(xpfd$1.dnr)" "$2") || exit 2
+  echo "$u$d"
+}
+: > pfd/cycles.txt
+: > pfd/pairing.txt
 for k in $(seq 1 $((nref - 1))); do
   r0=$(sed -n "${k}p" pfd/ref.txt); r1=$(sed -n "$((k + 1))p" pfd/ref.txt)
   qa=$(lib_calc "$("$MEAS" mean pfd/pfd.wave --col 'i(vca)' --from "$r0" --to "$r1" | awk '$1 == "mean" { print $3 }')*($r1 - $r0)")
+  fa=$(awk -v r="$r0" '$1 > r { print; exit }' pfd/fba.txt)
   lag=$(awk -v r="$r0" '$1 > r { printf "%.6g\n", $1 - r; exit }' pfd/fba.txt)
   # copy B: from its fb edge in this period (its dn pulse ends at the next ref edge r1, or just after)
   fb=$(awk -v r0="$r0" -v r1="$r1" '$1 > r0 && $1 < r1 { print $1; exit }' pfd/fbb.txt)
@@ -711,14 +774,26 @@ for k in $(seq 1 $((nref - 1))); do
     qb=$(lib_calc "$("$MEAS" mean pfd/pfd.wave --col 'i(vcb)' --from "$fb" --to "$(lib_calc "$fb + 0.9*$TREF")" | awk '$1 == "mean" { print $3 }')*0.9*$TREF")
   fi
   echo "$k ${lag:-0} $lead $qa $qb" >> pfd/cycles.txt
+  if [ "$k" -ge "$DZKA" ]; then
+    [ -n "$fa" ] && [ "$(lib_calc "($fa < $r1) ? 1 : 0")" = 1 ] || lib_die "copy A has no fb edge between ref edges $k and $((k + 1)) (pfd/fba.txt): the pairing is wrong, no dead zone read"
+    pa0=$(pairing a "$r0") || exit 2; pa1=$(pairing a "$fa") || exit 2
+    echo "$k A before_ref=$pa0 before_fb=$pa1" >> pfd/pairing.txt
+    [ "$pa0 $pa1" = "00 10" ] || lib_die "copy A's fb edge of cycle $k does not meet ref edge $k before it (upr dnr $pa0 before the ref edge, $pa1 before the fb edge; want 00, 10): the pairing is wrong, no dead zone read (pfd/pairing.txt)"
+  fi
+  if [ "$k" -ge "$DZKB" ]; then
+    [ -n "$fb" ] || lib_die "copy B has no fb edge between ref edges $k and $((k + 1)) (pfd/fbb.txt): the pairing is wrong, no dead zone read"
+    pb0=$(pairing b "$fb") || exit 2; pb1=$(pairing b "$r1") || exit 2
+    echo "$k B before_fb=$pb0 before_next_ref=$pb1" >> pfd/pairing.txt
+    [ "$pb0 $pb1" = "00 01" ] || lib_die "copy B's fb edge of cycle $k does not meet ref edge $((k + 1)) after it (upr dnr $pb0 before the fb edge, $pb1 before the ref edge; want 00, 01): the pairing is wrong, no dead zone read (pfd/pairing.txt)"
+  fi
 done
-dzfirst() { # LAGCOL QCOL SIGN: the offset midway between the last cycle without a pulse and the first
-  # with one, from cycle 2 (cycle 1 carries the pumps' enable kick, and copy B's extra pulse)
-  awk -v c="$1" -v qc="$2" -v sg="$3" -v th="$QTH" '$1 >= 2 && $c > 0 && !f { if ($qc*sg > th) { f = 1; if (!n) exit 1; printf "%.6g\n", ($c + last)/2 } else { last = $c; n++ } }
+dzfirst() { # K0 LAGCOL QCOL SIGN: the offset midway between the last cycle without a pulse and the
+  # first with one, from cycle K0 (DZKA for copy A, DZKB for copy B: the cycles the pairing holds)
+  awk -v k0="$1" -v c="$2" -v qc="$3" -v sg="$4" -v th="$QTH" '$1 >= k0 && $c > 0 && !f { if ($qc*sg > th) { f = 1; if (!n) exit 1; printf "%.6g\n", ($c + last)/2 } else { last = $c; n++ } }
     END { if (!f) exit 1 }' pfd/cycles.txt
 }
-DZ_LAG=$(dzfirst 2 4 1) || lib_die "no lag dead-zone edge inside the sweep (pfd/cycles.txt)"
-DZ_LEAD=$(dzfirst 3 5 -1) || lib_die "no lead dead-zone edge inside the sweep (pfd/cycles.txt)"
+DZ_LAG=$(dzfirst "$DZKA" 2 4 1) || lib_die "no lag dead-zone edge inside the sweep (pfd/cycles.txt)"
+DZ_LEAD=$(dzfirst "$DZKB" 3 5 -1) || lib_die "no lead dead-zone edge inside the sweep (pfd/cycles.txt)"
 
 # ---------------------------------------------------------------- the loop set: params_step.txt
 # The keys of the model's phase step (nossclk_model step, model/README.md) at the loop bench's

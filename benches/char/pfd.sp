@@ -4,18 +4,30 @@
 * fll_cp into a ctl held at 0.6 V, ib from the bias block (ib_fll; the second copy takes ib_cp, the
 * same vdd-side mirror). en (fll_en) rises at 0.5 ns, after the operating point, as in the loop deck.
 * A three-state PFD pairs each edge with the next edge of the other input, from whichever edge
-* it saw first after both flip-flops were clear (en does not clear them): a lead needs an fb edge
-* first.
+* it saw first after both flip-flops were clear. en does not clear them (it holds up and dn low),
+* and the operating point leaves them in a state of the corner's (upr set at typ, dnr set with
+* fast NMOS and slow PMOS); two edges of one input with none of the other between leave the PFD
+* in that input's window whatever its state.
 * fb of each copy: a finite-edge source (50 ps edges, 50 % duty) behind 100 ohm, standing for the
-* divide-by-4 (as in benches/pfd_dz.sp). Copy A's first fb edge (at tfa) lags the first sampling
-* edge by lag0, and lags by dstep more each cycle (its period is Tref + dstep). Copy B's train
-* starts at tfb, leading the second sampling edge by lead0 and by dstep more each cycle; one extra
-* 200 ps pulse at tfx, between the first sampling edge and tfb, closes the window the first ref
-* edge opened, so that the train's first edge finds the PFD clear and each fb edge pairs with the
-* ref edge after it. The script reads each pump's charge per reference cycle (i(vca), i(vcb)) and
-* finds the first cycle with a pulse of charge (up in A, dn in B) and the offsets of that cycle
-* and the one before.
-* Parameters from the script: tfa, tfx, tfb, dstep, tstep, tstop.
+* divide-by-4 (as in benches/pfd_dz.sp). Every fb edge is placed from tr0, the first rising ref
+* edge after tmin (once en is high), measured in this run: the control block (written by the
+* script) runs a first transient to tpre with every fb source idle (tfa, tfx, tfb at 1 s), measures
+* tr0 there, sets tfa, tfx and tfb from it (alterparam, reset), runs the sweep's transient from the
+* start and writes tr0 to placed.txt. Up to tr0 the two transients are the same circuit with the
+* same sources (no fb edge comes before tr0 + 0.4 ns), so tr0 is also the first rising ref edge
+* after tmin of the sweep's waveform, which the script reads and checks against the fb edges.
+* Copy A (lag): its train starts at tfa = tr0 + Tref + lag0, after two ref edges (tr0 and the
+* next), so that its first fb edge closes the ref-first window they left; each later fb edge lags
+* its ref edge by dstep more (the train's period is Tref + dstep) and meets the ref edge before it.
+* Copy B (lead): one extra 200 ps pulse at tfx = tr0 + 0.4 ns and its train's first edge at
+* tfb = tr0 + Tref - lead0 leave it in the fb-first window, which the next ref edge closes; each
+* later fb edge leads the next ref edge by dstep more (period Tref - dstep) and meets the ref edge
+* after it. The script checks that pairing in the PFD's raw flip-flops (upr, dnr of each copy,
+* saved below) before it reads any dead zone, then reads each pump's charge per reference cycle
+* (i(vca), i(vcb)) and finds the first cycle with a pulse of charge (up in A, dn in B) and the
+* offsets of that cycle and the one before.
+* Parameters from the script: tfa, tfx, tfb (1 s, idle: the control block sets them), dstep; the
+* control block holds the step, tmin, tpre, lag0, dx, lead0 and the sweep's length.
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vdiv div_en 0 {vdd}
@@ -39,12 +51,4 @@ Vca ctla 0 0.6
 Vcb ctlb 0 0.6
 .options method=trap klu
 .save v(ref) v(fba) v(fbb) v(upa) v(dna) v(upb) v(dnb) i(vca) i(vcb)
-.tran {tstep} {tstop} 0 {tstep}
-.control
-  set noaskquit
-  set wr_singlescale
-  set wr_vecnames
-  run
-  wrdata pfd.wave v(ref) v(fba) v(fbb) v(upa) v(dna) v(upb) v(dnb) i(vca) i(vcb)
-  quit
-.endc
++ v(xpfda.upr) v(xpfda.dnr) v(xpfdb.upr) v(xpfdb.dnr)
