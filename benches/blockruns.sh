@@ -505,7 +505,9 @@ lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
 # first two ref edges opened), DZKB = 2 in copy B, at the same offsets (Tref/2 - 10 ps + 10 ps a
 # cycle) in the cycles read as before, over one reference period more; the reading checks the
 # pairing in each copy's raw flip-flops first and stops with a message where it is wrong
-# (docs/notes/pfd-deadzone-placed-edges.md).
+# (docs/notes/pfd-deadzone-placed-edges.md). The first transient (its own operating point, which
+# takes gmin and source stepping) and the extra period cost the run about a third more CPU: at
+# fast 41.5 -> 56.5 s, the two decks run side by side.
 DZ0=20e-12; DZSTEP=10e-12; NDZ=15
 DZMIN=1e-9; DZPRE=$(lib_calc "$DZMIN + 1.5*$TREF")
 DZLAG0=$(lib_calc "$TREF/2 - $DZ0"); DZLEAD0=$(lib_calc "$TREF/2 - $DZ0 - $DZSTEP/2"); DZX=0.4e-9

@@ -144,13 +144,23 @@ decision in each of the 20 cycles as at 10 and 5 ps).
 ### helper dead zone
 pfd.sp: two copies of pfd_dz clocked by refbuf, each into its own fll_cp (into ctl held at 0.6 V),
 fb from a 50 ps edge source behind 100 ohm (standing for div4_tspc) whose offset grows by 10 ps a
-cycle over 15 cycles from Tref/2 - 20 ps: lag in one copy, lead in the other (with one extra fb pulse first, so
-that its PFD pairs each fb edge with the next ref edge: docs/notes/char-pfd-pairing.md). The dead
-zone is the offset midway between the last cycle whose helper-pump charge stays under 0.5 fC and
-the first above it (into ctl for lag, out of it for lead). The PFD's up and dn cross vdd/2 some
-cycles earlier, as runts the pump does not follow. Steps of 20 ps (no tank signal): at typ both
-edges within one sweep step (5 ps) of a run at 10 ps; the sweep of 10 ps a cycle read both within
-5 ps of one of 5 ps a cycle over 28 cycles at all three corners (docs/notes/char-cost-cut.md).
+cycle over 15 cycles read from Tref/2 - 10 ps: lag in one copy, lead in the other. Every fb edge is
+placed from the run's own first rising ref edge after 1 ns (the deck's control block runs a first
+transient with the fb sources idle, measures that edge, places the trains and runs the sweep).
+en does not clear the PFD's flip-flops and the operating point leaves them in a state that depends
+on the corner, so each copy first sees two edges of one input: copy A's train starts after two ref
+edges (it is read from cycle 3), copy B gets one extra fb pulse before its train (read from cycle
+2: docs/notes/char-pfd-pairing.md). Before it reads a dead zone the script checks the pairing in
+each copy's raw flip-flops (upr, dnr) at every cycle read: in copy A each fb edge meets the ref
+edge before it, in copy B the ref edge after it; a wrong pairing stops the run with a message
+(docs/notes/pfd-deadzone-placed-edges.md). The dead zone is the offset midway between the last
+cycle whose helper-pump charge stays under 0.5 fC and the first above it (into ctl for lag, out of
+it for lead). The PFD's up and dn cross vdd/2 some cycles earlier, as runts the pump does not
+follow. Steps of 20 ps (no tank signal): at typ both edges within one sweep step (5 ps) of a run at
+10 ps; the sweep of 10 ps a cycle read both within 5 ps of one of 5 ps a cycle over 28 cycles at
+all three corners (docs/notes/char-cost-cut.md). The figure's resolution is the sweep step: a
+shift of the sweep's grid by 2.3 ps (the run's own edge against the tune run's) moved the lead
+dead zone at typ by +7.6 ps, one step less the shift.
 
 ### divider start
 Two parts, added: divbias.sp times the bias block's turn-on of the dividers' currents after div_en
