@@ -1,0 +1,319 @@
+#!/usr/bin/env bash
+# sweeps: nossclk's long runs (make sweeps), never run by CI. Each part runs its simulations through
+# `signoff sim` (so every block comes from signoff's netlist at the corner, as in CI), then writes
+# its record in docs/sweeps/ with the date, the commit, the commands, the time taken and every run
+# that failed. The records are generated: this script writes them, and each says so.
+#
+#   bash benches/sweeps.sh mismatch [CORNER ...]     sspd and outbuf benches, SWEEP_SAMPLES (100)
+#                                                    mismatch samples a corner (default typ slow fast)
+#   bash benches/sweeps.sh temperature [PROC ...]    the model bench (the block runs of
+#                                                    benches/blockruns.sh, then the C++ model) at
+#                                                    -40 to 125 C in five steps of 33 C, at each
+#                                                    process corner at nominal supplies (default
+#                                                    typ ss_nom ff_nom fs_nom sf_nom:
+#                                                    sweeps/nossclk_sweeps.toml)
+#   bash benches/sweeps.sh draws [CORNER ...]        the model's cold start and its trimmed loop over
+#                                                    the mismatch samples of the sampler and pump (the
+#                                                    mismatch part's sspd runs at that corner): one
+#                                                    model run a sample (below)
+#   bash benches/sweeps.sh report PART               only the record of a part, from its run folders
+# A part run at some corners writes its record for all of them: those not run say so.
+#
+# Run folders: build/sweeps/PART/... (never committed). A part whose run folder already holds a
+# finished run of the same command is not run again (delete the folder to rerun it). SWEEP_JOBS
+# (default: the machine's cores) is the -j of signoff sim: one ngspice thread a run, never more
+# runs at once than cores. Nothing here judges a row: a sweep is a record, not a sign-off.
+#
+# The draws. The sspd bench gives, for each mismatch sample k, the static phase error pe_k (the zero
+# of the pump's charge with the phase held, ps) and the detector gain kss_k (uA/rad). The model's
+# detector is kss(ctl) sin(theta) + ioff(ctl) (model/PARAMS.md, kss), whose zero is
+# theta0 = -ioff/kss. Draw k takes the corner's own block runs (the model bench at that corner,
+# without mismatch) and moves every kss row the same way: kss scaled by kss_k / mean(kss), and the
+# zero moved by pe_k - mean(pe) (ps of the oscillator's period at 32 fref). The other block figures
+# stay at the corner's nominal values: no other block run is made under mismatch here, and the
+# record says so.
+set -euo pipefail
+main() {
+ROOT=$(pwd)
+[ -f "$ROOT/benches/sweeps.sh" ] || { echo "sweeps: run it from the project's root" >&2; exit 2; }
+CONFIG=signoff/nossclk.toml
+SWCONFIG=sweeps/nossclk_sweeps.toml
+OUT=${SWEEP_OUT:-$ROOT/build/sweeps}
+DOC=${SWEEP_DOC:-$ROOT/docs/sweeps}
+JOBS=${SWEEP_JOBS:-$(nproc)}
+SAMPLES=${SWEEP_SAMPLES:-100}
+TEMPS="-40,-7,26,59,92,125"
+MODEL=$ROOT/build/model/nossclk_model
+CORNERS="typ slow fast"
+PROCS="typ ss_nom ff_nom fs_nom sf_nom"
+mkdir -p "$OUT" "$DOC"
+command -v signoff > /dev/null || { echo "sweeps: no signoff command" >&2; exit 2; }
+COMMIT=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
+DIRTY=$(git status --porcelain 2>/dev/null | grep -v '^??' | grep -c . || true)
+[ "$DIRTY" = 0 ] || COMMIT="$COMMIT (with uncommitted changes)"
+
+part=${1:-}
+[ -n "$part" ] || { echo "usage: bash benches/sweeps.sh mismatch|temperature|draws|report ..." >&2; exit 2; }
+shift
+case $part in
+  mismatch) run_mismatch "${*:-$CORNERS}" ;;
+  temperature) run_temperature "${*:-$PROCS}" ;;
+  draws) run_draws "${*:-$CORNERS}" ;;
+  report)
+    p=${1:-}; shift || true
+    case $p in
+      mismatch) report_mismatch ;;
+      temperature) report_temperature ;;
+      draws) report_draws ;;
+      *) echo "sweeps: report mismatch|temperature|draws" >&2; exit 2 ;;
+    esac ;;
+  *) echo "sweeps: unknown part '$part'" >&2; exit 2 ;;
+esac
+}
+
+# ---- helpers ----
+now() { date -u '+%Y-%m-%d %H:%M UTC'; }
+# sim LABEL FOLDER ARGS...: signoff sim into FOLDER (emptied by signoff), with its own log, wall time
+# and CPU time (user + system of it and its children) in FOLDER.time; a finished folder is kept
+sim() {
+  local label=$1 dir=$2; shift 2
+  local cmd="signoff sim $*  -j $JOBS --out ${dir#"$ROOT"/}"
+  if [ -f "$dir.done" ] && [ "$(cat "$dir.cmd" 2>/dev/null)" = "$cmd" ]; then
+    echo "sweeps: $label: kept the finished run in ${dir#"$ROOT"/}"; return 0
+  fi
+  rm -f "$dir.done"; echo "$cmd" > "$dir.cmd"
+  echo "sweeps: $label: $cmd"
+  local t0 rc=0
+  t0=$(date +%s)
+  # shellcheck disable=SC2086
+  /usr/bin/time -f '%U %S' -o "$dir.cpu" signoff sim "$@" -j "$JOBS" --out "$dir" > "$dir.log" 2>&1 || rc=$?
+  echo "wall_s $(( $(date +%s) - t0 ))" > "$dir.time"
+  awk '{ printf "core_min %.1f\n", ($1 + $2) / 60 }' "$dir.cpu" >> "$dir.time"
+  echo "exit $rc" >> "$dir.time"
+  echo "date $(now)" >> "$dir.time"
+  echo "commit $COMMIT" >> "$dir.time"
+  touch "$dir.done"
+  echo "sweeps: $label: exit $rc after $(awk '$1 == "wall_s" { print $2 }' "$dir.time") s"
+}
+tval() { awk -v k="$2" '$1 == k { $1 = ""; sub(/^ /, ""); print; f = 1 } END { exit !f }' "$1.time" 2>/dev/null || echo "?"; }
+# fig FILE NAME: the last 'NAME = number' in FILE, or nothing
+fig() { awk -v n="$2" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { v = $3 } END { if (v != "") print v }' "$1" 2>/dev/null; }
+# stats: min, max, mean, sigma (n - 1) and n of the numbers on stdin, one a line
+stats() { awk 'NF { x = $1 + 0; n++; s += x; ss += x * x; if (n == 1 || x < lo) lo = x; if (n == 1 || x > hi) hi = x }
+  END { if (n == 0) { print "- - - - 0"; exit } m = s / n; v = (n > 1) ? (ss - n * m * m) / (n - 1) : 0; if (v < 0) v = 0
+        printf "%.4g %.4g %.4g %.4g %d\n", lo, hi, m, sqrt(v), n }'; }
+header() { # FILE TITLE
+  {
+    echo "# $2"
+    echo
+    echo "Generated by benches/sweeps.sh (make sweeps) on $(now) from the run folders named below;"
+    echo "do not edit: run it again. Schematic blocks, with the sampler and pump cell extracted, as in"
+    echo "CI's runs. A sweep is a record, not a sign-off: no row is judged here."
+    echo
+  } > "$1"
+}
+
+# ---- mismatch ----
+run_mismatch() {
+  local c b
+  for c in $1; do for b in sspd outbuf; do
+    mkdir -p "$OUT/mismatch"
+    sim "$b $c" "$OUT/mismatch/${b}_$c" "$CONFIG" "$b" --corner "$c" --samples "$SAMPLES"
+  done; done
+  report_mismatch
+}
+report_mismatch() {
+  set -- "$CORNERS"
+  local f=$DOC/mismatch.md c b d n
+  header "$f" "Mismatch: the sampler and pump, and the output buffer"
+  {
+    echo "Each bench as CI runs it, with signoff's fixed-seed mismatch samples (sample k is CI's sample k"
+    echo "where CI runs it: CI runs 10). Limits are the specification's rows static_phase_error"
+    echo "(-3 to 3 ps) and duty_cycle (47 to 53 %)."
+    echo
+    echo "| Bench | Corner | Samples run | With a figure | Figure | Least | Greatest | Mean | Sigma | Outside the row | Wall s | Core-min | Commit, date |"
+    echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    for c in $1; do for b in sspd outbuf; do
+      d=$OUT/mismatch/${b}_$c
+      if [ ! -f "$d.done" ]; then echo "| $b | $c | not run | | | | | | | | | | |"; continue; fi
+      n=$(ls -d "$d"/spec/"$b"/"$c"_sample_* 2>/dev/null | wc -l)
+      local name lo hi
+      case $b in sspd) name=phase_err_ps; lo=-3; hi=3 ;; outbuf) name=duty_pct; lo=47; hi=53 ;; esac
+      local vals st out
+      vals=$(for s in "$d"/spec/"$b"/"$c"_sample_*; do fig "$s/post.log" "$name"; done)
+      st=$(printf '%s\n' "$vals" | stats)
+      out=$(printf '%s\n' "$vals" | awk -v lo="$lo" -v hi="$hi" 'NF && ($1 < lo || $1 > hi) { k++ } END { print k + 0 }')
+      read -r a1 a2 a3 a4 a5 <<< "$st"
+      echo "| $b | $c | $n | $a5 | $name | $a1 | $a2 | $a3 | $a4 | $out | $(tval "$d" wall_s) | $(tval "$d" core_min) | $(tval "$d" commit), $(tval "$d" date) |"
+      if [ "$b" = sspd ]; then
+        st=$(for s in "$d"/spec/"$b"/"$c"_sample_*; do fig "$s/post.log" kss_ua_per_rad; done | stats)
+        read -r a1 a2 a3 a4 a5 <<< "$st"
+        echo "| $b | $c | $n | $a5 | kss_ua_per_rad | $a1 | $a2 | $a3 | $a4 | | | | |"
+      fi
+    done; done
+    echo
+    echo "Runs that gave no figure (the last lines of the signoff sim log name the cause):"
+    echo
+    local none=1
+    for c in $1; do for b in sspd outbuf; do
+      d=$OUT/mismatch/${b}_$c
+      [ -f "$d.done" ] || continue
+      case $b in sspd) name=phase_err_ps ;; outbuf) name=duty_pct ;; esac
+      for s in "$d"/spec/"$b"/"$c"_sample_*; do
+        [ -n "$(fig "$s/post.log" "$name")" ] && continue
+        none=0; echo "- $b $c ${s##*/}: $(tail -n 3 "$s/post.log" "$s/run.log" 2>/dev/null | grep -v '^==>' | grep . | tail -n 1 | cut -c1-200)"
+      done
+      [ "$(tval "$d" exit)" = 0 ] || { none=0; echo "- $b $c: signoff sim exited $(tval "$d" exit): $(tail -n 2 "$d.log" | tr '\n' ' ' | cut -c1-300)"; }
+    done; done
+    [ $none = 0 ] || echo "- none"
+    echo
+    echo "Per sample (the figure of each run folder, by sample number):"
+    echo
+    for c in $1; do for b in sspd outbuf; do
+      d=$OUT/mismatch/${b}_$c
+      [ -f "$d.done" ] || continue
+      case $b in sspd) name=phase_err_ps ;; outbuf) name=duty_pct ;; esac
+      echo "- $b $c $name: $(for s in $(ls -d "$d"/spec/"$b"/"$c"_sample_* | sort -t_ -k3 -n); do v=$(fig "$s/post.log" "$name"); printf '%s ' "${v:-none}"; done)"
+    done; done
+  } >> "$f"
+  echo "sweeps: wrote ${f#"$ROOT"/}"
+}
+
+# ---- temperature ----
+TFIGS="char_core_min lock_band lock_ctl_v tank_amp_v lock_us bank_code ptrim_code kvco_mhz_per_v kd_ua_per_rad tau_ps bw_mhz pm_deg tail_err_ps jitter_ps"
+run_temperature() {
+  local p
+  mkdir -p "$OUT/temperature"
+  for p in $1; do
+    sim "model $p" "$OUT/temperature/$p" "$SWCONFIG" model --corner "$p" --at "temp=$TEMPS"
+  done
+  report_temperature
+}
+report_temperature() {
+  set -- "$PROCS"
+  local f=$DOC/temperature.md p d t r
+  header "$f" "Temperature: the model's block runs and the model, at each process corner"
+  {
+    echo "The model bench (benches/model.sh: the block runs of benches/blockruns.sh, then nossclk_model run)"
+    echo "at -40 to 125 C in five steps of 33 C. typ is the specification's typical corner; the other"
+    echo "process corners are sweeps/nossclk_sweeps.toml's, at vdd 1.2 V, vcc 1.5 V and fref 312.5 MHz."
+    echo "A run that failed is listed with the cause its log gives. Figures: the block runs' char_core_min,"
+    echo "lock_band, lock_ctl_v, tank_amp_v, and the model's cold start and trimmed loop (model/README.md)."
+    echo
+    printf '| Process | Temp C |'; for r in $TFIGS; do printf ' %s |' "$r"; done; echo
+    printf '|---|---|'; for r in $TFIGS; do printf -- '---|'; done; echo
+    for p in $1; do
+      d=$OUT/temperature/$p
+      if [ ! -f "$d.done" ]; then echo "| $p | not run |$(for r in $TFIGS; do printf ' |'; done)"; continue; fi
+      for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
+        r=$d/spec/model/${p}_temp_$t
+        if [ ! -f "$r/command.log" ]; then echo "| $p | $t | no run folder |$(for x in ${TFIGS#* }; do printf ' |'; done)"; continue; fi
+        printf '| %s | %s |' "$p" "$t"
+        for x in $TFIGS; do v=$(fig "$r/command.log" "$x"); printf ' %s |' "${v:-none}"; done; echo
+      done
+    done
+    echo
+    echo "Runs, and the runs that failed:"
+    echo
+    for p in $1; do
+      d=$OUT/temperature/$p
+      [ -f "$d.done" ] || { echo "- $p: not run"; continue; }
+      echo "- $p: \`$(cat "$d.cmd")\`, exit $(tval "$d" exit), $(tval "$d" wall_s) s, $(tval "$d" core_min) core-min, commit $(tval "$d" commit), $(tval "$d" date)"
+      for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
+        r=$d/spec/model/${p}_temp_$t
+        [ -n "$(fig "$r/command.log" jitter_ps)" ] && continue
+        echo "  - $t C failed: $(grep -h -E 'blockruns:|model:|error|Error' "$r/command.log" "$r/blockruns.log" 2>/dev/null | tail -n 1 | cut -c1-300)"
+      done
+    done
+  } >> "$f"
+  echo "sweeps: wrote ${f#"$ROOT"/}"
+}
+
+# ---- draws ----
+DFIGS="lock_us lock_phases_without_lock bank_code ptrim_code bw_mhz pm_deg tail_err_ps jitter_ps"
+run_draws() {
+  local c d m k s pe kss
+  [ -x "$MODEL" ] || { echo "sweeps: $MODEL is not built (make)" >&2; exit 2; }
+  for c in $1; do
+    m=$OUT/mismatch/sspd_$c
+    [ -f "$m.done" ] || { echo "sweeps: draws $c: no mismatch run of sspd at $c (bash benches/sweeps.sh mismatch $c first)" >&2; exit 1; }
+    d=$OUT/draws/$c
+    mkdir -p "$d"
+    sim "model $c (nominal)" "$d/nominal" "$CONFIG" model --corner "$c"
+    local P=$d/nominal/spec/model/$c/params.txt
+    [ -s "$P" ] || { echo "sweeps: draws $c: the nominal model bench wrote no params.txt" >&2; continue; }
+    # the samples' figures: k pe_ps kss_ua
+    for s in "$m"/spec/sspd/"${c}"_sample_*; do
+      k=${s##*_sample_}; pe=$(fig "$s/post.log" phase_err_ps); kss=$(fig "$s/post.log" kss_ua_per_rad)
+      [ -n "$pe" ] && [ -n "$kss" ] && echo "$k $pe $kss"
+    done | sort -n > "$d/samples.txt"
+    [ -s "$d/samples.txt" ] || { echo "sweeps: draws $c: no sample with both figures" >&2; continue; }
+    local fvco
+    fvco=$(awk '$1 == "fref_hz" { printf "%.10g", 32 * $2 }' "$P")
+    awk '{ n++; p += $2; q += $3 } END { printf "%.6g %.6g\n", p / n, q / n }' "$d/samples.txt" > "$d/means.txt"
+    read -r mpe mkss < "$d/means.txt"
+    rm -rf "$d/draw"; mkdir -p "$d/draw"
+    while read -r k pe kss; do
+      mkdir -p "$d/draw/$k"
+      awk -v r="$(awk -v a="$kss" -v b="$mkss" 'BEGIN { printf "%.8g", a / b }')" \
+          -v dth="$(awk -v a="$pe" -v b="$mpe" -v f="$fvco" 'BEGIN { printf "%.8g", 2 * 3.141592653589793 * f * (a - b) * 1e-12 }')" '
+        $1 == "kss" && NF == 4 { k = $3 * r; th = -$4 / $3 + dth; printf "kss %s %.7g %.7g\n", $2, k, -k * th; next }
+        { print }' "$P" > "$d/draw/$k/params.txt"
+      echo "# draw $k: kss x $(awk -v a="$kss" -v b="$mkss" 'BEGIN { printf "%.5g", a / b }'), zero moved $(awk -v a="$pe" -v b="$mpe" 'BEGIN { printf "%+.4g", a - b }') ps (sspd sample $k: $pe ps, $kss uA/rad; means $mpe ps, $mkss uA/rad)" >> "$d/draw/$k/params.txt"
+    done < "$d/samples.txt"
+    echo "sweeps: draws $c: $(wc -l < "$d/samples.txt") model runs, $JOBS at once"
+    local t0; t0=$(date +%s)
+    /usr/bin/time -f '%U %S' -o "$d/draws.cpu" bash -c 'cut -d" " -f1 "$1/samples.txt" | xargs -P "$2" -I{} sh -c "\"$3\" run --params \"$1/draw/{}/params.txt\" > \"$1/draw/{}/model_run.txt\" 2> \"$1/draw/{}/model_run.err\"; echo \$? > \"$1/draw/{}/exit\""' _ "$d" "$JOBS" "$MODEL" || true
+    { echo "wall_s $(( $(date +%s) - t0 ))"; awk '{ printf "core_min %.1f\n", ($1 + $2) / 60 }' "$d/draws.cpu"; echo "date $(now)"; echo "commit $COMMIT"; } > "$d/draws.time"
+  done
+  report_draws
+}
+report_draws() {
+  set -- "$CORNERS"
+  local f=$DOC/draws.md c d x k
+  header "$f" "The model over the mismatch of the sampler and pump"
+  {
+    echo "For each mismatch sample k of the sspd bench at a corner (the mismatch record), one"
+    echo "\`nossclk_model run\` on that corner's own block runs (the model bench without mismatch), with every"
+    echo "kss row of params.txt scaled by kss_k / mean(kss) and its zero moved by pe_k - mean(pe) (benches/sweeps.sh"
+    echo "says how). Only the sampler and pump's two figures are drawn: the other blocks' figures stay at"
+    echo "the corner's nominal values, as no other block run is made under mismatch. The rows' limits:"
+    echo "cold_lock at most 20 us, bandwidth 2 to 5 MHz, phase_margin at least 55 deg, jitter at most 1.5 ps."
+    echo
+    echo "| Corner | Draws | Figure | Least | Greatest | Mean | Sigma | Outside the row | Nominal |"
+    echo "|---|---|---|---|---|---|---|---|---|"
+    for c in $1; do
+      d=$OUT/draws/$c
+      if [ ! -f "$d/draws.time" ]; then echo "| $c | not run | | | | | | | |"; continue; fi
+      local nd; nd=$(wc -l < "$d/samples.txt")
+      for x in $DFIGS; do
+        local lim
+        case $x in lock_us) lim="max 20" ;; bw_mhz) lim="2 5" ;; pm_deg) lim="min 55" ;; jitter_ps) lim="max 1.5" ;; *) lim="" ;; esac
+        local vals; vals=$(for k in $(cut -d' ' -f1 "$d/samples.txt"); do fig "$d/draw/$k/model_run.txt" "$x"; done)
+        read -r a1 a2 a3 a4 a5 <<< "$(printf '%s\n' "$vals" | stats)"
+        local out=""
+        case $lim in
+          "max "*) out=$(printf '%s\n' "$vals" | awk -v h="${lim#max }" 'NF && $1 > h { k++ } END { print k + 0 }') ;;
+          "min "*) out=$(printf '%s\n' "$vals" | awk -v l="${lim#min }" 'NF && $1 < l { k++ } END { print k + 0 }') ;;
+          "2 5") out=$(printf '%s\n' "$vals" | awk 'NF && ($1 < 2 || $1 > 5) { k++ } END { print k + 0 }') ;;
+        esac
+        echo "| $c | $a5 of $nd | $x | $a1 | $a2 | $a3 | $a4 | $out | $(fig "$d/nominal/spec/model/$c/model_run.txt" "$x") |"
+      done
+    done
+    echo
+    echo "Runs, and the draws that failed:"
+    echo
+    for c in $1; do
+      d=$OUT/draws/$c
+      [ -f "$d/draws.time" ] || { echo "- $c: not run"; continue; }
+      echo "- $c: nominal block runs \`$(cat "$d/nominal.cmd")\` ($(tval "$d/nominal" wall_s) s, $(tval "$d/nominal" core_min) core-min); the draws $(tval "$d/draws" wall_s) s, $(tval "$d/draws" core_min) core-min; commit $(tval "$d/draws" commit), $(tval "$d/draws" date); sample means $(cat "$d/means.txt") (ps, uA/rad)"
+      for k in $(cut -d' ' -f1 "$d/samples.txt"); do
+        [ "$(cat "$d/draw/$k/exit" 2>/dev/null)" = 0 ] && [ -n "$(fig "$d/draw/$k/model_run.txt" jitter_ps)" ] && continue
+        echo "  - draw $k failed: $(tail -n 1 "$d/draw/$k/model_run.err" 2>/dev/null | cut -c1-200)"
+      done
+    done
+  } >> "$f"
+  echo "sweeps: wrote ${f#"$ROOT"/}"
+}
+
+main "$@"; exit $?
