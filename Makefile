@@ -31,8 +31,10 @@
 #   make compare-extracted LOOP_SCH='LABEL=DIR' LOOP_EXT='LABEL=DIR'  the drawn cell against its
 #                        schematic at the three corners: docs/extracted-vs-schematic.md
 #                        (benches/compare_extracted.sh; its runs go to build/compare/)
-#
-# The part not built yet (sweeps) has a target that says so and fails: see signoff/pending.
+#   make sweeps          the long runs (benches/sweeps.sh), never run by CI: mismatch (sspd and outbuf,
+#                        100 samples a corner), temperature (the model bench at -40 to 125 C at each
+#                        process corner) and draws (the model over the sampler and pump's mismatch
+#                        samples); their records are docs/sweeps/*.md (generated)
 
 CORNER ?= typ
 BENCH ?= vco
@@ -156,8 +158,14 @@ pnr:
 pnr-plot:
 	$(KLAYOUT) -r docs/plots/nossclk_ctrl_layout.py
 
-sweeps:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# the long runs whose records are committed in docs/sweeps/ (benches/sweeps.sh; never run by CI):
+# `make sweeps` runs the three parts in turn at every corner; PART=mismatch|temperature|draws with
+# AT='typ slow' runs one part at some corners; SWEEP_JOBS=N runs (default: every core) at once
+PART ?=
+AT ?=
+sweeps: all $(EXTRACTED)
+	@if [ -n "$(PART)" ]; then bash benches/sweeps.sh $(PART) $(AT); \
+	else set -e; for p in mismatch temperature draws; do bash benches/sweeps.sh $$p; done; fi
 
 clean:
 	rm -rf build
