@@ -163,7 +163,7 @@ pnr-plot:
 # AT='typ slow' runs one part at some corners; SWEEP_JOBS=N runs (default: every core) at once
 PART ?=
 AT ?=
-sweeps: all $(EXTRACTED)
+sweeps: all layout $(EXTRACTED)
 	@if [ -n "$(PART)" ]; then bash benches/sweeps.sh $(PART) $(AT); \
 	else set -e; for p in mismatch temperature draws; do bash benches/sweeps.sh $$p; done; fi
 

@@ -20,7 +20,7 @@
 # A part run at some corners writes its record for all of them: those not run say so.
 #
 # Run folders: build/sweeps/PART/... (never committed). A part whose run folder already holds a
-# finished run of the same command is not run again (delete the folder to rerun it). SWEEP_JOBS
+# finished run of the same command that exited 0 is not run again (delete the folder to rerun it). SWEEP_JOBS
 # (default: the machine's cores) is the -j of signoff sim: one ngspice thread a run, never more
 # runs at once than cores. Nothing here judges a row: a sweep is a record, not a sign-off.
 #
@@ -78,7 +78,7 @@ now() { date -u '+%Y-%m-%d %H:%M UTC'; }
 sim() {
   local label=$1 dir=$2; shift 2
   local cmd="signoff sim $*  -j $JOBS --out ${dir#"$ROOT"/}"
-  if [ -f "$dir.done" ] && [ "$(cat "$dir.cmd" 2>/dev/null)" = "$cmd" ]; then
+  if [ -f "$dir.done" ] && [ "$(cat "$dir.cmd" 2>/dev/null)" = "$cmd" ] && [ "$(tval "$dir" exit)" = 0 ]; then
     echo "sweeps: $label: kept the finished run in ${dir#"$ROOT"/}"; return 0
   fi
   rm -f "$dir.done"; echo "$cmd" > "$dir.cmd"
