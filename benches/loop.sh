@@ -94,7 +94,8 @@
 #   cycle_slips    jumps of about one oscillator period between neighbouring instants of the
 #                  error, from the enable to the stop
 #   tail_drift_ps  mean phase error over the last 10 reference cycles less that over the 10
-#                  before them (lock_traj.txt): what the error still moves (settle, above)
+#                  before them: what the error still moves (settle, above); nossclk_meas settle's
+#                  d0_ps at K (lock_settle.txt), the same drift that its test reads
 #   on_err_ps      largest |phase error| over the 10 cycles before the helper shut-off
 #   fll_pulses     helper PFD pulses (up and dn past vdd/2) from the enable to fll_en's fall
 #   fll_pulses_pre helper pulses from fll_en's rise to TEN in the lock pass, and in the probes
@@ -480,9 +481,10 @@ cutpast() { # FILE T OUT: the rows of FILE up to the first at or past T: windows
   awk -v t="$2" 'NR == 1 || $1 ~ /^#/ { print; next } { print } $1 + 0 >= t + 0 { exit }' "$1" > "$3"
   [ "$(wc -l < "$3")" -gt 2 ] || { echo "loop: nothing of $1 before $2" >&2; exit 2; }
 }
-traj_drift() { # FILE K: tail_drift_ps over the first K instants of a trajectory table
-  awk -v n="$2" '$1 ~ /^[-+.0-9]/ { e[k++] = $2 } END { if (k < n || n < 20) exit 1
-    for (i = n - 20; i < n - 10; i++) a += e[i]; for (i = n - 10; i < n; i++) b += e[i]; printf "%.4f\n", (b - a)/10 }' "$1"
+settle_drift() { # K: tail_drift_ps at count K, d0_ps of nossclk_meas settle's row k = K in lock_settle.txt
+  awk -v k="$1" 'NR == 1 { for (i = 1; i <= NF; i++) c[$i] = i; if (!("k" in c) || !("d0_ps" in c)) exit 2; next }
+    $c["k"] == k { v = $c["d0_ps"]; n++ } END { if (n != 1 || v !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1; printf "%.4f\n", v }' lock_settle.txt \
+    || { echo "loop: no drift at count $1 in lock_settle.txt (its rows run from KMIN to NCYC)" >&2; exit 2; }
 }
 
 # ---- the settling stop: the test of "settle" in the header, on the lock pass's trajectory over all
@@ -557,7 +559,7 @@ lock_figs() { # WAVE K PFX
   put "${X}fll_pulses_pre" "$((PPRE + $(fig pulses "${X}lock_pre.pulses")))"
   put "${X}spur_dbc" "$(fig spur_dbc "${X}lock.spur")"
   put "${X}power_mw" "$(calc "-1e3*($(fig mean "${X}lock.icc")*$VCC + $(fig mean "${X}lock.idd")*$VDD)")"
-  put "${X}tail_drift_ps" "$(traj_drift "${X}lock_traj.txt" "$K")"
+  put "${X}tail_drift_ps" "$(settle_drift "$K")"
   put "${X}on_err_ps" "$(fig tail_err_unwrapped_ps "${X}lock_on.phase")"
   put "${X}ctl_end_v" "$(fig mean "${X}lock.ctl")"
   put "${X}stop_cycles" "$K"
