@@ -5,7 +5,8 @@
 # that failed. The records are generated: this script writes them, and each says so.
 #
 #   bash benches/sweeps.sh mismatch [CORNER ...]     sspd and outbuf benches, SWEEP_SAMPLES (100)
-#                                                    mismatch samples a corner (default typ slow fast)
+#                                                    mismatch samples a corner (default typ slow fast;
+#                                                    SWEEP_BENCHES=outbuf runs one of the two)
 #   bash benches/sweeps.sh temperature [PROC ...]    the model bench (the block runs of
 #                                                    benches/blockruns.sh, then the C++ model) at
 #                                                    -40 to 125 C in five steps of 33 C, at each
@@ -116,7 +117,7 @@ header() { # FILE TITLE
 # ---- mismatch ----
 run_mismatch() {
   local c b
-  for c in $1; do for b in sspd outbuf; do
+  for c in $1; do for b in ${SWEEP_BENCHES:-sspd outbuf}; do
     mkdir -p "$OUT/mismatch"
     sim "$b $c" "$OUT/mismatch/${b}_$c" "$CONFIG" "$b" --corner "$c" --samples "$SAMPLES"
   done; done
