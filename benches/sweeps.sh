@@ -174,7 +174,7 @@ report_mismatch() {
       d=$OUT/mismatch/${b}_$c
       [ -f "$d.done" ] || continue
       case $b in sspd) name=phase_err_ps ;; outbuf) name=duty_pct ;; esac
-      echo "- $b $c $name: $(for s in $(ls -d "$d"/spec/"$b"/"$c"_sample_* | sort -t_ -k3 -n); do v=$(fig "$s/post.log" "$name"); printf '%s ' "${v:-none}"; done)"
+      echo "- $b $c $name: $(for s in $(ls -d "$d"/spec/"$b"/"$c"_sample_* | awk '{ k = $0; sub(/.*_sample_/, "", k); print k, $0 }' | sort -n | cut -d' ' -f2); do v=$(fig "$s/post.log" "$name"); printf '%s ' "${v:-none}"; done)"
     done; done
   } >> "$f"
   echo "sweeps: wrote ${f#"$ROOT"/}"
