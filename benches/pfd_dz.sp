@@ -243,13 +243,22 @@ let msk = time gt $tsk
 let pw = -mean(vsup#branch*msk)/mean(msk)*$vds*1e6
 set pwr = $&pw
 destroy all
-* ---- en low: no pulse at 2.4 ns lag or lead ----
+* ---- en low: no pulse at 2.4 ns lag or lead, and the raw flip-flops held clear ----
+* en_raw_max_v: the highest of v(xdut.upr) and v(xdut.dnr) from the 3rd reference cycle on, with
+* en low and both clocks running (0 when en clears every flip-flop; a flip-flop left set reads vdd)
 alterparam enon = 0
 set enp = 0
+set enraw = 0
 foreach o 2.4e-9 -2.4e-9
   alterparam off = $o
   reset
   tran $dt $tstop 0 10p
+  let rawu = vecmax(v(xdut.upr)*(time gt $tsk))
+  let rawd = vecmax(v(xdut.dnr)*(time gt $tsk))
+  let rawm = max(rawu, rawd)
+  if rawm > $enraw
+    set enraw = $&rawm
+  end
   linearize v(up) v(dn)
   let hu = (v(up) gt $th) * (time gt $tsk)
   let hd = (v(dn) gt $th) * (time gt $tskd) * (time lt $tendd)
@@ -288,6 +297,7 @@ echo up_width_2p4_ns = $&v
 echo freq_up_ok = $fup
 echo freq_dn_ok = $fdn
 echo en_hold_pulses = $enp
+echo en_raw_max_v = $enraw
 echo pfd_power_uw = $pwr
 echo rearm_ns = $rearm
 .endc

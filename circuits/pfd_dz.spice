@@ -3,8 +3,8 @@
 * Ports: ref fb en up dn vdd gnd
 *   ref  CMOS reference clock (refbuf output), fref, 50 % duty, edges about 20 ps
 *   fb   CMOS divider output (div4_tspc), fvco/32, near 50 % duty, edges about 40 ps
-*   en   CMOS enable (fll_en): low holds up and dn low (the output flip-flops held in reset); it
-*        does not clear the raw flip-flops upr and dnr (open row pfd_dz_en_no_clear)
+*   en   CMOS enable (fll_en): low clears every flip-flop (the raw ones upr and dnr too), so up and
+*        dn stay low and the PFD starts from its idle state, with no pairing, when en rises
 *   up   CMOS pulse: fb lags ref by more than the dead zone (oscillator slow: raise ctl)
 *   dn   CMOS pulse: fb leads ref by more than the dead zone (oscillator fast: lower ctl)
 *   vdd  1.2 V, gnd
@@ -12,9 +12,13 @@
 * Topology (after "A Low Noise Sub-Sampling PLL in Which Divider Noise is Eliminated and PD/CP
 * Noise is Not Multiplied by N^2", Section IV-B, Fig. 12):
 *   - Three-state PFD: two rising-edge flip-flops (D = 1) clocked by ref and fb give the raw
-*     outputs upr and dnr; the reset r = upr and dnr and en is taken through a NOR (of the
-*     complements upb, dnb), a NAND with en and an inverter: the two gates after the AND are the
-*     delay in the reset path, so that both raw outputs reach the rails before the reset.
+*     outputs upr and dnr; the reset r = (upr and dnr) or not en is taken through a NOR (of the
+*     complements upb, dnb: x0 = upr and dnr), a NOR of x0 with the complement of en and an
+*     inverter: the two gates after the AND are the delay in the reset path, so that both raw
+*     outputs reach the rails before the reset. With en low r is held high, so a flip-flop left set
+*     by the operating point or by the last cycle before the helper was shut off is cleared: a
+*     three-state PFD keeps the pairing it starts in, and a stale upr (seen set at the operating
+*     point at typ, slow and fast) would pair each fb edge with the wrong ref edge once en rises.
 *   - Dead zone: two more flip-flops (D = 1) are clocked by the FALLING edges of ref (for up) and
 *     of fb (for dn), through three inverters, half a period after the rising edges. Each is held
 *     in reset outside its window: the lag window upr and not dnr (rsu = NAND(upr, dnb, en)) and
@@ -67,13 +71,6 @@ XMn y a gnd gnd sg13_lv_nmos w={wn} l={lch} ng=1 m=1
 XMp y a vdd vdd sg13_lv_pmos w={wp} l={lch} ng=1 m=1
 .ends pfd_dz_inv
 
-.subckt pfd_dz_nand2 a b y vdd gnd
-XMn1 y a n1 gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMn2 n1 b gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMp1 y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMp2 y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-.ends pfd_dz_nand2
-
 .subckt pfd_dz_nor2 a b y vdd gnd
 XMn1 y a gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMn2 y b gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -112,11 +109,11 @@ Xie2 enb eni vdd gnd pfd_dz_inv
 * three-state PFD: raw outputs upr (upb) and dnr (dnb)
 Xfu ref r upr upb vdd gnd pfd_dz_pfdff
 Xfd fb r dnr dnb vdd gnd pfd_dz_pfdff
-* reset: x0 = upr and dnr, then a NAND with en and an inverter (the delay in the reset path,
-* two gates after the AND): r = upr and dnr and en (en low does not reset upr and dnr: open row
-* pfd_dz_en_no_clear). en itself passes two inverters.
+* reset: x0 = upr and dnr, then a NOR with enb and an inverter (the delay in the reset path, two
+* gates after the AND): r = (upr and dnr) or not en, so en low clears every flip-flop. enb is en
+* through one inverter; the dead-zone gates take eni, through two.
 Xra upb dnb x0 vdd gnd pfd_dz_nor2
-Xrn x0 eni rn vdd gnd pfd_dz_nand2
+Xrn x0 enb rn vdd gnd pfd_dz_nor2
 Xri rn r vdd gnd pfd_dz_inv wn=0.6u wp=1.2u
 cw_r r gnd 2f
 * dead zone: the lag window is upr and not dnr, the fb-leads window dnr and not upr. Each output
