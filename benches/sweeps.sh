@@ -12,7 +12,8 @@
 #                                                    -40 to 125 C in five steps of 33 C, at each
 #                                                    process corner at nominal supplies (default
 #                                                    typ ss_nom ff_nom fs_nom sf_nom:
-#                                                    sweeps/nossclk_sweeps.toml)
+#                                                    sweeps/nossclk_sweeps.toml; SWEEP_TEMPS=26
+#                                                    runs some of the six, commas between them)
 #   bash benches/sweeps.sh draws [CORNER ...]        the model's cold start and its trimmed loop over
 #                                                    the mismatch samples of the sampler and pump (the
 #                                                    mismatch part's sspd runs at that corner): one
@@ -43,7 +44,7 @@ OUT=${SWEEP_OUT:-$ROOT/build/sweeps}
 DOC=${SWEEP_DOC:-$ROOT/docs/sweeps}
 JOBS=${SWEEP_JOBS:-$(nproc)}
 SAMPLES=${SWEEP_SAMPLES:-100}
-TEMPS="-40,-7,26,59,92,125"
+TEMPS=${SWEEP_TEMPS:--40,-7,26,59,92,125}
 MODEL=$ROOT/build/model/nossclk_model
 CORNERS="typ slow fast"
 PROCS="typ ss_nom ff_nom fs_nom sf_nom"
