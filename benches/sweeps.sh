@@ -209,7 +209,7 @@ report_temperature() {
       if [ ! -f "$d.done" ]; then echo "| $p | not run |$(for r in $TFIGS; do printf ' |'; done)"; continue; fi
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
         r=$d/spec/model/${p}_temp_$t
-        if [ ! -f "$r/command.log" ]; then echo "| $p | $t | no run folder |$(for x in ${TFIGS#* }; do printf ' |'; done)"; continue; fi
+        if [ ! -f "$r/command.log" ]; then echo "| $p | $t | not run |$(for x in ${TFIGS#* }; do printf ' |'; done)"; continue; fi
         printf '| %s | %s |' "$p" "$t"
         for x in $TFIGS; do v=$(fig "$r/command.log" "$x"); printf ' %s |' "${v:-none}"; done; echo
       done
