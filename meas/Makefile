@@ -11,7 +11,7 @@ ROOT     := $(abspath $(CURDIR)/..)
 BUILD    := $(ROOT)/build/meas
 OBJDIR   := $(BUILD)/obj
 
-LIB_SRC  := wave.cpp edges.cpp figures.cpp spectrum.cpp pnr.cpp cli.cpp
+LIB_SRC  := wave.cpp edges.cpp figures.cpp spectrum.cpp pnr.cpp psd.cpp cli.cpp
 LIB_OBJ  := $(addprefix $(OBJDIR)/,$(LIB_SRC:.cpp=.o))
 MAIN_OBJ := $(OBJDIR)/main.o
 TEST_OBJ := $(OBJDIR)/tests/test_meas.o

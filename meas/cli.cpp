@@ -1,4 +1,5 @@
-// cli: subcommands phase, spur, duty, pulses, freq, mean, peak, zero, edges, step, settle, pnr. Each figure is printed as
+// cli: subcommands phase, spur, duty, pulses, freq, mean, peak, zero, edges, step, settle, pnr, density,
+// flicker. Each figure is printed as
 // "name = number" only after every check has passed; figures in ps, GHz, % or dBc as named.
 #include "cli.h"
 
@@ -8,10 +9,12 @@
 #include <fstream>
 #include <map>
 #include <sstream>
+#include <utility>
 
 #include "edges.h"
 #include "figures.h"
 #include "pnr.h"
+#include "psd.h"
 #include "spectrum.h"
 #include "wave.h"
 
@@ -81,6 +84,17 @@ const char* kHelp =
     "      router's log. Prints setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,\n"
     "      hold_slack_fast_ns, derate_pct (least derate of either corner, early or late) and\n"
     "      route_violations (the router's last count).\n"
+    "  density FILE --at F [--col NAME]\n"
+    "      A .noise spectrum (wrdata: frequency, then densities per rtHz; any order of\n"
+    "      frequency): the density of column --col (default the one after the frequency) at F,\n"
+    "      interpolated in (log f, log density) between the points either side; prints\n"
+    "      density2 (the squared density, per Hz). F must lie inside the table.\n"
+    "  flicker FILE --white-at F [--ratio R] [--col NAME]\n"
+    "      The same spectrum: white2 = density2 at F; flicker_corner_hz = the highest frequency\n"
+    "      below F where the squared density falls through R (default 2) times white2,\n"
+    "      interpolated (log f linear in log density) between the points either side of the\n"
+    "      crossing; also corner_below_hz and corner_above_hz, those points. It fails if the\n"
+    "      density never reaches R times white2 below F.\n"
     "  zero TABLEFILE\n"
     "      Two columns x y (optional header line), any order: x where y crosses zero by\n"
     "      linear interpolation, the crossing nearest x = 0; prints zero_x.\n"
@@ -408,6 +422,34 @@ void cmd_settle(const std::vector<std::string>& args, std::ostringstream& out) {
     line(out, "counts", static_cast<double>(r.counts.size()));
 }
 
+// the frequency column and the density column --col (default the one after it) of a spectrum
+std::pair<std::vector<double>, std::vector<double>> spectrum_cols(const Table& t, const Options& o) {
+    if (t.names.size() < 2) throw MeasError("'" + t.path + "' has no column after the frequency");
+    const std::vector<double>& s = o.has("col") ? t.col(o.str("col")) : t.cols[1];
+    if (&s == &t.cols[0]) throw MeasError("--col names the frequency column");
+    return {t.cols[0], s};
+}
+
+void cmd_density(const std::vector<std::string>& args, std::ostringstream& out) {
+    Options o = parse(args, {"at", "col"});
+    const double at = o.num("at");
+    Table t = read_table(o.file);
+    const auto fs = spectrum_cols(t, o);
+    line(out, "density2", density2_at(fs.first, fs.second, at));
+}
+
+void cmd_flicker(const std::vector<std::string>& args, std::ostringstream& out) {
+    Options o = parse(args, {"white-at", "ratio", "col"});
+    const double at = o.num("white-at"), ratio = o.num_or("ratio", 2);
+    Table t = read_table(o.file);
+    const auto fs = spectrum_cols(t, o);
+    FlickerResult r = flicker_corner(fs.first, fs.second, at, ratio);
+    line(out, "white2", r.white2);
+    line(out, "flicker_corner_hz", r.corner_hz);
+    line(out, "corner_below_hz", r.below_hz);
+    line(out, "corner_above_hz", r.above_hz);
+}
+
 void cmd_pnr(const std::vector<std::string>& args, std::ostringstream& out) {
     Options o = parse(args, {"slow", "fast"});
     const StaReport slow = read_sta_report(o.str("slow"), "slow");
@@ -447,6 +489,8 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         else if (cmd == "step") cmd_step(args, o);
         else if (cmd == "settle") cmd_settle(args, o);
         else if (cmd == "pnr") cmd_pnr(args, o);
+        else if (cmd == "density") cmd_density(args, o);
+        else if (cmd == "flicker") cmd_flicker(args, o);
         else throw MeasError("unknown subcommand '" + cmd + "' (try: nossclk_meas help)");
     } catch (const MeasError& e) {
         err << "nossclk_meas: error: " << e.what() << "\n";

@@ -1,5 +1,5 @@
-// wave: reads ngspice wrdata tables (header of names, rows of numbers, column 0 the
-// time axis with t[i] > t[i-1], at least two rows) and two-column x y tables.
+// wave: reads ngspice wrdata tables (header of names, rows of numbers, at least two rows; for
+// a waveform column 0 is the time axis with t[i] > t[i-1]) and two-column x y tables.
 // Every malformed input throws MeasError naming the file and the line.
 #include "wave.h"
 
@@ -94,7 +94,7 @@ std::size_t Table::index(const std::string& name) const {
     throw MeasError("no column '" + name + "' in '" + path + "' (columns: " + have + ")");
 }
 
-Table read_wrdata(const std::string& path) {
+Table read_table(const std::string& path) {
     const std::string text = slurp(path);
     Table t;
     t.path = path;
@@ -123,6 +123,11 @@ Table read_wrdata(const std::string& path) {
     if (t.rows() < 2)
         throw MeasError("'" + path + "' has " + std::to_string(t.rows()) +
                         " data rows; at least 2 are needed");
+    return t;
+}
+
+Table read_wrdata(const std::string& path) {
+    Table t = read_table(path);
     const auto& time = t.cols[0];
     for (std::size_t i = 1; i < time.size(); ++i)
         if (!(time[i] > time[i - 1]))

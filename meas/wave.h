@@ -2,6 +2,8 @@
 //   read_wrdata: an ngspice `wrdata` file written with `set wr_singlescale` and
 //   `set wr_vecnames`: one header line of names, then rows of numbers; column 0 is
 //   the time axis t[i], which must increase strictly (t[i] > t[i-1]); at least two rows.
+//   read_table: the same layout with column 0 in any order (a .noise spectrum, whose
+//   figures sort it themselves).
 //   read_xy: a two-column table "x y" (an optional header line of names), any order.
 // Anything malformed throws MeasError, which the program turns into exit status 2.
 #ifndef NOSSCLK_MEAS_WAVE_H
@@ -34,6 +36,7 @@ struct Table {
 bool parse_number(const std::string& token, double& value);
 
 Table read_wrdata(const std::string& path);
+Table read_table(const std::string& path);
 Table read_xy(const std::string& path);
 
 }  // namespace meas

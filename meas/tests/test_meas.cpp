@@ -886,6 +886,107 @@ void test_zero() {
     near("zero committed table", run("zero " + g_cases + "/charge_vs_phase.txt"), "zero_x", 0.75, 1e-9);
 }
 
+// ---------------------------------------------------------------- density, flicker
+// A pump-like spectrum S^2 = w (1 + fc/f) on the .noise grid (10 points a decade, 1 kHz to 10 GHz):
+// the white level read at 100 MHz is w (1 + fc/1e8), and S^2 = R times it where
+// 1 + fc/f = R (1 + fc/1e8), f = fc / (R - 1 + R fc/1e8): 2.19885 MHz for fc = 2.3 MHz and R = 2,
+// between the grid points 1.995 and 2.512 MHz (each over 9 % away), 0.74386 MHz for R = 4. The
+// log-log interpolation of this curve reads 0.32 % and 0.13 % high; 0.5 % is allowed.
+std::vector<double> decade_grid(double f0, double f1, int per_decade) {
+    std::vector<double> g;
+    const int n = static_cast<int>(std::lround(std::log10(f1 / f0) * per_decade));
+    for (int i = 0; i <= n; ++i) g.push_back(f0 * std::pow(10.0, static_cast<double>(i) / per_decade));
+    return g;
+}
+
+std::string spectrum_file(const std::string& name, std::vector<double> f, const std::function<double(double)>& s2,
+                          bool reversed = false) {
+    if (reversed) f = std::vector<double>(f.rbegin(), f.rend());
+    const std::string path = g_tmp + "/" + name + ".txt";
+    write_wave(path, {"frequency", "onoise_spectrum", "inoise_spectrum"}, f,
+               {[=](double x) { return std::sqrt(s2(x)); }, [=](double x) { return 3 * std::sqrt(s2(x)); }});
+    return path;
+}
+
+void near_rel(const std::string& name, const Run& r, const std::string& key, double want, double rel) {
+    near(name, r, key, want, std::fabs(want) * rel);
+}
+
+void test_psd() {
+    const std::vector<double> g = decade_grid(1e3, 1e10, 10);
+    const double w = 1.6e-17, fc = 2.3e6;
+    auto pump = [=](double f) { return w * (1 + fc / f); };
+    const double white = w * (1 + fc / 1e8);
+    for (bool rev : {false, true}) {
+        const std::string tag = rev ? " (table descending)" : " (table ascending)";
+        const std::string f = spectrum_file(rev ? "pump_desc" : "pump_asc", g, pump, rev);
+        Run r = run("flicker " + f + " --white-at 1e8");
+        near_rel("flicker: white level" + tag, r, "white2", white, 1e-8);
+        near_rel("flicker: corner, interpolated" + tag, r, "flicker_corner_hz", fc / (1 + 2 * fc / 1e8), 5e-3);
+        near_rel("flicker: the grid point below" + tag, r, "corner_below_hz", 1.99526231e6, 1e-6);
+        near_rel("flicker: the grid point above" + tag, r, "corner_above_hz", 2.51188643e6, 1e-6);
+        near_rel("flicker: --ratio 4" + tag, run("flicker " + f + " --white-at 1e8 --ratio 4"), "flicker_corner_hz",
+                 fc / (3 + 4 * fc / 1e8), 5e-3);
+        // the third column is 3 times the second: 9 times the white, the same corner
+        Run c = run("flicker " + f + " --white-at 1e8 --col inoise_spectrum");
+        near_rel("flicker: --col" + tag, c, "white2", 9 * white, 1e-8);
+        near_rel("flicker: --col" + tag, c, "flicker_corner_hz", fc / (1 + 2 * fc / 1e8), 5e-3);
+    }
+    // a bump above the corner (S^2 up to 5 w about 20 MHz): the highest crossing below 100 MHz is
+    // the bump's upper side, where w (1 + 4 exp(-(ln(f/2e7)/0.3)^2)) = 2 w (f = 2e7 exp(0.3
+    // sqrt(ln 4)) = 28.25 MHz, the flicker part adding 0.08 % there), in both orders
+    auto bump = [=](double f) { const double x = std::log(f / 2e7) / 0.3; return w * (1 + fc / f + 4 * std::exp(-x * x)); };
+    const double fb_want = 2e7 * std::exp(0.3 * std::sqrt(std::log(4.0)));
+    for (bool rev : {false, true}) {
+        const std::string f = spectrum_file(rev ? "bump_desc" : "bump_asc", decade_grid(1e3, 1e10, 40), bump, rev);
+        near_rel(std::string("flicker: the highest crossing, a bump above the corner") + (rev ? " (descending)" : " (ascending)"),
+                 run("flicker " + f + " --white-at 1e8"), "flicker_corner_hz", fb_want, 1e-2);
+    }
+    // density: a power law S = 5e-9 (f/1 MHz)^-0.5 is exact in log-log: S^2(3.7 MHz) = 25e-18/3.7
+    // (linear interpolation reads 1.3 % off, the unsquared density 2.6e-9)
+    auto law = [](double f) { return 25e-18 / (f / 1e6); };
+    for (bool rev : {false, true}) {
+        const std::string f = spectrum_file(rev ? "law_desc" : "law_asc", g, law, rev);
+        near_rel(std::string("density: power law between grid points") + (rev ? " (descending)" : ""), run("density " + f + " --at 3.7e6"),
+                 "density2", 25e-18 / 3.7, 1e-6);
+        near_rel("density: at a grid point", run("density " + f + " --at 1e8"), "density2", 25e-18 / 100, 1e-6);
+        near_rel("density: the table's ends", run("density " + f + " --at 1e3"), "density2", 25e-18 * 1e3, 1e-6);
+        near_rel("density: --col", run("density " + f + " --at 3.7e6 --col inoise_spectrum"), "density2", 9 * 25e-18 / 3.7, 1e-6);
+        fails("density: below the table", run("density " + f + " --at 999"));
+        fails("density: above the table", run("density " + f + " --at 1.1e10"));
+        fails("flicker: white frequency above the table", run("flicker " + f + " --white-at 2e10"));
+        fails("density: --col is the frequency", run("density " + f + " --at 1e6 --col frequency"));
+    }
+    // never crossing: white everywhere, or the only excess above the white frequency
+    const std::string flat = spectrum_file("white_only", g, [=](double) { return w; });
+    fails("flicker: white everywhere, no corner", run("flicker " + flat + " --white-at 1e8"));
+    fails("flicker: the binary, white everywhere", run_bin("flicker " + flat + " --white-at 1e8"));
+    check("flicker: the binary prints nothing when there is no corner", run_bin("flicker " + flat + " --white-at 1e8").out.empty());
+    const std::string high = spectrum_file("excess_above", g, [=](double f) { return f > 1e8 ? w * (1 + f / 2e8) : w; });
+    fails("flicker: excess only above the white frequency", run("flicker " + high + " --white-at 1e8"));
+    fails("flicker: ratio 1", run("flicker " + spectrum_file("pump_r1", g, pump) + " --white-at 1e8 --ratio 1"));
+    // malformed spectra
+    const std::string good = spectrum_file("pump_good", g, pump);
+    fails("flicker: missing file", run("flicker " + g_tmp + "/no_such_spectrum.txt --white-at 1e8"));
+    fails("density: missing file", run("density " + g_tmp + "/no_such_spectrum.txt --at 1e6"));
+    fails("flicker: missing column", run("flicker " + good + " --white-at 1e8 --col onoise_total"));
+    fails("flicker: no --white-at", run("flicker " + good));
+    fails("density: no --at", run("density " + good));
+    fails("flicker: garbled spectrum (committed)", run("flicker " + g_cases + "/noise_garbled.txt --white-at 1e8"));
+    fails("density: garbled spectrum (committed)", run("density " + g_cases + "/noise_garbled.txt --at 1e6"));
+    fails("flicker: the binary, garbled spectrum", run_bin("flicker " + g_cases + "/noise_garbled.txt --white-at 1e8"));
+    write_text(g_tmp + "/noise_zero.txt", " frequency onoise_spectrum\n1e3 1e-8\n1e4 0\n1e5 1e-8\n1e6 1e-8\n");
+    fails("density: a density of 0", run("density " + g_tmp + "/noise_zero.txt --at 5e5"));
+    write_text(g_tmp + "/noise_negf.txt", " frequency onoise_spectrum\n-1e3 1e-8\n1e4 1e-8\n1e5 1e-8\n");
+    fails("density: a frequency below 0", run("density " + g_tmp + "/noise_negf.txt --at 5e4"));
+    write_text(g_tmp + "/noise_repeat.txt", " frequency onoise_spectrum\n1e3 2e-8\n1e4 1e-8\n1e4 1e-8\n1e5 1e-8\n");
+    fails("flicker: a repeated frequency", run("flicker " + g_tmp + "/noise_repeat.txt --white-at 1e5"));
+    write_text(g_tmp + "/noise_onecol.txt", " frequency\n1e3\n1e4\n");
+    fails("density: no density column", run("density " + g_tmp + "/noise_onecol.txt --at 5e3"));
+    write_text(g_tmp + "/noise_onerow.txt", " frequency onoise_spectrum\n1e3 1e-8\n");
+    fails("density: one row", run("density " + g_tmp + "/noise_onerow.txt --at 1e3"));
+}
+
 // ---------------------------------------------------------------- malformed input
 void test_malformed() {
     const std::string good = g_tmp + "/freq.txt";
@@ -1203,6 +1304,7 @@ int main(int argc, char** argv) {
     test_malformed();
     test_ngspice_format();
     test_pnr();
+    test_psd();
     std::cout << g_pass << " passed, " << g_fail << " failed\n";
     return g_fail == 0 ? 0 : 1;
 }

@@ -165,6 +165,31 @@ names give (ps, GHz, %, dBc).
 - It prints `zero_x`, the zero nearest x = 0.
 - It fails if y never changes sign, or if there are fewer than two rows.
 
+### density and flicker: a .noise spectrum
+
+    density FILE --at F [--col NAME]
+    flicker FILE --white-at F [--ratio R] [--col NAME]
+
+The input is the table that `wrdata` writes after a `.noise` analysis: a header, a frequency
+column, then densities per rtHz (`onoise_spectrum`, `inoise_spectrum`). `--col` names the
+density (default: the column after the frequency). The rows may come in either order of
+frequency; they are sorted first. Every frequency and every density must be positive, and no
+frequency may repeat (the interpolation is in logarithms).
+
+- `density` prints `density2`, the squared density at F (V2/Hz or A2/Hz): S is interpolated
+  linearly in (log f, log S) between the two points either side of F (a power law between
+  them), then squared. F must lie inside the table; there is no extrapolation.
+- `flicker` prints `white2` (density2 at F, the white level) and `flicker_corner_hz`: the
+  highest frequency below F where S^2 falls through R times white2 (R = 2 by default: the
+  corner where the flicker part equals the white part). The crossing lies between the highest
+  point below F with S^2 >= R white2 and the point after it (or F itself, where S^2 = white2):
+  log f is interpolated linearly in log S^2 between them, so the figure is not a grid point.
+  `corner_below_hz` and `corner_above_hz` are those two points. It fails if S^2 never reaches
+  R white2 below F (no flicker corner: not a grid point, not 0) and if R is not above 1.
+- benches/blockruns.sh takes the pump's white level at 100 MHz and its corner from `flicker`,
+  and every other density it reads (the bias at 1 MHz, the oscillator's bias points) from
+  `density`.
+
 ### edges: crossing times
 
     edges FILE --p NAME [--n NAME] --vth V --dir rise|fall|any [--from T] [--count K]
@@ -373,6 +398,20 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   - A derate on cells alone, no derate, a missing report or route log, no `--fast`, no hold
     line, a setup line twice, a garbled slack, a slack of INF, 12 unannotated drivers with a load,
     no such count, 2 partially annotated drivers and an empty report all fail. So do a route log with no end, a garbled count, and no count.
+- **density, flicker**: a pump-like spectrum S^2 = w (1 + fc/f), fc = 2.3 MHz, on the .noise
+  grid (10 points a decade, 1 kHz to 10 GHz), in ascending and in descending order. The white
+  level at 100 MHz is w (1 + fc/1e8) and the corner fc / (R - 1 + R fc/1e8): 2.1989 MHz for
+  R = 2 (to 0.5 %; the grid points either side, 1.995 and 2.512 MHz, are 9 % and 14 % away) and
+  0.7439 MHz for R = 4. A third column 3 times the second gives 9 times the white level and the
+  same corner. A bump to 5 w about 20 MHz above the corner makes a second crossing: the
+  highest one (28.25 MHz) is read, in both orders. A power law S = 5e-9 (f/1 MHz)^-0.5 gives
+  density2 = 25e-18/3.7 at 3.7 MHz (exact in log-log; linear interpolation reads 1 % off), and
+  its values at a grid point and at the table's end. Failures (exit 2, no figure): white
+  everywhere, excess only above the white frequency (no corner), through the binary too
+  (empty stdout); F below or above the table; --ratio 1; --col naming the frequency or a
+  missing column; a missing file; no --at or --white-at; the committed garbled spectrum
+  tests/cases/meas/noise_garbled.txt; a density of 0, a negative frequency, a repeated
+  frequency, no density column and one row.
 
 ## Mutation pass (meas/tests/mutate.sh)
 
