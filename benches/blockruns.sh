@@ -869,15 +869,18 @@ DIV_START=$(lib_calc "$DIV_IB + $DIV_CHAIN")
 # ngspice has no periodic noise analysis and its devices are silent in a transient: every noise
 # figure here is an estimate from .noise at bias points, combined with sensitivities measured in
 # transients (model/PARAMS.md says how for each).
-spec_at() { # FILE F: the density (column 2, per rtHz) at F, interpolated in log-log, squared
-  awk -v f="$2" 'BEGIN { n = 0 } NR > 1 && $1 > 0 && $2 > 0 { x[n] = log($1); y[n] = log($2); n++ }
-    END { lf = log(f); for (i = 1; i < n; i++) if (x[i - 1] <= lf && lf <= x[i]) {
-            v = exp(y[i - 1] + (y[i] - y[i - 1])*(lf - x[i - 1])/(x[i] - x[i - 1])); printf "%.6e\n", v*v; exit }
-          exit 1 }' "$1" || lib_die "no density at $2 Hz in $1"
+spec_at() { # FILE F: the density (column 2, per rtHz) at F, interpolated in log-log, squared (nossclk_meas density)
+  local v
+  v=$("$MEAS" density "$1" --at "$2" | awk '$1 == "density2" { print $3 }') || v=
+  [ -n "$v" ] || lib_die "no density at $2 Hz in $1"
+  echo "$v"
 }
-# pump on: white level at 100 MHz; flicker corner where the density is twice it
-PUMP_W=$(spec_at noise/noise_pump.txt 1e8)
-PUMP_FC=$(awk -v w="$PUMP_W" 'NR > 1 && $1 > 0 { s = $2*$2; if ($1 < 1e8 && s >= 2*w) fc = $1 } END { printf "%.4g\n", fc + 0 }' noise/noise_pump.txt)
+# pump on: white level at 100 MHz; flicker corner where the density is twice it, interpolated
+# between the sweep's points either side (nossclk_meas flicker; it fails where there is none)
+PUMP_FIG=$("$MEAS" flicker noise/noise_pump.txt --white-at 1e8) || lib_die "no flicker corner in noise/noise_pump.txt"
+PUMP_W=$(awk '$1 == "white2" { print $3 }' <<<"$PUMP_FIG")
+PUMP_FC=$(awk '$1 == "flicker_corner_hz" { print $3 }' <<<"$PUMP_FIG")
+[ -n "$PUMP_W" ] && [ -n "$PUMP_FC" ] || lib_die "no white level or flicker corner from nossclk_meas flicker"
 # sampler: the whole band's noise on sp - sn while tracking is what a hold freezes
 SAMPLER_V2=$(awk '$1 == "sampler_v2" { print $2 }' noise/noise_tot.txt)
 [ -n "$SAMPLER_V2" ] || lib_die "no sampler noise in noise/noise_tot.txt"
@@ -890,18 +893,28 @@ FB=$(fwin "$(lib_calc "$TSA + 0.55e-9")" "$TSB")
 FC=$(fwin "$(lib_calc "$TSB + 0.55e-9")" "$TSE")
 [ -n "$FA" ] && [ -n "$FB" ] && [ -n "$FC" ] || lib_die "no frequency in the ib-step windows of the isf run"
 SENS_IB=$(lib_calc "($FB - ($FA + $FC)/2)/$DIB")
-# reference buffer: input noise at 1 MHz over the input's slope at its mid crossing (the sine
-# rises through it at 3 Tref), plus the
-# delay's supply sensitivity times a supply noise of VDDN (stated: 30 nV/rtHz, white)
+# reference buffer: each edge samples the noise on the first stage's output n1, which .noise
+# integrates over its whole band (1 kHz to 1 THz, where it has rolled off), over n1's slope at its
+# vdd/2 crossing (the sine rises through its mid level at 3 Tref and n1 falls); the model folds
+# this variance into 0 .. fref/2 as it folds the sampler's. The delay's supply sensitivity times
+# a supply noise of VDDN (stated: 30 nV/rtHz, white) is added as a density.
 VDDN=30e-9
-REF_SIN=$(spec_at refnoise/ref_noise.txt 1e6)
-rise_at() { "$MEAS" edges "refnoise/$1" --p "$2" --vth "$3" --dir rise --from "$(lib_calc "2.75*$TREF")" --count 1 | awk '$1 == "t1" { print $3 }'; }
-TI45=$(rise_at ref_a.wave 'v(in)' "$(lib_calc "0.45*$VDD")"); TI55=$(rise_at ref_a.wave 'v(in)' "$(lib_calc "0.55*$VDD")")
-SR_IN=$(lib_calc "0.1*$VDD/($TI55 - $TI45)")
-DA=$(lib_calc "$(rise_at ref_a.wave 'v(ref)' "$VTH") - $(rise_at ref_a.wave 'v(in)' "$VTH")")
-DB=$(lib_calc "$(rise_at ref_b.wave 'v(ref)' "$(lib_calc "($VDD + $DVDD)/2")") - $(rise_at ref_b.wave 'v(in)' "$VTH")")
+tot_of() { awk -v k="$1" '$1 == k { print $2 }' refnoise/ref_noise_tot.txt; }
+REF_V2=$(tot_of ref_n1_v2); REF_V2_LO=$(tot_of ref_n1_v2_100g)
+[ -n "$REF_V2" ] && [ -n "$REF_V2_LO" ] || lib_die "no integrated noise of n1 in refnoise/ref_noise_tot.txt"
+# converged: the last decade (100 GHz to 1 THz) adds at most 5 % of the integral
+REF_TOP_PCT=$(lib_calc "100*($REF_V2 - $REF_V2_LO)/$REF_V2")
+[ "$(lib_calc "($REF_TOP_PCT >= 0 && $REF_TOP_PCT <= 5) ? 1 : 0")" = 1 ] \
+  || lib_die "the noise of refbuf's n1 has not rolled off by 1 THz: the last decade adds $REF_TOP_PCT % of its integral"
+cross_at() { "$MEAS" edges "refnoise/$1" --p "$2" --vth "$3" --dir "${4:-rise}" --from "$(lib_calc "2.75*$TREF")" --count 1 | awk '$1 == "t1" { print $3 }'; }
+TN55=$(cross_at ref_a.wave 'v(xrb.n1)' "$(lib_calc "0.55*$VDD")" fall); TN45=$(cross_at ref_a.wave 'v(xrb.n1)' "$(lib_calc "0.45*$VDD")" fall)
+[ -n "$TN55" ] && [ -n "$TN45" ] || lib_die "n1 of refbuf does not fall through vdd/2 after 2.75 Tref (refnoise/ref_a.wave)"
+SR_N1=$(lib_calc "0.1*$VDD/($TN45 - $TN55)")
+DA=$(lib_calc "$(cross_at ref_a.wave 'v(ref)' "$VTH") - $(cross_at ref_a.wave 'v(in)' "$VTH")")
+DB=$(lib_calc "$(cross_at ref_b.wave 'v(ref)' "$(lib_calc "($VDD + $DVDD)/2")") - $(cross_at ref_b.wave 'v(in)' "$VTH")")
 REF_KV=$(lib_calc "($DB - $DA)/$DVDD")
-REF_S2=$(lib_calc "$REF_SIN/$SR_IN^2 + ($REF_KV*$VDDN)^2")
+REF_T2=$(lib_calc "$REF_V2/$SR_N1^2")
+REF_SUP=$(lib_calc "($REF_KV*$VDDN)^2")
 
 # oscillator: impulse sensitivity from the kicks, then .noise at the bias points of its cycle
 "$MEAS" edges isf/isf.wave --p 'v(tp)' --n 'v(tn)' --vth 0 --dir any --from 1e-9 --count 100000 \
@@ -966,7 +979,10 @@ lib_run_all vconoise
 : > vconoise/pts.txt
 for j in $(seq 0 $((NKICK - 1))); do
   f="vconoise/pn_$j.txt"
-  echo "$(sed -n "$((j + 1))p" isf/isf.txt | awk '{ print $1, $2 }') $(spec_at "$f" "$FT") $(spec_at "$f" 1e8) $(spec_at "$f" 1e4) $(spec_at "$f" 1e5) $(spec_at "$f" 1e6) $(spec_at "$f" 1e7)" >> vconoise/pts.txt
+  # (each density into a variable first: a failed one stops the script here)
+  s_ft=$(spec_at "$f" "$FT"); s_8=$(spec_at "$f" 1e8)
+  s_4=$(spec_at "$f" 1e4); s_5=$(spec_at "$f" 1e5); s_6=$(spec_at "$f" 1e6); s_7=$(spec_at "$f" 1e7)
+  echo "$(sed -n "$((j + 1))p" isf/isf.txt | awk '{ print $1, $2 }') $s_ft $s_8 $s_4 $s_5 $s_6 $s_7" >> vconoise/pts.txt
 done
 # L(df) = [ <g^2 S_rf> + <g sqrt(S_base(df) - S_base(100 MHz))>^2 ] / (2 (2 pi df)^2), <> the mean
 # over the cycle (trapezoid over the sorted phases), g the phase step per charge of the kicks
@@ -995,7 +1011,9 @@ sane lock_window_s "$LOCK_WINDOW" 1e-13 3e-11; sane div_start_s "$DIV_START" 0 1
 sane sampler_v_per_rad "$SAMPLER_V_PER_RAD" 0.01 2
 while read -r _ c t; do sane "tau $c" "$t" 20e-12 3e-9; done < tau/tau.txt
 sane noise_pump_a2_hz "$PUMP_W" 1e-30 1e-18; sane noise_sampler_v2 "$SAMPLER_V2" 1e-9 1e-3
-sane noise_ref_s2_hz "$REF_S2" 1e-40 1e-26; sane noise_bias_a2_hz "$BIAS_S" 1e-32 1e-20
+sane "noise_pump_a2_hz (flicker corner)" "$PUMP_FC" 1e3 1e8
+sane noise_ref_s2 "$REF_T2" 1e-32 1e-22; sane noise_ref_supply_s2_hz "$REF_SUP" 0 1e-26
+sane noise_bias_a2_hz "$BIAS_S" 1e-32 1e-20
 sane sens_vco_ib_hz_per_a "$SENS_IB" -1e14 1e14
 while read -r _ f l; do sane "pn_vco_dbc_hz $f" "$l" -200 -40; done < vconoise/pn.txt
 grep '^kss' kss_table.txt | while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done
@@ -1016,8 +1034,9 @@ done
   echo "# pump on: white at 100 MHz, flicker corner"
   echo "noise_pump_a2_hz $PUMP_W $PUMP_FC"
   echo "noise_sampler_v2 $SAMPLER_V2"
-  echo "# reference buffer: input noise $REF_SIN V2/Hz at 1 MHz over its slope $SR_IN V/s, delay $REF_KV s/V times $VDDN V/rtHz of supply"
-  echo "noise_ref_s2_hz $REF_S2"
+  echo "# reference buffer: n1 noise $REF_V2 V2 (1 kHz to 1 THz, $(printf %.2f "$REF_TOP_PCT") % above 100 GHz) over its slope $SR_N1 V/s, delay $REF_KV s/V times $VDDN V/rtHz of supply (typed in, not measured)"
+  echo "noise_ref_s2 $REF_T2"
+  echo "noise_ref_supply_s2_hz $REF_SUP"
   echo "# bias into the vco at 1 MHz; vco frequency per ib from a 10 uA step at the lock point (band $LBAND, ctl $LCTL V, sampler holding): $FA, $FB, $FC Hz"
   echo "noise_bias_a2_hz $BIAS_S"
   echo "sens_vco_ib_hz_per_a $SENS_IB"

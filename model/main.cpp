@@ -143,12 +143,8 @@ int cmd_run(const Args& a) {
   fig("jitter_ps", jr.total_s * 1e12);
   // the share of the jitter's power from the reference buffer's supply noise, which the block runs
   // assume (30 nV/rtHz), not measure
-  if (jr.supply_share >= 0) {
-    fig("jitter_supply_share_pct", 100 * jr.supply_share);
-    fig("jitter_ref_supply_share_pct", 100 * jr.ref_supply_share);
-  } else {
-    std::printf("# jitter_supply_share_pct: not known (the params file states no split of the reference buffer's noise)\n");
-  }
+  fig("jitter_supply_share_pct", 100 * jr.supply_share);
+  fig("jitter_ref_supply_share_pct", 100 * jr.ref_supply_share);
   // "Jitter Analysis and a Benchmarking Figure-of-Merit ...", Section V, eq. (34), from the model's
   // jitter estimate and the power given
   if (power_mw > 0) {

@@ -51,7 +51,9 @@ JitterResult jitter(const Params& p, const Linear& lin, double f1, double f2) {
   r.sources.push_back({"vco", [pn, e2](double f) { return 2 * std::pow(10.0, pn_interp(pn, f) / 10) * e2(f); }});
   double kib = p.sens_vco_ib, sib = p.bias_a2_hz;
   r.sources.push_back({"bias", [kib, sib, e2](double f) { return kib * kib * sib / (f * f) * e2(f); }});
-  double st = p.ref_s2_hz;
+  // the reference edge, sampled once a period: its variance folded into 0 .. fref/2 (2 t2 / fref,
+  // as the sampler's), plus the supply's density (Params::ref_s2_hz)
+  double st = p.ref_s2_hz();
   r.sources.push_back({"ref", [st, fv, h2](double f) { return std::pow(2 * PI * fv, 2) * st * h2(f); }});
   // the pump's current noise S_i (1 + fc/f) gated on for tau of each period (duty d = tau/Tref):
   // its white part is a fresh charge each pulse, a white sequence of power S_i d; its flicker
@@ -74,14 +76,12 @@ JitterResult jitter(const Params& p, const Linear& lin, double f1, double f2) {
   }
   r.total_s = std::sqrt(tot2);
   // the share of the jitter (its power) that the assumed supply noise of the reference buffer
-  // gives: the ref source is linear in noise_ref_s2_hz, so its supply part is that key's share
-  if (p.ref_supply_s2_hz >= 0) {
-    double ref_s = 0;
-    for (const auto& s : r.sources)
-      if (s.name == "ref") ref_s = s.jitter_s;
-    r.supply_share = (p.ref_supply_s2_hz / p.ref_s2_hz) * ref_s * ref_s / tot2;
-    r.ref_supply_share = p.ref_supply_s2_hz / p.ref_s2_hz;
-  }
+  // gives: the ref source is linear in its density, so its supply part is that density's share
+  double ref_s = 0;
+  for (const auto& s : r.sources)
+    if (s.name == "ref") ref_s = s.jitter_s;
+  r.ref_supply_share = st > 0 ? p.ref_supply_s2_hz / st : 0;
+  r.supply_share = r.ref_supply_share * ref_s * ref_s / tot2;
   return r;
 }
 

@@ -6,7 +6,10 @@
 //   vco      S_vco(f) |1 - H|^2,  S_vco = 2 * 10^(L/10), L (dBc/Hz) from pn_vco_dbc_hz,
 //            interpolated in (log f, dB), extrapolated with the end segments' slopes
 //   bias     (K^2 S_ib / f^2) |1 - H|^2  (frequency noise K^2 S_ib, K = sens_vco_ib_hz_per_a)
-//   ref      (2 pi fvco)^2 S_t |H|^2   (S_t, s^2/Hz: the reference buffer's timing jitter)
+//   ref      (2 pi fvco)^2 S_t |H|^2   (S_t = 2 t2 / fref + S_sup, s^2/Hz: the reference edge's
+//            time variance t2 = noise_ref_s2 over the buffer's whole band, sampled once a period
+//            and so folded into 0 .. fref/2 as the sampler's, plus the supply's white density
+//            S_sup = noise_ref_supply_s2_hz)
 //   pump     S_i (d + d^2 fc/f) / Kd^2 |H|^2, d = tau/Tref   (the current noise during the pulse,
 //            kept for tau of each period: its white part a fresh charge each pulse, power S_i d,
 //            "A Low Noise Sub-Sampling PLL ...", Section III-C, eq. (19); its flicker part nearly
@@ -42,8 +45,8 @@ struct JitterResult {
   std::vector<NoiseSource> sources;
   double total_s = 0;
   // the share of total_s^2 from the reference buffer's assumed supply noise, and that part's share
-  // of the ref source alone (Params::ref_supply_s2_hz); -1 when the params file does not state it
-  double supply_share = -1, ref_supply_share = -1;
+  // of the ref source alone (Params::ref_supply_s2_hz of Params::ref_s2_hz())
+  double supply_share = 0, ref_supply_share = 0;
 };
 
 // The PLL figure of merit ("Jitter Analysis and a Benchmarking Figure-of-Merit for Phase-Locked

@@ -108,7 +108,10 @@ bool Params::has_noise(std::string* missing) const {
   if (pn_vco.size() < 2) m += " pn_vco_dbc_hz (two or more offsets)";
   if (!has_pump) m += " noise_pump_a2_hz";
   if (!has_sampler) m += " noise_sampler_v2 (with sampler_v_per_rad)";
-  if (!has_ref) m += " noise_ref_s2_hz";
+  if (!has_ref)
+    m += ref_density_1mhz_only ? " noise_ref_s2 and noise_ref_supply_s2_hz (the file gives noise_ref_s2_hz, the reference buffer's"
+                                 " density at 1 MHz, not folded, which block runs wrote before: model/PARAMS.md)"
+                               : " noise_ref_s2 (with noise_ref_supply_s2_hz)";
   if (!has_bias) m += " noise_bias_a2_hz (with sens_vco_ib_hz_per_a)";
   if (missing) *missing = m;
   return m.empty();
@@ -123,25 +126,26 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
   std::string line;
   int lineno = 0;
   bool has_dz = false, has_dz_lead = false, has_dz_lag = false;
+  double line_ref_t2 = -1, line_ref_supply = -1;  // from the reference buffer's comment line
   while (std::getline(in, line)) {
     ++lineno;
     auto hash = line.find('#');
     {
-      // the reference buffer's split, in the comment blockruns.sh writes before noise_ref_s2_hz:
+      // the reference buffer's figures, in the comment blockruns.sh writes before noise_ref_s2:
       // a line that begins so and does not parse is an error
-      static const std::string tag = "# reference buffer: input noise ";
+      static const std::string tag = "# reference buffer: n1 noise ";
       if (hash != std::string::npos && line.compare(hash, tag.size(), tag) == 0) {
-        double sin = 0, slope = 0, kv = 0, vn = 0;
+        double v2 = 0, top = 0, slope = 0, kv = 0, vn = 0;
         char tail[32] = {0};
         int n = std::sscanf(line.c_str() + hash,
-                            "# reference buffer: input noise %lf V2/Hz at 1 MHz over its slope %lf V/s, delay %lf s/V times "
-                            "%lf V/rtHz of suppl%31s",
-                            &sin, &slope, &kv, &vn, tail);
-        if (n != 5 || std::string(tail) != "y" || !std::isfinite(sin) || !std::isfinite(slope) || !std::isfinite(kv) ||
-            !std::isfinite(vn) || !(slope != 0) || sin < 0 || vn < 0 || p.ref_supply_s2_hz >= 0)
+                            "# reference buffer: n1 noise %lf V2 (1 kHz to 1 THz, %lf %% above 100 GHz) over its slope %lf V/s, "
+                            "delay %lf s/V times %lf V/rtHz of suppl%31s",
+                            &v2, &top, &slope, &kv, &vn, tail);
+        if (n != 6 || std::string(tail) != "y" || !std::isfinite(v2) || !std::isfinite(top) || !std::isfinite(slope) ||
+            !std::isfinite(kv) || !std::isfinite(vn) || !(slope != 0) || v2 < 0 || vn < 0 || line_ref_t2 >= 0)
           throw ParamsError(name + ":" + std::to_string(lineno) + ": the reference buffer's noise line does not parse (or repeats)");
-        p.ref_supply_s2_hz = (kv * vn) * (kv * vn);
-        p.ref_input_s2_hz = sin / (slope * slope);
+        line_ref_t2 = v2 / (slope * slope);
+        line_ref_supply = (kv * vn) * (kv * vn);
       }
     }
     if (hash != std::string::npos) line.erase(hash);
@@ -214,7 +218,9 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
       p.has_pump = true;
     } else if (key == "noise_sampler_v2") { scalar(p.sampler_v2); }
     else if (key == "sampler_v_per_rad") { scalar(p.sampler_v_per_rad); }
-    else if (key == "noise_ref_s2_hz") { scalar(p.ref_s2_hz); p.has_ref = true; }
+    else if (key == "noise_ref_s2") { scalar(p.ref_t2_s2); }
+    else if (key == "noise_ref_supply_s2_hz") { scalar(p.ref_supply_s2_hz); }
+    else if (key == "noise_ref_s2_hz") { double unused = 0; scalar(unused); p.ref_density_1mhz_only = true; }
     else if (key == "noise_bias_a2_hz") { scalar(p.bias_a2_hz); }
     else if (key == "sens_vco_ib_hz_per_a") { scalar(p.sens_vco_ib); }
     else throw ParamsError(where + ": unknown key '" + key + "'");
@@ -232,6 +238,13 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
     throw ParamsError(name + ": noise_sampler_v2 and sampler_v_per_rad go together");
   if (seen.count("noise_bias_a2_hz") != seen.count("sens_vco_ib_hz_per_a"))
     throw ParamsError(name + ": noise_bias_a2_hz and sens_vco_ib_hz_per_a go together");
+  if (seen.count("noise_ref_s2") != seen.count("noise_ref_supply_s2_hz"))
+    throw ParamsError(name + ": noise_ref_s2 and noise_ref_supply_s2_hz go together");
+  if (seen.count("noise_ref_s2") && p.ref_density_1mhz_only)
+    throw ParamsError(name + ": noise_ref_s2_hz (the reference buffer's density at 1 MHz, before the fold) and noise_ref_s2 are both given");
+  p.has_ref = seen.count("noise_ref_s2") != 0;
+  if (p.has_ref && (p.ref_t2_s2 < 0 || p.ref_supply_s2_hz < 0))
+    throw ParamsError(name + ": noise_ref_s2 and noise_ref_supply_s2_hz must not be negative");
 
   // (the phase step runs no divider start: div_start_s is not needed there)
   const bool all = use == ParamsUse::all;
@@ -280,16 +293,16 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
     if (!(std::fabs(k.ioff_a / k.a_per_rad) < Params::DET_ZERO_MAX))
       throw ParamsError(name + ": kss at ctl " + std::to_string(k.ctl_v) + " V puts the detector's zero -ioff/kss at or beyond pi/2 rad");
   for (const auto& n : p.pn_vco) positive(n.offset_hz, "pn_vco_dbc_hz offset");
-  // the reference buffer's stated split must add up to its key (the line's figures carry 6 or
-  // more digits)
-  if (p.ref_supply_s2_hz >= 0) {
-    if (!p.has_ref) throw ParamsError(name + ": the reference buffer's noise line without noise_ref_s2_hz");
-    double sum = p.ref_supply_s2_hz + p.ref_input_s2_hz;
-    if (!(std::fabs(sum - p.ref_s2_hz) <= 1e-4 * p.ref_s2_hz))
-    {
-      char b[160];
-      std::snprintf(b, sizeof b, ": the reference buffer's noise line (%.6g s2/Hz) does not add up to noise_ref_s2_hz (%.6g)", sum,
-                    p.ref_s2_hz);
+  // the reference buffer's line must give its keys (its figures carry 6 or more digits)
+  if (line_ref_t2 >= 0) {
+    if (!p.has_ref) throw ParamsError(name + ": the reference buffer's noise line without noise_ref_s2");
+    auto agrees = [](double a, double b) { return std::fabs(a - b) <= 1e-4 * std::max(std::fabs(a), std::fabs(b)); };
+    if (!agrees(line_ref_t2, p.ref_t2_s2) || !agrees(line_ref_supply, p.ref_supply_s2_hz)) {
+      char b[240];
+      std::snprintf(b, sizeof b,
+                    ": the reference buffer's noise line (%.6g s2, supply %.6g s2/Hz) does not agree with noise_ref_s2 (%.6g) and "
+                    "noise_ref_supply_s2_hz (%.6g)",
+                    line_ref_t2, line_ref_supply, p.ref_t2_s2, p.ref_supply_s2_hz);
       throw ParamsError(name + b);
     }
   }

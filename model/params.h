@@ -52,12 +52,17 @@ struct Params {
   bool has_pump = false, has_sampler = false, has_ref = false, has_bias = false;
   double pump_a2_hz = 0, pump_fc_hz = 0;
   double sampler_v2 = 0, sampler_v_per_rad = 0;
-  double ref_s2_hz = 0;
-  // the part of ref_s2_hz that is the reference buffer's delay sensitivity times the supply noise
-  // that benches/blockruns.sh assumes (30 nV/rtHz, typed in, not measured); read from the comment
-  // line it writes ("# reference buffer: input noise ... of supply"), checked against
-  // noise_ref_s2_hz; -1 when the file states no such line (the hand-made files)
-  double ref_supply_s2_hz = -1, ref_input_s2_hz = -1;
+  // the reference buffer: noise_ref_s2, the variance of each reference edge's time from the
+  // buffer's own noise over its whole band (s2; the jitter folds it into 0 .. fref/2, see
+  // ref_s2_hz()), and noise_ref_supply_s2_hz, its delay's supply sensitivity times the supply
+  // noise that benches/blockruns.sh assumes (30 nV/rtHz, typed in, not measured), squared: a white
+  // density (s2/Hz). The comment line blockruns.sh writes above them ("# reference buffer: n1
+  // noise ... of supply ...") is checked against both where a file has it.
+  double ref_t2_s2 = 0, ref_supply_s2_hz = 0;
+  // noise_ref_s2_hz: the buffer's density at 1 MHz, not folded, which block runs wrote before
+  // noise_ref_s2; read so that the other commands still take such a file, never used: the
+  // jitter estimate refuses it (has_noise)
+  bool ref_density_1mhz_only = false;
   double bias_a2_hz = 0, sens_vco_ib = 0;
 
   // The frequency of band b at ctl (linear interpolation between the table's points, linear
@@ -88,6 +93,10 @@ struct Params {
   // source resistance of the hold switch and divider (key hold_r_ohm; if absent, the design value
   // of circuits/lpf.spice: two 39 kohm rppd in parallel plus the 1 kohm gate, 20.5 kohm).
   double hold_r() const { return hold_r_ohm > 0 ? hold_r_ohm : 20.5e3; }
+  // The reference edge's timing density (s2/Hz, one-sided, 0 .. fref/2): the edge is sampled once
+  // a period, so its variance folds into a white sequence at fref, 2 ref_t2_s2 / fref (as the
+  // sampler's held noise), plus the supply's density as it is.
+  double ref_s2_hz() const { return 2 * ref_t2_s2 / fref_hz + ref_supply_s2_hz; }
   double tref() const { return 1.0 / fref_hz; }
   double ftarget() const { return 32.0 * fref_hz; }
   bool has_noise(std::string* missing = nullptr) const;

@@ -278,7 +278,10 @@ void test_noise_known(const std::string& cases) {
   Params p = read_params(cases + "/params_hand_typ.txt");
   const double f1 = 1e4, f2 = 1e8, fv = p.ftarget(), tref = p.tref(), fref = p.fref_hz, w = 2 * PI * fv;
   p.pn_vco = {{1e4, -100}, {1e8, -100}};
-  p.ref_s2_hz = 1e-34;
+  // the reference edge: white noise of 1e-35 s2/Hz over a band of 10 GHz, t2 = 1e-25 s2, folds
+  // into 0 .. fref/2 at 10 GHz / 156.25 MHz = 64 times its density, 6.4e-34 s2/Hz (no supply)
+  p.ref_t2_s2 = 1e-35 * 1e10;
+  p.ref_supply_s2_hz = 0;
   p.pump_a2_hz = 1e-23;
   p.pump_fc_hz = 0;
   p.sampler_v2 = 1e-7;
@@ -296,8 +299,26 @@ void test_noise_known(const std::string& cases) {
   JitterResult jw = jitter(p, wide), jn = jitter(p, narrow);
   // oscillator: L = -100 dBc/Hz flat, S = 2 L: sigma^2 = 2e-10 (f2 - f1) / (2 pi fvco)^2
   near_rel(source_jitter(jn, "vco"), std::sqrt(2e-10 * (f2 - f1)) / w, 5e-3, "noise: vco, flat L of -100 dBc/Hz, S = 2 L");
-  // reference timing: S_t (f2 - f1), whatever the carrier (it is referred at fvco and divided by it again)
-  near_rel(source_jitter(jw, "ref"), std::sqrt(1e-34 * (f2 - f1)), 5e-3, "noise: ref, 1e-34 s2/Hz flat: 0.1 ps, at fvco");
+  // reference timing: S_t (f2 - f1), whatever the carrier (it is referred at fvco and divided by
+  // it again), S_t the fold: 1e-35 x 1e10 / (fref/2) = 6.4e-34 s2/Hz (without the fold 1e-25 s2
+  // read as s2/Hz, with a fold over fref or fref/4 off by sqrt 2)
+  near(fref, 312.5e6, 0, "noise: the hand-made typ file's fref is 312.5 MHz");
+  near_rel(p.ref_s2_hz(), 6.4e-34, 1e-12, "noise: ref, 1e-35 s2/Hz over 10 GHz folds to 64 times its density");
+  near_rel(source_jitter(jw, "ref"), std::sqrt(6.4e-34 * (f2 - f1)), 5e-3, "noise: ref, t2 = 1e-25 s2 folded: 6.4e-34 s2/Hz flat");
+  near(jw.ref_supply_share, 0, 0, "noise: ref with no supply part: its share 0");
+  {
+    // the supply's density adds as it is (not folded): 6.4e-34 + 1.6e-34 s2/Hz, its share 20 %
+    Params q = p;
+    q.ref_supply_s2_hz = 1.6e-34;
+    JitterResult jq = jitter(q, wide);
+    near_rel(source_jitter(jq, "ref"), std::sqrt(8e-34 * (f2 - f1)), 5e-3, "noise: ref, the fold plus the supply's 1.6e-34 s2/Hz");
+    near(jq.ref_supply_share, 0.2, 1e-9, "noise: ref, the supply's share of the reference's noise (20 %)");
+    near_rel(jq.supply_share, 0.2 * std::pow(source_jitter(jq, "ref") / jq.total_s, 2), 1e-9, "noise: the supply's share of the jitter's power");
+    // the same variance at twice the reference folds into twice the band: half the density
+    q.ref_supply_s2_hz = 0;
+    q.fref_hz = 2 * fref;
+    near_rel(q.ref_s2_hz(), 3.2e-34, 1e-12, "noise: ref, the fold at twice fref is half the density");
+  }
   // sampler: a held sample a fref, 2 v2 / (a^2 fref) rad^2/Hz
   near_rel(source_jitter(jw, "sampler"), std::sqrt(2 * 1e-7 / (0.1 * 0.1 * fref) * (f2 - f1)) / w, 5e-3,
            "noise: sampler, 1e-7 V2 over 0.1 V/rad held at fref");
@@ -308,36 +329,69 @@ void test_noise_known(const std::string& cases) {
   JitterResult jf = jitter(p, wide);
   near_rel(source_jitter(jf, "pump"), std::sqrt(1e-23 * (d * (f2 - f1) + d * d * 1e12 * std::log(f2 / f1)) / (kd * kd)) / w, 5e-3,
            "noise: pump flicker, power S_i d^2 fc/f (d = 0.25, fc 1 THz)");
-  // the supply's share, on the recorded typ file: (4.63671e-10 s/V x 30 nV/rtHz)^2 of 5.4800e-34 s2/Hz
-  Params t = read_params(cases + "/params_typ.txt");
-  near(t.ref_supply_s2_hz / t.ref_s2_hz, std::pow(4.63671e-10 * 30e-9, 2) / 5.4799713263e-34, 1e-6,
-       "noise: the reference's supply part read from its line (35.3 % at typ)");
-  OperatingPoint op{6, 7, locked_ctl(t, 6)};
-  Linear lt(t, op);
-  JitterResult jt = jitter(t, lt);
-  near(jt.ref_supply_share, 0.3531, 0.0005, "noise: typ: the supply's share of the reference's noise is 35.3 %");
-  double rs = source_jitter(jt, "ref");
-  near_rel(jt.supply_share, 0.3531 * rs * rs / (jt.total_s * jt.total_s), 2e-3, "noise: typ: the supply's share of the jitter's power");
-  check(jt.supply_share > 0.005 && jt.supply_share < 0.05, "noise: typ: the supply's share of the jitter's power lies in 0.5 .. 5 %");
-  check(jitter(p, wide).supply_share == -1, "noise: a file without the reference's line gives no share (-1)");
-  // the line garbled, repeated, or not adding up to its key fails
+  // the recorded typ file (block runs before the fold) gives noise_ref_s2_hz, a density at 1 MHz:
+  // read, and refused by the jitter estimate
+  Params t0 = read_params(cases + "/params_typ.txt");
+  check(t0.ref_density_1mhz_only && !t0.has_ref, "noise: the recorded typ file's noise_ref_s2_hz is read as the density before the fold");
+  {
+    OperatingPoint op0{6, 7, locked_ctl(t0, 6)};
+    Linear l0(t0, op0);
+    check(throws([&] { jitter(t0, l0); }, "noise_ref_s2_hz"), "noise: the jitter refuses a file with the density at 1 MHz only");
+  }
+  // the same file with the reference buffer's lines of benches/blockruns.sh's fold (refnoise run
+  // at typ on the recorded netlist of CI's run of commit 9cd783c: 1.31341e-6 V2 on n1 over its
+  // slope 7.4577e9 V/s, delay -4.63671e-10 s/V, 30 nV/rtHz of supply)
   std::ifstream g(cases + "/params_typ.txt");
   std::stringstream ss;
   ss << g.rdbuf();
-  std::string text = ss.str();
-  auto swap = [&](const std::string& from, const std::string& to) {
-    std::string x = text;
+  std::string text;
+  {
+    std::istringstream in(ss.str());
+    std::string l;
+    while (std::getline(in, l)) {
+      if (l.rfind("# reference buffer:", 0) == 0 || l.rfind("noise_ref_s2_hz ", 0) == 0) continue;
+      text += l + "\n";
+    }
+  }
+  const std::string ref_line = "# reference buffer: n1 noise 1.31341E-06 V2 (1 kHz to 1 THz, 2.24 % above 100 GHz) over its slope "
+                               "7457700852.97 V/s, delay -4.63671e-10 s/V times 30e-9 V/rtHz of supply (typed in, not measured)\n";
+  const std::string ref_keys = "noise_ref_s2 2.36151332855e-26\nnoise_ref_supply_s2_hz 1.93491716617e-34\n";
+  Params t = parse_params(text + ref_line + ref_keys, "typ_folded");
+  near_rel(t.ref_t2_s2, 1.31341e-6 / (7457700852.97 * 7457700852.97), 1e-9, "noise: the reference's variance, n1's noise over its slope");
+  near_rel(t.ref_supply_s2_hz, std::pow(4.63671e-10 * 30e-9, 2), 1e-9, "noise: the reference's supply part (4.64e-10 s/V x 30 nV/rtHz)");
+  // the fold at 312.5 MHz: 2 x 2.3615e-26 / 312.5e6 = 1.5114e-34 s2/Hz, and the supply's 1.9349e-34:
+  // its share of the reference's noise 56.1 % (35.3 % with the density at 1 MHz, before)
+  near_rel(t.ref_s2_hz(), 1.51136853e-34 + 1.93491717e-34, 1e-6, "noise: typ: the folded density plus the supply's");
+  OperatingPoint op{6, 7, locked_ctl(t, 6)};
+  Linear lt(t, op);
+  JitterResult jt = jitter(t, lt);
+  near(jt.ref_supply_share, 0.5614, 0.0005, "noise: typ: the supply's share of the reference's noise is 56.1 %");
+  double rs = source_jitter(jt, "ref");
+  near_rel(jt.supply_share, 0.5614 * rs * rs / (jt.total_s * jt.total_s), 2e-3, "noise: typ: the supply's share of the jitter's power");
+  check(jt.supply_share > 0.005 && jt.supply_share < 0.05, "noise: typ: the supply's share of the jitter's power lies in 0.5 .. 5 %");
+  // the line garbled, repeated, or not agreeing with its keys fails; so do the keys' faults
+  auto swap = [](std::string x, const std::string& from, const std::string& to) {
     auto i = x.find(from);
     if (i == std::string::npos) return std::string();
     return x.replace(i, from.size(), to);
   };
-  std::string garbled = swap("delay -4.63671e-10 s/V", "delay -4.63671e-10x s/V");
-  std::string off = swap("times 30e-9 V/rtHz", "times 60e-9 V/rtHz");
-  std::string line = "# reference buffer: input noise 1.961617e-16 V2/Hz at 1 MHz over its slope 743867648.093 V/s, delay "
-                     "-4.63671e-10 s/V times 30e-9 V/rtHz of supply\n";
+  const std::string good = text + ref_line + ref_keys;
+  std::string garbled = swap(good, "delay -4.63671e-10 s/V", "delay -4.63671e-10x s/V");
+  std::string off_sup = swap(good, "times 30e-9 V/rtHz", "times 60e-9 V/rtHz");
+  std::string off_t2 = swap(good, "over its slope 7457700852.97", "over its slope 3728850426.49");
   check(!garbled.empty() && throws([&] { parse_params(garbled, "g"); }, "does not parse"), "noise: a garbled reference line fails");
-  check(!off.empty() && throws([&] { parse_params(off, "o"); }, "add up"), "noise: a reference line that does not add up fails");
-  check(throws([&] { parse_params(text + line, "r"); }, "repeats"), "noise: a repeated reference line fails");
+  check(!off_sup.empty() && throws([&] { parse_params(off_sup, "o"); }, "does not agree"), "noise: a reference line whose supply disagrees fails");
+  check(!off_t2.empty() && throws([&] { parse_params(off_t2, "o"); }, "does not agree"), "noise: a reference line whose variance disagrees fails");
+  check(throws([&] { parse_params(good + ref_line, "r"); }, "repeats"), "noise: a repeated reference line fails");
+  check(throws([&] { parse_params(text + ref_line, "k"); }, "without noise_ref_s2"), "noise: the reference line without its keys fails");
+  check(throws([&] { parse_params(text + "noise_ref_s2 2.36e-26\n", "s"); }, "go together"), "noise: noise_ref_s2 without the supply's key fails");
+  check(throws([&] { parse_params(text + "noise_ref_supply_s2_hz 1.9e-34\n", "s"); }, "go together"), "noise: the supply's key alone fails");
+  check(throws([&] { parse_params(good + "noise_ref_s2_hz 5.48e-34\n", "b"); }, "both given"), "noise: the density at 1 MHz beside noise_ref_s2 fails");
+  check(throws([&] { parse_params(text + "noise_ref_s2 -2.36e-26\nnoise_ref_supply_s2_hz 1.9e-34\n", "n"); }, "negative"),
+        "noise: a negative noise_ref_s2 fails");
+  check(throws([&] { parse_params(text + "noise_ref_s2 2.36e-26\nnoise_ref_supply_s2_hz -1.9e-34\n", "n"); }, "negative"),
+        "noise: a negative supply part fails");
+  check(throws([&] { parse_params(good + "noise_ref_s2 2.36e-26\n", "r"); }, "repeated"), "noise: a repeated noise_ref_s2 fails");
 }
 
 // the PLL figure of merit ("Jitter Analysis and a Benchmarking Figure-of-Merit ...", Section V,

@@ -36,7 +36,7 @@ gen() { # corner fref vdd vcc temp fhi flo kvhi kvlo tauscale kss ioff holdv rsc
     printf "lock_window_s %.4e\ndiv_start_s 2e-9\n", win
     printf "pn_vco_dbc_hz 1e4 -53\npn_vco_dbc_hz 1e5 -83\npn_vco_dbc_hz 1e6 -106\npn_vco_dbc_hz 1e7 -126\npn_vco_dbc_hz 1e8 -146\n"
     printf "noise_pump_a2_hz 2e-24 1e5\nnoise_sampler_v2 1.7e-7\nsampler_v_per_rad %.3f\n", vrad
-    printf "noise_ref_s2_hz 1.6e-34\nnoise_bias_a2_hz 2e-23\nsens_vco_ib_hz_per_a 5e11\n"
+    printf "noise_ref_s2 1.6e-26\nnoise_ref_supply_s2_hz 0.6e-34\nnoise_bias_a2_hz 2e-23\nsens_vco_ib_hz_per_a 5e11\n"
   }' > "params_hand_$1.txt"
 }
 #   corner fref      vdd  vcc   temp fhi       flo      kvhi   kvlo   tau   kss      ioff     holdv rs  cs  up     dn     dzlag    dzlead   win     vrad

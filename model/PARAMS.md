@@ -33,9 +33,10 @@ is still wired.
 | div_start_s | s | divstart.sp (below) |
 | sampler_v_per_rad | V/rad | kss.sp: slope of the held sp - sn at mid-pulse against the phase error |
 | pn_vco_dbc_hz OFFSET DBC | 1e4, 1e5, 1e6, 1e7 Hz | isf.sp and vconoise.sp: ESTIMATE (below) |
-| noise_pump_a2_hz S FC | A2/Hz, Hz | noise.sp, circuit 1: .noise of the pump's output current, pul high, at 100 MHz (white), and the flicker corner (density twice the white) |
+| noise_pump_a2_hz S FC | A2/Hz, Hz | noise.sp, circuit 1: .noise of the pump's output current, pul high, at 100 MHz (white), and the flicker corner: the highest frequency below 100 MHz where the density is twice the white, interpolated in log-log between the sweep's points either side (`nossclk_meas flicker`) |
 | noise_sampler_v2 | V2 | noise.sp, circuit 2: .noise of sp - sn with the sampler tracking, integrated 1 kHz to 1 THz (what a hold freezes: kT/C and the followers) |
-| noise_ref_s2_hz | s2/Hz | refnoise.sp: ESTIMATE (below) |
+| noise_ref_s2 | s2 | refnoise.sp: the variance of each reference edge's time from the buffer's own noise, over its whole band; the model folds it into 0 .. fref/2 (2 noise_ref_s2 / fref, s2/Hz, as noise_sampler_v2). ESTIMATE (below) |
+| noise_ref_supply_s2_hz | s2/Hz | refnoise.sp: the delay's supply sensitivity times an assumed supply noise of 30 nV/rtHz, squared: a white density, added as it is. ESTIMATE (below) |
 | noise_bias_a2_hz | A2/Hz | noise.sp, circuit 3: .noise of the bias block's ib_vco current into the vco's ib pin, at 1 MHz |
 | sens_vco_ib_hz_per_a | Hz/A | isf.sp, after its kicks, at the lock point (lock band and ctl, the sampler holding): a 10 uA step into ib_vco (on top of the bias block's output); three windows of 1.6 ns (before, during, after) cancel a linear drift |
 
@@ -190,16 +191,29 @@ comes from a transient.
   second term the upconverted flicker, <> the mean over the cycle. (Each kick is a 10 ps triangle
   with a 1 fs top: ngspice 45 reads a pulse width of 0 as the whole run, and before that change the
   "kicks" were one 1 mA step: docs/notes/char-isf-kick-width.md.)
-- Reference buffer: the first stage's output noise at 1 MHz referred to the input, at the operating
-  point (the AC-coupled stage biases itself at its threshold), over the input's slope at its mid
-  crossing; plus the delay's supply sensitivity (two transients, vdd and vdd + 20 mV) times a supply
-  noise of 30 nV/rtHz (an assumption, stated here). The comment line above the key
-  (`# reference buffer: input noise A V2/Hz at 1 MHz over its slope B V/s, delay C s/V times D
-  V/rtHz of supply`) is read by the model: (C D)^2 is the assumed supply's part, printed as its
-  share (jitter_supply_share_pct, model/README.md); the line must parse and add up to the key.
-  The key is a density at 1 MHz; each edge samples the buffer's whole noise band, which is not
-  integrated here (the .noise runs 10 kHz to 100 MHz), so the model cannot fold it as it folds
-  noise_sampler_v2.
+- Reference buffer: each reference edge is sampled once a period, and it samples the buffer's
+  whole noise band, so its noise is taken as the sampler's is. .noise at the operating point (the
+  AC-coupled first stage biases itself at its threshold) of the first stage's output n1, integrated
+  over 1 kHz to 1 THz (ngspice's onoise_total, squared: V2), over n1's slope at its falling vdd/2
+  crossing (0.45 to 0.55 vdd in the transient at vdd, where the input's sine rises through its mid
+  level at 3 Tref), squared, is noise_ref_s2 (s2). The model folds it: the edges' times are a
+  white sequence at fref, one-sided density 2 noise_ref_s2 / fref over 0 .. fref/2 (s2/Hz). The
+  band: n1's noise falls as about f^-1.3 in power above 100 GHz, and a second .noise to 100 GHz
+  checks it, the script failing when the last decade (100 GHz to 1 THz) adds more than 5 % of the
+  integral (2.24 % at typ; a run to 100 THz adds another 1.7 %: docs/notes/model-ref-noise-fold.md).
+  The input-referred density (written beside it in ref_noise.txt) rises again above 10 GHz,
+  where the stage has no gain, and has no finite integral; output noise over the output's slope
+  is the figure that converges. The later stages see fast edges and are left out.
+  noise_ref_supply_s2_hz: the delay's supply sensitivity (two transients, vdd and vdd + 20 mV)
+  times a supply noise of 30 nV/rtHz (an assumption, stated here), squared; a density, not
+  folded. The comment line above the keys (`# reference buffer: n1 noise V V2 (1 kHz to 1 THz, P
+  % above 100 GHz) over its slope S V/s, delay K s/V times D V/rtHz of supply (typed in, not
+  measured)`) states the assumed 30 nV/rtHz beside the figures; the model checks it against the
+  keys where it is given (V/S^2 and (K D)^2 within 1e-4), and prints the supply's share
+  (jitter_supply_share_pct and jitter_ref_supply_share_pct, model/README.md).
+  Before the fold the key was noise_ref_s2_hz, the first stage's noise referred to the input at 1
+  MHz over the input's slope, taken as white: the model reads a file with it (the other commands
+  take it) and the jitter estimate refuses it.
 - Oscillator kicks (isf.sp) run with the sampler's clk held at vdd (holding): a clocked sampler's
   two states would move the phase between the windows before and after a kick.
 
@@ -235,9 +249,9 @@ this section. Every value is in params.txt of the run folder; a summary:
 | div_start_s (bias + chain) | 63.1 ns (42.1 + 20.9) | 93.1 ns (60.4 + 32.7) |
 | sampler_v_per_rad | 0.173 | 0.090 |
 | pn_vco 10 kHz / 100 kHz / 1 MHz / 10 MHz (dBc/Hz, estimate) | -53.0 / -81.9 / -106.7 / -127.7 | -40.2 / -69.9 / -97.7 / -120.8 |
-| noise_pump (A2/Hz, corner) | 1.09e-23, 3.2 MHz | 1.39e-23, 1.6 MHz |
+| noise_pump (A2/Hz, corner: a grid point, before the interpolation) | 1.09e-23, 3.2 MHz | 1.39e-23, 1.6 MHz |
 | noise_sampler_v2 | 3.65e-7 V2 | 4.29e-7 V2 |
-| noise_ref_s2_hz | 1.05e-34 s2/Hz | 7.2e-34 s2/Hz |
+| noise_ref_s2_hz (the density at 1 MHz, before the fold) | 1.05e-34 s2/Hz | 7.2e-34 s2/Hz |
 | noise_bias_a2_hz, sens_vco_ib | 2.49e-22 A2/Hz, -0.29 MHz/uA | 2.91e-22 A2/Hz, +0.65 MHz/uA |
 | CPU of the runs (core-minutes) | 13.1 | 23.4 |
 | nossclk_model run on it | bw 2.05 MHz, pm 55.2 deg | bw 5.84 MHz, pm 55.4 deg |
@@ -247,7 +261,7 @@ script, build/signoff/char-typ2 (finished with LIB_REUSE=1): lock band 6 at ctl 
 0.738 V; kss 10.7 / 7.9 / 11.4 / 19.9 uA/rad, ioff +3.3 / +0.34 / -0.11 / -1.65 uA; tau 162 / 297 /
 603 ps; lpf 11.89 kohm, 20.0 pF, 1.528 pF; ctl_extra 50 fF; fll 60.1 / 60.9 uA; dead zone 1.658 /
 1.667 ns; lock window -12.2 .. +6.0 ps (key 9.1 ps); div_start 78.4 ns (57.4 + 21.0); sampler
-0.161 V/rad; pn_vco -47.5 / -77.1 / -104.3 / -126.7 dBc/Hz; noise_ref 5.5e-34 s2/Hz; sens_vco_ib
+0.161 V/rad; pn_vco -47.5 / -77.1 / -104.3 / -126.7 dBc/Hz; noise_ref 5.5e-34 s2/Hz (at 1 MHz, before the fold); sens_vco_ib
 +0.28 MHz/uA; 22.0 core-minutes; nossclk_model run: bw 9.42 MHz, pm 50.9 deg.
 
 typ (C): the tree of 18:00 UTC with this script (bands 0, 6, 7, 15 measured, the others derived;

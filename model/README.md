@@ -88,19 +88,24 @@ Newton's method on the monotonic phase.
   power d^2); held sampler noise per sample over sampler_v_per_rad, 2 v2 / (a^2 fref)), and the
   filter resistor's 4kTR through its own transfer; sigma_t^2 = integral / (2 pi fvco)^2 ("Jitter
   Analysis ...", Section V-A, eq. (21)). The transfers are the continuous-time ones.
-  The reference buffer's key is a density at 1 MHz taken as white; each reference edge samples
-  the buffer's whole noise band, so the right form is the sampler's, 2 sigma_t^2 / fref with
-  sigma_t^2 the integrated output noise over the output slope squared ("Jitter Analysis ...",
-  Section IV-A, eqs. (8), (9)); the block runs do not measure that integral (refnoise.sp runs
-  .noise from 10 kHz to 100 MHz only), so the model does not fold it: with a noise band B the
-  reference's power would grow by about 2 B / fref (not measured).
+  The reference buffer: each reference edge samples the buffer's whole noise band, so its
+  timing takes the sampler's form: S_t = 2 sigma_t^2 / fref (the variance folded into 0 ..
+  fref/2, one-sided) with sigma_t^2 = noise_ref_s2, the integrated noise on the first stage's
+  output over that node's slope at its crossing squared ("Jitter Analysis ...", Section IV-A,
+  eqs. (8), (9)), plus the supply's white density noise_ref_supply_s2_hz as it is
+  (Params::ref_s2_hz). A file with noise_ref_s2_hz only (the density at 1 MHz, not folded, that
+  block runs wrote before: every committed snapshot copy in tests/cases/model/ of a block run) is
+  read, so that the other commands take it, and `run` refuses it: the jitter estimate needs the
+  two keys.
   `jitter_supply_share_pct`: the share of the jitter's power that comes from the reference
   buffer's supply noise, which benches/blockruns.sh assumes (30 nV/rtHz, typed in, not measured):
-  the model reads that part from the comment line blockruns.sh writes above noise_ref_s2_hz
-  (`# reference buffer: input noise ... of supply`; a line that does not parse, repeats or does
-  not add up to the key within 1e-4 fails the read), and `jitter_ref_supply_share_pct` the share of
-  the ref source alone (35.3 % at typ). A file without that line (the hand-made ones) prints a
-  comment instead of the two figures.
+  noise_ref_supply_s2_hz over the ref source's density, times that source's share, and
+  `jitter_ref_supply_share_pct` the share of the ref source alone (56.1 % at typ with the fold,
+  35.3 % with the density at 1 MHz before it: docs/notes/model-ref-noise-fold.md). The comment line
+  blockruns.sh writes above the keys (`# reference buffer: n1 noise V V2 (1 kHz to 1 THz, P %
+  above 100 GHz) over its slope S V/s, delay K s/V times D V/rtHz of supply ...`) states the 30
+  nV/rtHz beside the figures; where a file has it, V/S^2 and (K D)^2 must agree with the two keys
+  within 1e-4, and a line that does not parse or repeats fails the read.
   `fom_db` with `--power-mw W` (the loop's power in lock, mW): the PLL figure of merit of "Jitter
   Analysis ...", Section V, eq. (34), 10 log10((jitter_ps 1e-12)^2 W), beside `power_mw_given`. The
   power is an option, not a params key: the block runs that write params.txt measure blocks, and
@@ -228,13 +233,20 @@ band_edge cases fast's).
   refuses to run without the noise keys;
 - the jitter integral of a flat and a 1/f^2 spectrum, the phase-noise table's log interpolation;
 - each noise source against its closed form, with a wide loop (|H|^2 = 1 within 1e-3 over the band)
-  or a narrow one (|1 - H|^2 = 1): vco at a flat -100 dBc/Hz (S = 2 L), ref at 1e-34 s2/Hz (0.1
-  ps, referred at fvco), sampler 1e-7 V2 over 0.1 V/rad, pump white (power d) and pump flicker
+  or a narrow one (|1 - H|^2 = 1): vco at a flat -100 dBc/Hz (S = 2 L), ref with white noise of
+  1e-35 s2/Hz over 10 GHz (noise_ref_s2 1e-25 s2), which folds into fref/2 = 156.25 MHz at 64 times
+  its density, 6.4e-34 s2/Hz (referred at fvco; without the supply, then with 1.6e-34 s2/Hz of it
+  added unfolded, a 20 % share; at twice fref half the density), sampler 1e-7 V2 over 0.1 V/rad, pump white (power d) and pump flicker
   with a 1 THz corner (power d^2), each within 0.5 %; each of these mutations of noise.cpp, made by
   hand and reverted, fails at least one of them: S = L, the reference at fref, the pump's duty
-  dropped, the sampler's 2 dropped, the flicker with d; the supply's share on the recorded typ
-  file (35.3 % of ref, and its share of the jitter's power), -1 without the line, and a garbled,
-  repeated or not-adding-up line fails to read;
+  dropped, the sampler's 2 dropped, the flicker with d, and in Params::ref_s2_hz the fold's 2
+  dropped, the fold over 32 fref and the supply dropped; the recorded typ file (noise_ref_s2_hz
+  only) is read and the jitter refuses it; with the reference lines of the fold's refnoise run
+  (docs/notes/model-ref-noise-fold.md) in its place, the variance and the supply part read from
+  the keys, the folded density 3.446e-34 s2/Hz and the supply's share (56.1 % of ref, and its
+  share of the jitter's power); a garbled or repeated line, a line whose variance or supply
+  disagrees with the keys, a line without them, either key alone, the old key beside the new,
+  a negative value and a repeated key fail to read;
 - the figure of merit: the sub-sampling PLL paper's 0.15 ps at 4.2 mA from 1.8 V is -247.69 dB,
   twice the jitter +6.02 dB, twice the power +3.01 dB, 1 ps at 1 mW -240 dB; a power of 0 or
   below, a jitter of 0 or nan fail; through the program, --power-mw garbled, 0, -5 or empty exits

@@ -96,13 +96,15 @@ MHz and blockruns.sh keeps the density at 1 MHz, so the integral is not measured
 no bandwidth to fold with. With a noise band B the reference's power would grow by about 2 B /
 fref (a B of 1 GHz: about 6 times; not measured). Open: refnoise.sp should integrate the first
 stage's output noise over its band (as noise.sp's circuit 2 does for the sampler) and write it.
+Since done (noise_ref_s2, folded by the model): docs/notes/model-ref-noise-fold.md.
 
 The supply's share: the model reads the split blockruns.sh writes in its comment above
 noise_ref_s2_hz (input part A / B^2, supply part (C D)^2 with D the typed-in 30 nV/rtHz) and prints
 `jitter_ref_supply_share_pct` (the supply's share of the ref source) and `jitter_supply_share_pct`
 (its share of the jitter's power). A line that does not parse, repeats or does not add up to the
 key within 1e-4 fails the read. Open: a params key for the split would be cleaner than a comment;
-that is blockruns.sh's, not the model's.
+that is blockruns.sh's, not the model's. Since done: the supply's part is its own key,
+noise_ref_supply_s2_hz, and the line is a check (docs/notes/model-ref-noise-fold.md).
 
 ## 4. The figure of merit
 
