@@ -137,7 +137,7 @@ report_mismatch() {
     echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     for c in $1; do for b in sspd outbuf; do
       d=$OUT/mismatch/${b}_$c
-      if [ ! -f "$d.done" ]; then echo "| $b | $c | not run | | | | | | | | | | |"; continue; fi
+      if [ ! -d "$d" ]; then echo "| $b | $c | not run | | | | | | | | | | |"; continue; fi
       n=$(ls -d "$d"/spec/"$b"/"$c"_sample_* 2>/dev/null | wc -l)
       local name lo hi
       case $b in sspd) name=phase_err_ps; lo=-3; hi=3 ;; outbuf) name=duty_pct; lo=47; hi=53 ;; esac
@@ -159,12 +159,18 @@ report_mismatch() {
     local none=1
     for c in $1; do for b in sspd outbuf; do
       d=$OUT/mismatch/${b}_$c
-      [ -f "$d.done" ] || continue
+      [ -d "$d" ] || continue
       case $b in sspd) name=phase_err_ps ;; outbuf) name=duty_pct ;; esac
       for s in "$d"/spec/"$b"/"$c"_sample_*; do
         [ -n "$(fig "$s/post.log" "$name")" ] && continue
-        none=0; echo "- $b $c ${s##*/}: $(tail -n 3 "$s/post.log" "$s/run.log" 2>/dev/null | grep -v '^==>' | grep . | tail -n 1 | cut -c1-200)"
+        none=0
+        if [ -f "$d.done" ]; then
+          echo "- $b $c ${s##*/}: $(tail -n 3 "$s/post.log" "$s/run.log" 2>/dev/null | grep -v '^==>' | grep . | tail -n 1 | cut -c1-200)"
+        else
+          echo "- $b $c ${s##*/}: no figure, and the sweep did not finish (the run was stopped with it, or was still running)"
+        fi
       done
+      [ -f "$d.done" ] || { none=0; echo "- $b $c: signoff sim did not finish (stopped, or still running when this was written)"; continue; }
       [ "$(tval "$d" exit)" = 0 ] || { none=0; echo "- $b $c: signoff sim exited $(tval "$d" exit): $(tail -n 2 "$d.log" | tr '\n' ' ' | cut -c1-300)"; }
     done; done
     [ $none = 0 ] || echo "- none"
@@ -173,7 +179,7 @@ report_mismatch() {
     echo
     for c in $1; do for b in sspd outbuf; do
       d=$OUT/mismatch/${b}_$c
-      [ -f "$d.done" ] || continue
+      [ -d "$d" ] || continue
       case $b in sspd) name=phase_err_ps ;; outbuf) name=duty_pct ;; esac
       echo "- $b $c $name: $(for s in $(ls -d "$d"/spec/"$b"/"$c"_sample_* | awk '{ k = $0; sub(/.*_sample_/, "", k); print k, $0 }' | sort -n | cut -d' ' -f2); do v=$(fig "$s/post.log" "$name"); printf '%s ' "${v:-none}"; done)"
     done; done
@@ -206,12 +212,12 @@ report_temperature() {
     printf '|---|---|'; for r in $TFIGS; do printf -- '---|'; done; echo
     for p in $1; do
       d=$OUT/temperature/$p
-      if [ ! -f "$d.done" ]; then echo "| $p | not run |$(for r in $TFIGS; do printf ' |'; done)"; continue; fi
+      if [ ! -d "$d" ]; then echo "| $p | not run |$(for r in $TFIGS; do printf ' |'; done)"; continue; fi
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
         r=$d/spec/model/${p}_temp_$t
         if [ ! -f "$r/command.log" ]; then echo "| $p | $t | not run |$(for x in ${TFIGS#* }; do printf ' |'; done)"; continue; fi
         printf '| %s | %s |' "$p" "$t"
-        for x in $TFIGS; do v=$(fig "$r/command.log" "$x"); printf ' %s |' "${v:-none}"; done; echo
+        for x in $TFIGS; do v=$(fig "$r/command.log" "$x"); [ -n "$v" ] || v=$(fig "$r/blockruns.log" "$x"); printf ' %s |' "${v:-none}"; done; echo
       done
     done
     echo
@@ -219,12 +225,18 @@ report_temperature() {
     echo
     for p in $1; do
       d=$OUT/temperature/$p
-      [ -f "$d.done" ] || { echo "- $p: not run"; continue; }
+      [ -d "$d" ] || { echo "- $p: not run"; continue; }
+      [ -f "$d.done" ] || echo "- $p: signoff sim did not finish (stopped, or still running when this was written)"
       echo "- $p: \`$(cat "$d.cmd")\`, exit $(tval "$d" exit), $(tval "$d" wall_s) s, $(tval "$d" core_min) core-min, commit $(tval "$d" commit), $(tval "$d" date)"
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
         r=$d/spec/model/${p}_temp_$t
+        [ -d "$r" ] || continue
         [ -n "$(fig "$r/command.log" jitter_ps)" ] && continue
-        echo "  - $t C failed: $(grep -h -E 'blockruns:|model:|error|Error' "$r/command.log" "$r/blockruns.log" 2>/dev/null | tail -n 1 | cut -c1-300)"
+        if [ -f "$d.done" ]; then
+          echo "  - $t C failed: $(grep -h -E 'blockruns:|model:|error|Error' "$r/command.log" 2>/dev/null | tail -n 1 | cut -c1-300)"
+        else
+          echo "  - $t C: no figures, and the sweep did not finish (stopped with it, or still running)"
+        fi
       done
     done
   } >> "$f"
