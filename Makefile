@@ -69,6 +69,7 @@ test: all
 	bash tests/merge_fingers/run_tests.sh
 	bash tests/gate/run_tests.sh
 	bash tests/sspd_post/run_tests.sh
+	bash tests/trim_code/run_tests.sh
 
 loop: all $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -20,7 +20,8 @@
 #   2  isf (the impulse sensitivity, then the frequency's sensitivity to ib_vco) at the lock point,
 #      kss, lockwin, pfd (dead zone), divbias and divstart (divider start), noise, refnoise: they
 #      take the lock point, the tank's amplitude and the first sampling edge from stage 1, the
-#      pulse width and the held common mode from tau
+#      pulse width and the held common mode from tau; kss runs at the trim's code for the lock
+#      band (benches/trim_code.sh; the loop set: BLOCKRUNS_PTRIM)
 #   3  vconoise (the oscillator's noise at the bias points the isf run read)
 # Cost (char_core_min): about 22 core-minutes a corner before (16 tune runs, the code-8 run 3.8
 # times as long for the ib sensitivity, and steps of 2 to 5 ps in decks without a tank signal);
@@ -39,7 +40,11 @@
 # counts as missed too (docs/notes/char-cost-kss-bracket.md: two kss control voltages instead of
 # four, three warm-up cycles and eight isf kicks were tried and not kept). What is left: kss (four
 # runs of 17 reference periods at 4 ps, and the runs again about missed zeros: two at typ and slow,
-# four at fast), tune, isf and tau. The loop set (below) costs 8.4 to 13.9 core-minutes.
+# four at fast), tune, isf and tau. The loop set (below) costs 8.4 to 13.9 core-minutes. With kss
+# at the trimmed code (kss_code, below: code 7 at typ, 6 at slow) instead of code 8, on the
+# extraction of CI's run of commit 9cd783c (the other runs of its folders kept, LIB_REUSE=1, their
+# CPU counted): typ 20.9 -> 22.7 core-minutes (all four sweeps run again about their zeros, two at
+# code 8), slow 21.3 -> 20.9 (three run again, as at code 8): docs/notes/char-kss-trimmed-code.md.
 # BLOCKRUNS_SET=loop (default full): the reduced set for the loop bench's model step, which needs
 # BLOCKRUNS_BANK=B (the preset's band) and BLOCKRUNS_PTRIM=T (its trim code). It measures band B's
 # tuning (and its neighbour towards 32 fref, up to two bands away, only where B's curve does not
@@ -99,7 +104,8 @@ params_common() { # TITLE TUNE_NOTE BANDS
   echo "hold_v $HOLD_V"
   echo "hold_r_ohm $HOLD_R"
   echo "# the loop locks in band $LBAND at ctl $LCTL V; tank amplitude there $AMP V (differential peak)"
-  echo "# kss at the pulse of code 8; charge per cycle = (kss * phase + ioff) * tau"
+  echo "# kss: measured at the pulse of code $KCODE ($KCODE_WHY); charge per cycle = (kss * phase + ioff) * tau(code), exact at kss_code, scaled by the width at the other codes"
+  echo "kss_code $KCODE"
   cat kss_table.txt
   cat tau/tau.txt
   echo "lpf_r_ohm $LPF_R"
@@ -392,6 +398,26 @@ read -r LBAND LCTL <<<"$(cat band*.txt | awk -v ft="$FT" -v hv="$HOLD_V" '
 AMP=$(awk -v c="$LCTL" 'NR > 1 && $4 > c - 0.05 && $4 < c + 0.05 { d = $2 - $3; if (!n++ || d > hi) hi = d; if (n == 1 || d < lo) lo = d }
   END { if (n < 100) exit 1; printf "%.3f\n", (hi - lo)/2 }' "tune$LBAND/tune.wave") || lib_die "no amplitude near the lock point"
 
+# ---- the pulser's code of the kss runs (KCODE, written as kss_code): the code the loop runs at
+# once its trim is done, where the loop's bandwidth and phase margin are read. The pump's charge
+# does not scale with the pulse width alone, so kss (its mean current per radian during the pulse)
+# is exact at the code it was measured at and only scaled by tau at the others. The loop set: the
+# preset's code (BLOCKRUNS_PTRIM), at which the model's step runs. The full set: the code the
+# logic's trim sets after lock for the lock band found above, from the RTL by benches/trim_code.sh
+# (nossclk_trim's TRIM_CODE, one lower at or below nossclk_regs's TRIM_BAND_INIT, each read from
+# its declaration and not typed here a second time: it stops where they or the rule cannot be
+# read as it expects).
+if [ "$SET" = loop ]; then
+  KCODE=$BLOCKRUNS_PTRIM
+  KCODE_WHY="the loop set's trim code, BLOCKRUNS_PTRIM"
+else
+  TRIMC=$(bash "$ROOT/benches/trim_code.sh" "$LBAND") || lib_die "no trim code for lock band $LBAND from the RTL (benches/trim_code.sh, above)"
+  KCODE=$(awk '$1 == "code" { print $2 }' <<<"$TRIMC")
+  KCODE_WHY="the trim's code for lock band $LBAND: TRIM_CODE $(awk '$1 == "trim_code" { print $2 }' <<<"$TRIMC"), one lower at or below TRIM_BAND_INIT $(awk '$1 == "trim_band" { print $2 }' <<<"$TRIMC"), read from rtl/"
+fi
+[[ "$KCODE" =~ ^[0-9]+$ ]] && [ "$KCODE" -le 15 ] || lib_die "the kss code '$KCODE' is not 0 .. 15"
+echo "$LIB_WHO: kss at code $KCODE, $KCODE_WHY" >&2
+
 # ---------------------------------------------------------------- stage 2a: the oscillator at the lock point
 # isf: the impulse sensitivity (NKICK kicks), then the frequency's sensitivity to ib_vco: three
 # windows of WS (before, during, after a step of DIB into the vco's ib) cancel a linear drift. The
@@ -430,7 +456,9 @@ fi
 "$MEAS" edges tau/tau.wave --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > tau/fall.txt
 paste tau/rise.txt tau/fall.txt | awk 'NR >= 3 && NR <= 33 && NR % 2 == 1 { if ($2 <= $1) exit 1; print "tau", (NR - 3)/2, $2 - $1 } END { if (NR < 33) exit 1 }' > tau/tau.txt \
   || lib_die "the tau run gave fewer than 33 whole pulses"
-TAU8=$(awk '$2 == 8 { print $3 }' tau/tau.txt)
+# the pulse width at the kss runs' code (KCODE, above): their charge window and the stand-in's steps
+# follow it, and kss is the charge per radian over it
+TAUK=$(awk -v c="$KCODE" '$2 == c { print $3; n++ } END { exit n != 1 }' tau/tau.txt) || lib_die "no tau of code $KCODE (tau/tau.txt)"
 # the held common mode while the pump pulses (for the lock comparator's run): sp, sn at the middle
 # of the hold of the last cycle
 R1=$(sed -n 33p tau/rise.txt)
@@ -464,13 +492,14 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # 0.5 V, 0.5 and 0.7 V up to 0.7 V, 0.7 and 0.9 V above).
 # A sweep that does not hold the zero in both directions is run once more, centred where its
 # zeros lie (below, before the table is read): one kss run more for each such control voltage.
-KQW=$(lib_calc "0.3e-9 + $TAU8")
+KQW=$(lib_calc "0.3e-9 + $TAUK")
 NKW=4; NKP=7
 KSS_CV="3 5 7 9"
 [ "$SET" = loop ] && KSS_CV=$(awk -v c="$LCTL" 'BEGIN { if (c < 0.5) print "3 5"; else if (c < 0.7) print "5 7"; else print "7 9" }')
 KSS_RUNS=""
 kss_deck() { # CV P0: the kss deck at ctl 0.CV V, its sweep centred on P0 (s)
   lib_deck "kss$1" "$ROOT/benches/char/kss.sp" \
+    ".param kb0=$((KCODE & 1)) kb1=$(((KCODE >> 1) & 1)) kb2=$(((KCODE >> 2) & 1)) kb3=$(((KCODE >> 3) & 1))" \
     ".param amp=$AMP dly0=$TS1 p0=$2 pstep=3e-12 nper=$NKP nset=0 tri=1 c0=0.$1 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
     ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
 }
@@ -611,6 +640,10 @@ kss_read() { # CV: kss$CV/cycles.txt from its run
     [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "$r lacks sampling instant or pulse $j"
     mid=$(lib_calc "($pr + $pf)/2")
     vm=$(kmean "$r" vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
+    # (the window must lie after the pulse: on the extraction of commit 9cd783c the pulse of code 8
+    # rose 47 / 66 / 35 ps after the sampling edge and ended 342 / 480 / 249 ps after it at typ /
+    # slow / fast; at slow code 14 (735 ps) would end about 0.80 ns after it, code 15 about 0.90 ns)
+    [ "$(lib_calc "($pf < $ts + 0.9e-9) ? 1 : 0")" = 1 ] || lib_die "$r: pulse $j ends at $pf s, inside the held difference's window (from 0.9 ns after the sampling edge at $ts s)"
     vp=$(kmean "$r" vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
     echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr") $dir" >> "$r/cycles.txt"
   done
@@ -680,14 +713,21 @@ for cv in $KSS_CV; do
   cat "$r/cycles.txt" >> kss_cycles.txt
   up=$(kline 1 2>>kss_table.txt) || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
   dn=$(kline -1 2>>kss_table.txt) || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
-  # the mean of the two directions: slope (kss) and zero; ioff = -kss * the mean zero (in radians)
-  awk -v cv="0.$cv" -v ft="$FT" -v u="$up" -v w="$dn" 'BEGIN {
+  # the mean of the two directions: slope (kss) and zero; ioff = -kss * the mean zero (in radians);
+  # both over tau(KCODE) of the tau run (TAUK), the width the model multiplies them by at that code,
+  # so that the model's charge per cycle at kss_code is the one measured here. The run's own pulse
+  # (the mean of the cycles read) must be within 3 % of it, half the smallest step between two
+  # neighbouring codes' widths (7 %, codes 0 and 1): a deck at another code than KCODE stops here
+  # (on the extraction of commit 9cd783c at code 8 the runs' pulse read 0.6 to 1.3 % under tau(8)).
+  awk -v cv="0.$cv" -v ft="$FT" -v u="$up" -v w="$dn" -v tk="$TAUK" -v code="$KCODE" 'BEGIN {
       split(u, a, " "); split(w, b, " ")
       k = (a[1] + b[1])/2; t = (a[3] + b[3])/2; z = (a[4] + b[4])/2
       th = 2*3.14159265358979*ft*z*1e-12
-      printf "# kss at %s V: zero %+.2f ps sweeping up, %+.2f ps down (3 ps a cycle), mean %+.2f ps; slope %.3g and %.3g C/rad\n", cv, a[4], b[4], z, a[1], b[1]
-      printf "kss %s %.6e %.6e\n", cv, k/t, -k*th/t
-    }' >> kss_table.txt
+      if (!(tk > 0) || t/tk < 0.97 || t/tk > 1.03) {
+        printf "blockruns: kss at %s V: the runs'"'"' pulse %.4g s is not within 3 %% of tau(%d) = %.4g s\n", cv, t, code, tk > "/dev/stderr"; exit 1 }
+      printf "# kss at %s V: zero %+.2f ps sweeping up, %+.2f ps down (3 ps a cycle), mean %+.2f ps; slope %.3g and %.3g C/rad; pulse %.1f ps in the runs, tau(%d) %.1f ps\n", cv, a[4], b[4], z, a[1], b[1], t*1e12, code, tk*1e12
+      printf "kss %s %.6e %.6e\n", cv, k/tk, -k*th/tk
+    }' >> kss_table.txt || lib_die "no kss line at 0.$cv V (above)"
 done
 [ "$(grep -c '^kss' kss_table.txt)" = "$(echo $KSS_CV | wc -w)" ] || lib_die "kss needs one line a control voltage ($KSS_CV)"
 # the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad) and

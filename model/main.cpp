@@ -118,6 +118,14 @@ int cmd_run(const Args& a) {
   std::printf("# corner %s, params %s\n", p.corner.c_str(), p.source.c_str());
   std::printf("# bw_mhz, pm_deg: the sampled (z-domain) linear loop at the trimmed point; *_ct_*: the\n"
               "# continuous-time approximation; bw_event_mhz: a sine of phase injected into the event model\n");
+  // the detector's gain is the measured one at kss_code only (model/PARAMS.md, kss)
+  if (cs.ptrim == p.kss_code)
+    std::printf("# kss measured at code %d (kss_code), the trimmed code: the loop figures take its measured gain; the\n"
+                "# acquisition's code (lock_us) takes it scaled by the pulse width\n", p.kss_code);
+  else
+    std::printf("# kss measured at code %d (kss_code), not the trimmed code %d: the loop figures take it scaled by\n"
+                "# tau(%d)/tau(%d), which leaves out the part of the pump's charge that does not scale with the width\n",
+                p.kss_code, cs.ptrim, cs.ptrim, p.kss_code);
   if (no_lock == 0) fig("lock_us", lock_worst);
   fig("lock_phases_without_lock", no_lock);
   fig("lock_best_us", lock_best);

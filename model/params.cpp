@@ -182,6 +182,11 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
       want(3, 3);
       p.kss.push_back({num(1), num(2), num(3)});
       seen.insert(key);
+    } else if (key == "kss_code") {
+      want(1, 1); once();
+      double c = num(1);
+      if (c != std::floor(c) || c < 0 || c > 15) throw ParamsError(where + ": kss_code '" + tok[1] + "' is not a trim code 0..15");
+      p.kss_code = static_cast<int>(c);
     } else if (key == "tau") {
       want(2, 2);
       double c = num(1);
@@ -235,12 +240,19 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
 
   // (the phase step runs no divider start: div_start_s is not needed there)
   const bool all = use == ParamsUse::all;
-  std::vector<const char*> required = {"corner", "fref_hz", "vdd", "vcc", "temp_c", "tune", "hold_v", "kss", "tau",
+  std::vector<const char*> required = {"corner", "fref_hz", "vdd", "vcc", "temp_c", "tune", "hold_v", "kss", "kss_code", "tau",
                                        "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "ctl_extra_f", "fll_i_up_a", "fll_i_dn_a",
                                        "lock_window_s"};
   if (all) required.push_back("div_start_s");
   for (const char* k : required)
-    if (!seen.count(k)) throw ParamsError(name + ": required key '" + std::string(k) + "' is missing");
+    if (!seen.count(k)) {
+      if (std::string(k) == "kss_code")
+        throw ParamsError(name + ": required key 'kss_code' is missing: the pulser's code the kss lines were measured at "
+                                 "(a file of benches/blockruns.sh before the key measured them at code 8: add 'kss_code 8')");
+      throw ParamsError(name + ": required key '" + std::string(k) + "' is missing");
+    }
+  if (p.kss_code < 0 || p.kss_code > 15 || !p.tau_given[static_cast<size_t>(p.kss_code)])
+    throw ParamsError(name + ": no tau for kss_code " + std::to_string(p.kss_code) + " (the code the kss lines were measured at)");
   if (!has_dz && !has_dz_lead) throw ParamsError(name + ": required key 'fll_dead_zone_s' (or fll_dz_lead_s and fll_dz_lag_s) is missing");
   if (all && tau_seen.size() != 16) throw ParamsError(name + ": tau needs every trim code 0..15 (" + std::to_string(tau_seen.size()) + " given)");
   for (int b = 0; b < 16; ++b) {

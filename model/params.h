@@ -40,6 +40,10 @@ struct Params {
   double hold_v = 0;
   double hold_r_ohm = 0;        // optional key; 0 = not given (see hold_r())
   std::vector<KssPoint> kss;    // sorted by ctl
+  // the pulser's code the kss runs measured at (key kss_code, required): the charge per cycle
+  // (kss theta + ioff) tau(code) is the measured one at that code and scaled by the pulse width at
+  // the others (part of the pump's charge does not scale with it; model/PARAMS.md, kss)
+  int kss_code = -1;
   std::array<double, 16> tau{}; // pulse width per trim code
   std::array<bool, 16> tau_given{};  // which codes the file gave (all 16 for ParamsUse::all)
   double lpf_r = 0, lpf_c1 = 0, lpf_c2 = 0, ctl_extra = 0, ctl_leak = 0;

@@ -1,8 +1,9 @@
 * char/kss.sp: body of the kss deck of benches/blockruns.sh (not a deck by itself): the
 * sub-sampling detector and pump's charge per reference cycle against the oscillator's phase at
-* the sampling instant, with the real pulse at code 8.
+* the sampling instant, with the real pulse at the code the script gives (kb0..kb3).
 * Blocks, wired as circuits/nossclk_analog.spice wires them: bias (every ib; div_en high), refbuf
-* (from the 50 ohm sine on ref_in) clocking the sampler of sspd_cp and the pulser (en high, code 8),
+* (from the 50 ohm sine on ref_in) clocking the sampler of sspd_cp and the pulser (en high, its code
+* bits t0..t3 from sources behind 1 kohm, as in char/tau.sp, held from the operating point on),
 * whose pulse drives the pump; the pump's output into ctl, held by the bench's source.
 * Tank stand-in: two antiphase sines at 32 fref around vcc, each behind 10 ohm (the tank's
 * impedance is low at the sampler's input, whose capacitance the coil resonates: the pins see the
@@ -20,9 +21,10 @@
 * nper = 7, nset = 0, p0 = 0, pstep = 3 ps, the first step after four cycles of warm-up.
 * Loads standing for blocks left out: ref 40 fF (the helper PFD, the divide-by-4, the lock
 * comparator's clock and 25 fF of wire); sp, sn 5 fF a side (the lock comparator's input).
-* Parameters from the script: amp, dly0 (the delay that puts a rising crossing of the stand-in on
-* the sampling instants), p0, pstep, nper, nset, tri (1: up and back down), c0, cstep, tsw0 (the first step instant), tstep,
-* tstop.
+* Parameters from the script: kb0..kb3 (the pulser's code, bit 0 first: each 0 or 1), amp, dly0
+* (the delay that puts a rising crossing of the stand-in on the sampling instants), p0, pstep, nper,
+* nset, tri (1: up and back down), c0, cstep, tsw0 (the first step instant: after the pulse of that
+* code), tstep, tstop.
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vdiv div_en 0 {vdd}
@@ -33,10 +35,13 @@ Rref refsrc ref_in 50
 Cref ref 0 40f
 Ven ens 0 {vdd}
 Ren ens en 1k
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3s 0 {vdd}
+Vt0 t0s 0 {kb0*vdd}
+Vt1 t1s 0 {kb1*vdd}
+Vt2 t2s 0 {kb2*vdd}
+Vt3 t3s 0 {kb3*vdd}
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
 Rt3 t3s t3 1k
 *@inst Xpulser pulser
 *@inst Xsspd sspd_cp vp=vp vn=vn clk=ref out=ctl

@@ -144,6 +144,7 @@ vdd 1.2
 vcc 1.5
 temp_c 27
 hold_v 0.6
+kss_code 8
 kss 0.2 1e-5 0
 kss 1.0 2e-5 1e-7
 lpf_r_ohm 12e3
@@ -209,6 +210,19 @@ void test_params() {
   check(throws([&] { parse_params(replace_line(good, "kss 0.2", "kss 0.2 1e-5"), "c"); }, "values"),
         "params: a short line fails");
   check(throws([&] { read_params("/nonexistent/params.txt"); }, "cannot open"), "params: a missing file fails");
+  // kss_code: the pulser's code of the kss runs, required, one trim code with a tau
+  check(parse_params(good, "good").kss_code == 8 && parse_params(replace_line(good, "kss_code", "kss_code 6"), "k").kss_code == 6,
+        "params: kss_code reads back (8, and 6)");
+  check(throws([&] { parse_params(replace_line(good, "kss_code", "# none"), "k"); }, "kss_code"),
+        "params: a file without kss_code fails and names it");
+  check(throws([&] { parse_params(replace_line(good, "kss_code", "# none"), "k", ParamsUse::step); }, "kss_code"),
+        "params: the step's use refuses a file without kss_code too");
+  for (const char* bad : {"kss_code 16", "kss_code -1", "kss_code 7.5", "kss_code x", "kss_code 7 8", "kss_code"})
+    check(throws([&] { parse_params(replace_line(good, "kss_code", bad), "k"); }), std::string("params: '") + bad + "' fails");
+  check(throws([&] { parse_params(good + "kss_code 8\n", "k"); }, "repeated"), "params: a repeated kss_code fails");
+  check(throws([&] { parse_params(replace_line(replace_line(loop_set(good, 3), "kss_code", "kss_code 5"), "tau 5", "# none"), "k",
+                                  ParamsUse::step); }, "kss_code 5"),
+        "params: a kss_code without its tau fails");
   // the detector's zero -ioff/kss at or beyond pi/2 rad, either sign, fails; 1.5 rad reads
   check(throws([&] { parse_params(replace_line(good, "kss 0.2", "kss 0.2 1e-5 -1.6e-5"), "z"); }, "pi/2"),
         "params: a detector's zero of +1.6 rad fails");
@@ -234,7 +248,7 @@ void test_params() {
     check(!throws([&] { check_step(t, 3, 8); }) && throws([&] { check_step(t, 3, 5); }, "trim code 5"),
           "params: the step refuses a trim code the file lacks, and takes one it has");
   }
-  for (const char* k : {"kss", "lpf_r_ohm", "fll_i_up_a", "fll_dead_zone_s", "lock_window_s", "hold_v", "tune"}) {
+  for (const char* k : {"kss", "kss_code", "lpf_r_ohm", "fll_i_up_a", "fll_dead_zone_s", "lock_window_s", "hold_v", "tune"}) {
     std::string m = red;
     while (m.find("\n" + std::string(k) + " ") != std::string::npos) m = replace_line(m, k, "# none");
     check(throws([&] { parse_params(m, "red", ParamsUse::step); }, k == std::string("fll_dead_zone_s") ? "dead_zone" : k),

@@ -12,6 +12,8 @@
 #             199 MHz/V (fast, band 14) in the bands that lock, against 239 MHz/V at typ's lock point
 #   lpf R, C  x 1.1 (slow), x 0.9 (fast): rppd and cap_cmim at wcs and bcs
 #   corner, fref_hz, vdd, vcc, temp_c: the corner's
+#   kss_code  as params_typ.txt's (8); the two files were made before the key came in, and the line
+#             was added to each where this script puts it (before the kss lines)
 # Run: bash tests/cases/model/estimate.sh (from anywhere).
 set -euo pipefail
 cd "$(dirname "$0")"

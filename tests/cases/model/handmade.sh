@@ -28,6 +28,8 @@ gen() { # corner fref vdd vcc temp fhi flo kvhi kvlo tauscale kss ioff holdv rsc
       }
     }
     printf "hold_v %.4f\n", holdv
+    # (the gain typed is that of the sspd bench, at code 8)
+    printf "kss_code 8\n"
     for (i = 0; i <= 4; i++) { v = 0.2 + 0.2 * i; printf "kss %.2f %.4e %.4e\n", v, kss * (1 - 0.1 * (v - 0.6)), ioff }
     for (c = 0; c <= 15; c++) printf "tau %d %.4e\n", c, ts * (163 + 1.83 * c + 1.833 * c * c) * 1e-12
     printf "lpf_r_ohm %.6g\nlpf_c1_f %.4e\nlpf_c2_f %.4e\nctl_extra_f %.4e\n", 12e3 * rs, 20e-12 * cs, 1.5e-12 * cs, 0.15e-12

@@ -1,0 +1,55 @@
+#!/usr/bin/env bash
+# trim_code: the pulse-width code that the logic's trim sets after lock when the bank search ends
+# in band BAND, read from the RTL (benches/blockruns.sh measures kss at it; tests:
+# tests/trim_code/run_tests.sh).
+#   bash benches/trim_code.sh BAND [RTL_DIR]     (RTL_DIR: default rtl/ of the project)
+# Prints 'code N', 'trim_code T' and 'trim_band B' on stdout: T is TRIM_CODE, the default of
+# nossclk_trim's parameter, B is TRIM_BAND_INIT, the default of nossclk_regs's parameter (the
+# TRIM_BAND register's reset value), and N = T - 1 for BAND <= B, else T: the rule of nossclk_trim
+# (target <= ... (bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE). It leaves out the case of a
+# search whose step did not fall (trim_sat: the code stays PTRIM_OVR), and a TRIM_BAND written
+# after reset.
+# Each figure is read from its one declaration ("parameter logic [3:0] NAME = 4'dN"), not typed a
+# second time here; it stops with a message and exit 2 where a declaration is missing, repeated or
+# of another form, where a parameter is overridden in any module that places one (only the
+# defaults are read), or where the rule's line or trim_band's reset does not read as above (the
+# rule changed: this script must follow it).
+set -euo pipefail
+die() { echo "trim_code: $*" >&2; exit 2; }
+[ $# -ge 1 ] && [ $# -le 2 ] || die "usage: trim_code.sh BAND [RTL_DIR]"
+BAND=$1
+RTL=${2:-$(cd "$(dirname "$0")/.." && pwd)/rtl}
+[[ "$BAND" =~ ^[0-9]+$ ]] && [ "$BAND" -le 15 ] || die "band '$BAND' is not 0 .. 15"
+[ -d "$RTL" ] || die "no RTL folder $RTL"
+shopt -s nullglob
+SV=("$RTL"/*.sv)
+[ ${#SV[@]} -gt 0 ] || die "no .sv file in $RTL"
+
+param() { # FILE NAME: the default N of "parameter logic [3:0] NAME = 4'dN" (its one declaration)
+  local f="$RTL/$1" v
+  [ -f "$f" ] || die "no $f"
+  v=$(awk -v n="$2" '
+    { s = $0; sub(/\/\/.*/, "", s) }
+    s ~ ("(^|[^A-Za-z0-9_])" n "([^A-Za-z0-9_]|$)") && s ~ /parameter/ {
+      c++
+      if (match(s, "^[ \t]*parameter[ \t]+logic[ \t]*\\[3:0\\][ \t]*" n "[ \t]*=[ \t]*4'"'"'d[0-9]+[ \t]*,?[ \t]*$")) {
+        t = s; sub(/.*4'"'"'d/, "", t); sub(/[^0-9].*$/, "", t); v = t
+      }
+    }
+    END { if (c != 1 || v == "") exit 1; print v + 0 }' "$f") \
+    || die "cannot read the default of parameter $2 from $f (one line \"parameter logic [3:0] $2 = 4'dN\" wanted)"
+  [ "$v" -le 15 ] || die "$2 = $v in $f is not a code 0 .. 15"
+  if grep -nE "\.$2[[:space:]]*\(" "${SV[@]}" >&2; then die "$2 is overridden where its module is placed (above): only its default is read"; fi
+  echo "$v"
+}
+T=$(param nossclk_trim.sv TRIM_CODE)
+B=$(param nossclk_regs.sv TRIM_BAND_INIT)
+[ "$(grep -cE "target[[:space:]]*<=.*\(bank[[:space:]]*<=[[:space:]]*trim_band\)[[:space:]]*\?[[:space:]]*TRIM_CODE[[:space:]]*-[[:space:]]*4'd1[[:space:]]*:[[:space:]]*TRIM_CODE[[:space:]]*;" "$RTL/nossclk_trim.sv")" = 1 ] \
+  || die "$RTL/nossclk_trim.sv does not set its target as '(bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE' (once): the rule here is stale"
+[ "$(grep -cE "^[[:space:]]*trim_band[[:space:]]*<=[[:space:]]*TRIM_BAND_INIT[[:space:]]*;" "$RTL/nossclk_regs.sv")" = 1 ] \
+  || die "$RTL/nossclk_regs.sv does not reset trim_band to TRIM_BAND_INIT (once): the rule here is stale"
+[ "$T" -ge 1 ] || die "TRIM_CODE = $T leaves no code one lower"
+if [ "$BAND" -le "$B" ]; then N=$((T - 1)); else N=$T; fi
+echo "code $N"
+echo "trim_code $T"
+echo "trim_band $B"

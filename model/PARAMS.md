@@ -22,7 +22,8 @@ is still wired.
 | tune BAND CTL F_HZ | 9 a band, ctl 0.2..1.0 V by 0.1 | tune.sp, one run a measured band; the other bands derived from bands 0 and 15 (below) |
 | hold_v | V | ctl.sp: .op with hold high at ctl 0.5 and 0.7 V (a source), the zero of the current |
 | hold_r_ohm | ohm | the same two points: the hold's source resistance |
-| kss CTL A_PER_RAD IOFF_A | at ctl 0.3, 0.5, 0.7, 0.9 V (the loop set: the two about the lock point) | kss.sp (below) |
+| kss CTL A_PER_RAD IOFF_A | at ctl 0.3, 0.5, 0.7, 0.9 V (the loop set: the two about the lock point) | kss.sp (below), at the pulse of code kss_code |
+| kss_code CODE | the pulser's code of the kss runs, 0..15 (required: a file without it is refused) | the full set: the code the logic's trim sets after lock for the lock band (benches/trim_code.sh, from rtl/); the loop set: BLOCKRUNS_PTRIM (below) |
 | tau CODE S | codes 0..15 | tau.sp (below) |
 | lpf_r_ohm, lpf_c1_f, lpf_c2_f | | ctl.sp, circuit 2 (the lpf alone), .ac: C2 = Im(Y)/w at 1 GHz; R and C1 from 1/(Y - jwC2) at 1 MHz. C2 includes the lpf's own wire load (cw_ctl) |
 | ctl_extra_f | F | ctl.sp: Im(Y)/w of everything on ctl (varactor, the pump off, the helper pump disabled) less the lpf alone, at 1 MHz; at 1 GHz it is smaller (a part sits behind a resistance), given in a comment |
@@ -100,7 +101,8 @@ two about its lock point (docs/notes/char-cost-kss-bracket.md). A sweep whose ch
 through zero in both directions, or does so only between a direction's end cycle and its neighbour,
 is run once more, centred on the mean of its two directions' zeros (docs/notes/char-kss-sweep-
 placed.md; kss_table.txt says which). The deck holds the sampler of
-sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code 8, into ctl. The tank
+sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code kss_code (its code bits
+from sources behind 1 kohm, as in tau.sp), into ctl. The tank
 is a stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low
 at the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run
 measured in the lock band at the lock point. After four cycles of warm-up its phase steps once a
@@ -116,8 +118,9 @@ integral of the current into ctl over the whole reference period from each sampl
 the pulse the pump's output carries a current for some hundreds of ps). In each direction the
 zero is where the charge rises through zero with the phase, nearest zero phase, and a line through
 the three cycles nearest it gives the charge per radian; the mean of the two slopes and the mean
-of the two zeros give the charge per radian and at zero error, both divided by those cycles' mean
-pulse width (kss_table.txt in the run folder prints each direction's zero and slope), so that
+of the two zeros give the charge per radian and at zero error, both divided by tau(kss_code) of
+the tau run (kss_table.txt in the run folder prints each direction's zero and slope, and the runs'
+own pulse against tau(kss_code): it must be within 3 %, or the script stops), so that
 **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl when the
 oscillator is late. Steps of 4 ps (25 a cycle of the stand-in): on the extraction, against 3 ps,
 kss within 1.8 % and the zeros within 0.14 ps at typ and slow, the model's figures within the cost
@@ -125,6 +128,29 @@ rule (docs/notes/char-cost-kss-bracket.md); at 3 ps, at typ, ctl 0.5 V, on the s
 ioff were within 0.4 % and 0.05 % of a run at 2 ps. Three warm-up cycles instead of four were inside
 the rule too, for 2.5 % less CPU a run, and are not taken (same note). Five phases (-3 to +9 ps) instead of seven gave kss 12 %
 lower at the same phases (the cycles before a reading move its charge), so the sweep keeps seven.
+
+What kss is: the pump's mean current per radian during the pulse **at code kss_code**, and ioff
+its offset there. Part of the pump's charge per cycle does not scale with the pulse width (the
+cell's switch kicks, the current after the pulse: docs/notes/loop-static-error.md), so the mean
+current is not the same at every code: the model's charge (kss theta + ioff) tau(code) is the
+measured one at kss_code (to the kss runs' resolution) and at any other code only scaled by
+tau(code) / tau(kss_code). The model does not need the code beyond that (kss is a current, and it
+scales other codes with tau as before); it prints which code kss is exact at against the trimmed
+code (`nossclk_model run`, a comment). kss_code is the code the loop runs at once its trim is done:
+the full set takes the code the logic's trim sets for the lock band of stage 1 (nossclk_trim:
+TRIM_CODE, one lower when the band is at or below TRIM_BAND, whose reset value is nossclk_regs's
+TRIM_BAND_INIT; benches/trim_code.sh reads the three from rtl/ and stops where it cannot), so the
+loop figures at the trimmed point (bw_mhz, pm_deg, jitter_ps, tail_err_ps) take the measured gain
+wherever the model's own trim sets that code (its search ends in a band on the same side of
+TRIM_BAND; at the three corners on the extraction of commit 9cd783c it ended in the lock band); the loop set takes BLOCKRUNS_PTRIM, the code of the loop bench's preset, at which
+the model's step runs. The acquisition (bank search, helper loop and the sub-sampling loop's capture
+at PTRIM_ACQ, code 14: lock_us) runs at a code where kss is scaled, not measured. sampler_v_per_rad
+and the lock window's held slope come from the same runs, so at the same code. At the lock point,
+over the same divisor, the mean current at the trimmed code lay -1.5 % (typ, code 7) and +3.3 %
+(slow, code 6) from code 8's (model on extracted block runs, CI's recorded folders of commit
+9cd783c with the kss runs made again at those codes). (Before kss_code,
+every run was at code 8, and kss was divided by the runs' own mean pulse: docs/notes/char-kss-
+trimmed-code.md.)
 
 ### tau
 tau.sp: refbuf, the pulser and the pump of sspd_cp (its real load), the code stepping every second
@@ -271,8 +297,8 @@ model step at its preset: band B, trim code T) writes `$SIGNOFF_DIR/params_step.
 params.txt: corner, fref_hz, vdd, vcc, temp_c; the tune lines of band B only (and of its neighbour
 towards 32 fref, up to two bands away, where B's curve does not reach 32 fref within 0.2 to 1.0 V:
 no band is derived); hold_v, hold_r_ohm; kss at the two control voltages about the lock point (the
-ctl where the measured lock band's curve crosses 32 fref, as above); tau (every code: one run; T is
-checked); lpf_*, ctl_extra_f, ctl_leak_a, fll_i_up_a, fll_i_dn_a; fll_dz_lag_s, fll_dz_lead_s;
+ctl where the measured lock band's curve crosses 32 fref, as above), at the pulse of code T
+(kss_code T); tau (every code: one run; T is checked); lpf_*, ctl_extra_f, ctl_leak_a, fll_i_up_a, fll_i_dn_a; fll_dz_lag_s, fll_dz_lead_s;
 lock_window_s. No div_start_s, no sampler_v_per_rad and no noise key. Runs: tune of band B (and
 its neighbours where needed), ctl, tau, two kss, pfd, lockwin. It prints char_core_min, char_runs,
 lock_band and lock_ctl_v. `nossclk_model step --params params_step.txt --bank LOCK_BAND --ctl auto

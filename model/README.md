@@ -30,7 +30,10 @@ Events (loop.h):
   as the charge's slope at its zero: model/PARAMS.md; pulsed gain control: Section III-C, so the
   mean detector gain is Kd = kss tau / Tref, with no 1/N and no cos(th_z): Section III-A). The
   reader refuses a kss line whose zero lies at or beyond pi/2 rad (the one bound on th_z, the
-  form's own limit; the recorded zeros lie within 0.6 rad, the hand-made estimates' within 0.84). The lock comparator decides
+  form's own limit; the recorded zeros lie within 0.6 rad, the hand-made estimates' within 0.84).
+  kss is the pump's mean current during the pulse at the code the block runs measured it at
+  (kss_code): the charge kss tau(ptrim) is the measured one at ptrim = kss_code and scaled by the
+  width at the other codes (model/PARAMS.md, kss). The lock comparator decides
   ss_win = |sin theta| > sin(2 pi f lock_window_s), which reaches its pin 1.1 ns later (the
   comparator's evaluation delay in circuits/lockcmp.spice). clk = fref/4 toggles 0.1 ns after
   every second reference edge.
@@ -224,7 +227,9 @@ band_edge cases fast's).
 - the tune table: a kinked band given in both orders (low to high and high to low), Kvco on
   either side of the kink, extrapolation, the inverse; kss and ioff (interpolated, and held at both ends of a table of two control voltages);
 - the params reader: a missing key, an unknown key, nan, inf, a garbled number, a repeated key, a
-  missing trim code, a band with one point, a short line and a missing file must fail; the jitter
+  missing trim code, a band with one point, a short line and a missing file must fail; kss_code
+  reads back (8 and 6), and a file without it (in both uses), a code out of 0..15, a fraction, a
+  word, two values, none, a repeat and a code without its tau must fail; the jitter
   refuses to run without the noise keys;
 - the jitter integral of a flat and a 1/f^2 spectrum, the phase-noise table's log interpolation;
 - each noise source against its closed form, with a wide loop (|H|^2 = 1 within 1e-3 over the band)
