@@ -3,7 +3,8 @@
 #   make                 build everything that is built from source: the C++ measurements, the
 #                        C++ loop model (with the Verilated logic), the datasheet generator
 #   make test            the project's own tests: measurements, model, datasheet generator, the
-#                        logic's lint, synthesis, unit bench and Icarus reset test
+#                        logic's lint, synthesis, unit bench and Icarus reset test, and the bench
+#                        and datasheet scripts' own tests (tests/*/run_tests.sh)
 #   make loop CORNER=typ the whole transistor loop at one corner (through signoff sim)
 #   make blocks CORNER=typ  the model's block runs at one corner (benches/blockruns.sh: tuning per
 #                        band, detector gain, pump current, pulse width, filter, noise inputs)
@@ -14,7 +15,9 @@
 #   make loop-behavioural   the behavioural loop (a design aid for the loop parameters)
 #   make signoff         signoff run, whole, on every configuration in signoff/
 #   make datasheet       docs/datasheet.md and the README's results from the last signoff run of
-#                        each configuration (build/signoff/nossclk and build/signoff/sspd_cp)
+#                        each configuration (build/signoff/nossclk and build/signoff/sspd_cp), with
+#                        the power by block in lock from that run's loop bench at typ
+#                        (tools/power_blocks.sh)
 #   make plots           the committed PNG plots, from the last whole signoff run (RUN=folder)
 #   make layout          the drawn sampler and pump cell: build/layout/sspd_cp.gds from
 #                        layout/sspd_cp.py (KLayout with the kit's PCells); signoff/sspd_cp.toml reads it
@@ -69,6 +72,8 @@ test: all
 	bash tests/merge_fingers/run_tests.sh
 	bash tests/gate/run_tests.sh
 	bash tests/sspd_post/run_tests.sh
+	bash tests/loop_power/run_tests.sh
+	bash tests/power_blocks/run_tests.sh
 
 loop: all $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -107,6 +112,11 @@ DS_RUNS := build/signoff/nossclk build/signoff/sspd_cp
 # figure of merit fom_db among them, for the datasheet's section "Model output"
 DS_MODEL_PARAMS := build/signoff/nossclk/spec/model/typ/params.txt
 DS_MODEL := build/datasheet/model_typ.txt
+# the section "Power by block in lock": the table that tools/power_blocks.sh writes from the same
+# run's loop bench at typ (build/signoff/nossclk/spec/loop/typ/lock_power.txt, each block group's
+# power over the lock pass's tail, from the top's supply feeds); a missing run folder, file or
+# figure fails make datasheet
+DS_POWER := build/datasheet/power_blocks.md
 datasheet: datasheet-build model-build
 	@for d in $(DS_RUNS); do [ -f $$d/spec/values.csv ] || { echo "make datasheet: no $$d/spec/values.csv: run make signoff first"; exit 1; }; done
 	@[ -f build/signoff/sspd_cp/report.json ] || { echo "make datasheet: no build/signoff/sspd_cp/report.json: run make signoff first"; exit 1; }
@@ -114,10 +124,11 @@ datasheet: datasheet-build model-build
 	@p=$$(awk -F, '$$1 == "power" && $$2 == "typ" { print $$3; n++ } END { exit n != 1 }' build/signoff/nossclk/spec/values.csv) \
 	  || { echo "make datasheet: not one row power at typ in build/signoff/nossclk/spec/values.csv"; exit 1; }; \
 	  $(MODEL) run --params $(DS_MODEL_PARAMS) --power-mw "$$p" > $(DS_MODEL)
+	bash tools/power_blocks.sh --run build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' --out $(DS_POWER)
 	$(DS) --limits signoff/nossclk.limits.toml --limits signoff/sspd_cp.limits.toml --pending signoff/pending \
 	  --run nossclk=build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' \
 	  --run sspd_cp=build/signoff/sspd_cp --command 'signoff run signoff/sspd_cp.toml' \
-	  --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
+	  --section 'Power by block in lock=$(DS_POWER)' --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
 	  --section 'Schematic against extraction=docs/extracted-vs-schematic.md' --section 'Plots=docs/plots/datasheet_plots.md' \
 	  --cell 'sspd_cp=sampler and pump' \
 	  --model $(DS_MODEL) --model-command 'nossclk_model run --params $(DS_MODEL_PARAMS) --power-mw P, P the row power at typ of the same run (the loop bench, extracted)' \

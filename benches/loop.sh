@@ -100,6 +100,15 @@
 #   fll_pulses_pre helper pulses from fll_en's rise to TEN in the lock pass, and in the probes
 #   spur_dbc       largest reference spur of v(tp) - v(tn) over the last 10 cycles (FFT)
 #   power_mw       mean power from vcc and vdd over the last 10 cycles: power in lock
+#   power_GROUP_mw the same for each block group, from its own supply feeds in the top (the
+#                  groups of circuits/nossclk_analog.spice's header; benches/loop_power.sh): bias
+#                  (with the ib_* currents it hands to the other blocks), refbuf, sspd_cp (sampler
+#                  and pump), pulser, lockcmp, lpf, vco (with its coil), div1 (the first CML
+#                  divider, on in lock), div23 (the second and third), fbdiv (div4_tspc to fb_clk),
+#                  clkdiv (div4_tspc to clk), pfd_dz, fll_cp, outbuf
+#   power_sum_mw   the sum of the groups: the bench fails where it lies more than 0.5 % off
+#                  power_mw. These, with power_mw and the window, also go to lock_power.txt in
+#                  $SIGNOFF_DIR (the datasheet's power by block reads it: tools/power_blocks.sh)
 #   start_err_ps, preset_df_mhz, ctl_end_v, bank_code  for the record; preset_stale 1 when
 #                  the first lock pass was run again, lock_passes and probes their numbers
 #   stop_cycles    K: the reference cycles after the enable over which the rows are read (settle);
@@ -317,7 +326,12 @@ start_blocks() { # BANK TRIM
 }
 [ "$DEV_NO_BLOCKS" = 1 ] || start_blocks "$BANK" "$TRIM"
 
-WAVES='v(xtop.ref) v(xtop.tp) v(xtop.tn) v(xtop.up) v(xtop.dn) v(fb_clk) vh v(xtop.ctl) v(ss_win) i(vvcc) i(vvdd) v(outp) v(outn)'
+# the pass's waveform columns: with the currents of the block groups' supply feeds (the top's 1 uohm
+# sense resistors, @r.xtop.rpcc_FEED[i] and @r.xtop.rpdd_FEED[i], which benches/loop.sp saves), as
+# benches/loop_power.sh lists them
+PWCOLS=$(bash "$ROOT/benches/loop_power.sh" --columns) || { echo "loop: benches/loop_power.sh --columns failed" >&2; exit 2; }
+[ -n "$PWCOLS" ] || { echo "loop: benches/loop_power.sh lists no supply feed" >&2; exit 2; }
+WAVES="v(xtop.ref) v(xtop.tp) v(xtop.tn) v(xtop.up) v(xtop.dn) v(fb_clk) vh v(xtop.ctl) v(ss_win) i(vvcc) i(vvdd) v(outp) v(outn) $PWCOLS"
 SGN=1; [ "$EDGE" = fall ] && SGN=-1
 pass_control() { # NAME: the pass's .control section: one uninterrupted run, then its waveform
   echo ".control"
@@ -476,6 +490,10 @@ cutwave() { # FILE T OUT: the rows of FILE with time <= T (the header kept), for
   awk -v t="$2" 'NR == 1 || $1 ~ /^#/ { print; next } $1 + 0 <= t + 0 { print }' "$1" > "$3"
   [ "$(wc -l < "$3")" -gt 2 ] || { echo "loop: nothing of $1 before $2" >&2; exit 2; }
 }
+cutfrom() { # FILE T OUT: the rows of FILE from the last at or before T (the header kept): a window from T
+  awk -v t="$2" 'NR == 1 || $1 ~ /^#/ { print; next } $1 + 0 <= t + 0 { last = $0; next } { if (last != "") { print last; last = "" } print }' "$1" > "$3"
+  [ "$(wc -l < "$3")" -gt 2 ] || { echo "loop: nothing of $1 after $2" >&2; exit 2; }
+}
 cutpast() { # FILE T OUT: the rows of FILE up to the first at or past T: windows that end at T - 1 ps
   awk -v t="$2" 'NR == 1 || $1 ~ /^#/ { print; next } { print } $1 + 0 >= t + 0 { exit }' "$1" > "$3"
   [ "$(wc -l < "$3")" -gt 2 ] || { echo "loop: nothing of $1 before $2" >&2; exit 2; }
@@ -556,7 +574,32 @@ lock_figs() { # WAVE K PFX
   put "${X}fll_pulses" "$(fig pulses "${X}lock.pulses")"
   put "${X}fll_pulses_pre" "$((PPRE + $(fig pulses "${X}lock_pre.pulses")))"
   put "${X}spur_dbc" "$(fig spur_dbc "${X}lock.spur")"
-  put "${X}power_mw" "$(calc "-1e3*($(fig mean "${X}lock.icc")*$VCC + $(fig mean "${X}lock.idd")*$VDD)")"
+  local PW
+  PW=$(num "${X}power_mw" "$(calc "-1e3*($(fig mean "${X}lock.icc")*$VCC + $(fig mean "${X}lock.idd")*$VDD)")")
+  put "${X}power_mw" "$PW"
+  # power by block over the same tail: each group's supply feeds (benches/loop_power.sh, which
+  # fails where the groups' sum lies more than 0.5 % off power_mw), also into ${X}lock_power.txt
+  cutfrom "$L" "$TT" "${X}lock_tail.wave"   # the tail's rows (and the one before), for its 17 means
+  bash "$ROOT/benches/loop_power.sh" "${X}lock_tail.wave" "$TT" "$TE" "$VCC" "$VDD" "$PW" > "${X}lock.power" \
+    || { echo "loop: benches/loop_power.sh failed on ${X}lock_tail.wave (power by block, from $TT to $TE s)" >&2; exit 2; }
+  grep -q '^power_sum_mw = ' "${X}lock.power" || { echo "loop: no power_sum_mw in ${X}lock.power" >&2; exit 2; }
+  local n eq v
+  while read -r n eq v; do
+    [ "$eq" = "=" ] && [[ "$n" =~ ^power_[a-z0-9_]+_mw$ ]] || { echo "loop: unread line '$n $eq $v' in ${X}lock.power" >&2; exit 2; }
+    put "${X}$n" "$v"
+  done < "${X}lock.power"
+  {
+    echo "# nossclk loop bench (benches/loop.sh), lock pass, corner $SIGNOFF_CORNER, blocks of $SIGNOFF_NETLIST"
+    echo "# power by block in lock: each group's mean supply current (circuits/nossclk_analog.spice's"
+    echo "# supply feeds) times its supply, over the last 10 reference cycles of the run stopped at stop_cycles"
+    echo "# (from tail_from_s to tail_to_s, helper and dividers 2 and 3 off), as power_mw from vcc and vdd;"
+    echo "# power_sum_mw is the sum of the groups (benches/loop_power.sh)"
+    echo "stop_cycles = $K"
+    echo "tail_from_s = $TT"
+    echo "tail_to_s = $TE"
+    echo "power_mw = $PW"
+    cat "${X}lock.power"
+  } > "${X}lock_power.txt"
   put "${X}tail_drift_ps" "$(traj_drift "${X}lock_traj.txt" "$K")"
   put "${X}on_err_ps" "$(fig tail_err_unwrapped_ps "${X}lock_on.phase")"
   put "${X}ctl_end_v" "$(fig mean "${X}lock.ctl")"

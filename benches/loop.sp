@@ -24,7 +24,10 @@
 * of refbuf). The logic's outputs are bench sources behind 1 kohm with 100 ps edges (the logic is
 * not in this deck: the run is the end of acquisition, with the codes it would have set, then the
 * logic's helper shut-off in lock).
-* The supplies are ideal; their currents give the power.
+* The supplies are ideal; their currents give the power. The top feeds each block group through
+* 1 uohm sense resistors of its own (circuits/nossclk_analog.spice): their currents, saved below as
+* @r.xtop.rpcc_FEED[i] and @r.xtop.rpdd_FEED[i], give the power of each group
+* (benches/loop_power.sh, whose --columns lists them).
 
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
@@ -79,4 +82,7 @@ Xtop ref_in outp outn clk fb_clk ss_win b0 b1 b2 b3 t0 t1 t2 t3 ss_en fll_en div
 .options method=trap klu gmin=1e-11
 .csparam vdd={vdd}
 .save v(xtop.ref) v(xtop.tp) v(xtop.tn) v(xtop.up) v(xtop.dn) v(fb_clk) v(xtop.ctl) v(ss_win) i(vvcc) i(vvdd) v(outp) v(outn)
+* the block groups' supply feeds (benches/loop_power.sh --columns)
+.save @r.xtop.rpcc_bias[i] @r.xtop.rpdd_bias[i] @r.xtop.rpdd_refbuf[i] @r.xtop.rpcc_sspd[i] @r.xtop.rpdd_sspd[i] @r.xtop.rpdd_pulser[i] @r.xtop.rpdd_lock[i] @r.xtop.rpdd_lpf[i] @r.xtop.rpcc_vco[i]
+.save @r.xtop.rpcc_d1[i] @r.xtop.rpdd_d1[i] @r.xtop.rpcc_d23[i] @r.xtop.rpdd_d4[i] @r.xtop.rpdd_dref[i] @r.xtop.rpdd_pfd[i] @r.xtop.rpdd_fcp[i] @r.xtop.rpcc_ob[i]
 .tran 1p {tstop} 0 2p

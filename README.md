@@ -205,7 +205,7 @@ met, each with its cause and fix); signoff/nossclk.toml names every bench.
 | lock comparator | circuits/lockcmp.spice | benches/lockcmp.sp | the model (cold_lock) | docs/notes/lockcmp-*.md |
 | output buffer | circuits/outbuf.spice | benches/outbuf.sp | duty_cycle | docs/notes/outbuf-*.md |
 | bias | circuits/bias.spice | benches/bias.sp | every bench (ib from the real bias) | docs/notes/bias-*.md |
-| the whole loop | circuits/nossclk_analog.spice | benches/loop.sh, loop.sp | lock_typ, lock_corners, ref_spur, power, model_agreement | docs/notes/loop-*.md |
+| the whole loop | circuits/nossclk_analog.spice | benches/loop.sh, loop.sp, loop_power.sh | lock_typ, lock_corners, ref_spur, power, model_agreement; the datasheet's power by block in lock | docs/notes/loop-*.md |
 | the model | model/ | benches/model.sh (block runs: benches/blockruns.sh) | bandwidth, phase_margin, cold_lock, jitter | docs/notes/model-*.md, char-*.md |
 | the logic | rtl/ | benches/logic.sh; flow/ and benches/pnr.sh | logic_*, the flow's timing rows | docs/notes/logic-*.md, pnr-*.md |
 

@@ -19,10 +19,18 @@ marker lines, from what signoff leaves after a run. It uses the C++17 standard l
         --pending signoff/pending \
         --run nossclk=build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' \
         --run sspd_cp=build/signoff/sspd_cp --command 'signoff run signoff/sspd_cp.toml' \
+        --section 'Power by block in lock=build/datasheet/power_blocks.md' \
         --section 'Register map=rtl/README.md' --section 'Pins and levels=docs/interfaces.md' \
         --section 'Schematic against extraction=docs/extracted-vs-schematic.md' \
         --cell 'sspd_cp=sampler and pump' \
         --title nossclk --datasheet docs/datasheet.md --readme README.md
+
+(with the model's output and the plots' section as the Makefile gives them). Before it, `make
+datasheet` writes build/datasheet/power_blocks.md with `bash tools/power_blocks.sh --run
+build/signoff/nossclk --command 'signoff run signoff/nossclk.toml' --out
+build/datasheet/power_blocks.md`: the power of each block group in lock from that run's loop bench
+at typ (its lock_power.txt), which fails make datasheet where the run folder, the file or a figure
+is missing (tests/power_blocks/run_tests.sh).
 
 - `--limits [NAME=]FILE`: the limits of one configuration (a signoff configuration's locked
   specification part). They give each row's name, limit, unit and figure, the corners and the
