@@ -15,7 +15,11 @@
 #   make signoff         signoff run, whole, on every configuration in signoff/
 #   make datasheet       docs/datasheet.md and the README's results from the last signoff run of
 #                        each configuration (build/signoff/nossclk and build/signoff/sspd_cp)
-#   make plots           the committed PNG plots, from the last whole signoff run (RUN=folder)
+#   make plots           the committed PNG plots (docs/plots/make_plots.sh): lock from the last
+#                        whole signoff run (RUN=folder), tuning from runs of the vco bench with every
+#                        band, `signoff sim signoff/nossclk.toml vco --corner C --at all=1 --out DIR`
+#                        at typ, slow and fast (VCO_RUN='DIR DIR DIR'; default build/vco_all_C);
+#                        PLOTS='lock tuning noise' picks some
 #   make layout          the drawn sampler and pump cell: build/layout/sspd_cp.gds from
 #                        layout/sspd_cp.py (KLayout with the kit's PCells); signoff/sspd_cp.toml reads it
 #   make extract         the cell's extraction that the benches simulate:
@@ -69,6 +73,7 @@ test: all
 	bash tests/merge_fingers/run_tests.sh
 	bash tests/gate/run_tests.sh
 	bash tests/sspd_post/run_tests.sh
+	bash tests/plots/run_tests.sh
 
 loop: all $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -1,0 +1,2 @@
+* The cells of bench vco
+* sspd_cp, extracted by the project

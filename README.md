@@ -126,11 +126,14 @@ passes ran whole to 66 cycles and were read at their settling test's count (typ 
 The tree since differs from that commit in the README's block table and its prose, the open list
 and this datasheet, none of which any bench reads.
 
-Plots (each names its run; schematic unless it says model): lock transient at
+Plots (each names its run; schematic unless it says extracted or model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and
-[fast](docs/plots/lock_fast.png) (loop bench); tuning curves at [typ](docs/plots/tuning_typ.png),
-[slow](docs/plots/tuning_slow.png) and [fast](docs/plots/tuning_fast.png) (vco bench), all from
-CI's clean-clone run of commit 58866e9 (`RUN=<its build/signoff/nossclk> make plots`); [phase noise by
+[fast](docs/plots/lock_fast.png) (loop bench) from CI's clean-clone run of commit 58866e9
+(`RUN=<its build/signoff/nossclk> PLOTS=lock make plots`); tuning curves of every band at
+[typ](docs/plots/tuning_typ.png), [slow](docs/plots/tuning_slow.png) and
+[fast](docs/plots/tuning_fast.png) from the vco bench with every band (`signoff sim
+signoff/nossclk.toml vco --corner C --at all=1`, on the tree of commit d903e33, the sampler and
+pump extracted: docs/plots/datasheet_plots.md); [phase noise by
 source](docs/plots/phase_noise.png) (model estimate from .noise and simulated sensitivities, on
 the block runs recorded in tests/cases/model/params_typ.txt); the [routed logic's
 layout](docs/plots/nossclk_ctrl_layout.png) from the pnr bench's GDS in CI's clean-clone run of commit

@@ -96,7 +96,29 @@ and the sensitivity and start runs with `--at all=1` (build/dev/vco-typ-all1). T
 of the post script ran on copies of build/dev/vco-typ-new1's folder (the first landing of the same
 choice, which ran the same bands at typ).
 
-**Later: the tuning plots** (from the open list's row tuning_plots). With all = 0, the tuning.txt
-of a CI run holds 9 to 10 bands of 16, and docs/plots/make_plots.sh, which plots all 16 from it,
-must take an `--at all=1` run of the bench instead; not changed yet. The committed tuning plots
-are from CI's run of commit 58866e9, every band measured.
+**Later: the tuning plots** (from the open list's row tuning_plots, since removed). With all = 0 the
+tuning.txt of a CI run holds 9 to 10 bands of 16, so docs/plots/make_plots.sh now draws
+tuning_C.png from runs of the bench with every band (VCO_RUN, the --out folders of `signoff sim
+signoff/nossclk.toml vco --corner C --at all=1`) and refuses (exit 2, nothing drawn) a run in which
+a band did not run whole, a point at 0.2 or 1.0 V is missing, doubled or garbled, the post did not
+end well, or a corner is missing or given twice (tests/plots/run_tests.sh, on the typ run's tables
+in tests/cases/plots/vco_typ). The committed plots come from build/vco_all_typ, vco_all_slow and
+vco_all_fast, run one after another on the tree of commit d903e33 (2026-12-22) on the shared
+machine, with the sampler and pump cell extracted (signoff's layout key; the run's cells.spice)
+and the other cells schematic:
+
+| figure (all = 1) | typ | slow | fast |
+|---|---|---|---|
+| band_low_ghz | 9.28694 | 8.94122 | 9.64922 |
+| band_high_ghz | 10.70392 | 10.35085 | 11.04441 |
+| overlap_pct / overlap_all_pct | 91.79 / 91.79 | 55.11 / 53.24 | 124.13 / 124.13 |
+| kvco_band_min / max, MHz/V | 170.0 / 247.3 | 137.8 / 204.3 | 194.7 / 277.1 |
+| CPU s (user + system of `signoff sim`) | 1140.8 | 1080.5 | 1779.1 |
+| core-minutes | 19.0 | 18.0 | 29.7 |
+
+Every band's curve is an LC tank's: at each corner 1/f^2 at 0.2 V steps from band to band by the
+same amount within 3 % of its mean (1.64 to 1.72e-4 GHz^-2 at typ), and each band's slope divided
+by f^3 is the same within 1 % (0.212 to 0.214 MHz/V/GHz^3 at typ), as a fixed varactor swing on a
+fixed capacitance that grows with the code gives. band_low and band_high lie 9 to 37 MHz over the
+'before' column above (build/dev/vco-C-base, schematic; the least at fast, the most band_high at
+slow); the cause is not looked into here.
