@@ -18,7 +18,11 @@
 #                        each configuration (build/signoff/nossclk and build/signoff/sspd_cp), with
 #                        the power by block in lock from that run's loop bench at typ
 #                        (tools/power_blocks.sh)
-#   make plots           the committed PNG plots, from the last whole signoff run (RUN=folder)
+#   make plots           the committed PNG plots (docs/plots/make_plots.sh): lock from the last
+#                        whole signoff run (RUN=folder), tuning from runs of the vco bench with every
+#                        band, `signoff sim signoff/nossclk.toml vco --corner C --at all=1 --out DIR`
+#                        at typ, slow and fast (VCO_RUN='DIR DIR DIR'; default build/vco_all_C);
+#                        PLOTS='lock tuning noise' picks some
 #   make layout          the drawn sampler and pump cell: build/layout/sspd_cp.gds from
 #                        layout/sspd_cp.py (KLayout with the kit's PCells); signoff/sspd_cp.toml reads it
 #   make extract         the cell's extraction that the benches simulate:
@@ -75,6 +79,7 @@ test: all
 	bash tests/trim_code/run_tests.sh
 	bash tests/loop_power/run_tests.sh
 	bash tests/power_blocks/run_tests.sh
+	bash tests/plots/run_tests.sh
 
 loop: all $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
