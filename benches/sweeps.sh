@@ -18,6 +18,9 @@
 #                                                    the mismatch samples of the sampler and pump (the
 #                                                    mismatch part's sspd runs at that corner): one
 #                                                    model run a sample (below)
+#                                                    (SWEEP_NOMINAL=DIR: the block runs of an earlier
+#                                                    model bench run, DIR/spec/model/CORNER, in place
+#                                                    of a new one)
 #   bash benches/sweeps.sh report PART               only the record of a part, from its run folders
 # A part run at some corners writes its record for all of them: those not run say so.
 #
@@ -253,7 +256,16 @@ run_draws() {
     [ -f "$m.done" ] || { echo "sweeps: draws $c: no mismatch run of sspd at $c (bash benches/sweeps.sh mismatch $c first)" >&2; exit 1; }
     d=$OUT/draws/$c
     mkdir -p "$d"
-    sim "model $c (nominal)" "$d/nominal" "$CONFIG" model --corner "$c"
+    if [ -n "${SWEEP_NOMINAL:-}" ]; then
+      # the block runs of a model bench run already made at this corner (e.g. a whole signoff run's
+      # build/signoff/nossclk): its folder stands for the nominal run, and the record names it
+      [ -s "$SWEEP_NOMINAL/spec/model/$c/params.txt" ] || { echo "sweeps: draws $c: no $SWEEP_NOMINAL/spec/model/$c/params.txt" >&2; exit 1; }
+      rm -rf "$d/nominal"; ln -s "$(cd "$SWEEP_NOMINAL" && pwd)" "$d/nominal"
+      echo "the model bench's block runs at $c of the run folder $(cd "$SWEEP_NOMINAL" && pwd) (SWEEP_NOMINAL), not run here" > "$d/nominal.cmd"
+      printf 'wall_s 0\ncore_min 0\nexit 0\ndate %s\ncommit %s\n' "$(now)" "$COMMIT" > "$d/nominal.time"
+    else
+      sim "model $c (nominal)" "$d/nominal" "$CONFIG" model --corner "$c"
+    fi
     local P=$d/nominal/spec/model/$c/params.txt
     [ -s "$P" ] || { echo "sweeps: draws $c: the nominal model bench wrote no params.txt" >&2; continue; }
     # the samples' figures: k pe_ps kss_ua
@@ -311,6 +323,7 @@ report_draws() {
           "min "*) out=$(printf '%s\n' "$vals" | awk -v l="${lim#min }" 'NF && $1 < l { k++ } END { print k + 0 }') ;;
           "2 5") out=$(printf '%s\n' "$vals" | awk 'NF && ($1 < 2 || $1 > 5) { k++ } END { print k + 0 }') ;;
         esac
+        [ "$a5" = 0 ] && out="-"
         echo "| $c | $a5 of $nd | $x | $a1 | $a2 | $a3 | $a4 | $out | $(fig "$d/nominal/spec/model/$c/model_run.txt" "$x") |"
       done
     done
