@@ -178,8 +178,7 @@ sign-off), `make datasheet` (after `make signoff`), `make plots`, `make layout` 
 GDS, build/layout/sspd_cp.gds, never committed), `make extract` (the extraction that both
 configurations simulate, build/extracted/sspd_cp.merged.spice, never committed), `make
 layout-plot`, `make compare-extracted` (docs/extracted-vs-schematic.md). `make pnr` (the logic through the
-stock OpenROAD flow into build/pnr, about 12 core-minutes: 708 core-seconds on one thread in a development run, docs/notes/pnr-route-metal2.md), `make pnr-plot`; `make sweeps` says
-that its part is not built yet and fails. CI is [.ci/run](.ci/run): it installs what
+stock OpenROAD flow into build/pnr, about 12 core-minutes: 708 core-seconds on one thread in a development run, docs/notes/pnr-route-metal2.md), `make pnr-plot`, `make sweeps` (below). CI is [.ci/run](.ci/run): it installs what
 it uses, builds, runs `make test` and `make extract`, runs `signoff run` on signoff/nossclk.toml
 with the cores less one job and beside it every other configuration in signoff/ with one job; the
 side configuration's core, once it has ended, is granted to the command
@@ -188,6 +187,22 @@ second and third block runs: benches/ngspice_gate.sh), so that no more ngspice p
 cores. It prints the largest ngspice count it sampled, each step's wall time and core-minutes, each
 bench run's time, the whole run's core-minutes, then signoff/pending, and last each
 configuration's items that did not pass with its SIGNOFF line (so that a printed tail of the log holds them).
+
+### The long sweeps
+
+`make sweeps` (benches/sweeps.sh) runs the long runs that CI does not, through `signoff sim`, and
+writes their records, generated, in docs/sweeps/: each names its commands, commit, date, wall time
+and core-minutes, and every run that failed or did not finish. `make sweeps PART=P AT='C ...'` runs
+one part at some corners; SWEEP_JOBS=N runs at once (default every core).
+
+| part | what | record | cost |
+|---|---|---|---|
+| mismatch | the sspd and outbuf benches with 100 fixed-seed mismatch samples a corner (CI runs 10) | docs/sweeps/mismatch.md | an sspd sample is one ngspice run of about 5 core-minutes, an outbuf sample about 0.2: about 9 hours of one core for the three corners' sspd samples, 1 for outbuf |
+| temperature | the model bench (the block runs, then the model) at -40 to 125 C in five steps of 33 C, at the typical corner and the process corners at nominal supplies of sweeps/nossclk_sweeps.toml | docs/sweeps/temperature.md | 21 to 28 core-minutes a run: about 13 hours of one core for the 30 runs |
+| draws | the model's cold start and trimmed loop over the sspd mismatch samples of a corner (each sample's detector gain and zero put into that corner's block runs) | docs/sweeps/draws.md | a model run of about 3 core-seconds a draw, with one model bench run for the block runs |
+
+The records say which parts and corners have been run so far; what has not is on signoff/pending
+(sweeps_not_run).
 
 ## Blocks, their benches and their notes
 
