@@ -102,7 +102,7 @@ sim() {
 }
 tval() { awk -v k="$2" '$1 == k { $1 = ""; sub(/^ /, ""); print; f = 1 } END { exit !f }' "$1.time" 2>/dev/null || echo "?"; }
 # fig FILE NAME: the last 'NAME = number' in FILE, or nothing
-fig() { awk -v n="$2" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { v = $3 } END { if (v != "") print v }' "$1" 2>/dev/null; }
+fig() { awk -v n="$2" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { v = $3 } END { if (v != "") print v }' "$1" 2>/dev/null || true; }
 # stats: min, max, mean, sigma (n - 1) and n of the numbers on stdin, one a line
 stats() { awk 'NF { x = $1 + 0; n++; s += x; ss += x * x; if (n == 1 || x < lo) lo = x; if (n == 1 || x > hi) hi = x }
   END { if (n == 0) { print "- - - - 0"; exit } m = s / n; v = (n > 1) ? (ss - n * m * m) / (n - 1) : 0; if (v < 0) v = 0
@@ -141,7 +141,7 @@ report_mismatch() {
     for c in $1; do for b in sspd outbuf; do
       d=$OUT/mismatch/${b}_$c
       if [ ! -d "$d" ]; then echo "| $b | $c | not run | | | | | | | | | | |"; continue; fi
-      n=$(ls -d "$d"/spec/"$b"/"$c"_sample_* 2>/dev/null | wc -l)
+      n=$(find "$d/spec/$b" -maxdepth 1 -name "${c}_sample_*" 2>/dev/null | wc -l)
       local name lo hi
       case $b in sspd) name=phase_err_ps; lo=-3; hi=3 ;; outbuf) name=duty_pct; lo=47; hi=53 ;; esac
       local vals st out
@@ -165,16 +165,21 @@ report_mismatch() {
       [ -d "$d" ] || continue
       case $b in sspd) name=phase_err_ps ;; outbuf) name=duty_pct ;; esac
       for s in "$d"/spec/"$b"/"$c"_sample_*; do
+        [ -d "$s" ] || continue
         [ -n "$(fig "$s/post.log" "$name")" ] && continue
         none=0
-        if [ -f "$d.done" ]; then
+        if [ -f "$d.done" ] && [ "$(tval "$d" exit)" -lt 128 ]; then
           echo "- $b $c ${s##*/}: $(tail -n 3 "$s/post.log" "$s/run.log" 2>/dev/null | grep -v '^==>' | grep . | tail -n 1 | cut -c1-200)"
         else
           echo "- $b $c ${s##*/}: no figure, and the sweep did not finish (the run was stopped with it, or was still running)"
         fi
       done
       [ -f "$d.done" ] || { none=0; echo "- $b $c: signoff sim did not finish (stopped, or still running when this was written)"; continue; }
-      [ "$(tval "$d" exit)" = 0 ] || { none=0; echo "- $b $c: signoff sim exited $(tval "$d" exit): $(tail -n 2 "$d.log" | tr '\n' ' ' | cut -c1-300)"; }
+      if [ "$(tval "$d" exit)" -ge 128 ]; then
+        none=0; echo "- $b $c: the sweep was stopped (signoff sim ended by signal $(( $(tval "$d" exit) - 128 )) after $(tval "$d" wall_s) s): the runs without a figure above were stopped with it"
+      elif [ "$(tval "$d" exit)" != 0 ]; then
+        none=0; echo "- $b $c: signoff sim exited $(tval "$d" exit): $(tail -n 2 "$d.log" | tr '\n' ' ' | cut -c1-300)"
+      fi
     done; done
     [ $none = 0 ] || echo "- none"
     echo
@@ -184,7 +189,7 @@ report_mismatch() {
       d=$OUT/mismatch/${b}_$c
       [ -d "$d" ] || continue
       case $b in sspd) name=phase_err_ps ;; outbuf) name=duty_pct ;; esac
-      echo "- $b $c $name: $(for s in $(ls -d "$d"/spec/"$b"/"$c"_sample_* | awk '{ k = $0; sub(/.*_sample_/, "", k); print k, $0 }' | sort -n | cut -d' ' -f2); do v=$(fig "$s/post.log" "$name"); printf '%s ' "${v:-none}"; done)"
+      echo "- $b $c $name: $(for s in $(find "$d/spec/$b" -maxdepth 1 -name "${c}_sample_*" 2>/dev/null | awk '{ k = $0; sub(/.*_sample_/, "", k); print k, $0 }' | sort -n | cut -d' ' -f2); do v=$(fig "$s/post.log" "$name"); printf '%s ' "${v:-none}"; done)"
     done; done
   } >> "$f"
   echo "sweeps: wrote ${f#"$ROOT"/}"
