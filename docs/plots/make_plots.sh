@@ -9,7 +9,8 @@
 #                 signoff/nossclk.toml vco --corner C --at all=1 --out DIR` (DIR/spec/vco/C_all_1.0:
 #                 two points a band, ctl 0.2 and 1.0 V, with the sampler clocked at fref). A
 #                 whole signoff run (all = 0) runs only the bands that the rows read: not these.
-#   phase_noise.png   docs/plots/phase_noise.sh, the model's estimate
+#   phase_noise.png   docs/plots/phase_noise.sh, the model's estimate, on the block runs of RUN's
+#                 model bench at typ (RUN/spec/model/typ/params.txt; NOISE_PARAMS gives another)
 # Read from the environment:
 #   PLOTS     which to draw: words lock, tuning, noise (default all three)
 #   RUN       the whole signoff run for lock (default build/signoff/nossclk, the last
@@ -88,10 +89,18 @@ check_vco() {
 if want lock; then
   run=${RUN:-build/signoff/nossclk}
   name=${RUN_NAME:-$run}
+  declare -A lockcells
   for c in $corners; do
     lock=$run/spec/loop/$c/lock_traj.txt
     [ -s "$lock" ] || fail "$lock is missing"
+    [ -s "$run/spec/loop/$c/cells.spice" ] || fail "$run/spec/loop/$c/cells.spice is missing (which cells the loop simulated extracted)"
+    lockcells[$c]=$(awk '$1 == "*" && $3 == "extracted" && $4 == "by" { sub(/,$/, "", $2); s = s (s == "" ? "" : ", ") $2 } END { print s }' "$run/spec/loop/$c/cells.spice")
   done
+fi
+if want noise; then
+  # the model's phase noise on the block runs of the same run's model bench at typ
+  nparams=${NOISE_PARAMS:-${RUN:-build/signoff/nossclk}/spec/model/typ/params.txt}
+  [ -s "$nparams" ] || fail "$nparams is missing (NOISE_PARAMS: a params.txt of the model bench)"
 fi
 if want tuning; then
   vco_runs=${VCO_RUN:-build/vco_all_typ build/vco_all_slow build/vco_all_fast}
@@ -127,10 +136,11 @@ if want lock; then
     tdiv=$(awk '$2 == "t_div_s" && $3 == "=" { print $4 }' "$lock")
     start=$(awk '$2 == "start_err_ps" && $3 == "=" { print $4 }' "$lock")
     [ -n "$toff" ] && [ -n "$tdiv" ] && [ -n "$start" ] || fail "$lock has no t_off_s, t_div_s or start_err_ps line"
+    if [ -n "${lockcells[$c]}" ]; then lwhat="${lockcells[$c]} extracted, the other cells schematic"; else lwhat="schematic"; fi
     gnuplot <<GP
 set terminal pngcairo size 720,420 font ",10"
 set output "$out/lock_$c.png"
-set title "Lock, transistor loop (schematic), $c\nloop bench of $name" font ",9" noenhanced
+set title "Lock, transistor loop ($lwhat), $c\nloop bench of $name" font ",9" noenhanced
 set xlabel "time after the detector's enable (ns)"
 set ylabel "phase error at the sampling instant (ps, unwrapped)"
 set grid
@@ -169,5 +179,5 @@ GP
   done
 fi
 
-if want noise; then bash docs/plots/phase_noise.sh; fi
+if want noise; then bash docs/plots/phase_noise.sh "$nparams"; fi
 ls -la "$out"/*.png
