@@ -14,14 +14,8 @@
 #   the top        --columns lists exactly the top's sense resistors, each from the supply that its
 #                  name says; no block instance of the top is left on the bare vcc or vdd; every
 #                  column is saved by benches/loop.sp
-set -u
-ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-cd "$ROOT"
-pass=0; fail=0
-ok() { echo "case $1: pass"; pass=$((pass + 1)); }
-no() { echo "case $1: FAIL ($2)"; fail=$((fail + 1)); }
-T=$(mktemp -d)
-trap 'rm -rf "$T"' EXIT
+# shellcheck source=tests/harness.sh
+source "$(dirname "$0")/../harness.sh"
 bash tests/cases/loop_power/make_waves.sh "$T" || { echo "case make_waves: FAIL (tests/cases/loop_power/make_waves.sh)"; echo "0 passed, 1 failed"; exit 1; }
 C=$T
 W0=0.25e-9; W1=0.75e-9

@@ -22,14 +22,8 @@
 #   corner_missing  no fast run among the folders
 #   corner_twice    typ in two folders
 #   not_a_run       a folder with no spec/vco
-set -u
-ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-cd "$ROOT"
-pass=0; fail=0
-ok() { echo "case $1: pass"; pass=$((pass + 1)); }
-no() { echo "case $1: FAIL ($2)"; fail=$((fail + 1)); }
-T=$(mktemp -d)
-trap 'rm -rf "$T"' EXIT
+# shellcheck source=tests/harness.sh
+source "$(dirname "$0")/../harness.sh"
 BASE=tests/cases/plots/vco_typ
 # make CASE: $T/CASE/{typ,slow,fast}, each an all-band run folder of its corner
 make_case() {

@@ -14,14 +14,8 @@
 #                 the row power of values.csv (another run), no row power at typ, cells.spice of
 #                 another bench, an extraction by someone unknown, no --command
 # SHOW=1 prints each failure case's message.
-set -u
-ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-cd "$ROOT"
-pass=0; fail=0
-ok() { echo "case $1: pass"; pass=$((pass + 1)); }
-no() { echo "case $1: FAIL ($2)"; fail=$((fail + 1)); }
-T=$(mktemp -d)
-trap 'rm -rf "$T"' EXIT
+# shellcheck source=tests/harness.sh
+source "$(dirname "$0")/../harness.sh"
 C=tests/cases/power_blocks
 CMD='signoff run signoff/nossclk.toml'
 gen() { bash tools/power_blocks.sh --run "$1" --command "$CMD" --out "$2" 2> "$T/err"; }

@@ -15,14 +15,8 @@
 #   no_zero        the charge never changes sign: must fail
 #   garbled        a field that is not a number: must fail
 #   no_mode        sspd_mode.txt without nph, nfirst, nhold: must fail
-set -u
-ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-cd "$ROOT"
-pass=0; fail=0
-ok() { echo "case $1: pass"; pass=$((pass + 1)); }
-no() { echo "case $1: FAIL ($2)"; fail=$((fail + 1)); }
-T=$(mktemp -d)
-trap 'rm -rf "$T"' EXIT
+# shellcheck source=tests/harness.sh
+source "$(dirname "$0")/../harness.sh"
 runcase() { # CASE: copy it and run the post; prints its stdout, returns its status
   rm -rf "${T:?}/$1"; cp -r "tests/cases/sspd_post/$1" "$T/$1"
   SIGNOFF_DIR="$T/$1" bash benches/sspd_post.sh 2>/dev/null
