@@ -205,9 +205,19 @@ run_temperature() {
   done
   report_temperature
 }
+# A record's rows of a process corner whose run folder is gone (a new machine keeps no build/) are
+# carried from the record written before, marked so; a corner with a run folder is written anew.
+# earlier KEY: the table rows of KEY in the earlier record ($EARLIER), and its run lines.
+earlier_rows() { [ -f "$EARLIER" ] && awk -v k="$1" -F' [|] ' '$1 == "| " k && $2 != "not run |" && $2 !~ /^not run/' "$EARLIER" || true; }
+earlier_runs() {
+  [ -f "$EARLIER" ] || return 0
+  awk -v k="$1" 'index($0, "- " k ": ") == 1 && $0 !~ /: not run$/ { on = 1; print; next }
+                 on && /^  - / { print; next } { on = 0 }' "$EARLIER"
+}
 report_temperature() {
   set -- "$PROCS"
-  local f=$DOC/temperature.md p d t r
+  local f=$DOC/temperature.md p d t r rows
+  EARLIER=$(mktemp); [ -f "$f" ] && cp "$f" "$EARLIER"
   header "$f" "Temperature: the model's block runs and the model, at each process corner"
   {
     echo "The model bench (benches/model.sh: the block runs of benches/blockruns.sh, then nossclk_model run)"
@@ -220,7 +230,11 @@ report_temperature() {
     printf '|---|---|'; for r in $TFIGS; do printf -- '---|'; done; echo
     for p in $1; do
       d=$OUT/temperature/$p
-      if [ ! -d "$d" ]; then echo "| $p | not run |$(for r in $TFIGS; do printf ' |'; done)"; continue; fi
+      if [ ! -d "$d" ]; then
+        rows=$(earlier_rows "$p")
+        if [ -n "$rows" ]; then echo "$rows"; else echo "| $p | not run |$(for r in $TFIGS; do printf ' |'; done)"; fi
+        continue
+      fi
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
         r=$d/spec/model/${p}_temp_$t
         if [ ! -f "$r/command.log" ]; then echo "| $p | $t | not run |$(for x in ${TFIGS#* }; do printf ' |'; done)"; continue; fi
@@ -233,7 +247,13 @@ report_temperature() {
     echo
     for p in $1; do
       d=$OUT/temperature/$p
-      [ -d "$d" ] || { echo "- $p: not run"; continue; }
+      if [ ! -d "$d" ]; then
+        rows=$(earlier_runs "$p")
+        if [ -n "$rows" ]; then
+          echo "$rows" | sed '1s/$/ (carried from the earlier record: its run folder is not on this machine)/'
+        else echo "- $p: not run"; fi
+        continue
+      fi
       [ -f "$d.done" ] || echo "- $p: signoff sim did not finish (stopped, or still running when this was written)"
       echo "- $p: \`$(cat "$d.cmd")\`, exit $(tval "$d" exit), $(tval "$d" wall_s) s, $(tval "$d" core_min) core-min, commit $(tval "$d" commit), $(tval "$d" date)"
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
@@ -248,6 +268,7 @@ report_temperature() {
       done
     done
   } >> "$f"
+  rm -f "$EARLIER"
   echo "sweeps: wrote ${f#"$ROOT"/}"
 }
 
