@@ -1047,7 +1047,11 @@ sane ctl_extra_f "$CTL_EXTRA" 0 2e-12; sane ctl_leak_a "$CTL_LEAK" -1e-7 1e-7
 sane hold_v "$HOLD_V" 0.2 1.0; sane hold_r_ohm "$HOLD_R" 1e3 1e6
 sane fll_i_up_a "$FLL_UP" 5e-6 5e-4; sane fll_i_dn_a "$FLL_DN" 5e-6 5e-4
 sane fll_dz_lag_s "$DZ_LAG" 0.3e-9 3e-9; sane fll_dz_lead_s "$DZ_LEAD" 0.3e-9 3e-9
-sane lock_window_s "$LOCK_WINDOW" 1e-13 3e-11; sane div_start_s "$DIV_START" 0 1e-7
+sane lock_window_s "$LOCK_WINDOW" 1e-13 3e-11
+# div_start_s: at most what the runs can measure, the bias run's turn-on before its end window
+# (140 ns) plus the longest divider run (DSL); 1e-7 before, which the cold process corner's 103 ns
+# outran (docs/notes/char-divider-start-cold.md)
+sane div_start_s "$DIV_START" 0 "$(lib_calc "140e-9 + $DSL")"
 sane sampler_v_per_rad "$SAMPLER_V_PER_RAD" 0.01 2
 while read -r _ c t; do sane "tau $c" "$t" 20e-12 3e-9; done < tau/tau.txt
 sane noise_pump_a2_hz "$PUMP_W" 1e-30 1e-18; sane noise_sampler_v2 "$SAMPLER_V2" 1e-9 1e-3

@@ -25,7 +25,9 @@
 #                               log fails it; a "singular matrix" warning alone does not)
 #                               into NAME/cpu, and fails on a non-zero exit or an error in the log;
 #                               a deck with .options klu whose operating point failed runs once more
-#                               with the default solver (NAME/run_sparse.sp, the first log run_klu.log)
+#                               with the default solver (NAME/run_sparse.sp, the first log run_klu.log),
+#                               and where that fails too, once more with every node shunted by
+#                               1e12 ohm (NAME/run_rshunt.sp, the log before run_sparse.log)
 #   lib_run_all NAME...         lib_run for each, LIB_JOBS (default 1) at once; each holds a core
 #                               while its ngspice runs (the bench's own, or a spare one of CI's), so
 #                               where no spare core is granted the bench runs one ngspice at a time
@@ -142,7 +144,8 @@ lib_run() {
   local name=$1 rc=0 deck=run.sp
   [ -f "$name/run.sp" ] || lib_die "no deck $name/run.sp"
   if [ -f "$name/reused" ]; then echo "$LIB_WHO: run $name reused (LIB_REUSE=1)" >&2; return 0; fi
-  rm -f "$name/run_klu.log" "$name/time_klu.txt" "$name/run_sparse.sp"
+  rm -f "$name/run_klu.log" "$name/time_klu.txt" "$name/run_sparse.sp" "$name/run_sparse.log" \
+    "$name/time_sparse.txt" "$name/run_rshunt.sp"
   # every run holds a core while it runs: the bench's own, or a spare one (benches/ngspice_gate.sh)
   local gate=(ngspice_gated)
   export CORE_OWN=${CORE_OWN:-$PWD/.core_own}
@@ -160,10 +163,24 @@ lib_run() {
     ! grep -qiE '^\.options?( .*)? klu( |$)' "$name/run_sparse.sp" || lib_die "run $name: klu left in run_sparse.sp"
     deck=run_sparse.sp; rc=0
     ( cd "$name" && "${gate[@]}" /usr/bin/time -f '%U %S' -o time.txt ngspice -b "$deck" > run.log 2>&1 ) || rc=$?
+    # Where the default solver fails too (the sampler's hold nodes, DC-floating behind switches that
+    # leak almost nothing at -40 C at the slow process corner: every node went to nan), the same deck
+    # once more with rshunt = 1e12 ohm from every node to ground (ngspice's option): 1 pA at 1 V,
+    # which the operating point needs and the transient hardly feels; the run's first cycles start
+    # from that operating point (docs/notes/char-cold-operating-point.md)
+    if grep -qE 'operating point could not be simulated|Transient op failed' "$name/run.log"; then
+      echo "$LIB_WHO: run $name: the default solver found no operating point either; run again with rshunt = 1e12 ohm" >&2
+      mv "$name/run.log" "$name/run_sparse.log"; mv "$name/time.txt" "$name/time_sparse.txt"
+      sed -E '/^\.[oO][pP][tT][iI][oO][nN][sS]? / s/$/ rshunt=1e12/' "$name/run_sparse.sp" > "$name/run_rshunt.sp"
+      grep -qiE '^\.options?( .*)? rshunt=1e12$' "$name/run_rshunt.sp" || lib_die "run $name: no .options line for rshunt"
+      deck=run_rshunt.sp; rc=0
+      ( cd "$name" && "${gate[@]}" /usr/bin/time -f '%U %S' -o time.txt ngspice -b "$deck" > run.log 2>&1 ) || rc=$?
+    fi
   fi
   [ -s "$name/time.txt" ] || lib_die "no CPU time for run $name"
   local tf t s=0
   tf=("$name/time.txt"); [ -f "$name/time_klu.txt" ] && tf+=("$name/time_klu.txt")
+  [ -f "$name/time_sparse.txt" ] && tf+=("$name/time_sparse.txt")
   for t in "${tf[@]}"; do
     t=$(awk 'END { if (NF < 2) exit 1; printf "%.3f\n", $(NF-1) + $NF }' "$t") || lib_die "unreadable CPU time for run $name"
     s=$(lib_calc "$s + $t")
