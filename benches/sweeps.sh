@@ -91,9 +91,10 @@ sim() {
   local t0 rc=0
   t0=$(date +%s)
   # shellcheck disable=SC2086
+  # GNU time writes "Command exited with non-zero status N" before its figures where the command failed
   /usr/bin/time -f '%U %S' -o "$dir.cpu" signoff sim "$@" -j "$JOBS" --out "$dir" > "$dir.log" 2>&1 || rc=$?
   echo "wall_s $(( $(date +%s) - t0 ))" > "$dir.time"
-  awk '{ printf "core_min %.1f\n", ($1 + $2) / 60 }' "$dir.cpu" >> "$dir.time"
+  awk 'NF == 2 && $1 ~ /^[0-9.]+$/ { printf "core_min %.1f\n", ($1 + $2) / 60 }' "$dir.cpu" >> "$dir.time"
   echo "exit $rc" >> "$dir.time"
   echo "date $(now)" >> "$dir.time"
   echo "commit $COMMIT" >> "$dir.time"
@@ -316,7 +317,7 @@ run_draws() {
     echo "sweeps: draws $c: $(wc -l < "$d/samples.txt") model runs, $JOBS at once"
     local t0; t0=$(date +%s)
     /usr/bin/time -f '%U %S' -o "$d/draws.cpu" bash -c 'cut -d" " -f1 "$1/samples.txt" | xargs -P "$2" -I{} sh -c "\"$3\" run --params \"$1/draw/{}/params.txt\" > \"$1/draw/{}/model_run.txt\" 2> \"$1/draw/{}/model_run.err\"; echo \$? > \"$1/draw/{}/exit\""' _ "$d" "$JOBS" "$MODEL" || true
-    { echo "wall_s $(( $(date +%s) - t0 ))"; awk '{ printf "core_min %.1f\n", ($1 + $2) / 60 }' "$d/draws.cpu"; echo "date $(now)"; echo "commit $COMMIT"; } > "$d/draws.time"
+    { echo "wall_s $(( $(date +%s) - t0 ))"; awk 'NF == 2 && $1 ~ /^[0-9.]+$/ { printf "core_min %.1f\n", ($1 + $2) / 60 }' "$d/draws.cpu"; echo "date $(now)"; echo "commit $COMMIT"; } > "$d/draws.time"
   done
   report_draws
 }
