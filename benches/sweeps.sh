@@ -90,8 +90,8 @@ sim() {
   echo "sweeps: $label: $cmd"
   local t0 rc=0
   t0=$(date +%s)
-  # shellcheck disable=SC2086
   # GNU time writes "Command exited with non-zero status N" before its figures where the command failed
+  # shellcheck disable=SC2086
   /usr/bin/time -f '%U %S' -o "$dir.cpu" signoff sim "$@" -j "$JOBS" --out "$dir" > "$dir.log" 2>&1 || rc=$?
   echo "wall_s $(( $(date +%s) - t0 ))" > "$dir.time"
   awk 'NF == 2 && $1 ~ /^[0-9.]+$/ { printf "core_min %.1f\n", ($1 + $2) / 60 }' "$dir.cpu" >> "$dir.time"
