@@ -158,7 +158,7 @@ report_mismatch() {
       fi
     done; done
     echo
-    echo "Runs that gave no figure (the last lines of the signoff sim log name the cause):"
+    echo "Runs that gave no figure, and each sweep that did not exit 0 (the last lines of its signoff sim log name the cause: exit 1 where a row missed):"
     echo
     local none=1
     for c in $1; do for b in sspd outbuf; do
@@ -251,12 +251,15 @@ report_temperature() {
       if [ ! -d "$d" ]; then
         rows=$(earlier_runs "$p")
         if [ -n "$rows" ]; then
-          echo "$rows" | sed '1s/$/ (carried from the earlier record: its run folder is not on this machine)/'
+          echo "$rows" | sed '1{/(carried from the earlier record/!s/$/ (carried from the earlier record: its run folder is not on this machine)/}'
         else echo "- $p: not run"; fi
         continue
       fi
       [ -f "$d.done" ] || echo "- $p: signoff sim did not finish (stopped, or still running when this was written)"
       echo "- $p: \`$(cat "$d.cmd")\`, exit $(tval "$d" exit), $(tval "$d" wall_s) s, $(tval "$d" core_min) core-min, commit $(tval "$d" commit), $(tval "$d" date)"
+      # signoff sim exits 1 where a row of the specification misses at the corner: its own lines say
+      # which (not a sign-off: sweeps/nossclk_sweeps.toml's corners are none of the specification's)
+      grep -h '^row .*, missed' "$d.log" 2>/dev/null | sort -u | sed 's/^/  - signoff sim: /' || true
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
         r=$d/spec/model/${p}_temp_$t
         [ -d "$r" ] || continue

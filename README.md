@@ -197,9 +197,9 @@ one part at some corners; SWEEP_JOBS=N runs at once (default every core).
 
 | part | what | record | cost |
 |---|---|---|---|
-| mismatch | the sspd and outbuf benches with 100 fixed-seed mismatch samples a corner (CI runs 10) | docs/sweeps/mismatch.md | an sspd sample is one ngspice run of about 5 core-minutes, an outbuf sample about 0.2: about 9 hours of one core for the three corners' sspd samples, 1 for outbuf |
-| temperature | the model bench (the block runs, then the model) at -40 to 125 C in five steps of 33 C, at the typical corner and the process corners at nominal supplies of sweeps/nossclk_sweeps.toml | docs/sweeps/temperature.md | 21 to 28 core-minutes a run: about 13 hours of one core for the 30 runs |
-| draws | the model's cold start and trimmed loop over the sspd mismatch samples of a corner (each sample's detector gain and zero put into that corner's block runs) | docs/sweeps/draws.md | a model run of about 3 core-seconds a draw, with one model bench run for the block runs |
+| mismatch | the sspd and outbuf benches with 100 fixed-seed mismatch samples a corner (CI runs 10) | docs/sweeps/mismatch.md | an sspd sample is one ngspice run of about 2 to 3 core-minutes (311 core-minutes for typ's 100, 52 for slow's 24), an outbuf sample about 0.1 (8 to 10 core-minutes a corner's 100): about 15 hours of one core for the three corners' sspd samples |
+| temperature | the model bench (the block runs, then the model) at -40 to 125 C in five steps of 33 C, at the typical corner and the process corners at nominal supplies of sweeps/nossclk_sweeps.toml | docs/sweeps/temperature.md | 9 to 25 core-minutes a run (58 to 70 core-minutes a process corner's six, 153 for typ's on a loaded machine): about 7 hours of one core for the 30 runs |
+| draws | the model's cold start and trimmed loop over the sspd mismatch samples of a corner (each sample's detector gain and zero put into that corner's block runs) | docs/sweeps/draws.md | a model run of 1 to 2 core-seconds a draw (2.2 core-minutes for typ's 100), with one model bench run for the block runs (10 to 15 core-minutes) |
 
 The records say which parts and corners have been run so far; what has not is on signoff/pending
 (sweeps_not_run).
