@@ -76,3 +76,14 @@ ci_cost, where these figures stood alone).**
   of commit 280712b, stopped after 46 minutes) the count stayed at 8 but reached 9 in 19 of 241
   samples, and the fast loop bench started 15 minutes late, so that its lock pass would have ended
   about 11 minutes later (docs/notes/ci-one-ngspice-a-core.md).
+
+**Later: within the aims.** CI's clean-clone run of commit 575c2ff took 2542 s and 237.38
+core-minutes on 8 cores (the spec group 1693 s, the faults 775 s, the drawn cell's configuration
+beside them 431 s), with at most 8 ngspice processes (0 of 247 samples over). The benches are those
+of commit 9cd783c's run (6001 s, 578.03 core-minutes) but for the block runs' kss at the trimmed
+code and the dead-zone deck's placement; the machine is faster a core: the model benches' block runs
+took 9.0 / 8.2 / 10.8 core-minutes (typ / slow / fast), where commit 9cd783c's run gave 20.9 and
+21.3 at typ and slow (docs/notes/char-kss-trimmed-code.md), and the loop benches 22.4 / 22.3 / 28.7
+core-minutes, where the loop's lock pass alone took about 45 to 60 a corner before. So the aims
+hold on this machine with 158 s and 12.6 core-minutes to spare; a machine half as fast a core would
+miss them again, as the run of commit 9cd783c did. The open row ci_cost is removed.

@@ -114,3 +114,15 @@ the same offline comparison of attempt 1 (build/dev/run1.sh CORNER auto --start-
 tree's model, CI's recorded folders of commit 27cfe06) reads 27.2 / 26.0 / 56.3 % (step_offset
 -0.57 / -1.11 / -4.22 ps) at typ / slow / fast. The loop bench of the next CI run gives the row's
 figure.
+
+**Attempt 4: kss measured at the trimmed code** (benches/blockruns.sh, benches/char/kss.sp;
+docs/notes/char-kss-trimmed-code.md). Cause examined: the block runs' kss was measured at pulser
+code 8 and scaled by the pulse width to the code the step runs at (7, or 6 at slow), though part of
+the charge does not scale with the width. Fix kept: the kss runs at the code the logic's trim sets
+for the lock band (and the loop set at its preset's code). CI's clean-clone run of commit 575c2ff
+(loop bench, extracted): step_err_pct 29.62 / 16.28 / 54.28 % at typ / slow / fast, against 27.2 /
+26.0 / 56.3 % before; slow now meets the row, typ and fast do not. The offline prediction at typ
+(29.67 %) held. What attempt 3 found stands: the detector in the loop pumps more charge per cycle
+than any kss sweep gives at the same phase and code, and a larger measured gain is what the step at
+typ and fast lacks. A block run that holds the phase still for several cycles at each of a few
+values (the charge a loop at rest sees) is the measurement that is left; it was not built.
