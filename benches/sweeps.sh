@@ -20,7 +20,8 @@
 #                                                    model run a sample (below)
 #                                                    (SWEEP_NOMINAL=DIR: the block runs of an earlier
 #                                                    model bench run, DIR/spec/model/CORNER, in place
-#                                                    of a new one)
+#                                                    of a new one; SWEEP_NOMINAL_RUN, words naming
+#                                                    that run, its command and commit, for the record)
 #   bash benches/sweeps.sh report PART               only the record of a part, from its run folders
 # A part run at some corners writes its record for all of them: those not run say so.
 #
@@ -291,7 +292,7 @@ run_draws() {
       # build/signoff/nossclk): its folder stands for the nominal run, and the record names it
       [ -s "$SWEEP_NOMINAL/spec/model/$c/params.txt" ] || { echo "sweeps: draws $c: no $SWEEP_NOMINAL/spec/model/$c/params.txt" >&2; exit 1; }
       rm -rf "$d/nominal"; ln -s "$(cd "$SWEEP_NOMINAL" && pwd)" "$d/nominal"
-      echo "the model bench's block runs at $c of the run folder $(cd "$SWEEP_NOMINAL" && pwd) (SWEEP_NOMINAL), not run here" > "$d/nominal.cmd"
+      echo "the model bench's block runs at $c of the run folder $(cd "$SWEEP_NOMINAL" && pwd) (SWEEP_NOMINAL${SWEEP_NOMINAL_RUN:+: $SWEEP_NOMINAL_RUN}), not run here" > "$d/nominal.cmd"
       printf 'wall_s 0\ncore_min 0\nexit 0\ndate %s\ncommit %s\n' "$(now)" "$COMMIT" > "$d/nominal.time"
     else
       sim "model $c (nominal)" "$d/nominal" "$CONFIG" model --corner "$c"
