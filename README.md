@@ -163,12 +163,13 @@ On a fresh machine, from the project's root:
     make loop CORNER=typ   # the whole transistor loop at one corner, through signoff sim
 
 `make loop` (and every `make` target that runs a bench) first makes the drawn cell's extraction,
-build/extracted/sspd_cp.merged.spice, when it is not there (`make extract`, a few seconds). `make test` takes about a minute (51 s in CI's clean-clone run of commit 27cfe06). `make loop
-CORNER=typ` runs one ngspice at a time: the lock pass, about 34 minutes on one core (2006
-core-seconds for its 66 cycles, extracted, in a development run of this tree's bench on a machine
-with 3 to 4 of its 8 cores busy), then the model's block runs of the loop set, about 7 more
-(7.1 core-minutes in CI's run of commit 27cfe06); slow and fast take longer (in CI's run 2842 and
-3815 core-seconds for their passes, under a full load).
+build/extracted/sspd_cp.merged.spice, when it is not there (`make extract`, a few seconds). `make test` takes about a minute (31 s in CI's clean-clone run of commit 575c2ff). `make loop
+CORNER=typ` runs one ngspice at a time: the lock pass, 1121 core-seconds for its 66 cycles
+(extracted), then the model's block runs of the loop set, 3.8 core-minutes: about 22
+core-minutes in all, 19 minutes of wall time in CI's clean-clone run of commit 575c2ff (the loop
+bench at typ); slow 22.3 and fast 28.7 core-minutes in the same run. A machine half as fast a core
+takes about twice as long (on the machine of the earlier runs the lock pass alone took 45 to 60
+core-minutes a corner: docs/notes/loop-cost.md).
 
 Other targets: `make blocks CORNER=slow` (the model's block runs: tuning per band, detector gain,
 pump current, pulse width, filter, helper, lock window, noise inputs), `make model CORNER=typ
