@@ -203,8 +203,10 @@ one part at some corners; SWEEP_JOBS=N runs at once (default every core).
 | temperature | the model bench (the block runs, then the model) at -40 to 125 C in five steps of 33 C, at the typical corner and the process corners at nominal supplies of sweeps/nossclk_sweeps.toml | docs/sweeps/temperature.md | 9 to 25 core-minutes a run (58 to 70 core-minutes a process corner's six, 153 for typ's on a loaded machine): about 7 hours of one core for the 30 runs |
 | draws | the model's cold start and trimmed loop over the sspd mismatch samples of a corner (each sample's detector gain and zero put into that corner's block runs) | docs/sweeps/draws.md | a model run of 1 to 2 core-seconds a draw (2.2 core-minutes for typ's 100), with one model bench run for the block runs (10 to 15 core-minutes) |
 
-The records say which parts and corners have been run so far; what has not is on signoff/pending
-(sweeps_not_run).
+Every part has run at every corner (the records' dates and commits say when and on which tree):
+100 mismatch samples a corner, the 30 temperature runs, and 100 draws a corner. What they show
+that the specification's corners do not stands on signoff/pending (trim_bandwidth_spread,
+static_phase_error, lock_never_declared).
 
 ## Blocks, their benches and their notes
 
