@@ -292,7 +292,8 @@ run_draws() {
       # build/signoff/nossclk): its folder stands for the nominal run, and the record names it
       [ -s "$SWEEP_NOMINAL/spec/model/$c/params.txt" ] || { echo "sweeps: draws $c: no $SWEEP_NOMINAL/spec/model/$c/params.txt" >&2; exit 1; }
       rm -rf "$d/nominal"; ln -s "$(cd "$SWEEP_NOMINAL" && pwd)" "$d/nominal"
-      echo "the model bench's block runs at $c of the run folder $(cd "$SWEEP_NOMINAL" && pwd) (SWEEP_NOMINAL${SWEEP_NOMINAL_RUN:+: $SWEEP_NOMINAL_RUN}), not run here" > "$d/nominal.cmd"
+      # named by SWEEP_NOMINAL_RUN, never by its path (a path of this machine has no place in a record)
+      echo "the model bench's block runs at $c of an earlier run (SWEEP_NOMINAL: ${SWEEP_NOMINAL_RUN:-a run folder not named}), not run here" > "$d/nominal.cmd"
       printf 'wall_s 0\ncore_min 0\nexit 0\ndate %s\ncommit %s\n' "$(now)" "$COMMIT" > "$d/nominal.time"
     else
       sim "model $c (nominal)" "$d/nominal" "$CONFIG" model --corner "$c"

@@ -186,7 +186,7 @@ it for lead). The PFD's up and dn cross vdd/2 some cycles earlier, as runts the 
 follow. Steps of 20 ps (no tank signal): at typ both edges within one sweep step (5 ps) of a run at
 10 ps; the sweep of 10 ps a cycle read both within 5 ps of one of 5 ps a cycle over 28 cycles at
 all three corners (docs/notes/char-cost-cut.md). The figure's resolution is the sweep step: a
-shift of the sweep's grid by 2.3 ps (the run's own edge against the tune run's) moved the lead
+shift of the sweep's grid by 2.3 ps (the run's own edge against the tune run's) moved the fb-first
 dead zone at typ by +7.6 ps, one step less the shift.
 
 ### divider start

@@ -18,7 +18,7 @@ The raw outputs, saved in the deck (v(xpfda.upr), v(xpfda.dnr), the same for cop
 t = 0: upr set and dnr clear in both copies at typ, slow and fast; dnr set and upr clear at the
 skewed corner. From dnr set, the first ref edge (3.568 ns) clears the PFD, copy A's first fb edge
 (5.146 ns) opens the fb-first window and the next ref edge closes it: every fb edge of copy A
-meets the ref edge after it, a lead of Tref - lag (1.62 ns, shrinking into the lead dead zone as
+meets the ref edge after it, fb ahead by Tref - lag (1.62 ns, shrinking into the fb-first dead zone as
 the lag grows: one dn runt, then nothing), and up never rises. Copy B does not depend on it: its
 extra pulse and its train's first edge are two fb edges with no ref edge between, which leave the
 PFD in the fb-first window from any state.
