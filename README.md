@@ -120,12 +120,12 @@ signoff/sspd_cp.toml` ended SIGNOFF OPEN (drc, lvs, pex and the layout fault pas
 static_phase_error_extracted open at slow and fast). The whole of .ci/run took 2542 s and 237.38
 core-minutes, within its aims of 45 minutes and 250 core-minutes, on a machine about twice as fast
 a core as that of the run before (commit 9cd783c: 6001 s and 578.03 core-minutes, its model
-benches' block runs 20 to 22 core-minutes a corner against 8 to 11 here); its ngspice count stayed
+benches' block runs 20.9 and 21.3 core-minutes at typ and slow against 9.0 and 8.2 here); its ngspice count stayed
 within the cores (at most 8 ngspice processes on 8 cores, in 0 of 247 samples over). Its run
 folders were read by `make datasheet` (with descriptive command lines). The loop's lock passes ran
 whole to 66 cycles and were read at their settling test's count (typ 59, slow and fast 66). The
-tree since differs from that commit in the README's results and this paragraph, the open list,
-the notes and the datasheet, none of which any bench reads.
+tree since differs from that commit in the README's results and prose, the open list, the notes,
+the sweep records and benches/sweeps.sh, and the datasheet, none of which a CI bench reads.
 
 Plots (each names its run; schematic unless it says extracted or model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and
