@@ -58,8 +58,9 @@ vco tuning bench: the bands that the rows read (or all, all = 1), amplitude, dev
 * divider's clock switches), vco_power_mw (largest band run, from i(vsup) and i(vib)), bands_whole,
 * bands_w1_only; with all = 1 also startup_ns (first time the envelope reaches 90 % of its settled
 * amplitude) and the same device voltages over the start-up run (su_vce_max_v, su_lv_max_v).
-* Time step 2 ps (50 steps a cycle at 10 GHz; 45 to 47 in the top bands above 10.6 GHz), as in the
-* loop bench.
+* Time step 2 ps (50 steps a cycle at 10 GHz; 45 to 47 in the top bands above 10.6 GHz, which read
+* band_high at most 3.2 MHz lower than 50 a cycle would: the note 'vco bench: its cost a corner stays
+* near 13 core-minutes at the same figures', its last section), as in the loop bench.
 * Cost: about 3.5 to 6 s of CPU a simulated ns (nearly all device evaluation; more on a loaded
 * machine), 83 to 113 ns a corner with all = 0 and 33 to 35 s for the first pass: about half the
 * 230 to 239 ns with all = 1 (the notes 'vco bench: its cost a corner stays near 13 core-minutes at the

@@ -126,3 +126,26 @@ on a development copy of band 5's run at typ: the pump's part of sspd_cp replace
 node took 15 % less CPU and moved W1 by -0.83 MHz; not kept: the sampler and pump are one cell,
 sspd_cp, to be drawn and extracted as one, and a bench that takes the sampler alone would lose it
 then.
+
+**The step in the top bands, against the rows' margins.** The 2 ps step gives 45 to 47 steps a
+cycle in the bands above 10.6 GHz, under the 50 a cycle that the deck's other runs keep. With the
+step fixed (tmax 2 ps, method trap), trapezoidal integration of the tank keeps its amplitude and
+advances its phase by 2 atan(w h / 2) a step instead of w h, so every frequency reads low by
+1 - atan(x)/x, x = pi f h; the error goes as the square of the frequency, and no other integrator
+error moves a band's frequency. At the band edges of CI's clean-clone run of commit 575c2ff
+(vco bench, schematic; computed from the formula, not a further run):
+
+| corner | band_high (GHz) | steps a cycle | read low by, 2 ps | at 50 a cycle | difference | margin to 10.2 GHz, a tenth |
+|---|---|---|---|---|---|---|
+| typ | 10.70392 | 46.7 | 16.09 MHz (0.150 %) | 14.05 MHz | 2.04 MHz | 504 MHz, 50 MHz |
+| slow | 10.35085 | 48.3 | 14.56 MHz (0.141 %) | 13.59 MHz | 0.97 MHz | 151 MHz, 15 MHz |
+| fast | 11.04441 | 45.3 | 17.68 MHz (0.160 %) | 14.50 MHz | 3.18 MHz | 844 MHz, 84 MHz |
+
+A 50-a-cycle step in the top bands would move band_high by at most 3.2 MHz: 1 MHz at slow against
+a tenth of the margin of 15 MHz, and 3.2 MHz at fast against 84 MHz; the low read is on the side of the limit (band_high is a least value), so no verdict can
+turn on it. band_overlap is a ratio of neighbouring bands: the error's share differs between two
+bands some 90 MHz apart by under 0.003 % of the frequency, 0.3 MHz of a 90 MHz step, about 0.3
+points of overlap against the 25 points of the least margin (55.11 % at slow against 30 %).
+band_low (9.29 / 8.94 / 9.65 GHz) has 52 to 56 steps a cycle. So the top bands' 45 to 47 steps
+move no verdict and no figure by a tenth of its margin, and the step stays 2 ps in every run:
+a shorter step there would cost 10 % more of those bands' runs for under 3.2 MHz.
