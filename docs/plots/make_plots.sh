@@ -9,8 +9,11 @@
 #                 signoff/nossclk.toml vco --corner C --at all=1 --out DIR` (DIR/spec/vco/C_all_1.0:
 #                 two points a band, ctl 0.2 and 1.0 V, with the sampler clocked at fref). A
 #                 whole signoff run (all = 0) runs only the bands that the rows read: not these.
-#   phase_noise.png   docs/plots/phase_noise.sh, the model's estimate, on the block runs of RUN's
-#                 model bench at typ (RUN/spec/model/typ/params.txt; NOISE_PARAMS gives another)
+#   phase_noise.png   docs/plots/phase_noise.sh, the model's estimate, on the committed copy of
+#                 typ's block runs, tests/cases/model/params_typ.txt (tests/cases/model/snapshot.sh;
+#                 its first line names the run); NOISE_PARAMS gives another, such as a run's own
+#                 RUN/spec/model/typ/params.txt. A file of block runs before the reference noise
+#                 fold (noise_ref_s2_hz) fails before anything is drawn
 # Read from the environment:
 #   PLOTS     which to draw: words lock, tuning, noise (default all three)
 #   RUN       the whole signoff run for lock (default build/signoff/nossclk, the last
@@ -98,9 +101,11 @@ if want lock; then
   done
 fi
 if want noise; then
-  # the model's phase noise on the block runs of the same run's model bench at typ
-  nparams=${NOISE_PARAMS:-${RUN:-build/signoff/nossclk}/spec/model/typ/params.txt}
-  [ -s "$nparams" ] || fail "$nparams is missing (NOISE_PARAMS: a params.txt of the model bench)"
+  # the model's phase noise on the committed copy of typ's block runs, or NOISE_PARAMS
+  nparams=${NOISE_PARAMS:-tests/cases/model/params_typ.txt}
+  [ -s "$nparams" ] || fail "$nparams is missing (NOISE_PARAMS: a params.txt of the model bench, or a copy of one)"
+  grep -qE '^noise_ref_s2 ' "$nparams" ||
+    fail "$nparams has no noise_ref_s2: block runs before the reference noise fold, which nossclk_model run refuses"
 fi
 if want tuning; then
   vco_runs=${VCO_RUN:-build/vco_all_typ build/vco_all_slow build/vco_all_fast}
@@ -123,7 +128,7 @@ if [ "$check" = 1 ]; then
   if want tuning; then
     for c in $corners; do echo "tuning_$c: ${tunedir[$c]}/tuning.txt (extracted: ${tunecells[$c]:-none})"; done
   fi
-  if want noise; then echo "phase_noise: docs/plots/phase_noise.sh"; fi
+  if want noise; then echo "phase_noise: docs/plots/phase_noise.sh $nparams"; fi
   exit 0
 fi
 command -v gnuplot >/dev/null || fail "gnuplot is not installed (apt-get install gnuplot-nox)"

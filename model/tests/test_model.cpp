@@ -3,12 +3,16 @@
 // Arguments: the scratch folder (build/model/tests) and tests/cases/model.
 #include <sys/wait.h>
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdlib>
 #include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <iterator>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -343,45 +347,65 @@ void test_noise_known(const std::string& cases) {
   JitterResult jf = jitter(p, wide);
   near_rel(source_jitter(jf, "pump"), std::sqrt(1e-23 * (d * (f2 - f1) + d * d * 1e12 * std::log(f2 / f1)) / (kd * kd)) / w, 5e-3,
            "noise: pump flicker, power S_i d^2 fc/f (d = 0.25, fc 1 THz)");
-  // the recorded typ file (block runs before the fold) gives noise_ref_s2_hz, a density at 1 MHz:
-  // read, and refused by the jitter estimate
-  Params t0 = read_params(cases + "/params_typ.txt");
-  check(t0.ref_density_1mhz_only && !t0.has_ref, "noise: the recorded typ file's noise_ref_s2_hz is read as the density before the fold");
+  // a file of block runs before the fold gives noise_ref_s2_hz, a density at 1 MHz: read, and
+  // refused by the jitter estimate. Kept on a real file of that kind, params_typ_before_fold.txt
+  // (the typ copy of commit ebe9ee2's loop-bench block runs that stood as params_typ.txt until the
+  // copies of CI's run of 575c2ff replaced it): such files exist outside the tree (any run folder
+  // of a tree before the fold), and the reader must still take their old comment lines and key,
+  // and the jitter refuse them. Band 6 and code 7: that run's lock band and trimmed code.
+  Params t0 = read_params(cases + "/params_typ_before_fold.txt");
+  check(t0.ref_density_1mhz_only && !t0.has_ref, "noise: the typ file before the fold: noise_ref_s2_hz is read as the density before the fold");
   {
     OperatingPoint op0{6, 7, locked_ctl(t0, 6)};
     Linear l0(t0, op0);
     check(throws([&] { jitter(t0, l0); }, "noise_ref_s2_hz"), "noise: the jitter refuses a file with the density at 1 MHz only");
   }
-  // the same file with the reference buffer's lines of benches/blockruns.sh's fold (refnoise run
-  // at typ on the recorded netlist of CI's run of commit 9cd783c: 1.31341e-6 V2 on n1 over its
-  // slope 7.4577e9 V/s, delay -4.63671e-10 s/V, 30 nV/rtHz of supply)
+  // the recorded typ copy (CI's clean-clone run of commit 575c2ff, its model bench's block runs)
+  // holds the fold's reference lines as benches/blockruns.sh writes them; its refnoise run gave
+  // 1.31341e-6 V2 on n1 over its slope 7.4577e9 V/s, a delay of -4.63671e-10 s/V, times the typed-in
+  // 30 nV/rtHz of supply. The known answers below are those figures of its comment line through
+  // the fold's formulas: t2 = V2 / slope^2, supply = (delay x 30 nV)^2, S = 2 t2 / fref + supply
   std::ifstream g(cases + "/params_typ.txt");
   std::stringstream ss;
   ss << g.rdbuf();
+  const std::string ref_line = "# reference buffer: n1 noise 1.31341E-06 V2 (1 kHz to 1 THz, 2.24 % above 100 GHz) over its slope "
+                               "7457700852.97 V/s, delay -4.63671e-10 s/V times 30e-9 V/rtHz of supply (typed in, not measured)\n";
+  const std::string ref_keys_s2 = "noise_ref_s2 2.36151332855e-26\n", ref_keys_sup = "noise_ref_supply_s2_hz 1.93491716617e-34\n";
+  check(ss.str().find(ref_line) != std::string::npos && ss.str().find(ref_keys_s2) != std::string::npos &&
+            ss.str().find(ref_keys_sup) != std::string::npos,
+        "noise: the recorded typ copy holds the reference line and keys these tests type");
+  // the same file without the reference's line and keys (the faults below add them back)
   std::string text;
   {
     std::istringstream in(ss.str());
     std::string l;
     while (std::getline(in, l)) {
-      if (l.rfind("# reference buffer:", 0) == 0 || l.rfind("noise_ref_s2_hz ", 0) == 0) continue;
+      if (l.rfind("# reference buffer:", 0) == 0 || l.rfind("noise_ref_s2 ", 0) == 0 || l.rfind("noise_ref_supply_s2_hz ", 0) == 0) continue;
       text += l + "\n";
     }
   }
-  const std::string ref_line = "# reference buffer: n1 noise 1.31341E-06 V2 (1 kHz to 1 THz, 2.24 % above 100 GHz) over its slope "
-                               "7457700852.97 V/s, delay -4.63671e-10 s/V times 30e-9 V/rtHz of supply (typed in, not measured)\n";
-  const std::string ref_keys = "noise_ref_s2 2.36151332855e-26\nnoise_ref_supply_s2_hz 1.93491716617e-34\n";
-  Params t = parse_params(text + ref_line + ref_keys, "typ_folded");
-  near_rel(t.ref_t2_s2, 1.31341e-6 / (7457700852.97 * 7457700852.97), 1e-9, "noise: the reference's variance, n1's noise over its slope");
-  near_rel(t.ref_supply_s2_hz, std::pow(4.63671e-10 * 30e-9, 2), 1e-9, "noise: the reference's supply part (4.64e-10 s/V x 30 nV/rtHz)");
+  const std::string ref_keys = ref_keys_s2 + ref_keys_sup;
+  const double v2_n1 = 1.31341e-6, slope = 7457700852.97, delay = -4.63671e-10, vsup = 30e-9;
+  const double t2_want = v2_n1 / (slope * slope), sup_want = std::pow(delay * vsup, 2);
+  Params t = read_params(cases + "/params_typ.txt");
+  near(t.fref_hz, 312.5e6, 0, "noise: the recorded typ copy's fref is 312.5 MHz");
+  near_rel(t.ref_t2_s2, t2_want, 1e-9, "noise: the reference's variance, n1's noise over its slope");
+  near_rel(t.ref_supply_s2_hz, sup_want, 1e-9, "noise: the reference's supply part (4.64e-10 s/V x 30 nV/rtHz)");
   // the fold at 312.5 MHz: 2 x 2.3615e-26 / 312.5e6 = 1.5114e-34 s2/Hz, and the supply's 1.9349e-34:
-  // its share of the reference's noise 56.1 % (35.3 % with the density at 1 MHz, before)
-  near_rel(t.ref_s2_hz(), 1.51136853e-34 + 1.93491717e-34, 1e-6, "noise: typ: the folded density plus the supply's");
-  OperatingPoint op{6, 7, locked_ctl(t, 6)};
+  // 3.446e-34 s2/Hz, the supply's share of the reference's noise 56.1 % (35.3 % with the density at
+  // 1 MHz, before the fold)
+  const double fold_want = 2 * t2_want / 312.5e6;
+  near_rel(t.ref_s2_hz(), fold_want + sup_want, 1e-6, "noise: typ: the folded density plus the supply's");
+  // band 7, code 7: the lock band that the copy's own comment gives (blockruns.sh: "the loop locks
+  // in band 7") and the trim's code for it (TRIM_CODE 7, band 7 above TRIM_BAND 2: kss_code 7)
+  OperatingPoint op{7, 7, locked_ctl(t, 7)};
   Linear lt(t, op);
   JitterResult jt = jitter(t, lt);
-  near(jt.ref_supply_share, 0.5614, 0.0005, "noise: typ: the supply's share of the reference's noise is 56.1 %");
+  const double share_want = sup_want / (fold_want + sup_want);
+  near_rel(jt.ref_supply_share, share_want, 1e-6, "noise: typ: the supply's share of the reference's noise, supply / (fold + supply)");
+  near(share_want, 0.5614, 0.0005, "noise: typ: that share is 56.1 % (the arithmetic above)");
   double rs = source_jitter(jt, "ref");
-  near_rel(jt.supply_share, 0.5614 * rs * rs / (jt.total_s * jt.total_s), 2e-3, "noise: typ: the supply's share of the jitter's power");
+  near_rel(jt.supply_share, share_want * rs * rs / (jt.total_s * jt.total_s), 1e-6, "noise: typ: the supply's share of the jitter's power");
   check(jt.supply_share > 0.005 && jt.supply_share < 0.05, "noise: typ: the supply's share of the jitter's power lies in 0.5 .. 5 %");
   // the line garbled, repeated, or not agreeing with its keys fails; so do the keys' faults
   auto swap = [](std::string x, const std::string& from, const std::string& to) {
@@ -565,44 +589,139 @@ void test_event_core(const std::string& cases) {
   }
 }
 
-// the preset step from either side of lock (the recorded typ block runs, bank 6, ptrim 7, the
+// The recorded typ copy's figures read straight from its lines (tune, kss, tau, the filter), for
+// the known answers of the step below: a reader written here, not the model's.
+struct RawTyp {
+  std::map<int, std::vector<std::pair<double, double>>> tune;  // band -> (ctl, f), as the file orders them
+  std::vector<std::array<double, 3>> kss;                      // (ctl, kss, ioff)
+  std::map<int, double> tau;
+  std::map<std::string, double> one;  // the single-valued keys
+};
+RawTyp read_raw(const std::string& path) {
+  RawTyp r;
+  std::ifstream in(path);
+  std::string l;
+  while (std::getline(in, l)) {
+    std::istringstream ls(l);
+    std::string k;
+    ls >> k;
+    if (k.empty() || k[0] == '#') continue;
+    std::vector<double> x;
+    double d;
+    while (ls >> d) x.push_back(d);
+    if (k == "tune" && x.size() == 3) r.tune[static_cast<int>(x[0])].push_back({x[1], x[2]});
+    else if (k == "kss" && x.size() == 3) r.kss.push_back({x[0], x[1], x[2]});
+    else if (k == "tau" && x.size() == 2) r.tau[static_cast<int>(x[0])] = x[1];
+    else if (x.size() == 1) r.one[k] = x[0];
+  }
+  return r;
+}
+// straight-line interpolation between the two points about x (the file's points rise in x)
+double lerp_pts(const std::vector<std::pair<double, double>>& t, double x) {
+  size_t i = 1;
+  while (i + 1 < t.size() && x > t[i].first) ++i;
+  return t[i - 1].second + (x - t[i - 1].first) / (t[i].first - t[i - 1].first) * (t[i].second - t[i - 1].second);
+}
+
+// the preset step from either side of lock (the recorded typ copy of CI's clean-clone run of commit
+// 575c2ff: bank 7 and code 7, the lock band its own comment gives and the trim's code there; the
 // locked ctl): the first row reads the start, negative or positive; from es + D and es - D (es the
-// detector's static error, asin(-ioff/kss) at the lock point) the error moves the same way about
-// es, mirrored (e+ + e- = 2 es while both are near lock, where the loop is linear), and settles to es
+// detector's static error, -ioff/kss at the lock point over 2 pi f) the error follows, cycle by
+// cycle, a loop integrated here from the file's lines alone (below), mirrored about es while near
+// lock (e+ + e- = 2 es where the loop is linear), and settles to es
 void test_step_sides(const std::string& cases) {
   Params p = read_params(cases + "/params_typ.txt");
-  const int bank = 6, ptrim = 7;
+  const RawTyp raw = read_raw(cases + "/params_typ.txt");
+  const int bank = 7, ptrim = 7;
   const double ctl = locked_ctl(p, bank);
-  check(std::isfinite(ctl), "step: band 6 reaches 32 fref at typ (recorded)");
+  check(std::isfinite(ctl), "step: band 7 reaches 32 fref at typ (recorded)");
+  // the known answers for the lock point and es, by hand from the file's lines: band 7 holds
+  // 9.993364 GHz at 0.7 V and 10.01283 GHz at 0.8 V, so 10 GHz at 0.7 + 0.1 x 6.636 / 19.466 =
+  // 0.73409 V (the file's comment: 0.734 V); kss and ioff between their 0.7 and 0.9 V lines at
+  // 0.17045 of the way: 2.31689e-5 A/rad and -2.70109e-6 A, the zero 0.116583 rad, es 1.8555 ps
+  const double ft = 32 * raw.one.at("fref_hz");
+  const auto& t7 = raw.tune.at(bank);
+  double ctl_hand = std::nan("");
+  for (size_t i = 1; i < t7.size(); ++i)
+    if (t7[i - 1].second <= ft && ft < t7[i].second)
+      ctl_hand = t7[i - 1].first + (ft - t7[i - 1].second) / (t7[i].second - t7[i - 1].second) * (t7[i].first - t7[i - 1].first);
+  near(ctl_hand, 0.73409, 5e-6, "step: band 7's 32 fref from the file's lines, 0.73409 V");
+  near(ctl, ctl_hand, 1e-9, "step: the model's locked ctl is the file's");
+  auto kss_raw = [&](double v, int col) {  // held at the table's ends, straight between its lines
+    const auto& k = raw.kss;
+    if (v <= k.front()[0]) return k.front()[col];
+    if (v >= k.back()[0]) return k.back()[col];
+    size_t i = 1;
+    while (v > k[i][0]) ++i;
+    return k[i - 1][col] + (v - k[i - 1][0]) / (k[i][0] - k[i - 1][0]) * (k[i][col] - k[i - 1][col]);
+  };
+  const double z_hand = -kss_raw(ctl_hand, 2) / kss_raw(ctl_hand, 1), es_hand = z_hand / (2 * PI * ft);
+  near(es_hand * 1e12, 1.8555, 5e-4, "step: es from the file's kss lines at the lock point, 1.8555 ps");
   const double f = p.freq(bank, ctl);
   const double es = -p.ioff_at(ctl) / p.kss_at(ctl) / (2 * PI * f);
-  // a known answer for es itself, from the file's kss table at the lock point
-  check(es > 0.5e-12 && es < 5e-12, "step: the static error at typ lies between 0.5 and 5 ps");
+  near(es * 1e12, es_hand * 1e12, 1e-6, "step: the model's es is the file's");
   for (double s0 : {-11.6478e-12, 11.6478e-12}) {
     StepRun r = step_run(p, bank, ptrim, ctl, s0, 40, 17, 25);
     near(r.samples.front().err_s * 1e12, s0 * 1e12, 1e-6, "step: the first row reads the start " + std::to_string(s0 * 1e12) + " ps");
     near(r.samples.front().t, 0.0, 1e-15, "step: the first row is the first instant");
     check(r.samples.size() == 40, "step: 40 rows");
   }
+  // the loop integrated here (forward Euler, 20000 steps a reference period) from the file's lines:
+  // ctl on C2 + ctl_extra, R to C1; the pump's pulse of tau(7) from each sampling instant, carrying
+  // kss (sin theta - sin z) / cos z (model/PARAMS.md, kss; kss, z at the instant's ctl) with theta
+  // the held error, and ctl_leak always; the phase the integral of band 7's frequency at ctl, read
+  // straight between the file's points. The helper is left out: it gives no pulse, the error (at
+  // most 10 ps) being far inside its dead zone (1.66 ns), and the file has no vco_df_div_off_hz.
+  const double R = raw.one.at("lpf_r_ohm"), C1 = raw.one.at("lpf_c1_f"), C2 = raw.one.at("lpf_c2_f") + raw.one.at("ctl_extra_f");
+  const double leak = raw.one.at("ctl_leak_a"), tw = raw.tau.at(ptrim), T = 1 / raw.one.at("fref_hz");
+  auto by_hand = [&](double start, int cycles) {
+    std::vector<double> e;
+    double v = ctl_hand, v1 = ctl_hand, ph = -start * ft;
+    const int N = 20000;
+    const double dt = T / N;
+    for (int k = 0; k < cycles; ++k) {
+      const double fr = ph - std::round(ph), th = -2 * PI * fr;
+      e.push_back(-fr / lerp_pts(t7, v));
+      const double zk = -kss_raw(v, 2) / kss_raw(v, 1);
+      const double ip = kss_raw(v, 1) * (std::sin(th) - std::sin(zk)) / std::cos(zk);
+      for (int j = 0; j < N; ++j) {
+        const double on = std::clamp((tw - j * dt) / dt, 0.0, 1.0);  // the part of this step inside the pulse
+        const double iv = (v - v1) / R, f0 = lerp_pts(t7, v);
+        v += (leak + ip * on - iv) / C2 * dt;
+        v1 += iv / C1 * dt;
+        ph += 0.5 * (f0 + lerp_pts(t7, v)) * dt;
+      }
+    }
+    return e;
+  };
   const double D = 8e-12;
   StepRun up = step_run(p, bank, ptrim, ctl, es + D, 400, 17, 25), dn = step_run(p, bank, ptrim, ctl, es - D, 400, 17, 25);
-  double worst_sum = 0, dev10 = 0;
+  const std::vector<double> hu = by_hand(es_hand + D, 40), hd = by_hand(es_hand - D, 40);
+  double worst_sum = 0, worst_u = 0, worst_d = 0;
   bool same_side = true;
   for (size_t k = 0; k < 40; ++k) {
     double a = up.samples[k].err_s - es, b = dn.samples[k].err_s - es;
     worst_sum = std::max(worst_sum, std::fabs(a + b));
-    if (k == 10) dev10 = a;
+    worst_u = std::max(worst_u, std::fabs(up.samples[k].err_s - hu[k]));
+    worst_d = std::max(worst_d, std::fabs(dn.samples[k].err_s - hd[k]));
     same_side = same_side && a > -0.05e-12 && b < 0.05e-12;
   }
   char msg[200];
+  // the known answer: 10 cycles in, 6.16 ps of the +8 ps are left (0.77 D), -6.07 of the -8 ps; 20
+  // cycles in 3.54 and -3.39. Twice the detector's gain leaves about 4.5 ps at 10 cycles, a swapped
+  // sign runs away: either is more than 1 ps off
+  std::snprintf(msg, sizeof msg, "step: from es + 8 ps the 40 cycles follow the loop integrated from the file (worst %.4f ps)", worst_u * 1e12);
+  check(worst_u < 0.005e-12, msg);
+  std::snprintf(msg, sizeof msg, "step: from es - 8 ps the 40 cycles follow the loop integrated from the file (worst %.4f ps)", worst_d * 1e12);
+  check(worst_d < 0.005e-12, msg);
+  near((hu[10] - es_hand) * 1e12, 6.16, 0.05, "step: by hand, 10 cycles in 6.16 ps of the 8 ps start is left");
   std::snprintf(msg, sizeof msg, "step: from es +- 8 ps the errors mirror about es over 40 cycles (worst |e+ + e- - 2 es| %.3f ps)",
                 worst_sum * 1e12);
-  // the sine's even term about theta0 (sin(theta0) x^2 / 2, x = 0.5 rad at 8 ps) leaves about 3 %
-  // of D at typ (0.24 ps); a swapped sign or a start on the wrong side leaves about 2 D
+  // the sine's even term about theta0 (sin(theta0) x^2 / 2 against x: 2.9 % of the first cycle's
+  // charge at x = 0.5 rad, 8 ps, theta0 = 0.117 rad) leaves 0.14 ps at typ; a swapped sign or a
+  // start on the wrong side leaves about 2 D
   check(worst_sum < 0.05 * D, msg);
   check(same_side, "step: from es + 8 ps the error stays above es, from es - 8 ps below, over 40 cycles");
-  // a known answer for the response 10 cycles in: about half the start left (the loop of 3.2 MHz)
-  check(dev10 > 0.3 * D && dev10 < 0.85 * D, "step: 10 cycles in, 0.3 to 0.85 of the 8 ps start is left");
   near(up.samples.back().err_s, es, 0.05e-12, "step: from es + 8 ps it settles to es");
   near(dn.samples.back().err_s, es, 0.05e-12, "step: from es - 8 ps it settles to es");
 }
@@ -729,13 +848,14 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
     check(status("step --params " + path + s0 + scratch + "/s_km.txt --kss-mem -0.5") == 2,
           "program: step refuses a negative --kss-mem");
   }
-  // step from a negative start (the recorded typ file, bank 6, ptrim 7): the table's first row is
+  // step from a negative start (the recorded typ copy, bank 7 at 0.7341 V and ptrim 7: the lock
+  // point that its own comment gives, 0.734 V, and the trim's code there): the table's first row is
   // the start; a garbled start, a missing one and one past half an oscillator period exit 2
   {
     std::string tab = scratch + "/s_neg.txt", out = scratch + "/out_neg.txt";
     std::remove(tab.c_str());
     auto run_step = [&](const std::string& start) {
-      int rc = std::system((bin + " step --params " + cases + "/params_typ.txt --bank 6 --ctl 0.4666 --ptrim 7 --cycles 20" + start +
+      int rc = std::system((bin + " step --params " + cases + "/params_typ.txt --bank 7 --ctl 0.7341 --ptrim 7 --cycles 20" + start +
                             " --out " + tab + " > " + out + " 2> /dev/null").c_str());
       return WIFEXITED(rc) ? WEXITSTATUS(rc) : -1;
     };
@@ -754,6 +874,52 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
     check(run_step(" --start-ps -11.6x") == 2, "program: step with a garbled start exits 2");
     check(run_step("") == 2, "program: step without a start exits 2");
     check(run_step(" --start-ps -60") == 2, "program: step from -60 ps (past half a period) exits 2");
+  }
+  // the recorded copies of block runs: each corner's (CI's clean-clone run of commit 575c2ff) runs,
+  // on the band and code that its own comment and the trim's rule give (bank_code from the line
+  // "the loop locks in band B", ptrim_code TRIM_CODE 7, or 6 at or below TRIM_BAND 2); the typ file
+  // before the fold (noise_ref_s2_hz) makes run exit 2 with nothing on stdout and name the key it
+  // lacks, and step still takes it (the commands but run read such a file)
+  {
+    auto run_fig = [&](const std::string& params, const std::string& out, const std::string& err) {
+      int r = std::system((bin + " run --params " + params + " > " + out + " 2> " + err).c_str());
+      return WIFEXITED(r) ? WEXITSTATUS(r) : -1;
+    };
+    auto value = [](const std::string& file, const std::string& name) {
+      std::ifstream in(file);
+      std::string l;
+      double v = std::nan("");
+      while (std::getline(in, l)) {
+        std::istringstream ls(l);
+        std::string n, eq;
+        double x;
+        if (ls >> n >> eq >> x && n == name && eq == "=") v = x;
+      }
+      return v;
+    };
+    for (const char* c : {"typ", "slow", "fast"}) {
+      const std::string pf = cases + "/params_" + c + ".txt", out = scratch + "/out_rec.txt", err = scratch + "/err_rec.txt";
+      std::ifstream in(pf);
+      std::string l;
+      int band = -1;
+      while (std::getline(in, l))
+        if (l.rfind("# the loop locks in band ", 0) == 0) band = std::atoi(l.c_str() + 25);
+      check(band >= 0 && band <= 15, std::string("program: the ") + c + " copy names its lock band");
+      check(run_fig(pf, out, err) == 0, std::string("program: run takes the recorded ") + c + " copy");
+      near(value(out, "bank_code"), band, 0, std::string("program: run on the ") + c + " copy locks on the band its comment gives");
+      near(value(out, "ptrim_code"), band <= 2 ? 6 : 7, 0, std::string("program: run on the ") + c + " copy trims to the rule's code");
+      check(std::isfinite(value(out, "jitter_ps")), std::string("program: run on the ") + c + " copy gives jitter_ps");
+    }
+    const std::string old = cases + "/params_typ_before_fold.txt", out = scratch + "/out_old.txt", err = scratch + "/err_old.txt";
+    int r = run_fig(old, out, err);
+    std::ifstream o(out), e(err);
+    std::string first, msg((std::istreambuf_iterator<char>(e)), std::istreambuf_iterator<char>());
+    std::getline(o, first);
+    check(r == 2 && first.empty() && msg.find("noise_ref_s2") != std::string::npos,
+          "program: run refuses the typ file before the fold, exit 2, nothing printed, naming noise_ref_s2");
+    int rs = std::system((bin + " step --params " + old + " --bank 6 --ctl auto --ptrim 7 --start-ps 5 --cycles 10 --out " + scratch +
+                          "/s_old.txt > " + scratch + "/out_old_step.txt 2> /dev/null").c_str());
+    check(WIFEXITED(rs) && WEXITSTATUS(rs) == 0, "program: step takes the typ file before the fold");
   }
   // kick: a garbled or missing kick size exits 2 with nothing on stdout; known answers on the
   // hand-made typ file: a 0.2 MHz kick of 1 us stays in the window with no slip, and a 1 us kick of

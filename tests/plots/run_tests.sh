@@ -22,6 +22,12 @@
 #   corner_missing  no fast run among the folders
 #   corner_twice    typ in two folders
 #   not_a_run       a folder with no spec/vco
+# and the noise plot's input (PLOTS=noise, CHECK=1):
+#   noise_default   no NOISE_PARAMS: the committed copy tests/cases/model/params_typ.txt, exit 0
+#   noise_given     NOISE_PARAMS names another copy (params_fast.txt): that one, exit 0
+#   noise_before_fold  NOISE_PARAMS a file before the reference noise fold
+#                   (tests/cases/model/params_typ_before_fold.txt): exit 2, naming noise_ref_s2
+#   noise_missing   NOISE_PARAMS a file that is not there: exit 2
 # shellcheck source=tests/harness.sh
 source "$(dirname "$0")/../harness.sh"
 BASE=tests/cases/plots/vco_typ
@@ -118,6 +124,31 @@ must_fail corner_twice "two all-band vco runs at typ" typ slow fast typ2
 make_case not_a_run
 mkdir -p "$T/not_a_run/empty"
 must_fail not_a_run "spec/vco is missing" typ slow fast empty
+
+# noise_check CASE [NOISE_PARAMS]: the check of the noise plot's input alone, stdout and stderr in
+# $T/CASE.out and $T/CASE.err; returns its status
+noise_check() {
+  local k=$1
+  if [ $# -gt 1 ]; then CHECK=1 PLOTS=noise NOISE_PARAMS=$2 bash docs/plots/make_plots.sh > "$T/$k.out" 2> "$T/$k.err"
+  else (unset NOISE_PARAMS; CHECK=1 PLOTS=noise bash docs/plots/make_plots.sh > "$T/$k.out" 2> "$T/$k.err"); fi
+}
+noise_check noise_default; rc=$?
+if [ "$rc" = 0 ] && [ "$(cat "$T/noise_default.out")" = "phase_noise: docs/plots/phase_noise.sh tests/cases/model/params_typ.txt" ]; then
+  ok noise_default
+else no noise_default "exit $rc, printed '$(cat "$T/noise_default.out")', '$(cat "$T/noise_default.err")'"; fi
+noise_check noise_given tests/cases/model/params_fast.txt; rc=$?
+if [ "$rc" = 0 ] && [ "$(cat "$T/noise_given.out")" = "phase_noise: docs/plots/phase_noise.sh tests/cases/model/params_fast.txt" ]; then
+  ok noise_given
+else no noise_given "exit $rc, printed '$(cat "$T/noise_given.out")', '$(cat "$T/noise_given.err")'"; fi
+for k in noise_before_fold noise_missing; do
+  case $k in
+    noise_before_fold) f=tests/cases/model/params_typ_before_fold.txt; words="has no noise_ref_s2" ;;
+    noise_missing) f=$T/nothing/params.txt; words="is missing" ;;
+  esac
+  noise_check "$k" "$f"; rc=$?
+  if [ "$rc" = 2 ] && [ ! -s "$T/$k.out" ] && grep -q -- "$words" "$T/$k.err"; then ok "$k"
+  else no "$k" "exit $rc, not 2, or printed '$(cat "$T/$k.out")', or no '$words' in '$(cat "$T/$k.err")'"; fi
+done
 
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

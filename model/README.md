@@ -97,9 +97,9 @@ Newton's method on the monotonic phase.
   output over that node's slope at its crossing squared ("Jitter Analysis ...", Section IV-A,
   eqs. (8), (9)), plus the supply's white density noise_ref_supply_s2_hz as it is
   (Params::ref_s2_hz). A file with noise_ref_s2_hz only (the density at 1 MHz, not folded, that
-  block runs wrote before: every committed snapshot copy in tests/cases/model/ of a block run) is
-  read, so that the other commands take it, and `run` refuses it: the jitter estimate needs the
-  two keys.
+  block runs wrote before: tests/cases/model/params_typ_before_fold.txt keeps one, the typ copy of
+  commit ebe9ee2's loop-bench block runs) is read, so that the other commands take it, and `run`
+  refuses it: the jitter estimate needs the two keys.
   `jitter_supply_share_pct`: the share of the jitter's power that comes from the reference
   buffer's supply noise, which benches/blockruns.sh assumes (30 nV/rtHz, typed in, not measured):
   noise_ref_supply_s2_hz over the ref source's density, times that source's share, and
@@ -181,11 +181,15 @@ does it for every reference from 306.25 to 318.75 MHz in 0.5 MHz steps for each 
 and prints the rule's code, its bandwidth and phase margin, and the codes that keep the loop
 within the rows (2 to 5 MHz, at least 55 deg), "ok" when the rule's code is one of them.
 
-On tests/cases/model/params_{typ,slow,fast}.txt at their own references: typ band 6, code 7:
-3.21 MHz, 59.5 deg; slow band 0, code 6: 3.73 MHz, 59.7 deg; fast band 14, code 7: 4.69 MHz,
-59.9 deg (the neighbouring codes: rtl/nossclk_trim.sv). Over the reference range the rule's code is
-inside the rows at 70 of 78 references; the eight outside are fast's (72 of 78 before the detector's
-gain lost its second cos(th_z): docs/notes/model-detector-slope-noise-fom.md, and
+On tests/cases/model/params_{typ,slow,fast}.txt (the copies of the model bench's block runs of CI's
+clean-clone run of commit 575c2ff, the sampler and pump cell extracted) at their own references:
+typ band 7, code 7: 3.30 MHz, 59.7 deg; slow band 1, code 6: 4.72 MHz, 58.3 deg; fast band 14, code
+7: 3.61 MHz, 59.0 deg (`nossclk_model trim`, which lists the neighbouring codes). Over the
+reference range the rule's code is inside the rows at 75 of 78 references; the three outside are
+fast's (`nossclk_model trim-table` on the three). On the copies before them (commit ebe9ee2's
+loop-bench block runs, schematic): typ band 6, code 7: 3.21 MHz, 59.5 deg; slow band 0, code 6:
+3.73 MHz, 59.7 deg; fast band 14, code 7: 4.69 MHz, 59.9 deg, and 70 of 78 (72 of 78 before the
+detector's gain lost its second cos(th_z): docs/notes/model-detector-slope-noise-fom.md, and
 docs/notes/logic-trim-honest.md).
 
 ## The logic bench (model/bench.cpp; benches/logic.sh)
@@ -245,11 +249,13 @@ band_edge cases fast's).
   with a 1 THz corner (power d^2), each within 0.5 %; each of these mutations of noise.cpp, made by
   hand and reverted, fails at least one of them: S = L, the reference at fref, the pump's duty
   dropped, the sampler's 2 dropped, the flicker with d, and in Params::ref_s2_hz the fold's 2
-  dropped, the fold over 32 fref and the supply dropped; the recorded typ file (noise_ref_s2_hz
-  only) is read and the jitter refuses it; with the reference lines of the fold's refnoise run
-  (docs/notes/model-ref-noise-fold.md) in its place, the variance and the supply part read from
-  the keys, the folded density 3.446e-34 s2/Hz and the supply's share (56.1 % of ref, and its
-  share of the jitter's power); a garbled or repeated line, a line whose variance or supply
+  dropped, the fold over 32 fref and the supply dropped; the typ file before the fold
+  (params_typ_before_fold.txt, noise_ref_s2_hz only) is read and the jitter refuses it; on the
+  recorded typ copy (CI's run of 575c2ff, whose reference lines are those of the fold's refnoise
+  run, docs/notes/model-ref-noise-fold.md) the variance and the supply part against the figures of
+  its comment line through t2 = V2 / slope^2 and (delay x 30 nV)^2, the folded density
+  2 t2 / fref + supply (3.446e-34 s2/Hz) and the supply's share, supply / (fold + supply) (56.1 %
+  of ref, and its share of the jitter's power); a garbled or repeated line, a line whose variance or supply
   disagrees with the keys, a line without them, either key alone, the old key beside the new,
   a negative value and a repeated key fail to read;
 - the figure of merit: the sub-sampling PLL paper's 0.15 ps at 4.2 mA from 1.8 V is -247.69 dB,
@@ -274,14 +280,23 @@ band_edge cases fast's).
   theta0 with slope kss there and -kss tan(theta0) at zero error, and the event model's |H| at
   4 MHz and at 1.5 bw within 1 % of the sampled linear loop's; a kss line with its zero at +1.6 or
   -1.6 rad fails to read, one at +1.5 rad reads;
-- the step from either side of lock (the recorded typ file, bank 6, ptrim 7, the locked ctl):
-  from -11.6478 and +11.6478 ps the first row reads the start at t = 0; from es + 8 ps and es - 8 ps
-  (es = asin(-ioff/kss)/(2 pi f) = 1.80 ps, the detector's static error: so the second start is
-  negative) the errors mirror about es over 40 cycles (|e+ + e- - 2 es| under 0.4 ps; 0.24 ps
-  measured, the sine's even term about theta0), each stays on its side of es, 0.3 to 0.85 of the
-  start is left 10 cycles in, and both settle to es within 0.05 ps by 400 cycles; through the
-  program, a start of -11.6478 ps gives a first row of -11.6478 ps at t = 0, and a garbled start,
-  a missing one and -60 ps (past half a period) exit 2;
+- the step from either side of lock (the recorded typ copy, bank 7 and ptrim 7: the lock band its
+  own comment gives and the trim's code there): the locked ctl and es (the detector's static error,
+  -ioff/kss at the lock point over 2 pi f) against the same worked by hand from the file's lines
+  (0.73409 V, 1.8555 ps); from -11.6478 and +11.6478 ps the first row reads the start at t = 0;
+  from es + 8 ps and es - 8 ps each of 40 cycles within 0.005 ps of a loop integrated in the test
+  from the file's lines alone (forward Euler, 20000 steps a period: the filter, the pump's pulse of
+  kss (sin theta - sin z) / cos z, the leak, the band's tuning), 6.16 ps of the +8 ps left 10 cycles
+  in (twice the detector's gain leaves 4.50, a swapped sign 10.0 and growing); the errors mirror
+  about es over 40 cycles (|e+ + e- - 2 es| under 0.4 ps; 0.14 ps, the sine's even term about
+  theta0), each stays on its side of es, and both settle to es within 0.05 ps by 400 cycles;
+  through the program, a start of -11.6478 ps gives a first row of -11.6478 ps at t = 0, and a
+  garbled start, a missing one and -60 ps (past half a period) exit 2; each hand mutation of the
+  event model's pump (its current doubled, its sign, the pulse of the next code) and of the
+  detector's zero (its sign), made and reverted, fails the step's known answers;
+- the recorded copies through the program: `run` takes each corner's and locks on the band that
+  its comment gives at the trim rule's code (7; 6 at or below band 2), with a jitter; the typ file
+  before the fold makes `run` exit 2 with nothing printed, naming noise_ref_s2, and `step` takes it;
 - the event core: a +5 ps preset reads +5 ps at the first instant, raises ctl (the sign), settles
   to the offset's static error; the sine response at 1 and 8 MHz against the sampled linear loop
   (1 and 2 %); the helper PFD pulses the right way 20 MHz slow and fast and not at all in its dead
