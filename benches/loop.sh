@@ -43,8 +43,13 @@
 #           must fall first); the last 10 cycles before K, from 4 cycles after div_en's
 #           fall at the earliest, are the locked tail, with the helper and the dividers off as
 #           the logic leaves them in lock. The pass reads its own preset: the oscillator's mean
-#           frequency over the 2 Tref before TEN (preset_df_mhz) and the error at the first
-#           enabled instant (start_err_ps). About 8.5 Tref of start-up and 66 cycles: 238 ns at
+#           frequency over the 2 Tref before TEN (preset_df_mhz; nossclk_meas pfreq, the phase at
+#           the window's two ends interpolated between crossings, since the sampler's track and
+#           hold moves the frequency within each period: the whole cycles inside the window read
+#           0.036 to 0.055 MHz off it on CI's lock passes of commit 575c2ff, and up to 0.7 MHz
+#           where a crossing falls at an end, and the model's step starts from this figure,
+#           docs/notes/meas-pfreq-window.md) and the error at the first enabled instant
+#           (start_err_ps). About 8.5 Tref of start-up and 66 cycles: 238 ns at
 #           typ, one uninterrupted transient (ngspice's `run`, no pause: an earlier form of the
 #           bench paused the run every Tref/8 and tested in the deck's control script, and one
 #           such run ended on signal 11 at its first test, docs/notes/loop-settle-after-run.md).
@@ -75,11 +80,11 @@
 #           crossings at the enable, and by the start error's miss.
 #   probe   only when the preset has no reftd, or a lock pass lies more than 0.2 V of kvco off:
 #           the same start-up with the sub-sampling path off, to TEN + 1.2 Tref. It reads the
-#           frequency over the 2 Tref before TEN, and where the oscillator's crossings and the
-#           divided edge fall against the first sampling instant after TEN. A probe more than
-#           PTOL off the target is repeated at the control voltage that its error and kvco give
-#           (the secant from the second on, at most 3 probes); a band more than 0.2 V of kvco
-#           off moves the bank code first. The lock pass then runs at the control voltage
+#           frequency over the 2 Tref before TEN (pfreq, as the lock pass), and where the
+#           oscillator's crossings and the divided edge fall against the first sampling instant
+#           after TEN. A probe more than PTOL off the target is repeated at the control voltage
+#           that its error and kvco give (the secant from the second on, at most 3 probes); a
+#           band more than 0.2 V of kvco off moves the bank code first. The lock pass then runs at the control voltage
 #           corrected by the last probe's error, with the reference moved so that the first
 #           enabled instant falls START_PS before a crossing of the stable slope and the divided
 #           edge within half an oscillator period of the reference edge (the helper's dead zone).
@@ -396,7 +401,7 @@ probe_and_place() { # sets CTLN (the lock pass's ctl) and REFTD from probes at c
     run_pass "probe$NPROBE" "$CTLP" "$TD0" 0 "$TEN" "$TFL" "$NEVER" "$NEVER" "$TPROBE"
     CORE_PROBE=$(calc "$CORE_PROBE + $PASS_CORE")
     W="probe$NPROBE.wave"
-    "$MEAS" freq "$W" --p "$P" --n "$N" --from "$FWIN" --to "$TEN" > "probe$NPROBE.freq"
+    "$MEAS" pfreq "$W" --p "$P" --n "$N" --from "$FWIN" --to "$TEN" > "probe$NPROBE.freq"
     FP=$(calc "$(fig f_ghz "probe$NPROBE.freq")*1e9")
     "$MEAS" pulses "$W" --col 'v(xtop.up)' --col 'v(xtop.dn)' --vth "$VTH" --low 0 --high "$VDD" --from "$TFL" > "probe$NPROBE.pulses"
     PPRE=$((PPRE + $(fig pulses "probe$NPROBE.pulses")))
@@ -453,7 +458,7 @@ lock_pass() {
   TEND=$(calc "$TSTOP - 1e-12")                           # windows end just inside the data
   run_pass lock "$CTLN" "$REFTD" 1 "$TENL" "$TFLL" "$TFLOFF" "$TDIVOFF" "$TSTOP"
   CORE_LOCK=$(calc "$CORE_LOCK + $PASS_CORE")
-  "$MEAS" freq lock.wave --p "$P" --n "$N" --from "$(calc "$TENL - 2*$TREF")" --to "$TENL" > lock.freq
+  "$MEAS" pfreq lock.wave --p "$P" --n "$N" --from "$(calc "$TENL - 2*$TREF")" --to "$TENL" > lock.freq
   FL=$(calc "$(fig f_ghz lock.freq)*1e9")
   "$MEAS" phase lock.wave --clk "$CLK" --p "$P" --n "$N" --vth "$VTH" --dir "$EDGE" \
     --from "$TENL" --out lock_err.txt --last 1 > lock.phase

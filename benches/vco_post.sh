@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # vco_post: the frequency figures of the vco bench (benches/vco.sp), from its waveforms, with the
-# tested measurements (build/meas/nossclk_meas: freq, mean). signoff runs it after the deck
-# (post of the bench "vco"), from the project's root, with SIGNOFF_DIR, SIGNOFF_FREF, SIGNOFF_VDD set.
+# tested measurements (build/meas/nossclk_meas: freq, pfreq, mean, peak). signoff runs it after the
+# deck (post of the bench "vco"), from the project's root, with SIGNOFF_DIR, SIGNOFF_FREF, SIGNOFF_VDD
+# set.
 #
 # Windows (whole reference periods Tref = 1/fref, as the deck sets its steps):
 #   W1 = [t1, t1 + Tref], t1 = 1.25 Tref + 0.3 ns, ctl held at 0.2 V
@@ -10,10 +11,14 @@
 # The deck runs a band whole (W1 and W2), W1 only, or not at all (runs.txt: band level 2, 1; a band
 # run twice counts at its last, highest level); with all = 1 (vco_mode.txt) every band is whole, and
 # the deck adds the sensitivity and start runs.
-# The sensitivities and the drift use pfreq (the phase at the window's ends interpolated between
-# crossings): freq counts whole cycles inside a window, which reads up to about 1 MHz off when the
-# sampler's track/hold load modulates the frequency; pfreq's windows all start at one phase of ref,
-# so that error cancels in the differences.
+# The sensitivities and the drift use nossclk_meas pfreq (the phase at the window's two ends
+# interpolated between the crossings either side): freq counts the whole cycles inside a window,
+# which reads up to about 0.8 MHz off when the sampler's track/hold moves the frequency within each
+# reference period (a crossing falls at an end), so a difference of two windows would carry it.
+# W1 and W2 (the rows' band_low, band_high and overlap_pct) stay on freq: the band runs end 20 ps
+# after their last window, before the crossing that pfreq needs after it, and on CI's runs of
+# commit 575c2ff pfreq reads W1 within 0.33 MHz of freq, against 150 MHz or more between
+# band_low or band_high and their limits (docs/notes/meas-pfreq-window.md).
 # Writes tuning.txt ("band ctl_v f_ghz amp_v", amp from the deck's amp.txt; one line a window run)
 # and prints:
 #   band_low_ghz   least f in W1 over the bands run                row band_low (at most 9.8)
@@ -60,16 +65,10 @@ fig() { # NAME: the value of 'NAME = number' on stdin, or fail
     || { echo "vco_post: no figure $1" >&2; exit 2; }
 }
 freq() { "$MEAS" freq "$1" --p 'v(tp)' --n 'v(tn)' --from "$2" --to "$3" | fig f_ghz; }
-pfreq() { # FILE A B: cycles of v(tp) - v(tn) over exactly [A, B], from its rising crossings
-  # (nossclk_meas edges), the phase at A and B interpolated linearly between crossings; used for
-  # the differences (sensitivities, drift), whose windows all sit at one phase of ref
-  "$MEAS" edges "$1" --p 'v(tp)' --n 'v(tn)' --vth 0 --dir rise --from "$(calc "$2 - 0.3e-9")" --count 100000 |
-    awk -v A="$2" -v B="$3" '$1 ~ /^t[0-9]+$/ { n++; c[n] = $3 }
-      END { for (i = 1; i < n; i++) {
-              if (c[i] <= A && c[i + 1] > A) pa = i + (A - c[i]) / (c[i + 1] - c[i])
-              if (c[i] <= B && c[i + 1] > B) pb = i + (B - c[i]) / (c[i + 1] - c[i]) }
-            if (pa == "" || pb == "") { print "vco_post: window " A " to " B " not inside the crossings" > "/dev/stderr"; exit 2 }
-            printf "%.9f\n", (pb - pa) / (B - A) / 1e9 }'
+pfreq() { # FILE A B: the mean frequency of v(tp) - v(tn) over exactly [A, B], the phase at A and B
+  # interpolated between the rising crossings either side (nossclk_meas pfreq); for the
+  # differences (sensitivities, drift), whose windows all sit at one phase of ref
+  "$MEAS" pfreq "$1" --p 'v(tp)' --n 'v(tn)' --from "$2" --to "$3" | fig f_ghz
 }
 mean() { "$MEAS" mean "$1" --col 'v(ctl)' --from "$2" --to "$3" | fig mean; }
 

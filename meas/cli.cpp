@@ -1,4 +1,4 @@
-// cli: subcommands phase, spur, duty, pulses, freq, mean, peak, zero, edges, step, settle, pnr, density,
+// cli: subcommands phase, spur, duty, pulses, freq, pfreq, mean, peak, zero, edges, step, settle, pnr, density,
 // flicker. Each figure is printed as
 // "name = number" only after every check has passed; figures in ps, GHz, % or dBc as named.
 #include "cli.h"
@@ -285,6 +285,26 @@ void cmd_freq(const std::vector<std::string>& args, std::ostringstream& out) {
     line(out, "cycles", static_cast<double>(r.cycles));
 }
 
+// 12 significant digits (0.01 Hz at 10 GHz): benches take differences of these figures
+void line12(std::ostringstream& o, const std::string& name, double v) {
+    char buf[64];
+    std::snprintf(buf, sizeof buf, "%.12g", v);
+    o << name << " = " << buf << "\n";
+}
+
+void cmd_pfreq(const std::vector<std::string>& args, std::ostringstream& out) {
+    Options o = parse(args, {"p", "n", "from", "to"});
+    o.str("p");
+    o.str("n");
+    const double from = o.num("from"), to = o.num("to");
+    Table t = read_wrdata(o.file);
+    PhaseFreqResult r = phase_frequency(rising(t.time(), pn(t, o), 0.0), from, to);
+    line12(out, "f_ghz", r.f * 1e-9);
+    line12(out, "cycles", r.cycles);
+    line(out, "frac_from", r.phase_from);
+    line(out, "frac_to", r.phase_to);
+}
+
 void cmd_mean(const std::vector<std::string>& args, std::ostringstream& out) {
     Options o = parse(args, {"col", "from", "to"});
     const std::string col = o.str("col");
@@ -482,6 +502,7 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         else if (cmd == "duty") cmd_duty(args, o);
         else if (cmd == "pulses") cmd_pulses(args, o);
         else if (cmd == "freq") cmd_freq(args, o);
+        else if (cmd == "pfreq") cmd_pfreq(args, o);
         else if (cmd == "mean") cmd_mean(args, o);
         else if (cmd == "peak") cmd_peak(args, o);
         else if (cmd == "zero") cmd_zero(args, o);

@@ -1,5 +1,6 @@
 // figures: phase error e_m = c(s_m) - s_m (c = nearest oscillator crossing), duty
-// D_j = (f_j - r_j)/(r_{j+1} - r_j), frequency f = (n-1)/(r_last - r_first), the
+// D_j = (f_j - r_j)/(r_{j+1} - r_j), frequency f = (n-1)/(r_last - r_first) or from the phase
+// interpolated at the window's ends, the
 // time-weighted mean (1/(t2-t1)) * sum (y_i + y_{i+1})/2 (t_{i+1} - t_i), and the zero
 // x0 = x_i - y_i (x_{i+1} - x_i)/(y_{i+1} - y_i) nearest to x = 0.
 #include "figures.h"
@@ -7,6 +8,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <numeric>
 #include <string>
 
@@ -160,6 +162,36 @@ FreqResult frequency(const std::vector<double>& rising_times, double from, doubl
     r.cycles = w.size() - 1;
     r.f = static_cast<double>(r.cycles) / (w.back() - w.front());
     return r;
+}
+
+namespace {
+std::string secs(double x) {
+    char buf[40];
+    std::snprintf(buf, sizeof buf, "%.9g", x);
+    return buf;
+}
+}  // namespace
+
+PhaseFreqResult phase_frequency(const std::vector<double>& r, double from, double to) {
+    if (!(to > from)) throw MeasError("the window " + secs(from) + " .. " + secs(to) + " s is empty");
+    // phi(x) = i + (x - r_i) / (r_{i+1} - r_i) for r_i <= x < r_{i+1}; `frac` gets the fraction
+    auto phi = [&r](double x, const char* end, double& frac) {
+        const std::size_t hi = static_cast<std::size_t>(std::upper_bound(r.begin(), r.end(), x) - r.begin());
+        if (hi == 0)
+            throw MeasError(std::string("no rising zero crossing of p - n at or before the window's ") + end +
+                            " (" + secs(x) + " s)");
+        if (hi >= r.size())
+            throw MeasError(std::string("no rising zero crossing of p - n after the window's ") + end + " (" +
+                            secs(x) + " s)");
+        frac = (x - r[hi - 1]) / (r[hi] - r[hi - 1]);
+        return static_cast<double>(hi - 1) + frac;
+    };
+    PhaseFreqResult res;
+    const double a = phi(from, "start", res.phase_from);
+    const double b = phi(to, "end", res.phase_to);
+    res.cycles = b - a;
+    res.f = res.cycles / (to - from);
+    return res;
 }
 
 // y interpolated linearly in t at x, held at the ends (for time_mean and peak).

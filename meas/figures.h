@@ -6,6 +6,8 @@
 //   step:   100 rms(m - x) / rms(x - x_f), model m against transistors x after a phase step.
 //   duty:   D_j = (f_j - r_j) / (r_{j+1} - r_j) for each full period r_j -> f_j -> r_{j+1}.
 //   freq:   f = (n - 1) / (r_last - r_first) over the n rising crossings in the window.
+//   pfreq:  f = (phi(to) - phi(from)) / (to - from), phi the phase in cycles, interpolated
+//           linearly between the rising crossings either side of each end of the window.
 //   mean:   (1 / (t2 - t1)) * integral_{t1}^{t2} y dt, trapezoidal, y interpolated at t1, t2.
 //   zero:   x where y(x) = 0 by linear interpolation, the zero nearest to x = 0.
 //   settle: the first count K of instants whose tail has stopped moving: with
@@ -74,6 +76,20 @@ struct FreqResult {
     std::size_t cycles = 0;  // full periods between the first and last rising crossing
 };
 FreqResult frequency(const std::vector<double>& rising_times, double from, double to);
+
+// pfreq: the mean frequency over exactly [from, to]. With r_0 < r_1 < ... the rising crossings,
+// the phase at x (in cycles, counted from r_0) is phi(x) = i + (x - r_i) / (r_{i+1} - r_i) for
+// r_i <= x < r_{i+1}; f = (phi(to) - phi(from)) / (to - from). Unlike freq, the window's ends
+// need not fall on crossings: a frequency that moves within the window (the sampler's track and
+// hold) is averaged over the window itself, not over the whole cycles inside it. It fails unless
+// to > from and a crossing lies at or before from and another after to.
+struct PhaseFreqResult {
+    double f = 0;           // Hz
+    double cycles = 0;      // phi(to) - phi(from), fractional
+    double phase_from = 0;  // phi(from) - i, the fraction of a cycle at from (0 <= x < 1)
+    double phase_to = 0;    // the same at to
+};
+PhaseFreqResult phase_frequency(const std::vector<double>& rising_times, double from, double to);
 
 // peak: the largest value of y over [from, to], y interpolated at the window's ends, and its time.
 struct PeakResult {

@@ -598,6 +598,120 @@ void test_freq() {
     fails("freq one crossing", run("freq " + f + " --p v(p) --n v(n) --from 2e-9 --to 2.1e-9"));
 }
 
+// ---------------------------------------------------------------- pfreq
+// An FM carrier p - n = 0.3 sin(2 pi phi(t)), phi(t) = f0 (t - tc) + a sin(2 pi fm (t - A)), in
+// cycles: its rising zero crossings lie where phi is a whole number. The window [A, A + 1/fm]
+// holds one whole period of the modulation, so its mean frequency is f0 exactly and its phase
+// advance f0/fm cycles; tc puts phi(A) 0.2 cycle past a crossing. The modulation's phase is 0 at
+// both ends, where its frequency slope is largest (a = 0.05: +-98 MHz of deviation at 9.876 GHz),
+// so the whole cycles inside the window (freq) read a mean over a span that misses 1.6 cycles of
+// it: about 5 MHz low. Interpolating the phase between the crossings either side of each end is
+// off only by the phase's curvature there, which is 0 at both ends.
+double fm_phase(double x, double f0, double tc, double a, double fm, double ta) {
+    return f0 * (x - tc) + a * std::sin(2 * kPi * fm * (x - ta));
+}
+// the time where phi = k, by Newton from the carrier alone (phi rises steadily: |a 2 pi fm| < f0)
+double fm_crossing(double k, double f0, double tc, double a, double fm, double ta) {
+    double x = tc + k / f0;
+    for (int i = 0; i < 60; ++i) {
+        const double d = f0 + a * 2 * kPi * fm * std::cos(2 * kPi * fm * (x - ta));
+        x -= (fm_phase(x, f0, tc, a, fm, ta) - k) / d;
+    }
+    return x;
+}
+
+void test_pfreq() {
+    const double f0 = 9.876e9, fm = 312.5e6, a = 0.05, A = 4e-9, B = A + 1 / fm;
+    const double tc = A - 39.2 / f0;  // phi(A) = 39.2, phi(B) = 39.2 + f0/fm = 70.8032
+    const std::vector<double> t = grid(10e-9, 1e-12, 0.5, 71);
+    auto s = [=](double x) { return 0.3 * std::sin(2 * kPi * fm_phase(x, f0, tc, a, fm, A)); };
+    const std::string f = g_tmp + "/pfreq_fm.txt";
+    write_wave(f, {"time", "v(p)", "v(n)"}, t,
+               {[=](double x) { return 0.9 + s(x); }, [=](double x) { return 0.9 - s(x); }});
+    char wb[100];
+    std::snprintf(wb, sizeof wb, " --from %.15g --to %.15g", A, B);
+    const std::string w = wb;
+    Run r = run("pfreq " + f + " --p v(p) --n v(n)" + w);
+    // 20 kHz: the crossings' linear interpolation between samples reads a few kHz here; the
+    // whole cycles read 5 MHz off, a fraction from the wrong side 0.4 cycle (125 MHz)
+    near("pfreq FM carrier over one modulation period", r, "f_ghz", f0 * 1e-9, 2e-5);
+    near("pfreq FM cycles", r, "cycles", f0 / fm, 1e-4);
+    near("pfreq FM fraction at the start", r, "frac_from", 0.2, 1e-4);
+    near("pfreq FM fraction at the end", r, "frac_to", 0.8032, 1e-4);
+    // whole cycles: the crossings phi = 40 .. 70 inside the window, 30 cycles between them
+    const double r40 = fm_crossing(40, f0, tc, a, fm, A), r70 = fm_crossing(70, f0, tc, a, fm, A);
+    const double whole = 30 / (r70 - r40);
+    Run q = run("freq " + f + " --p v(p) --n v(n)" + w);
+    near("freq FM: whole cycles, as computed", q, "f_ghz", whole * 1e-9, 2e-6);
+    near("freq FM: whole cycles count", q, "cycles", 30, 0);
+    check("freq FM: whole cycles read over 2 MHz off f0", std::fabs(whole - f0) > 2e6,
+          std::to_string((whole - f0) * 1e-6) + " MHz");
+    // p and n swapped: the rising crossings of n - p lie half a cycle on; the same frequency
+    Run sw = run("pfreq " + f + " --p v(n) --n v(p)" + w);
+    near("pfreq FM p and n swapped", sw, "f_ghz", f0 * 1e-9, 2e-5);
+    near("pfreq FM p and n swapped: fraction at the start", sw, "frac_from", 0.7, 1e-4);
+
+    // a steady 9.876 GHz carrier less 0.15 V (p - n = 0.3 sin + 0.15, rising through 0 at a
+    // phase of -1/12 cycle, falling at 7/12: a third of the cycle apart, not a half), window
+    // ends mid-cycle: f0, its phase advance, and each end's fraction from the rising crossings
+    {
+        const double ta = 2.00037e-9, tb = 13.51e-9, tz = 17e-12;
+        auto y = [=](double x) { return 0.3 * std::sin(2 * kPi * f0 * (x - tz)) + 0.15; };
+        const std::string g = g_tmp + "/pfreq_offset.txt";
+        write_wave(g, {"time", "v(p)", "v(n)"}, grid(15e-9, 2e-12, 0.5, 72),
+                   {[=](double x) { return 0.9 + y(x); }, [](double) { return 0.9; }});
+        auto frac = [=](double x) {
+            const double ph = f0 * (x - tz) + 1.0 / 12;
+            return ph - std::floor(ph);
+        };
+        char gw[100];
+        std::snprintf(gw, sizeof gw, " --from %.15g --to %.15g", ta, tb);
+        Run o = run("pfreq " + g + " --p v(p) --n v(n)" + gw);
+        near("pfreq steady, offset", o, "f_ghz", f0 * 1e-9, 2e-5);
+        near("pfreq steady, offset: cycles", o, "cycles", f0 * (tb - ta), 1e-4);
+        near("pfreq steady, offset: fraction at the start", o, "frac_from", frac(ta), 1e-3);
+        near("pfreq steady, offset: fraction at the end", o, "frac_to", frac(tb), 1e-3);
+        // p and n swapped: the rising crossings of -(p - n) are p - n's falling ones, 2/3 cycle on
+        Run os = run("pfreq " + g + " --p v(n) --n v(p)" + gw);
+        near("pfreq steady, offset, p and n swapped", os, "f_ghz", f0 * 1e-9, 2e-5);
+        const double fs = frac(ta) - 2.0 / 3 - std::floor(frac(ta) - 2.0 / 3);
+        near("pfreq steady, offset, swapped: fraction at the start", os, "frac_from", fs, 1e-3);
+        // a window of its own whole cycles reads what freq reads
+        const double c1 = tz - 1.0 / (12 * f0) + 30 / f0, c2 = c1 + 100 / f0;
+        char cw[100];
+        std::snprintf(cw, sizeof cw, " --from %.15g --to %.15g", c1 - 1e-15, c2 - 1e-15);
+        near("pfreq on a window of whole cycles", run("pfreq " + g + " --p v(p) --n v(n)" + cw), "cycles", 100, 1e-4);
+        // failures: a window that ends after the last crossing or starts before the first, an
+        // empty or reversed window, no --from or --to, a p - n that never crosses, a missing column
+        fails("pfreq: window past the last crossing", run("pfreq " + g + " --p v(p) --n v(n) --from 2e-9 --to 14.998e-9"));
+        fails("pfreq: window before the first crossing", run("pfreq " + g + " --p v(p) --n v(n) --from 1e-12 --to 5e-9"));
+        fails("pfreq: empty window", run("pfreq " + g + " --p v(p) --n v(n) --from 5e-9 --to 5e-9"));
+        fails("pfreq: reversed window", run("pfreq " + g + " --p v(p) --n v(n) --from 6e-9 --to 5e-9"));
+        fails("pfreq: no --to", run("pfreq " + g + " --p v(p) --n v(n) --from 5e-9"));
+        fails("pfreq: no --from", run("pfreq " + g + " --p v(p) --n v(n) --to 5e-9"));
+        fails("pfreq: --to not a number", run("pfreq " + g + " --p v(p) --n v(n) --from 5e-9 --to 6e-9s"));
+        fails("pfreq: never crosses", run("pfreq " + g + " --p v(n) --n v(n) --from 5e-9 --to 6e-9"));
+        fails("pfreq: missing column", run("pfreq " + g + " --p v(p) --n v(nope) --from 5e-9 --to 6e-9"));
+        Run bin = run_bin("pfreq " + g + " --p v(p) --n v(n) --from 2e-9 --to 14.998e-9");
+        fails("binary: pfreq past the last crossing", bin);
+        check("binary: pfreq stdout empty on error", bin.out.empty(), bin.out);
+    }
+    // the committed waveform with a garbled field between crossings, and a missing file
+    const std::string c = g_cases;
+    const std::string gw = " --p v(tp) --n v(tn) --from 40e-12 --to 180e-12";
+    fails("pfreq: garbled field (committed)", run("pfreq " + c + "/pfreq_garbled.txt" + gw));
+    fails("binary: pfreq garbled field", run_bin("pfreq " + c + "/pfreq_garbled.txt" + gw));
+    {   // the same file with the field mended reads its 10 GHz: the failure is the field's
+        std::string text = slurp(c + "/pfreq_garbled.txt");
+        const std::size_t at = text.find("8.99999e-01e2");
+        check("pfreq_garbled.txt holds its garbled field", at != std::string::npos);
+        if (at != std::string::npos) text.replace(at, 13, "8.99999e-01  ");
+        write_text(g_tmp + "/pfreq_mended.txt", text);
+        near("pfreq: the garbled file mended", run("pfreq " + g_tmp + "/pfreq_mended.txt" + gw), "f_ghz", 10, 1e-3);
+    }
+    fails("pfreq: missing file", run("pfreq " + g_tmp + "/no_such_file.txt --p a --n b --from 0 --to 1e-9"));
+}
+
 // ---------------------------------------------------------------- mean
 void test_mean() {
     const std::vector<double> t = grid(5e-9, 7e-12, 0.6, 61);
@@ -1295,6 +1409,7 @@ int main(int argc, char** argv) {
     test_duty();
     test_pulses();
     test_freq();
+    test_pfreq();
     test_mean();
     test_peak();
     test_zero();

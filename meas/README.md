@@ -133,6 +133,30 @@ names give (ps, GHz, %, dBc).
 - It takes the n rising zero crossings of p - n inside the window and prints
   `f_ghz` = (n - 1) / (r_last - r_first) and `cycles` = n - 1.
 - It fails if the window holds fewer than two rising crossings.
+- It is the mean frequency over the whole cycles inside the window, not over the window: up to
+  a cycle at each end is left out. Where the frequency moves within the window (the sampler's
+  track and hold, once a reference period) and the window's ends must count, use pfreq.
+
+### pfreq: frequency over exactly a window, from the interpolated phase
+
+    pfreq FILE --p NAME --n NAME --from T --to T
+
+- r_0 < r_1 < ... are the rising zero crossings of p - n (interpolated as in phase). The phase
+  in cycles at time x is phi(x) = i + (x - r_i) / (r_{i+1} - r_i) for r_i <= x < r_{i+1}:
+  linear between the crossings either side.
+- `f_ghz` = (phi(to) - phi(from)) / (to - from), `cycles` = phi(to) - phi(from) (fractional),
+  and `frac_from`, `frac_to`: the fraction of a cycle at each end, (x - r_i) / (r_{i+1} - r_i).
+  `f_ghz` and `cycles` are printed to 12 significant digits (0.01 Hz at 10 GHz), as benches
+  take differences of them.
+- For a frequency that moves with the reference (the sampler's track and hold), a window of
+  whole reference periods reads their mean, wherever the oscillator's crossings fall against the
+  window's ends. freq over the same window can read up to about 0.8 MHz off it at 10 GHz over two
+  reference periods (docs/notes/meas-pfreq-window.md). The vco bench's sensitivities and drift
+  and the loop bench's preset frequency (probes and lock passes) are read with it.
+- The only error left is the phase's curvature within the cycle at each end (the frequency's
+  change within one oscillator period), besides the crossings' own interpolation.
+- Both --from and --to are needed. It fails if to <= from, if no rising crossing lies at or
+  before from, or if none lies after to (a run must go on past its last window by a crossing).
 
 ### mean: time-weighted mean
 
@@ -339,6 +363,23 @@ status and its empty stdout. The tolerances catch a factor of 2, a swapped edge 
   without `--high`, and windows after, before, past the end of the data or empty.
 - **freq**: 9.876 GHz to 10 kHz, with the cycle count known from the construction, also with
   p and n swapped. Too few crossings give exit 2.
+- **pfreq**: a 9.876 GHz carrier with its phase modulated at 312.5 MHz (a = 0.05 cycle: +-98 MHz),
+  over one modulation period [4, 7.2] ns whose ends lie 0.2 and 0.8032 cycle past a rising
+  crossing, at the modulation's phase 0 (its frequency slope largest, the phase's curvature 0):
+  - pfreq reads 9.876 GHz to 20 kHz, 31.6032 cycles to 1e-4, and the fractions 0.2 and 0.8032
+    to 1e-4 (0.7 at the start with p and n swapped, the same frequency). freq over the same
+    window reads 30 cycles over its crossings' span, computed in the test from the phase itself
+    (5.2 MHz low, and the test checks it is more than 2 MHz off): whole cycles are visibly wrong
+    there and interpolation right.
+  - A steady carrier with a 0.15 V offset on p - n (rising crossings a third of a cycle before the
+    falling ones, not half), window ends mid-cycle: f0 to 20 kHz, its cycles, and each end's
+    fraction from the rising crossings (and from the falling ones with p and n swapped), so a
+    falling or either-direction crossing is caught. A window of 100 whole cycles reads 100.
+  - Failures (exit 2, and through the binary with an empty stdout): a window past the last
+    crossing or before the first, empty or reversed, no --from or --to, --to not a number, a p - n
+    that never crosses, a missing column or file, and the committed
+    tests/cases/meas/pfreq_garbled.txt (a garbled field inside the window; the same file mended
+    in the test reads 10 GHz, so the failure is the field's).
 - **mean**: a ramp over a window that ends between samples (exact), the ramp over the whole
   run, and a sine on a DC current. An empty window and windows that begin before or end
   after the data give exit 2.

@@ -56,7 +56,8 @@ the machine's load moves the cost that much.
 - What is left in the deck: the band runs ran 0.1 ns past W2, which nothing reads (freq and mean
   need data only up to W2's end): now 0.02 ns (1.3 ns a corner, under 1 %), and the reference node
   is no longer saved or written (nothing reads it). The start and sensitivity runs keep their 0.1
-  ns: pfreq needs a crossing after the window's end.
+  ns: pfreq (nossclk_meas pfreq, docs/notes/meas-pfreq-window.md) needs a crossing after the
+  window's end.
 
 **Fix (benches/vco.sp).** Those two trims only; the windows, step, kicks, runs, solver and loads are
 unchanged, and every figure is the same to the printed digit (table below). Not met: the bench still
