@@ -13,7 +13,9 @@
 # the filter alone with hold high (ctl0_v); the argument 'mid' starts ctl at vdd/2 instead, as the
 # deck did before, and ctl then relaxes to the tap through the divider's 9.75 kohm into the
 # filter's 43 pF (0.42 us), which at the oscillator's 200 to 250 MHz/V moves the frequency by some
-# tenths of a MHz over the windows (docs/notes/bias-fll-enable-creep.md). The frequency is read by nossclk_meas freq in windows of 6 reference periods,
+# tenths of a MHz over the windows (docs/notes/bias-fll-enable-creep.md). The frequency is read by nossclk_meas pfreq
+# (the phase interpolated at the window's ends: docs/notes/meas-pfreq-window.md; window 0, from t = 0,
+# by nossclk_meas freq, whole cycles) in windows of 6 reference periods,
 # window j from 6 j Tref to 6 (j + 1) Tref; div_en falls at 60 Tref (the end of window 9).
 # Figures:
 #   f_wJ_mhz       window J's frequency, less 32 fref (MHz), J = 0..11
@@ -90,7 +92,8 @@ TDOFF=$(calc "10*$TW"); [ "$NW" -ge 12 ] || TDOFF=$(calc "2*$TSTOP")
   echo ".include $SIGNOFF_NETLIST"
   echo ".include $ROOT/circuits/nossclk_analog.spice"
   echo ".param bk0=$((BANK & 1)) bk1=$(((BANK >> 1) & 1)) bk2=$(((BANK >> 2) & 1)) bk3=$(((BANK >> 3) & 1))"
-  echo ".param tdoff=$TDOFF tstop=$TSTOP fllon=$FLLON ctl0=$CTL0"
+  # 0.2 ns past the last window, so that pfreq finds a crossing after its end
+  echo ".param tdoff=$TDOFF tstop=$(calc "$TSTOP + 0.2e-9") fllon=$FLLON ctl0=$CTL0"
   [ -z "$SOLVER" ] || echo ".options klu"
   cat "$ROOT/benches/dev/creep.sp"
   echo ".end"
@@ -105,7 +108,9 @@ fi
 P='v(xtop.tp)'; N='v(xtop.tn)'
 declare -a F
 for j in $(seq 0 $((NW - 1))); do
-  "$MEAS" freq creep_wave.txt --p "$P" --n "$N" --from "$(calc "$j*$TW")" --to "$(calc "($j+1)*$TW")" > f$j.txt
+  # window 0 starts at t = 0, before any crossing, where pfreq has no phase: whole cycles there
+  m=pfreq; [ "$j" = 0 ] && m=freq
+  "$MEAS" $m creep_wave.txt --p "$P" --n "$N" --from "$(calc "$j*$TW")" --to "$(calc "($j+1)*$TW")" > f$j.txt
   F[$j]=$(calc "($(fig f_ghz f$j.txt)*1e9 - 32*$SIGNOFF_FREF)/1e6")
   echo "f_w${j}_mhz = ${F[$j]}"
 done
@@ -117,7 +122,7 @@ echo "drift_mhz = $(calc "${F[$JL]} - ${F[1]}")"
 K8=$(awk -v a="$TREF" -v b="$([ "$NW" -ge 12 ] && echo "$TDOFF" || echo "$TSTOP")" 'BEGIN { print int((b - 20e-9)/(8*a)) - 1 }')
 lo=""; hi=""
 for k in $(seq 0 $K8); do
-  "$MEAS" freq creep_wave.txt --p "$P" --n "$N" --from "$(calc "20e-9 + $k*8*$TREF")" --to "$(calc "20e-9 + ($k+1)*8*$TREF")" > g$k.txt
+  "$MEAS" pfreq creep_wave.txt --p "$P" --n "$N" --from "$(calc "20e-9 + $k*8*$TREF")" --to "$(calc "20e-9 + ($k+1)*8*$TREF")" > g$k.txt
   g=$(calc "($(fig f_ghz g$k.txt)*1e9 - 32*$SIGNOFF_FREF)/1e6")
   echo "f8_w${k}_mhz = $g"
   if [ -z "$lo" ]; then lo=$g; hi=$g; fi
