@@ -69,7 +69,11 @@ blocks by it. Figures here are design targets, not results; results are in the g
 
 ## Loads a block bench uses (until the real next stage is in the bench)
 - tank (tp/tn), each side: sampler follower 10 fF, div2_cml input 20 fF, outbuf input 25 fF,
-  wiring 15 fF.
+  wiring 15 fF. These were the first estimates. Every bench that holds the tank now simulates the
+  real next stages (the vco bench: the drawn sampler and pump cell's extraction, div2_cml, outbuf).
+  The drawn cell loads each tank node with 27.6 fF at typ, 28.3 at slow and 26.1 at fast
+  (extracted, sspd_load bench; docs/extracted-vs-schematic.md). The bands were re-centred for that
+  load (docs/notes/vco-bank-recentred.md), and the band rows are met with it.
 - ref: 40 fF of gates; its 25 fF of wiring is an estimated load inside refbuf.spice.
 - sp/sn: lockcmp input 5 fF a side.
 - ctl: the filter (R 6 kohm with C1 40 pF, C2 3 pF: circuits/lpf.spice) and the varactor.

@@ -56,3 +56,13 @@ figure (ref_spur) is read from the loop bench, with the extracted cell.
 **Run.** `signoff sim signoff/nossclk.toml sspd_load --corner typ` and `signoff sim
 signoff/nossclk.toml sspd_spur --corner typ` (both benches are asked for in signoff/nossclk.toml).
 Figures: docs/datasheet.md (generated).
+
+**The drawn cell's tank load, against the first estimate.** docs/interfaces.md gave block benches
+10 fF a tank node for the sampler before the sampler had a circuit; the cell with its dummy hold
+path loads each node with 22.9 fF on the schematic and 27.6 / 28.3 / 26.1 fF extracted (typ / slow
+/ fast; docs/extracted-vs-schematic.md, `make compare-extracted` at commit e41269d), about 8.5 % of
+the tank's 325 fF a node. Every bench on the tank simulates the extraction, the bands were
+re-centred for it (docs/notes/vco-bank-recentred.md), and CI's clean-clone run of commit 575c2ff
+meets band_low, band_high and band_overlap, the jitter (0.21 ps against 1.5) and ref_spur (-43.8 to
+-44.8 dBc against -40) with it. So the 10 fF was a placeholder, not a budget the design missed:
+docs/interfaces.md now says so, and the open row sampler_tank_load was removed.
