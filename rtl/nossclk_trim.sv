@@ -10,6 +10,11 @@
 // wrong way for a calibration: fast, with the highest detector gain, has the smallest step. So no
 // rule from the step lands the bandwidth near one target: it stays a fixed code, chosen by the loop
 // model, with one step down where the band step is large.
+// Over the process corners' temperature sweeps and the sampler's mismatch draws (model) it misses
+// the specification's bandwidth row (open row trim_bandwidth_spread): no quantity that the logic
+// reads with the present blocks tracks the loop gain, and none of its outputs (hold, bank, ss_en,
+// the helper) gives the locked loop a stimulus of known size for a closed-loop reading
+// (docs/notes/logic-trim-honest.md, attempts 1 to 5).
 // Rule: target = TRIM_CODE - 1 (6) if the search's final band is at or below TRIM_BAND (the
 // register, reset 2: the three top bands), else TRIM_CODE (7). The band step falls with the code
 // along the bank by the f^3 law (about 3 % a code), so within a corner the final band's code

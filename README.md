@@ -236,7 +236,7 @@ met, each with its cause and fix); signoff/nossclk.toml names every bench.
 | path | what |
 |---|---|
 | circuits/ | the analog leaf blocks and the analog top (hand-written SPICE) |
-| benches/ | one ngspice deck a block with its post script; loop.sh and loop.sp (the whole loop); blockruns.sh with benches/char/ (the model's block runs); model.sh, logic.sh, pnr.sh (command benches); benches/dev/ (a creep deck, not in CI) |
+| benches/ | one ngspice deck a block with its post script; loop.sh and loop.sp (the whole loop); blockruns.sh with benches/char/ (the model's block runs); model.sh, logic.sh, pnr.sh (command benches); benches/dev/ (a creep deck and trim_study.py, the gain trim's design study on the model; not in CI) |
 | rtl/ | the logic, synthesisable SystemVerilog, one block a file |
 | flow/ | the logic through the kit's stock OpenROAD flow: run.sh, config.mk, the SDC (`make pnr`); benches/pnr.sh times the routed design at slow and fast |
 | model/ | the C++ event-driven loop model around the Verilated logic, and its tests |

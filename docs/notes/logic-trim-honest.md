@@ -56,10 +56,84 @@ the reference range (`nossclk_model trim-table` on tests/cases/model/params_*.tx
 the rule's code is inside the rows at 72 of 78 references; at fast, code 7 gives 5.15 to 5.95 MHz
 at 308.75, 313.25, 315.25, 317.25 and 317.75 MHz, and no code meets the rows at 306.75 MHz (the
 table's kss at that lock point; 1.19 MHz, 39 deg at code 7). A trim that calibrates needs a
-measure of the detector gain (or an amplitude reference that holds it over the corners). Not found
-(by reading the logic and the model, no model run of a candidate): in lock the logic can move
-only ptrim, which leaves the locked phase where it is (the pump's zero does not move), so ss_win
-does not see the gain; the logic has no way to displace the phase and time the answer.
+measure of the loop gain; the attempts below looked for one.
+
+## Attempts
+
+Figures are the model's sampled linear loop (`nossclk_model trim`: the search emulated at hold_v,
+the final band, every ptrim code; `trim-table`: the same at every reference from 306.25 to 318.75
+MHz in 0.5 MHz steps), on three sets of block runs, all of the schematic with the sampler and pump
+cell extracted: CI's clean-clone run of commit 575c2ff (typ, slow, fast); the process corners'
+temperature sweeps of docs/sweeps/temperature.md (ss_nom, ff_nom, fs_nom, sf_nom at -40 to 125 C,
+commit cf55eea; 24 sets; an earlier copy of ss_nom at 26, 59 and 92 C holds the same figures and is
+not counted twice); the 300 mismatch draws of docs/sweeps/draws.md (kss and the detector's zero
+drawn, benches/sweeps.sh; the 3 draws at fast that never lock in `nossclk_model run` are counted
+here too, as the trim's view needs no lock). With the present rule: 3 of 3 CI sets, 12 of 24 sweep
+sets and 281 of 300 draws inside the rows (2 to 5 MHz, at least 55 deg); over the reference range
+435 of 702 (27 sets x 26 references). `python3 benches/dev/trim_study.py SETS` prints every figure
+below (SETS: lines "label path", its header says how).
+
+1. A threshold on the counted band step (above, Fix): the step of the final pair is within +-1
+   count at W = 128, and typ and slow lie 0.78 count apart; the logic bench's typ start took code 6.
+   Replaced by the rule on the final band's code, which sets the same codes (7 / 6 / 7).
+2. The quantities the logic counts now (the final band, the band step, the final band's count at
+   hold_v less 4W, which places the locked ctl on the varactor's curve) against the bandwidth at
+   code 7 over the 27 CI and sweep sets (3.30 to 6.91 MHz): correlations with its logarithm -0.20,
+   +0.24 (the step's logarithm) and +0.18; a log-linear estimate on any of them, or on all three,
+   misses by x1.20 to x1.23 rms left one out, no better than a constant (x1.20). By band over the
+   reference range, the codes that hold the rows at every set landing there lie within 0 to 5 (at
+   most 1 to 5 by band, 2 to 6 codes under the present 7; that would be a table on all 702
+   points), and at band 9 there is none: ff_nom at -40 C and 318.25 MHz needs code 0, typ at
+   306.25 MHz code 3 or more. Cause: the loop gain goes as kss
+   (the sampled amplitude times the pump's transconductance) x tau x Kvco x R, and over the sets
+   kss x tau moves x1.67, Kvco at the lock point x1.55 and R x1.25, independently and partly
+   cancelling (ss_nom at 26 C: kss x1.16, tau x1.27, Kvco x1.39 and R x1.10 against typ); the counts
+   see only the tank (band, step) and the lock point's place (the count at hold_v), not the
+   detector.
+3. The lock window's width as a reading of the sampled amplitude (design study, not built). The
+   window is a fixed held voltage, so its width in phase goes as 1/(sampled amplitude):
+   lock_window_s x sampler_v_per_rad is 1.38 to 1.61 ps V/rad over the CI sets, while kss x1.9. The
+   logic could read it in lock by an open-loop beat: ss_en low (ctl held), the bank one code off
+   for 1024 clk cycles, the share of reads of ss_win inside the window is 2 theta_w / pi; then the
+   bank back and a relock at the same frequency. The study emulates the 1024 reads one by one as
+   the model's comparator decides. An estimate log(bw7) = 1.299 - 0.0676 band - 1.541 log(theta_w),
+   fitted on 12 of the 27 sets (44 %: the four process corners at -40, 26 and 92 C), with the code
+   taken from typ's pulse widths (the pulser's design ratio): at a target of 3.9 MHz the 15 sets
+   not fitted on are all inside the rows (CI's 3.30 to 4.42 MHz, the sweep's 3.48 to 4.26), 388 of
+   390 of their references and 298 of 300 draws (slow 1 and typ 1 outside); at 3.5 MHz 389 of 390
+   and 294 of 300 (6 at fast under 55 deg). It changes the CI corners' codes: 7 / 5 / 6 at 3.9 MHz,
+   6 / 4 / 4 at 3.5 MHz. Not built: it is a three-coefficient fit whose exponent (-1.5, not -1) and
+   band term (-6.8 % a code) have no derivation, the target was chosen by looking at the draws, the
+   draws' kss (x0.82 to x1.17 of the mean at slow, x0.72 to x1.55 over the corners) is not seen by
+   it, the beat comes within 0.009 cycle a read of a whole cycle at one reference (the reads then
+   visit few phases; within 0.05 cycle at 131 of 702), and building it moves the sequencer (a probe
+   in TRIM with loss of lock not looked for and a relock through SS), benches/trim_code.sh and the
+   code blockruns.sh measures kss at (the window comes from the same runs), and the loop presets.
+4. Closed-loop readings with the stimuli the logic has in lock (CI's sets, code 7). ptrim alone
+   leaves the locked phase where it is (the pump's zero does not move with the width). Hold's leak
+   into ctl ((ctl - hold_v) / hold_r: +7.3 / +3.8 / -2.2 uA at typ / slow / fast) would need a held
+   sin(theta) of 3.76 / 1.67 / 1.02 at code 7 (1.67 / 0.75 / 0.46 at 15), past what the detector
+   gives at typ at any code, and zero where ctl locks at hold_v; one clk cycle of hold kicks the
+   phase by 0.63 / 0.43 / 0.19 rad against windows of 0.73 / 0.86 / 0.49 rad, by a charge that
+   depends on ctl - hold_v; a bank code for one clk cycle moves 1.085 / 1.269 / 0.885 cycles,
+   whose fraction the step counted to +-1 count gives to +-0.25 cycle, and the bank's nodes settle
+   over tens of ns; a divider restart under the helper pumps 37 to 55 rad; the pull-in of a band
+   step by the sub-sampling loop alone takes 29 / 43 / 5 ms (Adler's mean detector current through
+   the filter's impedance at the beat, where C2 shunts R). None is a stimulus of known size and of
+   the order of the window, so none reads Kd x Kvco. Not run in the model.
+5. A lower code where the bandwidth is highest (a centring, not a calibration): all codes 2 lower
+   (5 / 4 / 5 at typ / slow / fast) puts 22 of 24 sweep sets and 298 of 300 draws inside the rows
+   (ss_nom at 26 C still 6.08 MHz); code 4 at bands 0 to 2 alone holds the 100 draws at slow (3.42
+   to 4.81 MHz) and leaves the sweep at 12 of 24. Not kept: each is a shift chosen on the points it
+   is judged on, it moves the CI codes and the loop presets, and neither meets the row.
+
+Still open: the row. A gain trim that calibrates needs a stimulus of known size in lock that the
+blocks do not give: for example a switched current I of about 1 uA into ctl from the bias, whose
+held error I / Kd (about 0.5 rad at Kd = 2 uA/rad) the lock comparator reads against the window
+whose width attempt 3 reads, and which with the loop open moves the frequency by I Kvco T / C in a
+time T, read by the counter; or a reference-path delay step of a few ps (the time the loop takes
+back into the window). That is a change of the analog blocks, outside the logic.
 
 Run: `build/model/nossclk_model trim --params tests/cases/model/params_typ.txt` (and slow, fast,
-and CI's params.txt), `build/model/nossclk_model run --params ...`, `make -C rtl synth`.
+and CI's params.txt), `build/model/nossclk_model run --params ...`, `make -C rtl synth`; attempts 2
+to 5: `python3 benches/dev/trim_study.py SETS` on the sets named above.
