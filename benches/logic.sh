@@ -9,10 +9,14 @@
 #    ways), at every corner kicks that the loop absorbs (no loss of lock) and offsets it cannot
 #    ride (loss of lock, relock), loss of lock and relock, the LOL_CNT threshold, FLL to IDLE on
 #    run low and restart, the helper order at every transition, a reset in mid-search, register
-#    overrides, the LOCK_CNT threshold). The corners' block figures are the params files of
-#    tests/cases/model/ (below); the cases not named for a corner use typ's (the end-band cases
-#    fast's).
-#    It prints a line a case, then failures = N (failed cases) and cases = N.
+#    overrides, the LOCK_CNT threshold), and the kick table of loss of lock at every corner (kicks
+#    of 50 ns to 3 us and offsets of 10 us: raised before the kick ends if the loop slipped a cycle
+#    in it, never if it slipped none; docs/notes/logic-lol-score.md). The corners' block figures
+#    are the params files of tests/cases/model/ (below); the cases not named for a corner use
+#    typ's (the end-band cases fast's); the kick table uses params_ext_CORNER.txt (a run with the
+#    drawn cell's extraction).
+#    It prints a line a case, then failures = N (failed cases), cases = N and misses = N (the kick
+#    table's listed misses: kicks known to break its rule, printed and counted, not failures).
 # 2. tests/rtl/run.sh: the logic's own Icarus unit bench (unit_cases, unit_failures); its cases and
 #    failures are added into the two figures (model_cases, model_failures, unit_cases and
 #    unit_failures are printed apart too).
@@ -43,16 +47,20 @@ for c in typ slow fast; do
   elif [ -s "$ROOT/tests/cases/model/params_hand_$c.txt" ]; then PF[$c]="$ROOT/tests/cases/model/params_hand_$c.txt"
   else echo "logic: no params file for corner $c in tests/cases/model/" >&2; exit 2; fi
   echo "# corner $c: ${PF[$c]#$ROOT/}"
+  [ -s "$ROOT/tests/cases/model/params_ext_$c.txt" ] || { echo "logic: tests/cases/model/params_ext_$c.txt (the kick table's params) is missing" >&2; exit 2; }
 done
+echo "# the kick table: tests/cases/model/params_ext_{typ,slow,fast}.txt"
 
-"$MODEL" logic --typ "${PF[typ]}" --slow "${PF[slow]}" --fast "${PF[fast]}" > "$OUT/logic_cases.txt" 2> "$OUT/logic_cases.err" || {
+K="$ROOT/tests/cases/model/params_ext"
+"$MODEL" logic --typ "${PF[typ]}" --slow "${PF[slow]}" --fast "${PF[fast]}" \
+  --kick-typ "${K}_typ.txt" --kick-slow "${K}_slow.txt" --kick-fast "${K}_fast.txt" > "$OUT/logic_cases.txt" 2> "$OUT/logic_cases.err" || {
   echo "logic: nossclk_model logic failed" >&2; cat "$OUT/logic_cases.err" >&2; exit 1; }
 fig() { # NAME FILE: the integer value of 'NAME = N' in FILE, or fail
   awk -v n="$1" '$1 == n && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; f = 1 } END { if (!f) exit 1 }' "$2" ||
     { echo "logic: no figure $1 in $2" >&2; exit 1; }
 }
-grep -v -E '^(failures|cases) =' "$OUT/logic_cases.txt"
-MF=$(fig failures "$OUT/logic_cases.txt"); MC=$(fig cases "$OUT/logic_cases.txt")
+grep -v -E '^(failures|cases|misses) =' "$OUT/logic_cases.txt"
+MF=$(fig failures "$OUT/logic_cases.txt"); MC=$(fig cases "$OUT/logic_cases.txt"); MM=$(fig misses "$OUT/logic_cases.txt")
 
 [ -f "$ROOT/tests/rtl/run.sh" ] || { echo "logic: tests/rtl/run.sh (the logic's unit bench) is missing" >&2; exit 2; }
 set +e
@@ -69,6 +77,7 @@ echo "unit_cases = $UC"
 echo "unit_failures = $UF"
 echo "cases = $((MC + UC))"
 echo "failures = $((MF + UF))"
+echo "misses = $MM"
 
 [ -f "$ROOT/tests/reset/run.sh" ] || { echo "logic: tests/reset/run.sh (the Icarus reset test) is missing" >&2; exit 2; }
 bash "$ROOT/tests/reset/run.sh" > "$OUT/reset.txt" 2> "$OUT/reset.err" || {

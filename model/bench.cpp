@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <memory>
 
 #include "analysis.h"
 
@@ -129,12 +130,18 @@ ColdStart cold_start(const Params& p, double t_max, double div_offset) {
   return r;
 }
 
-KickResponse kick_response(const Params& p, double df, double dur, int lol_cnt) {
+KickResponse kick_response(const Params& p, double df, double dur, int lol_cnt, bool answer, const std::string& trace) {
   KickResponse r;
+  std::unique_ptr<FILE, int (*)(FILE*)> tfile(nullptr, std::fclose);
+  if (!trace.empty()) {
+    tfile.reset(std::fopen(trace.c_str(), "w"));
+    if (!tfile) throw std::runtime_error("cannot write " + trace);
+  }
+  FILE* tf = tfile.get();
   Harness h(p);
   h.loop().record(true);
   h.power_on();
-  h.write(R_LOL_CNT, static_cast<uint8_t>(lol_cnt));
+  if (lol_cnt >= 0) h.write(R_LOL_CNT, static_cast<uint8_t>(lol_cnt));
   if (!h.run_until_lock(h.t_release() + 60e-6)) return r;
   if (!h.run_until_status(S_TRIM_DONE, h.loop().t() + 20e-6)) return r;
   r.locked = true;
@@ -148,10 +155,13 @@ KickResponse kick_response(const Params& p, double df, double dur, int lol_cnt) 
   const size_t i0 = h.loop().samples().size();
   double tk = h.loop().t();
   h.loop().set_freq_offset(tk, tk + dur, df);
+  if (!answer) h.loop().hold_controls(true);
   long rises = h.lock_rises();
   bool dropped = false;
   long cyc = h.loop().clk_cycles();
   int run = 0, score = 0;
+  long n_end = 0;
+  bool end_seen = false;
   h.loop().run_while_not(
       [&] {
         if (!h.loop().pins().lock) dropped = true;
@@ -168,6 +178,20 @@ KickResponse kick_response(const Params& p, double df, double dur, int lol_cnt) 
           score = std::max(0, score - 1);
         }
         r.peak_score = std::max(r.peak_score, score);
+        // cycle slips: the crossing held against the one before the kick, during the offset and
+        // after its end (against the one held at the end)
+        long n = held() - n0;
+        double t = h.loop().t() - tk;
+        if (t < dur) {
+          r.slips_in = n;
+          if (n != 0 && r.t_slip_in < 0) r.t_slip_in = t;
+        } else {
+          if (!end_seen) { n_end = n; end_seen = true; }
+          if (n != n_end && r.t_slip_after < 0) r.t_slip_after = t;
+        }
+        if (tf)
+          std::fprintf(tf, "%.4f %d %.2f %.4f %d %d %ld\n", t * 1e6, h.loop().pins().ss_win ? 1 : 0,
+                       h.loop().samples().back().err_s * 1e12, h.loop().ctl(), score, h.loop().pins().lol ? 1 : 0, n);
         return false;
       },
       tk + dur + 3e-6);
@@ -702,19 +726,92 @@ Fails case_lock_cnt(const Params& p, std::vector<std::string>& notes) {
   return f;
 }
 
+// the kick table (docs/notes/logic-lol-score.md): at one corner, each kick (df for dur) a fresh
+// start kicked 15 us after the lock, the logic's outputs held from the kick on, so that the loop
+// gives its own answer and the logic its verdict (kick_response). A designer's rule: a kick during
+// which the loop slips a cycle must raise loss of lock before the kick ends; one during which it
+// slips none must not raise it before the kick ends, and afterwards only if the loop slips after
+// the kick's end (within the 3 us that follow). A kick in `listed` that breaks the rule is a listed
+// miss (printed, not a failure); one that keeps it is noted as passing now.
+struct Kick {
+  double df_mhz, dur_ns;
+};
+Fails case_kick_table(const Params& p, const std::vector<Kick>& kicks, const std::vector<Kick>& listed,
+                      std::vector<std::string>& notes, std::vector<std::string>& misses) {
+  Fails f;
+  int slipped = 0, raised_in = 0, absorbed = 0, rode = 0, after = 0, raised_after = 0;
+  for (const Kick& k : kicks) {
+    KickResponse r = kick_response(p, k.df_mhz * 1e6, k.dur_ns * 1e-9);
+    std::string tag = fmt("%.1f MHz for %.0f ns", k.df_mhz, k.dur_ns);
+    if (!r.locked) { f.push_back(tag + ": no lock before the kick"); continue; }
+    double dur = k.dur_ns * 1e-9;
+    bool in = r.t_lol >= 0 && r.t_lol < dur;
+    std::string bad;
+    if (r.slips_in != 0) {
+      ++slipped;
+      if (in) ++raised_in;
+      else bad = r.t_lol >= 0 ? fmt("%.0f cycles slipped from %.3f us, loss of lock only %.3f us after the kick's end", double(r.slips_in), r.t_slip_in * 1e6, (r.t_lol - dur) * 1e6)
+                              : fmt("%.0f cycles slipped from %.3f us, no loss of lock", double(r.slips_in), r.t_slip_in * 1e6);
+    } else if (in) {
+      ++absorbed;
+      bad = fmt("no cycle slipped, loss of lock %.3f us into the kick", r.t_lol * 1e6);
+    } else if (r.t_slip_after >= 0) {
+      ++after;
+      if (r.t_lol >= 0) ++raised_after;
+      else bad = fmt("no cycle slipped in the kick, some after its end (from %.3f us), no loss of lock", r.t_slip_after * 1e6);
+    } else {
+      ++absorbed;
+      if (r.t_lol >= 0) bad = fmt("no cycle slipped, loss of lock %.3f us after the kick's end", (r.t_lol - dur) * 1e6);
+      else ++rode;
+    }
+    bool is_listed = std::any_of(listed.begin(), listed.end(), [&](const Kick& l) { return l.df_mhz == k.df_mhz && l.dur_ns == k.dur_ns; });
+    if (!bad.empty()) (is_listed ? misses : f).push_back(tag + ": " + bad);
+    else if (is_listed) notes.push_back("listed miss passes now: " + tag);
+  }
+  notes.push_back(fmt("%.0f kicks slipped a cycle, %.0f raised loss of lock before their end", slipped, raised_in) +
+                  fmt("; %.0f slipped none, %.0f raised none", absorbed, rode) +
+                  fmt("; %.0f slipped after their end only, %.0f raised it then", after, raised_after));
+  return f;
+}
+
+// the kick table's kicks: 50 ns to 1 us of 1 to 7 MHz either way, 3 us of up to 3.5 MHz, and
+// offsets of 10 us of 2 to 300 MHz either way (3.5 MHz: between the largest step no corner slips
+// on and the smallest that slips; 39, 78 and 156 MHz near fref / 8, / 4 and / 2, where the reads,
+// one every fourth decision, alias)
+std::vector<Kick> kick_table_kicks() {
+  std::vector<Kick> v;
+  for (double t : {50.0, 100.0, 200.0, 300.0, 500.0, 1000.0})
+    for (double d : {1.0, 2.0, 3.0, 4.0, 5.0, -1.0, -2.0, -3.0, -4.0, -5.0, 7.0, -7.0}) v.push_back({d, t});
+  for (double d : {1.0, 2.0, 3.0, -1.0, -2.0, -3.0, 3.5, -3.5}) v.push_back({d, 3000.0});
+  return v;
+}
+std::vector<Kick> kick_table_offsets() {
+  std::vector<Kick> v;
+  for (double d : {2.0, 3.0, 3.5, 4.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 39.0, 50.0, 78.0, 100.0, 156.0, 200.0, 300.0}) {
+    v.push_back({d, 10000.0});
+    v.push_back({-d, 10000.0});
+  }
+  return v;
+}
+
 }  // namespace
 
-std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const Params& fast) {
+std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const Params& fast, const Params* kick_typ,
+                                    const Params* kick_slow, const Params* kick_fast) {
   std::vector<CaseResult> out;
+  std::vector<std::string> no_misses;
+  std::vector<std::string>* misses = &no_misses;
   auto run = [&](const std::string& name, const std::function<Fails(std::vector<std::string>&)>& fn) {
     CaseResult r;
     r.name = name;
+    misses = &r.misses;
     try {
       r.failures = fn(r.notes);
       r.ran = true;
     } catch (const std::exception& e) {
       r.failures.push_back(std::string("the case could not run: ") + e.what());
     }
+    misses = &no_misses;
     out.push_back(r);
   };
   run("corner_typ", [&](auto& n) { return case_corner(typ, n); });
@@ -759,6 +856,25 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
   run("reset_mid_search", [&](auto& n) { return case_reset_mid_search(typ, n); });
   run("register_overrides", [&](auto& n) { return case_overrides(typ, n); });
   run("lock_cnt_register", [&](auto& n) { return case_lock_cnt(typ, n); });
+  // the kick table on the other run's params: the kicks that break the rule in
+  // docs/notes/logic-lol-score.md (attempt 2) are listed misses
+  if (kick_typ && kick_slow && kick_fast) {
+    const std::vector<Kick> kicks = kick_table_kicks(), offsets = kick_table_offsets();
+    // at typ: one slip in kicks of 100 to 300 ns, raised after their end or not at all
+    const std::vector<Kick> miss_typ = {{-7, 100}, {5, 200}, {-5, 200}, {7, 200}, {-7, 200}, {5, 300}, {-4, 300}, {-5, 300}, {7, 300}};
+    // at slow: the same, and 7 MHz for 100 ns, which slips none and raises it (the error reached
+    // 38 ps of the 49 ps half cycle, into the window's part about the half cycle, and rang out
+    // of the window on the other side)
+    const std::vector<Kick> miss_slow = {{7, 100}, {-7, 100}, {-5, 200}, {7, 200}, {-7, 200}, {-4, 300}, {-5, 300}, {7, 300}, {-7, 300}};
+    const std::vector<Kick> miss_fast = {{7, 100}, {4, 200}, {5, 200}, {7, 200}, {-7, 200}, {4, 300}, {7, 300}, {-7, 300}};
+    const std::vector<Kick> none;
+    run("lol_kicks_typ", [&](auto& n) { return case_kick_table(*kick_typ, kicks, miss_typ, n, *misses); });
+    run("lol_kicks_slow", [&](auto& n) { return case_kick_table(*kick_slow, kicks, miss_slow, n, *misses); });
+    run("lol_kicks_fast", [&](auto& n) { return case_kick_table(*kick_fast, kicks, miss_fast, n, *misses); });
+    run("lol_offsets_typ", [&](auto& n) { return case_kick_table(*kick_typ, offsets, none, n, *misses); });
+    run("lol_offsets_slow", [&](auto& n) { return case_kick_table(*kick_slow, offsets, none, n, *misses); });
+    run("lol_offsets_fast", [&](auto& n) { return case_kick_table(*kick_fast, offsets, none, n, *misses); });
+  }
   return out;
 }
 

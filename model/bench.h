@@ -65,10 +65,14 @@ struct CaseResult {
   bool ran = false;
   std::vector<std::string> failures;
   std::vector<std::string> notes;
+  std::vector<std::string> misses;  // listed misses that still miss: printed, not failures
 };
 
-// The logic bench: every case, with the params of typ, slow and fast.
-std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const Params& fast);
+// The logic bench: every case, with the params of typ, slow and fast; with kick (the params of
+// typ, slow and fast of another run, all three or none) also the kick table's cases on those.
+std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const Params& fast,
+                                    const Params* kick_typ = nullptr, const Params* kick_slow = nullptr,
+                                    const Params* kick_fast = nullptr);
 
 struct ColdStart {
   bool locked = false, trimmed = false;
@@ -82,8 +86,10 @@ struct ColdStart {
 ColdStart cold_start(const Params& p, double t_max = 60e-6, double div_offset = 16.0);
 
 // The loop's answer to a frequency kick of the oscillator (df for dur, 15 us after the lock, the
-// trim done), with LOL_CNT written (255: the logic rides it out): ss_win as the logic reads it (at
-// each clk rising edge) from the kick's start to 3 us after its end, and the lol pin.
+// trim done; LOL_CNT written unless lol_cnt < 0): ss_win as the logic reads it (at each clk rising
+// edge) from the kick's start to 3 us after its end, the cycle slips, and the lol pin. With answer
+// false the logic's outputs are held from the kick on (Loop::hold_controls): the loop's own answer,
+// and the logic's verdict on it; with answer true the logic acts on its loss of lock.
 struct KickResponse {
   bool locked = false;     // locked and trimmed before the kick
   int longest_run = 0;     // the longest run of consecutive reads out of the window (clk cycles)
@@ -91,9 +97,16 @@ struct KickResponse {
   int peak_score = 0;      // the largest of (reads out - reads in / 2), floored at 0, in half reads
   double peak_err_ps = 0;  // the largest |error| at a sampling instant
   long slips = 0;          // oscillator cycles between the crossing held 3 us after and before
+  long slips_in = 0;       // the same at the offset's end (the last read before it)
+  double t_slip_in = -1;   // the first read after the kick's start with a cycle slipped (s), -1: none
+  double t_slip_after = -1;  // the first read after the offset's end with a cycle slipped since it (s)
   bool lock_held = false;  // the lock pin never fell
   double t_lol = -1;       // the lol pin's rise after the kick's start (s), -1 if it did not rise
 };
-KickResponse kick_response(const Params& p, double df, double dur, int lol_cnt = 255);
+// trace: if not empty, a file written with one line a clk read (t_us from the kick's start, the
+// read, the error at the last sampling instant in ps, ctl, the score of half reads, the lol pin,
+// the cycles slipped since the kick)
+KickResponse kick_response(const Params& p, double df, double dur, int lol_cnt = -1, bool answer = false,
+                           const std::string& trace = "");
 
 }  // namespace nossclk

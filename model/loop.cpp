@@ -102,7 +102,7 @@ void Loop::eval_logic() {
   n.div_en = pins_.div_en;
   n.hold = pins_.hold;
   bool flags = lock0 != pins_.lock || lol0 != pins_.lol;
-  apply(n);
+  if (!hold_controls_) apply(n);
   if (flags && (trans_.empty() || trans_.back().t != t_ || trans_.back().lock != pins_.lock ||
                 trans_.back().lol != pins_.lol)) {
     Transition tr{t_, clk_cycles_, c_, c_, pins_.lock, pins_.lol};

@@ -80,6 +80,10 @@ class Loop {
   // where the divider's first rising edge falls after it starts: this many oscillator cycles (0..32)
   void set_divider_origin_offset(double cycles) { div_off_ = cycles; }
   void record(bool on) { record_ = on; }
+  // while on, the logic still runs (it reads ss_win and fb_clk, its pins and registers move) but
+  // its outputs no longer reach the loop, which keeps the controls it has: the loop's own answer
+  // to a disturbance, with the logic's verdict on it (`nossclk_model kick`)
+  void hold_controls(bool on) { hold_controls_ = on; }
   // the detector's memory (cycles, 0 by default): the pump's charge at instant k follows
   // (1 - m) sin theta_k + m sin theta_(k-1), the mirrors carrying the held sample of the instant
   // before (circuits/pump.spice: they do not settle inside the pulse); the sweeps of the kss runs
@@ -178,6 +182,7 @@ class Loop {
   double df_ = 0, df_on_ = inf(), df_off_ = inf(), df_step_ = 0;
   double fdiv_ = 0;  // vco_df_div_off while div_en is low
   bool record_ = false;
+  bool hold_controls_ = false;
   double det_mem_ = 0, s_prev_ = 0;  // the detector's memory (cycles) and the previous instant's sin theta
   bool have_prev_ = false;
   std::vector<RefSample> samples_;

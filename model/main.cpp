@@ -9,12 +9,15 @@
 //                       [--fll-off K --div-off M] [--start-df-mhz D]
 //       the preset phase step of the transistor loop bench: table "t_s err_ps unwrapped_ps" at each sampling
 //       instant from the detector's enable (helper loop and divider on, as in that bench).
-//   nossclk_model logic --typ P --slow P --fast P
-//       the logic's self-checking bench: one line a case, then failures = N and cases = N.
+//   nossclk_model logic --typ P --slow P --fast P [--kick-typ P --kick-slow P --kick-fast P]
+//       the logic's self-checking bench: one line a case, then failures = N, cases = N and
+//       misses = N (the kick table's listed misses, on the --kick-* params: no failures).
 //   nossclk_model trim  --params P [--params P ...]
 //       design aid for the gain trim: loop figures for every ptrim at the band the search picks.
-//   nossclk_model kick  --params P --df-mhz D [--df-mhz D ...] [--dur-ns T] [--lol-cnt N]
-//       design aid for loss of lock: the loop's answer to frequency kicks, as the logic reads ss_win.
+//   nossclk_model kick  --params P --df-mhz D [--df-mhz D ...] [--dur-ns T] [--lol-cnt N] [--answer 0|1]
+//                       [--trace F]
+//       design aid for loss of lock: the loop's answer to frequency kicks, as the logic reads ss_win,
+//       its cycle slips and the logic's verdict (--trace, with one --df-mhz: each clk read into F).
 //   nossclk_model trace --params P [--reg A=V ...] [--fref F] [--series PHASE]
 //       design aid for the cold start: per divider start phase, the time of each phase of the
 //       sequencer and the frequency error where each FLL period ends (model/README.md).
@@ -243,11 +246,18 @@ int cmd_step(const Args& a) {
 }
 
 int cmd_logic(const Args& a) {
-  int failures = 0, cases = 0;
+  int failures = 0, cases = 0, misses = 0;
   std::vector<CaseResult> res;
   try {
     Params typ = read_params(a.get("typ")), slow = read_params(a.get("slow")), fast = read_params(a.get("fast"));
-    res = logic_bench(typ, slow, fast);
+    int nk = static_cast<int>(a.kv.count("kick-typ") + a.kv.count("kick-slow") + a.kv.count("kick-fast"));
+    if (nk != 0 && nk != 3) throw ParamsError("--kick-typ, --kick-slow and --kick-fast go together");
+    if (nk == 3) {
+      Params kt = read_params(a.get("kick-typ")), ks = read_params(a.get("kick-slow")), kf = read_params(a.get("kick-fast"));
+      res = logic_bench(typ, slow, fast, &kt, &ks, &kf);
+    } else {
+      res = logic_bench(typ, slow, fast);
+    }
   } catch (const ParamsError& e) {
     std::fprintf(stderr, "nossclk_model: %s\n", e.what());
     return 2;
@@ -256,12 +266,15 @@ int cmd_logic(const Args& a) {
     ++cases;
     bool ok = r.ran && r.failures.empty();
     if (!ok) ++failures;
+    misses += static_cast<int>(r.misses.size());
     std::printf("case %-22s %s", r.name.c_str(), ok ? "pass" : "FAIL");
+    if (!r.misses.empty()) std::printf(" (%d listed misses)", static_cast<int>(r.misses.size()));
     for (const auto& n : r.notes) std::printf("  (%s)", n.c_str());
     std::printf("\n");
     for (const auto& f : r.failures) std::printf("    - %s\n", f.c_str());
+    for (const auto& m : r.misses) std::printf("    ~ listed miss: %s\n", m.c_str());
   }
-  std::printf("failures = %d\ncases = %d\n", failures, cases);
+  std::printf("failures = %d\ncases = %d\nmisses = %d\n", failures, cases, misses);
   return 0;
 }
 
@@ -406,17 +419,20 @@ int cmd_trace(const Args& a) {
 
 
 // the loop's answer to a frequency kick of the oscillator (df for dur, 15 us after the lock, the
-// trim done), with LOL_CNT at 255 so that the logic does not answer: the lock comparator as the
-// logic reads it (ss_win at each clk rising edge), for every kick size given. Per kick: the
-// longest run of reads out of the window (clk cycles), the reads out of the window in all, the
-// largest |error| (ps), and the cycle slips (the crossing the loop holds 3 us after the kick
-// against the one before it).
+// trim done): the lock comparator as the logic reads it (ss_win at each clk rising edge), for every
+// kick size given. By default the logic's outputs are held from the kick on, so the loop gives its
+// own answer and the logic only its verdict (when its lol pin rose); --answer 1 lets it act. Per
+// kick: the longest run of reads out of the window (clk cycles), the reads out of the window in
+// all, the largest score of half reads (+2 out, -1 in), the largest |error| (ps), the cycle slips
+// (the crossing the loop holds 3 us after the kick against the one before it; during the offset;
+// the first slip's time in it, and after its end), whether lock was held, and the lol pin's rise.
 int cmd_kick(const Args& a) {
   Params p = read_params(a.get("params"));
   double dur = a.num("dur-ns", 100) * 1e-9;
   if (!(dur > 0) || dur > 10e-6) throw ParamsError("--dur-ns must be in (0, 10000]");
   auto it = a.kv.find("df-mhz");
   if (it == a.kv.end()) throw ParamsError("option --df-mhz is required (one or more)");
+  if (a.kv.count("trace") && it->second.size() != 1) throw ParamsError("--trace takes one --df-mhz");
   std::vector<double> dfs;
   for (const auto& v : it->second) {
     char* e = nullptr;
@@ -424,20 +440,27 @@ int cmd_kick(const Args& a) {
     if (e == v.c_str() || *e || !std::isfinite(df)) throw ParamsError("--df-mhz: '" + v + "' is not a number");
     dfs.push_back(df);
   }
-  int lol_cnt = static_cast<int>(a.num("lol-cnt", 255));
-  if (lol_cnt < 0 || lol_cnt > 255) throw ParamsError("--lol-cnt must be 0..255");
+  int lol_cnt = static_cast<int>(a.num("lol-cnt", -1));
+  if (a.kv.count("lol-cnt") && (lol_cnt < 0 || lol_cnt > 255)) throw ParamsError("--lol-cnt must be 0..255");
+  std::string ans = a.get("answer", "0");
+  if (ans != "0" && ans != "1") throw ParamsError("--answer must be 0 or 1");
+  bool answer = ans == "1";
   std::vector<KickResponse> res;
   for (double df : dfs) {
-    res.push_back(kick_response(p, df, dur, lol_cnt));
+    res.push_back(kick_response(p, df, dur, lol_cnt, answer, a.get("trace", "")));
     if (!res.back().locked) throw std::runtime_error("no lock before the kick at corner " + p.corner);
   }
-  std::printf("# kick: corner %s, params %s, kick length %.0f ns, LOL_CNT %d%s\n", p.corner.c_str(), p.source.c_str(),
-              dur * 1e9, lol_cnt, lol_cnt == 255 ? " (the logic does not answer)" : "");
-  std::printf("# df_mhz longest_out_run_clk out_reads peak_score_half_reads peak_err_ps slips lock_held lol_us\n");
+  char cnt[32];
+  if (lol_cnt < 0) std::snprintf(cnt, sizeof cnt, "its reset value");
+  else std::snprintf(cnt, sizeof cnt, "%d", lol_cnt);
+  std::printf("# kick: corner %s, params %s, kick length %.0f ns, LOL_CNT %s, %s\n", p.corner.c_str(), p.source.c_str(),
+              dur * 1e9, cnt, answer ? "the logic answers a loss of lock" : "the logic's outputs held from the kick on (its verdict only)");
+  std::printf("# df_mhz longest_out_run_clk out_reads peak_score_half_reads peak_err_ps slips lock_held lol_us"
+              " slips_in slip_in_us slip_after_us\n");
   for (size_t i = 0; i < dfs.size(); ++i) {
     const KickResponse& r = res[i];
-    std::printf("%8.3f %4d %5d %5d %8.2f %3ld %d %7.3f\n", dfs[i] / 1e6, r.longest_run, r.out_reads, r.peak_score, r.peak_err_ps,
-                r.slips, r.lock_held ? 1 : 0, r.t_lol * 1e6);
+    std::printf("%8.3f %4d %5d %5d %8.2f %3ld %d %7.3f %5ld %7.3f %7.3f\n", dfs[i] / 1e6, r.longest_run, r.out_reads, r.peak_score,
+                r.peak_err_ps, r.slips, r.lock_held ? 1 : 0, r.t_lol * 1e6, r.slips_in, r.t_slip_in * 1e6, r.t_slip_after * 1e6);
   }
   return 0;
 }
@@ -454,10 +477,10 @@ int main(int argc, char** argv) {
     if (cmd == "run") return cmd_run(parse(argc, argv, 2, {"params", "pn-table", "power-mw"}));
     if (cmd == "step")
       return cmd_step(parse(argc, argv, 2, {"params", "start-ps", "bank", "ctl", "cycles", "out", "ptrim", "fll-off", "div-off", "start-df-mhz", "kss-mem"}));
-    if (cmd == "logic") return cmd_logic(parse(argc, argv, 2, {"typ", "slow", "fast"}));
+    if (cmd == "logic") return cmd_logic(parse(argc, argv, 2, {"typ", "slow", "fast", "kick-typ", "kick-slow", "kick-fast"}));
     if (cmd == "trim") return cmd_trim(parse(argc, argv, 2, {"params"}));
     if (cmd == "trace") return cmd_trace(parse(argc, argv, 2, {"params", "reg", "series", "fref"}));
-    if (cmd == "kick") return cmd_kick(parse(argc, argv, 2, {"params", "df-mhz", "dur-ns", "lol-cnt"}));
+    if (cmd == "kick") return cmd_kick(parse(argc, argv, 2, {"params", "df-mhz", "dur-ns", "lol-cnt", "answer", "trace"}));
     if (cmd == "trim-table") return cmd_trim_table(parse(argc, argv, 2, {"params"}));
     std::fprintf(stderr, "nossclk_model: unknown command '%s'\n", cmd.c_str());
     return 2;

@@ -22,35 +22,45 @@
 //            en_lol (LOCKED or TRIM after the shut-off's blank) and cleared otherwise: + 2 for each
 //            read out of the window, - 1 for each read in it (floored at 0), so it is the reads
 //            out of the window less half the reads in it since the last time it was 0.
-//            lol_det = en_lol && out_score >= 2 LOL_CNT (a LOL_CNT of 0 counts as 1): LOL_CNT
-//            reads out of the window in a row declare a loss of lock, and so does a longer stretch
-//            with more than a third of its reads out.
-// Why a score and not a run of highs (the loop model's answer, `nossclk_model kick`, on the block
-// runs of tests/cases/model/params_{typ,slow,fast}.txt; docs/notes/logic-lol-score.md):
-//   - a disturbance the loop absorbs (no cycle slip) is one excursion out of the window: the
-//     longest seen, a 3 MHz step of the oscillator's frequency held 0.3 to 3 us (the largest that
-//     no corner slips on), keeps the comparator out for up to 33 reads in a row and scores up to
-//     84 half reads (typ; slow 62, fast 60); a 5 MHz kick of 100 ns (half an oscillator cycle of
-//     phase) scores at most 41 (typ; slow 18, fast 34), the kicks of 1 MHz at fast and 3 MHz at typ
-//     16 and 14;
-//   - a loss of lock (the oscillator held 10 MHz or more off for 10 us, slipping cycles all the
-//     while) keeps the comparator out for 19 to 76 % of its reads (over the offset and 3 us
-//     after it), but read at every fourth decision the beat aliases, and near the zero and the
-//     half cycle |sin| is small too: its longest run of highs was under the 33 that the 3 MHz
-//     step needs for 10 of 11 offsets (10 to 300 MHz either way) at typ and slow and 6 of 11 at
-//     fast, and 2 to 5 reads for 7 of 11 at slow. A run of highs long enough to ride the step
-//     misses those losses. With this score at LOL_CNT 56 the logic raised loss of lock 1.5 to
-//     1.8 us into a 10 us offset of 10 to 300 MHz either way at typ, 3.0 to 4.9 us at slow and
-//     1.2 to 1.4 us at fast; not within the offset at fast for -5, -10 and +300 MHz nor at typ for
-//     +5 MHz (raised 1.2 to 1.5 us after the offset's end), nor ever at slow for +5 and +7 MHz,
-//     which the loop nearly follows (a few slips in 10 us; -5 MHz: raised at 3.8 us).
-//   So the reset value of LOL_CNT is 56 (a score of 112 half reads): 1.33 times the largest
-//   absorbed score, and 56 solid reads out (0.72 us) for a loss that beats slower than the
-//   comparator is read.
+// and the excursion chain, kept while en_lol and cleared otherwise:
+//   deb_out  the window state debounced: high after 3 reads out in a row, low after 2 in;
+//   gap      (6 bits, saturating) the reads in the window since deb_out last fell;
+//   returns  (2 bits, saturating) the rises of deb_out, each after a gap of SLIP_GAP reads or less
+//            (a longer gap restarts the count at 0).
+// lol_det = en_lol && (out_score >= 2 LOL_CNT (a LOL_CNT of 0 counts as 1) || returns >= SLIP_CNT):
+// LOL_CNT reads out of the window in a row declare a loss of lock, so does a longer stretch with
+// more than a third of its reads out, and so do three excursions out of the window in a row.
+// Why (the loop model's answer, `nossclk_model kick`, with the logic's outputs held from the kick
+// on, on CI's block runs of commit 575c2ff, tests/cases/model/params_ext_{typ,slow,fast}.txt;
+// docs/notes/logic-lol-score.md, attempts 1 and 2):
+//   - a disturbance the loop absorbs (no cycle slip) is one excursion out of the window: over the
+//     kick table's 184 such kicks it kept the comparator out for up to 35 reads in a row (fast,
+//     3 MHz for 500 ns) and scored up to 99 half reads (typ, 4 MHz for 300 ns). The score's 112
+//     rides them (LOL_CNT 56: 1.13 times the largest, 0.72 us of solid reads out).
+//   - a cycle slip takes the phase through the half cycle, where |sin| is small too and the
+//     comparator reads in the window: one slip reads out, in, out, in, out (three excursions with
+//     short gaps), and a slow beat repeats that. The score alone, which needs a third of the
+//     reads out, raised 72 of the table's 81 offsets of 10 us that slip during the offset before
+//     its end: not those that slip 1 to 30 cycles and hold again (typ +5, -3.5, -4 MHz; slow +7,
+//     +10, +15, -4 MHz; fast -7 MHz), nor the pull-in onto 33 fref of +300 MHz at fast (a
+//     harmonic lock, in the window from 0.57 us on). With the chain all 81 rise, those 9 0.31 to
+//     2.29 us into the offset.
+//   - a fast beat alternates within a few reads (and aliases: one read every fourth decision),
+//     which the debounce merges; the score catches those (all 81 offsets rose 0.24 to 5.19 us
+//     into them, the latest at slow, where the window holds 55 % of the cycle's phases).
+//   - the debounce (3 reads out, 2 in) keeps single reads of a comparator deciding near the
+//     window's edge from making excursions; SLIP_GAP 32 reads (0.41 us) is over the longest gap
+//     across the half cycle seen in a slip (11 reads, slow) and under the 3 us between the start
+//     and end of a kick held that long.
+//   Left: a single slip in a kick of 100 to 300 ns is raised after the kick's end or not at all
+//   (from the comparator alone it reads like a kick that takes the phase near the half cycle and
+//   back: at slow 7 MHz for 100 ns, no slip, is raised 0.25 us after its end).
 
 module nossclk_lockdet #(
     parameter int CAPTURE_CNT = 32,  // clk cycles of ss_win low that end FLL (see nossclk_seq)
-    parameter int NEAR_CNT    = 32   // clk cycles of ss_win high that end FLL (see nossclk_seq)
+    parameter int NEAR_CNT    = 32,  // clk cycles of ss_win high that end FLL (see nossclk_seq)
+    parameter int SLIP_GAP    = 32,  // the longest gap in the window (reads) that chains two excursions
+    parameter int SLIP_CNT    = 2    // returns out of the window, each after a gap of SLIP_GAP or less
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -69,6 +79,12 @@ module nossclk_lockdet #(
   logic [7:0] low_run, high_run;
   logic [8:0] out_score;
   logic [7:0] lock_need, lol_need;
+  // the excursion chain (loss of lock by cycle slips): the window state debounced over two reads,
+  // the reads in the window since it last went in, and the returns out of it after a short gap
+  logic       deb_out;
+  logic [1:0] deb_pend;
+  logic [5:0] gap;
+  logic [1:0] returns;
 
   nossclk_sync2 #(.RESET_VAL(1'b1)) u_sync_win (
       .clk  (clk),
@@ -80,7 +96,7 @@ module nossclk_lockdet #(
   assign lock_need = (lock_cnt == 8'd0) ? 8'd1 : lock_cnt;
   assign lol_need  = (lol_cnt == 8'd0) ? 8'd1 : lol_cnt;
   assign lock_ok   = en_lock && (low_run >= lock_need);
-  assign lol_det   = en_lol && (out_score >= {lol_need, 1'b0});
+  assign lol_det   = en_lol && ((out_score >= {lol_need, 1'b0}) || (returns >= 2'(SLIP_CNT)));
   assign capture   = en_fll && (low_run >= 8'(CAPTURE_CNT));
   assign near      = en_fll && (high_run >= 8'(NEAR_CNT));
 
@@ -97,6 +113,36 @@ module nossclk_lockdet #(
       if (!en_lol) out_score <= '0;
       else if (win_s) out_score <= (out_score >= 9'd510) ? 9'd511 : out_score + 9'd2;
       else if (out_score != 9'd0) out_score <= out_score - 9'd1;
+    end
+  end
+
+  // the excursion chain: deb_out goes high once three reads in a row are out of the window and
+  // low once two in a row are in it; gap counts from 2 (those two reads) while deb_out is low and
+  // saturates at 63 (it starts saturated: the loop was in the window when loss of lock came to be
+  // looked for); each rise of deb_out is a return out of the window, counted after a gap of
+  // SLIP_GAP reads or less, and the count restarts at 0 after a longer one
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      deb_out  <= 1'b0;
+      deb_pend <= '0;
+      gap      <= '1;
+      returns  <= '0;
+    end else if (!en_lol) begin
+      deb_out  <= 1'b0;
+      deb_pend <= '0;
+      gap      <= '1;
+      returns  <= '0;
+    end else if (win_s == deb_out) begin
+      deb_pend <= '0;
+      if (!deb_out && gap != 6'h3F) gap <= gap + 6'd1;
+    end else if (deb_pend != (win_s ? 2'd2 : 2'd1)) begin
+      deb_pend <= deb_pend + 2'd1;
+    end else begin
+      deb_pend <= '0;
+      deb_out  <= win_s;
+      if (!win_s) gap <= 6'd2;
+      else if (gap <= 6'(SLIP_GAP)) returns <= (returns == 2'd3) ? 2'd3 : returns + 2'd1;
+      else returns <= '0;
     end
   end
 endmodule

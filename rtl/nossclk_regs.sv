@@ -11,7 +11,8 @@
 //                          that the search, FLL and SS run with
 //  3 LOCK_CNT     rw 32    clk cycles of ss_win low for lock (0 counts as 1)
 //  4 LOL_CNT      rw 56    loss of lock at a score of LOL_CNT reads of ss_win out of the window,
-//                          less half the reads in it (nossclk_lockdet; 0 counts as 1)
+//                          less half the reads in it (nossclk_lockdet; 0 counts as 1; its
+//                          excursion chain does not read it)
 //  5 SEARCH_LOG2W rw 7     window W = 2^value clk cycles; a write is clamped to 4..10
 //  6 TRIM_BAND    rw 2     [3:0] the trim's code is one lower when the search's final band is at
 //                          or below this code (nossclk_trim); [7:4] read 0

@@ -57,7 +57,8 @@
 //   target that the search accepted but the loop cannot reach (FLL, SS and back for ever): the
 //   loop model's slowest cold lock is about 17 us from the reset's release, the search included,
 //   and FLL's own bound (FLL_WAIT at reset) 1024 cycles, so the limit leaves about 3 full rounds.
-//   In LOCKED and TRIM, a loss-of-lock score of LOL_CNT (nossclk_lockdet) is a loss of lock: lock = 0, lol_set
+//   In LOCKED and TRIM, lol_det of nossclk_lockdet (its score at LOL_CNT, or three excursions out of the
+//   window in a row) is a loss of lock: lock = 0, lol_set
 //   (STATUS.lol, sticky), helper back on (div_en, then fll_en), ss_en stays 1, state FLL with the
 //   same bank, then SS. CTRL.ovr_bank skips the search: SEARCH then only holds ctl for HOLD_WAIT
 //   clk cycles (the same settle as before a search's first window), so that the helper loop

@@ -756,9 +756,11 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
     check(run_step(" --start-ps -60") == 2, "program: step from -60 ps (past half a period) exits 2");
   }
   // kick: a garbled or missing kick size exits 2 with nothing on stdout; known answers on the
-  // hand-made typ file: a 0.2 MHz kick of 1 us stays in the window with no slip, and a 1 us kick of
-  // +100 MHz or -100 MHz slips about df x dur = 100 cycles, with the sign of df (a factor of 2 or a
-  // swapped sign fails), and is out of the window longer than the small one
+  // hand-made typ file, the logic's outputs held from the kick on: a 0.2 MHz kick of 1 us stays in
+  // the window with no slip and raises no loss of lock, and a 1 us kick of +100 MHz or -100 MHz
+  // slips about df x dur = 100 cycles in the kick, with the sign of df (a factor of 2 or a swapped
+  // sign fails), from its first 0.1 us, is out of the window longer than the small one, and raises
+  // loss of lock before the kick's end
   {
     auto run_to = [&](const std::string& args, const std::string& out) {
       int rc = std::system((bin + " kick --params " + good + args + " > " + out + " 2> /dev/null").c_str());
@@ -775,6 +777,9 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
     check(run_to("", out) == 2 && empty(), "program: kick without a size exits 2 with nothing printed");
     check(run_to(" --df-mhz 1 --dur-ns 0", out) == 2 && empty(), "program: kick with a length of 0 exits 2");
     check(run_to(" --df-mhz 1 --lol-cnt 300", out) == 2 && empty(), "program: kick with LOL_CNT over 255 exits 2");
+    check(run_to(" --df-mhz 1 --answer 2", out) == 2 && empty(), "program: kick with --answer 2 exits 2");
+    check(run_to(" --df-mhz 1 --df-mhz 2 --trace " + scratch + "/kick_trace.txt", out) == 2 && empty(),
+          "program: kick --trace with two sizes exits 2");
     int rc = run_to(" --dur-ns 1000 --df-mhz 0.2 --df-mhz 100 --df-mhz -100", out);
     std::ifstream o(out);
     std::string l;
@@ -785,17 +790,37 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
       std::vector<double> r;
       double x;
       while (ls >> x) r.push_back(x);
-      if (r.size() == 8) rows.push_back(r);
+      if (r.size() == 11) rows.push_back(r);
     }
     bool ok = rc == 0 && rows.size() == 3;
     check(ok, "program: kick prints a row for each of its 3 sizes");
     if (ok) {
-      check(rows[0][5] == 0 && rows[0][1] == 0, "kick: 0.2 MHz for 1 us: no slip, never out of the window");
-      check(rows[1][5] >= 70 && rows[1][5] <= 130, "kick: +100 MHz for 1 us slips about +100 cycles");
-      check(rows[2][5] <= -70 && rows[2][5] >= -130, "kick: -100 MHz for 1 us slips about -100 cycles");
+      check(rows[0][5] == 0 && rows[0][8] == 0 && rows[0][1] == 0, "kick: 0.2 MHz for 1 us: no slip, never out of the window");
+      check(rows[1][8] >= 70 && rows[1][8] <= 130 && rows[1][5] == rows[1][8], "kick: +100 MHz for 1 us slips about +100 cycles in it");
+      check(rows[2][8] <= -70 && rows[2][8] >= -130, "kick: -100 MHz for 1 us slips about -100 cycles in it");
+      check(rows[1][9] > 0 && rows[1][9] < 0.1 && rows[0][9] < 0, "kick: the first slip of +100 MHz within 0.1 us, none at 0.2 MHz");
       check(rows[1][3] > rows[0][3] && rows[1][2] > 20, "kick: the large kick scores more and is read out of the window");
-      check(rows[0][7] < 0 && rows[1][7] < 0, "kick: with LOL_CNT 255 the logic raises no loss of lock");
+      check(rows[0][7] < 0, "kick: the 0.2 MHz kick raises no loss of lock");
+      check(rows[1][7] > 0 && rows[1][7] < 1 && rows[2][7] > 0 && rows[2][7] < 1, "kick: +-100 MHz raise loss of lock before the kick's end");
     }
+    // --trace: one line a clk read from the kick's start to 3 us after its end (4 us: about 310
+    // reads at fref / 4), seven fields each, the slips' column ending at the row's figure
+    rc = run_to(" --dur-ns 1000 --df-mhz 100 --trace " + scratch + "/kick_trace.txt", out);
+    std::ifstream tr(scratch + "/kick_trace.txt");
+    int lines = 0;
+    double last_slips = 0;
+    bool seven = true;
+    while (std::getline(tr, l)) {
+      std::istringstream ls(l);
+      std::vector<double> r;
+      double x;
+      while (ls >> x) r.push_back(x);
+      seven = seven && r.size() == 7;
+      if (r.size() == 7) last_slips = r[6];
+      ++lines;
+    }
+    check(rc == 0 && seven && lines >= 300 && lines <= 320 && last_slips >= 70 && last_slips <= 130,
+          "program: kick --trace writes one line a read, seven fields, the slips at the end");
   }
   // run's --power-mw: garbled, 0 or negative exits 2 with nothing printed
   for (const char* pw : {"13.7x", "0", "-5", ""}) {

@@ -1,6 +1,6 @@
 // tb_units: self-checking Icarus bench of the logic's parts
 //
-// Three groups of cases, each printed as 'case NAME: pass|FAIL (detail)', then one closing line
+// Four groups of cases, each printed as 'case NAME: pass|FAIL (detail)', then one closing line
 // 'N passed, M failed':
 //   count  the frequency counter and its crossing (nossclk_fcount + nossclk_fbcount, own clocks):
 //          counts at several fb_clk/clk ratios and window lengths within one count of the
@@ -10,6 +10,9 @@
 //   regs   the register block alone: reset values, read-back, the SEARCH_LOG2W clamp, read-only
 //          addresses, the restart pulse, STATUS.lol write-1-to-clear and its priority,
 //          LOL_EVENTS saturation, the STATUS bit positions.
+//   lockdet the lock detector alone, its loss of lock from scripted runs of reads of ss_win: a cycle
+//          slip as the loop model reads it (three excursions), two excursions, gaps over and under
+//          SLIP_GAP, chatter at an excursion's ends, the chain cleared by en_lol, the score alone.
 //   top    nossclk_ctrl around a behavioural oscillator (fb_clk period set by the bank code, no
 //          ctl), a scripted ss_win and the register port: band choice, no_band at both ends,
 //          band 0 through the fifth window, a dead fb_clk, lock, the helper shut-off order, the
@@ -153,6 +156,51 @@ module tb_units;
       r_addr = a[3:0];
       #10 rv[a] = r_rdata;
     end
+  endtask
+
+  // =====================================================================================
+  // lockdet: the lock detector alone, its loss of lock (en_lol high): ss_win played as runs of
+  // reads, one a clk cycle, set at each falling edge
+  // =====================================================================================
+  logic       d_rst_n = 1'b1, d_win = 1'b0, d_en_lol = 1'b0;
+  logic [7:0] d_lol_cnt = 8'd255;
+  wire        d_lock_ok, d_lol, d_capture, d_near;
+
+  nossclk_lockdet u_lockdet (
+      .clk(cclk), .rst_n(d_rst_n), .ss_win(d_win), .lock_cnt(8'd32), .lol_cnt(d_lol_cnt),
+      .en_lock(1'b0), .en_lol(d_en_lol), .en_fll(1'b0), .lock_ok(d_lock_ok), .lol_det(d_lol),
+      .capture(d_capture), .near(d_near));
+
+  // play n runs of reads, out of the window first (runs alternate out, in, out, ...), then 8 reads
+  // in; the runs are bytes, the first the most significant of the n ({8'd9, 8'd7, ...}); first:
+  // the read (counted from 1) at which lol_det was first seen high, 0 if never
+  task automatic play_runs(input logic [127:0] runs, input integer n, output integer first);
+    integer i, j, k;
+    first = 0;
+    k = 0;
+    for (i = 0; i <= n; i = i + 1)
+      for (j = 0; j < ((i < n) ? integer'(runs[8*(n-1-i)+:8]) : 8); j = j + 1) begin
+        @(negedge cclk);
+        if (d_lol && first == 0) first = k;
+        d_win = (i < n) && (i % 2 == 0);
+        k = k + 1;
+      end
+    repeat (3) begin
+      @(negedge cclk);
+      if (d_lol && first == 0) first = k;
+      k = k + 1;
+    end
+    d_win = 1'b0;
+  endtask
+
+  task automatic lockdet_restart(input logic [7:0] lol_cnt);
+    @(negedge cclk);
+    d_en_lol = 1'b0;
+    d_win = 1'b0;
+    d_lol_cnt = lol_cnt;
+    repeat (4) @(negedge cclk);
+    d_en_lol = 1'b1;
+    repeat (4) @(negedge cclk);
   endtask
 
   // =====================================================================================
@@ -535,6 +583,48 @@ module tb_units;
     r_acqto = 1'b0;
     snap_r();
     report("regs_state_acq_timeout", v == 8'h16 && rv[13] == 8'h06, $sformatf("STATE %h with acq_timeout, %h without", v, rv[13]));
+
+    // ---------------- lockdet ----------------
+    // the excursion chain (LOL_CNT 255, so that the score, at most a few tens here, stays out):
+    // one cycle slip as the loop model reads it at typ (`nossclk_model kick --df-mhz -4 --dur-ns
+    // 10000 --trace F`: out 9, in 7 across the half cycle, out 4, in 4 across zero, out 15) is a
+    // loss of lock at the third read of its third excursion (a read's two synchroniser cycles
+    // later; the third excursion starts at read 25)
+    d_rst_n = 1'b0;
+    #2000 d_rst_n = 1'b1;
+    lockdet_restart(8'd255);
+    play_runs({8'd9, 8'd7, 8'd4, 8'd4, 8'd15}, 5, t0);
+    report("lockdet_slip_chain", t0 >= 27 && t0 <= 30, $sformatf("lol_det first at read %0d", t0));
+    // two excursions 30 reads apart (an absorbed kick's start and end) are not
+    lockdet_restart(8'd255);
+    play_runs({8'd20, 8'd30, 8'd20}, 3, t0);
+    report("lockdet_two_excursions", t0 == 0, $sformatf("lol_det first at read %0d (0: never)", t0));
+    // three excursions, each 40 reads after the last (a gap over SLIP_GAP = 32 restarts the count)
+    lockdet_restart(8'd255);
+    play_runs({8'd10, 8'd40, 8'd10, 8'd40, 8'd10}, 5, t0);
+    k = t0;
+    // the same with gaps of 31 reads in the window: a loss at the third read of the third
+    // excursion (it starts at read 83)
+    lockdet_restart(8'd255);
+    play_runs({8'd10, 8'd31, 8'd10, 8'd31, 8'd10}, 5, t0);
+    report("lockdet_slip_gap", k == 0 && t0 >= 85 && t0 <= 88,
+           $sformatf("gaps of 40 reads: first at read %0d (0: never); gaps of 31: read %0d", k, t0));
+    // one excursion with chatter at both ends (single reads, and pairs out or in): reads out need
+    // three in a row to start an excursion, and two in a row in to end one, so this is one
+    lockdet_restart(8'd255);
+    play_runs({8'd1, 8'd1, 8'd1, 8'd1, 8'd2, 8'd1, 8'd12, 8'd1, 8'd2, 8'd2, 8'd1, 8'd1, 8'd2, 8'd2, 8'd1, 8'd3}, 16, t0);
+    report("lockdet_chatter_one_excursion", t0 == 0, $sformatf("lol_det first at read %0d (0: never)", t0));
+    // en_lol low clears the chain: two excursions, en_lol low 4 cycles, then a third
+    lockdet_restart(8'd255);
+    play_runs({8'd10, 8'd10, 8'd10}, 3, t0);
+    lockdet_restart(8'd255);
+    play_runs({8'd10}, 1, k);
+    report("lockdet_chain_cleared", t0 == 0 && k == 0, $sformatf("lol_det first at read %0d, %0d after the clear", t0, k));
+    // the score still reaches LOL_CNT alone: 56 reads out in a row (LOL_CNT 56) is a loss
+    lockdet_restart(8'd56);
+    play_runs({8'd60}, 1, t0);
+    report("lockdet_score_alone", t0 >= 56 && t0 <= 59, $sformatf("lol_det first at read %0d", t0));
+    d_en_lol = 1'b0;
 
     // ---------------- top ----------------
     search_case("top_band_centre", 1.000, 1'b0);

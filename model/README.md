@@ -153,19 +153,27 @@ the search's start, so a write of it comes too late); --fref replaces the params
 --series PHASE prints, for that start phase, one row every 32 reference cycles: t_us, ss_en,
 df_mhz, ctl_v, err_ps and the share of those cycles with the lock comparator's window out.
 
-`nossclk_model logic --typ P --slow P --fast P`: the logic bench (below). `nossclk_model trim
---params P ...` and `trim-table --params P ...`: design aids for the gain trim.
+`nossclk_model logic --typ P --slow P --fast P [--kick-typ P --kick-slow P --kick-fast P]`: the
+logic bench (below). `nossclk_model trim --params P ...` and `trim-table --params P ...`: design
+aids for the gain trim.
 
-`nossclk_model kick --params P --df-mhz D [--df-mhz D ...] [--dur-ns T] [--lol-cnt N]`: a design aid
-for loss of lock. For each kick size D (MHz; T ns long, 100 by default) a cold start with the logic,
-the trim, and 15 us after the lock the oscillator's frequency offset by D for T; LOL_CNT is written
-N first (255 by default, so that the logic rides it out and the loop's own answer is read). One
-row a kick: the longest run of reads of ss_win out of the window (ss_win at each clk rising edge,
-as the logic's synchroniser takes it, from the kick's start to 3 us after its end), the reads out
-in all, the peak of the logic's loss-of-lock score (half reads: +2 out, -1 in, floored at 0), the
-largest |error| (ps), the cycle slips (the crossing held at the end against the one before), 1 if
-the lock pin never fell, and the lol pin's rise after the kick's start (us, -1e6 if none). A
-garbled or missing size, a length outside (0, 10000] ns or N over 255 exits 2 with nothing printed.
+`nossclk_model kick --params P --df-mhz D [--df-mhz D ...] [--dur-ns T] [--lol-cnt N] [--answer 0|1]
+[--trace F]`: a design aid for loss of lock. For each kick size D (MHz; T ns long, 100 by default)
+a cold start with the logic, the trim, and 15 us after the lock the oscillator's frequency offset
+by D for T; LOL_CNT is written N first (left at its reset value without --lol-cnt). From the kick
+on the logic's outputs are held (Loop::hold_controls): the logic still reads ss_win and gives its
+verdict (the lol pin), but the loop keeps its controls and gives its own answer; with --answer 1
+the logic acts on a loss of lock. One row a kick: the longest run of reads of ss_win out of the
+window (ss_win at each clk rising edge, as the logic's synchroniser takes it, from the kick's start
+to 3 us after its end), the reads out in all, the peak of the loss-of-lock score (half reads: +2
+out, -1 in, floored at 0), the largest |error| (ps), the cycle slips (the crossing held at the end
+against the one before), 1 if the lock pin never fell, the lol pin's rise after the kick's start
+(us), the cycle slips at the kick's end, the first read with a slip in the kick (us), and the
+first read after its end with a slip since the end (us); -1e6 for a time that did not come.
+--trace F (one size only) writes one line a read: t (us from the kick's start), the read, the error
+at the last sampling instant (ps), ctl (V), the score, the lol pin, the cycles slipped so far. A
+garbled or missing size, a length outside (0, 10000] ns, N over 255 or --answer other than 0 or 1
+exits 2 with nothing printed.
 
 Errors (a bad or missing params file, an unknown option, a figure that is not finite, no lock)
 go to stderr with a non-zero exit, and no figure is printed.
@@ -212,8 +220,16 @@ helper_order (a cold start, a loss and a relock: 8 transitions); shutoff_liveloc
 shut-off moves the oscillator by -20 MHz: at most 2 losses, STATUS[7] auto_keep, then lock held
 10 us with the dividers on); reset_mid_search; register_overrides (BANK_OVR, PTRIM_OVR, keep_div;
 set while CTRL.run is low, with IDLE holding ctl at hold_v for 3 us); lock_cnt_register (LOCK_CNT
-32 and 200). A case that throws
-counts as failed; a failing case stays in and is listed with its reasons. benches/logic.sh takes
+32 and 200); with --kick-*, the kick table of loss of lock on those params (benches/logic.sh:
+tests/cases/model/params_ext_CORNER.txt, CI's block runs of commit 575c2ff with the drawn cell
+extracted): lol_kicks_typ, _slow, _fast (kicks of 1 to 7 MHz either way for 50 ns to 1 us, and of
+up to 3.5 MHz for 3 us) and lol_offsets_typ, _slow, _fast (2 to 300 MHz either way for 10 us),
+each kick a fresh start with the logic's outputs held from the kick on (kick_response): a kick in
+which the loop slips a cycle must raise loss of lock before its end; one in which it slips none
+must not, and after its end only if the loop slips after it (docs/notes/logic-lol-score.md). The
+kicks known to break that rule are listed in model/bench.cpp: each is printed as a listed miss and
+counted in misses = N, not as a failure (one that keeps the rule is noted as passing now). A case
+that throws counts as failed; a failing case stays in and is listed with its reasons. benches/logic.sh takes
 each corner's params from tests/cases/model/params_CORNER.txt (a committed copy of a blockruns.sh
 run, first line naming it; tests/cases/model/snapshot.sh makes it) where there is one, else from
 params_est_CORNER.txt (typ's scaled to the corner by the block benches' ratios:
@@ -265,10 +281,12 @@ band_edge cases fast's).
   exit 2 with nothing on stdout; `step` on the loop set's file writes its table, `run` refuses it,
   and `step` refuses it without kss or for a band it lacks; a good run prints only finite figures (so `make -C model test`
   builds nossclk_model, and with it the Verilated logic, first);
-- the kick design aid: a garbled or missing size, a length of 0 and LOL_CNT over 255 exit 2 with
-  nothing printed; on the hand-made typ file a 0.2 MHz kick of 1 us stays in the window with no slip,
-  +100 MHz and -100 MHz for 1 us slip +70 to +130 and -70 to -130 cycles (about df x dur, with its
-  sign), the large kick scores more, and LOL_CNT 255 raises no loss of lock;
+- the kick design aid: a garbled or missing size, a length of 0, LOL_CNT over 255, --answer 2 and
+  --trace with two sizes exit 2 with nothing printed; on the hand-made typ file a 0.2 MHz kick of
+  1 us stays in the window with no slip and raises no loss of lock, +100 MHz and -100 MHz for 1 us
+  slip +70 to +130 and -70 to -130 cycles in the kick (about df x dur, with its sign), the first
+  within 0.1 us, score more and raise loss of lock before the kick's end; --trace writes one line
+  of seven fields a read (300 to 320 for 4 us), its slips ending at about +100;
 - the detector at its zero (the hand-made typ file with ioff = -0.45 kss): theta0 = 0.45 rad,
   Kd = kss tau / Tref to 1e-12 (a cos(theta0) on top is 10 % off), the pump's current zero at
   theta0 with slope kss there and -kss tan(theta0) at zero error, and the event model's |H| at

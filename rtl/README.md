@@ -12,7 +12,7 @@ clk = fref/4. This file is the contract between the logic and the C++ loop model
 | nossclk_fbcount.sv | frequency counter, fb_clk side: the counter (the only logic clocked by fb_clk) |
 | nossclk_search.sv | bank search by frequency count, and the no-band flag |
 | nossclk_trim.sv | the pulse-width code after lock: one of two fixed codes, by the search's final band (it does not measure the loop gain) |
-| nossclk_lockdet.sv | lock and loss-of-lock detection from ss_win (loss of lock by a score of reads out of the window) |
+| nossclk_lockdet.sv | lock and loss-of-lock detection from ss_win (loss of lock by a score of reads out of the window, or a chain of excursions out of it) |
 | nossclk_regs.sv | register block |
 | nossclk_sync2.sv, nossclk_rstsync.sv | two-flop synchroniser; reset synchroniser |
 
@@ -54,7 +54,7 @@ acquisition code), hold 1, ss_en, fll_en, div_en, lock and lol 0.
 | 1 | BANK_OVR | rw [8] | [3:0] the bank while ovr_bank |
 | 2 | PTRIM_OVR | rw [14] | [3:0] the trim code while ovr_trim, and before the trim after lock: the code the search, FLL and SS run with (reset: the acquisition code, PTRIM_ACQ of nossclk_ctrl) |
 | 3 | LOCK_CNT | rw [32] | clk cycles of ss_win low, consecutive, for lock (0 counts as 1) |
-| 4 | LOL_CNT | rw [56] | loss of lock at a score of LOL_CNT: the reads of ss_win out of the window less half the reads in it (0 counts as 1; LOL_CNT reads out in a row reach it) |
+| 4 | LOL_CNT | rw [56] | loss of lock at a score of LOL_CNT: the reads of ss_win out of the window less half the reads in it (0 counts as 1; LOL_CNT reads out in a row reach it); the excursion chain (Lock and loss of lock) does not read it |
 | 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
 | 6 | TRIM_BAND | rw [2] | [3:0] the trim's code is one lower (6) when the search's final band is at or below this code (see Trim); [7:4] read 0 |
 | 7 | FLL_WAIT | rw [16] | the longest helper-loop time, in units of 64 clk cycles (counted while fll_en is high; 1024 cycles, 13 us, at reset); FLL ends earlier on the sub-sampling loop's capture or a long high run of ss_win (Sequencer, step 3); the acquisition time-out (4096 clk cycles of FLL and SS) cuts a longer one |
@@ -157,8 +157,8 @@ through the helper interlock below):
    its target, then trim_done and LOCKED. Lock is declared at the acquisition code; the trim's
    time is not part of the cold lock (the specification's cold-lock row counts the bank search
    and excludes the gain trim).
-7. In LOCKED and TRIM (after the 128 cycles of step 5): a loss-of-lock score of LOL_CNT (Lock and
-   loss of lock, below) is a loss of lock: lock = 0
+7. In LOCKED and TRIM (after the 128 cycles of step 5): a loss-of-lock score of LOL_CNT, or three
+   excursions out of the window in a row (Lock and loss of lock, below), is a loss of lock: lock = 0
    at once, STATUS.lol = 1 (and the lol pin), LOL_EVENTS + 1, div_en rises, fll_en 4 clk cycles
    later, ss_en stays 1, back to FLL with the same bank (and ptrim), then SS.
 8. CTRL.restart (or run low) -> IDLE from any state; with run = 1 a new start follows.
@@ -251,31 +251,38 @@ bands); the detector gain is not measured (x2 from typ to fast), and is the whol
 ss_win through a two-flop synchroniser (reset value 1, out of the window), read once a clk cycle
 (every fourth reference decision). Two 8-bit saturating run-length counters: consecutive lows in
 SS (lock at LOCK_CNT) and in FLL (capture at CAPTURE_CNT = 32), consecutive highs in FLL (near at
-NEAR_CNT = 32). Loss of lock, in LOCKED and TRIM after the blank, is a score (9 bits, half reads):
-+2 for each read out of the window, -1 for each read in it, floored at 0; a loss at 2 x LOL_CNT.
-So LOL_CNT reads out in a row declare it, and so does a longer stretch with more than a third of
-its reads out.
+NEAR_CNT = 32). Loss of lock, in LOCKED and TRIM after the blank, is the first of two:
+- a score (9 bits, half reads): +2 for each read out of the window, -1 for each read in it,
+  floored at 0; a loss at 2 x LOL_CNT. So LOL_CNT reads out in a row declare it, and so does a
+  longer stretch with more than a third of its reads out;
+- an excursion chain: the window state debounced (out after 3 reads out in a row, in after 2 in
+  a row); a loss at the third excursion out of the window in a row, each starting at most
+  SLIP_GAP = 32 reads (0.41 us) after the last one ended (SLIP_CNT = 2 returns; parameters of
+  nossclk_lockdet). A cycle slip reads so: out, in across the half cycle (where |sin| is small
+  too), out, in across zero, out.
 
-Why a score, and why 56 (the loop model's answer to frequency kicks of the oscillator,
-`nossclk_model kick`, with LOL_CNT 255 so that the logic does not answer; tests/cases/model/
-params_{typ,slow,fast}.txt; model; docs/notes/logic-lol-score.md):
-- the disturbances the loop absorbs (no cycle slip) are one excursion out of the window: a 3 MHz
-  step of the frequency held 0.3 to 3 us (the largest step no corner slips on; 4 MHz slips) keeps
-  the comparator out for up to 33 reads in a row and scores up to 84 half reads (typ; slow 62,
-  fast 60); a 5 MHz kick of 100 ns scores at most 41; the 1 MHz (fast) and 3 MHz (typ) kicks of
-  100 ns that raised loss of lock at the old LOL_CNT of 4 score 16 and 14.
-- a loss (the oscillator held 10 MHz or more off for 10 us, slipping cycles all the while) keeps the
-  comparator out for 19 to 76 % of its reads (over the offset and 3 us after it), but read every
-  fourth decision the beat aliases: its
-  longest run of highs was under the 33 that the 3 MHz step needs for 10 of 11 offsets at typ and
-  slow and 6 of 11 at fast (2 to 5 reads for 7 of 11 at slow), so a run of highs long enough to
-  ride the step misses those losses. With the score at LOL_CNT 56
-  the logic raised loss of lock 1.5 to 1.8 us into a 10 us offset of 10 to 300 MHz either way at
-  typ, 3.0 to 4.9 us at slow and 1.2 to 1.4 us at fast; not within the offset at fast for -10 and
-  +300 MHz (1.2 us after its end: the beat aliases onto the window) nor at slow for +5 and +7 MHz,
-  which the loop nearly follows (an open finding in docs/notes/logic-lol-score.md).
-- LOL_CNT = 56 (a score of 112) is 1.33 times the largest absorbed score. The logic bench's cases
-  lol_rides_kicks_{typ,slow,fast} and lol_on_loss_{typ,slow,fast} hold both sides at every corner.
+Why (the loop model's answer to frequency kicks of the oscillator, `nossclk_model kick`, with the
+logic's outputs held from the kick on so that the loop gives its own answer and the logic its
+verdict; tests/cases/model/params_ext_{typ,slow,fast}.txt, CI's block runs of commit 575c2ff with
+the drawn cell extracted; model; docs/notes/logic-lol-score.md, attempts 1 and 2). A designer's
+rule: loss of lock before the kick ends if the loop slipped a cycle in it; never if it slipped none.
+- the disturbances the loop absorbs are one excursion out of the window: over the table's 184
+  kicks with no slip, up to 35 reads out in a row (fast, 3 MHz for 500 ns) and a score of up to 99
+  half reads (typ, 4 MHz for 300 ns): LOL_CNT = 56 (112) is 1.13 times the largest;
+- the score alone raised 72 of the 81 offsets of 10 us that slip (2 to 300 MHz either way) before
+  their end; it missed those that slip 1 to 30 cycles and hold again (typ +5, -3.5, -4 MHz, slow
+  +7, +10, +15, -4 MHz, fast -7 MHz) and +300 MHz at fast, which pulls onto 33 fref (a harmonic
+  lock: the comparator reads it in the window). With the chain all 81 rise, 0.24 to 5.19 us into
+  the offset (the latest at slow, where the window holds 55 % of the cycle's phases); of the 55
+  kicks of 50 ns to 3 us that slip, 30 rise before their end (1 with the score alone), 14 after it
+  and 11 never: a single slip in 100 to 300 ns reads like a kick that takes the phase near the half
+  cycle and back, and one such kick (slow, 7 MHz for 100 ns, no slip) is raised 0.25 us after its
+  end. The logic bench holds the whole table (lol_kicks_{typ,slow,fast}, lol_offsets_{typ,slow,fast};
+  the 26 kicks that break the rule are listed misses), beside lol_rides_kicks_{typ,slow,fast} and
+  lol_on_loss_{typ,slow,fast} on the older block runs.
+- a frequency check in lock (fb_clk counted against clk, as the search does) would see the
+  harmonic lock too, but fb_clk needs the helper dividers, which the specification shuts off in
+  lock, and it asks for loss of lock from the sub-sampling path; it is not built.
 
 ## Changes from the first contract
 - The search's final band is the nearer of the two bands around the target (both counted in the
@@ -299,6 +306,8 @@ params_{typ,slow,fast}.txt; model; docs/notes/logic-lol-score.md):
 - LOCK_CNT and LOL_CNT of 0 count as 1; SEARCH_LOG2W writes are clamped to 4..10.
 - Loss of lock is a score of reads out of the window (+2 out, -1 in), LOL_CNT resets to 56 (was 4
   consecutive highs).
+- Loss of lock is also raised by three excursions out of the window in a row (each within 32 reads
+  of the last), which the score missed in cycle slips that the loop holds again after.
 - The search's end tolerance is 4W/512 (was 4W/64); an acquisition time-out (4096 clk cycles of
   FLL and SS without a lock) ends in FAIL with STATE[4] acq_timeout.
 - div_en's asynchronous clear waits for fll_en low (the reset order); the fb_clk counter has no

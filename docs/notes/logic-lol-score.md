@@ -1,12 +1,19 @@
-# logic: loss of lock fired on kicks the loop absorbs, and missed losses at slow
+# logic: loss of lock fired on kicks the loop absorbs, and missed losses the loop holds again after
+
+The rule a PLL designer reads loss of lock by: raised while the disturbance lasts for any true loss
+(the loop slipping cycles), never for a kick that the loop absorbs without a cycle slip. The
+comparator's ss_win is the only phase the logic has in lock (the helper dividers are off there, so
+fb_clk is too).
+
+## Attempt 1: a score of reads out of the window (kept)
 
 Seen: with LOL_CNT 4 (clk cycles of ss_win high in a row, read every fourth decision), a
 frequency kick of the oscillator of 1 MHz for 100 ns at fast and 3 MHz for 100 ns at typ raised
 loss of lock, and sent the loop back to FLL, although the loop rides them with no cycle slip.
 `build/model/nossclk_model kick --params tests/cases/model/params_C.txt --df-mhz D ... [--dur-ns T]`
-(model; LOL_CNT 255 written so that the logic does not answer; the reads are ss_win at each clk
-rising edge, from the kick's start to 3 us after its end) printed, in clk cycles of ss_win high in
-a row / half reads of the score below:
+(model; LOL_CNT 255 written so that the logic does not answer, the kick command's reading then; the
+reads are ss_win at each clk rising edge, from the kick's start to 3 us after its end) printed, in
+clk cycles of ss_win high in a row / half reads of the score below:
 
 | kick | typ | slow | fast | slips |
 |---|---|---|---|---|
@@ -43,12 +50,91 @@ held 8 us: raised 1.77 / 3.81 / 1.29 us into it, then relocked on the same band)
 (5 MHz for 100 ns: LOL_CNT 8 declares it, the reset value rides it); the unit bench's
 top_lol_score (out 2 reads in 3, never more than 2 in a row: a loss within 115 cycles; out 1 in 3
 for 1500 cycles: none).
-Still open: at fast a 10 us offset of -10 MHz and of +300 MHz, and at typ +5 MHz, raised loss of
-lock only 1.2 to 1.5 us after the offset ended (the beat aliases onto the window for the whole
-offset), and at slow +5 and +7 MHz, which the loop nearly follows (a few slips in 10 us), never
-did. These figures are model figures on the block runs of tests/cases/model/ (schematic, the
-older cell), not of the drawn cell's extraction.
+Left open then: at fast a 10 us offset of -10 MHz and of +300 MHz, and at typ +5 MHz, raised loss
+of lock only 1.2 to 1.5 us after the offset ended, and at slow +5 and +7 MHz never did. These
+figures are model figures on the block runs of tests/cases/model/ (schematic, the older cell),
+not of the drawn cell's extraction.
 
-Run: `build/model/nossclk_model kick --params tests/cases/model/params_typ.txt --df-mhz 3 --df-mhz 5
---dur-ns 100` (and slow, fast; --dur-ns 3000; --lol-cnt 56 --dur-ns 10000 for the latency), and
-`signoff sim signoff/nossclk.toml logic --out build/dev/logic1`.
+## Attempt 2: the loop's own answer as the reference, and an excursion chain beside the score (kept)
+
+Seen: the figures of attempt 1 let the logic answer (a loss sends the loop to FLL, which changes
+what follows) and counted the slips from the kick's start to 3 us after its end, so they did not
+say whether the loop slipped during the offset or only after it (the offset's end is a step back
+of the same size). `nossclk_model kick` now holds the logic's outputs from the kick on
+(Loop::hold_controls: the logic reads ss_win and gives its verdict, the lol pin, while the loop
+keeps its controls and gives its own answer), counts the slips during the offset and after it and
+the time of the first of each, and writes each read with --trace. The kick table, on CI's block
+runs of commit 575c2ff (the drawn cell extracted; copied by tests/cases/model/snapshot.sh into
+tests/cases/model/params_ext_{typ,slow,fast}.txt): kicks of +-1, 2, 3, 4, 5, 7 MHz for 50, 100,
+200, 300, 500, 1000 ns and of +-1, 2, 3, 3.5 MHz for 3 us (80 a corner), and offsets of +-2, 3,
+3.5, 4, 5, 7, 10, 15, 20, 30, 39, 50, 78, 100, 156, 200, 300 MHz for 10 us (34 a corner; 39, 78
+and 156 MHz near fref / 8, / 4, / 2, where the reads alias). With the score alone (attempt 1,
+rtl/nossclk_lockdet.sv of commit a422b26, LOL_CNT 56):
+
+| corner | offsets that slip: raised in the offset | kicks that slip: in / after its end / never | no slip: raised | slips after the end only: raised |
+|---|---|---|---|---|
+| typ | 25 of 28 | 0 / 1 / 20 of 21 | 0 of 59 | 2 of 6 |
+| slow | 22 of 26 | 0 / 0 / 16 of 16 | 0 of 67 | 1 of 5 |
+| fast | 25 of 27 | 1 / 4 / 13 of 18 | 0 of 58 | 11 of 11 |
+
+The row's cases read differently with the slips split: at slow +5 MHz for 10 us the loop slips
+no cycle in the offset (its error peaks at 24 ps, in the window again from 0.28 us), and slips
+only after its end, on the step back; so does fast -5 MHz. At slow +7 and +10 MHz it slips 2 and
+9 cycles, the last at 0.39 and 1.46 us, and holds the phase in the window from 0.74 and 1.74 us to
+the offset's end; at fast +300 MHz (= 33 fref - 6.25 MHz) it pulls onto 33 fref, a harmonic lock
+that the comparator reads in the window from 0.57 us on.
+
+Cause: a cycle slip takes the held phase through the half cycle, where |sin| is small and the
+comparator reads in the window, so one slip reads out, in (across the half cycle), out, in
+(across zero), out: three excursions with gaps of 2 to 11 reads (the typ -4 MHz trace: out 9, in 7,
+out 4, in 4, out 15), while every kick the loop absorbs reads as one excursion. A loop that slips
+a few cycles and holds again keeps too few reads out for the score (which needs a third), and
+once it holds, nothing is left to read.
+
+Fix: rtl/nossclk_lockdet.sv adds an excursion chain beside the score: the window state debounced
+(out after 3 reads out in a row, in after 2 in a row), the reads in the window since it last went
+in (6 bits), and the returns out of the window after a gap of SLIP_GAP = 32 reads or less (2 bits;
+a longer gap restarts the count); a loss at SLIP_CNT = 2 returns, the third excursion. The score
+stays as it was for the fast beats, whose short runs the debounce merges. 11 flip-flops more (317
+to 328; 2579 to 2640 cells in `make -C rtl synth`). With it (`nossclk_model kick --params
+tests/cases/model/params_ext_C.txt ...`, the same table):
+
+| corner | offsets that slip: raised in the offset | kicks that slip: in / after its end / never | no slip: raised | slips after the end only: raised |
+|---|---|---|---|---|
+| typ | 28 of 28 | 12 / 4 / 5 of 21 | 0 of 59 | 6 of 6 |
+| slow | 26 of 26 | 8 / 3 / 5 of 16 | 1 of 67 | 5 of 5 |
+| fast | 27 of 27 | 10 / 7 / 1 of 18 | 0 of 58 | 11 of 11 |
+
+The offsets rise 0.24 to 2.61 us into them at typ, 0.31 to 5.19 at slow and 0.27 to 1.57 at fast
+(with the score alone, of those it raised: 1.52 to 2.61, 1.58 to 5.19, 1.12 to 1.60); the nine the
+score missed rise 0.31 to 2.29 us in (slow +7 MHz at 0.50 us, +10 at 0.75, fast +300 at 0.39).
+Over the 184 kicks and offsets with no slip at all the comparator stayed out for at most 35 reads
+in a row (fast, 3 MHz for 500 ns) and scored at most 99 half reads (typ, 4 MHz for 300 ns), so
+LOL_CNT 56 (112) is kept. The logic bench runs the whole table (cases lol_kicks_typ/slow/fast and
+lol_offsets_typ/slow/fast on params_ext; benches/logic.sh, figure misses): a kick that slips in
+it must raise loss of lock before its end, one that slips none must not, and after its end only if
+the loop slips after it. The 26 kicks that break it are listed misses in model/bench.cpp (printed,
+counted, no failure); the unit bench has the chain's cases (lockdet_*).
+
+Still open (the row lol_slow_beat_losses):
+- of the 55 kicks of 50 ns to 3 us that slip, 14 rise only after the kick's end (0.01 to 0.56 us
+  after it) and 11 never; all are kicks of 100 to 300 ns with one or two slips. Read from the
+  comparator alone, one slip near the kick's end looks like a kick that takes the phase near the
+  half cycle and back: at slow, 7 MHz for 100 ns slips none (the error reaches 38 ps of the 49 ps
+  half cycle, inside the window's part about the half cycle, then rings out on the other side to
+  14.4 ps against a 13.4 ps window) and is raised 0.25 us after its end, the one kick without a
+  slip that raises it.
+- slow is slow on fast beats (up to 5.19 us: its window holds 55 % of the cycle's phases, so the
+  score gains little per read).
+- a harmonic lock is caught only by its pull-in; once held, ss_win cannot tell 33 fref from 32.
+  A frequency check in lock (fb_clk counted against clk, as the search does) would tell, but it
+  needs the helper dividers on in lock, which the specification shuts off there, and it asks for
+  loss of lock from the sub-sampling path; not built.
+- the kick model has no noise. A lock whose static error sits close to the window's edge would let
+  noise make excursions of 3 reads out; the chain raises a loss at three of them in a row, the score
+  only at a third of all reads out, so the chain is the more sensitive to such a lock (row
+  static_phase_error: fast's errors reach -7 ps against an 8 ps window). Not measured.
+
+Run: `build/model/nossclk_model kick --params tests/cases/model/params_ext_slow.txt --df-mhz 7
+--df-mhz 10 --dur-ns 10000` (and typ, fast; `--trace F` with one size for the reads), and
+`signoff sim signoff/nossclk.toml logic --out build/dev/logic1` (cases 99, failures 0, misses 26).
