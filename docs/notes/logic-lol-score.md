@@ -96,7 +96,10 @@ Fix: rtl/nossclk_lockdet.sv adds an excursion chain beside the score: the window
 in (6 bits), and the returns out of the window after a gap of SLIP_GAP = 32 reads or less (2 bits;
 a longer gap restarts the count); a loss at SLIP_CNT = 2 returns, the third excursion. The score
 stays as it was for the fast beats, whose short runs the debounce merges. 11 flip-flops more (317
-to 328; 2579 to 2640 cells in `make -C rtl synth`). With it (`nossclk_model kick --params
+to 328; 2579 to 2640 cells in `make -C rtl synth`); routed (`signoff sim signoff/nossclk.toml pnr
+--out build/dev/pnr1`, against CI's run of commit 575c2ff) 50023 um2 (48914; u_lockdet 4240, was
+3190) in the same die, setup slack 0.651 / 1.991 ns at slow / fast (0.700 / 1.999), hold 0.275 /
+0.116 ns (0.250 / 0.095), no route violation. With it (`nossclk_model kick --params
 tests/cases/model/params_ext_C.txt ...`, the same table):
 
 | corner | offsets that slip: raised in the offset | kicks that slip: in / after its end / never | no slip: raised | slips after the end only: raised |
