@@ -21,7 +21,9 @@
 #      kss, lockwin, pfd (dead zone), divbias and divstart (divider start), noise, refnoise: they
 #      take the lock point, the tank's amplitude and the first sampling edge from stage 1, the
 #      pulse width and the held common mode from tau; kss runs at the trim's code for the lock
-#      band (benches/trim_code.sh; the loop set: BLOCKRUNS_PTRIM)
+#      band (benches/trim_code.sh; the loop set: BLOCKRUNS_PTRIM) at the two control voltages about
+#      the lock point, and in the full set at the acquisition code (PTRIM_ACQ, the same script)
+#      at four (kss_acq: the cold start's table)
 #   3  vconoise (the oscillator's noise at the bias points the isf run read)
 # Cost (char_core_min): about 22 core-minutes a corner before (16 tune runs, the code-8 run 3.8
 # times as long for the ib sensitivity, and steps of 2 to 5 ps in decks without a tank signal);
@@ -40,11 +42,16 @@
 # counts as missed too (docs/notes/char-cost-kss-bracket.md: two kss control voltages instead of
 # four, three warm-up cycles and eight isf kicks were tried and not kept). What is left: kss (four
 # runs of 17 reference periods at 4 ps, and the runs again about missed zeros: two at typ and slow,
-# four at fast), tune, isf and tau. The loop set (below) costs 8.4 to 13.9 core-minutes. With kss
+# four at fast; six and their runs again since the acquisition code's table, below), tune, isf and tau. The loop set (below) costs 8.4 to 13.9 core-minutes. With kss
 # at the trimmed code (kss_code, below: code 7 at typ, 6 at slow) instead of code 8, on the
 # extraction of CI's run of commit 9cd783c (the other runs of its folders kept, LIB_REUSE=1, their
 # CPU counted): typ 20.9 -> 22.7 core-minutes (all four sweeps run again about their zeros, two at
 # code 8), slow 21.3 -> 20.9 (three run again, as at code 8): docs/notes/char-kss-trimmed-code.md.
+# With the acquisition code's table (kss_acq: code 14 at the four control voltages) beside the
+# trimmed code's two, on the folders of CI's run of commit 575c2ff (LIB_REUSE=1, the CPU of every
+# kept run counted): the kss runs 287 -> 345 s at typ (8 -> 9 runs), 244 -> 329 s at slow (7 -> 9),
+# 313 -> 410 s at fast (8 -> 10); char_core_min 9.04 -> 10.01 / 8.20 -> 9.61 / 10.79 -> 12.42 at
+# typ / slow / fast (same note, "The acquisition code").
 # BLOCKRUNS_SET=loop (default full): the reduced set for the loop bench's model step, which needs
 # BLOCKRUNS_BANK=B (the preset's band) and BLOCKRUNS_PTRIM=T (its trim code). It measures band B's
 # tuning (and its neighbour towards 32 fref, up to two bands away, only where B's curve does not
@@ -104,9 +111,14 @@ params_common() { # TITLE TUNE_NOTE BANDS
   echo "hold_v $HOLD_V"
   echo "hold_r_ohm $HOLD_R"
   echo "# the loop locks in band $LBAND at ctl $LCTL V; tank amplitude there $AMP V (differential peak)"
-  echo "# kss: measured at the pulse of code $KCODE ($KCODE_WHY); charge per cycle = (kss * phase + ioff) * tau(code), exact at kss_code, scaled by the width at the other codes"
+  echo "# kss: measured at the pulse of code $KCODE ($KCODE_WHY); charge per cycle = (kss * phase + ioff) * tau(code), exact at kss_code, scaled by the width at the other codes${ACODE:+ (with kss_acq, exact at kss_acq_code: another code takes the nearer code table)}"
   echo "kss_code $KCODE"
   cat kss_table.txt
+  if [ -n "$ACODE" ]; then
+    echo "# kss_acq: measured at the pulse of the acquisition code $ACODE (PTRIM_ACQ, read from rtl/), at which the cold start runs until the trim; exact at kss_acq_code"
+    echo "kss_acq_code $ACODE"
+    cat kss_acq_table.txt
+  fi
   cat tau/tau.txt
   echo "lpf_r_ohm $LPF_R"
   echo "lpf_c1_f $LPF_C1"
@@ -118,7 +130,7 @@ params_common() { # TITLE TUNE_NOTE BANDS
   echo "fll_i_dn_a $FLL_DN"
   echo "fll_dz_lag_s $DZ_LAG"
   echo "fll_dz_lead_s $DZ_LEAD"
-  echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error"
+  echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error (the held slope of the sweeps at code ${ACODE:-$KCODE}${ACODE:+; $LOCK_WINDOW_K s through the held slope of the trimmed code $KCODE})"
   echo "lock_window_s $LOCK_WINDOW"
 }
 
@@ -407,6 +419,12 @@ AMP=$(awk -v c="$LCTL" 'NR > 1 && $4 > c - 0.05 && $4 < c + 0.05 { d = $2 - $3; 
 # (nossclk_trim's TRIM_CODE, one lower at or below nossclk_regs's TRIM_BAND_INIT, each read from
 # its declaration and not typed here a second time: it stops where they or the rule cannot be
 # read as it expects).
+# The full set measures a second table (kss_acq, written with kss_acq_code) at the acquisition
+# code ACODE, nossclk_ctrl's PTRIM_ACQ (read by the same script from its one declaration), at which
+# the bank search, the helper loop and the capture run until the trim (lock_us): the pump's charge
+# there is measured, not scaled from the trimmed code by the width (the scaled one moved lock_us by
+# +19 / -12 % at typ / slow: docs/notes/char-kss-trimmed-code.md, "The acquisition code").
+ACODE=""
 if [ "$SET" = loop ]; then
   KCODE=$BLOCKRUNS_PTRIM
   KCODE_WHY="the loop set's trim code, BLOCKRUNS_PTRIM"
@@ -414,9 +432,12 @@ else
   TRIMC=$(bash "$ROOT/benches/trim_code.sh" "$LBAND") || lib_die "no trim code for lock band $LBAND from the RTL (benches/trim_code.sh, above)"
   KCODE=$(awk '$1 == "code" { print $2 }' <<<"$TRIMC")
   KCODE_WHY="the trim's code for lock band $LBAND: TRIM_CODE $(awk '$1 == "trim_code" { print $2 }' <<<"$TRIMC"), one lower at or below TRIM_BAND_INIT $(awk '$1 == "trim_band" { print $2 }' <<<"$TRIMC"), read from rtl/"
+  ACODE=$(awk '$1 == "acq_code" { print $2 }' <<<"$TRIMC")
+  [[ "$ACODE" =~ ^[0-9]+$ ]] && [ "$ACODE" -le 15 ] || lib_die "the acquisition code '$ACODE' (benches/trim_code.sh) is not 0 .. 15"
+  [ "$ACODE" != "$KCODE" ] || lib_die "the trim's code $KCODE is the acquisition code PTRIM_ACQ: the two tables would be one (not handled here)"
 fi
 [[ "$KCODE" =~ ^[0-9]+$ ]] && [ "$KCODE" -le 15 ] || lib_die "the kss code '$KCODE' is not 0 .. 15"
-echo "$LIB_WHO: kss at code $KCODE, $KCODE_WHY" >&2
+echo "$LIB_WHO: kss at code $KCODE, $KCODE_WHY${ACODE:+; kss_acq at the acquisition code $ACODE (PTRIM_ACQ, read from rtl/)}" >&2
 
 # ---------------------------------------------------------------- stage 2a: the oscillator at the lock point
 # isf: the impulse sensitivity (NKICK kicks), then the frequency's sensitivity to ib_vco: three
@@ -458,7 +479,9 @@ paste tau/rise.txt tau/fall.txt | awk 'NR >= 3 && NR <= 33 && NR % 2 == 1 { if (
   || lib_die "the tau run gave fewer than 33 whole pulses"
 # the pulse width at the kss runs' code (KCODE, above): their charge window and the stand-in's steps
 # follow it, and kss is the charge per radian over it
-TAUK=$(awk -v c="$KCODE" '$2 == c { print $3; n++ } END { exit n != 1 }' tau/tau.txt) || lib_die "no tau of code $KCODE (tau/tau.txt)"
+tau_of() { awk -v c="$1" '$2 == c { print $3; n++ } END { exit n != 1 }' tau/tau.txt || lib_die "no tau of code $1 (tau/tau.txt)"; }
+TAUK=$(tau_of "$KCODE")
+TAUA=""; [ -n "$ACODE" ] && TAUA=$(tau_of "$ACODE")
 # the held common mode while the pump pulses (for the lock comparator's run): sp, sn at the middle
 # of the hold of the last cycle
 R1=$(sed -n 33p tau/rise.txt)
@@ -481,31 +504,45 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # zeros within 0.15 ps and the model's bandwidth within 0.6 % at the three corners (at fast once a
 # zero next to a sweep's end counts as missed), for 23 % less CPU (docs/notes/char-cost-kss-bracket.md; at 3 ps, at typ on the schematic, kss5 gave kss and ioff
 # within 0.4 % and 0.05 % of a run at 2 ps).
-# The control voltages: 0.3, 0.5, 0.7 and 0.9 V. The model interpolates kss and ioff linearly
-# between neighbouring control voltages and holds the end values outside the table, so the two
-# that bracket the lock point LCTL give it the same kss at the lock point (the trim, the loop's gain
-# and bandwidth, the phase step: every figure the same to every digit at the three corners on the
-# extraction), but the cold start, whose worst divider phase lets ctl travel far from the lock
-# point, then reads the held end values: lock_us -4.6 % at slow, over its resolution of 4.5 %, so
-# the full set keeps four (docs/notes/char-cost-kss-bracket.md). The loop set (BLOCKRUNS_SET=loop)
-# runs no cold start and takes the two about the lock point (0.3 and 0.5 V for a lock point below
-# 0.5 V, 0.5 and 0.7 V up to 0.7 V, 0.7 and 0.9 V above).
-# A sweep that does not hold the zero in both directions is run once more, centred where its
-# zeros lie (below, before the table is read): one kss run more for each such control voltage.
-KQW=$(lib_calc "0.3e-9 + $TAUK")
+# The control voltages: the model interpolates kss and ioff linearly between neighbouring control
+# voltages and holds the end values outside the table, so the two that bracket the lock point LCTL
+# give it the same kss at the lock point as four (the trim, the loop's gain and bandwidth, the
+# phase step: every figure the same to every digit at the three corners on the extraction), but the
+# cold start, whose worst divider phase lets ctl travel far from the lock point, then reads the held
+# end values: lock_us -4.6 % at slow, over its resolution of 4.5 % (docs/notes/char-cost-kss-
+# bracket.md). Two tables, each exact at its code (docs/notes/char-kss-trimmed-code.md, "The
+# acquisition code"): the trimmed code KCODE (kss lines, the loop's figures at the lock point) at the
+# two control voltages about the lock point, and in the full set the acquisition code ACODE (kss_acq
+# lines, the cold start, lock_us) at all four, 0.3, 0.5, 0.7 and 0.9 V. The loop set
+# (BLOCKRUNS_SET=loop) runs no cold start: the trimmed code's two only.
+# A sweep that does not hold the zero in both directions is run once more (kssCV_again), centred
+# where its zeros lie (below, before the table is read): one kss run more for each such sweep. The
+# acquisition code's sweeps at the two control voltages away from the lock point run after the
+# first ones: about 0 ps, or, where its sweep at the nearer of the two about the lock point missed
+# its zero about 0 ps, centred where that one runs again (at fast every sweep about 0 ps missed a
+# zero near -6 ps), so that fewer run again.
 NKW=4; NKP=7
-KSS_CV="3 5 7 9"
-[ "$SET" = loop ] && KSS_CV=$(awk -v c="$LCTL" 'BEGIN { if (c < 0.5) print "3 5"; else if (c < 0.7) print "5 7"; else print "7 9" }')
-KSS_RUNS=""
-kss_deck() { # CV P0: the kss deck at ctl 0.CV V, its sweep centred on P0 (s)
-  lib_deck "kss$1" "$ROOT/benches/char/kss.sp" \
-    ".param kb0=$((KCODE & 1)) kb1=$(((KCODE >> 1) & 1)) kb2=$(((KCODE >> 2) & 1)) kb3=$(((KCODE >> 3) & 1))" \
-    ".param amp=$AMP dly0=$TS1 p0=$2 pstep=3e-12 nper=$NKP nset=0 tri=1 c0=0.$1 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $KQW + 0.05e-9")" \
+# the trimmed code's control voltages: the two about the lock point (both sets: 0.3 and 0.5 V for a
+# lock point below 0.5 V, 0.5 and 0.7 V up to 0.7 V, 0.7 and 0.9 V above); the acquisition's: all four
+KSS_CV=$(awk -v c="$LCTL" 'BEGIN { if (c < 0.5) print "3 5"; else if (c < 0.7) print "5 7"; else print "7 9" }')
+ACQ_CV=""; [ "$SET" = full ] && ACQ_CV="3 5 7 9"
+kss_deck() { # NAME CODE CV P0: the kss deck at the pulser's code CODE, ctl 0.CV V, its sweep centred on P0 (s)
+  local c=$2 kqw
+  # the charge window: the pulse of the deck's code and 0.3 ns
+  kqw=$(lib_calc "0.3e-9 + $(tau_of "$c")")
+  lib_deck "$1" "$ROOT/benches/char/kss.sp" \
+    ".param kb0=$((c & 1)) kb1=$(((c >> 1) & 1)) kb2=$(((c >> 2) & 1)) kb3=$(((c >> 3) & 1))" \
+    ".param amp=$AMP dly0=$TS1 p0=$4 pstep=3e-12 nper=$NKP nset=0 tri=1 c0=0.$3 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $kqw + 0.05e-9")" \
     ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
 }
+# the first sweeps, about 0 ps: the trimmed code's two (kssCV) and, in the full set, the
+# acquisition code's at the same two control voltages (kssacqCV); its other two run after these
+# (below), each centred on the zero that the acquisition code's sweep at the nearer of the two read
+KSS_RUNS=""
 for cv in $KSS_CV; do
-  kss_deck "$cv" 0
+  kss_deck "kss$cv" "$KCODE" "$cv" 0
   KSS_RUNS="$KSS_RUNS kss$cv"
+  if [ "$SET" = full ]; then kss_deck "kssacq$cv" "$ACODE" "$cv" 0; KSS_RUNS="$KSS_RUNS kssacq$cv"; fi
 done
 NW=10; DLO=0.080; DSTEP=0.005
 # (steps of 20 ps: no tank signal; at typ the same decision in each of the 20 cycles as at 10 and 5 ps)
@@ -625,8 +662,8 @@ kcharge() { # RUN EDGE: the charge into ctl from sampling edge EDGE to the next 
 }
 kmean() { "$MEAS" mean "$1/kss.wave" --col "$2" --from "$3" --to "$4" | awk '$1 == "mean" { print $3; f = 1 } END { if (!f) exit 1 }' \
   || lib_die "no mean of $2 over $3 .. $4 in $1"; }
-kss_read() { # CV: kss$CV/cycles.txt from its run
-  local r="kss$1" cv=$1 j dir ts er pr pf mid vm vp
+kss_read() { # RUN CV: RUN/cycles.txt from its run at ctl 0.CV V
+  local r=$1 cv=$2 j dir ts er pr pf mid vm vp
   "$MEAS" phase "$r/kss.wave" --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out "$r/err.txt" > "$r/phase.txt"
   "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pr.txt"
   "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pf.txt"
@@ -671,74 +708,135 @@ kline() { # DIR (+1 up, -1 down)
 }
 # A sweep whose charge does not rise through zero in both directions does not hold the detector's
 # zero (on the drawn cell's extraction at fast the sweep about 0 ps missed it at every control
-# voltage: docs/notes/char-kss-sweep-placed.md): it is run again, the same sweep centred on the
-# mean of the zeros of its two directions (where one has none, the zero of its line through its
-# three cycles of least charge: kline above), and read from that run; the first run is kept in
-# kssN_first/ (its CPU time counts). A sweep is run again once at most.
+# voltage: docs/notes/char-kss-sweep-placed.md): it is run again (RUN_again), the same sweep centred
+# on the mean of the zeros of its two directions (where one has none, the zero of its line through
+# its three cycles of least charge: kline above), and read from that run; the first run is kept
+# where it ran (its CPU time counts; LIB_REUSE=1 keeps both). A sweep is run again once at most.
 # A zero between a direction's end cycle and its neighbour counts as missed too: the line through
 # the three cycles nearest it then has all but one on one side, where the charge curve bends (at
 # fast, 0.7 V, at 4 ps steps: a zero 0.11 ps inside the sweep's end gave a slope 2.2 times the one
 # of the sweep run again about it: docs/notes/char-cost-kss-bracket.md).
-kss_has_zero() { # CV: whether kss$CV's charge rises through zero in both directions, away from the ends
-  awk '{ print $8, $3, $4 }' "kss$1/cycles.txt" | sort -k1,1g -k2,2g | awk '
+kss_has_zero() { # RUN: whether RUN's charge rises through zero in both directions, away from the ends
+  awk '{ print $8, $3, $4 }' "$1/cycles.txt" | sort -k1,1g -k2,2g | awk '
     { k = $1; i = n[k]++; q[k, i] = $3 }
     END { for (k in n) for (i = 2; i < n[k] - 1; i++) if (q[k, i - 1] < 0 && q[k, i] >= 0) f[k] = 1
           exit !(f[1] && f[-1]) }'
 }
-KSS_AGAIN=""
-rm -f kss_table_again.txt
-for cv in $KSS_CV; do
-  kss_read "$cv"
-  kss_has_zero "$cv" && continue
-  r="kss$cv"
+kss_zero() { # RUN CV: the mean of the zeros of its two directions' lines (ps, 2 decimals)
+  local r=$1 cv=$2 up dn
   up=$(kline 1 2>/dev/null) || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
   dn=$(kline -1 2>/dev/null) || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
-  zc=$(awk -v u="$up" -v w="$dn" 'BEGIN { split(u, a, " "); split(w, b, " "); printf "%.2f\n", (a[4] + b[4])/2 }')
-  echo "# kss at 0.$cv V: the sweep about 0 ps holds no zero in one direction or both; run again about $zc ps" >> kss_table_again.txt
-  echo "blockruns: kss at 0.$cv V: its sweep holds no zero in one direction or both; run again centred on $zc ps" >&2
-  rm -rf "kss${cv}_first"; mkdir "kss${cv}_first"; mv "kss$cv"/* "kss$cv"/.spiceinit "kss${cv}_first"/
-  kss_deck "$cv" "$(lib_calc "$zc*1e-12")"
-  KSS_AGAIN="$KSS_AGAIN kss$cv"
-done
-if [ -n "$KSS_AGAIN" ]; then
-  # shellcheck disable=SC2086
-  lib_run_all $KSS_AGAIN
-  for r in $KSS_AGAIN; do kss_read "${r#kss}"; done
-fi
-: > kss_cycles.txt
-: > kss_table.txt
-[ -f kss_table_again.txt ] && cat kss_table_again.txt >> kss_table.txt
-for cv in $KSS_CV; do
-  r="kss$cv"
-  cat "$r/cycles.txt" >> kss_cycles.txt
-  up=$(kline 1 2>>kss_table.txt) || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
-  dn=$(kline -1 2>>kss_table.txt) || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
-  # the mean of the two directions: slope (kss) and zero; ioff = -kss * the mean zero (in radians);
-  # both over tau(KCODE) of the tau run (TAUK), the width the model multiplies them by at that code,
-  # so that the model's charge per cycle at kss_code is the one measured here. The run's own pulse
-  # (the mean of the cycles read) must be within 3 % of it, half the smallest step between two
-  # neighbouring codes' widths (7 %, codes 0 and 1): a deck at another code than KCODE stops here
-  # (on the extraction of commit 9cd783c at code 8 the runs' pulse read 0.6 to 1.3 % under tau(8)).
-  awk -v cv="0.$cv" -v ft="$FT" -v u="$up" -v w="$dn" -v tk="$TAUK" -v code="$KCODE" 'BEGIN {
-      split(u, a, " "); split(w, b, " ")
-      k = (a[1] + b[1])/2; t = (a[3] + b[3])/2; z = (a[4] + b[4])/2
-      th = 2*3.14159265358979*ft*z*1e-12
-      if (!(tk > 0) || t/tk < 0.97 || t/tk > 1.03) {
-        printf "blockruns: kss at %s V: the runs'"'"' pulse %.4g s is not within 3 %% of tau(%d) = %.4g s\n", cv, t, code, tk > "/dev/stderr"; exit 1 }
-      printf "# kss at %s V: zero %+.2f ps sweeping up, %+.2f ps down (3 ps a cycle), mean %+.2f ps; slope %.3g and %.3g C/rad; pulse %.1f ps in the runs, tau(%d) %.1f ps\n", cv, a[4], b[4], z, a[1], b[1], t*1e12, code, tk*1e12
-      printf "kss %s %.6e %.6e\n", cv, k/tk, -k*th/tk
-    }' >> kss_table.txt || lib_die "no kss line at 0.$cv V (above)"
-done
-[ "$(grep -c '^kss' kss_table.txt)" = "$(echo $KSS_CV | wc -w)" ] || lib_die "kss needs one line a control voltage ($KSS_CV)"
-# the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad) and
-# after the pulse (what the lock comparator reads)
-fitline() { # COLUMN: slope (V per s of phase error) and value at zero error, cycles within 6 ps
-  awk -v c="$1" '$3*$3 <= 36 { x = $3*1e-12; y = $c; n++; sx += x; sy += y; sxx += x*x; sxy += x*y }
-    END { d = n*sxx - sx^2; if (n < 3 || d <= 0) exit 1; k = (n*sxy - sx*sy)/d; printf "%.6e %.6e\n", k, (sy - k*sx)/n }' kss_cycles.txt \
-    || lib_die "no line through column $1 of kss_cycles.txt"
+  awk -v u="$up" -v w="$dn" 'BEGIN { split(u, a, " "); split(w, b, " "); printf "%.2f\n", (a[4] + b[4])/2 }'
 }
-read -r SV_MID V0_MID <<<"$(fitline 5)"
-read -r SV_POST V0_POST <<<"$(fitline 6)"
+# the sweeps' codes, and the run that each table reads (RUN, or RUN_again)
+declare -A KSS_CODE KSS_FINAL
+for cv in $KSS_CV; do KSS_CODE[kss$cv]=$KCODE; done
+for cv in $ACQ_CV; do KSS_CODE[kssacq$cv]=$ACODE; done
+rm -f kss_table_again.txt kss_acq_again.txt
+: > kss_table_again.txt; : > kss_acq_again.txt
+kss_check() { # RUN...: read each; those that miss their zero get a deck RUN_again (listed in KSS_AGAIN)
+  local r cv zc f
+  for r in "$@"; do
+    cv=${r##*kss}; cv=${cv#acq}
+    kss_read "$r" "$cv"
+    KSS_FINAL[$r]=$r
+    # (a sweep that holds its zero has no run again: one left by an earlier run, LIB_REUSE=1, goes)
+    if kss_has_zero "$r"; then rm -rf "${r}_again"; continue; fi
+    zc=$(kss_zero "$r" "$cv")
+    f=kss_table_again.txt; [ "${KSS_CODE[$r]}" = "$ACODE" ] && f=kss_acq_again.txt
+    echo "# kss at 0.$cv V, code ${KSS_CODE[$r]}: the sweep about $(kss_p0 "$r") ps holds no zero in one direction or both; run again about $zc ps" >> "$f"
+    echo "blockruns: $r (0.$cv V, code ${KSS_CODE[$r]}): its sweep holds no zero in one direction or both; run again centred on $zc ps" >&2
+    kss_deck "${r}_again" "${KSS_CODE[$r]}" "$cv" "$(lib_calc "$zc*1e-12")"
+    KSS_AGAIN="$KSS_AGAIN ${r}_again"
+    KSS_FINAL[$r]=${r}_again
+  done
+}
+kss_p0() { awk '$1 == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^p0=/) { sub(/^p0=/, "", $i); printf "%.2f\n", $i*1e12 } }' "$1/run.sp"; }
+KSS_AGAIN=""
+# shellcheck disable=SC2086
+kss_check $KSS_RUNS
+# the acquisition code's other control voltages: about 0 ps, but where the first sweep at this code
+# at the nearer of the lock point's two missed its zero about 0 ps, centred where that one runs
+# again (the mean of its two directions' lines); they run with the first sweeps' reruns
+KSS_NEXT=""
+for cv in $ACQ_CV; do
+  [[ " $KSS_CV " == *" $cv "* ]] && continue
+  nb=$(awk -v c="$cv" -v l="$KSS_CV" 'BEGIN { n = split(l, a, " "); b = a[1]; for (i = 2; i <= n; i++) if ((a[i] - c)^2 < (b - c)^2) b = a[i]; print b }')
+  if kss_has_zero "kssacq$nb"; then
+    kss_deck "kssacq$cv" "$ACODE" "$cv" 0
+  else
+    z0=$(kss_zero "kssacq$nb" "$nb")
+    echo "# kss at 0.$cv V, code $ACODE: the sweep centred on $z0 ps, where the sweep at 0.$nb V at this code runs again" >> kss_acq_again.txt
+    kss_deck "kssacq$cv" "$ACODE" "$cv" "$(lib_calc "$z0*1e-12")"
+  fi
+  KSS_NEXT="$KSS_NEXT kssacq$cv"
+done
+# the reruns of the first sweeps read from their own runs
+if [ -n "$KSS_AGAIN$KSS_NEXT" ]; then
+  # shellcheck disable=SC2086
+  lib_run_all $KSS_AGAIN $KSS_NEXT
+  for r in $KSS_AGAIN; do cv=${r%_again}; cv=${cv##*kss}; cv=${cv#acq}; kss_read "$r" "$cv"; done
+fi
+if [ -n "$KSS_NEXT" ]; then
+  KSS_AGAIN=""
+  # shellcheck disable=SC2086
+  kss_check $KSS_NEXT
+  if [ -n "$KSS_AGAIN" ]; then
+    # shellcheck disable=SC2086
+    lib_run_all $KSS_AGAIN
+    for r in $KSS_AGAIN; do cv=${r%_again}; cv=${cv##*kss}; cv=${cv#acq}; kss_read "$r" "$cv"; done
+  fi
+fi
+# kss_write KEY CODE TAU CVS PREFIX OUT: the table's lines (KEY cv kss ioff) and their comments,
+# from the final runs PREFIXcv, appended to OUT; their cycles into PREFIX_cycles.txt (the held
+# difference's fits below)
+kss_write() {
+  local key=$1 code=$2 tk=$3 cvs=$4 pre=$5 out=$6 up dn cv r
+  : > "${pre}_cycles.txt"
+  for cv in $cvs; do
+    r=${KSS_FINAL[$pre$cv]}
+    cat "$r/cycles.txt" >> "${pre}_cycles.txt"
+    up=$(kline 1 2>>"$out") || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
+    dn=$(kline -1 2>>"$out") || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
+    # the mean of the two directions: slope (kss) and zero; ioff = -kss * the mean zero (in radians);
+    # both over tau(code) of the tau run, the width the model multiplies them by at that code, so
+    # that the model's charge per cycle at the table's code is the one measured here. The run's own
+    # pulse (the mean of the cycles read) must be within 3 % of it, half the smallest step between
+    # two neighbouring codes' widths (7 %, codes 0 and 1): a deck at another code stops here (on the
+    # extraction of commit 9cd783c at code 8 the runs' pulse read 0.6 to 1.3 % under tau(8)).
+    awk -v key="$key" -v cv="0.$cv" -v ft="$FT" -v u="$up" -v w="$dn" -v tk="$tk" -v code="$code" 'BEGIN {
+        split(u, a, " "); split(w, b, " ")
+        k = (a[1] + b[1])/2; t = (a[3] + b[3])/2; z = (a[4] + b[4])/2
+        th = 2*3.14159265358979*ft*z*1e-12
+        if (!(tk > 0) || t/tk < 0.97 || t/tk > 1.03) {
+          printf "blockruns: %s at %s V: the runs'"'"' pulse %.4g s is not within 3 %% of tau(%d) = %.4g s\n", key, cv, t, code, tk > "/dev/stderr"; exit 1 }
+        printf "# %s at %s V: zero %+.2f ps sweeping up, %+.2f ps down (3 ps a cycle), mean %+.2f ps; slope %.3g and %.3g C/rad; pulse %.1f ps in the runs, tau(%d) %.1f ps\n", key, cv, a[4], b[4], z, a[1], b[1], t*1e12, code, tk*1e12
+        printf "%s %s %.6e %.6e\n", key, cv, k/tk, -k*th/tk
+      }' >> "$out" || lib_die "no $key line at 0.$cv V (above)"
+  done
+}
+cp kss_table_again.txt kss_table.txt
+kss_write kss "$KCODE" "$TAUK" "$KSS_CV" kss kss_table.txt
+[ "$(grep -c '^kss ' kss_table.txt)" = "$(echo $KSS_CV | wc -w)" ] || lib_die "kss needs one line a control voltage ($KSS_CV)"
+: > kss_acq_table.txt
+if [ "$SET" = full ]; then
+  cp kss_acq_again.txt kss_acq_table.txt
+  kss_write kss_acq "$ACODE" "$TAUA" "$ACQ_CV" kssacq kss_acq_table.txt
+  [ "$(grep -c '^kss_acq ' kss_acq_table.txt)" = 4 ] || lib_die "kss_acq needs one line a control voltage ($ACQ_CV)"
+fi
+# the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad, from
+# the trimmed code's sweeps, the code of the jitter estimate) and after the pulse (what the lock
+# comparator reads: the lock window, from the acquisition code's sweeps in the full set, the code
+# at which the logic declares lock, lock_us; the loop set's from its trimmed code's)
+fitline() { # COLUMN FILE: slope (V per s of phase error) and value at zero error, cycles within 6 ps
+  awk -v c="$1" '$3*$3 <= 36 { x = $3*1e-12; y = $c; n++; sx += x; sy += y; sxx += x*x; sxy += x*y }
+    END { d = n*sxx - sx^2; if (n < 3 || d <= 0) exit 1; k = (n*sxy - sx*sy)/d; printf "%.6e %.6e\n", k, (sy - k*sx)/n }' "$2" \
+    || lib_die "no line through column $1 of $2"
+}
+read -r SV_MID V0_MID <<<"$(fitline 5 kss_cycles.txt)"
+LW_CYCLES=kss_cycles.txt; [ "$SET" = full ] && LW_CYCLES=kssacq_cycles.txt
+read -r SV_POST V0_POST <<<"$(fitline 6 "$LW_CYCLES")"
+read -r SV_POST_K V0_POST_K <<<"$(fitline 6 kss_cycles.txt)"
 # (its magnitude: the held sp - sn falls as the oscillator is late)
 SAMPLER_V_PER_RAD=$(lib_calc "($SV_MID < 0 ? -($SV_MID) : $SV_MID)/(2*3.14159265358979*$FT)")
 
@@ -760,6 +858,8 @@ WIN_HI=$(winedge 1); WIN_LO=$(winedge -1)
 LW_HI=$(lib_calc "($WIN_HI - $V0_POST)/$SV_POST")
 LW_LO=$(lib_calc "($WIN_LO - $V0_POST)/$SV_POST")
 LOCK_WINDOW=$(lib_calc "(($LW_HI < 0 ? -($LW_HI) : $LW_HI) + ($LW_LO < 0 ? -($LW_LO) : $LW_LO))/2")
+# (the same window through the trimmed code's held slope, for the comment of params.txt)
+LOCK_WINDOW_K=$(lib_calc "((($WIN_HI - $V0_POST_K)/$SV_POST_K < 0 ? -($WIN_HI - $V0_POST_K)/$SV_POST_K : ($WIN_HI - $V0_POST_K)/$SV_POST_K) + (($WIN_LO - $V0_POST_K)/$SV_POST_K < 0 ? -($WIN_LO - $V0_POST_K)/$SV_POST_K : ($WIN_LO - $V0_POST_K)/$SV_POST_K))/2")
 
 # ---- helper dead zone: the first cycle whose pump charge passes QTH as the offset grows, lag
 # (copy A, up, charge into ctl) and lead (copy B, dn, charge out of ctl)
@@ -1060,7 +1160,7 @@ sane noise_ref_s2 "$REF_T2" 1e-32 1e-22; sane noise_ref_supply_s2_hz "$REF_SUP" 
 sane noise_bias_a2_hz "$BIAS_S" 1e-32 1e-20
 sane sens_vco_ib_hz_per_a "$SENS_IB" -1e14 1e14
 while read -r _ f l; do sane "pn_vco_dbc_hz $f" "$l" -200 -40; done < vconoise/pn.txt
-grep '^kss' kss_table.txt | while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done
+grep -h '^kss' kss_table.txt kss_acq_table.txt | while read -r key c k io; do sane "$key $c" "$k" 1e-8 1e-3; sane "ioff ($key) $c" "$io" -1e-3 1e-3; done
 for c in $(seq 0 15); do
   [ -f "band$c.txt" ] || lib_die "no tuning curve for band $c"
   awk '$1 == "tune" { n++; if ($4 < 5e9 || $4 > 15e9 || (n > 1 && $4 <= p)) exit 1; p = $4 } END { if (n < 8) exit 1 }' "band$c.txt" \

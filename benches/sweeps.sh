@@ -34,8 +34,9 @@
 # of the pump's charge with the phase held, ps) and the detector gain kss_k (uA/rad). The model's
 # detector is kss(ctl) sin(theta) + ioff(ctl) (model/PARAMS.md, kss), whose zero is
 # theta0 = -ioff/kss. Draw k takes the corner's own block runs (the model bench at that corner,
-# without mismatch) and moves every kss row the same way: kss scaled by kss_k / mean(kss), and the
-# zero moved by pe_k - mean(pe) (ps of the oscillator's period at 32 fref). The other block figures
+# without mismatch) and moves every kss and kss_acq row (both codes' tables) the same way: kss
+# scaled by kss_k / mean(kss), and the zero moved by pe_k - mean(pe) (ps of the oscillator's period
+# at 32 fref). The other block figures
 # stay at the corner's nominal values: no other block run is made under mismatch here, and the
 # record says so.
 set -euo pipefail
@@ -315,7 +316,7 @@ run_draws() {
       mkdir -p "$d/draw/$k"
       awk -v r="$(awk -v a="$kss" -v b="$mkss" 'BEGIN { printf "%.8g", a / b }')" \
           -v dth="$(awk -v a="$pe" -v b="$mpe" -v f="$fvco" 'BEGIN { printf "%.8g", 2 * 3.141592653589793 * f * (a - b) * 1e-12 }')" '
-        $1 == "kss" && NF == 4 { k = $3 * r; th = -$4 / $3 + dth; printf "kss %s %.7g %.7g\n", $2, k, -k * th; next }
+        ($1 == "kss" || $1 == "kss_acq") && NF == 4 { k = $3 * r; th = -$4 / $3 + dth; printf "%s %s %.7g %.7g\n", $1, $2, k, -k * th; next }
         { print }' "$P" > "$d/draw/$k/params.txt"
       echo "# draw $k: kss x $(awk -v a="$kss" -v b="$mkss" 'BEGIN { printf "%.5g", a / b }'), zero moved $(awk -v a="$pe" -v b="$mpe" 'BEGIN { printf "%+.4g", a - b }') ps (sspd sample $k: $pe ps, $kss uA/rad; means $mpe ps, $mkss uA/rad)" >> "$d/draw/$k/params.txt"
     done < "$d/samples.txt"

@@ -1,19 +1,25 @@
 #!/usr/bin/env bash
 # trim_code: the pulse-width code that the logic's trim sets after lock when the bank search ends
-# in band BAND, read from the RTL (benches/blockruns.sh measures kss at it; tests:
+# in band BAND, and the acquisition code, read from the RTL (benches/blockruns.sh measures kss at both; tests:
 # tests/trim_code/run_tests.sh).
 #   bash benches/trim_code.sh BAND [RTL_DIR]     (RTL_DIR: default rtl/ of the project)
-# Prints 'code N', 'trim_code T' and 'trim_band B' on stdout: T is TRIM_CODE, the default of
+# Prints 'code N', 'trim_code T', 'trim_band B' and 'acq_code A' on stdout: T is TRIM_CODE, the default of
 # nossclk_trim's parameter, B is TRIM_BAND_INIT, the default of nossclk_regs's parameter (the
 # TRIM_BAND register's reset value), and N = T - 1 for BAND <= B, else T: the rule of nossclk_trim
 # (target <= ... (bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE). It leaves out the case of a
 # search whose step did not fall (trim_sat: the code stays PTRIM_OVR), and a TRIM_BAND written
-# after reset.
+# after reset. A is PTRIM_ACQ, the acquisition code (the localparam of nossclk_ctrl, PTRIM_OVR's
+# reset value: the bank search, the helper loop and the capture run at it until the trim), which
+# blockruns.sh measures the acquisition's kss table at (kss_acq_code).
 # Each figure is read from its one declaration ("parameter logic [3:0] NAME = 4'dN"), not typed a
 # second time here; it stops with a message and exit 2 where a declaration is missing, repeated or
 # of another form, where a parameter is overridden in any module that places one (only the
 # defaults are read), or where the rule's line or trim_band's reset does not read as above (the
-# rule changed: this script must follow it).
+# rule changed: this script must follow it). PTRIM_ACQ is read from its one declaration
+# ("localparam logic [3:0] PTRIM_ACQ = 4'dN" in nossclk_ctrl.sv); it stops where that is missing,
+# repeated or of another form, where any other file gives PTRIM_ACQ a value, where a module
+# placement passes it anything but PTRIM_ACQ itself, or where nossclk_regs does not reset
+# ptrim_ovr to it (once).
 set -euo pipefail
 die() { echo "trim_code: $*" >&2; exit 2; }
 [ $# -ge 1 ] && [ $# -le 2 ] || die "usage: trim_code.sh BAND [RTL_DIR]"
@@ -48,8 +54,31 @@ B=$(param nossclk_regs.sv TRIM_BAND_INIT)
   || die "$RTL/nossclk_trim.sv does not set its target as '(bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE' (once): the rule here is stale"
 [ "$(grep -cE "^[[:space:]]*trim_band[[:space:]]*<=[[:space:]]*TRIM_BAND_INIT[[:space:]]*;" "$RTL/nossclk_regs.sv")" = 1 ] \
   || die "$RTL/nossclk_regs.sv does not reset trim_band to TRIM_BAND_INIT (once): the rule here is stale"
+# the acquisition code: nossclk_ctrl's localparam, passed down unchanged, PTRIM_OVR's reset
+[ -f "$RTL/nossclk_ctrl.sv" ] || die "no $RTL/nossclk_ctrl.sv"
+A=$(awk '
+  { s = $0; sub(/\/\/.*/, "", s) }
+  s ~ /(^|[^A-Za-z0-9_])PTRIM_ACQ[ \t]*=/ {
+    c++
+    if (match(s, "^[ \t]*localparam[ \t]+logic[ \t]*\\[3:0\\][ \t]*PTRIM_ACQ[ \t]*=[ \t]*4'"'"'d[0-9]+[ \t]*;[ \t]*$")) {
+      t = s; sub(/.*4'"'"'d/, "", t); sub(/[^0-9].*$/, "", t); v = t
+    }
+  }
+  END { if (c != 1 || v == "") exit 1; print v + 0 }' "$RTL/nossclk_ctrl.sv" 2>/dev/null) \
+  || die "cannot read PTRIM_ACQ from $RTL/nossclk_ctrl.sv (one line \"localparam logic [3:0] PTRIM_ACQ = 4'dN;\" wanted)"
+[ "$A" -le 15 ] || die "PTRIM_ACQ = $A in $RTL/nossclk_ctrl.sv is not a code 0 .. 15"
+for f in "${SV[@]}"; do
+  [ "$f" = "$RTL/nossclk_ctrl.sv" ] && continue
+  if sed 's://.*::' "$f" | grep -nE "(^|[^A-Za-z0-9_.])PTRIM_ACQ[[:space:]]*=" >&2; then die "$f gives PTRIM_ACQ a value (above): only nossclk_ctrl's is read"; fi
+done
+if sed 's://.*::' "${SV[@]}" | grep -oE "\.PTRIM_ACQ[[:space:]]*\([^)]*\)" | grep -vE "^\.PTRIM_ACQ[[:space:]]*\([[:space:]]*PTRIM_ACQ[[:space:]]*\)$" >&2; then
+  die "PTRIM_ACQ is placed with another value (above): only nossclk_ctrl's is read"
+fi
+[ "$(grep -cE "^[[:space:]]*ptrim_ovr[[:space:]]*<=[[:space:]]*PTRIM_ACQ[[:space:]]*;" "$RTL/nossclk_regs.sv")" = 1 ] \
+  || die "$RTL/nossclk_regs.sv does not reset ptrim_ovr to PTRIM_ACQ (once): the acquisition code here is stale"
 [ "$T" -ge 1 ] || die "TRIM_CODE = $T leaves no code one lower"
 if [ "$BAND" -le "$B" ]; then N=$((T - 1)); else N=$T; fi
 echo "code $N"
 echo "trim_code $T"
 echo "trim_band $B"
+echo "acq_code $A"

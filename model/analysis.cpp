@@ -31,7 +31,7 @@ std::complex<double> sine_response(const Params& p, const OperatingPoint& op, do
   c.hold = false;
   loop.set_controls(c);
   // start at the detector's zero, where the pump's charge is zero (Params::det_zero)
-  double th0 = p.det_zero(op.ctl);
+  double th0 = p.det_zero(op.ctl, op.ptrim);
   loop.set_state(op.ctl, op.ctl, -th0 / (2 * PI));
   loop.set_ref_modulation(amp, fm);
   loop.record(true);

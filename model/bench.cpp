@@ -111,6 +111,7 @@ ColdStart cold_start(const Params& p, double t_max, double div_offset) {
   h.power_on();
   r.locked = h.run_until_lock(t_max);
   if (r.locked) r.lock_us = (h.t_lock_rise() - h.t_release()) * 1e6;
+  r.ptrim_lock = h.loop().controls().ptrim;
   if (r.locked) r.trimmed = h.run_until_status(S_TRIM_DONE, h.loop().t() + 20e-6);
   // let the loop settle on the trimmed code: 5 us
   h.loop().run_until(h.loop().t() + 5e-6);

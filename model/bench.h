@@ -74,6 +74,7 @@ struct ColdStart {
   bool locked = false, trimmed = false;
   double lock_us = 0;
   int bank = -1, ptrim = -1;
+  int ptrim_lock = -1;  // the pulser's code when lock rose (the acquisition's: PTRIM_OVR's reset, PTRIM_ACQ)
   uint8_t status = 0, step = 0;
   double ctl = 0, tail_err_ps = 0;
   double fvco = 0;

@@ -39,8 +39,9 @@ double last_fall(const std::function<double(double)>& fn, double lo, double hi) 
 Linear::Linear(const Params& p, const OperatingPoint& op) {
   // the detector's slope at its operating point: kss is measured at the charge's zero
   // (model/PARAMS.md, kss), where the loop sits in lock, so it is the small-signal gain as it is
-  theta0_ = p.det_zero(op.ctl);
-  kss_ = p.kss_at(op.ctl);
+  // (at the operating point's code: the table of op.ptrim, Params::kss_table_code)
+  theta0_ = p.det_zero(op.ctl, op.ptrim);
+  kss_ = p.kss_at(op.ctl, op.ptrim);
   tau_ = p.tau[static_cast<size_t>(op.ptrim)];
   tref_ = p.tref();
   kd_ = kss_ * tau_ / tref_;

@@ -155,8 +155,9 @@ void Loop::on_ref() {
     pump_on_ = true;
     // kss (sin theta - sin th_z) / cos th_z, sin theta taken with the detector's memory:
     // (1 - m) sin theta_k + m sin theta_(k-1) = -s_det (sin theta = -s at each instant)
-    const double z = P_.det_zero(x_.v);
-    pump_i_ = P_.kss_at(x_.v) * (-s_det - std::sin(z)) / std::cos(z);
+    // (the table of the pulser's code now: Params::kss_table_code)
+    const double z = P_.det_zero(x_.v, c_.ptrim);
+    pump_i_ = P_.kss_at(x_.v, c_.ptrim) * (-s_det - std::sin(z)) / std::cos(z);
     pump_end_ = t_ + P_.tau[static_cast<size_t>(c_.ptrim)];
   }
   sswin_next_ = std::fabs(s) > std::sin(2 * PI * f * P_.lock_window_s);

@@ -118,14 +118,18 @@ int cmd_run(const Args& a) {
   std::printf("# corner %s, params %s\n", p.corner.c_str(), p.source.c_str());
   std::printf("# bw_mhz, pm_deg: the sampled (z-domain) linear loop at the trimmed point; *_ct_*: the\n"
               "# continuous-time approximation; bw_event_mhz: a sine of phase injected into the event model\n");
-  // the detector's gain is the measured one at kss_code only (model/PARAMS.md, kss)
-  if (cs.ptrim == p.kss_code)
-    std::printf("# kss measured at code %d (kss_code), the trimmed code: the loop figures take its measured gain; the\n"
-                "# acquisition's code (lock_us) takes it scaled by the pulse width\n", p.kss_code);
-  else
-    std::printf("# kss measured at code %d (kss_code), not the trimmed code %d: the loop figures take it scaled by\n"
-                "# tau(%d)/tau(%d), which leaves out the part of the pump's charge that does not scale with the width\n",
-                p.kss_code, cs.ptrim, cs.ptrim, p.kss_code);
+  // which of the detector's tables each figure took (model/PARAMS.md, kss): measured at its code,
+  // or the nearer code's current scaled by the pulse width
+  auto gain_of = [&](int code) {
+    const int t = p.kss_table_code(code);
+    const char* key = t == p.kss_code ? "kss" : "kss_acq";
+    char b[200];
+    if (t == code) std::snprintf(b, sizeof b, "the %s table, measured at code %d", key, t);
+    else std::snprintf(b, sizeof b, "the %s table of code %d, its current scaled by the pulse width tau(%d)/tau(%d)", key, t, code, t);
+    return std::string(b);
+  };
+  std::printf("# kss: lock_us (the pulser at code %d from reset to lock) takes %s;\n", cs.ptrim_lock, gain_of(cs.ptrim_lock).c_str());
+  std::printf("# the loop figures at the trimmed code %d take %s\n", cs.ptrim, gain_of(cs.ptrim).c_str());
   if (no_lock == 0) fig("lock_us", lock_worst);
   fig("lock_phases_without_lock", no_lock);
   fig("lock_best_us", lock_best);

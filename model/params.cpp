@@ -71,24 +71,34 @@ double Params::kvco(int band, double ctl) const {
   return (v[i].f_hz - v[i - 1].f_hz) / (v[i].ctl_v - v[i - 1].ctl_v);
 }
 
-double Params::kss_at(double ctl) const {
-  if (kss.size() == 1) return kss[0].a_per_rad;
-  ctl = std::clamp(ctl, kss.front().ctl_v, kss.back().ctl_v);
-  size_t i = segment(kss, ctl, [](const KssPoint& t) { return t.ctl_v; });
-  const auto &a = kss[i - 1], &b = kss[i];
-  return a.a_per_rad + (b.a_per_rad - a.a_per_rad) * (ctl - a.ctl_v) / (b.ctl_v - a.ctl_v);
+int Params::kss_table_code(int code) const {
+  if (kss_acq_code < 0 || code == kss_code) return kss_code;
+  if (code == kss_acq_code) return kss_acq_code;
+  return std::abs(code - kss_acq_code) < std::abs(code - kss_code) ? kss_acq_code : kss_code;
 }
 
-double Params::ioff_at(double ctl) const {
-  if (kss.size() == 1) return kss[0].ioff_a;
-  ctl = std::clamp(ctl, kss.front().ctl_v, kss.back().ctl_v);
-  size_t i = segment(kss, ctl, [](const KssPoint& t) { return t.ctl_v; });
-  const auto &a = kss[i - 1], &b = kss[i];
-  return a.ioff_a + (b.ioff_a - a.ioff_a) * (ctl - a.ctl_v) / (b.ctl_v - a.ctl_v);
+const std::vector<KssPoint>& Params::kss_table(int code) const {
+  return kss_table_code(code) == kss_acq_code && kss_acq_code >= 0 ? kss_acq : kss;
 }
 
-double Params::pump_current(double ctl, double theta) const {
-  const double k = kss_at(ctl), z = det_zero(ctl);
+namespace {
+// the table's column (a_per_rad or ioff_a) at ctl: straight between its lines, held at its ends
+double kss_col(const std::vector<KssPoint>& t, double ctl, double KssPoint::*col) {
+  if (t.empty()) throw ParamsError("kss: empty table");
+  if (t.size() == 1) return t[0].*col;
+  ctl = std::clamp(ctl, t.front().ctl_v, t.back().ctl_v);
+  size_t i = segment(t, ctl, [](const KssPoint& k) { return k.ctl_v; });
+  const auto &a = t[i - 1], &b = t[i];
+  return a.*col + (b.*col - a.*col) * (ctl - a.ctl_v) / (b.ctl_v - a.ctl_v);
+}
+}  // namespace
+
+double Params::kss_at(double ctl, int code) const { return kss_col(kss_table(code), ctl, &KssPoint::a_per_rad); }
+
+double Params::ioff_at(double ctl, int code) const { return kss_col(kss_table(code), ctl, &KssPoint::ioff_a); }
+
+double Params::pump_current(double ctl, double theta, int code) const {
+  const double k = kss_at(ctl, code), z = det_zero(ctl, code);
   return k * (std::sin(theta) - std::sin(z)) / std::cos(z);
 }
 
@@ -191,6 +201,16 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
       double c = num(1);
       if (c != std::floor(c) || c < 0 || c > 15) throw ParamsError(where + ": kss_code '" + tok[1] + "' is not a trim code 0..15");
       p.kss_code = static_cast<int>(c);
+    } else if (key == "kss_acq") {
+      want(3, 3);
+      p.kss_acq.push_back({num(1), num(2), num(3)});
+      seen.insert(key);
+    } else if (key == "kss_acq_code") {
+      want(1, 1); once();
+      double c = num(1);
+      if (c != std::floor(c) || c < 0 || c > 15)
+        throw ParamsError(where + ": kss_acq_code '" + tok[1] + "' is not a trim code 0..15");
+      p.kss_acq_code = static_cast<int>(c);
     } else if (key == "tau") {
       want(2, 2);
       double c = num(1);
@@ -266,6 +286,22 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
     }
   if (p.kss_code < 0 || p.kss_code > 15 || !p.tau_given[static_cast<size_t>(p.kss_code)])
     throw ParamsError(name + ": no tau for kss_code " + std::to_string(p.kss_code) + " (the code the kss lines were measured at)");
+  // the acquisition's table: both keys or neither; every use but the step's needs it (the cold
+  // start runs at the acquisition code until the trim)
+  const bool acq_lines = seen.count("kss_acq") != 0, acq_code = seen.count("kss_acq_code") != 0;
+  if (acq_lines && !acq_code)
+    throw ParamsError(name + ": kss_acq lines without kss_acq_code (the acquisition code they were measured at)");
+  if (acq_code && !acq_lines) throw ParamsError(name + ": kss_acq_code without kss_acq lines (the acquisition's table)");
+  if (all && !acq_code)
+    throw ParamsError(name + ": required keys 'kss_acq_code' and 'kss_acq' are missing: the detector's table measured at the "
+                             "acquisition code, at which the cold start runs until the trim (a file of benches/blockruns.sh "
+                             "before the keys has only the trimmed code's table: model/PARAMS.md, kss)");
+  if (acq_code) {
+    if (p.kss_acq_code == p.kss_code)
+      throw ParamsError(name + ": kss_acq_code " + std::to_string(p.kss_acq_code) + " is kss_code: two tables at one code");
+    if (!p.tau_given[static_cast<size_t>(p.kss_acq_code)])
+      throw ParamsError(name + ": no tau for kss_acq_code " + std::to_string(p.kss_acq_code) + " (the code the kss_acq lines were measured at)");
+  }
   if (!has_dz && !has_dz_lead) throw ParamsError(name + ": required key 'fll_dead_zone_s' (or fll_dz_lead_s and fll_dz_lag_s) is missing");
   if (all && tau_seen.size() != 16) throw ParamsError(name + ": tau needs every trim code 0..15 (" + std::to_string(tau_seen.size()) + " given)");
   for (int b = 0; b < 16; ++b) {
@@ -282,9 +318,11 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
       if (v[i].f_hz <= v[i - 1].f_hz) throw ParamsError(name + ": band " + std::to_string(b) + " is not monotonic rising in ctl");
     }
   }
-  std::sort(p.kss.begin(), p.kss.end(), [](const KssPoint& a, const KssPoint& c) { return a.ctl_v < c.ctl_v; });
-  for (size_t i = 1; i < p.kss.size(); ++i)
-    if (p.kss[i].ctl_v == p.kss[i - 1].ctl_v) throw ParamsError(name + ": kss repeats ctl");
+  for (auto* t : {&p.kss, &p.kss_acq}) {
+    std::sort(t->begin(), t->end(), [](const KssPoint& a, const KssPoint& c) { return a.ctl_v < c.ctl_v; });
+    for (size_t i = 1; i < t->size(); ++i)
+      if ((*t)[i].ctl_v == (*t)[i - 1].ctl_v) throw ParamsError(name + (t == &p.kss ? ": kss" : ": kss_acq") + " repeats ctl");
+  }
   std::sort(p.pn_vco.begin(), p.pn_vco.end(), [](const PnPoint& a, const PnPoint& c) { return a.offset_hz < c.offset_hz; });
   auto positive = [&](double v, const char* k) {
     if (!(v > 0)) throw ParamsError(name + ": " + std::string(k) + " must be positive");
@@ -299,11 +337,14 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
   if (p.ctl_extra < 0) throw ParamsError(name + ": ctl_extra_f is negative");
   if (p.div_start_s < 0) throw ParamsError(name + ": div_start_s is negative");
   for (const auto& k : p.kss) positive(k.a_per_rad, "kss");
+  for (const auto& k : p.kss_acq) positive(k.a_per_rad, "kss_acq");
   // the detector's zero on each line (and so, k > 0 at both ends, everywhere between: the ratio of
   // two linear interpolants lies between its end values)
-  for (const auto& k : p.kss)
-    if (!(std::fabs(k.ioff_a / k.a_per_rad) < Params::DET_ZERO_MAX))
-      throw ParamsError(name + ": kss at ctl " + std::to_string(k.ctl_v) + " V puts the detector's zero -ioff/kss at or beyond pi/2 rad");
+  for (const auto* t : {&p.kss, &p.kss_acq})
+    for (const auto& k : *t)
+      if (!(std::fabs(k.ioff_a / k.a_per_rad) < Params::DET_ZERO_MAX))
+        throw ParamsError(name + (t == &p.kss ? ": kss" : ": kss_acq") + " at ctl " + std::to_string(k.ctl_v) +
+                          " V puts the detector's zero -ioff/kss at or beyond pi/2 rad");
   for (const auto& n : p.pn_vco) positive(n.offset_hz, "pn_vco_dbc_hz offset");
   // the reference buffer's line must give its keys (its figures carry 6 or more digits)
   if (line_ref_t2 >= 0) {

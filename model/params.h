@@ -44,6 +44,11 @@ struct Params {
   // (kss theta + ioff) tau(code) is the measured one at that code and scaled by the pulse width at
   // the others (part of the pump's charge does not scale with it; model/PARAMS.md, kss)
   int kss_code = -1;
+  // the acquisition's table (keys kss_acq_code and kss_acq, required by every command but step):
+  // kss and ioff measured at the acquisition code (PTRIM_ACQ of the logic), at which the bank
+  // search, the helper loop and the capture run until the trim (lock_us)
+  std::vector<KssPoint> kss_acq;  // sorted by ctl
+  int kss_acq_code = -1;          // -1: not given (ParamsUse::step only)
   std::array<double, 16> tau{}; // pulse width per trim code
   std::array<bool, 16> tau_given{};  // which codes the file gave (all 16 for ParamsUse::all)
   double lpf_r = 0, lpf_c1 = 0, lpf_c2 = 0, ctl_extra = 0, ctl_leak = 0;
@@ -74,18 +79,26 @@ struct Params {
   double freq(int band, double ctl) const;
   // df/dctl of band b at ctl (the slope of the segment that holds ctl), Hz/V.
   double kvco(int band, double ctl) const;
-  // kss and ioff at ctl, interpolated linearly (held at the end values outside the table).
-  double kss_at(double ctl) const;
-  double ioff_at(double ctl) const;
+  // The code whose table the pulser's code takes: kss_code or kss_acq_code where code is one of
+  // them, else the nearer of the two (by code; midway, kss_code's); kss_code alone where the file
+  // has no acquisition table. The table's current is the measured one at its code; at any other
+  // code the same current flows for tau(code), so the charge is scaled by the pulse width
+  // (model/PARAMS.md, kss).
+  int kss_table_code(int code) const;
+  const std::vector<KssPoint>& kss_table(int code) const;
+  // kss and ioff at ctl from the table of the pulser's code (kss_table_code), interpolated
+  // linearly (held at the end values outside the table).
+  double kss_at(double ctl, int code) const;
+  double ioff_at(double ctl, int code) const;
   // The detector's zero at ctl (rad): where the measured charge line (kss theta + ioff) tau crosses
   // zero, -ioff/kss. kss is measured there (model/PARAMS.md, kss): it is the detector's slope in
   // lock, with no cos factor on top.
-  double det_zero(double ctl) const { return -ioff_at(ctl) / kss_at(ctl); }
-  // The pump's current during its pulse at the held error theta (rad): the sampled tank's sine
-  // through the detector's zero with the measured slope kss there,
+  double det_zero(double ctl, int code) const { return -ioff_at(ctl, code) / kss_at(ctl, code); }
+  // The pump's current during its pulse at the held error theta (rad) at the pulser's code: the
+  // sampled tank's sine through the detector's zero with the measured slope kss there,
   // kss (sin theta - sin th_z) / cos th_z (th_z = det_zero). The one bound on th_z is the reader's:
-  // |th_z| < DET_ZERO_MAX on every kss line, and interpolation keeps it there.
-  double pump_current(double ctl, double theta) const;
+  // |th_z| < DET_ZERO_MAX on every kss and kss_acq line, and interpolation keeps it there.
+  double pump_current(double ctl, double theta, int code) const;
   // pi/2: the form's own limit (no sine through a zero at or beyond a quarter period has the
   // positive slope kss there); the recorded zeros lie within 0.6 rad, the hand-made estimates'
   // (params_est_*, from an older typ run) reach 0.84 rad, so a line at pi/2 or beyond is refused

@@ -59,7 +59,7 @@ std::string replace_line(const std::string& text, const std::string& key, const 
   return out;
 }
 // the loop set's file (benches/blockruns.sh, BLOCKRUNS_SET=loop): one band's tune lines, no
-// div_start_s, the other lines as given
+// div_start_s and no acquisition table (kss_acq_code, kss_acq), the other lines as given
 std::string loop_set(const std::string& text, int band) {
   std::istringstream in(text);
   std::string line, out;
@@ -67,6 +67,7 @@ std::string loop_set(const std::string& text, int band) {
   while (std::getline(in, line)) {
     if (line.rfind("tune ", 0) == 0 && line.rfind(keep, 0) != 0) continue;
     if (line.rfind("div_start_s ", 0) == 0) continue;
+    if (line.rfind("kss_acq ", 0) == 0 || line.rfind("kss_acq_code ", 0) == 0) continue;  // (the loop set has no acquisition table)
     out += line + "\n";
   }
   return out;
@@ -151,6 +152,9 @@ hold_v 0.6
 kss_code 8
 kss 0.2 1e-5 0
 kss 1.0 2e-5 1e-7
+kss_acq_code 14
+kss_acq 0.2 3e-5 1e-7
+kss_acq 1.0 5e-5 -3e-7
 lpf_r_ohm 12e3
 lpf_c1_f 20e-12
 lpf_c2_f 1.5e-12
@@ -193,12 +197,45 @@ void test_params() {
     near(p.kvco(3, 0.9), 300e6, 1e-3, "tune: Kvco of band 3 above the kink" + tag);
     near(p.freq(3, 1.1), 10.7e9 - 3 * 85e6 + 190e6, 1.0, "tune: extrapolated past 1.0 V" + tag);
     near(p.ctl_for(3, 10.7e9 - 3 * 85e6 + 100e6), 0.8, 1e-9, "tune: ctl for a frequency" + tag);
-    near(p.kss_at(0.6), 1.5e-5, 1e-12, "kss: interpolated" + tag);
-    near(p.ioff_at(1.4), 1e-7, 1e-15, "kss: offset held past the table" + tag);
+    near(p.kss_at(0.6, 8), 1.5e-5, 1e-12, "kss: interpolated" + tag);
+    near(p.ioff_at(1.4, 8), 1e-7, 1e-15, "kss: offset held past the table" + tag);
     // two control voltages (the loop set's pair): held at the low end below the table, not extrapolated
-    near(p.kss_at(0.05), 1e-5, 1e-15, "kss: held below a table of two" + tag);
-    near(p.kss_at(1.3), 2e-5, 1e-15, "kss: held above a table of two" + tag);
-    near(p.ioff_at(0.05), 0, 1e-15, "kss: offset held below a table of two" + tag);
+    near(p.kss_at(0.05, 8), 1e-5, 1e-15, "kss: held below a table of two" + tag);
+    near(p.kss_at(1.3, 8), 2e-5, 1e-15, "kss: held above a table of two" + tag);
+    near(p.ioff_at(0.05, 8), 0, 1e-15, "kss: offset held below a table of two" + tag);
+    // the acquisition's table at its code: 3e-5 .. 5e-5 A/rad, 1e-7 .. -3e-7 A over 0.2 .. 1.0 V
+    near(p.kss_at(0.6, 14), 4e-5, 1e-15, "kss: the acquisition's table at code 14, 4e-5 at 0.6 V" + tag);
+    near(p.ioff_at(0.6, 14), -1e-7, 1e-18, "kss: the acquisition's offset at code 14, -1e-7 A at 0.6 V" + tag);
+    near(p.kss_at(1.3, 14), 5e-5, 1e-15, "kss: the acquisition's table held above its end" + tag);
+  }
+  {
+    // the table each code takes: its own at kss_code (8) and kss_acq_code (14), else the nearer
+    // code's (midway, code 11: kss_code's); the current as measured there (4e-5 or 1.5e-5 at 0.6 V)
+    Params p = parse_params(mini_with_tune(false), "mini");
+    const int want_code[16] = {8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 14, 14, 14, 14};
+    bool codes_ok = true;
+    for (int c = 0; c < 16; ++c) codes_ok = codes_ok && p.kss_table_code(c) == want_code[c];
+    check(codes_ok, "kss: codes 0 .. 11 take kss_code 8's table, 12 .. 15 kss_acq_code 14's (11 midway: kss_code's)");
+    near(p.kss_at(0.6, 12), 4e-5, 1e-15, "kss: code 12 takes the acquisition's current (nearer 14)");
+    near(p.kss_at(0.6, 10), 1.5e-5, 1e-15, "kss: code 10 takes the trimmed table's current (nearer 8)");
+    near(p.kss_at(0.6, 11), 1.5e-5, 1e-15, "kss: code 11, midway, takes kss_code's");
+    // the pump's current at 0.3 rad: kss (sin 0.3 - sin z) / cos z, z = -ioff/kss, from each table
+    const double z14 = 1e-7 / 4e-5, z8 = -0.5e-7 / 1.5e-5;
+    near_rel(p.pump_current(0.6, 0.3, 14), 4e-5 * (std::sin(0.3) - std::sin(z14)) / std::cos(z14), 1e-12,
+             "kss: the pump's current at code 14 from the acquisition's table");
+    near_rel(p.pump_current(0.6, 0.3, 7), 1.5e-5 * (std::sin(0.3) - std::sin(z8)) / std::cos(z8), 1e-12,
+             "kss: the pump's current at code 7 from the trimmed table");
+    // the tables follow their code keys: with the two codes swapped, code 14 takes the kss lines
+    std::string sw = replace_line(replace_line(mini_with_tune(false), "kss_code", "kss_code 14"), "kss_acq_code", "kss_acq_code 8");
+    Params q = parse_params(sw, "swapped");
+    near(q.kss_at(0.6, 14), 1.5e-5, 1e-15, "kss: with the code keys swapped, code 14 takes the kss lines");
+    near(q.kss_at(0.6, 8), 4e-5, 1e-15, "kss: with the code keys swapped, code 8 takes the kss_acq lines");
+    // no acquisition table (the step's use only): every code takes the kss lines
+    std::string none = replace_line(replace_line(replace_line(mini_with_tune(false), "kss_acq_code", "# none"), "kss_acq", "# none"),
+                                    "kss_acq", "# none");
+    Params r = parse_params(none, "none", ParamsUse::step);
+    check(r.kss_table_code(14) == 8 && r.kss_acq.empty(), "kss: without an acquisition table code 14 takes kss_code's");
+    near(r.kss_at(0.6, 14), 1.5e-5, 1e-15, "kss: without an acquisition table, code 14 takes the kss current");
   }
   std::string good = mini_with_tune(false);
   check(!throws([&] { parse_params(good, "good"); }), "params: the good file parses");
@@ -227,6 +264,34 @@ void test_params() {
   check(throws([&] { parse_params(replace_line(replace_line(loop_set(good, 3), "kss_code", "kss_code 5"), "tau 5", "# none"), "k",
                                   ParamsUse::step); }, "kss_code 5"),
         "params: a kss_code without its tau fails");
+  // the acquisition's table: required by every use but the step's; both keys or neither; its
+  // code one trim code with a tau, not kss_code; its lines as kss's
+  {
+    auto drop = [](std::string t, const std::string& k) { while (t.find("\n" + k + " ") != std::string::npos) t = replace_line(t, k, "# none"); return t; };
+    const std::string nocode = drop(good, "kss_acq_code"), nolines = drop(good, "kss_acq"), neither = drop(nolines, "kss_acq_code");
+    check(parse_params(good, "good").kss_acq_code == 14 && parse_params(good, "good").kss_acq.size() == 2, "params: kss_acq_code and kss_acq read back");
+    check(throws([&] { parse_params(neither, "a"); }, "kss_acq_code"), "params: the full use refuses a file without the acquisition's table, naming kss_acq_code");
+    check(!throws([&] { parse_params(neither, "a", ParamsUse::step); }), "params: the step's use takes a file without the acquisition's table");
+    check(throws([&] { parse_params(nocode, "a"); }, "without kss_acq_code"), "params: kss_acq lines without kss_acq_code fail");
+    check(throws([&] { parse_params(nocode, "a", ParamsUse::step); }, "without kss_acq_code"), "params: the step refuses kss_acq lines without their code");
+    check(throws([&] { parse_params(nolines, "a"); }, "without kss_acq lines"), "params: kss_acq_code without kss_acq lines fails");
+    for (const char* bad : {"kss_acq_code 16", "kss_acq_code -1", "kss_acq_code 14.5", "kss_acq_code x", "kss_acq_code 14 15", "kss_acq_code"})
+      check(throws([&] { parse_params(replace_line(good, "kss_acq_code", bad), "a"); }), std::string("params: '") + bad + "' fails");
+    check(throws([&] { parse_params(good + "kss_acq_code 14\n", "a"); }, "repeated"), "params: a repeated kss_acq_code fails");
+    check(throws([&] { parse_params(replace_line(good, "kss_acq_code", "kss_acq_code 8"), "a"); }, "two tables"),
+          "params: kss_acq_code equal to kss_code fails");
+    check(throws([&] { parse_params(replace_line(loop_set(good, 3), "tau 14", "# none") + "kss_acq_code 14\nkss_acq 0.6 3e-5 0\n", "a",
+                                    ParamsUse::step); }, "kss_acq_code 14"),
+          "params: a kss_acq_code without its tau fails");
+    for (const char* bad : {"kss_acq 0.2 3e-5", "kss_acq 0.2 3e-5x 1e-7", "kss_acq 0.2 nan 1e-7", "kss_acq 0.2 3e-5 1e-7 1"})
+      check(throws([&] { parse_params(replace_line(good, "kss_acq", bad), "a"); }), std::string("params: '") + bad + "' fails");
+    check(throws([&] { parse_params(replace_line(good, "kss_acq", "kss_acq 1.0 3e-5 1e-7"), "a"); }, "kss_acq repeats ctl"),
+          "params: kss_acq repeating a control voltage fails");
+    check(throws([&] { parse_params(replace_line(good, "kss_acq", "kss_acq 0.2 -3e-5 1e-7"), "a"); }, "kss_acq"),
+          "params: a negative kss_acq fails");
+    check(throws([&] { parse_params(replace_line(good, "kss_acq", "kss_acq 0.2 1e-5 1.6e-5"), "a"); }, "pi/2"),
+          "params: a kss_acq line with its zero beyond pi/2 fails");
+  }
   // the detector's zero -ioff/kss at or beyond pi/2 rad, either sign, fails; 1.5 rad reads
   check(throws([&] { parse_params(replace_line(good, "kss 0.2", "kss 0.2 1e-5 -1.6e-5"), "z"); }, "pi/2"),
         "params: a detector's zero of +1.6 rad fails");
@@ -239,13 +304,13 @@ void test_params() {
   std::string red = loop_set(good, 3);
   check(!throws([&] { parse_params(red, "red", ParamsUse::step); }), "params: the step takes the loop set's file");
   check(throws([&] { parse_params(red, "red"); }, "div_start_s"), "params: the full use refuses the loop set's file");
-  check(throws([&] { parse_params(replace_line(red, "tune", "div_start_s 2e-9"), "red"); }, "band"),
+  check(throws([&] { parse_params(replace_line(red, "tune", "div_start_s 2e-9\nkss_acq_code 14\nkss_acq 0.6 3e-5 0"), "red"); }, "band"),
         "params: the full use refuses a file with one band");
   {
     Params r = parse_params(red, "red", ParamsUse::step), f = parse_params(good, "good");
     near(r.freq(3, 0.45), f.freq(3, 0.45), 1e-3, "params: the loop set's band 3 as the full file's");
     near(r.ctl_for(3, 10.7e9 - 3 * 85e6 + 100e6), 0.8, 1e-9, "params: ctl for a frequency in the loop set's band 3");
-    near(r.kss_at(0.6), f.kss_at(0.6), 1e-15, "params: the loop set's kss as the full file's");
+    near(r.kss_at(0.6, 8), f.kss_at(0.6, 8), 1e-15, "params: the loop set's kss as the full file's");
     check(!throws([&] { check_step(r, 3, 8); }), "params: the step's band and code are in the loop set's file");
     check(throws([&] { check_step(r, 4, 8); }, "band 4"), "params: the step refuses a band the file lacks");
     Params t = parse_params(replace_line(red, "tau 5", "# none"), "red", ParamsUse::step);
@@ -469,7 +534,7 @@ void test_event_core(const std::string& cases) {
     near(s.front().err_s * 1e12, 5.0, 1e-6, "event: the first sample reads the preset +5 ps");
     // the late oscillator is sped up: ctl rises after the first pulse
     check(s[1].ctl > s[0].ctl, "event: a late oscillator raises ctl (sign)");
-    double th0 = -p.ioff_at(ctl) / p.kss_at(ctl);
+    double th0 = -p.ioff_at(ctl, 4) / p.kss_at(ctl, 4);
     double static_ps = th0 / (2 * PI * f) * 1e12;
     near(s.back().err_s * 1e12, static_ps, 0.05, "event: settles to the offset's static error");
   }
@@ -499,6 +564,36 @@ void test_event_core(const std::string& cases) {
     // at 32 fref the sample one period before is the same: the memory leaves the first charge as it is
     const double pl = -5e-12 * p.freq(bank, ctl);
     near_rel(rise(1.5, pl, ctl), rise(0, pl, ctl), 1e-6, "memory: a phase standing still pumps the same charge");
+  }
+  // the pulser's code picks the table at each pulse (Loop::on_ref): with the acquisition's lines
+  // 2.5 times the hand file's (its two tables are the same typed lines, at codes 8 and 14), the
+  // first pulse moves ctl 2.5 times as far at codes 14 and 12 (nearer 14) and as far at codes 8,
+  // 7 and 11 (midway: kss_code's); with the factor put on the kss lines instead (a swapped table)
+  // the other way round. The filter is linear and the pulse the same: the ratio is the current's.
+  {
+    const double ph0 = -5e-12 * p.freq(bank, ctl);
+    auto rise = [&](const Params& q, int code) {
+      Loop loop(q);
+      Controls c;
+      c.bank = bank; c.ptrim = code; c.ss_en = true; c.hold = false;
+      loop.set_controls(c);
+      loop.set_state(ctl, ctl, ph0);
+      loop.run_until(q.tau[static_cast<size_t>(code)] + 0.2e-9);  // the first pulse, and no second instant
+      return loop.ctl() - ctl;
+    };
+    Params qa = p, qk = p;
+    for (auto& k : qa.kss_acq) { k.a_per_rad *= 2.5; k.ioff_a *= 2.5; }
+    for (auto& k : qk.kss) { k.a_per_rad *= 2.5; k.ioff_a *= 2.5; }
+    check(p.kss_code == 8 && p.kss_acq_code == 14, "tables: the hand-made typ file's codes are 8 and 14");
+    for (int code : {14, 12}) {
+      near_rel(rise(qa, code) / rise(p, code), 2.5, 1e-9, "tables: code " + std::to_string(code) + " pumps with the acquisition's table (2.5 x)");
+      near_rel(rise(qk, code) / rise(p, code), 1.0, 1e-9, "tables: code " + std::to_string(code) + " leaves the kss lines alone");
+    }
+    for (int code : {8, 7, 11}) {
+      near_rel(rise(qa, code) / rise(p, code), 1.0, 1e-9, "tables: code " + std::to_string(code) + " leaves the acquisition's table alone");
+      near_rel(rise(qk, code) / rise(p, code), 2.5, 1e-9, "tables: code " + std::to_string(code) + " pumps with the kss lines (2.5 x)");
+    }
+    check(rise(p, 14) > 0, "tables: a late oscillator raises ctl at code 14 (sign)");
   }
   // the sampled error follows the linear sampled model: the first cycles of the step response
   {
@@ -536,13 +631,13 @@ void test_event_core(const std::string& cases) {
     OperatingPoint op{bank, 8, ctl};
     Linear lin(q, op);
     near(lin.theta0(), 0.45, 1e-12, "offset: theta0 = -ioff/kss");
-    near_rel(lin.kd(), q.kss_at(ctl) * q.tau[8] / q.tref(), 1e-12, "offset: Kd = kss tau / Tref at the zero (no cos)");
+    near_rel(lin.kd(), q.kss_at(ctl, 8) * q.tau[8] / q.tref(), 1e-12, "offset: Kd = kss tau / Tref at the zero (no cos)");
     // the pump's current: zero at the detector's zero, slope kss there, the sign of a late oscillator
-    near(q.pump_current(ctl, 0.45), 0.0, 1e-18, "offset: the pump's current is zero at the detector's zero");
+    near(q.pump_current(ctl, 0.45, 8), 0.0, 1e-18, "offset: the pump's current is zero at the detector's zero");
     double d = 1e-6;
-    near_rel((q.pump_current(ctl, 0.45 + d) - q.pump_current(ctl, 0.45 - d)) / (2 * d), q.kss_at(ctl), 1e-6,
+    near_rel((q.pump_current(ctl, 0.45 + d, 8) - q.pump_current(ctl, 0.45 - d, 8)) / (2 * d), q.kss_at(ctl, 8), 1e-6,
              "offset: the pump's slope at its zero is kss");
-    near_rel(q.pump_current(ctl, 0.0), -q.kss_at(ctl) * std::tan(0.45), 1e-9, "offset: at zero error the pump gives -kss tan(theta0)");
+    near_rel(q.pump_current(ctl, 0.0, 8), -q.kss_at(ctl, 8) * std::tan(0.45), 1e-9, "offset: at zero error the pump gives -kss tan(theta0)");
     std::complex<double> h = sine_response(q, op, 4e6, 0.5e-12, 3000);
     near(std::abs(h), std::abs(lin.Hz(4e6)), 0.01 * std::abs(lin.Hz(4e6)), "offset: |H| at 4 MHz, event against linear (kss at the zero)");
     std::complex<double> hb = sine_response(q, op, 1.5 * lin.figures().bw_z_hz, 0.5e-12, 3000);
@@ -593,7 +688,7 @@ void test_event_core(const std::string& cases) {
 // the known answers of the step below: a reader written here, not the model's.
 struct RawTyp {
   std::map<int, std::vector<std::pair<double, double>>> tune;  // band -> (ctl, f), as the file orders them
-  std::vector<std::array<double, 3>> kss;                      // (ctl, kss, ioff)
+  std::vector<std::array<double, 3>> kss, kss_acq;             // (ctl, kss, ioff): the kss and kss_acq lines
   std::map<int, double> tau;
   std::map<std::string, double> one;  // the single-valued keys
 };
@@ -611,6 +706,7 @@ RawTyp read_raw(const std::string& path) {
     while (ls >> d) x.push_back(d);
     if (k == "tune" && x.size() == 3) r.tune[static_cast<int>(x[0])].push_back({x[1], x[2]});
     else if (k == "kss" && x.size() == 3) r.kss.push_back({x[0], x[1], x[2]});
+    else if (k == "kss_acq" && x.size() == 3) r.kss_acq.push_back({x[0], x[1], x[2]});
     else if (k == "tau" && x.size() == 2) r.tau[static_cast<int>(x[0])] = x[1];
     else if (x.size() == 1) r.one[k] = x[0];
   }
@@ -657,8 +753,15 @@ void test_step_sides(const std::string& cases) {
   };
   const double z_hand = -kss_raw(ctl_hand, 2) / kss_raw(ctl_hand, 1), es_hand = z_hand / (2 * PI * ft);
   near(es_hand * 1e12, 1.8555, 5e-4, "step: es from the file's kss lines at the lock point, 1.8555 ps");
+  // the copy's two tables at the lock point (0.17045 of the way from 0.7 to 0.9 V), by hand: code 7
+  // (kss_code) 2.31689e-5 A/rad from its kss lines, code 14 (kss_acq_code) 2.23633e-5 A/rad and
+  // -1.18048e-7 A from its kss_acq lines (2.088860e-5 .. 2.954054e-5, 1.625493e-7 .. -1.483663e-6)
+  near_rel(p.kss_at(ctl, 7), 2.31689e-5, 2e-5, "tables: the typ copy at code 7 takes its kss lines, 2.31689e-5 A/rad");
+  near_rel(p.kss_at(ctl, 14), 2.23633e-5, 2e-5, "tables: the typ copy at code 14 takes its kss_acq lines, 2.23633e-5 A/rad");
+  near_rel(p.ioff_at(ctl, 14), -1.18048e-7, 2e-4, "tables: the typ copy's offset at code 14 from its kss_acq lines, -1.18048e-7 A");
+  check(raw.kss_acq.size() == 4 && raw.kss.size() == 4, "tables: the typ copy has four kss and four kss_acq lines");
   const double f = p.freq(bank, ctl);
-  const double es = -p.ioff_at(ctl) / p.kss_at(ctl) / (2 * PI * f);
+  const double es = -p.ioff_at(ctl, ptrim) / p.kss_at(ctl, ptrim) / (2 * PI * f);
   near(es * 1e12, es_hand * 1e12, 1e-6, "step: the model's es is the file's");
   for (double s0 : {-11.6478e-12, 11.6478e-12}) {
     StepRun r = step_run(p, bank, ptrim, ctl, s0, 40, 17, 25);
@@ -909,6 +1012,31 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
       near(value(out, "bank_code"), band, 0, std::string("program: run on the ") + c + " copy locks on the band its comment gives");
       near(value(out, "ptrim_code"), band <= 2 ? 6 : 7, 0, std::string("program: run on the ") + c + " copy trims to the rule's code");
       check(std::isfinite(value(out, "jitter_ps")), std::string("program: run on the ") + c + " copy gives jitter_ps");
+    }
+    {
+      // run on the typ copy says which table each figure took
+      const std::string out = scratch + "/out_rec.txt", err = scratch + "/err_rec.txt";
+      check(run_fig(cases + "/params_typ.txt", out, err) == 0, "program: run on the typ copy");
+      std::ifstream in(out);
+      std::string all((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+      check(all.find("# kss: lock_us (the pulser at code 14 from reset to lock) takes the kss_acq table, measured at code 14;") != std::string::npos &&
+                all.find("# the loop figures at the trimmed code 7 take the kss table, measured at code 7") != std::string::npos,
+            "program: run says that lock_us took the kss_acq table (code 14) and the loop figures the kss table (code 7)");
+      // without the acquisition's table: run exits 2 with nothing printed, naming the key; step takes it
+      std::ifstream h(good);
+      std::string t((std::istreambuf_iterator<char>(h)), std::istreambuf_iterator<char>());
+      while (t.find("\nkss_acq") != std::string::npos) t = replace_line(t, t.find("\nkss_acq_code") != std::string::npos ? "kss_acq_code" : "kss_acq", "# none");
+      const std::string noacq = scratch + "/params_noacq.txt";
+      std::ofstream(noacq) << t;
+      int r = run_fig(noacq, out, err);
+      std::ifstream o(out), e(err);
+      std::string first, msg((std::istreambuf_iterator<char>(e)), std::istreambuf_iterator<char>());
+      std::getline(o, first);
+      check(r == 2 && first.empty() && msg.find("kss_acq_code") != std::string::npos,
+            "program: run refuses a file without the acquisition's table, exit 2, nothing printed, naming kss_acq_code");
+      int rs = std::system((bin + " step --params " + noacq + " --bank 7 --ctl auto --ptrim 8 --start-ps 5 --cycles 10 --out " + scratch +
+                            "/s_noacq.txt > " + scratch + "/out_noacq_step.txt 2> /dev/null").c_str());
+      check(WIFEXITED(rs) && WEXITSTATUS(rs) == 0, "program: step takes a file without the acquisition's table");
     }
     const std::string old = cases + "/params_typ_before_fold.txt", out = scratch + "/out_old.txt", err = scratch + "/err_old.txt";
     int r = run_fig(old, out, err);

@@ -14,6 +14,9 @@
 #   corner, fref_hz, vdd, vcc, temp_c: the corner's
 #   kss_code  as params_typ.txt's (8); the two files were made before the key came in, and the line
 #             was added to each where this script puts it (before the kss lines)
+#   kss_acq_code, kss_acq  as params_typ.txt's, kss_acq scaled as kss; the two files were made
+#             before the keys came in: the lines were added to each after its kss lines, repeating
+#             them (no figure at code 14 behind the estimates)
 # Run: bash tests/cases/model/estimate.sh (from anywhere).
 set -euo pipefail
 cd "$(dirname "$0")"
@@ -29,7 +32,7 @@ est() { # corner fref vdd vcc temp tau kss kv rc
     $1 == "temp_c" { print "temp_c", tc; next }
     $1 == "tune" { b = $2; v[b, $3] = $4; bands[b] = 1; vs[$3] = 1; next }
     $1 == "tau" { print "tau", $2, $3 * ts; next }
-    $1 == "kss" { print "kss", $2, $3 * ks, $4 * ks; next }
+    $1 == "kss" || $1 == "kss_acq" { print $1, $2, $3 * ks, $4 * ks; next }
     $1 == "lpf_r_ohm" || $1 == "lpf_c1_f" || $1 == "lpf_c2_f" { print $1, $2 * rc; next }
     { print }
     END {

@@ -6,7 +6,10 @@
 # bench, the pulser's tau at code 8 and its code range, the detector gain Kss of the sspd bench,
 # the lpf values with rppd and cap_cmim moving 10 % at slow and fast, the helper pump's currents,
 # the dead zone, and the lock window over an assumed held gain. The noise keys are rough
-# magnitudes only. Run: bash tests/cases/model/handmade.sh (from anywhere).
+# magnitudes only. The acquisition's table (kss_acq_code 14, kss_acq) repeats the kss lines typed at
+# code 8: one typed current at both codes, its charge scaled by the pulse width, as the model took
+# it at every code before the acquisition's table came in (no figure at code 14 is typed here).
+# Run: bash tests/cases/model/handmade.sh (from anywhere).
 set -euo pipefail
 cd "$(dirname "$0")"
 gen() { # corner fref vdd vcc temp fhi flo kvhi kvlo tauscale kss ioff holdv rscale cscale up dn dzlag dzlead win vrad
@@ -31,6 +34,8 @@ gen() { # corner fref vdd vcc temp fhi flo kvhi kvlo tauscale kss ioff holdv rsc
     # (the gain typed is that of the sspd bench, at code 8)
     printf "kss_code 8\n"
     for (i = 0; i <= 4; i++) { v = 0.2 + 0.2 * i; printf "kss %.2f %.4e %.4e\n", v, kss * (1 - 0.1 * (v - 0.6)), ioff }
+    printf "kss_acq_code 14\n"
+    for (i = 0; i <= 4; i++) { v = 0.2 + 0.2 * i; printf "kss_acq %.2f %.4e %.4e\n", v, kss * (1 - 0.1 * (v - 0.6)), ioff }
     for (c = 0; c <= 15; c++) printf "tau %d %.4e\n", c, ts * (163 + 1.83 * c + 1.833 * c * c) * 1e-12
     printf "lpf_r_ohm %.6g\nlpf_c1_f %.4e\nlpf_c2_f %.4e\nctl_extra_f %.4e\n", 12e3 * rs, 20e-12 * cs, 1.5e-12 * cs, 0.15e-12
     printf "fll_i_up_a %.4e\nfll_i_dn_a %.4e\n", up, dn

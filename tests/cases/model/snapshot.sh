@@ -6,7 +6,8 @@
 # writes "* CELL, extracted by ..." there for each). The copy is otherwise unchanged, but for the
 # netlist's path, cut back to the part from build/ on.
 #   bash tests/cases/model/snapshot.sh RUN_PARAMS CORNER 'RUN (the run and commit that made it)'
-# It refuses a file that the model's run refuses: one without kss_code, or with the reference's
+# It refuses a file that the model's run refuses: one without kss_code or without the acquisition's
+# table (kss_acq_code and kss_acq lines), or with the reference's
 # noise before the fold (noise_ref_s2_hz in place of noise_ref_s2 and noise_ref_supply_s2_hz:
 # docs/notes/model-ref-noise-fold.md).
 set -euo pipefail
@@ -15,6 +16,8 @@ src=$1; corner=$2; run=$3
 [ -s "$src" ] || { echo "snapshot: $src is missing" >&2; exit 2; }
 grep -q "^corner $corner\$" "$src" || { echo "snapshot: $src is not of corner $corner" >&2; exit 2; }
 grep -qE '^kss_code [0-9]+$' "$src" || { echo "snapshot: $src has no kss_code line (the model refuses it)" >&2; exit 2; }
+grep -qE '^kss_acq_code [0-9]+$' "$src" && grep -qE '^kss_acq ' "$src" \
+  || { echo "snapshot: $src has no acquisition table (kss_acq_code, kss_acq: the model's run refuses it)" >&2; exit 2; }
 for k in noise_ref_s2 noise_ref_supply_s2_hz; do
   grep -qE "^$k [^ ]+\$" "$src" || { echo "snapshot: $src has no $k line (a block run before the reference noise fold; the model's run refuses it)" >&2; exit 2; }
 done

@@ -22,17 +22,19 @@ is still wired.
 | tune BAND CTL F_HZ | 9 a band, ctl 0.2..1.0 V by 0.1 | tune.sp, one run a measured band; the other bands derived from bands 0 and 15 (below) |
 | hold_v | V | ctl.sp: .op with hold high at ctl 0.5 and 0.7 V (a source), the zero of the current |
 | hold_r_ohm | ohm | the same two points: the hold's source resistance |
-| kss CTL A_PER_RAD IOFF_A | at ctl 0.3, 0.5, 0.7, 0.9 V (the loop set: the two about the lock point) | kss.sp (below), at the pulse of code kss_code |
+| kss CTL A_PER_RAD IOFF_A | at the two control voltages of 0.3, 0.5, 0.7, 0.9 V about the lock point | kss.sp (below), at the pulse of code kss_code |
 | kss_code CODE | the pulser's code of the kss runs, 0..15 (required: a file without it is refused) | the full set: the code the logic's trim sets after lock for the lock band (benches/trim_code.sh, from rtl/); the loop set: BLOCKRUNS_PTRIM (below) |
+| kss_acq CTL A_PER_RAD IOFF_A | at ctl 0.3, 0.5, 0.7, 0.9 V (the full set only) | kss.sp (below), at the pulse of code kss_acq_code |
+| kss_acq_code CODE | the acquisition code, 0..15, not kss_code (with kss_acq: required by every command but `step`) | nossclk_ctrl's PTRIM_ACQ (benches/trim_code.sh, from rtl/) |
 | tau CODE S | codes 0..15 | tau.sp (below) |
 | lpf_r_ohm, lpf_c1_f, lpf_c2_f | | ctl.sp, circuit 2 (the lpf alone), .ac: C2 = Im(Y)/w at 1 GHz; R and C1 from 1/(Y - jwC2) at 1 MHz. C2 includes the lpf's own wire load (cw_ctl) |
 | ctl_extra_f | F | ctl.sp: Im(Y)/w of everything on ctl (varactor, the pump off, the helper pump disabled) less the lpf alone, at 1 MHz; at 1 GHz it is smaller (a part sits behind a resistance), given in a comment |
 | ctl_leak_a | A | ctl.sp: .op at ctl 0.6 V, hold low, helper off: the current the blocks push into ctl |
 | fll_i_up_a, fll_i_dn_a | A | ctl.sp: .op, fll_cp enabled with up (dn) high, into ctl at 0.6 V |
 | fll_dz_lag_s, fll_dz_lead_s | s | pfd.sp (below) |
-| lock_window_s | s | lockwin.sp and kss.sp (below) |
+| lock_window_s | s | lockwin.sp and kss.sp (below; the full set: the sweeps at kss_acq_code) |
 | div_start_s | s | divstart.sp (below) |
-| sampler_v_per_rad | V/rad | kss.sp: slope of the held sp - sn at mid-pulse against the phase error |
+| sampler_v_per_rad | V/rad | kss.sp: slope of the held sp - sn at mid-pulse against the phase error (the sweeps at kss_code) |
 | pn_vco_dbc_hz OFFSET DBC | 1e4, 1e5, 1e6, 1e7 Hz | isf.sp and vconoise.sp: ESTIMATE (below) |
 | noise_pump_a2_hz S FC | A2/Hz, Hz | noise.sp, circuit 1: .noise of the pump's output current, pul high, at 100 MHz (white), and the flicker corner: the highest frequency below 100 MHz where the density is twice the white, interpolated in log-log between the sweep's points either side (`nossclk_meas flicker`) |
 | noise_sampler_v2 | V2 | noise.sp, circuit 2: .noise of sp - sn with the sampler tracking, integrated 1 kHz to 1 THz (what a hold freezes: kT/C and the followers) |
@@ -93,16 +95,21 @@ still settle when the ramp runs, 1.4 to 8 ns after each band's operating point. 
 curves' slopes (Kvco) hold to about 1 %, their frequencies read about 7 MHz (0.07 %) high at typ.
 
 ### kss
-kss.sp, one run a control voltage (0.3, 0.5, 0.7, 0.9 V, ctl held by a source). The model
+kss.sp, one run a control voltage (ctl held by a source) and a code. Two tables, each exact at its
+code: kss at kss_code, the trimmed code, at the two of 0.3, 0.5, 0.7 and 0.9 V that bracket the lock
+point; and in the full set kss_acq at kss_acq_code, the acquisition code, at all four. The model
 interpolates kss and ioff linearly between neighbouring control voltages and holds the end values
 outside the table (model/params.cpp, kss_at): the two that bracket the lock point give the same
-figures at the lock point, but the cold start then reads held end values where ctl travels away from
-it (lock_us -4.6 % at slow), so the full set keeps four and the loop set (no cold start) takes the
-two about its lock point (docs/notes/char-cost-kss-bracket.md). A sweep whose charge does not rise
-through zero in both directions, or does so only between a direction's end cycle and its neighbour,
-is run once more, centred on the mean of its two directions' zeros (docs/notes/char-kss-sweep-
-placed.md; kss_table.txt says which). The deck holds the sampler of
-sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at code kss_code (its code bits
+figures at the lock point as four, but the cold start reads held end values where ctl travels away
+from it (lock_us -4.6 % at slow with two), so the acquisition's table has four
+(docs/notes/char-cost-kss-bracket.md). A sweep whose charge does not rise through zero in both
+directions, or does so only between a direction's end cycle and its neighbour, is run once more
+(kssCV_again, kssacqCV_again), centred on the mean of its two directions' zeros
+(docs/notes/char-kss-sweep-placed.md; kss_table.txt and kss_acq_table.txt say which). The first
+sweeps run about 0 ps; the acquisition code's at the two control voltages away from the lock point
+start from the zero its sweep at the nearer of the two about the lock point read
+(docs/notes/char-kss-trimmed-code.md, "The acquisition code"). The deck holds the sampler of
+sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at the run's code (its code bits
 from sources behind 1 kohm, as in tau.sp), into ctl. The tank
 is a stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low
 at the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run
@@ -119,10 +126,10 @@ integral of the current into ctl over the whole reference period from each sampl
 the pulse the pump's output carries a current for some hundreds of ps). In each direction the
 zero is where the charge rises through zero with the phase, nearest zero phase, and a line through
 the three cycles nearest it gives the charge per radian; the mean of the two slopes and the mean
-of the two zeros give the charge per radian and at zero error, both divided by tau(kss_code) of
-the tau run (kss_table.txt in the run folder prints each direction's zero and slope, and the runs'
-own pulse against tau(kss_code): it must be within 3 %, or the script stops), so that
-**charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl when the
+of the two zeros give the charge per radian and at zero error, both divided by tau of the table's
+code from the tau run (kss_table.txt and kss_acq_table.txt in the run folder print each direction's
+zero and slope, and the runs' own pulse against that tau: it must be within 3 %, or the script
+stops), so that **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl when the
 oscillator is late. Steps of 4 ps (25 a cycle of the stand-in): on the extraction, against 3 ps,
 kss within 1.8 % and the zeros within 0.14 ps at typ and slow, the model's figures within the cost
 rule (docs/notes/char-cost-kss-bracket.md); at 3 ps, at typ, ctl 0.5 V, on the schematic, kss and
@@ -131,22 +138,33 @@ the rule too, for 2.5 % less CPU a run, and are not taken (same note). Five phas
 lower at the same phases (the cycles before a reading move its charge), so the sweep keeps seven.
 
 What kss is: the pump's mean current per radian during the pulse **at code kss_code**, and ioff
-its offset there. Part of the pump's charge per cycle does not scale with the pulse width (the
-cell's switch kicks, the current after the pulse: docs/notes/loop-static-error.md), so the mean
-current is not the same at every code: the model's charge (kss theta + ioff) tau(code) is the
-measured one at kss_code (to the kss runs' resolution) and at any other code only scaled by
-tau(code) / tau(kss_code). The model does not need the code beyond that (kss is a current, and it
-scales other codes with tau as before); it prints which code kss is exact at against the trimmed
-code (`nossclk_model run`, a comment). kss_code is the code the loop runs at once its trim is done:
+its offset there; kss_acq and its ioff the same **at code kss_acq_code**. Part of the pump's charge
+per cycle does not scale with the pulse width (the cell's switch kicks, the current after the
+pulse: docs/notes/loop-static-error.md), so the mean current is not the same at every code. At each
+pulse the model takes the table of the pulser's code at that instant (model/params.cpp,
+kss_table_code): at kss_code the kss lines, at kss_acq_code the kss_acq lines, each measured
+there (to the kss runs' resolution); at any other code the nearer of the two codes' table (by
+code; midway, kss_code's), its current over the pulse tau(code), so the charge is that code's
+scaled by tau(code) / tau(its code). A file without the acquisition's table (the loop set's
+params_step.txt, which `step` alone reads) scales kss to every code. `nossclk_model run` says in
+a comment which table lock_us (the pulser's code at lock) and the loop figures (the trimmed code)
+took, and whether measured or scaled. Between the acquisition code (14) and the trimmed code (6
+or 7) the measured current differed by -18 to +17 % at 0.3 to 0.9 V (extracted block runs of CI's run
+of commit 575c2ff, the sweeps made again at code 14), and lock_us by +19 % at typ and -12 % at
+slow against the scaled gain (docs/notes/char-kss-trimmed-code.md). kss_code is the code the loop runs at once its trim is done:
 the full set takes the code the logic's trim sets for the lock band of stage 1 (nossclk_trim:
 TRIM_CODE, one lower when the band is at or below TRIM_BAND, whose reset value is nossclk_regs's
 TRIM_BAND_INIT; benches/trim_code.sh reads the three from rtl/ and stops where it cannot), so the
 loop figures at the trimmed point (bw_mhz, pm_deg, jitter_ps, tail_err_ps) take the measured gain
 wherever the model's own trim sets that code (its search ends in a band on the same side of
 TRIM_BAND; at the three corners on the extraction of commit 9cd783c it ended in the lock band); the loop set takes BLOCKRUNS_PTRIM, the code of the loop bench's preset, at which
-the model's step runs. The acquisition (bank search, helper loop and the sub-sampling loop's capture
-at PTRIM_ACQ, code 14: lock_us) runs at a code where kss is scaled, not measured. sampler_v_per_rad
-and the lock window's held slope come from the same runs, so at the same code. At the lock point,
+the model's step runs. kss_acq_code is nossclk_ctrl's PTRIM_ACQ (benches/trim_code.sh reads it from
+its one declaration and checks that it is passed down unchanged and is PTRIM_OVR's reset value):
+the bank search, the helper loop and the sub-sampling loop's capture run at it until the trim
+(lock_us). sampler_v_per_rad (the pump's input, for the jitter at the trimmed point) comes from the
+sweeps at kss_code; the lock window's held slope after the pulse, in the full set, from the sweeps
+at kss_acq_code, the code at which the logic declares lock (its comment gives the window through
+the trimmed code's slope too), in the loop set from its sweeps at kss_code. At the lock point,
 over the same divisor, the mean current at the trimmed code lay -1.5 % (typ, code 7) and +3.3 %
 (slow, code 6) from code 8's (model on extracted block runs, CI's recorded folders of commit
 9cd783c with the kss runs made again at those codes). (Before kss_code,
@@ -312,7 +330,7 @@ params.txt: corner, fref_hz, vdd, vcc, temp_c; the tune lines of band B only (an
 towards 32 fref, up to two bands away, where B's curve does not reach 32 fref within 0.2 to 1.0 V:
 no band is derived); hold_v, hold_r_ohm; kss at the two control voltages about the lock point (the
 ctl where the measured lock band's curve crosses 32 fref, as above), at the pulse of code T
-(kss_code T); tau (every code: one run; T is checked); lpf_*, ctl_extra_f, ctl_leak_a, fll_i_up_a, fll_i_dn_a; fll_dz_lag_s, fll_dz_lead_s;
+(kss_code T; no acquisition table); tau (every code: one run; T is checked); lpf_*, ctl_extra_f, ctl_leak_a, fll_i_up_a, fll_i_dn_a; fll_dz_lag_s, fll_dz_lead_s;
 lock_window_s. No div_start_s, no sampler_v_per_rad and no noise key. Runs: tune of band B (and
 its neighbours where needed), ctl, tau, two kss, pfd, lockwin. It prints char_core_min, char_runs,
 lock_band and lock_ctl_v. `nossclk_model step --params params_step.txt --bank LOCK_BAND --ctl auto

@@ -31,9 +31,11 @@ Events (loop.h):
   mean detector gain is Kd = kss tau / Tref, with no 1/N and no cos(th_z): Section III-A). The
   reader refuses a kss line whose zero lies at or beyond pi/2 rad (the one bound on th_z, the
   form's own limit; the recorded zeros lie within 0.6 rad, the hand-made estimates' within 0.84).
-  kss is the pump's mean current during the pulse at the code the block runs measured it at
-  (kss_code): the charge kss tau(ptrim) is the measured one at ptrim = kss_code and scaled by the
-  width at the other codes (model/PARAMS.md, kss). The lock comparator decides
+  kss is the pump's mean current during the pulse, from one of two measured tables, chosen by
+  the pulser's code at that instant: the kss lines at kss_code (the trimmed code), the kss_acq
+  lines at kss_acq_code (the acquisition code, at which the cold start runs until the trim); at
+  another code the nearer code's table (midway, kss_code's), so the charge kss tau(ptrim) is the
+  measured one at either code and scaled by the width at the others (model/PARAMS.md, kss). The lock comparator decides
   ss_win = |sin theta| > sin(2 pi f lock_window_s), which reaches its pin 1.1 ns later (the
   comparator's evaluation delay in circuits/lockcmp.spice). clk = fref/4 toggles 0.1 ns after
   every second reference edge.
@@ -238,8 +240,20 @@ band_edge cases fast's).
 - the params reader: a missing key, an unknown key, nan, inf, a garbled number, a repeated key, a
   missing trim code, a band with one point, a short line and a missing file must fail; kss_code
   reads back (8 and 6), and a file without it (in both uses), a code out of 0..15, a fraction, a
-  word, two values, none, a repeat and a code without its tau must fail; the jitter
-  refuses to run without the noise keys;
+  word, two values, none, a repeat and a code without its tau must fail; the acquisition's table:
+  known answers at code 14 (4e-5 A/rad from the kss_acq lines) and 8 (1.5e-5 from the kss lines),
+  codes 0..11 taking code 8's and 12..15 code 14's (11, midway, code 8's), the pump's current from
+  each, the tables following their code keys when the keys are swapped, and without the table (the
+  step's use) every code taking the kss lines; a file without it refused by the full use and read
+  by the step's, lines without their code, a code without lines, a code out of 0..15, a fraction,
+  a word, two values, none, a repeat, kss_acq_code equal to kss_code or without its tau, a short,
+  garbled, nan or long line, a repeated control voltage, a negative slope and a zero beyond pi/2
+  must fail; in the event model the first pulse at codes 14 and 12 moves ctl 2.5 times as far with
+  the kss_acq lines 2.5 times larger and not at all more with the kss lines so (codes 8, 7 and 11
+  the other way round), and the recorded typ copy gives 2.31689e-5 A/rad at code 7 and 2.23633e-5 at
+  code 14 at its lock point, from its two tables' lines by hand; `run` on it says which table each
+  figure took, and refuses a file without the acquisition's table (exit 2, naming kss_acq_code),
+  which `step` takes; the jitter refuses to run without the noise keys;
 - the jitter integral of a flat and a 1/f^2 spectrum, the phase-noise table's log interpolation;
 - each noise source against its closed form, with a wide loop (|H|^2 = 1 within 1e-3 over the band)
   or a narrow one (|1 - H|^2 = 1): vco at a flat -100 dBc/Hz (S = 2 L), ref with white noise of

@@ -98,3 +98,104 @@ there (docs/notes/model-agreement-attempts.md, attempt 3): this fix does not men
 
 Not run: fast (its lock band 14 gives code 7), the loop bench and a signoff run of the fixed tree;
 the figures of CI's next run replace these.
+
+## The acquisition code: a second table, measured at PTRIM_ACQ
+
+**Seen.** After the fix above the acquisition (bank search, helper loop and capture, at PTRIM_ACQ =
+14 until the trim: lock_us, row cold_lock) still took kss measured at the trimmed code and scaled
+by the width. Development copies of the model-bench folders of CI's clean-clone run of commit
+575c2ff, the kss sweeps run again at code 14 (benches/blockruns.sh with its code forced to 14, the
+other runs kept, LIB_REUSE=1), and `build/model/nossclk_model run` on the params.txt that wrote
+(kss measured at 14, scaled to the trimmed code): lock_us 13.92 -> 16.61 us at typ (+19 %), 16.34 ->
+14.45 us at slow (-12 %), 13.00 -> 12.40 us at fast (-4.6 %), far over a tenth of the row's margin.
+Model on extracted block runs. The measured current at code 14 lay -18 to +17 % from the trimmed
+code's at 0.3 to 0.9 V (typ 0.3 V -12 %, 0.5 V +15 %; fast 0.3 V -18 %, 0.5 V +17 %).
+
+**Cause.** One table, exact at one code; the pump's charge that does not scale with the width
+(above) makes the scaled current wrong at the other code, and the cold start runs at it.
+
+**Fix.** Two tables, each exact at its code.
+- benches/trim_code.sh prints `acq_code A` too: PTRIM_ACQ, read from its one declaration in
+  rtl/nossclk_ctrl.sv ("localparam logic [3:0] PTRIM_ACQ = 4'dN;"); it stops where that is missing,
+  repeated or of another form, where another file gives PTRIM_ACQ a value, where a placement
+  passes it anything but PTRIM_ACQ, or where nossclk_regs does not reset ptrim_ovr to it
+  (tests/trim_code/run_tests.sh: 14 on the tree, 12 in a copy that moves it, and each fault).
+- benches/blockruns.sh, full set: the trimmed code's table (kss, kss_code) at the two control
+  voltages about the lock point only, and the acquisition code's (kss_acq, kss_acq_code) at 0.3,
+  0.5, 0.7 and 0.9 V. The loop figures are read at the lock point, where linear interpolation
+  takes only the two lines about it, so bw_mhz, pm_deg and tail_err_ps stay the same to the digit
+  (below). The first sweeps (both codes at the two control voltages about the lock point) run
+  about 0 ps; the acquisition code's other two run with the reruns, about 0 ps, or, where its sweep
+  at the nearer of the two missed its zero about 0 ps, centred where that one runs again. A sweep
+  run again now goes to kssNAME_again (the first run stays in kssNAME, so that LIB_REUSE=1 keeps
+  both). sampler_v_per_rad comes from the trimmed code's sweeps (the jitter at the trimmed point);
+  the lock window's held slope from the acquisition code's (the logic declares lock at it, lock_us),
+  its comment giving the window through the trimmed code's slope too. The loop set is unchanged
+  (its trimmed code's two sweeps; no acquisition table).
+- The model (model/params.*): kss_acq_code and kss_acq lines, required by every command but `step`
+  (a file without them is refused, naming the keys; lines without their code, a code without
+  lines, kss_acq_code equal to kss_code or without its tau fail). At each pulse the pump takes the
+  table of the pulser's code at that instant (Params::kss_table_code): kss at kss_code, kss_acq at
+  kss_acq_code, and at any other code the nearer code's table (midway, kss_code's), its current
+  over tau(code). `nossclk_model run` says in a comment which table lock_us (the pulser's code at
+  lock) and the loop figures (the trimmed code) took, and whether measured or scaled.
+  model/PARAMS.md, kss.
+- The test inputs: the CI copies tests/cases/model/params_{typ,slow,fast}.txt (575c2ff) gained the
+  code-14 lines of the development runs above, with a comment saying so; the hand-made files
+  (handmade.sh), the estimates params_est_{slow,fast}.txt, params_typ_before_fold.txt and
+  params_example.txt gained an acquisition table repeating their kss lines (no figure at code 14
+  behind them; the gain the model scaled to code 14 before, so their known answers stand). Tests
+  (model/tests): known answers from each table and for each code, the tables following their code
+  keys when swapped, the event model's first pulse at codes 14 and 12 moving 2.5 times as far with
+  the kss_acq lines 2.5 times larger and not with the kss lines so (codes 8, 7, 11 the other way
+  round), the typ copy's two tables at its lock point by hand (2.31689e-5 A/rad at code 7,
+  2.23633e-5 at code 14), and each missing or garbled line failing.
+
+**Runs.** The changed script on copies of the folders above (build/dev/CORNER in this clone: the
+runs of CI's model bench, CI's trimmed-code sweeps renamed kssN / kssN_again, the code-14 sweeps
+of the development runs renamed kssacqN / kssacqN_again, each deck's title and include paths
+pointed at the copy), `LIB_REUSE=1 bash benches/model.sh` with SIGNOFF_* as signoff sets them (typ:
+vdd 1.2, vcc 1.5, 27 C, fref 312.5 MHz; slow: 1.14, 1.425, 125 C, 318.75 MHz; fast: 1.26, 1.575,
+-40 C, 306.25 MHz): the whole script (it reused every run whose deck was unchanged: at typ and
+slow all but slow's 0.3 and 0.9 V sweeps at code 14, at fast all but its 0.3 and 0.9 V ones,
+centred on -7.52 and -7.12 ps), then the model bench's `run` and `step`. Model on extracted block
+runs.
+
+| corner | | lock_us | bw_mhz | pm_deg | jitter_ps | tail_err_ps | step tail_err_ps |
+|---|---|---|---|---|---|---|---|
+| typ | before (CI's run) | 13.9193 | 3.30227 | 59.653 | 0.212266 | 1.85395 | 1.47711 |
+| typ | after | 16.6073 | 3.30227 | 59.653 | 0.212274 | 1.85395 | 1.47711 |
+| slow | before (CI's run) | 16.344 | 4.71637 | 58.2965 | 0.225099 | 3.75346 | 3.54394 |
+| slow | after | 14.4491 | 4.71637 | 58.2965 | 0.225106 | 3.75346 | 3.54394 |
+| fast | before (CI's run) | 13.0021 | 3.61147 | 58.9874 | 0.187434 | 5.18364 | 7.34448 |
+| fast | after | 12.4013 | 3.61147 | 58.9874 | 0.187434 | 5.18364 | 7.34448 |
+
+bw_mhz, pm_deg and both tail errors are the same to every digit: the kss lines about the lock point
+are CI's own runs. jitter_ps moves in its fifth digit: sampler_v_per_rad from the trimmed code's
+two control voltages instead of four (0.12777 -> 0.12603 V/rad at typ, 0.10344 -> 0.10286 at slow,
+0.20137 -> 0.20143 at fast), its share of the jitter being small. lock_us is the development runs'
+to every digit (the code-14 table gave it alone; the lock window from the code-14 sweeps, 11.64 ->
+11.62 ps at typ, 13.41 -> 13.56 at slow, 8.01 -> 8.11 at fast, did not move it). The worst corner
+of cold_lock moves from slow (16.34 us) to typ (16.61 us), within its 20 us.
+
+CPU of the kss runs (the cpu files; the code-14 sweeps of the development runs ran on a machine
+loaded by other runs: 42 to 53 s against 34 to 40 s for CI's): typ 286.5 s in 8 runs -> 345.1 s in 9,
+slow 244.0 s in 7 -> 328.7 s in 9, fast 312.6 s in 8 -> 409.9 s in 10; all the runs of the folders
+9.04 -> 10.01, 8.20 -> 9.61 and 10.79 -> 12.42 core-minutes. At CI's own mean of a sweep (35.8 /
+34.9 / 39.1 s) the extra runs cost 0.6 / 1.2 / 1.3 core-minutes, 3.1 in all. The reruns: at typ
+the code-14 sweep at 0.3 V (about 0 ps), at slow the one at 0.9 V; at fast the two centred on the
+reruns' centres of 0.5 and 0.7 V held their zeros (about 0 ps every code-14 sweep there missed its
+zero in the development runs, which would be two runs more). Where one of the two sweeps away from the lock point runs again, the bench waits
+for one sweep more (typ, slow).
+
+Attempt (not kept): every acquisition sweep away from the lock point centred on the zero its
+neighbour read, whether or not that neighbour missed: at typ the 0.3 V one still ran again (centred
+on -0.12 ps), and at slow both ran again (0.3 V, centred on +1.80 ps, holds its zero about 0 ps),
+two runs more than the rule kept; at fast it is the same rule.
+
+The loop set (BLOCKRUNS_SET=loop) on a copy of CI's loop folder at typ (its block runs, renamed
+so, LIB_REUSE=1, BANK 7, PTRIM 7): every run reused and every key line of params_step.txt the
+same as CI's.
+
+Not run: a signoff run of the fixed tree (the figures of CI's next run replace these); slow and
+fast of the loop set.
