@@ -73,3 +73,30 @@ Run: `signoff sim benches/dev/creep.toml creep_short --corner typ --out build/de
 (ctl from the tap) and `signoff sim benches/dev/creep.toml creep_short_mid --corner typ --out
 build/dev/hv_creepmid_typ` (ctl from vdd/2); the 8-Tref window means of ctl, vcc current and ref
 read with `nossclk_meas mean` on each run's creep_wave.txt.
+
+## Follow-up: the creep read with the phase interpolated (pfreq)
+
+Seen: the creep deck read each window's frequency with nossclk_meas freq, whole cycles between the
+first and last crossings inside the window. With the sampler clocked the oscillator's frequency
+moves within each reference period, so a window whose counted cycles do not span whole reference
+periods reads that movement as a change (up to 0.71 MHz for a 2-Tref window slid by a sixteenth of
+a period: docs/notes/meas-pfreq-window.md). The deck now reads nossclk_meas pfreq, the phase
+interpolated at the window's own ends (8 Tref exactly; window 0 of the 6-Tref set, from t = 0,
+still by freq). The same short run with ctl from the tap (`signoff sim benches/dev/creep.toml
+creep_short --corner C -j 1 --out build/dev/creep_pf_C`, the tree of commit 893779e, the sampler
+and pump cell extracted, the other blocks schematic), 8-Tref windows from 20 ns, MHz from 32 fref:
+
+| corner | f8_w0 | f8_w1 | f8_w2 | f8_w3 | creep8_mhz | d_ctl_mv |
+|---|---|---|---|---|---|---|
+| typ | -28.989 | -29.024 | -28.953 | -28.945 | 0.079 | -0.55 |
+| slow | -24.118 | -24.096 | -24.096 | -23.940 | 0.178 | -0.55 |
+| fast | +3.466 | +3.298 | +3.492 | +4.104 | 0.806 | -0.30 |
+
+Cause: at typ most of the 0.25 MHz read before was the whole-cycle count (0.079 MHz now, and slow
+0.178 MHz: both under the 0.2 MHz aim). At fast the frequency rises steadily by about 0.8 MHz over
+the last two windows (the 6-Tref windows from 3.31 to 4.41 MHz) while ctl stays within 0.3 mV
+(-0.06 MHz at its gain) and every ib node within 0.4 mV: a drift that is neither ctl nor the bias
+block, not found in this run.
+Fix: the measurement only. Still open at fast (0.81 MHz against the aim of 0.2 MHz); the loop
+follows a drift of 1 MHz in 100 ns with its 3.6 MHz bandwidth, but the open-loop presets of the
+loop bench read their frequency in such windows (benches/loop_presets.txt).
