@@ -5,8 +5,9 @@
 # 1. build/model/nossclk_model logic: the cases close their loops around the event model with the
 #    Verilated rtl/nossclk_ctrl.sv (model/bench.cpp lists them: the three corners' block
 #    figures, a target that no band reaches (both ends), targets next to the end bands at fast
-#    (inside and outside their reach), the acquisition time-out, the trim's band register (both
-#    ways), at every corner kicks that the loop absorbs (no loss of lock) and offsets it cannot
+#    (inside and outside their reach), the acquisition time-out, every band forced at each corner
+#    (lock at 32 fref or FAIL, never a lock at a harmonic or an aliased read), the trim's band
+#    register (both ways), at every corner kicks that the loop absorbs (no loss of lock) and offsets it cannot
 #    ride (loss of lock, relock), loss of lock and relock, the LOL_CNT threshold, FLL to IDLE on
 #    run low and restart, the helper order at every transition, a reset in mid-search, register
 #    overrides, the LOCK_CNT threshold), and the kick table of loss of lock at every corner (kicks

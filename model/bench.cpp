@@ -581,6 +581,60 @@ Fails case_acq_timeout(const Params& p, std::vector<std::string>& notes) {
   return f;
 }
 
+// no lock at a wrong frequency: each of the 16 bands forced by register (BANK_OVR, CTRL.ovr_bank)
+// in turn. The helper (FLL) drives a band that cannot reach 32 fref to its end (ctl at a rail);
+// on the way, or there, the sub-sampling loop can hold a harmonic (fvco = N fref, N not 32) or the
+// comparator's read, every fourth reference decision, can alias to a still phase (fvco = (N +
+// k/4) fref, or (N + k/8) fref), and ss_win then reads in the window as in a lock. Before the
+// frequency gate (rtl/nossclk_fgate.sv) five forced bands locked so (typ 15 at 30.25 fref and 0
+// at 33.5, slow 13 at 28.875, fast 5 at 34 and 1 at 35: docs/notes/logic-false-lock-frequency-
+// gate.md). A band that reaches the target over ctl = 0.2 to 1.0 V must lock at 32 fref; one that
+// does not reach it even at the rails (0 V and vdd) must end in FAIL with STATE[4], lock never
+// rising; a band between (the target inside its extrapolated reach beyond 0.2 to 1.0 V) may do
+// either, but a lock must be at 32 fref. The notes list the bands by outcome.
+Fails case_forced_bands(const Params& p, std::vector<std::string>& notes) {
+  Fails f;
+  std::string locked, failed, edge;
+  for (int b = 0; b < 16; ++b) {
+    const double ft = p.ftarget();
+    const double lo = std::min(p.freq(b, 0.2), p.freq(b, 1.0)), hi = std::max(p.freq(b, 0.2), p.freq(b, 1.0));
+    const double lo_r = std::min(p.freq(b, 0.0), p.freq(b, p.vdd)), hi_r = std::max(p.freq(b, 0.0), p.freq(b, p.vdd));
+    const bool reach = lo <= ft && ft <= hi, never = ft < lo_r || ft > hi_r;
+    Harness h(p);
+    h.power_on();
+    h.write(R_BANK_OVR, static_cast<uint8_t>(b));
+    h.write(R_CTRL, 0x01 | 0x02 | 0x04 | 0x10);  // run, restart, ovr_bank, trim_en
+    h.flush_writes(h.loop().t() + 1e-6);
+    const double t0 = h.loop().t();
+    // until lock or FAIL (the time-out is 128 + 4096 clk cycles, 54 us at 312.5 MHz), at most 80 us
+    double next = t0;
+    bool ended = h.loop().run_while_not(
+        [&] {
+          if (h.loop().pins().lock) return true;
+          if (h.loop().t() < next) return false;
+          next = h.loop().t() + p.tref();
+          return (h.loop().read_reg(R_STATE) & 0x0F) == ST_FAIL;
+        },
+        t0 + 80e-6);
+    const bool lock = h.loop().pins().lock;
+    const double fv = h.loop().freq_now();
+    const double n_eff = fv / p.fref_hz;
+    if (!ended) f.push_back(fmt("band %.0f: neither lock nor FAIL within 80 us (state %.0f)", b, h.state()));
+    if (lock && std::fabs(fv / ft - 1) > 1e-3)
+      f.push_back(fmt("band %.0f: lock at %.4f GHz = %.3f fref, not 32 fref", b, fv / 1e9, n_eff));
+    if (reach && !lock) f.push_back(fmt("band %.0f reaches the target but did not lock (state %.0f)", b, h.state()));
+    if (never && h.lock_rises() != 0) f.push_back(fmt("band %.0f cannot reach the target: lock rose (at %.3f fref)", b, n_eff));
+    if (!lock && ended && !(h.reg(R_STATE) & STATE_ACQ_TIMEOUT)) f.push_back(fmt("band %.0f: FAIL without STATE[4]", b));
+    std::string tag = fmt(" %.0f", b);
+    if (lock) locked += tag;
+    else if (never) failed += tag;
+    else edge += tag + "(FAIL)";
+    order_fails(h, f);
+  }
+  notes.push_back("locked at 32 fref:" + locked + "; FAIL, out of reach:" + failed + (edge.empty() ? "" : "; FAIL, at the edge of reach:" + edge));
+  return f;
+}
+
 // the divider shut-off moves the oscillator further than the loop follows (vco_df_div_off_hz):
 // the logic must stop the lol / relock / shut-off cycle (auto_keep, STATUS[7]) and stay locked
 // with the dividers on
@@ -831,6 +885,11 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
   run("band_edge_high_fast_in", [&](auto& n) { return case_edge_lock(fast, fast.freq(0, fast.hold_v) * (1 + 0.9 * count_rel), 0, n); });
   run("band_edge_high_fast_out", [&](auto& n) { return case_no_band(fast, fast.freq(0, fast.hold_v) * (1 + 3 * count_rel), n); });
   run("acq_timeout", [&](auto& n) { return case_acq_timeout(typ, n); });
+  // every band forced at each corner: lock at 32 fref or FAIL, never a lock at a harmonic or an
+  // aliased read (the frequency gate)
+  run("forced_bands_typ", [&](auto& n) { return case_forced_bands(typ, n); });
+  run("forced_bands_slow", [&](auto& n) { return case_forced_bands(slow, n); });
+  run("forced_bands_fast", [&](auto& n) { return case_forced_bands(fast, n); });
   run("trim_band_all", [&](auto& n) { return case_trim_band(typ, 15, 6, n); });
   run("trim_band_none", [&](auto& n) { return case_trim_band(typ, 0, 7, n); });
   // the disturbances that the loop absorbs (100 ns kicks up to 5 MHz, the kicks of 3 MHz at typ

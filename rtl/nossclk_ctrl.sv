@@ -12,6 +12,11 @@
 // domain through two flops of that domain's clock (synchronous deassert). Every output is a
 // flip-flop, or (reg_rdata) combinational from reg_addr and flip-flops, so all are defined
 // while and after rst_n is low. Each block is one file: see rtl/README.md.
+// The frequency counter (nossclk_fcount, nossclk_fbcount) serves two users that never overlap:
+// the bank search in SEARCH, and in FLL and SS (div_en high) the frequency gate (nossclk_fgate),
+// whose freq_ok (the last count over 2^FGATE_LOG2W = 256 clk cycles within 2 of 1024, fvco at
+// 32 fref) capture and lock need. The counter's start is the OR of the two, its window the gate's
+// while the gate is busy. (Each start of the sequencer aborts the counter and clears the gate.)
 // PTRIM_ACQ is the acquisition code: PTRIM_OVR's reset value, the pulse-width code that the bank
 // search, the helper loop (FLL) and the sub-sampling loop's acquisition (SS) run with, before the
 // trim after lock moves ptrim to the band step's code (nossclk_trim). It is the loop model's
@@ -64,6 +69,12 @@ module nossclk_ctrl (
   logic          win_req, win_ack;
   logic [CW-1:0] count_fb, meas_count;
   logic          meas_start, meas_done, meas_no_fb;
+  logic          fc_start;   // the counter's start: the search's or the frequency gate's
+  logic [3:0]    fc_log2w;   // the counter's window: the gate's while it is busy, else the search's
+
+  // frequency gate (capture and lock need fvco within TOL of 32 fref: nossclk_fgate)
+  localparam int FGATE_LOG2W = 8;
+  logic          fgate_on, fgate_busy, fgate_start, freq_ok;
 
   // search
   logic [3:0]    bank_search, log2w_q;
@@ -94,14 +105,33 @@ module nossclk_ctrl (
       .clk     (clk),
       .rst_n   (rst_c_n),
       .abort   (seq_start),
-      .start   (meas_start),
-      .log2w   (log2w_q),
+      .start   (fc_start),
+      .log2w   (fc_log2w),
       .win_req (win_req),
       .win_ack (win_ack),
       .count_fb(count_fb),
       .done    (meas_done),
       .count   (meas_count),
       .no_fb   (meas_no_fb)
+  );
+
+  // the search runs only in SEARCH and the gate only in FLL and SS: they never share a window
+  assign fc_start = meas_start | fgate_start;
+  assign fc_log2w = fgate_busy ? 4'(FGATE_LOG2W) : log2w_q;
+  // FLL (state 3) or SS (state 4) with the dividers on
+  assign fgate_on = ((state == 4'd3) || (state == 4'd4)) && div_en;
+
+  nossclk_fgate #(.CW(CW), .LOG2W(FGATE_LOG2W), .TOL(2)) u_fgate (
+      .clk       (clk),
+      .rst_n     (rst_c_n),
+      .clear     (seq_start),
+      .active    (fgate_on),
+      .busy      (fgate_busy),
+      .meas_start(fgate_start),
+      .meas_done (meas_done),
+      .meas_count(meas_count),
+      .meas_no_fb(meas_no_fb),
+      .freq_ok   (freq_ok)
   );
 
   nossclk_search #(.CW(CW)) u_search (
@@ -150,6 +180,7 @@ module nossclk_ctrl (
       .en_lock (en_lock),
       .en_lol  (en_lol),
       .en_fll  (en_fll),
+      .freq_ok (freq_ok),
       .lock_ok (lock_ok),
       .lol_det (lol_det),
       .capture (capture),

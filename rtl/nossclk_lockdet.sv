@@ -8,10 +8,16 @@
 //            clears it. It runs only while en_lock (the sequencer's SS state with fll_en low) or
 //            en_fll (its FLL state, with the helper and the sub-sampling loop both on), and is
 //            cleared otherwise.
-//            lock_ok = en_lock && low_run >= LOCK_CNT (a LOCK_CNT of 0 counts as 1): the lock.
-//            capture = en_fll && low_run >= CAPTURE_CNT: the sub-sampling loop has the phase in
-//            FLL; the sequencer then leaves FLL for SS, which counts LOCK_CNT afresh with the
+//            lock_ok = en_lock && freq_ok && low_run >= LOCK_CNT (a LOCK_CNT of 0 counts as 1):
+//            the lock.
+//            capture = en_fll && freq_ok && low_run >= CAPTURE_CNT: the sub-sampling loop has
+//            the phase in FLL; the sequencer then leaves FLL for SS, which counts LOCK_CNT afresh with the
 //            helper off (the count restarts since neither enable is high for a cycle between).
+//            freq_ok (nossclk_fgate: the last count of fb_clk in FLL or SS was 32 fref's, within
+//            0.2 %) keeps a phase held at a harmonic, or a beat whose reads alias to a still
+//            phase, from reading as a capture or a lock (docs/notes/logic-false-lock-frequency-
+//            gate.md); low_run counts without it, so a capture or lock comes at the first verdict
+//            once the run is long enough.
 //   high_run (8 bits, saturating) counts consecutive cycles with ss_win high, only while en_fll.
 //            near = en_fll && high_run >= NEAR_CNT: in FLL a long run of ss_win high means the
 //            held error is beating slower than about 1 MHz, or the helper is holding the phase
@@ -70,6 +76,7 @@ module nossclk_lockdet #(
     input  logic       en_lock,
     input  logic       en_lol,
     input  logic       en_fll,
+    input  logic       freq_ok,    // nossclk_fgate: fvco within its tolerance of 32 fref
     output logic       lock_ok,
     output logic       lol_det,
     output logic       capture,
@@ -95,9 +102,9 @@ module nossclk_lockdet #(
 
   assign lock_need = (lock_cnt == 8'd0) ? 8'd1 : lock_cnt;
   assign lol_need  = (lol_cnt == 8'd0) ? 8'd1 : lol_cnt;
-  assign lock_ok   = en_lock && (low_run >= lock_need);
+  assign lock_ok   = en_lock && freq_ok && (low_run >= lock_need);
   assign lol_det   = en_lol && ((out_score >= {lol_need, 1'b0}) || (returns >= 2'(SLIP_CNT)));
-  assign capture   = en_fll && (low_run >= 8'(CAPTURE_CNT));
+  assign capture   = en_fll && freq_ok && (low_run >= 8'(CAPTURE_CNT));
   assign near      = en_fll && (high_run >= 8'(NEAR_CNT));
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -16,7 +16,9 @@
 //             which sends it back across). FLL ends, for SS, at the first of:
 //               - ss_win low for CAPTURE_CNT (nossclk_lockdet, 32) consecutive clk cycles (the
 //                 sub-sampling loop has the phase: it captured while the helper rests in its
-//                 dead zone);
+//                 dead zone), with fvco counted at 32 fref (nossclk_fgate's freq_ok, about 262
+//                 clk cycles after FLL starts at the earliest: no capture at a harmonic or an
+//                 aliased read);
 //               - ss_win high for NEAR_CNT (nossclk_lockdet, 32) consecutive clk cycles: the beat of
 //                 the held error is slower than about 1 MHz, or the helper holds the phase just
 //                 outside its dead zone against the sub-sampling loop (the two pumps balance with
@@ -30,8 +32,9 @@
 //             the sub-sampling loop moves the phase by up to half an oscillator period and can
 //             leave the helper PFD just outside its dead zone, where it would pump against the
 //             main loop every cycle. Lock after ss_win low for LOCK_CNT consecutive clk cycles,
-//             counted once fll_en is low. No lock within LOCK_CNT + SS_EXTRA clk cycles (96 at
-//             the reset value of LOCK_CNT, 1.2 us; from a capture in FLL lock takes LOCK_CNT and
+//             counted once fll_en is low, with nossclk_fgate's freq_ok. No lock within LOCK_CNT +
+//             SS_EXTRA clk cycles (96 at the reset value of LOCK_CNT, 1.2 us; from a capture in
+//             FLL lock takes LOCK_CNT and
 //             two or three cycles of the synchroniser): back to FLL (ss_en stays 1), then SS
 //             again. A short SS costs little when FLL ended on an aliased ss_win (ss_win is read
 //             once a clk cycle, every fourth decision: near df = n fref/8 its samples can stay

@@ -40,7 +40,7 @@ f=${line#*passed, }
 f=${f%% failed}
 listed=$(grep -c '^case ' "$out/run.log")
 # the number of report(...) calls the bench makes when it runs to its end
-expected=$(grep -E '^\s*(report|count_case|search_case|trim_case)\(' "$root/tests/rtl/tb_units.sv" |
+expected=$(grep -E '^\s*(report|count_case|search_case|trim_case|fgate_case)\(' "$root/tests/rtl/tb_units.sv" |
   grep -vc 'report(name,')
 echo "unit_cases = $((p + f))"
 echo "unit_failures = $f"

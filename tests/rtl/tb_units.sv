@@ -17,7 +17,10 @@
 //          ctl), a scripted ss_win and the register port: band choice, no_band at both ends,
 //          band 0 through the fifth window, a dead fb_clk, lock, the helper shut-off order, the
 //          trim (after lock only: search, FLL and SS run at the acquisition code, PTRIM_OVR's
-//          reset value), loss of lock and relock, the bank override, keep_div and run low.
+//          reset value), loss of lock and relock, the bank override, keep_div and run low, and
+//          the frequency gate (nossclk_fgate: a forced band held at 31, 33, 32.25, 31.875 fref
+//          or 3.2 counts of 1024 off with ss_win in the window never locks and times out; one
+//          count off locks).
 // Time unit: one unit stands for 10 ps (no timescale); clk has a period of 1280 units. The fb_clk
 // edges are scheduled on absolute real times, so that rounding to whole units never accumulates.
 
@@ -168,7 +171,7 @@ module tb_units;
 
   nossclk_lockdet u_lockdet (
       .clk(cclk), .rst_n(d_rst_n), .ss_win(d_win), .lock_cnt(8'd32), .lol_cnt(d_lol_cnt),
-      .en_lock(1'b0), .en_lol(d_en_lol), .en_fll(1'b0), .lock_ok(d_lock_ok), .lol_det(d_lol),
+      .en_lock(1'b0), .en_lol(d_en_lol), .en_fll(1'b0), .freq_ok(1'b1), .lock_ok(d_lock_ok), .lol_det(d_lol),
       .capture(d_capture), .near(d_near));
 
   // play n runs of reads, out of the window first (runs alternate out, in, out, ...), then 8 reads
@@ -220,17 +223,25 @@ module tb_units;
       .lock(t_lock), .lol(t_lol), .reg_addr(t_addr), .reg_wdata(t_wdata), .reg_we(t_we),
       .reg_rdata(t_rdata));
 
-  // oscillator: fvco / (32 fref) = base * (1 + rel_step * (7.3 - bank)); fb_clk = 4x that of clk
+  // oscillator: fvco / (32 fref) = base * (1 + rel_step * (7.3 - bank)); fb_clk = 4x that of clk.
+  // The bench's ss_win goes into the window 20 clk cycles after ss_en rises (below), which stands
+  // for the loop's capture: from then on, while ss_en is high and hold low, the oscillator runs at
+  // exactly 32 fref (the loop has pulled the band's offset in), unless pull_in is cleared (the
+  // frequency gate's cases hold a wrong frequency with ss_win in the window)
   real   base = 1.0, rel_step = 0.0093;
-  bit    osc_dead = 1'b0;
+  bit    osc_dead = 1'b0, pull_in = 1'b1;
+  integer ss_age = 0;
   function automatic real rel(input integer b);
     return base * (1.0 + rel_step * (7.3 - b));
+  endfunction
+  function automatic real rel_now(input integer b);
+    return (pull_in && t_ss_en === 1'b1 && t_hold === 1'b0 && ss_age >= 20) ? 1.0 : rel(b);
   endfunction
   initial begin : osc_gen
     real t_next;
     t_next = 30.0;
     forever begin
-      t_next = t_next + 1280.0 / (4.0 * rel(t_bank)) / 2.0;
+      t_next = t_next + 1280.0 / (4.0 * rel_now(t_bank)) / 2.0;
       #(t_next - $realtime);
       if (t_div_en && !osc_dead) t_fb = ~t_fb;
     end
@@ -239,7 +250,7 @@ module tb_units;
   // ss_win: 1 until ss_en has been high for 20 clk cycles, then 0, unless the bench forces it
   // (chatter: one high cycle in every 20, shorter runs of lows than LOCK_CNT = 32)
   // (pattern: out for pat_out of every pat_len clk cycles while pat_on)
-  integer ss_age = 0, pat_len = 3, pat_out = 2;
+  integer pat_len = 3, pat_out = 2;
   bit     force_out = 1'b0, chatter = 1'b0, pat_on = 1'b0;
   always @(posedge cclk) ss_age <= t_ss_en ? ss_age + 1 : 0;
   always @(posedge cclk) #300 t_win = force_out || (ss_age < 20) || (chatter && (ss_age % 20 == 0)) ||
@@ -451,6 +462,39 @@ module tb_units;
     report(name, ok, $sformatf("base %0.3f, band step %0.2f %% a code: band %0d, ptrim %0d at lock, then STEP %0d, ptrim %0d (expected %0d), STATUS %b, %0d clk cycles from lock to trim_done",
                                b0, 100.0 * step_rel, t_bank, pt_lock, tv[14], t_ptrim,
                                want_sat ? TB_ACQ : code_for(t_bank), tv[8], k));
+  endtask
+
+  // the frequency gate (nossclk_fgate): band 8 forced (BANK_OVR, CTRL.ovr_bank) with the oscillator
+  // set so that band 8 runs at r8 x 32 fref, and the scripted ss_win in the window 20 clk cycles
+  // after ss_en (a held phase, as at a harmonic or an aliased read). want_lock: lock on band 8
+  // (k: clk cycles from the write of CTRL to LOCKED); otherwise no lock at all and FAIL with
+  // STATE[4] after the hold's 128 cycles and 4096 of FLL and SS
+  localparam int TB_GW = 256;  // the gate's window, clk cycles (FGATE_LOG2W of nossclk_ctrl)
+  task automatic fgate_case(input string name, input real r8, input bit want_lock);
+    integer k, locks;
+    bit ok;
+    rel_step = 0.0093;
+    pull_in = 1'b0;
+    base = r8 / (1.0 + rel_step * (7.3 - 8.0));
+    top_reset();
+    repeat (4) @(negedge cclk);
+    twrite(4'd1, 8'd8);
+    twrite(4'd0, 8'h17);  // run, restart, ovr_bank, trim_en
+    k = 0;
+    locks = 0;
+    snap_t();
+    while (k < 4600 && tv[13][3:0] != 4'd2 && tv[13][3:0] != 4'd5) begin
+      @(negedge cclk);
+      k = k + 1;
+      if (t_lock) locks = locks + 1;
+      snap_t();
+    end
+    if (want_lock) ok = (tv[13] == 8'd5) && (t_bank == 4'd8) && k >= 128 + TB_GW && k <= 128 + TB_GW + 64;
+    else ok = (tv[13] == 8'h12) && (locks == 0) && k >= 128 + 4096 - 8 && k <= 128 + 4096 + 16;
+    report(name, ok, $sformatf("band 8 at %0.5f x 32 fref (count %0.1f of %0d): STATE %h after %0d clk cycles, %0d cycles with lock high",
+                               r8, 4.0 * TB_GW * r8, 4 * TB_GW, tv[13], k, locks));
+    base = 1.0;
+    pull_in = 1'b1;
   endtask
 
   // =====================================================================================
@@ -693,13 +737,15 @@ module tb_units;
     report("top_ss_timeout", ok, $sformatf("left SS after %0d clk cycles for STATE %0d (10 cycles later fll_en %b ss_en %b); locked %0d cycles after ss_win returned",
                                            k, t0, v[1], v[0], waited));
 
-    // FLL runs with ss_en high and ends on the sub-sampling loop's capture: ss_win low for LOCK_CNT
-    // = 32 clk cycles (the bench's ss_win falls 20 cycles after ss_en rises), long before its bound
-    // of FLL_WAIT x 64 = 1024 cycles; then SS with the helper off, and lock LOCK_CNT cycles later
+    // FLL runs with ss_en high and ends on the sub-sampling loop's capture: ss_win low for
+    // CAPTURE_CNT = 32 clk cycles (the bench's ss_win falls 20 cycles after ss_en rises) with the
+    // frequency gate's verdict (nossclk_fgate: its first window of TB_GW = 256 clk cycles and the
+    // counter's handshake, about 262 cycles after FLL starts), long before its bound of FLL_WAIT x
+    // 64 = 1024 cycles; then SS with the helper off, and lock LOCK_CNT cycles later
     base = 1.0;
     fll_length(waited, k, t0);
     wait_state(4'd5, 400, waited);
-    ok = (k >= 20 + 32) && (k <= 20 + 32 + 8) && t0 == 0 && waited >= 32 && waited <= 40;
+    ok = (k >= TB_GW) && (k <= TB_GW + 16) && t0 == 0 && waited >= 32 && waited <= 40;
     report("top_fll_ends_on_capture", ok,
            $sformatf("FLL for %0d clk cycles (%0d with fll_en high and ss_en low), lock %0d cycles after SS",
                      k, t0, waited));
@@ -895,6 +941,17 @@ module tb_units;
     force_out = 1'b0;
     report("top_acq_timeout", ok, $sformatf("FAIL %0d clk cycles after FLL began, STATE %h, STATUS %b; after a restart STATE %h",
                                             k, v, tv[8], tv[13]));
+
+    // the frequency gate: a held phase at a harmonic (31 and 33 fref), at an aliased read (32.25
+    // fref: the read, every fourth decision, sees one phase; 31.875 fref: it sees two phases half
+    // a cycle apart, which |sin| reads alike) and past the gate's tolerance (3.2 counts of 1024
+    // out) declares neither capture nor lock; one count out (0.1 %) locks
+    fgate_case("top_fgate_harmonic_31_refused", 31.0 / 32.0, 1'b0);
+    fgate_case("top_fgate_harmonic_33_refused", 33.0 / 32.0, 1'b0);
+    fgate_case("top_fgate_alias_32q_refused", 32.25 / 32.0, 1'b0);
+    fgate_case("top_fgate_alias_32e_refused", 31.875 / 32.0, 1'b0);
+    fgate_case("top_fgate_3_counts_refused", 1.0 - 3.2 / 1024.0, 1'b0);
+    fgate_case("top_fgate_1_count_accepted", 1.0 + 1.0 / 1024.0, 1'b1);
 
     // lock, shut-off, trim (a band step of 0.85 % a code)
     base = 1.0;

@@ -214,7 +214,11 @@ never starts: no_band and no_fb, no lock); band_edge_low_fast_out (9.64 GHz at f
 band_edge_low_fast_in (0.9 count at W = 128 below band 15's frequency at hold_v: lock on band 15),
 band_edge_high_fast_in (0.9 count above band 0's: band 0), band_edge_high_fast_out (3 counts
 above band 0's: no_band); acq_timeout (BANK_OVR 15 at typ: FAIL with STATE[4]
-4096 clk cycles of FLL and SS after the hold, and a restart clears it); trim_band_all (TRIM_BAND 15:
+4096 clk cycles of FLL and SS after the hold, lock never rising, and a restart clears it);
+forced_bands_typ, _slow, _fast (each of the 16 bands forced by BANK_OVR: a band that reaches 32
+fref over ctl 0.2 to 1.0 V locks at 32 fref; one that does not reach it even at the rails ends in
+FAIL with STATE[4], lock never rising: no lock at a harmonic or an aliased read, the frequency
+gate of rtl/nossclk_fgate.sv); trim_band_all (TRIM_BAND 15:
 code 6) and trim_band_none (TRIM_BAND 0: code 7); lol_rides_kicks_typ, _slow, _fast (kicks the
 loop absorbs: 3 MHz and 5 MHz for 100 ns, 1 MHz for 100 ns at fast, a 3 MHz step held 3 us: no
 loss of lock, lock held, LOL_EVENTS 0); lol_on_loss_typ, _slow, _fast (20 MHz held 8 us: loss of

@@ -13,6 +13,7 @@ clk = fref/4. This file is the contract between the logic and the C++ loop model
 | nossclk_search.sv | bank search by frequency count, and the no-band flag |
 | nossclk_trim.sv | the pulse-width code after lock: one of two fixed codes, by the search's final band (it does not measure the loop gain) |
 | nossclk_lockdet.sv | lock and loss-of-lock detection from ss_win (loss of lock by a score of reads out of the window, or a chain of excursions out of it) |
+| nossclk_fgate.sv | the frequency gate: fb_clk counted against clk in FLL and SS (the search's counter), so that capture and lock need fvco within 2 counts of 1024 (0.2 %) of 32 fref |
 | nossclk_regs.sv | register block |
 | nossclk_sync2.sv, nossclk_rstsync.sv | two-flop synchroniser; reset synchroniser |
 
@@ -88,7 +89,8 @@ not seen during the window or does not fall within 15 clk cycles after it, the c
 STATUS.no_fb is set (fb_clk absent). A window takes W + 4 to 6 clk cycles. A window opens only
 once win_ack is low (or after 15 clk cycles of waiting), so a window abandoned by a restart is
 never continued by the next one; each start of the sequencer abandons any window and any search
-under way, and the search then starts again from its first settle.
+under way, and the search then starts again from its first settle. The same counter serves the
+frequency gate in FLL and SS (below), with its own window of 256 clk cycles.
 
 For the flow: the fb_clk domain is the synchroniser, win_ack and the counter, with its reset
 synchroniser 19 flip-flops; fb_clk is at most fvco/32 = 347 MHz (band 0 at fast, 11.1 GHz). The
@@ -127,7 +129,8 @@ through the helper interlock below):
    what lies on one side of zero, and its detector's offset drifts the rest away until the helper's
    next correction sends it across (docs/notes/model-fll-residual.md gives the traces). FLL ends,
    for SS, at the first of: ss_win (synchronised) low for CAPTURE_CNT = 32 consecutive clk cycles
-   (the sub-sampling loop has the phase); ss_win high for NEAR_CNT = 32 consecutive cycles (the
+   (the sub-sampling loop has the phase), with the frequency gate's verdict that fvco is 32 fref
+   (Frequency gate, below); ss_win high for NEAR_CNT = 32 consecutive cycles (the
    held error beats slower than about 1 MHz, or the two pumps balance with the phase just outside
    the helper's dead zone and a static error outside the lock window:
    docs/notes/model-fll-ss-deadlock.md); FLL_WAIT x 64 clk cycles with fll_en high (1024, 13 us,
@@ -137,8 +140,8 @@ through the helper interlock below):
 4. SS: ss_en = 1, and the helper is switched off (fll_en falls, div_en stays): the sub-sampling
    loop moves the phase by up to half an oscillator period, which can leave the helper PFD just
    outside its dead zone, pumping against the main loop every cycle. Lock after ss_win
-   (synchronised) low for LOCK_CNT consecutive clk cycles, counted once fll_en is low; any high
-   cycle restarts the count. No lock within LOCK_CNT + 64 clk cycles (96 at the reset value,
+   (synchronised) low for LOCK_CNT consecutive clk cycles, counted once fll_en is low, with the
+   frequency gate's verdict; any high cycle restarts the count. No lock within LOCK_CNT + 64 clk cycles (96 at the reset value,
    1.2 us; SS_EXTRA of nossclk_seq): back to FLL (ss_en stays 1), then SS again. From a capture
    or a deadlock in FLL, lock comes LOCK_CNT and two or three synchroniser cycles after SS starts;
    a short SS costs little when FLL ended on an aliased ss_win (read once a clk cycle, every
@@ -177,10 +180,12 @@ the helper PFD enabled (circuits/pfd_dz.spice: en low drives every node). The un
 top_reset_order holds fll_en high through a reset and checks that div_en stays high.
 
 Timing at the reset values (W = 128, no fifth window), as the unit bench runs it with an ideal
-oscillator and ss_win low 20 cycles after ss_en: reset release to LOCKED in about 780 clk cycles
-(10 us at fref = 312.5 MHz): the first settle 128, the search about 4 x (8 + W + 7), FLL
-20 + 32 + 4 (capture), SS 2 + 32. Register writes in the first 2 clk cycles after rst_n rises are lost (the
-release is synchronised): write from the third cycle on.
+oscillator (at 32 fref once ss_win is in the window) and ss_win low 20 cycles after ss_en: reset
+release to LOCKED in about 1000 clk cycles (12.8 us at fref = 312.5 MHz): the first settle 128, the
+search about 4 x (8 + W + 7), FLL about 262 (the frequency gate's first verdict: its window of
+256 cycles and the counter's handshake; the capture, 20 + 32, is in by then), SS 2 + 32. Register
+writes in the first 2 clk cycles after rst_n rises are lost (the release is synchronised): write
+from the third cycle on.
 
 ### Bank search (nossclk_search)
 SEARCH_LOG2W is read at the start and held for the whole search (and for the trim's
@@ -247,11 +252,30 @@ next to TRIM_BAND's edge lands either side (one code: 7 % of the bandwidth); the
 oscillator-gain proxy misses the varactor's curve at the locked ctl (up to about 10 % between
 bands); the detector gain is not measured (x2 from typ to fast), and is the whole +-17 % spread.
 
+### Frequency gate (nossclk_fgate)
+The lock comparator sees only the sampled phase, read once a clk cycle (every fourth reference
+decision), so a phase held at a harmonic (fvco = N fref, N not 32) reads in the window as a lock
+does, and so does a beat whose reads alias to a still phase (fvco = (N + k/4) fref, or (N + k/8)
+fref, where the two phases read are half a cycle apart and the window, on |sin|, reads them
+alike). In FLL and SS (with div_en high: the dividers run) the search's counter is idle; the gate
+counts fb_clk in back-to-back windows of 256 clk cycles (FGATE_LOG2W = 8 of nossclk_ctrl,
+whatever SEARCH_LOG2W holds) and holds freq_ok while the last window counted 1024 +- 2 (TOL = 2).
+capture (FLL) and lock (SS) need freq_ok; near and the FLL_WAIT bound do not (they only hand FLL to
+SS). The count at 32 fref is 1024 +- 1, so a window with a mean error under 0.1 % (9.8 MHz) always
+passes and one with 0.29 % or more never does: the harmonics (3.1 %), the quarter aliases (32 +-
+1/4 fref, 0.78 %) and the eighth aliases (32 +- 1/8 fref, 0.39 %) are refused; 32 +- 1/16 fref
+(0.195 %) is not. A window that was not in FLL or SS from start to end gives no verdict, freq_ok
+is 0 outside FLL and SS, and each start of the sequencer drops the gate's window. The first
+verdict comes about 262 clk cycles (3.4 us) after FLL starts. Before the gate, forcing each band
+by BANK_OVR (the logic bench's forced_bands_CORNER) locked five bands that cannot reach the
+target: typ 15 at 30.25 fref and 0 at 33.5, slow 13 at 28.875, fast 5 at 34 and 1 at 35 fref
+(docs/notes/logic-false-lock-frequency-gate.md). No register: the gate is always on.
+
 ### Lock and loss of lock (nossclk_lockdet)
 ss_win through a two-flop synchroniser (reset value 1, out of the window), read once a clk cycle
 (every fourth reference decision). Two 8-bit saturating run-length counters: consecutive lows in
-SS (lock at LOCK_CNT) and in FLL (capture at CAPTURE_CNT = 32), consecutive highs in FLL (near at
-NEAR_CNT = 32). Loss of lock, in LOCKED and TRIM after the blank, is the first of two:
+SS (lock at LOCK_CNT) and in FLL (capture at CAPTURE_CNT = 32), each only with the frequency gate's
+freq_ok, consecutive highs in FLL (near at NEAR_CNT = 32). Loss of lock, in LOCKED and TRIM after the blank, is the first of two:
 - a score (9 bits, half reads): +2 for each read out of the window, -1 for each read in it,
   floored at 0; a loss at 2 x LOL_CNT. So LOL_CNT reads out in a row declare it, and so does a
   longer stretch with more than a third of its reads out;
@@ -312,3 +336,6 @@ rule: loss of lock before the kick ends if the loop slipped a cycle in it; never
   FLL and SS without a lock) ends in FAIL with STATE[4] acq_timeout.
 - div_en's asynchronous clear waits for fll_en low (the reset order); the fb_clk counter has no
   saturation.
+- Capture in FLL and lock in SS need the frequency gate's verdict (nossclk_fgate: the count of
+  fb_clk over 256 clk cycles within 2 of 1024), which refuses a harmonic or aliased hold of the
+  phase; the counter is shared with the search (it runs only in FLL and SS).
