@@ -68,6 +68,9 @@ Runs (model, the block runs of tests/cases/model/params_{typ,slow,fast}.txt):
   bench's oscillator now runs at exactly 32 fref once its scripted ss_win is in the window (the
   loop's capture), as the loop would; before, its nearest band stayed 0.28 % off (2.9 counts),
   which the gate refuses. top_fll_ends_on_capture now expects FLL to last the first verdict (263 cycles).
-- Area: Yosys `make -C rtl synth`, cells 2640 -> 2721, flip-flops 328 -> 332 (the gate's four).
-  The routed flow's figures: `signoff sim signoff/nossclk.toml pnr --corner typ --out
-  build/dev/pnr1` (below).
+- Area and timing: Yosys `make -C rtl synth`, cells 2640 -> 2721, flip-flops 328 -> 332 (the
+  gate's four). Routed, `signoff sim signoff/nossclk.toml pnr --corner typ --out build/dev/pnr1`
+  (its summary.txt), against the last routed figures (docs/notes/logic-lol-score.md, the same RTL
+  less the gate): 51520 um2 (50023; u_fgate 432 um2, 28 cells) in the same die (379.19 um), setup
+  slack 0.585 / 1.951 ns at slow / fast (0.651 / 1.991), hold 0.285 / 0.100 ns (0.275 / 0.116),
+  derate 5 %, no route violation: every row of the bench met.
