@@ -36,3 +36,7 @@ Power 69 / 60 / 82 uW (213 / 173 / 272 before); input load 1.5 fF a side (4.9 be
 Tried: 5.2u x 5.2u reference capacitors (about the bench's 40 fF on sp/sn, so that both pairs
 take the same kick): the window widened to -112.5/+117.5 mV at typ and 117.5 at fast, and the
 fast corner's wrong decision stayed (win_errors 1); the 3u x 3u capacitors are kept.
+
+**Later.** The window's move with the common mode and the wrong decisions at fast were met by a
+PMOS preamp with a current-source tail for each pair into an NMOS latch (53 transistors, 5 rppd,
+3 cap_cmim): docs/notes/lockcmp-window.md.
