@@ -5,7 +5,7 @@ lockcmp bench: window edges, kickback, input load and power of the lock window c
 *        -200 mV, then -200 to +200 mV in 5 mV steps (81 cycles).
 * clk  : finite-edge source (20 ps edges) behind 100 ohm at fref, 50 % duty, first rising edge at tref.
 * win  : loaded by a kit inverter (the logic's input, on its own supply) and 10 fF of wire.
-* vcm  : the sampler's held common mode (circuits/sampler.spice: divider node vb; 0.23 to 0.25 V
+* vcm  : the sampler's held common mode (circuits/sampler.spice: divider node vb; 0.22 to 0.25 V
 *        at the pulse, sp_cm_v of the sspd bench); the same sweep is repeated at 0.2, 0.4 and 0.6 V.
 * Figures: win_lo_mv, win_hi_mv (midpoint between the last swept value on one side of the change of
 *        win and the first on the other), kick_mv (largest |v(sp) - source| or |v(sn) - source| from

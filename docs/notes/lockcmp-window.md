@@ -77,11 +77,16 @@ Still open: above 0.5 V the tails' current sources run out of headroom (vcm + Vs
 voltage, 0.1 V or more, against vdd less the switch's drop), and the window widens at 0.6 V by 13 to 22 % at
 fast and typ and 47 % at slow (decisions still right); a PMOS input cannot decide at 0.8 V at
 1.14 V, and an NMOS path beside it would double the comparators. The sampler holds 0.227 to 0.252 V
-at the pulse in CI's 10 samples a corner (sp_cm_v, sspd bench, extracted) and its divider sets
+at the pulse in CI's 10 samples a corner (sp_cm_v, sspd bench, extracted; 0.224 at slow on the
+schematic) and its divider sets
 0.21 vdd (circuits/sampler.spice); docs/interfaces.md still says 0.2 to 0.8 V for sp/sn. The
 power is 6 to 10 % higher. The comparators decide 1.0 to 1.4 ns after the hold edge at 200 mV
-(later near the edges); the model takes 1.1 ns (DECIDE_S). The benches that load sp/sn with the
-comparator (sspd, sspd_load, sspd_spur, loop) were not rerun.
+(later near the edges); the model takes 1.1 ns (DECIDE_S). With the sampler and pump (`signoff sim
+signoff/nossclk.toml sspd --corner C --schematic --samples 0`, the earlier cut in a copy of commit
+a422b26 beside it) the static error moved +0.02 / -0.12 / +0.02 ps (typ / slow / fast: 4.17,
+2.19, -5.61 ps) and kss -0.6 / -0.9 / -0.4 %; sp_cm_v read 0.224 to 0.246 V; the tank's load
+(sspd_load, typ, schematic) 22.694 fF held and 22.602 tracking, as before to 0.001 fF. sspd_spur
+and the loop bench were not rerun.
 
 **The window's size.** The comparator reads the held difference after the pulse. From the block
 runs of CI's model bench (kss_cycles.txt, cycles within 6 ps): it falls 7.94 / 6.71 / 11.87 mV a ps
