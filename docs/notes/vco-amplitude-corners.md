@@ -37,7 +37,10 @@ overshoot: from the DC operating point with the whole tail on, the tank reaches 
 to 2 ns, and Vce 1.69 V at fast (su_vce_max_v; 1.50 V at typ, 1.34 V at slow), before the loop,
 about 2 ns slow, takes the current away. A supply that ramps over microseconds lets the loop
 follow; that was not simulated. (The overshoot from the operating point, the vco bench's
-start_vce_max_v and the attempts at it: docs/notes/vco-startup-overstress.md.)
+start_vce_max_v and the attempts at it: docs/notes/vco-startup-overstress.md. In the vco bench
+with the sampler cell extracted the fast corner's largest, 0.957 V, is window W1, 4.3
+to 7.5 ns, reading the decay of that overshoot: with the start-up hold of that note's attempt 4,
+not kept, the same bench gave 0.834 to 0.873 V at fast over every band.)
 
 **Run.** `signoff sim signoff/nossclk.toml vco --corner fast` (and typ, slow): amp_min_v,
 amp_max_v, vce_max_v, lv_max_v, su_vce_max_v, startup_ns.
