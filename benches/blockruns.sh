@@ -93,6 +93,13 @@ sane() { # NAME VALUE LO HI
   case "$2" in ''|*[!0-9eE.+-]*) lib_die "$1 is not a number: '$2'";; esac
   [ "$(lib_calc "($2 >= $3 && $2 <= $4) ? 1 : 0")" = 1 ] || lib_die "$1 = $2 lies outside $3 .. $4"
 }
+# the lock window's edges: each within +-30 ps, the lower below the upper by 0.2 to 60 ps, the held
+# zero between them
+lock_window_sane() {
+  sane lock_window_lo_s "$LOCK_WINDOW_LO" -3e-11 3e-11; sane lock_window_hi_s "$LOCK_WINDOW_HI" -3e-11 3e-11
+  sane "the lock window's width" "$(lib_calc "$LOCK_WINDOW_HI - ($LOCK_WINDOW_LO)")" 2e-13 6e-11
+  sane lock_held_zero_s "$LW_ZERO" "$LOCK_WINDOW_LO" "$LOCK_WINDOW_HI"
+}
 
 # the head of params.txt and of params_step.txt, the same keys in the same order: the corner, the
 # tuning curves of BANDS, the hold divider, kss and tau, the filter, the helper loop and the lock
@@ -130,8 +137,11 @@ params_common() { # TITLE TUNE_NOTE BANDS
   echo "fll_i_dn_a $FLL_DN"
   echo "fll_dz_lag_s $DZ_LAG"
   echo "fll_dz_lead_s $DZ_LEAD"
-  echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error (the held slope of the sweeps at code ${ACODE:-$KCODE}${ACODE:+; $LOCK_WINDOW_K s through the held slope of the trimmed code $KCODE})"
-  echo "lock_window_s $LOCK_WINDOW"
+  echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error (the held line of the sweeps at code ${ACODE:-$KCODE}: $SV_POST V/s, $V0_POST V at zero error, its zero at $LW_ZERO s${ACODE:+; $LOCK_WINDOW_K s through the held line of the trimmed code $KCODE})"
+  echo "# lock_window_lo_s, lock_window_hi_s: the two edges above in phase error, lower first; lock_held_zero_s: the held line's zero (the model compares the held sine about it with both: model/PARAMS.md, lock window)"
+  echo "lock_window_lo_s $LOCK_WINDOW_LO"
+  echo "lock_window_hi_s $LOCK_WINDOW_HI"
+  echo "lock_held_zero_s $LW_ZERO"
 }
 
 # the set of runs: full (default: every key of model/PARAMS.md, params.txt) or loop (the keys of the
@@ -857,9 +867,14 @@ winedge() { # SIGN (1 or -1): the window edge in volts on that side, midway betw
 WIN_HI=$(winedge 1); WIN_LO=$(winedge -1)
 LW_HI=$(lib_calc "($WIN_HI - $V0_POST)/$SV_POST")
 LW_LO=$(lib_calc "($WIN_LO - $V0_POST)/$SV_POST")
-LOCK_WINDOW=$(lib_calc "(($LW_HI < 0 ? -($LW_HI) : $LW_HI) + ($LW_LO < 0 ? -($LW_LO) : $LW_LO))/2")
-# (the same window through the trimmed code's held slope, for the comment of params.txt)
-LOCK_WINDOW_K=$(lib_calc "((($WIN_HI - $V0_POST_K)/$SV_POST_K < 0 ? -($WIN_HI - $V0_POST_K)/$SV_POST_K : ($WIN_HI - $V0_POST_K)/$SV_POST_K) + (($WIN_LO - $V0_POST_K)/$SV_POST_K < 0 ? -($WIN_LO - $V0_POST_K)/$SV_POST_K : ($WIN_LO - $V0_POST_K)/$SV_POST_K))/2")
+# the model's keys: both edges in phase error, the lower first (the held difference falls as the
+# oscillator is late, so the upper volt edge WIN_HI gives the lower phase edge; min and max hold
+# for either sign of the slope), and the held line's own zero, lock_held_zero_s (the window's centre)
+LOCK_WINDOW_LO=$(lib_calc "($LW_LO < $LW_HI) ? $LW_LO : $LW_HI")
+LOCK_WINDOW_HI=$(lib_calc "($LW_LO < $LW_HI) ? $LW_HI : $LW_LO")
+LW_ZERO=$(lib_calc "-($V0_POST)/$SV_POST")
+# (the same edges through the trimmed code's held line, for the comment of params.txt)
+LOCK_WINDOW_K="$(lib_calc "($WIN_LO - $V0_POST_K)/$SV_POST_K") .. $(lib_calc "($WIN_HI - $V0_POST_K)/$SV_POST_K")"
 
 # ---- helper dead zone: the first cycle whose pump charge passes QTH as the offset grows, lag
 # (copy A, up, charge into ctl) and lead (copy B, dn, charge out of ctl)
@@ -949,7 +964,7 @@ if [ "$SET" = loop ]; then
   sane hold_v "$HOLD_V" 0.2 1.0; sane hold_r_ohm "$HOLD_R" 1e3 1e6
   sane fll_i_up_a "$FLL_UP" 5e-6 5e-4; sane fll_i_dn_a "$FLL_DN" 5e-6 5e-4
   sane fll_dz_lag_s "$DZ_LAG" 0.3e-9 3e-9; sane fll_dz_lead_s "$DZ_LEAD" 0.3e-9 3e-9
-  sane lock_window_s "$LOCK_WINDOW" 1e-13 3e-11
+  lock_window_sane
   while read -r _ c t; do sane "tau $c" "$t" 20e-12 3e-9; done < tau/tau.txt
   grep -q "^tau $BLOCKRUNS_PTRIM " tau/tau.txt || lib_die "no tau of code $BLOCKRUNS_PTRIM"
   grep '^kss' kss_table.txt | while read -r _ c k io; do sane "kss $c" "$k" 1e-8 1e-3; sane "ioff $c" "$io" -1e-3 1e-3; done
@@ -1147,7 +1162,7 @@ sane ctl_extra_f "$CTL_EXTRA" 0 2e-12; sane ctl_leak_a "$CTL_LEAK" -1e-7 1e-7
 sane hold_v "$HOLD_V" 0.2 1.0; sane hold_r_ohm "$HOLD_R" 1e3 1e6
 sane fll_i_up_a "$FLL_UP" 5e-6 5e-4; sane fll_i_dn_a "$FLL_DN" 5e-6 5e-4
 sane fll_dz_lag_s "$DZ_LAG" 0.3e-9 3e-9; sane fll_dz_lead_s "$DZ_LEAD" 0.3e-9 3e-9
-sane lock_window_s "$LOCK_WINDOW" 1e-13 3e-11
+lock_window_sane
 # div_start_s: at most what the runs can measure, the bias run's turn-on before its end window
 # (140 ns) plus the longest divider run (DSL); 1e-7 before, which the cold process corner's 103 ns
 # outran (docs/notes/char-divider-start-cold.md)

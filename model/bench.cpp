@@ -104,6 +104,14 @@ static double tail_err_ps(const Loop& l, int n) {
   return worst_abs(e);
 }
 
+// each of the last n samples inside the lock comparator's window (Params::outside_lock_window)
+static bool tail_in_window(const Loop& l, const Params& p, int n) {
+  const auto& s = l.samples();
+  for (size_t i = s.size() > static_cast<size_t>(n) ? s.size() - n : 0; i < s.size(); ++i)
+    if (p.outside_lock_window(s[i].theta)) return false;
+  return true;
+}
+
 ColdStart cold_start(const Params& p, double t_max, double div_offset) {
   ColdStart r;
   Harness h(p);
@@ -270,7 +278,9 @@ Fails case_corner(const Params& p, std::vector<std::string>& notes) {
   if (h.lock_rises() != 1) f.push_back(fmt("lock rose %.0f times (once expected)", h.lock_rises()));
   if (h.reg(R_STATUS) & S_LOL) f.push_back("lol during or after the trim");
   double te = tail_err_ps(h.loop(), 10);
-  if (te > p.lock_window_s * 1e12) f.push_back(fmt("tail error %.2f ps beyond the lock window %.2f ps", te, p.lock_window_s * 1e12));
+  if (!tail_in_window(h.loop(), p, 10))
+    f.push_back(fmt("tail error beyond the lock window %.2f .. %.2f ps", p.lock_window_lo_s * 1e12, p.lock_window_hi_s * 1e12) +
+                fmt(" (worst %.2f ps)", te));
   if (h.order().checked < 3) f.push_back(fmt("only %.0f helper transitions seen", h.order().checked));
   order_fails(h, f);
   notes.push_back(fmt("lock %.2f us, bank %.0f", lock_us, bank) + fmt(", ptrim %.0f, step %.0f", h.loop().controls().ptrim, h.reg(R_STEP)) +
@@ -926,7 +936,10 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
     // 38 ps of the 49 ps half cycle, into the window's part about the half cycle, and rang out
     // of the window on the other side)
     const std::vector<Kick> miss_slow = {{7, 100}, {-7, 100}, {-5, 200}, {7, 200}, {-7, 200}, {-4, 300}, {-5, 300}, {7, 300}, {-7, 300}};
-    const std::vector<Kick> miss_fast = {{7, 100}, {4, 200}, {5, 200}, {7, 200}, {-7, 200}, {4, 300}, {7, 300}, {-7, 300}};
+    // at fast: the same; 5 MHz for 300 ns since the comparator's window is centred on the held zero
+    // (docs/notes/model-lock-window-edges.md): one slip from 0.125 us, raised 8 ns after the end, as
+    // 4 MHz for 300 ns (LOL_CNT 56 takes 28 reads all out, 0.37 us at fast)
+    const std::vector<Kick> miss_fast = {{7, 100}, {4, 200}, {5, 200}, {7, 200}, {-7, 200}, {4, 300}, {5, 300}, {7, 300}, {-7, 300}};
     const std::vector<Kick> none;
     run("lol_kicks_typ", [&](auto& n) { return case_kick_table(*kick_typ, kicks, miss_typ, n, *misses); });
     run("lol_kicks_slow", [&](auto& n) { return case_kick_table(*kick_slow, kicks, miss_slow, n, *misses); });

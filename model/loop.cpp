@@ -160,7 +160,9 @@ void Loop::on_ref() {
     pump_i_ = P_.kss_at(x_.v, c_.ptrim) * (-s_det - std::sin(z)) / std::cos(z);
     pump_end_ = t_ + P_.tau[static_cast<size_t>(c_.ptrim)];
   }
-  sswin_next_ = std::fabs(s) > std::sin(2 * PI * f * P_.lock_window_s);
+  // the lock comparator: the held difference after the pulse against its two thresholds
+  // (Params::outside_lock_window)
+  sswin_next_ = P_.outside_lock_window(theta);
   sswin_at_ = t_ + DECIDE_S;
   if (c_.fll_en) {
     if (dnr_) {  // both set: the PFD resets

@@ -9,7 +9,8 @@
 //    (kss: the mean pulse current per radian, measured at that zero; the sine: the sampled tank,
 //    Section II-B; Params::pump_current); with the detector's memory m (set_detector_memory)
 //    sin(theta) is (1 - m) sin(theta_k) + m sin(theta_(k-1)). The lock comparator decides
-//    ss_win = |sin theta| > sin(2 pi f lock_window_s) (the held voltage against the window),
+//    ss_win: the held difference -a sin(theta - th0) against the comparator's two thresholds
+//    (keys lock_window_lo_s, lock_window_hi_s, lock_held_zero_s; Params::outside_lock_window),
 //    which reaches its pin DECIDE_S after the edge. clk (fref/4) toggles CLK_DELAY_S after every
 //    second reference edge.
 //  - divided edges: while div_en is high (after div_start_s) fb_clk toggles each time ph has

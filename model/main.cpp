@@ -399,7 +399,7 @@ int cmd_trace(const Args& a) {
       // the last column: the share of the 32 cycles with the lock comparator's window out (ss_win high)
       long n = 0, hi = 0;
       for (const auto& r : s) {
-        hi += std::fabs(std::sin(r.theta)) > std::sin(2 * PI * p.ftarget() * p.lock_window_s);
+        hi += p.outside_lock_window(r.theta);
         if (++n % 32) continue;
         std::printf("%8.3f %d %+8.3f %.4f %+8.2f %5.2f\n", (r.t - t0) * 1e6, r.ss_en ? 1 : 0,
                     (p.freq(h.loop().controls().bank, r.ctl) - p.ftarget()) / 1e6, r.ctl, r.err_s * 1e12, hi / 32.0);

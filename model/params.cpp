@@ -113,6 +113,12 @@ double Params::ctl_for(int band, double f, double lo, double hi) const {
   return 0.5 * (lo + hi);
 }
 
+bool Params::outside_lock_window(double theta) const {
+  const double w = 2 * 3.14159265358979323846 * ftarget(), th0 = std::atan(w * lock_held_zero_s), c = std::cos(th0);
+  const double x = std::sin(theta - th0);
+  return x < w * (lock_window_lo_s - lock_held_zero_s) * c || x > w * (lock_window_hi_s - lock_held_zero_s) * c;
+}
+
 bool Params::has_noise(std::string* missing) const {
   std::string m;
   if (pn_vco.size() < 2) m += " pn_vco_dbc_hz (two or more offsets)";
@@ -229,7 +235,12 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
     else if (key == "fll_dead_zone_s") { scalar(p.dz_lag); has_dz = true; }
     else if (key == "fll_dz_lead_s") { scalar(p.dz_lead); has_dz_lead = true; }
     else if (key == "fll_dz_lag_s") { scalar(p.dz_lag); has_dz_lag = true; }
-    else if (key == "lock_window_s") scalar(p.lock_window_s);
+    else if (key == "lock_window_lo_s") scalar(p.lock_window_lo_s);
+    else if (key == "lock_window_hi_s") scalar(p.lock_window_hi_s);
+    else if (key == "lock_held_zero_s") scalar(p.lock_held_zero_s);
+    else if (key == "lock_window_s")
+      throw ParamsError(where + ": key 'lock_window_s' (one half-width about zero phase error) is replaced by lock_window_lo_s "
+                                "and lock_window_hi_s, the window's two measured edges in phase error (model/PARAMS.md, lock window)");
     else if (key == "div_start_s") scalar(p.div_start_s);
     else if (key == "vco_df_div_off_hz") scalar(p.vco_df_div_off);
     else if (key == "pn_vco_dbc_hz") {
@@ -275,7 +286,7 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
   const bool all = use == ParamsUse::all;
   std::vector<const char*> required = {"corner", "fref_hz", "vdd", "vcc", "temp_c", "tune", "hold_v", "kss", "kss_code", "tau",
                                        "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "ctl_extra_f", "fll_i_up_a", "fll_i_dn_a",
-                                       "lock_window_s"};
+                                       "lock_window_lo_s", "lock_window_hi_s", "lock_held_zero_s"};
   if (all) required.push_back("div_start_s");
   for (const char* k : required)
     if (!seen.count(k)) {
@@ -331,7 +342,13 @@ Params parse_params(const std::string& text, const std::string& name, ParamsUse 
   positive(p.lpf_c1, "lpf_c1_f"); positive(p.lpf_c2, "lpf_c2_f");
   positive(p.fll_i_up, "fll_i_up_a"); positive(p.fll_i_dn, "fll_i_dn_a");
   positive(p.dz_lag, "fll dead zone (lag)"); positive(p.dz_lead, "fll dead zone (lead)");
-  positive(p.lock_window_s, "lock_window_s");
+  // the window's edges: lo below hi (a swapped pair is a misread deck, not a window)
+  if (!(p.lock_window_lo_s < p.lock_window_hi_s))
+    throw ParamsError(name + ": lock_window_lo_s (" + std::to_string(p.lock_window_lo_s * 1e12) + " ps) must lie below lock_window_hi_s (" +
+                      std::to_string(p.lock_window_hi_s * 1e12) + " ps)");
+  if (!(p.lock_held_zero_s > p.lock_window_lo_s && p.lock_held_zero_s < p.lock_window_hi_s))
+    throw ParamsError(name + ": lock_held_zero_s (" + std::to_string(p.lock_held_zero_s * 1e12) +
+                      " ps) must lie between the lock window's edges (a held zero outside its own window is a misread deck)");
   for (int c = 0; c < 16; ++c)
     if (p.tau_given[c]) positive(p.tau[c], "tau");
   if (p.ctl_extra < 0) throw ParamsError(name + ": ctl_extra_f is negative");

@@ -54,7 +54,14 @@ struct Params {
   double lpf_r = 0, lpf_c1 = 0, lpf_c2 = 0, ctl_extra = 0, ctl_leak = 0;
   double fll_i_up = 0, fll_i_dn = 0;
   double dz_lead = 0, dz_lag = 0;
-  double lock_window_s = 0, div_start_s = 0;
+  // the lock comparator's window as the block runs' lock-window deck measures it (s of phase
+  // error; + = the oscillator late): its two edges, each threshold of the held difference after
+  // the pulse (volts) through the held line of the kss runs (slope and value at zero phase error),
+  // lo < hi, and that line's own zero (where the held difference is zero, the window's centre).
+  // Keys lock_window_lo_s, lock_window_hi_s, lock_held_zero_s, all required. See
+  // outside_lock_window.
+  double lock_window_lo_s = 0, lock_window_hi_s = 0, lock_held_zero_s = 0;
+  double div_start_s = 0;
   double vco_df_div_off = 0;  // optional: the oscillator's frequency change while div_en is low (Hz)
   // noise keys (optional when parsing; the jitter estimate fails without them)
   std::vector<PnPoint> pn_vco;
@@ -114,6 +121,16 @@ struct Params {
   // a period, so its variance folds into a white sequence at fref, 2 ref_t2_s2 / fref (as the
   // sampler's held noise), plus the supply's density as it is.
   double ref_s2_hz() const { return 2 * ref_t2_s2 / fref_hz + ref_supply_s2_hz; }
+  // The lock comparator's decision (ss_win high) at the held error theta (rad). The comparator
+  // compares the held difference v = -a sin(theta - th0) (the sampled tank's sine times the held
+  // peak a, shifted to the held zero th0) with two fixed thresholds. The deck gives the held line
+  // at zero error (value v0, slope s per rad) and the thresholds through it (edge = (v_thr - v0) /
+  // s over 2 pi f0, f0 = 32 fref, the deck's frequency): matching v and its slope at zero error,
+  // tan th0 = 2 pi f0 zero and a = -s / cos th0, so v leaves the thresholds where
+  // sin(theta - th0) leaves [2 pi f0 (lo - zero) cos th0, 2 pi f0 (hi - zero) cos th0]: the phase
+  // error outside [lo, hi] near lock, and in a loss the held sine against the fixed thresholds
+  // (a threshold beyond the held peak never trips).
+  bool outside_lock_window(double theta) const;
   double tref() const { return 1.0 / fref_hz; }
   double ftarget() const { return 32.0 * fref_hz; }
   bool has_noise(std::string* missing = nullptr) const;

@@ -25,7 +25,9 @@
 #     leave-one-out error of a log-linear estimate on the ci and pvt sets;
 #  4. the window study: the lock window's width read by an open-loop beat (ss_en low, the bank one
 #     code off the locked band, N clk reads of ss_win, emulated read by read as the model's lock
-#     comparator decides: |sin theta| > sin(2 pi f lock_window_s)); a log-linear estimate of the
+#     comparator decides: Params::outside_lock_window, the held sine about lock_held_zero_s against
+#     the thresholds of lock_window_lo_s and lock_window_hi_s; the width is their half-distance,
+#     which the files gave as lock_window_s when docs/notes/logic-trim-honest.md was written); a log-linear estimate of the
 #     bandwidth at code 7 from (final band, log window) fitted on the pvt sets at -40, 26 and 92 C
 #     only; the code whose pulse width (typ's tau table, the pulser's design ratio) brings the
 #     estimate to a target; scores on the sets not fitted on, and over the reference range;
@@ -66,9 +68,12 @@ def parse(path):
                 d[k] = float(t[1])
         except ValueError:
             die("%s: garbled line '%s'" % (path, ln))
-    for k in ("fref_hz", "hold_v", "lock_window_s", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "div_start_s", "fll_i_up_a"):
+    for k in ("fref_hz", "hold_v", "lock_window_lo_s", "lock_window_hi_s", "lock_held_zero_s", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f",
+              "div_start_s", "fll_i_up_a"):
         if k not in d:
             die("%s: no %s" % (path, k))
+    # the window's half-width (the width feature below)
+    d["lock_window_s"] = (d["lock_window_hi_s"] - d["lock_window_lo_s"]) / 2
     if len(d["tau"]) != 16 or len(d["tune"]) != 16:
         die("%s: not every band and code" % path)
     for b in d["tune"]:
@@ -152,6 +157,16 @@ def inrows(bw, pm):
 N_READS, SETTLE = 1024, 16
 
 
+def inside_window(d, theta):
+    """the model's lock comparator (model/params.cpp, Params::outside_lock_window), negated"""
+    w = 2 * math.pi * 32 * d["fref_hz"]
+    z = d["lock_held_zero_s"]
+    th0 = math.atan(w * z)
+    c = math.cos(th0)
+    x = math.sin(theta - th0)
+    return w * (d["lock_window_lo_s"] - z) * c <= x <= w * (d["lock_window_hi_s"] - z) * c
+
+
 def beat(d, band, fref):
     """the open-loop beat read: the window's width (rad) from the share of N_READS clk reads of
     ss_win inside the window, and the phase the oscillator gains a read (cycles)"""
@@ -160,8 +175,7 @@ def beat(d, band, fref):
     nb = band + 1 if band < 15 else band - 1
     fp = interp(d["tune"][nb], ctl)
     r = 4 * (fp - ft) / fref
-    s = math.sin(2 * math.pi * fp * d["lock_window_s"])
-    n = sum(abs(math.sin(2 * math.pi * (SETTLE + k) * r)) <= s for k in range(N_READS))
+    n = sum(inside_window(d, -2 * math.pi * (SETTLE + k) * r) for k in range(N_READS))
     return math.pi / 2 * n / N_READS, r
 
 

@@ -162,7 +162,9 @@ ctl_extra_f 0.1e-12
 fll_i_up_a 60e-6
 fll_i_dn_a 60e-6
 fll_dead_zone_s 1.6e-9
-lock_window_s 2e-12
+lock_window_lo_s -2e-12
+lock_window_hi_s 2e-12
+lock_held_zero_s 0
 div_start_s 2e-9
 )";
 std::string mini_with_tune(bool descending) {
@@ -299,6 +301,77 @@ void test_params() {
         "params: a detector's zero of -1.6 rad fails");
   check(!throws([&] { parse_params(replace_line(good, "kss 0.2", "kss 0.2 1e-5 -1.5e-5"), "z"); }),
         "params: a detector's zero of +1.5 rad reads");
+  // the lock window's keys: all three required, lo below hi, the held zero between them, one number
+  // each; the old half-width key is refused by name
+  {
+    Params w = parse_params(good, "good");
+    near(w.lock_window_lo_s, -2e-12, 1e-24, "params: lock_window_lo_s read");
+    near(w.lock_window_hi_s, 2e-12, 1e-24, "params: lock_window_hi_s read");
+    for (const char* k : {"lock_window_lo_s", "lock_window_hi_s", "lock_held_zero_s"}) {
+      check(throws([&] { parse_params(replace_line(good, k, "# none"), "w"); }, k), std::string("params: a missing ") + k + " fails");
+      check(throws([&] { parse_params(replace_line(good, k, std::string(k) + " 1e-13x"), "w"); }, k),
+            std::string("params: a garbled ") + k + " fails");
+      check(throws([&] { parse_params(replace_line(good, k, std::string(k) + " -1e-13 1e-13"), "w"); }, "values"),
+            std::string("params: ") + k + " with two values fails");
+      check(throws([&] { parse_params(replace_line(good, k, std::string(k) + " nan"), "w"); }), std::string("params: ") + k + " nan fails");
+    }
+    std::string sw = replace_line(replace_line(good, "lock_window_lo_s", "lock_window_lo_s 2e-12"), "lock_window_hi_s", "lock_window_hi_s -2e-12");
+    check(throws([&] { parse_params(sw, "w"); }, "must lie below"), "params: a swapped lock window (lo above hi) fails");
+    check(throws([&] { parse_params(replace_line(good, "lock_window_hi_s", "lock_window_hi_s -2e-12"), "w"); }, "must lie below"),
+          "params: a lock window of no width (lo = hi) fails");
+    for (const char* z : {"lock_held_zero_s 3e-12", "lock_held_zero_s -3e-12", "lock_held_zero_s 2e-12"})
+      check(throws([&] { parse_params(replace_line(good, "lock_held_zero_s", z), "w"); }, "between the lock window's edges"),
+            std::string("params: a held zero outside the window fails (") + z + ")");
+    check(throws([&] { parse_params(replace_line(good, "lock_window_lo_s", "lock_window_s 2e-12"), "w"); }, "replaced by lock_window_lo_s"),
+          "params: the old key lock_window_s is refused by name");
+  }
+  // the comparator's decision with an off-centre window, lo = -10 ps, hi = +2 ps, held zero at 0,
+  // at 32 fref = 10 GHz: the held sine sin(theta) against 2 pi f lo = -0.6283 and 2 pi f hi = +0.1257
+  auto win = [&](const char* lo, const char* hi, const char* z) {
+    return parse_params(replace_line(replace_line(replace_line(good, "lock_window_lo_s", std::string("lock_window_lo_s ") + lo),
+                                                  "lock_window_hi_s", std::string("lock_window_hi_s ") + hi),
+                                     "lock_held_zero_s", std::string("lock_held_zero_s ") + z),
+                        "w");
+  };
+  {
+    Params w = win("-10e-12", "2e-12", "0");
+    const double r = 2 * PI * w.ftarget() * 1e-12;  // rad a ps
+    near(w.ftarget(), 10e9, 1, "window: the mini file's 32 fref is 10 GHz");
+    check(w.outside_lock_window(5 * r), "window: +5 ps lies outside lo -10 .. hi +2 ps (a symmetric window of 6 ps reads it inside)");
+    check(!w.outside_lock_window(-5 * r), "window: -5 ps lies inside lo -10 .. hi +2 ps");
+    check(!w.outside_lock_window(1.9 * r) && w.outside_lock_window(2.1 * r), "window: the upper edge at +2 ps (1.9 in, 2.1 out)");
+    // the keys are the thresholds over the held line's slope; the held sine reaches the lower one
+    // at asin(2 pi f lo) / (2 pi f) = -10.81 ps, not at -10 ps (a line through the edge would)
+    check(!w.outside_lock_window(-10.7 * r) && w.outside_lock_window(-10.9 * r),
+          "window: the held sine crosses the lower threshold at -10.81 ps (-10.7 in, -10.9 out)");
+    // far from lock: the held sine against the thresholds, never a phase. theta = pi - 5 ps of
+    // phase has sin = sin(5 ps): outside on the upper side; both peaks are outside; and an edge
+    // beyond the peak (hi 20 ps: 2 pi f hi = 1.257) never trips
+    check(w.outside_lock_window(PI - 5 * r) && !w.outside_lock_window(PI + 5 * r),
+          "window: pi -+ 5 ps read as the sine of +-5 ps (outside above, inside below)");
+    check(w.outside_lock_window(PI / 2) && w.outside_lock_window(-PI / 2), "window: both peaks of the held sine are outside");
+    check(!win("-10e-12", "20e-12", "0").outside_lock_window(PI / 2), "window: an upper edge beyond the held peak never trips");
+    // the share of a uniform phase inside: (asin(2 pi f hi) - asin(2 pi f lo)) / pi = 0.25636 (the old
+    // form |sin theta| <= sin(2 pi f 6 ps), the same width about zero: 0.24)
+    const int n = 200000;
+    int in = 0;
+    for (int i = 0; i < n; ++i) in += !w.outside_lock_window(2 * PI * (i + 0.5) / n - PI);
+    near(static_cast<double>(in) / n, 0.25636, 1e-4, "window: the share of a uniform phase inside, known answer 0.25636");
+  }
+  // the held zero off zero error (fast-like: lo -13.57, hi +2.44, zero -5.35 ps at 10 GHz): the held
+  // sine about th0 = atan(2 pi f zero) = -0.3243 rad against (edge - zero) 2 pi f cos th0 = -0.4896 and
+  // +0.4639: edges at th0 + asin(...), -13.30 and +2.52 ps; share inside 0.31641 (with the zero
+  // taken as an offset of the held voltage instead, -16.25 and +2.45 ps, 0.374)
+  {
+    Params w = win("-13.57e-12", "2.44e-12", "-5.35e-12");
+    const double r = 2 * PI * w.ftarget() * 1e-12;
+    check(!w.outside_lock_window(-13.2 * r) && w.outside_lock_window(-13.4 * r), "window: held zero -5.35 ps: the lower edge at -13.30 ps");
+    check(!w.outside_lock_window(2.42 * r) && w.outside_lock_window(2.62 * r), "window: held zero -5.35 ps: the upper edge at +2.52 ps");
+    const int n = 200000;
+    int in = 0;
+    for (int i = 0; i < n; ++i) in += !w.outside_lock_window(2 * PI * (i + 0.5) / n - PI);
+    near(static_cast<double>(in) / n, 0.31641, 1e-4, "window: held zero -5.35 ps: the share inside, known answer 0.31641");
+  }
   // the loop set's file: the phase step's use takes it and reads what the full file gives; every
   // other use refuses it; the step refuses it without a key it needs, its band or its trim code
   std::string red = loop_set(good, 3);
@@ -317,7 +390,8 @@ void test_params() {
     check(!throws([&] { check_step(t, 3, 8); }) && throws([&] { check_step(t, 3, 5); }, "trim code 5"),
           "params: the step refuses a trim code the file lacks, and takes one it has");
   }
-  for (const char* k : {"kss", "kss_code", "lpf_r_ohm", "fll_i_up_a", "fll_dead_zone_s", "lock_window_s", "hold_v", "tune"}) {
+  for (const char* k : {"kss", "kss_code", "lpf_r_ohm", "fll_i_up_a", "fll_dead_zone_s", "lock_window_lo_s", "lock_window_hi_s",
+                        "lock_held_zero_s", "hold_v", "tune"}) {
     std::string m = red;
     while (m.find("\n" + std::string(k) + " ") != std::string::npos) m = replace_line(m, k, "# none");
     check(throws([&] { parse_params(m, "red", ParamsUse::step); }, k == std::string("fll_dead_zone_s") ? "dead_zone" : k),
@@ -537,6 +611,27 @@ void test_event_core(const std::string& cases) {
     double th0 = -p.ioff_at(ctl, 4) / p.kss_at(ctl, 4);
     double static_ps = th0 / (2 * PI * f) * 1e12;
     near(s.back().err_s * 1e12, static_ps, 0.05, "event: settles to the offset's static error");
+  }
+  // the lock comparator's pin: an off-centre window (lo -10 ps, hi +2 ps), the held error preset,
+  // the pump off; ss_win after the decision delay is high at +5 ps and -12 ps, low at -5 ps and
+  // +1 ps (a window symmetric about zero of the same width, +-6 ps, reads +5 ps inside)
+  {
+    Params q = p;
+    q.lock_window_lo_s = -10e-12;
+    q.lock_window_hi_s = 2e-12;
+    q.lock_held_zero_s = 0;
+    for (double e : {5.0, -12.0, -5.0, 1.0}) {
+      Loop loop(q);
+      Controls c;
+      c.bank = bank; c.ptrim = 4; c.ss_en = false; c.hold = true;
+      loop.set_controls(c);
+      loop.set_state(ctl, ctl, -e * 1e-12 * p.freq(bank, ctl));
+      loop.run_until(Loop::DECIDE_S + 0.2e-9);
+      const bool want = e > 2 || e < -10;
+      char b[128];
+      std::snprintf(b, sizeof b, "event: ss_win %s at %+.0f ps with the window -10 .. +2 ps", want ? "high" : "low", e);
+      check(loop.ss_win() == want, b);
+    }
   }
   // the detector's memory m: the first pulse's charge follows (1 - m) sin theta_0 + m sin theta_-1,
   // theta_-1 the sample one period earlier at the oscillator's frequency. With the oscillator

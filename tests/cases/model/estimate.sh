@@ -17,6 +17,9 @@
 #   kss_acq_code, kss_acq  as params_typ.txt's, kss_acq scaled as kss; the two files were made
 #             before the keys came in: the lines were added to each after its kss lines, repeating
 #             them (no figure at code 14 behind the estimates)
+#   lock_window_lo_s, lock_window_hi_s, lock_held_zero_s  as params_typ.txt's; the two files were
+#             made before the keys came in (from a typ run whose lock_window_s was 9.788 ps): the
+#             lines were added to each in place of lock_window_s, symmetric about a held zero at 0
 # Run: bash tests/cases/model/estimate.sh (from anywhere).
 set -euo pipefail
 cd "$(dirname "$0")"

@@ -5,10 +5,11 @@
 # and docs/datasheet.md (schematic, first landing): tuning ends and Kvco band ranges of the vco
 # bench, the pulser's tau at code 8 and its code range, the detector gain Kss of the sspd bench,
 # the lpf values with rppd and cap_cmim moving 10 % at slow and fast, the helper pump's currents,
-# the dead zone, and the lock window over an assumed held gain. The noise keys are rough
-# magnitudes only. The acquisition's table (kss_acq_code 14, kss_acq) repeats the kss lines typed at
-# code 8: one typed current at both codes, its charge scaled by the pulse width, as the model took
-# it at every code before the acquisition's table came in (no figure at code 14 is typed here).
+# the dead zone, and the lock window over an assumed held gain (both edges at that half-width,
+# symmetric about zero). The noise keys are rough magnitudes only. The acquisition's table
+# (kss_acq_code 14, kss_acq) repeats the kss lines typed at code 8: one typed current at both
+# codes, its charge scaled by the pulse width, as the model took it at every code before the
+# acquisition's table came in (no figure at code 14 is typed here).
 # Run: bash tests/cases/model/handmade.sh (from anywhere).
 set -euo pipefail
 cd "$(dirname "$0")"
@@ -40,7 +41,10 @@ gen() { # corner fref vdd vcc temp fhi flo kvhi kvlo tauscale kss ioff holdv rsc
     printf "lpf_r_ohm %.6g\nlpf_c1_f %.4e\nlpf_c2_f %.4e\nctl_extra_f %.4e\n", 12e3 * rs, 20e-12 * cs, 1.5e-12 * cs, 0.15e-12
     printf "fll_i_up_a %.4e\nfll_i_dn_a %.4e\n", up, dn
     printf "fll_dz_lag_s %.4e\nfll_dz_lead_s %.4e\n", dzlag, dzlead
-    printf "lock_window_s %.4e\ndiv_start_s 2e-9\n", win
+    # the lock window: symmetric about zero phase error, win a side (the half-width typed before
+    # the two edges came in, so that the answers of the tests stand)
+    printf "# lock window: symmetric about a held zero at zero phase error, at the half-width typed (the one key before the two edges)\n"
+    printf "lock_window_lo_s %.4e\nlock_window_hi_s %.4e\nlock_held_zero_s 0\ndiv_start_s 2e-9\n", -win, win
     printf "pn_vco_dbc_hz 1e4 -53\npn_vco_dbc_hz 1e5 -83\npn_vco_dbc_hz 1e6 -106\npn_vco_dbc_hz 1e7 -126\npn_vco_dbc_hz 1e8 -146\n"
     printf "noise_pump_a2_hz 2e-24 1e5\nnoise_sampler_v2 1.7e-7\nsampler_v_per_rad %.3f\n", vrad
     printf "noise_ref_s2 1.6e-26\nnoise_ref_supply_s2_hz 0.6e-34\nnoise_bias_a2_hz 2e-23\nsens_vco_ib_hz_per_a 5e11\n"

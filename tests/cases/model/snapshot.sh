@@ -7,7 +7,8 @@
 # netlist's path, cut back to the part from build/ on.
 #   bash tests/cases/model/snapshot.sh RUN_PARAMS CORNER 'RUN (the run and commit that made it)'
 # It refuses a file that the model's run refuses: one without kss_code or without the acquisition's
-# table (kss_acq_code and kss_acq lines), or with the reference's
+# table (kss_acq_code and kss_acq lines), without the lock window's keys (lock_window_lo_s,
+# lock_window_hi_s, lock_held_zero_s), or with the reference's
 # noise before the fold (noise_ref_s2_hz in place of noise_ref_s2 and noise_ref_supply_s2_hz:
 # docs/notes/model-ref-noise-fold.md).
 set -euo pipefail
@@ -18,6 +19,9 @@ grep -q "^corner $corner\$" "$src" || { echo "snapshot: $src is not of corner $c
 grep -qE '^kss_code [0-9]+$' "$src" || { echo "snapshot: $src has no kss_code line (the model refuses it)" >&2; exit 2; }
 grep -qE '^kss_acq_code [0-9]+$' "$src" && grep -qE '^kss_acq ' "$src" \
   || { echo "snapshot: $src has no acquisition table (kss_acq_code, kss_acq: the model's run refuses it)" >&2; exit 2; }
+for k in lock_window_lo_s lock_window_hi_s lock_held_zero_s; do
+  grep -qE "^$k [^ ]+\$" "$src" || { echo "snapshot: $src has no $k line (a block run before the lock window's two edges; the model refuses it)" >&2; exit 2; }
+done
 for k in noise_ref_s2 noise_ref_supply_s2_hz; do
   grep -qE "^$k [^ ]+\$" "$src" || { echo "snapshot: $src has no $k line (a block run before the reference noise fold; the model's run refuses it)" >&2; exit 2; }
 done

@@ -32,7 +32,8 @@ is still wired.
 | ctl_leak_a | A | ctl.sp: .op at ctl 0.6 V, hold low, helper off: the current the blocks push into ctl |
 | fll_i_up_a, fll_i_dn_a | A | ctl.sp: .op, fll_cp enabled with up (dn) high, into ctl at 0.6 V |
 | fll_dz_lag_s, fll_dz_lead_s | s | pfd.sp (below) |
-| lock_window_s | s | lockwin.sp and kss.sp (below; the full set: the sweeps at kss_acq_code) |
+| lock_window_lo_s, lock_window_hi_s | s of phase error, lo < hi (both required; the one key lock_window_s before is refused) | lockwin.sp and kss.sp (below; the full set: the sweeps at kss_acq_code) |
+| lock_held_zero_s | s of phase error, between lo and hi (required) | kss.sp: where the held line after the pulse is zero (below, lock window) |
 | div_start_s | s | divstart.sp (below) |
 | sampler_v_per_rad | V/rad | kss.sp: slope of the held sp - sn at mid-pulse against the phase error (the sweeps at kss_code) |
 | pn_vco_dbc_hz OFFSET DBC | 1e4, 1e5, 1e6, 1e7 Hz | isf.sp and vconoise.sp: ESTIMATE (below) |
@@ -182,9 +183,30 @@ third, checked once at typ). Steps of 10 ps (no tank signal in this deck): at ty
 lockwin.sp: the lock comparator clocked by refbuf, sp/sn from sources behind 2 kohm with 40 fF a side
 at the held common mode of the tau run, the differential stepping by 5 mV a cycle from 80 to 125 mV
 on each side: the edges in volts. kss.sp gives the held difference after the pulse (what the
-comparator reads) against the phase error: slope and value at zero. lock_window_s is the mean of the
-two edges' distances in phase; both edges are in a comment. Steps of 20 ps (at typ the same
-decision in each of the 20 cycles as at 10 and 5 ps).
+comparator reads) against the phase error: slope and value at zero (a line through the cycles
+within 6 ps). Each edge in volts through that line is an edge in phase error: lock_window_lo_s and
+lock_window_hi_s, the lower first (the held difference falls as the oscillator is late, so the
+upper volt edge gives the lower phase edge); lock_held_zero_s is the line's own zero, where the
+comparator's window is centred (CI's run of commit 575c2ff: -2.60 / +1.06 / -5.35 ps at typ /
+slow / fast). The comment above them gives the volts, the line and, in the full set, the edges
+through the trimmed code's line. Steps of 20 ps (at typ the same decision in each of the 20
+cycles as at 10 and 5 ps).
+
+The model's comparator (Params::outside_lock_window) compares the held difference
+v = -a sin(theta - th0), the sampled tank's sine times the held peak a about the held zero th0,
+with the two thresholds. Matching v and its slope at zero error to the deck's line (f0 = 32 fref)
+gives tan th0 = 2 pi f0 zero and the thresholds over the peak (edge - zero) 2 pi f0 cos th0, which
+are what the file's three keys allow exactly: ss_win is high where sin(theta - th0) leaves
+[2 pi f0 (lo - zero) cos th0, 2 pi f0 (hi - zero) cos th0]. Near lock that is the phase error
+outside [lo, hi] (to the sine's curvature); in a loss it is the share of reads the comparator
+itself gives, (asin(u_hi) - asin(u_lo)) / pi of a uniform phase (CI's run: 0.51 / 0.66 / 0.31 at
+typ / slow / fast). The held zero is taken as a shift of the sine's phase (a delay of the
+sampling instant), not an offset of the held voltage: it moves later as the devices slow (fast,
+typ, slow), and over CI's kss cycles beyond 8 ps of error the shifted sine fits the held
+difference with an rms residual of 5.9 mV at fast against 11.6 mV for a sine plus an offset
+(slow 4.6 against 6.5 mV, typ 5.3 against 3.7 mV, where the zero is small and the two differ
+little). The model took the window as |sin theta| > sin(2 pi f lock_window_s) before, a
+half-width about zero error: docs/notes/lockcmp-window.md.
 
 ### helper dead zone
 pfd.sp: two copies of pfd_dz clocked by refbuf, each into its own fll_cp (into ctl held at 0.6 V),
@@ -331,7 +353,7 @@ towards 32 fref, up to two bands away, where B's curve does not reach 32 fref wi
 no band is derived); hold_v, hold_r_ohm; kss at the two control voltages about the lock point (the
 ctl where the measured lock band's curve crosses 32 fref, as above), at the pulse of code T
 (kss_code T; no acquisition table); tau (every code: one run; T is checked); lpf_*, ctl_extra_f, ctl_leak_a, fll_i_up_a, fll_i_dn_a; fll_dz_lag_s, fll_dz_lead_s;
-lock_window_s. No div_start_s, no sampler_v_per_rad and no noise key. Runs: tune of band B (and
+lock_window_lo_s, lock_window_hi_s, lock_held_zero_s. No div_start_s, no sampler_v_per_rad and no noise key. Runs: tune of band B (and
 its neighbours where needed), ctl, tau, two kss, pfd, lockwin. It prints char_core_min, char_runs,
 lock_band and lock_ctl_v. `nossclk_model step --params params_step.txt --bank LOCK_BAND --ctl auto
 ...` takes the file (model/params.cpp, ParamsUse::step; it refuses a file without a key it needs,

@@ -36,7 +36,10 @@ Events (loop.h):
   lines at kss_acq_code (the acquisition code, at which the cold start runs until the trim); at
   another code the nearer code's table (midway, kss_code's), so the charge kss tau(ptrim) is the
   measured one at either code and scaled by the width at the others (model/PARAMS.md, kss). The lock comparator decides
-  ss_win = |sin theta| > sin(2 pi f lock_window_s), which reaches its pin 1.1 ns later (the
+  ss_win high where the held difference -a sin(theta - th0) lies beyond either of its two
+  thresholds (keys lock_window_lo_s, lock_window_hi_s and the held zero lock_held_zero_s: the
+  window is centred on the held zero, not on zero error; model/PARAMS.md, lock window), which
+  reaches its pin 1.1 ns later (the
   comparator's evaluation delay in circuits/lockcmp.spice). clk = fref/4 toggles 0.1 ns after
   every second reference edge.
 - **Divided edge**: while div_en is high, from div_start_s after it rises, fb_clk toggles each
@@ -206,7 +209,7 @@ docs/notes/logic-trim-honest.md).
 
 Each case runs the event model around the Verilated logic from power-on and checks the pins, the
 registers and the loop (lock on the right N: f within 0.1 % of 32 fref; ctl within 0.2..1.0 V;
-helper off in lock; the tail error within the lock window). The helper order (fll_en never high
+helper off in lock; the last 10 samples inside the lock comparator's window). The helper order (fll_en never high
 without div_en; fll_en rises 2 or more clk cycles after div_en; div_en falls 2 or more after fll_en)
 is checked at every transition of every case. Cases: corner_typ, corner_slow, corner_fast;
 no_band_high (11.6 GHz), no_band_low (8.6 GHz), each also after CTRL.restart; no_fb_clk (the divider

@@ -129,6 +129,9 @@ model reads 53 % of a loss's reads inside where the comparator reads 63 %. Both 
 (model/loop.cpp, benches/blockruns.sh's lock_window_s: the two edges are measured, and only their
 mean reaches the model).
 
+The model now takes both edges and the held zero, and compares the held sine with the thresholds:
+docs/notes/model-lock-window-edges.md (0 of 100 draws at fast fail to declare lock there).
+
 **Runs.** `signoff sim signoff/nossclk.toml lockcmp --corner typ --out build/lc2_typ` (and slow,
 fast); `--samples 6 -j 2` for mismatch. The lock-window decks and the draws were scripts in build/
 (not kept): the deck is benches/char/lockwin.sp with circuits/refbuf.spice and the comparator at
