@@ -927,19 +927,19 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
   run("register_overrides", [&](auto& n) { return case_overrides(typ, n); });
   run("lock_cnt_register", [&](auto& n) { return case_lock_cnt(typ, n); });
   // the kick table on the other run's params: the kicks that break the rule in
-  // docs/notes/logic-lol-score.md (attempt 2) are listed misses
+  // docs/notes/logic-lol-score.md (attempt 3) are listed misses
   if (kick_typ && kick_slow && kick_fast) {
     const std::vector<Kick> kicks = kick_table_kicks(), offsets = kick_table_offsets();
     // at typ: one slip in kicks of 100 to 300 ns, raised after their end or not at all
-    const std::vector<Kick> miss_typ = {{-7, 100}, {5, 200}, {-5, 200}, {7, 200}, {-7, 200}, {5, 300}, {-4, 300}, {-5, 300}, {7, 300}};
-    // at slow: the same, and 7 MHz for 100 ns, which slips none and raises it (the error reached
-    // 38 ps of the 49 ps half cycle, into the window's part about the half cycle, and rang out
-    // of the window on the other side)
-    const std::vector<Kick> miss_slow = {{7, 100}, {-7, 100}, {-5, 200}, {7, 200}, {-7, 200}, {-4, 300}, {-5, 300}, {7, 300}, {-7, 300}};
-    // at fast: the same; 5 MHz for 300 ns since the comparator's window is centred on the held zero
-    // (docs/notes/model-lock-window-edges.md): one slip from 0.125 us, raised 8 ns after the end, as
-    // 4 MHz for 300 ns (LOL_CNT 56 takes 28 reads all out, 0.37 us at fast)
-    const std::vector<Kick> miss_fast = {{7, 100}, {4, 200}, {5, 200}, {7, 200}, {-7, 200}, {4, 300}, {5, 300}, {7, 300}, {-7, 300}};
+    // (7 MHz for 300 ns, two slips, left the list with the model's comparator centred on the held
+    // zero, docs/notes/model-lock-window-edges.md)
+    const std::vector<Kick> miss_typ = {{-7, 100}, {5, 200}, {-5, 200}, {7, 200}, {-7, 200}, {5, 300}, {-4, 300}, {-5, 300}};
+    // at slow: the same, two slips in -7 MHz for 300 ns among them (7 MHz for 100 ns, no slip,
+    // left the list with the centred window: it no longer rings out of it)
+    const std::vector<Kick> miss_slow = {{-7, 100}, {-5, 200}, {7, 200}, {-7, 200}, {-4, 300}, {-5, 300}, {7, 300}, {-7, 300}};
+    // at fast: the same, two slips in 7 MHz for 300 ns among them (5 and -7 MHz for 300 ns left
+    // the list with the two-read debounce of attempt 3: raised in the kick now)
+    const std::vector<Kick> miss_fast = {{7, 100}, {4, 200}, {5, 200}, {7, 200}, {-7, 200}, {4, 300}, {7, 300}};
     const std::vector<Kick> none;
     run("lol_kicks_typ", [&](auto& n) { return case_kick_table(*kick_typ, kicks, miss_typ, n, *misses); });
     run("lol_kicks_slow", [&](auto& n) { return case_kick_table(*kick_slow, kicks, miss_slow, n, *misses); });

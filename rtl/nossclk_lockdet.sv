@@ -29,7 +29,7 @@
 //            read out of the window, - 1 for each read in it (floored at 0), so it is the reads
 //            out of the window less half the reads in it since the last time it was 0.
 // and the excursion chain, kept while en_lol and cleared otherwise:
-//   deb_out  the window state debounced: high after 3 reads out in a row, low after 2 in;
+//   deb_out  the window state debounced: high after 2 reads out in a row, low after 2 in;
 //   gap      (6 bits, saturating) the reads in the window since deb_out last fell;
 //   returns  (2 bits, saturating) the rises of deb_out, each after a gap of SLIP_GAP reads or less
 //            (a longer gap restarts the count at 0).
@@ -37,12 +37,14 @@
 // LOL_CNT reads out of the window in a row declare a loss of lock, so does a longer stretch with
 // more than a third of its reads out, and so do three excursions out of the window in a row.
 // Why (the loop model's answer, `nossclk_model kick`, with the logic's outputs held from the kick
-// on, on CI's block runs of commit 575c2ff, tests/cases/model/params_{typ,slow,fast}.txt;
-// docs/notes/logic-lol-score.md, attempts 1 and 2):
+// on, on CI's block runs of commit 575c2ff, tests/cases/model/params_{typ,slow,fast}.txt, the
+// model's comparator about the held zero (docs/notes/model-lock-window-edges.md);
+// docs/notes/logic-lol-score.md, attempts 1 to 3):
 //   - a disturbance the loop absorbs (no cycle slip) is one excursion out of the window: over the
 //     kick table's 184 such kicks it kept the comparator out for up to 35 reads in a row (fast,
-//     3 MHz for 500 ns) and scored up to 99 half reads (typ, 4 MHz for 300 ns). The score's 112
-//     rides them (LOL_CNT 56: 1.13 times the largest, 0.72 us of solid reads out).
+//     3 MHz for 500 ns) and scored up to 99 half reads (typ, 4 MHz for 300 ns; attempt 2's
+//     figures). The score's 112 rides them (LOL_CNT 56: 1.13 times the largest, 0.72 us of solid
+//     reads out).
 //   - a cycle slip takes the phase through the half cycle, where |sin| is small too and the
 //     comparator reads in the window: one slip reads out, in, out, in, out (three excursions with
 //     short gaps), and a slow beat repeats that. The score alone, which needs a third of the
@@ -52,15 +54,21 @@
 //     harmonic lock, in the window from 0.57 us on). With the chain all 81 rise, those 9 0.31 to
 //     2.29 us into the offset.
 //   - a fast beat alternates within a few reads (and aliases: one read every fourth decision),
-//     which the debounce merges; the score catches those (all 81 offsets rose 0.24 to 5.19 us
-//     into them, the latest at slow, where the window holds 55 % of the cycle's phases).
-//   - the debounce (3 reads out, 2 in) keeps single reads of a comparator deciding near the
-//     window's edge from making excursions; SLIP_GAP 32 reads (0.41 us) is over the longest gap
-//     across the half cycle seen in a slip (11 reads, slow) and under the 3 us between the start
-//     and end of a kick held that long.
-//   Left: a single slip in a kick of 100 to 300 ns is raised after the kick's end or not at all
-//   (from the comparator alone it reads like a kick that takes the phase near the half cycle and
-//   back: at slow 7 MHz for 100 ns, no slip, is raised 0.25 us after its end).
+//     which the debounce merges; the score catches those. All 81 offsets of 10 us that slip rise
+//     in them (attempt 3: 0.18 to 3.36 us in at typ, 0.30 to 7.95 at slow, 0.27 to 1.55 at fast).
+//   - the debounce (2 reads out, 2 in; attempt 3, was 3 out) keeps single reads of a comparator
+//     deciding near the window's edge from making excursions. At slow the window's thresholds
+//     stand at 0.83 to 0.88 of the held peak, so it holds about two thirds of the cycle's phases:
+//     the score gains 0.03 half reads a read in a beat, and a slip's excursions out last about 2
+//     reads, which a 3-read debounce merged away (slow -7 MHz for 10 us slipped 176 cycles
+//     unraised); with 2 they rise 0.31 us into it. One read in still ends no excursion (a 1-read
+//     end raised fast -7 MHz for 100 ns, no slip, after its end). SLIP_GAP 32 reads (0.41 us) is
+//     over the longest gap across the half cycle seen in a slip (11 reads, slow) and under the
+//     3 us between the start and end of a kick held that long.
+//   Left (the listed misses of model/bench.cpp, 23): a slip in a kick of 100 to 300 ns (one, or
+//   two in slow -7 and fast 7 MHz for 300 ns) is raised after the kick's end or not at all: from
+//   the comparator alone it reads like a kick that takes the phase near the half cycle and back,
+//   and at fast the read in across the half cycle is a single one, which ends no excursion.
 
 module nossclk_lockdet #(
     parameter int CAPTURE_CNT = 32,  // clk cycles of ss_win low that end FLL (see nossclk_seq)
@@ -86,7 +94,8 @@ module nossclk_lockdet #(
   logic [7:0] low_run, high_run;
   logic [8:0] out_score;
   logic [7:0] lock_need, lol_need;
-  // the excursion chain (loss of lock by cycle slips): the window state debounced over two reads,
+  // the excursion chain (loss of lock by cycle slips): the window state debounced over two reads
+  // (deb_pend counts to 1 only since attempt 3: its upper bit stays 0 and synthesis drops it),
   // the reads in the window since it last went in, and the returns out of it after a short gap
   logic       deb_out;
   logic [1:0] deb_pend;
@@ -123,7 +132,7 @@ module nossclk_lockdet #(
     end
   end
 
-  // the excursion chain: deb_out goes high once three reads in a row are out of the window and
+  // the excursion chain: deb_out goes high once two reads in a row are out of the window and
   // low once two in a row are in it; gap counts from 2 (those two reads) while deb_out is low and
   // saturates at 63 (it starts saturated: the loop was in the window when loss of lock came to be
   // looked for); each rise of deb_out is a return out of the window, counted after a gap of
@@ -142,7 +151,7 @@ module nossclk_lockdet #(
     end else if (win_s == deb_out) begin
       deb_pend <= '0;
       if (!deb_out && gap != 6'h3F) gap <= gap + 6'd1;
-    end else if (deb_pend != (win_s ? 2'd2 : 2'd1)) begin
+    end else if (deb_pend != 2'd1) begin
       deb_pend <= deb_pend + 2'd1;
     end else begin
       deb_pend <= '0;

@@ -653,11 +653,22 @@ module tb_units;
     play_runs({8'd10, 8'd31, 8'd10, 8'd31, 8'd10}, 5, t0);
     report("lockdet_slip_gap", k == 0 && t0 >= 85 && t0 <= 88,
            $sformatf("gaps of 40 reads: first at read %0d (0: never); gaps of 31: read %0d", k, t0));
-    // one excursion with chatter at both ends (single reads, and pairs out or in): reads out need
-    // three in a row to start an excursion, and two in a row in to end one, so this is one
+    // chatter at both ends of an excursion (single reads, and pairs out or in): reads out need
+    // two in a row to start an excursion, and two in a row in to end one, so the single reads
+    // make none and this is two excursions (the pairs out at reads 5 and 27), not a loss
     lockdet_restart(8'd255);
     play_runs({8'd1, 8'd1, 8'd1, 8'd1, 8'd2, 8'd1, 8'd12, 8'd1, 8'd2, 8'd2, 8'd1, 8'd1, 8'd2, 8'd2, 8'd1, 8'd3}, 16, t0);
     report("lockdet_chatter_one_excursion", t0 == 0, $sformatf("lol_det first at read %0d (0: never)", t0));
+    // a slip as it reads at slow, where the window holds about two thirds of the cycle's phases:
+    // excursions of 2 reads out (docs/notes/logic-lol-score.md, attempt 3) make a loss at the
+    // second read of the third excursion (it starts at read 13); with single reads out in the same
+    // rhythm the chain sees no excursion at all
+    lockdet_restart(8'd255);
+    play_runs({8'd2, 8'd4, 8'd2, 8'd4, 8'd2, 8'd4, 8'd2}, 7, t0);
+    lockdet_restart(8'd255);
+    play_runs({8'd1, 8'd5, 8'd1, 8'd5, 8'd1, 8'd5, 8'd1, 8'd5, 8'd1}, 9, k);
+    report("lockdet_two_read_excursions", t0 >= 14 && t0 <= 16 && k == 0,
+           $sformatf("runs of 2 out: first at read %0d; single reads out: read %0d (0: never)", t0, k));
     // en_lol low clears the chain: two excursions, en_lol low 4 cycles, then a third
     lockdet_restart(8'd255);
     play_runs({8'd10, 8'd10, 8'd10}, 3, t0);

@@ -279,8 +279,8 @@ freq_ok, consecutive highs in FLL (near at NEAR_CNT = 32). Loss of lock, in LOCK
 - a score (9 bits, half reads): +2 for each read out of the window, -1 for each read in it,
   floored at 0; a loss at 2 x LOL_CNT. So LOL_CNT reads out in a row declare it, and so does a
   longer stretch with more than a third of its reads out;
-- an excursion chain: the window state debounced (out after 3 reads out in a row, in after 2 in
-  a row); a loss at the third excursion out of the window in a row, each starting at most
+- an excursion chain: the window state debounced (out after 2 reads out in a row, in after 2 in
+  a row; out after 3 before attempt 3, which missed the slips at slow); a loss at the third excursion out of the window in a row, each starting at most
   SLIP_GAP = 32 reads (0.41 us) after the last one ended (SLIP_CNT = 2 returns; parameters of
   nossclk_lockdet). A cycle slip reads so: out, in across the half cycle (where |sin| is small
   too), out, in across zero, out.
@@ -288,7 +288,8 @@ freq_ok, consecutive highs in FLL (near at NEAR_CNT = 32). Loss of lock, in LOCK
 Why (the loop model's answer to frequency kicks of the oscillator, `nossclk_model kick`, with the
 logic's outputs held from the kick on so that the loop gives its own answer and the logic its
 verdict; tests/cases/model/params_{typ,slow,fast}.txt, CI's block runs of commit 575c2ff with
-the drawn cell extracted; model; docs/notes/logic-lol-score.md, attempts 1 and 2). A designer's
+the drawn cell extracted, the model's comparator about the held zero; model;
+docs/notes/logic-lol-score.md, attempts 1 to 3). A designer's
 rule: loss of lock before the kick ends if the loop slipped a cycle in it; never if it slipped none.
 - the disturbances the loop absorbs are one excursion out of the window: over the table's 184
   kicks with no slip, up to 35 reads out in a row (fast, 3 MHz for 500 ns) and a score of up to 99
@@ -296,14 +297,17 @@ rule: loss of lock before the kick ends if the loop slipped a cycle in it; never
 - the score alone raised 72 of the 81 offsets of 10 us that slip (2 to 300 MHz either way) before
   their end; it missed those that slip 1 to 30 cycles and hold again (typ +5, -3.5, -4 MHz, slow
   +7, +10, +15, -4 MHz, fast -7 MHz) and +300 MHz at fast, which pulls onto 33 fref (a harmonic
-  lock: the comparator reads it in the window). With the chain all 81 rise, 0.24 to 5.19 us into
-  the offset (the latest at slow, where the window holds 55 % of the cycle's phases); of the 55
-  kicks of 50 ns to 3 us that slip, 30 rise before their end (1 with the score alone), 14 after it
-  and 11 never: a single slip in 100 to 300 ns reads like a kick that takes the phase near the half
-  cycle and back, and one such kick (slow, 7 MHz for 100 ns, no slip) is raised 0.25 us after its
-  end. The logic bench holds the whole table (lol_kicks_{typ,slow,fast}, lol_offsets_{typ,slow,fast};
-  the 26 kicks that break the rule are listed misses), beside lol_rides_kicks_{typ,slow,fast} and
-  lol_on_loss_{typ,slow,fast} on the older block runs.
+  lock: the comparator reads it in the window). With the chain all 81 rise (attempt 2). With the
+  model's comparator about the held zero, slow's window holds about two thirds of the cycle's
+  phases and a slip's excursions last about 2 reads: with the 3-read debounce slow -4, -7 and
+  -10 MHz for 10 us (1, 176, 218 slips) were never raised. With the 2-read debounce (attempt 3) all
+  81 rise in the offset, 0.18 to 3.36 us in at typ, 0.30 to 7.95 at slow, 0.27 to 1.55 at fast; of
+  the 55 kicks of 50 ns to 3 us that slip, 32 rise before their end, and 23 after it or never (a
+  slip, one or two, in 100 to 300 ns reads like a kick that takes the phase near the half cycle
+  and back); no kick without a slip raises it. The logic bench holds the whole table
+  (lol_kicks_{typ,slow,fast}, lol_offsets_{typ,slow,fast}; the 23 kicks that break the rule are
+  listed misses), beside lol_rides_kicks_{typ,slow,fast} and lol_on_loss_{typ,slow,fast} on the
+  older block runs.
 - a frequency check in lock (fb_clk counted against clk, as the search does) would see the
   harmonic lock too, but fb_clk needs the helper dividers, which the specification shuts off in
   lock, and it asks for loss of lock from the sub-sampling path; it is not built.
@@ -331,7 +335,9 @@ rule: loss of lock before the kick ends if the loop slipped a cycle in it; never
 - Loss of lock is a score of reads out of the window (+2 out, -1 in), LOL_CNT resets to 56 (was 4
   consecutive highs).
 - Loss of lock is also raised by three excursions out of the window in a row (each within 32 reads
-  of the last), which the score missed in cycle slips that the loop holds again after.
+  of the last), which the score missed in cycle slips that the loop holds again after. An
+  excursion starts at 2 reads out in a row (was 3): at slow the window holds about two thirds of
+  the cycle's phases and a slip's excursions last about 2 reads.
 - The search's end tolerance is 4W/512 (was 4W/64); an acquisition time-out (4096 clk cycles of
   FLL and SS without a lock) ends in FAIL with STATE[4] acq_timeout.
 - div_en's asynchronous clear waits for fll_en low (the reset order); the fb_clk counter has no

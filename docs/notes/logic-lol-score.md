@@ -141,3 +141,65 @@ Still open (the row lol_slow_beat_losses):
 Run: `build/model/nossclk_model kick --params tests/cases/model/params_slow.txt --df-mhz 7
 --df-mhz 10 --dur-ns 10000` (and typ, fast; `--trace F` with one size for the reads), and
 `signoff sim signoff/nossclk.toml logic --out build/dev/logic1` (cases 99, failures 0, misses 26).
+
+## Attempt 3: excursions of two reads (kept)
+
+Seen: with the model's comparator about the held zero (docs/notes/model-lock-window-edges.md),
+`bash benches/logic.sh` failed 2 of 108 cases, lol_kicks_slow and lol_offsets_slow (25 listed
+misses): at slow, 10 us offsets of -4, -7 and -10 MHz slipped 1, 176 and 218 cycles and never
+raised loss of lock, +4 MHz slipped after its end and never raised it, and kicks of -4 MHz for 500
+ns and 1 us (1 slip), -5 MHz for 500 ns (2, raised 48 ns after the end) and -7 MHz for 500 ns and
+1 us (4 and 8) were raised late or never.
+
+Cause: slow's thresholds stand at 0.83 to 0.88 of the held peak, so 66 % of a beat's reads fall
+inside the window: the score gains 0.03 half reads a read, and each excursion out lasts about 2
+reads (slow -7 MHz for 10 us: the longest run out is 2 reads, `nossclk_model kick --params
+tests/cases/model/params_slow.txt --df-mhz -7 --dur-ns 10000`), under the chain's debounce of 3,
+so the chain saw no excursion at all.
+
+Fix: rtl/nossclk_lockdet.sv debounces an excursion's start over 2 reads out in a row (was 3); its
+end stays at 2 reads in. The score, LOL_CNT 56, SLIP_GAP and SLIP_CNT are unchanged. With it
+(model on tests/cases/model/params_{typ,slow,fast}.txt; `bash benches/logic.sh`, and `nossclk_model
+kick --params ... --df-mhz D ... --dur-ns 10000` for the times):
+
+| corner | offsets that slip: raised in the offset | kicks that slip: raised in the kick | no slip: raised | slips after the end only: raised |
+|---|---|---|---|---|
+| typ | 28 of 28 (0.18 to 3.36 us in) | 13 of 21 (13) | 0 of 59 | 6 of 6 |
+| slow | 26 of 26 (0.30 to 7.95 us in) | 8 of 16 (3) | 0 of 67 | 5 of 5 |
+| fast | 27 of 27 (0.27 to 1.55 us in) | 11 of 18 (9) | 0 of 58 | 11 of 11 |
+
+(In brackets: with the 3-read debounce on the same model.) Slow -4, -7, -10 MHz for 10 us rise
+0.49, 0.31 and 7.95 us into the offset, +4 MHz 0.20 us after its slip after the end (10.26 us). The
+logic bench: 108 -> 109 cases (the unit case lockdet_two_read_excursions), 2 -> 0 failures, 25 ->
+23 listed misses. Out of model/bench.cpp's lists: fast 5 MHz for 300 ns (one slip) and -7 MHz for
+300 ns, raised in the kick now; and typ 7 MHz for 300 ns and slow 7 MHz for 100 ns, which passed
+already with the comparator about the held zero (the bench noted them as passing). The cold start
+(`nossclk_model run --params tests/cases/model/params_C.txt`): 16.58 / 14.42 / 13.37 us, unchanged
+(the chain runs only in LOCKED and TRIM).
+
+Tried and not kept: an excursion's end at a single read in as well (a 1-read debounce in). It
+raises fast 7 MHz for 300 ns (2 slips) in the kick, but raises fast -7 MHz for 100 ns, no slip,
+0.21 us after its end (lol_kicks_fast fails), and in the unit bench a stretch out 2 reads in 3
+(top_lol_score, the score's case) and one excursion with chatter (lockdet_chatter_one_excursion)
+raise a loss early: 3 failures.
+
+The unit bench: lockdet_two_read_excursions (runs of 2 reads out with 4 in between: a loss at
+read 16, the third excursion's second read plus the synchroniser; single reads out in the same
+rhythm: none; the 3-read debounce never raised the first). lockdet_chatter_one_excursion passes
+as before (its pairs out now make two excursions, under the three of a loss).
+
+Still open (the row lol_slow_beat_losses):
+- 23 of the 55 kicks of 50 ns to 3 us that slip rise after their end (0.01 to 0.53 us) or never:
+  all are kicks of 100 to 300 ns with one slip, but for two (slow -7 MHz for 300 ns, 2 slips, raised
+  10 ns after the end; fast 7 MHz for 300 ns, 2 slips, never raised: at fast the read in across the
+  half cycle is a single one, which ends no excursion, so the two slips read as two excursions,
+  not three).
+  They are listed misses in model/bench.cpp.
+- slow is slow on some offsets (-10 MHz for 10 us rises 7.95 us in).
+- the chain now starts an excursion at 2 reads out, so a lock whose static error sits near the
+  window's edge is nearer a false loss under noise than with 3 (the kick model has no noise; not
+  measured).
+- the points of attempt 2 on the harmonic lock hold.
+
+Run: `bash benches/logic.sh` (cases 109, failures 0, misses 23); `build/model/nossclk_model kick
+--params tests/cases/model/params_C.txt --df-mhz D ... --dur-ns 10000` (the offset table's sizes).
