@@ -95,7 +95,7 @@ module nossclk_lockdet #(
   logic [8:0] out_score;
   logic [7:0] lock_need, lol_need;
   // the excursion chain (loss of lock by cycle slips): the window state debounced over two reads
-  // (deb_pend counts to 1 only since attempt 3: its upper bit stays 0 and synthesis drops it),
+  // (deb_pend counts to 1 only since attempt 3: its upper bit stays 0),
   // the reads in the window since it last went in, and the returns out of it after a short gap
   logic       deb_out;
   logic [1:0] deb_pend;
