@@ -177,6 +177,11 @@ already with the comparator about the held zero (the bench noted them as passing
 (`nossclk_model run --params tests/cases/model/params_C.txt`): 16.58 / 14.42 / 13.37 us, unchanged
 (the chain runs only in LOCKED and TRIM).
 
+Size: `make -C rtl synth` 2721 -> 2704 cells, 332 flip-flops both (against commit 3d772e7).
+Routed (`signoff sim signoff/nossclk.toml pnr --corner typ --out build/dev/pnr1`; no routed run of
+commit 3d772e7 to compare against): 51533 um2 (u_lockdet 294 cells, 4251 um2) in the 378.86 um
+die, setup slack 0.788 / 2.046 ns at slow / fast, hold 0.255 / 0.104 ns, no route violation.
+
 Tried and not kept: an excursion's end at a single read in as well (a 1-read debounce in). It
 raises fast 7 MHz for 300 ns (2 slips) in the kick, but raises fast -7 MHz for 100 ns, no slip,
 0.21 us after its end (lol_kicks_fast fails), and in the unit bench a stretch out 2 reads in 3
