@@ -22,3 +22,6 @@ cell's 1.6 mW stays on in lock.
 
 Run: `signoff sim benches/dev/creep.toml creep --corner typ --out build/signoff/bias-creep-typ`
 (divoff_jump_mhz, icc_on_ma, icc_off_ma).
+
+Later: five attempts to cut more of the first cell in lock (a lower tail, its followers stopped)
+are in docs/notes/div2_cml-lock-load.md; none holds at every corner.
