@@ -45,5 +45,5 @@ but without the kss re-sweep of that commit (docs/notes/char-kss-sweep-placed.md
 block runs' tank start as above (open row block_runs_tank_start); no run of that tree is
 recorded in these notes.
 
-**Run.** CI's clean-clone run of commit cadfd5b (/tmp/ciclone, a development copy: `.ci/run` with
+**Run.** CI's clean-clone run of commit cadfd5b (in a clean clone, a development copy: `.ci/run` with
 an empty HOME).

@@ -60,7 +60,7 @@ above show flip-flops set with en low. In the loop the helper therefore starts i
 its flip-flops hold when fll_en rises. The block is not changed here.
 
 Run. Every run is schematic with the sampler-and-pump cell extracted (CI's netlist
-/tmp/cirun/main/build/signoff/nossclk/spec/model/C/cells.spice, the same file at each corner);
+build/signoff/nossclk/spec/model/C/cells.spice of that run, the same file at each corner);
 figures of the dead-zone deck are simulated, lock_us is the C++ model's.
 - Skewed corner, before: `benches/blockruns.sh` from an export of the benches of commit acabe53,
   SIGNOFF_DIR=build/dev/fs_before, SIGNOFF_HEADER=build/dev/hdr_fs.spice, CORNER=fs, VDD=1.2,

@@ -1,7 +1,7 @@
 # pnr: the detailed router's first iteration left 1447 violations, nearly all on Metal2
 
 Seen: in CI's clean-clone run of commit 27cfe06
-(/tmp/cirun/main/build/signoff/nossclk/spec/pnr/typ/flow/logs/ihp-sg13g2/nossclk_ctrl/base/5_2_route.log)
+(build/signoff/nossclk/spec/pnr/typ/flow/logs/ihp-sg13g2/nossclk_ctrl/base/5_2_route.log of that run)
 the detailed router needed five iterations: 1447, 615, 487, 36, then 0 violations. On one thread
 they took about 20 of the bench's 27 minutes. Iteration 0's 1447 by type and layer (the log's
 table):

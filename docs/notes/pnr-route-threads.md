@@ -25,7 +25,7 @@ Runs, on the tree of commit 691bb1f (flow/ and rtl/ as in CI's run):
    folder (sta_CORNER.txt, paths_CORNER.txt, figures).
 
 What was compared (build/dev/t1 against build/dev/t4), and CI's one-thread run of the same tree
-(/tmp/cirun/main/build/signoff/nossclk/spec/pnr/typ) beside them:
+(build/signoff/nossclk/spec/pnr/typ of that run) beside them:
 
 | file | t1 = t4 | = CI's run |
 |---|---|---|
