@@ -96,7 +96,9 @@ Cause: at typ most of the 0.25 MHz read before was the whole-cycle count (0.079 
 0.178 MHz: both under the 0.2 MHz aim). At fast the frequency rises steadily by about 0.8 MHz over
 the last two windows (the 6-Tref windows from 3.31 to 4.41 MHz) while ctl stays within 0.3 mV
 (-0.06 MHz at its gain) and every ib node within 0.4 mV: a drift that is neither ctl nor the bias
-block, not found in this run.
+block, not found in this run. The creep deck's runs of the divider's shut-off at fast show the same:
+the windows swing by +-0.55 MHz with nothing switched, a period of about 36 Tref
+(docs/notes/div2_cml-lock-load.md), so the 0.8 MHz may be a slow oscillation rather than a drift.
 Fix: the measurement only. Still open at fast (0.81 MHz against the aim of 0.2 MHz); the loop
 follows a drift of 1 MHz in 100 ns with its 3.6 MHz bandwidth, but the open-loop presets of the
 loop bench read their frequency in such windows (benches/loop_presets.txt).
