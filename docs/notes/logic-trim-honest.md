@@ -134,6 +134,12 @@ whose width attempt 3 reads, and which with the loop open moves the frequency by
 time T, read by the counter; or a reference-path delay step of a few ps (the time the loop takes
 back into the window). That is a change of the analog blocks, outside the logic.
 
+A difference between the two readings: docs/sweeps/draws.md gives slow's least bandwidth over the
+draws as 3.63 MHz and `nossclk_model trim` on the same files 3.90 MHz (the greatest, about 5.45 MHz,
+and the count of 17 of 100 over 5 MHz agree). The draws' record reads the trimmed point that the
+full run reaches from its own lock, the trim command the search emulated at hold_v; which one the
+3.63 MHz draw differs in was not run down.
+
 Run: `build/model/nossclk_model trim --params tests/cases/model/params_typ.txt` (and slow, fast,
 and CI's params.txt), `build/model/nossclk_model run --params ...`, `make -C rtl synth`; attempts 2
 to 5: `python3 benches/dev/trim_study.py SETS` on the sets named above.
