@@ -366,9 +366,27 @@ run_pass() { # NAME CTL REFTD ENON TEN TFL TFLOFF TDIVOFF TSTOP
     echo "loop: LOOP_DEV_REUSE=1 (development only): pass $name's finished run is kept" >&2
     mv "$name.wave" loop_wave.txt
   else
-  rm -f loop_wave.txt "$name.sp.done"
+  rm -f loop_wave.txt "$name.sp.done" "$name.op_failed.log" "$name.op_failed.time"
   if ! /usr/bin/time -f '%U %S' -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1; then
     echo "loop: ngspice failed in pass $name (see $SIGNOFF_DIR/$name.log)" >&2; tail -20 "$name.log" >&2; exit 1
+  fi
+  # the whole top's operating point with KLU can fail where the default solver's converges (the
+  # lock comparator's latches at fast: docs/notes/loop-operating-point.md): then the pass runs once
+  # more with rshunt = 1e12 (1 pA a volt from every node, under every current of the top by six
+  # decades), which converges it with KLU kept; the failed run's log and CPU are kept beside it
+  if grep -q 'The operating point could not be simulated' "$name.log"; then
+    echo "loop: pass $name: no operating point with KLU; run again with rshunt = 1e12" >&2
+    mv "$name.log" "$name.op_failed.log"; mv "$name.time" "$name.op_failed.time"; rm -f loop_wave.txt
+    printf '%s\n' '* the operating point failed without it (benches/loop.sh): a shunt of 1e12 ohm from every node' \
+      '.options rshunt=1e12' >> "$name.sp.opt"
+    awk 'FNR == NR { o = o $0 "\n"; next } /^\.end$/ { printf "%s", o } { print }' "$name.sp.opt" "$name.sp" > "$name.sp.tmp"
+    mv "$name.sp.tmp" "$name.sp"; rm -f "$name.sp.opt"
+    if ! /usr/bin/time -f '%U %S' -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1; then
+      echo "loop: ngspice failed in pass $name with rshunt (see $SIGNOFF_DIR/$name.log)" >&2; tail -20 "$name.log" >&2; exit 1
+    fi
+    # the CPU of both runs
+    awk 'NF == 2 { u += $1; s += $2 } END { printf "%.2f %.2f\n", u, s }' "$name.op_failed.time" "$name.time" > "$name.time.tmp"
+    mv "$name.time.tmp" "$name.time"
   fi
   # an error anywhere, or a singular matrix after the operating point (gmin stepping may meet
   # one on its way to the operating point, and then converges)

@@ -31,3 +31,25 @@ way at another off switch, so it is the operating point of the whole top, not th
    the loop (0.1 nA into ctl at the most, 5 mV a millisecond on its 21.5 pF). loop.sh fails a
    pass on a singular matrix after the operating point, not on one that gmin stepping met on its
    way to it. Run: hand-edited copies, not kept in the tree (copies of probe1.sp with a 10 ps transient).
+
+## Later: the operating point at fast with the redesigned lock comparator
+
+**Seen.** In CI's clean-clone run of commit 27218d8 the loop bench's lock pass at fast stopped at
+its operating point: dynamic and true gmin stepping and source stepping failed, then "Transient op
+failed, timestep too small" (its log, build/signoff/nossclk/spec/loop/fast/lock.log of that run);
+typ and slow ran. The tree had just taken the lock comparator with a tail for each pair and NMOS
+latches on the full supply (docs/notes/lockcmp-window.md), whose latches are what changed in the
+deck. The same deck cut to 20 ps (a copy of that run's lock.sp, its .spiceinit, ngspice 45,
+development runs): with `.options method=trap klu gmin=1e-11` as the bench has it, the operating
+point fails (4 errors); without klu, dynamic gmin stepping converges; with klu and rshunt=1e12 it
+converges after true gmin stepping; the same with rshunt, run to 3 ns, ran with no error.
+
+**Cause.** The solver's path to the operating point with KLU, not the circuit: the default solver
+finds one for the same netlist, and 1e12 ohm from every node (1 pA a volt, six decades under the
+smallest bias current of the top) lets KLU find it too.
+
+**Fix (benches/loop.sh).** A pass whose log says "The operating point could not be simulated" runs
+once more with `.options rshunt=1e12` added to its deck (which then stays the deck of the pass); the
+failed run's log and CPU time are kept beside it (NAME.op_failed.log, .time) and the pass's CPU is
+that of both. The other corners' passes are unchanged. Dropping KLU was not taken: the transient
+costs about 1.4 times as much without it, and fast's loop bench is the spec group's longest.
