@@ -5,14 +5,14 @@ lockcmp bench: window edges, kickback, input load and power of the lock window c
 *        -200 mV, then -200 to +200 mV in 5 mV steps (81 cycles).
 * clk  : finite-edge source (20 ps edges) behind 100 ohm at fref, 50 % duty, first rising edge at tref.
 * win  : loaded by a kit inverter (the logic's input, on its own supply) and 10 fF of wire.
-* vcm  : the sampler's held common mode (circuits/sampler.spice: divider node vb; 0.22 to 0.25 V
-*        at the pulse, sp_cm_v of the sspd bench); the same sweep is repeated at 0.2, 0.4 and 0.6 V.
+* vcm  : the sampler's held common mode (circuits/sampler.spice: divider node vb, about 0.25 to
+*        0.30 V after charge injection); the same sweep is repeated at 0.2 V and 0.6 V.
 * Figures: win_lo_mv, win_hi_mv (midpoint between the last swept value on one side of the change of
 *        win and the first on the other), kick_mv (largest |v(sp) - source| or |v(sn) - source| from
 *        the hold edge to the next step, 0 to 0.74 of the cycle, cycles 3 on), lockcmp_power_uw (vdd current over the swept cycles), cin_ff (input load a
 *        side, AC at 1 GHz, clock low), win_errors (cycles whose win disagrees with the window found,
-*        or moves between 0.7 and 0.95 of the cycle); the _cm200, _cm400 and _cm600 figures repeat
-*        the sweep at 0.2, 0.4 and 0.6 V common mode.
+*        or moves between 0.7 and 0.95 of the cycle); the _cm200 and _cm600 figures repeat the
+*        sweep at 0.2 V and 0.6 V common mode.
 .param vcm=0.28
 .param tref={1/fref}
 vsup vdd 0 {vdd}
@@ -54,7 +54,7 @@ while k lt nv
   let k = k + 1
 end
 set errtot = 0
-foreach cmv 0.28 0.2 0.4 0.6
+foreach cmv 0.28 0.2 0.6
   alterparam vcm = $cmv
   reset
   ac lin 1 1e9 1e9
@@ -144,12 +144,6 @@ foreach cmv 0.28 0.2 0.4 0.6
     echo win_hi_mv_cm200 = $&wh
     echo kick_mv_cm200 = $&kick
     echo win_errors_cm200 = $&nerr
-  end
-  if $cmv = 0.4
-    echo win_lo_mv_cm400 = $&wl
-    echo win_hi_mv_cm400 = $&wh
-    echo kick_mv_cm400 = $&kick
-    echo win_errors_cm400 = $&nerr
   end
   if $cmv = 0.6
     echo win_lo_mv_cm600 = $&wl

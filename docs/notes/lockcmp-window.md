@@ -136,3 +136,24 @@ docs/notes/model-lock-window-edges.md (0 of 100 draws at fast fail to declare lo
 fast); `--samples 6 -j 2` for mismatch. The lock-window decks and the draws were scripts in build/
 (not kept): the deck is benches/char/lockwin.sp with circuits/refbuf.spice and the comparator at
 the held common mode of CI's run; the draws use CI's params.txt with lock_window_s edited.
+
+## Taken out again: its cost in the loop deck
+
+**Seen.** In CI's clean-clone run of commit 27218d8, with this comparator in the tree, the loop
+bench's lock pass took 1463 s of CPU at typ and 1351 s at slow, against 1118 and 1091 s in CI's
+run of commit 575c2ff with the comparator before (lock.time of each run's loop folder; the passes
+and presets otherwise the same): 31 % and 24 % more, where the device count had suggested about
+1.3 % (docs/notes/loop-cost.md). At fast the pass's operating point failed with KLU
+(docs/notes/loop-operating-point.md, its last section). With fast's pass as much slower, the spec
+group would run past CI's aims of 45 minutes and 250 core-minutes (that run's spec group took
+1873 s with fast's lock pass stopped at its operating point).
+
+**Cause.** Not separated in a run: the NMOS latches on the full supply regenerate each reference
+cycle from a preamp's small output, and their fast edges take the whole top's time step down
+around each decision; the old comparator's PMOS StrongARMs resolved on smaller swings.
+
+**Fix.** circuits/lockcmp.spice and benches/lockcmp.sp are back to the comparator before this
+note (commit f8595fa's); the rows lockcmp_common_mode and lockcmp_fast_decision are open again with
+that comparator's figures. A redesign that keeps this one's window must be costed in the loop deck
+first. The model's window (docs/notes/model-lock-window-edges.md) takes whichever comparator the
+block runs measure.
