@@ -39,4 +39,5 @@ fast corner's wrong decision stayed (win_errors 1); the 3u x 3u capacitors are k
 
 **Later.** The window's move with the common mode and the wrong decisions at fast were met by a
 PMOS preamp with a current-source tail for each pair into an NMOS latch (53 transistors, 5 rppd,
-3 cap_cmim): docs/notes/lockcmp-window.md.
+3 cap_cmim), which cost the loop's lock pass 24 to 31 % more CPU and was taken out again; the
+comparator in the tree is this note's: docs/notes/lockcmp-window.md.
