@@ -47,7 +47,7 @@ Edges of the sine and share of a uniform phase inside (CI's run; before: +-lock_
 - The draws at fast, made as benches/sweeps.sh makes them from the copy params_fast.txt and the
   static errors of docs/sweeps/mismatch.md (zero moved by pe_k - mean; kss not scaled: the record
   holds no per-sample kss), `nossclk_model run` each: 14 -> 0 of 100 never declare lock (lock_us
-  12.88 to 13.81 us). With the present comparator's edges (+-102.5 mV at fast through the same
+  12.88 to 13.81 us). With the redesigned comparator's edges (docs/notes/lockcmp-window.md, since taken out; +-102.5 mV at fast through the same
   held line: -13.99 / +3.28 ps): 0 of 100 (12.88 to 14.16 us). typ and slow, the same way: 0 of
   100 each (slow 14.15 to 17.62 us; typ 12.92 to 26.04 us, against 12.95 to 18.78 us before: sample
   88, 17.57 us before, now 26.04 at one divider start phase, 22.5 cycles of `nossclk_model trace
