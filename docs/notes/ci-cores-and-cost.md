@@ -87,3 +87,19 @@ took 9.0 / 8.2 / 10.8 core-minutes (typ / slow / fast), where commit 9cd783c's r
 core-minutes, where the loop's lock pass alone took about 45 to 60 a corner before. So the aims
 hold on this machine with 158 s and 12.6 core-minutes to spare; a machine half as fast a core would
 miss them again, as the run of commit 9cd783c did. The open row ci_cost is removed.
+
+**Later: over the aims again.** CI's clean-clone run of commit 8a0e796 took 2777 s and 257.36
+core-minutes on 8 cores (signoff/nossclk.toml 2681 s and 247.37 core-minutes: the spec group 1763 s,
+the faults about 918 s; signoff/sspd_cp.toml beside it 507 s and 8.40), with at most 8 ngspice
+processes (0 of 268 samples over): 77 s and 7.4 core-minutes over the aims of 45 minutes and 250
+core-minutes. Against the run of commit 575c2ff (2542 s, 237.38): the model benches' block runs took
+11.0 / 10.8 / 13.6 core-minutes at typ / slow / fast against 9.0 / 8.2 / 10.8, from the kss runs at
+the acquisition code (docs/notes/char-kss-trimmed-code.md, its section on that code: four sweeps at
+code 14 beside two at the trimmed code, and the sweeps run again about missed zeros), and the
+phase-margin fault, which runs the model bench, as much again; the loop benches were as before
+(22.8 / 22.3 / 28.8 core-minutes). An earlier run of the same session's tree, commit 27218d8, with a
+redesigned lock comparator, took its loop's lock passes 24 to 31 % more CPU and was stopped
+(docs/notes/lockcmp-window.md). No cut was made after this run: the open row ci_cost is back.
+The cheapest cuts left: the kss sweeps run again about a missed zero (two to four a corner, each
+about 35 s of CPU) placed on the zero of the sweep before, which the acquisition code's sweeps
+already do in part.
