@@ -114,20 +114,18 @@ Figures of the drawn checks, from report.json of run 2:
 | sspd_cp.wiring_fF | 295.04 fF | extracted | pex: pass | run 2 |
 <!-- end results -->
 
-What those runs were, plainly: .ci/run on a clean clone of commit 575c2ff with an empty HOME, on 8
+What those runs were, plainly: .ci/run on a clean clone of commit 8a0e796 with an empty HOME, on 8
 cores, with nothing else running on the machine: `make test` passed; `signoff run
 signoff/nossclk.toml` ended SIGNOFF OPEN (the spec group OPEN with 21 of 24 items passed after
-1693 s, every failure on the open list; the three faults caught, 775 s), and beside it `signoff run
+1763 s, every failure on the open list; the three faults caught, 918 s), and beside it `signoff run
 signoff/sspd_cp.toml` ended SIGNOFF OPEN (drc, lvs, pex and the layout fault passed;
-static_phase_error_extracted open at slow and fast). The whole of .ci/run took 2542 s and 237.38
-core-minutes, within its aims of 45 minutes and 250 core-minutes, on a machine about twice as fast
-a core as that of the run before (commit 9cd783c: 6001 s and 578.03 core-minutes, its model
-benches' block runs 20.9 and 21.3 core-minutes at typ and slow against 9.0 and 8.2 here); its ngspice count stayed
-within the cores (at most 8 ngspice processes on 8 cores, in 0 of 247 samples over). Its run
-folders were read by `make datasheet` (with descriptive command lines). The loop's lock passes ran
-whole to 66 cycles and were read at their settling test's count (typ 59, slow and fast 66). The
-tree since differs from that commit in the README's results and prose, the open list, the notes,
-the sweep records and benches/sweeps.sh, and the datasheet, none of which a CI bench reads.
+static_phase_error_extracted open at slow and fast). The whole of .ci/run took 2777 s and 257.36
+core-minutes, over its aims of 45 minutes and 250 core-minutes by 77 s and 7.4 core-minutes (open
+row ci_cost: the block runs' kss at the acquisition code); its ngspice count stayed within the
+cores (at most 8 ngspice processes on 8 cores, in 0 of 268 samples over). Its run folders were
+read by `make datasheet`'s generator (with descriptive command lines). The tree since differs from
+that commit in the README's results and prose, the open list, the notes and the datasheet, none of
+which a CI bench reads (signoff prints the open list beside its verdicts).
 
 Plots (each names its run; schematic unless it says extracted or model): lock transient at
 [typ](docs/plots/lock_typ.png), [slow](docs/plots/lock_slow.png) and
@@ -167,7 +165,7 @@ On a fresh machine, from the project's root:
     make loop CORNER=typ   # the whole transistor loop at one corner, through signoff sim
 
 `make loop` (and every `make` target that runs a bench) first makes the drawn cell's extraction,
-build/extracted/sspd_cp.merged.spice, when it is not there (`make extract`, a few seconds). `make test` takes about a minute (31 s in CI's clean-clone run of commit 575c2ff). `make loop
+build/extracted/sspd_cp.merged.spice, when it is not there (`make extract`, a few seconds). `make test` takes about a minute (46 s in CI's clean-clone run of commit 8a0e796). `make loop
 CORNER=typ` runs one ngspice at a time: the lock pass, 1121 core-seconds for its 66 cycles
 (extracted), then the model's block runs of the loop set, 3.8 core-minutes: about 22
 core-minutes in all, 19 minutes of wall time in CI's clean-clone run of commit 575c2ff (the loop

@@ -234,25 +234,26 @@ Every entry, under the open list's own headings; a row's status above names its 
 
 | item | reason |
 |---|---|
-| sspd_cp:spec:static_phase_error_extracted | not met at slow and fast: +3.74 ps at slow, -5.39 ps at fast, +1.67 at typ (extracted, nominal devices, phase held; signoff/sspd_cp.toml in CI's clean-clone run of commit 575c2ff); the pump's charge that does not scale with the held difference and the sampler's corner-moving zero set it: docs/notes/sspd-held-phase-zero.md; three attempts, all on the schematic, fixes not tried yet: docs/notes/sspd-settle-in-pulse.md |
+| sspd_cp:spec:static_phase_error_extracted | not met at slow and fast: +3.74 ps at slow, -5.39 ps at fast, +1.67 at typ (extracted, nominal devices, phase held; signoff/sspd_cp.toml in CI's clean-clone runs of commits 575c2ff and 8a0e796); the pump's charge that does not scale with the held difference and the sampler's corner-moving zero set it: docs/notes/sspd-held-phase-zero.md; three attempts, all on the schematic, fixes not tried yet: docs/notes/sspd-settle-in-pulse.md |
 
 **rows of the model**
 
 | item | reason |
 |---|---|
-| nossclk:spec:model_agreement | not met at typ and fast: 29.6 / 16.3 / 54.3 % at typ / slow / fast (extracted, loop bench, CI's clean-clone run of commit 575c2ff; the model's step starts from the pass's own measured phase and frequency errors, kss measured at the trimmed code); in the loop the detector pumps 1.2 to 2.0 times the charge per cycle that the block runs' kss sweep gives at the same phase, which no block run measures with the phase held: docs/notes/model-agreement-attempts.md (four attempts), docs/notes/model-agreement-typ.md |
+| nossclk:spec:model_agreement | not met at typ and fast: 34.6 / 18.3 / 53.8 % at typ / slow / fast (extracted, loop bench, CI's clean-clone run of commit 8a0e796; the step starts from the pass's own phase and frequency errors, the frequency by nossclk_meas pfreq: 29.6 / 16.3 / 54.3 % with the whole-cycle count, commit 575c2ff); in the loop the detector pumps 1.2 to 2.0 times the charge per cycle that the block runs' kss sweep gives at the same phase: docs/notes/model-agreement-attempts.md (four attempts), docs/notes/meas-pfreq-window.md |
 
 **rows measured and not met yet**
 
 | item | reason |
 |---|---|
-| nossclk:spec:lock_corners | not met at slow and fast: 3.64 ps at slow (code 6), 4.82 ps at fast (code 7), 0.11 at typ (loop bench, extracted, CI's clean-clone run of commit 575c2ff); the loop holds near the sampler and pump cell's own static error at those corners (row static_phase_error): docs/notes/loop-lock-corners.md, docs/notes/loop-static-error.md (attempts 1 to 9) |
-| nossclk:spec:static_phase_error | not met: 10 mismatch samples a corner (extracted, phase held, CI's clean-clone run of commit 575c2ff): typ -0.54 to +5.36 ps (4 outside), slow +2.07 to +5.94 (9), fast -7.02 to -3.86 (10); 100 a corner in docs/sweeps/mismatch.md (typ sigma 2.77 ps); mismatch and a corner-moving zero set it: docs/notes/sspd-held-phase-zero.md, docs/notes/sspd-settle-in-pulse.md (three attempts, schematic) |
+| nossclk:spec:lock_corners | not met at slow and fast: 3.64 ps at slow (code 6), 4.82 ps at fast (code 7), 0.11 at typ (loop bench, extracted, CI's clean-clone runs of commits 575c2ff and 8a0e796, the same figures); the loop holds near the sampler and pump cell's own static error at those corners (row static_phase_error): docs/notes/loop-lock-corners.md, docs/notes/loop-static-error.md (attempts 1 to 9) |
+| nossclk:spec:static_phase_error | not met: 10 mismatch samples a corner (extracted, phase held, CI's clean-clone runs of commits 575c2ff and 8a0e796, the same figures): typ -0.54 to +5.36 ps (4 outside), slow +2.07 to +5.94 (9), fast -7.02 to -3.86 (10); 100 a corner in docs/sweeps/mismatch.md (typ sigma 2.77 ps); mismatch and a corner-moving zero set it: docs/notes/sspd-held-phase-zero.md, docs/notes/sspd-settle-in-pulse.md (three attempts, schematic) |
 
 **findings of the block benches and CI, outside the specification's rows (the project's own)**
 
 | item | reason |
 |---|---|
+| ci_cost | .ci/run on a clean clone of commit 8a0e796 took 2777 s and 257.36 core-minutes on 8 cores, over the aims of 45 minutes and 250 (2542 s and 237.38 at commit 575c2ff): the block runs' kss at the acquisition code made the model benches' block runs 35.4 core-minutes against 28.0, the spec group 1763 s against 1693 and the faults (the phase-margin fault runs the model bench) about 918 s against 775; no cut was made after: docs/notes/ci-cores-and-cost.md |
 | vco_startup_overstress | from the operating point the amplitude control's boost is fully on and the swing outgrows the detector: start-up Vce up to 1.80 / 1.56 / 1.38 V at fast / typ / slow (start_vce_max_v, vco bench with every band, sampler cell extracted, `--at all=1` runs of commit d903e33; model limit 1.6 V), 1.80 V at the loop's fast preset (benches/dev/vco_start.sh); no fix kept, four tried: a start-up hold gave 1.48 / 1.34 / 1.25 V, but its detector's lower collector voltage moved the settled frequency 1.2 MHz at slow: docs/notes/vco-startup-overstress.md |
 | vco_amplitude_fast | the amplitude control holds up to 0.957 V at fast (amp_max_v, aim 0.9 V at most) and 0.651 to 0.694 V at slow (vco bench with every band, sampler cell extracted, `--at all=1` runs of commit d903e33); window W1 (4.3 to 7.5 ns) reads the decay of the start-up overshoot: with the start-up hold of docs/notes/vco-startup-overstress.md (attempt 4, not kept) the same bench gave 0.834 to 0.873 V at fast over every band |
 | oscillator_creep | with ctl held at the hold divider's tap the free-running frequency moves 0.81 MHz at fast over 8-Tref windows from 20 to 123 ns (aim 0.2 MHz), 0.079 at typ and 0.178 at slow (creep8_mhz, nossclk_meas pfreq; benches/dev/creep.sh short, sampler cell extracted, tree of commit 893779e); ctl moves 0.3 mV and the ib nodes under 0.4 mV, and which block drifts at fast is not found: docs/notes/bias-fll-enable-creep.md |
