@@ -208,10 +208,10 @@ one part at some corners; SWEEP_JOBS=N runs at once (default every core).
 Every part has run at every corner (the records' dates and commits say when and on which tree):
 100 mismatch samples a corner, the 30 temperature runs, and 100 draws a corner. What they show
 that the specification's corners do not stands on signoff/pending (trim_bandwidth_spread,
-static_phase_error). The 3 fast draws of docs/sweeps/draws.md that never declared lock came from
-the model's lock window, then symmetric about zero phase error; the model now takes the
-comparator's measured edges about the held zero (docs/notes/model-lock-window-edges.md: 0 of 100
-fast draws then fail), and the draws were not run again on that model.
+static_phase_error, lock_time_draws). The draws were run again on this tree's model over the block
+runs of CI's clean-clone run of commit 8a0e796: every draw now declares lock at every corner (3 of
+100 at fast had not, from the model's lock window, then symmetric about zero phase error:
+docs/notes/model-lock-window-edges.md), and one typ draw takes 26.04 us.
 
 ## Blocks, their benches and their notes
 

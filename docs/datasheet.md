@@ -263,7 +263,7 @@ Every entry, under the open list's own headings; a row's status above names its 
 | mismatch_draw_order | with the kit's mismatch switched off on some devices (mm_ok=0) every device after them in the netlist gets another draw, so a bench that splits mismatch by device group does not hold the other devices' draws (seen in development runs of the sspd bench); no bench of the tree does this yet: docs/notes/sspd-settle-in-pulse.md |
 | loop_pause_crash | a lock pass paused for its in-deck settling test crashed in ngspice (signal 11) at its first test (fast, started 6 ps above its settled error, CI's clean-clone run of commit 5827e67); the pass now runs whole and the test runs after it in nossclk_meas; the cause inside ngspice is not found: docs/notes/loop-settle-after-run.md, docs/notes/loop-fast-start-nonconvergence.md |
 | trim_bandwidth_spread | the trim sets a fixed code and measures no loop gain: 3.30 / 4.72 / 3.61 MHz at typ / slow / fast (model, CI's clean-clone run of commit 575c2ff), 5.17 to 6.91 at ss_nom, up to 5.79 at ff_nom; in the rows 12 of 24 sweep sets, 281 of 300 mismatch draws (17 of 100 over 5 MHz at slow) and 435 of 702 references of the 27 sets (model: docs/sweeps/, benches/dev/trim_study.py); no quantity the logic reads tracks the loop gain and no block gives it a stimulus of known size in lock: docs/notes/logic-trim-honest.md (attempts 1 to 5) |
-| lock_time_draws | at typ 1 of 100 draws of the sampler's mismatch locks in 26.04 us, over cold_lock's 20 us (17.57 us before the model's lock window took the comparator's edges; 21.3 us the slowest in docs/sweeps/draws.md): the helper loop hands over at -38 MHz six times, each sent back by the frequency gate (model, draws made from tests/cases/model/params_typ.txt as benches/sweeps.sh makes them, development run): docs/notes/model-lock-window-edges.md |
+| lock_time_draws | at typ 1 of 100 draws of the sampler's mismatch locks in 26.04 us, over cold_lock's 20 us (model, docs/sweeps/draws.md on the block runs of CI's clean-clone run of commit 8a0e796; the slowest was 21.25 us in the record before, on commit 3e7aa6c's): in it the helper loop hands over at -38 MHz six times, each sent back by the frequency gate: docs/notes/model-lock-window-edges.md |
 | lol_slow_beat_losses | every 10 us offset that slips raises loss of lock in it (81 of 81; slow 0.30 to 7.95 us in) and no kick without a slip raises it, but 23 of the 55 kicks that slip, all of 100 to 300 ns (one slip; two in slow -7, fast 7 MHz for 300 ns), raise it after their end or never (model around the logic, `bash benches/logic.sh`, kick table on CI's block runs of commit 575c2ff: 23 listed misses); a slip in a short kick reads in ss_win like a kick that nears the half cycle and returns: docs/notes/logic-lol-score.md (attempts 1 to 3) |
 
 ## Model output
