@@ -370,8 +370,8 @@ run_pass() { # NAME CTL REFTD ENON TEN TFL TFLOFF TDIVOFF TSTOP
   if ! /usr/bin/time -f '%U %S' -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1; then
     echo "loop: ngspice failed in pass $name (see $SIGNOFF_DIR/$name.log)" >&2; tail -20 "$name.log" >&2; exit 1
   fi
-  # the whole top's operating point with KLU can fail where the default solver's converges (the
-  # lock comparator's latches at fast: docs/notes/loop-operating-point.md): then the pass runs once
+  # the whole top's operating point with KLU can fail where the default solver's converges (met at
+  # fast with a lock comparator since taken out: docs/notes/loop-operating-point.md): then the pass runs once
   # more with rshunt = 1e12 (1 pA a volt from every node, under every current of the top by six
   # decades), which converges it with KLU kept; the failed run's log and CPU are kept beside it
   if grep -q 'The operating point could not be simulated' "$name.log"; then

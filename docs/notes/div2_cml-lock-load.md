@@ -60,6 +60,11 @@ at fast with their change on the slave's collectors made smaller (a smaller foll
 the followers fed from the master's side), not tried; slow and fast as built were not run in the
 creep deck, and the deck's swing at fast hides a 0.1 MHz step there.
 
+Source: every figure here is a development run of the schematic: the div2_cml cells' netlists in
+div2_load (driven by ideal tank-like sines, each cell's ib an ideal 50 uA where the IP feeds it from
+the bias block, the second cell loaded with 20 fF a side), and in the creep deck the whole top with
+the sampler and pump cell extracted and the other blocks schematic.
+
 Run: `signoff sim benches/dev/creep.toml div2_load --corner C --out build/dev/div2-load-C`
 (dc_lock_af, dc_nof_af, df_nof_mhz, icc_lock_ma, icc_nof_ma: the lock state as built and attempt
 4, on the committed cell); `signoff sim benches/dev/creep.toml creep --corner C --out
