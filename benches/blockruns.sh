@@ -22,8 +22,8 @@
 #      take the lock point, the tank's amplitude and the first sampling edge from stage 1, the
 #      pulse width and the held common mode from tau; kss runs at the trim's code for the lock
 #      band (benches/trim_code.sh; the loop set: BLOCKRUNS_PTRIM) at the two control voltages about
-#      the lock point, and in the full set at the acquisition code (PTRIM_ACQ, the same script)
-#      at four (kss_acq: the cold start's table)
+#      the lock point, the phase standing still as in lock, and in the full set at the acquisition
+#      code (PTRIM_ACQ, the same script) at four, as sweeps (kss_acq: the cold start's table)
 #   3  vconoise (the oscillator's noise at the bias points the isf run read)
 # Cost (char_core_min): about 22 core-minutes a corner before (16 tune runs, the code-8 run 3.8
 # times as long for the ib sensitivity, and steps of 2 to 5 ps in decks without a tank signal);
@@ -51,7 +51,12 @@
 # trimmed code's two, on the folders of CI's run of commit 575c2ff (LIB_REUSE=1, the CPU of every
 # kept run counted): the kss runs 287 -> 345 s at typ (8 -> 9 runs), 244 -> 329 s at slow (7 -> 9),
 # 313 -> 410 s at fast (8 -> 10); char_core_min 9.04 -> 10.01 / 8.20 -> 9.61 / 10.79 -> 12.42 at
-# typ / slow / fast (same note, "The acquisition code").
+# typ / slow / fast (same note, "The acquisition code"). With the trimmed code's table read from
+# standing runs (29 reference cycles each, docs/notes/char-kss-standing-phase.md) in place of its
+# sweeps and their runs again: its two runs took 237 / 196 / 218 core-seconds at typ / slow / fast
+# in development runs on this tree (a sweep there 57 to 84), against the two sweeps and their runs
+# again where they missed the zero (in the block-run copies of tests/cases/model/, made before the
+# change: every sweep at typ and fast, three of four at slow).
 # BLOCKRUNS_SET=loop (default full): the reduced set for the loop bench's model step, which needs
 # BLOCKRUNS_BANK=B (the preset's band) and BLOCKRUNS_PTRIM=T (its trim code). It measures band B's
 # tuning (and its neighbour towards 32 fref, up to two bands away, only where B's curve does not
@@ -137,7 +142,7 @@ params_common() { # TITLE TUNE_NOTE BANDS
   echo "fll_i_dn_a $FLL_DN"
   echo "fll_dz_lag_s $DZ_LAG"
   echo "fll_dz_lead_s $DZ_LEAD"
-  echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error (the held line of the sweeps at code ${ACODE:-$KCODE}: $SV_POST V/s, $V0_POST V at zero error, its zero at $LW_ZERO s${ACODE:+; $LOCK_WINDOW_K s through the held line of the trimmed code $KCODE})"
+  echo "# lock window: $WIN_LO .. $WIN_HI V held (after the pulse), $LW_LO .. $LW_HI s of phase error (the held line of $([ -n "$ACODE" ] && echo "the sweeps at code $ACODE" || echo "the standing runs at code $KCODE"): $SV_POST V/s, $V0_POST V at zero error, its zero at $LW_ZERO s${ACODE:+; $LOCK_WINDOW_K s through the held line of the trimmed code $KCODE})"
   echo "# lock_window_lo_s, lock_window_hi_s: the two edges above in phase error, lower first; lock_held_zero_s: the held line's zero (the model compares the held sine about it with both: model/PARAMS.md, lock window)"
   echo "lock_window_lo_s $LOCK_WINDOW_LO"
   echo "lock_window_hi_s $LOCK_WINDOW_HI"
@@ -501,7 +506,29 @@ VCM=$("$MEAS" mean tau/tau.wave --col 'vcm' --from "$(lib_calc "$R1 + 0.6e-9")" 
 
 # ---------------------------------------------------------------- stage 2b: kss, lock window, dead zone, divider start
 NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor edges 1 and 2)
-# kss: a run a control voltage, ctl held, the stand-in's phase sweeping up through seven values
+# kss, the trimmed code's table (KCODE, the kss lines: the loop's gain at the lock point, where the
+# bandwidth, phase margin, jitter and phase step are read): the phase STANDS STILL, as in lock. A
+# run a control voltage, ctl held: the stand-in's phase is held NSH cycles at each of NSP values
+# 3 ps apart about P0 (from the lowest up, the lowest also through the four warm-up cycles), and
+# the charge of the last NSR cycles of each hold is read (their mean). The pump's mirrors do not
+# settle inside the pulse, so a cycle's charge depends on the cycles before it: after a phase step
+# the first cycle still carries most of the charge of the phase before (at slow, ctl 0.7 V, code 6:
+# -2.48 fC one cycle after a 3 ps step, where the phase before held -2.69 fC and the new one holds
+# -1.32 fC), and the level settles by about 40 % a cycle after that; the slope between holds from
+# their cycles 4 and 5 lay within 0.3 % of that from their cycles 9 and 10 at slow (0.5, 0.7 V)
+# and 3.3 % under it at fast (0.7 V), the zero within 0.13 ps (docs/notes/char-kss-standing-phase.md).
+# A sweep whose phase moves 3 ps every cycle (the acquisition's table, below) reads every cycle
+# right after a step: at slow its mean of the two directions lay 12 to 15 % under the standing
+# slope (same note). The zero
+# must lie between two inner holds (not beside an end one), or the run is run again (kssCV_again)
+# centred on its own zero. P0: in the full set the zero that the acquisition code's sweep at the
+# same control voltage read (1.3 to 2.6 ps from the standing zero at the three corners: the note
+# above), so that the holds bracket the zero at the first run; in the loop set the preset's own
+# settled error (BLOCKRUNS_P0, from benches/loop_presets.txt; 0 where it is not given).
+NSP=5; NSH=5; NSR=2
+# kss_acq, the acquisition code's table (ACODE, the full set only: the cold start, lock_us, and the
+# lock window's held line): a sweep, as the phase moves through the capture. A run a control
+# voltage, ctl held, the stand-in's phase sweeping up through seven values
 # 3 ps apart (-9 .. +9 ps) and back down through six (+6 .. -9 ps), after four cycles of warm-up
 # (the first cycles after the operating point, and a jump of the phase, carry charges of their
 # own: against four, three moved kss by up to 0.6 % at typ and 1.9 % at slow, docs/notes/char-cost-
@@ -509,8 +536,8 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # cycle depends on the phase of the cycle before: at typ, ctl 0.5 V, the zero sat at +7.0 ps
 # sweeping up 3 ps a cycle, +4.2 ps sweeping up 1 ps a cycle and -1.5 ps sweeping down 3 ps a
 # cycle, a shift linear in the sweep's rate (docs/notes/char-kss-sweep-direction.md). The mean of
-# the two directions' zeros and slopes is the detector's at a phase that stands still, as in lock.
-# Steps of 4 ps (25 a cycle of the stand-in): against 3 ps, on the extraction, kss within 1.8 %, the
+# the two directions' zeros and slopes is the table's.
+# Steps of 4 ps (25 a cycle of the stand-in) in both kinds of run: against 3 ps, on the extraction, kss within 1.8 %, the
 # zeros within 0.15 ps and the model's bandwidth within 0.6 % at the three corners (at fast once a
 # zero next to a sweep's end counts as missed), for 23 % less CPU (docs/notes/char-cost-kss-bracket.md; at 3 ps, at typ on the schematic, kss5 gave kss and ioff
 # within 0.4 % and 0.05 % of a run at 2 ps).
@@ -521,11 +548,11 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # cold start, whose worst divider phase lets ctl travel far from the lock point, then reads the held
 # end values: lock_us -4.6 % at slow, over its resolution of 4.5 % (docs/notes/char-cost-kss-
 # bracket.md). Two tables, each exact at its code (docs/notes/char-kss-trimmed-code.md, "The
-# acquisition code"): the trimmed code KCODE (kss lines, the loop's figures at the lock point) at the
+# acquisition code"): the trimmed code KCODE (kss lines) at the
 # two control voltages about the lock point, and in the full set the acquisition code ACODE (kss_acq
-# lines, the cold start, lock_us) at all four, 0.3, 0.5, 0.7 and 0.9 V. The loop set
+# lines) at all four, 0.3, 0.5, 0.7 and 0.9 V. The loop set
 # (BLOCKRUNS_SET=loop) runs no cold start: the trimmed code's two only.
-# A sweep that does not hold the zero in both directions is run once more (kssCV_again), centred
+# An acquisition sweep that does not hold the zero in both directions is run once more (kssacqCV_again), centred
 # where its zeros lie (below, before the table is read): one kss run more for each such sweep. The
 # acquisition code's sweeps at the two control voltages away from the lock point run after the
 # first ones: about 0 ps, or, where its sweep at the nearer of the two about the lock point missed
@@ -536,24 +563,34 @@ NKW=4; NKP=7
 # lock point below 0.5 V, 0.5 and 0.7 V up to 0.7 V, 0.7 and 0.9 V above); the acquisition's: all four
 KSS_CV=$(awk -v c="$LCTL" 'BEGIN { if (c < 0.5) print "3 5"; else if (c < 0.7) print "5 7"; else print "7 9" }')
 ACQ_CV=""; [ "$SET" = full ] && ACQ_CV="3 5 7 9"
-kss_deck() { # NAME CODE CV P0: the kss deck at the pulser's code CODE, ctl 0.CV V, its sweep centred on P0 (s)
+kss_deck() { # NAME CODE CV P0 [stand]: the kss deck at the pulser's code CODE, ctl 0.CV V, centred on P0 (s): a sweep, or with 'stand' the standing phases
   local c=$2 kqw
   # the charge window: the pulse of the deck's code and 0.3 ns
   kqw=$(lib_calc "0.3e-9 + $(tau_of "$c")")
-  lib_deck "$1" "$ROOT/benches/char/kss.sp" \
-    ".param kb0=$((c & 1)) kb1=$(((c >> 1) & 1)) kb2=$(((c >> 2) & 1)) kb3=$(((c >> 3) & 1))" \
-    ".param amp=$AMP dly0=$TS1 p0=$4 pstep=3e-12 nper=$NKP nset=0 tri=1 c0=0.$3 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $kqw + 0.05e-9")" \
-    ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
+  if [ "${5:-}" = stand ]; then
+    lib_deck "$1" "$ROOT/benches/char/kss.sp" \
+      ".param kb0=$((c & 1)) kb1=$(((c >> 1) & 1)) kb2=$(((c >> 2) & 1)) kb3=$(((c >> 3) & 1))" \
+      ".param amp=$AMP dly0=$TS1 p0=$4 pstep=3e-12 nper=$NSP nset=0 tri=2 nhold=$NSH c0=0.$3 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $kqw + 0.05e-9")" \
+      ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + $NSP*$NSH)*$TREF + 0.2e-9")"
+  else
+    lib_deck "$1" "$ROOT/benches/char/kss.sp" \
+      ".param kb0=$((c & 1)) kb1=$(((c >> 1) & 1)) kb2=$(((c >> 2) & 1)) kb3=$(((c >> 3) & 1))" \
+      ".param amp=$AMP dly0=$TS1 p0=$4 pstep=3e-12 nper=$NKP nset=0 tri=1 nhold=1 c0=0.$3 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $kqw + 0.05e-9")" \
+      ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
+  fi
 }
-# the first sweeps, about 0 ps: the trimmed code's two (kssCV) and, in the full set, the
-# acquisition code's at the same two control voltages (kssacqCV); its other two run after these
-# (below), each centred on the zero that the acquisition code's sweep at the nearer of the two read
+# the first runs: in the full set the acquisition code's sweeps at the trimmed code's two control
+# voltages, about 0 ps (kssacqCV; its other two and the trimmed code's standing runs run after
+# these, below, each centred on a zero these read); in the loop set the trimmed code's standing
+# runs (kssCV), about the preset's settled error
 KSS_RUNS=""
-for cv in $KSS_CV; do
-  kss_deck "kss$cv" "$KCODE" "$cv" 0
-  KSS_RUNS="$KSS_RUNS kss$cv"
-  if [ "$SET" = full ]; then kss_deck "kssacq$cv" "$ACODE" "$cv" 0; KSS_RUNS="$KSS_RUNS kssacq$cv"; fi
-done
+if [ "$SET" = full ]; then
+  for cv in $KSS_CV; do kss_deck "kssacq$cv" "$ACODE" "$cv" 0; KSS_RUNS="$KSS_RUNS kssacq$cv"; done
+else
+  P0L=${BLOCKRUNS_P0:-0}
+  sane BLOCKRUNS_P0 "$P0L" -15 15
+  for cv in $KSS_CV; do kss_deck "kss$cv" "$KCODE" "$cv" "$(lib_calc "$P0L*1e-12")" stand; done
+fi
 NW=10; DLO=0.080; DSTEP=0.005
 # (steps of 20 ps: no tank signal; at typ the same decision in each of the 20 cycles as at 10 and 5 ps)
 lib_deck lockwin "$ROOT/benches/char/lockwin.sp" \
@@ -659,7 +696,7 @@ DVDD=0.02
 lib_deck refnoise "$ROOT/benches/char/refnoise.sp" ".param dvdd=$DVDD"
 lib_run_all isf $KSS_RUNS pfd divstart divbias lockwin noise refnoise
 else
-  lib_run_all $KSS_RUNS pfd lockwin
+  lib_run_all $(for cv in $KSS_CV; do printf ' kss%s' "$cv"; done) pfd lockwin
 fi
 
 # ---- kss: charge per cycle into ctl (over whole periods) against the phase at the sampling
@@ -672,33 +709,57 @@ kcharge() { # RUN EDGE: the charge into ctl from sampling edge EDGE to the next 
 }
 kmean() { "$MEAS" mean "$1/kss.wave" --col "$2" --from "$3" --to "$4" | awk '$1 == "mean" { print $3; f = 1 } END { if (!f) exit 1 }' \
   || lib_die "no mean of $2 over $3 .. $4 in $1"; }
-kss_read() { # RUN CV: RUN/cycles.txt from its run at ctl 0.CV V
-  local r=$1 cv=$2 j dir ts er pr pf mid vm vp
-  "$MEAS" phase "$r/kss.wave" --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out "$r/err.txt" > "$r/phase.txt"
-  "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pr.txt"
-  "$MEAS" edges "$r/kss.wave" --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$r/pf.txt"
+kss_edges() { # RUN: its sampling instants and errors (err.txt), its pulses' edges (pr.txt, pf.txt)
+  "$MEAS" phase "$1/kss.wave" --clk 'v(ref)' --p 'v(vp)' --n 'v(vn)' --vth "$VTH" --dir rise --last 1 --out "$1/err.txt" > "$1/phase.txt"
+  "$MEAS" edges "$1/kss.wave" --p 'v(pul)' --vth "$VTH" --dir rise --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$1/pr.txt"
+  "$MEAS" edges "$1/kss.wave" --p 'v(pul)' --vth "$VTH" --dir fall --count 100 | awk '$1 ~ /^t[0-9]+$/ { print $3 }' > "$1/pf.txt"
+}
+kcycle() { # RUN CV EDGE: 'EDGE 0.CV error charge held_mid held_post pulse' of the cycle from sampling edge EDGE
+  local r=$1 cv=$2 j=$3 ts er pr pf mid vm vp
+  ts=$(awk -v j="$j" 'NR == j + 1 { print $1 }' "$r/err.txt"); er=$(awk -v j="$j" 'NR == j + 1 { print $2 }' "$r/err.txt")
+  pr=$(sed -n "${j}p" "$r/pr.txt"); pf=$(sed -n "${j}p" "$r/pf.txt")
+  [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "$r lacks sampling instant or pulse $j"
+  mid=$(lib_calc "($pr + $pf)/2")
+  vm=$(kmean "$r" vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
+  # (the window must lie after the pulse: on the extraction of commit 9cd783c the pulse of code 8
+  # rose 47 / 66 / 35 ps after the sampling edge and ended 342 / 480 / 249 ps after it at typ /
+  # slow / fast; at slow code 14 (735 ps) would end about 0.80 ns after it, code 15 about 0.90 ns)
+  [ "$(lib_calc "($pf < $ts + 0.9e-9) ? 1 : 0")" = 1 ] || lib_die "$r: pulse $j ends at $pf s, inside the held difference's window (from 0.9 ns after the sampling edge at $ts s)"
+  vp=$(kmean "$r" vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
+  echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr")"
+}
+kss_read() { # RUN CV: RUN/cycles.txt from its sweep at ctl 0.CV V
+  local r=$1 cv=$2 j dir
+  kss_edges "$r"
   : > "$r/cycles.txt"
   # cycles NKW+2 .. NKW+NKP sweep up (the first phase, just after the jump from the warm-up's, is
   # not read), cycles NKW+NKP+1 .. NKW+2*NKP-1 sweep down; column 8 says which (+1 up, -1 down)
   for j in $(seq $((NKW + 2)) $((NKW + 2*NKP - 1))); do
     dir=1; [ "$j" -gt $((NKW + NKP)) ] && dir=-1
-    ts=$(awk -v j="$j" 'NR == j + 1 { print $1 }' "$r/err.txt"); er=$(awk -v j="$j" 'NR == j + 1 { print $2 }' "$r/err.txt")
-    pr=$(sed -n "${j}p" "$r/pr.txt"); pf=$(sed -n "${j}p" "$r/pf.txt")
-    [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "$r lacks sampling instant or pulse $j"
-    mid=$(lib_calc "($pr + $pf)/2")
-    vm=$(kmean "$r" vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
-    # (the window must lie after the pulse: on the extraction of commit 9cd783c the pulse of code 8
-    # rose 47 / 66 / 35 ps after the sampling edge and ended 342 / 480 / 249 ps after it at typ /
-    # slow / fast; at slow code 14 (735 ps) would end about 0.80 ns after it, code 15 about 0.90 ns)
-    [ "$(lib_calc "($pf < $ts + 0.9e-9) ? 1 : 0")" = 1 ] || lib_die "$r: pulse $j ends at $pf s, inside the held difference's window (from 0.9 ns after the sampling edge at $ts s)"
-    vp=$(kmean "$r" vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
-    echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr") $dir" >> "$r/cycles.txt"
+    echo "$(kcycle "$r" "$cv" "$j") $dir" >> "$r/cycles.txt"
   done
 }
-# each direction: the zero where the charge rises through zero with the phase, nearest zero
-# phase, and a line through the three cycles nearest it (charge per radian, and at zero error,
+kss_read_stand() { # RUN CV: RUN/cycles.txt from its standing run at ctl 0.CV V: a line a hold
+  # (the mean of its last NSR cycles, column 8 = 0), each cycle read in RUN/held.txt (column 8 =
+  # the hold, 0 first)
+  local r=$1 cv=$2 i j
+  kss_edges "$r"
+  : > "$r/cycles.txt"; : > "$r/held.txt"
+  # hold i: cycles NKW + i*NSH + 1 .. NKW + (i + 1)*NSH (hold 0 also the warm-up's NKW before)
+  for i in $(seq 0 $((NSP - 1))); do
+    for j in $(seq $((NKW + (i + 1)*NSH - NSR + 1)) $((NKW + (i + 1)*NSH))); do
+      echo "$(kcycle "$r" "$cv" "$j") $i" >> "$r/held.txt"
+    done
+  done
+  awk '{ k = $8; n[k]++; j[k] = $1; cv = $2; for (c = 3; c <= 7; c++) m[k, c] += $c }
+    END { for (k = 0; k in n; k++) { printf "%d %s", j[k], cv; for (c = 3; c <= 7; c++) printf " %.6e", m[k, c]/n[k]; printf " 0\n" } }' \
+    "$r/held.txt" > "$r/cycles.txt"
+  [ "$(wc -l < "$r/cycles.txt")" = "$NSP" ] || lib_die "$r: $NSP holds not read ($r/held.txt)"
+}
+# each direction of a sweep, or the holds of a standing run: the zero where the charge rises
+# through zero with the phase, nearest zero phase, and a line through the three cycles (holds) nearest it (charge per radian, and at zero error,
 # over their mean pulse width); printed as 'k q0 tau zero_ps' (reads $r and $cv)
-kline() { # DIR (+1 up, -1 down)
+kline() { # DIR (+1 up, -1 down; 0 the holds of a standing run)
   awk -v d="$1" '$8 == d' "$r/cycles.txt" | sort -g -k3 | awk -v ft="$FT" -v cv="0.$cv" -v dir="$1" '
     BEGIN { n = 0 }
     { pe[n] = $3; q[n] = $4; tau[n] = $7; n++ }
@@ -738,14 +799,27 @@ kss_zero() { # RUN CV: the mean of the zeros of its two directions' lines (ps, 2
   dn=$(kline -1 2>/dev/null) || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
   awk -v u="$up" -v w="$dn" 'BEGIN { split(u, a, " "); split(w, b, " "); printf "%.2f\n", (a[4] + b[4])/2 }'
 }
-# the sweeps' codes, and the run that each table reads (RUN, or RUN_again)
+# A standing run holds the zero where its charge rises through zero between two inner holds (a
+# zero beside an end hold leaves the line through the three holds nearest it with all but one on
+# one side, as for a sweep above); else it is run again once, centred on its own line's zero
+kss_has_zero_stand() { # RUN
+  awk '$8 == 0 { print $3, $4 }' "$1/cycles.txt" | sort -g -k1,1 | awk '
+    { q[n++] = $2 }
+    END { for (i = 2; i < n - 1; i++) if (q[i - 1] < 0 && q[i] >= 0) f = 1; exit !f }'
+}
+kss_zero_stand() { # RUN CV: its holds' line's zero (ps, 2 decimals)
+  local r=$1 cv=$2 l
+  l=$(kline 0 2>/dev/null) || lib_die "no kss line from the holds of $r ($r/cycles.txt)"
+  awk -v u="$l" 'BEGIN { split(u, a, " "); printf "%.2f\n", a[4] }'
+}
+# the runs' codes, and the run that each table reads (RUN, or RUN_again)
 declare -A KSS_CODE KSS_FINAL
 for cv in $KSS_CV; do KSS_CODE[kss$cv]=$KCODE; done
 for cv in $ACQ_CV; do KSS_CODE[kssacq$cv]=$ACODE; done
 rm -f kss_table_again.txt kss_acq_again.txt
 : > kss_table_again.txt; : > kss_acq_again.txt
-kss_check() { # RUN...: read each; those that miss their zero get a deck RUN_again (listed in KSS_AGAIN)
-  local r cv zc f
+kss_check() { # RUN...: read each sweep; those that miss their zero get a deck RUN_again (listed in KSS_AGAIN)
+  local r cv zc
   for r in "$@"; do
     cv=${r##*kss}; cv=${cv#acq}
     kss_read "$r" "$cv"
@@ -753,89 +827,127 @@ kss_check() { # RUN...: read each; those that miss their zero get a deck RUN_aga
     # (a sweep that holds its zero has no run again: one left by an earlier run, LIB_REUSE=1, goes)
     if kss_has_zero "$r"; then rm -rf "${r}_again"; continue; fi
     zc=$(kss_zero "$r" "$cv")
-    f=kss_table_again.txt; [ "${KSS_CODE[$r]}" = "$ACODE" ] && f=kss_acq_again.txt
-    echo "# kss at 0.$cv V, code ${KSS_CODE[$r]}: the sweep about $(kss_p0 "$r") ps holds no zero in one direction or both; run again about $zc ps" >> "$f"
+    echo "# kss at 0.$cv V, code ${KSS_CODE[$r]}: the sweep about $(kss_p0 "$r") ps holds no zero in one direction or both; run again about $zc ps" >> kss_acq_again.txt
     echo "blockruns: $r (0.$cv V, code ${KSS_CODE[$r]}): its sweep holds no zero in one direction or both; run again centred on $zc ps" >&2
     kss_deck "${r}_again" "${KSS_CODE[$r]}" "$cv" "$(lib_calc "$zc*1e-12")"
     KSS_AGAIN="$KSS_AGAIN ${r}_again"
     KSS_FINAL[$r]=${r}_again
   done
 }
+stand_check() { # RUN...: read each standing run; those that miss their zero get a deck RUN_again (listed in KSS_AGAIN)
+  local r cv zc
+  for r in "$@"; do
+    cv=${r##*kss}
+    kss_read_stand "$r" "$cv"
+    KSS_FINAL[$r]=$r
+    if kss_has_zero_stand "$r"; then rm -rf "${r}_again"; continue; fi
+    zc=$(kss_zero_stand "$r" "$cv")
+    echo "# kss at 0.$cv V, code ${KSS_CODE[$r]}: the standing run about $(kss_p0 "$r") ps holds no zero between two inner holds; run again about $zc ps" >> kss_table_again.txt
+    echo "blockruns: $r (0.$cv V, code ${KSS_CODE[$r]}): its holds hold no zero between two inner ones; run again centred on $zc ps" >&2
+    kss_deck "${r}_again" "${KSS_CODE[$r]}" "$cv" "$(lib_calc "$zc*1e-12")" stand
+    KSS_AGAIN="$KSS_AGAIN ${r}_again"
+    KSS_FINAL[$r]=${r}_again
+  done
+}
 kss_p0() { awk '$1 == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^p0=/) { sub(/^p0=/, "", $i); printf "%.2f\n", $i*1e12 } }' "$1/run.sp"; }
 KSS_AGAIN=""
-# shellcheck disable=SC2086
-kss_check $KSS_RUNS
-# the acquisition code's other control voltages: about 0 ps, but where the first sweep at this code
-# at the nearer of the lock point's two missed its zero about 0 ps, centred where that one runs
-# again (the mean of its two directions' lines); they run with the first sweeps' reruns
+STAND_RUNS=""
 KSS_NEXT=""
-for cv in $ACQ_CV; do
-  [[ " $KSS_CV " == *" $cv "* ]] && continue
-  nb=$(awk -v c="$cv" -v l="$KSS_CV" 'BEGIN { n = split(l, a, " "); b = a[1]; for (i = 2; i <= n; i++) if ((a[i] - c)^2 < (b - c)^2) b = a[i]; print b }')
-  if kss_has_zero "kssacq$nb"; then
-    kss_deck "kssacq$cv" "$ACODE" "$cv" 0
-  else
-    z0=$(kss_zero "kssacq$nb" "$nb")
-    echo "# kss at 0.$cv V, code $ACODE: the sweep centred on $z0 ps, where the sweep at 0.$nb V at this code runs again" >> kss_acq_again.txt
-    kss_deck "kssacq$cv" "$ACODE" "$cv" "$(lib_calc "$z0*1e-12")"
-  fi
-  KSS_NEXT="$KSS_NEXT kssacq$cv"
-done
-# the reruns of the first sweeps read from their own runs
-if [ -n "$KSS_AGAIN$KSS_NEXT" ]; then
+if [ "$SET" = full ]; then
   # shellcheck disable=SC2086
-  lib_run_all $KSS_AGAIN $KSS_NEXT
+  kss_check $KSS_RUNS
+  # the trimmed code's standing runs, each centred on the zero of the acquisition code's sweep at
+  # its control voltage (the mean of its two directions' lines, where it runs again too)
+  for cv in $KSS_CV; do
+    z0=$(kss_zero "kssacq$cv" "$cv")
+    echo "# kss at 0.$cv V, code $KCODE: the standing run centred on $z0 ps, the zero of the acquisition code's sweep at 0.$cv V" >> kss_table_again.txt
+    kss_deck "kss$cv" "$KCODE" "$cv" "$(lib_calc "$z0*1e-12")" stand
+    STAND_RUNS="$STAND_RUNS kss$cv"
+  done
+  # the acquisition code's other control voltages: about 0 ps, but where the first sweep at this code
+  # at the nearer of the lock point's two missed its zero about 0 ps, centred where that one runs
+  # again (the mean of its two directions' lines); they run with the first sweeps' reruns
+  for cv in $ACQ_CV; do
+    [[ " $KSS_CV " == *" $cv "* ]] && continue
+    nb=$(awk -v c="$cv" -v l="$KSS_CV" 'BEGIN { n = split(l, a, " "); b = a[1]; for (i = 2; i <= n; i++) if ((a[i] - c)^2 < (b - c)^2) b = a[i]; print b }')
+    if kss_has_zero "kssacq$nb"; then
+      kss_deck "kssacq$cv" "$ACODE" "$cv" 0
+    else
+      z0=$(kss_zero "kssacq$nb" "$nb")
+      echo "# kss at 0.$cv V, code $ACODE: the sweep centred on $z0 ps, where the sweep at 0.$nb V at this code runs again" >> kss_acq_again.txt
+      kss_deck "kssacq$cv" "$ACODE" "$cv" "$(lib_calc "$z0*1e-12")"
+    fi
+    KSS_NEXT="$KSS_NEXT kssacq$cv"
+  done
+  # the reruns of the first sweeps, the other sweeps and the standing runs
+  # shellcheck disable=SC2086
+  lib_run_all $KSS_AGAIN $KSS_NEXT $STAND_RUNS
   for r in $KSS_AGAIN; do cv=${r%_again}; cv=${cv##*kss}; cv=${cv#acq}; kss_read "$r" "$cv"; done
-fi
-if [ -n "$KSS_NEXT" ]; then
   KSS_AGAIN=""
   # shellcheck disable=SC2086
   kss_check $KSS_NEXT
-  if [ -n "$KSS_AGAIN" ]; then
-    # shellcheck disable=SC2086
-    lib_run_all $KSS_AGAIN
-    for r in $KSS_AGAIN; do cv=${r%_again}; cv=${cv##*kss}; cv=${cv#acq}; kss_read "$r" "$cv"; done
-  fi
+else
+  for cv in $KSS_CV; do STAND_RUNS="$STAND_RUNS kss$cv"; done
 fi
-# kss_write KEY CODE TAU CVS PREFIX OUT: the table's lines (KEY cv kss ioff) and their comments,
-# from the final runs PREFIXcv, appended to OUT; their cycles into PREFIX_cycles.txt (the held
-# difference's fits below)
+# shellcheck disable=SC2086
+stand_check $STAND_RUNS
+if [ -n "$KSS_AGAIN" ]; then
+  # shellcheck disable=SC2086
+  lib_run_all $KSS_AGAIN
+  for r in $KSS_AGAIN; do
+    cv=${r%_again}; cv=${cv##*kss}
+    case "$r" in kssacq*) kss_read "$r" "${cv#acq}" ;; *) kss_read_stand "$r" "$cv" ;; esac
+  done
+fi
+# kss_write KEY CODE TAU CVS PREFIX OUT KIND: the table's lines (KEY cv kss ioff) and their
+# comments, from the final runs PREFIXcv (KIND sweep or stand), appended to OUT; their cycles (a
+# standing run's holds) into PREFIX_cycles.txt (the held difference's fits below)
 kss_write() {
-  local key=$1 code=$2 tk=$3 cvs=$4 pre=$5 out=$6 up dn cv r
+  local key=$1 code=$2 tk=$3 cvs=$4 pre=$5 out=$6 kind=$7 up dn cv r
   : > "${pre}_cycles.txt"
   for cv in $cvs; do
     r=${KSS_FINAL[$pre$cv]}
     cat "$r/cycles.txt" >> "${pre}_cycles.txt"
-    up=$(kline 1 2>>"$out") || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
-    dn=$(kline -1 2>>"$out") || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
-    # the mean of the two directions: slope (kss) and zero; ioff = -kss * the mean zero (in radians);
+    if [ "$kind" = stand ]; then
+      up=$(kline 0 2>>"$out") || lib_die "no kss line from the holds of $r ($r/cycles.txt)"
+      dn=$up
+    else
+      up=$(kline 1 2>>"$out") || lib_die "no kss line from the upward sweep of $r ($r/cycles.txt)"
+      dn=$(kline -1 2>>"$out") || lib_die "no kss line from the downward sweep of $r ($r/cycles.txt)"
+    fi
+    # the standing run's line, or the mean of a sweep's two directions: slope (kss) and zero; ioff
+    # = -kss * the zero (in radians);
     # both over tau(code) of the tau run, the width the model multiplies them by at that code, so
     # that the model's charge per cycle at the table's code is the one measured here. The run's own
     # pulse (the mean of the cycles read) must be within 3 % of it, half the smallest step between
     # two neighbouring codes' widths (7 %, codes 0 and 1): a deck at another code stops here (on the
     # extraction of commit 9cd783c at code 8 the runs' pulse read 0.6 to 1.3 % under tau(8)).
-    awk -v key="$key" -v cv="0.$cv" -v ft="$FT" -v u="$up" -v w="$dn" -v tk="$tk" -v code="$code" 'BEGIN {
+    awk -v key="$key" -v cv="0.$cv" -v ft="$FT" -v u="$up" -v w="$dn" -v tk="$tk" -v code="$code" -v kind="$kind" \
+        -v p0="$(kss_p0 "$r")" -v nsp="$NSP" -v nsh="$NSH" -v nsr="$NSR" 'BEGIN {
         split(u, a, " "); split(w, b, " ")
         k = (a[1] + b[1])/2; t = (a[3] + b[3])/2; z = (a[4] + b[4])/2
         th = 2*3.14159265358979*ft*z*1e-12
         if (!(tk > 0) || t/tk < 0.97 || t/tk > 1.03) {
           printf "blockruns: %s at %s V: the runs'"'"' pulse %.4g s is not within 3 %% of tau(%d) = %.4g s\n", key, cv, t, code, tk > "/dev/stderr"; exit 1 }
-        printf "# %s at %s V: zero %+.2f ps sweeping up, %+.2f ps down (3 ps a cycle), mean %+.2f ps; slope %.3g and %.3g C/rad; pulse %.1f ps in the runs, tau(%d) %.1f ps\n", key, cv, a[4], b[4], z, a[1], b[1], t*1e12, code, tk*1e12
+        if (kind == "stand")
+          printf "# %s at %s V: the phase held still %d cycles at each of %d phases 3 ps apart about %+.2f ps, the last %d of each read: zero %+.2f ps, slope %.3g C/rad (the three holds nearest the zero); pulse %.1f ps in the runs, tau(%d) %.1f ps\n", key, cv, nsh, nsp, p0, nsr, z, k, t*1e12, code, tk*1e12
+        else
+          printf "# %s at %s V: zero %+.2f ps sweeping up, %+.2f ps down (3 ps a cycle), mean %+.2f ps; slope %.3g and %.3g C/rad; pulse %.1f ps in the runs, tau(%d) %.1f ps\n", key, cv, a[4], b[4], z, a[1], b[1], t*1e12, code, tk*1e12
         printf "%s %s %.6e %.6e\n", key, cv, k/tk, -k*th/tk
       }' >> "$out" || lib_die "no $key line at 0.$cv V (above)"
   done
 }
 cp kss_table_again.txt kss_table.txt
-kss_write kss "$KCODE" "$TAUK" "$KSS_CV" kss kss_table.txt
+kss_write kss "$KCODE" "$TAUK" "$KSS_CV" kss kss_table.txt stand
 [ "$(grep -c '^kss ' kss_table.txt)" = "$(echo $KSS_CV | wc -w)" ] || lib_die "kss needs one line a control voltage ($KSS_CV)"
 : > kss_acq_table.txt
 if [ "$SET" = full ]; then
   cp kss_acq_again.txt kss_acq_table.txt
-  kss_write kss_acq "$ACODE" "$TAUA" "$ACQ_CV" kssacq kss_acq_table.txt
+  kss_write kss_acq "$ACODE" "$TAUA" "$ACQ_CV" kssacq kss_acq_table.txt sweep
   [ "$(grep -c '^kss_acq ' kss_acq_table.txt)" = 4 ] || lib_die "kss_acq needs one line a control voltage ($ACQ_CV)"
 fi
 # the held difference against the phase: at mid-pulse (the pump's input: sampler_v_per_rad, from
-# the trimmed code's sweeps, the code of the jitter estimate) and after the pulse (what the lock
+# the trimmed code's standing runs' holds, the code of the jitter estimate) and after the pulse (what the lock
 # comparator reads: the lock window, from the acquisition code's sweeps in the full set, the code
 # at which the logic declares lock, lock_us; the loop set's from its trimmed code's)
 fitline() { # COLUMN FILE: slope (V per s of phase error) and value at zero error, cycles within 6 ps

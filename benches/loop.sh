@@ -128,7 +128,8 @@
 #   blocks  benches/blockruns.sh measures the blocks at this corner through the same
 #           $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in its own folder $SIGNOFF_DIR/blocks (its log:
 #           $SIGNOFF_DIR/blockruns.log), with BLOCKRUNS_SET=loop, BLOCKRUNS_BANK (the preset's
-#           band) and BLOCKRUNS_PTRIM (the run's trim code): the loop's set of block runs, the lock
+#           band), BLOCKRUNS_PTRIM (the run's trim code) and BLOCKRUNS_P0 (the preset's settled
+#           error, about which its kss runs hold the phase): the loop's set of block runs, the lock
 #           band's tuning, ctl, tau and kss about the lock point, into params_step.txt (8.4 to
 #           13.9 core-minutes against 26 to 37 for the full set, docs/notes/char-loop-set.md). It
 #           starts beside the transistor passes, and each of its runs holds a core
@@ -326,7 +327,7 @@ start_blocks() { # BANK TRIM
   ( cd "$ROOT" && SIGNOFF_DIR="$BLK" SIGNOFF_HEADER=$(abspath "$SIGNOFF_HEADER") \
       SIGNOFF_NETLIST=$(abspath "$SIGNOFF_NETLIST") LIB_JOBS=2 CORE_OWN="$RUNDIR/.core_own" \
       CORE_OWN_AFTER="$RUNDIR/.passes_done" \
-      BLOCKRUNS_SET=loop BLOCKRUNS_BANK="$1" BLOCKRUNS_PTRIM="$2" exec bash "$ROOT/benches/blockruns.sh" ) \
+      BLOCKRUNS_SET=loop BLOCKRUNS_BANK="$1" BLOCKRUNS_PTRIM="$2" BLOCKRUNS_P0="$SETTLEP" exec bash "$ROOT/benches/blockruns.sh" ) \
     > "$RUNDIR/blockruns.log" 2>&1 &
   BG_PID=$!; BG_BANK=$1; BG_TRIM=$2
 }

@@ -8,22 +8,24 @@
 * Tank stand-in: two antiphase sines at 32 fref around vcc, each behind 10 ohm (the tank's
 * impedance is low at the sampler's input, whose capacitance the coil resonates: the pins see the
 * amplitude the tank has), of the differential peak amplitude amp that the tune run measured where
-* the oscillator locks. Its phase steps once a reference cycle, right after each pulse (tsw0 - dly0
-* after each sampling edge, in the hold): cycle k (k >= 1) is delayed by dly0 + pe(k), pe running
-* through nper - nset values pstep apart centred on p0, the first of them held for nset + 1 cycles
-* (the pump's charge depends a little on the cycle before: after a jump the first cycle settles),
-* again and again; ctl steps from c0 by cstep once each nper cycles, in a settling cycle, at the
-* same instants as the phase steps: neither step falls inside a pulse, and the pump's dummy node
-* has most of a period to follow ctl. The script reads the charge over whole reference periods
-* (sampling edge to sampling edge) in cycles without a ctl step: after the pulse the pump's output
-* carries a current that ends within the cycle but is not small.
-* benches/blockruns.sh makes one run a control voltage: c0 = 0.3, 0.5, 0.7 or 0.9 V, cstep = 0,
-* nper = 7, nset = 0, p0 = 0, pstep = 3 ps, the first step after four cycles of warm-up.
+* the oscillator locks. Its phase steps right after a pulse (tsw0 - dly0 after a sampling edge, in
+* the hold): cycle k (k >= 1) is delayed by dly0 + pe(k). tri = 1 (a sweep): pe runs up through
+* nper values pstep apart centred on p0 and back down, again and again, one a cycle (tri = 0: the
+* first of them held for nset + 1 cycles, then up, again and again); tri = 2 (standing phases): pe
+* holds each of the nper values for nhold cycles, from the lowest up, the lowest also before tsw0,
+* and the last after its hold. ctl steps from c0 by cstep once each nper cycles, in a settling
+* cycle, at the same instants as the phase steps: neither step falls inside a pulse, and the pump's
+* dummy node has most of a period to follow ctl. The script reads the charge over whole reference
+* periods (sampling edge to sampling edge) in cycles without a ctl step: after the pulse the pump's
+* output carries a current that ends within the cycle but is not small.
+* benches/blockruns.sh makes one run a control voltage and code, cstep = 0: the acquisition code's
+* sweeps with tri = 1, nper = 7, pstep = 3 ps, the first step after four cycles of warm-up; the
+* trimmed code's standing runs with tri = 2, nper = 5, nhold = 5, pstep = 3 ps.
 * Loads standing for blocks left out: ref 40 fF (the helper PFD, the divide-by-4, the lock
 * comparator's clock and 25 fF of wire); sp, sn 5 fF a side (the lock comparator's input).
 * Parameters from the script: kb0..kb3 (the pulser's code, bit 0 first: each 0 or 1), amp, dly0
 * (the delay that puts a rising crossing of the stand-in on the sampling instants), p0, pstep, nper,
-* nset, tri (1: up and back down), c0, cstep, tsw0 (the first step instant: after the pulse of that
+* nset, tri (1: up and back down; 2: standing phases), nhold, c0, cstep, tsw0 (the first step instant: after the pulse of that
 * code), tstep, tstop.
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
@@ -56,7 +58,10 @@ Csn sn 0 5f
 *   (written out in full: ngspice 45 finds no .func called inside a .func that a .func calls, and
 *   a test between two values equal in print (7 < 7) came out true, hence the half in the test)
 .func mtri(k) {(k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01) < nper - 0.5) ? k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01) : 2*nper - 2 - (k - 1 - (2*nper - 2)*floor((k - 1)/(2*nper - 2) + 0.01))}
-.func pe(k) {(k < 1) ? 0 : ((tri > 0.5) ? p0 + pstep*(mtri(k) - (nper - 1)/2) : pe1(k))}
+* tri = 2: the phase stands still for nhold cycles at each of the nper values, from the lowest up
+*   (and at the lowest through the warm-up), the last value held on after its nhold cycles
+*   (written out in pe itself: a .func of its own that pe calls was not found by ngspice 45)
+.func pe(k) {(tri > 1.5) ? p0 + pstep*(((k < 1) ? 0 : ((floor((k - 1)/nhold + 0.01) > nper - 1.5) ? nper - 1 : floor((k - 1)/nhold + 0.01))) - (nper - 1)/2) : ((k < 1) ? 0 : ((tri > 0.5) ? p0 + pstep*(mtri(k) - (nper - 1)/2) : pe1(k)))}
 Btp tps 0 v = {vcc} + 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Btn tns 0 v = {vcc} - 0.5*{amp}*sin(2*pi*{ftank}*(time - {dly0} - pe(kcyc(time))))
 Rtp tps vp 10

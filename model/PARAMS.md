@@ -35,7 +35,7 @@ is still wired.
 | lock_window_lo_s, lock_window_hi_s | s of phase error, lo < hi (both required; the one key lock_window_s before is refused) | lockwin.sp and kss.sp (below; the full set: the sweeps at kss_acq_code) |
 | lock_held_zero_s | s of phase error, between lo and hi (required) | kss.sp: where the held line after the pulse is zero (below, lock window) |
 | div_start_s | s | divstart.sp (below) |
-| sampler_v_per_rad | V/rad | kss.sp: slope of the held sp - sn at mid-pulse against the phase error (the sweeps at kss_code) |
+| sampler_v_per_rad | V/rad | kss.sp: slope of the held sp - sn at mid-pulse against the phase error (the standing runs at kss_code) |
 | pn_vco_dbc_hz OFFSET DBC | 1e4, 1e5, 1e6, 1e7 Hz | isf.sp and vconoise.sp: ESTIMATE (below) |
 | noise_pump_a2_hz S FC | A2/Hz, Hz | noise.sp, circuit 1: .noise of the pump's output current, pul high, at 100 MHz (white), and the flicker corner: the highest frequency below 100 MHz where the density is twice the white, interpolated in log-log between the sweep's points either side (`nossclk_meas flicker`) |
 | noise_sampler_v2 | V2 | noise.sp, circuit 2: .noise of sp - sn with the sampler tracking, integrated 1 kHz to 1 THz (what a hold freezes: kT/C and the followers) |
@@ -103,40 +103,54 @@ interpolates kss and ioff linearly between neighbouring control voltages and hol
 outside the table (model/params.cpp, kss_at): the two that bracket the lock point give the same
 figures at the lock point as four, but the cold start reads held end values where ctl travels away
 from it (lock_us -4.6 % at slow with two), so the acquisition's table has four
-(docs/notes/char-cost-kss-bracket.md). A sweep whose charge does not rise through zero in both
-directions, or does so only between a direction's end cycle and its neighbour, is run once more
-(kssCV_again, kssacqCV_again), centred on the mean of its two directions' zeros
-(docs/notes/char-kss-sweep-placed.md; kss_table.txt and kss_acq_table.txt say which). The first
-sweeps run about 0 ps; the acquisition code's at the two control voltages away from the lock point
-start from the zero its sweep at the nearer of the two about the lock point read
-(docs/notes/char-kss-trimmed-code.md, "The acquisition code"). The deck holds the sampler of
+(docs/notes/char-cost-kss-bracket.md). The deck holds the sampler of
 sspd_cp, clocked by refbuf, and the pump, pulsed by the real pulser at the run's code (its code bits
 from sources behind 1 kohm, as in tau.sp), into ctl. The tank
 is a stand-in (two antiphase sines at 32 fref around vcc behind 10 ohm: the tank's impedance is low
 at the sampler's input, whose capacitance the coil resonates) at the amplitude the tune run
-measured in the lock band at the lock point. After four cycles of warm-up its phase steps once a
-cycle, right after the pulse (in the hold), up through seven values 3 ps apart (-9 to +9 ps) and
-back down through six (+6 to -9 ps); the first of them, just after the jump from the warm-up's
-phase, is not read (the first cycles after the operating point and after a jump of the phase carry
-charges of their own: docs/notes/char-kss-history.md). The charge of a cycle depends on the phase
-of the cycle before, so each direction has its own zero (at typ, ctl 0.5 V: +7.0 ps up, -1.5 ps
-down, a shift linear in the sweep's rate: docs/notes/char-kss-sweep-direction.md); the key holds
-the mean of the two directions, the detector's at a phase that stands still, as in lock. The phase error is nossclk_meas phase --dir rise (the
-tank's rising crossing minus ref's rising vdd/2 crossing at the sampler's clk); the charge is the
-integral of the current into ctl over the whole reference period from each sampling edge (after
-the pulse the pump's output carries a current for some hundreds of ps). In each direction the
-zero is where the charge rises through zero with the phase, nearest zero phase, and a line through
-the three cycles nearest it gives the charge per radian; the mean of the two slopes and the mean
-of the two zeros give the charge per radian and at zero error, both divided by tau of the table's
-code from the tau run (kss_table.txt and kss_acq_table.txt in the run folder print each direction's
-zero and slope, and the runs' own pulse against that tau: it must be within 3 %, or the script
-stops), so that **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive into ctl when the
-oscillator is late. Steps of 4 ps (25 a cycle of the stand-in): on the extraction, against 3 ps,
-kss within 1.8 % and the zeros within 0.14 ps at typ and slow, the model's figures within the cost
-rule (docs/notes/char-cost-kss-bracket.md); at 3 ps, at typ, ctl 0.5 V, on the schematic, kss and
-ioff were within 0.4 % and 0.05 % of a run at 2 ps. Three warm-up cycles instead of four were inside
-the rule too, for 2.5 % less CPU a run, and are not taken (same note). Five phases (-3 to +9 ps) instead of seven gave kss 12 %
-lower at the same phases (the cycles before a reading move its charge), so the sweep keeps seven.
+measured in the lock band at the lock point. The charge of a cycle depends on the cycles before it
+(the pump's mirrors do not settle inside the pulse: circuits/pump.spice), so the two tables are read
+from two kinds of run:
+
+- **kss, the trimmed code: the phase stands still, as in lock.** The stand-in's phase is held for
+  five cycles at each of five values 3 ps apart (the lowest also through four warm-up cycles), and
+  the charge of the last two cycles of each hold is read; a line through the three holds nearest
+  the zero gives the slope and the zero. After a 3 ps step the first cycle still carries most of
+  the charge of the phase before; the slope from cycles 4 and 5 of each hold lay within 0.3 % of
+  the slope from cycles 9 and 10 at slow and 3.3 % under it at fast, the zero within 0.13 ps
+  (docs/notes/char-kss-standing-phase.md). The holds are centred on the zero of the acquisition
+  code's sweep at the same control voltage (full set) or on the loop preset's settled error (loop
+  set); a run whose zero does not lie between two inner holds is run again once, centred on its own
+  zero (kssCV_again; kss_table.txt says which).
+- **kss_acq, the acquisition code: a sweep, as the phase moves through the capture.** After four
+  cycles of warm-up the phase steps once a cycle, right after the pulse (in the hold), up through
+  seven values 3 ps apart (-9 to +9 ps) and back down through six (+6 to -9 ps); the first of them,
+  just after the jump from the warm-up's phase, is not read (docs/notes/char-kss-history.md). Each
+  direction has its own zero (at typ, ctl 0.5 V: +7.0 ps up, -1.5 ps down, a shift linear in the
+  sweep's rate: docs/notes/char-kss-sweep-direction.md); in each direction the zero is where the
+  charge rises through zero with the phase, nearest zero phase, a line through the three cycles
+  nearest it gives the charge per radian, and the table takes the means of the two directions. A
+  sweep that does not rise through zero in both directions, or does so only between a direction's
+  end cycle and its neighbour, is run again once, centred on the mean of its two directions' zeros
+  (kssacqCV_again; docs/notes/char-kss-sweep-placed.md; kss_acq_table.txt says which). Its first
+  sweeps run about 0 ps, those at the two control voltages away from the lock point from the zero
+  its sweep at the nearer of the two about the lock point read. Such a sweep reads a slope that
+  is not the standing one: at slow, ctl 0.5 and 0.7 V, code 6, 12 to 15 % under it (same note).
+
+The phase error is nossclk_meas phase --dir rise (the tank's rising crossing minus ref's rising
+vdd/2 crossing at the sampler's clk); the charge is the integral of the current into ctl over the
+whole reference period from each sampling edge (after the pulse the pump's output carries a
+current for some hundreds of ps). The slope and the charge at zero error are both divided by tau
+of the table's code from the tau run (the runs' own pulse against that tau must be within 3 %, or
+the script stops), so that **charge per cycle = (kss * phase + ioff) * tau(code)**. Sign: positive
+into ctl when the oscillator is late. Steps of 4 ps (25 a cycle of the stand-in): on the
+extraction, against 3 ps, the swept kss within 1.8 % and the zeros within 0.14 ps at typ and slow,
+the model's figures within the cost rule (docs/notes/char-cost-kss-bracket.md); at 3 ps, at typ,
+ctl 0.5 V, on the schematic, kss and ioff were within 0.4 % and 0.05 % of a run at 2 ps. Three
+warm-up cycles instead of four were inside the rule too, for 2.5 % less CPU a run, and are not
+taken (same note). Five phases (-3 to +9 ps) instead of seven gave the swept kss 12 % lower at the
+same phases (the cycles before a reading move its charge), so the sweep keeps seven. The stand-in
+is not the tank: no standing run on the real oscillator's tank was made to compare with it.
 
 What kss is: the pump's mean current per radian during the pulse **at code kss_code**, and ioff
 its offset there; kss_acq and its ioff the same **at code kss_acq_code**. Part of the pump's charge
@@ -163,9 +177,9 @@ the model's step runs. kss_acq_code is nossclk_ctrl's PTRIM_ACQ (benches/trim_co
 its one declaration and checks that it is passed down unchanged and is PTRIM_OVR's reset value):
 the bank search, the helper loop and the sub-sampling loop's capture run at it until the trim
 (lock_us). sampler_v_per_rad (the pump's input, for the jitter at the trimmed point) comes from the
-sweeps at kss_code; the lock window's held slope after the pulse, in the full set, from the sweeps
+standing runs at kss_code; the lock window's held slope after the pulse, in the full set, from the sweeps
 at kss_acq_code, the code at which the logic declares lock (its comment gives the window through
-the trimmed code's slope too), in the loop set from its sweeps at kss_code. At the lock point,
+the trimmed code's slope too), in the loop set from its standing runs at kss_code. At the lock point,
 over the same divisor, the mean current at the trimmed code lay -1.5 % (typ, code 7) and +3.3 %
 (slow, code 6) from code 8's (model on extracted block runs, CI's recorded folders of commit
 9cd783c with the kss runs made again at those codes). (Before kss_code,
