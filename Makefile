@@ -176,8 +176,10 @@ pnr-plot:
 	$(KLAYOUT) -r docs/plots/nossclk_ctrl_layout.py
 
 # the long runs whose records are committed in docs/sweeps/ (benches/sweeps.sh; never run by CI):
-# `make sweeps` runs the three parts in turn at every corner; PART=mismatch|temperature|draws with
-# AT='typ slow' runs one part at some corners; SWEEP_JOBS=N runs (default: every core) at once
+# `make sweeps` runs the parts mismatch, temperature and draws in turn at every corner;
+# PART=mismatch|temperature|draws|crossings with AT='typ slow' runs one part at some corners (the
+# crossings run only so: PART=crossings, with AT='tt_lv_cold ...' or without AT for all twelve sets);
+# SWEEP_JOBS=N runs (default: every core) at once
 PART ?=
 AT ?=
 sweeps: all layout $(EXTRACTED)

@@ -22,6 +22,17 @@
 #                                                    model bench run, DIR/spec/model/CORNER, in place
 #                                                    of a new one; SWEEP_NOMINAL_RUN, words naming
 #                                                    that run, its command and commit, for the record)
+#   bash benches/sweeps.sh crossings [SET ...]       the model bench at each crossing of the MOS
+#                                                    process (tt, ss, ff), both supplies at their low
+#                                                    or high ends (lv, hv) and the temperature's ends
+#                                                    (cold -40 C, hot 125 C): the twelve sets
+#                                                    tt_lv_cold to ff_hv_hot of sweeps/nossclk_sweeps.toml
+#                                                    (default all twelve); typ, slow and fast run the
+#                                                    specification's corners of signoff/nossclk.toml
+#                                                    into the same record. Each set has its own run
+#                                                    folder, so several can run side by side (each
+#                                                    with SWEEP_JOBS=1); the record adds the model's
+#                                                    trim table (nossclk_model trim) of each set
 #   bash benches/sweeps.sh report PART               only the record of a part, from its run folders
 # A part run at some corners writes its record for all of them: those not run say so.
 #
@@ -53,6 +64,7 @@ TEMPS=${SWEEP_TEMPS:--40,-7,26,59,92,125}
 MODEL=$ROOT/build/model/nossclk_model
 CORNERS="typ slow fast"
 PROCS="typ ss_nom ff_nom fs_nom sf_nom"
+XSETS="tt_lv_cold tt_lv_hot tt_hv_cold tt_hv_hot ss_lv_cold ss_lv_hot ss_hv_cold ss_hv_hot ff_lv_cold ff_lv_hot ff_hv_cold ff_hv_hot"
 mkdir -p "$OUT" "$DOC"
 command -v signoff > /dev/null || { echo "sweeps: no signoff command" >&2; exit 2; }
 COMMIT=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
@@ -60,19 +72,21 @@ DIRTY=$(git status --porcelain 2>/dev/null | grep -v '^??' | grep -c . || true)
 [ "$DIRTY" = 0 ] || COMMIT="$COMMIT (with uncommitted changes)"
 
 part=${1:-}
-[ -n "$part" ] || { echo "usage: bash benches/sweeps.sh mismatch|temperature|draws|report ..." >&2; exit 2; }
+[ -n "$part" ] || { echo "usage: bash benches/sweeps.sh mismatch|temperature|draws|crossings|report ..." >&2; exit 2; }
 shift
 case $part in
   mismatch) run_mismatch "${*:-$CORNERS}" ;;
   temperature) run_temperature "${*:-$PROCS}" ;;
   draws) run_draws "${*:-$CORNERS}" ;;
+  crossings) run_crossings "${*:-$XSETS}" ;;
   report)
     p=${1:-}; shift || true
     case $p in
       mismatch) report_mismatch ;;
       temperature) report_temperature ;;
       draws) report_draws ;;
-      *) echo "sweeps: report mismatch|temperature|draws" >&2; exit 2 ;;
+      crossings) report_crossings ;;
+      *) echo "sweeps: report mismatch|temperature|draws|crossings" >&2; exit 2 ;;
     esac ;;
   *) echo "sweeps: unknown part '$part'" >&2; exit 2 ;;
 esac
@@ -106,6 +120,15 @@ sim() {
 tval() { awk -v k="$2" '$1 == k { $1 = ""; sub(/^ /, ""); print; f = 1 } END { exit !f }' "$1.time" 2>/dev/null || echo "?"; }
 # fig FILE NAME: the last 'NAME = number' in FILE, or nothing
 fig() { awk -v n="$2" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { v = $3 } END { if (v != "") print v }' "$1" 2>/dev/null || true; }
+# fig_cells R FIGS: a table cell for each figure of FIGS of the bench folder R, from its command.log,
+# else its blockruns.log; 'none' where neither gives it
+fig_cells() {
+  local x v
+  for x in $2; do v=$(fig "$1/command.log" "$x"); [ -n "$v" ] || v=$(fig "$1/blockruns.log" "$x"); printf ' %s |' "${v:-none}"; done
+}
+# bench_cause R: the last line of the bench folder R's command.log that names a failure (the lines of
+# benches/model.sh and benches/blockruns.sh, or an error), or nothing
+bench_cause() { grep -h -E 'blockruns:|model:|error|Error' "$1/command.log" 2>/dev/null | tail -n 1 | cut -c1-300 || true; }
 # stats: min, max, mean, sigma (n - 1) and n of the numbers on stdin, one a line
 stats() { awk 'NF { x = $1 + 0; n++; s += x; ss += x * x; if (n == 1 || x < lo) lo = x; if (n == 1 || x > hi) hi = x }
   END { if (n == 0) { print "- - - - 0"; exit } m = s / n; v = (n > 1) ? (ss - n * m * m) / (n - 1) : 0; if (v < 0) v = 0
@@ -208,14 +231,34 @@ run_temperature() {
   done
   report_temperature
 }
-# A record's rows of a process corner whose run folder is gone (a new machine keeps no build/) are
-# carried from the record written before, marked so; a corner with a run folder is written anew.
-# earlier KEY: the table rows of KEY in the earlier record ($EARLIER), and its run lines.
-earlier_rows() { [ -f "$EARLIER" ] && awk -v k="$1" -F' [|] ' '$1 == "| " k && $2 != "not run |" && $2 !~ /^not run/' "$EARLIER" || true; }
+# A record's rows of a process corner (of the crossings: of a set) whose run folder is gone (a new
+# machine keeps no build/) are carried from the record written before, marked so; a corner with a
+# run folder is written anew.
+# earlier_rows KEY [COL]: the table rows of KEY in the earlier record ($EARLIER), but those whose
+# column COL (default 2, the first after the key) says 'not run'; earlier_runs KEY: its run lines.
+earlier_rows() { [ -f "$EARLIER" ] && awk -v k="$1" -v c="${2:-2}" -F' [|] ' '$1 == "| " k && $c != "not run |" && $c !~ /^not run/' "$EARLIER" || true; }
 earlier_runs() {
   [ -f "$EARLIER" ] || return 0
   awk -v k="$1" 'index($0, "- " k ": ") == 1 && $0 !~ /: not run$/ { on = 1; print; next }
                  on && /^  - / { print; next } { on = 0 }' "$EARLIER"
+}
+# run_lines KEY DIR: the record's lines of the run of KEY in the run folder DIR: its command, exit,
+# wall time, core-minutes, commit and date, and the rows that signoff sim says missed; for a run
+# folder that is gone, the earlier record's lines, marked as carried, or 'not run'
+run_lines() {
+  local k=$1 d=$2 rows
+  if [ ! -d "$d" ]; then
+    rows=$(earlier_runs "$k")
+    if [ -n "$rows" ]; then
+      echo "$rows" | sed '1{/(carried from the earlier record/!s/$/ (carried from the earlier record: its run folder is not on this machine)/}'
+    else echo "- $k: not run"; fi
+    return 0
+  fi
+  [ -f "$d.done" ] || echo "- $k: signoff sim did not finish (stopped, or still running when this was written)"
+  echo "- $k: \`$(cat "$d.cmd")\`, exit $(tval "$d" exit), $(tval "$d" wall_s) s, $(tval "$d" core_min) core-min, commit $(tval "$d" commit), $(tval "$d" date)"
+  # signoff sim exits 1 where a row of the specification misses at the corner: its own lines say
+  # which (signoff sim is no sign-off, at any corner)
+  grep -h '^row .*, missed' "$d.log" 2>/dev/null | sort -u | sed 's/^/  - signoff sim: /' || true
 }
 report_temperature() {
   set -- "$PROCS"
@@ -241,8 +284,7 @@ report_temperature() {
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
         r=$d/spec/model/${p}_temp_$t
         if [ ! -f "$r/command.log" ]; then echo "| $p | $t | not run |$(for x in ${TFIGS#* }; do printf ' |'; done)"; continue; fi
-        printf '| %s | %s |' "$p" "$t"
-        for x in $TFIGS; do v=$(fig "$r/command.log" "$x"); [ -n "$v" ] || v=$(fig "$r/blockruns.log" "$x"); printf ' %s |' "${v:-none}"; done; echo
+        printf '| %s | %s |' "$p" "$t"; fig_cells "$r" "$TFIGS"; echo
       done
     done
     echo
@@ -250,24 +292,14 @@ report_temperature() {
     echo
     for p in $1; do
       d=$OUT/temperature/$p
-      if [ ! -d "$d" ]; then
-        rows=$(earlier_runs "$p")
-        if [ -n "$rows" ]; then
-          echo "$rows" | sed '1{/(carried from the earlier record/!s/$/ (carried from the earlier record: its run folder is not on this machine)/}'
-        else echo "- $p: not run"; fi
-        continue
-      fi
-      [ -f "$d.done" ] || echo "- $p: signoff sim did not finish (stopped, or still running when this was written)"
-      echo "- $p: \`$(cat "$d.cmd")\`, exit $(tval "$d" exit), $(tval "$d" wall_s) s, $(tval "$d" core_min) core-min, commit $(tval "$d" commit), $(tval "$d" date)"
-      # signoff sim exits 1 where a row of the specification misses at the corner: its own lines say
-      # which (not a sign-off: sweeps/nossclk_sweeps.toml's corners are none of the specification's)
-      grep -h '^row .*, missed' "$d.log" 2>/dev/null | sort -u | sed 's/^/  - signoff sim: /' || true
+      run_lines "$p" "$d"
+      [ -d "$d" ] || continue
       for t in -40.0 -7.0 26.0 59.0 92.0 125.0; do
         r=$d/spec/model/${p}_temp_$t
         [ -d "$r" ] || continue
         [ -n "$(fig "$r/command.log" jitter_ps)" ] && continue
         if [ -f "$d.done" ]; then
-          echo "  - $t C failed: $(grep -h -E 'blockruns:|model:|error|Error' "$r/command.log" 2>/dev/null | tail -n 1 | cut -c1-300)"
+          echo "  - $t C failed: $(bench_cause "$r")"
         else
           echo "  - $t C: no figures, and the sweep did not finish (stopped with it, or still running)"
         fi
@@ -373,6 +405,160 @@ report_draws() {
       done
     done
   } >> "$f"
+  echo "sweeps: wrote ${f#"$ROOT"/}"
+}
+
+# ---- crossings ----
+XFIGS="lock_band lock_ctl_v tank_amp_v lock_us bank_code ptrim_code kvco_mhz_per_v kd_ua_per_rad tau_ps bw_mhz pm_deg jitter_ps"
+# set_config NAME: the configuration that defines the set NAME: the specification's for its three
+# corners, the sweeps' for the crossings
+set_config() { case $1 in typ|slow|fast) echo "$CONFIG" ;; *) echo "$SWCONFIG" ;; esac; }
+run_crossings() {
+  local n
+  for n in $1; do
+    case " $CORNERS $XSETS " in *" $n "*) ;; *) echo "sweeps: crossings: no set '$n' (sets: $XSETS; $CORNERS)" >&2; exit 2 ;; esac
+  done
+  mkdir -p "$OUT/crossings"
+  for n in $1; do
+    sim "model $n" "$OUT/crossings/$n" "$(set_config "$n")" model --corner "$n"
+  done
+  report_crossings
+}
+# set_cells NAME: the cells process | vdd | vcc | temp | fref (MHz) of the set NAME as its [[corner]]
+# of set_config NAME, or of a file that it includes, defines them ('?' where it says nothing)
+set_cells() {
+  local file v="" i
+  file=$(set_config "$1")
+  for i in 1 2 3 4; do
+    [ -n "$file" ] && [ -f "$ROOT/$file" ] || break
+    v=$(awk -v n="$1" '
+      function val(s) { sub(/^[^=]*=[ \t]*/, "", s); sub(/[ \t]*(#.*)?$/, "", s); gsub(/"/, "", s); return s }
+      function param(s, k,   v) { if (!match(s, k "[ \t]*=[ \t]*[-+0-9.eE]+")) return ""; v = substr(s, RSTART, RLENGTH); sub(/.*=[ \t]*/, "", v); return v }
+      function q(s) { return s == "" ? "?" : s }
+      function end_block() { if (on && name == n) { printf "%s | %s | %s | %s | %s\n", q(proc), q(vdd), q(vcc), q(temp), fref == "" ? "?" : sprintf("%g", fref / 1e6); found = 1; exit } }
+      /^[ \t]*\[/ { end_block(); on = ($0 ~ /^[ \t]*\[\[corner\]\]/); name = proc = vdd = vcc = temp = fref = ""; next }
+      on && /^[ \t]*name[ \t]*=/ { name = val($0) }
+      on && /^[ \t]*process[ \t]*=/ { proc = val($0) }
+      on && /^[ \t]*vdd[ \t]*=/ { vdd = val($0) }
+      on && /^[ \t]*temp[ \t]*=/ { temp = val($0) }
+      on && /^[ \t]*params[ \t]*=/ { vcc = param($0, "vcc"); fref = param($0, "fref") }
+      END { if (!found) end_block() }' "$ROOT/$file")
+    [ -z "$v" ] || break
+    file=$(awk -F'"' '/^include[ \t]*=/ { print $2; exit }' "$ROOT/$file")
+  done
+  echo "${v:-? | ? | ? | ? | ?}"
+}
+# ranges: the integers on stdin, one a line in rising order, as 'a-b' for each run of them and
+# commas between ('none' where there are none)
+ranges() {
+  awk 'NF { x = $1 + 0; if (n && x == hi + 1) { hi = x; next } if (n) { out = out sep lo (hi > lo ? "-" hi : ""); sep = ", " } lo = hi = x; n = 1 }
+       END { if (!n) { print "none"; exit } print out sep lo (hi > lo ? "-" hi : "") }'
+}
+# trim_cells R: the trim table's cells of the block runs R/params.txt: the search band and the trim's
+# code of `nossclk_model trim`, the run's bank_code and ptrim_code, the codes whose line says ok, and
+# bw_mhz and pm_deg at ptrim_code; where trim fails, its exit and first error line
+trim_cells() {
+  local r=$1 out err rc=0 pt bank
+  [ -x "$MODEL" ] || { echo " no ${MODEL#"$ROOT"/} to run trim with (make) | | | | | | |"; return 0; }
+  err=$(mktemp)
+  # run in the bench folder, so that its lines name params.txt and no path of this machine
+  out=$(cd "$r" && "$MODEL" trim --params params.txt 2> "$err") || rc=$?
+  if [ "$rc" != 0 ] || ! printf '%s\n' "$out" | awk '!/^#/ && NF >= 8 { f = 1 } END { exit !f }'; then
+    echo " trim failed (exit $rc): $(head -n 1 "$err" | cut -c1-200 | sed 's/|/\\|/g')$([ -s "$err" ] || echo 'no error line, no code line') | | | | | | |"
+    rm -f "$err"; return 0
+  fi
+  rm -f "$err"
+  pt=$(fig "$r/command.log" ptrim_code); bank=$(fig "$r/command.log" bank_code)
+  printf '%s\n' "$out" | sed -n 's/^# corner .*: search band \([0-9]*\),.* the trim.s code \([0-9]*\)$/ \1 | \2 |/p' | grep . || echo " ? | ? |"
+  printf ' %s | %s | %s |' "${bank:-none}" "${pt:-none}" "$(printf '%s\n' "$out" | awk '!/^#/ && NF >= 9 && $9 == "ok" { print $2 }' | ranges)"
+  printf '%s\n' "$out" | awk -v c="${pt:-none}" '!/^#/ && NF >= 8 && $2 == c { printf " %s | %s |\n", $5, $6; f = 1 } END { if (!f) print " none | none |" }'
+}
+report_crossings() {
+  set -- "$CORNERS $XSETS"
+  local f=$DOC/crossings.md n d r rows why x etrim lock
+  # runs side by side each write the record at their end: one at a time (a lock in the run folders'
+  # folder, held until this shell ends), each to a file of its own that is then moved into place
+  exec {lock}> "$OUT/.crossings.lock"; flock "$lock"
+  XTMP=$f.$$.tmp; trap 'rm -f "$XTMP"' EXIT
+  # the earlier record, split at the trim table's heading: each table's rows are carried from its own
+  EARLIER=$(mktemp); etrim=$(mktemp)
+  [ -f "$f" ] && awk -v a="$EARLIER" -v b="$etrim" '/^## The gain trim/ { t = 1 } { print > (t ? b : a) }' "$f"
+  header "$XTMP" "Crossings: the model's block runs and the model at the ends of process, supplies and temperature"
+  {
+    echo "The model bench (benches/model.sh: the block runs of benches/blockruns.sh, then nossclk_model run)"
+    echo "at each crossing of sweeps/nossclk_sweeps.toml: the MOS process tt, ss or ff (the resistors,"
+    echo "capacitors and HBTs typical, worst or best case with it), both supplies at their low ends (lv)"
+    echo "or at their high ends (hv), at -40 C (cold) or 125 C (hot), at the nominal reference; and,"
+    echo "when run, the specification's corners typ, slow and fast (signoff/nossclk.toml), each at its own"
+    echo "reference. Process, vdd (V), vcc (V), temp (C) and fref (MHz) are as the set's configuration"
+    echo "defines it. Figures: the block runs' lock_band, lock_ctl_v, tank_amp_v, and the model's cold"
+    echo "start and trimmed loop (model/README.md); none where the run gave no such figure. A run that"
+    echo "failed is listed with the cause its log gives. A set whose run folder is not on this machine"
+    echo "keeps the rows and lines of the record written before, marked as carried."
+    echo
+    printf '| Set | Process | vdd | vcc | temp | fref |'; for x in $XFIGS; do printf ' %s |' "$x"; done; echo ' Rows from |'
+    printf '|---|---|---|---|---|---|'; for x in $XFIGS; do printf -- '---|'; done; echo '---|'
+    for n in $1; do
+      d=$OUT/crossings/$n
+      if [ -d "$d" ]; then printf '| %s | %s |' "$n" "$(set_cells "$n")"; fig_cells "$d/spec/model/$n" "$XFIGS"; echo ' its run folder |'; continue; fi
+      rows=$(earlier_rows "$n" 7)
+      if [ -n "$rows" ]; then echo "$rows" | sed 's/| [^|]* |$/| the earlier record (carried) |/'
+      else echo "| $n | $(set_cells "$n") | not run |$(for x in ${XFIGS#* }; do printf ' |'; done) |"; fi
+    done
+    echo
+    echo "Runs, and the runs that failed:"
+    echo
+    for n in $1; do
+      d=$OUT/crossings/$n; r=$d/spec/model/$n
+      if [ -d "$d" ] && [ ! -f "$d.cmd" ]; then
+        # a run folder made otherwise (e.g. by signoff sim --out by hand): its figures stand, its run is not known
+        echo "- $n: its run folder has no $n.cmd$([ -f "$d.done" ] || echo " and no $n.done") beside it (it was not made by benches/sweeps.sh, or that record was removed): this record cannot give its command, whether it finished, its exit, wall time, core-minutes, commit or date"
+      else
+        run_lines "$n" "$d"
+      fi
+      [ -d "$d" ] || continue
+      why=$(bench_cause "$r")
+      if [ -n "$(fig "$r/command.log" jitter_ps)" ]; then
+        # the bench gave its figures: a row that signoff sim could not measure (lock_us is left out
+        # where a divider start phase never locks) says so in its own line
+        grep -h '^row .*, not measured' "$d.log" 2>/dev/null | sort -u | sed 's/^/  - signoff sim: /' || true
+      elif [ -n "$why" ]; then
+        echo "  - the model bench failed: $why"
+      elif [ ! -f "$d.done" ]; then
+        echo "  - no figures, and no $n.done: stopped, or still running when this was written (the last line of its blockruns.log: $(tail -n 1 "$r/blockruns.log" 2>/dev/null | cut -c1-200))"
+      elif [ "$(tval "$d" exit)" -ge 128 ] 2> /dev/null; then
+        echo "  - no figures: signoff sim was ended by signal $(( $(tval "$d" exit) - 128 )) after $(tval "$d" wall_s) s"
+      else
+        echo "  - no figures: the last line of its signoff sim log: $(tail -n 1 "$d.log" 2>/dev/null | cut -c1-300)"
+      fi
+    done
+    echo
+    echo "## The gain trim at each set's block runs"
+    echo
+    echo "\`nossclk_model trim --params params.txt\` on the params.txt of each set's run folder (model/README.md,"
+    echo "The gain trim): it emulates the bank search at hold_v and lists the sampled loop at every"
+    echo "pulse-width code for the band that the search ends in (Search band; Trim's code: the code the"
+    echo "logic's rule sets there). Codes inside the rows: those whose line says ok (bandwidth 2 to 5 MHz,"
+    echo "phase margin at least 55 deg). bw_mhz and pm_deg at ptrim_code: that list's line at the code"
+    echo "where the set's model run landed (its ptrim_code), at the search band, which need not be the"
+    echo "band the run locked in (its bank_code). Where trim fails, the row gives its first error line."
+    echo
+    echo "| Set | Search band | Trim's code | bank_code | ptrim_code | Codes inside the rows | bw_mhz at ptrim_code | pm_deg at ptrim_code | Rows from |"
+    echo "|---|---|---|---|---|---|---|---|---|"
+    EARLIER=$etrim
+    for n in $1; do
+      d=$OUT/crossings/$n; r=$d/spec/model/$n
+      if [ -s "$r/params.txt" ]; then echo "| $n |$(trim_cells "$r" | tr -d '\n') its run folder |"
+      elif [ -d "$d" ]; then echo "| $n | no params.txt in its run folder (its block runs wrote none: they failed, were stopped or are still running) | | | | | | | its run folder |"
+      else
+        rows=$(earlier_rows "$n")
+        if [ -n "$rows" ]; then echo "$rows" | sed 's/| [^|]* |$/| the earlier record (carried) |/'
+        else echo "| $n | not run | | | | | | | |"; fi
+      fi
+    done
+  } >> "$XTMP"
+  mv -f "$XTMP" "$f"
+  rm -f "$EARLIER" "$etrim"
   echo "sweeps: wrote ${f#"$ROOT"/}"
 }
 

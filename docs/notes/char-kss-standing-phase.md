@@ -46,7 +46,8 @@ values 3 ps apart and reads the last two cycles of each hold. A line through the
 the zero gives kss and the zero. The zero must lie between two inner holds, or the run is made
 again, centred on its own zero. In the full set the holds are centred on the zero of the
 acquisition code's sweep at the same control voltage. Over the three corners that zero lay 1.3 to
-2.6 ps from the standing one, so no standing run was made again. In the loop set the holds are
+2.6 ps from the standing one (1.3 to 3.2 ps over the crossings of the supply and temperature ends
+as well), so no standing run was made again. In the loop set the holds are
 centred on the preset's settled error, benches/loop_presets.txt's settle_ps, which benches/loop.sh
 passes as BLOCKRUNS_P0.
 
