@@ -523,8 +523,9 @@ NK=18   # edges 3 .. 18: four a control voltage, the first of them not read (nor
 # must lie between two inner holds (not beside an end one), or the run is run again (kssCV_again)
 # centred on its own zero. P0: in the full set the zero that the acquisition code's sweep at the
 # same control voltage read (1.3 to 3.2 ps from the standing zero at the three corners and the
-# crossings of docs/sweeps/crossings.md: the note above), so that the holds bracket the zero at the first run; in the loop set the preset's own
-# settled error (BLOCKRUNS_P0, from benches/loop_presets.txt; 0 where it is not given).
+# crossings of docs/sweeps/crossings.md: the note above), so that the holds bracket the zero at
+# the first run; in the loop set the preset's own settled error (BLOCKRUNS_P0, from
+# benches/loop_presets.txt; 0 where it is not given).
 NSP=5; NSH=5; NSR=2
 # kss_acq, the acquisition code's table (ACODE, the full set only: the cold start, lock_us, and the
 # lock window's held line): a sweep, as the phase moves through the capture. A run a control
@@ -721,12 +722,10 @@ kcycle() { # RUN CV EDGE: 'EDGE 0.CV error charge held_mid held_post pulse' of t
   [ -n "$ts" ] && [ -n "$er" ] && [ -n "$pr" ] && [ -n "$pf" ] || lib_die "$r lacks sampling instant or pulse $j"
   mid=$(lib_calc "($pr + $pf)/2")
   vm=$(kmean "$r" vh "$(lib_calc "$mid - 5e-12")" "$(lib_calc "$mid + 5e-12")")
-  # the held difference where the lock comparator evaluates: 0.9 to 1.3 ns after the sampling edge
-  # (its RC starts the evaluation about 1 ns after the hold edge: circuits/lockcmp.spice), after
-  # the trimmed code's pulse; the acquisition code's longer pulse, which starts once the pump has
-  # settled (circuits/pulser.spice), may still run there (at slow, code 14, to about 1.27 ns), and
-  # the held difference is read as the comparator reads it, pulse or not (the hold lasts half a
-  # reference period, 1.57 ns or more, past the window)
+  # (the window must lie after the pulse: on the extraction of commit 9cd783c the pulse of code 8
+  # rose 47 / 66 / 35 ps after the sampling edge and ended 342 / 480 / 249 ps after it at typ /
+  # slow / fast; at slow code 14 (735 ps) would end about 0.80 ns after it, code 15 about 0.90 ns)
+  [ "$(lib_calc "($pf < $ts + 0.9e-9) ? 1 : 0")" = 1 ] || lib_die "$r: pulse $j ends at $pf s, inside the held difference's window (from 0.9 ns after the sampling edge at $ts s)"
   vp=$(kmean "$r" vh "$(lib_calc "$ts + 0.9e-9")" "$(lib_calc "$ts + 1.3e-9")")
   echo "$j 0.$cv $er $(kcharge "$r" "$j") $vm $vp $(lib_calc "$pf - $pr")"
 }

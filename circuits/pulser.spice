@@ -5,29 +5,20 @@
 *   en      CMOS; low forces pul low and pulb high (the delay cell and its reference keep running,
 *           so the first pulse after en rises has its settled width)
 *   t3..t0  CMOS static code (ptrim[3:0], t0 the least bit); tau rises with the code
-*   pul     CMOS, high for tau from a delay td after ref rises (about 0.30 / 0.40 / 0.53 ns at fast
-*           / typ / slow), once the pump has settled on the held difference; pulb its complement
+*   pul     CMOS, high for tau from about 50 ps after ref rises; pulb its complement
 * Supply vdd only (1.2 V); every device is low-voltage and sees at most vdd.
 *
 * Topology (the delay cell and gates of "A Low Noise Sub-Sampling PLL in Which Divider Noise is
 * Eliminated and PD/CP Noise is Not Multiplied by N^2", Section IV-A, Fig. 11):
-*   0. Delayed reference refd: a second starved inverter (XPD, XND into XMD, 10 mirror units on the
-*      local reference, ramping ad into XCAD) and an inverter (XPE, XNE) give refd, ref delayed by
-*      td. The pump's mirrors need 220 to 280 ps after the hold edge to settle (circuits/pump.spice);
-*      a pulse that starts earlier integrates their settling, and its charge then depends on the
-*      cycles before it and does not scale with the width (docs/notes/loop-bandwidth-settled-pump.md).
-*      td tracks the MOS corner as the mirrors' settling does. XGR, a gate on ref alone, keeps ref's
-*      load near the 14 fF it was before the delay cell.
-*   1. Starved inverter: refd drives XP1 (pull-up) and XN1 (the switch into the starving mirrors).
-*      While refd is low node a sits at vdd; from its rising edge a ramps down at I(code)/C(code).
+*   1. Starved inverter: ref drives XP1 (pull-up) and XN1 (the switch into the starving mirrors).
+*      While ref is low node a sits at vdd; from its rising edge a ramps down at I(code)/C(code).
 *   2. Threshold gate b = nand(a, en), then c = not b: c falls a code-set delay after ref rises, and
 *      is held low when en is low. If en rises while ref is high and a has not yet crossed, that
 *      one pulse is cut short (it still ends before ref falls).
-*   3. pul = not(nand(refd, c)) in two stages; pulb = nand(refd, c) in one stage, a second gate
-*      sized so that the pul and pulb crossings coincide. pul rises with refd (c is still high) and
-*      falls when c falls. When refd falls the pulse is long over (at slow, code 15, about 0.2 ns
-*      before ref falls); c returns high only after a has recovered, with refd low, so no second
-*      pulse appears.
+*   3. pul = not(nand(ref, c)) in two stages; pulb = nand(ref, c) in one stage, a second gate sized
+*      so that the pul and pulb crossings coincide. pul rises with ref (c is still high) and falls
+*      when c falls. When ref falls the pulse is long over; c returns high only after a has
+*      recovered, with ref low, so no second pulse appears.
 *   4. Code: the starving current is I = Iu * (9 + 15 - code) (9 fixed mirror units plus binary
 *      branches of 1, 2, 4, 8 units whose gates a selector ties to vbn when the bit is 0 and to gnd
 *      when it is 1), and the capacitance on a is C = C0 + Cu * code (a binary cap_cmim bank of 2.1,
@@ -55,9 +46,6 @@
 *     inputs' PMOS 4 um (x) and 1.7 um (pulb) for the end edge; NMOS stacks 3/4 um (x) and 1.6/2 um
 *     (pulb) for the start edge; pul inverter 7/3.5 um for 20 fF. The pulb gate is the smaller of
 *     the two so that its one stage crosses with pul's two (within 3 ps on both edges).
-*   Delay cell: XPD 2.6u / XND 5u (a strong switch, so that ad's ramp is set by XMD), XMD 10 units
-*     of the mirror unit (about 70 uA), XCAD 2.3u x 2.3u (about 8 fF, with the gates of XPE/XNE);
-*     XPE 2u / XNE 1u square refd; cw_ad 1 fF of wire.
 *   Input capacitance on ref: about 14 fF (ref_cin_ff).
 * Estimated wire loads (ideal C, the only ones in the block): cw_a 2 fF (node a across the cap
 *   bank), cw_s 1.5 fF (s along the mirror row), cw_pul and cw_pulb 10 fF each (the run to the
@@ -69,8 +57,7 @@
 *
 * Figures: bench pulser (benches/pulser.sp) at typ, slow and fast, and 10 mismatch samples at typ;
 *   docs/datasheet.md (generated). Targets: tau about 300 ps at code 8 at typ, 150 to 600 ps over
-*   the codes, monotonic; start after the pump has settled (td over about 300 ps at typ); no
-*   overlap with tracking; ref load under 15 fF.
+*   the codes, monotonic; start under 80 ps; no overlap with tracking; ref load under 15 fF.
 * Over corners: tau at a fixed code moves +40 % at slow and -28 % at fast. Iref = (vdd - Vgs)/R falls
 *   at slow (lower vdd, higher Vgs at ss, rppd +10 %) while cap_cmim rises 10 %, and the gates are
 *   slower; at fast all of it goes the other way. The gain trim after lock absorbs it: about 300 ps
@@ -90,8 +77,8 @@ XRREF vdd vbn gnd rppd w=0.5u l=43u b=0
 XMREF vbn vbn gnd gnd sg13_lv_nmos w=0.3u l=0.6u ng=1 m=4
 XCVB vbn gnd cap_cmim w=14u l=14u
 * ---- starved inverter: ref -> a; pull-down through the ref switch into the starving mirrors ----
-XP1 a refd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XN1 a refd s gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XP1 a ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XN1 a ref s gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * starving mirrors, drains on s: fixed 9 units, bits 1 2 4 8 units, on when the bit is 0
 XMF s vbn gnd gnd sg13_lv_nmos w=0.3u l=0.6u ng=1 m=9
 XMB0 s g0 gnd gnd sg13_lv_nmos w=0.3u l=0.6u ng=1 m=1
@@ -131,23 +118,15 @@ XN2B n2 en gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XP3 c b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XN3 c b gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 * ---- pul = not nand(ref, c): two stages ----
-XPXA x refd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XPXA x ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XPXB x c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XNXA x refd nx gnd sg13_lv_nmos w=3u l=0.13u ng=2 m=1
+XNXA x ref nx gnd sg13_lv_nmos w=3u l=0.13u ng=2 m=1
 XNXB nx c gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 XP6 pul x vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 m=1
 XN6 pul x gnd gnd sg13_lv_nmos w=3.5u l=0.13u ng=2 m=1
 * ---- pulb = nand(ref, c): one larger stage driving the load ----
-XPYA pulb refd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XPYA pulb ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XPYB pulb c vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 m=1
-XNYA pulb refd ny gnd sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+XNYA pulb ref ny gnd sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 XNYB ny c gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 m=1
-XPD ad ref vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
-XND ad ref sd gnd sg13_lv_nmos w=5u l=0.13u ng=1 m=1
-XMD sd vbn gnd gnd sg13_lv_nmos w=0.3u l=0.6u ng=1 m=10
-XCAD ad gnd cap_cmim w=2.3u l=2.3u
-XGR gnd ref gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XPE refd ad vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XNE refd ad gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-cw_ad ad gnd 1f
 .ends pulser

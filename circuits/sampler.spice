@@ -26,11 +26,7 @@
 *   XRF/XCF  rppd 0.5u x 38u (about 20 kohm) and cap_cmim 5u x 5u (38 fF) with the sinks' 65 fF of
 *            gate: a 2 ns low-pass, well below fref, that costs no headroom (no DC current).
 *   XCCP/XCCN cap_cmim 8u x 8u, about 96 fF: several times the hold node, so the coupling loses little.
-*   XRBP/XRBN rppd 0.5u x 9.5u, about 5 kohm: with 96 fF a high-pass corner near 330 MHz, so that
-*            the coupling capacitor forgets the held value within the track half and the next hold
-*            starts from the tank, not from the last held value (with 20 kohm, about 2.7 ns with the
-*            hold nodes, sp - sn did not average to zero over track: docs/notes/sspd-fast-corner-
-*            split.md, candidate e3).
+*   XRBP/XRBN rppd 0.5u x 38u, about 20 kohm: with 96 fF a high-pass corner near 80 MHz.
 *   XRD1/XRD2 rppd 0.5u x 50u and 0.5u x 13u (about 26 and 6.8 kohm): vb about 0.21 vdd, so that
 *            the switch's opening threshold and on-resistance follow vdd and the lv devices, as the
 *            inverter does (docs/notes/sspd-switch-input-level.md). XCB 10u x 10u holds vb.
@@ -82,8 +78,8 @@ XFP vcc vp fp gnd sg13_hv_nmos w=20u l=0.45u ng=10 m=1
 XFN vcc vn fn gnd sg13_hv_nmos w=20u l=0.45u ng=10 m=1
 XCCP fp fsp cap_cmim w=8u l=8u
 XCCN fn fsn cap_cmim w=8u l=8u
-XRBP fsp vb gnd rppd w=0.5u l=9.5u b=0
-XRBN fsn vb gnd rppd w=0.5u l=9.5u b=0
+XRBP fsp vb gnd rppd w=0.5u l=38u b=0
+XRBN fsn vb gnd rppd w=0.5u l=38u b=0
 XRD1 vdd vb gnd rppd w=0.5u l=50u b=0
 XRD2 vb gnd gnd rppd w=0.5u l=13u b=0
 XCB vb gnd cap_cmim w=10u l=10u

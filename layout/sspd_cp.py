@@ -3,22 +3,20 @@
 # build/layout/sspd_cp.devices.txt (where each table entry was drawn).
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sspd_cp.py   (make layout)
 #
-# Floorplan (um; x to the right, y up; the cell's axis is y = 0; about 97 x 29 um):
+# Floorplan (um; x to the right, y up; the cell's axis is y = 0; about 93 x 29 um):
 #   x 0        vp, vn (Metal2, the oscillator side), vcc strap (Metal3)
 #   x 1.5-10   followers XFP/XFN (sg13_hv) over their sinks XMSP/XMSN; on the axis XCF over XRF
 #   x 12-20    coupling capacitors XCCP/XCCN
-#   x 21-30    bias resistors XRBP/XRBN (one segment each) under the two halves of XCB; XRD1, XRD2
+#   x 21-30    bias resistors XRBP/XRBN (4 segments each) under the two halves of XCB; XRD1, XRD2
 #              (vb) across the axis; XMB on the axis
 #   x 32-41    switches XSP XDP XSPD XDPD (XSN XDN XSND XDND mirrored), gates toward the axis
 #   x 41.6-50  clock inverters on the axis (XI, XJ, XK: NMOS above, PMOS below, gates joined on the
 #              axis); the replica capacitors XRCP/XRCN above and below them
-#   x 51.5-97  the pump: the vdd rail along the top edge, with the PMOS bias row (XPB XPVB XPT XOT2
-#              XO3 XO4 XVBP) and the PMOS mirror block past its end (that row, with XPT's 16 units,
-#              is longer than the NMOS mirror block and sets the cell's width); on the axis the input
-#              pair's row, the followers' inputs with the steering switches (PMOS above, NMOS below)
-#              and XCD; the NMOS mirror block on the gnd rail, the NMOS bias row (XB1 XB0 XNVB XOT1,
-#              XO7 XO8 under the followers' PMOS inputs, XVBN) under it; out along the axis to the
-#              right edge (the filter side)
+#   x 51.5-93  the pump: the vdd rail along the top edge, with the PMOS bias row (XPB XPT XPVB XOT2
+#              XO3 XO4 XVBP) and the PMOS mirror block; on the axis the input pair's row, the
+#              followers' inputs with the steering switches (PMOS above, NMOS below) and XCD; the
+#              NMOS mirror block on the gnd rail, the NMOS bias row (XB1 XB0 XNVB XOT1 XVBN XO7
+#              XO8) under it; out along the axis to the right edge (the filter side)
 # Reasons:
 # - The sampler's two halves are one drawing placed twice, y -> -y (sampler_half): tank input,
 #   follower, coupling capacitor, bias resistor, switches, hold node and its route to the pump are
@@ -64,7 +62,7 @@ SIZES = {
     'XS/XMSP': ('nmos', 1.0, 0.3, 1, 8), 'XS/XMSN': ('nmos', 1.0, 0.3, 1, 8),
     'XS/XFP': ('nmosHV', 20.0, 0.45, 10, 1), 'XS/XFN': ('nmosHV', 20.0, 0.45, 10, 1),
     'XS/XCCP': ('cmim', 8.0, 8.0), 'XS/XCCN': ('cmim', 8.0, 8.0),
-    'XS/XRBP': ('rppd', 0.5, 9.5), 'XS/XRBN': ('rppd', 0.5, 9.5),
+    'XS/XRBP': ('rppd', 0.5, 38.0), 'XS/XRBN': ('rppd', 0.5, 38.0),
     'XS/XRD1': ('rppd', 0.5, 50.0), 'XS/XRD2': ('rppd', 0.5, 13.0),
     'XS/XCB': ('cmim', 10.0, 10.0),
     'XS/XIP': ('pmos', 1.5, 0.13, 1, 1), 'XS/XIN': ('nmos', 16.0, 0.13, 8, 1),
@@ -76,24 +74,24 @@ SIZES = {
     'XS/XDPD': ('nmos', 4.5, 0.13, 3, 1), 'XS/XDND': ('nmos', 4.5, 0.13, 3, 1),
     'XS/XRPP': ('pmos', 8.0, 0.13, 2, 1), 'XS/XRPN': ('pmos', 8.0, 0.13, 2, 1),
     'XS/XRCP': ('cmim', 3.8, 3.8), 'XS/XRCN': ('cmim', 3.8, 3.8),
-    'XP/XB0': ('nmos', 1.0, 0.5, 1, 5), 'XP/XB1': ('nmos', 1.0, 0.5, 1, 4),
-    'XP/XPB': ('pmos', 2.0, 0.5, 1, 4), 'XP/XPT': ('pmos', 2.0, 0.5, 1, 16),
+    'XP/XB0': ('nmos', 1.0, 0.5, 1, 5), 'XP/XB1': ('nmos', 1.0, 0.5, 1, 2),
+    'XP/XPB': ('pmos', 2.0, 0.5, 1, 2), 'XP/XPT': ('pmos', 2.0, 0.5, 1, 8),
     'XP/XP1': ('pmos', 16.0, 0.2, 4, 1), 'XP/XP2': ('pmos', 16.0, 0.2, 4, 1),
-    'XP/XN1': ('nmos', 1.5, 0.3, 1, 12), 'XP/XN1C': ('nmos', 1.5, 0.3, 1, 12),
-    'XP/XN2': ('nmos', 1.5, 0.3, 1, 12), 'XP/XN2C': ('nmos', 1.5, 0.3, 1, 12),
-    'XP/XDN': ('nmos', 1.5, 0.3, 1, 2), 'XP/XDNC': ('nmos', 1.5, 0.3, 1, 2),
-    'XP/XM1': ('nmos', 1.5, 0.3, 1, 2), 'XP/XM1C': ('nmos', 1.5, 0.3, 1, 2),
-    'XP/XPU': ('pmos', 3.0, 0.3, 1, 2), 'XP/XPUC': ('pmos', 3.0, 0.3, 1, 2),
-    'XP/XUP': ('pmos', 3.0, 0.3, 1, 2), 'XP/XUPC': ('pmos', 3.0, 0.3, 1, 2),
-    'XP/XSDO': ('nmos', 1.8, 0.13, 1, 1), 'XP/XSDD': ('nmos', 1.8, 0.13, 1, 1),
-    'XP/XSUO': ('pmos', 5.4, 0.13, 1, 1), 'XP/XSUD': ('pmos', 5.4, 0.13, 1, 1),
-    'XP/XVBN': ('nmos', 0.3, 0.55, 1, 1), 'XP/XPVB': ('pmos', 2.0, 0.5, 1, 1),
-    'XP/XVBP': ('pmos', 0.55, 0.5, 1, 1), 'XP/XNVB': ('nmos', 1.0, 0.5, 1, 1),
-    'XP/XOT1': ('nmos', 1.0, 0.5, 1, 4), 'XP/XO1': ('nmos', 2.0, 0.5, 1, 4),
-    'XP/XO2': ('nmos', 2.0, 0.5, 1, 4), 'XP/XO3': ('pmos', 2.0, 0.5, 1, 4),
-    'XP/XO4': ('pmos', 2.0, 0.5, 1, 4), 'XP/XOT2': ('pmos', 2.0, 0.5, 1, 6),
-    'XP/XO5': ('pmos', 4.0, 0.5, 1, 6), 'XP/XO6': ('pmos', 4.0, 0.5, 1, 6),
-    'XP/XO7': ('nmos', 1.0, 0.5, 1, 6), 'XP/XO8': ('nmos', 1.0, 0.5, 1, 6),
+    'XP/XN1': ('nmos', 1.5, 0.45, 1, 8), 'XP/XN1C': ('nmos', 1.5, 0.45, 1, 8),
+    'XP/XN2': ('nmos', 1.5, 0.45, 1, 8), 'XP/XN2C': ('nmos', 1.5, 0.45, 1, 8),
+    'XP/XDN': ('nmos', 1.5, 0.45, 1, 5), 'XP/XDNC': ('nmos', 1.5, 0.45, 1, 5),
+    'XP/XM1': ('nmos', 1.5, 0.45, 1, 8), 'XP/XM1C': ('nmos', 1.5, 0.45, 1, 8),
+    'XP/XPU': ('pmos', 3.0, 0.45, 1, 8), 'XP/XPUC': ('pmos', 3.0, 0.45, 1, 8),
+    'XP/XUP': ('pmos', 3.0, 0.45, 1, 5), 'XP/XUPC': ('pmos', 3.0, 0.45, 1, 5),
+    'XP/XSDO': ('nmos', 0.45, 0.13, 1, 1), 'XP/XSDD': ('nmos', 0.45, 0.13, 1, 1),
+    'XP/XSUO': ('pmos', 0.9, 0.13, 1, 1), 'XP/XSUD': ('pmos', 0.9, 0.13, 1, 1),
+    'XP/XVBN': ('nmos', 0.3, 1.2, 1, 1), 'XP/XPVB': ('pmos', 2.0, 0.5, 1, 1),
+    'XP/XVBP': ('pmos', 0.5, 1.2, 1, 1), 'XP/XNVB': ('nmos', 1.0, 0.5, 1, 1),
+    'XP/XOT1': ('nmos', 1.0, 0.5, 1, 1), 'XP/XO1': ('nmos', 2.0, 0.5, 1, 1),
+    'XP/XO2': ('nmos', 2.0, 0.5, 1, 1), 'XP/XO3': ('pmos', 2.0, 0.5, 1, 1),
+    'XP/XO4': ('pmos', 2.0, 0.5, 1, 1), 'XP/XOT2': ('pmos', 2.0, 0.5, 1, 1),
+    'XP/XO5': ('pmos', 4.0, 0.5, 1, 1), 'XP/XO6': ('pmos', 4.0, 0.5, 1, 1),
+    'XP/XO7': ('nmos', 1.0, 0.5, 1, 1), 'XP/XO8': ('nmos', 1.0, 0.5, 1, 1),
     'XP/XCD': ('cmim', 5.0, 5.0),
 }
 
@@ -155,12 +153,6 @@ def l2(key):
 def height(key):
     """A MOS entry's finger width (its active's height as drawn)."""
     return SIZES[key][1] / SIZES[key][3]
-
-
-def width(key):
-    """A MOS entry's active width as Mos draws it (all its fingers side by side)."""
-    kind, w, l, ng, m = SIZES[key]
-    return 0.3 + ng * m * (l + 0.38)
 
 
 def um(v):
@@ -347,15 +339,11 @@ X_SP = 50.8                                    # where the hold nodes turn down 
 X_RC = 42.5                                    # the replica's capacitor XRCP (XRCN)
 XP0, TOP, BOT = 51.5, 15.0, -10.6    # the pump's left edge, its top (vdd) and gnd rails
 PAIR_PITCH = 1.76                    # the input pair's unit pitch
-X_GRP = 67.05                        # the followers' inputs and the steering switches (XO7, XO8 under them)
-X_VBN = 82.0                         # XVBN in the bottom row (below)
-# the PMOS bias row under the top rail, from XP0; XPVB next to XPB, so that vbn's drop to the NMOS
-# cascodes' gate bar passes over the input pair, left of the followers and the switches
-TOP_ROW = ('XP/XPB', 'XP/XPVB', 'XP/XPT', 'XP/XOT2', 'XP/XO3', 'XP/XO4', 'XP/XVBP')
+X_GRP = 65.6                         # the followers' inputs and the steering switches
 # the pump's vertical wires (x): tail, d1, d2, vbp's turn, oa, ob, dum, xdn/xup, out, pg, the right edge
-X_TAIL, X_D1, X_D2, X_VBP = 58.61, 59.5, 57.4, 93.6
-X_OA, X_OB, X_DUM, X_STEER, X_OUT, X_PG, X_RIGHT = 68.7, 69.84, 74.18, 80.75, 82.55, 95.5, 96.4
-X_CD = 84.25                         # XCD, the dummy node's capacitor
+X_TAIL, X_D1, X_D2, X_VBP = 58.61, 59.5, 57.4, 75.0
+X_OA, X_OB, X_DUM, X_STEER, X_OUT, X_PG, X_RIGHT = 66.9, 65.6, 68.33, 70.5, 72.3, 92.3, 93.3
+X_CD = 74.0                          # XCD, the dummy node's capacitor
 Y_VDD, Y_BOTTOM = 15.6, -13.0        # the vdd strap from the sampler; the cell's bottom edge (clk)
 X_RP = XP0 + 0.8 + 6 * PAIR_PITCH + 0.5                 # the replicas XRPP/XRPN
 X_RPG = X_RP + 0.34 + SIZES['XS/XRPP'][2] / 2 + (SIZES['XS/XRPP'][3] - 1) * (SIZES['XS/XRPP'][2] + 0.38) / 2
@@ -402,13 +390,11 @@ def sampler_half(f, p):
     # switch input fsp: the capacitor's bottom plate (Metal5) down to Metal2
     yf = y0 + 1.5
     stack(f, X_CAP + w + 0.3, yf, 'M2', 'M5')
-    # bias resistor: one straight segment, its fsp end at the bottom (next to fsp's track to the
-    # switches) and its vb end at the top (the long wire of the two, on the quiet node), at the right
-    # of XCB's span, where vb's TopMetal1 tie on the axis stays 1.64 um from the coupling capacitor's
-    # plate
-    xr = X_RB + 3 * RPITCH
-    fs, vb = rppd(f, SIZES[p['RB']][2], xr, y0 + 0.3, key=p['RB'])
+    f.wire('M2', [(X_CAP + w + 0.3, yf), (X_RB + 0.25, yf)])
+    # bias resistor: 4 segments, fsp end first, vb end last, both at the bottom
+    fs, vb, _ = serpentine(f, p['RB'], 4, X_RB, y0 + 0.3)
     via(f, 'V1', fs[0], fs[1], vert=False)
+    f.wire('M2', [fs, (fs[0], yf)])
     o['vb'] = vb
     # switches: XS (input fsp, hold node), XD (dummy, both ends on the hold node), the replica's
     # XSD and XDD; their far sides (hold nodes) at the top, aligned, and their gates toward the axis
@@ -419,8 +405,7 @@ def sampler_half(f, p):
     dmd = Mos(f, p['DD'], swd.right + 0.37, y0 + hs - hd, gate='bot', far='S', same=True)
     assert dmd.right + 0.5 <= X_INV, 'the switches reach the clock inverters'
     ym = y0 + hs - 1.0
-    f.wire('M2', [(X_CAP + w + 0.3, yf), (X_RB + 1.15, yf), (X_RB + 1.15, ym), (swd.t['D'][1] - 0.1, ym)])  # fsp
-    f.wire('M2', [fs, (fs[0], ym)])
+    f.wire('M2', [(fs[0], yf), (fs[0] + 0.9, yf), (fs[0] + 0.9, ym), (swd.t['D'][1] - 0.1, ym)])  # fsp
     # the dummy replica's gate (gnd): its bar carried right, down to the axis bus on Metal2
     g = dmd.t['G']
     f.box('M1', g[0], g[2] - 0.15, X_INV - 0.25, g[2] + 0.15)
@@ -492,7 +477,7 @@ def sampler(cell):
     f.wire('M2', [(gx, mb.t['G'][2]), (mb.t['D'][0] + 0.1, mb.t['G'][2]), (mb.t['D'][0] + 0.1, mb.t['D'][2])])
     o['ib'] = rb
     # vb: XRD1 (vdd to vb, 2 segments, ends at the top), XRD2 (vb to gnd), XCB; the bias resistors'
-    # vb ends (at their tops) joined across the axis on Metal3, fed from XRD1 at the top
+    # vb ends joined across the axis (Metal2), fed from the top on Metal3
     xr = X_RB + 4 * RPITCH
     vdd_end, vb_end, _ = serpentine(f, 'XS/XRD1', 2, xr, -12.5, top_joints=False)
     lo, hi = rppd(f, SIZES['XS/XRD2'][2], xr + 2 * RPITCH, -0.5, key='XS/XRD2')
@@ -500,19 +485,21 @@ def sampler(cell):
     f.box('M1', lo[0] - 0.23, lo[1] - 0.15, lo[0] + 0.23, 0.15)     # XRD2's gnd end to the bus
     vbx = P['vb'][0]
     for y in (P['vb'][1], -P['vb'][1]):
-        stack(f, vbx, y, 'M1', 'M3', vert=False)
+        via(f, 'V1', vbx, y, vert=False)
+    f.box('M2', vbx - 0.1, -P['vb'][1], vbx + 0.1, P['vb'][1])
     stack(f, vb_end[0], vb_end[1], 'M1', 'M3')
-    f.wire('M3', [vb_end, (vb_end[0], 14.3), (vbx, 14.3), (vbx, -P['vb'][1])])
+    f.wire('M3', [vb_end, (vb_end[0], 14.3), (vbx, 14.3), (vbx, P['vb'][1])])
+    via(f, 'V2', vbx, P['vb'][1])
     o['vdd_rd'] = vdd_end
     # XCB as two capacitors of half its area in parallel, one over each half's bias resistor, so
-    # that the halves stay mirror images; their top plates (vb) meet on the axis over vb's Metal3
+    # that the halves stay mirror images; their top plates (vb) meet on the axis over vb's Metal2
     a = round((SIZES['XS/XCB'][1] * SIZES['XS/XCB'][2] / 2) ** 0.5 / 0.005) * 0.005
     for h in (top, bot):
         cmim(h, 'XS/XCB', X_RB + 0.3, 3.0, a, a)
         h.box('TM1', vbx - 0.82, 0.0, vbx + 0.82, 4.0)
         stack(h, X_RB + 0.3 + a + 0.3, 2.7, 'M1', 'M5')                # bottom plate (gnd) to the axis bus
         h.box('M1', X_RB + a + 0.45, 0.0, X_RB + a + 0.75, 2.7)
-    stack(f, vbx, 0.0, 'M3', 'TM1')
+    stack(f, vbx, 0.0, 'M2', 'TM1')
     # clock inverters on the axis: each a column, NMOS above the axis and PMOS below, the gates
     # joined on the axis; order XI (clk -> clkb), XJ (clkb -> clkd), XK (clkb -> clkx)
     xi = X_INV
@@ -589,9 +576,6 @@ def stack_block(f, x0, seq, types, tap, rail=True):
     the cascode's right strip on Metal1, and the middle nodes of a type meet on a Metal2 bus over the
     mirror row; the cascodes' left strips (outputs) reach Metal3 buses over the cascode row; each
     mirror's gate goes up on Metal2 to its net's output bus; the cascodes' gates share one poly bar.
-    The mirrors' gate nets take the lowest buses, so that a gate's Metal2 ends at least two buses
-    under its column's output via where the two nets differ; where they are one net (a diode
-    through its cascode) one Via2 serves both.
     Returns {'mid': {net: (x1, x2, y)}, 'out': {net: (x1, x2, y)}, 'casc': (x1, x2, y) (Metal1),
     'width'}."""
     cols = ['X'] + list(seq) + ['X']
@@ -607,16 +591,15 @@ def stack_block(f, x0, seq, types, tap, rail=True):
         (ptap if tap == 'p' else ntap)(f, x0 - 0.35, 0.0, x0 + width + 0.45, 0.3)   # under the dummies' spines too
     mids = sorted({t[3] for t in types.values()})
     outs = []
-    for i in (2, 4):          # the mirrors' gate nets first, then the outputs
-        for t in sorted(types):
-            if types[t][i] not in outs:
-                outs.append(types[t][i])
+    for t in sorted(types):
+        for net in (types[t][4], types[t][2]):
+            if net not in outs:
+                outs.append(net)
     def tracks(h, n):   # Metal2/3 tracks over a row of height h, 0.41 um apart or spread out
         return [0.105 + k * (0.41 if n >= 4 else (h - 0.5) / max(1, n - 1)) for k in range(n)]
 
     tm = {net: yL + t for net, t in zip(mids, tracks(hL, len(mids)))}
     to = {net: yU + t for net, t in zip(outs, tracks(hU, len(outs)))}
-    assert all(t[2] == t[4] or to[t[4]] - to[t[2]] >= 0.5 for t in types.values()), 'a gate bus under its output'
     if tap == 'n':   # one implant over the whole PMOS block
         f.box('pSD', x0 - 0.18, yL - 0.3, x0 + width + 0.18, yU + hU + 0.3)
     span = {}
@@ -639,7 +622,7 @@ def stack_block(f, x0, seq, types, tap, rail=True):
                       max(sx + 0.16, bar[1]), bar[2] + 0.15 if bar is not Uu.t['S'] else bar[2] + 0.105)
             continue
         Lk, Uk, g, mid, out = types[t]
-        Lu = Unit(f, Lk, xc, yL, gate='top', far='S', nogate=True, bare=True)
+        Lu = Unit(f, Lk, xc, yL, gate='top', far='S', bare=True)
         Uu = Unit(f, Uk, xc, yU, gate='top', far='S', odd=True, nogate=True, bare=True)
         r, lft = Lu.strips[1], Uu.strips[0]
         f.box('M1', r - 0.08, yL + hL, r + 0.08, yU - 0.3)                      # middle node
@@ -649,21 +632,11 @@ def stack_block(f, x0, seq, types, tap, rail=True):
         via(f, 'V2', lft, to[out], vert=True, vhi=False)
         f.box('M2', lft - 0.1, to[out] - 0.145, lft + 0.1, to[out] + 0.575)
         extend('out', out, lft, to[out])
-        # the mirror's gate: its poly bar carried left of the finger, the contact and Metal1 pad at
-        # xc + 0.27 .. 0.53 (a pad centred on a 0.3 um finger would come 0.11 um from the middle
-        # node's Metal1), then Metal2 up to its bus
-        ya = yL + hL
-        f.box('GatPoly', xc + 0.25, ya + 0.10, Lu.fingers[0] + l / 2, ya + 0.42)
-        f.box('Cont', xc + 0.32, ya + 0.19, xc + 0.48, ya + 0.35)
-        f.box('M1', xc + 0.27, ya + 0.19, xc + 0.53, ya + 0.55)
-        gx, gy = xc + 0.4, ya + 0.37
-        via(f, 'V1', gx, gy)
+        gx, gy = Lu.fingers[0], Lu.t['G'][2]                                   # mirror gate up to its bus
+        via(f, 'V1', gx, gy, vert=False)
         f.box('M2', gx - 0.1, gy, gx + 0.1, to[g])
-        if g == out:
-            f.box('M2', lft - 0.1, to[g] - 0.145, gx + 0.1, to[g] + 0.145)
-        else:
-            via(f, 'V2', gx, to[g], vert=True, vhi=False)
-            extend('out', g, gx, to[g])
+        via(f, 'V2', gx, to[g], vert=True, vhi=False)
+        extend('out', g, gx, to[g])
         fingers.append(Uu.fingers[0])
     top = yU + hU
     f.box('GatPoly', fingers[0] - 0.15, top + 0.10, fingers[-1] + 0.15, top + 0.42)
@@ -688,10 +661,7 @@ def pump(cell):
     nb = stack_block(Frame(cell, 0, BOT, 1), XP0, nseq, nt, 'p')
     pt = {'A': ('XP/XPU', 'XP/XPUC', 'pg', 'pm', 'pg'), 'B': ('XP/XUP', 'XP/XUPC', 'pg', 'xupm', 'xup')}
     pseq = pattern({t: SIZES[v[0]][4] for t, v in pt.items()})
-    # the PMOS block at the NMOS block's right end, or past the PMOS bias row if that is longer
-    top_end = XP0 + sum(width(k) + 0.5 for k in TOP_ROW) - 0.5
-    xpb = max(XP0 + nb['width'] - (len(pseq) + 2) * (SIZES['XP/XPU'][2] + 0.89) + 0.21, top_end + 0.7)
-    assert xpb + (len(pseq) + 2) * (SIZES['XP/XPU'][2] + 0.89) + 0.24 <= X_RIGHT, 'the PMOS block passes the right edge'
+    xpb = XP0 + nb['width'] - (len(pseq) + 2) * (SIZES['XP/XPU'][2] + 0.89) + 0.21
     pf = Frame(cell, 0, TOP, -1)
     pb = stack_block(pf, xpb, pseq, pt, 'n', rail=False)
     # one NWell over every PMOS of the pump above the axis (the top rows, the followers' loads)
@@ -756,58 +726,18 @@ def pump(cell):
         f.box('M3', X_SP - 0.1, sy * 2.34 - 0.1, max(xg) + 0.1, sy * 2.34 + 0.1)
         xd = [u.strips[1] for tt, u in units if tt == t]
         f.box('M2', min(xd) - 0.1, sy * 1.0 - 0.1, max(xd) + 0.1, sy * 1.0 + 0.1)
-
-    def diode(fr, m, gx=None):   # a device's gate to its drain, on Metal2
-        g, d = m.t['G'], m.t['D']
-        gx = m.fingers[0] if gx is None else gx
-        if d[1] - d[0] < 0.3:    # one drain strip: enough Metal1 under its via
-            fr.box('M1', d[0] - 0.05, d[2] - 0.15, d[1] + 0.05, d[2] + 0.15)
-        via(fr, 'V1', gx, g[2], vert=False)
-        fr.wire('M2', [(gx, g[2]), (d[0] + 0.1, g[2]), (d[0] + 0.1, d[2])])
-
-    # the followers' inputs and the steering switches, drawn as two mirror images about the axis:
-    # XO5 XO6 XSUD XSUO (PMOS, above) and XO1 XO2 XSDD XSDO (NMOS, below), gates toward the axis;
-    # the switch pairs at one x in both halves (the PMOS inputs are the wider), so that pul and
-    # pulb cross between them and out leaves both on one track
-    grp = {}
-    x_sw = X_GRP + max(width(a) + 0.52 + width(b) + 0.7 for a, b in (('XP/XO5', 'XP/XO6'), ('XP/XO1', 'XP/XO2')))
-    for sy, keys in ((1, ('XP/XO5', 'XP/XO6', 'XP/XSUD', 'XP/XSUO')), (-1, ('XP/XO1', 'XP/XO2', 'XP/XSDD', 'XP/XSDO'))):
-        g = Frame(cell, 0, 0, sy)
-        x = X_GRP
-        ms = []
-        for key in keys:
-            if key.endswith(('SUD', 'SDD')):
-                x = x_sw
-            ms.append(Mos(g, key, x, 2.2, gate='bot', far='S'))
-            x = ms[-1].right + (0.52 if key.endswith(('O5', 'O1')) else 0.7)
-        a, b, c, d = ms
-        g.box('M1', a.t['S'][0], a.t['S'][2] - 0.105, b.t['S'][1], a.t['S'][2] + 0.105)   # ot1 / ot2
-        g.box('M1', c.t['S'][0], c.t['S'][2] - 0.105, d.t['S'][1], c.t['S'][2] + 0.105)   # xdn / xup
-        diode(g, b)
-        for m in (a, c, d):   # gate bars carried toward the axis at their first finger, where their nets arrive
-            gb = m.t['G']
-            g.box('M1', gb[0], 1.0, gb[0] + 0.3, gb[2])
-        grp[sy] = ms
-    f.box('pSD', X_GRP - 0.18, 1.9, grp[1][-1].right + 0.18, 2.2 + max(m.h for m in grp[1]) + 0.3)
-    o['grp'] = grp
     # ---- the rows hanging from the rails: PMOS bias and follower loads under the top rail, NMOS bias
-    # and follower loads under the gnd rail ----
+    # and follower loads over... under the gnd rail ----
     tf, bf = Frame(cell, 0, TOP, -1), Frame(cell, 0, BOT + 0.3, -1)
     ntap(f, XP0, TOP - 0.3, xpb + pb['width'] + 0.45, TOP)       # the top rail, under both
     top_row, x = {}, XP0
-    for key in TOP_ROW:
+    for key in ('XP/XPB', 'XP/XPT', 'XP/XPVB', 'XP/XOT2', 'XP/XO3', 'XP/XO4', 'XP/XVBP'):
         top_row[key] = Mos(tf, key, x, 0.81, gate='top', far='S')
         x = top_row[key].right + 0.5
     f.box('pSD', XP0 - 0.18, TOP - 3.11, x - 0.32, TOP - 0.51)
-    # the NMOS bias row: the ib devices from the left; the followers' loads XO7 and XO8 under the
-    # PMOS inputs XO5 and XO6 (ob and dum then rise on one track each); XVBN at X_VBN, where its drop
-    # lands on the cascodes' gate bar between columns (A, C) whose output stubs end 0.5 um or more
-    # under that bar
     bot_row, x = {}, XP0
-    for key in ('XP/XB1', 'XP/XB0', 'XP/XNVB', 'XP/XOT1', 'XP/XO7', 'XP/XO8', 'XP/XVBN'):
-        at = {'XP/XO7': grp[1][0].x, 'XP/XO8': grp[1][1].x, 'XP/XVBN': X_VBN}.get(key, x)
-        assert at >= x, key + ' overlaps its left neighbour in the bottom row'
-        bot_row[key] = Mos(bf, key, at, 0.81, gate='top', far='S')
+    for key in ('XP/XB1', 'XP/XB0', 'XP/XNVB', 'XP/XOT1', 'XP/XVBN', 'XP/XO7', 'XP/XO8'):
+        bot_row[key] = Mos(bf, key, x, 0.81, gate='top', far='S')
         x = bot_row[key].right + 0.5
     T, B = top_row, bot_row
 
@@ -823,10 +753,38 @@ def pump(cell):
     gline(bf, ['XP/XB1', 'XP/XOT1'])          # ib_cp
     gline(bf, ['XP/XO7', 'XP/XO8'])           # ob
 
+    def diode(fr, m, gx=None):   # a device's gate to its drain, on Metal2
+        g, d = m.t['G'], m.t['D']
+        gx = m.fingers[0] if gx is None else gx
+        if d[1] - d[0] < 0.3:    # one drain strip: enough Metal1 under its via
+            fr.box('M1', d[0] - 0.05, d[2] - 0.15, d[1] + 0.05, d[2] + 0.15)
+        via(fr, 'V1', gx, g[2], vert=False)
+        fr.wire('M2', [(gx, g[2]), (d[0] + 0.1, g[2]), (d[0] + 0.1, d[2])])
+
     for fr, key in ((tf, 'XP/XPB'), (tf, 'XP/XO3'), (tf, 'XP/XVBP'), (bf, 'XP/XB0'), (bf, 'XP/XVBN'), (bf, 'XP/XO7')):
         m = (T.get(key) or B.get(key))
         diode(fr, m, m.t['D'][0] + 0.1 if key in ('XP/XPB', 'XP/XB0') else None)
     o['top_row'], o['bot_row'] = T, B
+    # the followers' inputs and the steering switches, drawn as two mirror images about the axis:
+    # XO5 XO6 XSUD XSUO (PMOS, above) and XO1 XO2 XSDD XSDO (NMOS, below), gates toward the axis
+    grp = {}
+    for sy, keys in ((1, ('XP/XO5', 'XP/XO6', 'XP/XSUD', 'XP/XSUO')), (-1, ('XP/XO1', 'XP/XO2', 'XP/XSDD', 'XP/XSDO'))):
+        g = Frame(cell, 0, 0, sy)
+        x = X_GRP
+        ms = []
+        for key in keys:
+            ms.append(Mos(g, key, x, 2.2, gate='bot', far='S'))
+            x = ms[-1].right + (0.52 if key.endswith(('O5', 'O1')) else 0.7)
+        a, b, c, d = ms
+        g.box('M1', a.t['S'][0], a.t['S'][2] - 0.105, b.t['S'][1], a.t['S'][2] + 0.105)   # ot1 / ot2
+        g.box('M1', c.t['S'][0], c.t['S'][2] - 0.105, d.t['S'][1], c.t['S'][2] + 0.105)   # xdn / xup
+        diode(g, b)
+        for m in (a, c, d):   # gate bars carried toward the axis, where their nets arrive
+            gb = m.t['G']
+            g.box('M1', gb[0], 1.0, gb[1], gb[2])
+        grp[sy] = ms
+    f.box('pSD', X_GRP - 0.18, 1.9, grp[1][-1].right + 0.18, 2.2 + grp[1][0].h + 0.3)
+    o['grp'] = grp
     wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb)
     return o
 
@@ -877,9 +835,8 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     ys = a.t['S'][2]
     drop(x, y, ys, 'M3', 'M2', 'M1')
     f.box('M1', x, ys - 0.105, a.t['S'][0], ys + 0.105)
-    # ot1: XOT1's drain to the NMOS followers' sources (from its last drain strip, clear of the
-    # replica XRPN's gate stack)
-    x, y = B['XP/XOT1'].t['D'][1] - 0.1, D(bf, B['XP/XOT1'])[1]
+    # ot1: XOT1's drain to the NMOS followers' sources
+    x, y = D(bf, B['XP/XOT1'])
     a = grp[-1][0]
     drop(x, y, -5.15, 'M4', 'M2', 'M2', True, False)
     xs0 = a.strips[0]
@@ -902,17 +859,15 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     f.wire('M2', [(X_OB, dy), (dx, dy)])
     drop(X_OB, yo, dy, 'M4', 'M2', 'M2', False, False)
     # dum: a Metal4 spine from XO8 to XO4, through XO2 and XO6 (diodes), with Metal2 to XSDD and XSUD
-    # (XOT2 and XO3 lie over the spine in the top row: it turns along it on Metal4 to XO4's drain)
     xo, yo = D(bf, B['XP/XO8'])
     f.wire('M2', [(xo, yo), (X_DUM, yo)])
     xt, yt = D(tf, T['XP/XO4'])
-    stack(f, X_DUM, yo, 'M2', 'M4', False)
-    stack(f, xt, yt, 'M2', 'M4', False)
-    f.wire('M4', [(X_DUM, yo), (X_DUM, yt), (xt, yt)])
+    f.wire('M2', [(xt, yt), (X_DUM, yt)])
+    drop(X_DUM, yo, yt, 'M4', 'M2', 'M2', False, False)
     for sy in (1, -1):
         b, c = grp[sy][1], grp[sy][2]
         stack(f, X_DUM, sy * b.t['D'][2], 'M2', 'M4')
-        f.wire('M2', [(X_DUM, sy * b.t['D'][2]), (X_DUM, sy * c.t['D'][2]), (c.t['D'][0] + 0.1, sy * c.t['D'][2])])
+        f.wire('M2', [(X_DUM, sy * c.t['D'][2]), (c.t['D'][0] + 0.1, sy * c.t['D'][2])])
     # XCD: dum on the top plate (through TopVia1 at the left), gnd on the bottom plate (a Metal5
     # strap down to the gnd rail)
     cmim(f, 'XP/XCD', X_CD, -2.5)
@@ -924,15 +879,12 @@ def wire_pump(cell, o, nb, pb, tf, bf, T, B, grp, xpb):
     stack(f, X_CD + 2.0, BOT + 0.15, 'M1', 'M5')
     # xdn: the NMOS block's bus to XSDD and XSDO's sources; xup likewise from the PMOS block
     c = grp[-1][3]
-    y = nY(nb['out']['xdn'][2])
-    f.box('M3', nb['out']['xdn'][0], y - 0.1, X_STEER + 0.145, y + 0.1)
-    drop(X_STEER, y, -c.t['S'][2], 'M4', 'M3', 'M1', v1=False)
+    drop(X_STEER, nY(nb['out']['xdn'][2]), -c.t['S'][2], 'M4', 'M3', 'M1', v1=False)
     f.box('M1', X_STEER - 0.15, -c.t['S'][2] - 0.15, c.strips[0] + 0.08, -c.t['S'][2] + 0.15)
     c = grp[1][3]
     y = pY(pb['out']['xup'][2])
     f.box('M3', X_STEER - 0.145, y - 0.1, pb['out']['xup'][0], y + 0.1)
-    stack(f, X_STEER, c.t['S'][2], 'M1', 'M3')     # the bus passes next to XSUO's source bar
-    f.wire('M3', [(X_STEER, y), (X_STEER, c.t['S'][2])])
+    drop(X_STEER, y, c.t['S'][2], 'M4', 'M3', 'M1', v1=False)
     f.box('M1', X_STEER - 0.15, c.t['S'][2] - 0.15, c.strips[0] + 0.08, c.t['S'][2] + 0.15)
     # pg: the NMOS block's bus to the PMOS block's, on Metal4 at the right end
     y1, y2 = nY(nb['out']['pg'][2]), pY(pb['out']['pg'][2])
