@@ -431,7 +431,7 @@ AMP=$(awk -v c="$LCTL" 'NR > 1 && $4 > c - 0.05 && $4 < c + 0.05 { d = $2 - $3; 
 # is exact at the code it was measured at and only scaled by tau at the others. The loop set: the
 # preset's code (BLOCKRUNS_PTRIM), at which the model's step runs. The full set: the code the
 # logic's trim sets after lock for the lock band found above, from the RTL by benches/trim_code.sh
-# (nossclk_trim's TRIM_CODE, one lower at or below nossclk_regs's TRIM_BAND_INIT, each read from
+# (nossclk_trim's TRIM_CODE, or its TRIM_CODE_LOW at or below nossclk_regs's TRIM_BAND_INIT, each read from
 # its declaration and not typed here a second time: it stops where they or the rule cannot be
 # read as it expects).
 # The full set measures a second table (kss_acq, written with kss_acq_code) at the acquisition
@@ -446,7 +446,7 @@ if [ "$SET" = loop ]; then
 else
   TRIMC=$(bash "$ROOT/benches/trim_code.sh" "$LBAND") || lib_die "no trim code for lock band $LBAND from the RTL (benches/trim_code.sh, above)"
   KCODE=$(awk '$1 == "code" { print $2 }' <<<"$TRIMC")
-  KCODE_WHY="the trim's code for lock band $LBAND: TRIM_CODE $(awk '$1 == "trim_code" { print $2 }' <<<"$TRIMC"), one lower at or below TRIM_BAND_INIT $(awk '$1 == "trim_band" { print $2 }' <<<"$TRIMC"), read from rtl/"
+  KCODE_WHY="the trim's code for lock band $LBAND: TRIM_CODE $(awk '$1 == "trim_code" { print $2 }' <<<"$TRIMC"), TRIM_CODE_LOW $(awk '$1 == "trim_code_low" { print $2 }' <<<"$TRIMC") at or below TRIM_BAND_INIT $(awk '$1 == "trim_band" { print $2 }' <<<"$TRIMC"), read from rtl/"
   ACODE=$(awk '$1 == "acq_code" { print $2 }' <<<"$TRIMC")
   [[ "$ACODE" =~ ^[0-9]+$ ]] && [ "$ACODE" -le 15 ] || lib_die "the acquisition code '$ACODE' (benches/trim_code.sh) is not 0 .. 15"
   [ "$ACODE" != "$KCODE" ] || lib_die "the trim's code $KCODE is the acquisition code PTRIM_ACQ: the two tables would be one (not handled here)"

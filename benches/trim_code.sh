@@ -3,10 +3,11 @@
 # in band BAND, and the acquisition code, read from the RTL (benches/blockruns.sh measures kss at both; tests:
 # tests/trim_code/run_tests.sh).
 #   bash benches/trim_code.sh BAND [RTL_DIR]     (RTL_DIR: default rtl/ of the project)
-# Prints 'code N', 'trim_code T', 'trim_band B' and 'acq_code A' on stdout: T is TRIM_CODE, the default of
-# nossclk_trim's parameter, B is TRIM_BAND_INIT, the default of nossclk_regs's parameter (the
-# TRIM_BAND register's reset value), and N = T - 1 for BAND <= B, else T: the rule of nossclk_trim
-# (target <= ... (bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE). It leaves out the case of a
+# Prints 'code N', 'trim_code T', 'trim_code_low L', 'trim_band B' and 'acq_code A' on stdout: T is
+# TRIM_CODE and L TRIM_CODE_LOW, the defaults of nossclk_trim's parameters, B is TRIM_BAND_INIT, the
+# default of nossclk_regs's parameter (the TRIM_BAND register's reset value), and N = L for BAND <=
+# B, else T: the rule of nossclk_trim (target <= ... (bank <= trim_band) ? TRIM_CODE_LOW :
+# TRIM_CODE). It leaves out the case of a
 # search whose step did not fall (trim_sat: the code stays PTRIM_OVR), and a TRIM_BAND written
 # after reset. A is PTRIM_ACQ, the acquisition code (the localparam of nossclk_ctrl, PTRIM_OVR's
 # reset value: the bank search, the helper loop and the capture run at it until the trim), which
@@ -49,9 +50,10 @@ param() { # FILE NAME: the default N of "parameter logic [3:0] NAME = 4'dN" (its
   echo "$v"
 }
 T=$(param nossclk_trim.sv TRIM_CODE)
+L=$(param nossclk_trim.sv TRIM_CODE_LOW)
 B=$(param nossclk_regs.sv TRIM_BAND_INIT)
-[ "$(grep -cE "target[[:space:]]*<=.*\(bank[[:space:]]*<=[[:space:]]*trim_band\)[[:space:]]*\?[[:space:]]*TRIM_CODE[[:space:]]*-[[:space:]]*4'd1[[:space:]]*:[[:space:]]*TRIM_CODE[[:space:]]*;" "$RTL/nossclk_trim.sv")" = 1 ] \
-  || die "$RTL/nossclk_trim.sv does not set its target as '(bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE' (once): the rule here is stale"
+[ "$(grep -cE "target[[:space:]]*<=.*\(bank[[:space:]]*<=[[:space:]]*trim_band\)[[:space:]]*\?[[:space:]]*TRIM_CODE_LOW[[:space:]]*:[[:space:]]*TRIM_CODE[[:space:]]*;" "$RTL/nossclk_trim.sv")" = 1 ] \
+  || die "$RTL/nossclk_trim.sv does not set its target as '(bank <= trim_band) ? TRIM_CODE_LOW : TRIM_CODE' (once): the rule here is stale"
 [ "$(grep -cE "^[[:space:]]*trim_band[[:space:]]*<=[[:space:]]*TRIM_BAND_INIT[[:space:]]*;" "$RTL/nossclk_regs.sv")" = 1 ] \
   || die "$RTL/nossclk_regs.sv does not reset trim_band to TRIM_BAND_INIT (once): the rule here is stale"
 # the acquisition code: nossclk_ctrl's localparam, passed down unchanged, PTRIM_OVR's reset
@@ -76,9 +78,9 @@ if sed 's://.*::' "${SV[@]}" | grep -oE "\.PTRIM_ACQ[[:space:]]*\([^)]*\)" | gre
 fi
 [ "$(grep -cE "^[[:space:]]*ptrim_ovr[[:space:]]*<=[[:space:]]*PTRIM_ACQ[[:space:]]*;" "$RTL/nossclk_regs.sv")" = 1 ] \
   || die "$RTL/nossclk_regs.sv does not reset ptrim_ovr to PTRIM_ACQ (once): the acquisition code here is stale"
-[ "$T" -ge 1 ] || die "TRIM_CODE = $T leaves no code one lower"
-if [ "$BAND" -le "$B" ]; then N=$((T - 1)); else N=$T; fi
+if [ "$BAND" -le "$B" ]; then N=$L; else N=$T; fi
 echo "code $N"
 echo "trim_code $T"
+echo "trim_code_low $L"
 echo "trim_band $B"
 echo "acq_code $A"

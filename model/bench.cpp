@@ -334,7 +334,7 @@ Fails case_no_fb(const Params& base, std::vector<std::string>& notes) {
 }
 
 // the trim's band register: TRIM_BAND written 15 (every band is at or below it) gives
-// TRIM_CODE - 1 (6), written 0 (only band 0 is) gives TRIM_CODE (7) on a corner that does not land on
+// TRIM_CODE_LOW (3), written 0 (only band 0 is) gives TRIM_CODE (7) on a corner that does not land on
 // band 0; the code is read back from the pin and PTRIM, and the loop stays locked at it
 Fails case_trim_band(const Params& p, uint8_t trim_band, int want_code, std::vector<std::string>& notes) {
   Fails f;
@@ -900,7 +900,7 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
   run("forced_bands_typ", [&](auto& n) { return case_forced_bands(typ, n); });
   run("forced_bands_slow", [&](auto& n) { return case_forced_bands(slow, n); });
   run("forced_bands_fast", [&](auto& n) { return case_forced_bands(fast, n); });
-  run("trim_band_all", [&](auto& n) { return case_trim_band(typ, 15, 6, n); });
+  run("trim_band_all", [&](auto& n) { return case_trim_band(typ, 15, 3, n); });
   run("trim_band_none", [&](auto& n) { return case_trim_band(typ, 0, 7, n); });
   // the disturbances that the loop absorbs (100 ns kicks up to 5 MHz, the kicks of 3 MHz at typ
   // and 1 MHz at fast, a 3 MHz step held 3 us) and the losses it cannot ride (20 MHz held 8 us)

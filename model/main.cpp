@@ -284,8 +284,8 @@ int cmd_logic(const Args& a) {
 
 // emulate the bank search's windows at hold_v (counts floored), the final band (the nearer of f
 // and f + 1), the step of the final pair (unquantised), and the trim's code by its rule
-// (rtl/nossclk_trim.sv: TRIM_CODE - 1 on the bands 0..TRIM_BAND, TRIM_CODE below them)
-constexpr int TRIM_CODE = 7, TRIM_BAND = 2;
+// (rtl/nossclk_trim.sv: TRIM_CODE_LOW on the bands 0..TRIM_BAND, TRIM_CODE below them)
+constexpr int TRIM_CODE = 7, TRIM_CODE_LOW = 3, TRIM_BAND = 2;
 struct TrimView {
   int band;
   double step;  // count(f) - count(f + 1) of the final pair at W, unquantised (14 and 15 if f = 15)
@@ -303,7 +303,7 @@ TrimView search_view(const Params& p, int log2w) {
   int best = code;
   if (code < 15 && std::fabs(count(code + 1) - 4 * W) < std::fabs(count(code) - 4 * W)) best = code + 1;
   double step = code < 15 ? exact(code) - exact(code + 1) : exact(14) - exact(15);
-  return {best, step, best <= TRIM_BAND ? TRIM_CODE - 1 : TRIM_CODE};
+  return {best, step, best <= TRIM_BAND ? TRIM_CODE_LOW : TRIM_CODE};
 }
 
 // the trim over the reference range: for every corner's params and every reference in

@@ -14,7 +14,7 @@
 //                          less half the reads in it (nossclk_lockdet; 0 counts as 1; its
 //                          excursion chain does not read it)
 //  5 SEARCH_LOG2W rw 7     window W = 2^value clk cycles; a write is clamped to 4..10
-//  6 TRIM_BAND    rw 2     [3:0] the trim's code is one lower when the search's final band is at
+//  6 TRIM_BAND    rw 2     [3:0] the trim's code is TRIM_CODE_LOW when the search's final band is at
 //                          or below this code (nossclk_trim); [7:4] read 0
 //  7 FLL_WAIT     rw 16    the longest helper-loop time, in units of 64 clk cycles (13 us); FLL
 //                          ends earlier when the sub-sampling loop has captured or is near

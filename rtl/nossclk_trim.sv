@@ -15,14 +15,21 @@
 // reads with the present blocks tracks the loop gain, and none of its outputs (hold, bank, ss_en,
 // the helper) gives the locked loop a stimulus of known size for a closed-loop reading
 // (docs/notes/logic-trim-honest.md, attempts 1 to 5).
-// Rule: target = TRIM_CODE - 1 (6) if the search's final band is at or below TRIM_BAND (the
+// Rule: target = TRIM_CODE_LOW (3) if the search's final band is at or below TRIM_BAND (the
 // register, reset 2: the three top bands), else TRIM_CODE (7). The band step falls with the code
 // along the bank by the f^3 law (about 3 % a code), so within a corner the final band's code
 // orders its step without the counts' quantisation; the corners' own block runs land slow on its
-// top bands (where its step is the largest) and typ and fast lower. A search whose step did not fall
-// (no fb_clk, equal counts: step = 0 from nossclk_search) sets trim_sat and leaves the target at
-// PTRIM_OVR. STEP (the register) is the counted step of the final pair, taken to W = 128, for the
-// reader.
+// top bands, where its loop gain is the highest, and typ and fast lower. A search whose step did
+// not fall (no fb_clk, equal counts: step = 0 from nossclk_search) sets trim_sat and leaves the
+// target at PTRIM_OVR. STEP (the register) is the counted step of the final pair, taken to W =
+// 128, for the reader.
+// Why TRIM_CODE_LOW is 3: with the detector's gain read as in lock (the phase standing still:
+// docs/notes/char-kss-standing-phase.md) the slow corner at the code one lower (6) gave 5.16 MHz,
+// over the specification's 5 MHz. The detector's charge per radian at slow, ctl 0.7 V, read with
+// the phase standing still, at codes 6 / 5 / 4 / 3 / 2: see docs/notes/loop-bandwidth-settled-
+// pump.md (attempt 4), which puts code 3 near the middle of the row. A lower code does not lower
+// the gain at every corner (at typ, fast and tt with high supplies code 4 gave more charge per
+// radian than code 7, same note, attempt 1), so only the top bands, where slow lands, take it.
 // Why the code and not the counted step against a threshold: the step of the final pair is the
 // difference of two windows, within +-1 count at W = 128 (each window's count has an error
 // uniform over one count, sigma 0.29, that the reference's phase sets; the difference sigma 0.41
@@ -64,6 +71,7 @@
 module nossclk_trim #(
     parameter int          MOVE_CYCLES = 16,
     parameter logic [3:0]  TRIM_CODE   = 4'd7,
+    parameter logic [3:0]  TRIM_CODE_LOW = 4'd3,   // at or below TRIM_BAND: the rule above
     parameter logic [3:0]  PTRIM_ACQ            // PTRIM_OVR's reset value (no default: the top sets it)
 ) (
     input  logic       clk,
@@ -73,7 +81,7 @@ module nossclk_trim #(
     input  logic [7:0] step_in,     // the search's band step at its window, counts
     input  logic [3:0] bank,        // the search's final band (valid with calc)
     input  logic [3:0] log2w,       // the search's window (held from its start), 4..10
-    input  logic [3:0] trim_band,   // TRIM_BAND: the lowest code of the bands trimmed one lower
+    input  logic [3:0] trim_band,   // TRIM_BAND: the highest band code trimmed to TRIM_CODE_LOW
     input  logic [3:0] ptrim_ovr,
     input  logic       go,          // the sequencer's TRIM state (after lock)
     output logic [3:0] ptrim_q,
@@ -112,7 +120,7 @@ module nossclk_trim #(
       if (calc) begin
         step       <= (|step_w7[13:8]) ? 8'hFF : step_w7[7:0];
         trim_sat   <= (step_in == 8'd0);
-        target     <= (step_in == 8'd0) ? ptrim_ovr : (bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE;
+        target     <= (step_in == 8'd0) ? ptrim_ovr : (bank <= trim_band) ? TRIM_CODE_LOW : TRIM_CODE;
         trim_ready <= 1'b1;
       end
       // move toward the target, one code each MOVE_CYCLES cycles

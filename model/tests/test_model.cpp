@@ -1075,7 +1075,7 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
   }
   // the recorded copies of block runs: each corner's (CI's clean-clone run of commit 575c2ff) runs,
   // on the band and code that its own comment and the trim's rule give (bank_code from the line
-  // "the loop locks in band B", ptrim_code TRIM_CODE 7, or 6 at or below TRIM_BAND 2); the typ file
+  // "the loop locks in band B", ptrim_code TRIM_CODE 7, or TRIM_CODE_LOW 3 at or below TRIM_BAND 2); the typ file
   // before the fold (noise_ref_s2_hz) makes run exit 2 with nothing on stdout and name the key it
   // lacks, and step still takes it (the commands but run read such a file)
   {
@@ -1105,7 +1105,7 @@ void test_program(const std::string& bin, const std::string& scratch, const std:
       check(band >= 0 && band <= 15, std::string("program: the ") + c + " copy names its lock band");
       check(run_fig(pf, out, err) == 0, std::string("program: run takes the recorded ") + c + " copy");
       near(value(out, "bank_code"), band, 0, std::string("program: run on the ") + c + " copy locks on the band its comment gives");
-      near(value(out, "ptrim_code"), band <= 2 ? 6 : 7, 0, std::string("program: run on the ") + c + " copy trims to the rule's code");
+      near(value(out, "ptrim_code"), band <= 2 ? 3 : 7, 0, std::string("program: run on the ") + c + " copy trims to the rule's code");
       check(std::isfinite(value(out, "jitter_ps")), std::string("program: run on the ") + c + " copy gives jitter_ps");
     }
     {

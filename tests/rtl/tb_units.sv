@@ -427,12 +427,12 @@ module tb_units;
                                {tv[12], tv[11]}));
   endtask
 
-  // the bench's copy of the trim's rule (nossclk_trim's TRIM_CODE and nossclk_regs's TRIM_BAND
-  // reset value; the case trim_code_matches checks that they agree): code TB_CODE - 1 on the bands
-  // 0..TB_BAND, TB_CODE below them
-  localparam logic [3:0] TB_CODE = 4'd7, TB_BAND = 4'd2;
+  // the bench's copy of the trim's rule (nossclk_trim's TRIM_CODE and TRIM_CODE_LOW and nossclk_regs's
+  // TRIM_BAND reset value; the case trim_code_matches checks that they agree): code TB_CODE_LOW on
+  // the bands 0..TB_BAND, TB_CODE below them
+  localparam logic [3:0] TB_CODE = 4'd7, TB_CODE_LOW = 4'd3, TB_BAND = 4'd2;
   function automatic logic [3:0] code_for(input logic [3:0] b);
-    return (b <= TB_BAND) ? TB_CODE - 4'd1 : TB_CODE;
+    return (b <= TB_BAND) ? TB_CODE_LOW : TB_CODE;
   endfunction
 
   // a trim case: the oscillator's base and band step; want_sat: the step does not fall (trim_sat,
@@ -1108,9 +1108,11 @@ module tb_units;
     report("top_run_low", !t_fll_en && !t_div_en && !t_ss_en && t_hold && !t_lock &&
            tv[13] == 8'd0, $sformatf("STATE %0d", tv[13]));
 `ifndef GATE
-    ok = (u_top.u_trim.TRIM_CODE == TB_CODE) && (u_top.u_regs.TRIM_BAND_INIT == TB_BAND);
-    trim_table_text = $sformatf("nossclk_trim's TRIM_CODE %0d, nossclk_regs's TRIM_BAND_INIT %0d; the bench's %0d and %0d",
-                                u_top.u_trim.TRIM_CODE, u_top.u_regs.TRIM_BAND_INIT, TB_CODE, TB_BAND);
+    ok = (u_top.u_trim.TRIM_CODE == TB_CODE) && (u_top.u_trim.TRIM_CODE_LOW == TB_CODE_LOW) &&
+         (u_top.u_regs.TRIM_BAND_INIT == TB_BAND);
+    trim_table_text = $sformatf("nossclk_trim's TRIM_CODE %0d and TRIM_CODE_LOW %0d, nossclk_regs's TRIM_BAND_INIT %0d; the bench's %0d, %0d and %0d",
+                                u_top.u_trim.TRIM_CODE, u_top.u_trim.TRIM_CODE_LOW, u_top.u_regs.TRIM_BAND_INIT,
+                                TB_CODE, TB_CODE_LOW, TB_BAND);
 `else
     ok = 1'b1;
     trim_table_text = "not read on the netlist (no parameters there; regs_reset_values and the trim cases check the codes)";

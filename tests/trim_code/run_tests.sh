@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Tests of benches/trim_code.sh (the trim's code for a final band, read from the RTL). Known answers
-# on the tree's rtl/, then on edited copies of it in a folder of the test's own: a moved TRIM_CODE
-# or TRIM_BAND_INIT must move the answer (the script reads them, it does not hold them), and a
+# on the tree's rtl/, then on edited copies of it in a folder of the test's own: a moved TRIM_CODE,
+# TRIM_CODE_LOW or TRIM_BAND_INIT must move the answer (the script reads them, it does not hold them), and a
 # garbled, repeated or missing declaration, an override, a changed rule or reset, a missing file
 # and a bad band must each fail with exit 2. The acquisition code (acq_code, PTRIM_ACQ of
 # nossclk_ctrl.sv) likewise: 14 on the tree, moved in a copy it moves, and a garbled, repeated or
@@ -38,15 +38,15 @@ copy() {
   ! cmp -s "$W/$1/$2" "$ROOT/rtl/$2" || { echo "tests: the edit '$3' did not change $2" >&2; exit 1; }
 }
 
-# the tree's RTL: TRIM_CODE 7, TRIM_BAND_INIT 2 (rtl/nossclk_trim.sv, rtl/nossclk_regs.sv)
-answer tree_band0 0 6
-answer tree_band2_edge 2 6
+# the tree's RTL: TRIM_CODE 7, TRIM_CODE_LOW 3, TRIM_BAND_INIT 2 (rtl/nossclk_trim.sv, rtl/nossclk_regs.sv)
+answer tree_band0 0 3
+answer tree_band2_edge 2 3
 answer tree_band3_edge 3 7
 answer tree_band7 7 7
 answer tree_band15 15 7
 out=$(bash "$TC" 7)
-[ "$(awk '$1 == "trim_code" { print $2 }' <<<"$out") $(awk '$1 == "trim_band" { print $2 }' <<<"$out")" = "7 2" ] \
-  && ok tree_figures "trim_code 7, trim_band 2" || bad tree_figures "got: $(tr '\n' ' ' <<<"$out")"
+[ "$(awk '$1 == "trim_code" { print $2 }' <<<"$out") $(awk '$1 == "trim_code_low" { print $2 }' <<<"$out") $(awk '$1 == "trim_band" { print $2 }' <<<"$out")" = "7 3 2" ] \
+  && ok tree_figures "trim_code 7, trim_code_low 3, trim_band 2" || bad tree_figures "got: $(tr '\n' ' ' <<<"$out")"
 
 # acq NAME WANT [RTL]: 'acq_code WANT' (band 7)
 acq() {
@@ -61,9 +61,12 @@ acq tree_acq_code 14
 # the figures are read, not held: moved in a copy, the answer moves
 copy code9 nossclk_trim.sv "s/\(parameter logic \[3:0\] *TRIM_CODE *= *4'd\)7/\19/"
 answer moved_trim_code 7 9 "$W/code9"
-answer moved_trim_code_low 1 8 "$W/code9"
+answer moved_trim_code_band_low 1 3 "$W/code9"
+copy low5 nossclk_trim.sv "s/\(parameter logic \[3:0\] *TRIM_CODE_LOW *= *4'd\)3/\15/"
+answer moved_trim_code_low 1 5 "$W/low5"
+answer moved_trim_code_low_above 3 7 "$W/low5"
 copy band7 nossclk_regs.sv "s/\(TRIM_BAND_INIT *= *4'd\)2/\17/"
-answer moved_trim_band 7 6 "$W/band7"
+answer moved_trim_band 7 3 "$W/band7"
 answer moved_trim_band_above 8 7 "$W/band7"
 
 # garbled, repeated or missing declarations; an override; the rule or the reset changed
@@ -75,7 +78,7 @@ copy nodecl nossclk_regs.sv "/parameter logic \[3:0\] *TRIM_BAND_INIT/d"
 refused missing_declaration 7 "$W/nodecl"
 copy override nossclk_ctrl.sv "s/nossclk_trim #(\.PTRIM_ACQ(PTRIM_ACQ))/nossclk_trim #(.PTRIM_ACQ(PTRIM_ACQ), .TRIM_CODE(4'd5))/"
 refused overridden 7 "$W/override"
-copy rule nossclk_trim.sv "s/(bank <= trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE/(bank < trim_band) ? TRIM_CODE - 4'd1 : TRIM_CODE/"
+copy rule nossclk_trim.sv "s/(bank <= trim_band) ? TRIM_CODE_LOW : TRIM_CODE/(bank < trim_band) ? TRIM_CODE_LOW : TRIM_CODE/"
 refused rule_changed 7 "$W/rule"
 copy reset nossclk_regs.sv "s/trim_band  <= TRIM_BAND_INIT;/trim_band  <= 4'd3;/"
 refused reset_changed 7 "$W/reset"

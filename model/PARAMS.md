@@ -168,8 +168,8 @@ or 7) the measured current differed by -18 to +17 % at 0.3 to 0.9 V (extracted b
 of commit 575c2ff, the sweeps made again at code 14), and lock_us by +19 % at typ and -12 % at
 slow against the scaled gain (docs/notes/char-kss-trimmed-code.md). kss_code is the code the loop runs at once its trim is done:
 the full set takes the code the logic's trim sets for the lock band of stage 1 (nossclk_trim:
-TRIM_CODE, one lower when the band is at or below TRIM_BAND, whose reset value is nossclk_regs's
-TRIM_BAND_INIT; benches/trim_code.sh reads the three from rtl/ and stops where it cannot), so the
+TRIM_CODE, or TRIM_CODE_LOW when the band is at or below TRIM_BAND, whose reset value is nossclk_regs's
+TRIM_BAND_INIT; benches/trim_code.sh reads the four from rtl/ and stops where it cannot), so the
 loop figures at the trimmed point (bw_mhz, pm_deg, jitter_ps, tail_err_ps) take the measured gain
 wherever the model's own trim sets that code (its search ends in a band on the same side of
 TRIM_BAND; at the three corners on the extraction of commit 9cd783c it ended in the lock band); the loop set takes BLOCKRUNS_PTRIM, the code of the loop bench's preset, at which

@@ -57,7 +57,7 @@ acquisition code), hold 1, ss_en, fll_en, div_en, lock and lol 0.
 | 3 | LOCK_CNT | rw [32] | clk cycles of ss_win low, consecutive, for lock (0 counts as 1) |
 | 4 | LOL_CNT | rw [56] | loss of lock at a score of LOL_CNT: the reads of ss_win out of the window less half the reads in it (0 counts as 1; LOL_CNT reads out in a row reach it); the excursion chain (Lock and loss of lock) does not read it |
 | 5 | SEARCH_LOG2W | rw [7] | window W = 2^value clk cycles; a written value is clamped to 4..10; read at each search's start |
-| 6 | TRIM_BAND | rw [2] | [3:0] the trim's code is one lower (6) when the search's final band is at or below this code (see Trim); [7:4] read 0 |
+| 6 | TRIM_BAND | rw [2] | [3:0] the trim's code is TRIM_CODE_LOW (3) when the search's final band is at or below this code (see Trim); [7:4] read 0 |
 | 7 | FLL_WAIT | rw [16] | the longest helper-loop time, in units of 64 clk cycles (counted while fll_en is high; 1024 cycles, 13 us, at reset); FLL ends earlier on the sub-sampling loop's capture or a long high run of ss_win (Sequencer, step 3); the acquisition time-out (4096 clk cycles of FLL and SS) cuts a longer one |
 | 8 | STATUS | ro, bit 1 w1c | [0] lock, [1] lol (sticky; a written 1 clears it; a new loss of lock in the same cycle wins), [2] no_band, [3] search_done, [4] trim_done, [5] trim_sat, [6] no_fb, [7] auto_keep |
 | 9 | BANK | ro | the bank pin |
