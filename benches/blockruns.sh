@@ -819,33 +819,25 @@ for cv in $KSS_CV; do KSS_CODE[kss$cv]=$KCODE; done
 for cv in $ACQ_CV; do KSS_CODE[kssacq$cv]=$ACODE; done
 rm -f kss_table_again.txt kss_acq_again.txt
 : > kss_table_again.txt; : > kss_acq_again.txt
-kss_check() { # RUN...: read each sweep; those that miss their zero get a deck RUN_again (listed in KSS_AGAIN)
-  local r cv zc
+kss_check() { # KIND RUN...: read each run (KIND sweep or stand); those that miss their zero get a
+  # deck RUN_again (listed in KSS_AGAIN)
+  local kind=$1 r cv zc what f
+  shift
   for r in "$@"; do
     cv=${r##*kss}; cv=${cv#acq}
-    kss_read "$r" "$cv"
+    if [ "$kind" = stand ]; then kss_read_stand "$r" "$cv"; else kss_read "$r" "$cv"; fi
     KSS_FINAL[$r]=$r
-    # (a sweep that holds its zero has no run again: one left by an earlier run, LIB_REUSE=1, goes)
-    if kss_has_zero "$r"; then rm -rf "${r}_again"; continue; fi
-    zc=$(kss_zero "$r" "$cv")
-    echo "# kss at 0.$cv V, code ${KSS_CODE[$r]}: the sweep about $(kss_p0 "$r") ps holds no zero in one direction or both; run again about $zc ps" >> kss_acq_again.txt
-    echo "blockruns: $r (0.$cv V, code ${KSS_CODE[$r]}): its sweep holds no zero in one direction or both; run again centred on $zc ps" >&2
-    kss_deck "${r}_again" "${KSS_CODE[$r]}" "$cv" "$(lib_calc "$zc*1e-12")"
-    KSS_AGAIN="$KSS_AGAIN ${r}_again"
-    KSS_FINAL[$r]=${r}_again
-  done
-}
-stand_check() { # RUN...: read each standing run; those that miss their zero get a deck RUN_again (listed in KSS_AGAIN)
-  local r cv zc
-  for r in "$@"; do
-    cv=${r##*kss}
-    kss_read_stand "$r" "$cv"
-    KSS_FINAL[$r]=$r
-    if kss_has_zero_stand "$r"; then rm -rf "${r}_again"; continue; fi
-    zc=$(kss_zero_stand "$r" "$cv")
-    echo "# kss at 0.$cv V, code ${KSS_CODE[$r]}: the standing run about $(kss_p0 "$r") ps holds no zero between two inner holds; run again about $zc ps" >> kss_table_again.txt
-    echo "blockruns: $r (0.$cv V, code ${KSS_CODE[$r]}): its holds hold no zero between two inner ones; run again centred on $zc ps" >&2
-    kss_deck "${r}_again" "${KSS_CODE[$r]}" "$cv" "$(lib_calc "$zc*1e-12")" stand
+    # (a run that holds its zero has no run again: one left by an earlier run, LIB_REUSE=1, goes)
+    if [ "$kind" = stand ]; then
+      if kss_has_zero_stand "$r"; then rm -rf "${r}_again"; continue; fi
+      zc=$(kss_zero_stand "$r" "$cv"); what="standing run"; f=kss_table_again.txt
+    else
+      if kss_has_zero "$r"; then rm -rf "${r}_again"; continue; fi
+      zc=$(kss_zero "$r" "$cv"); what="sweep"; f=kss_acq_again.txt
+    fi
+    echo "# kss at 0.$cv V, code ${KSS_CODE[$r]}: the $what about $(kss_p0 "$r") ps holds no zero $([ "$kind" = stand ] && echo "between two inner holds" || echo "in one direction or both"); run again about $zc ps" >> "$f"
+    echo "blockruns: $r (0.$cv V, code ${KSS_CODE[$r]}): its $what holds no zero; run again centred on $zc ps" >&2
+    kss_deck "${r}_again" "${KSS_CODE[$r]}" "$cv" "$(lib_calc "$zc*1e-12")" "$([ "$kind" = stand ] && echo stand)"
     KSS_AGAIN="$KSS_AGAIN ${r}_again"
     KSS_FINAL[$r]=${r}_again
   done
@@ -856,7 +848,7 @@ STAND_RUNS=""
 KSS_NEXT=""
 if [ "$SET" = full ]; then
   # shellcheck disable=SC2086
-  kss_check $KSS_RUNS
+  kss_check sweep $KSS_RUNS
   # the trimmed code's standing runs, each centred on the zero of the acquisition code's sweep at
   # its control voltage (the mean of its two directions' lines, where it runs again too)
   for cv in $KSS_CV; do
@@ -886,12 +878,12 @@ if [ "$SET" = full ]; then
   for r in $KSS_AGAIN; do cv=${r%_again}; cv=${cv##*kss}; cv=${cv#acq}; kss_read "$r" "$cv"; done
   KSS_AGAIN=""
   # shellcheck disable=SC2086
-  kss_check $KSS_NEXT
+  kss_check sweep $KSS_NEXT
 else
   for cv in $KSS_CV; do STAND_RUNS="$STAND_RUNS kss$cv"; done
 fi
 # shellcheck disable=SC2086
-stand_check $STAND_RUNS
+kss_check stand $STAND_RUNS
 if [ -n "$KSS_AGAIN" ]; then
   # shellcheck disable=SC2086
   lib_run_all $KSS_AGAIN

@@ -933,13 +933,20 @@ std::vector<CaseResult> logic_bench(const Params& typ, const Params& slow, const
     // at typ: one slip in kicks of 100 to 300 ns, raised after their end or not at all
     // (7 MHz for 300 ns, two slips, left the list with the model's comparator centred on the held
     // zero, docs/notes/model-lock-window-edges.md)
-    const std::vector<Kick> miss_typ = {{-7, 100}, {5, 200}, {-5, 200}, {7, 200}, {-7, 200}, {5, 300}, {-4, 300}, {-5, 300}};
+    // (7 MHz for 100 ns, no slip, loss of lock 0.31 us after its end, joined the list with kss read
+    // with the phase standing still: docs/notes/char-kss-standing-phase.md)
+    const std::vector<Kick> miss_typ = {{7, 100}, {-7, 100}, {5, 200}, {-5, 200}, {7, 200}, {-7, 200}, {5, 300}, {-4, 300}, {-5, 300}};
     // at slow: the same, two slips in -7 MHz for 300 ns among them (7 MHz for 100 ns, no slip,
     // left the list with the centred window: it no longer rings out of it)
-    const std::vector<Kick> miss_slow = {{-7, 100}, {-5, 200}, {7, 200}, {-7, 200}, {-4, 300}, {-5, 300}, {7, 300}, {-7, 300}};
+    // (-5 and -7 MHz for 300 ns left the list, raised in the kick now, and -4 MHz for 200 ns, a
+    // slip after its end only and no loss of lock, joined it, with kss read with the phase standing
+    // still and slow's trimmed code 3)
+    const std::vector<Kick> miss_slow = {{-7, 100}, {-4, 200}, {-5, 200}, {7, 200}, {-7, 200}, {-4, 300}, {7, 300}};
     // at fast: the same, two slips in 7 MHz for 300 ns among them (5 and -7 MHz for 300 ns left
     // the list with the two-read debounce of attempt 3: raised in the kick now)
-    const std::vector<Kick> miss_fast = {{7, 100}, {4, 200}, {5, 200}, {7, 200}, {-7, 200}, {4, 300}, {7, 300}};
+    // (-7 MHz for 100 ns, no slip, loss of lock 0.23 us after its end, joined the list with kss read
+    // with the phase standing still)
+    const std::vector<Kick> miss_fast = {{7, 100}, {-7, 100}, {4, 200}, {5, 200}, {7, 200}, {-7, 200}, {4, 300}, {7, 300}};
     const std::vector<Kick> none;
     run("lol_kicks_typ", [&](auto& n) { return case_kick_table(*kick_typ, kicks, miss_typ, n, *misses); });
     run("lol_kicks_slow", [&](auto& n) { return case_kick_table(*kick_slow, kicks, miss_slow, n, *misses); });

@@ -9,7 +9,7 @@
 // at 0.64 V at slow and 0.82 to 0.91 V at fast). Over the three corners the band step even runs the
 // wrong way for a calibration: fast, with the highest detector gain, has the smallest step. So no
 // rule from the step lands the bandwidth near one target: it stays a fixed code, chosen by the loop
-// model, with one step down where the band step is large.
+// model, with a lower code at the top bands, where the slow corner lands.
 // Over the process corners' temperature sweeps and the sampler's mismatch draws (model) it misses
 // the specification's bandwidth row (open row trim_bandwidth_spread): no quantity that the logic
 // reads with the present blocks tracks the loop gain, and none of its outputs (hold, bank, ss_en,
@@ -38,32 +38,33 @@
 // its cold start), which a threshold of 5 counts would send to code 6 like slow. A resolution of a
 // tenth of a count needs windows of 1024 clk cycles (13 us each), more than the whole cold lock's
 // budget.
-//   Codes landed (logic bench and `nossclk_model run` on tests/cases/model/params_{typ,slow,fast}.txt
-//   at their own references; CI's block runs of commit ff31849 in brackets): typ band 6 (7) -> 7;
-//   slow band 0 (1) -> 6; fast band 14 (14) -> 7: the codes that benches/loop_presets.txt holds.
-//   Over the reference range (306.25 to 318.75 MHz) the search lands typ on bands 3 to 8 (code 7),
-//   slow on 0 to 4 (code 6 on 0 to 2, 7 on 3 and 4) and fast on 8 to 14 (code 7).
-//   Loop figures (sampled linear loop, `nossclk_model trim`, same files) at the codes landed and their
-//   neighbours: typ 6 / 7 / 8: 2.97 / 3.19 / 3.53 MHz, 59.2 / 59.5 / 59.8 deg; slow 5 / 6 / 7:
-//   3.42 / 3.66 / 3.93 MHz, 59.9 / 59.7 / 59.5 deg; fast 6 / 7 / 8: 4.15 / 4.47 / 4.93 MHz,
-//   59.6 / 59.8 / 59.9 deg. Spread at the codes landed: 3.19 to 4.47 MHz, +-17 % about 3.83 MHz.
+//   Codes landed (`nossclk_model run` in the model bench at each corner's own reference, the
+//   sampler and pump extracted, kss read with the phase standing still: docs/sweeps/crossings.md):
+//   typ band 7 -> 7, slow band 1 -> 3, fast band 14 -> 7: the codes that benches/loop_presets.txt
+//   holds. Over the reference range (306.25 to 318.75 MHz) the search lands typ on bands 3 to 8
+//   (code 7), slow on 0 to 4 (code 3 on 0 to 2, 7 on 3 and 4) and fast on 8 to 14 (code 7).
+//   Loop figures there (sampled linear loop): typ 3.70 MHz, 59.9 deg; slow 4.43 MHz, 58.8 deg;
+//   fast 3.39 MHz, 58.6 deg. At the crossings of the supply and temperature ends with tt, ss and
+//   ff (same record) the fixed codes leave some sets over 5 MHz (open row bandwidth_crossings).
 // Error budget of the bandwidth at the code landed (typ's search, W = 128):
 //   - the band choice: the search picks the band whose count is nearer 4W, to within one count
-//     (0.195 % of fvco); a band next to TRIM_BAND's edge can land either side, one code of ptrim:
-//     7 % of the bandwidth (typ 2.97 against 3.19 MHz).
+//     (0.195 % of fvco); a band next to TRIM_BAND's edge can land either side: at slow code 3 or 7
+//     (4.43 against about 5.5 MHz).
 //   - the band step itself, as the oscillator-gain proxy: Kvco at the locked ctl follows the
 //     varactor's curve (typ 195 MHz/V at 0.73 V), not seen by the step; up to about 10 % between
 //     bands.
-//   - the detector gain: not measured at all; from typ to fast about x2 (kd 1.49 to 3.19 uA/rad at
-//     code 7). This term is the whole spread of the bandwidth above, +-17 %.
+//   - the detector gain: not measured at all. Its effective transconductance (kss over the held
+//     slope) spreads by a factor of about 2 over the corners and crossings, and a lower code does
+//     not lower it at every corner (docs/notes/loop-bandwidth-settled-pump.md).
 // When it moves: AFTER LOCK ONLY (go high: the sequencer's TRIM state, entered from LOCKED once the
 // helper's shut-off is LOL_BLANK clk cycles old): ptrim moves one code every MOVE_CYCLES clk cycles
 // from PTRIM_OVR toward the target; trim_done when it is there. Until the trim starts ptrim follows
 // PTRIM_OVR, whose reset value is the acquisition code PTRIM_ACQ: the bank search, the helper loop
 // (FLL) and the sub-sampling loop's acquisition (SS) all run at that fixed code, which the loop
 // model chose for the best worst-case cold lock over the corners. One code every MOVE_CYCLES
-// (16 clk cycles, about 0.2 us) scales the pump's charge per cycle in small steps and leaves its
-// zero (the locked phase) where it is. A loss of lock during the trim is still detected and sends
+// (16 clk cycles, about 0.2 us) moves the pump's charge per cycle in small steps; its zero (the
+// locked phase) moves with the code by some tenths of a ps a code (at slow, ctl 0.7 V, +4.1 ps at
+// code 6 and +4.7 ps at code 3: docs/notes/loop-bandwidth-settled-pump.md). A loss of lock during the trim is still detected and sends
 // the loop back to FLL at the code reached; the trim finishes after the relock.
 // (It was a least-squares fit of the band step over the search's windows, a serial multiplier, a
 // restoring divider and a 16-entry table that was flat at code 7 where the three corners land:

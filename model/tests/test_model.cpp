@@ -814,12 +814,13 @@ double lerp_pts(const std::vector<std::pair<double, double>>& t, double x) {
   return t[i - 1].second + (x - t[i - 1].first) / (t[i].first - t[i - 1].first) * (t[i].second - t[i - 1].second);
 }
 
-// the preset step from either side of lock (the recorded typ copy of CI's clean-clone run of commit
-// 575c2ff: bank 7 and code 7, the lock band its own comment gives and the trim's code there; the
+// the preset step from either side of lock (the recorded typ copy, tests/cases/model/params_typ.txt:
+// bank 7 and code 7, the lock band its own comment gives and the trim's code there; the
 // locked ctl): the first row reads the start, negative or positive; from es + D and es - D (es the
 // detector's static error, -ioff/kss at the lock point over 2 pi f) the error follows, cycle by
 // cycle, a loop integrated here from the file's lines alone (below), mirrored about es while near
-// lock (e+ + e- = 2 es where the loop is linear), and settles to es
+// lock (e+ + e- = 2 es where the loop is linear), stays on its side of es until it overshoots, and
+// settles to es
 void test_step_sides(const std::string& cases) {
   Params p = read_params(cases + "/params_typ.txt");
   const RawTyp raw = read_raw(cases + "/params_typ.txt");
@@ -829,7 +830,7 @@ void test_step_sides(const std::string& cases) {
   // the known answers for the lock point and es, by hand from the file's lines: band 7 holds
   // 9.993364 GHz at 0.7 V and 10.01283 GHz at 0.8 V, so 10 GHz at 0.7 + 0.1 x 6.636 / 19.466 =
   // 0.73409 V (the file's comment: 0.734 V); kss and ioff between their 0.7 and 0.9 V lines at
-  // 0.17045 of the way: 2.31689e-5 A/rad and -2.70109e-6 A, the zero 0.116583 rad, es 1.8555 ps
+  // 0.17045 of the way: 2.61008e-5 A/rad and -3.11388e-6 A, the zero 0.119302 rad, es 1.89875 ps
   const double ft = 32 * raw.one.at("fref_hz");
   const auto& t7 = raw.tune.at(bank);
   double ctl_hand = std::nan("");
@@ -847,14 +848,14 @@ void test_step_sides(const std::string& cases) {
     return k[i - 1][col] + (v - k[i - 1][0]) / (k[i][0] - k[i - 1][0]) * (k[i][col] - k[i - 1][col]);
   };
   const double z_hand = -kss_raw(ctl_hand, 2) / kss_raw(ctl_hand, 1), es_hand = z_hand / (2 * PI * ft);
-  near(es_hand * 1e12, 1.8555, 5e-4, "step: es from the file's kss lines at the lock point, 1.8555 ps");
+  near(es_hand * 1e12, 1.89875, 5e-4, "step: es from the file's kss lines at the lock point, 1.89875 ps");
   // the copy's two tables at the lock point (0.17045 of the way from 0.7 to 0.9 V), by hand: code 7
-  // (kss_code) 2.31689e-5 A/rad from its kss lines, code 14 (kss_acq_code) 2.23633e-5 A/rad and
+  // (kss_code) 2.61008e-5 A/rad from its kss lines, code 14 (kss_acq_code) 2.23633e-5 A/rad and
   // -1.18048e-7 A from its kss_acq lines (2.088860e-5 .. 2.954054e-5, 1.625493e-7 .. -1.483663e-6)
-  near_rel(p.kss_at(ctl, 7), 2.31689e-5, 2e-5, "tables: the typ copy at code 7 takes its kss lines, 2.31689e-5 A/rad");
+  near_rel(p.kss_at(ctl, 7), 2.61008e-5, 2e-5, "tables: the typ copy at code 7 takes its kss lines, 2.61008e-5 A/rad");
   near_rel(p.kss_at(ctl, 14), 2.23633e-5, 2e-5, "tables: the typ copy at code 14 takes its kss_acq lines, 2.23633e-5 A/rad");
   near_rel(p.ioff_at(ctl, 14), -1.18048e-7, 2e-4, "tables: the typ copy's offset at code 14 from its kss_acq lines, -1.18048e-7 A");
-  check(raw.kss_acq.size() == 4 && raw.kss.size() == 4, "tables: the typ copy has four kss and four kss_acq lines");
+  check(raw.kss_acq.size() == 4 && raw.kss.size() == 2, "tables: the typ copy has two kss and four kss_acq lines");
   const double f = p.freq(bank, ctl);
   const double es = -p.ioff_at(ctl, ptrim) / p.kss_at(ctl, ptrim) / (2 * PI * f);
   near(es * 1e12, es_hand * 1e12, 1e-6, "step: the model's es is the file's");
@@ -902,24 +903,25 @@ void test_step_sides(const std::string& cases) {
     worst_sum = std::max(worst_sum, std::fabs(a + b));
     worst_u = std::max(worst_u, std::fabs(up.samples[k].err_s - hu[k]));
     worst_d = std::max(worst_d, std::fabs(dn.samples[k].err_s - hd[k]));
-    same_side = same_side && a > -0.05e-12 && b < 0.05e-12;
+    if (k < 30) same_side = same_side && a > -0.05e-12 && b < 0.05e-12;
   }
   char msg[200];
-  // the known answer: 10 cycles in, 6.16 ps of the +8 ps are left (0.77 D), -6.07 of the -8 ps; 20
-  // cycles in 3.54 and -3.39. Twice the detector's gain leaves about 4.5 ps at 10 cycles, a swapped
-  // sign runs away: either is more than 1 ps off
+  // the known answer: 10 cycles in, 5.94 ps of the +8 ps are left (0.74 D), -5.85 of the -8 ps; 20
+  // cycles in 3.09 and -2.94; the error crosses es at cycle 37 (the overshoot). Twice the
+  // detector's gain about doubles the 2.06 ps gone at 10 cycles, a swapped sign runs away: either
+  // is more than 1 ps off
   std::snprintf(msg, sizeof msg, "step: from es + 8 ps the 40 cycles follow the loop integrated from the file (worst %.4f ps)", worst_u * 1e12);
   check(worst_u < 0.005e-12, msg);
   std::snprintf(msg, sizeof msg, "step: from es - 8 ps the 40 cycles follow the loop integrated from the file (worst %.4f ps)", worst_d * 1e12);
   check(worst_d < 0.005e-12, msg);
-  near((hu[10] - es_hand) * 1e12, 6.16, 0.05, "step: by hand, 10 cycles in 6.16 ps of the 8 ps start is left");
+  near((hu[10] - es_hand) * 1e12, 5.94, 0.05, "step: by hand, 10 cycles in 5.94 ps of the 8 ps start is left");
   std::snprintf(msg, sizeof msg, "step: from es +- 8 ps the errors mirror about es over 40 cycles (worst |e+ + e- - 2 es| %.3f ps)",
                 worst_sum * 1e12);
   // the sine's even term about theta0 (sin(theta0) x^2 / 2 against x: 2.9 % of the first cycle's
-  // charge at x = 0.5 rad, 8 ps, theta0 = 0.117 rad) leaves 0.14 ps at typ; a swapped sign or a
+  // charge at x = 0.5 rad, 8 ps, theta0 = 0.119 rad) leaves 0.15 ps at typ; a swapped sign or a
   // start on the wrong side leaves about 2 D
   check(worst_sum < 0.05 * D, msg);
-  check(same_side, "step: from es + 8 ps the error stays above es, from es - 8 ps below, over 40 cycles");
+  check(same_side, "step: from es + 8 ps the error stays above es, from es - 8 ps below, over 30 cycles");
   near(up.samples.back().err_s, es, 0.05e-12, "step: from es + 8 ps it settles to es");
   near(dn.samples.back().err_s, es, 0.05e-12, "step: from es - 8 ps it settles to es");
 }

@@ -137,7 +137,7 @@ signoff/nossclk.toml vco --corner C --at all=1`, on the tree of commit d903e33, 
 pump extracted: docs/plots/datasheet_plots.md); [phase noise by
 source](docs/plots/phase_noise.png) (model estimate from .noise and simulated sensitivities, on
 the block runs recorded in tests/cases/model/params_typ.txt, the copy of the model bench's at typ
-in CI's clean-clone run of commit 575c2ff, the sampler and pump cell extracted: `PLOTS=noise make
+in a development run on the tree of commit 2a3a5ff, the sampler and pump cell extracted: `PLOTS=noise make
 plots`); the [routed logic's
 layout](docs/plots/nossclk_ctrl_layout.png) from the pnr bench's GDS in CI's clean-clone run of commit
 9cd783c (`make pnr-plot`, with PNR_GDS naming that GDS). docs/datasheet.md shows them all (its

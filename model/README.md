@@ -185,8 +185,8 @@ go to stderr with a non-zero exit, and no figure is printed.
 
 ## The gain trim
 
-The logic sets ptrim after lock to TRIM_CODE (7), or TRIM_CODE - 1 when the search's final band is
-at or below TRIM_BAND (reset 2) (rtl/nossclk_trim.sv: it does not measure the loop gain; its
+The logic sets ptrim after lock to TRIM_CODE (7), or TRIM_CODE_LOW (3) when the search's final band
+is at or below TRIM_BAND (reset 2) (rtl/nossclk_trim.sv: it does not measure the loop gain; its
 header gives the reasons and the error budget). `nossclk_model trim` emulates the search at hold_v
 (the counts floored), prints the final band, the unquantised step of its final pair and the
 rule's code, and lists the sampled loop at every code for that band; `nossclk_model trim-table`
@@ -194,16 +194,17 @@ does it for every reference from 306.25 to 318.75 MHz in 0.5 MHz steps for each 
 and prints the rule's code, its bandwidth and phase margin, and the codes that keep the loop
 within the rows (2 to 5 MHz, at least 55 deg), "ok" when the rule's code is one of them.
 
-On tests/cases/model/params_{typ,slow,fast}.txt (the copies of the model bench's block runs of CI's
-clean-clone run of commit 575c2ff, the sampler and pump cell extracted) at their own references:
-typ band 7, code 7: 3.30 MHz, 59.7 deg; slow band 1, code 6: 4.72 MHz, 58.3 deg; fast band 14, code
-7: 3.61 MHz, 59.0 deg (`nossclk_model trim`, which lists the neighbouring codes). Over the
-reference range the rule's code is inside the rows at 75 of 78 references; the three outside are
-fast's (`nossclk_model trim-table` on the three). On the copies before them (commit ebe9ee2's
-loop-bench block runs, schematic): typ band 6, code 7: 3.21 MHz, 59.5 deg; slow band 0, code 6:
-3.73 MHz, 59.7 deg; fast band 14, code 7: 4.69 MHz, 59.9 deg, and 70 of 78 (72 of 78 before the
-detector's gain lost its second cos(th_z): docs/notes/model-detector-slope-noise-fom.md, and
-docs/notes/logic-trim-honest.md).
+On tests/cases/model/params_{typ,slow,fast}.txt (copies of the model bench's block runs in
+development runs on the tree of commit 2a3a5ff, the sampler and pump cell extracted, kss at the
+trimmed code read with the phase standing still) at their own references: typ band 7, code 7:
+3.70 MHz, 59.9 deg; slow band 1, code 3: 4.43 MHz, 58.8 deg; fast band 14, code 7: 3.39 MHz,
+58.6 deg (`nossclk_model trim`, which lists the neighbouring codes, kss scaled by the width away
+from the measured code). Over the reference range the rule's code is inside the rows at 74 of 78
+references (`nossclk_model trim-table` on the three): the four outside land on band 3 or 4 at code
+7, typ at 315.75, 318.25 and 318.75 MHz (5.28 to 5.47 MHz) and slow at 312.75 MHz (5.60 MHz), and
+the table holds kss at its end values there (two control voltages about the corner's own lock
+point). The copies before them (CI's clean-clone run of commit 575c2ff, kss from a sweep) gave
+3.30 / 4.72 / 3.61 MHz at codes 7 / 6 / 7 and 75 of 78 (docs/notes/logic-trim-honest.md).
 
 ## The logic bench (model/bench.cpp; benches/logic.sh)
 
@@ -234,7 +235,7 @@ shut-off moves the oscillator by -20 MHz: at most 2 losses, STATUS[7] auto_keep,
 10 us with the dividers on); reset_mid_search; register_overrides (BANK_OVR, PTRIM_OVR, keep_div;
 set while CTRL.run is low, with IDLE holding ctl at hold_v for 3 us); lock_cnt_register (LOCK_CNT
 32 and 200); with --kick-*, the kick table of loss of lock on those params (benches/logic.sh:
-tests/cases/model/params_CORNER.txt, CI's block runs of commit 575c2ff with the drawn cell
+tests/cases/model/params_CORNER.txt, development block runs on the tree of commit 2a3a5ff with the drawn cell
 extracted): lol_kicks_typ, _slow, _fast (kicks of 1 to 7 MHz either way for 50 ns to 1 us, and of
 up to 3.5 MHz for 3 us) and lol_offsets_typ, _slow, _fast (2 to 300 MHz either way for 10 us),
 each kick a fresh start with the logic's outputs held from the kick on (kick_response): a kick in
@@ -288,7 +289,7 @@ band_edge cases fast's).
   dropped, the sampler's 2 dropped, the flicker with d, and in Params::ref_s2_hz the fold's 2
   dropped, the fold over 32 fref and the supply dropped; the typ file before the fold
   (params_typ_before_fold.txt, noise_ref_s2_hz only) is read and the jitter refuses it; on the
-  recorded typ copy (CI's run of 575c2ff, whose reference lines are those of the fold's refnoise
+  recorded typ copy (whose reference lines are those of the fold's refnoise
   run, docs/notes/model-ref-noise-fold.md) the variance and the supply part against the figures of
   its comment line through t2 = V2 / slope^2 and (delay x 30 nV)^2, the folded density
   2 t2 / fref + supply (3.446e-34 s2/Hz) and the supply's share, supply / (fold + supply) (56.1 %

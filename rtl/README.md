@@ -213,17 +213,16 @@ a 9.64 GHz target at fast (band 15 holds 9.726 GHz and reaches 9.678 GHz at 0.2 
 took turns for ever (docs/notes/logic-band-edge-tolerance.md).
 
 ### Trim (nossclk_trim)
-What it does, plainly: after lock it sets one of two fixed pulse-width codes, 7 (TRIM_CODE), or 6
-when the search's final band is at or below TRIM_BAND (reset 2: the top three bands). It does not
-measure the loop gain: that goes as the detector gain (sampler and pump) times Kvco, and the logic
-counts only the band step, which does not see the detector gain (about twice as high at fast as
-at typ) and over the three corners even runs the wrong way for a calibration (fast has the
-smallest step). The rule keeps the codes the corners landed on with the old table (typ 7, slow 6,
-fast 7, which benches/loop_presets.txt holds); the final band's code stands for the band step
-(within a corner the step falls with the code by the f^3 law), since the counted step of the final
-pair (two windows of W = 128, within +-1 count, sigma 0.41) cannot tell typ's 4.29 counts from
-slow's 5.07: the loop model's typ start reads 5. A step that does not fall (no fb_clk, equal
-counts) sets trim_sat and the code stays PTRIM_OVR.
+What it does, plainly: after lock it sets one of two fixed pulse-width codes, 7 (TRIM_CODE), or 3
+(TRIM_CODE_LOW) when the search's final band is at or below TRIM_BAND (reset 2: the top three
+bands, where the slow corner lands). It does not measure the loop gain: that goes as the detector
+gain (sampler and pump) times Kvco, and the logic counts only the band step, which does not see
+the detector gain and over the three corners even runs the wrong way for a calibration (fast has
+the smallest step). The final band's code stands for the band step (within a corner the step
+falls with the code by the f^3 law), since the counted step of the final pair (two windows of W =
+128, within +-1 count, sigma 0.41) cannot tell typ's 4.29 counts from slow's 5.07: the loop
+model's typ start reads 5. A step that does not fall (no fb_clk, equal counts) sets trim_sat and
+the code stays PTRIM_OVR.
 
 When it moves: after lock only, in the sequencer's TRIM state, which LOCKED enters 128 clk cycles
 (LOL_BLANK) after the helper's shut-off; one code every 16 clk cycles (MOVE_CYCLES, about 0.2 us)
@@ -236,21 +235,30 @@ Why: the trim sets the locked loop's gain (bandwidth and phase margin, and so it
 Acquisition wants something else: the sub-sampling loop must pull in the frequency error the
 helper loop leaves, and its pull-in grows with its gain, so with the pulse width. The acquisition
 code is the loop model's choice of the code with the best worst-case cold lock over typ, slow and
-fast (the sweep that chose it: docs/notes/logic-trim-after-lock.md). A pulse-width step of one
-code changes the pump's charge per cycle and leaves its zero (the locked phase) where it is.
+fast (the sweep that chose it: docs/notes/logic-trim-after-lock.md). A pulse-width step changes
+the pump's charge per cycle, and its zero (the locked phase) moves with it by some tenths of a ps
+a code. Why 3 at the top bands: with the detector's gain read as the locked loop sees it (the
+phase standing still), slow at the former 6 gave 5.16 MHz, over the row; at slow the charge per
+radian falls with the code (ctl 0.7 V: 7.54 / 6.90 / 6.46 fC/rad at codes 6 / 4 / 3), and code 3
+puts it near 4.4 MHz. A lower code does not lower the gain at every corner (at typ and fast code 4
+gave more charge per radian than code 7), so the other bands keep 7
+(docs/notes/loop-bandwidth-settled-pump.md).
 
-Loop figures (`nossclk_model trim`, the sampled linear loop, on tests/cases/model/params_*.txt at
-each corner's own reference; model): typ band 6, code 7: 3.19 MHz, 59.5 deg (code 6: 2.97, 59.2;
-code 8: 3.53, 59.8); slow band 0, code 6: 3.66 MHz, 59.7 deg (5: 3.42, 59.9; 7: 3.93, 59.5); fast
-band 14, code 7: 4.47 MHz, 59.8 deg (6: 4.15, 59.6; 8: 4.93, 59.9). The spread at the codes landed,
-3.19 to 4.47 MHz, is +-17 % about 3.83 MHz: over the +-15 % that a calibration would hold (an open
-finding, docs/notes/logic-trim-honest.md). `nossclk_model trim-table` lists the rule's code and
-the codes inside the rows for every reference from 306.25 to 318.75 MHz.
+Loop figures (`nossclk_model run` in the model bench, the sampled linear loop at the trimmed
+point, each corner at its own reference; model, the sampler and pump extracted;
+docs/sweeps/crossings.md): typ band 7, code 7: 3.70 MHz, 59.9 deg; slow band 1, code 3: 4.43 MHz,
+58.8 deg; fast band 14, code 7: 3.39 MHz, 58.6 deg. At the crossings of the supply and temperature
+ends with tt, ss and ff the same record lists every set; those still over 5 MHz are an open
+finding (signoff/pending, bandwidth_crossings). `nossclk_model trim` lists the sampled loop at
+every code for a params file, and `nossclk_model trim-table` the rule's code and the codes inside
+the rows for every reference from 306.25 to 318.75 MHz (both scale kss by the width away from the
+measured codes, which the measured charge does not follow at every corner).
 
 Error budget (W = 128, one count 0.195 % of fvco): the band choice is within one count, so a band
-next to TRIM_BAND's edge lands either side (one code: 7 % of the bandwidth); the band step as an
-oscillator-gain proxy misses the varactor's curve at the locked ctl (up to about 10 % between
-bands); the detector gain is not measured (x2 from typ to fast), and is the whole +-17 % spread.
+next to TRIM_BAND's edge lands either side (at slow code 3 or 7: 4.43 against about 5.5 MHz); the
+band step as an oscillator-gain proxy misses the varactor's curve at the locked ctl (up to about
+10 % between bands); the detector gain is not measured: its effective transconductance spreads by
+about a factor of 2 over the corners and crossings.
 
 ### Frequency gate (nossclk_fgate)
 The lock comparator sees only the sampled phase, read once a clk cycle (every fourth reference

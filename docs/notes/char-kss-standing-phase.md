@@ -46,8 +46,9 @@ values 3 ps apart and reads the last two cycles of each hold. A line through the
 the zero gives kss and the zero. The zero must lie between two inner holds, or the run is made
 again, centred on its own zero. In the full set the holds are centred on the zero of the
 acquisition code's sweep at the same control voltage. Over the three corners that zero lay 1.3 to
-2.6 ps from the standing one (1.3 to 3.2 ps over the crossings of the supply and temperature ends
-as well), so no standing run was made again. In the loop set the holds are
+2.6 ps from the standing one, so no standing run was made again; over the crossings of the supply
+and temperature ends (docs/sweeps/crossings.md) it lay up to 3.2 ps from it, and ff_hv_hot's two
+standing runs were made again. In the loop set the holds are
 centred on the preset's settled error, benches/loop_presets.txt's settle_ps, which benches/loop.sh
 passes as BLOCKRUNS_P0.
 
@@ -67,8 +68,8 @@ LIB_REUSE=1 in the folders of `signoff sim` runs that had stopped, its unchanged
 | slow, band 1, code 6 | 4.716, 58.30 | 5.158, 57.47 |
 | fast, band 14, code 7 | 3.611, 59.0 | 3.391, 58.55 |
 
-Slow now misses the bandwidth row. The model bench reads the miss, and the row stands in
-signoff/pending until the circuit meets it.
+Slow then missed the bandwidth row, which stood in signoff/pending. The trim's code at the top
+bands, where slow lands, is now 3 (docs/notes/loop-bandwidth-settled-pump.md).
 
 **Not done here.** No standing run was made on the real oscillator's tank. The stand-in is two
 stiff sines behind 10 ohm.
