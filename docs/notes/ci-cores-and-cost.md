@@ -103,3 +103,15 @@ redesigned lock comparator, took its loop's lock passes 24 to 31 % more CPU and 
 The cheapest cuts left: the kss sweeps run again about a missed zero (two to four a corner, each
 about 35 s of CPU) placed on the zero of the sweep before, which the acquisition code's sweeps
 already do in part.
+
+**Later: on a slower machine.** CI's clean-clone run of commit eab6e49 took 6238 s and 578.45
+core-minutes on 8 cores (signoff/nossclk.toml 6096 s and 558.97: the spec group 4084 s, the faults
+2011 s; signoff/sspd_cp.toml beside it 1027 s and 16.96), with at most 8 ngspice processes (0 of 608
+samples over). It is within CI's 120 minutes by 16 minutes, and far over the aims. Every bench took
+about twice the CPU of the run of commit 8a0e796. The model benches' block runs took 21.6 / 21.6 /
+27.9 core-minutes at typ / slow / fast against 11.0 / 10.8 / 13.6, and the loop benches 50.2 /
+51.3 / 67.7 against 22.8 / 22.3 / 28.8. At typ and fast the loop's lock pass did not change between
+the two commits. The trimmed code's kss, now read from standing runs in place of sweeps and their
+runs again, cost about as much as before (docs/notes/char-kss-standing-phase.md). So the machine is
+about twice as slow a core, as for commit 9cd783c's run (6001 s, 578.03). No cut was made; the cuts
+named above are still the cheapest.
