@@ -565,20 +565,16 @@ NKW=4; NKP=7
 KSS_CV=$(awk -v c="$LCTL" 'BEGIN { if (c < 0.5) print "3 5"; else if (c < 0.7) print "5 7"; else print "7 9" }')
 ACQ_CV=""; [ "$SET" = full ] && ACQ_CV="3 5 7 9"
 kss_deck() { # NAME CODE CV P0 [stand]: the kss deck at the pulser's code CODE, ctl 0.CV V, centred on P0 (s): a sweep, or with 'stand' the standing phases
-  local c=$2 kqw
+  local c=$2 kqw seq ncyc
   # the charge window: the pulse of the deck's code and 0.3 ns
   kqw=$(lib_calc "0.3e-9 + $(tau_of "$c")")
-  if [ "${5:-}" = stand ]; then
-    lib_deck "$1" "$ROOT/benches/char/kss.sp" \
-      ".param kb0=$((c & 1)) kb1=$(((c >> 1) & 1)) kb2=$(((c >> 2) & 1)) kb3=$(((c >> 3) & 1))" \
-      ".param amp=$AMP dly0=$TS1 p0=$4 pstep=3e-12 nper=$NSP nset=0 tri=2 nhold=$NSH c0=0.$3 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $kqw + 0.05e-9")" \
-      ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + $NSP*$NSH)*$TREF + 0.2e-9")"
-  else
-    lib_deck "$1" "$ROOT/benches/char/kss.sp" \
-      ".param kb0=$((c & 1)) kb1=$(((c >> 1) & 1)) kb2=$(((c >> 2) & 1)) kb3=$(((c >> 3) & 1))" \
-      ".param amp=$AMP dly0=$TS1 p0=$4 pstep=3e-12 nper=$NKP nset=0 tri=1 nhold=1 c0=0.$3 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $kqw + 0.05e-9")" \
-      ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + 2*$NKP - 1)*$TREF + 0.2e-9")"
-  fi
+  # the phase sequence and the cycles after the warm-up: NSP holds of NSH, or up NKP and down NKP - 1
+  if [ "${5:-}" = stand ]; then seq="nper=$NSP nset=0 tri=2 nhold=$NSH"; ncyc=$((NSP*NSH))
+  else seq="nper=$NKP nset=0 tri=1 nhold=1"; ncyc=$((2*NKP - 1)); fi
+  lib_deck "$1" "$ROOT/benches/char/kss.sp" \
+    ".param kb0=$((c & 1)) kb1=$(((c >> 1) & 1)) kb2=$(((c >> 2) & 1)) kb3=$(((c >> 3) & 1))" \
+    ".param amp=$AMP dly0=$TS1 p0=$4 pstep=3e-12 $seq c0=0.$3 cstep=0 tsw0=$(lib_calc "$TS1 + ($NKW - 1)*$TREF + $kqw + 0.05e-9")" \
+    ".param tstep=4e-12 tstop=$(lib_calc "$TS1 + ($NKW + $ncyc)*$TREF + 0.2e-9")"
 }
 # the first runs: in the full set the acquisition code's sweeps at the trimmed code's two control
 # voltages, about 0 ps (kssacqCV; its other two and the trimmed code's standing runs run after

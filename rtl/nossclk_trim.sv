@@ -4,11 +4,10 @@
 // gain. The loop gain goes as the detector gain (sampler and pump: kss times the pulse width) times
 // the oscillator gain Kvco. The logic can count only the band step (df per bank code: the bank's
 // cap_cmim unit against the tank's total capacitance), which follows Kvco's f^3 law from band to
-// band but not the varactor's own spread, and not the detector gain at all, which is about twice as
-// high at fast as at typ (its amplitude follows the oscillator's, which the amplitude control holds
-// at 0.64 V at slow and 0.82 to 0.91 V at fast). Over the three corners the band step even runs the
-// wrong way for a calibration: fast, with the highest detector gain, has the smallest step. So no
-// rule from the step lands the bandwidth near one target: it stays a fixed code, chosen by the loop
+// band but not the varactor's own spread, and not the detector gain at all, which spreads by
+// nearly a factor of 2 at one band and one code: in band 7 at code 7, 1.79 uA/rad at tt_lv_cold
+// against 3.17 at tt_hv_cold (model bench, docs/sweeps/crossings.md). So no rule from the step
+// lands the bandwidth near one target: it stays a fixed code, chosen by the loop
 // model, with a lower code at the top bands, where the slow corner lands.
 // Over the process corners' temperature sweeps and the sampler's mismatch draws (model) it misses
 // the specification's bandwidth row (open row trim_bandwidth_spread): no quantity that the logic
@@ -26,8 +25,9 @@
 // Why TRIM_CODE_LOW is 3: with the detector's gain read as in lock (the phase standing still:
 // docs/notes/char-kss-standing-phase.md) the slow corner at the code one lower (6) gave 5.16 MHz,
 // over the specification's 5 MHz. The detector's charge per radian at slow, ctl 0.7 V, read with
-// the phase standing still, at codes 6 / 5 / 4 / 3 / 2: see docs/notes/loop-bandwidth-settled-
-// pump.md (attempt 4), which puts code 3 near the middle of the row. A lower code does not lower
+// the phase standing still, is 7.54 / 7.06 / 6.90 / 6.46 / 6.03 fC/rad at codes 6 / 5 / 4 / 3 / 2
+// (docs/notes/loop-bandwidth-settled-pump.md, attempt 4): code 3 puts slow near the middle of the
+// row (4.43 MHz). A lower code does not lower
 // the gain at every corner (at typ, fast and tt with high supplies code 4 gave more charge per
 // radian than code 7, same note, attempt 1), so only the top bands, where slow lands, take it.
 // Why the code and not the counted step against a threshold: the step of the final pair is the
@@ -35,7 +35,7 @@
 // uniform over one count, sigma 0.29, that the reference's phase sets; the difference sigma 0.41
 // count), and the corners' true steps are typ 4.29, slow 5.07 and fast 3.61 counts: typ and slow
 // lie 0.78 count apart, under two sigma. The loop model's typ start reads 5 (the window phases of
-// its cold start), which a threshold of 5 counts would send to code 6 like slow. A resolution of a
+// its cold start), which a threshold of 5 counts would send to slow's code. A resolution of a
 // tenth of a count needs windows of 1024 clk cycles (13 us each), more than the whole cold lock's
 // budget.
 //   Codes landed (`nossclk_model run` in the model bench at each corner's own reference, the
@@ -45,7 +45,7 @@
 //   (code 7), slow on 0 to 4 (code 3 on 0 to 2, 7 on 3 and 4) and fast on 8 to 14 (code 7).
 //   Loop figures there (sampled linear loop): typ 3.70 MHz, 59.9 deg; slow 4.43 MHz, 58.8 deg;
 //   fast 3.39 MHz, 58.6 deg. At the crossings of the supply and temperature ends with tt, ss and
-//   ff (same record) the fixed codes leave some sets over 5 MHz (open row bandwidth_crossings).
+//   ff (same record) the fixed codes leave some sets over 5 MHz (open row trim_bandwidth_spread).
 // Error budget of the bandwidth at the code landed (typ's search, W = 128):
 //   - the band choice: the search picks the band whose count is nearer 4W, to within one count
 //     (0.195 % of fvco); a band next to TRIM_BAND's edge can land either side: at slow code 3 or 7
@@ -64,8 +64,9 @@
 // model chose for the best worst-case cold lock over the corners. One code every MOVE_CYCLES
 // (16 clk cycles, about 0.2 us) moves the pump's charge per cycle in small steps; its zero (the
 // locked phase) moves with the code by some tenths of a ps a code (at slow, ctl 0.7 V, +4.1 ps at
-// code 6 and +4.7 ps at code 3: docs/notes/loop-bandwidth-settled-pump.md). A loss of lock during the trim is still detected and sends
-// the loop back to FLL at the code reached; the trim finishes after the relock.
+// code 6 and +4.7 ps at code 3: docs/notes/loop-bandwidth-settled-pump.md). A loss of lock during
+// the trim is still detected and sends the loop back to FLL at the code reached; the trim
+// finishes after the relock.
 // (It was a least-squares fit of the band step over the search's windows, a serial multiplier, a
 // restoring divider and a 16-entry table that was flat at code 7 where the three corners land:
 // 1976 cells, 51 % of the logic, for the same three codes: docs/notes/logic-trim-honest.md.)

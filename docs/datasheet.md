@@ -562,8 +562,8 @@ What it does, plainly: after lock it sets one of two fixed pulse-width codes, 7 
 (TRIM_CODE_LOW) when the search's final band is at or below TRIM_BAND (reset 2: the top three
 bands, where the slow corner lands). It does not measure the loop gain: that goes as the detector
 gain (sampler and pump) times Kvco, and the logic counts only the band step, which does not see
-the detector gain and over the three corners even runs the wrong way for a calibration (fast has
-the smallest step). The final band's code stands for the band step (within a corner the step
+the detector gain: that spreads by nearly a factor of 2 at one band and one code (in band 7 at
+code 7, 1.79 uA/rad at tt_lv_cold against 3.17 at tt_hv_cold; model, docs/sweeps/crossings.md). The final band's code stands for the band step (within a corner the step
 falls with the code by the f^3 law), since the counted step of the final pair (two windows of W =
 128, within +-1 count, sigma 0.41) cannot tell typ's 4.29 counts from slow's 5.07: the loop
 model's typ start reads 5. A step that does not fall (no fb_clk, equal counts) sets trim_sat and
@@ -594,7 +594,7 @@ point, each corner at its own reference; model, the sampler and pump extracted;
 docs/sweeps/crossings.md): typ band 7, code 7: 3.70 MHz, 59.9 deg; slow band 1, code 3: 4.43 MHz,
 58.8 deg; fast band 14, code 7: 3.39 MHz, 58.6 deg. At the crossings of the supply and temperature
 ends with tt, ss and ff the same record lists every set; those still over 5 MHz are an open
-finding (signoff/pending, bandwidth_crossings). `nossclk_model trim` lists the sampled loop at
+finding (signoff/pending, trim_bandwidth_spread). `nossclk_model trim` lists the sampled loop at
 every code for a params file, and `nossclk_model trim-table` the rule's code and the codes inside
 the rows for every reference from 306.25 to 318.75 MHz (both scale kss by the width away from the
 measured codes, which the measured charge does not follow at every corner).

@@ -223,7 +223,7 @@ forced_bands_typ, _slow, _fast (each of the 16 bands forced by BANK_OVR: a band 
 fref over ctl 0.2 to 1.0 V locks at 32 fref; one that does not reach it even at the rails ends in
 FAIL with STATE[4], lock never rising: no lock at a harmonic or an aliased read, the frequency
 gate of rtl/nossclk_fgate.sv); trim_band_all (TRIM_BAND 15:
-code 6) and trim_band_none (TRIM_BAND 0: code 7); lol_rides_kicks_typ, _slow, _fast (kicks the
+code 3, TRIM_CODE_LOW) and trim_band_none (TRIM_BAND 0: code 7); lol_rides_kicks_typ, _slow, _fast (kicks the
 loop absorbs: 3 MHz and 5 MHz for 100 ns, 1 MHz for 100 ns at fast, a 3 MHz step held 3 us: no
 loss of lock, lock held, LOL_EVENTS 0); lol_on_loss_typ, _slow, _fast (20 MHz held 8 us: loss of
 lock within it, then locked again on the same band for the last 5 us of 40 us, STATUS.lol
